@@ -1,0 +1,213 @@
+#!/usr/bin/env python3
+"""The loop bench: preset codes from a band search on the oscillator, then the closed loop on transistors.
+
+Under signoff it runs once a corner (command bench `loop`) with $SIGNOFF_HEADER and $SIGNOFF_NETLIST; outside,
+`python3 benches/loop.py --corner tt` builds both itself. `--behavioural pfd,cp,...` swaps blocks for the
+behavioural ones in benches/behavioural (bring-up only; signoff always runs transistors).
+"""
+
+import argparse
+import os
+import re
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent / "tools"))
+sys.path.insert(0, str(HERE))
+import measure  # noqa: E402
+import spicerun  # noqa: E402
+
+ROOT = spicerun.ROOT
+FREF = 250e6
+RATIO = 14
+TRIM = 15
+C1, C2 = 13e-12, 0.65e-12
+SETTLE_CYCLES = 100
+LOCK_CYCLES = 20
+COUNT_CYCLES = 10
+SIGN_RESOLUTION = 1e-12
+PHASE_ERROR = 200e-12
+START = 6e-9
+PRERUN = 12e-9
+
+
+def netlist(behavioural):
+    parts = []
+    for name in spicerun.BLOCKS + ["vco"]:
+        if name in behavioural:
+            parts.append((HERE / "behavioural" / f"{name}.sp").read_text())
+        elif name != "vco":
+            parts.append((ROOT / "spice" / f"{name}.sp").read_text())
+    return "\n".join(parts) + "\n"
+
+
+def oscillator_deck(band, vctrl, cycles):
+    """The ring with its bias and its two loads, free running at a fixed control voltage."""
+    bits = "\n".join(f"vb{k} b{k} 0 {{vdd*{(band >> k) & 1}}}" for k in range(5))
+    return f"""* oscillator point
+.include header.spice
+.include cells.spice
+.include {ROOT}/spice/vco.sp
+.options method=trap
+vdd vdd 0 {{vdd}}
+{bits}
+vc vctrl 0 {vctrl}
+xbias vdd vbn_vco vbn_div vbn_c2c iref vmid vdd 0 bias
+riref iref vdd 30k
+xvco vctrl vbn_vco b0 b1 b2 b3 b4 outp outn vdd 0 vco
+xdiv2 outp outn d2p d2n vbn_div vdd 0 div2
+xc2c outp outn 0 co cob vbn_c2c vdd 0 c2c
+.ic v(outp)={{vdd}} v(outn)={{vdd-0.25}}
+.tran 1p {(cycles + 8) / 1.8:.2f}n 0 1p
+.control
+run
+let osc = v(outp) - v(outn)
+meas tran t1 when osc=0 rise=6
+meas tran t2 when osc=0 rise={6 + cycles}
+echo "period = $&t2 $&t1"
+echo bench_end
+.endc
+.end
+"""
+
+
+class Loop:
+    def __init__(self, folder, corner, temp, vdd, behavioural):
+        self.folder, self.corner, self.temp, self.vdd = folder, corner, temp, vdd
+        self.behavioural = behavioural
+        self.runs = 0
+
+    def frequency(self, band, vctrl, cycles=10):
+        if "vco" in self.behavioural:
+            return self.fvmid + self.kvco * (vctrl - self.vdd / 2)
+        self.runs += 1
+        log = spicerun.run(oscillator_deck(band, vctrl, cycles), self.folder, f"osc{self.runs}")
+        match = re.search(r"^period = (\S+) (\S+)", log, re.M)
+        if not match:
+            raise spicerun.RunError(f"oscillator run {self.runs}: no period measured")
+        t2, t1 = float(match[1]), float(match[2])
+        return cycles / (t2 - t1)
+
+    def search(self, target):
+        """The logic's search: the lowest-frequency band at or above the target at VMID (bank bits slow it)."""
+        code = 0
+        for bit in (16, 8, 4, 2, 1):
+            if self.frequency(code | bit, self.vdd / 2) >= target:
+                code |= bit
+        return code
+
+    def lock_voltage(self, band, target):
+        """Control voltage for the target frequency, by secant steps from VMID."""
+        v0, v1 = self.vdd / 2, self.vdd / 2 - 0.05
+        f0, f1 = self.frequency(band, v0), self.frequency(band, v1)
+        for _ in range(3):
+            if abs(f1 - target) < 2e-4 * target or f1 == f0:
+                break
+            v0, f0, v1 = v1, f1, v1 + (target - f1) * (v1 - v0) / (f1 - f0)
+            v1 = min(max(v1, 0.05), self.vdd - 0.05)
+            f1 = self.frequency(band, v1)
+        return v1, f1, (f1 - f0) / (v1 - v0)
+
+
+def preset_file(band, vpre, tref, thold, tstop, tmax, fvmid=0.0, kvco=0.0):
+    values = {"fvmid": f"{fvmid:.6e}", "kvco": f"{kvco:.6e}", "thold": f"{thold:.4e}"} | {f"band{k}": (band >> k) & 1 for k in range(5)} | {f"trim{k}": (TRIM >> k) & 1 for k in range(5)}
+    values |= {"mode0": 1, "mode1": 0, "mdiv": RATIO // 2, "vpre": f"{vpre:.5f}", "tref": f"{tref:.4e}",
+               "tstop": f"{tstop:.4e}", "tmax": f"{tmax:.1e}"}
+    return "".join(f".param {key}={value}\n" for key, value in values.items())
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--temp", type=float)
+    parser.add_argument("--behavioural", default="", help="comma-separated blocks to run behavioural")
+    parser.add_argument("--cycles", type=int, default=SETTLE_CYCLES, help="REF cycles in the settling run")
+    parser.add_argument("--tmax", type=float, default=2e-12, help="largest time step of the loop run")
+    parser.add_argument("--out", help="run folder (default build/runs/loop/CORNER_TEMP)")
+    args = parser.parse_args()
+    start = time.time()
+    behavioural = [name for name in args.behavioural.split(",") if name]
+
+    if os.environ.get("SIGNOFF_CORNER"):
+        corner, temp, vdd = spicerun.corner_from_env()
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    else:
+        corner = args.corner
+        entry = spicerun.corners()[corner]
+        temp, vdd = entry["temp"] if args.temp is None else args.temp, entry["vdd"]
+        folder = Path(args.out) if args.out else ROOT / "build" / "runs" / "loop" / f"{corner}_{temp:g}"
+        header = spicerun.header(corner, temp)
+        cells = netlist(behavioural)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(header)
+    (folder / "cells.spice").write_text(cells)
+
+    loop = Loop(folder, corner, temp, vdd, behavioural)
+    loop.fvmid, loop.kvco = RATIO * FREF * 1.02, 1.2e9
+    target = RATIO * FREF
+    band = loop.search(target)
+    vpre, fpre, kvco = loop.lock_voltage(band, target)
+
+    # FB edges with HOLD on throughout; then REF placed 200 ps ahead of an FB edge after start-up,
+    # and HOLD released on the falling REF edge before it
+    deck = (HERE / "loop_tran.sp").read_text()
+    if "vco" in behavioural:
+        deck = deck.replace(".include spice/vco.sp\n", "")
+    (folder / "preset.spice").write_text(preset_file(band, vpre, 1.0, 1.0, PRERUN, args.tmax, loop.fvmid, loop.kvco))
+    spicerun.run(deck, folder, "prerun")
+    wave = measure.read_wrdata(folder / "loop.txt", ["ref", "fb", "clkout", "osc", "vctrl", "c1node", "idd"])
+    fb_edges = measure.crossings(wave["time"], wave["fb"], vdd / 2)
+    late = fb_edges[fb_edges > START]
+    if late.size == 0:
+        raise measure.MeasureError(f"no FB edge after {START * 1e9:g} ns in the pre-run")
+    first = late[0] - PHASE_ERROR
+    tref = first - np.floor(first * FREF) / FREF
+    thold = first - 0.5 / FREF
+    tstop = first + (args.cycles + 0.5) / FREF
+    (folder / "preset.spice").write_text(preset_file(band, vpre, tref, thold, tstop, args.tmax, loop.fvmid, loop.kvco))
+    loop_start = time.time()
+    spicerun.run(deck, folder, "loop")
+    loop_seconds = time.time() - loop_start
+
+    wave = measure.read_wrdata(folder / "loop.txt", ["ref", "fb", "clkout", "osc", "vctrl", "c1node", "idd"])
+    t = wave["time"]
+    ref_edges = measure.crossings(t, wave["ref"], vdd / 2)
+    fb_edges = measure.crossings(t, wave["fb"], vdd / 2)
+    osc_edges = measure.crossings(t, wave["osc"], 0.0)
+    errors = measure.phase_errors(ref_edges, fb_edges)
+    np.savetxt(folder / "phase_error.csv", np.column_stack([ref_edges, errors]), delimiter=",",
+               header="ref_edge_s,fb_minus_ref_s", comments="")
+
+    lock_pe = measure.lock_pe(ref_edges, fb_edges, LOCK_CYCLES)
+    last = ref_edges[-COUNT_CYCLES - 1:]
+    count_err = measure.count_error(last, osc_edges, RATIO)
+    windows = [(edge - 0.5 / FREF, edge + 0.5 / FREF) for edge in ref_edges[-COUNT_CYCLES - 1:-1]]
+    cscale = float(os.environ.get("SIGNOFF_CSCALE", spicerun.corners()[corner]["params"]["cscale"]))
+    charges = measure.net_charge(t, wave["vctrl"], wave["c1node"], C2 * cscale, C1 * cscale, windows)
+    sign_err = measure.sign_errors(errors[-COUNT_CYCLES - 1:-1], charges, SIGN_RESOLUTION)
+    window_start = ref_edges[-LOCK_CYCLES - 1]
+    spur = measure.spur_dbc(t, wave["clkout"], window_start, FREF, RATIO, LOCK_CYCLES)
+    power = measure.mean_power(t, wave["idd"], vdd, window_start, window_start + LOCK_CYCLES / FREF)
+
+    print(f"band = {band}")
+    print(f"vpre_v = {vpre:.4f}")
+    print(f"kvco_ghz_v = {kvco / 1e9:.3f}")
+    print(f"lock_pe_ps = {lock_pe * 1e12:.2f}")
+    print(f"count_err = {count_err}")
+    print(f"sign_err = {sign_err}")
+    print(f"spur_dbc = {spur:.1f}")
+    print(f"power_mw = {power * 1e3:.3f}")
+    print(f"vctrl_lock_v = {np.mean(wave['vctrl'][t > window_start]):.4f}")
+    print(f"loop_run_s = {loop_seconds:.0f}")
+    print(f"run_s = {time.time() - start:.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

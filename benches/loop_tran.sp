@@ -1,0 +1,46 @@
+* EbeFabricClock closed loop on transistors
+.include header.spice
+.include cells.spice
+.include spice/vco.sp
+.include spice/pll.sp
+.include preset.spice
+.options method=trap
+
+vdd vdd 0 {vdd}
+
+* reference through its source resistance
+vref refsrc 0 pulse(0 {vdd} {tref} 20p 20p 1.98n 4n)
+rref refsrc ref 1k
+
+* preset codes from the band search and the trim table
+vb0 b0 0 {vdd*band0}
+vb1 b1 0 {vdd*band1}
+vb2 b2 0 {vdd*band2}
+vb3 b3 0 {vdd*band3}
+vb4 b4 0 {vdd*band4}
+vt0 t0 0 {vdd*trim0}
+vt1 t1 0 {vdd*trim1}
+vt2 t2 0 {vdd*trim2}
+vt3 t3 0 {vdd*trim3}
+vt4 t4 0 {vdd*trim4}
+vm0 m0 0 {vdd*mode0}
+vm1 m1 0 {vdd*mode1}
+
+* hold released on a falling REF edge, as the sequencer does
+vhold holdsrc 0 pwl(0 {vdd} {thold} {vdd} {thold+20p} 0)
+rhold holdsrc hold 1k
+
+* enabled, preset off, divider running, output on
+xpll ref clkout fb vdd hold 0 vdd vdd b0 b1 b2 b3 b4 t0 t1 t2 t3 t4 m0 m1 perr vdd 0 pll
+cload clkout 0 10f
+
+.ic v(xpll.vctrl)={vpre} v(xpll.xlpf.c1n)={vpre} v(xpll.outp)={vdd} v(xpll.outn)={vdd-0.25} v(xpll.d2p)={vdd} v(xpll.d2n)={vdd-0.3}
+.tran 1p {tstop} 0 {tmax}
+
+.control
+save v(ref) v(fb) v(clkout) v(xpll.outp) v(xpll.outn) v(xpll.vctrl) v(xpll.xlpf.c1n) vdd#branch
+run
+wrdata loop.txt v(ref) v(fb) v(clkout) v(xpll.outp)-v(xpll.outn) v(xpll.vctrl) v(xpll.xlpf.c1n) vdd#branch
+echo bench_end
+.endc
+.end

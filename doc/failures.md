@@ -1,0 +1,78 @@
+# Design failures
+
+Each entry gives what failed, its cause and its fix. Runs are schematic runs at typical unless stated. The block
+design notes keep the longer account and the figures of each run.
+
+## Oscillator
+
+- A MOS varactor (gate on the output, channel on VCTRL) gave no tuning. Cause: the kit's BSIM-CMG cards as loaded
+  here carry only the overlap capacitance, about 0.011 fF a fin at every gate voltage and length. Fix: fine tune by
+  capacitors in series with channels whose resistance VCTRL sets, in three slices of staggered threshold.
+- A ring of 32-fin pairs did not start. Cause: stage gain about 1.4, below the 1.41 that four stages need. Fix: 64
+  fins, then 128 fins when the 64-fin ring died at 125 C.
+- Each fine-tune slice showed a negative Kvco lobe past its transition, and the slice nodes drifted up to 60 mV off
+  VCTRL. Cause: rectification in the channel. Fix: 100 kOhm from each slice node to VCTRL; the lobe is smaller but
+  stays.
+- Bands came out of order. Cause: a text edit meant for the tune slices also changed two bank capacitors that shared
+  their names. Fix: bank and slice elements renamed apart.
+- The band-overlap row failed at ss 125 C (-4.0%). Cause: the slices switch below the control window there, so the
+  two fastest bands leave a gap. Open at the first cut; see the pending list.
+
+## Charge pump
+
+- Replica opamp built from two five-transistor amplifiers: 5.0% current mismatch at TRIM 0, VCTRL 0.20 V. Cause: the
+  output could not rise above the PMOS pair's tail node. Fix: both input pairs summed into mirrors with a mirrored
+  output stage (0.31%).
+- slvt steering switches: 1.84% mismatch at ss. Cause: the off switch leaks at 125 C with about 80 mV of cut-off.
+  Fix: lvt switches and doubled follower tails (0.71% at ss).
+- The replica loop rang at about 220 MHz at TRIM 0. Cause: the replica node's pole falls with the trim current. Fix:
+  4 kOhm in series with its 500 fF, and 50 fF directly on the UP gate to hold the net charge a cycle at -0.05 fC.
+- Icp 11% high at TRIM 15. Cause: drain-induced barrier lowering along the mirror chain. Fix: a 9-fin reference
+  diode (40.06 uA at TRIM 15).
+- With the replica opamp's output held at VDD and VCTRL at 0 V, the pump could not raise VCTRL (the second review's
+  latch-up case). Cause: Iup follows Idn, which is zero at 0 V. Fix: a quarter of the UP source biased from the trim
+  DAC and not from the replica loop (Iup at 0 V about 10 uA at TRIM 15).
+
+## Phase-frequency detector
+
+- UP never rose. Cause: the first flop's keeper fought the precharge devices, so the precharge node reached 0.45 V.
+  Fix: a clock-gated device in series with the keeper's pull-down.
+- UPB lagged UP by 11 ps. Cause: UPB was driven from a heavily loaded node. Fix: its own inverter (-1.0 ps).
+- PERR read 1 at 20 ps lag. Cause: the sample came 5 ps after UP reset. Fix: sample moved to about 200 ps after REF.
+- Reset pulse 55 ps. Fix: 0.5 fF on the first delay stage (66 ps).
+- HOLD released 50 ps after a REF rising edge lost that edge, and the detector then pumped the wrong way (3.9 ns DN
+  pulses each cycle). Cause: the released flop never saw the REF edge. Fix: HOLD is released on REF's falling edge;
+  the sequencer must do the same.
+
+## Dividers and converter
+
+- The first ÷2 (tail-less latches, clock biased straight from VBN) did not divide at 3.5 GHz. Cause: both latches
+  were transparent at the clock crossing. Fix: a steered clock pair on a triode tail, current set by a replica.
+- That latch collapsed at ss 125 C (hold loop gain about 1.2), then toggled in bursts at 3.5 GHz and glitched at
+  2 GHz. Fixes: 3.6 kOhm and 100 uA with 14-fin pairs (gain about 2), 20-fin clock pairs, hold gates 50 mV above the
+  track gates.
+- The c2c had no operating point at ff -40 C, then at ss -40 C with EN low. Cause: keeper loops of a static enable
+  flop, then a cross-coupled pair between the clock phases. Fix: a dynamic enable flop, and the pair removed.
+- The TSPC divider's DC operating point does not converge (dynamic nodes have no DC path). Fix: its bench starts
+  with `uic`; the loop deck starts from initial conditions.
+- A TSPC output that stays high dipped to 0.43 V at each CK edge. Cause: the output stage's clocked NMOS turned on
+  while the internal node was still falling, plus charge sharing. Fix: a stronger clocked pull-down in the middle
+  stage and rvt devices in the output stage (dip to 0.56 V).
+
+## Bias and filter
+
+- The VMID follower had 1.47 kOhm at an 80 uA tail. Fix: more input fins and a 150 uA tail (970 Ohm at ss).
+- Start-up took 43 ns of the 50 ns budget at ss. Fix: later start-up release and a smaller compensation capacitor
+  (16 ns).
+- lvt preset gates took 93 ns to settle VCTRL. Fix: larger rvt gates, the C1 node's PMOS at l=80n for leakage
+  (0.79 nA at ss).
+- Preset settling at ss is 40.8 ns against the 40 ns plan budget (VCTRL started above the supply after the ramp).
+  Open; the 130 ns figure of design-review R1 holds with 0.2 mV.
+
+## Closed loop
+
+- First swap (transistor PFD, pump and filter into the behavioural loop): the loop slipped cycles, with 1.9 ns of
+  phase error. Cause: REF's first edge came 39 ps into the run, before the detector had settled, and the FB edges
+  before it set DN for whole cycles. Fix: the loop deck holds HOLD high and releases it on REF's falling edge before
+  the first compared edge, as the sequencer does; the swap then locked (`lock_pe_ps` 20.4 after 60 cycles, as the
+  behavioural loop).

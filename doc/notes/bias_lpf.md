@@ -1,0 +1,126 @@
+# Bias block and loop filter (`spice/bias.sp`, `spice/lpf.sp`)
+
+## Bias
+
+The reference is V/R with V = VDD/2. A divider of two equal resistors (200 kOhm each, 1.75 uA) gives VREF, so
+its ratio holds over the resistor spread. An amplifier (NMOS SLVT pair, PMOS mirror) forces VREF across
+Rref = 68 kOhm through a PMOS (`nref`, nfin 1), so Iref = VDD/(2 R). Every current of the block is a copy of the
+gate PG of that PMOS:
+
+| output | how | nominal at tt |
+|---|---|---|
+| VBN_VCO, VBN_DIV, VBN_C2C | PMOS nfin 4 into a diode `nmos_lvt l=40n nfin=2` | 20 uA each (19.5 measured) |
+| IREF | `nmos_lvt l=40n nfin=2` drain, gate on the internal 5 uA diode (nfin 1) | 10 uA sunk |
+| VMID | 5-transistor follower of VREF, 150 uA tail, 1 pF load capacitor | VDD/2, < 1 kOhm |
+
+The currents therefore scale as VDD/R, not as 1/R alone: I*R follows VDD (+-5%) and holds over the resistor
+spread. Rref is 68 kOhm rather than 70 kOhm because the output PMOS copies run at a lower source-drain
+voltage (VDD - VBN, about 0.27 V) than `nref` (0.35 V) and lose about 5%.
+
+The amplifier and the follower take their tails from the internal diode VBI, so the loop is self-biased. The
+start-up inverter (weak `pmos_rvt` pull-up, `nmos_lvt` pull-down, input VBI) drives an NMOS that pulls PG low
+until VBI passes about 0.3 V. Ccomp (0.15 pF from PG to VDD) sets the core loop's dominant pole and keeps the
+mirror currents steady against fast supply steps. EN low pulls PG to VDD, clamps the diodes to VSS and
+disables the start-up; VMID then floats.
+
+A small `nmos_rvt` (nfin 8) from VMID to VSS, driven by the follower's mirror node, adds sink current when VMID
+is pulled up (preset of C1 from the power-up state). It idles near 9 uA (power rose 6 uW at tt) and, as an
+imbalance of the follower, sets VMID 5.5 to 8.9 mV below VDD/2.
+
+## Loop filter
+
+R1 = 10 kOhm in series with C1 = 13 pF, and C2 = 0.65 pF, all from VCTRL to VDD, with the corner's scales.
+Two transmission gates connect VMID to VCTRL and to the R1-C1 node (C1N). They are RVT: at mid-rail and
+125 C the RVT on/off current ratio is about three times that of LVT (gm/ID tables, l = 40n, 0.33 V against
+0.01 V). The VCTRL gate is large (NMOS 64, PMOS 48 fins) so that VCTRL is held within 5 mV of VMID while C1N is
+still settling through R1. The PMOS of the C1N gate is l = 80n (32 fins) because the PMOS half carries most of
+the off current; a DC check at ss showed 0.41 nA for a `pmos_rvt l=40n nfin=48` at 0.2 V and 0.22 nA at l=80n,
+and 0.11 nA for the NMOS at either length.
+
+## Benches
+
+`benches/bias_tb.sp`: VDD ramp 0 to VDD in 10 ns with EN following, EN low from 300 to 400 ns. `up_ns` is the
+last time after the ramp's end that any of VBN_*, VMID or the IREF current is outside 1% of its mean over
+200-290 ns; `en_up_ns` is the same after EN rises at 400 ns. IREF feeds a stand-in diode PMOS (nfin 8) on its
+own supply, so `power_uw` is the block alone. `ivbn_ua` is a copy of VBN_VCO at the diode's own drain voltage
+(the diode current); `ivbn_035_ua` is a copy at 0.35 V. `vmid_rout_ohm` is |V/I| of VMID for an AC current at
+1 MHz and 10 MHz.
+
+`benches/preset_tb.sp`: bias, lpf, PFD and pump from a 10 ns supply ramp; HOLD high from the ramp, TRIM = 31,
+REF at 250 MHz and FB at 280 MHz (ignored while held); PRESET rises at 12 ns through 1 kOhm and two inverters.
+A 0.3 pF capacitor from VCTRL to VDD stands in for the varactors. The filter starts from what the ramp gives
+(VCTRL and C1N at VDD). `vctrl_err_fulltrim_mv` is the largest |VCTRL - VMID| from 130 to 300 ns with the
+pump held at full trim. Leakage is a DC operating point of two more filter copies, PRESET low, VCTRL forced
+0.2 V above and below VDD/2 (a bench divider).
+
+## Results
+
+Schematic, with the files as committed; `python3 tools/spicerun.py BENCH --corner C` at each corner's own
+temperature and supply (tt 25 C 0.70 V, ss 125 C 0.665 V, ff -40 C 0.735 V).
+
+`benches/bias_tb.sp`:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| up_ns (after the ramp) | 7.4 | 15.9 | 2.6 |
+| en_up_ns | 6.9 | 17.3 | 4.6 |
+| vbn_vco = vbn_div = vbn_c2c (V) | 0.4319 | 0.4316 | 0.4254 |
+| ivbn_ua (diode current) | 19.48 | 15.16 | 24.76 |
+| iref_ua | 10.17 | 8.20 | 12.76 |
+| iref_pin_v | 0.392 | 0.399 | 0.403 |
+| vmid (V) / vmid_err_mv from VDD/2 | 0.3443 / -5.7 | 0.3236 / -8.9 | 0.3620 / -5.5 |
+| vmid_rout_ohm (1 MHz) | 580 | 880 | 382 |
+| power_uw | 148 | 113 | 201 |
+| run_s | 56.8 | 53.9 | 50.4 |
+
+Scaling: ivbn_ua x rscale / VDD = 27.8 (tt), 26.2 (ss), 28.6 (ff) uA/V; iref_ua x rscale / VDD = 14.5, 14.2,
+14.8. The spread left over is the PMOS copies' source-drain voltage at 0.665 V.
+
+`benches/preset_tb.sp` (bias, lpf, pfd, cp; HOLD high, TRIM 31):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| VCTRL / C1N when PRESET rises (V) | 0.637 / 0.638 | 0.736 / 0.745 | 0.602 / 0.603 |
+| vctrl_err_130ns_mv | 0.008 | 0.20 | 0.00002 |
+| c1node_err_130ns_mv | 0.105 | 2.48 | 0.0003 |
+| preset_settle_ns (VCTRL to 5 mV) | 18.5 | 40.8 | 7.6 |
+| c1node_settle_ns | 60.7 | 101.9 | 34.0 |
+| vctrl_err_fulltrim_mv (130-300 ns) | 0.008 | 0.20 | 0.0001 |
+| leak_na (worst side) | 0.385 | 0.794 | 0.582 |
+| run_s | 221 | 225 | 216 |
+
+Earlier sizings, same bench with a 10 ps step and VMID-referred leakage copies: LVT gates (2 and 8 fins) at
+tt gave 93 ns and 27 pA; RVT 48/48 fins at ss gave 33 ns and 0.99 nA.
+
+## Failures
+
+- The first bias runs used `sum()` in the .control section; ngspice has no such function. Means are now
+  `meas avg`, and the "last time outside 1%" uses vector comparisons, so no measure can fail and keep an old
+  value.
+- VMID follower at 80 uA tail: 1475 Ohm at tt. Cause: gm/ID of the pair about 17 at 2 uA a fin. Fix: more fins
+  at lower density and a 150 uA tail; 970 Ohm at ss.
+- Start-up at ss took 43 ns of the 50 ns budget. Cause: the start-up released at VBI 0.27 V and the amplifier
+  then slewed PG with 4 uA into 0.33 pF. Fix: start-up releases later (pull-down nfin 2 to 1), Ccomp 0.3 pF to
+  0.15 pF: 16 ns.
+- Preset gates of LVT, 2 and 8 fins: VCTRL took 93 ns to 5 mV at tt. Cause: gate resistance at mid-rail in
+  series with C1, and VCTRL follows C1N through R1. Fix: larger gates on VCTRL.
+- RVT gates of 48 fins on both nodes met 33 ns at ss but leaked 0.99 nA. Cause: the PMOS half at l = 40n.
+  Fix: C1N gate PMOS 32 fins at l = 80n, NMOS 64 fins: 0.81 nA, 39 ns at ss.
+- The preset bench stopped at ff with "timestep too small" at 16.155 ns for a 10 ps step, with or without the
+  PFD edges and the leakage copies. A 5 ps step runs. The leakage copies had followed VMID, which the preset
+  pulls up, and drove C1N of a copy above VDD; they now follow a bench divider.
+
+## Open
+
+- ss misses the 40 ns preset budget by 0.8 ns (40.8 ns). In this run VCTRL started at 0.736 V, above the
+  0.665 V supply, before PRESET rose; an earlier ss run started at 0.659 V and settled in 38.7 ns. What lifts
+  VCTRL during the ramp (the pump's start-up with HOLD rising through two inverters is the likely path) was
+  not traced.
+- The follower cannot sink the C1 preset charge at its tail current: VMID is pulled toward C1N for tens of ns
+  after PRESET rises (0.63 V at ff, 13 ns in). R1's figures are taken against the VMID node and pass at 130 ns,
+  but VMID itself must be back at VDD/2 by the first count window; that is not printed yet.
+- The sink boost offsets VMID 5.5-8.9 mV below VDD/2. A class-AB output would remove both points.
+- Bias currents scale as VDD/R (not 1/R alone), about 20% down at ss and 24% up at ff; consumers must hold
+  their swing over that. Power at ff is 201 uW.
+- The preset bench needs a 5 ps step (3.7 min a corner). Temperature crossings and the mismatch run were not
+  done. The varactor load on VCTRL is a 0.3 pF stand-in.
