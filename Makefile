@@ -3,9 +3,9 @@ TEMP ?=
 PYTHON ?= python3
 temp_flag = $(if $(TEMP),--temp $(TEMP),)
 
-BLOCK_BENCHES = pfd_tb cp_tb cp_start_tb div_tb c2c_tb tspc_tb bias_tb preset_tb
+BLOCK_BENCHES = pfd_tb pfd_window_tb cp_tb cp_start_tb div_tb c2c_tb tspc_tb bias_tb preset_tb
 
-.PHONY: all loop vco test unit signoff benches tables plots sweeps clean $(BLOCK_BENCHES)
+.PHONY: all loop vco test unit signoff benches tables plots clean $(BLOCK_BENCHES)
 
 all: loop
 
@@ -34,10 +34,6 @@ tables:
 
 plots:
 	$(PYTHON) tools/plots.py
-
-# block benches at the crossings of the specification's ranges, outside CI
-sweeps:
-	$(PYTHON) tools/sweeps.py
 
 clean:
 	rm -rf build

@@ -26,13 +26,14 @@ FREF = 250e6
 RATIO = 14
 TRIM = 15
 C1, C2 = 13e-12, 0.65e-12
-SETTLE_CYCLES = 100
+SETTLE_CYCLES = 50
 LOCK_CYCLES = 20
 COUNT_CYCLES = 10
 SIGN_RESOLUTION = 1e-12
 PHASE_ERROR = 200e-12
-START = 6e-9
-PRERUN = 12e-9
+LOCK_LIMIT = 20e-12
+START = 30e-9
+PRERUN = 36e-9
 
 
 def netlist(behavioural):
@@ -60,8 +61,9 @@ xbias vdd vbn_vco vbn_div vbn_c2c iref vmid vdd 0 bias
 riref iref vdd 30k
 xvco vctrl vbn_vco b0 b1 b2 b3 b4 outp outn vdd 0 vco
 xdiv2 outp outn d2p d2n vbn_div vdd 0 div2
-xc2c outp outn 0 co cob vbn_c2c vdd 0 c2c
-.ic v(outp)={{vdd}} v(outn)={{vdd-0.25}}
+xc2c outp outn vdd co cob vbn_c2c vdd 0 c2c
+cco co 0 10f
+.ic v(outp)={{vdd}} v(outn)={{vdd-0.25}} v(d2p)={{vdd}} v(d2n)={{vdd-0.3}}
 .tran 1p {(cycles + 8) / 1.8:.2f}n 0 1p
 .control
 run
@@ -80,17 +82,21 @@ class Loop:
         self.folder, self.corner, self.temp, self.vdd = folder, corner, temp, vdd
         self.behavioural = behavioural
         self.runs = 0
+        self.known = {}
 
     def frequency(self, band, vctrl, cycles=10):
         if "vco" in self.behavioural:
             return self.fvmid + self.kvco * (vctrl - self.vdd / 2)
+        if (band, vctrl) in self.known:
+            return self.known[band, vctrl]
         self.runs += 1
         log = spicerun.run(oscillator_deck(band, vctrl, cycles), self.folder, f"osc{self.runs}")
         match = re.search(r"^period = (\S+) (\S+)", log, re.M)
         if not match:
             raise spicerun.RunError(f"oscillator run {self.runs}: no period measured")
         t2, t1 = float(match[1]), float(match[2])
-        return cycles / (t2 - t1)
+        self.known[band, vctrl] = cycles / (t2 - t1)
+        return self.known[band, vctrl]
 
     def search(self, target):
         """The logic's search: the lowest-frequency band at or above the target at VMID (bank bits slow it)."""
@@ -195,7 +201,10 @@ def main():
     spur = measure.spur_dbc(t, wave["clkout"], window_start, FREF, RATIO, LOCK_CYCLES)
     power = measure.mean_power(t, wave["idd"], vdd, window_start, window_start + LOCK_CYCLES / FREF)
 
+    outside = np.nonzero(np.abs(errors[ref_edges > first - 0.5 / FREF]) > LOCK_LIMIT)[0]
+    settle = int(outside[-1] + 1) if outside.size else 0
     print(f"band = {band}")
+    print(f"settle_cycles = {settle}")
     print(f"vpre_v = {vpre:.4f}")
     print(f"kvco_ghz_v = {kvco / 1e9:.3f}")
     print(f"lock_pe_ps = {lock_pe * 1e12:.2f}")

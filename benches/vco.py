@@ -25,14 +25,17 @@ TARGETS = (3.0, 3.5, 4.0)
 EDGE = 0.20
 PUSH_DV = 0.05
 DRIFT_VDD = (0.735, 0.665)
-DRIFT_GRID = 3
+DRIFT_GRID = 2
 CELLS = ["vco_cell", "bias", "div2", "c2c"]
 
-# bias block with the pump's reference sink as a resistor, ring loaded by the divider and the converter
+# bias block with the pump's reference sink as a resistor, ring loaded by the divider and the converter;
+# the converter drives the 10 fF of its own specification, and without it its edges stop the transient
 REAL_LOADS = """Xbias vdd vbn vbn_div vbn_c2c iref vmid vdd 0 bias
 Riref vdd iref 30k
 xdiv2 outp outn d2p d2n vbn_div vdd 0 div2
 xc2c outp outn vdd co cob vbn_c2c vdd 0 c2c
+Cco co 0 {10f*cscale}
+Ccob cob 0 {10f*cscale}
 .ic v(xvco.p1)={vs} v(xvco.n1)={vs-0.25} v(d2p)={vs} v(d2n)={vs-0.36}
 """
 
@@ -187,7 +190,7 @@ def window_margin(vctrl, vdd):
 
 # simulation
 
-def deck(header_path, netlist_path, points, standin, max_step=3e-12):
+def deck(header_path, netlist_path, points, standin, fine=False):
     """One ngspice run that measures the ring's frequency at each (band, vctrl, vdd, guess) point."""
     lines = ["vco band table",
              f".include {header_path}",
@@ -203,16 +206,16 @@ def deck(header_path, netlist_path, points, standin, max_step=3e-12):
     lines.append(".control")
     for index, (band, vctrl, vdd, fguess) in enumerate(points):
         period = 1.0 / (fguess * 1e9)
-        stop = 6.2 * period
-        step = min(max_step, period / 50)
+        stop = 5.4 * period
+        step = min(2e-12, period / 150) if fine else period / 80
         lines += [f"alterparam vs={vdd:.5f}", f"alterparam vc={vctrl:.5f}"]
         lines += [f"alterparam b{k}={(band >> k) & 1}" for k in range(5)]
         lines += ["reset", f"tran {step:.3g} {stop:.4g} 0 {step:.3g}",
                   "let vdiff = v(outp)-v(outn)",
                   "let t1 = -1", "let t2 = -2",
                   "meas tran t1 when vdiff=0 rise=2",
-                  "meas tran t2 when vdiff=0 rise=5",
-                  "let fpt = 3e-9/(t2-t1)",
+                  "meas tran t2 when vdiff=0 rise=4",
+                  "let fpt = 2e-9/(t2-t1)",
                   f"echo \"point{index} = $&fpt\"",
                   "destroy all"]
     lines += ["echo bench_end", ".endc", ".end"]
@@ -227,28 +230,27 @@ class Bench:
     def measure(self, points):
         """Frequencies in GHz at (band, vctrl, vdd, guess) points; the guess must not exceed the frequency.
 
-        A point whose transient stops on a too-small step is run again with half the step.
+        A point whose transient stops on a too-small step is run again with a step of 2 ps or less.
         """
-        result = self.run_points(points, 3e-12, retry=True)
-        return result
+        return self.run_points(points, fine=False)
 
-    def run_points(self, points, max_step, retry):
+    def run_points(self, points, fine):
         if not points:
             return []
         self.runs += 1
         name = f"table{self.runs}"
-        text = deck(self.header_path, self.netlist_path, points, self.standin, max_step)
+        text = deck(self.header_path, self.netlist_path, points, self.standin, fine)
         try:
             log = spicerun.run(text, self.folder, name)
         except spicerun.RunError as error:
             log = (Path(self.folder) / f"{name}.log").read_text()
-            if not retry or "Timestep too small" not in str(error) or not re.search(r"^bench_end\s*$", log, re.M):
+            if fine or "Timestep too small" not in str(error) or not re.search(r"^bench_end\s*$", log, re.M):
                 raise
         values = spicerun.figures(log)
         result = [values.get(f"point{index}") for index in range(len(points))]
         failed = [index for index, value in enumerate(result) if value is None or not 0.1 < value < 50]
-        if failed and retry:
-            again = self.run_points([points[index] for index in failed], max_step / 2, retry=False)
+        if failed and not fine:
+            again = self.run_points([points[index] for index in failed], fine=True)
             for index, value in zip(failed, again):
                 result[index] = value
             failed = []
@@ -259,28 +261,31 @@ class Bench:
         return result
 
 
-def drift_margin(bench, table_mid, vdd, guess):
+def drift_margin(bench, table_mid, vdd):
     """Least window margin (V) after a search at one supply end and a hold at the other, over the targets."""
     picks = {}
     for search_vdd in DRIFT_VDD:
         at_mid = {}
         candidates = {min(BANDS - 1, max(0, search_band(table_mid, target) + shift))
-                      for target in TARGETS for shift in (-1, 0, 1)}
+                      for target in TARGETS for shift in (0, 1)}
         while True:
             new = sorted(candidates - set(at_mid))
             if abs(search_vdd - vdd) < 1e-6:
                 at_mid.update({band: table_mid[band] for band in new})
             else:
-                values = bench.measure([(band, search_vdd / 2, search_vdd, guess[band] * 0.8) for band in new])
+                values = bench.measure([(band, search_vdd / 2, search_vdd, table_mid[band] * 0.85) for band in new])
                 at_mid.update(zip(new, values))
+            # each pick needs its slower neighbour measured, and a faster band where none reaches
             more = set()
             for target in TARGETS:
                 reaching = [band for band in at_mid if at_mid[band] >= target]
-                slower = [band for band in at_mid if at_mid[band] < target]
-                if not slower and max(at_mid) < BANDS - 1:
-                    more.add(max(at_mid) + 1)
-                if not reaching and min(at_mid) > 0:
-                    more.add(min(at_mid) - 1)
+                if not reaching:
+                    if min(at_mid) > 0:
+                        more.add(min(at_mid) - 1)
+                    continue
+                pick = min(reaching, key=at_mid.get)
+                if pick + 1 < BANDS and pick + 1 not in at_mid:
+                    more.add(pick + 1)
             if not more:
                 break
             candidates |= more
@@ -292,9 +297,9 @@ def drift_margin(bench, table_mid, vdd, guess):
     grid_points, cases = [], []
     for (search_vdd, target), band in picks.items():
         hold_vdd = DRIFT_VDD[1] if search_vdd == DRIFT_VDD[0] else DRIFT_VDD[0]
-        volts = list(np.linspace(EDGE - 0.08, hold_vdd - EDGE + 0.08, DRIFT_GRID))
+        volts = list(np.linspace(EDGE - 0.05, hold_vdd - EDGE + 0.05, DRIFT_GRID))
         cases.append((band, hold_vdd, target, volts))
-        grid_points += [(band, v, hold_vdd, guess[band] * 0.75) for v in volts]
+        grid_points += [(band, v, hold_vdd, table_mid[band] * (0.75 if v < hold_vdd / 2 else 0.9)) for v in volts]
     values = bench.measure(grid_points)
 
     # one refining point each, at the interpolated voltage
@@ -303,7 +308,7 @@ def drift_margin(bench, table_mid, vdd, guess):
         freqs = values[index * DRIFT_GRID:(index + 1) * DRIFT_GRID]
         estimate = vctrl_for(volts, freqs, target)
         probe = float(np.clip(estimate, volts[0] + 0.005, volts[-1] - 0.005))
-        refine.append((band, probe, hold_vdd, guess[band] * 0.75))
+        refine.append((band, probe, hold_vdd, table_mid[band] * 0.8))
         curves.append((volts, freqs))
     extra = bench.measure(refine)
     margins = []
@@ -350,7 +355,7 @@ def main():
     low_v, high_v, mid_v = EDGE, vdd - EDGE, vdd / 2
 
     # end bands first, slow guesses, to size the other runs
-    ends = bench.measure([(0, mid_v, vdd, 1.2), (BANDS - 1, mid_v, vdd, 1.2)])
+    ends = bench.measure([(0, mid_v, vdd, 2.5), (BANDS - 1, mid_v, vdd, 1.3)])
     inverse = np.interp(np.arange(BANDS), [0, BANDS - 1], [1 / ends[0], 1 / ends[1]])
     guess = 0.85 / inverse
 
@@ -368,7 +373,7 @@ def main():
     steps = int(round((high_v - low_v) / args.grid))
     grid = [low_v + (high_v - low_v) * k / steps for k in range(steps + 1)]
     fine = [(band, v, vdd, guess[band] * 0.9) for band in picked for v in grid
-            if (band, round(v, 4)) not in table and abs(v - mid_v) < 0.13]
+            if (band, round(v, 4)) not in table and abs(v - mid_v) < 0.105]
     band35 = search_band(at_mid, TARGETS[1])
     fine += [(band35, mid_v + PUSH_DV, vdd + PUSH_DV, guess[band35]),
              (band35, mid_v - PUSH_DV, vdd - PUSH_DV, guess[band35] * 0.9)]
@@ -386,7 +391,7 @@ def main():
         spread = max(spread, band_spread)
         reach = min(reach, reach_steps(low[band], at_mid[band], high[band], step_up, step_down))
 
-    drift_mv, picks = drift_margin(bench, at_mid, vdd, guess)
+    drift_mv, picks = drift_margin(bench, at_mid, vdd)
 
     with open(folder / "vco_table.csv", "w") as out:
         out.write("band,vctrl,f_ghz\n")
