@@ -15,8 +15,18 @@ design notes keep the longer account and the figures of each run.
   stays.
 - Bands came out of order. Cause: a text edit meant for the tune slices also changed two bank capacitors that shared
   their names. Fix: bank and slice elements renamed apart.
-- The band-overlap row failed at ss 125 C (-4.0%). Cause: the slices switch below the control window there, so the
-  two fastest bands leave a gap. Open at the first cut; see the pending list.
+- The band-overlap row failed at ss 125 C (-4.0%). Cause: most of the slice capacitance sat in an rvt slice whose
+  step lies below the window's low end there, so the two fastest bands left a gap. Fix: six slices with steps spread
+  evenly over VDD - VCTRL = 0.21 to 0.50 V, placed from `.ac` runs of one slice at three corners (75.4% at ss 125 C).
+- With 3 fF slices the reach at ss 125 C was 1.02 to 1.23 steps. Cause: above VMID the slope fell to half as the slvt
+  and lvt slices switched near the top of the window when hot. Fix: the first two slices at 4.5 fF (1.49 steps;
+  still short of 1.5 on the upward side, open).
+- Pushing read 1.0 to 1.8 GHz/V once the bench used the bias block instead of a fixed-current stand-in (569 MHz/V
+  at ss 125 C with the stand-in). Cause: the bias block's reference is VDD/2 across a resistor, so the tails follow
+  VDD, and the ring's frequency follows its tail current. Open: the tail reference must not follow VDD, or the stage
+  needs more gain so that its delay rests on R and C.
+- The c2c converter's 1 ps edges into no load stopped nearly every oscillator transient at ff -40 C. Fix: the bench
+  carries the converter's specified 10 fF load.
 
 ## Charge pump
 
@@ -76,3 +86,14 @@ design notes keep the longer account and the figures of each run.
   before it set DN for whole cycles. Fix: the loop deck holds HOLD high and releases it on REF's falling edge before
   the first compared edge, as the sequencer does; the swap then locked (`lock_pe_ps` 20.4 after 60 cycles, as the
   behavioural loop).
+- Second and third swaps (all blocks but the oscillator, then every block): the loop held lock. The whole-transistor
+  loop at typical settled within 20 ps in 20 cycles (`lock_pe_ps` 2.3, 80 cycles, 30 minutes of run time).
+- At ff -40 C the whole loop has no DC operating point (gmin and source stepping fail; a 1e12 ohm shunt on every
+  node did not help). Cause: the dividers' dynamic nodes have no DC path. Fix: the loop deck starts from initial
+  conditions (`uic`) with HOLD on, as after power-up, and the first compared edge comes after 30 ns.
+- The first `uic` run at ss lost lock (VCTRL rose to 0.55 V, 1.8 ns of phase error). Cause: the supply node started
+  at 0 V, so the filter capacitors, returned to VDD, started with no charge and VCTRL began at vpre + VDD. Fix: an
+  initial condition on the supply node too; VCTRL then starts within 4 mV of its preset.
+- The oscillator points of the loop bench's band search read a lock voltage 4 to 7 mV off the loop's. Cause: in that
+  deck the ÷2 sat at its metastable point and the output converter was disabled, unlike in the loop. Fix: the same
+  kick and enable as in the loop, with the converter's 10 fF load.
