@@ -18,7 +18,10 @@ simulation that shows it, on the schematic. The first round's findings (R1 to R1
        move. The oscillator runs on VDD - VCTRL, so a 70 mV supply drift after a search at 0.735 V asks VCTRL to
        leave the pump's window when the search ended one band step fast. LOL starts no new search.
      - high
-     - S1_FIX
+     - The oscillator's reach is sized for one band step plus the full supply drift: VCTRL stays inside the
+       window after a search at either supply end, with 87.5 mV to spare at worst over the six oscillator points.
+       Drift in temperature after the search is left to a model case (lock at one extreme, move to the other
+       without a new search), which waits for the model.
      - oscillator bench figure ``drift_margin_mv`` (search at one supply end, hold at the other, each target),
        held by the project's own row ``drift_reach``
    * - S2 PERR can't see a feedback edge that leads the reference

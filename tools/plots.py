@@ -37,7 +37,12 @@ def tuning(table, name):
 def lock(folder, name):
     phase = np.genfromtxt(folder / "phase_error.csv", delimiter=",", names=True)
     wave = np.loadtxt(folder / "loop.txt")
+    preset = dict(line.split()[1].split("=") for line in (folder / "preset.spice").read_text().split("\n") if line)
+    release = float(preset["thold"]) * 1e9
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
+    for axes in (top, bottom):
+        axes.axvspan(0, release, color="0.9")
+    top.text(release / 2, 215, "HOLD on", ha="center", fontsize=8)
     top.plot(phase["ref_edge_s"] * 1e9, phase["fb_minus_ref_s"] * 1e12, ".-", ms=3, lw=0.8)
     top.axhline(20, color="grey", lw=0.5, ls="--")
     top.axhline(-20, color="grey", lw=0.5, ls="--")

@@ -25,7 +25,43 @@ do, and supply ripple does not reach the tuning element. The CML tails reject th
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no block is drawn), with the run that made it. The oscillator's figures
+come from its bench, `benches/vco.py`, one run at each point; the loop's from the loop bench, `benches/loop.py`, one
+run at each corner with every analog block as transistors (band search on the oscillator, then the closed loop from
+the found band, mid-scale trim 15, VCTRL at the oscillator's lock voltage and 200 ps of phase error, 50 reference
+cycles). The model's rows wait for the loop model and stand on the pending list.
+
+| row (specification's limit) | tt -40 C | tt 125 C | ss -40 C | ss 125 C | ff -40 C | ff 125 C |
+|---|---|---|---|---|---|---|
+| lowest band frequency, GHz (<= 3.0) | 2.125 | 2.014 | 1.692 | 1.581 | 2.770 | 2.649 |
+| highest band frequency, GHz (>= 4.0) | 6.075 | 5.751 | 4.802 | 4.545 | 7.837 | 7.408 |
+| least band overlap, % (>= 10) | 79.1 | 79.7 | 72.5 | 75.4 | 82.5 | 81.5 |
+| lock voltage margin after a full supply drift, mV (>= 0, own row) | 100.4 | 94.1 | 87.5 | 87.8 | 99.8 | 96.5 |
+| Kvco at VMID in the 3.5 GHz band, GHz/V | 2.45 | 2.31 | 2.89 | 2.60 | 2.14 | 1.83 |
+| Kvco spread over VMID +- one band step, % (plan 20) | 2.5 | 8.7 | 24.3 | 21.8 | 19.9 | 11.4 |
+| reach from VMID, band steps (plan 1.5) | 2.32 | 2.09 | 1.10 | 1.49 | 3.08 | 2.16 |
+| pushing, MHz/V (plan 100) | 1285 | 1557 | 1761 | 1785 | 995 | 1397 |
+| oscillator bench run time, s | 479 | 448 | 482 | 361 | 434 | 401 |
+
+| row (specification's limit) | tt 25 C | ss 125 C | ff -40 C |
+|---|---|---|---|
+| phase error over the last 20 cycles, ps (<= 20) | 6.9 | 30.9 (miss) | 11.9 |
+| oscillator cycles a reference cycle minus N (0) | 0 | 0 | 0 |
+| cycles with pump charge of the wrong sign (0) | 0 | 0 | 0 |
+| reference spur, dBc (<= -35) | -71.1 | -56.7 | -64.9 |
+| supply power in lock, mW (<= 12 at tt) | 1.86 | 1.37 | 2.50 |
+| cycles to settle within 20 ps | 11 | 49 | 10 |
+| loop bench run time, s (of it the closed loop) | 1018 (736) | 1018 (724) | 1050 (770) |
+
+The loop misses 20 ps at ss because the preset control voltage, from the bench's oscillator points, lies 8 mV below
+the loop's own lock value there, and 50 cycles end on the slow tail of that frequency error (19 ps at the run's last
+edge). Pushing is ten times the plan: the bias block's reference follows VDD, and with it the oscillator's tails.
+Both stand on the pending list with the other open items.
+
+![tuning curves at typical](doc/plots/tuning_tt.png)
+![lock transient at typical](doc/plots/lock_tt.png)
+
+The plots are made by `tools/plots.py` (`make plots`) from the oscillator bench and the loop bench at tt 25 C.
 
 ## Use
 

@@ -95,5 +95,7 @@ design notes keep the longer account and the figures of each run.
   at 0 V, so the filter capacitors, returned to VDD, started with no charge and VCTRL began at vpre + VDD. Fix: an
   initial condition on the supply node too; VCTRL then starts within 4 mV of its preset.
 - The oscillator points of the loop bench's band search read a lock voltage 4 to 7 mV off the loop's. Cause: in that
-  deck the ÷2 sat at its metastable point and the output converter was disabled, unlike in the loop. Fix: the same
-  kick and enable as in the loop, with the converter's 10 fF load.
+  deck the ÷2 sat at its metastable point and the output converter was disabled, unlike in the loop. The same kick,
+  enable and 10 fF load were given to that deck, but the gap stayed (3.3 mV at tt, 8 mV at ss), so its cause is
+  still open. At ss the loop bench ends on the slow tail of that frequency error: `lock_pe_ps` 30.9 after 50 cycles
+  against 20 (pending).
