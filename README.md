@@ -25,9 +25,10 @@ do, and supply ripple does not reach the tuning element. The CML tails reject th
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn), with the run that made it. The oscillator's figures
-come from its bench, `benches/vco.py`, one run at each point; the loop's from the loop bench, `benches/loop.py`, one
-run at each corner with every analog block as transistors (band search on the oscillator, then the closed loop from
+Every figure below is from the schematic (no block is drawn) and from one `signoff run signoff/pll.toml` on a clean
+clone (the CI run of this version; separate runs of the same benches gave the same figures). The oscillator's
+figures come from its bench, `benches/vco.py`, one run at each point; the loop's from the loop bench,
+`benches/loop.py`, one run at each corner with every analog block as transistors (band search on the oscillator, then the closed loop from
 the found band, mid-scale trim 15, VCTRL at the oscillator's lock voltage and 200 ps of phase error, 50 reference
 cycles). The model's rows wait for the loop model and stand on the pending list.
 
@@ -41,7 +42,7 @@ cycles). The model's rows wait for the loop model and stand on the pending list.
 | Kvco spread over VMID +- one band step, % (plan 20) | 2.5 | 8.7 | 24.3 | 21.8 | 19.9 | 11.4 |
 | reach from VMID, band steps (plan 1.5) | 2.32 | 2.09 | 1.10 | 1.49 | 3.08 | 2.16 |
 | pushing, MHz/V (plan 100) | 1285 | 1557 | 1761 | 1785 | 995 | 1397 |
-| oscillator bench run time, s | 479 | 448 | 482 | 361 | 434 | 401 |
+| oscillator bench run time, s | 326 | 276 | 306 | 229 | 291 | 274 |
 
 | row (specification's limit) | tt 25 C | ss 125 C | ff -40 C |
 |---|---|---|---|
@@ -51,7 +52,7 @@ cycles). The model's rows wait for the loop model and stand on the pending list.
 | reference spur, dBc (<= -35) | -71.1 | -56.7 | -64.9 |
 | supply power in lock, mW (<= 12 at tt) | 1.86 | 1.37 | 2.50 |
 | cycles to settle within 20 ps | 11 | 49 | 10 |
-| loop bench run time, s (of it the closed loop) | 1018 (736) | 1018 (724) | 1050 (770) |
+| loop bench run time, s (of it the closed loop) | 1041 (755) | 1043 (746) | 1070 (783) |
 
 The loop misses 20 ps at ss because the preset control voltage, from the bench's oscillator points, lies 8 mV below
 the loop's own lock value there, and 50 cycles end on the slow tail of that frequency error (19 ps at the run's last
