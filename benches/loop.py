@@ -32,6 +32,7 @@ COUNT_CYCLES = 10
 SIGN_RESOLUTION = 1e-12
 PHASE_ERROR = 200e-12
 LOCK_LIMIT = 20e-12
+SETTLED_CYCLES = 130
 START = 30e-9
 PRERUN = 36e-9
 
@@ -46,8 +47,9 @@ def netlist(behavioural):
     return "\n".join(parts) + "\n"
 
 
-def oscillator_deck(band, vctrl, cycles):
-    """The ring with its bias and its two loads, free running at a fixed control voltage."""
+def oscillator_deck(band, vctrl, cycles, skip, stop_ns):
+    """The ring with its bias and its two loads, free running at a fixed control voltage; the period is taken
+    over `cycles` rising crossings after the first `skip`."""
     bits = "\n".join(f"vb{k} b{k} 0 {{vdd*{(band >> k) & 1}}}" for k in range(5))
     return f"""* oscillator point
 .include header.spice
@@ -64,12 +66,12 @@ xdiv2 outp outn d2p d2n vbn_div vdd 0 div2
 xc2c outp outn vdd co cob vbn_c2c vdd 0 c2c
 cco co 0 10f
 .ic v(outp)={{vdd}} v(outn)={{vdd-0.25}} v(d2p)={{vdd}} v(d2n)={{vdd-0.3}}
-.tran 1p {(cycles + 8) / 1.8:.2f}n 0 1p
+.tran 1p {stop_ns:.2f}n 0 1p
 .control
 run
 let osc = v(outp) - v(outn)
-meas tran t1 when osc=0 rise=6
-meas tran t2 when osc=0 rise={6 + cycles}
+meas tran t1 when osc=0 rise={skip}
+meas tran t2 when osc=0 rise={skip + cycles}
 echo "period = $&t2 $&t1"
 echo bench_end
 .endc
@@ -84,19 +86,23 @@ class Loop:
         self.runs = 0
         self.known = {}
 
-    def frequency(self, band, vctrl, cycles=10):
+    def frequency(self, band, vctrl, cycles=10, settled=False):
+        """Short runs serve the search; a settled run skips the first SETTLED_CYCLES, because the ring's loads
+        take tens of nanoseconds to reach their operating point (0.5% slower at ss than after 6 cycles)."""
         if "vco" in self.behavioural:
             return self.fvmid + self.kvco * (vctrl - self.vdd / 2)
-        if (band, vctrl) in self.known:
-            return self.known[band, vctrl]
+        if (band, vctrl, settled) in self.known:
+            return self.known[band, vctrl, settled]
         self.runs += 1
-        log = spicerun.run(oscillator_deck(band, vctrl, cycles), self.folder, f"osc{self.runs}")
+        skip = SETTLED_CYCLES if settled else 6
+        stop = (skip + cycles + 6) / 3.0 if settled else (cycles + 8) / 1.8
+        log = spicerun.run(oscillator_deck(band, vctrl, cycles, skip, stop), self.folder, f"osc{self.runs}")
         match = re.search(r"^period = (\S+) (\S+)", log, re.M)
         if not match:
             raise spicerun.RunError(f"oscillator run {self.runs}: no period measured")
         t2, t1 = float(match[1]), float(match[2])
-        self.known[band, vctrl] = cycles / (t2 - t1)
-        return self.known[band, vctrl]
+        self.known[band, vctrl, settled] = cycles / (t2 - t1)
+        return self.known[band, vctrl, settled]
 
     def search(self, target):
         """The logic's search: the lowest-frequency band at or above the target at VMID (bank bits slow it)."""
@@ -116,7 +122,9 @@ class Loop:
             v0, f0, v1 = v1, f1, v1 + (target - f1) * (v1 - v0) / (f1 - f0)
             v1 = min(max(v1, 0.05), self.vdd - 0.05)
             f1 = self.frequency(band, v1)
-        return v1, f1, (f1 - f0) / (v1 - v0)
+        kvco = (f1 - f0) / (v1 - v0)
+        settled = self.frequency(band, v1, settled=True)
+        return v1 + (target - settled) / kvco, settled, kvco
 
 
 def preset_file(band, vpre, tref, thold, tstop, tmax, fvmid=0.0, kvco=0.0):

@@ -46,18 +46,17 @@ cycles). The model's rows wait for the loop model and stand on the pending list.
 
 | row (specification's limit) | tt 25 C | ss 125 C | ff -40 C |
 |---|---|---|---|
-| phase error over the last 20 cycles, ps (<= 20) | 6.9 | 30.9 (miss) | 11.9 |
+| phase error over the last 20 cycles, ps (<= 20) | 6.5 | 5.9 | 16.9 |
 | oscillator cycles a reference cycle minus N (0) | 0 | 0 | 0 |
 | cycles with pump charge of the wrong sign (0) | 0 | 0 | 0 |
-| reference spur, dBc (<= -35) | -71.1 | -56.7 | -64.9 |
+| reference spur, dBc (<= -35) | -66.3 | -70.1 | -62.2 |
 | supply power in lock, mW (<= 12 at tt) | 1.86 | 1.37 | 2.50 |
-| cycles to settle within 20 ps | 11 | 49 | 10 |
+| cycles to settle within 20 ps | 14 | 15 | 29 |
 | loop bench run time, s (of it the closed loop) | 1041 (755) | 1043 (746) | 1070 (783) |
 
-The loop misses 20 ps at ss because the preset control voltage, from the bench's oscillator points, lies 8 mV below
-the loop's own lock value there, and 50 cycles end on the slow tail of that frequency error (19 ps at the run's last
-edge). Pushing is ten times the plan: the bias block's reference follows VDD, and with it the oscillator's tails.
-Both stand on the pending list with the other open items.
+At ff the loop overshoots to -27 ps and returns on the filter zero's slow tail, so its figure has the least margin.
+Pushing is ten times the plan: the bias block's reference follows VDD, and with it the oscillator's tails.
+It stands on the pending list with the other open items.
 
 ![tuning curves at typical](doc/plots/tuning_tt.png)
 ![lock transient at typical](doc/plots/lock_tt.png)

@@ -96,6 +96,9 @@ design notes keep the longer account and the figures of each run.
   initial condition on the supply node too; VCTRL then starts within 4 mV of its preset.
 - The oscillator points of the loop bench's band search read a lock voltage 4 to 7 mV off the loop's. Cause: in that
   deck the ÷2 sat at its metastable point and the output converter was disabled, unlike in the loop. The same kick,
-  enable and 10 fF load were given to that deck, but the gap stayed (3.3 mV at tt, 8 mV at ss), so its cause is
-  still open. At ss the loop bench ends on the slow tail of that frequency error: `lock_pe_ps` 30.9 after 50 cycles
-  against 20 (pending).
+  enable and 10 fF load were given to that deck, but the gap stayed (3.3 mV at tt, 8 mV at ss), and at ss the loop
+  ended 50 cycles on the slow tail of that frequency error (`lock_pe_ps` 30.9 against 20). Cause: the ring and its
+  loads take tens of nanoseconds to reach their operating point; at ss the ring ran 0.5% slower after 43 ns than
+  over its 6th to 16th cycles. Fix: after the secant steps on short runs, one run measured after 130 cycles
+  corrects the preset. The preset then lies within 0.3 mV of the lock value, and ss settles in 15 cycles
+  (`lock_pe_ps` 5.9).
