@@ -42,7 +42,7 @@ cycles). The model's rows wait for the loop model and stand on the pending list.
 | Kvco spread over VMID +- one band step, % (plan 20) | 2.5 | 8.7 | 24.3 | 21.8 | 19.9 | 11.4 |
 | reach from VMID, band steps (plan 1.5) | 2.32 | 2.09 | 1.10 | 1.49 | 3.08 | 2.16 |
 | pushing, MHz/V (plan 100) | 1285 | 1557 | 1761 | 1785 | 995 | 1397 |
-| oscillator bench run time, s | 326 | 276 | 306 | 229 | 291 | 274 |
+| oscillator bench run time, s | 331 | 282 | 311 | 224 | 291 | 280 |
 
 | row (specification's limit) | tt 25 C | ss 125 C | ff -40 C |
 |---|---|---|---|
@@ -52,7 +52,7 @@ cycles). The model's rows wait for the loop model and stand on the pending list.
 | reference spur, dBc (<= -35) | -66.3 | -70.1 | -62.2 |
 | supply power in lock, mW (<= 12 at tt) | 1.86 | 1.37 | 2.50 |
 | cycles to settle within 20 ps | 14 | 15 | 29 |
-| loop bench run time, s (of it the closed loop) | 1041 (755) | 1043 (746) | 1070 (783) |
+| loop bench run time, s (of it the closed loop) | 1143 (742) | 1164 (739) | 1179 (768) |
 
 At ff the loop overshoots to -27 ps and returns on the filter zero's slow tail, so its figure has the least margin.
 Pushing is ten times the plan: the bias block's reference follows VDD, and with it the oscillator's tails.

@@ -13,5 +13,5 @@ status. Figures are from the schematic unless stated, with the run that made the
 | R6 tailed CML latch has no bias point at 0.665 V | ÷2 latches without three stacked levels | divider bench at each corner and temperature end up to the top band at VMID +10% | `benches/div_tb.sp` | built; divides right from 2 to 26 GHz at tt 25 C, ss 125 C, ss -40 C, ff -40 C, ff 125 C and ff 125 C at 0.665 V (divider bench, schematic); the top band at VMID +10% is 7.84 GHz at ff -40 C |
 | R7 dividers must follow the oscillator everywhere | as R6, TSPC sized for the top of the ÷2 output | divider and TSPC benches at the top rate | `benches/div_tb.sp`, `benches/tspc_tb.sp` | built; as R6 for the ÷2, and the TSPC divider counts right up to the top of its bench's search, 11.15 GHz at tt 25 C, ff -40 C and ff 125 C, against 3.9 GHz needed; at ss 125 C its run counted right at 1.75 and 3.7 GHz and then stopped inside the search above 20 GHz, and was not rerun |
 | R8 oscillator noise below a 0.75 mW ring's floor | 0.5 mA a stage | the model's jitter by source at both temperatures of each corner | model not built | planned with the model |
-| R9 transistor loop may not fit a run | loop starts at the lock voltage with ~200 ps of phase error; each bench prints `run_s` | `run_s` of every bench; the loop's run time at typical | benches `vco`, `loop` | built; every bench prints `run_s`. In the CI run the whole transistor loop at tt took 755 s for its closed-loop run and 1041 s in all (loop bench, 50 cycles; ss 1043 s, ff 1070 s), inside 25 minutes, so the single-run form serves at every corner; the oscillator bench took 229 to 326 s a point against its 300 s plan; the whole `signoff run` took 1300 s |
+| R9 transistor loop may not fit a run | loop starts at the lock voltage with ~200 ps of phase error; each bench prints `run_s` | `run_s` of every bench; the loop's run time at typical | benches `vco`, `loop` | built; every bench prints `run_s`. In the CI run the whole transistor loop at tt took 742 s for its closed-loop run and 1143 s in all (loop bench, 50 cycles; ss 1164 s, ff 1179 s), inside 25 minutes, so the single-run form serves at every corner; the oscillator bench took 224 to 331 s a point against its 300 s plan; the spec check of `signoff run` took 1404 s |
 | R10 failed calibration hangs without a flag | final check of the found band and its neighbour; ACQUIRE time-out to CAL_FAIL | logic bench: impossible calibration, acquisition that never locks | logic not built | planned with the logic |
