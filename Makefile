@@ -5,7 +5,7 @@ temp_flag = $(if $(TEMP),--temp $(TEMP),)
 
 BLOCK_BENCHES = pfd_tb pfd_window_tb cp_tb cp_start_tb div_tb c2c_tb tspc_tb bias_tb preset_tb
 
-.PHONY: all loop vco test unit signoff benches tables plots clean $(BLOCK_BENCHES)
+.PHONY: all build loop vco test unit signoff benches tables plots clean $(BLOCK_BENCHES)
 
 all: loop
 
@@ -17,8 +17,12 @@ vco:
 
 test: unit signoff
 
-unit:
-	$(PYTHON) -m pytest -q tests
+build:
+	cmake -S . -B build/cmake -DCMAKE_BUILD_TYPE=Release
+	cmake --build build/cmake -j$(shell nproc)
+
+unit: build
+	ctest --test-dir build/cmake --output-on-failure
 
 signoff:
 	@echo "pending items:"; cat signoff/pending
