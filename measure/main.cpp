@@ -1,0 +1,440 @@
+#include <cerrno>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <iostream>
+#include <map>
+#include <set>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "bands.hpp"
+#include "io.hpp"
+#include "measure.hpp"
+
+using namespace measure;
+
+namespace {
+
+const char* usage = R"(usage: measure COMMAND ...   (figures print as `name = number`; any error exits 1 with a message)
+
+measure loop WAVE --vdd V --fref HZ --ratio N --c1 F --c2 F [--lock-cycles 20] [--count-cycles 10]
+             [--sign-resolution 1e-12] [--lock-limit 20e-12] [--settle-from T] [--phase-out FILE]
+             [--columns ref,fb,clkout,osc,vctrl,c1node,idd]
+    the loop deck's wrdata file; REF and FB at VDD/2, the oscillator (outp - outn) at 0.
+    prints lock_pe_ps (last lock-cycles REF edges), count_err and sign_err (the last count-cycles REF
+    cycles), spur_dbc, power_mw and vctrl_lock_v (the last lock-cycles whole REF cycles), settle_cycles
+    (REF edges after --settle-from up to the last outside --lock-limit); C1 and C2 with the corner's scale.
+    --phase-out writes ref_edge_s,fb_minus_ref_s for every REF edge.
+
+measure phase WAVE --vdd V [--columns ref,fb] [--ref ref] [--fb fb] [--from T] [--out FILE]
+    phase error (nearest FB edge - REF edge) at each REF edge after T; prints edges and
+    phase_error_last_ps; --out writes ref_edge_s,fb_minus_ref_s.
+
+measure agree MODEL TRANSISTOR --step S --edges K [--model-first I] [--transistor-first J]
+    phase-error files (comma or blank separated; the column phase_error_s or fb_minus_ref_s by header,
+    else the last column); compares rows I.. and J.. by index over K edges; prints agree_pct =
+    100 * max |model - transistor| / |S|.
+
+measure pump WAVE --vdd V --fref HZ [--columns ref,fb,iout] [--current iout] [--negate]
+             [--skip-cycles 0] [--zero-skew 0.5e-12] [--idc A] [--pairs-out FILE]
+measure pump --table FILE [--zero-skew 0] [--idc A]
+    charge per REF cycle (integral of the pump's output current over one period centred on each REF
+    edge; --negate flips the current's sign) against skew (FB - REF); or a table with columns
+    skew_s,charge_c. prints up_slope_a, dn_slope_a, offset_c, points; with --idc also up_err_pct,
+    dn_err_pct and slope_err_pct (the larger in magnitude, signed).
+
+measure vco TABLE --vdd V --push PUSH --drift DRIFT
+    the oscillator bench's figures. TABLE: band,vctrl,f_ghz with every band at 0.20 V, VDD/2 and
+    VDD - 0.20 V; PUSH: band,vctrl,vdd,f_ghz, two points with VDD - VCTRL held; DRIFT: band,vctrl,vdd,f_ghz,
+    the points that drift-next asked for. prints fmin_ghz, fmax_ghz, overlap_min_pct, kvco_ghz_v,
+    kvco_spread_pct, reach_steps, kvdd_mhz_v, band_n14, drift_margin_mv.
+
+measure drift-next TABLE --vdd V --known KNOWN --out NEXT
+    the drift search's next batch from the points measured so far (KNOWN: band,vctrl,vdd,f_ghz, may hold
+    no rows); writes band,vctrl,vdd,guess_ghz to NEXT and prints points (0 when done) and, when done,
+    drift_margin_mv.
+
+measure search-band TABLE --target GHZ [--vctrl V]
+    the slowest band whose frequency reaches the target (the fastest if none); TABLE: band,f_ghz, with
+    --vctrl only its rows at that voltage. prints band.
+
+measure vctrl-for CURVE --target GHZ [--band B]
+    the control voltage for the target on CURVE (vctrl,f_ghz; with --band only that band's rows),
+    linear beyond its ends. prints vctrl_v.
+
+measure edges WAVE --columns NAMES --signal NAME --level V [--falling] [--after T]
+    prints edges (count after T) and first_edge_s.
+
+measure period WAVE --columns NAMES --signal NAME --level V --cycles C [--skip 0] [--falling]
+    prints period_s and f_hz over C cycles after the first `skip` crossings.
+)";
+
+struct Options {
+    std::vector<std::string> positional;
+    std::map<std::string, std::string> values;
+    std::set<std::string> flags;
+
+    Options(int argc, char** argv, const std::set<std::string>& valued, const std::set<std::string>& boolean) {
+        for (int i = 2; i < argc; ++i) {
+            std::string a = argv[i];
+            if (a.rfind("--", 0) != 0) {
+                positional.push_back(a);
+            } else if (boolean.count(a)) {
+                flags.insert(a);
+            } else if (valued.count(a)) {
+                if (i + 1 >= argc) throw Error(a + ": needs a value");
+                if (values.count(a)) throw Error(a + ": given twice");
+                values[a] = argv[++i];
+            } else {
+                throw Error("unknown option " + a + " (see measure --help)");
+            }
+        }
+    }
+    std::string file(std::size_t k, const char* what) const {
+        if (positional.size() <= k) throw Error(std::string("missing ") + what);
+        return positional[k];
+    }
+    void files(std::size_t count) const {
+        if (positional.size() > count) throw Error("unexpected argument " + positional[count]);
+    }
+    bool has(const std::string& name) const { return values.count(name) > 0; }
+    std::string text(const std::string& name, const std::string& fallback = "") const {
+        auto it = values.find(name);
+        if (it != values.end()) return it->second;
+        if (fallback.empty()) throw Error(name + ": required");
+        return fallback;
+    }
+    double number(const std::string& name) const {
+        const std::string& s = text(name);
+        errno = 0;
+        char* end = nullptr;
+        double v = std::strtod(s.c_str(), &end);
+        if (s.empty() || end != s.c_str() + s.size() || errno == ERANGE || !std::isfinite(v))
+            throw Error(name + ": not a number: '" + s + "'");
+        return v;
+    }
+    double number(const std::string& name, double fallback) const { return has(name) ? number(name) : fallback; }
+    int count(const std::string& name, int fallback, int least = 0) const {
+        if (!has(name)) return fallback;
+        double v = number(name);
+        if (v != std::floor(v) || v < least || v > 1e9)
+            throw Error(name + ": not a whole number of at least " + std::to_string(least));
+        return static_cast<int>(v);
+    }
+    int count(const std::string& name) const {
+        if (!has(name)) throw Error(name + ": required");
+        return count(name, 0, 1);
+    }
+};
+
+std::vector<std::string> split(const std::string& text) {
+    std::vector<std::string> out;
+    std::stringstream in(text);
+    for (std::string item; std::getline(in, item, ',');) {
+        if (item.empty()) throw Error("empty name in '" + text + "'");
+        out.push_back(item);
+    }
+    return out;
+}
+
+void print(const char* name, double value) { std::printf("%s = %.6g\n", name, value); }
+void print(const char* name, int value) { std::printf("%s = %d\n", name, value); }
+
+Vec tail(const Vec& v, std::size_t from, std::size_t to) { return Vec(v.begin() + from, v.begin() + to); }
+
+std::vector<Measured> measured(const std::string& path, bool with_vdd, double vdd = 0) {
+    std::vector<std::string> need{"band", "vctrl", "f_ghz"};
+    if (with_vdd) need.push_back("vdd");
+    Table t = read_table(path, need);
+    std::vector<Measured> rows;
+    for (std::size_t r = 0; r < t.rows(); ++r) {
+        double band = t["band"][r];
+        if (band != std::floor(band) || band < 0)
+            throw Error(path + ": row " + std::to_string(r + 1) + ": band is not a whole number");
+        rows.push_back({static_cast<int>(band), t["vctrl"][r], with_vdd ? t["vdd"][r] : vdd, t["f_ghz"][r]});
+    }
+    return rows;
+}
+
+// a file with a header and no rows stands for no points
+std::vector<Measured> known_points(const std::string& path) {
+    try {
+        return measured(path, true);
+    } catch (const Error& e) {
+        if (std::string(e.what()).find("empty: no data rows") != std::string::npos) return {};
+        throw;
+    }
+}
+
+int loop(int argc, char** argv) {
+    Options o(argc, argv,
+              {"--vdd", "--fref", "--ratio", "--c1", "--c2", "--lock-cycles", "--count-cycles", "--sign-resolution",
+               "--lock-limit", "--settle-from", "--phase-out", "--columns"},
+              {});
+    std::string path = o.file(0, "WAVE");
+    o.files(1);
+    const double vdd = o.number("--vdd"), fref = o.number("--fref"), c1 = o.number("--c1"), c2 = o.number("--c2");
+    const int ratio = o.count("--ratio");
+    const std::size_t lock = o.count("--lock-cycles", 20, 1), counted = o.count("--count-cycles", 10, 1);
+    Wave w = read_wrdata(path, split(o.text("--columns", "ref,fb,clkout,osc,vctrl,c1node,idd")));
+    const Vec& t = w.time;
+    Vec ref = crossings(t, w["ref"], vdd / 2), fb = crossings(t, w["fb"], vdd / 2), osc = crossings(t, w["osc"], 0);
+    Vec errors = phase_errors(ref, fb);
+    if (o.has("--phase-out")) write_csv(o.text("--phase-out"), {"ref_edge_s", "fb_minus_ref_s"}, {ref, errors});
+    if (ref.size() < std::max(lock, counted) + 1)
+        throw Error(path + ": " + std::to_string(ref.size()) + " REF edges, " +
+                    std::to_string(std::max(lock, counted) + 1) + " needed");
+    const std::size_t n = ref.size();
+    double pe = lock_pe(ref, fb, lock);
+    int count_err = count_error(tail(ref, n - counted - 1, n), osc, ratio);
+    Vec charges = net_charge(t, w["vctrl"], w["c1node"], c2, c1, centred_windows(tail(ref, n - counted - 1, n - 1), 1 / fref));
+    int sign_err = sign_errors(tail(errors, n - counted - 1, n - 1), charges, o.number("--sign-resolution", 1e-12));
+    double start = ref[n - lock - 1], stop = start + lock / fref;
+    double spur = spur_dbc(t, w["clkout"], start, fref, ratio, static_cast<int>(lock));
+    double power = mean_power(t, w["idd"], vdd, start, stop);
+    double vctrl = mean_value(t, w["vctrl"], start, stop);
+    Vec settling;
+    const double from = o.number("--settle-from", -INFINITY);
+    for (std::size_t k = 0; k < n; ++k)
+        if (ref[k] > from) settling.push_back(errors[k]);
+    if (settling.empty()) throw Error(path + ": no REF edge after --settle-from");
+    int settle = settle_cycles(settling, o.number("--lock-limit", 20e-12));
+    print("lock_pe_ps", pe * 1e12);
+    print("count_err", count_err);
+    print("sign_err", sign_err);
+    print("spur_dbc", spur);
+    print("power_mw", power * 1e3);
+    print("settle_cycles", settle);
+    print("vctrl_lock_v", vctrl);
+    return 0;
+}
+
+int phase(int argc, char** argv) {
+    Options o(argc, argv, {"--vdd", "--columns", "--ref", "--fb", "--from", "--out"}, {});
+    std::string path = o.file(0, "WAVE");
+    o.files(1);
+    const double vdd = o.number("--vdd");
+    Wave w = read_wrdata(path, split(o.text("--columns", "ref,fb")));
+    Vec ref = crossings(w.time, w[o.text("--ref", "ref")], vdd / 2);
+    Vec fb = crossings(w.time, w[o.text("--fb", "fb")], vdd / 2);
+    const double from = o.number("--from", -INFINITY);
+    Vec edges;
+    for (double r : ref)
+        if (r > from) edges.push_back(r);
+    if (edges.empty()) throw Error(path + ": no REF edge after --from");
+    Vec errors = phase_errors(edges, fb);
+    if (o.has("--out")) write_csv(o.text("--out"), {"ref_edge_s", "fb_minus_ref_s"}, {edges, errors});
+    print("edges", static_cast<int>(edges.size()));
+    print("phase_error_last_ps", errors.back() * 1e12);
+    return 0;
+}
+
+const Vec& phase_column(const Table& t) {
+    for (const char* name : {"phase_error_s", "fb_minus_ref_s"})
+        if (t.has(name)) return t[name];
+    if (t.names.front() == "c0") return t.columns.back();
+    throw Error(t.path + ": no column phase_error_s or fb_minus_ref_s");
+}
+
+int agree(int argc, char** argv) {
+    Options o(argc, argv, {"--step", "--edges", "--model-first", "--transistor-first"}, {});
+    std::string model_path = o.file(0, "MODEL file"), transistor_path = o.file(1, "TRANSISTOR file");
+    o.files(2);
+    const double step = o.number("--step");
+    if (step == 0) throw Error("--step: must not be zero");
+    const std::size_t edges = o.count("--edges");
+    const std::size_t first_m = o.count("--model-first", 0), first_t = o.count("--transistor-first", 0);
+    Table m = read_table(model_path, {}, true), t = read_table(transistor_path, {}, true);
+    const Vec& em = phase_column(m);
+    const Vec& et = phase_column(t);
+    if (em.size() < first_m + edges)
+        throw Error(model_path + ": " + std::to_string(em.size()) + " edges, " + std::to_string(first_m + edges) + " needed");
+    if (et.size() < first_t + edges)
+        throw Error(transistor_path + ": " + std::to_string(et.size()) + " edges, " + std::to_string(first_t + edges) +
+                    " needed");
+    double worst = 0;
+    for (std::size_t k = 0; k < edges; ++k) worst = std::max(worst, std::abs(em[first_m + k] - et[first_t + k]));
+    print("agree_pct", 100 * worst / std::abs(step));
+    return 0;
+}
+
+int pump(int argc, char** argv) {
+    Options o(argc, argv,
+              {"--vdd", "--fref", "--columns", "--current", "--skip-cycles", "--zero-skew", "--idc", "--pairs-out",
+               "--table"},
+              {"--negate"});
+    Vec skew, charge;
+    double zero;
+    if (o.has("--table")) {
+        o.files(0);
+        for (const char* wave_only : {"--vdd", "--fref", "--columns", "--current", "--skip-cycles", "--pairs-out"})
+            if (o.has(wave_only)) throw Error(std::string(wave_only) + ": only with a WAVE");
+        if (o.flags.count("--negate")) throw Error("--negate: only with a WAVE");
+        Table t = read_table(o.text("--table"), {"skew_s", "charge_c"});
+        skew = t["skew_s"];
+        charge = t["charge_c"];
+        zero = o.number("--zero-skew", 0.0);
+    } else {
+        std::string path = o.file(0, "WAVE or --table");
+        o.files(1);
+        const double vdd = o.number("--vdd"), fref = o.number("--fref");
+        Wave w = read_wrdata(path, split(o.text("--columns", "ref,fb,iout")));
+        Vec ref = crossings(w.time, w["ref"], vdd / 2), fb = crossings(w.time, w["fb"], vdd / 2);
+        const std::size_t skip = o.count("--skip-cycles", 0);
+        const double sign = o.flags.count("--negate") ? -1.0 : 1.0;
+        const Vec& current = w[o.text("--current", "iout")];
+        for (std::size_t k = skip; k < ref.size(); ++k) {
+            Window win{ref[k] - 0.5 / fref, ref[k] + 0.5 / fref};
+            if (win.start < w.time.front() || win.stop > w.time.back()) continue;
+            skew.push_back(phase_errors({ref[k]}, fb).front());
+            charge.push_back(sign * mean_value(w.time, current, win.start, win.stop) / fref);
+        }
+        if (skew.empty()) throw Error(path + ": no whole REF cycle after " + std::to_string(skip) + " skipped");
+        if (o.has("--pairs-out")) write_csv(o.text("--pairs-out"), {"skew_s", "charge_c"}, {skew, charge});
+        zero = o.number("--zero-skew", 0.5e-12);
+    }
+    PumpTransfer p = pump_transfer(skew, charge, zero);
+    double up = 0, dn = 0;
+    if (o.has("--idc")) up = slope_error_pct(p.up_slope, o.number("--idc")), dn = slope_error_pct(p.dn_slope, o.number("--idc"));
+    print("up_slope_a", p.up_slope);
+    print("dn_slope_a", p.dn_slope);
+    print("offset_c", p.offset);
+    print("points", static_cast<int>(skew.size()));
+    if (o.has("--idc")) {
+        print("up_err_pct", up);
+        print("dn_err_pct", dn);
+        print("slope_err_pct", std::abs(up) >= std::abs(dn) ? up : dn);
+    }
+    return 0;
+}
+
+int vco(int argc, char** argv) {
+    Options o(argc, argv, {"--vdd", "--push", "--drift"}, {});
+    std::string path = o.file(0, "TABLE");
+    o.files(1);
+    const double vdd = o.number("--vdd");
+    VcoFigures f = vco_figures(measured(path, false, vdd), vdd, measured(o.text("--push"), true),
+                               known_points(o.text("--drift")));
+    print("fmin_ghz", f.fmin_ghz);
+    print("fmax_ghz", f.fmax_ghz);
+    print("overlap_min_pct", f.overlap_min_pct);
+    print("kvco_ghz_v", f.kvco_ghz_v);
+    print("kvco_spread_pct", f.kvco_spread_pct);
+    print("reach_steps", f.reach_steps);
+    print("kvdd_mhz_v", f.kvdd_mhz_v);
+    print("band_n14", f.band_n14);
+    print("drift_margin_mv", f.drift_margin_mv);
+    return 0;
+}
+
+int drift_next(int argc, char** argv) {
+    Options o(argc, argv, {"--vdd", "--known", "--out"}, {});
+    std::string path = o.file(0, "TABLE");
+    o.files(1);
+    const double vdd = o.number("--vdd");
+    BandTable bt = band_table(measured(path, false, vdd), vdd);
+    DriftPlan plan = drift_plan(bt.mid, vdd, known_points(o.text("--known")));
+    Vec band, vctrl, supply, guess;
+    for (const Point& p : plan.next) band.push_back(p.band), vctrl.push_back(p.vctrl), supply.push_back(p.vdd), guess.push_back(p.guess);
+    write_csv(o.text("--out"), {"band", "vctrl", "vdd", "guess_ghz"}, {band, vctrl, supply, guess});
+    print("points", static_cast<int>(plan.next.size()));
+    if (plan.done()) print("drift_margin_mv", plan.margin_mv);
+    return 0;
+}
+
+int search(int argc, char** argv) {
+    Options o(argc, argv, {"--target", "--vctrl"}, {});
+    std::string path = o.file(0, "TABLE");
+    o.files(1);
+    Table t = read_table(path, o.has("--vctrl") ? std::vector<std::string>{"band", "vctrl", "f_ghz"}
+                                                : std::vector<std::string>{"band", "f_ghz"});
+    Vec f, band;
+    for (std::size_t r = 0; r < t.rows(); ++r)
+        if (!o.has("--vctrl") || std::abs(t["vctrl"][r] - o.number("--vctrl")) < 5e-5)
+            f.push_back(t["f_ghz"][r]), band.push_back(t["band"][r]);
+    if (f.empty()) throw Error(path + ": no row at vctrl " + o.text("--vctrl"));
+    print("band", static_cast<int>(band[search_band(f, o.number("--target"))]));
+    return 0;
+}
+
+int vctrl(int argc, char** argv) {
+    Options o(argc, argv, {"--target", "--band"}, {});
+    std::string path = o.file(0, "CURVE");
+    o.files(1);
+    Table t = read_table(path, o.has("--band") ? std::vector<std::string>{"band", "vctrl", "f_ghz"}
+                                               : std::vector<std::string>{"vctrl", "f_ghz"});
+    Vec v, f;
+    for (std::size_t r = 0; r < t.rows(); ++r)
+        if (!o.has("--band") || t["band"][r] == o.number("--band")) v.push_back(t["vctrl"][r]), f.push_back(t["f_ghz"][r]);
+    if (v.empty()) throw Error(path + ": no row of band " + o.text("--band"));
+    print("vctrl_v", vctrl_for(v, f, o.number("--target")));
+    return 0;
+}
+
+Vec signal_edges(const Options& o, std::string& path) {
+    path = o.file(0, "WAVE");
+    o.files(1);
+    Wave w = read_wrdata(path, split(o.text("--columns")));
+    return crossings(w.time, w[o.text("--signal")], o.number("--level"),
+                     o.flags.count("--falling") ? Edge::falling : Edge::rising);
+}
+
+int edges(int argc, char** argv) {
+    Options o(argc, argv, {"--columns", "--signal", "--level", "--after"}, {"--falling"});
+    std::string path;
+    Vec all = signal_edges(o, path);
+    const double after = o.number("--after", -INFINITY);
+    Vec late;
+    for (double e : all)
+        if (e > after) late.push_back(e);
+    if (late.empty()) throw Error(path + ": no " + o.text("--signal") + " edge after " + o.text("--after", "the start"));
+    print("edges", static_cast<int>(late.size()));
+    print("first_edge_s", late.front());
+    return 0;
+}
+
+int period_of(int argc, char** argv) {
+    Options o(argc, argv, {"--columns", "--signal", "--level", "--cycles", "--skip"}, {"--falling"});
+    std::string path;
+    Vec all = signal_edges(o, path);
+    double p = period(all, o.count("--skip", 0), o.count("--cycles"));
+    print("period_s", p);
+    print("f_hz", 1 / p);
+    return 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    if (argc < 2) {
+        std::cerr << usage;
+        return 1;
+    }
+    const std::string command = argv[1];
+    if (command == "--help" || command == "-h" || command == "help") {
+        std::cout << usage;
+        return 0;
+    }
+    const std::map<std::string, int (*)(int, char**)> commands{
+        {"loop", loop},         {"phase", phase},     {"agree", agree},         {"pump", pump},
+        {"vco", vco},           {"drift-next", drift_next}, {"search-band", search}, {"vctrl-for", vctrl},
+        {"edges", edges},       {"period", period_of}};
+    for (int i = 2; i < argc; ++i)
+        if (std::string(argv[i]) == "--help") {
+            std::cout << usage;
+            return 0;
+        }
+    auto it = commands.find(command);
+    if (it == commands.end()) {
+        std::cerr << "measure: unknown command '" << command << "' (see measure --help)\n";
+        return 1;
+    }
+    try {
+        return it->second(argc, argv);
+    } catch (const std::exception& e) {
+        std::cerr << "measure " << command << ": " << e.what() << "\n";
+        return 1;
+    }
+}

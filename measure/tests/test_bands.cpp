@@ -1,0 +1,362 @@
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <limits>
+
+#include "bands.hpp"
+#include "common.hpp"
+#include "io.hpp"
+
+using namespace measure;
+
+namespace {
+
+const double nan_value = std::numeric_limits<double>::quiet_NaN();
+
+Vec grid(double start, double stop, double step) {
+    Vec v;
+    for (int k = 0; start + k * step < stop; ++k) v.push_back(start + k * step);
+    return v;
+}
+
+Vec curve_from_slopes(const Vec& slopes, double start = 3.0, double step = 0.025) {
+    Vec f{start};
+    double sum = 0;
+    for (double s : slopes) f.push_back(start + (sum += s * step));
+    return f;
+}
+
+Vec reversed(const Vec& v) { return Vec(v.rbegin(), v.rend()); }
+
+// stands in for the simulator: f = f_mid(band) + kvco * (0.35 - (vdd - vctrl)), so f follows vdd - vctrl
+struct TableBench {
+    Vec f_mid;
+    double kvco;
+    std::size_t points = 0;
+    std::vector<Measured> known;
+
+    double frequency(int band, double vctrl, double vdd) const { return f_mid[band] + kvco * (0.35 - (vdd - vctrl)); }
+    Vec table(double vdd) const {
+        Vec t;
+        for (std::size_t b = 0; b < f_mid.size(); ++b) t.push_back(frequency(static_cast<int>(b), vdd / 2, vdd));
+        return t;
+    }
+    DriftPlan run(const Vec& table_mid, double vdd) {
+        for (int batch = 0; batch < 100; ++batch) {
+            DriftPlan plan = drift_plan(table_mid, vdd, known);
+            if (plan.done()) return plan;
+            for (const Point& p : plan.next) known.push_back({p.band, p.vctrl, p.vdd, frequency(p.band, p.vctrl, p.vdd)});
+            points += plan.next.size();
+        }
+        throw Error("drift plan did not end");
+    }
+};
+
+Vec evenly_stepped(int bands = 32) {
+    Vec f;
+    for (int b = 0; b < bands; ++b) f.push_back(5.0 - 0.1 * b);
+    return f;
+}
+
+int pick(const DriftPlan& plan, double search_vdd, double target) {
+    for (const Pick& p : plan.picks)
+        if (p.search_vdd == search_vdd && p.target == target) return p.band;
+    return -1;
+}
+
+}  // namespace
+
+// search
+
+TEST(Search, SlowestBandAtOrAboveTarget) {
+    Vec at_mid{4.4, 4.1, 3.8, 3.6, 3.4, 3.2};
+    EXPECT_EQ(search_band(at_mid, 3.5), 3u);
+    EXPECT_EQ(search_band(at_mid, 3.6), 3u);
+    EXPECT_EQ(search_band(at_mid, 3.61), 2u);
+    EXPECT_EQ(search_band(at_mid, 3.0), 5u);
+}
+
+TEST(Search, ReadsFrequencyNotBandOrder) {
+    EXPECT_EQ(search_band({3.4, 3.6, 3.8, 4.1}, 3.5), 1u);
+    EXPECT_EQ(search_band({3.6, 3.4, 4.1, 3.8}, 3.5), 0u);
+}
+
+TEST(Search, BeyondTheBankEndsOnTheFastestBand) { EXPECT_EQ(search_band({3.0, 3.3, 2.8}, 5.0), 1u); }
+
+TEST(Search, RefusesEmptyTable) { EXPECT_ERROR_WITH(search_band({}, 3.5), "empty"); }
+
+TEST(Search, RefusesNan) { EXPECT_ERROR_WITH(search_band({3.0, nan_value, 3.4}, 3.5), "not finite"); }
+
+TEST(Search, RefusesMissingValue) {
+    EXPECT_ERROR_WITH(read_table(case_file("vco_mid_empty_field.csv"), {"band", "f_ghz"}), "empty field");
+}
+
+TEST(Search, RefusesNegative) { EXPECT_ERROR_WITH(search_band({3.0, -1.0}, 3.5), "not positive"); }
+
+TEST(Search, RefusesText) {
+    EXPECT_ERROR_WITH(read_table(case_file("vco_mid_text.csv"), {"band", "f_ghz"}), "not a number: 'abc'");
+}
+
+TEST(Search, RefusesBadTarget) {
+    EXPECT_ERROR_WITH(search_band({3.0, 3.5}, nan_value), "target");
+    EXPECT_ERROR_WITH(search_band({3.0, 3.5}, -3.5), "target");
+}
+
+// overlap
+
+TEST(Overlap, KnownTable) {
+    Table t = read_table(case_file("vco_bands.csv"), {"low", "mid", "high"});
+    // bands 1 and 0: (4.2 - 4.0) / 0.6 = 33.3%; bands 2 and 1: (3.7 - 3.6) / 0.6 = 16.7%
+    EXPECT_NEAR(overlap_min(t["low"], t["high"], t["mid"]), 100.0 / 6, 1e-9);
+}
+
+TEST(Overlap, WorstPairInEitherOrder) {
+    Table t = read_table(case_file("vco_bands.csv"), {"low", "mid", "high"});
+    EXPECT_NEAR(overlap_min(reversed(t["low"]), reversed(t["high"]), reversed(t["mid"])), 100.0 / 6, 1e-9);
+    // here the faster pair is the worse one: (4.2 - 4.1) / 0.7
+    EXPECT_NEAR(overlap_min({4.1, 3.4, 3.0}, {4.8, 4.2, 3.9}, {4.4, 3.8, 3.3}), 100.0 / 7, 1e-9);
+}
+
+TEST(Overlap, GapIsNegative) { EXPECT_NEAR(overlap_min({4.0, 3.4}, {4.6, 3.8}, {4.3, 3.6}), -0.2 / 0.4 * 100, 1e-9); }
+
+TEST(Overlap, HoldsForFallingCurves) {
+    EXPECT_NEAR(overlap_min({4.8, 4.2}, {4.0, 3.4}, {4.4, 3.8}), 0.2 / 0.8 * 100, 1e-9);
+}
+
+TEST(Overlap, RefusesUnequalLengths) {
+    EXPECT_ERROR_WITH(overlap_min({4.0, 3.4}, {4.8, 4.2}, {4.4}), "differ in length");
+}
+
+TEST(Overlap, RefusesNan) { EXPECT_ERROR_WITH(overlap_min({4.0, nan_value}, {4.8, 4.2}, {4.4, 3.8}), "not finite"); }
+
+TEST(Overlap, RefusesEmpty) { EXPECT_ERROR_WITH(overlap_min({}, {}, {}), "empty"); }
+
+TEST(Overlap, RefusesOneBand) { EXPECT_ERROR_WITH(overlap_min({4.0}, {4.8}, {4.4}), "fewer than two"); }
+
+TEST(Overlap, RefusesABandThatDoesNotTune) {
+    EXPECT_ERROR_WITH(overlap_min({4.0, 3.8}, {4.8, 3.8}, {4.4, 3.8}), "does not tune");
+}
+
+// steps
+
+TEST(Steps, ToTheNeighboursInFrequencyOrder) {
+    Steps s = neighbour_steps({4.4, 4.1, 3.9, 3.4}, 2);
+    EXPECT_NEAR(s.up, 0.2, 1e-12);
+    EXPECT_NEAR(s.down, 0.5, 1e-12);
+    s = neighbour_steps({3.4, 3.9, 4.1, 4.4}, 1);
+    EXPECT_NEAR(s.up, 0.2, 1e-12);
+    EXPECT_NEAR(s.down, 0.5, 1e-12);
+}
+
+TEST(Steps, EndBandsBorrowTheirOneStep) {
+    Steps s = neighbour_steps({4.4, 4.1, 3.9}, 0);
+    EXPECT_NEAR(s.up, 0.3, 1e-12);
+    EXPECT_NEAR(s.down, 0.3, 1e-12);
+    s = neighbour_steps({4.4, 4.1, 3.9}, 2);
+    EXPECT_NEAR(s.up, 0.2, 1e-12);
+    EXPECT_NEAR(s.down, 0.2, 1e-12);
+}
+
+TEST(Steps, TwoBandsAtOneFrequencyFail) {
+    EXPECT_ERROR_WITH(neighbour_steps({4.0, 4.0, 3.5}, 0), "share one frequency");
+    EXPECT_ERROR_WITH(neighbour_steps({4.0, 3.5}, 2), "not in the table");
+}
+
+// kvco, spread, reach, pushing
+
+TEST(Kvco, StraightLineHasItsSlopeAndNoSpread) {
+    Vec volts = grid(0.20, 0.5001, 0.025), freqs;
+    for (double v : volts) freqs.push_back(3.0 + 1.2 * (v - 0.2));
+    Kvco k = kvco_figures(volts, freqs, 0.35, 0.1, 0.1);
+    EXPECT_NEAR(k.at_mid, 1.2, 1e-9);
+    EXPECT_NEAR(k.spread_pct, 0.0, 1e-9);
+}
+
+TEST(Kvco, ParabolaSpreadIsItsSlopeChangeOverOneStep) {
+    Vec volts = grid(0.20, 0.5001, 0.025), freqs;
+    for (double v : volts) freqs.push_back(3.0 + 1.0 * (v - 0.35) + 2.0 * (v - 0.35) * (v - 0.35));
+    // slope 1 + 4 (v - 0.35); one step of 0.1 GHz is 0.1 V; grid points at +-0.1 V: 1 +- 0.4
+    Kvco k = kvco_figures(volts, freqs, 0.35, 0.1, 0.05);
+    EXPECT_NEAR(k.at_mid, 1.0, 1e-9);
+    EXPECT_NEAR(k.spread_pct, 40.0, 1e-6);
+    // the larger of the two steps sets the span, in either order
+    EXPECT_NEAR(kvco_figures(volts, freqs, 0.35, 0.05, 0.1).spread_pct, 40.0, 1e-6);
+    EXPECT_NEAR(kvco_figures(volts, freqs, 0.35, 0.05, 0.05).spread_pct, 20.0, 1e-6);
+}
+
+TEST(Kvco, SpreadTakesTheWorseSideInEitherOrder) {
+    Vec volts = grid(0.20, 0.5001, 0.025), slopes;
+    for (std::size_t k = 0; k + 1 < volts.size(); ++k) {
+        double middle = (volts[k] + volts[k + 1]) / 2;
+        slopes.push_back(middle < 0.3 ? 1.0 : middle < 0.4 ? 1.2 : 2.0);
+    }
+    // kvco 1.2 at vmid; one step of 0.12 GHz is 0.1 V; 2.0 within it: 66.7%, 1.0 on the other side: 16.7%
+    for (const Vec& ordered : {slopes, reversed(slopes)}) {
+        Kvco k = kvco_figures(volts, curve_from_slopes(ordered), 0.35, 0.12, 0.12);
+        EXPECT_NEAR(k.at_mid, 1.2, 1e-9);
+        EXPECT_NEAR(k.spread_pct, 200.0 / 3, 1e-6);
+    }
+}
+
+TEST(Kvco, FallingCurveHasNoKvco) {
+    Vec volts = grid(0.20, 0.5001, 0.05), freqs;
+    for (double v : volts) freqs.push_back(4.0 - (v - 0.2));
+    EXPECT_ERROR_WITH(kvco_figures(volts, freqs, 0.35, 0.1, 0.1), "not a rising curve");
+}
+
+TEST(KvcoCurve, RefusesTwoPoints) { EXPECT_ERROR_WITH(kvco_curve({0.2, 0.3}, {3.0, 3.1}), "three or more"); }
+
+TEST(KvcoCurve, RefusesRepeatedVoltage) {
+    EXPECT_ERROR_WITH(kvco_curve({0.2, 0.3, 0.3}, {3.0, 3.1, 3.2}), "must rise");
+}
+
+TEST(KvcoCurve, RefusesFallingVoltage) {
+    EXPECT_ERROR_WITH(kvco_curve({0.3, 0.2, 0.4}, {3.1, 3.0, 3.2}), "must rise");
+}
+
+TEST(KvcoCurve, RefusesNan) { EXPECT_ERROR_WITH(kvco_curve({0.2, 0.3, 0.4}, {3.0, nan_value, 3.2}), "not finite"); }
+
+TEST(KvcoCurve, RefusesUnequalLengths) { EXPECT_ERROR_WITH(kvco_curve({0.2, 0.3, 0.4}, {3.0, 3.1}), "three or more"); }
+
+TEST(Reach, TakesTheLesserSide) {
+    // up: (3.8 - 3.5) / 0.1 = 3; down: (3.5 - 3.35) / 0.1 = 1.5
+    EXPECT_NEAR(reach_steps(3.35, 3.5, 3.8, 0.1, 0.1), 1.5, 1e-9);
+    EXPECT_NEAR(reach_steps(3.2, 3.5, 3.65, 0.1, 0.1), 1.5, 1e-9);
+    EXPECT_NEAR(reach_steps(3.2, 3.5, 3.8, 0.2, 0.1), 1.5, 1e-9);
+    EXPECT_NEAR(reach_steps(3.2, 3.5, 3.8, 0.1, 0.2), 1.5, 1e-9);
+}
+
+TEST(Reach, RefusesMissingValue) { EXPECT_ERROR_WITH(reach_steps(3.2, nan_value, 3.8, 0.1, 0.1), "reach inputs"); }
+
+TEST(Pushing, SignAndScale) {
+    EXPECT_NEAR(pushing(3.505, 3.495, 0.05), 100.0, 1e-9);
+    EXPECT_NEAR(pushing(3.495, 3.505, 0.05), -100.0, 1e-9);
+    EXPECT_ERROR_WITH(pushing(nan_value, 3.5, 0.05), "pushing inputs");
+}
+
+// drift margin pieces
+
+TEST(VctrlFor, InterpolatesAndExtrapolates) {
+    Vec volts{0.15, 0.35, 0.55}, freqs{3.2, 3.5, 3.9};
+    EXPECT_NEAR(vctrl_for(volts, freqs, 3.5), 0.35, 1e-12);
+    EXPECT_NEAR(vctrl_for(volts, freqs, 3.7), 0.45, 1e-12);
+    EXPECT_NEAR(vctrl_for(volts, freqs, 3.05), 0.05, 1e-12);
+    EXPECT_NEAR(vctrl_for(volts, freqs, 4.1), 0.65, 1e-12);
+}
+
+TEST(VctrlFor, RefusesGarbledCurves) {
+    EXPECT_ERROR_WITH(vctrl_for({0.2, 0.4}, {3.5, 3.3}, 3.4), "does not rise");
+    EXPECT_ERROR_WITH(vctrl_for({0.2}, {3.5}, 3.4), "two or more");
+    EXPECT_ERROR_WITH(vctrl_for({0.2, 0.4}, {3.3, nan_value}, 3.4), "not finite");
+}
+
+TEST(WindowMargin, NearerEdgeAndNegativeOutside) {
+    EXPECT_NEAR(window_margin(0.30, 0.70), 0.10, 1e-12);
+    EXPECT_NEAR(window_margin(0.45, 0.70), 0.05, 1e-12);
+    EXPECT_NEAR(window_margin(0.15, 0.665), -0.05, 1e-12);
+    EXPECT_NEAR(window_margin(0.50, 0.665), -0.035, 1e-12);
+}
+
+TEST(Drift, MarginOfAKnownBank) {
+    // 0.1 GHz steps, 1 GHz/V: a search at 0.735 V lands 0.1 GHz fast for every target, so the hold at 0.665 V needs
+    // vctrl = 0.665 - 0.35 - 0.1 = 0.215 V, 15 mV inside; the search at 0.665 V lands on target, 0.385 V at 0.735 V
+    TableBench bench{evenly_stepped(), 1.0};
+    DriftPlan plan = bench.run(bench.table(0.70), 0.70);
+    EXPECT_NEAR(plan.margin_mv, 15.0, 1e-6);
+    EXPECT_EQ(pick(plan, 0.735, 3.0), 19);
+    EXPECT_EQ(pick(plan, 0.665, 3.0), 20);
+    EXPECT_EQ(pick(plan, 0.735, 4.0), 9);
+    EXPECT_EQ(pick(plan, 0.665, 4.0), 10);
+}
+
+TEST(Drift, NegativeWithCoarseBands) {
+    // 0.3 GHz steps: the search at 0.735 V for 3.5 GHz lands 0.3 GHz fast; at 0.665 V vctrl must be 0.015 V
+    Vec f;
+    for (int b = 0; b < 12; ++b) f.push_back(5.0 - 0.3 * b);
+    for (int b = 0; b < 20; ++b) f.push_back(1.4 - 0.02 * b);
+    TableBench bench{f, 1.0};
+    EXPECT_NEAR(bench.run(bench.table(0.70), 0.70).margin_mv, -185.0, 1e-6);
+}
+
+TEST(Drift, ReusesTheTableAtASupplyEnd) {
+    TableBench end{evenly_stepped(), 1.0};
+    EXPECT_NEAR(end.run(end.table(0.665), 0.665).margin_mv, 15.0, 1e-6);
+    TableBench nominal{evenly_stepped(), 1.0};
+    nominal.run(nominal.table(0.70), 0.70);
+    EXPECT_LT(end.points, nominal.points);
+}
+
+TEST(Drift, RefusesGarbledTable) {
+    TableBench bench{evenly_stepped(), 1.0};
+    Vec table = bench.table(0.70);
+    table[4] = nan_value;
+    EXPECT_ERROR_WITH(bench.run(table, 0.70), "not finite");
+}
+
+TEST(Drift, FirstBatchIsTheSearchAtTheHighSupply) {
+    TableBench bench{evenly_stepped(), 1.0};
+    Vec table = bench.table(0.70);
+    DriftPlan plan = drift_plan(table, 0.70, {});
+    ASSERT_FALSE(plan.next.empty());
+    for (const Point& p : plan.next) {
+        EXPECT_DOUBLE_EQ(p.vdd, 0.735);
+        EXPECT_DOUBLE_EQ(p.vctrl, 0.735 / 2);
+        EXPECT_DOUBLE_EQ(p.guess, table[p.band] * 0.85);
+    }
+    // bands picked at 0.70 V for 3.0, 3.5, 4.0 GHz and the next slower of each
+    EXPECT_EQ(plan.next.size(), 6u);
+}
+
+// the bench's figures from a whole table
+
+namespace {
+
+// 32 bands 0.1 GHz apart, 1 GHz/V, rows at 0.20, 0.35 and 0.50 V, plus a grid in the picked bands
+std::vector<Measured> straight_table(double vdd, double kvco = 1.0) {
+    std::vector<Measured> rows;
+    Vec f = evenly_stepped();
+    for (int b = 0; b < 32; ++b)
+        for (double v : {window_edge, vdd / 2, vdd - window_edge}) rows.push_back({b, v, vdd, f[b] + kvco * (v - vdd / 2)});
+    return rows;
+}
+
+}  // namespace
+
+TEST(VcoFigures, StraightBankKnownFigures) {
+    const double vdd = 0.70;
+    std::vector<Measured> table = straight_table(vdd);
+    TableBench bench{evenly_stepped(), 1.0};
+    bench.run(bench.table(vdd), vdd);
+    int band35 = static_cast<int>(search_band(band_table(table, vdd).mid, 3.5));
+    std::vector<Measured> push{{band35, 0.40, 0.75, 3.505}, {band35, 0.30, 0.65, 3.495}};
+    VcoFigures f = vco_figures(table, vdd, push, bench.known);
+    EXPECT_NEAR(f.fmin_ghz, 5.0 - 3.1 - 0.15, 1e-9);
+    EXPECT_NEAR(f.fmax_ghz, 5.15, 1e-9);
+    EXPECT_NEAR(f.overlap_min_pct, 0.2 / 0.3 * 100, 1e-6);  // (0.15 + 0.15 - 0.1) / 0.3
+    EXPECT_NEAR(f.kvco_ghz_v, 1.0, 1e-9);
+    EXPECT_NEAR(f.kvco_spread_pct, 0.0, 1e-6);
+    EXPECT_NEAR(f.reach_steps, 1.5, 1e-6);
+    EXPECT_NEAR(f.kvdd_mhz_v, 100.0, 1e-6);
+    EXPECT_EQ(f.band_n14, band35);
+    EXPECT_NEAR(f.drift_margin_mv, 15.0, 1e-6);
+    // pushing points swapped in the file give the same sign
+    std::vector<Measured> swapped{push[1], push[0]};
+    EXPECT_NEAR(vco_figures(table, vdd, swapped, bench.known).kvdd_mhz_v, 100.0, 1e-6);
+}
+
+TEST(VcoFigures, MissingInputsFail) {
+    const double vdd = 0.70;
+    std::vector<Measured> table = straight_table(vdd);
+    TableBench bench{evenly_stepped(), 1.0};
+    bench.run(bench.table(vdd), vdd);
+    int b = static_cast<int>(search_band(band_table(table, vdd).mid, 3.5));
+    std::vector<Measured> push{{b, 0.40, 0.75, 3.505}, {b, 0.30, 0.65, 3.495}};
+    std::vector<Measured> short_table(table.begin() + 1, table.end());
+    EXPECT_ERROR_WITH(vco_figures(short_table, vdd, push, bench.known), "band 0 has no point at 0.2");
+    EXPECT_ERROR_WITH(vco_figures(table, vdd, {push[0]}, bench.known), "two points needed");
+    std::vector<Measured> unheld{{b, 0.40, 0.75, 3.505}, {b, 0.35, 0.65, 3.495}};
+    EXPECT_ERROR_WITH(vco_figures(table, vdd, {{b + 1, 0.40, 0.75, 3.505}, push[1]}, bench.known), "3.5 GHz band");
+    EXPECT_ERROR_WITH(vco_figures(table, vdd, unheld, bench.known), "hold VDD - VCTRL");
+    std::vector<Measured> partial(bench.known.begin(), bench.known.end() - 1);
+    EXPECT_ERROR_WITH(vco_figures(table, vdd, push, partial), "more points needed");
+}
