@@ -7,18 +7,16 @@ behavioural ones in benches/behavioural (bring-up only; signoff always runs tran
 """
 
 import argparse
+import math
 import os
 import re
+import subprocess
 import sys
 import time
 from pathlib import Path
 
-import numpy as np
-
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent / "tools"))
-sys.path.insert(0, str(HERE))
-import measure  # noqa: E402
 import spicerun  # noqa: E402
 
 ROOT = spicerun.ROOT
@@ -35,6 +33,18 @@ LOCK_LIMIT = 20e-12
 SETTLED_CYCLES = 130
 START = 30e-9
 PRERUN = 36e-9
+WAVE_COLUMNS = "ref,fb,clkout,osc,vctrl,c1node,idd"
+
+
+def run_measure(*args):
+    """The measure tool's `name = number` lines as a dict; its failure stops the bench."""
+    tool = Path(os.environ.get("PLL_BIN", ROOT / "build" / "cmake" / "bin")) / "measure"
+    if not tool.is_file():
+        raise SystemExit(f"loop: {tool} not found (build the C++ tools first)")
+    done = subprocess.run([str(tool), *map(str, args)], capture_output=True, text=True)
+    if done.returncode != 0:
+        raise SystemExit(f"loop: measure {args[0]}: {done.stderr.strip()}")
+    return spicerun.figures(done.stdout)
 
 
 def netlist(behavioural):
@@ -175,13 +185,10 @@ def main():
         deck = deck.replace(".include spice/vco.sp\n", "")
     (folder / "preset.spice").write_text(preset_file(band, vpre, 1.0, 1.0, PRERUN, args.tmax, loop.fvmid, loop.kvco))
     spicerun.run(deck, folder, "prerun")
-    wave = measure.read_wrdata(folder / "loop.txt", ["ref", "fb", "clkout", "osc", "vctrl", "c1node", "idd"])
-    fb_edges = measure.crossings(wave["time"], wave["fb"], vdd / 2)
-    late = fb_edges[fb_edges > START]
-    if late.size == 0:
-        raise measure.MeasureError(f"no FB edge after {START * 1e9:g} ns in the pre-run")
-    first = late[0] - PHASE_ERROR
-    tref = first - np.floor(first * FREF) / FREF
+    fb_edge = run_measure("edges", folder / "loop.txt", "--columns", WAVE_COLUMNS, "--signal", "fb",
+                          "--level", repr(vdd / 2), "--after", repr(START))["first_edge_s"]
+    first = fb_edge - PHASE_ERROR
+    tref = first - math.floor(first * FREF) / FREF
     thold = first - 0.5 / FREF
     tstop = first + (args.cycles + 0.5) / FREF
     (folder / "preset.spice").write_text(preset_file(band, vpre, tref, thold, tstop, args.tmax, loop.fvmid, loop.kvco))
@@ -189,38 +196,22 @@ def main():
     spicerun.run(deck, folder, "loop")
     loop_seconds = time.time() - loop_start
 
-    wave = measure.read_wrdata(folder / "loop.txt", ["ref", "fb", "clkout", "osc", "vctrl", "c1node", "idd"])
-    t = wave["time"]
-    ref_edges = measure.crossings(t, wave["ref"], vdd / 2)
-    fb_edges = measure.crossings(t, wave["fb"], vdd / 2)
-    osc_edges = measure.crossings(t, wave["osc"], 0.0)
-    errors = measure.phase_errors(ref_edges, fb_edges)
-    np.savetxt(folder / "phase_error.csv", np.column_stack([ref_edges, errors]), delimiter=",",
-               header="ref_edge_s,fb_minus_ref_s", comments="")
-
-    lock_pe = measure.lock_pe(ref_edges, fb_edges, LOCK_CYCLES)
-    last = ref_edges[-COUNT_CYCLES - 1:]
-    count_err = measure.count_error(last, osc_edges, RATIO)
-    windows = [(edge - 0.5 / FREF, edge + 0.5 / FREF) for edge in ref_edges[-COUNT_CYCLES - 1:-1]]
     cscale = float(os.environ.get("SIGNOFF_CSCALE", spicerun.corners()[corner]["params"]["cscale"]))
-    charges = measure.net_charge(t, wave["vctrl"], wave["c1node"], C2 * cscale, C1 * cscale, windows)
-    sign_err = measure.sign_errors(errors[-COUNT_CYCLES - 1:-1], charges, SIGN_RESOLUTION)
-    window_start = ref_edges[-LOCK_CYCLES - 1]
-    spur = measure.spur_dbc(t, wave["clkout"], window_start, FREF, RATIO, LOCK_CYCLES)
-    power = measure.mean_power(t, wave["idd"], vdd, window_start, window_start + LOCK_CYCLES / FREF)
-
-    outside = np.nonzero(np.abs(errors[ref_edges > first - 0.5 / FREF]) > LOCK_LIMIT)[0]
-    settle = int(outside[-1] + 1) if outside.size else 0
+    figures = run_measure("loop", folder / "loop.txt", "--columns", WAVE_COLUMNS, "--vdd", repr(vdd),
+                          "--fref", repr(FREF), "--ratio", RATIO, "--c1", repr(C1 * cscale), "--c2", repr(C2 * cscale),
+                          "--lock-cycles", LOCK_CYCLES, "--count-cycles", COUNT_CYCLES,
+                          "--sign-resolution", repr(SIGN_RESOLUTION), "--lock-limit", repr(LOCK_LIMIT),
+                          "--settle-from", repr(first - 0.5 / FREF), "--phase-out", folder / "phase_error.csv")
     print(f"band = {band}")
-    print(f"settle_cycles = {settle}")
+    print(f"settle_cycles = {figures['settle_cycles']:.0f}")
     print(f"vpre_v = {vpre:.4f}")
     print(f"kvco_ghz_v = {kvco / 1e9:.3f}")
-    print(f"lock_pe_ps = {lock_pe * 1e12:.2f}")
-    print(f"count_err = {count_err}")
-    print(f"sign_err = {sign_err}")
-    print(f"spur_dbc = {spur:.1f}")
-    print(f"power_mw = {power * 1e3:.3f}")
-    print(f"vctrl_lock_v = {np.mean(wave['vctrl'][t > window_start]):.4f}")
+    print(f"lock_pe_ps = {figures['lock_pe_ps']:.2f}")
+    print(f"count_err = {figures['count_err']:.0f}")
+    print(f"sign_err = {figures['sign_err']:.0f}")
+    print(f"spur_dbc = {figures['spur_dbc']:.1f}")
+    print(f"power_mw = {figures['power_mw']:.3f}")
+    print(f"vctrl_lock_v = {figures['vctrl_lock_v']:.4f}")
     print(f"loop_run_s = {loop_seconds:.0f}")
     print(f"run_s = {time.time() - start:.0f}")
     return 0

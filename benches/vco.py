@@ -7,14 +7,13 @@ Prints only `name = number` lines.
 """
 
 import argparse
-import math
+import csv
 import os
 import re
+import subprocess
 import sys
 import time
 from pathlib import Path
-
-import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
@@ -24,8 +23,6 @@ BANDS = 32
 TARGETS = (3.0, 3.5, 4.0)
 EDGE = 0.20
 PUSH_DV = 0.05
-DRIFT_VDD = (0.735, 0.665)
-DRIFT_GRID = 2
 CELLS = ["vco_cell", "bias", "div2", "c2c"]
 
 # bias block with the pump's reference sink as a resistor, ring loaded by the divider and the converter;
@@ -57,135 +54,32 @@ Ic ct 0 150u
 """
 
 
-class TableError(ValueError):
-    pass
+# measurement: every figure comes from the measure tool
+
+def tool():
+    path = Path(os.environ.get("PLL_BIN", ROOT / "build" / "cmake" / "bin")) / "measure"
+    if not path.is_file():
+        raise SystemExit(f"vco: {path} not found (build the C++ tools first)")
+    return path
 
 
-# measurement
-
-def checked(values, name="frequencies"):
-    """A 1-D float array of finite, positive values; anything else raises TableError."""
-    try:
-        array = np.asarray(values, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise TableError(f"{name}: not numbers") from error
-    if array.ndim != 1 or array.size == 0:
-        raise TableError(f"{name}: empty or not a list")
-    if not np.all(np.isfinite(array)) or np.any(array <= 0):
-        raise TableError(f"{name}: a value is missing, not finite or not positive")
-    return array
+def run_measure(*args):
+    """The tool's `name = number` lines as a dict; its failure stops the bench."""
+    done = subprocess.run([str(tool()), *map(str, args)], capture_output=True, text=True)
+    if done.returncode != 0:
+        raise SystemExit(f"vco: measure {args[0]}: {done.stderr.strip()}")
+    return spicerun.figures(done.stdout)
 
 
-def search_band(at_mid, target):
-    """The band a counting search picks: the lowest-frequency band whose f(VMID) reaches the target.
-
-    With no band reaching it the search ends on the fastest band.
-    """
-    at_mid = checked(at_mid, "f(VMID)")
-    if not math.isfinite(target) or target <= 0:
-        raise TableError("target: not a positive frequency")
-    reaching = np.flatnonzero(at_mid >= target)
-    if reaching.size == 0:
-        return int(np.argmax(at_mid))
-    return int(reaching[np.argmin(at_mid[reaching])])
+def write_table(path, table):
+    with open(path, "w") as out:
+        out.write("band,vctrl,f_ghz\n")
+        for (band, v) in sorted(table):
+            out.write(f"{band},{v:.4f},{table[(band, v)]!r}\n")
 
 
-def neighbour_steps(at_mid, band):
-    """f(VMID) steps from a band to its faster and its slower neighbour in frequency order.
-
-    An end band takes the step of its only neighbour for both.
-    """
-    at_mid = checked(at_mid, "f(VMID)")
-    if at_mid.size < 2:
-        raise TableError("f(VMID): a step needs two bands")
-    order = list(np.argsort(at_mid, kind="stable"))
-    place = order.index(band)
-    up = at_mid[order[place + 1]] - at_mid[band] if place + 1 < len(order) else None
-    down = at_mid[band] - at_mid[order[place - 1]] if place > 0 else None
-    up = down if up is None else up
-    down = up if down is None else down
-    if up <= 0 or down <= 0:
-        raise TableError(f"band {band}: two bands share one frequency at VMID")
-    return float(up), float(down)
-
-
-def overlap_min(low, high, at_mid):
-    """Least overlap of adjacent bands (by f at VMID) in percent of the narrower span; negative is a gap."""
-    low, high, at_mid = checked(low, "f(low edge)"), checked(high, "f(high edge)"), checked(at_mid, "f(VMID)")
-    if not low.size == high.size == at_mid.size or low.size < 2:
-        raise TableError("band tables differ in length or hold fewer than two bands")
-    order = np.argsort(at_mid, kind="stable")
-    worst = math.inf
-    for slow, fast in zip(order, order[1:]):
-        top_slow, bottom_fast = max(low[slow], high[slow]), min(low[fast], high[fast])
-        span = min(abs(high[slow] - low[slow]), abs(high[fast] - low[fast]))
-        if span == 0:
-            raise TableError(f"band {slow} or {fast} does not tune")
-        worst = min(worst, (top_slow - bottom_fast) / span * 100)
-    return float(worst)
-
-
-def kvco_curve(volts, freqs):
-    """Central-difference slope in GHz/V at each inner grid point."""
-    volts, freqs = np.asarray(volts, dtype=float), checked(freqs)
-    if volts.size != freqs.size or volts.size < 3 or not np.all(np.isfinite(volts)):
-        raise TableError("a Kvco curve needs three or more finite control voltages, one a frequency")
-    if np.any(np.diff(volts) <= 0):
-        raise TableError("control voltages must rise")
-    return volts[1:-1], (freqs[2:] - freqs[:-2]) / (volts[2:] - volts[:-2])
-
-
-def kvco_figures(volts, freqs, mid_v, step_up, step_down):
-    """Kvco at VMID and its largest deviation (percent) over VMID +- one band step in volts."""
-    centres, slopes = kvco_curve(volts, freqs)
-    k_mid = float(np.interp(mid_v, centres, slopes))
-    if k_mid <= 0:
-        raise TableError(f"Kvco at VMID is {k_mid:.3g} GHz/V: not a rising curve")
-    step_v = max(step_up, step_down) / k_mid
-    near = (centres >= mid_v - step_v - 1e-6) & (centres <= mid_v + step_v + 1e-6)
-    if not np.any(near):
-        raise TableError("no grid point within one band step of VMID")
-    spread = float(np.max(np.abs(slopes[near] / k_mid - 1))) * 100
-    return k_mid, spread
-
-
-def reach_steps(f_low, f_mid, f_high, step_up, step_down):
-    """Band steps that the control window reaches from VMID, the lesser of up and down."""
-    checked([f_low, f_mid, f_high, step_up, step_down], "reach inputs")
-    return min((f_high - f_mid) / step_up, (f_mid - f_low) / step_down)
-
-
-def pushing(f_plus, f_minus, dv):
-    """Frequency change in MHz/V for VDD and VCTRL moved together by +-dv (frequencies in GHz)."""
-    checked([f_plus, f_minus, dv], "pushing inputs")
-    return (f_plus - f_minus) / (2 * dv) * 1000
-
-
-def vctrl_for(volts, freqs, target):
-    """Control voltage that gives the target on a measured curve; linear beyond its ends."""
-    volts, freqs = np.asarray(volts, dtype=float), checked(freqs)
-    if volts.size != freqs.size or volts.size < 2 or not np.all(np.isfinite(volts)):
-        raise TableError("a tuning curve needs two or more finite points")
-    if np.any(np.diff(volts) <= 0):
-        raise TableError("control voltages must rise")
-    if not math.isfinite(target):
-        raise TableError("target: not finite")
-    above = np.flatnonzero(freqs >= target)
-    if above.size and above[0] > 0:
-        k = above[0]
-    elif above.size:
-        k = 1
-    else:
-        k = volts.size - 1
-    v0, v1, f0, f1 = volts[k - 1], volts[k], freqs[k - 1], freqs[k]
-    if f1 <= f0:
-        raise TableError("tuning curve does not rise where the target is")
-    return float(v0 + (target - f0) * (v1 - v0) / (f1 - f0))
-
-
-def window_margin(vctrl, vdd):
-    """Least distance in volts from the pump's window (EDGE ... vdd-EDGE); negative is outside."""
-    return min(vctrl - EDGE, vdd - EDGE - vctrl)
+def search_band(table_path, vctrl, target):
+    return int(run_measure("search-band", table_path, "--vctrl", repr(vctrl), "--target", repr(target))["band"])
 
 
 # simulation
@@ -261,63 +155,18 @@ class Bench:
         return result
 
 
-def drift_margin(bench, table_mid, vdd):
-    """Least window margin (V) after a search at one supply end and a hold at the other, over the targets."""
-    picks = {}
-    for search_vdd in DRIFT_VDD:
-        at_mid = {}
-        candidates = {min(BANDS - 1, max(0, search_band(table_mid, target) + shift))
-                      for target in TARGETS for shift in (0, 1)}
-        while True:
-            new = sorted(candidates - set(at_mid))
-            if abs(search_vdd - vdd) < 1e-6:
-                at_mid.update({band: table_mid[band] for band in new})
-            else:
-                values = bench.measure([(band, search_vdd / 2, search_vdd, table_mid[band] * 0.85) for band in new])
-                at_mid.update(zip(new, values))
-            # each pick needs its slower neighbour measured, and a faster band where none reaches
-            more = set()
-            for target in TARGETS:
-                reaching = [band for band in at_mid if at_mid[band] >= target]
-                if not reaching:
-                    if min(at_mid) > 0:
-                        more.add(min(at_mid) - 1)
-                    continue
-                pick = min(reaching, key=at_mid.get)
-                if pick + 1 < BANDS and pick + 1 not in at_mid:
-                    more.add(pick + 1)
-            if not more:
-                break
-            candidates |= more
-        bands = sorted(at_mid)
-        for target in TARGETS:
-            local = search_band([at_mid[band] for band in bands], target)
-            picks[(search_vdd, target)] = bands[local]
-
-    grid_points, cases = [], []
-    for (search_vdd, target), band in picks.items():
-        hold_vdd = DRIFT_VDD[1] if search_vdd == DRIFT_VDD[0] else DRIFT_VDD[0]
-        volts = list(np.linspace(EDGE - 0.05, hold_vdd - EDGE + 0.05, DRIFT_GRID))
-        cases.append((band, hold_vdd, target, volts))
-        grid_points += [(band, v, hold_vdd, table_mid[band] * (0.75 if v < hold_vdd / 2 else 0.9)) for v in volts]
-    values = bench.measure(grid_points)
-
-    # one refining point each, at the interpolated voltage
-    refine, curves = [], []
-    for index, (band, hold_vdd, target, volts) in enumerate(cases):
-        freqs = values[index * DRIFT_GRID:(index + 1) * DRIFT_GRID]
-        estimate = vctrl_for(volts, freqs, target)
-        probe = float(np.clip(estimate, volts[0] + 0.005, volts[-1] - 0.005))
-        refine.append((band, probe, hold_vdd, table_mid[band] * 0.8))
-        curves.append((volts, freqs))
-    extra = bench.measure(refine)
-    margins = []
-    for (band, hold_vdd, target, _), (volts, freqs), (_, probe, _, _), f_probe in zip(cases, curves, refine, extra):
-        merged = sorted(zip(list(volts) + [probe], list(freqs) + [f_probe]))
-        merged = [pair for k, pair in enumerate(merged) if k == 0 or pair[0] > merged[k - 1][0] + 1e-6]
-        vctrl = vctrl_for([v for v, _ in merged], [f for _, f in merged], target)
-        margins.append(window_margin(vctrl, hold_vdd))
-    return min(margins) * 1000, picks
+def drift_points(bench, folder, table_path, vdd):
+    """Supply drift: runs the batches that the tool's search at each supply end asks for, until it has them all."""
+    known, batch = folder / "vco_drift.csv", folder / "vco_drift_next.csv"
+    known.write_text("band,vctrl,vdd,f_ghz\n")
+    while run_measure("drift-next", table_path, "--vdd", repr(vdd), "--known", known, "--out", batch)["points"]:
+        with open(batch) as rows:
+            points = [(int(row["band"]), float(row["vctrl"]), float(row["vdd"]), float(row["guess_ghz"]))
+                      for row in csv.DictReader(rows)]
+        values = bench.measure(points)
+        with open(known, "a") as out:
+            out.writelines(f"{band},{v!r},{s!r},{f!r}\n" for (band, v, s, _), f in zip(points, values))
+    return known
 
 
 def main():
@@ -356,8 +205,8 @@ def main():
 
     # end bands first, slow guesses, to size the other runs
     ends = bench.measure([(0, mid_v, vdd, 2.5), (BANDS - 1, mid_v, vdd, 1.3)])
-    inverse = np.interp(np.arange(BANDS), [0, BANDS - 1], [1 / ends[0], 1 / ends[1]])
-    guess = 0.85 / inverse
+    slope = (1 / ends[1] - 1 / ends[0]) / (BANDS - 1)
+    guess = [0.85 / (slope * band + 1 / ends[0]) for band in range(BANDS - 1)] + [0.85 / (1 / ends[1])]
 
     # every band at the window's ends and at VMID
     points = []
@@ -365,43 +214,31 @@ def main():
         points += [(band, low_v, vdd, guess[band] * 0.9), (band, mid_v, vdd, guess[band]),
                    (band, high_v, vdd, guess[band])]
     values = bench.measure(points)
-    low, at_mid, high = values[0::3], values[1::3], values[2::3]
     table = {(band, round(v, 4)): f for (band, v, _, _), f in zip(points, values)}
+    table_path = folder / "vco_table.csv"
+    write_table(table_path, table)
 
     # fine grid and pushing in the bands that the search picks for the three ratios
-    picked = sorted({search_band(at_mid, target) for target in TARGETS})
+    picked = sorted({search_band(table_path, mid_v, target) for target in TARGETS})
     steps = int(round((high_v - low_v) / args.grid))
     grid = [low_v + (high_v - low_v) * k / steps for k in range(steps + 1)]
     fine = [(band, v, vdd, guess[band] * 0.9) for band in picked for v in grid
             if (band, round(v, 4)) not in table and abs(v - mid_v) < 0.105]
-    band35 = search_band(at_mid, TARGETS[1])
+    band35 = search_band(table_path, mid_v, TARGETS[1])
     fine += [(band35, mid_v + PUSH_DV, vdd + PUSH_DV, guess[band35]),
              (band35, mid_v - PUSH_DV, vdd - PUSH_DV, guess[band35] * 0.9)]
     values = bench.measure(fine)
     for (band, v, _, _), f in zip(fine[:-2], values[:-2]):
         table[(band, round(v, 4))] = f
-    kvdd = pushing(values[-2], values[-1], PUSH_DV)
+    write_table(table_path, table)
+    push_path = folder / "vco_push.csv"
+    push_path.write_text("band,vctrl,vdd,f_ghz\n" + "".join(f"{band},{v!r},{s!r},{f!r}\n" for (band, v, s, _), f
+                                                           in zip(fine[-2:], values[-2:])))
 
-    kvco_mid, spread, reach = {}, 0.0, math.inf
-    for band in picked:
-        volts = sorted(v for (b, v) in table if b == band)
-        freqs = [table[(band, v)] for v in volts]
-        step_up, step_down = neighbour_steps(at_mid, band)
-        kvco_mid[band], band_spread = kvco_figures(volts, freqs, mid_v, step_up, step_down)
-        spread = max(spread, band_spread)
-        reach = min(reach, reach_steps(low[band], at_mid[band], high[band], step_up, step_down))
+    drift_path = drift_points(bench, folder, table_path, vdd)
 
-    drift_mv, picks = drift_margin(bench, at_mid, vdd)
-
-    with open(folder / "vco_table.csv", "w") as out:
-        out.write("band,vctrl,f_ghz\n")
-        for (band, v) in sorted(table):
-            out.write(f"{band},{v:.4f},{table[(band, v)]:.5f}\n")
-
-    figures = {"fmin_ghz": min(table.values()), "fmax_ghz": max(table.values()),
-               "overlap_min_pct": overlap_min(low, high, at_mid), "kvco_ghz_v": kvco_mid[band35],
-               "kvco_spread_pct": spread, "reach_steps": reach, "kvdd_mhz_v": kvdd,
-               "band_n14": band35, "drift_margin_mv": drift_mv, "run_s": time.time() - start}
+    figures = run_measure("vco", table_path, "--vdd", repr(vdd), "--push", push_path, "--drift", drift_path)
+    figures["run_s"] = time.time() - start
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -141,6 +141,7 @@ std::vector<std::string> split(const std::string& text) {
 
 void print(const char* name, double value) { std::printf("%s = %.6g\n", name, value); }
 void print(const char* name, int value) { std::printf("%s = %d\n", name, value); }
+void print_exact(const char* name, double value) { std::printf("%s = %.17g\n", name, value); }
 
 Vec tail(const Vec& v, std::size_t from, std::size_t to) { return Vec(v.begin() + from, v.begin() + to); }
 
@@ -391,7 +392,7 @@ int edges(int argc, char** argv) {
         if (e > after) late.push_back(e);
     if (late.empty()) throw Error(path + ": no " + o.text("--signal") + " edge after " + o.text("--after", "the start"));
     print("edges", static_cast<int>(late.size()));
-    print("first_edge_s", late.front());
+    print_exact("first_edge_s", late.front());
     return 0;
 }
 
@@ -400,8 +401,8 @@ int period_of(int argc, char** argv) {
     std::string path;
     Vec all = signal_edges(o, path);
     double p = period(all, o.count("--skip", 0), o.count("--cycles"));
-    print("period_s", p);
-    print("f_hz", 1 / p);
+    print_exact("period_s", p);
+    print_exact("f_hz", 1 / p);
     return 0;
 }
 
