@@ -82,8 +82,9 @@ neighbour is always measured. At the held supply each band is measured 50 mV out
 once more at the interpolated voltage. Where the bench's own supply is one of the two, its table serves the
 search there.
 
-The measurement code is tested without ngspice: `python3 -m pytest -q tests/test_vco_figures.py` (40 tests;
-table cases in `tests/cases/vco_bands.json`).
+The figures and the drift search's choice of points come from the measure tool (`measure vco`, `measure
+drift-next`, `measure search-band`), whose tests run through ctest without ngspice (`measure/tests`, table cases in
+`tests/cases`).
 
 ## Figures
 
