@@ -87,4 +87,5 @@ the pending list (`signoff/pending`), which the run prints.
 | `tools/` | the ngspice runner, the table generator and its tables, the plot script |
 | `signoff/` | the configuration, the specification's locked limits, and the pending list |
 | `doc/` | design notes for each block, the design failures, the review tables, run attempts |
-| `tests/` | tests of the measurement code, with their inputs in `tests/cases` |
+| `measure/` | the measurement library (C++17) and its tool `measure`, which the bench scripts call for every figure; its tests in `measure/tests` |
+| `tests/` | test inputs in `tests/cases`, planted faults in `tests/faults` |
