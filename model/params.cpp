@@ -1,0 +1,143 @@
+#include "params.h"
+
+#include <cmath>
+#include <fstream>
+#include <set>
+#include <sstream>
+
+namespace pll {
+
+namespace {
+
+[[noreturn]] void fail(const std::string& source, int line, const std::string& message)
+{
+    throw InputError(source + ":" + std::to_string(line) + ": " + message);
+}
+
+double number(const std::string& field, const std::string& record, const std::string& source, int line)
+{
+    size_t used = 0;
+    double value = 0;
+    try {
+        value = std::stod(field, &used);
+    } catch (const std::exception&) {
+        used = 0;
+    }
+    if (used == 0 || used != field.size() || !std::isfinite(value))
+        fail(source, line, "record '" + record + "': '" + field + "' is not a number");
+    return value;
+}
+
+int code(const std::string& field, const std::string& record, const std::string& source, int line)
+{
+    double value = number(field, record, source, line);
+    if (value != std::floor(value) || value < 0 || value > 31)
+        fail(source, line, "record '" + record + "': '" + field + "' is not a 5-bit code");
+    return static_cast<int>(value);
+}
+
+}
+
+Params parse_params(const std::string& text, const std::string& source, bool need_pump)
+{
+    Params params;
+    params.source = source;
+    std::map<std::string, double*> scalars = {
+        {"temp_c", &params.temp_c},         {"vdd_v", &params.vdd},
+        {"rscale", &params.rscale},         {"cscale", &params.cscale},
+        {"fref_hz", &params.fref},          {"kvdd_hz_per_v", &params.kvdd},
+        {"pfd_reset_s", &params.pfd_reset}, {"perr_delay_s", &params.perr_delay},
+        {"div_delay_s", &params.div_delay},
+    };
+    std::map<std::string, int> seen;
+    std::set<std::pair<int, double>> osc_points;
+    std::set<int> pump_trims;
+
+    std::istringstream in(text);
+    std::string raw;
+    int line = 0;
+    while (std::getline(in, raw)) {
+        ++line;
+        auto hash = raw.find('#');
+        if (hash != std::string::npos)
+            raw.erase(hash);
+        std::istringstream words(raw);
+        std::vector<std::string> fields;
+        for (std::string word; words >> word;)
+            fields.push_back(word);
+        if (fields.empty())
+            continue;
+        const std::string& record = fields[0];
+        auto want = [&](size_t count) {
+            if (fields.size() != count + 1)
+                fail(source, line,
+                     "record '" + record + "' needs " + std::to_string(count) + " field(s), has " +
+                         std::to_string(fields.size() - 1));
+        };
+
+        if (record == "corner" || scalars.count(record)) {
+            want(1);
+            if (seen.count(record))
+                fail(source, line,
+                     "record '" + record + "' repeated (first on line " + std::to_string(seen[record]) + ")");
+            seen[record] = line;
+            if (record == "corner")
+                params.corner = fields[1];
+            else
+                *scalars[record] = number(fields[1], record, source, line);
+        } else if (record == "osc") {
+            want(3);
+            OscRow row{code(fields[1], record, source, line), number(fields[2], record, source, line),
+                       number(fields[3], record, source, line)};
+            if (row.freq <= 0)
+                fail(source, line, "record 'osc': frequency must be positive");
+            if (!osc_points.insert({row.band, row.vctrl}).second)
+                fail(source, line, "record 'osc': band " + fields[1] + " at " + fields[2] + " V repeated");
+            params.osc.push_back(row);
+        } else if (record == "pump") {
+            want(4);
+            PumpRow row{code(fields[1], record, source, line), number(fields[2], record, source, line),
+                        number(fields[3], record, source, line), number(fields[4], record, source, line)};
+            if (row.up_slope <= 0 || row.dn_slope <= 0)
+                fail(source, line, "record 'pump': slopes must be positive (amperes for each sign)");
+            if (!pump_trims.insert(row.trim).second)
+                fail(source, line, "record 'pump': trim " + fields[1] + " repeated");
+            params.pump.push_back(row);
+        } else if (record == "pump_dc") {
+            want(2);
+            int trim = code(fields[1], record, source, line);
+            if (params.pump_dc.count(trim))
+                fail(source, line, "record 'pump_dc': trim " + fields[1] + " repeated");
+            params.pump_dc[trim] = number(fields[2], record, source, line);
+        } else {
+            fail(source, line, "unknown record '" + record + "'");
+        }
+    }
+
+    for (const auto& [name, value] : scalars)
+        if (!seen.count(name))
+            fail(source, line, "record '" + name + "' missing");
+    if (!seen.count("corner"))
+        fail(source, line, "record 'corner' missing");
+    if (params.osc.empty())
+        fail(source, line, "no 'osc' rows");
+    if (need_pump && params.pump.empty())
+        fail(source, line, "no 'pump' rows");
+
+    for (const auto& [name, value] : scalars)
+        if (name != "temp_c" && name != "kvdd_hz_per_v" && !(*value > 0))
+            fail(source, seen[name], "record '" + name + "' must be positive");
+    return params;
+}
+
+Params read_params(const std::string& path, bool need_pump)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw InputError(path + ": cannot open parameter file");
+    std::stringstream text;
+    text << file.rdbuf();
+    return parse_params(text.str(), path, need_pump);
+}
+
+}

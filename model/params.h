@@ -1,0 +1,48 @@
+#pragma once
+
+#include <map>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace pll {
+
+struct InputError : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+struct OscRow {
+    int band;
+    double vctrl;
+    double freq;
+};
+
+struct PumpRow {
+    int trim;
+    double up_slope;
+    double dn_slope;
+    double offset;
+};
+
+struct Params {
+    std::string corner;
+    double temp_c = 0;
+    double vdd = 0;
+    double rscale = 0;
+    double cscale = 0;
+    double fref = 0;
+    double kvdd = 0;
+    double pfd_reset = 0;
+    double perr_delay = 0;
+    double div_delay = 0;
+    std::vector<OscRow> osc;
+    std::vector<PumpRow> pump;
+    std::map<int, double> pump_dc;
+    std::string source;
+};
+
+// pump rows are optional only for `pllmodel needs`, which runs before the pump is measured
+Params read_params(const std::string& path, bool need_pump = true);
+Params parse_params(const std::string& text, const std::string& source, bool need_pump = true);
+
+}

@@ -1,0 +1,238 @@
+#include "runs.h"
+
+#include "measure.hpp"
+
+#include <algorithm>
+#include <cmath>
+
+namespace pll {
+
+namespace {
+const double pi = 3.14159265358979323846;
+}
+
+double target_of(const Params& params, int ratio)
+{
+    return ratio * params.fref;
+}
+
+std::vector<Pair> pairs_in_window(const Params& params)
+{
+    OscTable osc(params.osc);
+    std::vector<Pair> pairs;
+    for (int ratio : ratios)
+        for (int band : osc.bands()) {
+            auto vctrl = osc.lock_voltage(band, target_of(params, ratio), window_margin, params.vdd - window_margin);
+            if (vctrl)
+                pairs.push_back({ratio, band, *vctrl, osc.slope(band, *vctrl)});
+        }
+    return pairs;
+}
+
+Phases phase_errors_of(const Loop& loop, double from)
+{
+    Phases phases;
+    for (double edge : loop.ref_rises)
+        if (edge >= from)
+            phases.ref.push_back(edge);
+    if (phases.ref.empty() || loop.fb_rises.empty())
+        return phases;
+    phases.errors = measure::phase_errors(phases.ref, loop.fb_rises);
+    return phases;
+}
+
+double ColdStart::lock_us() const
+{
+    return (std::max(lock_rise, settled) - start) * 1e6;
+}
+
+Session start_session(const Design& design, const ColdStartOptions& options)
+{
+    Session session;
+    session.ratio = options.ratio;
+    session.logic = make_logic();
+    Stimulus stimulus = options.stimulus;
+    stimulus.osc_phase = options.start_phase / 4.0;
+    session.loop = std::make_unique<Loop>(design.params, design.filter, stimulus);
+    Loop& loop = *session.loop;
+    double tref = loop.tref();
+
+    std::vector<RegOp> writes = options.writes;
+    if (options.ratio != 14)
+        writes.insert(writes.begin(),
+                      {true, Registers::control, Registers::control_word(options.ratio, true, false, false, false)});
+    // a falling rst_n, so that the asynchronous resets see their edge
+    loop.pins().rst_n = true;
+    loop.pins().en = writes.empty();
+    loop.attach(session.logic.get());
+    loop.pins().rst_n = false;
+    loop.eval_logic();
+
+    // reset released between REF edges, four cycles in; the register block leaves reset two edges later
+    double release = 4.25 * tref;
+    loop.at(release, [](Loop& l) {
+        l.pins().rst_n = true;
+        l.eval_logic();
+    });
+    session.start = release;
+    if (!writes.empty()) {
+        loop.at(release + 2.5 * tref, [writes](Loop& l) {
+            for (const auto& op : writes)
+                l.reg(op);
+        });
+        session.start = release + (writes.size() + 5) * tref;
+        loop.at(session.start, [](Loop& l) {
+            l.pins().en = true;
+            l.eval_logic();
+        });
+    }
+    loop.run_until(session.start);
+    return session;
+}
+
+ColdStart evaluate(const Session& session)
+{
+    const Loop& loop = *session.loop;
+    ColdStart result;
+    result.start = session.start;
+    result.band = loop.codes().band;
+    result.trim = loop.codes().trim;
+    result.vctrl = loop.vctrl();
+    result.cal_fail = loop.codes().cal_fail;
+
+    bool lock = false;
+    for (const auto& change : loop.changes) {
+        if (change.codes.lock && !lock)
+            result.lock_rise = change.time;
+        lock = change.codes.lock;
+    }
+    if (!loop.codes().lock) {
+        result.failure = "LOCK is low at the end of the run";
+        return result;
+    }
+
+    Phases phases = phase_errors_of(loop, session.start);
+    int last_out = -1;
+    for (size_t k = 0; k < phases.errors.size(); ++k)
+        if (std::abs(phases.errors[k]) > lock_limit)
+            last_out = int(k);
+    if (last_out + 1 >= int(phases.ref.size())) {
+        result.failure = "phase error outside 20 ps at the end of the run";
+        return result;
+    }
+    result.settled = phases.ref[last_out + 1];
+    result.locked = true;
+    return result;
+}
+
+ColdStart cold_start(const Design& design, const ColdStartOptions& options)
+{
+    Session session = start_session(design, options);
+    if (options.prepare)
+        options.prepare(*session.loop);
+    session.loop->run_until(session.start + options.run);
+    return evaluate(session);
+}
+
+int table_trim(const Design& design, int ratio, int band)
+{
+    ColdStartOptions options;
+    options.ratio = ratio;
+    options.writes = {{true, Registers::manual_band, band, nullptr},
+                      {true, Registers::control, Registers::control_word(ratio, true, true, false, false), nullptr}};
+    Session session = start_session(design, options);
+    Loop& loop = *session.loop;
+    double tref = loop.tref();
+    // manual band: BIAS (32 cycles), then TRIM loads the table's entry
+    loop.run_until(loop.time() + 40 * tref);
+    int trim = -1;
+    loop.reg({false, Registers::trim_set, 0, &trim});
+    loop.run_until(loop.time() + 4 * tref);
+    if (trim < 0 || trim > 31 || trim != loop.codes().trim)
+        throw std::runtime_error("trim register read failed for ratio " + std::to_string(ratio) + ", band " +
+                                 std::to_string(band));
+    return trim;
+}
+
+StepResult step_run(const Design& design, int ratio, int band, int trim, double vctrl, double phase_error,
+                    int cycles)
+{
+    Stimulus stimulus;
+    Loop loop(design.params, design.filter, stimulus);
+    double tref = loop.tref();
+    if (std::abs(phase_error) > tref / 4)
+        throw InputError("phase error beyond a quarter of the REF period");
+    LogicOut codes;
+    codes.bias_en = true;
+    codes.hold = true;
+    codes.div_rstb = true;
+    codes.band = band;
+    codes.trim = trim;
+    codes.mdiv = mdiv_of(ratio);
+    loop.set_codes(codes);
+    double first = 2 * tref;
+    loop.preset_state(vctrl, first + phase_error);
+    // HOLD released on REF's falling edge before the first compared edge
+    loop.at(first - tref / 2, [](Loop& l) {
+        LogicOut c = l.codes();
+        c.hold = false;
+        l.set_codes(c);
+    });
+    loop.run_until(first + (cycles - 0.5) * tref);
+
+    StepResult result;
+    result.phases = phase_errors_of(loop, first - tref / 4);
+    result.settle_cycles = measure::settle_cycles(result.phases.errors, lock_limit);
+    return result;
+}
+
+SupplyJitter supply_jitter(const Design& design, int ratio)
+{
+    const double ripple = 10e-3, ripple_hz = 20e6;
+    double vdd0 = design.params.vdd;
+    ColdStartOptions options;
+    options.ratio = ratio;
+    options.stimulus.vdd = [=](double t) { return vdd0 + ripple * std::sin(2 * pi * ripple_hz * t); };
+    Session session = start_session(design, options);
+    Loop& loop = *session.loop;
+
+    SupplyJitter result;
+    double limit = session.start + 8e-6;
+    while (!loop.codes().lock && loop.time() < limit)
+        loop.run_until(loop.time() + 50e-9);
+    if (!loop.codes().lock) {
+        result.failure = "no lock with the supply ripple within 8 us";
+        return result;
+    }
+    // one microsecond for the loop's zero to settle, then twenty ripple periods
+    double from = loop.time() + 1e-6, to = from + 1e-6;
+    double scale = 1 / (ratio * design.params.fref);
+    double low = never, high = -never;
+    loop.on_step = [&](double t, double phase) {
+        if (t < from || t > to)
+            return;
+        double error = phase * scale - t;
+        low = std::min(low, error);
+        high = std::max(high, error);
+    };
+    loop.run_until(to);
+    loop.on_step = nullptr;
+    if (!loop.codes().lock || loop.codes().lol)
+        result.failure = "lock lost during the supply ripple";
+    result.pp = high - low;
+    return result;
+}
+
+LinearLoop linear_loop(const Design& design, int ratio, const Pair& pair, int trim)
+{
+    return {pump_at(design.params, trim).icp(), pair.kvco, double(ratio), design.filter.r1, design.filter.c1,
+            design.filter.c2, 1 / design.params.fref};
+}
+
+int Registers::control_word(int ratio, bool enable, bool manual_band, bool manual_trim, bool relock)
+{
+    return (enable ? 1 : 0) | (mdiv_of(ratio) << 1) | (manual_band ? 8 : 0) | (manual_trim ? 16 : 0) |
+           (relock ? 32 : 0);
+}
+
+}

@@ -1,0 +1,104 @@
+#pragma once
+
+#include "linear_loop.h"
+#include "loop.h"
+
+#include <optional>
+#include <string>
+#include <vector>
+
+namespace pll {
+
+const int ratios[] = {12, 14, 16};
+const double lock_limit = 20e-12;
+const double window_margin = 0.20;
+
+struct Design {
+    Params params;
+    FilterValues filter;
+};
+
+double target_of(const Params& params, int ratio);
+
+// a (ratio, band) pair that holds the ratio's target inside 0.20 V .. VDD-0.20 V at this corner
+struct Pair {
+    int ratio;
+    int band;
+    double vctrl;
+    double kvco;
+};
+std::vector<Pair> pairs_in_window(const Params& params);
+
+// register block, as the logic maps it
+struct Registers {
+    static const int control = 0;
+    static const int manual_band = 1;
+    static const int manual_trim = 2;
+    static const int status = 3;
+    static const int band_found = 4;
+    static const int trim_set = 5;
+    static const int lock_time = 6;
+    static const int last_count = 7;
+    static int control_word(int ratio, bool enable, bool manual_band, bool manual_trim, bool relock);
+};
+
+// the trim that the logic's table gives for a ratio and a band, read by driving the logic
+int table_trim(const Design& design, int ratio, int band);
+
+struct Phases {
+    std::vector<double> ref;     // compared REF edges
+    std::vector<double> errors;  // FB - REF at each
+};
+Phases phase_errors_of(const Loop& loop, double from);
+
+struct ColdStart {
+    bool locked = false;
+    double start = 0;      // reset release, or EN rising for a ratio written first
+    double lock_rise = 0;  // LOCK rising for good
+    double settled = 0;    // phase error within 20 ps from here on
+    double lock_us() const;
+    int band = 0, trim = 0;
+    double vctrl = 0;
+    bool cal_fail = false;
+    std::string failure;
+};
+
+struct ColdStartOptions {
+    int ratio = 14;
+    int start_phase = 0;   // of eight over a ÷2 period, REF against the oscillator
+    std::vector<RegOp> writes;  // before EN rises
+    double run = 6e-6;     // after the start
+    Stimulus stimulus;
+    std::function<void(Loop&)> prepare;  // before the run (observers, actions)
+};
+
+struct Session {
+    std::unique_ptr<LogicPort> logic;
+    std::unique_ptr<Loop> loop;
+    double start = 0;
+    int ratio = 14;
+};
+
+// reset, for a ratio other than the reset default a control write with EN low, then EN and the whole
+// calibration; the session is ready to run from `start`
+Session start_session(const Design& design, const ColdStartOptions& options);
+ColdStart evaluate(const Session& session);
+ColdStart cold_start(const Design& design, const ColdStartOptions& options);
+
+struct StepResult {
+    Phases phases;
+    int settle_cycles = 0;
+};
+StepResult step_run(const Design& design, int ratio, int band, int trim, double vctrl, double phase_error,
+                    int cycles);
+
+// peak-to-peak time error of the output after lock with 10 mV peak at 20 MHz on VDD
+struct SupplyJitter {
+    double pp = 0;
+    std::string failure;
+};
+SupplyJitter supply_jitter(const Design& design, int ratio);
+
+LinearLoop linear_loop(const Design& design, int ratio, const Pair& pair, int trim);
+
+}

@@ -1,0 +1,267 @@
+#include "filter.h"
+#include "linear_loop.h"
+#include "loop.h"
+#include "netlist.h"
+#include "oscillator.h"
+#include "params.h"
+#include "pump.h"
+#include "runs.h"
+
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <string>
+
+using namespace pll;
+
+namespace {
+
+const std::string root = PLL_SOURCE_DIR;
+
+const std::string header = R"(corner tt
+temp_c 25
+vdd_v 0.7
+rscale 1.0
+cscale 1.0
+fref_hz 250e6
+kvdd_hz_per_v 4.0e7
+pfd_reset_s 66e-12
+perr_delay_s 150e-12
+div_delay_s 60e-12
+pump 7 20e-6 21e-6 0.1e-15
+pump 15 40e-6 42e-6 0.2e-15
+osc 12 0.2 3.2e9
+osc 12 0.35 3.5e9
+osc 12 0.5 3.8e9
+)";
+
+std::string message_of(const std::string& text)
+{
+    try {
+        parse_params(text, "case.txt");
+    } catch (const InputError& error) {
+        return error.what();
+    }
+    return "";
+}
+
+const std::string lpf_vdd = R"(* filter
+.subckt lpf VCTRL VMID PRESET PRESETB VDD VSS
+R1 VCTRL C1N {10k*rscale}
+C1 C1N VDD {13p*cscale}
+C2 VCTRL VDD {0.65p*cscale}
+Npv1 VCTRL PRESET VMID VSS nmos_rvt l=40n nfin=64 $ gate
+.ends lpf
+)";
+
+}
+
+TEST(Filter, ChargeSharingSettlesWithTheSeriesTimeConstant)
+{
+    // 13 pF in series with 0.65 pF through 10 kOhm: 6.19 ns; 1 V on C2 shares to 1/21 V
+    Filter filter{10e3, 13e-12, 0.65e-12};
+    EXPECT_NEAR(filter.tau(), 6.19e-9, 0.01e-9);
+    filter.vctrl = 1.0;
+    filter.advance(0, 6.19e-9);
+    EXPECT_NEAR(filter.vctrl - filter.vc1, std::exp(-1.0), 2e-3);
+    filter.advance(0, 1e-6);
+    EXPECT_NEAR(filter.vctrl, 0.65 / 13.65, 1e-9);
+    EXPECT_NEAR(filter.vc1, 0.65 / 13.65, 1e-9);
+}
+
+TEST(Filter, ConstantCurrentFromRest)
+{
+    // 20 uA for 50 ns: 73.26 mV on the total capacitance; R1 carries C1/(C1+C2) of 20 uA, 190.5 mV, of which
+    // C1/(C1+C2) shows on VCTRL and C2/(C1+C2) below it on the C1 node
+    Filter filter{10e3, 13e-12, 0.65e-12};
+    filter.advance(20e-6, 50e-9);
+    EXPECT_NEAR(filter.vctrl, 0.07326 + 0.95238 * 0.19048, 1e-4);
+    EXPECT_NEAR(filter.vc1, 0.07326 - 0.04762 * 0.19048, 1e-4);
+
+    Filter doubled{10e3, 13e-12, 0.65e-12};
+    doubled.advance(40e-6, 50e-9);
+    EXPECT_NEAR(doubled.vctrl, 2 * 0.25467, 2e-4);
+}
+
+TEST(Filter, ExactSolutionMatchesSmallSteps)
+{
+    Filter exact{10e3, 13e-12, 0.65e-12};
+    exact.vctrl = 0.1;
+    exact.advance(-35e-6, 3e-9);
+    // forward Euler at 1 fs
+    double vctrl = 0.1, vc1 = 0;
+    for (int k = 0; k < 3000000; ++k) {
+        double current = (vctrl - vc1) / 10e3;
+        vctrl += (-35e-6 - current) * 1e-15 / 0.65e-12;
+        vc1 += current * 1e-15 / 13e-12;
+    }
+    EXPECT_NEAR(exact.vctrl, vctrl, 1e-5);
+    EXPECT_NEAR(exact.vc1, vc1, 1e-5);
+}
+
+TEST(LinearLoop, FirstCutOfThePlan)
+{
+    // 40 uA, 1.2 GHz/V, N 14: crossover near 5.5 MHz, margin 65 deg less 4 of sampling delay
+    LinearLoop loop{40e-6, 1.2e9, 14, 10e3, 13e-12, 0.65e-12, 4e-9};
+    EXPECT_NEAR(loop.crossover_hz(), 5.5e6, 0.4e6);
+    EXPECT_NEAR(loop.phase_margin_deg(), 61, 2.5);
+    EXPECT_GT(loop.bandwidth_hz(), 1.4 * loop.crossover_hz());
+    EXPECT_LT(loop.bandwidth_hz(), 2.0 * loop.crossover_hz());
+}
+
+TEST(LinearLoop, TrimmedLoopOfTheReview)
+{
+    // 20 uA at 2.45 GHz/V: crossover about 5.3 MHz, bandwidth about 8.5 MHz, margin about 61 deg;
+    // 40 uA: crossover 10 MHz, bandwidth 18 MHz, margin 55 deg
+    LinearLoop trimmed{20e-6, 2.45e9, 14, 10e3, 13e-12, 0.65e-12, 4e-9};
+    EXPECT_NEAR(trimmed.crossover_hz(), 5.3e6, 0.5e6);
+    EXPECT_NEAR(trimmed.bandwidth_hz(), 8.5e6, 1.0e6);
+    EXPECT_NEAR(trimmed.phase_margin_deg(), 61, 2.5);
+    LinearLoop fast{40e-6, 2.45e9, 14, 10e3, 13e-12, 0.65e-12, 4e-9};
+    EXPECT_NEAR(fast.crossover_hz(), 10e6, 1e6);
+    EXPECT_NEAR(fast.bandwidth_hz(), 18e6, 2e6);
+    EXPECT_NEAR(fast.phase_margin_deg(), 55, 2.5);
+}
+
+TEST(Params, ReadsAGoodFile)
+{
+    Params params = parse_params(header, "case.txt");
+    EXPECT_EQ(params.corner, "tt");
+    EXPECT_DOUBLE_EQ(params.vdd, 0.7);
+    EXPECT_DOUBLE_EQ(params.pfd_reset, 66e-12);
+    EXPECT_EQ(params.osc.size(), 3u);
+    EXPECT_EQ(params.pump.size(), 2u);
+}
+
+TEST(Params, MissingRecordFailsNamingIt)
+{
+    std::string text = header;
+    text.erase(text.find("div_delay_s"), std::string("div_delay_s 60e-12\n").size());
+    std::string message = message_of(text);
+    EXPECT_NE(message.find("div_delay_s"), std::string::npos) << message;
+    EXPECT_NE(message.find("missing"), std::string::npos) << message;
+}
+
+TEST(Params, RepeatedRecordFailsNamingBothLines)
+{
+    std::string message = message_of(header + "vdd_v 0.665\n");
+    EXPECT_NE(message.find("case.txt:16"), std::string::npos) << message;
+    EXPECT_NE(message.find("vdd_v"), std::string::npos) << message;
+    EXPECT_NE(message.find("line 3"), std::string::npos) << message;
+    EXPECT_NE(message_of(header + "osc 12 0.35 3.6e9\n").find("repeated"), std::string::npos);
+    EXPECT_NE(message_of(header + "pump 7 20e-6 20e-6 0\n").find("repeated"), std::string::npos);
+}
+
+TEST(Params, GarbledRecordFailsNamingIt)
+{
+    std::string message = message_of(header + "osc 12 0.4 3.6GHz\n");
+    EXPECT_NE(message.find("case.txt:16"), std::string::npos) << message;
+    EXPECT_NE(message.find("osc"), std::string::npos) << message;
+    EXPECT_NE(message_of(header + "pump 7 20e-6\n").find("needs 4"), std::string::npos);
+    EXPECT_NE(message_of(header + "osc 40 0.4 3.6e9\n").find("5-bit"), std::string::npos);
+    EXPECT_NE(message_of(header + "kvco 2e9\n").find("unknown record 'kvco'"), std::string::npos);
+    std::string nan = header;
+    nan.replace(nan.find("fref_hz 250e6"), 13, "fref_hz nan");
+    EXPECT_NE(message_of(nan).find("fref_hz"), std::string::npos);
+    EXPECT_THROW(read_params(root + "/tests/cases/no_such_file.txt"), InputError);
+}
+
+TEST(Netlist, ProjectFilterReturnsToVdd)
+{
+    FilterValues filter = read_filter(root + "/spice/lpf.sp", 1.15, 1.10);
+    EXPECT_EQ(filter.ret, Return::vdd);
+    EXPECT_NEAR(filter.r1, 11.5e3, 1e-6);
+    EXPECT_NEAR(filter.c1, 14.3e-12, 1e-18);
+    EXPECT_NEAR(filter.c2, 0.715e-12, 1e-18);
+}
+
+TEST(Netlist, BothReturnNodes)
+{
+    FilterValues vdd = parse_filter(lpf_vdd, "lpf.sp", 1.0, 1.0);
+    EXPECT_EQ(vdd.ret, Return::vdd);
+    EXPECT_NEAR(vdd.c1, 13e-12, 1e-20);
+    std::string text = lpf_vdd;
+    text.replace(text.find("C1N VDD"), 7, "C1N VSS");
+    text.replace(text.find("VCTRL VDD"), 9, "VCTRL VSS");
+    FilterValues vss = parse_filter(text, "lpf.sp", 1.0, 1.0);
+    EXPECT_EQ(vss.ret, Return::vss);
+    EXPECT_NEAR(vss.r1, 10e3, 1e-9);
+}
+
+TEST(Netlist, BadFilterFails)
+{
+    std::string mixed = lpf_vdd;
+    mixed.replace(mixed.find("VCTRL VDD"), 9, "VCTRL VSS");
+    EXPECT_THROW(parse_filter(mixed, "lpf.sp", 1, 1), InputError);
+    std::string garbled = lpf_vdd;
+    garbled.replace(garbled.find("{13p*cscale}"), 12, "{13q*cscale}");
+    EXPECT_THROW(parse_filter(garbled, "lpf.sp", 1, 1), InputError);
+    std::string missing = lpf_vdd;
+    missing.erase(missing.find("C2 VCTRL"), std::string("C2 VCTRL VDD {0.65p*cscale}\n").size());
+    EXPECT_THROW(parse_filter(missing, "lpf.sp", 1, 1), InputError);
+    std::string elsewhere = lpf_vdd;
+    elsewhere.replace(elsewhere.find("C1N VDD"), 7, "C1N VMID");
+    EXPECT_THROW(parse_filter(elsewhere, "lpf.sp", 1, 1), InputError);
+    EXPECT_THROW(parse_filter("* nothing\n", "lpf.sp", 1, 1), InputError);
+}
+
+TEST(Tables, OscillatorAndPumpInterpolate)
+{
+    Params params = parse_params(header, "case.txt");
+    OscTable osc(params.osc);
+    EXPECT_NEAR(osc.frequency(12, 0.275), 3.35e9, 1);
+    EXPECT_NEAR(osc.frequency(12, 0.6), 3.8e9, 1);
+    EXPECT_NEAR(osc.slope(12, 0.3), 2e9, 1e3);
+    EXPECT_NEAR(*osc.lock_voltage(12, 3.4e9, 0.2, 0.5), 0.3, 1e-12);
+    EXPECT_FALSE(osc.lock_voltage(12, 3.9e9, 0.2, 0.5));
+    EXPECT_THROW(osc.frequency(3, 0.35), InputError);
+
+    PumpGain mid = pump_at(params, 11);
+    EXPECT_NEAR(mid.up_slope, 30e-6, 1e-12);
+    EXPECT_NEAR(mid.dn_slope, 31.5e-6, 1e-12);
+    EXPECT_NEAR(mid.offset, 0.15e-15, 1e-24);
+    EXPECT_THROW(pump_at(params, 20), InputError);
+    EXPECT_THROW(pump_at(params, 3), InputError);
+}
+
+TEST(Loop, PumpChargeFollowsEachSignsSlope)
+{
+    Params params = parse_params(header, "case.txt");
+    FilterValues filter = parse_filter(lpf_vdd, "lpf.sp", 1, 1);
+    for (double skew : {100e-12, -100e-12, 0.0}) {
+        Loop loop(params, filter, Stimulus{});
+        LogicOut codes;
+        codes.bias_en = true;
+        codes.hold = true;
+        codes.div_rstb = true;
+        codes.band = 12;
+        codes.trim = 15;
+        codes.mdiv = 1;
+        loop.set_codes(codes);
+        loop.preset_state(0.35, 8e-9 + skew);
+        loop.run_until(6e-9);
+        codes.hold = false;
+        loop.set_codes(codes);
+        double before = loop.charge();
+        loop.run_until(10e-9);
+        double expected = 0.2e-15 + (skew > 0 ? 40e-6 : 42e-6) * skew;
+        EXPECT_NEAR(loop.charge() - before, expected, 0.01 * std::abs(expected) + 1e-19) << skew;
+    }
+}
+
+TEST(Loop, PhaseStepSettlesWithTheRightSign)
+{
+    Design design{read_params(root + "/tests/cases/model_tt.txt"), read_filter(root + "/spice/lpf.sp", 1, 1)};
+    OscTable osc(design.params.osc);
+    double vctrl = *osc.lock_voltage(12, 3.5e9, 0.2, 0.5);
+    StepResult step = step_run(design, 14, 12, 7, vctrl, 100e-12, 150);
+    ASSERT_GE(step.phases.errors.size(), 149u);
+    EXPECT_NEAR(step.phases.errors[0], 100e-12, 1e-12);
+    // FB lagging pumps up: the next error is smaller and of the same sign
+    EXPECT_LT(step.phases.errors[1], step.phases.errors[0]);
+    EXPECT_GT(step.phases.errors[1], 0);
+    // the undershoot returns on the zero's tail (R1 C1 = 130 ns)
+    EXPECT_LT(std::abs(step.phases.errors.back()), 2e-12);
+    EXPECT_GT(step.settle_cycles, 2);
+    EXPECT_LT(step.settle_cycles, 40);
+}

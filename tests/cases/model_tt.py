@@ -1,0 +1,49 @@
+#!/usr/bin/env python3
+"""Writes model_tt.txt, the logic bench's parameter file at tt 25 C, from the figures of the block notes."""
+
+import math
+from pathlib import Path
+
+# oscillator: f = 1 / (C0 + Cbank(band) + Cslices(VCTRL)), in 1/GHz, fitted to the oscillator bench at tt 25 C:
+# band 12 picked for 3.5 GHz, Kvco 2.40 GHz/V at VMID, fmax 5.93 GHz, fmin 2.07 GHz, overlap near 80%
+VDD = 0.70
+WIDTH = 0.12
+SLICES = 2.40 * 2 * WIDTH / 3.55**2
+FIXED = 1 / 5.929 - SLICES / 2 * (1 - math.tanh(0.15 / WIDTH))
+STEP = 0.007119
+BOW = 0.00804
+
+
+def frequency(band, vctrl):
+    bank = STEP * band * (1 + BOW * band)
+    slices = SLICES / 2 * (1 - math.tanh((vctrl - VDD / 2) / WIDTH))
+    return 1e9 / (FIXED + bank + slices)
+
+
+lines = [
+    "# made by tests/cases/model_tt.py from the tt 25 C figures of the block notes and the README (schematic runs);",
+    "# the oscillator rows are a fitted bank, not a bench table",
+    "corner tt",
+    "temp_c 25",
+    f"vdd_v {VDD}",
+    "rscale 1.0",
+    "cscale 1.0",
+    "fref_hz 250e6",
+    "kvdd_hz_per_v 1.464e9     # oscillator bench pushing, tt 25 C",
+    "pfd_reset_s 65.65e-12     # PFD bench reset pulse, tt",
+    "perr_delay_s 150e-12      # between the lag edge plus reset (137 ps) and the lead edge (177 ps) at tt",
+    "div_delay_s 70.7e-12      # c2c 42.4 ps and TSPC CK to FB 28.3 ps at tt",
+    "# charge per cycle against skew: trim 15 from the PFD and pump transfer run after settling;",
+    "# trims 0 and 31 scaled from it by the pump bench's DC currents at VMID",
+]
+dc = {0: 2.950e-6, 15: 40.06e-6, 31: 76.57e-6}
+for trim, icp in dc.items():
+    scale = icp / dc[15]
+    lines.append(f"pump {trim} {40.55e-6 * scale:.4e} {40.07e-6 * scale:.4e} {0.005e-15 * scale:.3e}")
+for trim, icp in dc.items():
+    lines.append(f"pump_dc {trim} {icp:.4e}")
+for band in range(32):
+    for step in range(21):
+        vctrl = 0.10 + 0.025 * step
+        lines.append(f"osc {band} {vctrl:.3f} {frequency(band, vctrl):.6e}")
+Path(__file__).with_suffix(".txt").write_text("\n".join(lines) + "\n")
