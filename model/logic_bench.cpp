@@ -1,1 +1,547 @@
-int main() { return 1; }
+#include "runs.h"
+
+#include <chrono>
+#include <cmath>
+#include <cstdio>
+#include <functional>
+#include <iostream>
+#include <map>
+#include <sstream>
+
+using namespace pll;
+
+namespace {
+
+struct Outcome {
+    bool pass = true;
+    std::ostringstream detail;
+
+    void expect(bool condition, const std::string& what)
+    {
+        if (!condition) {
+            pass = false;
+            detail << " [failed: " << what << "]";
+        }
+    }
+};
+
+std::string fixed(double value, int digits = 3)
+{
+    char text[64];
+    std::snprintf(text, sizeof text, "%.*f", digits, value);
+    return text;
+}
+
+// the level of a logic output at a time, from the loop's record of changes
+bool level_at(const Loop& loop, double time, bool LogicOut::*field)
+{
+    bool level = false;
+    for (const auto& change : loop.changes) {
+        if (change.time > time)
+            break;
+        level = change.codes.*field;
+    }
+    return level;
+}
+
+std::vector<double> rises_of(const Loop& loop, bool LogicOut::*field, bool rising = true)
+{
+    std::vector<double> times;
+    bool level = false;
+    for (const auto& change : loop.changes) {
+        bool next = change.codes.*field;
+        if (next != level && next == rising)
+            times.push_back(change.time);
+        level = next;
+    }
+    return times;
+}
+
+bool run_to_lock(Loop& loop, double limit)
+{
+    while (!loop.codes().lock && loop.time() < limit)
+        loop.run_until(loop.time() + 20e-9);
+    return loop.codes().lock;
+}
+
+double max_abs_error(const Loop& loop, double from, double to)
+{
+    Phases phases = phase_errors_of(loop, from);
+    double worst = 0;
+    for (size_t k = 0; k < phases.errors.size(); ++k)
+        if (phases.ref[k] <= to)
+            worst = std::max(worst, std::abs(phases.errors[k]));
+    return worst;
+}
+
+class Bench {
+public:
+    explicit Bench(Design design) : design_(std::move(design)), osc_(design_.params.osc) {}
+
+    int run()
+    {
+        cases_ = {
+            {"cold_start_n12", [this] { return cold_start(12); }},
+            {"cold_start_n14", [this] { return cold_start(14); }},
+            {"cold_start_n16", [this] { return cold_start(16); }},
+            {"target_above_bank", [this] { return outside_bank(true); }},
+            {"target_below_bank", [this] { return outside_bank(false); }},
+            {"acquisition_timeout", [this] { return acquisition_timeout(); }},
+            {"slipping_loop", [this] { return slipping_loop(); }},
+            {"stopped_reference", [this] { return stopped_reference(); }},
+            {"perr_fb_leading", [this] { return phase_jump(1e-9); }},
+            {"perr_fb_lagging", [this] { return phase_jump(-1e-9); }},
+            {"lock_holds_small_error", [this] { return small_error(); }},
+            {"lol_relock_gated", [this] { return lol_relock(); }},
+            {"exact_count", [this] { return exact_count(); }},
+            {"registers", [this] { return registers(); }},
+            {"manual_codes", [this] { return manual_codes(); }},
+            {"drift_cold_to_hot", [this] { return drift(true); }},
+            {"drift_hot_to_cold", [this] { return drift(false); }},
+        };
+        int failures = 0;
+        for (const auto& [name, body] : cases_) {
+            Outcome outcome;
+            try {
+                outcome = body();
+            } catch (const std::exception& error) {
+                outcome.pass = false;
+                outcome.detail << " [error: " << error.what() << "]";
+            }
+            std::printf("case %-24s %s:%s\n", name.c_str(), outcome.pass ? "pass" : "MISS",
+                        outcome.detail.str().c_str());
+            std::fflush(stdout);
+            if (!outcome.pass) {
+                ++failures;
+                std::cerr << "logic_bench: failed " << name << "\n";
+            }
+        }
+        return failures;
+    }
+
+private:
+    double vmid() const { return design_.params.vdd / 2; }
+    double target(int ratio) const { return target_of(design_.params, ratio); }
+
+    // the band that the search must find: the slowest whose frequency at VMID is at or above the target
+    int expected_band(double target) const
+    {
+        int best = -1;
+        for (int band : osc_.bands())
+            if (osc_.frequency(band, vmid()) >= target)
+                best = std::max(best, band);
+        return best;
+    }
+
+    Outcome cold_start(int ratio)
+    {
+        Outcome out;
+        ColdStartOptions options;
+        options.ratio = ratio;
+        options.run = 4e-6;
+        Session session = start_session(design_, options);
+        Loop& loop = *session.loop;
+        loop.run_until(session.start + options.run);
+        ColdStart result = evaluate(session);
+        int band = expected_band(target(ratio));
+        int trim = table_trim(design_, ratio, result.band);
+        double vdd = design_.params.vdd;
+        double margin = std::min(result.vctrl - window_margin, vdd - window_margin - result.vctrl);
+        out.detail << " band " << result.band << " (table " << band << "), trim " << result.trim << " (table " << trim
+                   << "), lock " << fixed(result.lock_us()) << " us, VCTRL " << fixed(result.vctrl, 4)
+                   << " V, window margin " << fixed(margin * 1e3, 1) << " mV";
+        out.expect(result.locked, "locked: " + result.failure);
+        out.expect(result.lock_us() <= 3.0, "lock within 3 us");
+        out.expect(result.band == band, "band is the slowest at or above the target");
+        out.expect(result.trim == trim, "trim is the table's");
+        out.expect(margin >= 30e-3, "VCTRL inside the window by 30 mV");
+        out.expect(!result.cal_fail && !loop.codes().lol, "no CAL_FAIL or LOL");
+
+        // OUTEN only after LOCK; HOLD released on a REF falling edge
+        auto outen = rises_of(loop, &LogicOut::outen);
+        auto lock = rises_of(loop, &LogicOut::lock);
+        out.expect(!outen.empty() && !lock.empty() && outen.front() >= lock.front(), "OUTEN after LOCK");
+        auto release = rises_of(loop, &LogicOut::hold, false);
+        bool on_fall = !release.empty();
+        for (double time : release) {
+            double cycles = (time - 0.0) / loop.tref();
+            on_fall = on_fall && std::abs(cycles - std::floor(cycles) - 0.5) < 1e-6;
+        }
+        out.expect(on_fall, "HOLD released on REF's falling edge");
+        return out;
+    }
+
+    Outcome outside_bank(bool above)
+    {
+        Outcome out;
+        ColdStartOptions options;
+        int fastest = osc_.bands().front(), slowest = osc_.bands().back();
+        double target = above ? 1.03 * osc_.frequency(fastest, vmid()) : 0.97 * osc_.frequency(slowest, vmid());
+        options.stimulus.fref = target / 14;
+        Session session = start_session(design_, options);
+        Loop& loop = *session.loop;
+        loop.run_until(session.start + 4e-6);
+        out.detail << " target " << fixed(target * 1e-9) << " GHz, band " << loop.codes().band << ", CAL_FAIL "
+                   << loop.codes().cal_fail;
+        out.detail << ", LOCK " << loop.codes().lock;
+        out.expect(loop.codes().cal_fail, "CAL_FAIL set");
+        out.expect(rises_of(loop, &LogicOut::outen).empty(), "OUTEN never");
+        return out;
+    }
+
+    Session manual_session(int ratio, int band)
+    {
+        ColdStartOptions options;
+        options.ratio = ratio;
+        options.writes = {{true, Registers::manual_band, band, nullptr},
+                          {true, Registers::control, Registers::control_word(ratio, true, true, false, false), nullptr}};
+        return start_session(design_, options);
+    }
+
+    Outcome timeout_checks(Session& session, int band, Outcome out)
+    {
+        Loop& loop = *session.loop;
+        loop.run_until(session.start + (32 + 32 + 512 + 40) * loop.tref());
+        auto fail = rises_of(loop, &LogicOut::cal_fail);
+        double cycles = fail.empty() ? -1 : (fail.front() - session.start) / loop.tref();
+        out.detail << ", CAL_FAIL after " << fixed(cycles, 0) << " cycles, band " << loop.codes().band;
+        out.expect(!fail.empty(), "CAL_FAIL set");
+        out.expect(cycles > 512 + 64 && cycles < 512 + 64 + 16, "CAL_FAIL at the 512-cycle time-out");
+        out.expect(rises_of(loop, &LogicOut::lock).empty(), "LOCK never");
+        out.expect(rises_of(loop, &LogicOut::outen).empty(), "OUTEN never");
+        out.expect(loop.codes().band == band, "band kept");
+        out.expect(!loop.codes().hold, "loop closed");
+        return out;
+    }
+
+    Outcome acquisition_timeout()
+    {
+        Outcome out;
+        int band = osc_.bands().back();
+        double reach = osc_.frequency(band, 2 * design_.params.vdd);
+        out.detail << " band " << band << " tops out at " << fixed(reach * 1e-9) << " GHz against "
+                   << fixed(target(16) * 1e-9) << " GHz";
+        Session session = manual_session(16, band);
+        return timeout_checks(session, band, std::move(out));
+    }
+
+    Outcome slipping_loop()
+    {
+        Outcome out;
+        // the fastest band whose top lies below the target
+        double goal = target(14);
+        int band = -1;
+        for (int candidate : osc_.bands())
+            if (osc_.frequency(candidate, 2 * design_.params.vdd) < goal) {
+                band = candidate;
+                break;
+            }
+        if (band < 0) {
+            out.expect(false, "no band tops out below the target");
+            return out;
+        }
+        double top = osc_.frequency(band, 2 * design_.params.vdd);
+        out.detail << " band " << band << " tops out " << fixed((1 - top / goal) * 100, 2) << "% below the target";
+        Session session = manual_session(14, band);
+        return timeout_checks(session, band, std::move(out));
+    }
+
+    Session locked(int ratio, Stimulus stimulus, Outcome& out)
+    {
+        ColdStartOptions options;
+        options.ratio = ratio;
+        options.stimulus = stimulus;
+        Session session = start_session(design_, options);
+        bool ok = run_to_lock(*session.loop, session.start + 4e-6);
+        out.expect(ok, "first lock");
+        return session;
+    }
+
+    Outcome stopped_reference()
+    {
+        Outcome out;
+        Stimulus stimulus;
+        stimulus.ref_stop = 2.6e-6;
+        Session session = locked(14, stimulus, out);
+        Loop& loop = *session.loop;
+        loop.run_until(3.6e-6);
+        auto lol = rises_of(loop, &LogicOut::lol);
+        auto lock_fall = rises_of(loop, &LogicOut::lock, false);
+        double delay = lol.empty() ? -1 : lol.front() - stimulus.ref_stop;
+        out.detail << " LOL " << (lol.empty() ? std::string("never") : fixed(delay * 1e9, 1) + " ns after the last REF edge")
+                   << ", VCTRL " << fixed(loop.vctrl(), 3) << " V";
+        out.expect(!lol.empty() && delay < 300e-9, "LOL within 300 ns");
+        out.expect(!lock_fall.empty() && lock_fall.back() > stimulus.ref_stop && !loop.codes().lock, "LOCK cleared");
+        out.expect(loop.codes().lol, "LOL held");
+        return out;
+    }
+
+    Outcome phase_jump(double step)
+    {
+        Outcome out;
+        Stimulus stimulus;
+        stimulus.ref_step_time = 2.6e-6;
+        stimulus.ref_step = step;
+        Session session = locked(14, stimulus, out);
+        Loop& loop = *session.loop;
+        out.expect(loop.time() < stimulus.ref_step_time - 200e-9, "locked 200 ns before the jump");
+        loop.run_until(stimulus.ref_step_time + 1e-6);
+        int flagged = 0;
+        for (const auto& [time, error] : loop.perr_samples)
+            if (time > stimulus.ref_step_time && time < stimulus.ref_step_time + 16 * loop.tref())
+                flagged += error;
+        auto lol = rises_of(loop, &LogicOut::lol);
+        out.detail << (step > 0 ? " REF delayed " : " REF advanced ") << fixed(std::abs(step) * 1e9, 1)
+                   << " ns: PERR in " << flagged << " of the next 16 cycles, LOL "
+                   << (lol.empty() ? std::string("never") : "after " + fixed((lol.front() - stimulus.ref_step_time) * 1e9, 0) + " ns");
+        out.expect(flagged >= 4, "PERR flagged");
+        out.expect(!lol.empty() && lol.front() > stimulus.ref_step_time, "LOL set");
+        out.expect(!loop.codes().hold, "loop stays closed");
+        return out;
+    }
+
+    Outcome small_error()
+    {
+        Outcome out;
+        for (double step : {20e-12, -20e-12}) {
+            Stimulus stimulus;
+            stimulus.ref_step_time = 2.6e-6;
+            stimulus.ref_step = step;
+            Session session = locked(14, stimulus, out);
+            Loop& loop = *session.loop;
+            loop.run_until(stimulus.ref_step_time + 1e-6);
+            int flagged = 0;
+            for (const auto& [time, error] : loop.perr_samples)
+                if (time > stimulus.ref_step_time)
+                    flagged += error;
+            out.detail << " " << fixed(step * 1e12, 0) << " ps: PERR " << flagged << " times;";
+            out.expect(flagged == 0 && loop.codes().lock && !loop.codes().lol, "lock held at " + fixed(step * 1e12, 0) + " ps");
+        }
+        return out;
+    }
+
+    Outcome lol_relock()
+    {
+        Outcome out;
+        Stimulus stimulus;
+        stimulus.ref_step_time = 2.6e-6;
+        stimulus.ref_step = 1e-9;
+        Session session = locked(14, stimulus, out);
+        Loop& loop = *session.loop;
+        double command = stimulus.ref_step_time + 1e-6;
+        loop.run_until(command);
+        out.expect(loop.codes().lol, "LOL after the jump");
+        out.expect(loop.codes().outen && !loop.codes().hold, "output and loop kept on LOL");
+        loop.reg({true, Registers::control, Registers::control_word(14, true, false, false, true), nullptr});
+        loop.run_until(command + 20e-9);
+        bool relocked = run_to_lock(loop, command + 4e-6);
+        out.expect(relocked, "relock");
+        loop.run_until(loop.time() + 200e-9);
+
+        // OUTEN low from the command to the new LOCK, and the band moves only while it is low
+        double gate_off = never, gate_on = never;
+        for (const auto& change : loop.changes)
+            if (change.time > command) {
+                if (!change.codes.outen && gate_off == never)
+                    gate_off = change.time;
+                if (change.codes.outen && gate_off != never && gate_on == never)
+                    gate_on = change.time;
+            }
+        bool band_gated = true;
+        int band = -1;
+        for (const auto& change : loop.changes) {
+            if (band >= 0 && change.codes.band != band && change.codes.outen)
+                band_gated = false;
+            band = change.codes.band;
+        }
+        auto locks = rises_of(loop, &LogicOut::lock);
+        out.expect(gate_off < command + 3 * loop.tref(), "OUTEN off at the command");
+        out.expect(gate_on != never && !locks.empty() && gate_on >= locks.back(), "OUTEN back only with LOCK");
+        out.expect(band_gated, "band changes only with OUTEN off");
+
+        // output frequency over each REF cycle in which OUTEN is on
+        double worst = 0;
+        for (size_t k = 0; k + 1 < loop.ref_rises.size(); ++k) {
+            double from = loop.ref_rises[k], to = loop.ref_rises[k + 1];
+            if (!level_at(loop, from, &LogicOut::outen) || !level_at(loop, to, &LogicOut::outen))
+                continue;
+            double freq = (loop.phase_at_ref[k + 1] - loop.phase_at_ref[k]) / (to - from);
+            worst = std::max(worst, freq / target(14) - 1);
+        }
+        out.detail << " OUTEN off " << fixed((gate_off - command) * 1e9, 1) << " ns after the command, back "
+                   << fixed((gate_on - command) * 1e6, 3) << " us after it; highest output frequency with OUTEN on "
+                   << fixed(worst * 100, 3) << "% above the target";
+        out.expect(worst <= 0.01, "no output frequency above the target +1% with OUTEN on");
+        return out;
+    }
+
+    Outcome exact_count()
+    {
+        Outcome out;
+        const int band = expected_band(target(14));
+        Stimulus stimulus;
+        stimulus.fref = osc_.frequency(band, vmid()) / 14;
+        int taken = 0;
+        std::string found;
+        for (int phase = 0; phase < 8; ++phase) {
+            ColdStartOptions options;
+            options.stimulus = stimulus;
+            options.start_phase = phase;
+            Session session = start_session(design_, options);
+            session.loop->run_until(session.start + 2e-6);
+            int result = -1;
+            session.loop->reg({false, Registers::band_found, 0, &result});
+            session.loop->run_until(session.loop->time() + 4 * session.loop->tref());
+            taken += result == band;
+            found += " " + std::to_string(result);
+        }
+        out.detail << " band " << band << " exactly at " << fixed(14 * stimulus.fref * 1e-9, 4)
+                   << " GHz; found over eight start phases:" << found;
+        out.expect(taken == 8, "band at the target taken at every start phase");
+        return out;
+    }
+
+    Outcome registers()
+    {
+        Outcome out;
+        ColdStartOptions options;
+        options.run = 3e-6;
+        Session session = start_session(design_, options);
+        Loop& loop = *session.loop;
+        double tref = loop.tref();
+        loop.run_until(session.start + options.run);
+        std::map<int, int> reads;
+        for (int addr = 0; addr < 8; ++addr) {
+            reads[addr] = -1;
+            loop.reg({false, addr, 0, &reads[addr]});
+        }
+        loop.run_until(loop.time() + 12 * tref);
+        auto lock = rises_of(loop, &LogicOut::lock);
+        auto bias = rises_of(loop, &LogicOut::bias_en);
+        double lock_cycles = lock.empty() || bias.empty() ? 0 : (lock.front() - bias.front()) / tref;
+        out.detail << " status " << reads[Registers::status] << ", band " << reads[Registers::band_found] << ", trim "
+                   << reads[Registers::trim_set] << ", lock time " << reads[Registers::lock_time] << " (x8 cycles, "
+                   << fixed(lock_cycles, 0) << " seen), last count " << reads[Registers::last_count];
+        out.expect((reads[Registers::status] & 7) == 1, "status: LOCK only");
+        out.expect(((reads[Registers::status] >> 3) & 7) == 5, "status: state LOCKED");
+        out.expect(reads[Registers::band_found] == loop.codes().band, "band register");
+        out.expect(reads[Registers::trim_set] == loop.codes().trim, "trim register");
+        out.expect(std::abs(reads[Registers::lock_time] * 8 - lock_cycles) <= 12, "lock time register");
+        out.expect(reads[Registers::last_count] == 32, "last count is W");
+        out.expect(reads[Registers::control] == Registers::control_word(14, true, false, false, false),
+                   "control reads its reset value");
+
+        // writes and reads back; the read-only registers keep their values
+        std::map<int, int> back;
+        loop.reg({true, Registers::manual_band, 21, nullptr});
+        loop.reg({true, Registers::manual_trim, 10, nullptr});
+        loop.reg({true, Registers::band_found, 3, nullptr});
+        loop.reg({true, Registers::status, 0, nullptr});
+        for (int addr : {Registers::manual_band, Registers::manual_trim, Registers::band_found, Registers::status}) {
+            back[addr] = -1;
+            loop.reg({false, addr, 0, &back[addr]});
+        }
+        loop.run_until(loop.time() + 12 * tref);
+        out.detail << "; wrote and read back manual band " << back[Registers::manual_band] << ", manual trim "
+                   << back[Registers::manual_trim];
+        out.expect(back[Registers::manual_band] == 21 && back[Registers::manual_trim] == 10, "manual codes read back");
+        out.expect(back[Registers::band_found] == reads[Registers::band_found] &&
+                       back[Registers::status] == reads[Registers::status],
+                   "read-only registers unchanged by writes");
+        out.expect(loop.codes().lock && loop.codes().band == reads[Registers::band_found],
+                   "lock and band undisturbed by manual writes without the enables");
+        return out;
+    }
+
+    Outcome manual_codes()
+    {
+        Outcome out;
+        int band = expected_band(target(14));
+        ColdStartOptions options;
+        options.writes = {{true, Registers::manual_band, band, nullptr},
+                          {true, Registers::manual_trim, 9, nullptr},
+                          {true, Registers::control, Registers::control_word(14, true, true, true, false), nullptr}};
+        Session session = start_session(design_, options);
+        Loop& loop = *session.loop;
+        bool ok = run_to_lock(loop, session.start + 4e-6);
+        out.detail << " band " << loop.codes().band << ", trim " << loop.codes().trim << ", LOCK " << ok;
+        out.expect(ok, "lock with manual band and trim");
+        out.expect(loop.codes().band == band && loop.codes().trim == 9, "manual codes applied");
+        return out;
+    }
+
+    // supply and a frequency shift within one parameter file: the supply ends at 0.735 and 0.665 V, and the
+    // oscillator table scaled as the oscillator bench's band edges move from 25 C to -40 C and to 125 C
+    Outcome drift(bool cold_first)
+    {
+        Outcome out;
+        const double cold_scale = 0.5 * (2.125 / 2.070 + 6.075 / 5.929);
+        const double hot_scale = 0.5 * (2.014 / 2.070 + 5.751 / 5.929);
+        double v0 = cold_first ? 0.735 : 0.665, v1 = cold_first ? 0.665 : 0.735;
+        double s0 = cold_first ? cold_scale : hot_scale, s1 = cold_first ? hot_scale : cold_scale;
+        // 100 us of ramp keeps the pump's tracking current, and so the phase error, small
+        const double ramp_start = 4e-6, ramp_end = 104e-6, stop = 106e-6;
+        auto ramp = [=](double t, double a, double b) {
+            double share = std::clamp((t - ramp_start) / (ramp_end - ramp_start), 0.0, 1.0);
+            return a + share * (b - a);
+        };
+        Stimulus stimulus;
+        stimulus.vdd = [=](double t) { return ramp(t, v0, v1); };
+        stimulus.freq_scale = [=](double t) { return ramp(t, s0, s1); };
+        Session session = locked(14, stimulus, out);
+        Loop& loop = *session.loop;
+        int band = loop.codes().band;
+        double vctrl_start = loop.vctrl();
+        loop.run_until(stop);
+        double vctrl = loop.vctrl(), vdd = loop.vdd();
+        double margin = std::min(vctrl - window_margin, vdd - window_margin - vctrl);
+        double error = max_abs_error(loop, stop - 20 * loop.tref(), stop);
+        auto lols = rises_of(loop, &LogicOut::lol);
+        if (!lols.empty())
+            out.detail << " LOL at " << fixed(lols.front() * 1e6) << " us (VDD " << fixed(stimulus.vdd(lols.front()), 3)
+                       << " V);";
+        out.detail << " band " << band << " found at " << v0 << " V x" << fixed(s0, 4) << ", VCTRL "
+                   << fixed(vctrl_start, 3) << " -> " << fixed(vctrl, 3) << " V at " << v1 << " V x" << fixed(s1, 4)
+                   << ", window margin " << fixed(margin * 1e3, 1) << " mV, phase error " << fixed(error * 1e12, 1)
+                   << " ps";
+        out.expect(loop.codes().lock && rises_of(loop, &LogicOut::lol).empty(), "lock held without LOL");
+        out.expect(loop.codes().band == band, "no new search");
+        out.expect(margin >= 0, "VCTRL inside the window");
+        out.expect(error <= lock_limit, "phase error within 20 ps");
+        return out;
+    }
+
+    Design design_;
+    OscTable osc_;
+    std::vector<std::pair<std::string, std::function<Outcome()>>> cases_;
+};
+
+}
+
+int main(int argc, char** argv)
+{
+    auto wall = std::chrono::steady_clock::now();
+    std::string params = std::string(PLL_SOURCE_DIR) + "/tests/cases/model_tt.txt";
+    std::string netlist = std::string(PLL_SOURCE_DIR) + "/spice/lpf.sp";
+    for (int k = 1; k < argc; k += 2) {
+        std::string key = argv[k];
+        if (k + 1 >= argc || (key != "--params" && key != "--netlist")) {
+            std::cerr << "usage: logic_bench [--params FILE] [--netlist FILE]\n";
+            return 2;
+        }
+        (key == "--params" ? params : netlist) = argv[k + 1];
+    }
+    try {
+        Params parsed = read_params(params);
+        FilterValues filter = read_filter(netlist, parsed.rscale, parsed.cscale);
+        std::cerr << "logic_bench: " << params << ", filter from " << netlist << "\n";
+        Bench bench({parsed, filter});
+        int failures = bench.run();
+        std::printf("failures = %d\n", failures);
+        std::printf("run_s = %.3f\n", std::chrono::duration<double>(std::chrono::steady_clock::now() - wall).count());
+        return 0;
+    } catch (const std::exception& error) {
+        std::cerr << "logic_bench: " << error.what() << "\n";
+        return 1;
+    }
+}

@@ -32,7 +32,7 @@ Loop::Loop(const Params& params, const FilterValues& values, const Stimulus& sti
     if (stimulus_.fref <= 0)
         stimulus_.fref = params.fref;
     phase_ = stimulus_.osc_phase;
-    next_ref_ = stimulus_.ref_start;
+    next_ref_ = ref_edge_time(0);
     next_rise_phase_ = 2 * std::ceil(phase_ / 2);
 }
 
@@ -207,9 +207,14 @@ void Loop::run_until(double end)
     }
 }
 
+double Loop::ref_edge_time(long edge) const
+{
+    double base = stimulus_.ref_start + edge * tref() / 2;
+    return base >= stimulus_.ref_step_time ? base + stimulus_.ref_step : base;
+}
+
 void Loop::ref_edge(bool rising)
 {
-    double half = tref() / 2;
     if (rising) {
         ref_rises.push_back(time_);
         phase_at_ref.push_back(phase_);
@@ -225,14 +230,14 @@ void Loop::ref_edge(bool rising)
         }
         perr_time_ = time_ + params_.perr_delay;
         ref_level_ = true;
-        next_ref_ = stimulus_.ref_start + (ref_rises.size() - 1) * tref() + half;
+        next_ref_ = ref_edge_time(++ref_edges_);
         pins_.ref_clk = true;
         eval_logic();
         if (reg_active_ && !reg_now_.write && reg_now_.result)
             *reg_now_.result = codes_.rdata;
     } else {
         ref_level_ = false;
-        next_ref_ = stimulus_.ref_start + ref_rises.size() * tref();
+        next_ref_ = ref_edge_time(++ref_edges_);
         reg_active_ = false;
         pins_.sel = pins_.we = false;
         if (!reg_queue_.empty()) {

@@ -22,6 +22,8 @@ struct Stimulus {
     double ref_start = 0;      // first REF rising edge
     double ref_stop = never;   // no REF rising edge from here on
     double osc_phase = 0;      // oscillator phase at t = 0, cycles
+    double ref_step_time = never;  // REF edges from here on moved by ref_step
+    double ref_step = 0;
     std::function<double(double)> vdd;         // supply against time; the corner's own when empty
     std::function<double(double)> freq_scale;  // oscillator frequency shift against time (drift cases)
 };
@@ -110,7 +112,9 @@ private:
     double phase_ = 0;
 
     bool ref_level_ = false;
+    long ref_edges_ = 0;
     double next_ref_ = 0;
+    double ref_edge_time(long edge) const;
 
     bool up_ = false, dn_ = false;
     double dn_set_time_ = 0;

@@ -223,6 +223,41 @@ SupplyJitter supply_jitter(const Design& design, int ratio)
     return result;
 }
 
+double supply_jitter_preset(const Design& design, int ratio, int band, int trim, double vctrl)
+{
+    const double ripple = 10e-3, ripple_hz = 20e6;
+    double vdd0 = design.params.vdd;
+    Stimulus stimulus;
+    stimulus.vdd = [=](double t) { return vdd0 + ripple * std::sin(2 * pi * ripple_hz * t); };
+    Loop loop(design.params, design.filter, stimulus);
+    double tref = loop.tref();
+    LogicOut codes;
+    codes.bias_en = true;
+    codes.hold = true;
+    codes.div_rstb = true;
+    codes.band = band;
+    codes.trim = trim;
+    codes.mdiv = mdiv_of(ratio);
+    loop.set_codes(codes);
+    loop.preset_state(vctrl, 2 * tref);
+    loop.at(1.5 * tref, [](Loop& l) {
+        LogicOut c = l.codes();
+        c.hold = false;
+        l.set_codes(c);
+    });
+    double from = 2e-6, to = 3e-6;
+    double scale = 1 / (ratio * design.params.fref);
+    double low = never, high = -never;
+    loop.on_step = [&](double t, double phase) {
+        if (t < from)
+            return;
+        low = std::min(low, phase * scale - t);
+        high = std::max(high, phase * scale - t);
+    };
+    loop.run_until(to);
+    return high - low;
+}
+
 LinearLoop linear_loop(const Design& design, int ratio, const Pair& pair, int trim)
 {
     return {pump_at(design.params, trim).icp(), pair.kvco, double(ratio), design.filter.r1, design.filter.c1,

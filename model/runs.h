@@ -31,14 +31,14 @@ std::vector<Pair> pairs_in_window(const Params& params);
 
 // register block, as the logic maps it
 struct Registers {
-    static const int control = 0;
-    static const int manual_band = 1;
-    static const int manual_trim = 2;
-    static const int status = 3;
-    static const int band_found = 4;
-    static const int trim_set = 5;
-    static const int lock_time = 6;
-    static const int last_count = 7;
+    static constexpr int control = 0;
+    static constexpr int manual_band = 1;
+    static constexpr int manual_trim = 2;
+    static constexpr int status = 3;
+    static constexpr int band_found = 4;
+    static constexpr int trim_set = 5;
+    static constexpr int lock_time = 6;
+    static constexpr int last_count = 7;
     static int control_word(int ratio, bool enable, bool manual_band, bool manual_trim, bool relock);
 };
 
@@ -98,6 +98,8 @@ struct SupplyJitter {
     std::string failure;
 };
 SupplyJitter supply_jitter(const Design& design, int ratio);
+// the same from a preset lock with fixed codes, without the logic
+double supply_jitter_preset(const Design& design, int ratio, int band, int trim, double vctrl);
 
 LinearLoop linear_loop(const Design& design, int ratio, const Pair& pair, int trim);
 

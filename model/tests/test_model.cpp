@@ -265,3 +265,31 @@ TEST(Loop, PhaseStepSettlesWithTheRightSign)
     EXPECT_GT(step.settle_cycles, 2);
     EXPECT_LT(step.settle_cycles, 40);
 }
+
+TEST(Loop, SupplyRippleReachesTheOscillatorOnlyThroughAVssReturn)
+{
+    // no pushing: with the capacitors on VDD the control voltage follows the supply and the output stays clean;
+    // on VSS the tuning element sees the ripple through Kvco (2.2 GHz/V, 10 mV at 20 MHz: about 100 ps peak to
+    // peak above the loop's bandwidth)
+    Params params = read_params(root + "/tests/cases/model_tt.txt");
+    params.kvdd = 0;
+    std::string text = lpf_vdd;
+    Design vdd{params, parse_filter(text, "lpf.sp", 1, 1)};
+    text.replace(text.find("C1N VDD"), 7, "C1N VSS");
+    text.replace(text.find("VCTRL VDD"), 9, "VCTRL VSS");
+    Design vss{params, parse_filter(text, "lpf.sp", 1, 1)};
+    OscTable osc(params.osc);
+    double vctrl = *osc.lock_voltage(12, 3.5e9, 0.2, 0.5);
+    double clean = supply_jitter_preset(vdd, 14, 12, 7, vctrl);
+    double rippled = supply_jitter_preset(vss, 14, 12, 7, vctrl);
+    EXPECT_LT(clean, 1e-12);
+    EXPECT_GT(rippled, 60e-12);
+    EXPECT_LT(rippled, 160e-12);
+
+    // pushing alone, with the VDD return: 1.464 GHz/V gives 14.6 MHz peak at 20 MHz, about 70 ps peak to peak
+    params.kvdd = 1.464e9;
+    Design pushed{params, vdd.filter};
+    double pushing = supply_jitter_preset(pushed, 14, 12, 7, vctrl);
+    EXPECT_GT(pushing, 50e-12);
+    EXPECT_LT(pushing, 100e-12);
+}
