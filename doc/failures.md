@@ -102,3 +102,13 @@ design notes keep the longer account and the figures of each run.
   over its 6th to 16th cycles. Fix: after the secant steps on short runs, one run measured after 130 cycles
   corrects the preset. The preset then lies within 0.3 mV of the lock value, and ss settles in 15 cycles
   (`lock_pe_ps` 5.9).
+
+## Loop model
+
+- The Verilated logic never left reset in the model (HOLD stayed low, no state changed). Cause: rst_n started low,
+  so the asynchronous resets saw no falling edge. Fix: the model starts with rst_n high and then drops it.
+- The first cold start stopped with a time of NaN. Cause: with BIAS_EN low the oscillator's phase does not advance,
+  and the divider's threshold search divided zero by zero. Fix: a threshold is crossed only while the phase grows.
+- The first drift case (supply and frequency shift over 4 us) set LOL 0.26 us into the ramp. Cause: tracking 8% of
+  frequency in 4 us needs about 0.45 uA of mean pump current, 90 ps of phase error at 20 uA, past PERR's lag edge.
+  Fix: a 100 us ramp, slow against the loop, as a drift in temperature or supply is.

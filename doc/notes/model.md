@@ -1,0 +1,139 @@
+# Loop model and logic bench (`model/`)
+
+The model is an event-driven simulation of the loop in C++17 with the Verilated logic (`rtl/pll_logic.sv`) inside
+it. Between events the loop filter advances by its exact solution and the oscillator's phase integrates its
+frequency. Its parameters come only from a parameter file written from the block benches of one corner and from
+the filter's netlist (`.subckt lpf`, values `{R*rscale}` and `{C*cscale}` with the file's scales, and the node that
+C1 and C2 return to).
+
+## Equations
+
+Filter voltages are taken across the capacitors, against their return node (VDD or VSS as the netlist has it):
+
+| quantity | as the code has it |
+|---|---|
+| filter | C2 dv/dt = I - (v - v1)/R1, C1 dv1/dt = (v - v1)/R1 |
+| exact step under a constant I for dt | Q = C1 v1 + C2 v grows by I dt; d = v - v1 relaxes to I R1 C1/(C1+C2) with tau = R1 C1 C2/(C1+C2); v = (Q + C1 d)/(C1+C2), v1 = (Q - C2 d)/(C1+C2) |
+| control voltage | VCTRL = Vret(t) + v, Vret = VDD(t) or 0, limited to 0 ... VDD(t) |
+| preset | v = v1 = VDD(t)/2 - Vret(t) while PRESET is on |
+| pump | I = k_up with UP alone, -k_dn with DN alone, q0/t_reset with both (the reset pulse), 0 otherwise; no current that would drive VCTRL past a rail |
+| pump rows | k_up, k_dn, q0 linear in trim between the measured rows; a trim outside them is an error |
+| oscillator | f = s(t) F_band(VCTRL - (VDD(t) - VDD0)) + Kvdd (VDD(t) - VDD0); F linear in VCTRL between the `osc` rows of the band, flat beyond them; s = 1 except in the drift cases |
+| phase | phi(t) = integral of f dt in oscillator cycles, Simpson's rule over steps of at most 20 ps; a divider threshold is found on the parabola through the step's three frequencies |
+| ÷2 and TSPC | ÷2 rising edges at even phi; after RSTB rises at phi_r the first FB rise comes at 2 ceil(phi_r/2) + N - 2 (the M-th ÷2 edge), then every N cycles; FB falls 2 floor(M/2) cycles after each rise; with RSTB low FB rises at the next ÷2 edge; every FB edge lags its threshold by div_delay_s |
+| PFD | UP sets on REF's rise, DN on FB's rise, both clear pfd_reset_s after the second; an edge on a set flop is lost; HOLD clears both and keeps them clear |
+| PERR | UP or DN at REF + perr_delay_s, or a DN that was set perr_delay_s or more before the REF edge |
+| supply | VDD0, or VDD0 + 10 mV sin(2 pi 20 MHz t) for the supply-jitter figure |
+
+With the capacitors on VDD the voltage across them does not depend on the supply, so VDD - VCTRL carries no ripple
+and the oscillator sees the supply only through Kvdd. Returned to VSS, VDD - VCTRL carries the whole ripple and
+the oscillator sees it through Kvco as well.
+
+The linear loop for the bandwidth and margin figures is L(s) = Icp Kvco Z(s) exp(-s Tref/2)/(N s) with
+Z(s) = (1 + s R1 C1)/(s (C1+C2)(1 + s R1 C1 C2/(C1+C2))). Icp is the mean of the two transfer slopes at the table's
+trim, and Kvco the slope of F at the lock point (central difference over 10 mV).
+
+## Events
+
+| event | action |
+|---|---|
+| REF rise | UP sets (unless HOLD); PERR's lead flag taken; PERR sample scheduled; logic clocked; a pending register read captured |
+| REF fall | register port driven for the next rise; logic clocked (HOLD, PRESET and the lock samples change here) |
+| oscillator phase reaches a divider threshold | FB edge scheduled div_delay_s later |
+| FB rise, FB fall | DN sets on the rise (unless HOLD); logic clocked on both |
+| PFD reset | UP and DN clear |
+| PERR sample | PERR pin set; logic evaluated |
+| scheduled action | pin changes (reset release, EN), REF phase steps, REF stop |
+| logic outputs change | HOLD clears the PFD; PRESET clamps the filter; RSTB restarts or resets the divider; BAND, TRIM and MDIV apply at once |
+
+The pump's current changes only at PFD events, so the filter's exact step holds between them. The logic's reset
+is entered with a falling rst_n, so that its asynchronous resets see an edge.
+
+## Figures (`pllmodel figures`)
+
+| figure | definition |
+|---|---|
+| bw_min_mhz, bw_max_mhz | closed-loop -3 dB bandwidth of L/(1+L) over every (ratio, band) pair whose lock voltage for the ratio's target lies in 0.20 V ... VDD-0.20 V, trim from the logic's table (manual band through the registers, read back from the trim register) |
+| pm_min_deg | least phase margin over the same pairs, with the sampling delay |
+| lock_us | worst over N = 12, 14, 16 and eight start phases (oscillator phase 0, 1/4 ... 7/4 cycles, one ÷2 period) of: from reset release (N = 14) or EN rising after the ratio write (N = 12, 16) to the later of LOCK rising for good and the phase error staying within 20 ps |
+| sij_pp_ps | worst ratio: cold start with 10 mV peak at 20 MHz on VDD, peak-to-peak of phi/(N fref) - t over one microsecond starting one microsecond after LOCK |
+| band_nN, trim_nN, vctrl_nN | the cold start's codes and VCTRL at start phase 0 |
+| settle_cycles_nN | the last REF cycle outside 20 ps, plus one, after a 100 ps step from those codes (`step`) |
+| model_run_s | wall time of the command |
+
+`pllmodel needs` prints `needs_trim = T` for every trim that the logic's table gives to a pair, with the pairs on
+stderr. `pllmodel step` runs the loop without the logic from the given codes and VCTRL, HOLD released on REF's
+falling edge before the first compared edge (8 ns), the first FB edge placed at the phase error, and writes
+`k ref_edge_s phase_error_s` for each compared REF edge. A missing, repeated or garbled record stops every command
+with the file, line and record named and no figure printed. The random jitter and the mismatch spur
+(`rj_ps`, `spur_mm_dbc`) are not built.
+
+## Logic bench (`logic_bench`)
+
+`logic_bench --params FILE --netlist FILE` runs each case below on the model with the Verilated logic, prints a
+line a case, names each failed case on stderr and ends with `failures = N`. Its parameter file is
+`tests/cases/model_tt.txt`, made by `tests/cases/model_tt.py` from the tt 25 C figures of the block notes; its
+oscillator rows are a fitted bank (band 12 picked for 3.5 GHz, 2.40 GHz/V at VMID), not a bench table, and its
+pushing is the oscillator bench's 1464 MHz/V.
+
+| case | what it checks |
+|---|---|
+| cold_start_n12, _n14, _n16 | lock within 3 us; band the slowest at or above the target at VMID; trim the table's; VCTRL 30 mV or more inside the window; OUTEN only after LOCK; HOLD released on a REF falling edge |
+| target_above_bank, target_below_bank | REF moved 3% beyond the fastest or slowest band at VMID: CAL_FAIL, OUTEN never |
+| acquisition_timeout | manual band 31 at N = 16: CAL_FAIL at the 512-cycle time-out, band kept, loop closed, no LOCK or OUTEN |
+| slipping_loop | manual band whose top lies just below the 3.5 GHz target (band 16, 2.97% short): no LOCK, CAL_FAIL at the time-out |
+| stopped_reference | REF stopped in lock: LOL within 300 ns, LOCK cleared |
+| perr_fb_leading, perr_fb_lagging | REF stepped by +1 ns and -1 ns in lock: PERR in 4 or more of 16 cycles, LOL, loop kept closed |
+| lock_holds_small_error | REF stepped by +-20 ps: no PERR, lock held |
+| lol_relock_gated | LOL after a 1 ns step, then the relock command: OUTEN off within three cycles and back only with LOCK, the band moves only with OUTEN off, no REF cycle with OUTEN on has an output frequency above the target +1% |
+| exact_count | REF set so that band 12 at VMID is exactly on target: band 12 found at each of eight start phases |
+| registers | status, band, trim, lock time and last count read after a lock; manual codes written and read back; read-only registers unchanged by writes |
+| manual_codes | manual band and trim applied and locked |
+| drift_cold_to_hot, drift_hot_to_cold | one parameter file with the supply and a frequency shift: search at 0.735 V with the bank 2.56% fast (the oscillator bench's band edges at -40 C against 25 C), then 100 us of ramp to 0.665 V and 2.85% slow (125 C), and the reverse; lock held without LOL or a new search, VCTRL inside the window, phase error within 20 ps |
+
+## Results
+
+Model runs on `tests/cases/model_tt.txt` (tt 25 C, built from the notes' figures, not from bench runs) with
+`spice/lpf.sp`, commit of this note, on a shared machine:
+
+| figure | value |
+|---|---|
+| bw_min_mhz / bw_max_mhz | 3.46 / 9.32 (ratio 12 band 16 at 0.237 V, Kvco 0.79 GHz/V; ratio 16 band 8) |
+| pm_min_deg | 55.2 |
+| lock_us | 1.839 (N = 12, start phase 3) |
+| sij_pp_ps | 87.3 (N = 12) |
+| band, trim, vctrl, settle_cycles at N = 12 / 14 / 16 | 17, 7, 0.3074 V, 12 / 12, 7, 0.3287 V, 10 / 8, 7, 0.3428 V, 9 |
+| model_run_s | 2.1 to 4.0 |
+| a 3 us cold start, N = 14 | 0.021 s of CPU |
+
+The trim table in the logic is still a placeholder (trim 7 everywhere), so the bandwidth spread above is the
+fitted bank's Kvco at a fixed 20.4 uA. A 3 us cold start on transistors at about 15 s of CPU a REF cycle takes
+about 11 000 s, 5 x 10^5 times the model's.
+
+The step from preset codes agrees with the second review's linear-loop figures: from 200 ps at band 12 the error
+undershoots to -31.5 ps and stays outside 20 ps until cycle 46 (review: about -30 ps and cycle 43); from 100 ps it
+settles in 10 cycles (review: about 9).
+
+Supply jitter and the return node, `supply_jitter_preset` at N = 14, band 12, trim 7 from a preset lock (model):
+
+| pushing Kvdd | capacitors to VDD | capacitors to VSS |
+|---|---|---|
+| 0 | 0.00 ps | 117.1 ps |
+| 100 MHz/V (the plan's budget) | 5.2 ps | 111.9 ps |
+| 1464 MHz/V (oscillator bench, tt 25 C) | 76.3 ps | 41.3 ps |
+
+With the pushing measured today the design's figure is 87.3 ps (`figures`, worst ratio) and the planted fault
+(`tests/faults/filter_return.patch`) gives 70.7 ps: both exceed the specification's 15 ps, and the fault lowers the
+figure, because Kvdd and Kvco then act with opposite signs. The fault is separated from the design only once
+the pushing approaches the plan's budget.
+
+Logic bench on the same file: 14 cases pass and 3 are listed misses (`failures = 3`, 2.5 s):
+
+| miss | cause |
+|---|---|
+| exact_count | at one start phase of eight (6) band 11 is found: the release falls just before a ÷2 edge, the 32nd FB edge then comes 2 oscillator cycles less the c2c and TSPC delay (70.7 ps) after the window's closing REF edge, and the count reads 31 |
+| registers | the lock time register reads 50 (400 cycles) where LOCK rose 436 cycles after BIAS began: the counter is held at zero through BIAS |
+| drift_hot_to_cold | after a search at 0.665 V and 125 C (band 11), the move to 0.735 V and -40 C needs more than the band's downward reach with 1464 MHz/V of pushing; VCTRL reaches 0 V and the loop slips |
+
+With the planted logic fault (band search on count > W, applied to a copy of the tree) the bench reports
+`failures = 6`: every cold start finds a band one step fast, and exact_count finds band 10 or 11 at every phase.
