@@ -189,12 +189,23 @@ private:
         return out;
     }
 
+    // a trim with a measured pump row, other than `avoid` where the file has another
+    int measured_trim(int avoid) const
+    {
+        for (const auto& row : design_.params.pump)
+            if (row.trim != avoid)
+                return row.trim;
+        return design_.params.pump.front().trim;
+    }
+
+    // manual band and trim: the table need not hold a measured trim for a pair that no corner picks
     Session manual_session(int ratio, int band)
     {
         ColdStartOptions options;
         options.ratio = ratio;
         options.writes = {{true, Registers::manual_band, band, nullptr},
-                          {true, Registers::control, Registers::control_word(ratio, true, true, false, false), nullptr}};
+                          {true, Registers::manual_trim, measured_trim(-1), nullptr},
+                          {true, Registers::control, Registers::control_word(ratio, true, true, true, false), nullptr}};
         return start_session(design_, options);
     }
 
@@ -457,16 +468,17 @@ private:
     {
         Outcome out;
         int band = expected_band(target(14));
+        int trim = measured_trim(table_trim(design_, 14, band));
         ColdStartOptions options;
         options.writes = {{true, Registers::manual_band, band, nullptr},
-                          {true, Registers::manual_trim, 9, nullptr},
+                          {true, Registers::manual_trim, trim, nullptr},
                           {true, Registers::control, Registers::control_word(14, true, true, true, false), nullptr}};
         Session session = start_session(design_, options);
         Loop& loop = *session.loop;
         bool ok = run_to_lock(loop, session.start + 4e-6);
         out.detail << " band " << loop.codes().band << ", trim " << loop.codes().trim << ", LOCK " << ok;
         out.expect(ok, "lock with manual band and trim");
-        out.expect(loop.codes().band == band && loop.codes().trim == 9, "manual codes applied");
+        out.expect(loop.codes().band == band && loop.codes().trim == trim, "manual codes applied");
         return out;
     }
 

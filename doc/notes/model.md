@@ -80,15 +80,15 @@ pushing is the oscillator bench's 1464 MHz/V.
 |---|---|
 | cold_start_n12, _n14, _n16 | lock within 3 us; band the slowest at or above the target at VMID; trim the table's; VCTRL 30 mV or more inside the window; OUTEN only after LOCK; HOLD released on a REF falling edge |
 | target_above_bank, target_below_bank | REF moved 3% beyond the fastest or slowest band at VMID: CAL_FAIL, OUTEN never |
-| acquisition_timeout | manual band 31 at N = 16: CAL_FAIL at the 512-cycle time-out, band kept, loop closed, no LOCK or OUTEN |
-| slipping_loop | manual band whose top lies just below the 3.5 GHz target (band 16, 2.97% short): no LOCK, CAL_FAIL at the time-out |
+| acquisition_timeout | manual band 31 at N = 16 (manual trim, one with a pump row): CAL_FAIL at the 512-cycle time-out, band kept, loop closed, no LOCK or OUTEN |
+| slipping_loop | manual band and trim, the band's top lying just below the 3.5 GHz target (band 16, 2.97% short): no LOCK, CAL_FAIL at the time-out |
 | stopped_reference | REF stopped in lock: LOL within 300 ns, LOCK cleared |
 | perr_fb_leading, perr_fb_lagging | REF stepped by +1 ns and -1 ns in lock: PERR in 4 or more of 16 cycles, LOL, loop kept closed |
 | lock_holds_small_error | REF stepped by +-20 ps: no PERR, lock held |
 | lol_relock_gated | LOL after a 1 ns step, then the relock command: OUTEN off within three cycles and back only with LOCK, the band moves only with OUTEN off, no REF cycle with OUTEN on has an output frequency above the target +1% |
 | exact_count | REF set so that band 12 at VMID is exactly on target: band 12 found at each of eight start phases |
 | registers | status, band, trim, lock time and last count read after a lock; manual codes written and read back; read-only registers unchanged by writes |
-| manual_codes | manual band and trim applied and locked |
+| manual_codes | manual band and a measured trim other than the table's, applied and locked |
 | drift_cold_to_hot, drift_hot_to_cold | one parameter file with the supply and a frequency shift: search at 0.735 V with the bank 2.56% fast (the oscillator bench's band edges at -40 C against 25 C), then 100 us of ramp to 0.665 V and 2.85% slow (125 C), and the reverse; lock held without LOL or a new search, VCTRL inside the window, phase error within 20 ps |
 
 ## Results
