@@ -1,7 +1,6 @@
 #pragma once
 
 #include <memory>
-#include <string>
 
 namespace pll {
 
@@ -33,7 +32,6 @@ struct LogicOut {
 
     bool operator==(const LogicOut& other) const;
     bool operator!=(const LogicOut& other) const { return !(*this == other); }
-    std::string text() const;
 };
 
 class LogicPort {

@@ -106,11 +106,6 @@ double Loop::current_now() const
     return current;
 }
 
-double Loop::pump_current() const
-{
-    return current_now();
-}
-
 void Loop::hold_preset(double t)
 {
     if (codes_.preset)

@@ -53,19 +53,15 @@ public:
     void preset_state(double vctrl, double first_fb);
     void at(double time, std::function<void(Loop&)> action);
     void reg(const RegOp& op) { reg_queue_.push_back(op); }
-    bool reg_busy() const { return !reg_queue_.empty() || reg_active_; }
 
     void run_until(double end);
 
     double time() const { return time_; }
     double vdd() const { return vdd_at(time_); }
     double vctrl() const;
-    double frequency() const { return freq_at(time_, filter_); }
-    double phase() const { return phase_; }
     int ratio() const { return ratio_of(codes_.mdiv); }
     const LogicOut& codes() const { return codes_; }
     double tref() const { return 1 / stimulus_.fref; }
-    double pump_current() const;
     double charge() const { return filter_.c1 * filter_.vc1 + filter_.c2 * filter_.vctrl; }
 
     struct Change {

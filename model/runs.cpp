@@ -128,8 +128,6 @@ ColdStart evaluate(const Session& session)
 ColdStart cold_start(const Design& design, const ColdStartOptions& options)
 {
     Session session = start_session(design, options);
-    if (options.prepare)
-        options.prepare(*session.loop);
     session.loop->run_until(session.start + options.run);
     return evaluate(session);
 }

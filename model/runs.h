@@ -69,7 +69,6 @@ struct ColdStartOptions {
     std::vector<RegOp> writes;  // before EN rises
     double run = 6e-6;     // after the start
     Stimulus stimulus;
-    std::function<void(Loop&)> prepare;  // before the run (observers, actions)
 };
 
 struct Session {
