@@ -9,6 +9,7 @@
 
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cmath>
 #include <string>
 
@@ -292,4 +293,76 @@ TEST(Loop, SupplyRippleReachesTheOscillatorOnlyThroughAVssReturn)
     double pushing = supply_jitter_preset(pushed, 14, 12, 7, vctrl);
     EXPECT_GT(pushing, 50e-12);
     EXPECT_LT(pushing, 100e-12);
+}
+
+namespace {
+
+// the loop held at a fixed frequency (HOLD on, no preset), the divider under test
+Loop held_loop(const Params& params, const FilterValues& filter, double vctrl)
+{
+    Loop loop(params, filter, Stimulus{});
+    LogicOut codes;
+    codes.bias_en = true;
+    codes.hold = true;
+    codes.div_rstb = false;
+    codes.band = 12;
+    codes.trim = 15;
+    codes.mdiv = 1;
+    loop.set_codes(codes);
+    loop.preset_state(vctrl, 1.0);
+    return loop;
+}
+
+}
+
+TEST(Loop, DividerRestartsOnTheMthDivideByTwoEdge)
+{
+    Params params = parse_params(header, "case.txt");
+    FilterValues filter = parse_filter(lpf_vdd, "lpf.sp", 1, 1);
+    // 3.5 GHz at 0.35 V: 0.2857 ns a cycle
+    for (double release : {10.03e-9, 10.2e-9}) {
+        Loop loop = held_loop(params, filter, 0.35);
+        LogicOut codes = loop.codes();
+        codes.div_rstb = true;
+        loop.set_codes(codes);
+        loop.run_until(2e-9);
+        codes.div_rstb = false;
+        loop.set_codes(codes);
+        loop.run_until(release);
+        // FB goes high in reset, on the next ÷2 edge
+        ASSERT_EQ(loop.fb_rises.size(), 1u);
+        EXPECT_NEAR(loop.fb_rises[0], 2 * std::ceil(3.5e9 * 2e-9 / 2) / 3.5e9 + 60e-12, 1e-13);
+        codes.div_rstb = true;
+        loop.set_codes(codes);
+        loop.run_until(release + 10e-9);
+        double phase = 3.5e9 * release;
+        double first = (2 * std::ceil(phase / 2) + 14 - 2) / 3.5e9 + 60e-12;
+        ASSERT_GE(loop.fb_rises.size(), 3u);
+        auto after = std::find_if(loop.fb_rises.begin(), loop.fb_rises.end(), [&](double t) { return t > release; });
+        ASSERT_NE(after, loop.fb_rises.end());
+        EXPECT_NEAR(*after, first, 1e-13) << release;
+        EXPECT_NEAR(*(after + 1) - *after, 14 / 3.5e9, 1e-13);
+    }
+}
+
+TEST(Loop, PerrFlagsBothSignsOutsideItsWindow)
+{
+    // 150 ps sample, 66 ps reset pulse: FB lagging is flagged beyond 84 ps, FB leading beyond 150 ps
+    Params params = parse_params(header, "case.txt");
+    FilterValues filter = parse_filter(lpf_vdd, "lpf.sp", 1, 1);
+    for (auto [skew, flagged] : {std::pair{100e-12, true}, {70e-12, false}, {0.0, false}, {-120e-12, false},
+                                 {-200e-12, true}, {-1e-9, true}, {1e-9, true}}) {
+        Loop loop = held_loop(params, filter, 0.35);
+        LogicOut codes = loop.codes();
+        codes.div_rstb = true;
+        loop.set_codes(codes);
+        loop.preset_state(0.35, 8e-9 + skew);
+        loop.run_until(6e-9);
+        codes.hold = false;
+        loop.set_codes(codes);
+        loop.run_until(8.5e-9);
+        ASSERT_FALSE(loop.perr_samples.empty());
+        EXPECT_EQ(loop.perr_samples.back().second, flagged) << skew;
+        EXPECT_NEAR(loop.perr_samples.back().first, 8e-9 + 150e-12, 1e-15);
+    }
 }

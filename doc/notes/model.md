@@ -68,6 +68,24 @@ falling edge before the first compared edge (8 ns), the first FB edge placed at 
 with the file, line and record named and no figure printed. The random jitter and the mismatch spur
 (`rj_ps`, `spur_mm_dbc`) are not built.
 
+## Tests
+
+`model_tests` (GoogleTest, through ctest) and three command-line checks:
+
+| test | known answer |
+|---|---|
+| filter | charge sharing of 1 V on C2 settles to 0.65/13.65 V with tau = 6.19 ns; 20 uA for 50 ns from rest gives 73.26 mV plus 0.952 x 190.5 mV, and twice that at 40 uA; the exact step against a 1 fs Euler integration |
+| linear loop | the plan's first cut (40 uA, 1.2 GHz/V, N 14: crossover 5.5 MHz, margin 61 deg) and the review's trimmed and untrimmed loops (20 uA: 5.3 MHz, 8.5 MHz, 61 deg; 40 uA at 2.45 GHz/V: 10 MHz, 18 MHz, 55 deg) |
+| parameter reader | a good file; a missing, a repeated and a garbled record each fail naming the file, line and record |
+| netlist reader | `spice/lpf.sp` with the ss scales (11.5 kOhm, 14.3 pF, 0.715 pF, VDD); the same cell returned to VSS; mixed returns, a bad value, a missing C2 and a return to another node fail |
+| tables | oscillator interpolation, flat ends and lock voltage; pump rows interpolated in trim, a trim outside them fails |
+| pump charge | one cycle at +100, -100 and 0 ps of skew gives each sign's slope times the skew plus the offset |
+| divider | FB high in reset on the next ÷2 edge; first rise after release on the M-th ÷2 edge, then every N cycles |
+| PERR | flagged at 100 ps lag, 200 ps and 1 ns lead and 1 ns lag; not at 70 ps lag, 0 or 120 ps lead |
+| phase step | 100 ps at band 12: right sign, settles, within 2 ps after 150 cycles |
+| supply ripple | no pushing: 0 ps with the capacitors on VDD, 60 to 160 ps on VSS; 1464 MHz/V on VDD: 50 to 100 ps |
+| command line | a garbled record, a missing netlist and a bad ratio exit non-zero with no figure |
+
 ## Logic bench (`logic_bench`)
 
 `logic_bench --params FILE --netlist FILE` runs each case below on the model with the Verilated logic, prints a
