@@ -65,10 +65,10 @@ measure vctrl-for CURVE --target GHZ [--band B]
     linear beyond its ends. prints vctrl_v.
 
 measure edges WAVE --columns NAMES --signal NAME --level V [--falling] [--after T]
-    prints edges (count after T) and first_edge_s.
+    prints edges (count after T) and first_edge_s (to 17 digits).
 
 measure period WAVE --columns NAMES --signal NAME --level V --cycles C [--skip 0] [--falling]
-    prints period_s and f_hz over C cycles after the first `skip` crossings.
+    prints period_s and f_hz (to 17 digits) over C cycles after the first `skip` crossings.
 )";
 
 struct Options {
