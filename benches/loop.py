@@ -1,9 +1,12 @@
 #!/usr/bin/env python3
-"""The loop bench: preset codes from a band search on the oscillator, then the closed loop on transistors.
+"""Model and loop benches: the blocks measured at one corner, the loop model, then the loop on transistors.
 
-Under signoff it runs once a corner (command bench `loop`) with $SIGNOFF_HEADER and $SIGNOFF_NETLIST; outside,
-`python3 benches/loop.py --corner tt` builds both itself. `--behavioural pfd,cp,...` swaps blocks for the
-behavioural ones in benches/behavioural (bring-up only; signoff always runs transistors).
+`python3 benches/loop.py model` measures the oscillator, the pump in pulses, the detector's timing and the
+dividers' delay, writes the model's parameter file and prints the model's figures (bench `model`).
+`python3 benches/loop.py loop` does the same, then runs the corner's whole transistor deck from the model's
+lock with a phase error and compares it with the model's step from the same start (bench `loop`).
+Under signoff the corner, header and cell netlist come from the SIGNOFF_* environment; outside it,
+`--corner` and `--temp` build them. Figures go to stdout as `name = number`, progress to stderr.
 """
 
 import argparse
@@ -17,203 +20,608 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent / "tools"))
+sys.path.insert(0, str(HERE))
 import spicerun  # noqa: E402
 
 ROOT = spicerun.ROOT
 FREF = 250e6
-RATIO = 14
-TRIM = 15
-C1, C2 = 13e-12, 0.65e-12
-SETTLE_CYCLES = 50
+RATIOS = (12, 14, 16)
+MODES = {12: (0, 0), 14: (1, 0), 16: (0, 1)}
+BANDS = 32
+EDGE = 0.20
+BEYOND = 0.05
+GRID = 0.05
+PUSH_DV = 0.05
+STEP_RATIO = 14
+PHASE_STEP = 100e-12
 LOCK_CYCLES = 20
-COUNT_CYCLES = 10
-SIGN_RESOLUTION = 1e-12
-PHASE_ERROR = 200e-12
-LOCK_LIMIT = 20e-12
-SETTLED_CYCLES = 130
+MARGIN_CYCLES = 3
+MODEL_CYCLES = 200
 START = 30e-9
 PRERUN = 36e-9
+TMAX = 2e-12
 WAVE_COLUMNS = "ref,fb,clkout,osc,vctrl,c1node,idd"
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
-def run_measure(*args):
-    """The measure tool's `name = number` lines as a dict; its failure stops the bench."""
-    tool = Path(os.environ.get("PLL_BIN", ROOT / "build" / "cmake" / "bin")) / "measure"
-    if not tool.is_file():
-        raise SystemExit(f"loop: {tool} not found (build the C++ tools first)")
-    done = subprocess.run([str(tool), *map(str, args)], capture_output=True, text=True)
-    if done.returncode != 0:
-        raise SystemExit(f"loop: measure {args[0]}: {done.stderr.strip()}")
-    return spicerun.figures(done.stdout)
+class BenchError(RuntimeError):
+    pass
 
 
-def netlist(behavioural):
-    parts = []
-    for name in spicerun.BLOCKS + ["vco"]:
-        if name in behavioural:
-            parts.append((HERE / "behavioural" / f"{name}.sp").read_text())
-        elif name != "vco":
-            parts.append((ROOT / "spice" / f"{name}.sp").read_text())
-    return "\n".join(parts) + "\n"
+def note(text):
+    print(f"[{time.strftime('%H:%M:%S')}] {text}", file=sys.stderr, flush=True)
 
 
-def oscillator_deck(band, vctrl, cycles, skip, stop_ns):
-    """The ring with its bias and its two loads, free running at a fixed control voltage; the period is taken
-    over `cycles` rising crossings after the first `skip`."""
-    bits = "\n".join(f"vb{k} b{k} 0 {{vdd*{(band >> k) & 1}}}" for k in range(5))
-    return f"""* oscillator point
-.include header.spice
-.include cells.spice
-.include {ROOT}/spice/vco.sp
-.options method=trap
-vdd vdd 0 {{vdd}}
-{bits}
-vc vctrl 0 {vctrl}
-xbias vdd vbn_vco vbn_div vbn_c2c iref vmid vdd 0 bias
-riref iref vdd 30k
-xvco vctrl vbn_vco b0 b1 b2 b3 b4 outp outn vdd 0 vco
-xdiv2 outp outn d2p d2n vbn_div vdd 0 div2
-xc2c outp outn vdd co cob vbn_c2c vdd 0 c2c
-cco co 0 10f
-.ic v(outp)={{vdd}} v(outn)={{vdd-0.25}} v(d2p)={{vdd}} v(d2n)={{vdd-0.3}}
-.tran 1p {stop_ns:.2f}n 0 1p
-.control
-run
-let osc = v(outp) - v(outn)
-meas tran t1 when osc=0 rise={skip}
-meas tran t2 when osc=0 rise={skip + cycles}
-echo "period = $&t2 $&t1"
-echo bench_end
-.endc
-.end
-"""
+# corner, folder, header and netlist
+
+class Corner:
+    def __init__(self, args, stage):
+        signoff = spicerun.corner_from_env()
+        if signoff:
+            self.name, self.temp, self.vdd = signoff
+            self.rscale = float(os.environ["SIGNOFF_RSCALE"])
+            self.cscale = float(os.environ["SIGNOFF_CSCALE"])
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+            cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        else:
+            entry = spicerun.corners()[args.corner]
+            self.name = args.corner
+            self.temp = entry["temp"] if args.temp is None else args.temp
+            self.vdd = entry["vdd"]
+            self.rscale, self.cscale = entry["params"]["rscale"], entry["params"]["cscale"]
+            default = ROOT / "build" / "runs" / "loop" / f"{stage}_{self.name}_{self.temp:g}"
+            self.folder = Path(args.out) if args.out else default
+            header = spicerun.header(self.name, self.temp)
+            cells = spicerun.cells_netlist()
+        if not header.strip() or not cells.strip():
+            raise BenchError("empty header or cell netlist")
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.header = self.folder / "header.spice"
+        self.netlist = self.folder / "cells.spice"
+        self.header.write_text(header)
+        self.netlist.write_text(cells)
+
+    def environment(self, folder):
+        """The environment signoff gives a command bench, for a bench run inside this one."""
+        folder.mkdir(parents=True, exist_ok=True)
+        return dict(os.environ, SIGNOFF_CORNER=self.name, SIGNOFF_TEMP=f"{self.temp:g}",
+                    SIGNOFF_VDD=f"{self.vdd:g}", SIGNOFF_RSCALE=f"{self.rscale:g}",
+                    SIGNOFF_CSCALE=f"{self.cscale:g}", SIGNOFF_DIR=str(folder),
+                    SIGNOFF_HEADER=str(self.header), SIGNOFF_NETLIST=str(self.netlist))
 
 
-class Loop:
-    def __init__(self, folder, corner, temp, vdd, behavioural):
-        self.folder, self.corner, self.temp, self.vdd = folder, corner, temp, vdd
-        self.behavioural = behavioural
-        self.runs = 0
-        self.known = {}
+# tools
 
-    def frequency(self, band, vctrl, cycles=10, settled=False):
-        """Short runs serve the search; a settled run skips the first SETTLED_CYCLES, because the ring's loads
-        take tens of nanoseconds to reach their operating point (0.5% slower at ss than after 6 cycles)."""
-        if "vco" in self.behavioural:
-            return self.fvmid + self.kvco * (vctrl - self.vdd / 2)
-        if (band, vctrl, settled) in self.known:
-            return self.known[band, vctrl, settled]
-        self.runs += 1
-        skip = SETTLED_CYCLES if settled else 6
-        stop = (skip + cycles + 6) / 3.0 if settled else (cycles + 8) / 1.8
-        log = spicerun.run(oscillator_deck(band, vctrl, cycles, skip, stop), self.folder, f"osc{self.runs}")
-        match = re.search(r"^period = (\S+) (\S+)", log, re.M)
+def tool(name):
+    path = Path(os.environ.get("PLL_BIN", ROOT / "build" / "cmake" / "bin")) / name
+    if not (path.is_file() and os.access(path, os.X_OK)):
+        raise BenchError(f"missing tool {path} (build it: cmake -S . -B build/cmake && cmake --build build/cmake)")
+    return str(path)
+
+
+def figures_of(text, what, required=(), rows=()):
+    """`name = number` lines of a tool's output; records named in `rows` are kept as lines. Anything else fails."""
+    figures, kept = {}, []
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        if line.split()[0] in rows:
+            kept.append(line.strip())
+            continue
+        match = FIGURE.match(line)
         if not match:
-            raise spicerun.RunError(f"oscillator run {self.runs}: no period measured")
-        t2, t1 = float(match[1]), float(match[2])
-        self.known[band, vctrl, settled] = cycles / (t2 - t1)
-        return self.known[band, vctrl, settled]
-
-    def search(self, target):
-        """The logic's search: the lowest-frequency band at or above the target at VMID (bank bits slow it)."""
-        code = 0
-        for bit in (16, 8, 4, 2, 1):
-            if self.frequency(code | bit, self.vdd / 2) >= target:
-                code |= bit
-        return code
-
-    def lock_voltage(self, band, target):
-        """Control voltage for the target frequency, by secant steps from VMID."""
-        v0, v1 = self.vdd / 2, self.vdd / 2 - 0.05
-        f0, f1 = self.frequency(band, v0), self.frequency(band, v1)
-        for _ in range(3):
-            if abs(f1 - target) < 2e-4 * target or f1 == f0:
-                break
-            v0, f0, v1 = v1, f1, v1 + (target - f1) * (v1 - v0) / (f1 - f0)
-            v1 = min(max(v1, 0.05), self.vdd - 0.05)
-            f1 = self.frequency(band, v1)
-        kvco = (f1 - f0) / (v1 - v0)
-        settled = self.frequency(band, v1, settled=True)
-        return v1 + (target - settled) / kvco, settled, kvco
+            raise BenchError(f"{what}: unparsed line: {line.strip()!r}")
+        try:
+            value = float(match[2])
+        except ValueError:
+            raise BenchError(f"{what}: unparsed value: {line.strip()!r}") from None
+        if not math.isfinite(value):
+            raise BenchError(f"{what}: {match[1]} is {match[2]}")
+        figures[match[1]] = value
+    missing = [name for name in required if name not in figures]
+    if missing:
+        raise BenchError(f"{what}: no {', '.join(missing)} in its output")
+    return (figures, kept) if rows else figures
 
 
-def preset_file(band, vpre, tref, thold, tstop, tmax, fvmid=0.0, kvco=0.0):
-    values = {"fvmid": f"{fvmid:.6e}", "kvco": f"{kvco:.6e}", "thold": f"{thold:.4e}"} | {f"band{k}": (band >> k) & 1 for k in range(5)} | {f"trim{k}": (TRIM >> k) & 1 for k in range(5)}
-    values |= {"mode0": 1, "mode1": 0, "mdiv": RATIO // 2, "vpre": f"{vpre:.5f}", "tref": f"{tref:.4e}",
-               "tstop": f"{tstop:.4e}", "tmax": f"{tmax:.1e}"}
-    return "".join(f".param {key}={value}\n" for key, value in values.items())
+def call(command, what, environment=None):
+    begun = time.time()
+    done = subprocess.run([str(part) for part in command], capture_output=True, text=True, env=environment,
+                          cwd=ROOT)
+    if done.stderr.strip():
+        sys.stderr.write(done.stderr if done.stderr.endswith("\n") else done.stderr + "\n")
+    if done.returncode != 0:
+        raise BenchError(f"{what} failed (exit {done.returncode})")
+    note(f"{what}: {time.time() - begun:.0f} s")
+    return done.stdout
+
+
+def spice(corner, deck, name, files=None):
+    """One deck in the run folder, after writing its parameter files."""
+    for file_name, text in (files or {}).items():
+        (corner.folder / file_name).write_text(text)
+    begun = time.time()
+    log = spicerun.run(deck, corner.folder, name)
+    note(f"{name}: {time.time() - begun:.0f} s")
+    return log
+
+
+def deck_figures(log, what, names):
+    found = spicerun.figures(log)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"{what}: no {', '.join(missing)} in its log")
+    return {name: found[name] for name in names}
+
+
+# oscillator
+
+def pwl(times, values, ramp=50e-12):
+    """Each value held until its time, then a ramp to the next."""
+    points = [f"0 {values[0]:.5g}"]
+    for k in range(1, len(values)):
+        points += [f"{times[k - 1]:.5e} {values[k - 1]:.5g}", f"{times[k - 1] + ramp:.5e} {values[k]:.5g}"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+class Oscillator:
+    """The ring with its bias and real loads (the shared oscillator module's loads) at the corner's supply.
+
+    A staircase holds one (band, vctrl) step after another in a single transient: the first for the module's
+    settling time, each later one for STEP_SETTLE_S, then three periods are read. A separate settled run for
+    every point would take four times as long; both read the same frequency within 0.03% (tt, band 12, 0.20,
+    0.35 and 0.50 V), while a shorter hold of 0.4 ns reads 0.1% low.
+    """
+
+    STEP_SETTLE_S = 0.8e-9
+    WINDOW_PERIODS = 4.2
+    READ_PERIODS = 3
+
+    def __init__(self, corner):
+        import oscillator
+        self.module, self.corner = oscillator, corner
+        self.table, self.runs = {}, 0
+
+    def deck(self, steps, max_step):
+        times, t = [], 0.0
+        for k, (_, _, guess) in enumerate(steps):
+            t += (self.module.SETTLE_S if k == 0 else self.STEP_SETTLE_S) + self.WINDOW_PERIODS / guess
+            times.append(t)
+        vdd = self.corner.vdd
+        lines = ["oscillator staircase", f".include {self.corner.header}", f".include {self.corner.netlist}",
+                 f".include {ROOT / 'spice' / 'vco.sp'}", ".options method=trap", f".param vs={vdd:g}",
+                 "vdd vdd 0 {vs}", "vctrl vctrl 0 " + pwl(times, [vctrl for _, vctrl, _ in steps])]
+        lines += [f"vb{k} b{k} 0 " + pwl(times, [vdd * ((band >> k) & 1) for band, _, _ in steps]) for k in range(5)]
+        lines += ["Xvco vctrl vbn b0 b1 b2 b3 b4 outp outn vdd 0 vco", self.module.LOADS,
+                  f".tran {max_step:.3g} {times[-1]:.5e} 0 {max_step:.3g}", ".control", "run",
+                  "let vdiff = v(outp) - v(outn)"]
+        for k, (time_end, (_, _, guess)) in enumerate(zip(times, steps)):
+            read = time_end - self.WINDOW_PERIODS / guess
+            lines += [f"meas tran ta{k} when vdiff=0 rise=1 td={read:.5e}",
+                      f"meas tran tb{k} when vdiff=0 rise={self.READ_PERIODS + 1} td={read:.5e}",
+                      f"let fs = {self.READ_PERIODS}/(tb{k} - ta{k})", f"echo \"step{k} = $&fs\""]
+        lines += ["echo bench_end", ".endc", ".end"]
+        return "\n".join(lines) + "\n", times[-1]
+
+    def sweep(self, steps, label, max_step=None):
+        """Frequencies (Hz) at (band, vctrl, guess_hz) steps; a guess must not exceed the frequency."""
+        if not steps:
+            return []
+        self.runs += 1
+        if max_step is None:
+            max_step = min(3.5e-12, 0.85 / (80 * max(guess for _, _, guess in steps)))
+        text, stop = self.deck(steps, max_step)
+        note(f"oscillator, {label}: {len(steps)} points, {stop * 1e9:.0f} ns")
+        begun = time.time()
+        name = f"osc{self.runs}"
+        try:
+            log = spicerun.run(text, self.corner.folder, name)
+        except spicerun.RunError as error:
+            if "Timestep too small" not in str(error) or max_step < 1e-12:
+                raise
+            note(f"oscillator, {label}: time step too small, again at {max_step / 2 * 1e12:.2g} ps")
+            self.runs -= 1
+            return self.sweep(steps, label, max_step / 2)
+        values = deck_figures(log, name, [f"step{k}" for k in range(len(steps))])
+        result = [values[f"step{k}"] for k in range(len(steps))]
+        if not all(1e8 < f < 5e10 for f in result):
+            raise BenchError(f"{self.corner.folder}/{name}.log: a step has no oscillation")
+        for (band, vctrl, _), f in zip(steps, result):
+            self.table[band, round(vctrl, 4)] = f
+        note(f"oscillator, {label}: {time.time() - begun:.0f} s")
+        return result
+
+    def settled(self, points, label):
+        """Separate settled runs of the shared module, at (band, vctrl, vdd, guess_hz) points."""
+        note(f"oscillator, {label}: {len(points)} settled points")
+        begun = time.time()
+        values = self.module.measure_points(self.corner.folder / "oscillator", self.corner.header,
+                                            self.corner.netlist, [point[:3] for point in points],
+                                            [point[3] for point in points], name=label.split()[0])
+        note(f"oscillator, {label}: {time.time() - begun:.0f} s")
+        return values
+
+    def at(self, band, vctrl):
+        return self.table[band, round(vctrl, 4)]
+
+
+def window_grid(vdd):
+    low, high = EDGE, vdd - EDGE
+    steps = max(2, round((high - low) / GRID))
+    inner = [round(low + (high - low) * k / steps, 4) for k in range(steps + 1)]
+    return sorted(set(inner + [round(vdd / 2, 4), round(low - BEYOND, 4), round(high + BEYOND, 4)]))
+
+
+def search_band(at_mid, target):
+    """The band the logic's search ends on: the slowest band at or above the target at VMID."""
+    reaching = [band for band in at_mid if at_mid[band] >= target]
+    if not reaching:
+        return max(at_mid, key=at_mid.get)
+    return min(reaching, key=at_mid.get)
+
+
+def measure_oscillator(corner):
+    """Every band at VMID; every band that holds a ratio's target inside the window on a grid; pushing."""
+    oscillator = Oscillator(corner)
+    vdd, mid = corner.vdd, round(corner.vdd / 2, 4)
+    low, high = round(EDGE, 4), round(vdd - EDGE, 4)
+    grid = window_grid(vdd)
+
+    # end bands first, slow guesses, to size the other steps
+    slow, fast = oscillator.sweep([(BANDS - 1, mid, 1.0e9), (0, mid, 1.0e9)], "end bands at VMID", 3e-12)
+    guess = {band: 0.85 / (1 / fast + (1 / slow - 1 / fast) * band / (BANDS - 1)) for band in range(BANDS)}
+    values = oscillator.sweep([(band, mid, guess[band]) for band in range(BANDS)], "every band at VMID")
+    at_mid = dict(zip(range(BANDS), values))
+    targets = [ratio * FREF for ratio in RATIOS]
+    picks = {target: search_band(at_mid, target) for target in targets}
+
+    def grid_steps(bands):
+        steps = []
+        for index, band in enumerate(bands):
+            volts = grid if index % 2 == 0 else grid[::-1]
+            steps += [(band, v, 0.75 * at_mid[band]) for v in volts if (band, v) not in oscillator.table]
+        return steps
+
+    # the picked bands' range sets the candidates
+    done = sorted(set(picks.values()))
+    oscillator.sweep(grid_steps(done), f"grid in the picked bands {' '.join(map(str, done))}")
+    up = max(oscillator.at(band, high) / at_mid[band] for band in done) - 1
+    down = 1 - min(oscillator.at(band, low) / at_mid[band] for band in done)
+    margin = 1.1
+    while True:
+        candidates = {band for band in range(BANDS) for target in targets
+                      if target / (1 + up * margin) <= at_mid[band] <= target / (1 - min(0.9, down * margin))}
+        new = sorted(candidates - set(done), key=at_mid.get)
+        if not new:
+            break
+        oscillator.sweep(grid_steps(new), f"grid in bands {' '.join(map(str, new))}")
+        done = sorted(set(done) | set(new))
+        holders = {band for band in done for target in targets
+                   if oscillator.at(band, low) <= target <= oscillator.at(band, high)}
+        edges = {max(done, key=at_mid.get), min(done, key=at_mid.get)}
+        if not holders & edges:
+            break
+        margin *= 1.3
+    holders = sorted({band for band in done for target in targets
+                      if oscillator.at(band, low) <= target <= oscillator.at(band, high)})
+    if not holders:
+        raise BenchError("no band holds a ratio's target inside the control window")
+
+    band35 = picks[STEP_RATIO * FREF]
+    push = [(band35, mid + PUSH_DV, vdd + PUSH_DV, 0.85 * at_mid[band35]),
+            (band35, mid - PUSH_DV, vdd - PUSH_DV, 0.75 * at_mid[band35])]
+    high_f, low_f = oscillator.settled(push, "pushing at VDD +- 50 mV")
+    kvdd = (high_f - low_f) / (2 * PUSH_DV)
+    return oscillator, at_mid, picks, holders, kvdd
+
+
+# pump, detector and dividers
+
+def needs(corner, params):
+    text = call([tool("pllmodel"), "needs", "--params", params, "--netlist", corner.netlist], "pllmodel needs")
+    trims = []
+    for line in text.splitlines():
+        match = re.match(r"^\s*needs_trim\s*=\s*(\d+)\s*$", line)
+        if not match:
+            if line.strip():
+                raise BenchError(f"pllmodel needs: unparsed line: {line.strip()!r}")
+            continue
+        trims.append(int(match[1]))
+    if not trims or any(not 0 <= trim <= 31 for trim in trims):
+        raise BenchError("pllmodel needs: no trim, or a trim outside 0..31")
+    return sorted(set(trims))
+
+
+def pump_rows(corner, trims):
+    folder = corner.folder / "pump"
+    text = call([sys.executable, HERE / "pump.py", "--model-rows", "--trims", ",".join(map(str, trims))],
+                f"pump bench at trims {','.join(map(str, trims))}", corner.environment(folder))
+    _, rows = figures_of(text, "pump bench", rows=("pump", "pump_dc"))
+    found = {tuple(row.split()[:2]) for row in rows}
+    for trim in trims:
+        for record in ("pump", "pump_dc"):
+            if (record, str(trim)) not in found:
+                raise BenchError(f"pump bench: no {record} row for trim {trim}")
+    for row in rows:
+        try:
+            [float(field) for field in row.split()[1:]]
+        except ValueError:
+            raise BenchError(f"pump bench: garbled row {row!r}") from None
+    return rows
+
+
+def bits(name, code, width=5):
+    return " ".join(f"{name}{k}={(code >> k) & 1}" for k in range(width))
+
+
+def operating_point(corner, trim, vpre):
+    """Node voltages of bias, detector, pump and filter with HOLD on, VCTRL at vpre."""
+    deck = (HERE / "loop_start.sp").read_text()
+    spice(corner, deck, "start", {"start.param": f".param {bits('trim', trim)} vpre={vpre:.5f}\n"})
+    nodes = {}
+    for line in (corner.folder / "start_op.txt").read_text().splitlines():
+        name, equal, value = line.partition("=")
+        name = name.strip()
+        if not equal or "#" in name or name.startswith("n.") or name.endswith("branch"):
+            continue
+        nodes[name] = float(value)
+    if "xcp.vbp" not in nodes or "vbn_vco" not in nodes:
+        raise BenchError("start: operating point lacks the pump's or the bias's nodes")
+    return nodes
+
+
+def initial_conditions(nodes, prefix, keep):
+    lines = [f".ic v({prefix}{name})={value:.6g}" for name, value in nodes.items() if keep(name)]
+    return "\n".join(lines) + "\n"
+
+
+def pfd_timing(corner):
+    log = spice(corner, (HERE / "pfd_timing.sp").read_text(), "pfd_timing")
+    return deck_figures(log, "pfd_timing", ["pfd_reset_s", "perr_delay_s"])
+
+
+def divider_delay(corner, band, nodes):
+    mode0, mode1 = MODES[STEP_RATIO]
+    files = {"div_delay.param": f".param {bits('band', band)} mode0={mode0} mode1={mode1} tstop=5.6n\n",
+             "bias.ic": initial_conditions(nodes, "", lambda name: name.startswith("xbias."))}
+    log = spice(corner, (HERE / "div_delay.sp").read_text(), "div_delay", files)
+    return deck_figures(log, "div_delay", ["div_delay_s"])["div_delay_s"]
+
+
+# model stage
+
+def parameter_text(corner, oscillator, kvdd, timing, pump):
+    lines = ["# model parameters, written by benches/loop.py from this run's block simulations",
+             f"corner {corner.name}", f"temp_c {corner.temp:g}", f"vdd_v {corner.vdd:g}",
+             f"rscale {corner.rscale:g}", f"cscale {corner.cscale:g}", f"fref_hz {FREF:g}",
+             f"kvdd_hz_per_v {kvdd:.6e}"]
+    lines += [f"osc {band} {vctrl:.4f} {f:.6e}" for (band, vctrl), f in sorted(oscillator.table.items())]
+    lines += [f"{name} {value:.4e}" for name, value in timing.items()]
+    lines += pump
+    return "\n".join(lines) + "\n"
+
+
+def model_stage(corner):
+    begun = time.time()
+    oscillator, at_mid, picks, holders, kvdd = measure_oscillator(corner)
+    note(f"bands holding a target: {' '.join(map(str, holders))}")
+    timing = pfd_timing(corner)
+    band35 = picks[STEP_RATIO * FREF]
+    nodes = operating_point(corner, 15, corner.vdd / 2)
+    timing["div_delay_s"] = divider_delay(corner, band35, nodes)
+
+    params = corner.folder / "model.params"
+    params.write_text(parameter_text(corner, oscillator, kvdd, timing, []))
+    trims = needs(corner, params)
+    pump = pump_rows(corner, trims)
+    params.write_text(parameter_text(corner, oscillator, kvdd, timing, pump))
+
+    text = call([tool("pllmodel"), "figures", "--params", params, "--netlist", corner.netlist], "pllmodel figures")
+    required = ["bw_min_mhz", "bw_max_mhz", "pm_min_deg", "lock_us", "sij_pp_ps"]
+    for ratio in RATIOS:
+        required += [f"band_n{ratio}", f"trim_n{ratio}", f"vctrl_n{ratio}", f"settle_cycles_n{ratio}"]
+    figures = figures_of(text, "pllmodel figures", required)
+
+    # measured parameters worth a record
+    mid = round(corner.vdd / 2, 4)
+    volts = sorted(v for (band, v) in oscillator.table if band == band35)
+    below = max(v for v in volts if v < mid)
+    above = min(v for v in volts if v > mid)
+    kvco = (oscillator.at(band35, above) - oscillator.at(band35, below)) / (above - below)
+    record = {"kvco_ghz_v": kvco / 1e9, "kvdd_mhz_v": kvdd / 1e6, "band_search_n14": band35,
+              "bands_holding": len(holders), "pfd_reset_ps": timing["pfd_reset_s"] * 1e12,
+              "perr_delay_ps": timing["perr_delay_s"] * 1e12, "div_delay_ps": timing["div_delay_s"] * 1e12}
+    for row in pump:
+        fields = row.split()
+        if fields[0] == "pump":
+            record[f"icp_up_ua_t{fields[1]}"] = float(fields[2]) * 1e6
+            record[f"icp_dn_ua_t{fields[1]}"] = float(fields[3]) * 1e6
+            record[f"q_offset_fc_t{fields[1]}"] = float(fields[4]) * 1e15
+        else:
+            record[f"icp_dc_ua_t{fields[1]}"] = float(fields[2]) * 1e6
+    record["model_stage_s"] = time.time() - begun
+    state = {"oscillator": oscillator, "at_mid": at_mid, "kvdd": kvdd, "timing": timing, "pump": pump,
+             "params": params}
+    return figures, record, state
+
+
+# loop stage
+
+def preset_text(band, trim, vpre, tref, thold, tstop):
+    mode0, mode1 = MODES[STEP_RATIO]
+    return (f".param {bits('band', band)} {bits('trim', trim)} mode0={mode0} mode1={mode1}\n"
+            f".param vpre={vpre:.5f} tref={tref:.5e} thold={thold:.5e} tstop={tstop:.5e} tmax={TMAX:.1e}\n")
+
+
+def loop_start_ic(nodes):
+    """The op's nodes as the loop deck names them; vctrl and the C1 node come from the deck's own preset."""
+    blocks = ("xbias.", "xpfd.", "xcp.", "xlpf.")
+    nets = {"up", "upb", "dn", "dnb", "iref", "vmid", "vbn_vco", "vbn_div", "vbn_c2c", "presetb"}
+    keep = lambda name: (name.startswith(blocks) and name != "xlpf.c1n") or name in nets
+    return initial_conditions(nodes, "xpll.", keep)
+
+
+def run_watched(corner, deck, name, simulated):
+    """A long ngspice run with its simulated time reported on stderr about every 30 s."""
+    folder = corner.folder
+    spicerun.spiceinit(folder)
+    init = folder / ".spiceinit"
+    init.write_text(init.read_text().replace("set norefvalue\n", ""))
+    (folder / f"{name}.sp").write_text(deck)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OPENBLAS_NUM_THREADS="1")
+    begun, last, log = time.time(), time.time(), []
+    process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment, stdout=subprocess.PIPE,
+                               stderr=subprocess.STDOUT, text=True, errors="replace", newline="")
+    buffer = ""
+    while True:
+        chunk = process.stdout.read(256)
+        if not chunk:
+            break
+        buffer += chunk
+        pieces = re.split(r"[\r\n]", buffer)
+        buffer = pieces.pop()
+        for piece in pieces:
+            match = re.match(r"\s*Reference value\s*:\s*(\S+)", piece)
+            if not match:
+                if piece.strip():
+                    log.append(piece)
+                continue
+            if time.time() - last > 30:
+                last = time.time()
+                note(f"{name}: {float(match[1]) * 1e9:.1f} of {simulated * 1e9:.1f} ns simulated, "
+                     f"{last - begun:.0f} s")
+    process.wait()
+    if buffer.strip():
+        log.append(buffer)
+    text = "\n".join(log) + "\n"
+    (folder / f"{name}.log").write_text(text)
+    bad = [match.group(0) for match in spicerun.ERROR.finditer(text)]
+    if bad:
+        raise BenchError(f"{folder}/{name}.log: {bad[0].strip()}")
+    if not re.search(r"^bench_end\s*$", text, re.M):
+        raise BenchError(f"{folder}/{name}.log: the deck did not reach its end (no bench_end)")
+    note(f"{name}: {time.time() - begun:.0f} s")
+    return text
+
+
+def filter_capacitors(corner):
+    """C1 and C2 of `.subckt lpf` in the cell netlist, with the corner's scale."""
+    text = corner.netlist.read_text()
+    body = re.search(r"^\.subckt\s+lpf\b(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not body:
+        raise BenchError(f"{corner.netlist}: no .subckt lpf")
+    values = {}
+    for name in ("C1", "C2"):
+        match = re.search(rf"^{name}\s+\S+\s+\S+\s+\{{([0-9.]+)p\*cscale\}}", body[1], re.M | re.I)
+        if not match:
+            raise BenchError(f"{corner.netlist}: no {name} of the form {{Cp*cscale}} in .subckt lpf")
+        values[name] = float(match[1]) * 1e-12 * corner.cscale
+    return values["C1"], values["C2"]
+
+
+def model_step(corner, params, band, trim, vctrl, phase_error, cycles, out):
+    text = call([tool("pllmodel"), "step", "--params", params, "--netlist", corner.netlist,
+                 "--ratio", STEP_RATIO, "--band", band, "--trim", trim, "--vctrl", f"{vctrl:.5f}",
+                 "--phase-error", f"{phase_error:.4e}", "--cycles", cycles, "--out", out], "pllmodel step")
+    return int(figures_of(text, "pllmodel step", ["settle_cycles"])["settle_cycles"])
+
+
+def loop_stage(corner, figures, state):
+    measure = tool("measure")
+    band = int(figures[f"band_n{STEP_RATIO}"])
+    trim = int(figures[f"trim_n{STEP_RATIO}"])
+    vpre = figures[f"vctrl_n{STEP_RATIO}"]
+
+    # the step's band again at the loop deck's time step, with a point at the preset: a 3.5 ps step reads
+    # the ring 0.05% slow, and the model's frequency at the start sets most of its disagreement
+    oscillator = state["oscillator"]
+    volts = sorted(set(window_grid(corner.vdd)) | {round(vpre, 4)})
+    guess = 0.75 * state["at_mid"][band]
+    oscillator.sweep([(band, v, guess) for v in volts], f"band {band} at the loop's time step", TMAX)
+    params = corner.folder / "loop.params"
+    params.write_text(parameter_text(corner, oscillator, state["kvdd"], state["timing"], state["pump"]))
+
+    settle = model_step(corner, params, band, trim, vpre, PHASE_STEP, MODEL_CYCLES,
+                        corner.folder / "model_step_nominal.txt")
+    cycles = settle + LOCK_CYCLES + MARGIN_CYCLES
+    note(f"transistor loop: band {band}, trim {trim}, VCTRL {vpre:.4f} V, {cycles} REF cycles "
+         f"(model settles in {settle})")
+
+    nodes = operating_point(corner, trim, vpre)
+    (corner.folder / "start.ic").write_text(loop_start_ic(nodes))
+    deck = (HERE / "loop_tran.sp").read_text()
+
+    # pre-run with HOLD on places REF 100 ps ahead of an FB edge after START
+    (corner.folder / "preset.spice").write_text(preset_text(band, trim, vpre, 1.0, 1.0, PRERUN))
+    run_watched(corner, deck, "prerun", PRERUN)
+    text = call([measure, "edges", corner.folder / "loop.txt", "--columns", WAVE_COLUMNS, "--signal", "fb",
+                 "--level", f"{corner.vdd / 2:.5f}", "--after", f"{START:.4e}"], "measure edges")
+    fb_edge = figures_of(text, "measure edges", ["edges", "first_edge_s"])["first_edge_s"]
+    first = fb_edge - PHASE_STEP
+    tref = first - math.floor(first * FREF) / FREF
+    thold = first - 0.5 / FREF
+    tstop = first + (cycles - 0.5) / FREF
+    (corner.folder / "preset.spice").write_text(preset_text(band, trim, vpre, tref, thold, tstop))
+    begun = time.time()
+    run_watched(corner, deck, "loop", tstop)
+    loop_seconds = time.time() - begun
+
+    c1, c2 = filter_capacitors(corner)
+    wave = corner.folder / "loop.txt"
+    text = call([measure, "loop", wave, "--vdd", f"{corner.vdd:g}", "--fref", f"{FREF:g}", "--ratio", STEP_RATIO,
+                 "--c1", f"{c1:.5e}", "--c2", f"{c2:.5e}", "--lock-cycles", LOCK_CYCLES,
+                 "--settle-from", f"{thold:.5e}", "--columns", WAVE_COLUMNS], "measure loop")
+    loop = figures_of(text, "measure loop", ["lock_pe_ps", "count_err", "sign_err", "spur_dbc", "power_mw",
+                                             "settle_cycles", "vctrl_lock_v"])
+
+    # the model from the transistors' own first phase error, against their phase error at every REF edge
+    transistor = corner.folder / "transistor_phase.csv"
+    text = call([measure, "phase", wave, "--vdd", f"{corner.vdd:g}", "--columns", WAVE_COLUMNS,
+                 "--from", f"{thold:.5e}", "--out", transistor], "measure phase")
+    edges = int(figures_of(text, "measure phase", ["edges"])["edges"])
+    rows = [line.split(",") for line in transistor.read_text().splitlines()[1:] if line.strip()]
+    start_error = float(rows[0][1])
+    model_file = corner.folder / "model_step.txt"
+    model_step(corner, params, band, trim, vpre, start_error, edges, model_file)
+    text = call([measure, "agree", model_file, transistor, "--step", f"{start_error:.5e}", "--edges", edges],
+                "measure agree")
+    agree = figures_of(text, "measure agree", ["agree_pct"])["agree_pct"]
+
+    result = {name: loop[name] for name in ("lock_pe_ps", "count_err", "sign_err", "spur_dbc", "power_mw",
+                                            "settle_cycles", "vctrl_lock_v")}
+    result |= {"agree_pct": agree, "start_error_ps": start_error * 1e12, "model_settle_cycles": settle,
+               "loop_cycles": cycles, "loop_band": band, "loop_trim": trim, "loop_vpre_v": vpre,
+               "loop_run_s": loop_seconds}
+    return result
+
+
+def show(figures):
+    for name, value in figures.items():
+        text = f"{value:.6g}" if isinstance(value, float) else str(value)
+        print(f"{name} = {text}", flush=True)
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("stage", choices=["model", "loop"])
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--temp", type=float)
-    parser.add_argument("--behavioural", default="", help="comma-separated blocks to run behavioural")
-    parser.add_argument("--cycles", type=int, default=SETTLE_CYCLES, help="REF cycles in the settling run")
-    parser.add_argument("--tmax", type=float, default=2e-12, help="largest time step of the loop run")
-    parser.add_argument("--out", help="run folder (default build/runs/loop/CORNER_TEMP)")
+    parser.add_argument("--out", help="run folder (default build/runs/loop/STAGE_CORNER_TEMP)")
     args = parser.parse_args()
-    start = time.time()
-    behavioural = [name for name in args.behavioural.split(",") if name]
-
-    if os.environ.get("SIGNOFF_CORNER"):
-        corner, temp, vdd = spicerun.corner_from_env()
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    else:
-        corner = args.corner
-        entry = spicerun.corners()[corner]
-        temp, vdd = entry["temp"] if args.temp is None else args.temp, entry["vdd"]
-        folder = Path(args.out) if args.out else ROOT / "build" / "runs" / "loop" / f"{corner}_{temp:g}"
-        header = spicerun.header(corner, temp)
-        cells = netlist(behavioural)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "header.spice").write_text(header)
-    (folder / "cells.spice").write_text(cells)
-
-    loop = Loop(folder, corner, temp, vdd, behavioural)
-    loop.fvmid, loop.kvco = RATIO * FREF * 1.02, 1.2e9
-    target = RATIO * FREF
-    band = loop.search(target)
-    vpre, fpre, kvco = loop.lock_voltage(band, target)
-
-    # FB edges with HOLD on throughout; then REF placed 200 ps ahead of an FB edge after start-up,
-    # and HOLD released on the falling REF edge before it
-    deck = (HERE / "loop_tran.sp").read_text()
-    if "vco" in behavioural:
-        deck = deck.replace(".include spice/vco.sp\n", "")
-    (folder / "preset.spice").write_text(preset_file(band, vpre, 1.0, 1.0, PRERUN, args.tmax, loop.fvmid, loop.kvco))
-    spicerun.run(deck, folder, "prerun")
-    fb_edge = run_measure("edges", folder / "loop.txt", "--columns", WAVE_COLUMNS, "--signal", "fb",
-                          "--level", repr(vdd / 2), "--after", repr(START))["first_edge_s"]
-    first = fb_edge - PHASE_ERROR
-    tref = first - math.floor(first * FREF) / FREF
-    thold = first - 0.5 / FREF
-    tstop = first + (args.cycles + 0.5) / FREF
-    (folder / "preset.spice").write_text(preset_file(band, vpre, tref, thold, tstop, args.tmax, loop.fvmid, loop.kvco))
-    loop_start = time.time()
-    spicerun.run(deck, folder, "loop")
-    loop_seconds = time.time() - loop_start
-
-    cscale = float(os.environ.get("SIGNOFF_CSCALE", spicerun.corners()[corner]["params"]["cscale"]))
-    figures = run_measure("loop", folder / "loop.txt", "--columns", WAVE_COLUMNS, "--vdd", repr(vdd),
-                          "--fref", repr(FREF), "--ratio", RATIO, "--c1", repr(C1 * cscale), "--c2", repr(C2 * cscale),
-                          "--lock-cycles", LOCK_CYCLES, "--count-cycles", COUNT_CYCLES,
-                          "--sign-resolution", repr(SIGN_RESOLUTION), "--lock-limit", repr(LOCK_LIMIT),
-                          "--settle-from", repr(first - 0.5 / FREF), "--phase-out", folder / "phase_error.csv")
-    print(f"band = {band}")
-    print(f"settle_cycles = {figures['settle_cycles']:.0f}")
-    print(f"vpre_v = {vpre:.4f}")
-    print(f"kvco_ghz_v = {kvco / 1e9:.3f}")
-    print(f"lock_pe_ps = {figures['lock_pe_ps']:.2f}")
-    print(f"count_err = {figures['count_err']:.0f}")
-    print(f"sign_err = {figures['sign_err']:.0f}")
-    print(f"spur_dbc = {figures['spur_dbc']:.1f}")
-    print(f"power_mw = {figures['power_mw']:.3f}")
-    print(f"vctrl_lock_v = {figures['vctrl_lock_v']:.4f}")
-    print(f"loop_run_s = {loop_seconds:.0f}")
-    print(f"run_s = {time.time() - start:.0f}")
+    begun = time.time()
+    try:
+        corner = Corner(args, args.stage)
+        note(f"{args.stage} stage at {corner.name} {corner.temp:g} C, {corner.vdd:g} V, in {corner.folder}")
+        figures, record, state = model_stage(corner)
+        show(figures)
+        show(record)
+        if args.stage == "loop":
+            show(loop_stage(corner, figures, state))
+    except (BenchError, spicerun.RunError, OSError, KeyError) as error:
+        print(f"loop.py {args.stage}: FAILED: {error}", file=sys.stderr)
+        return 1
+    show({"run_s": time.time() - begun})
     return 0
 
 

@@ -34,8 +34,10 @@ rhold holdsrc hold 1k
 xpll ref clkout fb vdd hold 0 vdd vdd b0 b1 b2 b3 b4 t0 t1 t2 t3 t4 m0 m1 perr vdd 0 pll
 cload clkout 0 10f
 
-* no operating point: the dividers' dynamic nodes have no DC path, and the whole
-* circuit starts from these nodes with HOLD on, as after power-up
+* no operating point: the dividers' dynamic nodes have no DC path. Bias, detector and pump start
+* from their own operating point with HOLD on (start.ic), so the pump's replica loop is settled;
+* the ring and the dividers start from a kick
+.include start.ic
 .ic v(vdd)={vdd} v(xpll.vctrl)={vpre} v(xpll.xlpf.c1n)={vpre} v(xpll.outp)={vdd} v(xpll.outn)={vdd-0.25} v(xpll.d2p)={vdd} v(xpll.d2n)={vdd-0.3}
 .tran 1p {tstop} 0 {tmax} uic
 
