@@ -112,7 +112,7 @@ pushing is the oscillator bench's 1464 MHz/V.
 ## Results
 
 Model runs on `tests/cases/model_tt.txt` (tt 25 C, built from the notes' figures, not from bench runs) with
-`spice/lpf.sp`, commit of this note, on a shared machine:
+`spice/lpf.sp`, with the model as committed with this note, on a shared machine (`pllmodel figures`):
 
 | figure | value |
 |---|---|
