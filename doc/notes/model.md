@@ -153,5 +153,5 @@ Logic bench on the same file: 14 cases pass and 3 are listed misses (`failures =
 | registers | the lock time register reads 50 (400 cycles) where LOCK rose 436 cycles after BIAS began: the counter is held at zero through BIAS |
 | drift_hot_to_cold | after a search at 0.665 V and 125 C (band 11), the move to 0.735 V and -40 C needs more than the band's downward reach with 1464 MHz/V of pushing; VCTRL reaches 0 V and the loop slips |
 
-With the planted logic fault (band search on count > W, applied to a copy of the tree) the bench reports
-`failures = 6`: every cold start finds a band one step fast, and exact_count finds band 10 or 11 at every phase.
+With the planted logic fault (`tests/faults/search_count.patch`, band search on count > W, applied with
+`patch -p1` to a copy of the work tree and built there) the bench reports `failures = 6`: every cold start finds a band one step fast, and exact_count finds band 10 or 11 at every phase.
