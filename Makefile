@@ -51,49 +51,6 @@ TRIM_SCHEMATIC ?= cells of commit $(shell git log -1 --format=%h -- $(OSCILLATOR
 LOGIC_SOURCES = $(addprefix rtl/,fb_counter.sv band_search.sv cp_trim.sv lock_detect.sv regs.sv sequencer.sv pll_logic.sv)
 
 .PHONY: trim-table rtl-synth logic-reset logic-search
-
-trim-table: rtl/trim_table.svh
-
-rtl/trim_table.svh: $(TRIM_POINTS:%=rtl/trim/%.csv) rtl/gen/trim_table.cpp
-	cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=Release
-	cmake --build $(CMAKE_DIR) --target trim_table
-	$(CMAKE_DIR)/bin/trim_table $@ $(TRIM_POINTS:%=rtl/trim/%.csv)
-
-rtl/trim/%.csv: $(VCO_RUNS)/%/vco_table.csv
-	{ echo "# oscillator bench (benches/vco.py), corner $(word 1,$(subst _, ,$*)), $(word 2,$(subst _, ,$*)) C, schematic, $(TRIM_SCHEMATIC)"; \
-	  sed -n 's/^\.param vdd=/# vdd_v /p' $(VCO_RUNS)/$*/header.spice; cat $<; } > $@.tmp
-	grep -q '^# vdd_v ' $@.tmp && mv $@.tmp $@
-
-$(VCO_RUNS)/%/vco_table.csv: $(OSCILLATOR_CELLS)
-	$(PYTHON) benches/vco.py --corner $(word 1,$(subst _, ,$*)) --temp $(word 2,$(subst _, ,$*))
-	test -f $@
-
-rtl-synth:
-	mkdir -p build/rtl-synth
-	rm -f build/rtl-synth/stat.txt
-	yosys -q -l build/rtl-synth/yosys.log -s rtl/synth.ys
-	@awk '$$2 == "cells" { n = $$1 } END { if (n == "") exit 1; print "cells = " n; print "latches = 0" }' build/rtl-synth/stat.txt
-
-logic-reset:
-	mkdir -p build/logic
-	iverilog -g2012 -I rtl -o build/logic/reset_tb rtl/bench/reset_tb.sv $(LOGIC_SOURCES)
-	vvp -n build/logic/reset_tb | tee build/logic/reset.log
-	grep -q '^unknown_outputs = ' build/logic/reset.log
-
-logic-search:
-	mkdir -p build/logic
-	iverilog -g2012 -I rtl -o build/logic/search_tb rtl/bench/search_tb.sv $(LOGIC_SOURCES)
-	vvp -n build/logic/search_tb
-
-# logic: trim table from the oscillator bench at three points, synthesis, reset and search tests
-CMAKE_DIR ?= build/cmake
-VCO_RUNS ?= build/runs/vco
-TRIM_POINTS = tt_25 ss_125 ff_-40
-OSCILLATOR_CELLS = spice/vco_cell.sp spice/vco.sp spice/bias.sp spice/div2.sp spice/c2c.sp
-TRIM_SCHEMATIC ?= cells of commit $(shell git log -1 --format=%h -- $(OSCILLATOR_CELLS))$(shell git diff --quiet HEAD -- $(OSCILLATOR_CELLS) || echo " with uncommitted changes")
-LOGIC_SOURCES = $(addprefix rtl/,fb_counter.sv band_search.sv cp_trim.sv lock_detect.sv regs.sv sequencer.sv pll_logic.sv)
-
-.PHONY: trim-table rtl-synth logic-reset logic-search
 .PRECIOUS: $(VCO_RUNS)/%/vco_table.csv
 
 trim-table: rtl/trim_table.svh
