@@ -125,13 +125,13 @@ def figures_of(text, what, required=(), rows=()):
     return (figures, kept) if rows else figures
 
 
-def call(command, what, environment=None):
+def call(command, what, environment=None, allowed=(0,)):
     begun = time.time()
     done = subprocess.run([str(part) for part in command], capture_output=True, text=True, env=environment,
                           cwd=ROOT)
     if done.stderr.strip():
         sys.stderr.write(done.stderr if done.stderr.endswith("\n") else done.stderr + "\n")
-    if done.returncode != 0:
+    if done.returncode not in allowed:
         raise BenchError(f"{what} failed (exit {done.returncode})")
     note(f"{what}: {time.time() - begun:.0f} s")
     return done.stdout
@@ -212,11 +212,10 @@ class Oscillator:
         if max_step is None:
             max_step = min(3.5e-12, 0.85 / (80 * max(guess for _, _, guess in steps)))
         text, stop = self.deck(steps, max_step)
-        note(f"oscillator, {label}: {len(steps)} points, {stop * 1e9:.0f} ns")
-        begun = time.time()
         name = f"osc{self.runs}"
+        note(f"{name}, {label}: {len(steps)} points, {stop * 1e9:.0f} ns")
         try:
-            log = spicerun.run(text, self.corner.folder, name)
+            log = run_watched(self.corner, text, name, stop)
         except spicerun.RunError as error:
             if "Timestep too small" not in str(error) or max_step < 1e-12:
                 raise
@@ -229,7 +228,6 @@ class Oscillator:
             raise BenchError(f"{self.corner.folder}/{name}.log: a step has no oscillation")
         for (band, vctrl, _), f in zip(steps, result):
             self.table[band, round(vctrl, 4)] = f
-        note(f"oscillator, {label}: {time.time() - begun:.0f} s")
         return result
 
     def settled(self, points, label):
@@ -283,28 +281,32 @@ def measure_oscillator(corner):
             steps += [(band, v, 0.75 * at_mid[band]) for v in volts if (band, v) not in oscillator.table]
         return steps
 
+    def holds(band):
+        return any(oscillator.at(band, low) <= target <= oscillator.at(band, high) for target in targets)
+
     # the picked bands' range sets the candidates
     done = sorted(set(picks.values()))
     oscillator.sweep(grid_steps(done), f"grid in the picked bands {' '.join(map(str, done))}")
     up = max(oscillator.at(band, high) / at_mid[band] for band in done) - 1
     down = 1 - min(oscillator.at(band, low) / at_mid[band] for band in done)
-    margin = 1.1
+    candidates = {band for band in range(BANDS) for target in targets
+                  if target / (1 + 1.1 * up) <= at_mid[band] <= target / (1 - min(0.9, 1.1 * down))}
+    new = sorted(candidates - set(done), key=at_mid.get)
+    oscillator.sweep(grid_steps(new), f"grid in bands {' '.join(map(str, new))}")
+    done = set(done) | set(new)
+
+    # a holder's unmeasured neighbour gets its window ends, and the grid only if it holds too
+    order = sorted(range(BANDS), key=at_mid.get)
     while True:
-        candidates = {band for band in range(BANDS) for target in targets
-                      if target / (1 + up * margin) <= at_mid[band] <= target / (1 - min(0.9, down * margin))}
-        new = sorted(candidates - set(done), key=at_mid.get)
-        if not new:
+        outside = {order[k] for index in (order.index(band) for band in done if holds(band))
+                   for k in (index - 1, index + 1) if 0 <= k < BANDS and order[k] not in done}
+        if not outside:
             break
-        oscillator.sweep(grid_steps(new), f"grid in bands {' '.join(map(str, new))}")
-        done = sorted(set(done) | set(new))
-        holders = {band for band in done for target in targets
-                   if oscillator.at(band, low) <= target <= oscillator.at(band, high)}
-        edges = {max(done, key=at_mid.get), min(done, key=at_mid.get)}
-        if not holders & edges:
-            break
-        margin *= 1.3
-    holders = sorted({band for band in done for target in targets
-                      if oscillator.at(band, low) <= target <= oscillator.at(band, high)})
+        oscillator.sweep([(band, v, 0.75 * at_mid[band]) for band in sorted(outside) for v in (low, high)],
+                         f"window ends of bands {' '.join(map(str, sorted(outside)))}")
+        done |= outside
+        oscillator.sweep(grid_steps(sorted(band for band in outside if holds(band))), "grid in the new holders")
+    holders = sorted(band for band in done if holds(band))
     if not holders:
         raise BenchError("no band holds a ratio's target inside the control window")
 
@@ -472,7 +474,7 @@ def run_watched(corner, deck, name, simulated):
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OPENBLAS_NUM_THREADS="1")
     begun, last, log = time.time(), time.time(), []
     process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment, stdout=subprocess.PIPE,
-                               stderr=subprocess.STDOUT, text=True, errors="replace", newline="")
+                               stderr=subprocess.STDOUT, text=True, errors="replace")
     buffer = ""
     while True:
         chunk = process.stdout.read(256)
@@ -498,9 +500,9 @@ def run_watched(corner, deck, name, simulated):
     (folder / f"{name}.log").write_text(text)
     bad = [match.group(0) for match in spicerun.ERROR.finditer(text)]
     if bad:
-        raise BenchError(f"{folder}/{name}.log: {bad[0].strip()}")
+        raise spicerun.RunError(f"{folder}/{name}.log: {bad[0].strip()}")
     if not re.search(r"^bench_end\s*$", text, re.M):
-        raise BenchError(f"{folder}/{name}.log: the deck did not reach its end (no bench_end)")
+        raise spicerun.RunError(f"{folder}/{name}.log: the deck did not reach its end (no bench_end)")
     note(f"{name}: {time.time() - begun:.0f} s")
     return text
 
@@ -520,10 +522,13 @@ def filter_capacitors(corner):
     return values["C1"], values["C2"]
 
 
-def model_step(corner, params, band, trim, vctrl, phase_error, cycles, out):
+def model_step(corner, params, band, trim, vctrl, phase_error, cycles, out, unsettled=False):
+    """settle_cycles of the model's step; `unsettled` accepts a run that ends outside 20 ps (exit 1), for the
+    comparison, which needs the rows and not the settling."""
     text = call([tool("pllmodel"), "step", "--params", params, "--netlist", corner.netlist,
                  "--ratio", STEP_RATIO, "--band", band, "--trim", trim, "--vctrl", f"{vctrl:.5f}",
-                 "--phase-error", f"{phase_error:.4e}", "--cycles", cycles, "--out", out], "pllmodel step")
+                 "--phase-error", f"{phase_error:.4e}", "--cycles", cycles, "--out", out], "pllmodel step",
+                allowed=(0, 1) if unsettled else (0,))
     return int(figures_of(text, "pllmodel step", ["settle_cycles"])["settle_cycles"])
 
 
@@ -583,7 +588,7 @@ def loop_stage(corner, figures, state):
     rows = [line.split(",") for line in transistor.read_text().splitlines()[1:] if line.strip()]
     start_error = float(rows[0][1])
     model_file = corner.folder / "model_step.txt"
-    model_step(corner, params, band, trim, vpre, start_error, edges, model_file)
+    model_step(corner, params, band, trim, vpre, start_error, edges, model_file, unsettled=True)
     text = call([measure, "agree", model_file, transistor, "--step", f"{start_error:.5e}", "--edges", edges],
                 "measure agree")
     agree = figures_of(text, "measure agree", ["agree_pct"])["agree_pct"]
@@ -611,6 +616,10 @@ def main():
     args = parser.parse_args()
     begun = time.time()
     try:
+        tool("pllmodel")
+        if args.stage == "loop":
+            tool("measure")
+        import oscillator  # noqa: F401
         corner = Corner(args, args.stage)
         note(f"{args.stage} stage at {corner.name} {corner.temp:g} C, {corner.vdd:g} V, in {corner.folder}")
         figures, record, state = model_stage(corner)
@@ -618,7 +627,7 @@ def main():
         show(record)
         if args.stage == "loop":
             show(loop_stage(corner, figures, state))
-    except (BenchError, spicerun.RunError, OSError, KeyError) as error:
+    except (BenchError, spicerun.RunError, OSError, KeyError, ImportError) as error:
         print(f"loop.py {args.stage}: FAILED: {error}", file=sys.stderr)
         return 1
     show({"run_s": time.time() - begun})
