@@ -31,9 +31,10 @@ std::vector<Pair> pairs_in_window(const Params& params)
 
 Phases phase_errors_of(const Loop& loop, double from)
 {
+    // a REF edge within half a period of the run's end may still wait for its FB edge
     Phases phases;
     for (double edge : loop.ref_rises)
-        if (edge >= from)
+        if (edge >= from && edge <= loop.time() - loop.tref() / 2)
             phases.ref.push_back(edge);
     if (phases.ref.empty() || loop.fb_rises.empty())
         return phases;
