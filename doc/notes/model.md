@@ -112,38 +112,41 @@ pushing is the oscillator bench's 1464 MHz/V.
 ## Results
 
 Model runs on `tests/cases/model_tt.txt` (tt 25 C, built from the notes' figures, not from bench runs) with
-`spice/lpf.sp`, with the model as committed with this note, on a shared machine (`pllmodel figures`):
+`spice/lpf.sp` and the logic's generated trim table, with the model as committed with this note, on a shared
+machine (`pllmodel figures`):
 
 | figure | value |
 |---|---|
-| bw_min_mhz / bw_max_mhz | 3.46 / 9.32 (ratio 12 band 16 at 0.237 V, Kvco 0.79 GHz/V; ratio 16 band 8) |
-| pm_min_deg | 55.2 |
-| lock_us | 1.839 (N = 12, start phase 3) |
-| sij_pp_ps | 87.3 (N = 12) |
-| band, trim, vctrl, settle_cycles at N = 12 / 14 / 16 | 17, 7, 0.3074 V, 12 / 12, 7, 0.3287 V, 10 / 8, 7, 0.3428 V, 9 |
-| model_run_s | 2.1 to 4.0 |
+| bw_min_mhz / bw_max_mhz | 4.15 (ratio 12, band 16 at 0.237 V, Kvco 0.79 GHz/V, trim 9) / 10.92 (ratio 16, band 9, trim 9) |
+| pm_min_deg | 58.0 |
+| lock_us | 1.823 (N = 12, start phase 3) |
+| sij_pp_ps | 89.7 (N = 12) |
+| band, trim, vctrl, settle_cycles at N = 12 / 14 / 16 | 17, 8, 0.3074 V, 11 / 12, 7, 0.3287 V, 10 / 8, 6, 0.3428 V, 10 |
+| model_run_s | 1.4 to 4.0 |
 | a 3 us cold start, N = 14 | 0.021 s of CPU |
 
-The trim table in the logic is still a placeholder (trim 7 everywhere), so the bandwidth spread above is the
-fitted bank's Kvco at a fixed 20.4 uA. A 3 us cold start on transistors at about 15 s of CPU a REF cycle takes
-about 11 000 s, 5 x 10^5 times the model's.
+The bandwidth spread comes from the fitted bank, whose Kvco falls to 0.8 GHz/V near the window's edges. A 3 us
+cold start on transistors at about 15 s of CPU a REF cycle takes about 11 000 s, 5 x 10^5 times the model's.
 
-The step from preset codes agrees with the second review's linear-loop figures: from 200 ps at band 12 the error
-undershoots to -31.5 ps and stays outside 20 ps until cycle 46 (review: about -30 ps and cycle 43); from 100 ps it
-settles in 10 cycles (review: about 9).
+The step from preset codes agrees with the second review's linear-loop figures: from 200 ps at band 12, trim 7 the
+error undershoots to -31.5 ps and stays outside 20 ps until cycle 46 (review: about -30 ps and cycle 43); from
+100 ps it settles in 10 cycles (review: about 9).
 
-Supply jitter and the return node, `supply_jitter_preset` at N = 14, band 12, trim 7 from a preset lock (model):
+Supply jitter and the return node, `supply_jitter_preset` at N = 14, band 12, trim 7 from a preset lock (model,
+test parameter file with its pushing replaced):
 
 | pushing Kvdd | capacitors to VDD | capacitors to VSS |
 |---|---|---|
 | 0 | 0.00 ps | 117.1 ps |
 | 100 MHz/V (the plan's budget) | 5.2 ps | 111.9 ps |
-| 1464 MHz/V (oscillator bench, tt 25 C) | 76.3 ps | 41.3 ps |
+| 1464 MHz/V (oscillator bench, tt 25 C, in the test file) | 76.3 ps | 41.3 ps |
 
-With the pushing measured today the design's figure is 87.3 ps (`figures`, worst ratio) and the planted fault
-(`tests/faults/filter_return.patch`) gives 70.7 ps: both exceed the specification's 15 ps, and the fault lowers the
-figure, because Kvdd and Kvco then act with opposite signs. The fault is separated from the design only once
-the pushing approaches the plan's budget.
+On the test file, with the pushing that the oscillator notes record, the design gives 89.7 ps (`figures`, worst
+ratio) and the planted fault (`tests/faults/filter_return.patch`) 69.5 ps: both exceed the specification's 15 ps,
+and the fault lowers the figure, because Kvdd and Kvco then act with opposite signs. On the parameters that a
+trial run of the loop bench measured at tt 25 C (schematic block runs, Kvdd -39.7 MHz/V, pump rows at trim 7 only,
+when the logic's trim table still gave 7 everywhere), the design gives `sij_pp_ps` 2.36 and the fault 113.1, with
+`bw_min_mhz` 2.68, `bw_max_mhz` 10.54, `pm_min_deg` 50.2 and `lock_us` 1.811.
 
 Logic bench on the same file: 14 cases pass and 3 are listed misses (`failures = 3`, 2.5 s):
 
