@@ -152,7 +152,7 @@ Logic bench on the same file: 14 cases pass and 3 are listed misses (`failures =
 
 | miss | cause |
 |---|---|
-| exact_count | at one start phase of eight (6) band 11 is found: the release falls just before a ÷2 edge, the 32nd FB edge then comes 2 oscillator cycles less the c2c and TSPC delay (70.7 ps) after the window's closing REF edge, and the count reads 31 |
+| exact_count | at one start phase of eight (6) band 11 is found: the release falls just before a ÷2 edge, the 32nd FB edge then comes 2 oscillator cycles less the c2c and TSPC delay (70.7 ps) after the window's closing REF edge, and the count reads 31; on the loop bench's measured parameters (div_delay_s 198 ps) three phases of eight miss |
 | registers | the lock time register reads 50 (400 cycles) where LOCK rose 436 cycles after BIAS began: the counter is held at zero through BIAS |
 | drift_hot_to_cold | after a search at 0.665 V and 125 C (band 11), the move to 0.735 V and -40 C needs more than the band's downward reach with 1464 MHz/V of pushing; VCTRL reaches 0 V and the loop slips |
 
