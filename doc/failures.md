@@ -112,3 +112,14 @@ design notes keep the longer account and the figures of each run.
 - The first drift case (supply and frequency shift over 4 us) set LOL 0.26 us into the ramp. Cause: tracking 8% of
   frequency in 4 us needs about 0.45 uA of mean pump current, 90 ps of phase error at 20 uA, past PERR's lag edge.
   Fix: a 100 us ramp, slow against the loop, as a drift in temperature or supply is.
+
+## Logic
+
+- The latch check passed a design with an incomplete `always_comb` (a test edit of the sequencer). Cause:
+  read_slang builds such a block as a combinational loop, not as a latch cell, so a search for latch cells
+  finds none. Fix: `check -assert` after `proc` and after synthesis, which fails on the loop.
+- `make trim-table` deleted the oscillator bench's run tables after copying them. Cause: make treats files made
+  by a chain of pattern rules as intermediate. Fix: the run tables are marked precious.
+- The first search self-check never advanced past the first band change. Cause: the ideal ring computed its next
+  edge from the current time, and a delay rounded to 1 fs left it just short of the edge, so it waited zero time
+  for ever. Fix: the edge index is taken with a margin of a thousandth of a half period.

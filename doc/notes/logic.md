@@ -1,0 +1,190 @@
+# Logic notes
+
+## Design
+
+The logic (`rtl/`, synthesisable SystemVerilog) runs on REF. FB from the TSPC divider is a second clock,
+asynchronous to REF, that clocks only a feedback counter and the REF watchdog. Every output pin is driven by a
+flop, except `div_rstb` (the OR of two flops that never change on the same edge) and `lock` and `lol` (REF-side
+flags combined with the FB-side watchdog).
+
+| module | file | function |
+|---|---|---|
+| `pll_logic` | `pll_logic.sv` | top, reset and EN synchronisers, `div_rstb` and last-count multiplexing |
+| `sequencer` | `sequencer.sv` | state machine, BIAS_EN, HOLD, PRESET, OUTEN, CAL_FAIL, lock time |
+| `band_search` | `band_search.sv` | successive approximation on BAND<4:0> with counting windows, final check |
+| `fb_counter` | `fb_counter.sv` | free-running 8-bit count of FB rising edges, Gray-coded output |
+| `cp_trim` | `cp_trim.sv` | TRIM<4:0> from the generated table `trim_table.svh`, or the manual code |
+| `lock_detect` | `lock_detect.sv` | LOCK and LOL from PERR and window counts, REF watchdog on FB |
+| `regs` | `regs.sv` | eight 8-bit registers on the synchronous port |
+
+## States
+
+| state | code | BIAS_EN | HOLD | PRESET | DIV_RSTB | OUTEN | leaves |
+|---|---|---|---|---|---|---|---|
+| OFF | 0 | 0 | 1 | 0 | 0 | 0 | to BIAS on the first cycle with EN and the enable bit both high |
+| BIAS | 1 | 1 | 1 | 1 | 0 | 0 | after 32 cycles, to SEARCH (to TRIM with a manual band) |
+| SEARCH | 2 | 1 | 1 | 1 | windows | 0 | one cycle after the search and its final check end, 267 cycles |
+| TRIM | 3 | 1 | 1 | 1 | 0 | 0 | after 32 cycles from loading the trim code, to ACQUIRE |
+| ACQUIRE | 4 | 1 | 0 | 0 | 1 | 0 | to LOCKED on LOCK; to FAIL after 512 cycles, or one cycle after entry if the search failed |
+| LOCKED | 5 | 1 | 0 | 0 | 1 | 1 | only on EN, reset or the relock command |
+| FAIL | 6 | 1 | 0 | 0 | 1 | 0 | only on EN, reset or the relock command |
+
+HOLD is already on in OFF, so the PFD stays idle. PRESET comes on with BIAS, because VMID is not driven while the
+bias block is off. In FAIL the loop stays closed on the kept band with CAL_FAIL high and the output gated, and the
+lock detector keeps running. LOL in LOCKED leaves the loop closed and the output on. EN low (pin or enable bit)
+returns to OFF from any state, and the relock command returns to BIAS from any state except OFF, with OUTEN off
+from that edge until LOCKED. A search under way is abandoned on either.
+
+The EN pin passes a two-flop synchroniser, and `rst_n` is released through two flops on REF. From the release of
+`rst_n` with EN high, BIAS starts on the 5th rising REF edge.
+
+## Edge timing
+
+All times are in REF periods from the rising edge named. Flop outputs change a clock-to-output delay after
+their edge.
+
+| event | edge |
+|---|---|
+| state change, BIAS_EN, OUTEN, CAL_FAIL, BAND, TRIM, MDIV | rising edge |
+| HOLD and PRESET released (entering ACQUIRE at rising edge k) | falling edge k + 0.5, both from one negedge flop pair |
+| DIV_RSTB high for the closed loop | rising edge k, with the entry into ACQUIRE |
+| first compared REF edge | k + 1; the divider's first FB rise comes M CK periods after k, near k + 1 |
+| HOLD and PRESET asserted again (leaving the closed states at rising edge j) | falling edge j + 0.5; DIV_RSTB falls at j |
+
+A search step is 38 cycles, counted from the rising edge s that applies the trial band:
+
+| tick | action |
+|---|---|
+| s | BAND set to the trial code (DIV_RSTB low, divider held with FB high) |
+| s + 4 | DIV_RSTB rises; the FB count is sampled on this edge (FB is stopped) |
+| s + 36 | the FB count is sampled again: the window is exactly W = 32 REF periods |
+| s + 37 | DIV_RSTB falls, one period after the closing sample |
+| s + 38 | decision on the closing count; next trial band applied (next step's s) |
+
+The search makes five trials (16, then one bit at a time), then measures the found band and its slower neighbour.
+It ends on the highest code, that is the slowest band, whose count reached W, and returns that band on the edge
+that ends the last step. The seven steps take 7 x 38 = 266 cycles, and SEARCH ends one cycle later.
+
+The count is taken between two samples of the counter on rising REF edges and not by clearing the counter while
+DIV_RSTB is low. The TSPC divider's reset state has FB high, so a divider stopped with FB low makes one more FB
+rise shortly after DIV_RSTB falls. That rise comes one period after the closing sample and is never counted.
+
+A window holds W = 32 divided periods when the ring runs exactly at N x 250 MHz. The divider's first FB rise comes
+on the M-th CK rising edge after the release, so the 32nd rise lands (CK phase at release + CK-to-FB delay) less
+one CK period before the closing edge. The count is therefore W at the target when the first CK edge after the
+release plus the divider's delay falls within one CK period of the release, and W - 1 otherwise. The
+decision is "at or above the target" on count >= W.
+
+## Lock detection
+
+The loop-closed detector runs in ACQUIRE, LOCKED and FAIL and is cleared in every other state.
+
+- PERR is sampled on each falling REF edge, half a period after the PFD updates it.
+- The FB count is sampled on falling REF edges, where in lock no FB edge is near. Windows of 32 cycles start
+  at the falling edge after the divider's release (k + 0.5), and the count is the difference of two samples.
+- LOCK is set when the last 64 PERR samples are clean and the last window counted exactly W.
+- LOCK is cleared and LOL set when 4 of the last 16 PERR samples are set, or two windows in a row count other than W.
+- LOL stays set until the next calibration starts. LOCK can return after a LOL under the same rule.
+- A watchdog clocked by FB clears the LOCK pin and sets the LOL pin after 16 FB rising edges without a REF
+  edge. When REF returns, the REF side keeps LOL set.
+
+## Registers
+
+Writes take effect on the rising REF edge with SEL and WE high. A read with SEL high and WE low returns the
+addressed register on RDATA after the next rising edge. Bits 7:6 of every register are reserved and read 0.
+
+| address | name | bits | reset | access |
+|---|---|---|---|---|
+| 0 | control | 0 enable, 2:1 ratio (0: N 12, 1: N 14, 2: N 16; 3 is stored as 2), 3 manual band, 4 manual trim, 5 relock (reads 0) | 0x03 | read/write |
+| 1 | manual band | 4:0 | 16 | read/write |
+| 2 | manual trim | 4:0 | 7 | read/write |
+| 3 | status | 0 LOCK, 1 LOL, 2 CAL_FAIL, 5:3 state | 0 | read only |
+| 4 | band | 4:0 BAND applied (search result or manual band) | 0 | read only |
+| 5 | trim | 4:0 TRIM applied | 7 | read only |
+| 6 | lock time | 7:0 cycles from the start of calibration (BIAS entry) to LOCKED, in units of 8 REF cycles, saturating at 255 | 0 | read only |
+| 7 | last count | 7:0 the last completed window count (search step or lock window) | 0 | read only |
+
+The lock time register counts in units of 8 cycles because a cold start takes about 400 to 700 REF cycles. MDIV
+follows the ratio field directly. Writing a new ratio together with the relock bit recalibrates at the new ratio.
+With the manual band bit set, BAND follows the manual band register and the search is skipped. With the manual trim
+bit set, TRIM follows the manual trim register.
+
+The status LOCK and LOL bits are the REF-side flags. The pins also carry the FB watchdog.
+
+## Clock-domain crossings
+
+| signal | from | to | method |
+|---|---|---|---|
+| FB count | FB | REF | Gray-coded flops, two flops on REF (search) or a falling-edge flop and a rising-edge flop (lock) |
+| REF activity | REF | FB | 3-bit Gray count of REF edges, two flops on FB, change detector |
+| watchdog flag | FB | REF | two flops on REF |
+| `rst_n` | pin | REF, FB | asynchronous assert, released through two flops on REF; FB is stopped while in reset |
+| EN | pin | REF | two flops |
+| PERR | PFD, REF-timed | REF | one falling-edge flop (PERR settles about 200 ps after the rising edge) |
+
+A sample of the Gray-coded count taken during an FB edge reads the old or the new value, never a mix. The REF
+counter that the watchdog samples has 8 states, so no FB period shorter than 32 ns can alias it to a standstill.
+
+## Pump trim table
+
+`cp_trim` loads TRIM on entering the TRIM state from `trim_table.svh`, which is indexed by ratio and band. The
+table holds Icp x Kvco / N at its value for N = 14 in the band that typical picks, where Icp = 20 uA (trim 7):
+
+    Icp(N, band) = 20 uA x (Kvco_ref / Kvco(N, band)) x (N / 14),   trim = round(Icp / 2.5 uA) - 1, within 0..31
+
+Kvco_ref is the slope at the lock point of band 12 at tt 25 C, 2.405 GHz/V at 0.344 V. For each ratio and
+band, Kvco is the slope of the tuning curve segment where that band meets the target (N x 250 MHz) inside the
+pump's window (0.20 V to VDD - 0.20 V). A corner whose search picks the band (the highest code whose
+frequency at VMID reaches the target) takes precedence. Where several corners qualify, their geometric mean is
+used. Where no corner's band meets the target, typical's slope at VMID is scaled by (f_target / f_band)^2.
+
+The input tables are the oscillator bench's band tables (`benches/vco.py`, file `vco_table.csv` in its run
+folder), copied to `rtl/trim/` with a line naming the run and one giving its supply. The generator is
+`rtl/gen/trim_table.cpp`, built by CMake as `trim_table`. `make trim-table` runs the oscillator bench at
+tt 25 C, ss 125 C and ff -40 C where the cells are newer than the run's table, then copies the tables and writes
+the include.
+
+The pairs that the three runs pick, from the committed table:
+
+| ratio | corner | band | Kvco at lock (GHz/V) | trim | Icp (uA) |
+|---|---|---|---|---|---|
+| 12 | tt 25 C | 17 | 1.84 | 8 | 22.5 |
+| 12 | ss 125 C | 8 | 2.00 | 7 | 20.0 |
+| 12 | ff -40 C | 29 | 1.50 | 10 | 27.5 |
+| 14 | tt 25 C | 12 | 2.40 | 7 | 20.0 |
+| 14 | ss 125 C | 4 | 2.51 | 7 | 20.0 |
+| 14 | ff -40 C | 22 | 1.57 | 11 | 30.0 |
+| 16 | tt 25 C | 8 | 2.99 | 6 | 17.5 |
+| 16 | ss 125 C | 1 | 2.99 | 6 | 17.5 |
+| 16 | ff -40 C | 17 | 2.03 | 10 | 27.5 |
+
+The bands that only three points of the oscillator table cover (0.20 V, VMID and VDD - 0.20 V) get Kvco from a
+secant over 0.13 to 0.17 V, so their entries are coarser than those of the picked bands.
+
+## Checks and figures
+
+| check | command | result |
+|---|---|---|
+| oscillator bench, schematic, cells of commit cb56376 | `python3 benches/vco.py --corner tt` (and `ss --temp 125`, `ff --temp -40`) | run 358 s, 273 s, 310 s; band_n14 12, 4, 22; Kvco at VMID 2.401, 2.602, 2.139 GHz/V |
+| Verilator lint | `verilate` in `rtl/CMakeLists.txt`, `-Wall` | clean; one waiver, WDATA bits 7:6 unused (reserved) |
+| synthesis, Yosys 0.69 with read_slang, generic gates | `make rtl-synth` | cells = 1036, latches = 0, no logic loop (`check -assert`) |
+| reset test, Icarus 13 | `make logic-reset` | unknown_outputs = 0 (12 output ports, during reset and 400 cycles after, twice) |
+| search and lock self-check, Icarus 13, ideal ring and divider | `make logic-search` | search_failures = 0 |
+| the same with `tests/faults/search_count.patch` applied | `patch -p1` on a copy, `make logic-search` | search_failures = 7; the exact-target case ends on band 10 instead of 12 |
+
+The self-check drives an ideal ring whose band frequencies follow fastest / (1 + 0.035 x band) and a divider
+that behaves as the TSPC (FB high while held, first rise on the N-th ring edge after release). Its ring edges sit
+0.1 ns after the REF grid, so a band exactly on target counts W. It covers a band exactly on target at each ratio,
+targets 0.2% either side of a band, targets above and below the bank, LOCK with an exact FB, LOL on PERR in 4 of
+16 cycles with the output kept, LOCK returning after it, the watchdog with REF stopped for 80 ns, and OUTEN staying
+low through every relock. The closed loop around the logic is the logic bench's, in the loop model.
+
+## Driving the logic from the model
+
+- Start with `rst_n` high, evaluate, then drive it low and evaluate, because the asynchronous resets act on
+  the falling edge. Verilator starts every flop at 0, and the reset sets HOLD to 1 and TRIM to 7.
+- Toggle `ref_clk` and `fb_clk` at their edge times and evaluate after each change. Both edges of REF are used.
+  Only the rising edge of FB is used, but FB must still fall between its rises.
+- Set PERR before the falling REF edge that follows the comparison. The logic samples it there.
+- Read BAND, TRIM, MDIV, DIV_RSTB, BIAS_EN, OUTEN and CAL_FAIL after a rising REF edge, and HOLD and PRESET
+  after a falling one. LOCK and LOL can also change on an FB edge, through the watchdog.
