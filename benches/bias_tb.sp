@@ -24,6 +24,10 @@ Nt0 dcm vbn_vco 0 0 nmos_lvt l=40n nfin=2
 Nt1 dt vbn_vco 0 0 nmos_lvt l=40n nfin=2
 Nt2 dt vbn_div 0 0 nmos_lvt l=40n nfin=2
 Nt3 dt vbn_c2c 0 0 nmos_lvt l=40n nfin=2
+* a full ring tail, its drain 0.4 V below vdd as the ring's tail node
+Btd td 0 v = v(vdd) - 0.4
+vtm td tdm 0
+Ntail tdm vbn_vco 0 0 nmos_lvt l=40n nfin=50
 Cl1 vbn_vco 0 40f
 Cl2 vbn_div 0 20f
 Cl3 vbn_c2c 0 20f
@@ -68,6 +72,10 @@ let ivbn_035_ua = fit / 3 * 1e6
 let ivbn_ua = fdi * 1e6
 let power_uw = fidd * fvdd * 1e6
 let vbn_off = vecmax(v(vbn_vco) * (t gt 350n) * (t lt 400n))
+let vlo = fvdd - 0.01
+let vhi = fvdd + 0.01
+set vlo = "$&vlo"
+set vhi = "$&vhi"
 echo "up_ns = $&up_ns"
 echo "en_up_ns = $&en_up_ns"
 echo "vbn_vco = $&vbn_vco_v"
@@ -87,6 +95,20 @@ meas ac vmid_rout_ohm find vm(vmid) at=1meg
 meas ac vmid_rout_10m_ohm find vm(vmid) at=10meg
 echo "vmid_rout_ohm = $&vmid_rout_ohm"
 echo "vmid_rout_10m_ohm = $&vmid_rout_10m_ohm"
+
+* supply sensitivity: vdd +-10 mV, the tail's drain following it
+dc vdd $vlo $vhi 0.01
+let it = i(vtm)
+let itail_ua = it[1] * 1e6
+let itail_pct_10mv = (it[2] - it[0]) / 2 / it[1] * 100
+let ir = -i(vim)
+let iref_pct_10mv = (ir[2] - ir[0]) / 2 / ir[1] * 100
+let idv = -i(vdc)
+let ivbn_pct_10mv = (idv[2] - idv[0]) / 2 / idv[1] * 100
+echo "itail_ua = $&itail_ua"
+echo "itail_pct_10mv = $&itail_pct_10mv"
+echo "iref_pct_10mv = $&iref_pct_10mv"
+echo "ivbn_pct_10mv = $&ivbn_pct_10mv"
 echo bench_end
 .endc
 .end

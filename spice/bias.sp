@@ -5,15 +5,13 @@ Nenp ENB EN VDD VDD pmos_lvt l=20n nfin=1 $ logic only
 Nenn ENB EN VSS VSS nmos_lvt l=20n nfin=1 $ logic only
 Cw_enb ENB VSS {cwire}
 
-* reference voltage, vdd/2
-Rtop VDD VREF {200k*rscale} $ 1.75 uA, ratio holds over spread
-Rbot VREF VSS {200k*rscale}
-Cw_vref VREF VSS {cwire}
-
-* v/r core, 5 uA = vref/r
-Nref X PG VDD VDD pmos_lvt l=40n nfin=1 $ 5 uA a fin, vsg near 0.4 V
-Rref X VSS {68k*rscale} $ 0.35 V / 5.15 uA: outputs reach 20 uA at lower vsd
+* v/r core, 5 uA = vgs/r: the reference is a diode's vgs, not vdd
+Nref X PG VDD VDD pmos_slvt l=80n nfin=2 $ slvt: pg high enough that the amplifier keeps gain at ss 125 c
+Rref X VSS {84k*rscale} $ 0.42 V / 5 uA
 Cw_x X VSS {cwire}
+Nrd VREF PG VDD VDD pmos_slvt l=80n nfin=2 $ 5 uA into the diode
+Nd VREF VREF VSS VSS nmos_lvt l=80n nfin=1 $ 5 uA a fin: near the zero-tc point, vgs 0.41 V from -40 to 125 c
+Cw_vref VREF VSS {cwire}
 Ccomp PG VDD {0.15p*cscale} $ dominant pole, rides vdd
 Cw_pg PG VSS {cwire}
 Noff PG EN VDD VDD pmos_lvt l=40n nfin=1 $ en low: mirrors off
@@ -28,7 +26,7 @@ Cw_a1d A1D VSS {cwire}
 Cw_a1t A1T VSS {cwire}
 
 * internal nmos reference, 5 uA
-Nbi VBI PG VDD VDD pmos_lvt l=40n nfin=1 $ 1:1 with nref
+Nbi VBI PG VDD VDD pmos_slvt l=80n nfin=2 $ 1:1 with nref
 Nbid VBI VBI VSS VSS nmos_lvt l=40n nfin=1 $ 5 uA a fin, matches iref sink
 Nbio VBI ENB VSS VSS nmos_lvt l=40n nfin=1 $ en low: hold at zero
 Cw_vbi VBI VSS {cwire}
@@ -42,34 +40,64 @@ Nsu5 PG S VSS VSS nmos_lvt l=40n nfin=1 $ kick, released by vbi
 Cw_sm SM VSS {cwire}
 Cw_s S VSS {cwire}
 
-* outputs, 20 uA diodes of the interface
-Nvco1 VBN_VCO PG VDD VDD pmos_lvt l=40n nfin=4 $ 20 uA
-Nvco2 VBN_VCO VBN_VCO VSS VSS nmos_lvt l=40n nfin=2 $ interface diode
-Nvco3 VBN_VCO ENB VSS VSS nmos_lvt l=40n nfin=1 $ en low: tails off
-Cw_vbn_vco VBN_VCO VSS {cwire}
-Ndiv1 VBN_DIV PG VDD VDD pmos_lvt l=40n nfin=4 $ 20 uA
+* divider and converter diodes, 20 uA; drains near the core's, so vdd cancels
+Ndiv1 VBN_DIV PG VDD VDD pmos_slvt l=80n nfin=8 $ 20 uA
 Ndiv2 VBN_DIV VBN_DIV VSS VSS nmos_lvt l=40n nfin=2 $ interface diode
 Ndiv3 VBN_DIV ENB VSS VSS nmos_lvt l=40n nfin=1 $ en low: tails off
 Cw_vbn_div VBN_DIV VSS {cwire}
-Nc2c1 VBN_C2C PG VDD VDD pmos_lvt l=40n nfin=4 $ 20 uA
+Nc2c1 VBN_C2C PG VDD VDD pmos_slvt l=80n nfin=8 $ 20 uA
 Nc2c2 VBN_C2C VBN_C2C VSS VSS nmos_lvt l=40n nfin=2 $ interface diode
 Nc2c3 VBN_C2C ENB VSS VSS nmos_lvt l=40n nfin=1 $ en low: tails off
 Cw_vbn_c2c VBN_C2C VSS {cwire}
+
+* oscillator tails: a 1/50 replica of a stage at full switch, held to a vdd-referenced drop
+* the replica's tail drain follows vdd as the ring's does, so the tails' own drain sensitivity cancels
+Rrp1 VDD RG {10k*rscale} $ 50 x 650 ohm in two
+Rrp2 RG RA {22.5k*rscale}
+Nrp RA RG RT VSS nmos_lvt l=20n nfin=3 $ pair device at the ring's 4 uA a fin; gate 0.1 V down as the ring's mean
+Cw_rg RG VSS {cwire}
+Nrt RT VBN_VCO VSS VSS nmos_lvt l=40n nfin=1 $ 1/50 of a 50-fin tail
+Cw_ra RA VSS {cwire}
+Cw_rt RT VSS {cwire}
+Rx VDD RB {65k*rscale} $ 5 uA x 65k = 10 uA x 32.5k: tails 0.5 mA, 0.325 V full swing
+Nxc RB VREF XS VSS nmos_slvt l=40n nfin=2 $ cascode on the clean vref: xs near 0.2 V
+Nxs XS VBI VSS VSS nmos_lvt l=40n nfin=1 $ 5 uA, copy of the vbi diode
+Cw_rb RB VSS {cwire}
+Cw_xs XS VSS {cwire}
+* amplifier, output on a pmos gate so that it rides vdd as its mirror does: no vdd-tracking offset
+Na2a A2D RB A2T VSS nmos_slvt l=40n nfin=4 $ 1.25 uA a fin
+Na2b PK RA A2T VSS nmos_slvt l=40n nfin=4 $ ra high: pk low, more tail current
+Na2c A2D A2D VDD VDD pmos_lvt l=40n nfin=2
+Na2d PK A2D VDD VDD pmos_lvt l=40n nfin=2
+Na2t A2T VBI VSS VSS nmos_lvt l=40n nfin=2 $ 10 uA
+Na2o A2D EN VDD VDD pmos_lvt l=40n nfin=1 $ en low: amplifier off
+Nko PK EN VDD VDD pmos_lvt l=40n nfin=1 $ en low: tails off
+Ck PK VDD {0.2p*cscale} $ dominant pole
+Cw_a2d A2D VSS {cwire}
+Cw_a2t A2T VSS {cwire}
+Cw_pk PK VSS {cwire}
+Nk VBN_VCO PK VDD VDD pmos_lvt l=40n nfin=8 $ 2.5 uA a fin as the mirror: pk sits near a2d, the pair stays saturated
+Nvd VBN_VCO VBN_VCO VSS VSS nmos_lvt l=40n nfin=2 $ 1/25 of a tail; low source impedance for the ring
+Nvco3 VBN_VCO ENB VSS VSS nmos_lvt l=40n nfin=1 $ en low: tails off
+Cw_vbn_vco VBN_VCO VSS {cwire}
 
 * pump reference sink, 10 uA
 Niref IREF VBI VSS VSS nmos_lvt l=40n nfin=2 $ same density as vbi diode
 Cw_iref IREF VSS {cwire}
 
-* vmid follower, 150 uA for rout below 1 kohm at ss
-Na2a A2D VREF A2T VSS nmos_slvt l=40n nfin=64 $ 1.2 uA a fin, gm/id 23 (tt), 19 (ss)
-Na2b VMID VMID A2T VSS nmos_slvt l=40n nfin=64
-Na2c A2D A2D VDD VDD pmos_lvt l=40n nfin=30 $ vsg near 0.35 V keeps drains matched
-Na2d VMID A2D VDD VDD pmos_lvt l=40n nfin=30
-Na2t A2T VBI VSS VSS nmos_lvt l=40n nfin=30 $ 30 x vbi
-Na2s VMID A2D VSS VSS nmos_rvt l=40n nfin=8 $ sink boost for the c1 preset; idles near 9 uA, vmid 6 mV low
+* vmid follower of vdd/2, 150 uA for rout below 1 kohm at ss
+Rtop VDD VHALF {200k*rscale} $ 1.75 uA, ratio holds over spread
+Rbot VHALF VSS {200k*rscale}
+Cw_vhalf VHALF VSS {cwire}
+Nm2a M2D VHALF M2T VSS nmos_slvt l=40n nfin=64 $ 1.2 uA a fin, gm/id 23 (tt), 19 (ss)
+Nm2b VMID VMID M2T VSS nmos_slvt l=40n nfin=64
+Nm2c M2D M2D VDD VDD pmos_lvt l=40n nfin=30 $ vsg near 0.35 V keeps drains matched
+Nm2d VMID M2D VDD VDD pmos_lvt l=40n nfin=30
+Nm2t M2T VBI VSS VSS nmos_lvt l=40n nfin=30 $ 30 x vbi
+Nm2s VMID M2D VSS VSS nmos_rvt l=40n nfin=8 $ sink boost for the c1 preset; idles near 9 uA, vmid 6 mV low
 Cvm VMID VSS {1p*cscale} $ load-compensated follower
-Cw_a2d A2D VSS {cwire}
-Cw_a2t A2T VSS {cwire}
+Cw_m2d M2D VSS {cwire}
+Cw_m2t M2T VSS {cwire}
 Cw_vmid VMID VSS {cwire}
 
 .ends bias

@@ -1,13 +1,13 @@
 .subckt vco_cell INP INN OUTP OUTN VCTRL VBN B0 B1 B2 B3 B4 VDD VSS
 * loads and pair
-R1 VDD OUTP {650*rscale} $ 0.5 mA x 650 = 325 mV full switch, about 210 mV swing at 3.5 GHz
+R1 VDD OUTP {650*rscale} $ 0.43 mA x 650 = 280 mV full switch
 R2 VDD OUTN {650*rscale}
 Nin1 OUTN INP TAIL VSS nmos_lvt l=20n nfin=128 $ 2 uA/fin, near weak inversion: gain > 1.41 kept at 125 C
 Nin2 OUTP INN TAIL VSS nmos_lvt l=20n nfin=128
-Ntail TAIL VBN VSS VSS nmos_lvt l=40n nfin=50 $ 25x the 2-fin bias diode: 0.5 mA
+Ntail TAIL VBN VSS VSS nmos_lvt l=40n nfin=50 $ 50x the bias block's replica tail: 0.43 mA at tt, set by a drop, not by vdd
 * fixed load
-C0p OUTP VSS {42f*cscale} $ balances the top band at ss 125 c against the bottom band at ff -40 c
-C0n OUTN VSS {42f*cscale}
+C0p OUTP VSS {39f*cscale} $ balances the top band at ss 125 c against the bottom band at ff -40 c
+C0n OUTN VSS {39f*cscale}
 * fine tune
 Xtp OUTP VCTRL VDD VSS vco_cell_tune
 Xtn OUTN VCTRL VDD VSS vco_cell_tune
@@ -19,35 +19,15 @@ Cw_outn OUTN VSS {cwire}
 Cw_tail TAIL VSS {cwire}
 .ends
 
-* the kit's cards have no intrinsic gate capacitance, so a mos varactor does not tune;
-* each slice is a capacitor in series with a channel whose resistance follows vdd-vctrl.
-* the slices leave the load at staggered vdd-vctrl, 0.21 to 0.50 V at 3.5 GHz, so that every
-* corner's window holds several of them
+* mos varactors, gate on the output, channel on vctrl: vctrl up, vgs down, less inversion charge, f up.
+* the ring's outputs sit low enough that most c-v steps fall below vmid, so the slices lean to slvt and
+* stagger its length (varactor bench, tt: steps near 0.21 sram, 0.29 rvt, 0.41 V slvt at l=80n; l=20n is softer)
 .subckt vco_cell_tune OUT VCTRL VDD VSS
-Ct1 OUT T1 {4.5f*cscale} $ 2 fins a 3 fF: off near vgs 0.21 V; 4.5 fF for reach above vmid at ss 125 c
-Ct2 OUT T2 {4.5f*cscale} $ 2 fins a 3 fF: 0.28 V; sized as slice 1
-Ct3 OUT T3 {3f*cscale} $ 0.35 V
-Ct4 OUT T4 {3f*cscale} $ 0.43 V
-Ct5 OUT T5 {3f*cscale} $ 1 fin a 3 fF: 0.50 V
-Ct6 OUT T6 {2f*cscale} $ 0.36 V, fills the gap that ff -40 c shows between slices 3 and 4
-Nt1 T1 VDD VCTRL VSS nmos_slvt l=20n nfin=3
-Nt2 T2 VDD VCTRL VSS nmos_lvt l=20n nfin=3
-Nt3 T3 VDD VCTRL VSS nmos_rvt l=20n nfin=2
-Nt4 T4 VDD VCTRL VSS nmos_sram l=20n nfin=2
-Nt5 T5 VDD VCTRL VSS nmos_sram l=20n nfin=1
-Nt6 T6 VDD VCTRL VSS nmos_rvt l=20n nfin=1
-Rt1 T1 VCTRL {100k*rscale} $ holds the slice node at vctrl, >10x 1/(wC)
-Rt2 T2 VCTRL {100k*rscale}
-Rt3 T3 VCTRL {100k*rscale}
-Rt4 T4 VCTRL {100k*rscale}
-Rt5 T5 VCTRL {100k*rscale}
-Rt6 T6 VCTRL {100k*rscale}
-Cw_t1 T1 VSS {cwire}
-Cw_t2 T2 VSS {cwire}
-Cw_t3 T3 VSS {cwire}
-Cw_t4 T4 VSS {cwire}
-Cw_t5 T5 VSS {cwire}
-Cw_t6 T6 VSS {cwire}
+Nv1 VCTRL OUT VCTRL VCTRL nmos_sram l=80n nfin=8 $ low end of the window
+Nv2 VCTRL OUT VCTRL VCTRL nmos_rvt l=80n nfin=8
+Nv3 VCTRL OUT VCTRL VCTRL nmos_slvt l=80n nfin=48 $ around vmid: 0.17 fF a fin of swing, 0.023 fixed
+Nv4 VCTRL OUT VCTRL VCTRL nmos_slvt l=40n nfin=32 $ shorter: the same step at less c, a softer edge
+Nv5 VCTRL OUT VCTRL VCTRL nmos_slvt l=20n nfin=64 $ softest: reach above vmid
 .ends
 
 .subckt vco_cell_bank OUT B0 B1 B2 B3 B4 VSS

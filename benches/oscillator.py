@@ -1,0 +1,101 @@
+"""Settled frequency of the ring with its bias block and its real loads, at a list of oscillator points.
+
+The one oscillator deck writer of the project: benches/vco.py and the model/loop bench both call
+measure_points(). A point is (band, vctrl_v, vdd_v); the result is the settled frequency in Hz.
+"""
+
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+import spicerun  # noqa: E402
+
+CELLS = ["vco_cell", "bias", "div2", "c2c"]
+
+# the ring's supply-independent tails, the divider and the converter with the 10 fF of its specification;
+# without that load the converter's edges stop the transient
+LOADS = """Xbias vdd vbn vbn_div vbn_c2c iref vmid vdd 0 bias
+Riref vdd iref 30k
+xdiv2 outp outn d2p d2n vbn_div vdd 0 div2
+xc2c outp outn vdd co cob vbn_c2c vdd 0 c2c
+Cco co 0 {10f*cscale}
+Ccob cob 0 {10f*cscale}
+.ic v(xvco.p1)={vs} v(xvco.n1)={vs-0.25} v(d2p)={vs} v(d2n)={vs-0.36}
+"""
+
+SETTLE_S = 6e-9      # read after this: see the settling run in the oscillator notes
+MEASURE_PERIODS = 8  # periods averaged after the settle
+
+
+def deck(header_path, netlist_path, points, guesses, fine=False):
+    """One ngspice run; each point reports `pointK = f_hz` from MEASURE_PERIODS periods after SETTLE_S."""
+    lines = ["oscillator points",
+             f".include {header_path}",
+             f".include {netlist_path}",
+             f".include {ROOT / 'spice' / 'vco.sp'}",
+             ".options method=trap",
+             ".param vc=0.35 vs=0.7 b0=0 b1=0 b2=0 b3=0 b4=0",
+             "vdd vdd 0 {vs}",
+             "vctrl vctrl 0 {vc}"]
+    lines += [f"vb{k} b{k} 0 {{b{k}*vs}}" for k in range(5)]
+    lines += ["Xvco vctrl vbn b0 b1 b2 b3 b4 outp outn vdd 0 vco", LOADS, ".control"]
+    for index, ((band, vctrl, vdd), guess) in enumerate(zip(points, guesses)):
+        period = 1.0 / guess
+        stop = SETTLE_S + (MEASURE_PERIODS + 2.5) * period
+        step = min(2e-12, period / 150) if fine else period / 80
+        lines += [f"alterparam vs={vdd:.5f}", f"alterparam vc={vctrl:.5f}"]
+        lines += [f"alterparam b{k}={(band >> k) & 1}" for k in range(5)]
+        lines += ["reset", f"tran {step:.3g} {stop:.4g} 0 {step:.3g}",
+                  "let vdiff = v(outp)-v(outn)",
+                  "let t1 = -1", "let t2 = -2",
+                  f"meas tran t1 when vdiff=0 rise=1 td={SETTLE_S:.4g}",
+                  f"meas tran t2 when vdiff=0 rise={MEASURE_PERIODS + 1} td={SETTLE_S:.4g}",
+                  f"let fpt = {MEASURE_PERIODS}/(t2-t1)",
+                  f"echo \"point{index} = $&fpt\"",
+                  "destroy all"]
+    lines += ["echo bench_end", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def measure_points(folder, header_path, netlist_path, points, guesses=None, name="points"):
+    """Settled frequencies in Hz of the ring with its bias and real loads at (band, vctrl_v, vdd_v) points.
+
+    folder: run folder (one a worker); header_path: the corner's header (models, .temp, params rscale, cscale,
+    cwire); netlist_path: the leaf cells vco_cell, bias, div2 and c2c (spice/vco.sp is included from the tree).
+    guesses: optional frequencies in Hz at or below the real ones (they size the time step and the stop time;
+    default 2 GHz). The frequency is the mean of MEASURE_PERIODS periods of v(outp)-v(outn) after SETTLE_S.
+    A point whose transient stops on a too-small step is run again with a step of 2 ps or less.
+    Raises spicerun.RunError when a point does not oscillate or the run fails.
+    """
+    points = [(int(band), float(vctrl), float(vdd)) for band, vctrl, vdd in points]
+    guesses = [2e9] * len(points) if guesses is None else [float(g) for g in guesses]
+    return _run(Path(folder), header_path, netlist_path, points, guesses, False, name)
+
+
+def _run(folder, header_path, netlist_path, points, guesses, fine, name):
+    if not points:
+        return []
+    run_name = f"{name}_fine" if fine else name
+    text = deck(header_path, netlist_path, points, guesses, fine)
+    try:
+        log = spicerun.run(text, folder, run_name)
+    except spicerun.RunError as error:
+        log = (folder / f"{run_name}.log").read_text()
+        if fine or "Timestep too small" not in str(error) or not re.search(r"^bench_end\s*$", log, re.M):
+            raise
+    values = spicerun.figures(log)
+    result = [values.get(f"point{index}") for index in range(len(points))]
+    failed = [index for index, value in enumerate(result) if value is None or not 1e8 < value < 5e10]
+    if failed and not fine:
+        again = _run(folder, header_path, netlist_path, [points[k] for k in failed], [guesses[k] for k in failed],
+                     True, name)
+        for index, value in zip(failed, again):
+            result[index] = value
+        failed = []
+    for index in failed:
+        band, vctrl, vdd = points[index]
+        raise spicerun.RunError(f"{folder}/{run_name}.log: no oscillation measured at band {band}, "
+                                f"vctrl {vctrl:.3f} V, vdd {vdd:.3f} V")
+    return result
