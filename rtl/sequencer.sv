@@ -79,7 +79,7 @@ module sequencer (
       else if (state == SEARCH && search_done) search_failed <= search_fail;
 
       // cycles from the start of calibration to lock, saturating
-      if (next == BIAS) lock_cycles <= '0;
+      if (next == BIAS && (state != BIAS || restart)) lock_cycles <= '0;
       else if (state != LOCKED && lock_cycles != '1) lock_cycles <= lock_cycles + 11'd1;
 
       bias_en  <= next != OFF;
