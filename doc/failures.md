@@ -123,3 +123,6 @@ design notes keep the longer account and the figures of each run.
 - The first search self-check never advanced past the first band change. Cause: the ideal ring computed its next
   edge from the current time, and a delay rounded to 1 fs left it just short of the edge, so it waited zero time
   for ever. Fix: the edge index is taken with a margin of a thousandth of a half period.
+- The lock time register read 32 cycles short in the logic bench's registers case. Cause: the counter was cleared
+  on every cycle whose next state was BIAS, so it stood at zero through the whole BIAS state. Fix: it is cleared
+  only on entering BIAS.
