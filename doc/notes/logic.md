@@ -167,10 +167,16 @@ secant over 0.13 to 0.17 V, so their entries are coarser than those of the picke
 |---|---|---|
 | oscillator bench, schematic, cells of commit cb56376 | `python3 benches/vco.py --corner tt` (and `ss --temp 125`, `ff --temp -40`) | run 358 s, 273 s, 310 s; band_n14 12, 4, 22; Kvco at VMID 2.401, 2.602, 2.139 GHz/V |
 | Verilator lint | `verilate` in `rtl/CMakeLists.txt`, `-Wall` | clean; one waiver, WDATA bits 7:6 unused (reserved) |
-| synthesis, Yosys 0.69 with read_slang, generic gates | `make rtl-synth` | cells = 1036, latches = 0, no logic loop (`check -assert`) |
+| synthesis, Yosys 0.69 with read_slang, generic gates | `make rtl-synth` | cells = 1034, latches = 0, no logic loop (`check -assert`) |
 | reset test, Icarus 13 | `make logic-reset` | unknown_outputs = 0 (12 output ports, during reset and 400 cycles after, twice) |
 | search and lock self-check, Icarus 13, ideal ring and divider | `make logic-search` | search_failures = 0 |
-| the same with `tests/faults/search_count.patch` applied | `patch -p1` on a copy, `make logic-search` | search_failures = 7; the exact-target case ends on band 10 instead of 12 |
+| logic bench of the loop model (model, test parameters `tests/cases/model_tt.txt`, tt 25 C) | `logic_bench --params tests/cases/model_tt.txt --netlist spice/lpf.sp` | failures = 2: exact_count (band 11 at one of eight start phases, see below) and drift_hot_to_cold (VCTRL leaves the window after the drift, the second review's case S1) |
+| the same with `tests/faults/search_count.patch` applied | `patch -p1` on a copy, `make logic-search` | search_failures = 8; the exact-target case ends on band 10 instead of 12 |
+
+In the logic bench's exact_count case the model's divider delay is 60 ps and the CK period 563 ps, so a band
+exactly on target counts W - 1 whenever the first CK edge comes more than 503 ps after the release. This is what
+the window does by design: closing it half a period later would give W at every phase, but would also take
+bands up to about 2% below the target as at or above it.
 
 The self-check drives an ideal ring whose band frequencies follow fastest / (1 + 0.035 x band) and a divider
 that behaves as the TSPC (FB high while held, first rise on the N-th ring edge after release). Its ring edges sit
