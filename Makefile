@@ -53,7 +53,7 @@ LOGIC_SOURCES = $(addprefix rtl/,fb_counter.sv band_search.sv cp_trim.sv lock_de
 .PHONY: trim-table rtl-synth logic-reset logic-search
 .PRECIOUS: $(VCO_RUNS)/%/vco_table.csv
 
-trim-table: rtl/trim_table.svh
+trim-table: $(TRIM_POINTS:%=$(VCO_RUNS)/%/vco_table.csv) rtl/trim_table.svh
 
 rtl/trim_table.svh: $(TRIM_POINTS:%=rtl/trim/%.csv) rtl/gen/trim_table.cpp
 	cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=Release
