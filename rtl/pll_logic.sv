@@ -24,9 +24,8 @@ module pll_logic (
 
   localparam logic [7:0] W = 8'd32;
 
-  // reset: asynchronous assert, released on REF. The FB side shares it; FB
-  // is stopped while the logic is in reset (div_rstb low), so its release
-  // is safe too.
+  // reset asserted at once and released on REF; the FB side shares it, which
+  // is safe because FB is stopped while the logic is in reset (div_rstb low)
   logic rst_meta, rst_sync_n;
 
   always_ff @(posedge ref_clk or negedge rst_n)
