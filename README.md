@@ -71,7 +71,9 @@ the pending list (`signoff/pending`), which the run prints.
 
 | command | what it does |
 |---|---|
-| `make` | runs the closed loop on transistors at typical (band search on the oscillator, then the loop) and prints its figures |
+| `make` | the model bench at typical: every block measured, the loop model's figures and its cold-start lock |
+| `make model CORNER=ss TEMP=-40` | the model bench at one point |
+| `make loop` | the loop bench at typical: the model bench, then the whole transistor loop from the model's lock, compared with the model |
 | `make test` | what CI runs: the measurement code's tests, then `signoff run signoff/pll.toml` |
 | `make vco CORNER=ss TEMP=-40` | the oscillator bench at one point |
 | `make cp_tb CORNER=ff` | one block bench (also `pfd_tb`, `pfd_window_tb`, `cp_start_tb`, `div_tb`, `c2c_tb`, `tspc_tb`, `bias_tb`, `preset_tb`) |
