@@ -33,6 +33,10 @@ vk40_ k40 kr dc 0 ac 1
 vk80_ k80 kr dc 0 ac 1
 vk200_ k200 kr dc 0 ac 1
 vkramp kr 0 dc 0 pwl(0 0 0.1n 0 18.1n 0.9)
+* the first landing's flat reading, reproduced: the tied channel ramped, the gate held at 0 V
+vwch wch kr dc -0.1
+vwg wg 0 dc 0
+Nw200 wch wg wch wch nmos_lvt l=200n nfin=10
 Nk20 0 k20 0 0 nmos_lvt l=20n nfin=10
 Nk40 0 k40 0 0 nmos_lvt l=40n nfin=10
 Nk80 0 k80 0 0 nmos_lvt l=80n nfin=10
@@ -93,6 +97,11 @@ foreach d 20_ 40_ 80_ 200_
   meas tran c find cv at=17.9n
   echo "kit_tr_inv_l$d = $&c"
 end
+let cv = i(vwg)/50e6*1e15
+meas tran c find cv at=0.3n
+echo "wrong_terminal_l200_start = $&c"
+meas tran c find cv at=17.9n
+echo "wrong_terminal_l200_end = $&c"
 echo bench_end
 .endc
 .end

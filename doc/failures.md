@@ -5,9 +5,15 @@ design notes keep the longer account and the figures of each run.
 
 ## Oscillator
 
-- A MOS varactor (gate on the output, channel on VCTRL) gave no tuning. Cause: the kit's BSIM-CMG cards as loaded
-  here carry only the overlap capacitance, about 0.011 fF a fin at every gate voltage and length. Fix: fine tune by
-  capacitors in series with channels whose resistance VCTRL sets, in three slices of staggered threshold.
+- The first landing dropped the MOS varactor on a wrong reading: "only the overlap capacitance, about 0.011 fF a
+  fin at every gate voltage and length". Cause: the measured device never left depletion. 0.0113 fF a fin is one
+  gate overlap (cgso 1.6e-10 F/m times the fin's 70.5 nm perimeter); a ramp on the tied source, drain and body
+  with the gate held at 0 V (VGS running from +0.1 down to -0.8 V) reproduces a flat reading at l = 20 and 200 nm
+  (0.0226 fF a fin, the two overlaps). The first landing's deck was not kept, so the wrong terminal is the
+  reproduced cause, not a confirmed one. The cards carry intrinsic capacitance: with the gate swept, `.ac` at 1 GHz
+  and a transient ramp agree within 0.2% (`benches/varactor_tb.sp`, tt 25 C, nfin 10): 0.226 fF in depletion,
+  0.680 / 1.115 / 1.983 / 4.588 fF in inversion at l = 20 / 40 / 80 / 200 nm. Fix: a MOS-varactor fine tune (gate
+  on the output, channel on VCTRL) in five slices of staggered threshold and length.
 - A ring of 32-fin pairs did not start. Cause: stage gain about 1.4, below the 1.41 that four stages need. Fix: 64
   fins, then 128 fins when the 64-fin ring died at 125 C.
 - Each fine-tune slice showed a negative Kvco lobe past its transition, and the slice nodes drifted up to 60 mV off
