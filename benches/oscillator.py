@@ -74,6 +74,8 @@ def deck(header_path, netlist_path, points, guesses, fine=False, bank_v=None, pr
             for bit in range(5):
                 lines += [f"meas tran sb avg v(xvco.x1.xbp.s{bit}) from={0.75 * stop:.4g} to={stop:.4g}",
                           f"echo \"bank{bit} = $&sb\""]
+            lines += [f"meas tran idd avg i(vdd) from={0.75 * stop:.4g} to={stop:.4g}",
+                      f"let pw = -idd*{vdd:.5f}*1e6", "echo \"power_uw = $&pw\""]
         lines.append("destroy all")
     lines += ["echo bench_end", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -98,18 +100,21 @@ def measure_points(folder, header_path, netlist_path, points, guesses=None, name
     return _run(Path(folder), header_path, netlist_path, points, guesses, False, name, bank_v)
 
 
-def bank_levels(folder, header_path, netlist_path, vdd, name="bank"):
+def bank_levels(folder, header_path, netlist_path, vdd, name="bank", figures=None):
     """Where the off bank switches' floating nodes settle (volts, bit 0 to 4): band 0 at VMID for CALIBRATE_S.
 
     They charge through the off switch on each negative swing and settle over tens of nanoseconds (at ss 125 C
-    from 0 to about 55 mV); started there, a point reads its settled frequency after SETTLE_S.
+    from 0 to about 55 mV); started there, a point reads its settled frequency after SETTLE_S. figures, when a
+    dict, receives power_uw: the deck's supply power (ring, bias block, divider and converter) in that run.
     """
     text = deck(header_path, netlist_path, [(0, vdd / 2, vdd)], [3e9], bank_v=[0.03] * 5, probe=True)
     log = spicerun.run(text, Path(folder), name)
     values = spicerun.figures(log)
     levels = [values.get(f"bank{bit}") for bit in range(5)]
-    if any(level is None or not -0.2 < level < vdd for level in levels):
-        raise spicerun.RunError(f"{folder}/{name}.log: bank node levels not measured")
+    if any(level is None or not -0.2 < level < vdd for level in levels) or "power_uw" not in values:
+        raise spicerun.RunError(f"{folder}/{name}.log: bank node levels or supply power not measured")
+    if figures is not None:
+        figures["power_uw"] = values["power_uw"]
     return levels
 
 

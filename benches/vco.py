@@ -62,7 +62,8 @@ class Bench:
     def __init__(self, folder, header_path, netlist_path, vdd):
         self.folder, self.header_path, self.netlist_path = folder, header_path, netlist_path
         self.runs = 0
-        self.bank_v = oscillator.bank_levels(folder, header_path, netlist_path, vdd)
+        self.power = {}
+        self.bank_v = oscillator.bank_levels(folder, header_path, netlist_path, vdd, figures=self.power)
 
     def measure(self, points):
         """Frequencies in GHz at (band, vctrl, vdd, guess_ghz) points; the guess must not exceed the frequency."""
@@ -158,6 +159,7 @@ def main():
 
     figures = run_measure("vco", table_path, "--vdd", repr(vdd), "--push", push_path, "--drift", drift_path)
     figures["pushing_mhz_v"] = abs(figures["kvdd_mhz_v"])
+    figures["power_mw"] = bench.power["power_uw"] / 1000
     figures["run_s"] = time.time() - start
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -9,8 +9,8 @@ Ntail TAIL VBN VSS VSS nmos_lvt l=40n nfin=50 $ 50x the bias block's replica tai
 C0p OUTP VSS {39f*cscale} $ balances the top band at ss 125 c against the bottom band at ff -40 c
 C0n OUTN VSS {39f*cscale}
 * fine tune
-Xtp OUTP VCTRL VDD VSS vco_cell_tune
-Xtn OUTN VCTRL VDD VSS vco_cell_tune
+Xtp OUTP VCTRL vco_cell_tune
+Xtn OUTN VCTRL vco_cell_tune
 * coarse bank
 Xbp OUTP B0 B1 B2 B3 B4 VSS vco_cell_bank
 Xbn OUTN B0 B1 B2 B3 B4 VSS vco_cell_bank
@@ -22,7 +22,7 @@ Cw_tail TAIL VSS {cwire}
 * mos varactors, gate on the output, channel on vctrl: vctrl up, vgs down, less inversion charge, f up.
 * the ring's outputs sit low enough that most c-v steps fall below vmid, so the slices lean to slvt and
 * stagger its length (varactor bench, tt: steps near 0.21 sram, 0.29 rvt, 0.41 V slvt at l=80n; l=20n is softer)
-.subckt vco_cell_tune OUT VCTRL VDD VSS
+.subckt vco_cell_tune OUT VCTRL
 Nv1 VCTRL OUT VCTRL VCTRL nmos_sram l=80n nfin=8 $ low end of the window
 Nv2 VCTRL OUT VCTRL VCTRL nmos_rvt l=80n nfin=8
 Nv3 VCTRL OUT VCTRL VCTRL nmos_slvt l=80n nfin=48 $ around vmid: 0.17 fF a fin of swing, 0.023 fixed

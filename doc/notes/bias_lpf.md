@@ -2,30 +2,34 @@
 
 ## Bias
 
-The reference is V/R with V = VDD/2. A divider of two equal resistors (200 kOhm each, 1.75 uA) gives VREF, so
-its ratio holds over the resistor spread. An amplifier (NMOS SLVT pair, PMOS mirror) forces VREF across
-Rref = 68 kOhm through a PMOS (`nref`, nfin 1), so Iref = VDD/(2 R). Every current of the block is a copy of the
-gate PG of that PMOS:
+The reference is V/R with V the gate-source voltage of a diode, not a fraction of VDD. An amplifier (NMOS SLVT
+pair, PMOS mirror) forces the diode voltage VREF of `Nd` (`nmos_lvt l=80n nfin=1`, fed 5 uA by a PMOS copy)
+across Rref = 84 kOhm through `nref`, so I = VGS/R = 5 uA. At 5 uA a fin and l = 80 nm the diode sits near its
+zero-temperature-coefficient point: a DC sweep at tt read 0.374 / 0.369 / 0.355 V at 3 uA and 0.482 / 0.491 V at
+10 uA (-40 / 25 / 125 C). Every PMOS copy of PG (`pmos_slvt l=80n`) has its drain near 0.42 V, as `nref` does,
+so VDD cancels in the mirror ratios; SLVT keeps PG high enough that the core amplifier's output device stays in
+saturation at ss 125 C (with LVT the core moved 0.83%/10 mV there).
 
 | output | how | nominal at tt |
 |---|---|---|
-| VBN_VCO, VBN_DIV, VBN_C2C | PMOS nfin 4 into a diode `nmos_lvt l=40n nfin=2` | 20 uA each (19.5 measured) |
-| IREF | `nmos_lvt l=40n nfin=2` drain, gate on the internal 5 uA diode (nfin 1) | 10 uA sunk |
-| VMID | 5-transistor follower of VREF, 150 uA tail, 1 pF load capacitor | VDD/2, < 1 kOhm |
+| VBN_DIV, VBN_C2C | PMOS nfin 8 (l=80n) into a diode `nmos_lvt l=40n nfin=2` | 20 uA each |
+| VBN_VCO | diode `nmos_lvt l=40n nfin=2` fed by a PMOS that the replica loop sets | ring tails 0.43 mA each |
+| IREF | `nmos_lvt l=40n nfin=2` drain, gate on the internal 5 uA diode VBI | 10 uA sunk |
+| VMID | 5-transistor follower of VDD/2 (200 kOhm divider), 150 uA tail, 1 pF | VDD/2, < 1 kOhm |
 
-The currents therefore scale as VDD/R, not as 1/R alone: I*R follows VDD (+-5%) and holds over the resistor
-spread. Rref is 68 kOhm rather than 70 kOhm because the output PMOS copies run at a lower source-drain
-voltage (VDD - VBN, about 0.27 V) than `nref` (0.35 V) and lose about 5%.
+The oscillator's tails are held by a replica of one stage at full switch, scaled 1/50: 32.5 kOhm (50 x 650 Ohm)
+from VDD, a pair device `nmos_lvt l=20n nfin=3` with its gate 0.1 V below VDD (a tap of the load resistor, as
+the ring's mean level), and a tail `nmos_lvt l=40n nfin=1` on VBN_VCO. Its drain follows VDD as the ring's tail
+node does. A second amplifier compares the replica's drop with 5 uA through Rx = 65 kOhm from VDD (a cascoded
+copy of VBI, cascode gate on VREF) and drives the PMOS that feeds the VBN_VCO diode. Its output is a PMOS gate,
+which rides VDD as its own mirror node does, so VDD puts no offset on it. The replica then carries
+5 uA x 65k / 32.5k = 10 uA at any VDD and the tails 50 times that, less what their lower drain voltage costs.
+Tail current x 650 Ohm and Icp x R hold over the resistor spread; the swing I R follows the diode's VGS.
 
-The amplifier and the follower take their tails from the internal diode VBI, so the loop is self-biased. The
-start-up inverter (weak `pmos_rvt` pull-up, `nmos_lvt` pull-down, input VBI) drives an NMOS that pulls PG low
-until VBI passes about 0.3 V. Ccomp (0.15 pF from PG to VDD) sets the core loop's dominant pole and keeps the
-mirror currents steady against fast supply steps. EN low pulls PG to VDD, clamps the diodes to VSS and
-disables the start-up; VMID then floats.
-
-A small `nmos_rvt` (nfin 8) from VMID to VSS, driven by the follower's mirror node, adds sink current when VMID
-is pulled up (preset of C1 from the power-up state). It idles near 9 uA (power rose 6 uW at tt) and, as an
-imbalance of the follower, sets VMID 5.5 to 8.9 mV below VDD/2.
+The start-up (weak PMOS pull-up, NMOS pull-down on VBI) pulls PG low until VBI passes about 0.3 V. Ccomp
+(0.15 pF, PG to VDD) and Ck (0.2 pF, PK to VDD) set the two loops' dominant poles. EN low pulls PG, the replica
+amplifier's mirror and PK to VDD and clamps the diodes to VSS; VMID then floats. A small `nmos_rvt` (nfin 8)
+from VMID to VSS adds sink current for the C1 preset; it idles near 9 uA and sets VMID 6 to 8 mV below VDD/2.
 
 ## Loop filter
 
@@ -44,7 +48,10 @@ last time after the ramp's end that any of VBN_*, VMID or the IREF current is ou
 200-290 ns; `en_up_ns` is the same after EN rises at 400 ns. IREF feeds a stand-in diode PMOS (nfin 8) on its
 own supply, so `power_uw` is the block alone. `ivbn_ua` is a copy of VBN_VCO at the diode's own drain voltage
 (the diode current); `ivbn_035_ua` is a copy at 0.35 V. `vmid_rout_ohm` is |V/I| of VMID for an AC current at
-1 MHz and 10 MHz.
+1 MHz and 10 MHz. A full ring tail (`nmos_lvt l=40n nfin=50`) on VBN_VCO has its drain 0.4 V below VDD, as the
+ring's tail node; a DC sweep of VDD by +-10 mV then gives `itail_pct_10mv` (its current change for 10 mV, the
+design review's 0.12% budget), `iref_pct_10mv` and `ivbn_pct_10mv` (the VBN_VCO diode's own current, which the
+replica loop moves on purpose).
 
 `benches/preset_tb.sp`: bias, lpf, PFD and pump from a 10 ns supply ramp; HOLD high from the ramp, TRIM = 31,
 REF at 250 MHz and FB at 280 MHz (ignored while held); PRESET rises at 12 ns through 1 kOhm and two inverters.

@@ -3,88 +3,93 @@
 ## Design
 
 The ring (`spice/vco.sp`) has four `vco_cell` stages with one crossed pair of wires. Each stage is an
-`nmos_lvt` pair (nfin 128) with 650 ohm loads and an `nmos_lvt` l=40n nfin 50 tail that mirrors VBN at 0.5 mA.
-Every output carries a fixed 42 fF, six fine-tune slices and a five-bit bank (Cu = 2.6 fF, switches nfin 3*2^k).
-A bank bit at 1 adds capacitance (lower frequency), and a higher VCTRL gives a higher frequency.
+`nmos_lvt` pair (nfin 128) with 650 ohm loads and an `nmos_lvt` l=40n nfin 50 tail on VBN_VCO. Every output
+carries a fixed 39 fF, a MOS-varactor fine tune and a five-bit bank (Cu = 2.6 fF, switches nfin 3*2^k). A bank
+bit at 1 adds capacitance (lower frequency); a higher VCTRL gives a higher frequency.
 
-The kit's BSIM-CMG cards, as loaded here through OSDI, give no intrinsic gate capacitance: a transient ramp
-on an `nmos_lvt` gate with source, drain and body tied reads 0.0113 fF a fin from -0.1 to 0.8 V, for l=20n and
-l=200n alike (the cgso overlap alone). A MOS varactor therefore does not tune, and device capacitance adds
-almost nothing to the stage load. The node capacitance is set by the ideal capacitors.
+The tails come from the bias block (`doc/notes/bias_lpf.md`): a 1/50 replica of a stage at full switch is held
+to a drop of 5 uA x 65 kOhm below VDD, so the tail current does not follow VDD and its own drain sensitivity
+(0.36% for 10 mV at l = 40 to 320 nm: longer tails do not help in these cards) cancels against the replica's,
+whose drain follows VDD as the ring's does. Tail current 0.44 mA at tt (bias bench), swing I x 650 ohm.
 
-Fine tuning is a capacitor in series with a channel instead. Each slice is a capacitor from the output to a
-node T, an NMOS from T to VCTRL with its gate on VDD, and 100 kOhm from T to VCTRL that holds T's DC level.
-Raising VCTRL lowers VDD-VCTRL, raises the channel resistance and removes the capacitor (f rises). Because the
-gate is on VDD and the loop filter returns to VDD, the slice sees VDD-VCTRL, which the loop holds.
+### Varactor
 
-A slice leaves the load where the channel resistance reaches about 1/(wC), so its step sits at a VDD-VCTRL set
-by the flavour and by fins per fF. An `.ac` run of a 10 fF slice at 3.5 GHz (output held 125 mV below VDD) gives
-the VDD-VCTRL at which half the capacitance is left:
+Each output carries five MOS varactors, gate on the output and source, drain and body on VCTRL. VGS is the
+output's level less VCTRL; since the loop filter returns to VDD and the output's level is VDD less the swing,
+the varactors see VDD - VCTRL, which the loop holds. Raising VCTRL lowers VGS, removes inversion charge and
+raises f (UP raises VCTRL).
 
-| fins per 10 fF | slvt tt/ss125/ff-40 | lvt | rvt | sram |
-|---|---|---|---|---|
-| 2 | 0.333 / 0.424 / 0.287 | 0.400 / 0.500 / 0.352 | 0.479 / 0.595 / 0.424 | 0.568 / - / 0.508 |
-| 4 | 0.244 / 0.264 / 0.231 | 0.308 / 0.331 / 0.295 | 0.380 / 0.408 / 0.364 | 0.464 / 0.495 / 0.446 |
-| 8 | 0.199 / 0.197 / 0.201 | 0.263 / 0.261 / 0.263 | 0.333 / 0.333 / 0.331 | 0.414 / 0.417 / 0.412 |
+`benches/varactor_tb.sp` measures nfin 10 slices as the ring uses them (gate at VDD - 0.1 V, channel swept
+0.1 to 0.675 V), by `.ac` at 1 GHz and by a transient ramp of VCTRL at 50 mV/ns; the two agree within 0.11% at
+every point of tt, ss and ff at -40 and 125 C and tt 25 C. The VCTRL of the steepest slope and the swing of C
+(fF a fin) from 0.1 to 0.675 V, `.ac`:
 
-With 4 or more fins per 10 fF a step moves by less than 40 mV over the corners, and one step is 80 to 150 mV
-wide. The first cut's three slices (slvt 4/6 fF, lvt 4/13 fF, rvt 3/22 fF) put most of their capacitance in
-the rvt slice, whose step lies near 0.55 V at tt and outside the window at ss 125 C. The slices are now six,
-with steps spread evenly over 0.21 to 0.50 V, so that the window of every corner (VDD-VCTRL from 0.20 V to
-0.465 V at ss, 0.535 V at ff) holds several of them:
+| device (l) | tt 25 | tt -40 | tt 125 | ss -40 | ss 125 | ff -40 | ff 125 |
+|---|---|---|---|---|---|---|---|
+| sram (80n) | 0.213 / 0.117 | 0.188 / 0.121 | 0.237 / 0.114 | 0.138 / 0.079 | 0.188 / 0.079 | 0.237 / 0.182 | 0.263 / 0.164 |
+| rvt (80n) | 0.287 / 0.140 | 0.263 / 0.146 | 0.312 / 0.133 | 0.237 / 0.106 | 0.263 / 0.098 | 0.312 / 0.211 | 0.338 / 0.189 |
+| lvt (80n) | 0.338 / 0.152 | 0.338 / 0.159 | 0.362 / 0.144 | 0.287 / 0.118 | 0.338 / 0.108 | 0.362 / 0.226 | 0.412 / 0.203 |
+| slvt (80n) | 0.412 / 0.160 | 0.388 / 0.166 | 0.438 / 0.152 | 0.362 / 0.124 | 0.388 / 0.114 | 0.438 / 0.235 | 0.463 / 0.213 |
+| slvt (40n) | 0.412 / 0.081 | 0.388 / 0.084 | 0.438 / 0.077 | 0.362 / 0.064 | 0.388 / 0.059 | 0.438 / 0.117 | 0.463 / 0.106 |
 
-| slice | C | device | step at tt (V, .ac) |
+Every slice adds 0.023 fF a fin in depletion. In the ring the output's mean sits about 0.14 V below VDD (swing
+0.28 V full), which moves each step about 40 mV lower in VCTRL than the bench's gate level gives; with four
+equal slices (sram, rvt, lvt, slvt at l=80n, 32 fins each) the slope fell from 2.2 to 0.5 GHz/V across the
+window at tt (band 12). The slices therefore lean to slvt and stagger its length, placed with a fit of the
+bench's C-V curves (shifted and averaged over the swing) to three quick ring runs:
+
+| slice | device | fins | role |
 |---|---|---|---|
-| 1 | 4.5 fF | slvt nfin 3 | 0.21 |
-| 2 | 4.5 fF | lvt nfin 3 | 0.28 |
-| 3 | 3 fF | rvt nfin 2 | 0.35 |
-| 6 | 2 fF | rvt nfin 1 | 0.36 |
-| 4 | 3 fF | sram nfin 2 | 0.43 |
-| 5 | 3 fF | sram nfin 1 | 0.50 |
-
-The load went from 500 to 650 ohm for swing, with the capacitors scaled by about 500/650 to hold the frequency, and the fixed
-capacitor then balances the top band at ss 125 C against the bottom band at ff -40 C.
+| Nv1 | sram l=80n | 8 | low end of the window |
+| Nv2 | rvt l=80n | 8 | below VMID |
+| Nv3 | slvt l=80n | 48 | around VMID |
+| Nv4 | slvt l=40n | 32 | softer edge |
+| Nv5 | slvt l=20n | 64 | reach above VMID |
 
 ## Bench
 
-`benches/vco.py` loads the ring as the loop does. The bias block (`spice/bias.sp`) has EN on VDD, IREF
-through 30 kOhm to VDD, and VBN_VCO on the ring. Each ring output drives `div2` (VBN_DIV) and `c2c` (EN on VDD,
-VBN_C2C), and the converter's outputs carry the 10 fF of its own specification. The divider starts from an `.ic`
-on its outputs. `--standin` swaps in the first cut's stand-in bias and loads, for comparison only.
+`benches/oscillator.py` is the one oscillator deck writer: `measure_points(folder, header_path, netlist_path,
+points, guesses=None, name="points", bank_v=None)` takes (band, VCTRL, VDD) points and returns settled
+frequencies in Hz. The deck holds the ring, the bias block (EN on VDD, IREF through 30 kOhm to VDD) and its
+real loads: `div2` on VBN_DIV and `c2c` (EN on VDD, VBN_C2C) whose outputs carry the 10 fF of its specification.
+`benches/vco.py` and the model/loop bench both call it.
 
-The frequency is the mean of the 2nd to 4th rising zero crossings of v(outp)-v(outn) after a `.ic` kick on the
-first stage. A run with 10 crossings at tt 25 C read 3.895 GHz for the first period and 3.910 to 3.914 GHz
-after it, so the measured pair of periods agrees with the settled frequency within 0.05%. Each transient
-stops at 5.4 estimated periods with a step of a period/80. A point whose transient stops on a too-small step
-is run again at 2 ps or less.
+What settles slowly is the bank: an off switch leaves its node floating behind the bank capacitor, and that
+node charges through the switch on each negative swing. With the old start (`.ic` on a stage's outputs at VDD
+and VDD - 0.25 V) the nodes began near -0.08 V and rose for 50 to 80 ns (to +0.04 V at tt 25 C, +0.06 V at
+ss 125 C), and the frequency fell with them: a read 4 to 8 ns in was 0.08% fast at tt and 0.14% fast at
+ss 125 C. The deck now starts from the balanced operating point (no `.ic` on the ring; the outputs then sit at
+the oscillation's mean), puts every bank node at its settled level from one 80 ns calibration run of band 0
+(all switches off, `bank_levels`), and kicks the ring with 40 fC of differential charge. The frequency is the
+mean of 8 periods after 1.5 ns, with a step of a period/80 (at most 4 ps).
 
-Runs: the end bands at VMID; all 32 bands at 0.20 V, VMID and VDD-0.20 V; a 25 mV grid within VMID +-0.1 V in
-the bands that the search picks for 3.0, 3.5 and 4.0 GHz; pushing with VDD and VCTRL both moved +-50 mV in the
-3.5 GHz band; and the drift runs below.
+Check against one long run (300 ns, 20-period windows, plain start, same step; schematic):
+
+| point | settled read | long run, 280-300 ns | difference | read time |
+|---|---|---|---|---|
+| tt 25 C, band 12, VMID | 3.43700 GHz | 3.43696 GHz | +0.001% | 4.8 s |
+| ss 125 C, band 4, VMID | 3.59334 GHz | 3.59370 GHz | -0.010% | 3.5 s |
+
+The frequency depends on the time step: at tt 25 C band 12, a period/50 step read 0.15% lower than a period/80
+step. Points compared with each other (a Kvco curve, the pushing pair) share their step.
+
+Runs of `benches/vco.py`: the bank calibration; the end bands at VMID; all 32 bands at 0.20 V, VMID and
+VDD-0.20 V; a 25 mV grid within VMID +-0.1 V in the bands that the search picks for 3.0, 3.5 and 4.0 GHz;
+pushing with VDD and VCTRL both moved +-10 mV in the 3.5 GHz band; and the drift runs. The figures come from
+the measure tool (`measure vco`), as in the table below; `pushing_mhz_v` is the absolute value of
+`kvdd_mhz_v`, and `power_mw` is the supply power of the whole deck (ring, bias block, divider, converter) in the
+calibration run.
 
 | figure | measure |
 |---|---|
 | fmin_ghz, fmax_ghz | lowest and highest frequency measured with VCTRL in 0.20 V ... VDD-0.20 V |
 | overlap_min_pct | least overlap of adjacent bands (by f at VMID), in percent of the narrower span |
 | kvco_ghz_v | slope at VMID in the 3.5 GHz band (central differences on the 25 mV grid) |
-| kvco_spread_pct | largest deviation of the slope from its VMID value within VMID +- one band step, over the three picked bands; the step is the larger step to a neighbour band, in volts at the VMID slope |
+| kvco_spread_pct | largest deviation of the slope from its VMID value within VMID +- one band step, over the three picked bands |
 | reach_steps | least over the picked bands of (f(VDD-0.2) - f(VMID)) / step up and (f(VMID) - f(0.2)) / step down |
-| kvdd_mhz_v | (f(VDD+50 mV) - f(VDD-50 mV)) / 100 mV with VDD-VCTRL held, 3.5 GHz band |
+| kvdd_mhz_v, pushing_mhz_v | (f(VDD+10 mV) - f(VDD-10 mV)) / 20 mV with VDD-VCTRL held, 3.5 GHz band; and its magnitude |
 | band_n14 | band that the search picks for 3.5 GHz |
-| drift_margin_mv | below |
-
-`drift_margin_mv` covers a supply drift after the search. For each target (3.0, 3.5, 4.0 GHz) the band is
-searched at VDD = 0.735 V with VCTRL = VDD/2 (lowest-frequency band with f >= target), and the VCTRL that gives
-the target in that band is found at VDD = 0.665 V; the same is done with the two supplies exchanged. The figure
-is the least distance of those VCTRL values from the pump's window (0.20 V ... VDD-0.20 V at the held supply),
-in mV, negative outside. The search measures only the bands near the main table's pick, and a band's slower
-neighbour is always measured. At the held supply each band is measured 50 mV outside both window edges and
-once more at the interpolated voltage. Where the bench's own supply is one of the two, its table serves the
-search there.
-
-The figures and the drift search's choice of points come from the measure tool (`measure vco`, `measure
-drift-next`, `measure search-band`), whose tests run through ctest without ngspice (`measure/tests`, table cases in
-`tests/cases`).
+| drift_margin_mv | VCTRL's least distance inside the pump's window after a search at one supply end and a drift to the other |
 
 ## Figures
 
