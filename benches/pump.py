@@ -69,6 +69,8 @@ def transfer_deck(trim, tmax):
     # charge of cycle k: capacitor voltages at 1.2 ns before its REF edge and before the next one
     marks = [first + k * TREF - 1.2e-9 for k in range(1, len(skews) + 2)]
     stop = marks[-1] + 0.1e-9
+    quiet = "\n".join(f"meas tran vq{k} find v(vctrl) at={m:.5e}\nlet dq = 1e3*abs(vq{k} - v(vmid)[0])\n"
+                      f"let vc_quiet = 0.5*(vc_quiet + dq + abs(vc_quiet - dq))" for k, m in enumerate(marks))
     lines = []
     for k, s in enumerate(skews):
         a, b = marks[k], marks[k + 1]
@@ -91,9 +93,18 @@ vpreb preb 0 pwl(0 0 {release:.5e} 0 {release + 20e-12:.5e} {{vdd}})
 bq qfc 0 v={{0.65p*cscale*1e15}}*(v(vctrl) - {{vdd/2}}) + {{13p*cscale*1e15}}*(v(xlpf.c1n) - {{vdd/2}})
 rq qfc 0 1meg
 .control
-save v(vctrl) v(xlpf.c1n) v(qfc)
+save v(vctrl) v(xlpf.c1n) v(qfc) v(vmid)
 tran 1p {stop:.5e} 0 {tmax:.3e}
 {chr(10).join(lines)}
+meas tran vc_max max v(vctrl) from={release:.5e} to={stop:.5e}
+meas tran vc_min min v(vctrl) from={release:.5e} to={stop:.5e}
+let dev_hi = abs(vc_max - v(vmid)[0])
+let dev_lo = abs(vc_min - v(vmid)[0])
+let vc_peak = 500*(dev_hi + dev_lo + abs(dev_hi - dev_lo))
+echo "vctrl_peak_mv = $&vc_peak"
+let vc_quiet = 0
+{quiet}
+echo "vctrl_dev_mv = $&vc_quiet"
 echo bench_end
 .endc
 .end
@@ -266,6 +277,7 @@ def transfer(bench, trim):
     if done.returncode != 0:
         raise spicerun.RunError(f"measure pump: {done.stderr.strip()}")
     result = figures_of(done.stdout, ["up_slope_a", "dn_slope_a", "offset_c", "up_err_pct", "dn_err_pct"])
+    result |= figures_of(log, ["vctrl_dev_mv", "vctrl_peak_mv"])
     return result, dc, icp
 
 
@@ -341,7 +353,8 @@ def main():
     if not args.settle_only:
         up, dn = abs(result["up_err_pct"]), abs(result["dn_err_pct"])
         out |= {"slope_up_err_pct": up, "slope_dn_err_pct": dn, "slope_err_pct": max(up, dn),
-                "offset_fc": abs(result["offset_c"]) * 1e15}
+                "offset_fc": abs(result["offset_c"]) * 1e15, "vctrl_dev_mv": result["vctrl_dev_mv"],
+                "vctrl_peak_mv": result["vctrl_peak_mv"]}
     out |= {"settle_ns": settle["settle_ns"],
             "trim_settle_ns": max(settle["trim_to_ns"], settle["trim_back_ns"]),
             "trim_settle_to_ns": settle["trim_to_ns"],

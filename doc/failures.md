@@ -48,6 +48,14 @@ design notes keep the longer account and the figures of each run.
 - With the replica opamp's output held at VDD and VCTRL at 0 V, the pump could not raise VCTRL (the second review's
   latch-up case). Cause: Iup follows Idn, which is zero at 0 V. Fix: a quarter of the UP source biased from the trim
   DAC and not from the replica loop (Iup at 0 V about 10 uA at TRIM 15).
+- The first loop bench released HOLD 30 ns after a start without an operating point, with the pump's replica opamp
+  still slewing (design review V1). Cause: the deck's start; from zero the pump settles in 35-59 ns at trim 15 (pump
+  bench, six points) and in up to 78.5 ns at trim 0 (ss), inside the 128 ns BIAS state. Fix: a loop deck starts from the
+  operating point of the bias block and the pump, or after a 128 ns pre-run with HOLD on.
+- Pump bench: a start from zero stopped after 15-50 ps with "timestep too small". Cause: the first steps from an
+  all-zero state were too long. Fix: breakpoints every 10 ps through the first 2 ns.
+- Pump bench: charges per cycle came out in 0.01 fC steps. Cause: the charge referred to VDD printed with six digits.
+  Fix: the charge referred to VMID.
 
 ## Phase-frequency detector
 

@@ -99,6 +99,81 @@ Crossings of the ranges, `cp_tb` only (`--corner ss --temp -40`; `--corner ff --
 Normalised to IREF (10 uA/rscale), Icp at TRIM 15 is 0.92 (ss -40 C), 1.00 (tt), 1.05 (ss 125 C), 1.01 (ff -40 C) and
 1.09 (ff 125 C) of 40 uA: the ratio moves with temperature by about +-9%.
 
+## Transfer and settling
+
+`benches/pump.py` (command bench `pump`) runs the transistor PFD, pump and filter (`pfd`, `cp`, `lpf`) with the bias
+block, whose IREF feeds the pump: the settling from power-up includes the bias block's own start. VMID comes from a
+source at VDD/2; the bias block's 20 uA outputs are unloaded. Four runs a point:
+
+| run | what |
+|---|---|
+| transfer | from the operating point with HOLD and PRESET on (the settled pump); both released on REF's falling edge at 3 ns; REF and FB through 1 kOhm, 20 ps edges, 250 MHz; FB skew 0, +300, -300, +200, -200, +100, -100, 0 ps, three cycles each; time step at most 2 ps |
+| charge per cycle | C2*dVCTRL + C1*dV(C1 node) between points 1.2 ns before successive REF edges, in ngspice; slopes (least squares through the mean at zero skew) and offset by `measure pump --table` |
+| DC | operating point, VCTRL at VMID from a source, UP and then DN steered to VCTRL; Icp is their mean |
+| settling | every node at 0 V with VDD, EN, HOLD and PRESET up (`uic`), trim 15; trim 15 -> 7 at 200 ns, 7 -> 15 at 400 ns. Error: the larger of \|Iup-Idn\|/Idn over 2% (drain currents of `Npv`+`Npf` and `Nsn`) and \|dump-VCTRL\| over 5 mV; settled at its last crossing of 1 in each 200 ns window |
+| start from the operating point | every node of `xcp` and `xbias` from the operating point of the same blocks, VCTRL and the C1 node at VMID, then as the settling run (`ic_settle_ns`) |
+
+`python3 benches/pump.py --corner C --temp T`, schematic, cp.sp and bias.sp as committed with this note. Slope
+errors are \|slope/Icp - 1\|; the offset is the charge per cycle at zero skew; VCTRL deviation is the largest
+\|VCTRL - VMID\| at the sampling points, the peak is over the whole run (a 300 ps pulse alone lifts C2 by 18 mV).
+
+| figure | tt 25 C | tt -40 C | ss -40 C | ss 125 C | ff -40 C | ff 125 C |
+|---|---|---|---|---|---|---|
+| slope_up_err_pct (limit 10) | 1.70 | 1.63 | 1.33 | 1.33 | 1.71 | 1.79 |
+| slope_dn_err_pct (limit 10) | 0.31 | 0.30 | 0.13 | 0.21 | 0.56 | 0.64 |
+| offset_fc, signed (limit 0.2) | -0.012 | -0.011 | -0.007 | -0.002 | -0.026 | -0.012 |
+| up / dn slope, uA | 38.87 / 39.41 | 37.02 / 37.52 | 31.75 / 32.14 | 36.75 / 37.17 | 44.43 / 44.95 | 50.96 / 51.56 |
+| DC Icp at VMID, uA | 39.54 | 37.63 | 32.18 | 37.25 | 45.20 | 51.89 |
+| settle_ns from zero (limit 128) | 45.6 | 44.3 | 54.3 | 58.9 | 34.8 | 37.6 |
+| trim_settle_ns, worse step (limit 128) | 6.7 | 5.0 | 6.9 | 12.7 | 3.5 | 6.6 |
+| ic_settle_ns | 1.9 | 1.7 | 1.3 | 1.6 | 1.7 | 2.0 |
+| VCTRL deviation / peak, mV | 22.8 / 32.8 | 21.7 / 31.3 | 19.7 / 26.6 | 22.9 / 30.6 | 23.5 / 37.5 | 27.0 / 42.8 |
+| run_s | 121 | 124 | 135 | 119 | 125 | 116 |
+
+Both slopes fall below the DC current, UP by 1.3-1.8% and DN by 0.1-0.6%; the cause of the UP side's larger share
+has not been separated (the dump node dips by about Icp*300 ps/200 fF = 60 mV during a long one-sided UP pulse).
+Within a group of equal +300 ps cycles the charge grows by about 0.25% a cycle while VCTRL rises.
+
+Settling at other trims, `--settle-only --trim A --trim-step B` (power-up at A, then A -> B -> A):
+
+| case | ss -40 C | ss 125 C |
+|---|---|---|
+| power-up at trim 0 / steps 0 -> 31, 31 -> 0, ns | 69.7 / 25.0, 28.3 | 78.5 / 35.3, 36.4 |
+| power-up at trim 3 / steps 3 -> 15, 15 -> 3, ns | 64.6 / 12.2, 11.7 | 71.6 / 18.4, 19.2 |
+
+Settling is the replica opamp's slew: from zero, vbp starts near 0 V (the UP source in triode, Iup about 20% above
+Idn, the dump node 0.3 V above VCTRL because the follower cannot sink the difference) and climbs at 5-8 mV/ns to
+0.34-0.43 V. The pump as designed therefore settles inside the BIAS and TRIM states at every point run, with at least
+49 ns of margin (trim 0, ss 125 C); it was not changed. The first loop bench released HOLD at 30 ns, before this
+slew ended.
+
+Model records, tt 25 C, `python3 benches/pump.py --corner tt --model-rows --trims 3,7,15` (110-118 s a trim):
+
+| trim | up slope, uA | dn slope, uA | offset, fC | DC Icp, uA |
+|---|---|---|---|---|
+| 3 | 10.424 | 10.537 | -0.036 | 10.632 |
+| 7 | 20.095 | 20.355 | -0.022 | 20.507 |
+| 15 | 38.866 | 39.415 | -0.012 | 39.539 |
+
+Time step of the transfer run, tt 25 C, `--tmax`: at 1 ps the slope errors read 1.69 / 0.31% and the offset
+-0.016 fC (224 s); at 2 ps 1.70 / 0.31% and -0.012 fC (121 s); at 5 ps 2.17 / 0.02% and +0.001 fC (58 s). The bench
+uses 2 ps.
+
+### Starting a loop deck with the pump settled
+
+A deck without an operating point starts the replica opamp from vbp near 0 V, and the pump needs up to 59 ns at
+trim 15 (78.5 ns at trim 0) to settle. Either of these starts it settled:
+
+- Initial conditions from an operating point: run `op` on the bias block, the pump and the filter (and the PFD with
+  HOLD on) with PRESET on and VMID at the preset voltage, the trim code of the run and VDD; give every node of the
+  bias block and of the pump (`xpll.xbias.*`, `xpll.xcp.*`, from `print all`) its value as `.ic`, with VDD, VCTRL and
+  the C1 node as the loop deck sets them now. `benches/pump.py` does this in its run `ic_start`: the pump is then
+  settled after 1.3-2.0 ns at trim 15 and 1.6-2.9 ns at trims 0 and 3, the time the remaining nodes need. The nodes
+  vbp, vbpz and dump alone are not enough: the bias block's own start then takes 22 ns at ss 125 C (one-off run,
+  not in the project).
+- A pre-run with HOLD and PRESET on of at least 80 ns after the start from zero, 128 ns (the BIAS state) for margin,
+  before HOLD is released on REF's falling edge.
+
 ## Failures
 
 - Replica opamp as two five-transistor OTAs sharing one output. Failed: at tt, TRIM 0, VCTRL = 0.20 V, x sat 70 mV
@@ -117,6 +192,19 @@ Normalised to IREF (10 uA/rscale), Icp at TRIM 15 is 0.92 (ss -40 C), 1.00 (tt),
   the mirror chain, the copies sitting at a higher drain voltage than their diodes. Fix: a 9-fin diode; TRIM 15 gives
   40.06 uA, TRIM 0 still 18% high (2.95 uA), TRIM 31 4% low (76.6 uA).
 
+- Loop start before the pump settled (design review V1). Failed: the first loop bench released HOLD 30 ns after a
+  start without an operating point, while vbp was still slewing, and the first UP pulses delivered about 130 uA.
+  Cause: the deck's start; from zero the pump needs 35-59 ns at trim 15 and up to 78.5 ns at trim 0, inside the
+  128 ns BIAS state. Fix: the pump bench measures the settling from zero and after trim steps at six points, and a
+  loop deck starts from the pump's operating point or after a pre-run (section above).
+- Pump bench, start from zero. Failed: with the time step left to ngspice (tmax 30-200 ps) the run stopped 15-50 ps
+  in, "timestep too small" at the bias block's enable inverter. Cause: the first steps from an all-zero state were
+  too long for the kit's cards; at tmax 10 ps it ran, but 15 times slower. Fix: a dummy source with breakpoints
+  every 10 ps through the first 2 ns; the rest runs at up to 200 ps.
+- Pump bench, charge per cycle. Failed: the charges came out in steps of 0.01 fC, too coarse beside a 0.2 fC limit.
+  Cause: the capacitor charge referred to VDD (about 4800 fC) printed with six digits. Fix: the charge referred to
+  VMID.
+
 ## Open
 
 - Icp at TRIM 0 is 18% above 2.5 uA at tt; the trim table has to use the measured Icp.
@@ -131,3 +219,7 @@ Normalised to IREF (10 uA/rscale), Icp at TRIM 15 is 0.92 (ss -40 C), 1.00 (tt),
   separated.
 - The start-up rise at TRIM 0 with vbp held at VDD is slow (17 mV in 200 ns at tt), although it is positive.
 - Power is measured with both switches off at VMID; the driver inverters are on their own supply.
+- Both transfer slopes are below the DC current, UP by 1.3-1.8% and DN by 0.1-0.6%; the cause of the UP side's
+  larger share has not been separated.
+- The transfer bench runs trim 15 at each point; the model records were run at tt 25 C only (trims 3, 7, 15). The
+  settling at trims 0 and 3 was run at ss only.
