@@ -144,6 +144,10 @@ folder), copied to `rtl/trim/` with a line naming the run and one giving its sup
 tt 25 C, ss 125 C and ff -40 C where the cells are newer than the run's table, then copies the tables and writes
 the include.
 
+The committed tables come from the oscillator of commit cb56376. A regeneration at commit acd6ac1 (MOS-varactor
+fine tune) ran tt 25 C and ss 125 C, but the oscillator bench stopped at ff -40 C in its drift stage (band 15 at
+0.665 V, transient operating point failed), so the table was not replaced.
+
 The pairs that the three runs pick, from the committed table:
 
 | ratio | corner | band | Kvco at lock (GHz/V) | trim | Icp (uA) |
@@ -184,6 +188,13 @@ that behaves as the TSPC (FB high while held, first rise on the N-th ring edge a
 targets 0.2% either side of a band, targets above and below the bank, LOCK with an exact FB, LOL on PERR in 4 of
 16 cycles with the output kept, LOCK returning after it, the watchdog with REF stopped for 80 ns, and OUTEN staying
 low through every relock. The closed loop around the logic is the logic bench's, in the loop model.
+
+## Timing constraints
+
+REF is 250 MHz and both of its edges clock flops (HOLD, PRESET and the PERR and count samples on the falling
+edge). FB clocks the feedback counter and the watchdog. Its highest rate is the fastest band divided by 12
+during the search, 653 MHz at ff -40 C with the oscillator of commit cb56376. The two clocks are asynchronous,
+and every path between them passes through the crossings above.
 
 ## Driving the logic from the model
 
