@@ -219,8 +219,7 @@ class Oscillator:
         except spicerun.RunError as error:
             if "Timestep too small" not in str(error) or max_step < 1e-12:
                 raise
-            note(f"oscillator, {label}: time step too small, again at {max_step / 2 * 1e12:.2g} ps")
-            self.runs -= 1
+            note(f"{name}: time step too small, again at {max_step / 2 * 1e12:.2g} ps")
             return self.sweep(steps, label, max_step / 2)
         values = deck_figures(log, name, [f"step{k}" for k in range(len(steps))])
         result = [values[f"step{k}"] for k in range(len(steps))]
@@ -284,31 +283,32 @@ def measure_oscillator(corner):
     def holds(band):
         return any(oscillator.at(band, low) <= target <= oscillator.at(band, high) for target in targets)
 
-    # the picked bands' range sets the candidates
-    done = sorted(set(picks.values()))
-    oscillator.sweep(grid_steps(done), f"grid in the picked bands {' '.join(map(str, done))}")
+    def ends(bands, label):
+        oscillator.sweep([(band, v, 0.75 * at_mid[band]) for band in sorted(bands) for v in (low, high)], label)
+
+    # window ends first: of the search bands, then of every band within 1.1 times their range of a target,
+    # then of an unmeasured neighbour of a holder; the grid only in the holders
+    done = set(picks.values())
+    ends(done, "window ends of the search bands")
     up = max(oscillator.at(band, high) / at_mid[band] for band in done) - 1
     down = 1 - min(oscillator.at(band, low) / at_mid[band] for band in done)
     candidates = {band for band in range(BANDS) for target in targets
                   if target / (1 + 1.1 * up) <= at_mid[band] <= target / (1 - min(0.9, 1.1 * down))}
-    new = sorted(candidates - set(done), key=at_mid.get)
-    oscillator.sweep(grid_steps(new), f"grid in bands {' '.join(map(str, new))}")
-    done = set(done) | set(new)
-
-    # a holder's unmeasured neighbour gets its window ends, and the grid only if it holds too
+    ends(candidates - done, "window ends of the candidate bands")
+    done |= candidates
     order = sorted(range(BANDS), key=at_mid.get)
     while True:
         outside = {order[k] for index in (order.index(band) for band in done if holds(band))
                    for k in (index - 1, index + 1) if 0 <= k < BANDS and order[k] not in done}
         if not outside:
             break
-        oscillator.sweep([(band, v, 0.75 * at_mid[band]) for band in sorted(outside) for v in (low, high)],
-                         f"window ends of bands {' '.join(map(str, sorted(outside)))}")
+        ends(outside, "window ends of the holders' neighbours")
         done |= outside
-        oscillator.sweep(grid_steps(sorted(band for band in outside if holds(band))), "grid in the new holders")
-    holders = sorted(band for band in done if holds(band))
+    holders = sorted((band for band in done if holds(band)), key=at_mid.get)
     if not holders:
         raise BenchError("no band holds a ratio's target inside the control window")
+    oscillator.sweep(grid_steps(holders), f"grid in bands {' '.join(map(str, holders))}")
+    holders.sort()
 
     band35 = picks[STEP_RATIO * FREF]
     push = [(band35, mid + PUSH_DV, vdd + PUSH_DV, 0.85 * at_mid[band35]),
