@@ -116,6 +116,12 @@ design notes keep the longer account and the figures of each run.
   over its 6th to 16th cycles. Fix: after the secant steps on short runs, one run measured after 130 cycles
   corrects the preset. The preset then lies within 0.3 mV of the lock value, and ss settles in 15 cycles
   (`lock_pe_ps` 5.9).
+- The model bench's oscillator table as separate settled runs of the shared oscillator deck cost 8 s a point, about
+  25 minutes for the 180 points a corner needs, against a 10-minute budget. Cause: 6 ns of settling in every point.
+  Fix: staircases of (band, VCTRL) steps in one transient, 0.8 ns a step after the first; at tt, band 12, they read
+  the settled runs within 0.03%. A 0.4 ns hold read 0.1% low, and a 4.5 ps time step 0.05% slow, so both were
+  kept out. The bench still takes 10 to 12 minutes at a corner, most of it in the grid of the bands that hold a
+  target (open).
 
 ## Loop model
 
