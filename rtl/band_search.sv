@@ -15,9 +15,9 @@ module band_search #(
 );
 
   // step timing in REF cycles: band applied at tick 0, divider released on the
-  // edge that starts tick OPEN, count taken W edges later, divider held again
-  // one cycle after that, so that the extra FB rise of the divider's reset
-  // state comes after the closing sample
+  // edge that starts tick OPEN, divider held again on the edge that ends tick
+  // CLOSE, so that the extra FB rise of the divider's reset state comes after
+  // the closing sample
   localparam logic [5:0] OPEN = 6'd4;
   localparam logic [5:0] CLOSE = OPEN + 6'(W);
   localparam logic [5:0] LAST = CLOSE + 6'd1;
@@ -30,17 +30,19 @@ module band_search #(
     return binary;
   endfunction
 
-  // fb count into REF: gray code, two flops
-  logic [7:0] gray_meta, gray_sync;
+  // fb count into REF: gray code, a falling-edge flop and a rising-edge flop.
+  // the window closes on the falling edge half a period after its 32nd REF
+  // period, because the divider's 32nd FB rise at exactly the target comes
+  // within a CK period plus the divider delay of the 32nd REF edge
+  logic [7:0] gray_fall, gray_sync;
+
+  always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n) gray_fall <= '0;
+    else gray_fall <= fb_gray;
 
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
-      gray_meta <= '0;
-      gray_sync <= '0;
-    end else begin
-      gray_meta <= fb_gray;
-      gray_sync <= gray_meta;
-    end
+    if (!rst_n) gray_sync <= '0;
+    else gray_sync <= gray_fall;
 
   logic       busy;
   logic [5:0] tick;
@@ -50,8 +52,8 @@ module band_search #(
   logic       found_ok;
   logic       at_or_above;
 
-  // gray_sync holds the count of two edges ago: at tick OPEN + 1 the release
-  // edge's count, at tick LAST the closing edge's
+  // gray_sync holds the falling-edge sample of the tick before: at tick OPEN
+  // the count before the release, at tick LAST the count 32.5 periods after it
   assign count = to_binary(gray_sync) - start_count;
   assign at_or_above = count >= W;
   assign result_next = at_or_above ? band : result;
@@ -91,7 +93,7 @@ module band_search #(
         tick <= (tick == LAST) ? '0 : tick + 6'd1;
         if (tick == OPEN - 6'd1) div_rstb <= 1'b1;
         if (tick == CLOSE) div_rstb <= 1'b0;
-        if (tick == OPEN + 6'd1) start_count <= to_binary(gray_sync);
+        if (tick == OPEN) start_count <= to_binary(gray_sync);
 
         if (tick == LAST) begin
           last_count <= count;
@@ -109,8 +111,12 @@ module band_search #(
             found_ok <= at_or_above;
             band     <= (result == 5'd31) ? result : result + 5'd1;
 
+          // a band within a CK period's count of the threshold may read either
+          // way from window to window, so a found band that misses on its own
+          // is kept; it fails only at band 0 (target above the bank) or with
+          // its slower neighbour reaching W (counts not monotonic)
           end else begin
-            fail <= !found_ok || at_or_above || result == 5'd31;
+            fail <= result == 5'd31 || (!found_ok && (result == 5'd0 || at_or_above));
             band <= result;
             busy <= 1'b0;
             done <= 1'b1;

@@ -22,6 +22,7 @@ module search_tb;
   real fastest_ghz = 4.0;
   real step = 0.035;
   real offset_ns = 0.1;
+  real div_delay_ns = 0.2;
   logic osc = 1'b0;
 
   function automatic real period_ns(input logic [4:0] code);
@@ -39,21 +40,24 @@ module search_tb;
   end
 
   // divider as the TSPC: FB high while held, first rise on the N-th rising
-  // edge after release, then every N
+  // edge after release, then every N, each edge div_delay_ns late
   int ratio_n;
   int cycles;
+  logic fb_next = 1'b1;
+
+  always @(fb_next) fb_clk <= #(div_delay_ns) fb_next;
 
   always_comb ratio_n = mdiv == 2'd0 ? 12 : mdiv == 2'd1 ? 14 : 16;
 
   always @(posedge osc or negedge div_rstb)
     if (!div_rstb) begin
       cycles = 0;
-      fb_clk = 1'b1;
+      fb_next = 1'b1;
     end else begin
       cycles = cycles + 1;
-      if (cycles == ratio_n / 2) fb_clk = 1'b0;
+      if (cycles == ratio_n / 2) fb_next = 1'b0;
       if (cycles == ratio_n) begin
-        fb_clk = 1'b1;
+        fb_next = 1'b1;
         cycles = 0;
       end
     end
@@ -140,10 +144,21 @@ module search_tb;
       $display("ref back: loss not kept");
     end
 
-    run_case("n14 between bands 12 and 13", 14, 3.5 * (1.0 + step * 12.5), 12, 1'b0);
+    // the window closes 32.5 periods after the release: a band exactly on
+    // target counts W at every ring phase, and the threshold lies about 1.5%
+    // below the target
+    offset_ns = 0.25;
+    run_case("n14 exactly on band 12, 32nd FB rise after the 32nd REF edge", 14, exact, 12, 1'b0);
+    offset_ns = 0.1;
+    run_case("n14 between bands 12 and 13 (13 is 1.2% slow)", 14, 3.5 * (1.0 + step * 12.5), 13, 1'b0);
     run_case("n12 exactly on band 20", 12, 3.0 * (1.0 + step * 20), 20, 1'b0);
-    run_case("n16 just above band 3", 16, 4.0 * (1.0 + step * 3) * 1.002, 3, 1'b0);
-    run_case("n16 just below band 3", 16, 4.0 * (1.0 + step * 3) * 0.998, 2, 1'b0);
+    run_case("n16 band 3 0.2% fast", 16, 4.0 * (1.0 + step * 3) * 1.002, 3, 1'b0);
+    run_case("n16 band 3 0.2% slow", 16, 4.0 * (1.0 + step * 3) * 0.998, 3, 1'b0);
+    run_case("n14 band 12 0.8% slow", 14, exact * 0.992, 12, 1'b0);
+    run_case("n14 band 12 3% slow", 14, exact * 0.97, 11, 1'b0);
+    // taken in its trial, 31 in the final check: kept without CAL_FAIL
+    run_case("n14 band 12 1.45% slow, at the threshold", 14, exact * 0.9855, 12, 1'b0);
+    run_case("n16 band 3 3% slow", 16, 4.0 * (1.0 + step * 3) * 0.97, 2, 1'b0);
     run_case("n14 above the bank", 14, 3.4, 0, 1'b1);
     run_case("n14 below the bank", 14, 3.5 * (1.0 + step * 31) * 1.03, 31, 1'b1);
     repeat (600) @(posedge ref_clk);
