@@ -56,24 +56,43 @@ A search step is 38 cycles, counted from the rising edge s that applies the tria
 | tick | action |
 |---|---|
 | s | BAND set to the trial code (DIV_RSTB low, divider held with FB high) |
-| s + 4 | DIV_RSTB rises; the FB count is sampled on this edge (FB is stopped) |
-| s + 36 | the FB count is sampled again: the window is exactly W = 32 REF periods |
-| s + 37 | DIV_RSTB falls, one period after the closing sample |
+| s + 3.5 | the FB count is sampled on the falling edge (FB is stopped) |
+| s + 4 | DIV_RSTB rises |
+| s + 36.5 | the FB count is sampled again on the falling edge, 32.5 REF periods after the release |
+| s + 37 | DIV_RSTB falls, half a period after the closing sample |
 | s + 38 | decision on the closing count; next trial band applied (next step's s) |
 
 The search makes five trials (16, then one bit at a time), then measures the found band and its slower neighbour.
-It ends on the highest code, that is the slowest band, whose count reached W, and returns that band on the edge
-that ends the last step. The seven steps take 7 x 38 = 266 cycles, and SEARCH ends one cycle later.
+It ends on the highest code, that is the slowest band, whose count reached W in its trial, and returns that band
+on the edge that ends the last step. The seven steps take 7 x 38 = 266 cycles, and SEARCH ends one cycle later.
 
-The count is taken between two samples of the counter on rising REF edges and not by clearing the counter while
+The final check sets CAL_FAIL when the found band is 31 (target below the bank), when the found band is 0 and
+misses W (target above the bank), or when the found band misses W and its slower neighbour reaches it (counts out
+of order). A found band that alone misses W in the final check is kept: it lies at the threshold, where the count
+depends on the ring's phase at the release and can differ between two windows.
+
+The count is taken between two samples of the counter on falling REF edges and not by clearing the counter while
 DIV_RSTB is low. The TSPC divider's reset state has FB high, so a divider stopped with FB low makes one more FB
-rise shortly after DIV_RSTB falls. That rise comes one period after the closing sample and is never counted.
+rise shortly after DIV_RSTB falls. That rise comes half a period after the closing sample and is never counted.
 
-A window holds W = 32 divided periods when the ring runs exactly at N x 250 MHz. The divider's first FB rise comes
-on the M-th CK rising edge after the release, so the 32nd rise lands (CK phase at release + CK-to-FB delay) less
-one CK period before the closing edge. The count is therefore W at the target when the first CK edge after the
-release plus the divider's delay falls within one CK period of the release, and W - 1 otherwise. The
-decision is "at or above the target" on count >= W.
+The TSPC divider's first FB rise comes on the M-th CK rising edge after the release, so at exactly N x 250 MHz
+the 32nd rise lands between one CK period before and the divider delay (c2c and TSPC) after the 32nd REF edge
+from the release. A window closed on that edge would count W or W - 1 on a band exactly on target, depending on
+the phase. The window therefore closes on the falling edge half a period later, where no FB edge of a band near
+the target lies, and the decision stays count >= W. The 32nd rise then comes before the closing sample when
+
+    f / f_target > 128 ns / (130 ns + T_CK - phi - t_div),   phi = release to first CK edge, 0 < phi <= T_CK
+
+| divider delay t_div | threshold, phi -> 0 | threshold, phi = T_CK | source |
+|---|---|---|---|
+| 70.7 ps | 1.9% below the target | 1.5% below | test parameters `tests/cases/model_tt.txt` |
+| 198 ps | 1.8% below | 1.4% below | loop bench trial run, tt 25 C, schematic |
+
+(T_CK = 571 ps, the ÷2 period at 3.5 GHz.) A band exactly on target always counts W, and the search takes the
+slowest band above the threshold: with band steps of about 3% at tt (band 12 to 13 at N = 14: 3.0%) the taken
+band lies between about 1.9% below and 1.6% above the target, so the loop locks near VMID. A window closed on the
+32nd rising edge put the threshold between 0.4% below and 0.1% above the target (test parameters), the taken band
+up to 3% fast, and a band exactly on target read W - 1 at some phases.
 
 ## Lock detection
 
@@ -115,7 +134,7 @@ The status LOCK and LOL bits are the REF-side flags. The pins also carry the FB 
 
 | signal | from | to | method |
 |---|---|---|---|
-| FB count | FB | REF | Gray-coded flops, two flops on REF (search) or a falling-edge flop and a rising-edge flop (lock) |
+| FB count | FB | REF | Gray-coded flops, a falling-edge flop and a rising-edge flop on REF (search and lock) |
 | REF activity | REF | FB | 3-bit Gray count of REF edges, two flops on FB, change detector |
 | watchdog flag | FB | REF | two flops on REF |
 | `rst_n` | pin | REF, FB | asynchronous assert, released through two flops on REF; FB is stopped while in reset |
@@ -171,23 +190,28 @@ secant over 0.13 to 0.17 V, so their entries are coarser than those of the picke
 |---|---|---|
 | oscillator bench, schematic, cells of commit cb56376 | `python3 benches/vco.py --corner tt` (and `ss --temp 125`, `ff --temp -40`) | run 358 s, 273 s, 310 s; band_n14 12, 4, 22; Kvco at VMID 2.401, 2.602, 2.139 GHz/V |
 | Verilator lint | `verilate` in `rtl/CMakeLists.txt`, `-Wall` | clean; one waiver, WDATA bits 7:6 unused (reserved) |
-| synthesis, Yosys 0.69 with read_slang, generic gates | `make rtl-synth` | cells = 1034, latches = 0, no logic loop (`check -assert`) |
+| synthesis, Yosys 0.69 with read_slang, generic gates | `make rtl-synth` | cells = 1012, latches = 0, no logic loop (`check -assert`) |
 | reset test, Icarus 13 | `make logic-reset` | unknown_outputs = 0 (12 output ports, during reset and 400 cycles after, twice) |
-| search and lock self-check, Icarus 13, ideal ring and divider | `make logic-search` | search_failures = 0 |
-| logic bench of the loop model (model, test parameters `tests/cases/model_tt.txt`, tt 25 C) | `logic_bench --params tests/cases/model_tt.txt --netlist spice/lpf.sp` | failures = 2: exact_count (band 11 at one of eight start phases, see below) and drift_hot_to_cold (VCTRL leaves the window after the drift, the second review's case S1) |
-| the same with `tests/faults/search_count.patch` applied | `patch -p1` on a copy, `make logic-search` | search_failures = 8; the exact-target case ends on band 10 instead of 12 |
+| search and lock self-check, Icarus 13, ideal ring and divider | `make logic-search` | search_failures = 0 (12 search cases) |
+| logic bench of the loop model (model, test parameters `tests/cases/model_tt.txt`, tt 25 C) | `logic_bench --params tests/cases/model_tt.txt --netlist spice/lpf.sp` | failures = 3 in 2.6 s: cold_start_n12 and cold_start_n14 (band check, see below) and drift_hot_to_cold (VCTRL leaves the window after the drift, the second review's case S1); exact_count passes (band 12 at all eight phases) |
+| the same with `tests/faults/search_count.patch` applied | `patch -p1` on a copy of the work tree, built there | logic_bench failures = 4: exact_count (band 11 at all eight phases), cold_start_n14 (band 11), cold_start_n16 (band 7), drift_hot_to_cold; `make logic-search` search_failures = 10 |
 
-In the logic bench's exact_count case the model's divider delay is 60 ps and the CK period 563 ps, so a band
-exactly on target counts W - 1 whenever the first CK edge comes more than 503 ps after the release. This is what
-the window does by design: closing it half a period later would give W at every phase, but would also take
-bands up to about 2% below the target as at or above it.
+The logic bench's cold starts expect the slowest band whose frequency at VMID is at or above the target, the
+threshold of a window closed on the 32nd REF edge. The search now takes band 18 at N = 12 (0.42% below the
+target at VMID) and band 13 at N = 14 (1.57% below, inside the threshold range of 1.5 to 1.9%, so band 12 or 13
+by phase). Both lock: 1.715 us with VCTRL 0.357 V and 1.807 us with VCTRL 0.374 V.
 
 The self-check drives an ideal ring whose band frequencies follow fastest / (1 + 0.035 x band) and a divider
-that behaves as the TSPC (FB high while held, first rise on the N-th ring edge after release). Its ring edges sit
-0.1 ns after the REF grid, so a band exactly on target counts W. It covers a band exactly on target at each ratio,
-targets 0.2% either side of a band, targets above and below the bank, LOCK with an exact FB, LOL on PERR in 4 of
-16 cycles with the output kept, LOCK returning after it, the watchdog with REF stopped for 80 ns, and OUTEN staying
-low through every relock. The closed loop around the logic is the logic bench's, in the loop model.
+that behaves as the TSPC (FB high while held, first rise on the N-th ring edge after release, 0.2 ns delay). Its
+ring edges sit 0.1 ns after the REF grid, so the 32nd FB rise of a band exactly on target comes 0.014 ns after
+the 32nd REF edge; a second case at 0.25 ns puts it 0.164 ns after. The previous search, with the window closed
+on that REF edge, reads W - 1 in both and fails six cases. It covers a band exactly on target at each ratio (two
+phases at N = 14),
+bands 0.2% fast, 0.2%, 0.8% and 1.2% slow (taken), 3% slow (not taken), a band 1.45% slow that its trial takes
+and the final check reads W - 1 (kept, no CAL_FAIL), targets above and below the bank, LOCK with an exact FB, LOL
+on PERR in 4 of 16 cycles with the output kept, LOCK returning after it, the watchdog with REF stopped for 80 ns,
+and OUTEN staying low through every relock. The closed loop around the logic is the logic bench's, in the loop
+model.
 
 ## Timing constraints
 
