@@ -146,3 +146,10 @@ design notes keep the longer account and the figures of each run.
 - The lock time register read 32 cycles short in the logic bench's registers case. Cause: the counter was cleared
   on every cycle whose next state was BIAS, so it stood at zero through the whole BIAS state. Fix: it is cleared
   only on entering BIAS.
+- A band exactly on target read W - 1 at some start phases (logic bench exact_count, one phase of eight). Cause:
+  the TSPC's 32nd FB rise lands up to the divider delay after the 32nd REF edge, where the window closed. Fix:
+  the window closes on the falling edge half a period later; the threshold moves to 1.4 to 1.9% below the target.
+- With that window, the tt cold start at N = 14 ended in CAL_FAIL. Cause: band 13 lies 1.57% below the target,
+  inside the phase-dependent threshold range; its trial counted W, its final check W - 1, and the final check
+  failed on a found band that misses W. Fix: a found band that alone misses W is kept; CAL_FAIL only for band 31,
+  band 0 missing W, or a slower neighbour reaching W where the found band misses.
