@@ -19,6 +19,10 @@ constexpr double kIcpLsb = 2.5e-6;
 constexpr int kTypicalRatio = 14;
 constexpr int kBands = 32;
 constexpr int kRatios[] = {12, 14, 16};
+// the search takes a band whose frequency at VMID is at least this share of the target; the share depends on the
+// ring's phase at the divider's release (window of 32.5 REF periods, the divider's first rise on its M-th CK edge)
+constexpr double kSearchLow = 0.980;
+constexpr double kSearchHigh = 0.986;
 
 struct Point {
   double vctrl;
@@ -146,11 +150,15 @@ std::optional<Lock> lock_point(const Table& table, int band, double target) {
   return std::nullopt;
 }
 
-// the band that the search ends on: the slowest (highest code) band at or above the target at VMID
-int picked_band(const Table& table, double target) {
+// the band that the search ends on at a threshold: the slowest (highest code) band at or above it at VMID
+int picked_band(const Table& table, double threshold) {
   for (int band = kBands - 1; band >= 0; --band)
-    if (frequency_at(table.bands.at(band), table.vdd / 2) >= target) return band;
+    if (frequency_at(table.bands.at(band), table.vdd / 2) >= threshold) return band;
   return 0;
+}
+
+bool picks(const Table& table, double target, int band) {
+  return picked_band(table, kSearchLow * target) == band || picked_band(table, kSearchHigh * target) == band;
 }
 
 struct Entry {
@@ -177,7 +185,7 @@ int main(int argc, char** argv) {
     const Table& typical = tables.front();
 
     const double typical_target = kTypicalRatio * kRefGhz;
-    const int typical_band = picked_band(typical, typical_target);
+    const int typical_band = picked_band(typical, 0.5 * (kSearchLow + kSearchHigh) * typical_target);
     const auto reference = lock_point(typical, typical_band, typical_target);
     if (!reference)
       fail(typical.path, "band " + std::to_string(typical_band) + " does not hold " +
@@ -192,7 +200,7 @@ int main(int argc, char** argv) {
         for (const auto& table : tables)
           if (auto lock = lock_point(table, band, target)) {
             holding.emplace_back(&table, lock->kvco);
-            if (picked_band(table, target) == band) picking.emplace_back(&table, lock->kvco);
+            if (picks(table, target, band)) picking.emplace_back(&table, lock->kvco);
           }
         const auto& use = picking.empty() ? holding : picking;
         double kvco = 0;

@@ -153,8 +153,10 @@ table holds Icp x Kvco / N at its value for N = 14 in the band that typical pick
 
 Kvco_ref is the slope at the lock point of band 12 at tt 25 C, 2.405 GHz/V at 0.344 V. For each ratio and
 band, Kvco is the slope of the tuning curve segment where that band meets the target (N x 250 MHz) inside the
-pump's window (0.20 V to VDD - 0.20 V). A corner whose search picks the band (the highest code whose
-frequency at VMID reaches the target) takes precedence. Where several corners qualify, their geometric mean is
+pump's window (0.20 V to VDD - 0.20 V). A corner whose search can end on the band takes precedence: the
+highest code whose frequency at VMID reaches 0.980 or 0.986 of the target, the ends of the search's threshold
+range (Edge timing) over the three ratios and divider delays of 0.07 to 0.2 ns. The reference band is the one
+at 0.983 of the target. Where several corners qualify, their geometric mean is
 used. Where no corner's band meets the target, typical's slope at VMID is scaled by (f_target / f_band)^2.
 
 The input tables are the oscillator bench's band tables (`benches/vco.py`, file `vco_table.csv` in its run
