@@ -157,77 +157,110 @@ def deck_figures(log, what, names):
 
 # oscillator
 
-def pwl(times, values, ramp=50e-12):
-    """Each value held until its time, then a ramp to the next."""
-    points = [f"0 {values[0]:.5g}"]
-    for k in range(1, len(values)):
-        points += [f"{times[k - 1]:.5e} {values[k - 1]:.5g}", f"{times[k - 1] + ramp:.5e} {values[k]:.5g}"]
-    return "pwl(" + " ".join(points) + ")"
-
-
 class Oscillator:
-    """The ring with its bias and real loads (the shared oscillator module's loads) at the corner's supply.
+    """The ring with its bias and real loads (the shared oscillator module's deck and loads) at the corner's supply.
 
-    A staircase holds one (band, vctrl) step after another in a single transient: the first for the module's
-    settling time, each later one for STEP_SETTLE_S, then three periods are read. A separate settled run for
-    every point would take four times as long; both read the same frequency within 0.03% (tt, band 12, 0.20,
-    0.35 and 0.50 V), while a shorter hold of 0.4 ns reads 0.1% low.
+    Each band is one transient, started as the module starts its points (the off bank switches' floating nodes at
+    their settled levels, a differential kick), that holds one VCTRL step after another: the first is read after
+    the module's settling time, every later one after STEP_SETTLE_S, three periods each. A separate settled run
+    for every point takes about four times as long; the two read the same frequency within 0.03% (tt 25 C,
+    band 12, 0.20, 0.35 and 0.50 V), while a hold of 0.4 ns reads 0.1% low.
     """
 
     STEP_SETTLE_S = 0.8e-9
     WINDOW_PERIODS = 4.2
     READ_PERIODS = 3
+    RAMP_S = 50e-12
 
     def __init__(self, corner):
         import oscillator
         self.module, self.corner = oscillator, corner
-        self.table, self.runs = {}, 0
+        self.table, self.runs, self.bank_v = {}, 0, None
 
-    def deck(self, steps, max_step):
-        times, t = [], 0.0
-        for k, (_, _, guess) in enumerate(steps):
+    def bank(self):
+        if self.bank_v is None:
+            begun = time.time()
+            note("oscillator: bank node levels (the module's 80 ns calibration run)")
+            self.bank_v = self.module.bank_levels(self.corner.folder / "oscillator", self.corner.header,
+                                                  self.corner.netlist, self.corner.vdd)
+            note(f"oscillator: bank node levels {' '.join(f'{v:.4f}' for v in self.bank_v)} V, "
+                 f"{time.time() - begun:.0f} s")
+        return self.bank_v
+
+    def times(self, count, guess):
+        ends, t = [], 0.0
+        for k in range(count):
             t += (self.module.SETTLE_S if k == 0 else self.STEP_SETTLE_S) + self.WINDOW_PERIODS / guess
-            times.append(t)
-        vdd = self.corner.vdd
-        lines = ["oscillator staircase", f".include {self.corner.header}", f".include {self.corner.netlist}",
-                 f".include {ROOT / 'spice' / 'vco.sp'}", ".options method=trap", f".param vs={vdd:g}",
-                 "vdd vdd 0 {vs}", "vctrl vctrl 0 " + pwl(times, [vctrl for _, vctrl, _ in steps])]
-        lines += [f"vb{k} b{k} 0 " + pwl(times, [vdd * ((band >> k) & 1) for band, _, _ in steps]) for k in range(5)]
-        lines += ["Xvco vctrl vbn b0 b1 b2 b3 b4 outp outn vdd 0 vco", self.module.LOADS,
-                  f".tran {max_step:.3g} {times[-1]:.5e} 0 {max_step:.3g}", ".control", "run",
-                  "let vdiff = v(outp) - v(outn)"]
-        for k, (time_end, (_, _, guess)) in enumerate(zip(times, steps)):
-            read = time_end - self.WINDOW_PERIODS / guess
-            lines += [f"meas tran ta{k} when vdiff=0 rise=1 td={read:.5e}",
-                      f"meas tran tb{k} when vdiff=0 rise={self.READ_PERIODS + 1} td={read:.5e}",
-                      f"let fs = {self.READ_PERIODS}/(tb{k} - ta{k})", f"echo \"step{k} = $&fs\""]
-        lines += ["echo bench_end", ".endc", ".end"]
-        return "\n".join(lines) + "\n", times[-1]
+            ends.append(t)
+        return ends
 
-    def sweep(self, steps, label, max_step=None):
-        """Frequencies (Hz) at (band, vctrl, guess_hz) steps; a guess must not exceed the frequency."""
-        if not steps:
-            return []
+    def deck(self, groups, max_step):
+        """One transient a (band, volts, guess_hz) group; `max_step` None takes a period/80 of the guess."""
+        width = max(len(volts) for _, volts, _ in groups)
+        vdd = self.corner.vdd
+        levels = [f"{{v{k}}}" for k in range(width)]
+        points = [f"0 {levels[0]}"]
+        for k in range(1, width):
+            points += [f"{{t{k}}} {levels[k - 1]}", f"{{t{k} + {self.RAMP_S:g}}} {levels[k]}"]
+        defaults = " ".join([f"b{k}=0" for k in range(5)] + [f"v{k}=0" for k in range(width)] +
+                            [f"t{k}={k}" for k in range(1, width)])
+        bank = " ".join(f"v({node})={self.bank()[int(node[-1])]:.5f}" for node in self.module.BANK_NODES)
+        lines = ["oscillator staircases", f".include {self.corner.header}", f".include {self.corner.netlist}",
+                 f".include {ROOT / 'spice' / 'vco.sp'}", ".options method=trap", f".param vs={vdd:g} {defaults}",
+                 "vdd vdd 0 {vs}", "vctrl vctrl 0 pwl(" + " ".join(points) + ")"]
+        lines += [f"vb{k} b{k} 0 {{b{k}*vs}}" for k in range(5)]
+        lines += ["Xvco vctrl vbn b0 b1 b2 b3 b4 outp outn vdd 0 vco", self.module.LOADS, f".ic {bank}", ".control"]
+        for g, (band, volts, guess) in enumerate(groups):
+            ends = self.times(len(volts), guess)
+            padded = list(volts) + [volts[-1]] * (width - len(volts))
+            switch = ends[:-1] + [ends[-1] + k * 1e-9 for k in range(1, width - len(volts) + 1)]
+            step = max_step or min(3.5e-12, 0.85 / (80 * guess))
+            lines += [f"alterparam b{k}={(band >> k) & 1}" for k in range(5)]
+            lines += [f"alterparam v{k}={v:.5f}" for k, v in enumerate(padded)]
+            lines += [f"alterparam t{k + 1}={t:.5e}" for k, t in enumerate(switch[:width - 1])]
+            lines += ["reset", f"tran {step:.3g} {ends[-1]:.5e} 0 {step:.3g}", "let vdiff = v(outp) - v(outn)"]
+            for k, end in enumerate(ends):
+                read = end - self.WINDOW_PERIODS / guess
+                lines += [f"meas tran a{g}x{k} when vdiff=0 rise=1 td={read:.5e}",
+                          f"meas tran b{g}x{k} when vdiff=0 rise={self.READ_PERIODS + 1} td={read:.5e}",
+                          f"let f{g}x{k} = {self.READ_PERIODS}/(b{g}x{k} - a{g}x{k})",
+                          f"echo \"step{g}x{k} = $&f{g}x{k}\""]
+            lines.append("destroy all")
+        lines += ["echo bench_end", ".endc", ".end"]
+        return "\n".join(lines) + "\n", sum(self.times(len(volts), guess)[-1] for _, volts, guess in groups)
+
+    def measure(self, groups, label, max_step=None):
+        """Frequencies (Hz) of (band, volts, guess_hz) groups into the table; a guess must not exceed the
+        frequency. A band whose transient stops on a too-small step runs again at half the step."""
+        groups = [(band, list(volts), guess) for band, volts, guess in groups if volts]
+        if not groups:
+            return
         self.runs += 1
-        if max_step is None:
-            max_step = min(3.5e-12, 0.85 / (80 * max(guess for _, _, guess in steps)))
-        text, stop = self.deck(steps, max_step)
         name = f"osc{self.runs}"
-        note(f"{name}, {label}: {len(steps)} points, {stop * 1e9:.0f} ns")
+        text, stop = self.deck(groups, max_step)
+        count = sum(len(volts) for _, volts, _ in groups)
+        note(f"{name}, {label}: {count} points in {len(groups)} bands, {stop * 1e9:.0f} ns")
         try:
             log = run_watched(self.corner, text, name, stop)
         except spicerun.RunError as error:
-            if "Timestep too small" not in str(error) or max_step < 1e-12:
+            log = (self.corner.folder / f"{name}.log").read_text()
+            if "Timestep too small" not in log or not re.search(r"^bench_end\s*$", log, re.M):
                 raise
-            note(f"{name}: time step too small, again at {max_step / 2 * 1e12:.2g} ps")
-            return self.sweep(steps, label, max_step / 2)
-        values = deck_figures(log, name, [f"step{k}" for k in range(len(steps))])
-        result = [values[f"step{k}"] for k in range(len(steps))]
-        if not all(1e8 < f < 5e10 for f in result):
-            raise BenchError(f"{self.corner.folder}/{name}.log: a step has no oscillation")
-        for (band, vctrl, _), f in zip(steps, result):
-            self.table[band, round(vctrl, 4)] = f
-        return result
+            note(f"{name}: a transient stopped on a too-small step")
+        found = spicerun.figures(log)
+        again = []
+        for g, (band, volts, guess) in enumerate(groups):
+            values = [found.get(f"step{g}x{k}") for k in range(len(volts))]
+            if all(value is not None and 1e8 < value < 5e10 for value in values):
+                for vctrl, f in zip(volts, values):
+                    self.table[band, round(vctrl, 4)] = f
+            else:
+                again.append((band, volts, guess))
+        if again:
+            step = (max_step or 3.5e-12) / 2
+            if step < 0.5e-12:
+                raise BenchError(f"{self.corner.folder}/{name}.log: band {again[0][0]} has no oscillation")
+            self.measure(again, f"again at {step * 1e12:.2g} ps", step)
 
     def settled(self, points, label):
         """Separate settled runs of the shared module, at (band, vctrl, vdd, guess_hz) points."""
@@ -235,7 +268,8 @@ class Oscillator:
         begun = time.time()
         values = self.module.measure_points(self.corner.folder / "oscillator", self.corner.header,
                                             self.corner.netlist, [point[:3] for point in points],
-                                            [point[3] for point in points], name=label.split()[0])
+                                            [point[3] for point in points], name=label.split()[0],
+                                            bank_v=self.bank())
         note(f"oscillator, {label}: {time.time() - begun:.0f} s")
         return values
 
@@ -265,26 +299,20 @@ def measure_oscillator(corner):
     low, high = round(EDGE, 4), round(vdd - EDGE, 4)
     grid = window_grid(vdd)
 
-    # end bands first, slow guesses, to size the other steps
-    slow, fast = oscillator.sweep([(BANDS - 1, mid, 1.0e9), (0, mid, 1.0e9)], "end bands at VMID", 3e-12)
+    # end bands first, slow guesses, to size the other runs
+    oscillator.measure([(BANDS - 1, [mid], 1.0e9), (0, [mid], 1.0e9)], "end bands at VMID", 3e-12)
+    slow, fast = oscillator.at(BANDS - 1, mid), oscillator.at(0, mid)
     guess = {band: 0.85 / (1 / fast + (1 / slow - 1 / fast) * band / (BANDS - 1)) for band in range(BANDS)}
-    values = oscillator.sweep([(band, mid, guess[band]) for band in range(BANDS)], "every band at VMID")
-    at_mid = dict(zip(range(BANDS), values))
+    oscillator.measure([(band, [mid], guess[band]) for band in range(1, BANDS - 1)], "every band at VMID")
+    at_mid = {band: oscillator.at(band, mid) for band in range(BANDS)}
     targets = [ratio * FREF for ratio in RATIOS]
     picks = {target: search_band(at_mid, target) for target in targets}
-
-    def grid_steps(bands):
-        steps = []
-        for index, band in enumerate(bands):
-            volts = grid if index % 2 == 0 else grid[::-1]
-            steps += [(band, v, 0.75 * at_mid[band]) for v in volts if (band, v) not in oscillator.table]
-        return steps
 
     def holds(band):
         return any(oscillator.at(band, low) <= target <= oscillator.at(band, high) for target in targets)
 
     def ends(bands, label):
-        oscillator.sweep([(band, v, 0.75 * at_mid[band]) for band in sorted(bands) for v in (low, high)], label)
+        oscillator.measure([(band, [low, high], 0.75 * at_mid[band]) for band in sorted(bands)], label)
 
     # window ends first: of the search bands, then of every band within 1.1 times their range of a target,
     # then of an unmeasured neighbour of a holder; the grid only in the holders
@@ -304,11 +332,11 @@ def measure_oscillator(corner):
             break
         ends(outside, "window ends of the holders' neighbours")
         done |= outside
-    holders = sorted((band for band in done if holds(band)), key=at_mid.get)
+    holders = sorted(band for band in done if holds(band))
     if not holders:
         raise BenchError("no band holds a ratio's target inside the control window")
-    oscillator.sweep(grid_steps(holders), f"grid in bands {' '.join(map(str, holders))}")
-    holders.sort()
+    oscillator.measure([(band, [v for v in grid if (band, v) not in oscillator.table], 0.75 * at_mid[band])
+                        for band in holders], "grid in the bands that hold a target")
 
     band35 = picks[STEP_RATIO * FREF]
     push = [(band35, mid + PUSH_DV, vdd + PUSH_DV, 0.85 * at_mid[band35]),
@@ -475,7 +503,7 @@ def run_watched(corner, deck, name, simulated):
     begun, last, log = time.time(), time.time(), []
     process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment, stdout=subprocess.PIPE,
                                stderr=subprocess.STDOUT, text=True, errors="replace")
-    buffer = ""
+    buffer, before, latest = "", 0.0, 0.0
     while True:
         chunk = process.stdout.read(256)
         if not chunk:
@@ -489,9 +517,14 @@ def run_watched(corner, deck, name, simulated):
                 if piece.strip():
                     log.append(piece)
                 continue
+            # a deck of several transients restarts its time
+            value = float(match[1])
+            if value < latest:
+                before += latest
+            latest = value
             if time.time() - last > 30:
                 last = time.time()
-                note(f"{name}: {float(match[1]) * 1e9:.1f} of {simulated * 1e9:.1f} ns simulated, "
+                note(f"{name}: {(before + latest) * 1e9:.1f} of {simulated * 1e9:.1f} ns simulated, "
                      f"{last - begun:.0f} s")
     process.wait()
     if buffer.strip():
@@ -542,8 +575,7 @@ def loop_stage(corner, figures, state):
     # the ring 0.05% slow, and the model's frequency at the start sets most of its disagreement
     oscillator = state["oscillator"]
     volts = sorted(set(window_grid(corner.vdd)) | {round(vpre, 4)})
-    guess = 0.75 * state["at_mid"][band]
-    oscillator.sweep([(band, v, guess) for v in volts], f"band {band} at the loop's time step", TMAX)
+    oscillator.measure([(band, volts, 0.75 * state["at_mid"][band])], f"band {band} at the loop's time step", TMAX)
     params = corner.folder / "loop.params"
     params.write_text(parameter_text(corner, oscillator, state["kvdd"], state["timing"], state["pump"]))
 
@@ -554,7 +586,8 @@ def loop_stage(corner, figures, state):
          f"(model settles in {settle})")
 
     nodes = operating_point(corner, trim, vpre)
-    (corner.folder / "start.ic").write_text(loop_start_ic(nodes))
+    bank = " ".join(f"v(xpll.{node})={oscillator.bank()[int(node[-1])]:.5f}" for node in oscillator.module.BANK_NODES)
+    (corner.folder / "start.ic").write_text(loop_start_ic(nodes) + f".ic {bank}\n")
     deck = (HERE / "loop_tran.sp").read_text()
 
     # pre-run with HOLD on places REF 100 ps ahead of an FB edge after START

@@ -36,7 +36,8 @@ cload clkout 0 10f
 
 * no operating point: the dividers' dynamic nodes have no DC path. Bias, detector and pump start
 * from their own operating point with HOLD on (start.ic), so the pump's replica loop is settled;
-* the ring and the dividers start from a kick
+* the off bank switches' floating nodes start at their settled level (start.ic), and the ring and
+* the dividers from a kick
 .include start.ic
 .ic v(vdd)={vdd} v(xpll.vctrl)={vpre} v(xpll.xlpf.c1n)={vpre} v(xpll.outp)={vdd} v(xpll.outn)={vdd-0.25} v(xpll.d2p)={vdd} v(xpll.d2n)={vdd-0.3}
 .tran 1p {tstop} 0 {tmax} uic
