@@ -4,7 +4,8 @@
 Under signoff (command bench `pump`) the header and cells come from $SIGNOFF_HEADER and $SIGNOFF_NETLIST;
 outside, `python3 benches/pump.py --corner ss --temp -40` builds both itself. `--model-rows --trims 3,7,15`
 prints the loop model's `pump` and `pump_dc` records instead of the figures. The charge per cycle is taken
-in ngspice from the filter's capacitor voltages; the slopes and the offset come from `measure pump`.
+in ngspice from the filter's capacitor voltages; the slopes and the offset come from `measure pump`, and
+again from the pump's output current as a second method.
 """
 
 import argparse
@@ -37,7 +38,8 @@ BLOCKS = """vdd vdd 0 {vdd}
 xbias ven vbn_vco vbn_div vbn_c2c iref vmid_bias vdd 0 bias
 xpfd ref fb hold up upb dn dnb perr vdd 0 pfd
 Cperr perr 0 0.5f
-xcp up upb dn dnb vctrl iref t0 t1 t2 t3 t4 vdd 0 cp
+xcp up upb dn dnb vcp iref t0 t1 t2 t3 t4 vdd 0 cp
+vam vcp vctrl 0
 xlpf vctrl vmid pre preb vdd 0 lpf
 vmid vmid 0 {vdd/2}
 """
@@ -93,7 +95,7 @@ vpreb preb 0 pwl(0 0 {release:.5e} 0 {release + 20e-12:.5e} {{vdd}})
 bq qfc 0 v={{0.65p*cscale*1e15}}*(v(vctrl) - {{vdd/2}}) + {{13p*cscale*1e15}}*(v(xlpf.c1n) - {{vdd/2}})
 rq qfc 0 1meg
 .control
-save v(vctrl) v(xlpf.c1n) v(qfc) v(vmid)
+save v(vctrl) v(xlpf.c1n) v(qfc) v(vmid) v(ref) v(fb) i(vam)
 tran 1p {stop:.5e} 0 {tmax:.3e}
 {chr(10).join(lines)}
 meas tran vc_max max v(vctrl) from={release:.5e} to={stop:.5e}
@@ -105,6 +107,8 @@ echo "vctrl_peak_mv = $&vc_peak"
 let vc_quiet = 0
 {quiet}
 echo "vctrl_dev_mv = $&vc_quiet"
+* second method: the pump's output current over each period
+wrdata transfer.txt v(ref) v(fb) i(vam)
 echo bench_end
 .endc
 .end
@@ -261,7 +265,15 @@ def figures_of(text, needed):
     return found
 
 
-def transfer(bench, trim):
+def measure_pump(arguments, needed):
+    done = subprocess.run([str(tool("measure")), "pump", *arguments],
+                          stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    if done.returncode != 0:
+        raise spicerun.RunError(f"measure pump: {done.stderr.strip()}")
+    return figures_of(done.stdout, needed)
+
+
+def transfer(bench, trim, vdd):
     """Charges per cycle from the transfer run, then slopes and offset from `measure pump`, and the DC Icp."""
     folder, log = bench.run(f"transfer_t{trim}", transfer_deck(trim, bench.tmax))
     rows = re.findall(r"^cycle (\d+) (\S+) (\S+)\s*$", log, re.M)
@@ -272,11 +284,13 @@ def transfer(bench, trim):
     _, log_dc = bench.run(f"dc_t{trim}", dc_deck(trim))
     dc = figures_of(log_dc, ["iup_dc_a", "idn_dc_a"])
     icp = 0.5 * (dc["iup_dc_a"] + dc["idn_dc_a"])
-    done = subprocess.run([str(tool("measure")), "pump", "--table", str(table), "--idc", repr(icp)],
-                          stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
-    if done.returncode != 0:
-        raise spicerun.RunError(f"measure pump: {done.stderr.strip()}")
-    result = figures_of(done.stdout, ["up_slope_a", "dn_slope_a", "offset_c", "up_err_pct", "dn_err_pct"])
+    needed = ["up_slope_a", "dn_slope_a", "offset_c", "up_err_pct", "dn_err_pct", "points"]
+    result = measure_pump(["--table", str(table), "--idc", repr(icp)], needed)
+    current = measure_pump([str(folder / "transfer.txt"), "--vdd", repr(vdd), "--fref", repr(1 / TREF),
+                            "--columns", "ref,fb,iout", "--idc", repr(icp)], needed)
+    if result["points"] != len(rows) or current["points"] != len(rows):
+        raise spicerun.RunError(f"measure pump: {result['points']:g} and {current['points']:g} cycles, {len(rows)} run")
+    result |= {f"{name}_i": value for name, value in current.items()}
     result |= figures_of(log, ["vctrl_dev_mv", "vctrl_peak_mv"])
     return result, dc, icp
 
@@ -327,13 +341,13 @@ def main():
                 raise SystemExit("pump: trims must be 0..31")
             for trim in trims:
                 begun = time.time()
-                result, _, icp = transfer(bench, trim)
+                result, _, icp = transfer(bench, trim, vdd)
                 print(f"pump {trim} {result['up_slope_a']:.6e} {result['dn_slope_a']:.6e} {result['offset_c']:.6e}")
                 print(f"pump_dc {trim} {icp:.6e}")
                 print(f"pump trim {trim}: {time.time() - begun:.1f} s", file=sys.stderr)
             return 0
         if not args.settle_only:
-            result, dc, icp = transfer(bench, TRIM)
+            result, dc, icp = transfer(bench, TRIM, vdd)
         _, log = bench.run("settle", settle_deck())
         settle = figures_of(log, ["settle_ns", "trim_to_ns", "trim_back_ns"])
         _, log_op = bench.run("op", op_deck())
@@ -362,7 +376,9 @@ def main():
             "ic_settle_ns": settle["ic_settle_ns"]}
     if not args.settle_only:
         out |= {"up_slope_ua": result["up_slope_a"] * 1e6, "dn_slope_ua": result["dn_slope_a"] * 1e6,
-                "offset_signed_fc": result["offset_c"] * 1e15, "icp_dc_ua": icp * 1e6,
+                "offset_signed_fc": result["offset_c"] * 1e15,
+                "up_slope_i_ua": result["up_slope_a_i"] * 1e6, "dn_slope_i_ua": result["dn_slope_a_i"] * 1e6,
+                "offset_i_fc": result["offset_c_i"] * 1e15, "icp_dc_ua": icp * 1e6,
                 "iup_dc_ua": dc["iup_dc_a"] * 1e6, "idn_dc_ua": dc["idn_dc_a"] * 1e6}
     out["run_s"] = time.time() - start
     for name, value in out.items():

@@ -109,6 +109,7 @@ source at VDD/2; the bias block's 20 uA outputs are unloaded. Four runs a point:
 |---|---|
 | transfer | from the operating point with HOLD and PRESET on (the settled pump); both released on REF's falling edge at 3 ns; REF and FB through 1 kOhm, 20 ps edges, 250 MHz; FB skew 0, +300, -300, +200, -200, +100, -100, 0 ps, three cycles each; time step at most 2 ps |
 | charge per cycle | C2*dVCTRL + C1*dV(C1 node) between points 1.2 ns before successive REF edges, in ngspice; slopes (least squares through the mean at zero skew) and offset by `measure pump --table` |
+| second method | the pump's output current (a 0 V source between the pump and the filter) integrated over one period centred on each REF edge, against the skew at the PFD's pins, by `measure pump` on the wave |
 | DC | operating point, VCTRL at VMID from a source, UP and then DN steered to VCTRL; Icp is their mean |
 | settling | every node at 0 V with VDD, EN, HOLD and PRESET up (`uic`), trim 15; trim 15 -> 7 at 200 ns, 7 -> 15 at 400 ns. Error: the larger of \|Iup-Idn\|/Idn over 2% (drain currents of `Npv`+`Npf` and `Nsn`) and \|dump-VCTRL\| over 5 mV; settled at its last crossing of 1 in each 200 ns window |
 | start from the operating point | every node of `xcp` and `xbias` from the operating point of the same blocks, VCTRL and the C1 node at VMID, then as the settling run (`ic_settle_ns`) |
@@ -128,9 +129,13 @@ errors are \|slope/Icp - 1\|; the offset is the charge per cycle at zero skew; V
 | trim_settle_ns, worse step (limit 128) | 6.7 | 5.0 | 6.9 | 12.7 | 3.5 | 6.6 |
 | ic_settle_ns | 1.9 | 1.7 | 1.3 | 1.6 | 1.7 | 2.0 |
 | VCTRL deviation / peak, mV | 22.8 / 32.8 | 21.7 / 31.3 | 19.7 / 26.6 | 22.9 / 30.6 | 23.5 / 37.5 | 27.0 / 42.8 |
-| run_s | 121 | 124 | 135 | 119 | 125 | 116 |
+| second method: up / dn slope, uA | 38.91 / 39.47 | 37.06 / 37.58 | 31.78 / 32.18 | 36.79 / 37.23 | 44.47 / 45.02 | 51.01 / 51.63 |
+| second method: slope errors up / dn, % | -1.60 / -0.17 | -1.53 / -0.15 | -1.22 / +0.02 | -1.23 / -0.06 | -1.61 / -0.41 | -1.69 / -0.50 |
+| second method: offset, fC | -0.011 | -0.010 | -0.007 | -0.001 | -0.024 | -0.010 |
+| run_s | 122 | 144 | 121 | 127 | 123 | 123 |
 
-Both slopes fall below the DC current, UP by 1.3-1.8% and DN by 0.1-0.6%; the cause of the UP side's larger share
+The two methods agree within 0.15% of Icp in slope and 0.003 fC in offset. Both slopes fall below the DC current,
+UP by 1.3-1.8% and DN by 0.1-0.6%; the cause of the UP side's larger share
 has not been separated (the dump node dips by about Icp*300 ps/200 fF = 60 mV during a long one-sided UP pulse).
 Within a group of equal +300 ps cycles the charge grows by about 0.25% a cycle while VCTRL rises.
 
