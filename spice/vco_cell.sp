@@ -36,11 +36,11 @@ Cb1 OUT S1 {5.2f*cscale}
 Cb2 OUT S2 {10.4f*cscale}
 Cb3 OUT S3 {20.8f*cscale}
 Cb4 OUT S4 {41.6f*cscale}
-Nb0 S0 B0 VSS VSS nmos_lvt l=20n nfin=3 $ 3 fins a unit: ron x wC about 0.2 at 6 GHz
-Nb1 S1 B1 VSS VSS nmos_lvt l=20n nfin=6
-Nb2 S2 B2 VSS VSS nmos_lvt l=20n nfin=12
-Nb3 S3 B3 VSS VSS nmos_lvt l=20n nfin=24
-Nb4 S4 B4 VSS VSS nmos_lvt l=20n nfin=48
+Nb0 S0 B0 VSS VSS nmos_lvt l=20n nfin=9 $ 9 fins a unit: vdd moves ron, and 3 fins pushed -133 MHz/V at tt 125 c
+Nb1 S1 B1 VSS VSS nmos_lvt l=20n nfin=18
+Nb2 S2 B2 VSS VSS nmos_lvt l=20n nfin=36
+Nb3 S3 B3 VSS VSS nmos_lvt l=20n nfin=72
+Nb4 S4 B4 VSS VSS nmos_lvt l=20n nfin=144
 Cw_s0 S0 VSS {cwire}
 Cw_s1 S1 VSS {cwire}
 Cw_s2 S2 VSS {cwire}

@@ -29,10 +29,26 @@ design notes keep the longer account and the figures of each run.
   still short of 1.5 on the upward side, open).
 - Pushing read 1.0 to 1.8 GHz/V once the bench used the bias block instead of a fixed-current stand-in (569 MHz/V
   at ss 125 C with the stand-in). Cause: the bias block's reference is VDD/2 across a resistor, so the tails follow
-  VDD, and the ring's frequency follows its tail current. Open: the tail reference must not follow VDD, or the stage
-  needs more gain so that its delay rests on R and C.
+  VDD, and the ring's frequency follows its tail current (df/f about 0.54 of dI/I: a constant tail gate reads
+  782 MHz/V at ss 125 C, band 0, with the present ring). Fix: a reference that is a diode's VGS over R, and tails
+  held by a replica whose drain follows VDD (see the bias section).
 - The c2c converter's 1 ps edges into no load stopped nearly every oscillator transient at ff -40 C. Fix: the bench
   carries the converter's specified 10 fF load.
+- Four equal varactor slices (sram, rvt, lvt, slvt, l=80n, 32 fins each) gave a slope falling from 2.2 to
+  0.5 GHz/V across the window (tt 25 C, band 12). Cause: the ring's outputs sit about 0.14 V below VDD, 40 mV
+  lower than the varactor bench's gate, so every C-V step lands lower in VCTRL. Fix: slices lean to slvt and
+  stagger its length (l = 80, 40, 20 nm).
+- Pushing stayed at -133 MHz/V at tt 125 C (band 9) once the tails held their current. Cause: an on bank switch
+  has its gate on the band bit at VDD, so its resistance, and the capacitance it presents, follow VDD. Fix: the
+  switches three times wider (-67 and -42 MHz/V at two and four times in the same run; -38 MHz/V with every bit
+  off).
+- Oscillator reads 4 to 8 ns after the start were 0.08% fast at tt 25 C and 0.14% fast at ss 125 C against a
+  300 ns run. Cause: the off bank switches' floating nodes started near -80 mV and charged through the switch
+  for 50 to 80 ns. Fix: start from the balanced operating point, those nodes at their level from one 80 ns
+  calibration run, and a charge kick (within 0.01% of the long run).
+- Without `.ic` on the ring the operating point failed at -40 C with VCTRL at VDD - 0.2 V (every such point at
+  tt -40 C). Fix: `.nodeset` at the balanced levels.
+- Slow bands stopped on "Timestep too small" at a 9.6 ps step (a period/80 at 1.3 GHz). Fix: at most 4 ps.
 
 ## Charge pump
 
@@ -92,6 +108,18 @@ design notes keep the longer account and the figures of each run.
   (0.79 nA at ss).
 - Preset settling at ss is 40.8 ns against the 40 ns plan budget (VCTRL started above the supply after the ramp).
   Open; the 130 ns figure of design-review R1 holds with 0.2 mV.
+- Longer oscillator tails did not reject their drain voltage: 0.32 to 0.42% of current for 10 mV at l = 40 to
+  320 nm (tt 25 C, 0.27 V drain). Cause: the cards' drain-induced barrier lowering hardly falls with length.
+  Fix: a 1/50 replica of a stage whose tail drain follows VDD as the ring's does, held by an amplifier.
+- The replica amplifier first drove VBN_VCO directly: the tail still moved 0.42% for 10 mV (tt). Cause: its PMOS
+  mirror rides VDD while VBN does not, so every millivolt of VDD needed an input offset. Fix: the amplifier drives
+  a PMOS gate that feeds the VBN_VCO diode (-0.02% at tt).
+- The core moved 0.83% for 10 mV at ss 125 C. Cause: with LVT mirrors PG sat low and the core amplifier's output
+  device ran in triode. Fix: SLVT mirrors. The same at the replica amplifier's output (PMOS nfin 4): nfin 8.
+- A 0.2 V replica drop with SLVT amplifier loads (to lift the amplifier's tail) read 0.56% for 10 mV at ss 125 C.
+  Cause: the pair's drains then sat 74 mV above its tail. Reverted to the 0.325 V drop.
+- Open: at ss -40 C the tail moves -0.32% for 10 mV (budget 0.12%). Cause: headroom at 0.665 V and cold: the
+  reference sink's cascode leaves 0.15 V, the replica amplifier's tail 0.12 V.
 
 ## Closed loop
 
