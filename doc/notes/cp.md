@@ -134,6 +134,9 @@ errors are \|slope/Icp - 1\|; the offset is the charge per cycle at zero skew; V
 | second method: offset, fC | -0.011 | -0.010 | -0.007 | -0.001 | -0.024 | -0.010 |
 | run_s | 122 | 144 | 121 | 127 | 123 | 123 |
 
+`signoff sim signoff/pll.toml pump --corner tt` ran tt at -40 C (the same figures as above) and 125 C: slope errors
+1.58 / 0.39%, offset -0.007 fC, settle_ns 47.7, trim_settle_ns 9.2, run_s 126; all four rows met on the schematic.
+
 The two methods agree within 0.15% of Icp in slope and 0.003 fC in offset. Both slopes fall below the DC current,
 UP by 1.3-1.8% and DN by 0.1-0.6%; the cause of the UP side's larger share
 has not been separated (the dump node dips by about Icp*300 ps/200 fF = 60 mV during a long one-sided UP pulse).
@@ -152,7 +155,7 @@ Idn, the dump node 0.3 V above VCTRL because the follower cannot sink the differ
 49 ns of margin (trim 0, ss 125 C); it was not changed. The first loop bench released HOLD at 30 ns, before this
 slew ended.
 
-Model records, tt 25 C, `python3 benches/pump.py --corner tt --model-rows --trims 3,7,15` (110-118 s a trim):
+Model records, tt 25 C, `python3 benches/pump.py --corner tt --model-rows --trims 3,7,15` (115-127 s a trim):
 
 | trim | up slope, uA | dn slope, uA | offset, fC | DC Icp, uA |
 |---|---|---|---|---|
