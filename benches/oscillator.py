@@ -48,12 +48,16 @@ def deck(header_path, netlist_path, points, guesses, fine=False, bank_v=None, pr
              f".include {header_path}",
              f".include {netlist_path}",
              f".include {ROOT / 'spice' / 'vco.sp'}",
-             ".options method=trap",
+             ".options method=trap rshunt=1e12",  # shunt: the op was singular at ss -40 C, VCTRL high
              ".param vc=0.35 vs=0.7 b0=0 b1=0 b2=0 b3=0 b4=0",
              "vdd vdd 0 {vs}",
              "vctrl vctrl 0 {vc}"]
     lines += [f"vb{k} b{k} 0 {{b{k}*vs}}" for k in range(5)]
     lines += ["Xvco vctrl vbn b0 b1 b2 b3 b4 outp outn vdd 0 vco", LOADS]
+    # the balanced operating point: hints for Newton, which fails at -40 C with VCTRL high without them
+    ring = ["outp", "outn"] + [f"xvco.{half}{stage}" for half in "pn" for stage in (1, 2, 3)]
+    lines.append(".nodeset " + " ".join(f"v({node})={{vs-0.14}}" for node in ring) + " "
+                 + " ".join(f"v(xvco.x{stage}.tail)={{vs-0.42}}" for stage in range(1, 5)))
     if bank_v is not None:
         lines.append(".ic " + " ".join(f"v({node})={bank_v[int(node[-1])]:.5f}" for node in BANK_NODES))
     lines.append(".control")

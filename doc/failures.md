@@ -47,7 +47,8 @@ design notes keep the longer account and the figures of each run.
   for 50 to 80 ns. Fix: start from the balanced operating point, those nodes at their level from one 80 ns
   calibration run, and a charge kick (within 0.01% of the long run).
 - Without `.ic` on the ring the operating point failed at -40 C with VCTRL at VDD - 0.2 V (every such point at
-  tt -40 C). Fix: `.nodeset` at the balanced levels.
+  tt -40 C; at ss -40 C and ff -40 C also with the hints below, on a singular matrix at a varactor's internal
+  node). Fix: `.nodeset` at the balanced levels and `rshunt=1e12` (1 TOhm from every node to ground).
 - Slow bands stopped on "Timestep too small" at a 9.6 ps step (a period/80 at 1.3 GHz). Fix: at most 4 ps.
 
 ## Charge pump

@@ -65,23 +65,27 @@ pump held at full trim. Leakage is a DC operating point of two more filter copie
 Schematic, with the files as committed; `python3 tools/spicerun.py BENCH --corner C` at each corner's own
 temperature and supply (tt 25 C 0.70 V, ss 125 C 0.665 V, ff -40 C 0.735 V).
 
-`benches/bias_tb.sp`:
+`benches/bias_tb.sp`, present block, schematic, each corner's supply, `--temp` as given:
 
-| figure | tt | ss | ff |
-|---|---|---|---|
-| up_ns (after the ramp) | 7.4 | 15.9 | 2.6 |
-| en_up_ns | 6.9 | 17.3 | 4.6 |
-| vbn_vco = vbn_div = vbn_c2c (V) | 0.4319 | 0.4316 | 0.4254 |
-| ivbn_ua (diode current) | 19.48 | 15.16 | 24.76 |
-| iref_ua | 10.17 | 8.20 | 12.76 |
-| iref_pin_v | 0.392 | 0.399 | 0.403 |
-| vmid (V) / vmid_err_mv from VDD/2 | 0.3443 / -5.7 | 0.3236 / -8.9 | 0.3620 / -5.5 |
-| vmid_rout_ohm (1 MHz) | 580 | 880 | 382 |
-| power_uw | 148 | 113 | 201 |
-| run_s | 56.8 | 53.9 | 50.4 |
+| figure | tt -40 | tt 125 | ss -40 | ss 125 | ff -40 | ff 125 |
+|---|---|---|---|---|---|---|
+| up_ns (after the ramp) | 9.6 | 9.0 | 13.9 | 17.7 | 5.9 | 4.5 |
+| en_up_ns | 10.3 | 9.6 | 14.0 | 18.8 | 7.6 | 6.9 |
+| itail_ua (50-fin tail, drain VDD - 0.4 V) | 437.7 | 428.0 | 405.1 | 397.4 | 492.2 | 481.4 |
+| itail_pct_10mv | -0.071 | +0.045 | **-0.325** | +0.074 | -0.007 | +0.082 |
+| iref_ua / iref_pct_10mv | 9.86 / -0.080 | 9.93 / -0.132 | 8.90 / -0.202 | 9.09 / -0.142 | 11.29 / -0.040 | 11.28 / -0.054 |
+| vbn_div = vbn_c2c (V) | 0.4298 | 0.4230 | 0.4499 | 0.4458 | 0.4138 | 0.4061 |
+| vbn_vco (V) | 0.4234 | 0.4170 | 0.4482 | 0.4488 | 0.4054 | 0.3966 |
+| vmid_err_mv from VDD/2 | -2.2 | -15.9 | -1.0 | -7.7 | -6.7 | **-27.6** |
+| vmid_rout_ohm (1 MHz) | 523 | 678 | 670 | 840 | 407 | 568 |
+| power_uw | 159 | 174 | 128 | 138 | 204 | 227 |
 
-Scaling: ivbn_ua x rscale / VDD = 27.8 (tt), 26.2 (ss), 28.6 (ff) uA/V; iref_ua x rscale / VDD = 14.5, 14.2,
-14.8. The spread left over is the PMOS copies' source-drain voltage at 0.665 V.
+The tail current holds within -7.5% and +12% of 440 uA over process and temperature (the diode's VGS and the
+cascoded sink's density set it); times 650 ohm x rscale the full swing is 0.26 to 0.33 V. The supply figure
+misses the 0.12% budget at ss -40 C only (-0.325%): there the reference sink's cascode leaves its lower device
+0.15 V and the replica amplifier's tail 0.12 V, and both lose gain. VMID falls 16 to 28 mV below VDD/2 at 125 C:
+the follower's sink boost (`nmos_rvt`, nfin 8) leaks more when hot (not changed in this landing). Power is 128 to
+227 uW against the plan's 150 uW, the VMID follower's 150 uA being most of it.
 
 `benches/preset_tb.sp` (bias, lpf, pfd, cp; HOLD high, TRIM 31):
 
@@ -126,8 +130,11 @@ tt gave 93 ns and 27 pA; RVT 48/48 fins at ss gave 33 ns and 0.99 nA.
 - The follower cannot sink the C1 preset charge at its tail current: VMID is pulled toward C1N for tens of ns
   after PRESET rises (0.63 V at ff, 13 ns in). R1's figures are taken against the VMID node and pass at 130 ns,
   but VMID itself must be back at VDD/2 by the first count window; that is not printed yet.
-- The sink boost offsets VMID 5.5-8.9 mV below VDD/2. A class-AB output would remove both points.
-- Bias currents scale as VDD/R (not 1/R alone), about 20% down at ss and 24% up at ff; consumers must hold
-  their swing over that. Power at ff is 201 uW.
-- The preset bench needs a 5 ps step (3.7 min a corner). Temperature crossings and the mismatch run were not
-  done. The varactor load on VCTRL is a 0.3 pF stand-in.
+- The sink boost offsets VMID 1 to 28 mV below VDD/2 (27.6 mV at ff 125 C). A class-AB output would remove both
+  points.
+- The oscillator tails move -0.325% for 10 mV of VDD at ss -40 C, against the 0.12% budget (above).
+- Power is 128 to 227 uW against the plan's 150 uW.
+- The preset bench was not rerun on the present block (its VDD/2 follower and IREF are unchanged; PG now copies
+  a 5 uA VGS/R current). It needs a 5 ps step (3.7 min a corner). The mismatch run was not done. The varactor
+  load on VCTRL is a 0.3 pF stand-in: the MOS varactors put their gate-to-channel capacitance on VCTRL, 8 x 160
+  fins (about 15 fF an output at VMID, 0.12 pF for the ring, from the varactor bench).

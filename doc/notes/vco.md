@@ -4,8 +4,11 @@
 
 The ring (`spice/vco.sp`) has four `vco_cell` stages with one crossed pair of wires. Each stage is an
 `nmos_lvt` pair (nfin 128) with 650 ohm loads and an `nmos_lvt` l=40n nfin 50 tail on VBN_VCO. Every output
-carries a fixed 39 fF, a MOS-varactor fine tune and a five-bit bank (Cu = 2.6 fF, switches nfin 3*2^k). A bank
-bit at 1 adds capacitance (lower frequency); a higher VCTRL gives a higher frequency.
+carries a fixed 39 fF, a MOS-varactor fine tune and a five-bit bank (Cu = 2.6 fF, switches nfin 9*2^k). A bank
+bit at 1 adds capacitance (lower frequency); a higher VCTRL gives a higher frequency. An on switch has its gate
+on the band bit, at VDD, so its resistance follows VDD; with 3*2^k fins that alone pushed the ring by about
+-95 MHz/V at tt 125 C (band 9: -133 MHz/V, against -67 and -42 MHz/V with two and four times the fins and
+-38 MHz/V with every bit off, one run each, pushing bench below).
 
 The tails come from the bias block (`doc/notes/bias_lpf.md`): a 1/50 replica of a stage at full switch is held
 to a drop of 5 uA x 65 kOhm below VDD, so the tail current does not follow VDD and its own drain sensitivity
@@ -60,7 +63,8 @@ and VDD - 0.25 V) the nodes began near -0.08 V and rose for 50 to 80 ns (to +0.0
 ss 125 C), and the frequency fell with them: a read 4 to 8 ns in was 0.08% fast at tt and 0.14% fast at
 ss 125 C. The deck now starts from the balanced operating point (no `.ic` on the ring; the outputs then sit at
 the oscillation's mean), puts every bank node at its settled level from one 80 ns calibration run of band 0
-(all switches off, `bank_levels`), and kicks the ring with 40 fC of differential charge. The frequency is the
+(all switches off, `bank_levels`), and kicks the ring with 40 fC of differential charge. `.nodeset` hints at
+the balanced levels and `rshunt=1e12` let the operating point converge at -40 C with VCTRL high. The frequency is the
 mean of 8 periods after 1.5 ns, with a step of a period/80 (at most 4 ps).
 
 Check against one long run (300 ns, 20-period windows, plain start, same step; schematic):
