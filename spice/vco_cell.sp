@@ -31,11 +31,11 @@ Nv5 VCTRL OUT VCTRL VCTRL nmos_slvt l=20n nfin=64 $ softest: reach above vmid
 .ends
 
 .subckt vco_cell_bank OUT B0 B1 B2 B3 B4 VSS
-Cb0 OUT S0 {2.6f*cscale} $ one band step, about 3% at 3.5 GHz
-Cb1 OUT S1 {5.2f*cscale}
-Cb2 OUT S2 {10.4f*cscale}
-Cb3 OUT S3 {20.8f*cscale}
-Cb4 OUT S4 {41.6f*cscale}
+Cb0 OUT S0 {2.1f*cscale} $ one band step, about 2.5% at 3.5 GHz: reach and flat kvco within a step at ss 125 c
+Cb1 OUT S1 {4.2f*cscale}
+Cb2 OUT S2 {8.4f*cscale}
+Cb3 OUT S3 {16.8f*cscale}
+Cb4 OUT S4 {33.6f*cscale}
 Nb0 S0 B0 VSS VSS nmos_lvt l=20n nfin=9 $ 9 fins a unit: vdd moves ron, and 3 fins pushed -133 MHz/V at tt 125 c
 Nb1 S1 B1 VSS VSS nmos_lvt l=20n nfin=18
 Nb2 S2 B2 VSS VSS nmos_lvt l=20n nfin=36

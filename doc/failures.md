@@ -42,6 +42,9 @@ design notes keep the longer account and the figures of each run.
   has its gate on the band bit at VDD, so its resistance, and the capacitance it presents, follow VDD. Fix: the
   switches three times wider (-67 and -42 MHz/V at two and four times in the same run; -38 MHz/V with every bit
   off).
+- With Cu = 2.6 fF the oscillator read reach 1.31 band steps and Kvco spread 21.0% at ss 125 C (bands 3 and 0;
+  plan: 1.5 and 20%). Cause: 4% band steps at the top of the range, where the slope falls above VMID. Fix: Cu =
+  2.1 fF.
 - Oscillator reads 4 to 8 ns after the start were 0.08% fast at tt 25 C and 0.14% fast at ss 125 C against a
   300 ns run. Cause: the off bank switches' floating nodes started near -80 mV and charged through the switch
   for 50 to 80 ns. Fix: start from the balanced operating point, those nodes at their level from one 80 ns

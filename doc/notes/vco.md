@@ -4,7 +4,7 @@
 
 The ring (`spice/vco.sp`) has four `vco_cell` stages with one crossed pair of wires. Each stage is an
 `nmos_lvt` pair (nfin 128) with 650 ohm loads and an `nmos_lvt` l=40n nfin 50 tail on VBN_VCO. Every output
-carries a fixed 39 fF, a MOS-varactor fine tune and a five-bit bank (Cu = 2.6 fF, switches nfin 9*2^k). A bank
+carries a fixed 39 fF, a MOS-varactor fine tune and a five-bit bank (Cu = 2.1 fF, switches nfin 9*2^k). A bank
 bit at 1 adds capacitance (lower frequency); a higher VCTRL gives a higher frequency. An on switch has its gate
 on the band bit, at VDD, so its resistance follows VDD; with 3*2^k fins that alone pushed the ring by about
 -95 MHz/V at tt 125 C (band 9: -133 MHz/V, against -67 and -42 MHz/V with two and four times the fins and
