@@ -162,14 +162,14 @@ class Oscillator:
 
     Each band is one transient, started as the module starts its points (the off bank switches' floating nodes at
     their settled levels, a differential kick), that holds one VCTRL step after another: the first is read after
-    the module's settling time, every later one after STEP_SETTLE_S, three periods each. A separate settled run
+    the module's settling time, every later one after STEP_SETTLE_S, two periods each. A separate settled run
     for every point takes about four times as long; the two read the same frequency within 0.03% (tt 25 C,
     band 12, 0.20, 0.35 and 0.50 V), while a hold of 0.4 ns reads 0.1% low.
     """
 
     STEP_SETTLE_S = 0.8e-9
-    WINDOW_PERIODS = 4.2
-    READ_PERIODS = 3
+    WINDOW_PERIODS = 3.2
+    READ_PERIODS = 2
     RAMP_S = 50e-12
 
     def __init__(self, corner):
@@ -206,10 +206,15 @@ class Oscillator:
                             [f"t{k}={k}" for k in range(1, width)])
         bank = " ".join(f"v({node})={self.bank()[int(node[-1])]:.5f}" for node in self.module.BANK_NODES)
         lines = ["oscillator staircases", f".include {self.corner.header}", f".include {self.corner.netlist}",
-                 f".include {ROOT / 'spice' / 'vco.sp'}", ".options method=trap", f".param vs={vdd:g} {defaults}",
+                 f".include {ROOT / 'spice' / 'vco.sp'}", ".options method=trap rshunt=1e12",
+                 f".param vs={vdd:g} {defaults}",
                  "vdd vdd 0 {vs}", "vctrl vctrl 0 pwl(" + " ".join(points) + ")"]
         lines += [f"vb{k} b{k} 0 {{b{k}*vs}}" for k in range(5)]
-        lines += ["Xvco vctrl vbn b0 b1 b2 b3 b4 outp outn vdd 0 vco", self.module.LOADS, f".ic {bank}", ".control"]
+        # the module's operating-point hints, without which the cold corners' op fails
+        ring = ["outp", "outn"] + [f"xvco.{half}{stage}" for half in "pn" for stage in (1, 2, 3)]
+        hints = [f"v({node})={{vs-0.14}}" for node in ring] + [f"v(xvco.x{k}.tail)={{vs-0.42}}" for k in range(1, 5)]
+        lines += ["Xvco vctrl vbn b0 b1 b2 b3 b4 outp outn vdd 0 vco", self.module.LOADS, ".nodeset " + " ".join(hints),
+                  f".ic {bank}", ".control"]
         for g, (band, volts, guess) in enumerate(groups):
             ends = self.times(len(volts), guess)
             padded = list(volts) + [volts[-1]] * (width - len(volts))
