@@ -573,16 +573,25 @@ def model_step(corner, params, band, trim, vctrl, phase_error, cycles, out, unse
 def loop_stage(corner, figures, state):
     measure = tool("measure")
     band = int(figures[f"band_n{STEP_RATIO}"])
-    trim = int(figures[f"trim_n{STEP_RATIO}"])
-    vpre = figures[f"vctrl_n{STEP_RATIO}"]
 
-    # the step's band again at the loop deck's time step, with a point at the preset: a 3.5 ps step reads
-    # the ring 0.05% slow, and the model's frequency at the start sets most of its disagreement
+    # the start band again at the loop deck's time step (a 3.5 ps step reads the ring about 0.05% slow), and the
+    # model's cold start again on it, so that the preset is the lock voltage of the ring the transistors run
     oscillator = state["oscillator"]
-    volts = sorted(set(window_grid(corner.vdd)) | {round(vpre, 4)})
-    oscillator.measure([(band, volts, 0.75 * state["at_mid"][band])], f"band {band} at the loop's time step", TMAX)
     params = corner.folder / "loop.params"
-    params.write_text(parameter_text(corner, oscillator, state["kvdd"], state["timing"], state["pump"]))
+    refined = set()
+    while band not in refined:
+        volts = window_grid(corner.vdd)
+        oscillator.measure([(band, volts, 0.75 * state["at_mid"][band])], f"band {band} at the loop's time step",
+                           TMAX)
+        refined.add(band)
+        params.write_text(parameter_text(corner, oscillator, state["kvdd"], state["timing"], state["pump"]))
+        text = call([tool("pllmodel"), "figures", "--params", params, "--netlist", corner.netlist],
+                    "pllmodel figures on the refined band")
+        start = figures_of(text, "pllmodel figures", [f"band_n{STEP_RATIO}", f"trim_n{STEP_RATIO}",
+                                                      f"vctrl_n{STEP_RATIO}"])
+        band = int(start[f"band_n{STEP_RATIO}"])
+    trim = int(start[f"trim_n{STEP_RATIO}"])
+    vpre = start[f"vctrl_n{STEP_RATIO}"]
 
     settle = model_step(corner, params, band, trim, vpre, PHASE_STEP, MODEL_CYCLES,
                         corner.folder / "model_step_nominal.txt")
