@@ -154,6 +154,12 @@ design notes keep the longer account and the figures of each run.
   the settled runs within 0.03%. A 0.4 ns hold read 0.1% low, and a 4.5 ps time step 0.05% slow, so both were
   kept out. The bench still takes 10 to 12 minutes at a corner, most of it in the grid of the bands that hold a
   target (open).
+- The first run of the loop bench from the model's lock (tt 25 C) settled slower than the model: the transistors'
+  phase error trailed the model's by up to 14.5 ps of an 89.7 ps start (`agree_pct` 16.2), and it stayed outside
+  20 ps two cycles longer. Likely cause: the ring's off bank nodes started at 0 V in the loop deck and in the
+  oscillator runs and charge for tens of nanoseconds, which slows the ring by about 0.1% (oscillator notes). Fix:
+  both start those nodes at the level of the oscillator module's calibration run; the next run read `agree_pct`
+  9.2 (other work-tree changes between the two runs were not separated).
 
 ## Loop model
 
