@@ -125,12 +125,14 @@ def figures_of(text, what, required=(), rows=()):
     return (figures, kept) if rows else figures
 
 
-def call(command, what, environment=None, allowed=(0,)):
+def call(command, what, environment=None, allowed=(0,), long=False):
+    """A tool's stdout; its stderr goes straight to ours, so that a long run's progress shows as it comes."""
     begun = time.time()
-    done = subprocess.run([str(part) for part in command], capture_output=True, text=True, env=environment,
+    if long:
+        note(f"{what}: started")
+    sys.stderr.flush()
+    done = subprocess.run([str(part) for part in command], stdout=subprocess.PIPE, text=True, env=environment,
                           cwd=ROOT)
-    if done.stderr.strip():
-        sys.stderr.write(done.stderr if done.stderr.endswith("\n") else done.stderr + "\n")
     if done.returncode not in allowed:
         raise BenchError(f"{what} failed (exit {done.returncode})")
     note(f"{what}: {time.time() - begun:.0f} s")
@@ -371,7 +373,7 @@ def needs(corner, params):
 def pump_rows(corner, trims):
     folder = corner.folder / "pump"
     text = call([sys.executable, HERE / "pump.py", "--model-rows", "--trims", ",".join(map(str, trims))],
-                f"pump bench at trims {','.join(map(str, trims))}", corner.environment(folder))
+                f"pump bench at trims {','.join(map(str, trims))}", corner.environment(folder), long=True)
     _, rows = figures_of(text, "pump bench", rows=("pump", "pump_dc"))
     found = {tuple(row.split()[:2]) for row in rows}
     for trim in trims:
