@@ -38,11 +38,12 @@ BANK_NODES = [f"xvco.x{stage}.xb{side}.s{bit}" for stage in range(1, 5) for side
 CALIBRATE_S = 80e-9  # band 0 (every bank switch off) run this long to find where the floating bank nodes settle
 
 
-def deck(header_path, netlist_path, points, guesses, fine=False, bank_v=None, probe=False):
+def deck(header_path, netlist_path, points, guesses, fine=False, bank_v=None, probe=False, hold=False):
     """One ngspice run; each point reports `pointK = f_hz` from MEASURE_PERIODS periods after SETTLE_S.
 
     bank_v: the settled level of the off bank switches' floating nodes (volts, bit k at index k), set as their
-    initial condition; probe: the run instead reports those levels averaged over its last quarter.
+    initial condition; probe: the run instead reports those levels averaged over its last quarter; hold: the ring's
+    nodes held at the balanced level for the operating point; fine: a step of 2 ps or less.
     """
     lines = ["oscillator points",
              f".include {header_path}",
@@ -54,9 +55,10 @@ def deck(header_path, netlist_path, points, guesses, fine=False, bank_v=None, pr
              "vctrl vctrl 0 {vc}"]
     lines += [f"vb{k} b{k} 0 {{b{k}*vs}}" for k in range(5)]
     lines += ["Xvco vctrl vbn b0 b1 b2 b3 b4 outp outn vdd 0 vco", LOADS]
-    # the balanced operating point: hints for Newton, which fails at -40 C with VCTRL high without them
+    # the balanced operating point: hints for Newton, which fails at -40 C with VCTRL high without them;
+    # the rerun of a failed point holds the ring there instead
     ring = ["outp", "outn"] + [f"xvco.{half}{stage}" for half in "pn" for stage in (1, 2, 3)]
-    lines.append(".nodeset " + " ".join(f"v({node})={{vs-0.14}}" for node in ring) + " "
+    lines.append((".ic " if hold else ".nodeset ") + " ".join(f"v({node})={{vs-0.14}}" for node in ring) + " "
                  + " ".join(f"v(xvco.x{stage}.tail)={{vs-0.42}}" for stage in range(1, 5)))
     if bank_v is not None:
         lines.append(".ic " + " ".join(f"v({node})={bank_v[int(node[-1])]:.5f}" for node in BANK_NODES))
@@ -93,15 +95,16 @@ def measure_points(folder, header_path, netlist_path, points, guesses=None, name
     guesses: optional frequencies in Hz at or below the real ones (they size the time step and the stop time;
     default 2 GHz). bank_v: the floating bank nodes' settled levels from bank_levels(); when None, one
     calibration run at the first point's supply finds them (about a minute). The frequency is the mean of
-    MEASURE_PERIODS periods of v(outp)-v(outn) after SETTLE_S. A point whose transient stops on a too-small step
-    is run again with a step of 2 ps or less. Raises spicerun.RunError when a point does not oscillate or the
-    run fails.
+    MEASURE_PERIODS periods of v(outp)-v(outn) after SETTLE_S. A point whose transient stops (too small a step, or
+    no operating point) is run again with the ring held at its balanced level for the operating point, and if it
+    stops again, also with a step of 2 ps or less (which reads up to about 0.1% apart from the planned step).
+    Raises spicerun.RunError when a point does not oscillate or the last rerun fails.
     """
     points = [(int(band), float(vctrl), float(vdd)) for band, vctrl, vdd in points]
     guesses = [2e9] * len(points) if guesses is None else [float(g) for g in guesses]
     if points and bank_v is None:
         bank_v = bank_levels(folder, header_path, netlist_path, points[0][2], name=f"{name}_bank")
-    return _run(Path(folder), header_path, netlist_path, points, guesses, False, name, bank_v)
+    return _run(Path(folder), header_path, netlist_path, points, guesses, 0, name, bank_v)
 
 
 def bank_levels(folder, header_path, netlist_path, vdd, name="bank", figures=None):
@@ -122,23 +125,25 @@ def bank_levels(folder, header_path, netlist_path, vdd, name="bank", figures=Non
     return levels
 
 
-def _run(folder, header_path, netlist_path, points, guesses, fine, name, bank_v):
+def _run(folder, header_path, netlist_path, points, guesses, level, name, bank_v):
+    """level 0: as planned; 1: the ring held for the operating point; 2: that and a step of 2 ps or less."""
     if not points:
         return []
-    run_name = f"{name}_fine" if fine else name
-    text = deck(header_path, netlist_path, points, guesses, fine, bank_v)
+    run_name = f"{name}_retry{level}" if level else name
+    text = deck(header_path, netlist_path, points, guesses, level == 2, bank_v, hold=level > 0)
     try:
         log = spicerun.run(text, folder, run_name)
-    except spicerun.RunError as error:
+    except spicerun.RunError:
         log = (folder / f"{run_name}.log").read_text()
-        if fine or "Timestep too small" not in str(error) or not re.search(r"^bench_end\s*$", log, re.M):
+        # a point that stopped (too small a step, or no operating point) is run again below
+        if level == 2 or not re.search(r"^bench_end\s*$", log, re.M):
             raise
     values = spicerun.figures(log)
     result = [values.get(f"point{index}") for index in range(len(points))]
     failed = [index for index, value in enumerate(result) if value is None or not 1e8 < value < 5e10]
-    if failed and not fine:
+    if failed and level < 2:
         again = _run(folder, header_path, netlist_path, [points[k] for k in failed], [guesses[k] for k in failed],
-                     True, name, bank_v)
+                     level + 1, name, bank_v)
         for index, value in zip(failed, again):
             result[index] = value
         failed = []
