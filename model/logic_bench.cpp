@@ -123,14 +123,28 @@ private:
     double vmid() const { return design_.params.vdd / 2; }
     double target(int ratio) const { return target_of(design_.params, ratio); }
 
-    // the band that the search must find: the slowest whose frequency at VMID is at or above the target
-    int expected_band(double target) const
+    // the slowest band whose frequency at VMID reaches a share of the target
+    int slowest_reaching(double level) const
     {
         int best = -1;
         for (int band : osc_.bands())
-            if (osc_.frequency(band, vmid()) >= target)
+            if (osc_.frequency(band, vmid()) >= level)
                 best = std::max(best, band);
         return best;
+    }
+
+    // the search's window closes 32.5 REF periods after the release and counts W rises from the first CK edge
+    // (0 < phi <= T_CK) and the divider delay, so its threshold lies between these two shares of the target
+    std::pair<int, int> expected_bands(double target) const
+    {
+        const double tref = 1 / design_.params.fref;
+        const double tck = 2 / target;
+        const double window = 32.5 * tref;
+        const double count = 32 * tref;
+        const double delay = design_.params.div_delay;
+        double lowest = count / (window + tck - delay);
+        double highest = count / (window - delay);
+        return {slowest_reaching(highest * target), slowest_reaching(lowest * target)};
     }
 
     Outcome cold_start(int ratio)
@@ -143,16 +157,16 @@ private:
         Loop& loop = *session.loop;
         loop.run_until(session.start + options.run);
         ColdStart result = evaluate(session);
-        int band = expected_band(target(ratio));
+        auto [band, band_low] = expected_bands(target(ratio));
         int trim = table_trim(design_, ratio, result.band);
         double vdd = design_.params.vdd;
         double margin = std::min(result.vctrl - window_margin, vdd - window_margin - result.vctrl);
-        out.detail << " band " << result.band << " (table " << band << "), trim " << result.trim << " (table " << trim
+        out.detail << " band " << result.band << " (search threshold " << band << " or " << band_low << "), trim " << result.trim << " (table " << trim
                    << "), lock " << fixed(result.lock_us()) << " us, VCTRL " << fixed(result.vctrl, 4)
                    << " V, window margin " << fixed(margin * 1e3, 1) << " mV";
         out.expect(result.locked, "locked: " + result.failure);
         out.expect(result.lock_us() <= 3.0, "lock within 3 us");
-        out.expect(result.band == band, "band is the slowest at or above the target");
+        out.expect(result.band == band || result.band == band_low, "band is the slowest at or above the search threshold");
         out.expect(result.trim == trim, "trim is the table's");
         out.expect(margin >= 30e-3, "VCTRL inside the window by 30 mV");
         out.expect(!result.cal_fail && !loop.codes().lol, "no CAL_FAIL or LOL");
@@ -389,7 +403,7 @@ private:
     Outcome exact_count()
     {
         Outcome out;
-        const int band = expected_band(target(14));
+        const int band = slowest_reaching(target(14));
         Stimulus stimulus;
         stimulus.fref = osc_.frequency(band, vmid()) / 14;
         int taken = 0;
@@ -467,7 +481,7 @@ private:
     Outcome manual_codes()
     {
         Outcome out;
-        int band = expected_band(target(14));
+        int band = slowest_reaching(target(14));
         int trim = measured_trim(table_trim(design_, 14, band));
         ColdStartOptions options;
         options.writes = {{true, Registers::manual_band, band, nullptr},
