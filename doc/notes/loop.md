@@ -1,0 +1,148 @@
+# Model and loop benches
+
+`benches/loop.py` serves two command benches of `signoff/pll.toml`. Bench `model` measures every block at the
+corner and temperature, writes the loop model's parameter file and prints the model's figures. Bench `loop` does
+the same, then runs the corner's whole transistor deck (`benches/loop_tran.sp`, every analog block as transistors)
+from the model's lock with a phase error, and compares the model's step with it. Under signoff the blocks come
+from `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`; outside it the script builds both from the corner list and
+`spice/`. Figures go to stdout as `name = number`, progress to stderr. A missing tool, a failed run, an unparsed
+line or a missing figure stops the bench with a non-zero exit.
+
+| command | what it runs |
+|---|---|
+| `make` | model stage at tt 25 C: block measurements, parameter file, the model's cold start and figures |
+| `make model CORNER=ss TEMP=-40` | model stage at one point |
+| `make loop` | loop stage at tt 25 C |
+
+## Model stage
+
+| step | deck or tool | gives |
+|---|---|---|
+| oscillator, bank | `bank_levels` of `benches/oscillator.py` (one 80 ns run of band 0) | the settled level of the off bank switches' floating nodes, the start of every oscillator run and of the loop |
+| oscillator, every band at VMID | one transient a band, started as the oscillator module starts its points | `osc` rows at VDD/2 |
+| oscillator grid | window ends (0.20 V, VDD - 0.20 V) of the search bands and of every band near a target, then a staircase over 0.15 V, 0.20 V ... VDD - 0.20 V in about 50 mV steps and VDD - 0.15 V in every band that holds 3.0, 3.5 or 4.0 GHz inside 0.20 V ... VDD - 0.20 V | `osc` rows |
+| pushing | two settled points of `benches/oscillator.py` in the 3.5 GHz search band, VDD and VCTRL both moved by 50 mV | `kvdd_hz_per_v` |
+| detector | `benches/pfd_timing.sp`: PFD driving the pump's switches, REF and FB together through 1 kOhm with 20 ps edges | `pfd_reset_s` (UP and DN both high), `perr_delay_s` (REF pin to the clock of the error sample) |
+| dividers | `benches/div_delay.sp`: ring at VMID in the 3.5 GHz band, ÷2, converter, TSPC ÷7 and the PFD as FB's load | `div_delay_s`, from the last rising zero crossing of the ring before FB's first edge after RSTB rises |
+| trims | `pllmodel needs` on the file without pump rows | the trims the logic's table picks at this corner |
+| pump | `benches/pump.py --model-rows --trims ...` (PFD and pump transfer in pulses after settling) | `pump` and `pump_dc` rows |
+| model | `pllmodel figures` | bandwidth, margin, lock time, supply jitter, the cold start's codes for each ratio |
+
+Each band is one transient that holds one VCTRL step after another. It starts as the oscillator module starts its
+points (balanced operating point, off bank nodes at their settled level, a differential kick); the first step is
+read after the module's 1.5 ns of settling, every later one after 0.8 ns, two periods each. Separate settled
+points of the module take about four times as long. Against them (tt 25 C, band 12 at 0.20, 0.35 and 0.50 V,
+band 20 at VMID, same bank levels) the staircase reads 0.019% to 0.033% high, about 1% of a band step; a hold of
+0.4 ns read 0.1% low, and a time step of 4.5 ps instead of 3.5 ps 0.05% low. The step is a period/80 of the
+guess, at most 3.5 ps; a band whose transient stops on a too-small step runs again at half the step.
+
+The bands that hold a target are found from the three search bands' range: every band whose VMID frequency lies
+within 1.1 times that range of a target gets its window ends measured, and so does every unmeasured neighbour
+(in frequency) of a band that holds. Only the bands that hold get the grid.
+
+Besides the model's figures the stage prints the measured parameters worth a record: `kvco_ghz_v` (slope across
+VMID in the 3.5 GHz search band), `kvdd_mhz_v`, `pfd_reset_ps`, `perr_delay_ps`, `div_delay_ps`, and for each
+measured trim the pulse slopes `icp_up_ua_tT` and `icp_dn_ua_tT`, the offset `q_offset_fc_tT` and the DC current
+`icp_dc_ua_tT`, then `model_stage_s` and `run_s`.
+
+## Loop stage
+
+The loop starts from the codes of the model's cold start for N = 14 (`band_n14`, `trim_n14`, `vctrl_n14`):
+
+1. The start band is measured again on the grid with the loop deck's 2 ps step, its rows replace the model
+   stage's in `loop.params`, and `pllmodel figures` runs again on that file; its N = 14 band, trim and VCTRL are
+   the start (a band that changes is measured too). A 3.5 ps step reads the ring about 0.05% slow. At ss 125 C
+   the first table's preset, on the band measured at 2 ps, settled in 39 cycles in the model instead of 12.
+2. `pllmodel step` from the preset with 100 ps of phase error gives the model's settling; the transistor run
+   lasts that many cycles plus the 20 measured cycles plus 3.
+3. An operating point of bias, PFD, pump and filter with HOLD on, VCTRL forced to the preset and the trim set
+   (`benches/loop_start.sp`) gives initial conditions for every node of those blocks. The pump's replica loop
+   therefore starts settled (design-review finding V1); the ring and the dividers start from a kick, and VCTRL
+   and the C1 node from the preset, and the off bank nodes from their settled level.
+4. A pre-run with HOLD on finds FB's first edge after 30 ns. REF is placed 100 ps ahead of it (FB lags), and
+   HOLD is released on REF's falling edge before that first compared edge, as the sequencer does.
+5. `measure loop` reads `lock_pe_ps`, `count_err`, `sign_err`, `spur_dbc`, `power_mw`, `settle_cycles` and
+   `vctrl_lock_v` from the run. `measure phase` writes the phase error (FB minus REF) at every compared REF
+   edge; `pllmodel step` runs again from the transistors' own first phase error, and `measure agree` gives
+   `agree_pct`, the largest difference over all compared edges as a share of that first error.
+
+## Results
+
+Model bench, one run a point (`python3 benches/loop.py model --corner C`), schematic blocks as in the work tree
+when the run began; the figures are the model's, its parameters from that run's block simulations. The
+oscillator changed between the runs (tt began after commit e5cb197, ss after e021864, ff after 4979d09), so the
+columns are not one design.
+
+| figure (specification's limit) | tt 25 C | ss 125 C | ff -40 C |
+|---|---|---|---|
+| bw_min_mhz (>= 6) | 2.51 | 2.87 | 2.45 |
+| bw_max_mhz (<= 12) | 9.22 | 8.11 | 11.53 |
+| pm_min_deg (>= 55) | 48.7 | 56.5 | 41.1 |
+| lock_us (<= 3) | 1.807 | 1.891 | 1.819 |
+| sij_pp_ps (<= 15) | 1.25 | 10.72 | 2.34 |
+| band / trim / VCTRL (V), N = 12 | 15 / 7 / 0.314 | 8 / 7 / 0.332 | 31 / 7 / 0.309 |
+| band / trim / VCTRL (V), N = 14 | 10 / 7 / 0.347 | 3 / 7 / 0.279 | 23 / 7 / 0.344 |
+| band / trim / VCTRL (V), N = 16 | 5 / 7 / 0.311 | 0 / 7 / 0.311 | 16 / 7 / 0.350 |
+| settle_cycles, N = 12 / 14 / 16 | 11 / 10 / 9 | 13 / 12 / 10 | 10 / 8 / 7 |
+| bands that hold a target | 13 | 7 | 20 |
+| kvco_ghz_v (3.5 GHz search band, across VMID) | 2.17 | 1.86 | 2.94 |
+| kvdd_mhz_v | 21 | 182 | 39 |
+| pfd_reset_ps | 65.1 | 88.9 | 49.4 |
+| perr_delay_ps | 199.8 | 322.0 | 123.1 |
+| div_delay_ps | 198.9 | 211.4 | 185.5 |
+| trim 7: UP / DN slope (uA), offset (fC), DC (uA) | 20.10 / 20.36, -0.022, 20.51 | 19.46 / 19.67, -0.005, 19.76 | 22.92 / 23.14, -0.044, 23.40 |
+| run_s | 545 | 415 | 737 |
+
+The logic's trim table gave trim 7 for every (ratio, band) pair at all three points, so the pump was measured at
+that trim alone, and the bandwidth and margin rows follow Kvco over the bands (0.6 to 3.8 GHz/V at the lock
+points) with a fixed pump current. The least bandwidth and margin come from bands whose lock point sits near the
+top of the window, where the varactor's slope falls.
+
+Loop bench (`python3 benches/loop.py loop --corner C`), every analog block as transistors in the loop run, the
+model from that run's own block simulations. Run A began after commit 653a7af and took its preset from the model
+stage's cold start; runs B and C began after commit 73082b2 (the oscillator with the smaller bank unit) and took
+it from the cold start on the band measured at 2 ps.
+
+| figure (specification's limit) | A: tt 25 C | B: tt 25 C | C: ss 125 C |
+|---|---|---|---|
+| lock_pe_ps (<= 20) | 10.17 | 25.30 | 38.45 |
+| count_err (0) | 0 | 0 | 0 |
+| sign_err (0) | 0 | 1 | 0 |
+| spur_dbc (<= -35) | -71.5 | -72.5 | -75.0 |
+| power_mw (<= 12, tt) | 1.778 | 1.779 | 1.516 |
+| agree_pct (<= 20) | 9.17 | 23.25 | 54.64 |
+| settle_cycles, transistors / model | 11 / 10 | 15 / 10 | 18 / 12 |
+| start: band, trim, VCTRL (V) | 11, 7, 0.3301 | 12, 7, 0.3295 | 4, 7, 0.2996 |
+| VCTRL in lock, transistors (V) | 0.3306 | 0.3309 | 0.3015 |
+| first phase error (ps), REF cycles run | 89.7, 33 | 89.7, 33 | 89.8, 35 |
+| loop_run_s / run_s | 591 / 1427 | 564 / 1440 | 579 / 1274 |
+
+In runs B and C the transistor loop locks 1.4 mV (tt) and 1.9 mV (ss) of VCTRL above the model's preset, so the
+ring in the loop runs about 0.1% slower than the oscillator table says at that voltage. The phase error therefore
+first grows (ss: from 89.8 to 97.2 ps over three cycles) and then settles on a slow tail, while the model settles
+in 10 to 12 cycles and undershoots to about -13 ps. The run length, sized from the model's settling, then leaves
+the tail inside the last 20 cycles, and `lock_pe_ps`, `agree_pct` and (at tt) one wrong-sign cycle fail. In run A the
+same gap was 0.5 mV and the loop met every row. Where the 0.1% comes from (the bank nodes' levels, which the
+oscillator module calibrates at band 0 only, or a difference between the oscillator deck and the loop deck) was
+not traced.
+
+## Run time
+
+The oscillator dominates the model bench. Run times in seconds, one core, beside one other run:
+
+| part | tt 25 C | ss 125 C | ff -40 C |
+|---|---|---|---|
+| bank node levels (80 ns) | 63 | 47 | 62 |
+| every band at VMID | 102 | 84 | 112 |
+| window ends | 82 | 45 | 101 |
+| grid in the bands that hold a target | 151 | 76 | 302 |
+| pushing | 9 | 7 | 10 |
+| detector, operating point, dividers | 38 | 41 | 41 |
+| pump at one trim | 99 | 113 | 108 |
+| model | 1 | 1 | 1 |
+| whole bench | 545 | 415 | 737 |
+
+At ff -40 C twenty bands hold a target, and the bench takes 12.3 minutes against a budget of 10; with the later
+oscillator (smaller bank unit) 18 bands hold a target at tt, and the model stage of run B took 730 s. Each trim
+that the trim table adds costs another 100 to 115 s of pump transfer run. The loop bench spends about 125 s in its
+pre-run and 565 to 590 s in the loop run; runs A to C took 21 to 24 minutes against a budget of 25.
