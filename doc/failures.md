@@ -42,6 +42,10 @@ design notes keep the longer account and the figures of each run.
   has its gate on the band bit at VDD, so its resistance, and the capacitance it presents, follow VDD. Fix: the
   switches three times wider (-67 and -42 MHz/V at two and four times in the same run; -38 MHz/V with every bit
   off).
+- Open: at ss -40 C the oscillator reads pushing +238 MHz/V, Kvco spread 31.5% and reach 1.00 band steps (the
+  other five points: at most 74 MHz/V, 20.5%, at least 1.47). Cause, in part: the varactor steps sit lowest in
+  VCTRL there, so the slope peaks below VMID and falls fast above it; and the bias block's tail moves -0.325% for
+  10 mV there. Not fixed in this landing.
 - With Cu = 2.6 fF the oscillator read reach 1.31 band steps and Kvco spread 21.0% at ss 125 C (bands 3 and 0;
   plan: 1.5 and 20%). Cause: 4% band steps at the top of the range, where the slope falls above VMID. Fix: Cu =
   2.1 fF.

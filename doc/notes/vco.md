@@ -71,8 +71,11 @@ Check against one long run (300 ns, 20-period windows, plain start, same step; s
 
 | point | settled read | long run, 280-300 ns | difference | read time |
 |---|---|---|---|---|
-| tt 25 C, band 12, VMID | 3.43700 GHz | 3.43696 GHz | +0.001% | 4.8 s |
-| ss 125 C, band 4, VMID | 3.59334 GHz | 3.59370 GHz | -0.010% | 3.5 s |
+| tt 25 C, band 12, VMID, committed design | 3.54237 GHz | 3.54227 GHz | +0.003% | 3.8 s |
+| tt 25 C, band 12, VMID, Cu 2.6 fF, 3-fin switches | 3.43700 GHz | 3.43696 GHz | +0.001% | 4.8 s |
+| ss 125 C, band 4, VMID, Cu 2.6 fF, 3-fin switches | 3.59334 GHz | 3.59370 GHz | -0.010% | 3.5 s |
+
+The calibration run takes about a minute (58.7 s at tt 25 C).
 
 The frequency depends on the time step: at tt 25 C band 12, a period/50 step read 0.15% lower than a period/80
 step. Points compared with each other (a Kvco curve, the pushing pair) share their step.
@@ -97,69 +100,38 @@ calibration run.
 
 ## Figures
 
-Bench `benches/vco.py` as above, schematic as committed, one run a point (`python3 benches/vco.py --corner X
---temp T`, two runs at a time beside other jobs on the machine):
+Bench `benches/vco.py`, schematic, the committed design, one run a point (`python3 benches/vco.py --corner X
+--temp T`, three at a time beside other jobs on the machine); `pushing` is the signed `kvdd_mhz_v`, power the
+whole deck (ring, bias block, divider, converter):
 
-| corner | temp | fmin GHz | fmax GHz | overlap % | Kvco GHz/V | spread % | reach steps | Kvdd MHz/V | drift margin mV | band (3.5) | run_s |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 25 | 2.070 | 5.929 | 79.8 | 2.40 | 13.2 | 2.08 | 1464 | 105.6 | 12 | 453 |
-| tt | -40 | 2.125 | 6.075 | 79.1 | 2.45 | 2.5 | 2.32 | 1285 | 100.4 | 13 | 479 |
-| tt | 125 | 2.014 | 5.751 | 79.7 | 2.31 | 8.7 | 2.09 | 1557 | 94.1 | 10 | 448 |
-| ss | -40 | 1.692 | 4.802 | 72.5 | 2.89 | 24.3 | 1.10 | 1761 | 87.5 | 6 | 482 |
-| ss | 125 | 1.581 | 4.545 | 75.4 | 2.60 | 21.8 | 1.49 | 1785 | 87.8 | 4 | 361 |
-| ff | -40 | 2.770 | 7.837 | 82.5 | 2.14 | 19.9 | 3.08 | 995 | 99.8 | 22 | 434 |
-| ff | 125 | 2.649 | 7.408 | 81.5 | 1.83 | 11.4 | 2.16 | 1397 | 96.5 | 19 | 401 |
+| corner | temp | fmin GHz | fmax GHz | overlap % | Kvco GHz/V | spread % | reach steps | pushing MHz/V | drift margin mV | band (3.5) | power mW | run_s |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 2.359 | 5.577 | 82.3 | 2.41 | 9.5 | 2.05 | +74.0 | 70.0 | 14 | 1.70 | 945 |
+| tt | 125 | 2.239 | 5.175 | 79.7 | 2.02 | 7.4 | 2.63 | -45.0 | 81.3 | 10 | 1.70 | 819 |
+| ss | -40 | 1.957 | 4.570 | 69.9 | 1.90 | 31.5 | 1.00 | +238.0 | 72.3 | 7 | 1.45 | 978 |
+| ss | 125 | 1.860 | 4.283 | 67.5 | 1.84 | 20.5 | 1.47 | +74.0 | 32.0 | 4 | 1.45 | 710 |
+| ff | -40 | 2.857 | 6.952 | 90.0 | 2.95 | 5.5 | 3.84 | +36.5 | 40.6 | 23 | 2.05 | 782 |
+| ff | 125 | 2.722 | 6.388 | 88.0 | 2.16 | 7.1 | 3.65 | -3.0 | 68.0 | 19 | 2.06 | 777 |
 
-Against the specification's rows (fmin <= 3.0, fmax >= 4.0, overlap >= 10) every point passes; the tightest
-are fmin at ff -40 C (2.770 GHz, 7.7% below 3.0) and fmax at ss 125 C (4.545 GHz, 14% above 4.0). Against the
-plan's oscillator budgets:
+Against the specification's rows (fmin <= 3.0, fmax >= 4.0, overlap >= 10) every point passes; the tightest are
+fmin at ff -40 C (2.857 GHz, 4.8% below 3.0) and fmax at ss 125 C (4.283 GHz, 7% above 4.0). The drift margin
+(at least 0 mV) passes at every point. Pushing (at most 100 MHz/V) passes at five points and fails at ss -40 C
+(+238 MHz/V), where the bias bench also misses its budget (tail -0.325% for 10 mV, bias notes).
 
-- Reach (>= 1.5 steps, review finding R2) fails at ss: 1.10 at -40 C and 1.49 at 125 C, both in the 4.0 GHz band
-  (band 3 and band 1), both on the upward side. The slope flattens above about 0.40 V there (at ss -40 C band 3
-  reads 4.278 GHz at 0.417 V and 4.266 GHz at 0.465 V), and a band step in those bands is 4.2 to 4.3%.
-  Downward reach, which a search that ends at most one step fast needs, is at least 2.08 steps at every point.
-- Kvco spread (<= 20%, R3) fails at ss: 24.3% at -40 C and 21.8% at 125 C; ff -40 C is at 19.9%.
-- Pushing (<= 100 MHz/V) fails everywhere, by 10 to 18 times; see the last failure below.
-- Kvco near 3.5 GHz is now 1.8 to 2.9 GHz/V, twice the loop plan's 1.2 GHz/V, so the pump trim entries must
+- ss -40 C is the weak point of the fine tune: the slope peaks below VMID and falls fast above it (band 7:
+  2.13 GHz/V at 0.296 V, 1.90 at VMID 0.333 V, 0.89 at 0.393 V), so the spread is 31.5% and the reach 1.00 band
+  steps. At ss 125 C they are 20.5% and 1.47 (band 4: 1.84 GHz/V at VMID, 1.47 at +60 mV). The plan asks 20% and
+  1.5; the other four points pass (5.5 to 9.5%, 2.05 to 3.84 steps). The varactor steps sit lower in VCTRL when
+  the thresholds are high (ss, cold); more of the softest slice (slvt l=20n) would lift the upper half.
+- Kvco near 3.5 GHz is 1.8 to 3.0 GHz/V, up to 2.5 times the loop plan's 1.2 GHz/V; the pump's trim entries must
   come from these runs.
-- The drift margin is positive everywhere (87 to 106 mV): after a search at one end of the supply range and a
-  70 mV drift to the other, VCTRL stays inside 0.20 V ... VDD-0.20 V with at least 87 mV to spare, before any
-  temperature drift.
-- Every run took 6 to 8 minutes on one core, over the 5-minute budget.
+- Every run took 12 to 16 minutes on one core (run_s), against the plan's 5 minutes: each point now reads
+  8 periods after 1.5 ns instead of 2 periods after 1, and a calibration run adds about a minute.
+- Power: the ring's tails are 4 x 0.40 to 0.49 mA (bias bench), about 1.1 to 1.45 mW from the corner's supply;
+  the deck's 1.45 to 2.06 mW adds the bias block, divider and converter.
 
-Swing, single-ended peak to peak at VMID, from a separate transient of the bench's deck with the real loads:
-207 mV at tt 25 C (band 12, 3.51 GHz) and 158 mV at ss 125 C (band 4, 3.60 GHz), against 120 to 130 mV for the
-first cut. The tail node's lowest point is 0.27 V at both.
-
-Schematic iterations, stand-in bench (fixed-current bias, pair loads) at VCTRL 0.20 V to VDD-0.20 V in seven
-steps; frequencies in GHz at the window ends, span over the window:
-
-| schematic | ss 125 C band 0 | ss 125 C band 14 | ff -40 C band 31 | tt 25 C band 14 |
-|---|---|---|---|---|
-| first cut | 4.555-4.726 (3.8%) | 2.710-2.930 (8.1%) | - | - |
-| 5 x 6 fF slices, C0 56 fF, Cu 3.25 fF, 500 ohm | 3.706-4.396 (18.6%) | 2.303-2.702 (17.4%) | 2.654-3.109 (17.1%) | 2.884-3.484 (20.8%) |
-| 5 x 4 fF slices | 3.877-4.379 (12.9%) | 2.420-2.704 (11.8%) | 2.791-3.106 (11.3%) | 3.064-3.483 (13.6%) |
-| 650 ohm, 5 x 3 fF, C0 43 fF, Cu 2.5 fF | 4.085-4.523 (10.7%) | 2.507-2.778 (10.8%) | 2.886-3.208 (11.2%) | 3.191-3.600 (12.8%) |
-| + 2 fF rvt slice, C0 45 fF, Cu 2.6 fF | 3.881-4.357 (12.2%) | 2.381-2.674 (12.3%) | 2.748-3.089 (12.4%) | - |
-| slices 1 and 2 at 4.5 fF, C0 42 fF (committed) | 3.964-4.627 (16.7%) | 2.398-2.783 (16.0%) | 2.745-3.164 (15.2%) | - |
-
-The schematic before the committed one (C0 45 fF, all slices 3 fF) read fmin 1.577 GHz, fmax 4.258 GHz, overlap
-67.9% and reach 1.02 to 1.23 in the bench's band table at ss 125 C (that run was stopped before its figures).
-
-First cut, stand-in bench (pair nfin 128, 500 ohm, C0 52 fF, slices slvt 4/6 fF, lvt 4/13 fF, rvt 3/22 fF,
-Cu 3 fF), pushing step +-10 mV except where marked:
-
-| corner | temp | fmin GHz | fmax GHz | overlap % | Kvco GHz/V | spread % | reach steps | Kvdd MHz/V | band (3.5) | run_s |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 25 | 2.204 | 6.033 | 53.3 | 1.425 | 40.1 | 1.26 | 176 | 14 | 235 |
-| tt | 125 | 2.170 | 5.884 | 38.8 | 1.258 | 50.8 | 0.92 | 6 | 14 | 225 |
-| ss | 125 | 1.759 | 4.707 | -4.0 | 0.700 | 147 | 0.29 | 20 | 7 | 252 |
-| ff | -40 | 2.902 | 7.963 | 65.2 | 1.203 | 81.8 | 2.34 | 174 | 25 | 221 |
-| tt | -40 | 2.263 | 6.198 | 53.4 | 1.618 | 45.8 | 1.45 | 226 | 15 | 243 |
-| ss | -40 | 1.834 | 4.935 | 26.3 | 1.274 | 103 | 0.59 | 359 (+-50 mV) | 8 | 244 |
-| ff | 125 | 2.782 | 7.520 | 54.6 | 1.511 | 18.0 | 1.80 | 49 (+-50 mV) | 23 | 209 |
-
-Power was not measured; the tails are 4 x 0.5 mA by design.
+Earlier cuts (second cut: capacitor-and-channel fine tune, VDD/2 bias; first cut: stand-in loads) read pushing of
+995 to 1785 MHz/V and reach 1.10 at ss -40 C; their tables are in the history of this file.
 
 ## Failures
 
@@ -180,15 +152,15 @@ Power was not measured; the tails are 4 x 0.5 mA by design.
 - What failed: with 3 fF slices (the schematic before the present one) ss 125 C read reach 1.02 to 1.23 in the
   bench. Cause: above VMID the slope fell to half of its value below, as the slvt and lvt slices switch
   near the top of the window when hot. Fix: slices 1 and 2 at 4.5 fF with 3 fins (same fins per fF).
-- What failed: pushing is 1.0 to 1.8 GHz/V with the bias block (open). Cause: the bias block's current follows
-  VDD (its reference is VDD/2 over a resistor), and the ring's frequency follows its tail current: at ss 125 C,
-  band 4, the stand-in bias (fixed current) gives 569 MHz/V and the bias block 1774 MHz/V; without the tune
-  slices 473 and 1599 MHz/V, so the ring core, not the slices, carries it. A stage gain near 2 to 3 leaves the
-  pair partly switched, so the stage delay follows gm. Next step: a VCO tail reference that does not follow VDD,
-  or more stage gain so that the delay rests on R and C.
-- What failed (first cut): a MOS varactor (gate on the output, channel on VCTRL) gave no tuning. Cause: the kit's
-  cards give only the 0.0113 fF/fin overlap capacitance, with no dependence on VGS or L. Fix: series capacitor
-  and channel-resistance slices.
+- What failed: pushing was 1.0 to 1.8 GHz/V with the second cut's bias block. Cause: the bias block's current
+  followed VDD (its reference was VDD/2 over a resistor), and the ring's frequency follows its tail current.
+  Fix: a VGS/R reference and replica-held tails (bias notes); the bank switches three times wider. Now 36 to
+  74 MHz/V (table above).
+- What failed (first cut): the MOS varactor was dropped on a reading of 0.0113 fF a fin, flat in VGS and L.
+  That reading was wrong: it is one gate overlap, from a device that never left depletion (reproduced by a ramp
+  on the tied channel with the gate held, `wrong_terminal_*` in the varactor bench). The cards carry intrinsic
+  capacitance (varactor bench above). The series-capacitor slices that replaced it are gone; the fine tune is
+  MOS varactors again.
 - What failed (first cut): a ring of nfin 32 pairs did not start, and the nfin 64 ring did not start at 125 C.
   Cause: stage gain below the 1.41 that four stages need (gm/ID falls with temperature). Fix: nfin 128.
 - What failed (first cut): slices showed a negative Kvco lobe past their step, and slice nodes drifted up to 60 mV
