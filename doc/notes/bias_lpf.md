@@ -80,6 +80,9 @@ temperature and supply (tt 25 C 0.70 V, ss 125 C 0.665 V, ff -40 C 0.735 V).
 | vmid_rout_ohm (1 MHz) | 523 | 678 | 670 | 840 | 407 | 568 |
 | power_uw | 159 | 174 | 128 | 138 | 204 | 227 |
 
+At tt 25 C (same bench): up_ns 9.3, itail 438.0 uA, itail_pct_10mv -0.055, iref 9.97 uA (-0.110%), VBN_DIV
+0.4307 V, VMID -5.9 mV from VDD/2 at 585 Ohm, 165 uW.
+
 The tail current holds within -7.5% and +12% of 440 uA over process and temperature (the diode's VGS and the
 cascoded sink's density set it); times 650 ohm x rscale the full swing is 0.26 to 0.33 V. The supply figure
 misses the 0.12% budget at ss -40 C only (-0.325%): there the reference sink's cascode leaves its lower device
