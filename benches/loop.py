@@ -39,6 +39,8 @@ MARGIN_CYCLES = 3
 MODEL_CYCLES = 200
 START = 30e-9
 PRERUN = 36e-9
+PRERUN_SKIP = 12e-9
+PRESET_RERUN_V = 0.2e-3
 TMAX = 2e-12
 WAVE_COLUMNS = "ref,fb,clkout,osc,vctrl,c1node,idd"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
@@ -572,6 +574,49 @@ def model_step(corner, params, band, trim, vctrl, phase_error, cycles, out, unse
     return int(figures_of(text, "pllmodel step", ["settle_cycles"])["settle_cycles"])
 
 
+def table_kvco(oscillator, band, vctrl):
+    """df/dVCTRL of the model's table in `band` between the grid rows around `vctrl`."""
+    volts = sorted(v for (b, v) in oscillator.table if b == band)
+    below = [v for v in volts if v <= vctrl]
+    above = [v for v in volts if v > vctrl]
+    if not below or not above:
+        raise BenchError(f"band {band}: no table rows on both sides of {vctrl:.4f} V")
+    low, high = below[-1], above[0]
+    kvco = (oscillator.at(band, high) - oscillator.at(band, low)) / (high - low)
+    if not kvco > 0:
+        raise BenchError(f"band {band}: table slope {kvco:g} Hz/V between {low} and {high} V")
+    return kvco
+
+
+def start_state(corner, trim, vpre, bank_ic):
+    """start.ic: the operating point with HOLD on and VCTRL at `vpre`, and the off bank nodes' levels."""
+    (corner.folder / "start.ic").write_text(loop_start_ic(operating_point(corner, trim, vpre)) + bank_ic)
+
+
+def prerun(corner, deck, band, trim, vpre, bank_ic, name):
+    """A pre-run with HOLD on and VCTRL at `vpre`: FB's first edge after START and the ring's frequency over
+    whole periods of v(outp) - v(outn) after PRERUN_SKIP."""
+    start_state(corner, trim, vpre, bank_ic)
+    (corner.folder / "preset.spice").write_text(preset_text(band, trim, vpre, 1.0, 1.0, PRERUN))
+    run_watched(corner, deck, name, PRERUN)
+    wave = corner.folder / "loop.txt"
+    edges = [tool("measure"), "edges", wave, "--columns", WAVE_COLUMNS]
+    text = call(edges + ["--signal", "fb", "--level", f"{corner.vdd / 2:.5f}", "--after", f"{START:.4e}"],
+                "measure edges")
+    fb_edge = figures_of(text, "measure edges", ["edges", "first_edge_s"])["first_edge_s"]
+    text = call(edges + ["--signal", "osc", "--level", "0"], "measure edges")
+    total = int(figures_of(text, "measure edges", ["edges", "first_edge_s"])["edges"])
+    text = call(edges + ["--signal", "osc", "--level", "0", "--after", f"{PRERUN_SKIP:.4e}"], "measure edges")
+    late = int(figures_of(text, "measure edges", ["edges", "first_edge_s"])["edges"])
+    if late < 20:
+        raise BenchError(f"{name}: {late} ring edges after {PRERUN_SKIP * 1e9:g} ns")
+    text = call([tool("measure"), "period", wave, "--columns", WAVE_COLUMNS, "--signal", "osc", "--level", "0",
+                 "--skip", total - late, "--cycles", late - 1], "measure period")
+    f_ring = figures_of(text, "measure period", ["period_s", "f_hz"])["f_hz"]
+    note(f"{name}: ring {f_ring / 1e9:.6f} GHz over {late - 1} periods after {PRERUN_SKIP * 1e9:g} ns")
+    return fb_edge, f_ring
+
+
 def loop_stage(corner, figures, state):
     measure = tool("measure")
     band = int(figures[f"band_n{STEP_RATIO}"])
@@ -600,23 +645,32 @@ def loop_stage(corner, figures, state):
     cycles = settle + LOCK_CYCLES + MARGIN_CYCLES
     note(f"transistor loop: band {band}, trim {trim}, VCTRL {vpre:.4f} V, {cycles} REF cycles "
          f"(model settles in {settle})")
-
-    nodes = operating_point(corner, trim, vpre)
     bank = " ".join(f"v(xpll.{node})={oscillator.bank()[int(node[-1])]:.5f}" for node in oscillator.module.BANK_NODES)
-    (corner.folder / "start.ic").write_text(loop_start_ic(nodes) + f".ic {bank}\n")
-    deck = (HERE / "loop_tran.sp").read_text()
+    bank_ic = f".ic {bank}\n"
 
-    # pre-run with HOLD on places REF 100 ps ahead of an FB edge after START
-    (corner.folder / "preset.spice").write_text(preset_text(band, trim, vpre, 1.0, 1.0, PRERUN))
-    run_watched(corner, deck, "prerun", PRERUN)
-    text = call([measure, "edges", corner.folder / "loop.txt", "--columns", WAVE_COLUMNS, "--signal", "fb",
-                 "--level", f"{corner.vdd / 2:.5f}", "--after", f"{START:.4e}"], "measure edges")
-    fb_edge = figures_of(text, "measure edges", ["edges", "first_edge_s"])["first_edge_s"]
+    # preset corrected by the ring's frequency in the pre-run (HOLD on), run again if large; the last pre-run
+    # places REF 100 ps ahead of an FB edge after START
+    kvco = table_kvco(oscillator, band, vpre)
+    target = STEP_RATIO * FREF
+    deck = (HERE / "loop_tran.sp").read_text()
+    fb_edge, f_ring = prerun(corner, deck, band, trim, vpre, bank_ic, "prerun")
+    correction = (target - f_ring) / kvco
+    vloop = vpre + correction
+    note(f"pre-run: ring {f_ring / 1e9:.6f} GHz at {vpre:.5f} V, Kvco {kvco / 1e9:.3f} GHz/V, "
+         f"preset corrected by {correction * 1e3:+.3f} mV to {vloop:.5f} V")
+    residual = None
+    if abs(correction) > PRESET_RERUN_V:
+        fb_edge, f_ring = prerun(corner, deck, band, trim, vloop, bank_ic, "prerun2")
+        residual = (target - f_ring) / kvco
+        note(f"second pre-run: ring {f_ring / 1e9:.6f} GHz at {vloop:.5f} V, {residual * 1e3:+.3f} mV left "
+             f"(not applied)")
     first = fb_edge - PHASE_STEP
     tref = first - math.floor(first * FREF) / FREF
     thold = first - 0.5 / FREF
     tstop = first + (cycles - 0.5) / FREF
-    (corner.folder / "preset.spice").write_text(preset_text(band, trim, vpre, tref, thold, tstop))
+    (corner.folder / "preset.spice").write_text(preset_text(band, trim, vloop, tref, thold, tstop))
+    if residual is None:
+        start_state(corner, trim, vloop, bank_ic)
     begun = time.time()
     run_watched(corner, deck, "loop", tstop)
     loop_seconds = time.time() - begun
@@ -645,8 +699,11 @@ def loop_stage(corner, figures, state):
     result = {name: loop[name] for name in ("lock_pe_ps", "count_err", "sign_err", "spur_dbc", "power_mw",
                                             "settle_cycles", "vctrl_lock_v")}
     result |= {"agree_pct": agree, "start_error_ps": start_error * 1e12, "model_settle_cycles": settle,
-               "loop_cycles": cycles, "loop_band": band, "loop_trim": trim, "loop_vpre_v": vpre,
-               "loop_run_s": loop_seconds}
+               "loop_cycles": cycles, "loop_band": band, "loop_trim": trim, "loop_vpre_v": vloop,
+               "model_vpre_v": vpre, "preset_correction_mv": correction * 1e3}
+    if residual is not None:
+        result["preset_residual_mv"] = residual * 1e3
+    result["loop_run_s"] = loop_seconds
     return result
 
 
