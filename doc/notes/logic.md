@@ -151,37 +151,38 @@ table holds Icp x Kvco / N at its value for N = 14 in the band that typical pick
 
     Icp(N, band) = 20 uA x (Kvco_ref / Kvco(N, band)) x (N / 14),   trim = round(Icp / 2.5 uA) - 1, within 0..31
 
-Kvco_ref is the slope at the lock point of band 12 at tt 25 C, 2.405 GHz/V at 0.344 V. For each ratio and
+Kvco_ref is the slope at the lock point of band 13 at tt 25 C, 1.427 GHz/V at 0.375 V. For each ratio and
 band, Kvco is the slope of the tuning curve segment where that band meets the target (N x 250 MHz) inside the
-pump's window (0.20 V to VDD - 0.20 V). A corner whose search can end on the band takes precedence: the
-highest code whose frequency at VMID reaches 0.980 or 0.986 of the target, the ends of the search's threshold
-range (Edge timing) over the three ratios and divider delays of 0.07 to 0.2 ns. The reference band is the one
-at 0.983 of the target. Where several corners qualify, their geometric mean is
-used. Where no corner's band meets the target, typical's slope at VMID is scaled by (f_target / f_band)^2.
+pump's window (0.20 V to VDD - 0.20 V). A corner whose search can end on the band takes precedence: the highest
+code whose frequency at VMID reaches 0.980 or 0.986 of the target, the ends of the search's threshold range
+(Edge timing) over the three ratios and divider delays of 0.07 to 0.2 ns. The reference band is the one at
+0.983 of the target. Where several corners qualify, their geometric mean is used. Where no corner's band meets
+the target, typical's slope at VMID is scaled by (f_target / f_band)^2.
 
 The input tables are the oscillator bench's band tables (`benches/vco.py`, file `vco_table.csv` in its run
 folder), copied to `rtl/trim/` with a line naming the run and one giving its supply. The generator is
 `rtl/gen/trim_table.cpp`, built by CMake as `trim_table`. `make trim-table` runs the oscillator bench at
 tt 25 C, ss 125 C and ff -40 C where the cells are newer than the run's table, then copies the tables and writes
-the include.
+the include. The committed tables come from the oscillator of commit 4979d09 (schematic).
 
-The committed tables come from the oscillator of commit cb56376. A regeneration at commit acd6ac1 (MOS-varactor
-fine tune) ran tt 25 C and ss 125 C, but the oscillator bench stopped at ff -40 C in its drift stage (band 15 at
-0.665 V, transient operating point failed), so the table was not replaced.
+The bands that the search can end on at each point, from the committed tables (frequency at VMID against the
+target), with the table's trim:
 
-The pairs that the three runs pick, from the committed table:
+| ratio | corner | band | f at VMID | Kvco at lock (GHz/V) | trim | Icp (uA) |
+|---|---|---|---|---|---|---|
+| 12 | tt 25 C | 20 | -1.07% | 1.04 | 8 | 22.5 |
+| 12 | ss 125 C | 10 | -0.08% | 0.95 | 9 | 25.0 |
+| 12 | ff -40 C | 31 | +3.92% | 1.85 | 4 | 12.5 |
+| 14 | tt 25 C | 13 | -1.02% | 1.43 | 7 | 20.0 |
+| 14 | ss 125 C | 5 | -1.29% | 1.27 | 8 | 22.5 |
+| 14 | ff -40 C | 24 or 25 | -0.20% / -1.82% | 1.75 / 1.69 | 6 | 17.5 |
+| 16 | tt 25 C | 7 | +0.87% | 3.00 | 3 | 10.0 |
+| 16 | ss 125 C | 0 or 1 | +1.30% / -1.95% | 2.32 / 1.63 | 5 / 7 | 15.0 / 20.0 |
+| 16 | ff -40 C | 17 | -0.30% | 2.31 | 5 | 15.0 |
 
-| ratio | corner | band | Kvco at lock (GHz/V) | trim | Icp (uA) |
-|---|---|---|---|---|---|
-| 12 | tt 25 C | 17 | 1.84 | 8 | 22.5 |
-| 12 | ss 125 C | 8 | 2.00 | 7 | 20.0 |
-| 12 | ff -40 C | 29 | 1.50 | 10 | 27.5 |
-| 14 | tt 25 C | 12 | 2.40 | 7 | 20.0 |
-| 14 | ss 125 C | 4 | 2.51 | 7 | 20.0 |
-| 14 | ff -40 C | 22 | 1.57 | 11 | 30.0 |
-| 16 | tt 25 C | 8 | 2.99 | 6 | 17.5 |
-| 16 | ss 125 C | 1 | 2.99 | 6 | 17.5 |
-| 16 | ff -40 C | 17 | 2.03 | 10 | 27.5 |
+Over all 96 pairs Icp x Kvco / N lies within 0.90 to 1.09 of its reference value (the 2.5 uA step is 25% of
+Icp at trim 3). At N = 12 and ff -40 C the slowest band runs 3.9% above the target at VMID: the search ends on
+band 31 and sets CAL_FAIL (target below the bank), although band 31 meets 3.0 GHz at about 0.31 V.
 
 The bands that only three points of the oscillator table cover (0.20 V, VMID and VDD - 0.20 V) get Kvco from a
 secant over 0.13 to 0.17 V, so their entries are coarser than those of the picked bands.
@@ -190,18 +191,18 @@ secant over 0.13 to 0.17 V, so their entries are coarser than those of the picke
 
 | check | command | result |
 |---|---|---|
-| oscillator bench, schematic, cells of commit cb56376 | `python3 benches/vco.py --corner tt` (and `ss --temp 125`, `ff --temp -40`) | run 358 s, 273 s, 310 s; band_n14 12, 4, 22; Kvco at VMID 2.401, 2.602, 2.139 GHz/V |
+| oscillator bench, schematic, cells of commit 4979d09 | `python3 benches/vco.py --corner tt --temp 25` (and `ss --temp 125`, `ff --temp -40`), one at a time | run 775 s, 739 s, 787 s; band_n14 12, 4, 23 (the bench's rule: slowest band at or above the target); Kvco at VMID 2.288, 1.844, 2.952 GHz/V; fmin 2.304, 1.860, 2.857 GHz |
 | Verilator lint | `verilate` in `rtl/CMakeLists.txt`, `-Wall` | clean; one waiver, WDATA bits 7:6 unused (reserved) |
-| synthesis, Yosys 0.69 with read_slang, generic gates | `make rtl-synth` | cells = 1012, latches = 0, no logic loop (`check -assert`) |
+| synthesis, Yosys 0.69 with read_slang, generic gates | `make rtl-synth` | cells = 982, latches = 0, no logic loop (`check -assert`) |
 | reset test, Icarus 13 | `make logic-reset` | unknown_outputs = 0 (12 output ports, during reset and 400 cycles after, twice) |
 | search and lock self-check, Icarus 13, ideal ring and divider | `make logic-search` | search_failures = 0 (12 search cases) |
-| logic bench of the loop model (model, test parameters `tests/cases/model_tt.txt`, tt 25 C) | `logic_bench --params tests/cases/model_tt.txt --netlist spice/lpf.sp` | failures = 3 in 2.6 s: cold_start_n12 and cold_start_n14 (band check, see below) and drift_hot_to_cold (VCTRL leaves the window after the drift, the second review's case S1); exact_count passes (band 12 at all eight phases) |
+| logic bench of the loop model (model, test parameters `tests/cases/model_tt.txt`, tt 25 C), trim table of commit 4979d09 | `logic_bench --params tests/cases/model_tt.txt --netlist spice/lpf.sp` | failures = 1 in 2.1 s: drift_hot_to_cold (VCTRL leaves the window after the drift, the second review's case S1); exact_count passes (band 12 at all eight phases); cold starts band 18, 13, 8 with trims 6, 7, 6 |
 | the same with `tests/faults/search_count.patch` applied | `patch -p1` on a copy of the work tree, built there | logic_bench failures = 4: exact_count (band 11 at all eight phases), cold_start_n14 (band 11), cold_start_n16 (band 7), drift_hot_to_cold; `make logic-search` search_failures = 10 |
 
-The logic bench's cold starts expect the slowest band whose frequency at VMID is at or above the target, the
-threshold of a window closed on the 32nd REF edge. The search now takes band 18 at N = 12 (0.42% below the
-target at VMID) and band 13 at N = 14 (1.57% below, inside the threshold range of 1.5 to 1.9%, so band 12 or 13
-by phase). Both lock: 1.715 us with VCTRL 0.357 V and 1.807 us with VCTRL 0.374 V.
+On the test parameters the search takes band 18 at N = 12 (0.42% below the target at VMID) and band 13 at
+N = 14 (1.57% below, inside the threshold range of 1.5 to 1.9%, so band 12 or 13 by phase). Both lock: 1.775 us
+with VCTRL 0.357 V and 1.835 us with VCTRL 0.374 V. The test parameters hold the oscillator of commit cb56376;
+only the trim table is of commit 4979d09.
 
 The self-check drives an ideal ring whose band frequencies follow fastest / (1 + 0.035 x band) and a divider
 that behaves as the TSPC (FB high while held, first rise on the N-th ring edge after release, 0.2 ns delay). Its
@@ -219,7 +220,7 @@ model.
 
 REF is 250 MHz and both of its edges clock flops (HOLD, PRESET and the PERR and count samples on the falling
 edge). FB clocks the feedback counter and the watchdog. Its highest rate is the fastest band divided by 12
-during the search, 653 MHz at ff -40 C with the oscillator of commit cb56376. The two clocks are asynchronous,
+during the search, 579 MHz at ff -40 C with the oscillator of commit 4979d09 (6.952 GHz / 12). The two clocks are asynchronous,
 and every path between them passes through the crossings above.
 
 ## Driving the logic from the model
