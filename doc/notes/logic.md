@@ -201,8 +201,8 @@ secant over 0.13 to 0.17 V, so their entries are coarser than those of the picke
 
 On the test parameters the search takes band 18 at N = 12 (0.42% below the target at VMID) and band 13 at
 N = 14 (1.57% below, inside the threshold range of 1.5 to 1.9%, so band 12 or 13 by phase). Both lock: 1.775 us
-with VCTRL 0.357 V and 1.835 us with VCTRL 0.374 V. The test parameters hold the oscillator of commit cb56376;
-only the trim table is of commit 4979d09.
+with VCTRL 0.357 V and 1.835 us with VCTRL 0.374 V. The test parameters hold a fitted oscillator bank, not a bench
+table; only the trim table is of commit 4979d09.
 
 The self-check drives an ideal ring whose band frequencies follow fastest / (1 + 0.035 x band) and a divider
 that behaves as the TSPC (FB high while held, first rise on the N-th ring edge after release, 0.2 ns delay). Its
