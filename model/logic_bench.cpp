@@ -189,12 +189,20 @@ private:
     {
         Outcome out;
         ColdStartOptions options;
-        int fastest = osc_.bands().front(), slowest = osc_.bands().back();
-        double target = above ? 1.03 * osc_.frequency(fastest, vmid()) : 0.97 * osc_.frequency(slowest, vmid());
+        // beyond what any band gives inside the control window
+        double highest = 0, lowest = 1e30;
+        for (int band : osc_.bands())
+            for (double vctrl : {window_margin, design_.params.vdd - window_margin}) {
+                highest = std::max(highest, osc_.frequency(band, vctrl));
+                lowest = std::min(lowest, osc_.frequency(band, vctrl));
+            }
+        double target = above ? 1.03 * highest : 0.97 * lowest;
         options.stimulus.fref = target / 14;
         Session session = start_session(design_, options);
         Loop& loop = *session.loop;
-        loop.run_until(session.start + 4e-6);
+        // the search's end band goes on to the acquisition, whose time-out sets CAL_FAIL: bias, search, trim,
+        // acquisition and a margin, in REF cycles
+        loop.run_until(session.start + 1000 * loop.tref());
         out.detail << " target " << fixed(target * 1e-9) << " GHz, band " << loop.codes().band << ", CAL_FAIL "
                    << loop.codes().cal_fail;
         out.detail << ", LOCK " << loop.codes().lock;

@@ -113,10 +113,12 @@ module band_search #(
 
           // a band within a CK period's count of the threshold may read either
           // way from window to window, so a found band that misses on its own
-          // is kept; it fails only at band 0 (target above the bank) or with
-          // its slower neighbour reaching W (counts not monotonic)
+          // is kept; it fails only with its slower neighbour reaching W (counts
+          // not monotonic). an end band is counted at VMID only, and the control
+          // voltage still reaches past it, so a target beyond it is left to the
+          // acquisition's time-out
           end else begin
-            fail <= result == 5'd31 || (!found_ok && (result == 5'd0 || at_or_above));
+            fail <= result != 5'd31 && !found_ok && at_or_above;
             band <= result;
             busy <= 1'b0;
             done <= 1'b1;

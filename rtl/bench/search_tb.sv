@@ -2,7 +2,7 @@
 
 module search_tb;
 
-  logic       ref_clk = 1'b0, fb_clk = 1'b1, rst_n = 1'b1, en = 1'b1, perr = 1'b0;
+  logic       ref_clk = 1'b0, fb_clk = 1'b1, rst_n = 1'b1, en = 1'b1, perr;
   logic       sel = 1'b0, we = 1'b0;
   logic [2:0] addr = '0;
   logic [7:0] wdata = '0;
@@ -62,6 +62,20 @@ module search_tb;
       end
     end
 
+  // perr of a loop that can't pull in: FB moves against REF from cycle to cycle
+  real fb_rise = 0.0, last_phase = 0.0;
+  logic perr_force = 1'b0, perr_slip = 1'b0;
+  assign perr = perr_force | perr_slip;
+
+  always @(posedge fb_clk) fb_rise = $realtime;
+
+  always @(posedge ref_clk) begin : slip
+    real phase;
+    phase = $realtime - fb_rise;
+    perr_slip <= !hold && (phase - last_phase > 0.02 || last_phase - phase > 0.02);
+    last_phase = phase;
+  end
+
   task automatic write(input logic [2:0] where, input logic [7:0] value);
     @(negedge ref_clk);
     sel = 1'b1;
@@ -115,8 +129,8 @@ module search_tb;
 
     // PERR in 4 of 16 cycles: LOL, the output keeps running
     repeat (4) begin
-      @(posedge ref_clk) perr = 1'b1;
-      @(posedge ref_clk) perr = 1'b0;
+      @(posedge ref_clk) perr_force = 1'b1;
+      @(posedge ref_clk) perr_force = 1'b0;
       repeat (2) @(posedge ref_clk);
     end
     repeat (4) @(posedge ref_clk);
@@ -159,8 +173,14 @@ module search_tb;
     // taken in its trial, 31 in the final check: kept without CAL_FAIL
     run_case("n14 band 12 1.45% slow, at the threshold", 14, exact * 0.9855, 12, 1'b0);
     run_case("n16 band 3 3% slow", 16, 4.0 * (1.0 + step * 3) * 0.97, 2, 1'b0);
-    run_case("n14 above the bank", 14, 3.4, 0, 1'b1);
-    run_case("n14 below the bank", 14, 3.5 * (1.0 + step * 31) * 1.03, 31, 1'b1);
+    // an end band goes on to the acquisition, whose time-out sets CAL_FAIL
+    run_case("n14 above the bank", 14, 3.4, 0, 1'b0);
+    repeat (600) @(posedge ref_clk);
+    if (dut.state !== 3'd6 || cal_fail !== 1'b1 || outen !== 1'b0) begin
+      failures++;
+      $display("n14 above the bank: no CAL_FAIL (state %0d)", dut.state);
+    end
+    run_case("n14 below the bank", 14, 3.5 * (1.0 + step * 31) * 1.03, 31, 1'b0);
     repeat (600) @(posedge ref_clk);
     if (dut.state !== 3'd6 || cal_fail !== 1'b1 || outen !== 1'b0) begin
       failures++;
