@@ -195,3 +195,11 @@ design notes keep the longer account and the figures of each run.
   inside the phase-dependent threshold range; its trial counted W, its final check W - 1, and the final check
   failed on a found band that misses W. Fix: a found band that alone misses W is kept; CAL_FAIL only for band 31,
   band 0 missing W, or a slower neighbour reaching W where the found band misses.
+- At ff -40 C and N = 12 the search ended on band 31 (3.118 GHz at VMID, 3.9% above the target) and set CAL_FAIL,
+  so the output stayed gated although band 31 reaches 3.0 GHz at about 0.31 V (trim table run of the oscillator
+  bench, schematic). Cause: the final check flagged every search that ended on band 31, and band 0 missing W, as
+  a target outside the bank, while a count at VMID can't tell whether VCTRL reaches past the end band. Fix: an end
+  band goes on to the acquisition, and its 512-cycle time-out sets CAL_FAIL for a target beyond the bank; only
+  counts out of order fail in the search. The search self-check gained a PERR that fires when FB moves against
+  REF, as a loop that can't pull in shows it, and the logic bench's targets outside the bank lie 3% beyond every
+  band's window.

@@ -66,10 +66,12 @@ The search makes five trials (16, then one bit at a time), then measures the fou
 It ends on the highest code, that is the slowest band, whose count reached W in its trial, and returns that band
 on the edge that ends the last step. The seven steps take 7 x 38 = 266 cycles, and SEARCH ends one cycle later.
 
-The final check sets CAL_FAIL when the found band is 31 (target below the bank), when the found band is 0 and
-misses W (target above the bank), or when the found band misses W and its slower neighbour reaches it (counts out
+The final check sets CAL_FAIL only when the found band misses W and its slower neighbour reaches it (counts out
 of order). A found band that alone misses W in the final check is kept: it lies at the threshold, where the count
-depends on the ring's phase at the release and can differ between two windows.
+depends on the ring's phase at the release and can differ between two windows. A search that ends on band 31, or
+on band 0 missing W, goes on to the acquisition, because the counts are taken at VMID and the control voltage
+reaches past the end band (at ff -40 C band 31 runs 3.9% above 3.0 GHz at VMID and reaches it at about 0.31 V).
+A target beyond the bank then never locks, and the acquisition's 512-cycle time-out sets CAL_FAIL.
 
 The count is taken between two samples of the counter on falling REF edges and not by clearing the counter while
 DIV_RSTB is low. The TSPC divider's reset state has FB high, so a divider stopped with FB low makes one more FB
