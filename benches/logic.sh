@@ -15,5 +15,5 @@ cmake -S . -B "$dir" -DCMAKE_BUILD_TYPE=Release >"$root/build/logic/cmake.log" 2
 cmake --build "$dir" --target logic_bench -j2 >>"$root/build/logic/cmake.log" 2>&1 ||
   { echo "logic: build failed, see build/logic/cmake.log" >&2; exit 1; }
 
-"$dir/bin/logic_bench" --params tests/cases/model_tt.txt --netlist spice/lpf.sp
+"$dir/bin/logic_bench" --params tests/cases/model_tt_bench.txt --netlist spice/lpf.sp
 make -s logic-reset
