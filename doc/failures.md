@@ -167,8 +167,9 @@ design notes keep the longer account and the figures of each run.
 - With the smaller bank unit, the loop bench (preset from the model's cold start on the band measured at 2 ps)
   read `lock_pe_ps` 25.3 at tt 25 C and 38.4 at ss 125 C, `agree_pct` 23.3 and 54.6, and one wrong-sign cycle
   at tt. Cause: the transistor loop locked 1.4 mV (tt) and 1.9 mV (ss) above the preset, the ring in the loop deck
-  running about 0.1% slower than the oscillator table (not traced: the loop's ring also drives the output
-  converter, and the bank levels come from band 0 only); the start frequency error left a 25 to 40 ps transient
+  running about 0.1% slower than the oscillator table (not traced: in the loop deck the ÷2 also drives the
+  divider path's converter and the output converter has one 10 fF load, not two, and the bank levels come from
+  band 0 only); the start frequency error left a 25 to 40 ps transient
   on the filter zero's slow tail. Fix: the HOLD pre-run measures the ring in the loop deck and moves the preset by
   the frequency error over the table's Kvco, with a second pre-run above 0.2 mV; the model keeps its own preset.
   At tt 25 C, on a later design (band 13, trim 9), the correction was +0.26 mV and the run read `lock_pe_ps`
