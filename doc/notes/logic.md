@@ -199,6 +199,8 @@ secant over 0.13 to 0.17 V, so their entries are coarser than those of the picke
 | reset test, Icarus 13 | `make logic-reset` | unknown_outputs = 0 (12 output ports, during reset and 400 cycles after, twice) |
 | search and lock self-check, Icarus 13, ideal ring and divider | `make logic-search` | search_failures = 0 (12 search cases) |
 | logic bench of the loop model (model, test parameters `tests/cases/model_tt.txt`, tt 25 C), trim table of commit 4979d09 | `logic_bench --params tests/cases/model_tt.txt --netlist spice/lpf.sp` | failures = 1 in 2.1 s: drift_hot_to_cold (VCTRL leaves the window after the drift, the second review's case S1); exact_count passes (band 12 at all eight phases); cold starts band 18, 13, 8 with trims 6, 7, 6 |
+| logic bench as signoff runs it (`bash benches/logic.sh`), end bands left to the acquisition, parameters `tests/cases/model_tt_bench.txt` (a model bench run of the present design at tt 25 C) | `logic_bench --params tests/cases/model_tt_bench.txt --netlist spice/lpf.sp` | failures = 0 of 17 cases in 1.1 s; cold starts band 20, 13, 7 with trims 8, 7, 3, VCTRL 129 to 137 mV inside the window; drift_cold_to_hot and drift_hot_to_cold 78 and 123 mV inside the window |
+| the same with `tests/faults/search_count.patch` applied, `tests/cases/model_tt_bench.txt` | a copy of the work tree (`git worktree`), built there | failures = 4: the three cold starts one band fast and exact_count (band 11 at all eight phases) |
 | the same with `tests/faults/search_count.patch` applied | `patch -p1` on a copy of the work tree, built there | logic_bench failures = 4: exact_count (band 11 at all eight phases), cold_start_n14 (band 11), cold_start_n16 (band 7), drift_hot_to_cold; `make logic-search` search_failures = 10 |
 
 On the test parameters the search takes band 18 at N = 12 (0.42% below the target at VMID) and band 13 at

@@ -89,14 +89,16 @@ with the file, line and record named and no figure printed. The random jitter an
 ## Logic bench (`logic_bench`)
 
 `logic_bench --params FILE --netlist FILE` runs each case below on the model with the Verilated logic, prints a
-line a case, names each failed case on stderr and ends with `failures = N`. Its parameter file is
-`tests/cases/model_tt.txt`, made by `tests/cases/model_tt.py` from the tt 25 C figures of the block notes; its
-oscillator rows are a fitted bank (band 12 picked for 3.5 GHz, 2.40 GHz/V at VMID), not a bench table, and its
-pushing is the oscillator bench's 1464 MHz/V.
+line a case, names each failed case on stderr and ends with `failures = N`. The logic bench of signoff
+(`benches/logic.sh`) gives it `tests/cases/model_tt_bench.txt`, the parameter file of one model bench run of the
+present design at tt 25 C with a pump record at trim 3 added. The unit tests and the results below use
+`tests/cases/model_tt.txt`, made by `tests/cases/model_tt.py` from the tt 25 C figures of the previous block notes;
+its oscillator rows are a fitted bank (band 12 picked for 3.5 GHz, 2.40 GHz/V at VMID), not a bench table, and its
+pushing is the previous oscillator's 1464 MHz/V.
 
 | case | what it checks |
 |---|---|
-| cold_start_n12, _n14, _n16 | lock within 3 us; band the slowest at or above the target at VMID; trim the table's; VCTRL 30 mV or more inside the window; OUTEN only after LOCK; HOLD released on a REF falling edge |
+| cold_start_n12, _n14, _n16 | lock within 3 us; band the slowest at or above the search's threshold at VMID; trim the table's; VCTRL 30 mV or more inside the window; OUTEN only after LOCK; HOLD released on a REF falling edge |
 | target_above_bank, target_below_bank | REF moved 3% beyond the fastest or slowest band at VMID: CAL_FAIL, OUTEN never |
 | acquisition_timeout | manual band 31 at N = 16 (manual trim, one with a pump row): CAL_FAIL at the 512-cycle time-out, band kept, loop closed, no LOCK or OUTEN |
 | slipping_loop | manual band and trim, the band's top lying just below the 3.5 GHz target (band 16, 2.97% short): no LOCK, CAL_FAIL at the time-out |
