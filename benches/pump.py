@@ -81,7 +81,7 @@ def transfer_deck(trim, tmax):
     return f"""pump transfer, trim {trim}
 .include header.spice
 .include cells.spice
-.options method=trap
+.options method=trap rshunt=1e9
 ven ven 0 {{vdd}}
 {BLOCKS}{trim_sources(trim)}
 vrefs refs 0 pulse(0 {{vdd}} {first:.5e} 20p 20p {TREF / 2 - 20e-12:.5e} {TREF:.5e})
@@ -189,7 +189,7 @@ echo "{name}_ns = $&{name}_ns"
     return f"""pump settling: {title}
 .include header.spice
 .include cells.spice
-.options method=trap
+.options method=trap rshunt=1e9
 ven ven 0 {{vdd}}
 {BLOCKS}{sources}vref ref 0 0
 vfb fb 0 0

@@ -1,41 +1,186 @@
-Design review: second round
-===========================
+Design review
+=============
 
-The cases below came from a second reading of the plan and the specification. Each was checked with the shortest
-simulation that shows it, on the schematic. The first round's findings (R1 to R10) are kept in the review table.
+The plan was reviewed three times: before any circuit existed (R1 to R10), in a second reading of the plan and the
+specification (S1 to S3), on the first transistor loop (V1 to V7), and on the revised plan (W1 to W5). Each row
+gives the failing case, its severity, the fix or the reason for none, the test or run that guards the fix, and its
+status with the run that made the figure. Figures are from the schematic unless they say model.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 30 8 25 25
+   :widths: 10 28 7 22 18 15
 
-   * - case
+   * - finding
      - failing case
      - severity
-     - fix, or reason for none
+     - fix
      - test or run
-   * - S1 lock range has no allowance for drift after the search
-     - The band is searched at one supply and temperature and the loop then holds it while VDD and temperature
-       move. The oscillator runs on VDD - VCTRL, so a 70 mV supply drift after a search at 0.735 V asks VCTRL to
-       leave the pump's window when the search ended one band step fast. LOL starts no new search.
+     - status
+   * - R1 pump runs during the search; preset can't hold VCTRL
+     - Cold start at ss, N = 12: the pump keeps pumping on the off-frequency FB, and an unbuffered VMID through a
+       mid-rail gate (15-30 kOhm) lets 20 uA move VCTRL 0.4 V; the first count windows read about 5% fast.
      - high
-     - The oscillator's reach is sized for one band step plus the full supply drift: VCTRL stays inside the
-       window after a search at either supply end, with 87.5 mV to spare at worst over the six oscillator points.
-       Drift in temperature after the search is left to a model case (lock at one extreme, move to the other
-       without a new search), which waits for the model.
-     - oscillator bench figure ``drift_margin_mv`` (search at one supply end, hold at the other, each target),
-       held by the project's own row ``drift_reach``
-   * - S2 PERR can't see a feedback edge that leads the reference
-     - FB leading REF by 1 ns: DN sets at -1 ns, UP at REF, both reset 50-80 ps later, so a sample of UP or DN at
-       REF + 150 ps reads no error, and the count is exactly W.
+     - PFD input HOLD keeps both flops in reset through BIAS, SEARCH and TRIM; VMID from an opamp follower below
+       1 kOhm; preset gates on VCTRL and on the R1-C1 node; PRESET on from BIAS.
+     - preset bench from power-up (``make preset_tb``); the model's cold start (logic bench cold-start cases)
+     - Built. Preset bench met at tt, ss and ff on the previous bias block (VCTRL within 0.2 mV of VMID at 130 ns, unmoved at full trim with HOLD on); not rerun on the present bias block. In the model (logic bench, tt 25 C parameters from a model bench run) every cold start locks with VCTRL 129 to 137 mV inside the window.
+   * - R2 search can end beyond the control range
+     - tt, N = 14: count > W with a free-running divider ends one band step plus one count fast (214 MHz); the loop
+       then needs 178 mV below VMID against 150 mV of window.
      - high
-     - A copy of DN delayed by about 145 ps is sampled on the REF edge and ORed into PERR.
-     - PFD bench: PERR reads 1 at 300 ps and 1 ns lead and lag, and 0 at 0 and +-20 ps, at tt, ss and ff
-       (``perr_lead_1ns`` and the rest)
+     - TSPC divider with RSTB released on the REF edge that opens each window; count >= W; reach from VMID at
+       least 1.5 band steps. The window closes on REF's falling edge after the 32nd period, because the
+       divider's latency would otherwise make a band exactly on target count W - 1.
+     - oscillator bench ``reach_steps``; TSPC bench; logic bench ``exact_count``; planted fault
+       ``search_count``
+     - Built. Logic bench ``exact_count``: band 12 taken at all eight start phases (model, tt 25 C parameters); the planted fault ``search_count`` turns it and the three cold starts into misses. Oscillator reach: 1.00 (ss -40 C) and 1.47 (ss 125 C) band steps against the plan's 1.5, 2.05 to 3.84 at the other points (oscillator bench, CI run): open.
+   * - R3 trim can't hold the bandwidth
+     - ss, N = 12, lock 90 mV from VMID at 0.7x slope and an 11% trim rounding: loop gain 0.62x, about 5 MHz;
+       counting Kvco in 32 cycles gives +-90%.
+     - high
+     - Kvco flattened by a varactor in slices on staggered thresholds; 5-bit trim with a 2.5 uA LSB; no counting
+       fallback.
+     - oscillator bench ``kvco_spread_pct``; model rows bandwidth_low, bandwidth_high at both temperatures
+     - Open. Kvco spread 5.5 to 9.5% at tt and ff, 20.5% at ss 125 C and 31.5% at ss -40 C (oscillator bench, schematic, one run a point); the bandwidth rows: least bandwidth 1.60 to 4.41 MHz and least margin 37.4 to 60.3 deg over the points run (model bench, CI run), from bands that hold a target near the top of the window: open.
+   * - R4 lock detection blind to slips, a lost reference and aligned edges
+     - Target 1% beyond reach: the loop slips at 2.4 MHz and LOCK asserts; REF stops and LOCK stays high; in lock
+       a REF-sampled count reads 31, 32 or 33.
+     - high
+     - PERR from the PFD; LOCK after 64 clean cycles and a count of exactly W sampled on REF's falling edge; LOL
+       on PERR in 4 of 16 or two bad counts; FB-clocked watchdog.
+     - logic bench ``slipping_loop``, ``stopped_reference``, ``lock_holds_small_error``
+     - Built. Logic bench cases pass in the model (tt 25 C parameters): a loop 2.5% short of its target ends in CAL_FAIL after 579 cycles without LOCK; LOL 75 ns after REF stops; PERR stays 0 at +-20 ps in lock.
+   * - R5 relock drives the fabric too fast
+     - tt, N = 16: a full search with the output running gives 4.48 GHz (+12%) for 144 ns.
+     - high
+     - c2c EN gates CLKOUT until LOCK without a runt pulse; on LOL the loop stays closed; a full search only on
+       EN, reset or a register command, with OUTEN off; ACQUIRE times out.
+     - c2c bench EN toggles; logic bench ``lol_relock_gated``
+     - Built. c2c bench: no runt pulse in 20 EN toggles (previous landing); logic bench ``lol_relock_gated``: OUTEN off through the relock, highest output frequency with OUTEN on 0.10% above the target (model).
+   * - R6 tailed CML latch has no bias point at 0.665 V
+     - ss 125 C, ÷2 at 4 GHz and above: three stacked levels need a data common mode of 0.61 V.
+     - high
+     - ÷2 latches without a stacked tail.
+     - divider bench at each corner and temperature end
+     - Built. Divider bench at six points on the previous landing (2 to 26 GHz); the bench feeds VBN_DIV from an ideal source, so the present bias block was not in it.
+   * - R7 dividers must follow the oscillator everywhere
+     - ff -40 C: the top band near 7 GHz; a dropped pulse makes a fast band read slow.
+     - high
+     - as R6, over the whole bank; TSPC sized for the top of the ÷2 output.
+     - divider and TSPC benches at the top rate
+     - Built, as R6; TSPC divider to 11.15 GHz (previous landing). The present oscillator's top band reaches 6.95 GHz at ff -40 C.
+   * - R8 oscillator noise below a 0.75 mW ring's floor
+     - tt, 3.5 GHz, 4 x 250 uA: about -84 to -86 dBc/Hz at 1 MHz against the plan's -90.
+     - medium
+     - 0.5 mA a stage, L(1 MHz) <= -87 dBc/Hz, VCO share 2.2 ps.
+     - the model's random jitter by source
+     - Open. Random jitter by source is not built; the pending list holds random_jitter.
+   * - R9 transistor loop may not fit a run
+     - ss, about 300 BSIM-CMG devices, 0.8 us at 1 ps steps: about 45 minutes.
+     - medium
+     - the loop starts near lock from the model's codes; each bench prints its run time; two-run form where a
+       corner exceeds 25 minutes.
+     - ``run_s`` of every bench
+     - Built. Run times of the CI run: oscillator bench 864 to 1153 s a point, model bench 1151 to 1530 s, loop bench 2038 to 2385 s a corner (592 to 619 s of transistor loop), all over the plan's budgets and on the pending list.
+   * - R10 failed calibration hangs without a flag
+     - a target out of the bank's reach, or a lock that never comes: ACQUIRE waits for ever.
+     - medium
+     - final check of the found band and its neighbour; ACQUIRE time-out after 512 cycles to CAL_FAIL.
+     - logic bench ``target_above_bank``, ``target_below_bank``, ``acquisition_timeout``
+     - Built. Logic bench ``target_above_bank``, ``target_below_bank`` (targets 3% beyond every band's window: CAL_FAIL by the acquisition's time-out, output never on) and ``acquisition_timeout`` pass (model).
+   * - S1 no allowance for drift after the search
+     - a 70 mV supply drift after a search at 0.735 V asks VCTRL to leave the pump's window when the search ended
+       one band step fast; LOL starts no new search.
+     - high
+     - reach sized for one band step plus the full supply drift; temperature drift in the model.
+     - oscillator bench ``drift_margin_mv`` (row drift_reach); logic bench ``drift_cold_to_hot`` and
+       ``drift_hot_to_cold``
+     - Built. ``drift_margin_mv`` 32.0 to 81.3 mV at the six points (oscillator bench, CI run); logic bench ``drift_cold_to_hot`` and ``drift_hot_to_cold`` pass on tt 25 C parameters from a model bench run (VCTRL 78 and 123 mV inside the window after the move); on the earlier fitted parameters, which carried the previous oscillator's 1.46 GHz/V of pushing, ``drift_hot_to_cold`` railed VCTRL.
+   * - S2 PERR blind to a leading FB
+     - FB leading REF by 1 ns: UP and DN both reset before the sample at REF + 150 ps.
+     - high
+     - a copy of DN delayed by about 145 ps is sampled on the REF edge and ORed into PERR.
+     - PFD bench ``perr_lead_1ns`` and the rest; logic bench ``perr_fb_leading``, ``perr_fb_lagging``
+     - Built. PFD bench at tt, ss, ff (previous landing); logic bench ``perr_fb_leading`` and ``perr_fb_lagging``: PERR in 10 to 11 of 16 cycles and LOL within 21 ns (model).
    * - S3 replica-biased pump can latch with no UP current
-     - REF lost in lock: DN discharges VCTRL to 0 V, where Idn is zero; the replica opamp sets Iup = Idn and turns
-       UP off, so VCTRL can't rise when REF returns.
+     - REF lost in lock: DN discharges VCTRL to 0 V, where Idn is zero, and the replica turns UP off.
      - high
-     - A quarter of the UP source takes its bias from the trim DAC and not from the replica loop, so Iup stays at
-       about Icp/4 or more at any opamp state.
-     - pump start bench from VCTRL = 0 V with UP on, replica offset +-5 mV and the opamp output held at VDD: VCTRL
-       rises at tt, ss and ff; with the fixed quarter removed in the bench it stays at 0 V
+     - a quarter of the UP source biased from the trim DAC.
+     - pump start bench (``make cp_start_tb``)
+     - Built. Pump start bench at tt, ss, ff (previous landing); the pump's netlist is unchanged since.
+   * - V1 loop starts before the pump's bias has settled
+     - tt: 47% undershoot and a 15-cycle tail where a linear loop gives 13%; the replica loop was still slewing
+       when HOLD was released 30 ns into a start without an operating point.
+     - high (loop figures), medium (product)
+     - the transistor loop starts from the pump's operating point; the pump settles inside BIAS and TRIM.
+     - pump bench rows pump_slope, pump_offset, pump_settle, pump_trim_settle; loop bench; model_agreement
+     - Built. Pump bench at six points: slope errors 0.13 to 1.79%, offset 0.002 to 0.026 fC, settling from zero 34.8 to 58.9 ns, after a trim step 3.5 to 12.7 ns (trim 15, schematic). The loop bench starts the pump from its operating point. Loop figures: lock_pe_ps 15.3 (tt), 69.9 (ss), 16.1 (ff); settle_cycles 9, 35, 8; count_err and sign_err 0 (loop bench, CI run). At ss the loop starts about 0.2% off frequency after the pre-run's correction: open.
+   * - V2 oscillator follows the supply at 1.0 to 1.8 GHz/V
+     - tt, 3.5 GHz, 10 mV at 20 MHz: about 60 ps peak to peak; the bias took VDD/2 as its reference.
+     - high
+     - supply-independent reference; tails held by a replica so the swing holds over VDD.
+     - oscillator bench row pushing (own); model row supply_jitter
+     - Open at ss -40 C. Pushing 74, -45, 74, 36.5 and -3 MHz/V at tt -40, tt 125, ss 125, ff -40, ff 125 C and 238 MHz/V at ss -40 C (oscillator bench, schematic); supply jitter 2.25 to 11.09 ps pp at the points run (model bench, CI run).
+   * - V3 MOS varactor dropped on a wrong reading of the kit
+     - the first landing read 0.011 fF a fin at any bias; ``.ac`` and a transient ramp read 0.023 to 0.45 fF a
+       fin.
+     - high
+     - MOS-varactor fine tune (gate on the output, channel on VCTRL) in slices; failure note corrected.
+     - varactor C-V bench at every corner by two methods; oscillator bench ``kvco_spread_pct``
+     - Built. Varactor bench: ``.ac`` and transient agree within 0.2% (nfin 10, tt: 0.226 fF in depletion, 0.680 to 4.588 fF in inversion at l = 20 to 200 nm) and within 0.11% as the ring uses it at the six points. The earlier reading was reproduced by ramping the tied channel with the gate held (one overlap, the device never leaving depletion); the earlier deck was not kept, so this cause is reproduced, not confirmed.
+   * - V4 loop at twice its planned gain
+     - Kvco 2.2 to 2.9 GHz/V: at 40 uA the bandwidth is about 18 MHz.
+     - medium
+     - trim table with Icp near 20 uA at typical, scaled as 1/Kvco.
+     - model rows bandwidth_low, bandwidth_high, phase_margin
+     - Built, rows open. The trim table holds Icp*Kvco/N within 0.90 to 1.09 of its reference over the 96 (ratio, band) pairs (trim 7, 20 uA at tt, N = 14); bandwidth and margin least bandwidth 1.60 to 4.41 MHz and least margin 37.4 to 60.3 deg over the points run (model bench, CI run), from bands that hold a target near the top of the window: open.
+   * - V5 measurement code in Python
+     - the specification asks for C++ measurement code with tests.
+     - medium
+     - one C++ library and tool in ``measure/`` for the model and the benches.
+     - ``measure_tests`` and the tool checks through ctest
+     - Built. ``measure_tests``: 86 tests and 10 tool checks pass; the 54 earlier cases are among them.
+   * - V6 oscillator figures read in the first cycles
+     - ss: 0.5% fast when read early, a sixth of a band step.
+     - medium
+     - one shared oscillator deck that starts the bias and bank nodes settled.
+     - oscillator bench; model_agreement
+     - Built. Settled oscillator reads agree with a 300 ns run within 0.003% (tt 25 C, band 12); the model bench's staircase reads within 0.02 to 0.03% of the settled points. Agreement: agree_pct 6.7 (tt), 63.4 (ss), 6.3 (ff) (loop bench, CI run); ss open, as for W1.
+   * - V7 review results in two files
+     - neither was the file that the specification names.
+     - low
+     - this table.
+     - none needed
+     - this table replaces the earlier two
+   * - W1 a 200 ps start does not settle in 50 cycles at 20 uA
+     - tt, N = 14: the linear loop undershoots to -30 ps and stays outside 20 ps until cycle 43.
+     - high
+     - the loop starts about 100 ps from lock from the model's codes and runs for the model's settling plus 20
+       cycles.
+     - loop bench ``settle_cycles``, ``lock_pe_ps``, ``run_s``
+     - Built. lock_pe_ps 15.3 (tt), 69.9 (ss), 16.1 (ff); settle_cycles 9, 35, 8; count_err and sign_err 0 (loop bench, CI run). At ss the loop starts about 0.2% off frequency after the pre-run's correction: open.
+   * - W2 bias budget allowed four times the pushing
+     - a tail that moves 0.5% for 10 mV gives about 400 MHz/V.
+     - high
+     - tail moves at most 0.12% for 10 mV with its drain following VDD.
+     - bias bench; oscillator bench row pushing
+     - Open at ss -40 C. Bias bench: the tail moves -0.325% for 10 mV at ss -40 C, 0.007 to 0.082% at the other six points.
+   * - W3 trim table filled at typical can't serve other corners' bands
+     - for 3.5 GHz the search picks band 12 at tt, 4 at ss 125 C, 22 at ff -40 C; typical's Kvco for band 4 is
+       1.6 times the loop's.
+     - high
+     - each (ratio, band) entry from the Kvco where that band holds that target.
+     - model rows bandwidth_low and bandwidth_high at ss and ff
+     - Built, rows open. Each (ratio, band) entry comes from the Kvco where that band holds the target at tt 25, ss 125 or ff -40 C (trim table run of the oscillator bench); least bandwidth 1.60 to 4.41 MHz and least margin 37.4 to 60.3 deg over the points run (model bench, CI run), from bands that hold a target near the top of the window: open.
+   * - W4 the model would take the pump from DC currents
+     - a 10% pulse-against-DC error moves the bandwidth window by 0.6 MHz at each end.
+     - medium
+     - the model takes each sign's slope and the offset from the transfer bench at each trim used.
+     - pump bench; model bench ``icp_up_ua_t*`` beside ``icp_dc_ua_t*``
+     - Built. Slopes beside the DC current in every model bench run; the model takes the slopes and the offset at each trim that the table names.
+   * - W5 HOLD released on REF's rising edge
+     - a release just after a rising edge loses it: 3.9 ns DN pulses, 78 fC a cycle.
+     - high
+     - HOLD and PRESET released by a flop on REF's falling edge.
+     - logic bench cold-start cases in the model with the PFD's reset timing
+     - Built. Logic bench cold starts: HOLD released on REF's falling edge in every case (model).

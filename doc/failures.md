@@ -80,6 +80,11 @@ design notes keep the longer account and the figures of each run.
   all-zero state were too long. Fix: breakpoints every 10 ps through the first 2 ns.
 - Pump bench: charges per cycle came out in 0.01 fC steps. Cause: the charge referred to VDD printed with six digits.
   Fix: the charge referred to VMID.
+- In the CI run the model bench stopped at ss -40 C: the pump transfer deck at trim 5 found no operating point
+  (gmin and source stepping failed, then "timestep too small" on the bias block's enable node), while trims 4 and
+  15 ran. Cause: a singular start for Newton at that point; `rshunt=1e12` did not help. Fix: 1 GOhm from every
+  node to ground in the transfer and settling decks (`rshunt=1e9`), which leaks 0.3 nA from VCTRL, about 0.001 fC
+  a cycle against 2 fC at 100 ps of skew.
 
 ## Phase-frequency detector
 
@@ -174,6 +179,12 @@ design notes keep the longer account and the figures of each run.
   the frequency error over the table's Kvco, with a second pre-run above 0.2 mV; the model keeps its own preset.
   At tt 25 C, on a later design (band 13, trim 9), the correction was +0.26 mV and the run read `lock_pe_ps`
   14.1, `agree_pct` 5.7, `sign_err` 0 (schematic); ss 125 C was not run again.
+- In the CI run the transistor loop at ss 125 C read lock_pe_ps 69.9 and agree_pct 63.4 (tt 15.3 and 6.7, ff
+  16.1 and 6.3). The pre-run corrected the preset by 4.48 mV (its second pre-run read the ring 0.18 mV from the
+  target), but the closed loop locked 3.6 mV below the corrected preset, so the transistors started about 0.2%
+  off frequency and the phase error ran to -70 ps before it turned. Cause: not traced; the ring in the pre-run
+  (HOLD on, 36 ns) and in the closed loop run at different frequencies for one VCTRL at ss, and the ring's slow
+  settling at ss is suspected. Open, on the pending list.
 
 ## Loop model
 
