@@ -41,7 +41,7 @@ status with the run that made the figure. Figures are from the schematic unless 
      - Kvco flattened by a varactor in slices on staggered thresholds; 5-bit trim with a 2.5 uA LSB; no counting
        fallback.
      - oscillator bench ``kvco_spread_pct``; model rows bandwidth_low, bandwidth_high at both temperatures
-     - Open. Kvco spread 5.5 to 9.5% at tt and ff, 20.5% at ss 125 C and 31.5% at ss -40 C (oscillator bench, schematic, one run a point); the bandwidth rows: least bandwidth 1.60 to 4.41 MHz and least margin 37.4 to 60.3 deg over the points run (model bench, CI run), from bands that hold a target near the top of the window: open.
+     - Open. Kvco spread 5.5 to 9.5% at tt and ff, 20.5% at ss 125 C and 31.5% at ss -40 C (oscillator bench, schematic, one run a point); the bandwidth rows: least bandwidth 1.20 to 4.41 MHz and least margin 36.2 to 60.3 deg over the six points (model bench, CI run; ss -40 C from a separate run), from bands that hold a target near the top of the window: open.
    * - R4 lock detection blind to slips, a lost reference and aligned edges
      - Target 1% beyond reach: the loop slips at 2.4 MHz and LOCK asserts; REF stops and LOCK stays high; in lock
        a REF-sampled count reads 31, 32 or 33.
@@ -120,7 +120,7 @@ status with the run that made the figure. Figures are from the schematic unless 
      - high
      - supply-independent reference; tails held by a replica so the swing holds over VDD.
      - oscillator bench row pushing (own); model row supply_jitter
-     - Open at ss -40 C. Pushing 74, -45, 74, 36.5 and -3 MHz/V at tt -40, tt 125, ss 125, ff -40, ff 125 C and 238 MHz/V at ss -40 C (oscillator bench, schematic); supply jitter 2.25 to 11.09 ps pp at the points run (model bench, CI run).
+     - Open at ss -40 C. Pushing 74, -45, 74, 36.5 and -3 MHz/V at tt -40, tt 125, ss 125, ff -40, ff 125 C and 238 MHz/V at ss -40 C (oscillator bench, schematic); supply jitter 2.25 to 11.09 ps pp at five points and 16.85 ps at ss -40 C against 15 (model bench, CI run; ss -40 C from a separate run): open.
    * - V3 MOS varactor dropped on a wrong reading of the kit
      - the first landing read 0.011 fF a fin at any bias; ``.ac`` and a transient ramp read 0.023 to 0.45 fF a
        fin.
@@ -133,7 +133,7 @@ status with the run that made the figure. Figures are from the schematic unless 
      - medium
      - trim table with Icp near 20 uA at typical, scaled as 1/Kvco.
      - model rows bandwidth_low, bandwidth_high, phase_margin
-     - Built, rows open. The trim table holds Icp*Kvco/N within 0.90 to 1.09 of its reference over the 96 (ratio, band) pairs (trim 7, 20 uA at tt, N = 14); bandwidth and margin least bandwidth 1.60 to 4.41 MHz and least margin 37.4 to 60.3 deg over the points run (model bench, CI run), from bands that hold a target near the top of the window: open.
+     - Built, rows open. The trim table holds Icp*Kvco/N within 0.90 to 1.09 of its reference over the 96 (ratio, band) pairs (trim 7, 20 uA at tt, N = 14); bandwidth and margin least bandwidth 1.20 to 4.41 MHz and least margin 36.2 to 60.3 deg over the six points (model bench, CI run; ss -40 C from a separate run), from bands that hold a target near the top of the window: open.
    * - V5 measurement code in Python
      - the specification asks for C++ measurement code with tests.
      - medium
@@ -171,7 +171,7 @@ status with the run that made the figure. Figures are from the schematic unless 
      - high
      - each (ratio, band) entry from the Kvco where that band holds that target.
      - model rows bandwidth_low and bandwidth_high at ss and ff
-     - Built, rows open. Each (ratio, band) entry comes from the Kvco where that band holds the target at tt 25, ss 125 or ff -40 C (trim table run of the oscillator bench); least bandwidth 1.60 to 4.41 MHz and least margin 37.4 to 60.3 deg over the points run (model bench, CI run), from bands that hold a target near the top of the window: open.
+     - Built, rows open. Each (ratio, band) entry comes from the Kvco where that band holds the target at tt 25, ss 125 or ff -40 C (trim table run of the oscillator bench); least bandwidth 1.20 to 4.41 MHz and least margin 36.2 to 60.3 deg over the six points (model bench, CI run; ss -40 C from a separate run), from bands that hold a target near the top of the window: open.
    * - W4 the model would take the pump from DC currents
      - a 10% pulse-against-DC error moves the bandwidth window by 0.6 MHz at each end.
      - medium

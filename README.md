@@ -37,10 +37,7 @@ every parameter from block simulations at the corner and temperature it is run a
 
 Every figure below is from the schematic (no block is drawn), or from the loop model on parameters simulated from
 it, in one CI run of this version on a clean clone (`signoff run signoff/pll.toml`, which ended SIGNOFF OPEN).
-That run was made on commit e03c51c; the model bench at ss -40 C stopped there when the pump transfer deck found
-no operating point at trim 5, and its column comes from a separate run of `python3 benches/loop.py model --corner
-ss --temp -40` after the deck gained a 1 GOhm shunt on every node (commit named in the issue note of this
-version). The oscillator's figures come from its bench, `benches/vco.py`; the pump's from `benches/pump.py`
+That run was made on commit e03c51c. Its model bench at ss -40 C stopped when the pump transfer deck found no operating point at trim 5; the decks now carry a 1 GOhm shunt on every node, and that column comes from a separate run of `python3 benches/loop.py model --corner ss --temp -40` with it (the other columns were not rerun with it; by estimate the shunt leaks about 0.3 nA from VCTRL, about 0.001 fC a cycle). The oscillator's figures come from its bench, `benches/vco.py`; the pump's from `benches/pump.py`
 (trim 15); the model's from `benches/loop.py model`, which measures every block at the point and runs the loop
 model; the loop's from `benches/loop.py loop`, which goes on to the whole transistor loop from the model's lock at
 N = 14 with about 100 ps of phase error.
@@ -70,14 +67,14 @@ The oscillator's own rows (band_low, band_high, band_overlap, drift_reach) are m
 
 | row (limit) | tt -40 C | tt 125 C | ss -40 C | ss 125 C | ff -40 C | ff 125 C |
 |---|---|---|---|---|---|---|
-| least closed-loop bandwidth, MHz (>= 6) | 1.60 | 3.97 | SS40_bw_min_mhz | 3.83 | 2.26 | 4.41 |
-| greatest closed-loop bandwidth, MHz (<= 12) | 8.63 | 6.09 | SS40_bw_max_mhz | 7.23 | 8.58 | 6.74 |
-| least phase margin, deg (>= 55) | 37.4 | 57.4 | SS40_pm_min_deg | 60.3 | 39.1 | 54.2 |
-| lock from cold start, us (<= 3) | 1.86 | 1.82 | SS40_lock_us | 1.81 | 2.01 | 1.81 |
-| supply-induced jitter, ps pp (<= 15) | 4.81 | 2.34 | SS40_sij_pp_ps | 11.09 | 2.25 | 2.37 |
-| model bench run time, s | 1530 | 1318 | SS40_run_s | 1151 | 1221 | 1322 |
+| least closed-loop bandwidth, MHz (>= 6) | 1.60 | 3.97 | 1.20 | 3.83 | 2.26 | 4.41 |
+| greatest closed-loop bandwidth, MHz (<= 12) | 8.63 | 6.09 | 9.14 | 7.23 | 8.58 | 6.74 |
+| least phase margin, deg (>= 55) | 37.4 | 57.4 | 36.2 | 60.3 | 39.1 | 54.2 |
+| lock from cold start, us (<= 3) | 1.86 | 1.82 | 1.84 | 1.81 | 2.01 | 1.81 |
+| supply-induced jitter, ps pp (<= 15) | 4.81 | 2.34 | 16.85 | 11.09 | 2.25 | 2.37 |
+| model bench run time, s | 1530 | 1318 | 1539 | 1151 | 1221 | 1322 |
 
-Lock time and supply-induced jitter are met at every point run. The least bandwidth and margin come from bands that hold a target near the top of the control window, where the varactor's slope falls (at tt -40 C, N = 14, band 16 locks at 0.463 V with 0.37 GHz/V); the bands that the search picks lie near VMID, and a trim per (ratio, band) can't serve both ends of a band. These two rows stand on the pending list.
+Lock time is met at every point. Supply-induced jitter is met at five points; at ss -40 C, where the oscillator's pushing is 238 MHz/V, it reads 16.85 ps against 15. The least bandwidth and margin come from bands that hold a target near the top of the control window, where the varactor's slope falls (at tt -40 C, N = 14, band 16 locks at 0.463 V with 0.37 GHz/V); the bands that the search picks lie near VMID, and a trim per (ratio, band) can't serve both ends of a band. The bandwidth, margin and supply-jitter rows stand on the pending list.
 
 | row (limit) | tt 25 C | ss 125 C | ff -40 C |
 |---|---|---|---|
