@@ -177,7 +177,7 @@ status with the run that made the figure. Figures are from the schematic unless 
      - medium
      - the model takes each sign's slope and the offset from the transfer bench at each trim used.
      - pump bench; model bench ``icp_up_ua_t*`` beside ``icp_dc_ua_t*``
-     - Built. Slopes beside the DC current in every model bench run; the model takes the slopes and the offset at each trim that the table names.
+     - Built. Slopes beside the DC current in every model bench run. The model takes the slopes and the offset from the transfer bench at the lowest and the highest trim that the table names at the corner and interpolates between them (the DAC is linear within 0.11% over trims 6 to 10 at tt); the CI run of the results measured every trim named.
    * - W5 HOLD released on REF's rising edge
      - a release just after a rising edge loses it: 3.9 ns DN pulses, 78 fC a cycle.
      - high

@@ -25,7 +25,7 @@ line or a missing figure stops the bench with a non-zero exit.
 | detector | `benches/pfd_timing.sp`: PFD driving the pump's switches, REF and FB together through 1 kOhm with 20 ps edges | `pfd_reset_s` (UP and DN both high), `perr_delay_s` (REF pin to the clock of the error sample) |
 | dividers | `benches/div_delay.sp`: ring at VMID in the 3.5 GHz band, ÷2, converter, TSPC ÷7 and the PFD as FB's load | `div_delay_s`, from the last rising zero crossing of the ring before FB's first edge after RSTB rises |
 | trims | `pllmodel needs` on the file without pump rows | the trims the logic's table picks at this corner |
-| pump | `benches/pump.py --model-rows --trims ...` (PFD and pump transfer in pulses after settling) | `pump` and `pump_dc` rows |
+| pump | `benches/pump.py --model-rows --trims ...` (PFD and pump transfer in pulses after settling) at the lowest and the highest of those trims; the model interpolates between them, since the trim DAC is linear (at tt 25 C the slopes at trims 6 to 10 lie within 0.11% of the line through trims 6 and 10) | `pump` and `pump_dc` rows |
 | model | `pllmodel figures` | bandwidth, margin, lock time, supply jitter, the cold start's codes for each ratio |
 
 Each band is one transient that holds one VCTRL step after another. It starts as the oscillator module starts its
