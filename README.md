@@ -36,7 +36,7 @@ every parameter from block simulations at the corner and temperature it is run a
 ## Results
 
 Every figure below is from the schematic (no block is drawn), or from the loop model on parameters simulated from
-it, in one CI run of this version on a clean clone (`signoff run signoff/pll.toml`). That run ended SIGNOFF FAIL because its pending list was the previous one; `signoff/pending` now lists each item that it failed, and no SIGNOFF OPEN run of the final commit was made here.
+it, in one CI run of this version on a clean clone (`signoff run signoff/pll.toml`). That run ended SIGNOFF FAIL because its pending list was the previous one and the planted filter fault could not be judged while supply_jitter missed at ss -40 C; `signoff/pending` now lists each item that it failed, and no SIGNOFF OPEN run of the final commit was made here.
 That run was made on commit e03c51c. Its model bench at ss -40 C stopped when the pump transfer deck found no operating point at trim 5; the decks now carry a 1 GOhm shunt on every node, and that column comes from a separate run of `python3 benches/loop.py model --corner ss --temp -40` with it (the other columns were not rerun with it; by estimate the shunt leaks about 0.3 nA from VCTRL, about 0.001 fC a cycle). After that run the model and loop benches measure the pump at the lowest and the highest trim that the table names, not at every one, to bring CI's time under its limit; the trims between are interpolated (linear within 0.11% at tt), so the model's figures of this version can differ from those below by about that much. The oscillator's figures come from its bench, `benches/vco.py`; the pump's from `benches/pump.py`
 (trim 15); the model's from `benches/loop.py model`, which measures every block at the point and runs the loop
 model; the loop's from `benches/loop.py loop`, which goes on to the whole transistor loop from the model's lock at

@@ -85,6 +85,9 @@ design notes keep the longer account and the figures of each run.
   15 ran. Cause: a singular start for Newton at that point; `rshunt=1e12` did not help. Fix: 1 GOhm from every
   node to ground in the transfer and settling decks (`rshunt=1e9`), which leaks 0.3 nA from VCTRL, about 0.001 fC
   a cycle against 2 fC at 100 ps of skew.
+  With it the pump bench (trim 15) read slope errors 1.55 / 1.14 / 1.15%, offsets 0.038 / 0.011 / 0.019 fC and
+  settling 34.8 / 59.1 / 54.5 ns at ff -40, ss 125 and ss -40 C (0.026 / 0.002 / 0.007 fC of offset without it);
+  every pump row stays met. The other three points were not rerun with it.
 
 ## Phase-frequency detector
 
