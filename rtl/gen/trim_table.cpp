@@ -14,7 +14,8 @@ namespace {
 
 constexpr double kRefGhz = 0.25;
 constexpr double kWindowEdge = 0.20;
-constexpr double kIcpTypical = 20e-6;
+// the second design review's trimmed loop: 20 uA at 2.45 GHz/V, N 14 (crossover 5.3 MHz, bandwidth 8.5 MHz)
+constexpr double kIcpKvco = 20e-6 * 2.45;
 constexpr double kIcpLsb = 2.5e-6;
 constexpr int kTypicalRatio = 14;
 constexpr int kBands = 32;
@@ -190,30 +191,23 @@ int main(int argc, char** argv) {
     if (!reference)
       fail(typical.path, "band " + std::to_string(typical_band) + " does not hold " +
                              std::to_string(typical_target) + " GHz inside the window");
-    const double gain = kIcpTypical * reference->kvco / kTypicalRatio;
+    const double gain = kIcpKvco / kTypicalRatio;
 
+    // a band's trim serves wherever it holds the target: centre it between the least and greatest lock slope
     std::map<std::pair<int, int>, Entry> entries;
     for (int ratio : kRatios) {
       const double target = ratio * kRefGhz;
       for (int band = 0; band < kBands; ++band) {
-        std::vector<std::pair<const Table*, double>> holding, picking;
+        double least = 0, greatest = 0;
+        std::string source;
         for (const auto& table : tables)
           if (auto lock = lock_point(table, band, target)) {
-            holding.emplace_back(&table, lock->kvco);
-            if (picks(table, target, band)) picking.emplace_back(&table, lock->kvco);
+            least = least == 0 ? lock->kvco : std::min(least, lock->kvco);
+            greatest = std::max(greatest, lock->kvco);
+            source += (source.empty() ? "" : " ") + table.name + (picks(table, target, band) ? "*" : "");
           }
-        const auto& use = picking.empty() ? holding : picking;
-        double kvco = 0;
-        std::string source;
-        if (!use.empty()) {
-          double log_sum = 0;
-          for (const auto& [table, k] : use) {
-            log_sum += std::log(k);
-            source += (source.empty() ? "" : " ") + table->name;
-          }
-          kvco = std::exp(log_sum / use.size());
-          if (!picking.empty()) source += " picks";
-        } else {
+        double kvco = std::sqrt(least * greatest);
+        if (source.empty()) {
           const double f_mid = frequency_at(typical.bands.at(band), typical.vdd / 2);
           kvco = slope_at_mid(typical, band) * std::pow(target / f_mid, 2);
           source = typical.name + " scaled";
@@ -229,8 +223,9 @@ int main(int argc, char** argv) {
     for (const auto& table : tables) out << " " << table.path;
     out << "; do not edit\n";
     char line[160];
-    std::snprintf(line, sizeof line, "// Icp = 20 uA at N 14, band %d of %s (Kvco %.3f GHz/V at %.3f V); Icp * Kvco / N held\n",
-                  typical_band, typical.name.c_str(), reference->kvco, reference->vctrl);
+    std::snprintf(line, sizeof line,
+                  "// Icp * Kvco / N held at 20 uA * 2.45 GHz/V / 14; Kvco the geometric centre of a band's lock slopes"
+                  " over the tables (* where the search picks it)\n");
     out << line;
     out << "function automatic logic [4:0] trim_lookup(input logic [1:0] ratio_code, input logic [4:0] band_code);\n";
     out << "  case ({ratio_code, band_code})\n";
