@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Oscillator bench: band table, coverage, overlap, Kvco and its spread, reach, pushing and supply-drift margin.
+"""Oscillator bench: band table, coverage, overlap, Kvco, its spread and ratio, reach, pushing and supply-drift margin.
 
 Under signoff the corner, header and cell netlist come from the SIGNOFF_* environment;
 outside it, `python3 benches/vco.py --corner tt --temp 125` builds them itself.
@@ -142,8 +142,7 @@ def main():
     picked = sorted({search_band(table_path, mid_v, target) for target in TARGETS})
     steps = int(round((high_v - low_v) / args.grid))
     grid = [low_v + (high_v - low_v) * k / steps for k in range(steps + 1)]
-    fine = [(band, v, vdd, guess[band] * 0.9) for band in picked for v in grid
-            if (band, round(v, 4)) not in table and abs(v - mid_v) < 0.105]
+    fine = [(band, v, vdd, guess[band] * 0.9) for band in picked for v in grid if (band, round(v, 4)) not in table]
     band35 = search_band(table_path, mid_v, TARGETS[1])
     fine += [(band35, mid_v + PUSH_DV, vdd + PUSH_DV, guess[band35]),
              (band35, mid_v - PUSH_DV, vdd - PUSH_DV, guess[band35] * 0.9)]

@@ -135,6 +135,26 @@ Kvco kvco_figures(const Vec& volts, const Vec& freqs, double mid_v, double step_
     return {k_mid, spread};
 }
 
+double kvco_ratio(const Vec& volts, const Vec& freqs, double low, double high) {
+    checked(freqs);
+    if (volts.size() != freqs.size()) throw Error("a Kvco curve needs one frequency a control voltage");
+    need_finite(volts, "control voltages");
+    need_rising(volts);
+    constexpr double edge_tolerance = 1e-6;
+    double least = std::numeric_limits<double>::infinity(), most = -least;
+    int chords = 0;
+    for (std::size_t i = 0; i + 1 < volts.size(); ++i) {
+        if (volts[i] < low - edge_tolerance || volts[i + 1] > high + edge_tolerance) continue;
+        double slope = (freqs[i + 1] - freqs[i]) / (volts[i + 1] - volts[i]);
+        if (!(slope > 0))
+            throw Error("Kvco between " + std::to_string(volts[i]) + " and " + std::to_string(volts[i + 1]) +
+                        " V is not positive");
+        least = std::min(least, slope), most = std::max(most, slope), ++chords;
+    }
+    if (chords < 2) throw Error("a Kvco ratio needs three or more points inside the window");
+    return most / least;
+}
+
 double reach_steps(double f_low, double f_mid, double f_high, double step_up, double step_down) {
     checked({f_low, f_mid, f_high, step_up, step_down}, "reach inputs");
     return std::min((f_high - f_mid) / step_up, (f_mid - f_low) / step_down);
@@ -301,7 +321,7 @@ VcoFigures vco_figures(const std::vector<Measured>& table, double vdd, const std
     std::set<std::size_t> picked;
     for (double target : targets) picked.insert(search_band(bt.mid, target));
     const std::size_t band35 = search_band(bt.mid, 3.5);
-    double spread = 0, reach = std::numeric_limits<double>::infinity();
+    double spread = 0, ratio = 0, reach = std::numeric_limits<double>::infinity();
     for (std::size_t band : picked) {
         std::vector<std::pair<double, double>> curve;
         for (const Measured& m : table)
@@ -313,9 +333,11 @@ VcoFigures vco_figures(const std::vector<Measured>& table, double vdd, const std
         Kvco k = kvco_figures(volts, freqs, vdd / 2, steps.up, steps.down);
         if (band == band35) fig.kvco_ghz_v = k.at_mid;
         spread = std::max(spread, k.spread_pct);
+        ratio = std::max(ratio, kvco_ratio(volts, freqs, window_edge, vdd - window_edge));
         reach = std::min(reach, reach_steps(bt.low[band], bt.mid[band], bt.high[band], steps.up, steps.down));
     }
     fig.kvco_spread_pct = spread;
+    fig.kvco_ratio_max = ratio;
     fig.reach_steps = reach;
     fig.band_n14 = static_cast<int>(band35);
 

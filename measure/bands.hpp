@@ -40,6 +40,9 @@ struct Kvco {
 };
 Kvco kvco_figures(const Vec& volts, const Vec& freqs, double mid_v, double step_up, double step_down);
 
+// largest over smallest chord slope between adjacent points with low <= v <= high
+double kvco_ratio(const Vec& volts, const Vec& freqs, double low, double high);
+
 // min((f_high - f_mid) / step_up, (f_mid - f_low) / step_down)
 double reach_steps(double f_low, double f_mid, double f_high, double step_up, double step_down);
 
@@ -80,7 +83,8 @@ DriftPlan drift_plan(const Vec& table_mid, double vdd, const std::vector<Measure
 // oscillator bench figures from its table (band, vctrl, f) at the corner's VDD, the two pushing points
 // (VDD and VCTRL moved together) and the drift points
 struct VcoFigures {
-    double fmin_ghz, fmax_ghz, overlap_min_pct, kvco_ghz_v, kvco_spread_pct, reach_steps, kvdd_mhz_v;
+    double fmin_ghz, fmax_ghz, overlap_min_pct, kvco_ghz_v, kvco_spread_pct, kvco_ratio_max, reach_steps,
+        kvdd_mhz_v;
     int band_n14;
     double drift_margin_mv;
 };

@@ -49,7 +49,7 @@ measure vco TABLE --vdd V --push PUSH --drift DRIFT
     the oscillator bench's figures. TABLE: band,vctrl,f_ghz with every band at 0.20 V, VDD/2 and
     VDD - 0.20 V; PUSH: band,vctrl,vdd,f_ghz, two points with VDD - VCTRL held; DRIFT: band,vctrl,vdd,f_ghz,
     the points that drift-next asked for. prints fmin_ghz, fmax_ghz, overlap_min_pct, kvco_ghz_v,
-    kvco_spread_pct, reach_steps, kvdd_mhz_v, band_n14, drift_margin_mv.
+    kvco_spread_pct, kvco_ratio_max, reach_steps, kvdd_mhz_v, band_n14, drift_margin_mv.
 
 measure drift-next TABLE --vdd V --known KNOWN --out NEXT
     the drift search's next batch from the points measured so far (KNOWN: band,vctrl,vdd,f_ghz, may hold
@@ -323,6 +323,7 @@ int vco(int argc, char** argv) {
     print("overlap_min_pct", f.overlap_min_pct);
     print("kvco_ghz_v", f.kvco_ghz_v);
     print("kvco_spread_pct", f.kvco_spread_pct);
+    print("kvco_ratio_max", f.kvco_ratio_max);
     print("reach_steps", f.reach_steps);
     print("kvdd_mhz_v", f.kvdd_mhz_v);
     print("band_n14", f.band_n14);

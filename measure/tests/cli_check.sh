@@ -57,7 +57,7 @@ good_vco)
     band=$(sed -n 's/^band = //p' "$out")
     printf 'band,vctrl,vdd,f_ghz\n%s,0.4,0.75,3.505\n%s,0.3,0.65,3.495\n' "$band" "$band" >"$work/push.csv"
     passes vco "$work/table.csv" --vdd 0.7 --push "$work/push.csv" --drift "$work/known.csv"
-    prints "overlap_min_pct = 66.6667"; prints "kvco_ghz_v = 1"; prints "reach_steps = 1.5"
+    prints "overlap_min_pct = 66.6667"; prints "kvco_ghz_v = 1"; prints "kvco_ratio_max = 1"; prints "reach_steps = 1.5"
     prints "kvdd_mhz_v = 100"; prints "band_n14 = $band"; prints "drift_margin_mv = 15"
     prints "fmin_ghz = 1.75"; prints "fmax_ghz = 5.15" ;;
 *)

@@ -218,6 +218,38 @@ TEST(KvcoCurve, RefusesNan) { EXPECT_ERROR_WITH(kvco_curve({0.2, 0.3, 0.4}, {3.0
 
 TEST(KvcoCurve, RefusesUnequalLengths) { EXPECT_ERROR_WITH(kvco_curve({0.2, 0.3, 0.4}, {3.0, 3.1}), "three or more"); }
 
+TEST(KvcoRatio, StraightLineIsOne) {
+    Vec volts = grid(0.20, 0.5001, 0.025), freqs;
+    for (double v : volts) freqs.push_back(3.0 + 1.2 * (v - 0.2));
+    EXPECT_NEAR(kvco_ratio(volts, freqs, 0.20, 0.50), 1.0, 1e-9);
+}
+
+TEST(KvcoRatio, LargestOverSmallestChordInEitherOrder) {
+    // chords of 25 mV from 0.175 to 0.525 V; the two outside the window are steeper and shallower than any inside
+    Vec slopes{9.0, 1.2, 1.5, 2.1, 1.8, 1.4, 1.3, 0.84, 1.0, 1.1, 1.6, 1.9, 1.7, 0.1};
+    Vec volts = grid(0.175, 0.5251, 0.025);
+    for (const Vec& ordered : {slopes, reversed(slopes)}) {
+        Vec freqs = curve_from_slopes(ordered);
+        EXPECT_NEAR(kvco_ratio(volts, freqs, 0.20, 0.50), 2.1 / 0.84, 1e-9);
+        EXPECT_NEAR(kvco_ratio(volts, freqs, 0.175, 0.525), 9.0 / 0.1, 1e-6);
+    }
+}
+
+TEST(KvcoRatio, RefusesFlatOrFallingChord) {
+    EXPECT_ERROR_WITH(kvco_ratio({0.2, 0.3, 0.4, 0.5}, {3.0, 3.1, 3.1, 3.2}, 0.2, 0.5), "not positive");
+    EXPECT_ERROR_WITH(kvco_ratio({0.2, 0.3, 0.4, 0.5}, {3.0, 3.1, 3.05, 3.2}, 0.2, 0.5), "not positive");
+}
+
+TEST(KvcoRatio, RefusesTooFewPointsInTheWindow) {
+    EXPECT_ERROR_WITH(kvco_ratio({0.1, 0.2, 0.5, 0.6}, {3.0, 3.1, 3.4, 3.5}, 0.2, 0.5), "three or more points");
+}
+
+TEST(KvcoRatio, RefusesGarbledCurves) {
+    EXPECT_ERROR_WITH(kvco_ratio({0.2, 0.3, 0.4}, {3.0, nan_value, 3.2}, 0.2, 0.5), "not finite");
+    EXPECT_ERROR_WITH(kvco_ratio({0.2, 0.3, 0.3}, {3.0, 3.1, 3.2}, 0.2, 0.5), "must rise");
+    EXPECT_ERROR_WITH(kvco_ratio({0.2, 0.3, 0.4}, {3.0, 3.1}, 0.2, 0.5), "one frequency a control voltage");
+}
+
 TEST(Reach, TakesTheLesserSide) {
     // up: (3.8 - 3.5) / 0.1 = 3; down: (3.5 - 3.35) / 0.1 = 1.5
     EXPECT_NEAR(reach_steps(3.35, 3.5, 3.8, 0.1, 0.1), 1.5, 1e-9);
@@ -335,6 +367,7 @@ TEST(VcoFigures, StraightBankKnownFigures) {
     EXPECT_NEAR(f.overlap_min_pct, 0.2 / 0.3 * 100, 1e-6);  // (0.15 + 0.15 - 0.1) / 0.3
     EXPECT_NEAR(f.kvco_ghz_v, 1.0, 1e-9);
     EXPECT_NEAR(f.kvco_spread_pct, 0.0, 1e-6);
+    EXPECT_NEAR(f.kvco_ratio_max, 1.0, 1e-9);
     EXPECT_NEAR(f.reach_steps, 1.5, 1e-6);
     EXPECT_NEAR(f.kvdd_mhz_v, 100.0, 1e-6);
     EXPECT_EQ(f.band_n14, band35);
@@ -342,6 +375,33 @@ TEST(VcoFigures, StraightBankKnownFigures) {
     // pushing points swapped in the file give the same sign
     std::vector<Measured> swapped{push[1], push[0]};
     EXPECT_NEAR(vco_figures(table, vdd, swapped, bench.known).kvdd_mhz_v, 100.0, 1e-6);
+}
+
+TEST(VcoFigures, KvcoRatioIsTheWorstPickedBandInEitherOrder) {
+    const double vdd = 0.70;
+    TableBench bench{evenly_stepped(), 1.0};
+    bench.run(bench.table(vdd), vdd);
+    Vec mid = band_table(straight_table(vdd), vdd).mid;
+    int b30 = static_cast<int>(search_band(mid, 3.0)), b35 = static_cast<int>(search_band(mid, 3.5));
+    int b40 = static_cast<int>(search_band(mid, 4.0));
+    std::vector<Measured> push{{b35, 0.40, 0.75, 3.505}, {b35, 0.30, 0.65, 3.495}};
+    // two picked bands bent: chords 0.8, 1.2 and 1.0, 1.0 (ratio 1.5), or 0.5, 1.5 and 1.0, 1.0 (ratio 3)
+    auto bent = [&](int gentle, int sharp) {
+        std::vector<Measured> rows;
+        for (const Measured& m : straight_table(vdd))
+            if (m.band != gentle && m.band != sharp) rows.push_back(m);
+        for (auto [band, low] : {std::pair{gentle, 0.8}, std::pair{sharp, 0.5}}) {
+            double f0 = mid[band] - 0.15, high = 2.0 - low;
+            rows.push_back({band, 0.20, vdd, f0});
+            rows.push_back({band, 0.275, vdd, f0 + 0.075 * low});
+            rows.push_back({band, 0.35, vdd, f0 + 0.075 * 2.0});
+            rows.push_back({band, 0.425, vdd, f0 + 0.075 * (2.0 + high)});
+            rows.push_back({band, 0.50, vdd, f0 + 0.075 * 4.0});
+        }
+        return rows;
+    };
+    EXPECT_NEAR(vco_figures(bent(b30, b40), vdd, push, bench.known).kvco_ratio_max, 3.0, 1e-9);
+    EXPECT_NEAR(vco_figures(bent(b40, b30), vdd, push, bench.known).kvco_ratio_max, 3.0, 1e-9);
 }
 
 TEST(VcoFigures, MissingInputsFail) {
