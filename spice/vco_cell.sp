@@ -9,8 +9,8 @@ Ntail TAIL VBN VSS VSS nmos_lvt l=40n nfin=50 $ 50x the bias block's replica tai
 C0p OUTP VSS {39f*cscale} $ balances the top band at ss 125 c against the bottom band at ff -40 c
 C0n OUTN VSS {39f*cscale}
 * fine tune
-Xtp OUTP VCTRL vco_cell_tune
-Xtn OUTN VCTRL vco_cell_tune
+Xtp OUTP VCTRL VDD VSS vco_cell_tune
+Xtn OUTN VCTRL VDD VSS vco_cell_tune
 * coarse bank
 Xbp OUTP B0 B1 B2 B3 B4 VSS vco_cell_bank
 Xbn OUTN B0 B1 B2 B3 B4 VSS vco_cell_bank
@@ -19,15 +19,22 @@ Cw_outn OUTN VSS {cwire}
 Cw_tail TAIL VSS {cwire}
 .ends
 
-* mos varactors, gate on the output, channel on vctrl: vctrl up, vgs down, less inversion charge, f up.
-* the ring's outputs sit low enough that most c-v steps fall below vmid, so the slices lean to slvt and
-* stagger its length (varactor bench, tt: steps near 0.21 sram, 0.29 rvt, 0.41 V slvt at l=80n; l=20n is softer)
-.subckt vco_cell_tune OUT VCTRL
-Nv1 VCTRL OUT VCTRL VCTRL nmos_sram l=80n nfin=8 $ low end of the window
-Nv2 VCTRL OUT VCTRL VCTRL nmos_rvt l=80n nfin=8
-Nv3 VCTRL OUT VCTRL VCTRL nmos_slvt l=80n nfin=48 $ around vmid: 0.17 fF a fin of swing, 0.023 fixed
-Nv4 VCTRL OUT VCTRL VCTRL nmos_slvt l=40n nfin=32 $ shorter: the same step at less c, a softer edge
-Nv5 VCTRL OUT VCTRL VCTRL nmos_slvt l=20n nfin=64 $ softest: reach above vmid
+* mos varactors, channel on vctrl: vctrl up, vgs down, less inversion charge, f up. a slice's c-v step sits
+* near vctrl = vgate - vt. gates on the output (mean vdd - 0.14 V) put the steps in the lower half of the window;
+* the top half needs a gate above the output's own level, so two slices hang on the output through a series
+* capacitor with the gate held at vdd. every gate stays referred to vdd, as vctrl is.
+.subckt vco_cell_tune OUT VCTRL VDD VSS
+Cs1 OUT G1 {28f*cscale} $ 5x the slice in inversion: keeps 70% of its swing
+Rg1 VDD G1 {100k*rscale} $ 3.4 ns with cs: settles in the bias state; 145k across the 650 ohm load
+Na1 VCTRL G1 VCTRL VCTRL nmos_slvt l=80n nfin=28 $ top of the window: step near vdd - 0.19 V
+Cw_g1 G1 VSS {cwire}
+Cs2 OUT G2 {20f*cscale}
+Rg2 VDD G2 {100k*rscale}
+Na2 VCTRL G2 VCTRL VCTRL nmos_lvt l=80n nfin=20 $ step near vdd - 0.25 V
+Cw_g2 G2 VSS {cwire}
+Nd1 VCTRL OUT VCTRL VCTRL nmos_slvt l=80n nfin=16 $ around vmid
+Nd2 VCTRL OUT VCTRL VCTRL nmos_rvt l=80n nfin=20
+Nd3 VCTRL OUT VCTRL VCTRL nmos_sram l=80n nfin=28 $ bottom of the window: step near 0.17 V at tt
 .ends
 
 .subckt vco_cell_bank OUT B0 B1 B2 B3 B4 VSS

@@ -57,6 +57,12 @@ design notes keep the longer account and the figures of each run.
   tt -40 C; at ss -40 C and ff -40 C also with the hints below, on a singular matrix at a varactor's internal
   node). Fix: `.nodeset` at the balanced levels and `rshunt=1e12` (1 TOhm from every node to ground).
 - Slow bands stopped on "Timestep too small" at a 9.6 ps step (a period/80 at 1.3 GHz). Fix: at most 4 ps.
+- The fine tune with every gate on the output read Kvco 1.33, 2.29 and 0.71 GHz/V at VCTRL 0.225, 0.35 and
+  0.475 V (tt 25 C, band 12), 3.2:1 over the window, so one pump trim per band could not hold the loop's
+  bandwidth (the model read 1.2 to 4.4 MHz). Cause: a slice's C-V step lies near VCTRL = V(gate) - VT, and with
+  the gate on an output whose mean is VDD - 0.14 V no NMOS of the kit steps above about 0.37 V; tripling the
+  slvt l=20n slice moved nothing (3.13:1). Fix: two slices (slvt, lvt) coupled to the output through a series
+  capacitor with the gate held at VDD through 100 kOhm, which puts their steps in the top half of the window.
 
 ## Charge pump
 
