@@ -22,19 +22,20 @@ Cw_tail TAIL VSS {cwire}
 * mos varactors, channel on vctrl: vctrl up, vgs down, less inversion charge, f up. a slice's c-v step sits
 * near vctrl = vgate - vt. gates on the output (mean vdd - 0.14 V) put the steps in the lower half of the window;
 * the top half needs a gate above the output's own level, so two slices hang on the output through a series
-* capacitor with the gate held at vdd. every gate stays referred to vdd, as vctrl is.
+* capacitor with the gate held at vdd. every gate stays referred to vdd, as vctrl is. the total swing is set
+* by the slowest band at ff -40 c, which must still reach 3.0 GHz at vdd 0.665 V.
 .subckt vco_cell_tune OUT VCTRL VDD VSS
-Cs1 OUT G1 {28f*cscale} $ 5x the slice in inversion: keeps 70% of its swing
-Rg1 VDD G1 {100k*rscale} $ 3.4 ns with cs: settles in the bias state; 145k across the 650 ohm load
-Na1 VCTRL G1 VCTRL VCTRL nmos_slvt l=80n nfin=28 $ top of the window: step near vdd - 0.19 V
+Cs1 OUT G1 {35f*cscale} $ 5x the slice in inversion: keeps 70% of its swing
+Rg1 VDD G1 {100k*rscale} $ 4 ns with cs: settles in the bias state; 145k across the 650 ohm load
+Na1 VCTRL G1 VCTRL VCTRL nmos_slvt l=80n nfin=35 $ top of the window: step near vdd - 0.19 V
 Cw_g1 G1 VSS {cwire}
-Cs2 OUT G2 {20f*cscale}
-Rg2 VDD G2 {100k*rscale}
-Na2 VCTRL G2 VCTRL VCTRL nmos_lvt l=80n nfin=20 $ step near vdd - 0.25 V
+Cs2 OUT G2 {25f*cscale}
+Rg2 VDD G2 {100k*rscale} $ thermal noise of both: about -99 dBc/Hz at 1 MHz
+Na2 VCTRL G2 VCTRL VCTRL nmos_lvt l=80n nfin=25 $ step near vdd - 0.25 V
 Cw_g2 G2 VSS {cwire}
-Nd1 VCTRL OUT VCTRL VCTRL nmos_slvt l=80n nfin=16 $ around vmid
-Nd2 VCTRL OUT VCTRL VCTRL nmos_rvt l=80n nfin=20
-Nd3 VCTRL OUT VCTRL VCTRL nmos_sram l=80n nfin=28 $ bottom of the window: step near 0.17 V at tt
+Nd1 VCTRL OUT VCTRL VCTRL nmos_slvt l=80n nfin=20 $ around vmid
+Nd2 VCTRL OUT VCTRL VCTRL nmos_rvt l=80n nfin=25
+Nd3 VCTRL OUT VCTRL VCTRL nmos_sram l=80n nfin=35 $ bottom of the window: step near 0.17 V at tt
 .ends
 
 .subckt vco_cell_bank OUT B0 B1 B2 B3 B4 VSS

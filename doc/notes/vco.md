@@ -17,15 +17,17 @@ whose drain follows VDD as the ring's does. Tail current 0.44 mA at tt (bias ben
 
 ### Varactor
 
-Each output carries five MOS varactors, gate on the output and source, drain and body on VCTRL. VGS is the
-output's level less VCTRL; since the loop filter returns to VDD and the output's level is VDD less the swing,
-the varactors see VDD - VCTRL, which the loop holds. Raising VCTRL lowers VGS, removes inversion charge and
-raises f (UP raises VCTRL).
+Each output carries five MOS varactors with source, drain and body on VCTRL. A slice's capacitance steps from
+inversion to depletion near VCTRL = V(gate) - VT, so raising VCTRL removes inversion charge and raises f (UP
+raises VCTRL). Three slices have the gate on the output. Two have the gate on their own node, coupled to the
+output through a series capacitor and held at VDD through 100 kOhm. Every gate is referred to VDD (the output
+sits at VDD less the swing), and the loop filter returns to VDD, so the varactors see VDD - VCTRL, which the
+loop holds.
 
-`benches/varactor_tb.sp` measures nfin 10 slices as the ring uses them (gate at VDD - 0.1 V, channel swept
-0.1 to 0.675 V), by `.ac` at 1 GHz and by a transient ramp of VCTRL at 50 mV/ns; the two agree within 0.11% at
-every point of tt, ss and ff at -40 and 125 C and tt 25 C. The VCTRL of the steepest slope and the swing of C
-(fF a fin) from 0.1 to 0.675 V, `.ac`:
+`benches/varactor_tb.sp` measures nfin 10 slices with the gate at VDD - 0.1 V and the channel swept 0.1 to
+0.675 V, by `.ac` at 1 GHz and by a transient ramp of VCTRL at 50 mV/ns; the two agree within 0.11% at every
+point of tt, ss and ff at -40 and 125 C and tt 25 C. The VCTRL of the steepest slope and the swing of C (fF a
+fin) from 0.1 to 0.675 V, `.ac`:
 
 | device (l) | tt 25 | tt -40 | tt 125 | ss -40 | ss 125 | ff -40 | ff 125 |
 |---|---|---|---|---|---|---|---|
@@ -35,19 +37,46 @@ every point of tt, ss and ff at -40 and 125 C and tt 25 C. The VCTRL of the stee
 | slvt (80n) | 0.412 / 0.160 | 0.388 / 0.166 | 0.438 / 0.152 | 0.362 / 0.124 | 0.388 / 0.114 | 0.438 / 0.235 | 0.463 / 0.213 |
 | slvt (40n) | 0.412 / 0.081 | 0.388 / 0.084 | 0.438 / 0.077 | 0.362 / 0.064 | 0.388 / 0.059 | 0.438 / 0.117 | 0.463 / 0.106 |
 
-Every slice adds 0.023 fF a fin in depletion. In the ring the output's mean sits about 0.14 V below VDD (swing
-0.28 V full), which moves each step about 40 mV lower in VCTRL than the bench's gate level gives; with four
-equal slices (sram, rvt, lvt, slvt at l=80n, 32 fins each) the slope fell from 2.2 to 0.5 GHz/V across the
-window at tt (band 12). The slices therefore lean to slvt and stagger its length, placed with a fit of the
-bench's C-V curves (shifted and averaged over the swing) to three quick ring runs:
+Every slice adds 0.023 fF a fin in depletion. Measured from the bench's gate level, the steps sit at
+V(gate) - VCTRL of about 0.19 V (slvt), 0.25 V (lvt), 0.31 V (rvt) and 0.39 V (sram), within +-0.04 V over the
+seven points. In the ring the output swings from VDD to VDD - 0.28 V, so a slice with its gate on the output
+steps near VCTRL = VDD - 0.14 V - VT. Even slvt then steps below 0.37 V at tt 25 C, and the top of the window
+(VDD - 0.20 V) is out of reach: with every gate on the output the slope in band 12 read 1.33, 2.29 and
+0.71 GHz/V at 0.225, 0.35 and 0.475 V (tt 25 C), and tripling the softest slice (slvt l=20n) changed nothing
+(attempt records of the bandwidth row). A gate held at VDD steps at VCTRL = VDD - VT, 0.14 V higher, so the
+slvt and lvt slices that cover the top half are AC-coupled. The steps then fall at about VDD - 0.19, - 0.25,
+- 0.33, - 0.45 and - 0.53 V, 60 to 120 mV apart; the swing spreads each step over about 0.2 V, so the slope is
+flat between them.
 
-| slice | device | fins | role |
-|---|---|---|---|
-| Nv1 | sram l=80n | 8 | low end of the window |
-| Nv2 | rvt l=80n | 8 | below VMID |
-| Nv3 | slvt l=80n | 48 | around VMID |
-| Nv4 | slvt l=40n | 32 | softer edge |
-| Nv5 | slvt l=20n | 64 | reach above VMID |
+| slice | device | fins | gate | step (tt 25 C) |
+|---|---|---|---|---|
+| Na1 | slvt l=80n | 35 | 35 fF to the output, 100 kOhm to VDD | VCTRL ~0.51 V |
+| Na2 | lvt l=80n | 25 | 25 fF to the output, 100 kOhm to VDD | ~0.45 V |
+| Nd1 | slvt l=80n | 20 | output | ~0.37 V |
+| Nd2 | rvt l=80n | 25 | output | ~0.25 V |
+| Nd3 | sram l=80n | 35 | output | ~0.17 V |
+
+The series capacitor is five times the slice's inversion capacitance (0.2 fF a fin at l=80n), so the coupled
+slice keeps (5/6)^2, about 70%, of its swing at the inversion end and 96% at the depletion end. An ideal
+capacitor adds nothing fixed beyond its node's wire load.
+
+The resistor sets three things. Across the output it appears as about 100 kOhm x (1 + Cv/Cs)^2 = 145 kOhm
+against the 650 ohm load, a 0.5% loss a slice. With Cs + Cv of about 40 fF its time constant is 4 ns (5 ns at
+ss 125 C with the passive spread), so the gate settles within the bias state (128 ns) after power-up and
+follows a VCTRL step within a few ns; above about 40 MHz the gate follows VCTRL through Cv, which lowers the
+slice's share of Kvco only far above the loop's bandwidth. The settled read of the oscillator deck
+(1.5 ns) reads 0.006%, 0.023% and 0.060% above a read after 40 ns at VCTRL 0.20, 0.35 and 0.50 V (tt 25 C,
+band 12, schematic), as the coupled gates finish settling after the start. That is 2.4% of a band step at most
+and tilts Kvco by 0.4%.
+
+Its thermal noise moves the gate and so the frequency. The pole of R with Cs + Cv lies near 40 MHz, so at
+1 MHz the gate sees the whole 4kTR = 1.65e-15 V^2/Hz (tt 25 C). Moving the gates of one coupled slice type on
+all eight outputs by +10 mV (tt 25 C, band 12, schematic) moves f by -0.95 GHz/V (slvt) and -0.51 GHz/V (lvt)
+at VCTRL 0.50 V, the worst point (-0.61 and -0.63 GHz/V at 0.425 V, -0.31 and -0.37 GHz/V at VMID). Each
+output's resistor is independent, so S_f = sum of K^2 / 8 x 4kTR = 240 Hz^2/Hz, and L(1 MHz) = S_f / (2 fm^2)
+= -99 dBc/Hz (-98 dBc/Hz at 125 C for the same sensitivities). This is an estimate from the measured
+sensitivities and the resistors' noise, not a noise simulation; it takes 6% of the plan's -87 dBc/Hz for the
+oscillator.
 
 ## Bench
 
@@ -81,7 +110,7 @@ The frequency depends on the time step: at tt 25 C band 12, a period/50 step rea
 step. Points compared with each other (a Kvco curve, the pushing pair) share their step.
 
 Runs of `benches/vco.py`: the bank calibration; the end bands at VMID; all 32 bands at 0.20 V, VMID and
-VDD-0.20 V; a 25 mV grid within VMID +-0.1 V in the bands that the search picks for 3.0, 3.5 and 4.0 GHz;
+VDD-0.20 V; a 25 mV grid over the whole window in the bands that the search picks for 3.0, 3.5 and 4.0 GHz;
 pushing with VDD and VCTRL both moved +-10 mV in the 3.5 GHz band; and the drift runs. The figures come from
 the measure tool (`measure vco`), as in the table below; `pushing_mhz_v` is the absolute value of
 `kvdd_mhz_v`, and `power_mw` is the supply power of the whole deck (ring, bias block, divider, converter) in the
@@ -93,6 +122,7 @@ calibration run.
 | overlap_min_pct | least overlap of adjacent bands (by f at VMID), in percent of the narrower span |
 | kvco_ghz_v | slope at VMID in the 3.5 GHz band (central differences on the 25 mV grid) |
 | kvco_spread_pct | largest deviation of the slope from its VMID value within VMID +- one band step, over the three picked bands |
+| kvco_ratio_max | largest over the picked bands of the steepest over the shallowest 25 mV chord slope in 0.20 V ... VDD-0.20 V |
 | reach_steps | least over the picked bands of (f(VDD-0.2) - f(VMID)) / step up and (f(VMID) - f(0.2)) / step down |
 | kvdd_mhz_v, pushing_mhz_v | (f(VDD+10 mV) - f(VDD-10 mV)) / 20 mV with VDD-VCTRL held, 3.5 GHz band; and its magnitude |
 | band_n14 | band that the search picks for 3.5 GHz |
