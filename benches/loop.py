@@ -40,8 +40,8 @@ MODEL_CYCLES = 200
 START = 30e-9
 PRERUN = 36e-9
 PRERUN_SKIP = 12e-9
-PRESET_RERUN_V = 0.2e-3
 TMAX = 2e-12
+RING_KICK_V = 0.14
 WAVE_COLUMNS = "ref,fb,clkout,osc,vctrl,c1node,idd"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
@@ -394,10 +394,21 @@ def bits(name, code, width=5):
     return " ".join(f"{name}{k}={(code >> k) & 1}" for k in range(width))
 
 
-def operating_point(corner, trim, vpre):
-    """Node voltages of bias, detector, pump and filter with HOLD on, VCTRL at vpre."""
+def operating_point(corner, trim, vpre, band=None):
+    """Node voltages of bias, detector, pump and filter with HOLD on, VCTRL at vpre; with a band, of the balanced
+    ring too (its operating point fails at ss -40 C, where only the loop stage's corners need it)."""
     deck = (HERE / "loop_start.sp").read_text()
-    spice(corner, deck, "start", {"start.param": f".param {bits('trim', trim)} vpre={vpre:.5f}\n"})
+    ring = 0 if band is None else 1
+    param = lambda ring: {"start.param": f".param {bits('band', band or 0)} {bits('trim', trim)} "
+                                         f"vpre={vpre:.5f} ring={ring}\n"}
+    try:
+        spice(corner, deck, "start", param(ring))
+    except spicerun.RunError:
+        if not ring:
+            raise
+        note("start: no operating point with the ring free; again with the ring held at the hints")
+        ring = 2
+        spice(corner, deck, "start", param(ring))
     nodes = {}
     for line in (corner.folder / "start_op.txt").read_text().splitlines():
         name, equal, value = line.partition("=")
@@ -405,8 +416,9 @@ def operating_point(corner, trim, vpre):
         if not equal or "#" in name or name.startswith("n.") or name.endswith("branch"):
             continue
         nodes[name] = float(value)
-    if "xcp.vbp" not in nodes or "vbn_vco" not in nodes:
-        raise BenchError("start: operating point lacks the pump's or the bias's nodes")
+    wanted = ("xcp.vbp", "vbn_vco") + (("outp", "outn", "xvco.p1") if ring else ())
+    if any(name not in nodes for name in wanted):
+        raise BenchError("start: operating point lacks the pump's, the bias's or the ring's nodes")
     return nodes
 
 
@@ -495,12 +507,24 @@ def preset_text(band, trim, vpre, tref, thold, tstop):
             f".param vpre={vpre:.5f} tref={tref:.5e} thold={thold:.5e} tstop={tstop:.5e} tmax={TMAX:.1e}\n")
 
 
-def loop_start_ic(nodes):
-    """The op's nodes as the loop deck names them; vctrl and the C1 node come from the deck's own preset."""
-    blocks = ("xbias.", "xpfd.", "xcp.", "xlpf.")
+def loop_start_ic(nodes, bank_v):
+    """The op's nodes as the loop deck names them; vctrl and the C1 node come from the deck's own preset.
+
+    The ring starts as the oscillator deck starts it: every node at the balanced operating point, the off bank
+    switches' floating nodes at their settled level, and a differential kick on outp and outn that moves the bank
+    nodes under them by the same step. Ring nodes left at 0 V lift the bank nodes by about 0.45 V through the bank
+    capacitors, and at ss 125 C they take about 90 ns to return, with the ring about 0.2% slow meanwhile.
+    """
+    blocks = ("xbias.", "xpfd.", "xcp.", "xlpf.", "xvco.")
     nets = {"up", "upb", "dn", "dnb", "iref", "vmid", "vbn_vco", "vbn_div", "vbn_c2c", "presetb"}
-    keep = lambda name: (name.startswith(blocks) and name != "xlpf.c1n") or name in nets
-    return initial_conditions(nodes, "xpll.", keep)
+    keep = lambda name: (name.startswith(blocks) and name != "xlpf.c1n" and ".xb" not in name) or name in nets
+    from oscillator import BANK_NODES
+    kick = {"outp": RING_KICK_V, "outn": -RING_KICK_V}
+    lines = [f".ic v(xpll.{net})={nodes[net] + step:.6g}" for net, step in kick.items()]
+    for node in BANK_NODES:
+        step = kick["outp" if ".x4.xbp." in node else "outn"] if ".x4." in node else 0.0
+        lines.append(f".ic v(xpll.{node})={bank_v[int(node[-1])] + step:.5f}")
+    return initial_conditions(nodes, "xpll.", keep) + "\n".join(lines) + "\n"
 
 
 def run_watched(corner, deck, name, simulated):
@@ -590,15 +614,15 @@ def table_kvco(oscillator, band, vctrl):
     return kvco
 
 
-def start_state(corner, trim, vpre, bank_ic):
-    """start.ic: the operating point with HOLD on and VCTRL at `vpre`, and the off bank nodes' levels."""
-    (corner.folder / "start.ic").write_text(loop_start_ic(operating_point(corner, trim, vpre)) + bank_ic)
+def start_state(corner, band, trim, vpre, bank_v):
+    """start.ic: the operating point with HOLD on and VCTRL at `vpre`, the off bank nodes' levels, the kick."""
+    (corner.folder / "start.ic").write_text(loop_start_ic(operating_point(corner, trim, vpre, band), bank_v))
 
 
-def prerun(corner, deck, band, trim, vpre, bank_ic, name):
+def prerun(corner, deck, band, trim, vpre, bank_v, name):
     """A pre-run with HOLD on and VCTRL at `vpre`: FB's first edge after START and the ring's frequency over
     whole periods of v(outp) - v(outn) after PRERUN_SKIP."""
-    start_state(corner, trim, vpre, bank_ic)
+    start_state(corner, band, trim, vpre, bank_v)
     (corner.folder / "preset.spice").write_text(preset_text(band, trim, vpre, 1.0, 1.0, PRERUN))
     run_watched(corner, deck, name, PRERUN)
     wave = corner.folder / "loop.txt"
@@ -647,32 +671,28 @@ def loop_stage(corner, figures, state):
     cycles = settle + LOCK_CYCLES + MARGIN_CYCLES
     note(f"transistor loop: band {band}, trim {trim}, VCTRL {vpre:.4f} V, {cycles} REF cycles "
          f"(model settles in {settle})")
-    bank = " ".join(f"v(xpll.{node})={oscillator.bank()[int(node[-1])]:.5f}" for node in oscillator.module.BANK_NODES)
-    bank_ic = f".ic {bank}\n"
+    bank_v = oscillator.bank()
 
-    # preset corrected by the ring's frequency in the pre-run (HOLD on), run again if large; the last pre-run
-    # places REF 100 ps ahead of an FB edge after START
+    # preset corrected by the ring's frequency in the pre-run (HOLD on), and a second pre-run at the corrected
+    # preset, which the loop run repeats up to its first REF edge: it places REF 100 ps ahead of an FB edge after
+    # START (a loop run at another preset than its pre-run once started its dividers a ring cycle apart)
     kvco = table_kvco(oscillator, band, vpre)
     target = STEP_RATIO * FREF
     deck = (HERE / "loop_tran.sp").read_text()
-    fb_edge, f_ring = prerun(corner, deck, band, trim, vpre, bank_ic, "prerun")
+    fb_edge, f_ring = prerun(corner, deck, band, trim, vpre, bank_v, "prerun")
     correction = (target - f_ring) / kvco
     vloop = vpre + correction
     note(f"pre-run: ring {f_ring / 1e9:.6f} GHz at {vpre:.5f} V, Kvco {kvco / 1e9:.3f} GHz/V, "
          f"preset corrected by {correction * 1e3:+.3f} mV to {vloop:.5f} V")
-    residual = None
-    if abs(correction) > PRESET_RERUN_V:
-        fb_edge, f_ring = prerun(corner, deck, band, trim, vloop, bank_ic, "prerun2")
-        residual = (target - f_ring) / kvco
-        note(f"second pre-run: ring {f_ring / 1e9:.6f} GHz at {vloop:.5f} V, {residual * 1e3:+.3f} mV left "
-             f"(not applied)")
+    fb_edge, f_ring = prerun(corner, deck, band, trim, vloop, bank_v, "prerun2")
+    residual = (target - f_ring) / kvco
+    note(f"second pre-run: ring {f_ring / 1e9:.6f} GHz at {vloop:.5f} V, {residual * 1e3:+.3f} mV left "
+         f"(not applied)")
     first = fb_edge - PHASE_STEP
     tref = first - math.floor(first * FREF) / FREF
     thold = first - 0.5 / FREF
     tstop = first + (cycles - 0.5) / FREF
     (corner.folder / "preset.spice").write_text(preset_text(band, trim, vloop, tref, thold, tstop))
-    if residual is None:
-        start_state(corner, trim, vloop, bank_ic)
     begun = time.time()
     run_watched(corner, deck, "loop", tstop)
     loop_seconds = time.time() - begun
@@ -692,6 +712,9 @@ def loop_stage(corner, figures, state):
     edges = int(figures_of(text, "measure phase", ["edges"])["edges"])
     rows = [line.split(",") for line in transistor.read_text().splitlines()[1:] if line.strip()]
     start_error = float(rows[0][1])
+    if abs(start_error - PHASE_STEP) > 0.3 / target:
+        raise BenchError(f"first phase error {start_error * 1e12:.1f} ps, not about {PHASE_STEP * 1e12:.0f} ps: "
+                         f"the loop run's dividers did not repeat the pre-run's")
     model_file = corner.folder / "model_step.txt"
     model_step(corner, params, band, trim, vpre, start_error, edges, model_file, unsettled=True)
     text = call([measure, "agree", model_file, transistor, "--step", f"{start_error:.5e}", "--edges", edges],
@@ -702,9 +725,7 @@ def loop_stage(corner, figures, state):
                                             "settle_cycles", "vctrl_lock_v")}
     result |= {"agree_pct": agree, "start_error_ps": start_error * 1e12, "model_settle_cycles": settle,
                "loop_cycles": cycles, "loop_band": band, "loop_trim": trim, "loop_vpre_v": vloop,
-               "model_vpre_v": vpre, "preset_correction_mv": correction * 1e3}
-    if residual is not None:
-        result["preset_residual_mv"] = residual * 1e3
+               "model_vpre_v": vpre, "preset_correction_mv": correction * 1e3, "preset_residual_mv": residual * 1e3}
     result["loop_run_s"] = loop_seconds
     return result
 

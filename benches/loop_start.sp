@@ -1,6 +1,7 @@
-* operating point of bias, detector, pump and filter with hold on, for the loop's initial conditions
+* operating point of bias, detector, pump, filter and ring with hold on, for the loop's initial conditions
 .include header.spice
 .include cells.spice
+.include spice/vco.sp
 .include start.param
 .options method=trap
 
@@ -16,11 +17,31 @@ vt2 t2 0 {vdd*trim2}
 vt3 t3 0 {vdd*trim3}
 vt4 t4 0 {vdd*trim4}
 vctrl vctrl 0 {vpre}
+vb0 b0 0 {vdd*band0}
+vb1 b1 0 {vdd*band1}
+vb2 b2 0 {vdd*band2}
+vb3 b3 0 {vdd*band3}
+vb4 b4 0 {vdd*band4}
 
 xbias vdd vbn_vco vbn_div vbn_c2c iref vmid vdd 0 bias
 xpfd ref fb hold up upb dn dnb perr vdd 0 pfd
 xcp up upb dn dnb vctrl iref t0 t1 t2 t3 t4 vdd 0 cp
 xlpf vctrl vmid preset presetb vdd 0 lpf
+* the balanced ring for the loop's start, its output level the oscillation's mean: ring=1 with the oscillator
+* deck's hints, ring=2 held at them (the rerun of a failed operating point)
+.if (ring > 0)
+xvco vctrl vbn_vco b0 b1 b2 b3 b4 outp outn vdd 0 vco
+.endif
+.if (ring == 1)
+.nodeset v(outp)={vdd-0.14} v(outn)={vdd-0.14} v(xvco.p1)={vdd-0.14} v(xvco.n1)={vdd-0.14} v(xvco.p2)={vdd-0.14}
++ v(xvco.n2)={vdd-0.14} v(xvco.p3)={vdd-0.14} v(xvco.n3)={vdd-0.14} v(xvco.x1.tail)={vdd-0.42}
++ v(xvco.x2.tail)={vdd-0.42} v(xvco.x3.tail)={vdd-0.42} v(xvco.x4.tail)={vdd-0.42}
+.endif
+.if (ring == 2)
+.ic v(outp)={vdd-0.14} v(outn)={vdd-0.14} v(xvco.p1)={vdd-0.14} v(xvco.n1)={vdd-0.14} v(xvco.p2)={vdd-0.14}
++ v(xvco.n2)={vdd-0.14} v(xvco.p3)={vdd-0.14} v(xvco.n3)={vdd-0.14} v(xvco.x1.tail)={vdd-0.42}
++ v(xvco.x2.tail)={vdd-0.42} v(xvco.x3.tail)={vdd-0.42} v(xvco.x4.tail)={vdd-0.42}
+.endif
 
 .control
 op

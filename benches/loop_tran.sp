@@ -26,6 +26,14 @@ vt4 t4 0 {vdd*trim4}
 vm0 m0 0 {vdd*mode0}
 vm1 m1 0 {vdd*mode1}
 
+* the filter clamped at the preset for the first 4 ns: with uic the kit's devices start from charges
+* that don't match their nodes' initial voltages, and the first step pulled VCTRL 36 mV down (ss 125 C)
+vpre pre 0 {vpre}
+vclamp clamp 0 pwl(0 1 4n 1 4.001n 0)
+sclamp xpll.vctrl pre clamp 0 clampsw
+sclampc1 xpll.xlpf.c1n pre clamp 0 clampsw
+.model clampsw sw vt=0.5 vh=0.1 ron=10 roff=1e15
+
 * hold released on a falling REF edge, as the sequencer does
 vhold holdsrc 0 pwl(0 {vdd} {thold} {vdd} {thold+20p} 0)
 rhold holdsrc hold 1k
@@ -34,12 +42,12 @@ rhold holdsrc hold 1k
 xpll ref clkout fb vdd hold 0 vdd vdd b0 b1 b2 b3 b4 t0 t1 t2 t3 t4 m0 m1 perr vdd 0 pll
 cload clkout 0 10f
 
-* no operating point: the dividers' dynamic nodes have no DC path. Bias, detector and pump start
-* from their own operating point with HOLD on (start.ic), so the pump's replica loop is settled;
-* the off bank switches' floating nodes start at their settled level (start.ic), and the ring and
-* the dividers from a kick
+* no operating point: the dividers' dynamic nodes have no DC path. Bias, detector, pump and the
+* balanced ring start from their own operating point with HOLD on (start.ic), so the pump's replica
+* loop is settled; the off bank switches' floating nodes start at their settled level and the ring
+* from a kick on outp and outn (start.ic), the dividers from a kick
 .include start.ic
-.ic v(vdd)={vdd} v(xpll.vctrl)={vpre} v(xpll.xlpf.c1n)={vpre} v(xpll.outp)={vdd} v(xpll.outn)={vdd-0.25} v(xpll.d2p)={vdd} v(xpll.d2n)={vdd-0.3}
+.ic v(vdd)={vdd} v(xpll.vctrl)={vpre} v(xpll.xlpf.c1n)={vpre} v(xpll.d2p)={vdd} v(xpll.d2n)={vdd-0.3}
 .tran 1p {tstop} 0 {tmax} uic
 
 .control

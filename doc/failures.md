@@ -188,6 +188,17 @@ design notes keep the longer account and the figures of each run.
   off frequency and the phase error ran to -70 ps before it turned. Cause: not traced; the ring in the pre-run
   (HOLD on, 36 ns) and in the closed loop run at different frequencies for one VCTRL at ss, and the ring's slow
   settling at ss is suspected. Open, on the pending list.
+- Cause of the CI run's ss 125 C figures (loop deck runs of 36 to 160 ns at ss 125 C, schematic): the loop deck's
+  start, not a leak. It set only outp and outn of the ring; at the first step the off bank switches' floating
+  nodes rose from 55 mV to about 0.5 V and took about 90 ns to return, with the ring 0.2% slow meanwhile (VCTRL
+  held at 0.3571 V: 3.4925 GHz in the first 8 ns, 3.5000 GHz at 88 ns; the table says 3.5 GHz). The pre-run
+  read in that time, and the closed loop later had to take C1 4 mV down. Leakage into VCTRL is about 0.1 to
+  0.3 nA (varactors, oscillating) and 75 pA (pump and filter, HOLD on), 1000 times too small. Fix: the ring
+  starts from its operating point with the bank nodes at their settled level, and VCTRL and C1 are clamped at
+  the preset for 4 ns, since with `uic` the first step pulled VCTRL 36 mV down. The ring then holds within
+  0.001% over the loop run and the correction is -0.15 mV; but the loop run's dividers then started one ring
+  cycle from the pre-run's (first phase error -193.7 and +375.2 ps in two runs against about +90), so REF is
+  misplaced and `lock_pe_ps` (29.7 in the first) measures a larger step. Open.
 
 ## Loop model
 

@@ -55,19 +55,27 @@ The loop starts from the codes of the model's cold start for N = 14 (`band_n14`,
    the first table's preset, on the band measured at 2 ps, settled in 39 cycles in the model instead of 12.
 2. `pllmodel step` from the preset with 100 ps of phase error gives the model's settling; the transistor run
    lasts that many cycles plus the 20 measured cycles plus 3.
-3. An operating point of bias, PFD, pump and filter with HOLD on, VCTRL forced to the preset and the trim set
-   (`benches/loop_start.sp`) gives initial conditions for every node of those blocks. The pump's replica loop
-   therefore starts settled (design-review finding V1); the ring and the dividers start from a kick, and VCTRL
-   and the C1 node from the preset, and the off bank nodes from their settled level.
+3. An operating point of bias, PFD, pump, filter and the balanced ring with HOLD on, VCTRL forced to the preset
+   and the band and trim set (`benches/loop_start.sp`), gives initial conditions for every node of those blocks.
+   The pump's replica loop therefore starts settled (design-review finding V1). The ring starts as the
+   oscillator deck starts it: every node at the balanced level, the off bank nodes at their settled level, and
+   a kick of +-0.1 V on outp and outn that moves the bank nodes under them by the same step. The dividers start
+   from a kick. A switch holds VCTRL and the C1 node at the preset for the first 4 ns: with `uic` the kit's
+   devices start from charges that don't match their nodes' initial voltages, and at ss 125 C the first step
+   pulled VCTRL 36 mV down and the C1 node 2.2 mV (a 100 ns run with HOLD on). Where the ring's operating point
+   fails, it is found again with the ring held at the oscillator deck's hints.
 4. A pre-run of 36 ns, the loop deck with HOLD on (pump off, VCTRL held by the filter at the preset), measures the
    ring's frequency with `measure period` over the whole periods of v(outp) - v(outn) after 12 ns (about 84).
    The preset moves by (N fref - f) / Kvco, with Kvco the table's slope in the start band between the grid rows
-   around the preset, so that the transistor loop starts at the frequency it locks at. A correction over
-   0.2 mV gets a second pre-run (operating point again at the corrected preset), whose remaining error is
-   printed as `preset_residual_mv` and not applied. The bench prints `preset_correction_mv`, the loop's preset
+   around the preset, so that the transistor loop starts at the frequency it locks at. A second pre-run
+   (operating point again at the corrected preset) follows every correction; its remaining error is printed as
+   `preset_residual_mv` and not applied. The bench prints `preset_correction_mv`, the loop's preset
    `loop_vpre_v` and the model's `model_vpre_v`.
-5. The last pre-run finds FB's first edge after 30 ns. REF is placed 100 ps ahead of it (FB lags), and HOLD is
-   released on REF's falling edge before that first compared edge, as the sequencer does.
+5. The second pre-run finds FB's first edge after 30 ns. REF is placed 100 ps ahead of it (FB lags), and HOLD is
+   released on REF's falling edge before that first compared edge, as the sequencer does. The loop run repeats
+   that pre-run (same preset, same start) up to its first REF edge; a loop run at another preset than its
+   pre-run once started its dividers one ring cycle apart. A first phase error more than 0.3 ring periods from
+   100 ps stops the bench.
 6. `measure loop` reads `lock_pe_ps`, `count_err`, `sign_err`, `spur_dbc`, `power_mw`, `settle_cycles` and
    `vctrl_lock_v` from the run. `measure phase` writes the phase error (FB minus REF) at every compared REF
    edge; `pllmodel step` runs again from the transistors' own first phase error and the model's own preset (on
@@ -134,7 +142,27 @@ in 10 to 12 cycles and undershoots to about -13 ps. The run length, sized from t
 the tail inside the last 20 cycles, and `lock_pe_ps`, `agree_pct` and (at tt) one wrong-sign cycle fail. In run A the
 same gap was 0.5 mV and the loop met every row. Where the 0.1% comes from (the bank nodes' levels, which the
 oscillator module calibrates at band 0 only, or a difference between the oscillator deck and the loop deck) was
-not traced.
+not traced then; the loop deck's start (below) is the likely cause.
+
+The CI run at ss 125 C (`lock_pe_ps` 69.9, `agree_pct` 63.4, correction +4.48 mV) came from the loop deck's
+start: with only outp and outn given, the off bank nodes rose to about 0.5 V at the first step and returned over
+about 90 ns, and the ring's frequency referred to VCTRL rose from 3.4935 to 3.5003 GHz between 56 and 100 ns
+(that run's waveform; a 160 ns run with VCTRL held at 0.3571 V read 3.4925 GHz at first and 3.5000 GHz at 88 ns,
+schematic). Leakage into VCTRL at ss 125 C is 0.1 to 0.3 nA from the varactors (oscillating; 10 to 29 fA a fin
+at a 0.515 V gate, up to 0.26 pA at 0.665 V; 1.5 to 7.6 fA at -40 C) and 75 pA from pump and filter with HOLD
+on, a static error of 0.06 ps at 21.7 uA. With the start of step 3 two loop benches ran at ss 125 C (schematic):
+
+| figure | E | F |
+|---|---|---|
+| preset correction, remaining (mV) | -0.146, - | -0.145, -0.008 |
+| ring referred to VCTRL over the loop run (GHz) | 3.50030 to 3.50052 | - |
+| first phase error (ps) | -193.7 | +375.2 (bench stopped) |
+| lock_pe_ps, agree_pct, settle_cycles | 29.7, 1.35, 35 (model 12) | - |
+| loop_run_s / run_s | 784 / 1708 | 610 / about 1520 |
+
+The ring no longer drifts and the model follows the transistors from their own start within 2.6 ps (E), but
+in both runs the loop run's dividers started one ring cycle (285 ps) from the pre-run's, so REF is misplaced;
+run F ran its loop at the second pre-run's own preset and still slipped. Open.
 
 In run D the pre-run read the ring 0.016% slow at the model's preset (3.49946 GHz), a correction of +0.257 mV; the
 second pre-run read 3.50002 GHz. The transistors then follow the model within 5.2 ps (`agree_pct` 5.74). The
