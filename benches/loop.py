@@ -666,11 +666,15 @@ def loop_stage(corner, figures, state):
     trim = int(start[f"trim_n{STEP_RATIO}"])
     vpre = start[f"vctrl_n{STEP_RATIO}"]
 
-    settle = model_step(corner, params, band, trim, vpre, PHASE_STEP, MODEL_CYCLES,
-                        corner.folder / "model_step_nominal.txt")
+    # the ÷2 starts from a kick and may resolve either way, so FB can come one ring period either side of the
+    # pre-run's edge: the run lasts for the model's settling from the worst of the three starts
+    ring_period = 1 / (STEP_RATIO * FREF)
+    starts = [PHASE_STEP + k * ring_period for k in (-1, 0, 1)]
+    settle = max(model_step(corner, params, band, trim, vpre, error, MODEL_CYCLES,
+                            corner.folder / f"model_step_start{k}.txt") for k, error in zip((-1, 0, 1), starts))
     cycles = settle + LOCK_CYCLES + MARGIN_CYCLES
     note(f"transistor loop: band {band}, trim {trim}, VCTRL {vpre:.4f} V, {cycles} REF cycles "
-         f"(model settles in {settle})")
+         f"(model settles in {settle} from the worst of {', '.join(f'{e * 1e12:.0f}' for e in starts)} ps)")
     bank_v = oscillator.bank()
 
     # preset corrected by the ring's frequency in the pre-run (HOLD on), and a second pre-run at the corrected
@@ -712,9 +716,11 @@ def loop_stage(corner, figures, state):
     edges = int(figures_of(text, "measure phase", ["edges"])["edges"])
     rows = [line.split(",") for line in transistor.read_text().splitlines()[1:] if line.strip()]
     start_error = float(rows[0][1])
-    if abs(start_error - PHASE_STEP) > 0.3 / target:
-        raise BenchError(f"first phase error {start_error * 1e12:.1f} ps, not about {PHASE_STEP * 1e12:.0f} ps: "
-                         f"the loop run's dividers did not repeat the pre-run's")
+    if min(abs(start_error - error) for error in starts) > 0.3 * ring_period:
+        raise BenchError(f"first phase error {start_error * 1e12:.1f} ps, not within 0.3 ring periods of "
+                         f"{', '.join(f'{e * 1e12:.0f}' for e in starts)} ps: REF is misplaced")
+    if abs(start_error - PHASE_STEP) > 0.3 * ring_period:
+        note(f"first phase error {start_error * 1e12:.1f} ps: the ÷2 resolved the other way than in the pre-run")
     model_file = corner.folder / "model_step.txt"
     model_step(corner, params, band, trim, vpre, start_error, edges, model_file, unsettled=True)
     text = call([measure, "agree", model_file, transistor, "--step", f"{start_error:.5e}", "--edges", edges],
