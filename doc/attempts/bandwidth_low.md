@@ -1,6 +1,38 @@
-# bandwidth_low
+# bandwidth_low (and phase_margin, which follows it)
 
-## Attempt 1: DC-coupled slices re-proportioned toward the softest slice
+The specification's closed-loop bandwidth of 6 to 12 MHz and phase margin of 55 deg, taken by the loop model over
+every ratio and every band that holds the ratio's target inside the control window, with the logic's trim.
+
+## Attempt 1: pump trim per (ratio, band) from the Kvco where the band holds the target
+- change: before it, every (ratio, band) pair ran at trim 7 (20 uA); the logic's table (`rtl/trim_table.svh`,
+  generator `rtl/gen/trim_table.cpp`) sets Icp x Kvco / N to its value at typical's N = 14 band, with Kvco the
+  slope where each band meets the target in the oscillator tables at tt 25 C, ss 125 C and ff -40 C (the design
+  review's W3).
+- analysis: the plan's bandwidth budget holds Icp x Kvco / N within +-25%; the bands' Kvco at lock ran 0.6 to
+  3.8 GHz/V with one trim, so a per-pair trim should take out the spread between bands.
+- run: model bench, schematic blocks, before: one run a point at tt 25, ss 125, ff -40 C (loop notes, Results);
+  after: the CI run of the issue-6 design (all six points).
+- result: before, bw_min 2.51 / 2.87 / 2.45 MHz and pm_min 48.7 / 56.5 / 41.1 deg (tt 25 / ss 125 / ff -40 C);
+  after, bw_min 1.20 (ss -40 C) to 4.41 MHz (ff 125 C), bw_max up to 9.14 MHz, pm_min 36.2 to 60.3 deg.
+- kept: yes (the table is the architecture's), but it does not reach the row: a band's Kvco at one corner says
+  little about the same band at another, where it locks elsewhere in the window. At tt 25 C band 12's Kvco is
+  1.33 GHz/V at 0.225 V, 2.21 at 0.35 V, 0.71 at 0.475 V (oscillator rows of the model bench): 5 to 1 across the
+  window, against the plan's +-20%.
+
+## Attempt 2: trim centred between a band's least and greatest lock slope, at the review's loop gain
+- change: the generator takes, for each (ratio, band), the geometric centre of the least and greatest slope at
+  which the band holds the target over the three tables (not the corner that picks it), and holds
+  Icp x Kvco / N at the second review's trimmed loop, 20 uA x 2.45 GHz/V at N = 14 (crossover 5.3 MHz,
+  bandwidth 8.5 MHz), instead of 20 uA at typical's lock slope (1.43 GHz/V), which set the loop gain 42% low.
+- analysis: a centred trim halves the worst ratio of the loop gain to its aim in log terms, and the review's
+  gain lifts every pair by 1.7 times; with a 5 to 1 Kvco spread inside the window it still can't hold 2 to 1.
+- run: model bench, ss -40 C, schematic, `python3 benches/loop.py model --corner ss --temp -40`, with the
+  regenerated table (not committed), about 14 minutes.
+- result: bw_min 1.66 MHz (was 1.20), bw_max 14.56 MHz (was 9.14; the limit is 12), pm_min 44.7 deg (was 36.2),
+  sij 17.85 ps; ratio 14, band 8 locks at 0.444 V with Kvco 0.27 GHz/V, band 6 at 0.281 V with 2.22 GHz/V.
+- kept: no: it moves the miss from one end of the range to both.
+
+## Attempt 3: DC-coupled slices re-proportioned toward the softest slice
 - change: in `vco_cell_tune` (spice/vco_cell.sp) the slvt l=80n slice cut from 48 to 24 fins and the slvt l=20n
   slice raised from 64 to 192 fins, to trade the peak at VMID for slope at the top of the window.
 - analysis: with the gate on the output, a slice's C-V step lies near VCTRL = V(out) - VT. The output's mean
@@ -12,7 +44,7 @@
   design before it read 1.33 / 2.29 / 0.71, max/min 3.23, same run.
 - kept: no. The shape is unchanged; the top of the window stays out of reach of a DC-coupled NMOS varactor.
 
-## Attempt 2: slvt and lvt slices AC-coupled, gate held at VDD
+## Attempt 4: slvt and lvt slices AC-coupled, gate held at VDD
 - change: `vco_cell_tune` (spice/vco_cell.sp) gets a VDD and a VSS port. Two slices (slvt l=80n 28 fins, lvt
   l=80n 20 fins) hang on the output through 28 and 20 fF, their gates held at VDD through 100 kOhm; three keep
   the gate on the output (slvt 16, rvt 20, sram 28 fins, l=80n). The oscillator bench's grid covers the whole
@@ -31,4 +63,4 @@
   VCTRL 0.18 V for 3.0 GHz at 0.665 V, because the flat tune has less range below VMID than the old one.
   Two earlier sizings (slvt 24 and lvt 16 fins coupled; slvt 32 and lvt 24) read 1.32 and 1.42 at tt 25 C,
   band 12, with the slope falling toward the bottom of the window.
-- kept: the topology yes; the sizing no (drift row missed at ff -40 C), see attempt 3.
+- kept: the topology yes; the sizing no (drift row missed at ff -40 C), see attempt 5.
