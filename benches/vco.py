@@ -70,10 +70,15 @@ class Bench:
         if not points:
             return []
         self.runs += 1
+        begun = time.time()
+        print(f"[{time.strftime('%H:%M:%S')}] vco: run {self.runs}, {len(points)} points", file=sys.stderr,
+              flush=True)
         values = oscillator.measure_points(self.folder, self.header_path, self.netlist_path,
                                            [(band, vctrl, vdd) for band, vctrl, vdd, _ in points],
                                            [guess * 1e9 for *_, guess in points], name=f"table{self.runs}",
                                            bank_v=self.bank_v)
+        print(f"[{time.strftime('%H:%M:%S')}] vco: run {self.runs}: {time.time() - begun:.0f} s", file=sys.stderr,
+              flush=True)
         return [value / 1e9 for value in values]
 
 

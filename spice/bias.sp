@@ -56,7 +56,7 @@ Rrp1 VDD RG {10k*rscale} $ 50 x 650 ohm in two
 Rrp2 RG RA {22.5k*rscale}
 Nrp RA RG RT VSS nmos_lvt l=20n nfin=3 $ pair device at the ring's 4 uA a fin; gate 0.1 V down as the ring's mean
 Cw_rg RG VSS {cwire}
-Nrt RT VBN_VCO VSS VSS nmos_lvt l=40n nfin=1 $ 1/50 of a 50-fin tail
+Nrt RT VBN_VCO VSS VSS nmos_lvt l=160n nfin=4 $ 1/50 of a 200-fin tail, same length as the ring's
 Cw_ra RA VSS {cwire}
 Cw_rt RT VSS {cwire}
 Rx VDD RB {65k*rscale} $ 5 uA x 65k = 10 uA x 32.5k: tails 0.5 mA, 0.325 V full swing
@@ -77,7 +77,7 @@ Cw_a2d A2D VSS {cwire}
 Cw_a2t A2T VSS {cwire}
 Cw_pk PK VSS {cwire}
 Nk VBN_VCO PK VDD VDD pmos_lvt l=40n nfin=8 $ 2.5 uA a fin as the mirror: pk sits near a2d, the pair stays saturated
-Nvd VBN_VCO VBN_VCO VSS VSS nmos_lvt l=40n nfin=2 $ 1/25 of a tail; low source impedance for the ring
+Nvd VBN_VCO VBN_VCO VSS VSS nmos_lvt l=160n nfin=8 $ 1/25 of a tail; low source impedance for the ring
 Nvco3 VBN_VCO ENB VSS VSS nmos_lvt l=40n nfin=1 $ en low: tails off
 Cw_vbn_vco VBN_VCO VSS {cwire}
 

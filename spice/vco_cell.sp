@@ -4,7 +4,7 @@ R1 VDD OUTP {650*rscale} $ 0.43 mA x 650 = 280 mV full switch
 R2 VDD OUTN {650*rscale}
 Nin1 OUTN INP TAIL VSS nmos_lvt l=20n nfin=128 $ 2 uA/fin, near weak inversion: gain > 1.41 kept at 125 C
 Nin2 OUTP INN TAIL VSS nmos_lvt l=20n nfin=128
-Ntail TAIL VBN VSS VSS nmos_lvt l=40n nfin=50 $ 50x the bias block's replica tail: 0.43 mA at tt, set by a drop, not by vdd
+Ntail TAIL VBN VSS VSS nmos_lvt l=160n nfin=200 $ 50x the bias block's replica tail: 0.43 mA at tt, set by a drop; l=160n: the replica follows it, pushing +244 -> +6 MHz/V at ss -40 c
 * fixed load
 C0p OUTP VSS {39f*cscale} $ balances the top band at ss 125 c against the bottom band at ff -40 c
 C0n OUTN VSS {39f*cscale}

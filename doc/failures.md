@@ -42,10 +42,20 @@ design notes keep the longer account and the figures of each run.
   has its gate on the band bit at VDD, so its resistance, and the capacitance it presents, follow VDD. Fix: the
   switches three times wider (-67 and -42 MHz/V at two and four times in the same run; -38 MHz/V with every bit
   off).
-- Open: at ss -40 C the oscillator reads pushing +238 MHz/V, Kvco spread 31.5% and reach 1.00 band steps (the
-  other five points: at most 74 MHz/V, 20.5%, at least 1.47). Cause, in part: the varactor steps sit lowest in
-  VCTRL there, so the slope peaks below VMID and falls fast above it; and the bias block's tail moves -0.325% for
-  10 mV there. Not fixed in this landing.
+- At ss -40 C the oscillator read pushing +238 MHz/V (old fine tune) and +244.5 MHz/V (coupled fine tune, bench
+  `benches/vco.py`, schematic), with Kvco spread 31.5% and reach 1.00 band steps on the old fine tune (the
+  coupled fine tune took those two to 14.4% and 1.47, see the bandwidth attempts). Cause: the ring's tail current
+  follows its drain, which follows VDD, and the bias replica takes out only part of it. Diagnosis runs of the
+  oscillator deck at ss -40 C, band 6, VMID, VDD +-10 mV with VDD - VCTRL held (a script outside the project,
+  one run each): +244.5 MHz/V as built; +591 with the bias block, divider, converter and band bits on a fixed
+  supply, +574 with only the bias block there (so the replica takes out about -330); -21 with the ring's tail an
+  ideal 0.43 mA source; +264.5 with only the band bits fixed; +241.5 with only the divider and converter fixed.
+  Fix: the ring's tail `nmos_lvt` l=160n nfin=200 (was l=40n nfin=50), its replica l=160n nfin=4 and the VBN_VCO
+  diode l=160n nfin=8: +6 MHz/V at ss -40 C in the same deck (+129 with l=80n, nfin doubled), and +1, -14, -4.5,
+  -1.5 and -59 MHz/V at ff -40, ff 125, ss 125, tt -40 and tt 125 C. A DC run of the two tails at ss -40 C (drain
+  0.29 and 0.31 V, gate 0.36 to 0.42 V) reads gds/Id 0.34 to 0.40 /V at l=40n and 0.35 to 0.38 /V at l=160n:
+  the longer tail's own output conductance is no lower, so the gain lies in how closely the replica follows the
+  ring's tail, which was not traced further. The bench's figures at six points are in the oscillator notes.
 - With Cu = 2.6 fF the oscillator read reach 1.31 band steps and Kvco spread 21.0% at ss 125 C (bands 3 and 0;
   plan: 1.5 and 20%). Cause: 4% band steps at the top of the range, where the slope falls above VMID. Fix: Cu =
   2.1 fF.

@@ -64,3 +64,17 @@ every ratio and every band that holds the ratio's target inside the control wind
   Two earlier sizings (slvt 24 and lvt 16 fins coupled; slvt 32 and lvt 24) read 1.32 and 1.42 at tt 25 C,
   band 12, with the slope falling toward the bottom of the window.
 - kept: the topology yes; the sizing no (drift row missed at ff -40 C), see attempt 5.
+
+## Attempt 5: the coupled fine tune scaled by 1.25 for the drift case
+- change: every slice of `vco_cell_tune` and both series capacitors scaled by 1.25 (slvt 35 and lvt 25 fins
+  coupled through 35 and 25 fF; slvt 20, rvt 25, sram 35 fins on the output), so that the slowest band at
+  ff -40 C still reaches 3.0 GHz at VDD 0.665 V.
+- analysis: the drift margin at ff -40 C was -24.2 mV because the flat tune had less range below VMID; 25% more
+  tuning capacitance widens the range by about as much and keeps the slope's shape.
+- run: `benches/vco.py` at the six points and tt 25 C, schematic, cells of commit 889deb8, one run each, seven at
+  a time beside one loop bench, 815 to 1084 s a point.
+- result: drift margin 48.9 mV at ff -40 C (24.2 at ss 125 C, the least); kvco_ratio_max 1.23 (tt 25 C), 1.35
+  (tt -40 C), 1.36 (ss -40 C), 1.14 (ss 125 C), 1.33 (ff -40 C), 1.16 (ff 125 C); fmin 1.856 to 2.831 GHz,
+  fmax 4.194 to 6.742 GHz, overlap at least 65.6%; pushing +244.5 MHz/V at ss -40 C (the supply-jitter
+  attempts take that up).
+- kept: yes. The loop rows with this tune and a regenerated trim table follow in attempt 6.
