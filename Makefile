@@ -42,10 +42,10 @@ plots:
 clean:
 	rm -rf build
 
-# logic: trim table from the oscillator bench at three points, synthesis, reset and search tests
+# logic: trim table from the oscillator bench at seven points, synthesis, reset and search tests
 CMAKE_DIR ?= build/cmake
 VCO_RUNS ?= build/runs/vco
-TRIM_POINTS = tt_25 ss_125 ff_-40
+TRIM_POINTS = tt_25 tt_-40 tt_125 ss_-40 ss_125 ff_-40 ff_125
 OSCILLATOR_CELLS = spice/vco_cell.sp spice/vco.sp spice/bias.sp spice/div2.sp spice/c2c.sp
 TRIM_SCHEMATIC ?= cells of commit $(shell git log -1 --format=%h -- $(OSCILLATOR_CELLS))$(shell git diff --quiet HEAD -- $(OSCILLATOR_CELLS) || echo " with uncommitted changes")
 LOGIC_SOURCES = $(addprefix rtl/,fb_counter.sv band_search.sv cp_trim.sv lock_detect.sv regs.sv sequencer.sv pll_logic.sv)

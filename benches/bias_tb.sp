@@ -20,14 +20,14 @@ vim pd iref 0
 vdt dt 0 dc 0.35
 Ecp dc 0 vbn_vco 0 1
 vdc dc dcm 0
-Nt0 dcm vbn_vco 0 0 nmos_lvt l=40n nfin=2
-Nt1 dt vbn_vco 0 0 nmos_lvt l=40n nfin=2
+Nt0 dcm vbn_vco 0 0 nmos_lvt l=160n nfin=8
+Nt1 dt vbn_vco 0 0 nmos_lvt l=160n nfin=8
 Nt2 dt vbn_div 0 0 nmos_lvt l=40n nfin=2
 Nt3 dt vbn_c2c 0 0 nmos_lvt l=40n nfin=2
 * a full ring tail, its drain 0.4 V below vdd as the ring's tail node
 Btd td 0 v = v(vdd) - 0.4
 vtm td tdm 0
-Ntail tdm vbn_vco 0 0 nmos_lvt l=40n nfin=50
+Ntail tdm vbn_vco 0 0 nmos_lvt l=160n nfin=200
 Cl1 vbn_vco 0 40f
 Cl2 vbn_div 0 20f
 Cl3 vbn_c2c 0 20f

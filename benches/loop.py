@@ -722,7 +722,8 @@ def loop_stage(corner, figures, state):
     if abs(start_error - PHASE_STEP) > 0.3 * ring_period:
         note(f"first phase error {start_error * 1e12:.1f} ps: the ÷2 resolved the other way than in the pre-run")
     model_file = corner.folder / "model_step.txt"
-    model_step(corner, params, band, trim, vpre, start_error, edges, model_file, unsettled=True)
+    # the model's step writes one row fewer than the cycles it runs (no row for the last REF edge)
+    model_step(corner, params, band, trim, vpre, start_error, edges + 1, model_file, unsettled=True)
     text = call([measure, "agree", model_file, transistor, "--step", f"{start_error:.5e}", "--edges", edges],
                 "measure agree")
     agree = figures_of(text, "measure agree", ["agree_pct"])["agree_pct"]

@@ -13,13 +13,13 @@ saturation at ss 125 C (with LVT the core moved 0.83%/10 mV there).
 | output | how | nominal at tt |
 |---|---|---|
 | VBN_DIV, VBN_C2C | PMOS nfin 8 (l=80n) into a diode `nmos_lvt l=40n nfin=2` | 20 uA each |
-| VBN_VCO | diode `nmos_lvt l=40n nfin=2` fed by a PMOS that the replica loop sets | ring tails 0.43 mA each |
+| VBN_VCO | diode `nmos_lvt l=160n nfin=8` fed by a PMOS that the replica loop sets | ring tails 0.43 mA each |
 | IREF | `nmos_lvt l=40n nfin=2` drain, gate on the internal 5 uA diode VBI | 10 uA sunk |
 | VMID | 5-transistor follower of VDD/2 (200 kOhm divider), 150 uA tail, 1 pF | VDD/2, < 1 kOhm |
 
 The oscillator's tails are held by a replica of one stage at full switch, scaled 1/50: 32.5 kOhm (50 x 650 Ohm)
 from VDD, a pair device `nmos_lvt l=20n nfin=3` with its gate 0.1 V below VDD (a tap of the load resistor, as
-the ring's mean level), and a tail `nmos_lvt l=40n nfin=1` on VBN_VCO. Its drain follows VDD as the ring's tail
+the ring's mean level), and a tail `nmos_lvt l=160n nfin=4` on VBN_VCO (the ring's tail is l=160n nfin=200). Its drain follows VDD as the ring's tail
 node does. A second amplifier compares the replica's drop with 5 uA through Rx = 65 kOhm from VDD (a cascoded
 copy of VBI, cascode gate on VREF) and drives the PMOS that feeds the VBN_VCO diode. Its output is a PMOS gate,
 which rides VDD as its own mirror node does, so VDD puts no offset on it. The replica then carries
@@ -48,7 +48,7 @@ last time after the ramp's end that any of VBN_*, VMID or the IREF current is ou
 200-290 ns; `en_up_ns` is the same after EN rises at 400 ns. IREF feeds a stand-in diode PMOS (nfin 8) on its
 own supply, so `power_uw` is the block alone. `ivbn_ua` is a copy of VBN_VCO at the diode's own drain voltage
 (the diode current); `ivbn_035_ua` is a copy at 0.35 V. `vmid_rout_ohm` is |V/I| of VMID for an AC current at
-1 MHz and 10 MHz. A full ring tail (`nmos_lvt l=40n nfin=50`) on VBN_VCO has its drain 0.4 V below VDD, as the
+1 MHz and 10 MHz. A full ring tail (`nmos_lvt l=160n nfin=200`) on VBN_VCO has its drain 0.4 V below VDD, as the
 ring's tail node; a DC sweep of VDD by +-10 mV then gives `itail_pct_10mv` (its current change for 10 mV, the
 design review's 0.12% budget), `iref_pct_10mv` and `ivbn_pct_10mv` (the VBN_VCO diode's own current, which the
 replica loop moves on purpose).

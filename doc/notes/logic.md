@@ -149,26 +149,29 @@ counter that the watchdog samples has 8 states, so no FB period shorter than 32 
 ## Pump trim table
 
 `cp_trim` loads TRIM on entering the TRIM state from `trim_table.svh`, which is indexed by ratio and band. The
-table holds Icp x Kvco / N at its value for N = 14 in the band that typical picks, where Icp = 20 uA (trim 7):
+table holds Icp x Kvco / N at the second review's trimmed loop, 20 uA x 2.45 GHz/V at N = 14 (crossover about
+5.3 MHz, bandwidth about 8.5 MHz):
 
-    Icp(N, band) = 20 uA x (Kvco_ref / Kvco(N, band)) x (N / 14),   trim = round(Icp / 2.5 uA) - 1, within 0..31
+    Icp(N, band) = 20 uA x (2.45 GHz/V / Kvco(N, band)) x (N / 14),   trim = round(Icp / 2.5 uA) - 1, within 0..31
 
-Kvco_ref is the slope at the lock point of band 13 at tt 25 C, 1.427 GHz/V at 0.375 V. For each ratio and
-band, Kvco is the slope of the tuning curve segment where that band meets the target (N x 250 MHz) inside the
-pump's window (0.20 V to VDD - 0.20 V). A corner whose search can end on the band takes precedence: the highest
-code whose frequency at VMID reaches 0.980 or 0.986 of the target, the ends of the search's threshold range
-(Edge timing) over the three ratios and divider delays of 0.07 to 0.2 ns. The reference band is the one at
-0.983 of the target. Where several corners qualify, their geometric mean is used. Where no corner's band meets
-the target, typical's slope at VMID is scaled by (f_target / f_band)^2.
+For each ratio and band, Kvco is the geometric centre of the least and the greatest slope at which that band
+holds the target (N x 250 MHz) inside the pump's window (0.20 V to VDD - 0.20 V) over all the input tables, so
+that one trim serves the band at whichever corner and temperature it locks; the entry is marked `*` where a
+table's search picks the band. Where no table's band meets the target, typical's slope at VMID is scaled by
+(f_target / f_band)^2.
 
 The input tables are the oscillator bench's band tables (`benches/vco.py`, file `vco_table.csv` in its run
 folder), copied to `rtl/trim/` with a line naming the run and one giving its supply. The generator is
-`rtl/gen/trim_table.cpp`, built by CMake as `trim_table`. `make trim-table` runs the oscillator bench at
-tt 25 C, ss 125 C and ff -40 C where the cells are newer than the run's table, then copies the tables and writes
-the include. The committed tables come from the oscillator of commit 4979d09 (schematic).
+`rtl/gen/trim_table.cpp`, built by CMake as `trim_table`. `make trim-table` runs the oscillator bench at the six
+points of the specification's rows and at tt 25 C (the first table, typical) where the cells are newer than the
+run's table, then copies the tables and writes the include. The committed tables come from the oscillator of
+commit fd6c5bb (schematic); the entries run from trim 7 to trim 17.
 
-The bands that the search can end on at each point, from the committed tables (frequency at VMID against the
-target), with the table's trim:
+The table below is from the first generator and the tables of commit 4979d09, kept as the record of what the
+search picks; its trims are not those of the present table.
+
+The bands that the search could end on at each point (frequency at VMID against the target), with that table's
+trim:
 
 | ratio | corner | band | f at VMID | Kvco at lock (GHz/V) | trim | Icp (uA) |
 |---|---|---|---|---|---|---|
@@ -199,7 +202,7 @@ secant over 0.13 to 0.17 V, so their entries are coarser than those of the picke
 | reset test, Icarus 13 | `make logic-reset` | unknown_outputs = 0 (12 output ports, during reset and 400 cycles after, twice) |
 | search and lock self-check, Icarus 13, ideal ring and divider | `make logic-search` | search_failures = 0 (12 search cases) |
 | logic bench of the loop model (model, test parameters `tests/cases/model_tt.txt`, tt 25 C), trim table of commit 4979d09 | `logic_bench --params tests/cases/model_tt.txt --netlist spice/lpf.sp` | failures = 1 in 2.1 s: drift_hot_to_cold (VCTRL leaves the window after the drift, the second review's case S1); exact_count passes (band 12 at all eight phases); cold starts band 18, 13, 8 with trims 6, 7, 6 |
-| logic bench as signoff runs it (`bash benches/logic.sh`), end bands left to the acquisition, parameters `tests/cases/model_tt_bench.txt` (a model bench run of the present design at tt 25 C) | `logic_bench --params tests/cases/model_tt_bench.txt --netlist spice/lpf.sp` | failures = 0 of 17 cases in 1.1 s; cold starts band 20, 13, 7 with trims 8, 7, 3, VCTRL 129 to 137 mV inside the window; drift_cold_to_hot and drift_hot_to_cold 78 and 123 mV inside the window |
+| logic bench as signoff runs it (`bash benches/logic.sh`), end bands left to the acquisition, parameters `tests/cases/model_tt_bench.txt` (a model bench run at tt 25 C, cells of commit fd6c5bb, with pump rows at trims 7 and 17 from the pump bench), trim table from the seven oscillator tables | `logic_bench --params tests/cases/model_tt_bench.txt --netlist spice/lpf.sp` | failures = 0 of 17 cases in 2.5 s; cold starts band 19, 12, 7 with trims 14, 12, 11, VCTRL 127 to 147 mV inside the window; drift_cold_to_hot and drift_hot_to_cold 10.3 and 75.9 mV inside the window |
 | the same with `tests/faults/search_count.patch` applied, `tests/cases/model_tt_bench.txt` | a copy of the work tree (`git worktree`), built there | failures = 4: the three cold starts one band fast and exact_count (band 11 at all eight phases) |
 | the same with `tests/faults/search_count.patch` applied | `patch -p1` on a copy of the work tree, built there | logic_bench failures = 4: exact_count (band 11 at all eight phases), cold_start_n14 (band 11), cold_start_n16 (band 7), drift_hot_to_cold; `make logic-search` search_failures = 10 |
 

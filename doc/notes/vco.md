@@ -3,7 +3,7 @@
 ## Design
 
 The ring (`spice/vco.sp`) has four `vco_cell` stages with one crossed pair of wires. Each stage is an
-`nmos_lvt` pair (nfin 128) with 650 ohm loads and an `nmos_lvt` l=40n nfin 50 tail on VBN_VCO. Every output
+`nmos_lvt` pair (nfin 128) with 650 ohm loads and an `nmos_lvt` l=160n nfin 200 tail on VBN_VCO. Every output
 carries a fixed 39 fF, a MOS-varactor fine tune and a five-bit bank (Cu = 2.1 fF, switches nfin 9*2^k). A bank
 bit at 1 adds capacitance (lower frequency); a higher VCTRL gives a higher frequency. An on switch has its gate
 on the band bit, at VDD, so its resistance follows VDD; with 3*2^k fins that alone pushed the ring by about
@@ -12,8 +12,12 @@ on the band bit, at VDD, so its resistance follows VDD; with 3*2^k fins that alo
 
 The tails come from the bias block (`doc/notes/bias_lpf.md`): a 1/50 replica of a stage at full switch is held
 to a drop of 5 uA x 65 kOhm below VDD, so the tail current does not follow VDD and its own drain sensitivity
-(0.36% for 10 mV at l = 40 to 320 nm: longer tails do not help in these cards) cancels against the replica's,
-whose drain follows VDD as the ring's does. Tail current 0.44 mA at tt (bias bench), swing I x 650 ohm.
+(0.36% for 10 mV at l = 40 to 320 nm: a longer tail's own output conductance is no lower in these cards) cancels
+against the replica's, whose drain follows VDD as the ring's does. With l=40n tails (nfin 50, replica nfin 1)
+that cancellation left +244.5 MHz/V at ss -40 C; with the tail, the replica and the VBN_VCO diode all at l=160n
+(nfin 200, 4 and 8) the same deck reads +6 MHz/V there (diagnosis runs in the failure notes; the replica's
+closer tracking is measured, its mechanism not traced). Tail current 0.44 mA at tt (bias bench), swing
+I x 650 ohm.
 
 ### Varactor
 
@@ -130,35 +134,32 @@ calibration run.
 
 ## Figures
 
-Bench `benches/vco.py`, schematic, the committed design, one run a point (`python3 benches/vco.py --corner X
---temp T`, three at a time beside other jobs on the machine); `pushing` is the signed `kvdd_mhz_v`, power the
-whole deck (ring, bias block, divider, converter):
+Bench `benches/vco.py`, schematic, cells of commit fd6c5bb, one run a point (`python3 benches/vco.py --corner X
+--temp T`, seven at a time beside one loop bench); `pushing` is the signed `kvdd_mhz_v`, power the whole deck
+(ring, bias block, divider, converter); `ratio` is `kvco_ratio_max`, the largest chord slope over the smallest in
+the picked bands; band (3.5) is the band that the search picks for N = 14:
 
-| corner | temp | fmin GHz | fmax GHz | overlap % | Kvco GHz/V | spread % | reach steps | pushing MHz/V | drift margin mV | band (3.5) | power mW | run_s |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | -40 | 2.359 | 5.577 | 82.3 | 2.41 | 9.5 | 2.05 | +74.0 | 70.0 | 14 | 1.70 | 945 |
-| tt | 125 | 2.239 | 5.175 | 79.7 | 2.02 | 7.4 | 2.63 | -45.0 | 81.3 | 10 | 1.70 | 819 |
-| ss | -40 | 1.957 | 4.570 | 69.9 | 1.90 | 31.5 | 1.00 | +238.0 | 72.3 | 7 | 1.45 | 978 |
-| ss | 125 | 1.860 | 4.283 | 67.5 | 1.84 | 20.5 | 1.47 | +74.0 | 32.0 | 4 | 1.45 | 710 |
-| ff | -40 | 2.857 | 6.952 | 90.0 | 2.95 | 5.5 | 3.84 | +36.5 | 40.6 | 23 | 2.05 | 782 |
-| ff | 125 | 2.722 | 6.388 | 88.0 | 2.16 | 7.1 | 3.65 | -3.0 | 68.0 | 19 | 2.06 | 777 |
+| corner | temp | fmin GHz | fmax GHz | overlap % | Kvco GHz/V | spread % | ratio | reach steps | pushing MHz/V | drift margin mV | band (3.5) | power mW | run_s |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 2.369 | 5.535 | 81.8 | 1.53 | 15.9 | 1.35 | 2.52 | -1.0 | 48.5 | 13 | 1.70 | 863 |
+| tt | 125 | 2.226 | 5.049 | 79.6 | 1.46 | 5.1 | 1.15 | 2.62 | -59.0 | 50.5 | 10 | 1.70 | 779 |
+| ss | -40 | 1.976 | 4.579 | 69.1 | 1.45 | 15.1 | 1.46 | 1.81 | +6.0 | 26.3 | 6 | 1.44 | 1042 |
+| ss | 125 | 1.862 | 4.220 | 65.7 | 1.28 | 9.6 | 1.15 | 1.54 | -4.5 | 40.0 | 4 | 1.45 | 758 |
+| ff | -40 | 2.847 | 6.825 | 90.0 | 1.69 | 10.7 | 1.33 | 4.07 | +1.0 | 33.0 | 23 | 2.05 | 874 |
+| ff | 125 | 2.680 | 6.161 | 88.4 | 1.72 | 5.6 | 1.16 | 3.99 | -14.0 | 68.9 | 19 | 2.06 | 770 |
+| tt | 25 | 2.304 | 5.307 | 80.9 | 1.52 | 10.9 | 1.23 | 2.65 | -26.5 | 59.2 | 11 | 1.71 | 835 |
 
 Against the specification's rows (fmin <= 3.0, fmax >= 4.0, overlap >= 10) every point passes; the tightest are
-fmin at ff -40 C (2.857 GHz, 4.8% below 3.0) and fmax at ss 125 C (4.283 GHz, 7% above 4.0). The drift margin
-(at least 0 mV) passes at every point. Pushing (at most 100 MHz/V) passes at five points and fails at ss -40 C
-(+238 MHz/V), where the bias bench also misses its budget (tail -0.325% for 10 mV, bias notes).
+fmin at ff -40 C (2.847 GHz, 5.1% below 3.0) and fmax at ss 125 C (4.220 GHz, 5.5% above 4.0). The drift margin
+(at least 0 mV) and the pushing (at most 100 MHz/V) pass at every point; the largest pushing is -59 MHz/V at
+tt 125 C. The plan's Kvco spread (20%) and reach (1.5 band steps) hold at every point (15.9% and 1.54 at worst).
 
-- ss -40 C is the weak point of the fine tune: the slope peaks below VMID and falls fast above it (band 7:
-  2.13 GHz/V at 0.296 V, 1.90 at VMID 0.333 V, 0.89 at 0.393 V), so the spread is 31.5% and the reach 1.00 band
-  steps. At ss 125 C they are 20.5% and 1.47 (band 4: 1.84 GHz/V at VMID, 1.47 at +60 mV). The plan asks 20% and
-  1.5; the other four points pass (5.5 to 9.5%, 2.05 to 3.84 steps). The varactor steps sit lower in VCTRL when
-  the thresholds are high (ss, cold); more of the softest slice (slvt l=20n) would lift the upper half.
-- Kvco near 3.5 GHz is 1.8 to 3.0 GHz/V, up to 2.5 times the loop plan's 1.2 GHz/V; the pump's trim entries must
-  come from these runs.
-- Every run took 12 to 16 minutes on one core (run_s), against the plan's 5 minutes: each point now reads
-  8 periods after 1.5 ns instead of 2 periods after 1, and a calibration run adds about a minute.
-- Power: the ring's tails are 4 x 0.40 to 0.49 mA (bias bench), about 1.1 to 1.45 mW from the corner's supply;
-  the deck's 1.45 to 2.06 mW adds the bias block, divider and converter.
+- Kvco at VMID in the 3.5 GHz band is 1.28 to 1.72 GHz/V, and the chord slopes within a picked band stay within
+  1.46 to 1 over the window; the pump's trim table comes from the tt 25, ss 125 and ff -40 C tables of these
+  runs (`make trim-table`).
+- Every run took 13 to 17 minutes on one core (run_s), against the plan's 5 minutes: each point reads 8 periods
+  after 1.5 ns, and a calibration run adds about a minute.
+- Power: the deck's 1.44 to 2.06 mW is the ring's four tails, the bias block, the divider and the converter.
 
 Earlier cuts (second cut: capacitor-and-channel fine tune, VDD/2 bias; first cut: stand-in loads) read pushing of
 995 to 1785 MHz/V and reach 1.10 at ss -40 C; their tables are in the history of this file.
