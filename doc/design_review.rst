@@ -118,9 +118,10 @@ status with the run that made the figure. Figures are from the schematic unless 
    * - V2 oscillator follows the supply at 1.0 to 1.8 GHz/V
      - tt, 3.5 GHz, 10 mV at 20 MHz: about 60 ps peak to peak; the bias took VDD/2 as its reference.
      - high
-     - supply-independent reference; tails held by a replica so the swing holds over VDD.
+     - supply-independent reference; tails held by a replica so the swing holds over VDD; the ring's tail, the
+       replica and the VBN_VCO diode at l=160n, where the replica follows the ring's tail closely.
      - oscillator bench row pushing (own); model row supply_jitter
-     - Open at ss -40 C. Pushing 74, -45, 74, 36.5 and -3 MHz/V at tt -40, tt 125, ss 125, ff -40, ff 125 C and 238 MHz/V at ss -40 C (oscillator bench, schematic); supply jitter 2.25 to 11.09 ps pp at five points and 16.85 ps at ss -40 C against 15 (model bench, CI run; ss -40 C from a separate run): open.
+     - Built. Pushing -59 to +6 MHz/V at the six points (oscillator bench, schematic, cells of commit fd6c5bb, one run a point): the ring's tail, its replica and the VBN_VCO diode at l=160n took ss -40 C from +244.5 to +6 MHz/V (diagnosis in the oscillator failure notes). Supply jitter 0.02 to 3.50 ps pp at tt -40, tt 125, ff -40 and ff 125 C (model bench on this trim table) and 1.24 and 4.73 ps at ss -40 and ss 125 C (model bench on the previous, three-table trim table), against 15; the CI run's figures are in the README.
    * - V3 MOS varactor dropped on a wrong reading of the kit
      - the first landing read 0.011 fF a fin at any bias; ``.ac`` and a transient ramp read 0.023 to 0.45 fF a
        fin.
@@ -133,7 +134,7 @@ status with the run that made the figure. Figures are from the schematic unless 
      - medium
      - trim table with Icp near 20 uA at typical, scaled as 1/Kvco.
      - model rows bandwidth_low, bandwidth_high, phase_margin
-     - Built, rows open. The trim table holds Icp*Kvco/N within 0.90 to 1.09 of its reference over the 96 (ratio, band) pairs (trim 7, 20 uA at tt, N = 14); bandwidth and margin least bandwidth 1.20 to 4.41 MHz and least margin 36.2 to 60.3 deg over the six points (model bench, CI run; ss -40 C from a separate run), from bands that hold a target near the top of the window: open.
+     - Built, rows open. Icp runs 20 to 44 uA (trims 7 to 17) over the 96 pairs, at the second review's loop gain (20 uA x 2.45 GHz/V at N = 14). Least phase margin 51.2 deg at ff -40 C (one pair, ratio 14 band 27), 56.0 to 60.7 deg at the other points measured on this table (model bench); bandwidth as W3: open.
    * - V5 measurement code in Python
      - the specification asks for C++ measurement code with tests.
      - medium
@@ -164,14 +165,14 @@ status with the run that made the figure. Figures are from the schematic unless 
      - high
      - tail moves at most 0.12% for 10 mV with its drain following VDD.
      - bias bench; oscillator bench row pushing
-     - Open at ss -40 C. Bias bench: the tail moves -0.325% for 10 mV at ss -40 C, 0.007 to 0.082% at the other six points.
+     - Open in the bias bench at ss -40 C only: the tail moves -0.214% for 10 mV there (was -0.325%), -0.059 to +0.056% at the other points (bias bench, schematic, one run a point, cells of commit fd6c5bb). The bench holds the tail's drain at a fixed drop below VDD; the oscillator's pushing, which the budget stands for, is met at all six points (V2).
    * - W3 trim table filled at typical can't serve other corners' bands
      - for 3.5 GHz the search picks band 12 at tt, 4 at ss 125 C, 22 at ff -40 C; typical's Kvco for band 4 is
        1.6 times the loop's.
      - high
      - each (ratio, band) entry from the Kvco where that band holds that target.
      - model rows bandwidth_low and bandwidth_high at ss and ff
-     - Built, rows open. Each (ratio, band) entry comes from the Kvco where that band holds the target at tt 25, ss 125 or ff -40 C (trim table run of the oscillator bench); least bandwidth 1.20 to 4.41 MHz and least margin 36.2 to 60.3 deg over the six points (model bench, CI run; ss -40 C from a separate run), from bands that hold a target near the top of the window: open.
+     - Built, rows open. Each (ratio, band) entry holds the loop gain at the geometric centre of the band's least and greatest lock slope over the oscillator tables at the six points and tt 25 C. Model bench: bw_max at most 11.72 MHz at every point (bandwidth_high met); bw_min 5.55 (tt -40 C), 3.77 (ff -40 C) and 4.94 MHz (ff 125 C) below 6, from single pairs that lock near the top of the window where the fine tune's slope falls (attempts record for bandwidth_low, attempt 6): open.
    * - W4 the model would take the pump from DC currents
      - a 10% pulse-against-DC error moves the bandwidth window by 0.6 MHz at each end.
      - medium

@@ -78,3 +78,25 @@ every ratio and every band that holds the ratio's target inside the control wind
   fmax 4.194 to 6.742 GHz, overlap at least 65.6%; pushing +244.5 MHz/V at ss -40 C (the supply-jitter
   attempts take that up).
 - kept: yes. The loop rows with this tune and a regenerated trim table follow in attempt 6.
+
+## Attempt 6: the centred trim over the tables of all six points, on the l=160n-tail oscillator
+- change: the trim table (generator of attempt 2, loop gain at 20 uA x 2.45 GHz/V at N = 14) from the
+  oscillator tables at tt 25 C and at the six points of the rows (`make trim-table`, `TRIM_POINTS`), instead of
+  tt 25, ss 125 and ff -40 C only; oscillator of commit fd6c5bb (coupled fine tune, l=160n tails).
+- analysis: with three tables the model bench read bw_min 5.67 (ss -40 C), 5.94 (tt 125 C), 4.56 (ff 125 C) and
+  3.77 MHz (ff -40 C), and bw_max 13.58 MHz at ff 125 C, over the limit of 12: the points that the tables left
+  out are those where a band's lock slope lies outside the tables' range. A trim centred over all seven tables
+  sees each band's whole spread.
+- run: model bench (`python3 benches/loop.py model --corner C --temp T`), schematic, cells of commit fd6c5bb;
+  three tables: all six points (588 to 960 s); seven tables: tt -40, tt 125, ff -40 and ff 125 C (717 to 960 s),
+  ss -40 and ss 125 C in the CI run.
+- result: seven tables: bw_min 5.55 (tt -40 C), 6.25 (tt 125 C), 3.77 (ff -40 C), 4.94 MHz (ff 125 C); bw_max
+  9.50, 11.34, 10.47, 11.72 MHz; pm_min 60.7, 60.1, 51.2, 56.0 deg. The misses are single pairs whose lock slope
+  at that point lies far from the rest of the band's: ratio 14, band 27 at ff -40 C locks at 0.526 V with
+  0.73 GHz/V (the coupled slices' step runs out near VDD - 0.2 V), ratio 16, band 16 at ff 125 C at 0.530 V with
+  1.09 GHz/V, ratio 16, band 10 at tt -40 C at 0.480 V with 1.55 GHz/V (its slope at other points up to about
+  twice that). A band's lock slope over the corners spans more than the 2 to 1 that a 6 to 12 MHz window allows
+  one trim.
+- kept: yes (bandwidth_high is met at every point with it, and it was not with three tables). bandwidth_low
+  and phase_margin stay on the pending list with these figures; the next step is a fine tune whose slope holds
+  to the top of the window at the fast corner, or a trim that follows the lock voltage.

@@ -43,3 +43,19 @@ model's 12, preset correction +4.48 mV; tt 25 C 15.3, ff -40 C 16.1.
   breakpoints are the one difference left); not traced.
 - kept: the start-state changes, yes (they remove the 0.2% ring drift); the bench still misplaces REF at ss.
   Open.
+
+## Attempt 4: the run sized from the worst of the ÷2's three starts; the model one cycle longer; the new loop
+- change: `benches/loop.py`: the transistor run lasts for the model's settling from the worst of the three
+  starts that the ÷2's resolution allows (100 ps and 100 ps +- one ring period), and a first phase error near
+  either of the other two is noted and measured instead of stopping the bench; the model's step runs one cycle
+  more than the transistors' edges (it writes no row for its last REF edge, so at tt the comparison stopped on
+  "127 edges, 128 needed"). The oscillator (l=160n tails) and the seven-table trim table of this version.
+- analysis: run F's first phase error was a whole ring period off the pre-run's; the start state is otherwise
+  settled (attempts 1 to 3), so the loop must be run and measured from whichever start the ÷2 takes.
+- run: loop bench (`python3 benches/loop.py loop --corner C`), schematic, cells of commit fd6c5bb, one run a
+  corner, three at a time beside model benches: tt 25 C (before the model fix, on the three-table trim: first
+  phase error 375.2 ps, the other way, 128 cycles, stopped in the comparison), then ss 125 C, ff -40 C and tt 25 C
+  on the seven-table trim.
+- result: ss 125 C: lock_pe_ps 3.84 (was 69.9), agree_pct 6.71 (was 63.4), settle 9 cycles, first phase error
+  89.8 ps, 85 cycles, loop run 1208 s, bench 2107 s. ff -40 C: lock_pe_ps 1.68, agree_pct 4.53, settle 9 cycles,
+  first error 89.6 ps, 77 cycles, loop run 1252 s, bench 2551 s; there sign_err reads 2 (see the loop notes).

@@ -50,4 +50,10 @@ the loop's peaking, so 15 ps asks for K below about 250 MHz/V with a well-damped
   run reads the same gds/Id at both lengths (0.34 to 0.40 /V), so the gain is in the replica's tracking, not
   traced further.
 - run: `benches/vco.py` at the six points and tt 25 C, schematic; then the model bench at the six points.
-- result: see the oscillator notes and the loop notes of this version (filled in below when the runs end).
+- result: oscillator bench (cells of commit fd6c5bb, one run a point): pushing -1.0 (tt -40 C), -59.0 (tt 125 C),
+  +6.0 (ss -40 C), -4.5 (ss 125 C), +1.0 (ff -40 C), -14.0 MHz/V (ff 125 C); the band rows, the drift margin
+  (at least 26.3 mV), reach (at least 1.54 steps) and Kvco spread (at most 15.9%) hold. Model bench on the
+  three-table trim: sij_pp_ps 0.12 (tt -40 C), 3.47 (tt 125 C), 1.24 (ss -40 C), 4.73 (ss 125 C), 0.025
+  (ff -40 C), 1.23 (ff 125 C); on the seven-table trim 0.12, 3.50, 0.025 and 1.24 at tt -40, tt 125, ff -40 and
+  ff 125 C.
+- kept: yes. supply_jitter and vco_pushing are met at every point in these runs.
