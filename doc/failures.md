@@ -214,7 +214,19 @@ design notes keep the longer account and the figures of each run.
   the preset for 4 ns, since with `uic` the first step pulled VCTRL 36 mV down. The ring then holds within
   0.001% over the loop run and the correction is -0.15 mV; but the loop run's dividers then started one ring
   cycle from the pre-run's (first phase error -193.7 and +375.2 ps in two runs against about +90), so REF is
-  misplaced and `lock_pe_ps` (29.7 in the first) measures a larger step. Open.
+  misplaced and `lock_pe_ps` (29.7 in the first) measures a larger step. Fix: the run lasts for the model's
+  settling from the worst of the three starts that the ÷2 allows, and a start one ring period off is measured
+  and compared from where it is. In the loop benches of this version every ÷2 resolved as in its pre-run, and
+  lock_pe_ps read 2.09, 3.84 and 1.68 ps at tt, ss and ff (loop notes).
+- The loop bench at tt stopped in the comparison with "model_step.txt: 127 edges, 128 needed" (CI run of the
+  previous landing, and again here at tt 25 C on the three-table trim). Cause: the model's step writes no row for
+  its last REF edge, so a step of K cycles gives K - 1 rows, and the bench asked for as many cycles as the
+  transistors had edges. Fix: the bench asks for one cycle more.
+- At ff -40 C the loop bench read sign_err 2 with lock_pe_ps 1.68: two cycles at +1.00 and +1.04 ps whose net
+  charge is negative. Cause: the pump's charge at zero skew, -0.045 to -0.056 fC a cycle there, sets the loop's
+  static phase offset near +1.4 ps, above the measurement's 1 ps resolution; the error was still creeping toward
+  it at the end of the run. Not fixed: the row stays on the pending list; a smaller charge at zero skew (about
+  0.03 fC at 37 uA) is what would meet it as measured.
 
 ## Loop model
 

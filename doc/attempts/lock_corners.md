@@ -59,3 +59,6 @@ model's 12, preset correction +4.48 mV; tt 25 C 15.3, ff -40 C 16.1.
 - result: ss 125 C: lock_pe_ps 3.84 (was 69.9), agree_pct 6.71 (was 63.4), settle 9 cycles, first phase error
   89.8 ps, 85 cycles, loop run 1208 s, bench 2107 s. ff -40 C: lock_pe_ps 1.68, agree_pct 4.53, settle 9 cycles,
   first error 89.6 ps, 77 cycles, loop run 1252 s, bench 2551 s; there sign_err reads 2 (see the loop notes).
+  tt 25 C: lock_pe_ps 2.09 (was 15.3), agree_pct 2.77, settle 9 cycles, first error 89.7 ps, 84 cycles, loop run
+  1306 s, bench 2418 s.
+- kept: yes. lock_corners and model_agreement are met at the three corners in these runs.

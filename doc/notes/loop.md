@@ -171,6 +171,36 @@ remaining 14.06 ps of `lock_pe_ps` is the loop's own undershoot, which the model
 Run D's band and trim differ from run B's, so how much of B's 1.4 mV gap the correction removes was not
 measured on one design; a run at ss 125 C with the correction was not made.
 
+### Runs of this version (l=160n tails, seven-table trim)
+
+Loop bench (`python3 benches/loop.py loop --corner C`), schematic, cells of commit fd6c5bb, trim table of commit
+66eff9e, one run a corner, three at a time beside model benches:
+
+| figure (specification's limit) | tt 25 C | ss 125 C | ff -40 C |
+|---|---|---|---|
+| lock_pe_ps (<= 20) | 2.09 | 3.84 | 1.68 |
+| count_err (0) | 0 | 0 | 0 |
+| sign_err (0) | 0 | 0 | 2 |
+| spur_dbc (<= -35) | -78.7 | -76.7 | -79.7 |
+| power_mw (<= 12, tt) | 1.789 | 1.527 | 2.142 |
+| agree_pct (<= 20) | 2.77 | 6.71 | 4.53 |
+| settle_cycles, transistors | 9 | 9 | 9 |
+| start: band, trim | 12, 12 | 4, 14 | 23, 11 |
+| first phase error (ps), REF cycles run (model's worst settling) | 89.7, 84 (61) | 89.8, 85 (62) | 89.6, 77 (54) |
+| preset correction (mV) | -3.78 | -2.44 | -2.99 |
+| loop_run_s / run_s | 1306 / 2418 | 1208 / 2107 | 1252 / 2551 |
+
+Every run's ÷2 resolved as in its pre-run. The pre-runs read the ring 0.09 to 0.16% fast at the model's preset,
+a correction of -2.4 to -3.8 mV; the second pre-runs leave at most 0.03 mV.
+
+At ff -40 C two of the last ten cycles count as wrong-sign: their phase errors are +1.00 and +1.04 ps, just over
+the measurement's 1 ps resolution, and the error is still creeping up (from -0.37 ps ten cycles earlier to
++1.07 ps at the end) toward the loop's static phase offset. The pump bench measures the charge at zero skew at
+-0.045 to -0.056 fC a cycle at this point (trims 7 and 11), so the loop's net charge is zero at about +1.3 to
++1.5 ps with 37 uA, and between +1 ps and that point the charge is negative while the error is positive. The row
+counts those cycles as it is written; the pump's offset (own row, at most 0.2 fC, met) allows a static offset
+up to about 5 ps, more than the 1 ps resolution, so the two rows disagree here. The measurement was not changed.
+
 ## Run time
 
 The oscillator dominates the model bench. Run times in seconds, one core, beside one other run:
