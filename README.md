@@ -36,69 +36,86 @@ every parameter from block simulations at the corner and temperature it is run a
 ## Results
 
 Every figure below is from the schematic (no block is drawn), or from the loop model on parameters simulated from
-it, in one CI run of this version on a clean clone (`signoff run signoff/pll.toml`). That run ended SIGNOFF FAIL because its pending list was the previous one and the planted filter fault could not be judged while supply_jitter missed at ss -40 C; `signoff/pending` now lists each item that it failed, and no SIGNOFF OPEN run of the final commit was made here.
-That run was made on commit e03c51c. Its model bench at ss -40 C stopped when the pump transfer deck found no operating point at trim 5; the decks now carry a 1 GOhm shunt on every node, and that column comes from a separate run of `python3 benches/loop.py model --corner ss --temp -40` with it (the other columns were not rerun with it; by estimate the shunt leaks about 0.3 nA from VCTRL, about 0.001 fC a cycle). After that run the model and loop benches measure the pump at the lowest and the highest trim that the table names, not at every one, to bring CI's time under its limit; the trims between are interpolated (linear within 0.11% at tt), so the model's figures of this version can differ from those below by about that much. The oscillator's figures come from its bench, `benches/vco.py`; the pump's from `benches/pump.py`
-(trim 15); the model's from `benches/loop.py model`, which measures every block at the point and runs the loop
-model; the loop's from `benches/loop.py loop`, which goes on to the whole transistor loop from the model's lock at
-N = 14 with about 100 ps of phase error.
+it, in one rehearsal of CI on a clean clone of this version's design (commit 1c62fdf; `.ci/run`, which ends with
+`signoff run signoff/pll.toml`; 86 minutes). That rehearsal ended SIGNOFF FAIL only on its pending list, which was the previous one: it listed four rows and the planted filter fault that now pass, and not lock_sign, which fails at ff. `signoff/pending` now lists exactly the items that the rehearsal failed; the commit that carries it was not run through CI again here. Both planted faults were caught. The oscillator's figures come from its bench, `benches/vco.py`;
+the pump's from `benches/pump.py` (trim 15); the model's from `benches/loop.py model`, which measures every block
+at the point and runs the loop model; the loop's from `benches/loop.py loop`, which goes on to the whole
+transistor loop from the model's lock at N = 14 with about 100 ps of phase error.
 
 | row (limit) | tt -40 C | tt 125 C | ss -40 C | ss 125 C | ff -40 C | ff 125 C |
 |---|---|---|---|---|---|---|
-| lowest band frequency, GHz (<= 3.0) | 2.359 | 2.239 | 1.957 | 1.860 | 2.857 | 2.722 |
-| highest band frequency, GHz (>= 4.0) | 5.577 | 5.175 | 4.570 | 4.283 | 6.952 | 6.388 |
-| least band overlap, % (>= 10) | 82.3 | 79.7 | 69.9 | 67.5 | 90.0 | 88.0 |
-| lock voltage margin after a full supply drift, mV (>= 0, own row) | 70.0 | 81.3 | 72.3 | 32.0 | 40.6 | 68.0 |
-| pushing, MHz/V (<= 100, own row) | 74 | 45 | 238 | 74 | 36 | 3 |
-| Kvco at VMID in the 3.5 GHz band, GHz/V | 2.41 | 2.02 | 1.90 | 1.84 | 2.95 | 2.16 |
-| Kvco spread over VMID +- one band step, % (plan 20) | 9.5 | 7.4 | 31.5 | 20.5 | 5.5 | 7.1 |
-| reach from VMID, band steps (plan 1.5) | 2.05 | 2.63 | 1.00 | 1.47 | 3.84 | 3.65 |
-| oscillator bench run time, s | 1005 | 907 | 1153 | 890 | 951 | 864 |
+| lowest band frequency, GHz (<= 3.0) | 2.369 | 2.226 | 1.976 | 1.862 | 2.847 | 2.680 |
+| highest band frequency, GHz (>= 4.0) | 5.535 | 5.049 | 4.579 | 4.220 | 6.825 | 6.161 |
+| least band overlap, % (>= 10) | 81.8 | 79.6 | 69.1 | 65.7 | 90.0 | 88.4 |
+| lock voltage margin after a full supply drift, mV (>= 0, own row) | 48.5 | 50.5 | 26.3 | 40.0 | 33.0 | 68.9 |
+| pushing, MHz/V (<= 100, own row) | 1 | 59 | 6 | 4.5 | 1 | 14 |
+| Kvco at VMID in the 3.5 GHz band, GHz/V | 1.53 | 1.46 | 1.45 | 1.28 | 1.69 | 1.72 |
+| Kvco spread over VMID +- one band step, % (plan 20) | 15.9 | 5.1 | 15.1 | 9.6 | 10.7 | 5.6 |
+| largest over smallest chord slope in the picked bands | 1.35 | 1.15 | 1.46 | 1.15 | 1.33 | 1.16 |
+| reach from VMID, band steps (plan 1.5) | 2.52 | 2.62 | 1.81 | 1.54 | 4.07 | 3.99 |
+| oscillator bench run time, s | 919 | 826 | 1078 | 803 | 908 | 781 |
 
-The oscillator's own rows (band_low, band_high, band_overlap, drift_reach) are met at all six points. Pushing is met at five; at ss -40 C the bias block's tail moves 0.33% for 10 mV, against the 0.12% that the plan allows, and the ring follows.
-
-| row (limit) | tt -40 C | tt 125 C | ss -40 C | ss 125 C | ff -40 C | ff 125 C |
-|---|---|---|---|---|---|---|
-| UP slope against DC Icp, % (<= 10, own row) | 1.63 | 1.58 | 1.33 | 1.33 | 1.71 | 1.79 |
-| DN slope against DC Icp, % (<= 10, own row) | 0.30 | 0.39 | 0.13 | 0.21 | 0.56 | 0.64 |
-| charge at zero skew, fC (<= 0.2, own row) | 0.011 | 0.007 | 0.007 | 0.002 | 0.026 | 0.012 |
-| settling from power-up, ns (<= 128, own row) | 44.3 | 47.7 | 54.3 | 58.9 | 34.8 | 37.6 |
-| settling after a trim step, ns (<= 128, own row) | 5.0 | 9.2 | 6.9 | 12.7 | 3.5 | 6.6 |
-| pump bench run time, s | 151 | 162 | 147 | 143 | 129 | 138 |
+The oscillator's rows (band_low, band_high, band_overlap, drift_reach, vco_pushing) are met at all six points.
+The ring's tail, its bias replica and the VBN_VCO diode at l=160n took the pushing at ss -40 C from +244.5 to
++6 MHz/V (oscillator failure notes).
 
 | row (limit) | tt -40 C | tt 125 C | ss -40 C | ss 125 C | ff -40 C | ff 125 C |
 |---|---|---|---|---|---|---|
-| least closed-loop bandwidth, MHz (>= 6) | 1.60 | 3.97 | 1.20 | 3.83 | 2.26 | 4.41 |
-| greatest closed-loop bandwidth, MHz (<= 12) | 8.63 | 6.09 | 9.14 | 7.23 | 8.58 | 6.74 |
-| least phase margin, deg (>= 55) | 37.4 | 57.4 | 36.2 | 60.3 | 39.1 | 54.2 |
-| lock from cold start, us (<= 3) | 1.86 | 1.82 | 1.84 | 1.81 | 2.01 | 1.81 |
-| supply-induced jitter, ps pp (<= 15) | 4.81 | 2.34 | 16.85 | 11.09 | 2.25 | 2.37 |
-| model bench run time, s | 1530 | 1318 | 1539 | 1151 | 1221 | 1322 |
+| UP slope against DC Icp, % (<= 10, own row) | 1.46 | 1.39 | 1.15 | 1.14 | 1.55 | 1.62 |
+| DN slope against DC Icp, % (<= 10, own row) | 0.22 | 0.26 | 0.06 | 0.08 | 0.46 | 0.52 |
+| charge at zero skew, fC (<= 0.2, own row) | 0.023 | 0.017 | 0.019 | 0.011 | 0.038 | 0.023 |
+| settling from power-up, ns (<= 128, own row) | 44.4 | 47.9 | 54.5 | 59.1 | 34.8 | 37.7 |
+| settling after a trim step, ns (<= 128, own row) | 4.9 | 9.4 | 6.8 | 13.0 | 3.4 | 6.7 |
+| pump bench run time, s | 135 | 151 | 136 | 131 | 139 | 150 |
 
-Lock time is met at every point. Supply-induced jitter is met at five points; at ss -40 C, where the oscillator's pushing is 238 MHz/V, it reads 16.85 ps against 15. The least bandwidth and margin come from bands that hold a target near the top of the control window, where the varactor's slope falls (at tt -40 C, N = 14, band 16 locks at 0.463 V with 0.37 GHz/V); the bands that the search picks lie near VMID, and a trim per (ratio, band) can't serve both ends of a band. The bandwidth, margin and supply-jitter rows stand on the pending list.
+| row (limit) | tt -40 C | tt 125 C | ss -40 C | ss 125 C | ff -40 C | ff 125 C |
+|---|---|---|---|---|---|---|
+| least closed-loop bandwidth, MHz (>= 6) | 5.55 | 6.25 | 6.13 | 6.91 | 3.77 | 4.94 |
+| greatest closed-loop bandwidth, MHz (<= 12) | 9.50 | 11.34 | 8.60 | 9.62 | 10.47 | 11.72 |
+| least phase margin, deg (>= 55) | 60.7 | 60.1 | 61.3 | 60.5 | 51.2 | 56.0 |
+| lock from cold start, us (<= 3) | 1.86 | 1.80 | 1.87 | 1.80 | 1.84 | 1.79 |
+| supply-induced jitter, ps pp (<= 15) | 0.12 | 3.50 | 1.25 | 4.73 | 0.02 | 1.24 |
+| model bench run time, s | 803 | 710 | 782 | 631 | 967 | 1009 |
+
+Lock time, the greatest bandwidth and the supply-induced jitter are met at every point; the least bandwidth at
+three and the margin at five. The misses are single (ratio, band) pairs whose lock slope at that point lies far
+from the same band's slope elsewhere: ratio 14, band 27 at ff -40 C locks at 0.526 V with 0.73 GHz/V, where the
+coupled fine tune's slope runs out near VDD - 0.2 V (3.77 MHz, 51.2 deg); ratio 16, band 16 at ff 125 C at
+0.530 V with 1.09 GHz/V (4.94 MHz); ratio 16, band 10 at tt -40 C at 0.480 V (5.55 MHz). The trim table holds one
+trim per (ratio, band), centred over the oscillator tables of the six points and tt 25 C, and a band's lock
+slope over the corners spans more than the 2 to 1 that a 6 to 12 MHz window allows one trim. The bandwidth and
+margin rows stand on the pending list with these figures after six recorded attempts.
 
 | row (limit) | tt 25 C | ss 125 C | ff -40 C |
 |---|---|---|---|
-| phase error over the last 20 cycles, ps (<= 20) | 15.3 | 69.9 | 16.1 |
+| phase error over the last 20 cycles, ps (<= 20) | 2.09 | 3.84 | 1.68 |
 | oscillator cycles a reference cycle minus N (0) | 0 | 0 | 0 |
-| cycles with pump charge of the wrong sign (0) | 0 | 0 | 0 |
-| reference spur, dBc (<= -35) | -63.1 | -53.7 | -59.7 |
-| supply power in lock, mW (<= 12 at tt) | 1.78 | 1.52 | 2.13 |
-| model against transistors after the phase step, % of the step (<= 20) | 6.7 | 63.4 | 6.3 |
-| cycles to settle within 20 ps, transistors | 9 | 35 | 8 |
-| cycles to settle within 20 ps, model | 11 | 12 | 10 |
-| preset correction from the pre-run, mV | 0.26 | 4.48 | 1.12 |
-| transistor loop run time, s | 619 | 592 | 598 |
-| loop bench run time, s | 2385 | 2038 | 2163 |
+| cycles with pump charge of the wrong sign (0) | 0 | 0 | 2 |
+| reference spur, dBc (<= -35) | -78.7 | -76.7 | -79.7 |
+| supply power in lock, mW (<= 12 at tt) | 1.79 | 1.53 | 2.14 |
+| model against transistors after the phase step, % of the step (<= 20) | 2.77 | 6.71 | 4.53 |
+| cycles to settle within 20 ps, transistors | 9 | 9 | 9 |
+| first phase error, ps; REF cycles run | 89.7; 84 | 89.8; 85 | 89.6; 77 |
+| preset correction from the pre-run, mV | -3.78 | -2.44 | -2.99 |
+| model stage of the loop bench, s | 794 | 611 | 990 |
+| transistor loop run time, s | 1360 | 1287 | 1214 |
+| loop bench run time, s | 2545 | 2222 | 2582 |
 
+The transistor loop locks at every corner and the model follows it within 2.8 to 6.7% of the step. At ff two of
+the last ten cycles count as wrong-sign: their phase errors, +1.00 and +1.04 ps, lie just over the measurement's
+1 ps resolution while the loop creeps toward its static phase offset (about +1.4 ps, from the pump's -0.05 fC a
+cycle at zero skew at this point, loop notes); lock_sign stands on the pending list. The loop model runs a 3 us
+cold start in 0.023 s of CPU (`pllmodel` in the loop bench at tt 25 C of the CI rehearsal); the transistor loop above took
+1360 s for 366 ns at tt, about 11 000 s for 3 us, so the model runs about 5 x 10^5 times faster.
 
-At ss the transistor loop locks 3.6 mV below the preset that its pre-run corrected, so the loop starts about 0.2% off frequency and its phase error runs to -70 ps before it returns; the model, started on target, settles in 12 cycles. The cause of the offset between the pre-run and the closed loop at ss has not been traced, and lock_corners and model_agreement stand on the pending list with these figures. The loop model runs a 3 us cold start in 0.021 s of CPU (`pllmodel` at tt 25 C on the test parameters of the model notes); the transistor loop above took 619 s for 157 ns at tt, about 12 000 s for 3 us, so the model runs about 5 x 10^5 times faster.
-
-The logic bench (`bash benches/logic.sh`: 17 self-checking cases around the model, parameters from a model bench run at tt 25 C) reports no failure, and the reset test in Icarus finds no unknown output. Random jitter, the mismatch spur and the stock-flow rows are not built yet.
+The logic bench (`bash benches/logic.sh`: 17 self-checking cases around the model, parameters from a model bench
+run at tt 25 C of this oscillator) reports no failure, and the reset test in Icarus finds no unknown output.
+Random jitter, the mismatch spur and the stock-flow rows are not built yet.
 
 ![tuning curves at typical](doc/plots/tuning_tt.png)
 ![lock transient at typical](doc/plots/lock_tt.png)
 
-The plots are made by `tools/plots.py` (`make plots`) from the oscillator bench at tt 25 C and from the loop bench at tt 25 C (run D of `doc/notes/loop.md`, made before the CI run on an earlier trim table); the lock plot shows the model's step beside the transistors'.
+The plots are made by `tools/plots.py` (`make plots`) from the oscillator bench at tt 25 C (cells of commit fd6c5bb) and from the loop bench at tt 25 C on this version (loop notes, runs of this version), both run here outside CI; the lock plot shows the model's step beside the transistors'.
 
 ## Use
 
@@ -116,9 +133,9 @@ the pending list (`signoff/pending`), which the run prints.
 | `make vco CORNER=ss TEMP=-40` | the oscillator bench at one point |
 | `make cp_tb CORNER=ff` | one block bench (also `pfd_tb`, `pfd_window_tb`, `cp_start_tb`, `div_tb`, `c2c_tb`, `tspc_tb`, `bias_tb`, `preset_tb`); `python3 benches/pump.py --corner ss --temp -40` runs the pump transfer bench |
 | `make rtl-synth`, `make logic-reset`, `make logic-search` | the logic's synthesis with Yosys (no latch), its reset test and its search self-check in Icarus |
-| `make trim-table` | the pump trim table from oscillator bench runs at tt 25, ss 125 and ff -40 C (about 40 minutes) |
+| `make trim-table` | the pump trim table from oscillator bench runs at tt 25 C and at the six points of the rows (about 15 minutes each; seven runs) |
 | `make tables` | regenerates the gm/ID and delay tables in `tools/tables` |
-| `make plots` | regenerates the plots in `doc/plots` from fresh runs |
+| `make plots` | regenerates the plots in `doc/plots` from the runs in `build/runs` (needs matplotlib) |
 
 ## Layout of the project
 
