@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed three times: before any circuit existed (R1 to R10), in a second reading of the plan and the
-specification (S1 to S3), on the first transistor loop (V1 to V7), and on the revised plan (W1 to W5). Each row
+specification (S1 to S3), on the first transistor loop (V1 to V7), and on the revised plan (W1 to W5); L1 is a
+finding of this project's own loop runs. Each row
 gives the failing case, its severity, the fix or the reason for none, the test or run that guards the fix, and its
 status with the run that made the figure. Figures are from the schematic unless they say model.
 
@@ -114,7 +115,7 @@ status with the run that made the figure. Figures are from the schematic unless 
      - high (loop figures), medium (product)
      - the transistor loop starts from the pump's operating point; the pump settles inside BIAS and TRIM.
      - pump bench rows pump_slope, pump_offset, pump_settle, pump_trim_settle; loop bench; model_agreement
-     - Built. Pump bench at six points: slope errors 0.13 to 1.79%, offset 0.002 to 0.026 fC, settling from zero 34.8 to 58.9 ns, after a trim step 3.5 to 12.7 ns (trim 15, schematic). The loop bench starts the pump from its operating point. Loop figures: lock_pe_ps 15.3 (tt), 69.9 (ss), 16.1 (ff); settle_cycles 9, 35, 8; count_err and sign_err 0 (loop bench, CI run). At ss the loop starts about 0.2% off frequency after the pre-run's correction: open.
+     - Built. Pump bench at six points: slope errors 0.06 to 1.62%, charge at zero skew 0.011 to 0.038 fC, settling from zero 34.8 to 59.1 ns, after a trim step 3.4 to 13.0 ns (trim 15, schematic, CI rehearsal of commit 1c62fdf). The loop bench starts the pump from its operating point. Loop figures: lock_pe_ps 2.09 (tt), 3.84 (ss), 1.68 (ff); settle_cycles 9 at each; count_err 0; agree_pct 2.77, 6.71, 4.53 (loop bench, CI rehearsal of commit 1c62fdf). sign_err 0, 0 and 2: see L1.
    * - V2 oscillator follows the supply at 1.0 to 1.8 GHz/V
      - tt, 3.5 GHz, 10 mV at 20 MHz: about 60 ps peak to peak; the bias took VDD/2 as its reference.
      - high
@@ -146,7 +147,7 @@ status with the run that made the figure. Figures are from the schematic unless 
      - medium
      - one shared oscillator deck that starts the bias and bank nodes settled.
      - oscillator bench; model_agreement
-     - Built. Settled oscillator reads agree with a 300 ns run within 0.003% (tt 25 C, band 12); the model bench's staircase reads within 0.02 to 0.03% of the settled points. Agreement: agree_pct 6.7 (tt), 63.4 (ss), 6.3 (ff) (loop bench, CI run); ss open, as for W1.
+     - Built. Settled oscillator reads agree with a 300 ns run within 0.003% (tt 25 C, band 12); the model bench's staircase reads within 0.02 to 0.03% of the settled points. Agreement: agree_pct 2.77 (tt), 6.71 (ss), 4.53 (ff) (loop bench, CI rehearsal of commit 1c62fdf).
    * - V7 review results in two files
      - neither was the file that the specification names.
      - low
@@ -159,7 +160,7 @@ status with the run that made the figure. Figures are from the schematic unless 
      - the loop starts about 100 ps from lock from the model's codes and runs for the model's settling plus 20
        cycles.
      - loop bench ``settle_cycles``, ``lock_pe_ps``, ``run_s``
-     - Built. lock_pe_ps 15.3 (tt), 69.9 (ss), 16.1 (ff); settle_cycles 9, 35, 8; count_err and sign_err 0 (loop bench, CI run). At ss the loop starts about 0.2% off frequency after the pre-run's correction: open.
+     - Built. The run lasts for the model's settling from the worst of the three starts that the ÷2 allows plus 23 cycles (77 to 85 REF cycles); lock_pe_ps 2.09 (tt), 3.84 (ss), 1.68 (ff); settle_cycles 9 at each; count_err 0; agree_pct 2.77, 6.71, 4.53 (loop bench, CI rehearsal of commit 1c62fdf).
    * - W2 bias budget allowed four times the pushing
      - a tail that moves 0.5% for 10 mV gives about 400 MHz/V.
      - high
@@ -185,3 +186,13 @@ status with the run that made the figure. Figures are from the schematic unless 
      - HOLD and PRESET released by a flop on REF's falling edge.
      - logic bench cold-start cases in the model with the PFD's reset timing
      - Built. Logic bench cold starts: HOLD released on REF's falling edge in every case (model).
+   * - L1 wrong-sign cycles at the loop's static phase offset (found on this version's loop)
+     - ff -40 C, N = 14: two of the last ten cycles at +1.00 and +1.04 ps carry negative charge; the pump's
+       charge at zero skew, -0.045 to -0.056 fC at trims 7 and 11, puts the loop's zero-charge point near
+       +1.4 ps, above the row's 1 ps resolution.
+     - medium (a measured row; the loop locks within 1.7 ps)
+     - none yet: a smaller charge at zero skew at the trims the table uses (about 0.03 fC at 37 uA), or switch
+       charge compensation in the pump.
+     - loop bench ``sign_err`` (lock_sign); pump bench ``offset_fc`` at trim 15 and the model bench's
+       ``q_offset_fc_t*`` at the table's trims
+     - Open: sign_err 2 at ff, 0 at tt and ss (loop bench, CI rehearsal of commit 1c62fdf); on the pending list.
