@@ -28,7 +28,7 @@ Nt3 dt vbn_c2c 0 0 nmos_lvt l=40n nfin=2
 Btd td 0 v = v(vdd) - 0.4
 vtm td tdm 0
 Ntail tdm vbn_vco 0 0 nmos_lvt l=160n nfin=200
-Cl1 vbn_vco 0 40f
+Cl1 vbn_vco 0 130f $ the other three ring tails (40.3 fF of gate each, l=160n nfin=200, .ac at tt 25 c) and wire
 Cl2 vbn_div 0 20f
 Cl3 vbn_c2c 0 20f
 

@@ -24,7 +24,7 @@ status with the run that made the figure. Figures are from the schematic unless 
      - PFD input HOLD keeps both flops in reset through BIAS, SEARCH and TRIM; VMID from an opamp follower below
        1 kOhm; preset gates on VCTRL and on the R1-C1 node; PRESET on from BIAS.
      - preset bench from power-up (``make preset_tb``); the model's cold start (logic bench cold-start cases)
-     - Built. Preset bench met at tt, ss and ff on the previous bias block (VCTRL within 0.2 mV of VMID at 130 ns, unmoved at full trim with HOLD on); not rerun on the present bias block. In the model (logic bench, tt 25 C parameters from a model bench run) every cold start locks with VCTRL 129 to 137 mV inside the window.
+     - Built. Preset bench met at tt, ss and ff on an earlier bias block (VCTRL within 0.2 mV of VMID at 130 ns, unmoved at full trim with HOLD on); on the present block it was rerun at ss 125 C only: VCTRL settles in 40.5 ns against the plan's 40 (project row preset_settle, pending), 0.19 mV off at 130 ns. In the model (logic bench, tt 25 C parameters from a model bench run) every cold start locks with VCTRL 129 to 137 mV inside the window.
    * - R2 search can end beyond the control range
      - tt, N = 14: count > W with a free-running divider ends one band step plus one count fast (214 MHz); the loop
        then needs 178 mV below VMID against 150 mV of window.

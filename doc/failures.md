@@ -266,3 +266,8 @@ design notes keep the longer account and the figures of each run.
   counts out of order fail in the search. The search self-check gained a PERR that fires when FB moves against
   REF, as a loop that can't pull in shows it, and the logic bench's targets outside the bank lie 3% beyond every
   band's window.
+- With the trim table from the oscillator tables at tt 25, ss 125 and ff -40 C only, the model bench read bw_max
+  13.58 MHz at ff 125 C (limit 12) and bw_min 5.67 MHz at ss -40 C (l=160n-tail oscillator, model bench, one run
+  a point). Cause: at the three points that the tables left out, some bands lock on slopes outside the tables'
+  range, so their centred trim was off. Fix: the table from all six points and tt 25 C (bw_max at most 11.72 MHz;
+  bw_min still 3.77 to 5.55 MHz at three points, open; attempt records for bandwidth_low).

@@ -65,27 +65,31 @@ pump held at full trim. Leakage is a DC operating point of two more filter copie
 Schematic, with the files as committed; `python3 tools/spicerun.py BENCH --corner C` at each corner's own
 temperature and supply (tt 25 C 0.70 V, ss 125 C 0.665 V, ff -40 C 0.735 V).
 
-`benches/bias_tb.sp`, present block, schematic, each corner's supply, `--temp` as given:
+`benches/bias_tb.sp`, present block (ring tail, replica and VBN_VCO diode at l=160n), schematic, cells of commit
+fd6c5bb, each corner's supply, `--temp` as given, one run a point; VBN_VCO carries one full tail and 130 fF for the
+other three tails' gates (40.3 fF each, `.ac` of one tail at tt 25 C):
 
 | figure | tt -40 | tt 125 | ss -40 | ss 125 | ff -40 | ff 125 |
 |---|---|---|---|---|---|---|
-| up_ns (after the ramp) | 9.6 | 9.0 | 13.9 | 17.7 | 5.9 | 4.5 |
-| en_up_ns | 10.3 | 9.6 | 14.0 | 18.8 | 7.6 | 6.9 |
-| itail_ua (50-fin tail, drain VDD - 0.4 V) | 437.7 | 428.0 | 405.1 | 397.4 | 492.2 | 481.4 |
-| itail_pct_10mv | -0.071 | +0.045 | **-0.325** | +0.074 | -0.007 | +0.082 |
+| up_ns (after the ramp) | 13.5 | 13.2 | 18.8 | 17.6 | 9.1 | 9.4 |
+| en_up_ns | 14.1 | 15.2 | 18.7 | 18.8 | 10.8 | 11.5 |
+| itail_ua (200-fin tail, drain VDD - 0.4 V) | 437.5 | 429.1 | 403.3 | 398.0 | 492.3 | 482.3 |
+| itail_pct_10mv | -0.059 | +0.004 | **-0.214** | +0.048 | -0.008 | +0.056 |
 | iref_ua / iref_pct_10mv | 9.86 / -0.080 | 9.93 / -0.132 | 8.90 / -0.202 | 9.09 / -0.142 | 11.29 / -0.040 | 11.28 / -0.054 |
 | vbn_div = vbn_c2c (V) | 0.4298 | 0.4230 | 0.4499 | 0.4458 | 0.4138 | 0.4061 |
-| vbn_vco (V) | 0.4234 | 0.4170 | 0.4482 | 0.4488 | 0.4054 | 0.3966 |
+| vbn_vco (V) | 0.3953 | 0.3820 | 0.4152 | 0.4072 | 0.3795 | 0.3641 |
 | vmid_err_mv from VDD/2 | -2.2 | -15.9 | -1.0 | -7.7 | -6.7 | **-27.6** |
 | vmid_rout_ohm (1 MHz) | 523 | 678 | 670 | 840 | 407 | 568 |
 | power_uw | 159 | 174 | 128 | 138 | 204 | 227 |
 
-At tt 25 C (same bench): up_ns 9.3, itail 438.0 uA, itail_pct_10mv -0.055, iref 9.97 uA (-0.110%), VBN_DIV
-0.4307 V, VMID -5.9 mV from VDD/2 at 585 Ohm, 165 uW.
+At tt 25 C (same bench): up_ns 13.6, itail 438.1 uA, itail_pct_10mv -0.055, iref 9.97 uA (-0.110%), VBN_DIV
+0.4307 V, VMID -5.9 mV from VDD/2 at 585 Ohm, 165 uW. With the l=40n tails (50 fins, 40 fF stand-in load) the
+same bench read up_ns 4.5 to 17.7 and itail_pct_10mv -0.325% at ss -40 C; the longer tails' gates slow the
+start by up to 4.9 ns, inside the BIAS state.
 
 The tail current holds within -7.5% and +12% of 440 uA over process and temperature (the diode's VGS and the
 cascoded sink's density set it); times 650 ohm x rscale the full swing is 0.26 to 0.33 V. The supply figure
-misses the 0.12% budget at ss -40 C only (-0.325%): there the reference sink's cascode leaves its lower device
+misses the 0.12% budget at ss -40 C only (-0.214%; -0.325% with the l=40n tails): there the reference sink's cascode leaves its lower device
 0.15 V and the replica amplifier's tail 0.12 V, and both lose gain. VMID falls 16 to 28 mV below VDD/2 at 125 C:
 the follower's sink boost (`nmos_rvt`, nfin 8) leaks more when hot (not changed in this landing). Power is 128 to
 227 uW against the plan's 150 uW, the VMID follower's 150 uA being most of it.
@@ -135,9 +139,11 @@ tt gave 93 ns and 27 pA; RVT 48/48 fins at ss gave 33 ns and 0.99 nA.
   but VMID itself must be back at VDD/2 by the first count window; that is not printed yet.
 - The sink boost offsets VMID 1 to 28 mV below VDD/2 (27.6 mV at ff 125 C). A class-AB output would remove both
   points.
-- The oscillator tails move -0.325% for 10 mV of VDD at ss -40 C, against the 0.12% budget (above).
+- The oscillator tails move -0.214% for 10 mV of VDD at ss -40 C in this bench, against the 0.12% budget (above);
+  the ring's pushing there is +6 MHz/V (oscillator notes).
 - Power is 128 to 227 uW against the plan's 150 uW.
-- The preset bench was not rerun on the present block (its VDD/2 follower and IREF are unchanged; PG now copies
-  a 5 uA VGS/R current). It needs a 5 ps step (3.7 min a corner). The mismatch run was not done. The varactor
+- The preset bench was rerun on the present block at ss 125 C only (cells of commit fd6c5bb, 164 s): VCTRL
+  settles in 40.5 ns against the plan's 40, the C1 node in 100.7 ns, 0.19 mV off at 130 ns; tt and ff were not
+  rerun. The mismatch run was not done. The varactor
   load on VCTRL is a 0.3 pF stand-in: the MOS varactors put their gate-to-channel capacitance on VCTRL, 8 x 160
   fins (about 15 fF an output at VMID, 0.12 pF for the ring, from the varactor bench).

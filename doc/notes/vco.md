@@ -155,8 +155,8 @@ fmin at ff -40 C (2.847 GHz, 5.1% below 3.0) and fmax at ss 125 C (4.220 GHz, 5.
 tt 125 C. The plan's Kvco spread (20%) and reach (1.5 band steps) hold at every point (15.9% and 1.54 at worst).
 
 - Kvco at VMID in the 3.5 GHz band is 1.28 to 1.72 GHz/V, and the chord slopes within a picked band stay within
-  1.46 to 1 over the window; the pump's trim table comes from the tt 25, ss 125 and ff -40 C tables of these
-  runs (`make trim-table`).
+  1.46 to 1 over the window; the pump's trim table comes from the seven tables of these runs (the six points
+  and tt 25 C, `make trim-table`).
 - Every run took 13 to 17 minutes on one core (run_s), against the plan's 5 minutes: each point reads 8 periods
   after 1.5 ns, and a calibration run adds about a minute.
 - Power: the deck's 1.44 to 2.06 mW is the ring's four tails, the bias block, the divider and the converter.
