@@ -37,7 +37,7 @@ Cperr perr 0 0.5f
 .tran 0.5p 11n 0 1p
 
 .control
-* zero phase error: reset pulse, skew, complement match, power
+* zero phase error: reset pulse, skew, steering overlaps, power
 alterparam ph=0
 reset
 run
@@ -53,20 +53,25 @@ meas tran z_dnbf when v(dnb)=hv fall=3
 meas tran z_upbr when v(upb)=hv rise=3
 meas tran z_dnbr when v(dnb)=hv rise=3
 meas tran z_i avg i(vdd) from=6n to=10n
-let ovl = (min(z_upf, z_dnf) - max(z_upr, z_dnr))*1e12
-let skew = ((z_upr - z_refr) - (z_dnr - z_fbr))*1e12
-let upbskew = (z_upbf - z_upr)*1e12
-let dnbskew = (z_dnbf - z_dnr)*1e12
+* up's switch to vctrl is on while upb is low, dn's while dn is high; up and dnb steer to the dump
+let ovl = (min(z_upbr, z_dnf) - max(z_upbf, z_dnr))*1e12
+let skew = ((z_upbf - z_refr) - (z_dnr - z_fbr))*1e12
+let up_ovl_set = (z_upr - z_upbf)*1e12
+let up_ovl_reset = (z_upbr - z_upf)*1e12
+let dn_ovl_set = (z_dnbf - z_dnr)*1e12
+let dn_ovl_reset = (z_dnf - z_dnbr)*1e12
+let window = ((z_upbr - z_upr) - (z_dnf - z_dnbf))*1e12
+let zwidth = (z_upbr - z_upbf) - (z_dnf - z_dnr)
+set zw = "$&zwidth"
 let pw = -z_i*v(vdd)[0]*1e6
-let tupd = (z_upr - z_refr)*1e12
+let tupd = (z_upbf - z_refr)*1e12
 echo "reset_pulse_ps = $&ovl"
 echo "up_dn_skew_ps = $&skew"
-echo "up_upb_skew_ps = $&upbskew"
-echo "dn_dnb_skew_ps = $&dnbskew"
-let upbskf = (z_upbr - z_upf)*1e12
-let dnbskf = (z_dnbr - z_dnf)*1e12
-echo "up_upb_fall_skew_ps = $&upbskf"
-echo "dn_dnb_fall_skew_ps = $&dnbskf"
+echo "up_overlap_set_ps = $&up_ovl_set"
+echo "up_overlap_reset_ps = $&up_ovl_reset"
+echo "dn_overlap_set_ps = $&dn_ovl_set"
+echo "dn_overlap_reset_ps = $&dn_ovl_reset"
+echo "window_diff_ps = $&window"
 echo "up_delay_ps = $&tupd"
 echo "power_uw = $&pw"
 * one ps of phase error: no dead zone
@@ -74,11 +79,12 @@ alterparam ph=1p
 reset
 run
 let hv = 0.5*v(vdd)
-meas tran d_upr when v(up)=hv rise=3
-meas tran d_upf when v(up)=hv fall=3
+meas tran d_upbf when v(upb)=hv fall=3
+meas tran d_upbr when v(upb)=hv rise=3
 meas tran d_dnr when v(dn)=hv rise=3
 meas tran d_dnf when v(dn)=hv fall=3
-let dz = ((d_upf - d_upr) - (d_dnf - d_dnr))*1e12
+* width difference gained from 1 ps, since the switch pulses differ at zero error
+let dz = ((d_upbr - d_upbf) - (d_dnf - d_dnr) - $zw)*1e12
 echo "pulse_1ps_ps = $&dz"
 
 * perr: read after the 6 ns and 10 ns ref edges and before the next, as a share of vdd

@@ -29,9 +29,10 @@ xcp up upb dn dnb vctrl iref t1 t1 t1 t1 t0 vdd 0 cp
 run
 let half = 0.5*v(vdd)[0]
 meas tran t_ref when v(ref)=half rise=1
-meas tran t_upr when v(up)=half rise=1
+* the pump's switches to vctrl: up's is on while upb is low, dn's while dn is high
+meas tran t_upr when v(upb)=half fall=1
 meas tran t_dnr when v(dn)=half rise=1
-meas tran t_upf when v(up)=half fall=1
+meas tran t_upf when v(upb)=half rise=1
 meas tran t_dnf when v(dn)=half fall=1
 meas tran t_sample when v(xpfd.rc4)=half rise=1
 * both on from the later rise to the earlier fall

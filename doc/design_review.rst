@@ -189,10 +189,14 @@ status with the run that made the figure. Figures are from the schematic unless 
    * - L1 wrong-sign cycles at the loop's static phase offset (found on this version's loop)
      - ff -40 C, N = 14: two of the last ten cycles at +1.00 and +1.04 ps carry negative charge; the pump's
        charge at zero skew, -0.045 to -0.056 fC at trims 7 and 11, puts the loop's zero-charge point near
-       +1.4 ps, above the row's 1 ps resolution.
+       +1.4 ps, above the row's 1 ps resolution. The PFD's outputs steered each pump side break before make and
+       the two sides' windows ran through different gate types.
      - medium (a measured row; the loop locks within 1.7 ps)
-     - none yet: a smaller charge at zero skew at the trims the table uses (about 0.03 fC at 37 uA), or switch
-       charge compensation in the pump.
+     - PFD outputs from cross-coupled NOR and NAND pairs that make before they break, fed by inverter chains so
+       that both sides open and close through the same kinds of stage (attempt record for lock_sign).
      - loop bench ``sign_err`` (lock_sign); pump bench ``offset_fc`` at trim 15 and the model bench's
-       ``q_offset_fc_t*`` at the table's trims
-     - Open: sign_err 2 at ff, 0 at tt and ss (loop bench, CI rehearsal of commit 1c62fdf); on the pending list.
+       ``q_offset_fc_t*`` at the table's trims; PFD bench ``window_diff_ps``
+     - Built. Diagnosis deck: -0.60 to -0.17 ps at nine (corner, trim) cases, against -1.73 to -0.09 ps. Loop
+       bench: sign_err 0 at tt, ss and ff, lock_pe_ps 1.89, 16.59, 10.19 (schematic, one run a corner of this
+       version, loop notes); the ff run ended still settling, so it did not reach the static offset. PFD bench
+       window_diff_ps -0.09, 0.11, -0.2 ps (tt, ss 125, ff -40).

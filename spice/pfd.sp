@@ -28,27 +28,59 @@ Cw_yd yd VSS {cwire}
 Cw_qu qu VSS {cwire}
 Cw_qd qd VSS {cwire}
 
-* outputs: a pass gate on the true side matches the extra inverter on the complement
-Nn_tgu yut VDD yu VSS nmos_lvt l=20n nfin=1 $ one stage of delay
-Np_tgu yut VSS yu VDD pmos_lvt l=20n nfin=1
-Np_up UP yut VDD VDD pmos_lvt l=20n nfin=2 $ 0.5 fF pump switch load
-Nn_up UP yut VSS VSS nmos_lvt l=20n nfin=2
-Np_yub yub yu VDD VDD pmos_lvt l=20n nfin=2 $ own stage, q is loaded
+* outputs steer the pump make before break, so its source nodes never float
+* each side's window opens and closes through the same kinds of stage: the up side's set goes through yub,
+* yuc and yud, its reset through yub and yuc; the dn side's set through ydb and ydc, its reset through ydb.
+* inverter pairs with complementary outputs (the first design) let ns fall 0.15 to 0.22 v at each edge, and
+* the dn pair conducted up to 1.7 ps longer than the up pair at ff -40 c
+
+* up pair, cross-coupled nors: upb falls before up rises, up falls before upb rises
+Np_yub yub yu VDD VDD pmos_lvt l=20n nfin=2 $ yu carries the same load as yd
 Nn_yub yub yu VSS VSS nmos_lvt l=20n nfin=2
-Np_upb UPB yub VDD VDD pmos_lvt l=20n nfin=2
-Nn_upb UPB yub VSS VSS nmos_lvt l=20n nfin=2
-Nn_tgd ydt VDD yd VSS nmos_lvt l=20n nfin=1
-Np_tgd ydt VSS yd VDD pmos_lvt l=20n nfin=1
-Np_dn DN ydt VDD VDD pmos_lvt l=20n nfin=2
-Nn_dn DN ydt VSS VSS nmos_lvt l=20n nfin=2
+Np_yuc yuc yub VDD VDD pmos_lvt l=20n nfin=2
+Nn_yuc yuc yub VSS VSS nmos_lvt l=20n nfin=2
+Np_yud yud yuc VDD VDD pmos_lvt l=20n nfin=2
+Nn_yud yud yuc VSS VSS nmos_lvt l=20n nfin=2
+Np_xub xub yub VDD VDD pmos_lvt l=20n nfin=2 $ dummy, yub loaded as ydb
+Nn_xub xub yub VSS VSS nmos_lvt l=20n nfin=4
+Np_xud xud yud VDD VDD pmos_lvt l=20n nfin=2 $ dummy, yud loaded as yuc
+Nn_xud xud yud VSS VSS nmos_lvt l=20n nfin=2
+Np_ua1 ua1 yuc VDD VDD pmos_lvt l=20n nfin=5 $ one fin over ub: centres the zero-skew charge
+Np_ua2 UP UPB ua1 VDD pmos_lvt l=20n nfin=4 $ series pair, twice the nmos
+Nn_ua1 UP yuc VSS VSS nmos_lvt l=20n nfin=2 $ 0.5 fF pump switch load
+Nn_ua2 UP UPB VSS VSS nmos_lvt l=20n nfin=2
+Np_ub1 ub1 yud VDD VDD pmos_lvt l=20n nfin=4
+Np_ub2 UPB UP ub1 VDD pmos_lvt l=20n nfin=4
+Nn_ub1 UPB yud VSS VSS nmos_lvt l=20n nfin=2
+Nn_ub2 UPB UP VSS VSS nmos_lvt l=20n nfin=2
+
+* dn pair, cross-coupled nands: dn rises before dnb falls, dnb rises before dn falls
 Np_ydb ydb yd VDD VDD pmos_lvt l=20n nfin=2
 Nn_ydb ydb yd VSS VSS nmos_lvt l=20n nfin=2
-Np_dnb DNB ydb VDD VDD pmos_lvt l=20n nfin=2
-Nn_dnb DNB ydb VSS VSS nmos_lvt l=20n nfin=2
-Cw_yut yut VSS {cwire}
-Cw_ydt ydt VSS {cwire}
+Np_ydc ydc ydb VDD VDD pmos_lvt l=20n nfin=2
+Nn_ydc ydc ydb VSS VSS nmos_lvt l=20n nfin=2
+Np_xdc xdc ydc VDD VDD pmos_lvt l=20n nfin=2 $ dummy, ydc loaded as yuc
+Nn_xdc xdc ydc VSS VSS nmos_lvt l=20n nfin=2
+Np_da1 DN ydc VDD VDD pmos_lvt l=20n nfin=2
+Np_da2 DN DNB VDD VDD pmos_lvt l=20n nfin=2
+Nn_da1 DN ydc da1 VSS nmos_lvt l=20n nfin=4 $ series pair, twice the pmos
+Nn_da2 da1 DNB VSS VSS nmos_lvt l=20n nfin=4
+Np_db1 DNB ydb VDD VDD pmos_lvt l=20n nfin=2
+Np_db2 DNB DN VDD VDD pmos_lvt l=20n nfin=2
+Nn_db1 DNB ydb db1 VSS nmos_lvt l=20n nfin=4
+Nn_db2 db1 DN VSS VSS nmos_lvt l=20n nfin=4
 Cw_yub yub VSS {cwire}
 Cw_ydb ydb VSS {cwire}
+Cw_yuc yuc VSS {cwire}
+Cw_yud yud VSS {cwire}
+Cw_ydc ydc VSS {cwire}
+Cw_xub xub VSS {cwire}
+Cw_xud xud VSS {cwire}
+Cw_xdc xdc VSS {cwire}
+Cw_ua1 ua1 VSS {cwire}
+Cw_ub1 ub1 VSS {cwire}
+Cw_da1 da1 VSS {cwire}
+Cw_db1 db1 VSS {cwire}
 Cw_up UP VSS {cwire}
 Cw_upb UPB VSS {cwire}
 Cw_dn DN VSS {cwire}

@@ -36,8 +36,12 @@ every parameter from block simulations at the corner and temperature it is run a
 ## Results
 
 Every figure below is from the schematic (no block is drawn), or from the loop model on parameters simulated from
-it, in one rehearsal of CI on a clean clone of this version's design (commit 1c62fdf; `.ci/run`, which ends with
-`signoff run signoff/pll.toml`; 86 minutes). That rehearsal ended SIGNOFF FAIL only on its pending list, which was the previous one: it listed four rows and the planted filter fault that now pass, and not lock_sign, which fails at ff. `signoff/pending` now lists exactly the items that the rehearsal failed; the commit that carries it was not run through CI again here. Both planted faults were caught. The oscillator's figures come from its bench, `benches/vco.py`;
+it, in one rehearsal of CI on a clean clone of the previous version's design (commit 1c62fdf; `.ci/run`, which ends
+with `signoff run signoff/pll.toml`; 86 minutes), except the loop table, which comes from one loop bench run a corner
+of this version. This version rebuilt the PFD's output stage (failure notes), which changes the pump's and the
+loop's figures, not the oscillator's; the pump and model tables below are the previous version's. That rehearsal
+ended SIGNOFF FAIL only on its pending list, which listed four rows and the planted filter fault that pass there,
+and not lock_sign, which then failed at ff. Both planted faults were caught. The oscillator's figures come from its bench, `benches/vco.py`;
 the pump's from `benches/pump.py` (trim 15); the model's from `benches/loop.py model`, which measures every block
 at the point and runs the loop model; the loop's from `benches/loop.py loop`, which goes on to the whole
 transistor loop from the model's lock at N = 14 with about 100 ps of phase error.
@@ -88,28 +92,28 @@ margin rows stand on the pending list with these figures after six recorded atte
 
 | row (limit) | tt 25 C | ss 125 C | ff -40 C |
 |---|---|---|---|
-| phase error over the last 20 cycles, ps (<= 20) | 2.09 | 3.84 | 1.68 |
+| phase error over the last 20 cycles, ps (<= 20) | 1.89 | 16.59 | 10.19 |
 | oscillator cycles a reference cycle minus N (0) | 0 | 0 | 0 |
-| cycles with pump charge of the wrong sign (0) | 0 | 0 | 2 |
-| reference spur, dBc (<= -35) | -78.7 | -76.7 | -79.7 |
+| cycles with pump charge of the wrong sign (0) | 0 | 0 | 0 |
+| reference spur, dBc (<= -35) | -78.6 | -66.3 | -73.8 |
 | supply power in lock, mW (<= 12 at tt) | 1.79 | 1.53 | 2.14 |
-| model against transistors after the phase step, % of the step (<= 20) | 2.77 | 6.71 | 4.53 |
-| cycles to settle within 20 ps, transistors | 9 | 9 | 9 |
-| first phase error, ps; REF cycles run | 89.7; 84 | 89.8; 85 | 89.6; 77 |
+| model against transistors after the phase step, % of the step (<= 20) | 2.84 | 2.44 | 4.29 |
+| cycles to settle within 20 ps, transistors | 9 | 61 | 45 |
+| first phase error, ps; REF cycles run | 89.7; 85 | 375.2; 86 | -196.2; 77 |
 | preset correction from the pre-run, mV | -3.78 | -2.44 | -2.99 |
-| model stage of the loop bench, s | 794 | 611 | 990 |
-| transistor loop run time, s | 1360 | 1287 | 1214 |
-| loop bench run time, s | 2545 | 2222 | 2582 |
+| model stage of the loop bench, s | 805 | 652 | 1005 |
+| transistor loop run time, s | 1390 | 1313 | 1286 |
+| loop bench run time, s | 2571 | 2295 | 2612 |
 
-The transistor loop locks at every corner and the model follows it within 2.8 to 6.7% of the step. At ff two of
-the last ten cycles count as wrong-sign: their phase errors, +1.00 and +1.04 ps, lie just over the measurement's
-1 ps resolution while the loop creeps toward its static phase offset (about +1.4 ps, from the pump's -0.05 fC a
-cycle at zero skew at this point, loop notes); lock_sign stands on the pending list. The loop model runs a 3 us
-cold start in 0.023 s of CPU (`pllmodel` in the loop bench at tt 25 C of the CI rehearsal); the transistor loop above took
-1360 s for 366 ns at tt, about 11 000 s for 3 us, so the model runs about 5 x 10^5 times faster.
+The transistor loop locks at every corner and the model follows it within 2.4 to 4.3% of the step, with no
+wrong-sign cycle. At ss and ff the ÷2 started one ring period from its pre-run (375 and -196 ps of first error),
+so those runs spend more cycles settling, and the ff run ends still settling (+4.4 ps), so it does not show the
+loop at its static offset (loop notes). The loop model runs a 3 us cold start in 0.023 s of CPU (`pllmodel` in
+the loop bench at tt 25 C of the CI rehearsal); the transistor loop above took 1390 s for 370 ns at tt, about
+11 000 s for 3 us, so the model runs about 5 x 10^5 times faster.
 
-The logic bench (`bash benches/logic.sh`: 17 self-checking cases around the model, parameters from a model bench
-run at tt 25 C of this oscillator) reports no failure, and the reset test in Icarus finds no unknown output.
+The logic bench (`bash benches/logic.sh`: 17 self-checking cases around the model, parameters from the model
+stage of this version's loop bench at tt 25 C) reports no failure, and the reset test in Icarus finds no unknown output.
 Random jitter, the mismatch spur and the stock-flow rows are not built yet.
 
 ![tuning curves at typical](doc/plots/tuning_tt.png)

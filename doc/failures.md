@@ -271,3 +271,11 @@ design notes keep the longer account and the figures of each run.
   a point). Cause: at the three points that the tables left out, some bands lock on slopes outside the tables'
   range, so their centred trim was off. Fix: the table from all six points and tt 25 C (bw_max at most 11.72 MHz;
   bw_min still 3.77 to 5.55 MHz at three points, open; attempt records for bandwidth_low).
+- The loop bench at ff -40 C counted two wrong-sign cycles (+1.00 and +1.04 ps with negative charge) while the
+  loop crept to its static phase offset of about +1.4 ps (CI rehearsal of commit 1c62fdf). Cause: the PFD's
+  complementary outputs (pass gate against inverter) steered each pump side break before make, so its source
+  node floated for a few ps at every edge (ns 0.15 to 0.22 V low), and the two sides' conduction windows ran
+  through different gate types: the DN side conducted 0.3 to 1.7 ps longer than the UP side at nine (corner,
+  trim) cases of a diagnosis deck, most at ff -40 C and low trims. Fix: cross-coupled NOR and NAND pairs that
+  make before they break, fed by inverter chains so that each side opens and closes through the same kinds of
+  stage: -0.60 to -0.17 ps at the same cases (attempt record for lock_sign).

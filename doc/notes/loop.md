@@ -201,6 +201,36 @@ the measurement's 1 ps resolution, and the error is still creeping up (from -0.3
 counts those cycles as it is written; the pump's offset (own row, at most 0.2 fC, met) allows a static offset
 up to about 5 ps, more than the 1 ps resolution, so the two rows disagree here. The measurement was not changed.
 
+### Runs with the make-before-break detector
+
+The same bench after the PFD's output stage was rebuilt (failure notes; attempt record for lock_sign), schematic,
+cells of the commit that carries these notes, one run a corner, three at a time beside pump and PFD benches:
+
+| figure (specification's limit) | tt 25 C | ss 125 C | ff -40 C |
+|---|---|---|---|
+| lock_pe_ps (<= 20) | 1.89 | 16.59 | 10.19 |
+| count_err (0) | 0 | 0 | 0 |
+| sign_err (0) | 0 | 0 | 0 |
+| spur_dbc (<= -35) | -78.6 | -66.3 | -73.8 |
+| power_mw (<= 12, tt) | 1.790 | 1.528 | 2.142 |
+| agree_pct (<= 20) | 2.84 | 2.44 | 4.29 |
+| settle_cycles, transistors | 9 | 61 | 45 |
+| start: band, trim | 12, 12 | 4, 14 | 23, 11 |
+| first phase error (ps), REF cycles run (model's worst settling) | 89.7, 85 (62) | 375.2, 86 (63) | -196.2, 77 (54) |
+| preset correction (mV) | -3.78 | -2.44 | -2.99 |
+| model stage: bw_min / bw_max (MHz), pm_min (deg), lock_us | 5.77 / 10.34, 60.7, 1.779 | 6.76 / 9.41, 60.6, 1.803 | 3.75 / 10.37, 51.1, 1.839 |
+| pfd_reset_ps | 55.6 | 77.3 | 41.6 |
+| loop_run_s / run_s | 1390 / 2571 | 1313 / 2295 | 1286 / 2612 |
+
+At ss 125 C and ff -40 C the ÷2 resolved one ring period away from its pre-run, so the loop started 375 and
+-196 ps from lock instead of about 90 ps; the run, sized from the worst of the model's three starts, still
+settled inside it, and the model followed the transistors from the same start within 2.4 and 4.3% of the step.
+At ff -40 C the error was still settling at the end (+4.4 ps), so this run does not show the loop at its static
+offset there. The pump bench's charge at zero skew (four-ns cycles, with the bench's 1 GOhm shunt on every node)
+reads -0.030 and -0.036 fC at trims 7 and 12 at ff -40 C, -1.3 and -1.0 ps at their currents, against -0.056 and
+-0.043 fC with the first output stage; the diagnosis deck's pulse window alone reads -0.60 and -0.51 ps (attempt
+record). The loop bench at the first output stage crept to about +1.4 ps there.
+
 ## Run time
 
 The oscillator dominates the model bench. Run times in seconds, one core, beside one other run:

@@ -2,7 +2,7 @@
 
 ## Design
 
-The detector (`spice/pfd.sp`, 132 devices) is a tri-state PFD built from two set-only flops, a reset gate with a
+The detector (`spice/pfd.sp`, 148 devices) is a tri-state PFD built from two set-only flops, a reset gate with a
 delay, and a registered error flag.
 
 Each flop (`pfd_flop`) is a precharge stage and an evaluate stage. Node x is precharged while the clock is low and
@@ -13,12 +13,26 @@ a long UP or DN pulse at 125 C. The x pull-down keeper sits in series with a clo
 precharges.
 
 REF and FB each pass two inverters before the flops, with equal loads on both sides (the REF side's extra tap for the
-error flag is matched by a dummy inverter on the FB side). UP is taken from y through a pass gate and an inverter,
-UPB through two inverters, so the complements cross within 1.7 ps of each other at every corner run. DN and DNB are
-built the same way.
+error flag is matched by a dummy inverter on the FB side).
+
+The outputs steer the pump make before break. UPB (the UP side's switch to VCTRL) and UP (its switch to the dump
+node) come from two cross-coupled NORs, so UPB falls before UP rises and UP falls before UPB rises; DN and DNB come
+from two cross-coupled NANDs, so DN rises before DNB falls and DNB rises before DN falls. A side's source node
+therefore always sees one switch on. Every gate input comes from an inverter chain on the flop's y (yub, yuc and yud
+on the UP side, ydb and ydc on the DN side), so that each side's conduction window opens through one stage more than
+it closes, through the same kinds of stage on both sides, and dummy gates give yub, yud and ydc the loads of their
+partners. Both y nodes carry the same load. The UP side's pulse comes about 9 ps (tt) after the DN side's at zero
+error, which moves both of its edges alike and leaves its width.
+
+The first output stage took UP from y through a pass gate and an inverter and UPB through two inverters. Its
+complements crossed within 1.7 ps, but each side broke before it made and the two sides' windows ran through
+different gate types, so the pump's charge at zero skew gave the loop a static phase offset of up to 1.7 ps at
+ff -40 C (failure notes; attempt record for lock_sign). The first series PMOS of the UP NOR has five fins against
+four in the others: that one fin centres the charge at zero skew.
 
 The reset is a NOR of the two y nodes, three inverters (the first two at l=40n, the first with 0.5 fF) and a NAND
-with the inverted HOLD input. HOLD high holds both flops reset. The loop delay sets the UP/DN overlap, 66 ps at tt.
+with the inverted HOLD input. HOLD high holds both flops reset. The loop delay sets the time both pump switches
+to VCTRL are on, 54 ps at tt.
 
 PERR is the NAND of two static master-slave flops (`pfd_dff`):
 
@@ -41,34 +55,40 @@ and output stages use nfin=2 at l=20n, and the keepers nfin=1 at l=60n so that e
 
 ## Figures
 
-`benches/pfd_tb.sp`, schematic with 0.15 fF wire loads, REF and FB at 250 MHz from 20 ps sources behind 1 kOhm into
+`benches/pfd_tb.sp` (one run a corner of this version), schematic with 0.15 fF wire loads, REF and FB at 250 MHz from 20 ps sources behind 1 kOhm into
 nfin=2 inverters, outputs loaded with 0.5 fF each. PERR figures are the mean of four reads (after two REF edges, at
 +250 ps and just before the next edge) as a share of VDD, so 1 means flagged on every read.
 
-| figure | tt 25 C | ss 125 C | ff -40 C | ss -40 C | ff 125 C 0.665 V |
-|---|---|---|---|---|---|
-| reset_pulse_ps | 65.65 | 90.96 | 49.42 | 77.25 | 64.08 |
-| up_dn_skew_ps | 0.03 | 0.04 | 0.04 | -0.03 | 0.08 |
-| up_upb_skew_ps (rise) | -1.04 | -1.42 | -0.67 | -1.62 | -0.72 |
-| up_upb_fall_skew_ps | -0.68 | -0.83 | -0.45 | -1.40 | -0.44 |
-| up_delay_ps (REF pin to UP) | 35.66 | 45.53 | 29.57 | 41.67 | 35.08 |
-| pulse_1ps_ps | 0.86 | 0.77 | 0.88 | 0.91 | 0.81 |
-| perr lag 1 ns, 300 ps | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
-| perr lag 20 ps, 0, lead 20 ps | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
-| perr lead 300 ps, 1 ns | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
-| hold_up_max_mv, hold_dn_max_mv | 0.29, 0.28 | 0.27, 0.27 | 0.36, 0.36 | 0.23, 0.23 | 0.36, 0.36 |
-| power_uw (in lock) | 4.18 | 3.92 | 4.97 | 3.55 | 4.47 |
-| run_s | 204.8 | 216.2 | 213.5 | 249.0 | 250.4 |
+| figure | tt 25 C | ss 125 C | ff -40 C |
+|---|---|---|---|
+| reset_pulse_ps (UPB low and DN high together) | 54.3 | 76.14 | 40.34 |
+| up_dn_skew_ps (UPB fall less DN rise) | 9.09 | 11.72 | 7.33 |
+| up_overlap_set_ps, up_overlap_reset_ps | 8.51, 9.42 | 11.71, 13.06 | 6.29, 6.97 |
+| dn_overlap_set_ps, dn_overlap_reset_ps | 7.48, 7.32 | 10.15, 9.95 | 5.65, 5.59 |
+| window_diff_ps (UP's window less DN's) | -0.09 | 0.11 | -0.2 |
+| up_delay_ps (REF pin to UPB) | 48.71 | 63.12 | 39.55 |
+| pulse_1ps_ps | 1.04 | 1.03 | 1.05 |
+| perr lag 1 ns, 300 ps | 1, 1 | 1, 1 | 1, 1 |
+| perr lag 20 ps, 0, lead 20 ps | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+| perr lead 300 ps, 1 ns | 1, 1 | 1, 1 | 1, 1 |
+| hold_up_max_mv, hold_dn_max_mv | 0.003, 0.022 | 0.022, 0.106 | 0.005, 0.032 |
+| power_uw (in lock) | 4.69 | 4.37 | 5.55 |
+| run_s | 195.1 | 159.5 | 163.3 |
 
-The ss -40 C and ff 125 C 0.665 V columns are crossing runs made once outside the corner list. The ff crossing case
-was chosen for leakage on the keeper-held nodes.
+The overlaps are the make-before-break intervals at 50% crossings: UPB's fall to UP's rise at set, UP's fall to
+UPB's rise at reset, and the DN side's in the same order. A side's window runs from its dump switch turning off to
+its VCTRL switch turning off (UP's rise to UPB's rise, DNB's fall to DN's fall). `pulse_1ps_ps` is the UP-minus-DN
+width gained from 1 ps of phase error, since the two switch pulses differ by about 0.9 ps at zero error. The first
+output stage was also run at ss -40 C and ff 125 C at 0.665 V (crossing runs, outside the corner list); this stage
+was not.
 
 `benches/pfd_window_tb.sp` bisects the phase error at which PERR flips (7 steps, 2.3 ps resolution). At tt 25 C:
-`perr_lag_edge_ps` = 71.5, `perr_lead_edge_ps` = 177.0, run_s = 213.0. The window is asymmetric because the lead side
+`perr_lag_edge_ps` = 80.9, `perr_lead_edge_ps` = 169.9, run_s = 157.9 (this version; the first output stage read
+71.5 and 177.0). The window is asymmetric because the lead side
 rests on the DN delay and the lag side on the sample delay less the reset pulse. It was run at tt only.
 
-The reset pulse is inside 50-80 ps at tt, and the 1 ps phase error gives 0.77 to 0.91 ps of UP-minus-DN width at
-every corner, so there is no dead zone. UP and DN delays match within 0.1 ps.
+The reset pulse is inside 50-80 ps at tt, and the 1 ps phase error gives 1.03 to 1.05 ps of UP-minus-DN width at
+the three corners run, so there is no dead zone.
 
 ## HOLD release
 
@@ -94,6 +114,6 @@ bench releases HOLD 1.5 ns before the first compared REF edge.
 
 - PERR's lock window is 71 ps on the lag side and 177 ps on the lead side (tt). The window was not measured at ss or
   ff.
-- The error flag costs about 50 of the 132 devices. Dynamic flops with keepers would save about 20 devices in the
+- The error flag costs about 50 of the 148 devices. Dynamic flops with keepers would save about 20 devices in the
   loop transient, but this has not been tried.
 - The pump's real switch gates are not in the bench. They are modelled as 0.5 fF each.

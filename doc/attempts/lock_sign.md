@@ -1,0 +1,77 @@
+# lock_sign (the loop's static phase offset)
+
+The row counts reference cycles on transistors, among the last ten of the loop bench, whose pump charge has the
+wrong sign for the phase error; errors within the measurement's 1 ps resolution are not counted. In lock the
+phase error settles where the charge per cycle is zero, so the row holds only if that static offset, the pump's
+charge at zero skew divided by Icp, stays well inside 1 ps. The loop bench at ff -40 C (CI rehearsal of commit
+1c62fdf) crept towards about +1.4 ps and counted two cycles at +1.00 and +1.04 ps with negative charge.
+
+All figures below come from one diagnosis deck outside the project: the pump bench's transfer deck (PFD, pump,
+filter and bias block, REF and FB through 1 kOhm with 20 ps edges, schematic with 0.15 fF wire loads) cut to its
+first zero-skew cycles, with the four pump switches' channel currents saved. Each figure is the charge of the
+third cycle, read from the filter's capacitor voltages, divided by the pump's DC current, so it is the static
+offset in ps (negative: the DN switch conducts longer). A second method, the integral of the two VCTRL
+switches' channel currents, read 0.1 to 0.2 ps more positive in most of the 283 runs (it leaves out the charge
+that the switches' gates couple into VCTRL) and up to 0.68 ps apart in a few runs at ff -40 C, trim 7. Cases
+are (corner, temperature, trim); trims 7 to 17 are the ones the trim table uses.
+
+## Analysis
+
+With the first output stage (UP from the flop's y through a pass gate and an inverter, UPB through two
+inverters, DN and DNB the same) each switch pair broke before it made: at every edge both of a side's switches
+were off for a few ps, and the DN source's node ns fell 0.15 to 0.22 V, the UP source's node ps rose 0.03 to
+0.20 V. The charge that a side delivers is its source current times the time from its dump switch turning off
+to its VCTRL switch turning off, and those two edges ran through different gate types on the two sides (the
+pass gate on UP's dump switch and DN's VCTRL switch). Offsets at nine cases: -1.73 (ff -40, 7), -0.83 (ff -40,
+11), -0.69 (ff 125, 7), -0.36 (ss -40, 17), -0.09 (ss 125, 13), -0.91 (tt -40, 9), -0.83 and -0.43 ps (tt 25, 9
+and 14). Any sizing change scaled with the corner's gate delay, so it moved ss 125 C and ff -40 C apart.
+
+## Attempt 1: sizing and device types in the first output stage
+- change: 100 fF on the DN source's gate; slvt dump switches (either side, both); the DNB driver's pull-down at
+  one fin; all four output drivers at four fins; the pass gates at two and three fins.
+- run: the diagnosis deck at two to nine cases each.
+- result, at (ff -40, 7) and (tt -40, 9) against -1.73 and -0.91 ps: decoupling -2.20 ps at the first; NMOS
+  dump switch slvt -0.62 and +0.62; PMOS dump switch slvt -2.07 and -2.00; both slvt -0.96 and -0.47; DNB
+  pull-down at one fin -0.23 and +0.57; drivers at four fins -3.05 and -0.97 (+0.99 at ss 125, 13). Pass gates
+  at two fins: -2.73 (ff -40, 7), +1.11 (ss 125, 13), +1.28 (ss -40, 17), +0.40 (tt 25, 14); at three fins
+  -2.80, +1.57, +1.85, +0.77. Slower falling edges on both DN drivers: -0.97 (ff -40, 7), -1.51 (ss 125, 13).
+- kept: no.
+
+## Attempt 2: UP and UPB from both paths
+- change: UP and UPB each driven from the pass-gate path and from a path through an extra inverter, in shares
+  of 1:1, 1:2, 1:3 and 2:3; the path swapped outright; weak cross-coupled inverters between the complements.
+- run: the diagnosis deck at six to nine cases each.
+- result: the 1:2 share gave -0.93 to +0.34 ps at six cases, but the same circuit with the 0.15 fF wire loads of
+  its three new nodes read -1.22 ps at tt 25 C, trim 14, and -0.92 ps at ss 125 C, trim 13: the offset moved by
+  more than the timing it was trimmed with. The swap mirrored the offsets (+1.73 ps at ff -40 C), the
+  cross-coupled inverters gave +0.39 to -1.15 ps.
+- kept: no.
+
+## Attempt 3: make-before-break steering
+- change: each pair driven by two cross-coupled gates, so that a side's second switch only moves after its first
+  has: NORs on the UP pair (UPB falls before UP rises, UP falls before UPB rises), NANDs on the DN pair. The same
+  NAND pair on both sides, tried as well, broke before it made on the PMOS pair.
+- run: the diagnosis deck at nine cases.
+- result: the source nodes moved 0.02 to 0.07 V instead of up to 0.22 V. Offsets -0.79 to +1.44 ps: the NORs took
+  one input straight from the flop's y, a slow and loaded edge, the NANDs both from inverters, so ss 125 C moved
+  to +1.44 ps. The NAND pair on both sides let ps rise 0.23 to 0.29 V and read up to -6.8 ps.
+- kept: no.
+
+## Attempt 4: make-before-break steering through matched stages
+- change: every gate input from an inverter chain (yub, yuc, yud on the UP side; ydb, ydc on the DN side), so
+  that each side's window opens through one stage more than it closes, the same kinds of stage on both sides;
+  y of both flops carries the same load; dummy gates load yub, yud and ydc as their partners are loaded. With
+  that, -0.68 to -0.86 ps at nine cases. One fin more in the first series PMOS of the UP NOR (5 against 4)
+  centres it.
+- run: the diagnosis deck at nine cases, and with 0.3 fF added on UPB and DN and 0.15 fF on yuc.
+- result: -0.60 to -0.17 ps at nine cases (ff -40, 7: -0.60; ss 125, 13: -0.17; tt 25, 9: -0.51). With the added
+  loads (run before the dummies' outputs had their own wire loads) -0.59 to +0.64 ps. At trim 15, ff -40 C, -0.48 ps, as the first stage (-0.47 ps): the gain is at the low
+  trims.
+- loop bench with it (schematic, one run a corner, loop notes): sign_err 0 at tt 25, ss 125 and ff -40 C, with
+  lock_pe_ps 1.89, 16.59 and 10.19. At ss and ff the ÷2 started one ring period away (375 and -196 ps), so the
+  ff run ended at +4.4 ps, still settling, and did not show the loop at its static offset. The pump bench's
+  four-ns cycles read -0.030 and -0.036 fC at trims 7 and 12 at ff -40 C (-1.3 and -1.0 ps at their currents;
+  -0.056 and -0.043 fC before). About half of the difference from the diagnosis deck's pulse window is the
+  charge between pulses, -0.007 to -0.008 fC a cycle at every corner in the diagnosis deck (the pump's output
+  read about 1.1 nA out of VCTRL, with the bench's 1 GOhm shunt on every node).
+- kept: yes (`spice/pfd.sp`).
