@@ -27,6 +27,8 @@ xbias vdd vbn_vco vbn_div vbn_c2c iref vmid vdd 0 bias
 xpfd ref fb hold up upb dn dnb perr vdd 0 pfd
 xcp up upb dn dnb vctrl iref t0 t1 t2 t3 t4 vdd 0 cp
 xlpf vctrl vmid preset presetb vdd 0 lpf
+* the detector's outputs as hold sets them: without these the operating point failed at ss -40 c
+.nodeset v(up)=0 v(upb)={vdd} v(dn)=0 v(dnb)={vdd}
 * the balanced ring for the loop's start, its output level the oscillation's mean: ring=1 with the oscillator
 * deck's hints, ring=2 held at them (the rerun of a failed operating point)
 .if (ring > 0)

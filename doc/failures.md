@@ -279,3 +279,7 @@ design notes keep the longer account and the figures of each run.
   trim) cases of a diagnosis deck, most at ff -40 C and low trims. Fix: cross-coupled NOR and NAND pairs that
   make before they break, fed by inverter chains so that each side opens and closes through the same kinds of
   stage: -0.60 to -0.17 ps at the same cases (attempt record for lock_sign).
+- The first CI run with the make-before-break detector stopped the model bench at ss -40 C: the start deck's
+  operating point (bias, PFD, pump and filter with HOLD on) failed, "timestep too small" at the bias block's
+  enable node. Cause: not traced; the same deck converged with the first output stage and at the other five
+  points. Fix: nodesets on the four PFD outputs at the levels HOLD sets, after which it converges there (one run).
