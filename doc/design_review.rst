@@ -196,7 +196,7 @@ status with the run that made the figure. Figures are from the schematic unless 
        that both sides open and close through the same kinds of stage (attempt record for lock_sign).
      - loop bench ``sign_err`` (lock_sign); pump bench ``offset_fc`` at trim 15 and the model bench's
        ``q_offset_fc_t*`` at the table's trims; PFD bench ``window_diff_ps``
-     - Built. Diagnosis deck: -0.60 to -0.17 ps at nine (corner, trim) cases, against -1.73 to -0.09 ps. Loop
-       bench: sign_err 0 at tt, ss and ff, lock_pe_ps 1.89, 16.59, 10.19 (schematic, one run a corner of this
-       version, loop notes); the ff run ended still settling, so it did not reach the static offset. PFD bench
-       window_diff_ps -0.09, 0.11, -0.2 ps (tt, ss 125, ff -40).
+     - Open. Diagnosis deck: the pulse window -0.60 to -0.17 ps at nine (corner, trim) cases, against -1.73 to
+       -0.09 ps. Loop bench in the CI run of commit f2b7635: sign_err 0, 0 and 1 (tt, ss, ff), the ff loop
+       creeping to +1.12 ps; on the pending list with four attempts recorded. PFD bench window_diff_ps -0.09,
+       0.11, -0.2 ps (tt, ss 125, ff -40; one run a corner).

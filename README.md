@@ -37,11 +37,11 @@ every parameter from block simulations at the corner and temperature it is run a
 
 Every figure below is from the schematic (no block is drawn), or from the loop model on parameters simulated from
 it, in one rehearsal of CI on a clean clone of the previous version's design (commit 1c62fdf; `.ci/run`, which ends
-with `signoff run signoff/pll.toml`; 86 minutes), except the loop table, which comes from one loop bench run a corner
-of this version. This version rebuilt the PFD's output stage (failure notes), which changes the pump's and the
-loop's figures, not the oscillator's; the pump and model tables below are the previous version's. That rehearsal
-ended SIGNOFF FAIL only on its pending list, which listed four rows and the planted filter fault that pass there,
-and not lock_sign, which then failed at ff. Both planted faults were caught. The oscillator's figures come from its bench, `benches/vco.py`;
+with `signoff run signoff/pll.toml`; 86 minutes), except the loop table, which comes from the loop benches of the CI
+run of this version (commit f2b7635). This version
+rebuilt the PFD's output stage (failure notes), which changes the pump's and the loop's figures, not the
+oscillator's; the pump and model tables below are the previous version's. The previous rehearsal ended SIGNOFF FAIL
+only on its pending list. Both planted faults were caught. The oscillator's figures come from its bench, `benches/vco.py`;
 the pump's from `benches/pump.py` (trim 15); the model's from `benches/loop.py model`, which measures every block
 at the point and runs the loop model; the loop's from `benches/loop.py loop`, which goes on to the whole
 transistor loop from the model's lock at N = 14 with about 100 ps of phase error.
@@ -92,24 +92,24 @@ margin rows stand on the pending list with these figures after six recorded atte
 
 | row (limit) | tt 25 C | ss 125 C | ff -40 C |
 |---|---|---|---|
-| phase error over the last 20 cycles, ps (<= 20) | 1.89 | 16.59 | 10.19 |
+| phase error over the last 20 cycles, ps (<= 20) | 1.89 | 3.80 | 1.56 |
 | oscillator cycles a reference cycle minus N (0) | 0 | 0 | 0 |
-| cycles with pump charge of the wrong sign (0) | 0 | 0 | 0 |
-| reference spur, dBc (<= -35) | -78.6 | -66.3 | -73.8 |
+| cycles with pump charge of the wrong sign (0) | 0 | 0 | 1 |
+| reference spur, dBc (<= -35) | -78.6 | -76.0 | -79.7 |
 | supply power in lock, mW (<= 12 at tt) | 1.79 | 1.53 | 2.14 |
-| model against transistors after the phase step, % of the step (<= 20) | 2.84 | 2.44 | 4.29 |
-| cycles to settle within 20 ps, transistors | 9 | 61 | 45 |
-| first phase error, ps; REF cycles run | 89.7; 85 | 375.2; 86 | -196.2; 77 |
+| model against transistors after the phase step, % of the step (<= 20) | 2.84 | 6.95 | 4.49 |
+| cycles to settle within 20 ps, transistors | 9 | 9 | 9 |
+| first phase error, ps; REF cycles run | 89.7; 85 | 89.8; 86 | 89.5; 77 |
 | preset correction from the pre-run, mV | -3.78 | -2.44 | -2.99 |
-| model stage of the loop bench, s | 805 | 652 | 1005 |
-| transistor loop run time, s | 1390 | 1313 | 1286 |
-| loop bench run time, s | 2571 | 2295 | 2612 |
+| model stage of the loop bench, s | see loop notes | | |
+| transistor loop run time, s | 1465 | 1384 | 1313 |
+| loop bench run time, s | 2567 | 2272 | 2587 |
 
-The transistor loop locks at every corner and the model follows it within 2.4 to 4.3% of the step, with no
-wrong-sign cycle. At ss and ff the ÷2 started one ring period from its pre-run (375 and -196 ps of first error),
-so those runs spend more cycles settling, and the ff run ends still settling (+4.4 ps), so it does not show the
-loop at its static offset (loop notes). The loop model runs a 3 us cold start in 0.023 s of CPU (`pllmodel` in
-the loop bench at tt 25 C of the CI rehearsal); the transistor loop above took 1390 s for 370 ns at tt, about
+The transistor loop locks at every corner and the model follows it within 2.8 to 6.9% of the step. At ff one
+of the last ten cycles counts as wrong-sign: the loop creeps to +1.05 and +1.12 ps toward a static phase offset
+of about 1.2 ps, just over the measurement's 1 ps resolution (two cycles with the first output stage); lock_sign
+stands on the pending list with four recorded attempts. The loop model runs a 3 us cold start in 0.023 s of CPU (`pllmodel` in
+the loop bench at tt 25 C of the CI rehearsal); the transistor loop above took 1465 s for 370 ns at tt, about
 11 000 s for 3 us, so the model runs about 5 x 10^5 times faster.
 
 The logic bench (`bash benches/logic.sh`: 17 self-checking cases around the model, parameters from the model

@@ -283,3 +283,9 @@ design notes keep the longer account and the figures of each run.
   operating point (bias, PFD, pump and filter with HOLD on) failed, "timestep too small" at the bias block's
   enable node. Cause: not traced; the same deck converged with the first output stage and at the other five
   points. Fix: nodesets on the four PFD outputs at the levels HOLD sets, after which it converges there (one run).
+- With the make-before-break detector the CI loop bench at ff -40 C still counted one wrong-sign cycle (+1.05 and
+  +1.12 ps at the last cycles, creeping up), although the diagnosis deck put the pulse window's offset at -0.51
+  to -0.60 ps there. Cause: that deck integrated 1.7 ns around each edge and left out the charge between pulses
+  (about -0.008 fC a cycle), which the pump bench's four-ns cycles include (-1.0 to -1.3 ps). Open (attempt
+  record for lock_sign); a loop bench run outside CI that started one ring period away ended still settling and
+  hid it.

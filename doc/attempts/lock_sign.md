@@ -74,4 +74,18 @@ and 14). Any sizing change scaled with the corner's gate delay, so it moved ss 1
   -0.056 and -0.043 fC before). About half of the difference from the diagnosis deck's pulse window is the
   charge between pulses, -0.007 to -0.008 fC a cycle at every corner in the diagnosis deck (the pump's output
   read about 1.1 nA out of VCTRL, with the bench's 1 GOhm shunt on every node).
-- kept: yes (`spice/pfd.sp`).
+- CI run of commit f2b7635 (the same detector; the start deck's nodesets moved the operating point slightly
+  and the ÷2 resolved as in its pre-run at every corner): ff -40 C started 89.5 ps from lock, settled in 9
+  cycles, and crept to +1.05 and +1.12 ps at its last two cycles with one cycle counted wrong-sign (two with
+  the first stage); tt and ss 0. The loop's zero-charge point at ff -40 C, trim 11, therefore lies near
+  +1.2 ps, as the pump bench's four-ns cycles predict and the diagnosis deck's pulse window does not: the
+  charge between pulses and the VCTRL level of the loop are not in that window.
+- kept: yes (`spice/pfd.sp`); the row stays on the pending list with 1 cycle.
+
+## Where it stands
+
+The pulse window is now within 0.6 ps at every case tried, and the rest of the offset at ff -40 C is charge
+that flows between pulses (about -0.008 fC a cycle in the diagnosis deck; about 1.1 nA out of VCTRL through
+the pump's output at every corner, of it about 0.37 nA the deck's 1 GOhm shunt) together with the window's part at the loop's own VCTRL. A fifth attempt would trace that
+current (switch leakage, the replica and dump-follower inputs on VCTRL) and measure the zero-charge point on
+the loop's own VCTRL and trim before a loop run.

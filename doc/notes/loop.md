@@ -231,6 +231,12 @@ reads -0.030 and -0.036 fC at trims 7 and 12 at ff -40 C, -1.3 and -1.0 ps at th
 -0.043 fC with the first output stage; the diagnosis deck's pulse window alone reads -0.60 and -0.51 ps (attempt
 record). The loop bench at the first output stage crept to about +1.4 ps there.
 
+The loop benches of the CI run of commit f2b7635 (the same detector, the start deck with nodesets on the PFD
+outputs) started 89.5 to 89.8 ps from lock at every corner: lock_pe_ps 1.89, 3.80, 1.56; sign_err 0, 0, 1;
+agree_pct 2.84, 6.95, 4.49; settle_cycles 9 at each; loop_run_s 1465, 1384, 1313; run_s 2567, 2272, 2587 (tt 25,
+ss 125, ff -40 C). The ff loop crept to +1.05 and +1.12 ps at its last two cycles, toward a zero-charge point
+near +1.2 ps, so one cycle counts wrong-sign (attempt record for lock_sign).
+
 ## Run time
 
 The oscillator dominates the model bench. Run times in seconds, one core, beside one other run:
