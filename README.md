@@ -101,7 +101,7 @@ margin rows stand on the pending list with these figures after six recorded atte
 | cycles to settle within 20 ps, transistors | 9 | 9 | 9 |
 | first phase error, ps; REF cycles run | 89.7; 85 | 89.8; 86 | 89.5; 77 |
 | preset correction from the pre-run, mV | -3.78 | -2.44 | -2.99 |
-| model stage of the loop bench, s | see loop notes | | |
+| model stage of the loop bench, s | 773 | 595 | 944 |
 | transistor loop run time, s | 1465 | 1384 | 1313 |
 | loop bench run time, s | 2567 | 2272 | 2587 |
 
