@@ -124,6 +124,7 @@ FilterValues parse_filter(const std::string& text, const std::string& source, do
 
     std::vector<std::string> ports;
     std::map<std::string, std::pair<int, std::vector<std::string>>> elements;
+    std::vector<std::pair<int, std::vector<std::string>>> others;
     int subckt_line = 0;
     bool inside = false;
     for (const auto& [line, content] : lines) {
@@ -148,6 +149,10 @@ FilterValues parse_filter(const std::string& text, const std::string& source, do
             if (elements.count(head))
                 throw fail(line, "element '" + words[0] + "' repeated in '.subckt lpf'");
             elements[head] = {line, words};
+        } else if (head[0] == '.') {
+            throw fail(line, "'" + words[0] + "' inside '.subckt lpf': the model reads elements only");
+        } else {
+            others.push_back({line, words});
         }
     }
     if (!subckt_line)
@@ -220,6 +225,31 @@ FilterValues parse_filter(const std::string& text, const std::string& source, do
     if (c1ret != c2ret)
         throw fail(elements["c2"].first, "C1 and C2 return to different supplies; the model holds one return node");
     filter.ret = c1ret;
+
+    // beyond R1, C1 and C2 only what the model may leave out: a preset gate from VCTRL or the C1 node to VMID,
+    // gated by PRESET or PRESETB, and a wire load {cwire} from VCTRL or the C1 node to a supply
+    const std::string& vmid = ports[1];
+    auto filter_node = [&](const std::string& node) { return node == vctrl || node == c1node; };
+    auto supply = [&](const std::string& node) { return node == vdd || node == vss; };
+    const std::string modelled = "; the model holds R1, C1, C2, the preset gates and the wire loads only";
+    for (const auto& [line, words] : others) {
+        std::string name = lower(words[0]);
+        std::vector<std::string> nodes;
+        for (size_t k = 1; k < words.size(); ++k)
+            nodes.push_back(lower(words[k]));
+        bool gate = (name[0] == 'n' || name[0] == 'm') && nodes.size() >= 5 &&
+                    (nodes[1] == ports[2] || nodes[1] == ports[3]) &&
+                    ((filter_node(nodes[0]) && nodes[2] == vmid) || (nodes[0] == vmid && filter_node(nodes[2]))) &&
+                    supply(nodes[3]) && (nodes[4].rfind("nmos", 0) == 0 || nodes[4].rfind("pmos", 0) == 0);
+        std::string value;
+        for (size_t k = 2; k < nodes.size(); ++k)
+            value += nodes[k];
+        bool wire = name.rfind("cw", 0) == 0 && nodes.size() >= 3 &&
+                    ((filter_node(nodes[0]) && supply(nodes[1])) || (supply(nodes[0]) && filter_node(nodes[1]))) &&
+                    (value == "{cwire}" || value == "c={cwire}");
+        if (!gate && !wire)
+            throw fail(line, "element '" + words[0] + "' in '.subckt lpf' is not modelled" + modelled);
+    }
     return filter;
 }
 

@@ -11,6 +11,8 @@
 
 #include <algorithm>
 #include <cmath>
+#include <fstream>
+#include <sstream>
 #include <string>
 
 using namespace pll;
@@ -204,6 +206,72 @@ TEST(Netlist, BadFilterFails)
     elsewhere.replace(elsewhere.find("C1N VDD"), 7, "C1N VMID");
     EXPECT_THROW(parse_filter(elsewhere, "lpf.sp", 1, 1), InputError);
     EXPECT_THROW(parse_filter("* nothing\n", "lpf.sp", 1, 1), InputError);
+}
+
+namespace {
+
+std::string project_filter()
+{
+    std::ifstream file(root + "/spice/lpf.sp");
+    std::stringstream text;
+    text << file.rdbuf();
+    return text.str();
+}
+
+// the project's filter with `line` added before `.ends lpf`: the reader's message, empty if it read it
+std::string added(const std::string& line)
+{
+    std::string text = project_filter();
+    text.insert(text.find(".ends lpf"), line + "\n");
+    try {
+        parse_filter(text, "lpf.sp", 1, 1);
+    } catch (const InputError& error) {
+        return error.what();
+    }
+    return "";
+}
+
+}
+
+TEST(Netlist, ProjectFilterReturnedToVssIsReadSo)
+{
+    // the planted fault filter_return: both capacitors to VSS, gates and wire loads as they are
+    std::string text = project_filter();
+    text.replace(text.find("C1 C1N VDD"), 10, "C1 C1N VSS");
+    text.replace(text.find("C2 VCTRL VDD"), 12, "C2 VCTRL VSS");
+    FilterValues vss = parse_filter(text, "lpf.sp", 1, 1);
+    EXPECT_EQ(vss.ret, Return::vss);
+    EXPECT_NEAR(vss.c1, 13e-12, 1e-20);
+    EXPECT_NEAR(vss.c2, 0.65e-12, 1e-20);
+}
+
+TEST(Netlist, ElementsTheModelLeavesOutFail)
+{
+    EXPECT_EQ(added(""), "");
+    // the review's case: a third capacitor on VCTRL, returned to VSS
+    std::string third = added("C3 VCTRL VSS {0.65p*cscale}");
+    EXPECT_NE(third.find("lpf.sp:"), std::string::npos) << third;
+    EXPECT_NE(third.find("element 'C3' in '.subckt lpf' is not modelled"), std::string::npos) << third;
+    for (const char* line : {
+             "R2 C1N VSS 1meg",                                  // a leak from the C1 node
+             "R3 VCTRL C1N 10k",                                 // a second R1
+             "Cw_big VCTRL VSS {0.65p*cscale}",                  // a wire load that is not one
+             "Cw_vmid VMID VSS {cwire}",                         // a wire load off the filter's nodes
+             "Npv3 VCTRL PRESET VSS VSS nmos_rvt l=40n nfin=8",  // a gate to VSS, not VMID
+             "Npv4 VCTRL VDD VMID VSS nmos_rvt l=40n nfin=8",    // a gate not driven by PRESET
+             "Dleak VSS VCTRL dmodel",                           // a diode
+             "Xextra VCTRL VSS cap_cell",                        // a subcircuit
+             "Ileak VCTRL VSS 1n",                               // a current source
+             "Eamp VCTRL VSS C1N VSS 1",                         // a controlled source
+         }) {
+        std::string message = added(line);
+        EXPECT_NE(message.find("is not modelled"), std::string::npos) << line << ": '" << message << "'";
+    }
+    EXPECT_NE(added(".param cwire=1p").find("the model reads elements only"), std::string::npos);
+    EXPECT_NE(added(".include other.sp").find("the model reads elements only"), std::string::npos);
+    // a preset gate and a wire load of the kinds the filter holds are read
+    EXPECT_EQ(added("Npv5 VMID PRESETB C1N VDD pmos_rvt l=80n nfin=4"), "");
+    EXPECT_EQ(added("Cw_extra VSS VCTRL {cwire}"), "");
 }
 
 TEST(Tables, OscillatorAndPumpInterpolate)
