@@ -1,3 +1,7 @@
+# every recipe line's status counts, through pipes too
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -ec
+
 CORNER ?= tt
 TEMP ?=
 PYTHON ?= python3
@@ -22,7 +26,7 @@ build:
 	cmake --build build/cmake -j$(shell nproc)
 
 unit: build
-	ctest --test-dir build/cmake --output-on-failure
+	ctest --test-dir build/cmake --output-on-failure --no-tests=error
 
 signoff:
 	@echo "pending items:"; cat signoff/pending
@@ -73,7 +77,10 @@ rtl-synth:
 	mkdir -p build/rtl-synth
 	rm -f build/rtl-synth/stat.txt
 	yosys -q -l build/rtl-synth/yosys.log -s rtl/synth.ys
-	@awk '$$2 == "cells" { n = $$1 } END { if (n == "") exit 1; print "cells = " n; print "latches = 0" }' build/rtl-synth/stat.txt
+	@awk '$$2 == "cells" { cells = $$1; next } \
+	     NF == 2 && $$1 ~ /^[0-9]+$$/ && $$2 ~ /^\$$/ { typed += $$1; if (tolower($$2) ~ /latch|^\$$_sr_/) latches += $$1 } \
+	     END { if (cells == "" || typed != cells) { print "rtl-synth: cell counts not understood in build/rtl-synth/stat.txt"; exit 1 } \
+	           print "cells = " cells; print "latches = " latches + 0; if (latches > 0) exit 1 }' build/rtl-synth/stat.txt
 
 logic-reset:
 	mkdir -p build/logic
