@@ -197,7 +197,12 @@ double mean_value(const Vec& t, const Vec& v, double start, double stop) {
 }
 
 double mean_power(const Vec& t, const Vec& current, double vdd, double start, double stop) {
-    return -vdd * mean_value(t, current, start, stop);
+    if (!(vdd > 0)) throw Error("power: VDD must be positive");
+    double power = -vdd * mean_value(t, current, start, stop);
+    if (!(power > 0))
+        throw Error("power: " + std::to_string(power * 1e3) +
+                    " mW is not positive (the supply's branch current is negative while it delivers)");
+    return power;
 }
 
 PumpTransfer pump_transfer(const Vec& skew, const Vec& charge, double zero) {

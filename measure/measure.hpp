@@ -70,7 +70,7 @@ double spur_dbc(const Vec& t, const Vec& v, double start, double fref, int ratio
 // (1 / (stop - start)) * integral of v dt, v linear between samples
 double mean_value(const Vec& t, const Vec& v, double start, double stop);
 
-// P = -VDD * mean(i): ngspice's supply branch current is negative when the supply delivers
+// P = -VDD * mean(i): ngspice's supply branch current is negative when the supply delivers; P <= 0 is an Error
 double mean_power(const Vec& t, const Vec& current, double vdd, double start, double stop);
 
 // q(s) = q0 + k_up s for s > 0, q0 + k_dn s for s < 0: q0 the mean charge of the points with |s| <= zero,
