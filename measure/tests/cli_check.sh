@@ -38,6 +38,13 @@ good_pump)
     passes pump --table "$cases/pump_transfer.csv" --idc 40e-6
     prints "up_slope_a = 4.055e-05"; prints "dn_slope_a = 4.007e-05"; prints "offset_c = 5e-18"
     prints "slope_err_pct = 1.375" ;;
+worse_pump_slope)
+    # the larger distance from the DC current, with its sign: DN 38 uA (-5%) against UP 41 uA (+2.5%), then the
+    # signs' slopes exchanged
+    passes pump --table "$cases/pump_dn_worse.csv" --idc 40e-6
+    prints "up_err_pct = 2.5"; prints "dn_err_pct = -5"; prints "slope_err_pct = -5"
+    passes pump --table "$cases/pump_up_worse.csv" --idc 40e-6
+    prints "up_err_pct = -5"; prints "dn_err_pct = 2.5"; prints "slope_err_pct = -5" ;;
 garbled_vco)
     fails search-band "$cases/vco_mid_text.csv" --target 3.5; says "vco_mid_text.csv:3: not a number" ;;
 good_vco)
