@@ -1,0 +1,108 @@
+// pllmodel's figures are the worst of what it prints for each pair, cold start and ratio; the cases put the worst
+// first, inside and last, so a figure taken from the first or the last item differs from the worst
+#include <gtest/gtest.h>
+
+#include <algorithm>
+#include <cstdlib>
+#include <fstream>
+#include <map>
+#include <regex>
+#include <sstream>
+#include <string>
+#include <vector>
+
+namespace {
+
+const std::string root = PLL_SOURCE_DIR;
+const std::string out = FIGURES_OUT;
+
+std::string text_of(const std::string& path)
+{
+    std::ifstream file(path);
+    std::stringstream text;
+    text << file.rdbuf();
+    return text.str();
+}
+
+struct ModelRun {
+    int status = -1;
+    std::map<std::string, double> figures;
+    std::vector<double> bandwidth_mhz, margin_deg, lock_us, ripple_ps;
+};
+
+std::vector<double> numbers(const std::string& text, const std::string& pattern)
+{
+    std::vector<double> values;
+    std::regex line(pattern);
+    for (auto it = std::sregex_iterator(text.begin(), text.end(), line); it != std::sregex_iterator(); ++it)
+        values.push_back(std::stod((*it)[1]));
+    return values;
+}
+
+ModelRun run_figures(const std::string& name, const std::string& params, const std::string& netlist)
+{
+    std::string stdout_path = out + "/" + name + ".out", stderr_path = out + "/" + name + ".err";
+    std::string command = std::string(PLLMODEL) + " figures --params " + params + " --netlist " + netlist + " >" +
+                          stdout_path + " 2>" + stderr_path;
+    ModelRun run;
+    run.status = std::system(command.c_str());
+    std::string text = text_of(stdout_path), log = text_of(stderr_path);
+    std::regex figure(R"(^(\w+) = (\S+)$)", std::regex::multiline);
+    for (auto it = std::sregex_iterator(text.begin(), text.end(), figure); it != std::sregex_iterator(); ++it)
+        run.figures[(*it)[1]] = std::stod((*it)[2]);
+    run.bandwidth_mhz = numbers(log, R"(ratio \d+ band +\d+: lock .* bandwidth ([0-9.]+) MHz)");
+    run.margin_deg = numbers(log, R"(ratio \d+ band +\d+: lock .* margin ([0-9.]+) deg)");
+    run.lock_us = numbers(log, R"(cold start ratio \d+ phase \d+: .* lock time ([0-9.]+) us)");
+    run.ripple_ps = numbers(log, R"(supply ripple ratio \d+: ([0-9.]+) ps peak to peak)");
+    return run;
+}
+
+double least(const std::vector<double>& v) { return *std::min_element(v.begin(), v.end()); }
+double most(const std::vector<double>& v) { return *std::max_element(v.begin(), v.end()); }
+
+std::string project_filter_returned_to_vss()
+{
+    std::string text = text_of(root + "/spice/lpf.sp");
+    text.replace(text.find("C1 C1N VDD"), 10, "C1 C1N VSS");
+    text.replace(text.find("C2 VCTRL VDD"), 12, "C2 VCTRL VSS");
+    std::string path = out + "/lpf_vss.sp";
+    std::ofstream(path) << text;
+    return path;
+}
+
+}
+
+TEST(ModelFigures, EachFigureIsTheWorstItemNotTheFirstOrTheLast)
+{
+    // the logic bench's parameters at tt 25 C: 17 (ratio, band) pairs, 24 cold starts, 3 ripple runs
+    ModelRun run = run_figures("tt_vdd", root + "/tests/cases/model_tt_bench.txt", root + "/spice/lpf.sp");
+    ASSERT_EQ(run.status, 0);
+    ASSERT_EQ(run.bandwidth_mhz.size(), 17u);
+    ASSERT_EQ(run.margin_deg.size(), 17u);
+    ASSERT_EQ(run.lock_us.size(), 24u);
+    ASSERT_EQ(run.ripple_ps.size(), 3u);
+    // the items print to 0.01 MHz, 0.1 deg, 0.001 us and 0.01 ps
+    EXPECT_NEAR(run.figures.at("bw_min_mhz"), least(run.bandwidth_mhz), 0.0051);
+    EXPECT_NEAR(run.figures.at("bw_max_mhz"), most(run.bandwidth_mhz), 0.0051);
+    EXPECT_NEAR(run.figures.at("pm_min_deg"), least(run.margin_deg), 0.051);
+    EXPECT_NEAR(run.figures.at("lock_us"), most(run.lock_us), 0.00051);
+    EXPECT_NEAR(run.figures.at("sij_pp_ps"), most(run.ripple_ps), 0.0051);
+    // the case can tell: each worst lies clear of the first and the last item, the ripple's is the first
+    for (const auto* items : {&run.bandwidth_mhz, &run.lock_us})
+        EXPECT_GT(most(*items) - std::max(items->front(), items->back()), 0.0);
+    for (const auto* items : {&run.bandwidth_mhz, &run.margin_deg})
+        EXPECT_GT(std::min(items->front(), items->back()) - least(*items), 0.0);
+    EXPECT_GT(run.ripple_ps.front() - std::max(run.ripple_ps[1], run.ripple_ps.back()), 0.1);
+}
+
+TEST(ModelFigures, SupplyJitterIsTheWorstRatioWhenItIsTheLast)
+{
+    // the filter returned to VSS (the planted fault filter_return): the ripple grows with the ratio, the worst last
+    ModelRun run = run_figures("tt_vss", root + "/tests/cases/model_tt_bench.txt", project_filter_returned_to_vss());
+    ASSERT_EQ(run.status, 0);
+    ASSERT_EQ(run.ripple_ps.size(), 3u);
+    EXPECT_GT(run.ripple_ps.back() - std::max(run.ripple_ps.front(), run.ripple_ps[1]), 1.0);
+    EXPECT_NEAR(run.figures.at("sij_pp_ps"), most(run.ripple_ps), 0.0051);
+    // and it fails the specification's 15 ps, where the filter returned to VDD passes it
+    EXPECT_GT(run.figures.at("sij_pp_ps"), 15.0);
+}
