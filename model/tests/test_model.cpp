@@ -363,6 +363,34 @@ TEST(Loop, SupplyRippleReachesTheOscillatorOnlyThroughAVssReturn)
     EXPECT_LT(pushing, 100e-12);
 }
 
+TEST(Loop, SupplyJitterOfPushingAloneFollowsTheLinearLoop)
+{
+    // 1 GHz/V of pushing, 10 mV at 20 MHz: 10 MHz peak, 10 / (2 pi 20) = 0.0796 cycle peak at 3.5 GHz,
+    // 45.5 ps peak to peak free running, times |1 / (1 + G)| at 20 MHz for the loop at the cold start's codes.
+    // a peak to peak taken from the last sample for either end, halved or doubled, lies outside 6%
+    const double pi = std::acos(-1.0);
+    Params params = read_params(root + "/tests/cases/model_tt_bench.txt");
+    params.kvdd = 1e9;
+    Design design{params, read_filter(root + "/spice/lpf.sp", params.rscale, params.cscale)};
+    ColdStartOptions start;
+    start.ratio = 14;
+    ColdStart lock = cold_start(design, start);
+    ASSERT_TRUE(lock.locked) << lock.failure;
+    OscTable osc(params.osc);
+    LinearLoop loop{pump_at(params, lock.trim).icp(), osc.slope(lock.band, lock.vctrl), 14.0, design.filter.r1,
+                    design.filter.c1, design.filter.c2, 1 / params.fref};
+    double free_pp = 2 * 1e9 * 10e-3 / (2 * pi * 20e6) / 3.5e9;
+    EXPECT_NEAR(free_pp, 45.47e-12, 0.01e-12);
+    double expected = free_pp / std::abs(1.0 + loop.open(20e6));
+    SupplyJitter jitter = supply_jitter(design, 14);
+    EXPECT_EQ(jitter.failure, "");
+    EXPECT_NEAR(jitter.pp, expected, 0.06 * expected);
+    EXPECT_NEAR(supply_jitter_preset(design, 14, lock.band, lock.trim, lock.vctrl), expected, 0.06 * expected);
+    // the pushing's sign moves the error's phase, not its size
+    design.params.kvdd = -1e9;
+    EXPECT_NEAR(supply_jitter(design, 14).pp, expected, 0.06 * expected);
+}
+
 namespace {
 
 // the loop held at a fixed frequency (HOLD on, no preset), the divider under test
