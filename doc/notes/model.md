@@ -4,7 +4,9 @@ The model is an event-driven simulation of the loop in C++17 with the Verilated 
 it. Between events the loop filter advances by its exact solution and the oscillator's phase integrates its
 frequency. Its parameters come only from a parameter file written from the block benches of one corner and from
 the filter's netlist (`.subckt lpf`, values `{R*rscale}` and `{C*cscale}` with the file's scales, and the node that
-C1 and C2 return to).
+C1 and C2 return to). Besides R1, C1 and C2 the cell may hold only what the model leaves out: preset gates (a MOS
+device from VCTRL or the C1 node to VMID, gated by PRESET or PRESETB) and wire loads (`Cw... {cwire}` from VCTRL or
+the C1 node to a supply). Any other element or dot line in it fails the reader, naming the line.
 
 ## Equations
 
@@ -77,14 +79,16 @@ with the file, line and record named and no figure printed. The random jitter an
 | filter | charge sharing of 1 V on C2 settles to 0.65/13.65 V with tau = 6.19 ns; 20 uA for 50 ns from rest gives 73.26 mV plus 0.952 x 190.5 mV, and twice that at 40 uA; the exact step against a 1 fs Euler integration |
 | linear loop | the plan's first cut (40 uA, 1.2 GHz/V, N 14: crossover 5.5 MHz, margin 61 deg) and the review's trimmed and untrimmed loops (20 uA: 5.3 MHz, 8.5 MHz, 61 deg; 40 uA at 2.45 GHz/V: 10 MHz, 18 MHz, 55 deg) |
 | parameter reader | a good file; a missing, a repeated and a garbled record each fail naming the file, line and record |
-| netlist reader | `spice/lpf.sp` with the ss scales (11.5 kOhm, 14.3 pF, 0.715 pF, VDD); the same cell returned to VSS; mixed returns, a bad value, a missing C2 and a return to another node fail |
+| netlist reader | `spice/lpf.sp` with the ss scales (11.5 kOhm, 14.3 pF, 0.715 pF, VDD); the same cell returned to VSS, with its gates and wire loads; mixed returns, a bad value, a missing C2 and a return to another node fail; a third capacitor (0.65 pF, VCTRL to VSS), a resistor, a wire load of another value or on another node, a gate to VSS or not driven by PRESET, a diode, a subcircuit, a source and a `.param` inside the cell fail |
 | tables | oscillator interpolation, flat ends and lock voltage; pump rows interpolated in trim, a trim outside them fails |
 | pump charge | one cycle at +100, -100 and 0 ps of skew gives each sign's slope times the skew plus the offset |
 | divider | FB high in reset on the next ÷2 edge; first rise after release on the M-th ÷2 edge, then every N cycles |
 | PERR | flagged at 100 ps lag, 200 ps and 1 ns lead and 1 ns lag; not at 70 ps lag, 0 or 120 ps lead |
 | phase step | 100 ps at band 12: right sign, settles, within 2 ps after 150 cycles |
 | supply ripple | no pushing: 0 ps with the capacitors on VDD, 60 to 160 ps on VSS; 1464 MHz/V on VDD: 50 to 100 ps |
+| supply jitter | 1 GHz/V of pushing alone, either sign, logic bench parameters: within 6% of 45.47 ps / \|1 + G(20 MHz)\| at the cold start's band and trim, with the logic and from a preset lock |
 | command line | a garbled record, a missing netlist and a bad ratio exit non-zero with no figure |
+| figures (`model_figures_tests`) | on the logic bench's parameters each figure is the least or greatest of the items printed for it (17 pairs, 24 cold starts, 3 ripple runs), whose worst lies clear of the first and the last item; with the filter returned to VSS the ripple's worst is the last ratio and exceeds 15 ps |
 
 ## Logic bench (`logic_bench`)
 
