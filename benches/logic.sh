@@ -38,7 +38,9 @@ bench_failures=$(count_of failures "$bench_log")
 search_log=build/logic/search.log
 search_status=0
 make -s logic-search >"$search_log" 2>&1 || search_status=$?
-cat "$search_log" >&2
+# its lines for the log, without its count (signoff would read it as one more figure) and without the $fatal
+# line that ends a self-check with failures (they are counted below, and the status was checked against them)
+grep -Ev '^[A-Za-z_][A-Za-z0-9_.]* = |^FATAL: rtl/bench/search_tb\.sv:[0-9]+: search self-check failed$' "$search_log" >&2 || true
 search_failures=$(count_of search_failures "$search_log")
 [ "$search_status" = 0 ] || [ "$search_failures" -gt 0 ] || fail "logic-search exited $search_status with no failure counted"
 [ "$search_status" != 0 ] || [ "$search_failures" = 0 ] || fail "logic-search counted failures and exited 0"
