@@ -12,6 +12,7 @@
 #include "bands.hpp"
 #include "io.hpp"
 #include "measure.hpp"
+#include "pump.hpp"
 
 using namespace measure;
 
@@ -44,6 +45,29 @@ measure pump --table FILE [--zero-skew 0] [--idc A]
     edge; --negate flips the current's sign) against skew (FB - REF); or a table with columns
     skew_s,charge_c. prints up_slope_a, dn_slope_a, offset_c, points; with --idc also up_err_pct,
     dn_err_pct and slope_err_pct (the larger in magnitude, signed).
+
+measure pump-transfer WAVE --vdd V --fref HZ --from T --netlist CELLS --cscale X --cwire F --iup-dc A
+             --idn-dc A [--columns ref,fb,vctrl,c1node,iout,upb,dn] [--lead 1.2e-9] [--zero-skew 0.5e-12]
+             [--fit-from 50e-12] [--deadzone-at 5e-12] [--deadzone-tol 1e-12] [--pairs-out FILE]
+    the pump transfer run's wrdata file, REF and FB at VDD/2. Each REF edge after T is a cycle at its skew
+    (FB - REF at the pins). Charge per cycle: the filter's capacitance (read from `.subckt lpf` of CELLS with
+    cscale and cwire) times the change of VCTRL and of the C1 node from `lead` before the cycle's REF edge to
+    `lead` before the next; second method: the pump's output current over one period centred on the edge.
+    Slopes through the mean charge at zero skew over the skews of at least --fit-from; Icp the mean of the
+    DC currents. prints up_slope_a, dn_slope_a, offset_c, offset_fc (magnitude), icp_dc_a, up_err_pct,
+    dn_err_pct, slope_err_pct (the larger magnitude), deadzone_pct (worst |1 - charge / (slope x skew)| at
+    +-deadzone-at, the charge from the zero-skew mean), reset_ps (least overlap of the two switches to VCTRL
+    at zero skew), points, c_vctrl_f, c_c1node_f, and the second method's up_slope_i_a, dn_slope_i_a,
+    offset_i_c, deadzone_i_pct, points_i.
+
+measure pump-settle WAVE --window S [--mismatch-pct 2] [--dump-mv 5] [--columns npv,npf,nsn,dump,vctrl]
+             [--start-only]
+    the pump settling run's wrdata file: Iup = -(npv + npf) (drain currents of the UP source), Idn = nsn;
+    error max(|Iup - Idn| / Idn / mismatch, |dump - VCTRL| / dump band); settled at its last fall through 1.
+    Power-up at 0, trim steps at S and 2S, each over one window S: prints settle_ns, trim_settle_to_ns,
+    trim_settle_back_ns and trim_settle_ns (the worse step). A window whose error never leaves its band, or
+    is still out of it at the window's end, fails. --start-only: one window from 0, prints ic_settle_ns,
+    which may read 0 (a start already settled).
 
 measure vco TABLE --vdd V --push PUSH --drift DRIFT
     the oscillator bench's figures. TABLE: band,vctrl,f_ghz with every band at 0.20 V, VDD/2 and
@@ -311,6 +335,91 @@ int pump(int argc, char** argv) {
     return 0;
 }
 
+int pump_transfer_of(int argc, char** argv) {
+    Options o(argc, argv,
+              {"--vdd", "--fref", "--from", "--netlist", "--cscale", "--cwire", "--iup-dc", "--idn-dc", "--columns",
+               "--lead", "--zero-skew", "--fit-from", "--deadzone-at", "--deadzone-tol", "--pairs-out"},
+              {});
+    std::string path = o.file(0, "WAVE");
+    o.files(1);
+    const double vdd = o.number("--vdd"), fref = o.number("--fref"), from = o.number("--from");
+    if (!(fref > 0) || !(vdd > 0)) throw Error("--vdd and --fref must be positive");
+    const double lead = o.number("--lead", 1.2e-9), zero = o.number("--zero-skew", 0.5e-12);
+    const double fit_from = o.number("--fit-from", 50e-12);
+    FilterCaps caps = read_filter_caps(o.text("--netlist"), o.number("--cscale"), o.number("--cwire"));
+    const double icp = dc_current(o.number("--iup-dc"), o.number("--idn-dc"));
+    Wave w = read_wrdata(path, split(o.text("--columns", "ref,fb,vctrl,c1node,iout,upb,dn")));
+    const Vec& t = w.time;
+    Vec ref_all = crossings(t, w["ref"], vdd / 2), fb = crossings(t, w["fb"], vdd / 2);
+    Vec ref;
+    for (double e : ref_all)
+        if (e > from) ref.push_back(e);
+    if (ref.size() < 2) throw Error(path + ": fewer than two REF edges after --from");
+
+    // charge from the filter's capacitors: every edge but the last has a window to the next
+    Vec skew = phase_errors(ref, fb);
+    std::vector<Window> windows = lead_windows(ref, lead);
+    if (windows.front().start < t.front()) throw Error(path + ": the first cycle starts before the run");
+    Vec charge = net_charge(t, w["vctrl"], w["c1node"], caps.vctrl, caps.c1node, windows);
+    Vec skew_c(skew.begin(), skew.end() - 1), edges_c(ref.begin(), ref.end() - 1);
+    if (o.has("--pairs-out")) write_csv(o.text("--pairs-out"), {"skew_s", "charge_c"}, {skew_c, charge});
+    PumpTransfer p = pump_transfer(skew_c, charge, zero, fit_from);
+
+    // second method: the output current over one period centred on each edge
+    Vec skew_i, charge_i;
+    for (std::size_t k = 0; k < ref.size(); ++k) {
+        Window win{ref[k] - 0.5 / fref, ref[k] + 0.5 / fref};
+        if (win.start < t.front() || win.stop > t.back()) continue;
+        skew_i.push_back(skew[k]);
+        charge_i.push_back(mean_value(t, w["iout"], win.start, win.stop) / fref);
+    }
+    PumpTransfer pi = pump_transfer(skew_i, charge_i, zero, fit_from);
+
+    const double at = o.number("--deadzone-at", 5e-12), tol = o.number("--deadzone-tol", 1e-12);
+    const double up = slope_error_pct(p.up_slope, icp), dn = slope_error_pct(p.dn_slope, icp);
+    print("up_slope_a", p.up_slope);
+    print("dn_slope_a", p.dn_slope);
+    print("offset_c", p.offset);
+    print("offset_fc", std::abs(p.offset) * 1e15);
+    print("icp_dc_a", icp);
+    print("up_err_pct", up);
+    print("dn_err_pct", dn);
+    print("slope_err_pct", worst_slope_error_pct(up, dn));
+    print("deadzone_pct", deadzone_pct(skew_c, charge, p, at, tol));
+    print("reset_ps", 1e12 * least_reset_pulse(t, w["upb"], w["dn"], vdd, edges_c, skew_c, zero, 1 / fref));
+    print("points", static_cast<int>(charge.size()));
+    print("c_vctrl_f", caps.vctrl);
+    print("c_c1node_f", caps.c1node);
+    print("up_slope_i_a", pi.up_slope);
+    print("dn_slope_i_a", pi.dn_slope);
+    print("offset_i_c", pi.offset);
+    print("deadzone_i_pct", deadzone_pct(skew_i, charge_i, pi, at, tol));
+    print("points_i", static_cast<int>(charge_i.size()));
+    return 0;
+}
+
+int pump_settle(int argc, char** argv) {
+    Options o(argc, argv, {"--window", "--mismatch-pct", "--dump-mv", "--columns"}, {"--start-only"});
+    std::string path = o.file(0, "WAVE");
+    o.files(1);
+    const double window = o.number("--window");
+    Wave w = read_wrdata(path, split(o.text("--columns", "npv,npf,nsn,dump,vctrl")));
+    Vec iup;
+    for (std::size_t i = 0; i < w.time.size(); ++i) iup.push_back(-(w["npv"][i] + w["npf"][i]));
+    Vec e = pump_settle_error(iup, w["nsn"], w["dump"], w["vctrl"], o.number("--mismatch-pct", 2.0) / 100,
+                              o.number("--dump-mv", 5.0) / 1000);
+    if (o.flags.count("--start-only")) {
+        print("ic_settle_ns", 1e9 * settle_time(w.time, e, 0.0, window, true));
+        return 0;
+    }
+    PumpSettling s = pump_settling(w.time, e, window);
+    print("settle_ns", s.power_up * 1e9);
+    print("trim_settle_to_ns", s.trim_to * 1e9);
+    print("trim_settle_back_ns", s.trim_back * 1e9);
+    print("trim_settle_ns", s.trim * 1e9);
+    return 0;
+}
+
 int vco(int argc, char** argv) {
     Options o(argc, argv, {"--vdd", "--push", "--drift"}, {});
     std::string path = o.file(0, "TABLE");
@@ -421,6 +530,7 @@ int main(int argc, char** argv) {
     }
     const std::map<std::string, int (*)(int, char**)> commands{
         {"loop", loop},         {"phase", phase},     {"agree", agree},         {"pump", pump},
+        {"pump-transfer", pump_transfer_of}, {"pump-settle", pump_settle},
         {"vco", vco},           {"drift-next", drift_next}, {"search-band", search}, {"vctrl-for", vctrl},
         {"edges", edges},       {"period", period_of}};
     for (int i = 2; i < argc; ++i)

@@ -200,7 +200,7 @@ double mean_power(const Vec& t, const Vec& current, double vdd, double start, do
     return -vdd * mean_value(t, current, start, stop);
 }
 
-PumpTransfer pump_transfer(const Vec& skew, const Vec& charge, double zero) {
+PumpTransfer pump_transfer(const Vec& skew, const Vec& charge, double zero, double fit_from) {
     if (skew.size() != charge.size() || skew.empty())
         throw Error("pump transfer: skews and charges must be equal, non-empty arrays");
     double q0 = 0;
@@ -211,11 +211,12 @@ PumpTransfer pump_transfer(const Vec& skew, const Vec& charge, double zero) {
     }
     if (zeros == 0) throw Error("pump transfer: no point at zero skew");
     if (!(zero >= 0)) throw Error("pump transfer: negative zero-skew tolerance");
+    if (!(fit_from >= 0)) throw Error("pump transfer: negative least skew of the fit");
     q0 /= zeros;
     double up_sq = 0, up_sq_q = 0, dn_sq = 0, dn_sq_q = 0;
     for (std::size_t k = 0; k < skew.size(); ++k) {
         double s = skew[k], dq = charge[k] - q0;
-        if (std::abs(s) <= zero) continue;
+        if (std::abs(s) <= zero || std::abs(s) < fit_from) continue;
         if (s > 0) up_sq += s * s, up_sq_q += s * dq;
         if (s < 0) dn_sq += s * s, dn_sq_q += s * dq;
     }

@@ -74,12 +74,13 @@ double mean_value(const Vec& t, const Vec& v, double start, double stop);
 double mean_power(const Vec& t, const Vec& current, double vdd, double start, double stop);
 
 // q(s) = q0 + k_up s for s > 0, q0 + k_dn s for s < 0: q0 the mean charge of the points with |s| <= zero,
-// k = sum s (q - q0) / sum s^2 over the other points of that sign (least squares through (0, q0));
-// both slopes in amperes (coulomb per second of skew), positive for a pump that pulls the right way
+// k = sum s (q - q0) / sum s^2 over the other points of that sign with |s| >= fit_from (least squares
+// through (0, q0)); both slopes in amperes (coulomb per second of skew), positive for a pump that pulls the
+// right way
 struct PumpTransfer {
     double up_slope, dn_slope, offset;
 };
-PumpTransfer pump_transfer(const Vec& skew, const Vec& charge, double zero = 0.0);
+PumpTransfer pump_transfer(const Vec& skew, const Vec& charge, double zero = 0.0, double fit_from = 0.0);
 
 // 100 * (k / Idc - 1)
 double slope_error_pct(double slope, double idc);

@@ -38,6 +38,45 @@ good_pump)
     passes pump --table "$cases/pump_transfer.csv" --idc 40e-6
     prints "up_slope_a = 4.055e-05"; prints "dn_slope_a = 4.007e-05"; prints "offset_c = 5e-18"
     prints "slope_err_pct = 1.375" ;;
+good_pump_transfer)
+    # 17 cycles at 250 MHz from 2 ns, 5 ps samples, 20 ps edges; charge q0 + k s on 0.65 pF (VCTRL) and in a
+    # current pulse; k 42 uA up, 36 uA down, q0 -0.1 fC; +5 ps gives 0.9 of its charge; both switches on 55 ps
+    awk 'function clamp(x) { return x < 0 ? 0 : x > 1 ? 1 : x }
+         function pulse(x, a, w) { return 0.7 * (clamp((x - a) / 20e-12) - clamp((x - a - w) / 20e-12)) }
+         BEGIN { n = split("0 0 0 2 -2 5 -5 10 -10 20 -20 100 -100 200 -200 300 -300", s, " ")
+                 for (k = 1; k <= n; k++) { s[k] *= 1e-12
+                     q[k] = -0.1e-15 + (s[k] > 0 ? 42e-6 : 36e-6) * s[k] * (s[k] == 5e-12 ? 0.9 : 1) }
+                 s[n + 1] = 0; q[n + 1] = 0
+                 for (i = 0; i <= 14040; i++) { x = i * 5e-12; ref = fb = upb = dn = iout = 0; v = 0.35
+                     for (k = 1; k <= n + 1; k++) { e = 2e-9 + (k - 1) * 4e-9
+                         ref += pulse(x, e, 2e-9); fb += pulse(x, e + s[k], 1.5e-9)
+                         upb += pulse(x, e + 30e-12, 60e-12); dn += pulse(x, e + 35e-12, 60e-12)
+                         if (x >= e + 100e-12) v += q[k] / 0.65e-12
+                         if (x > e + 17.5e-12 && x < e + 72.5e-12) iout += q[k] / 55e-12 }
+                     printf "%.10e %.10e %.10e %.10e %.10e %.10e %.10e %.10e %.10e %.10e %.10e %.10e %.10e %.10e\n",
+                            x, ref, x, fb, x, v, x, 0.35, x, iout, x, 0.7 - upb, x, dn } }' >"$work/transfer.txt"
+    passes pump-transfer "$work/transfer.txt" --vdd 0.7 --fref 250e6 --from 0.5e-9 --netlist "$cases/../../spice/lpf.sp" \
+        --cscale 1 --cwire 0 --iup-dc 39e-6 --idn-dc 41e-6 --deadzone-at 5e-12
+    prints "up_slope_a = 4.2e-05"; prints "dn_slope_a = 3.6e-05"; prints "offset_c = -1e-16"; prints "offset_fc = 0.1"
+    prints "icp_dc_a = 4e-05"; prints "up_err_pct = 5"; prints "dn_err_pct = -10"; prints "slope_err_pct = 10"
+    prints "deadzone_pct = 10"; prints "reset_ps = 55"; prints "points = 17"; prints "c_vctrl_f = 6.5e-13"
+    prints "c_c1node_f = 1.3e-11"; prints "up_slope_i_a = 4.2e-05"; prints "dn_slope_i_a = 3.6e-05"
+    prints "offset_i_c = -1e-16"; prints "deadzone_i_pct = 10"; prints "points_i = 17"
+    fails pump-transfer "$work/transfer.txt" --vdd 0.7 --fref 250e6 --from 0.5e-9 --netlist "$cases/lpf_unknown.sp" \
+        --cscale 1 --cwire 0 --iup-dc 39e-6 --idn-dc 41e-6
+    says "element 'V1' not known" ;;
+good_pump_settle)
+    # power-up: Iup 10% high to 45 ns; trim step at 200 ns: dump 10 mV off to 206 ns; at 400 ns: Iup 5% low to 409 ns
+    awk 'BEGIN { for (i = 0; i <= 6000; i++) { x = i * 1e-10; m = 0; d = 0
+                     if (x <= 45.01e-9) m = 0.1; if (x > 200.01e-9 && x <= 206.01e-9) d = 0.01
+                     if (x > 400.01e-9 && x <= 409.01e-9) m = -0.05
+                     printf "%.10e %.10e %.10e %.10e %.10e %.10e %.10e %.10e %.10e %.10e\n",
+                            x, -30e-6 - 40e-6 * m, x, -10e-6, x, 40e-6, x, 0.35 + d, x, 0.35 } }' >"$work/settle.txt"
+    passes pump-settle "$work/settle.txt" --window 200e-9
+    prints "settle_ns = 45.08"; prints "trim_settle_to_ns = 6.05"; prints "trim_settle_back_ns = 9.06"
+    prints "trim_settle_ns = 9.06"
+    awk '$1 > 200.01e-9 && $1 <= 206.01e-9 { $8 = "3.5000000000e-01" } { print }' "$work/settle.txt" >"$work/still.txt"
+    fails pump-settle "$work/still.txt" --window 200e-9; says "never left its band after the step at 200" ;;
 garbled_vco)
     fails search-band "$cases/vco_mid_text.csv" --target 3.5; says "vco_mid_text.csv:3: not a number" ;;
 good_vco)
