@@ -48,17 +48,17 @@ measure pump --table FILE [--zero-skew 0] [--idc A]
 
 measure pump-transfer WAVE --vdd V --fref HZ --from T --netlist CELLS --cscale X --cwire F --iup-dc A
              --idn-dc A [--columns ref,fb,vctrl,c1node,iout,upb,dn] [--lead 1.2e-9] [--zero-skew 0.5e-12]
-             [--fit-from 50e-12] [--deadzone-at 5e-12] [--deadzone-tol 1e-12] [--pairs-out FILE]
+             [--fit-from 50e-12] [--deadzone-at S] [--deadzone-tol 1e-12] [--pairs-out FILE]
     the pump transfer run's wrdata file, REF and FB at VDD/2. Each REF edge after T is a cycle at its skew
     (FB - REF at the pins). Charge per cycle: the filter's capacitance (read from `.subckt lpf` of CELLS with
     cscale and cwire) times the change of VCTRL and of the C1 node from `lead` before the cycle's REF edge to
     `lead` before the next; second method: the pump's output current over one period centred on the edge.
     Slopes through the mean charge at zero skew over the skews of at least --fit-from; Icp the mean of the
     DC currents. prints up_slope_a, dn_slope_a, offset_c, offset_fc (magnitude), icp_dc_a, up_err_pct,
-    dn_err_pct, slope_err_pct (the larger magnitude), deadzone_pct (worst |1 - charge / (slope x skew)| at
-    +-deadzone-at, the charge from the zero-skew mean), reset_ps (least overlap of the two switches to VCTRL
+    dn_err_pct, slope_err_pct (the larger magnitude), with --deadzone-at deadzone_pct (worst
+    |1 - charge / (slope x skew)| at +-S, the charge from the zero-skew mean), reset_ps (least overlap of the two switches to VCTRL
     at zero skew), points, c_vctrl_f, c_c1node_f, and the second method's up_slope_i_a, dn_slope_i_a,
-    offset_i_c, deadzone_i_pct, points_i.
+    offset_i_c, points_i and with --deadzone-at deadzone_i_pct.
 
 measure pump-settle WAVE --window S [--mismatch-pct 2] [--dump-mv 5] [--columns npv,npf,nsn,dump,vctrl]
              [--start-only]
@@ -375,7 +375,8 @@ int pump_transfer_of(int argc, char** argv) {
     }
     PumpTransfer pi = pump_transfer(skew_i, charge_i, zero, fit_from);
 
-    const double at = o.number("--deadzone-at", 5e-12), tol = o.number("--deadzone-tol", 1e-12);
+    const bool deadzone = o.has("--deadzone-at");
+    const double at = deadzone ? o.number("--deadzone-at") : 0, tol = o.number("--deadzone-tol", 1e-12);
     const double up = slope_error_pct(p.up_slope, icp), dn = slope_error_pct(p.dn_slope, icp);
     print("up_slope_a", p.up_slope);
     print("dn_slope_a", p.dn_slope);
@@ -385,7 +386,7 @@ int pump_transfer_of(int argc, char** argv) {
     print("up_err_pct", up);
     print("dn_err_pct", dn);
     print("slope_err_pct", worst_slope_error_pct(up, dn));
-    print("deadzone_pct", deadzone_pct(skew_c, charge, p, at, tol));
+    if (deadzone) print("deadzone_pct", deadzone_pct(skew_c, charge, p, at, tol));
     print("reset_ps", 1e12 * least_reset_pulse(t, w["upb"], w["dn"], vdd, edges_c, skew_c, zero, 1 / fref));
     print("points", static_cast<int>(charge.size()));
     print("c_vctrl_f", caps.vctrl);
@@ -393,7 +394,7 @@ int pump_transfer_of(int argc, char** argv) {
     print("up_slope_i_a", pi.up_slope);
     print("dn_slope_i_a", pi.dn_slope);
     print("offset_i_c", pi.offset);
-    print("deadzone_i_pct", deadzone_pct(skew_i, charge_i, pi, at, tol));
+    if (deadzone) print("deadzone_i_pct", deadzone_pct(skew_i, charge_i, pi, at, tol));
     print("points_i", static_cast<int>(charge_i.size()));
     return 0;
 }

@@ -62,6 +62,9 @@ good_pump_transfer)
     prints "deadzone_pct = 10"; prints "reset_ps = 55"; prints "points = 17"; prints "c_vctrl_f = 6.5e-13"
     prints "c_c1node_f = 1.3e-11"; prints "up_slope_i_a = 4.2e-05"; prints "dn_slope_i_a = 3.6e-05"
     prints "offset_i_c = -1e-16"; prints "deadzone_i_pct = 10"; prints "points_i = 17"
+    passes pump-transfer "$work/transfer.txt" --vdd 0.7 --fref 250e6 --from 0.5e-9 --netlist "$cases/../../spice/lpf.sp" \
+        --cscale 1 --cwire 0 --iup-dc 39e-6 --idn-dc 41e-6
+    prints "slope_err_pct = 10"; if grep -q deadzone "$out"; then fail "a dead zone without --deadzone-at"; fi
     fails pump-transfer "$work/transfer.txt" --vdd 0.7 --fref 250e6 --from 0.5e-9 --netlist "$cases/lpf_unknown.sp" \
         --cscale 1 --cwire 0 --iup-dc 39e-6 --idn-dc 41e-6
     says "element 'V1' not known" ;;
