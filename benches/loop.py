@@ -374,8 +374,12 @@ def needs(corner, params):
 
 def pump_rows(corner, trims):
     folder = corner.folder / "pump"
+    environment = corner.environment(folder)
+    # the pump bench reads the filter's wire loads with the corner's cwire
+    if "SIGNOFF_CWIRE" not in environment:
+        environment["SIGNOFF_CWIRE"] = f"{spicerun.corners()[corner.name]['params']['cwire']:g}"
     text = call([sys.executable, HERE / "pump.py", "--model-rows", "--trims", ",".join(map(str, trims))],
-                f"pump bench at trims {','.join(map(str, trims))}", corner.environment(folder), long=True)
+                f"pump bench at trims {','.join(map(str, trims))}", environment, long=True)
     _, rows = figures_of(text, "pump bench", rows=("pump", "pump_dc"))
     found = {tuple(row.split()[:2]) for row in rows}
     for trim in trims:

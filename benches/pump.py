@@ -1,16 +1,12 @@
 #!/usr/bin/env python3
-"""Pump bench: PFD and pump transfer in pulses, DC pump current, settling from power-up and after a trim step.
-
-Under signoff (command bench `pump`) the header and cells come from $SIGNOFF_HEADER and $SIGNOFF_NETLIST;
-outside, `python3 benches/pump.py --corner ss --temp -40` builds both itself. `--model-rows --trims 3,7,15`
-prints the loop model's `pump` and `pump_dc` records instead of the figures. The charge per cycle is taken
-in ngspice from the filter's capacitor voltages; the slopes and the offset come from `measure pump`, and
-again from the pump's output current as a second method.
-"""
+# Under signoff (command bench `pump`) the header and cells come from $SIGNOFF_HEADER and $SIGNOFF_NETLIST;
+# outside, `python3 benches/pump.py --corner ss --temp -40` builds both. `--model-rows --trims 3,7,15` prints the
+# loop model's `pump` and `pump_dc` records instead. Figures come from `measure pump-transfer` and `pump-settle`.
 
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -25,9 +21,31 @@ CELLS = ["pfd", "cp", "lpf", "bias"]
 TREF = 4e-9
 TRIM = 15
 TRIM_STEP = 7
-# FB skew (FB - REF, ps) of each group of cycles; signs alternate so VCTRL stays near VMID
-SKEWS = [0, 300, -300, 200, -200, 100, -100, 0]
-CYCLES = 3
+# FB falls 0.5 ns before REF: falling edges a few ps apart stopped the run (time step too small)
+FB_HIGH = TREF / 2 - 0.5e-9
+# HOLD and PRESET released in REF's low phase, 1.5 ns before the first REF edge; that edge's cycle is not
+# counted: the first pulses after the release read 0.017 fC off the next zero-skew cycle at ff -40 C
+RELEASE = 0.5e-9
+COUNT_FROM = RELEASE + 1.5e-9 + TREF / 2
+# FB skew (FB - REF, ps) of each REF cycle, one cycle a skew: zero, the dead zone's skews, then the slope's;
+# signs alternate so VCTRL stays near VMID. No zero follows a long pulse: the cycle after -300 ps read 0.02 fC
+# off the zeros before it
+SEQUENCE = [0, 0, 2, -2, 5, -5, 10, -10, 20, -20, 100, -100, 300, -300]
+# the loop model's records need the slopes and the offset only
+MODEL_SEQUENCE = [0, 0, 100, -100, 300, -300]
+# breakpoints every STEP_PS from 10 ps before a cycle's first rising edge to SWITCH_PS after its later one, then
+# every TAIL_STEP_PS to TAIL_PS after it and through the falling edges and the release. The dead-zone figure
+# follows the step through the switching (4.5% at 2 ps against 7.6% at 5 ps, tt), and steps of 10 ps stopped a
+# trim 3 run 236 ps after a cycle's later edge
+STEP_PS = 2
+SWITCH_PS = 200
+TAIL_STEP_PS = 5
+TAIL_PS = 400
+# after REF falls the error flag's delayed sample clock falls too, about 150 ps later: steps of 10 ps there
+# stopped a run at ff -40 C
+REF_FALL_PS = 250
+# the dead zone's figure: the charge at +-5 ps against the slope's
+DEADZONE_PS = 5
 SETTLE_WINDOW = 200e-9
 MISMATCH_PCT = 2.0
 DUMP_MV = 5.0
@@ -53,62 +71,56 @@ def trim_sources(code):
     return "".join(f"vt{k} t{k} 0 {{{b}*vdd}}\n" for k, b in enumerate(bits(code)))
 
 
-def transfer_deck(trim, tmax):
-    """REF and FB through 1 kOhm with 20 ps edges; HOLD and PRESET released together on REF's falling edge.
+def ps(n):
+    """A time given in whole picoseconds, written alike wherever it appears."""
+    return f"{n * 1e-12:.6e}"
 
-    The run starts from the operating point with HOLD and PRESET on, which is the pump's settled state.
+
+def transfer_deck(trim, tmax, skews=None):
+    """REF and FB through 1 kOhm with 20 ps edges; HOLD and PRESET released together in REF's low phase, 1.5 ns
+    before the first REF edge.
+
+    The run starts from the operating point with HOLD and PRESET on, which is the pump's settled state. A first
+    cycle at zero skew is not counted; then one REF cycle a skew; a last REF edge closes the last cycle. Around
+    each edge and through the detector's and the pump's switching a breakpoint every STEP_PS keeps the steps
+    short; between them the step may grow to tmax. The wave goes to `measure pump-transfer`.
     """
-    first = 1e-9
-    release = first + TREF / 2
-    skews = [s * 1e-12 for s in SKEWS for _ in range(CYCLES)]
-    points = ["0 0"]
-    for k in range(len(skews) + 2):
-        s = skews[min(max(k - 1, 0), len(skews) - 1)]
-        rise = first + k * TREF + s
-        points += [f"{rise:.5e} 0", f"{rise + 20e-12:.5e} {{vdd}}",
-                   f"{rise + TREF / 2:.5e} {{vdd}}", f"{rise + TREF / 2 + 20e-12:.5e} 0"]
-    fb = "vfbs fbs 0 pwl(" + " ".join(points) + ")"
-    # charge of cycle k: capacitor voltages at 1.2 ns before its REF edge and before the next one
-    marks = [first + k * TREF - 1.2e-9 for k in range(1, len(skews) + 2)]
-    stop = marks[-1] + 0.1e-9
-    quiet = "\n".join(f"meas tran vq{k} find v(vctrl) at={m:.5e}\nlet dq = 1e3*abs(vq{k} - v(vmid)[0])\n"
-                      f"let vc_quiet = 0.5*(vc_quiet + dq + abs(vc_quiet - dq))" for k, m in enumerate(marks))
-    lines = []
+    period, release = round(TREF * 1e12), round(RELEASE * 1e12)
+    first, fb_high = release + 1500, round(FB_HIGH * 1e12)
+    skews = [0] + list(SEQUENCE if skews is None else skews) + [0]
+    ref, fb, windows = ["0 0"], ["0 0"], [(release - 10, release + 100, TAIL_STEP_PS)]
     for k, s in enumerate(skews):
-        a, b = marks[k], marks[k + 1]
-        lines.append(f"meas tran qa{k} find v(qfc) at={a:.5e}\nmeas tran qb{k} find v(qfc) at={b:.5e}\n"
-                     f"let q = (qb{k} - qa{k})*1e-15\necho \"cycle {k} {s:.4e} $&q\"")
+        e = first + k * period
+        for points, rise, high, after in ((ref, e, period // 2, REF_FALL_PS), (fb, e + s, fb_high, 60)):
+            points += [f"{ps(rise)} 0", f"{ps(rise + 20)} {{vdd}}", f"{ps(rise + high)} {{vdd}}",
+                       f"{ps(rise + high + 20)} 0"]
+            windows.append((rise + high - 10, rise + high + after, TAIL_STEP_PS))
+        later = e + max(0, s)
+        windows += [(e + min(0, s) - 10, later + SWITCH_PS, STEP_PS), (later + SWITCH_PS, later + TAIL_PS, TAIL_STEP_PS)]
+    # the run ends between edges: an edge at its end stopped it (time step too small)
+    stop = first + (len(skews) - 1) * period + 200
+    marks = sorted({t for a, b, step in windows for t in range(a, b + 1, step) if 0 < t < stop})
+    steps = " ".join(f"{ps(t)} {(k % 2) * 1e-3:g}" for k, t in enumerate(marks))
     return f"""pump transfer, trim {trim}
 .include header.spice
 .include cells.spice
 .options method=trap rshunt=1e9
 ven ven 0 {{vdd}}
 {BLOCKS}{trim_sources(trim)}
-vrefs refs 0 pulse(0 {{vdd}} {first:.5e} 20p 20p {TREF / 2 - 20e-12:.5e} {TREF:.5e})
+vrefs refs 0 pwl({" ".join(ref)})
 rref refs ref 1k
-{fb}
+vfbs fbs 0 pwl({" ".join(fb)})
 rfb fbs fb 1k
-vhold hold 0 pwl(0 {{vdd}} {release:.5e} {{vdd}} {release + 20e-12:.5e} 0)
-vpre pre 0 pwl(0 {{vdd}} {release:.5e} {{vdd}} {release + 20e-12:.5e} 0)
-vpreb preb 0 pwl(0 0 {release:.5e} 0 {release + 20e-12:.5e} {{vdd}})
-* charge on the filter's capacitors, in fC from their charge at VMID
-bq qfc 0 v={{0.65p*cscale*1e15}}*(v(vctrl) - {{vdd/2}}) + {{13p*cscale*1e15}}*(v(xlpf.c1n) - {{vdd/2}})
-rq qfc 0 1meg
+vhold hold 0 pwl(0 {{vdd}} {ps(release)} {{vdd}} {ps(release + 20)} 0)
+vpre pre 0 pwl(0 {{vdd}} {ps(release)} {{vdd}} {ps(release + 20)} 0)
+vpreb preb 0 pwl(0 0 {ps(release)} 0 {ps(release + 20)} {{vdd}})
+* breakpoints through the switching
+vsteps steps 0 pwl(0 0 {steps})
+rsteps steps 0 1k
 .control
-save v(vctrl) v(xlpf.c1n) v(qfc) v(vmid) v(ref) v(fb) i(vam)
-tran 1p {stop:.5e} 0 {tmax:.3e}
-{chr(10).join(lines)}
-meas tran vc_max max v(vctrl) from={release:.5e} to={stop:.5e}
-meas tran vc_min min v(vctrl) from={release:.5e} to={stop:.5e}
-let dev_hi = abs(vc_max - v(vmid)[0])
-let dev_lo = abs(vc_min - v(vmid)[0])
-let vc_peak = 500*(dev_hi + dev_lo + abs(dev_hi - dev_lo))
-echo "vctrl_peak_mv = $&vc_peak"
-let vc_quiet = 0
-{quiet}
-echo "vctrl_dev_mv = $&vc_quiet"
-* second method: the pump's output current over each period
-wrdata transfer.txt v(ref) v(fb) i(vam)
+save v(ref) v(fb) v(vctrl) v(xlpf.c1n) i(vam) v(upb) v(dn)
+tran 1p {ps(stop)} 0 {tmax:.3e}
+wrdata transfer.txt v(ref) v(fb) v(vctrl) v(xlpf.c1n) i(vam) v(upb) v(dn)
 echo bench_end
 .endc
 .end
@@ -151,8 +163,8 @@ echo bench_end
 def settle_deck(ics=None):
     """Bias and pump from zero (every node at 0 V, VDD and EN up), HOLD and PRESET on; then trim steps.
 
-    Settled: the UP source's current within 2% of the DN source's and the dump node within 5 mV of VCTRL.
-    With `ics` (node: volts) those nodes start there instead, and only the start is run.
+    The wave goes to `measure pump-settle`. With `ics` (node: volts) those nodes start there instead, and only
+    the start is run.
     """
     w = SETTLE_WINDOW
     up, down = bits(TRIM), bits(TRIM_STEP)
@@ -167,24 +179,7 @@ def settle_deck(ics=None):
     node_ics = " ".join(f"v(t{k})={{{up[k]}*vdd}}" for k in range(5))
     node_ics += "".join(f" v({node})={value:.6f}" for node, value in (ics or {}).items())
     steps = " ".join(f"{k * 10}p {(k % 2) * 1e-3:g}" for k in range(201))
-    phases = (("ic_settle", 0.0),) if ics else (("settle", 0.0), ("trim_to", w), ("trim_back", 2 * w))
-    cases = []
-    for name, start in phases:
-        stop = start + w
-        cases.append(f"""meas tran {name}_max max err from={start + 0.05e-9:.4e} to={stop:.4e}
-meas tran {name}_end find err at={stop:.4e}
-if {name}_max < 1
-  let {name}_ns = 0
-else
-  meas tran {name}_t when err=1 cross=LAST from={start + 0.05e-9:.4e} to={stop:.4e}
-  let {name}_ns = ({name}_t - {start:.4e})*1e9
-end
-if {name}_end >= 1
-  let {name}_ns = {w * 1e9:g}
-  echo "{name}: not settled within {w * 1e9:g} ns"
-end
-echo "{name}_ns = $&{name}_ns"
-""")
+    length = w if ics else 3 * w
     title = "start from initial conditions" if ics else f"power-up from zero, trim {TRIM} -> {TRIM_STEP} -> {TRIM}"
     return f"""pump settling: {title}
 .include header.spice
@@ -201,14 +196,10 @@ vsteps steps 0 pwl({steps})
 rsteps steps 0 1k
 .ic v(vdd)={{vdd}} v(ven)={{vdd}} v(hold)={{vdd}} v(pre)={{vdd}} v(vmid)={{vdd/2}} {node_ics}
 .control
-save v(vctrl) v(xcp.dump) @n.xcp.npv[ids] @n.xcp.npf[ids] @n.xcp.nsn[ids]
-tran 1p {len(phases) * w:.4e} 0 200p uic
-let iup = -(@n.xcp.npv[ids] + @n.xcp.npf[ids])
-let idn = @n.xcp.nsn[ids]
-let e1 = abs(iup - idn)/idn*100/{MISMATCH_PCT}
-let e2 = abs(v(xcp.dump) - v(vctrl))*1e3/{DUMP_MV}
-let err = 0.5*(e1 + e2 + abs(e1 - e2))
-{"".join(cases)}echo bench_end
+save @n.xcp.npv[ids] @n.xcp.npf[ids] @n.xcp.nsn[ids] v(xcp.dump) v(vctrl)
+tran 1p {length:.4e} 0 200p uic
+wrdata settle.txt @n.xcp.npv[ids] @n.xcp.npf[ids] @n.xcp.nsn[ids] v(xcp.dump) v(vctrl)
+echo bench_end
 .endc
 .end
 """
@@ -235,11 +226,13 @@ echo bench_end
 
 
 class Bench:
-    def __init__(self, folder, header_path, netlist_path, tmax):
+    def __init__(self, folder, header_path, netlist_path, tmax, cscale, cwire):
         self.folder = Path(folder)
         self.header = Path(header_path).read_text()
         self.cells = Path(netlist_path).read_text()
+        self.netlist = Path(netlist_path)
         self.tmax = tmax
+        self.cscale, self.cwire = cscale, cwire
         self.folder.mkdir(parents=True, exist_ok=True)
 
     def run(self, name, deck):
@@ -265,51 +258,57 @@ def figures_of(text, needed):
     return found
 
 
-def measure_pump(arguments, needed):
-    done = subprocess.run([str(tool("measure")), "pump", *arguments],
+def measure(command, arguments, needed):
+    done = subprocess.run([str(tool("measure")), command, *arguments],
                           stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
     if done.returncode != 0:
-        raise spicerun.RunError(f"measure pump: {done.stderr.strip()}")
+        raise spicerun.RunError(f"measure {command}: {done.stderr.strip()}")
     return figures_of(done.stdout, needed)
 
 
-def transfer(bench, trim, vdd):
-    """Charges per cycle from the transfer run, then slopes and offset from `measure pump`, and the DC Icp."""
-    folder, log = bench.run(f"transfer_t{trim}", transfer_deck(trim, bench.tmax))
-    rows = re.findall(r"^cycle (\d+) (\S+) (\S+)\s*$", log, re.M)
-    if len(rows) != len(SKEWS) * CYCLES:
-        raise spicerun.RunError(f"{folder}: {len(rows)} cycles read, {len(SKEWS) * CYCLES} expected")
-    table = folder / "charges.csv"
-    table.write_text("skew_s,charge_c\n" + "".join(f"{s},{q}\n" for _, s, q in rows))
+TRANSFER = ["up_slope_a", "dn_slope_a", "offset_c", "offset_fc", "icp_dc_a", "up_err_pct", "dn_err_pct",
+            "slope_err_pct", "reset_ps", "points", "c_vctrl_f", "c_c1node_f", "up_slope_i_a", "dn_slope_i_a",
+            "offset_i_c", "points_i"]
+
+
+def transfer(bench, trim, vdd, sequence):
+    """One transient at the trim, the DC currents, then every figure from `measure pump-transfer`."""
+    folder, _ = bench.run(f"transfer_t{trim}", transfer_deck(trim, bench.tmax, sequence))
     _, log_dc = bench.run(f"dc_t{trim}", dc_deck(trim))
     dc = figures_of(log_dc, ["iup_dc_a", "idn_dc_a"])
-    icp = 0.5 * (dc["iup_dc_a"] + dc["idn_dc_a"])
-    needed = ["up_slope_a", "dn_slope_a", "offset_c", "up_err_pct", "dn_err_pct", "points"]
-    result = measure_pump(["--table", str(table), "--idc", repr(icp)], needed)
-    current = measure_pump([str(folder / "transfer.txt"), "--vdd", repr(vdd), "--fref", repr(1 / TREF),
-                            "--columns", "ref,fb,iout", "--idc", repr(icp)], needed)
-    if result["points"] != len(rows) or current["points"] != len(rows):
-        raise spicerun.RunError(f"measure pump: {result['points']:g} and {current['points']:g} cycles, {len(rows)} run")
-    result |= {f"{name}_i": value for name, value in current.items()}
-    result |= figures_of(log, ["vctrl_dev_mv", "vctrl_peak_mv"])
-    return result, dc, icp
+    arguments = [str(folder / "transfer.txt"), "--vdd", repr(vdd), "--fref", repr(1 / TREF),
+                 "--from", repr(COUNT_FROM), "--netlist", str(bench.netlist), "--cscale", repr(bench.cscale),
+                 "--cwire", repr(bench.cwire), "--iup-dc", repr(dc["iup_dc_a"]), "--idn-dc", repr(dc["idn_dc_a"]),
+                 "--pairs-out", str(folder / "charges.csv")]
+    needed = list(TRANSFER)
+    if any(abs(s) == DEADZONE_PS for s in sequence):
+        arguments += ["--deadzone-at", repr(DEADZONE_PS * 1e-12)]
+        needed += ["deadzone_pct", "deadzone_i_pct"]
+    result = measure("pump-transfer", arguments, needed)
+    if result["points"] != len(sequence) or result["points_i"] != len(sequence):
+        raise spicerun.RunError(f"measure pump-transfer: {result['points']:g} and {result['points_i']:g} cycles, "
+                                f"{len(sequence)} run")
+    return result | dc
 
 
 def main():
-    global TRIM, TRIM_STEP
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    global TRIM, TRIM_STEP, STEP_PS
+    parser = argparse.ArgumentParser(description="pump bench: PFD and pump transfer in pulses, DC current, settling")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--temp", type=float)
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--model-rows", action="store_true", help="print the model's pump records only")
     parser.add_argument("--trims", default="3,7,15", help="trims of the model rows")
-    parser.add_argument("--tmax", type=float, default=2e-12, help="largest time step of the transfer run (s)")
+    parser.add_argument("--tmax", type=float, default=10e-12, help="largest time step of the transfer run (s)")
+    parser.add_argument("--step-ps", type=int, default=STEP_PS, help="breakpoint spacing through the switching (ps)")
     parser.add_argument("--trim", type=int, default=TRIM, help="trim of the figures and of the start")
     parser.add_argument("--trim-step", type=int, default=TRIM_STEP, help="trim stepped to and back")
     parser.add_argument("--settle-only", action="store_true", help="only the settling runs")
+    parser.add_argument("--ic-start", action="store_true", help="also the start from the operating point")
     args = parser.parse_args()
     start = time.time()
-    TRIM, TRIM_STEP = args.trim, args.trim_step
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    TRIM, TRIM_STEP, STEP_PS = args.trim, args.trim_step, args.step_ps
     if not 0 <= TRIM <= 31 or not 0 <= TRIM_STEP <= 31 or TRIM == TRIM_STEP:
         raise SystemExit("pump: trims must differ and lie in 0..31")
 
@@ -321,19 +320,24 @@ def main():
         netlist_path = Path(os.environ["SIGNOFF_NETLIST"])
         if not header_path.read_text().strip() or not netlist_path.read_text().strip():
             raise SystemExit("pump: empty header or netlist")
+        if "SIGNOFF_CSCALE" not in os.environ or "SIGNOFF_CWIRE" not in os.environ:
+            raise SystemExit("pump: SIGNOFF_CSCALE or SIGNOFF_CWIRE not set")
+        cscale, cwire = float(os.environ["SIGNOFF_CSCALE"]), float(os.environ["SIGNOFF_CWIRE"])
     else:
         entry = spicerun.corners()[args.corner]
         corner = args.corner
         temp = entry["temp"] if args.temp is None else args.temp
         vdd = entry["vdd"] if args.vdd is None else args.vdd
+        cscale, cwire = entry["params"]["cscale"], entry["params"]["cwire"]
         folder = ROOT / "build" / "runs" / "cp" / ("model" if args.model_rows else "pump") / f"{corner}_{temp:g}"
         folder.mkdir(parents=True, exist_ok=True)
         header_path = folder / "header.spice"
         header_path.write_text(spicerun.header(corner, temp, vdd))
         netlist_path = folder / "cells.sp"
         netlist_path.write_text(spicerun.cells_netlist(CELLS))
-    bench = Bench(folder, header_path, netlist_path, args.tmax)
+    bench = Bench(folder, header_path, netlist_path, args.tmax, cscale, cwire)
 
+    out = {}
     try:
         if args.model_rows:
             trims = [int(t) for t in args.trims.split(",")]
@@ -341,46 +345,33 @@ def main():
                 raise SystemExit("pump: trims must be 0..31")
             for trim in trims:
                 begun = time.time()
-                result, _, icp = transfer(bench, trim, vdd)
+                result = transfer(bench, trim, vdd, MODEL_SEQUENCE)
                 print(f"pump {trim} {result['up_slope_a']:.6e} {result['dn_slope_a']:.6e} {result['offset_c']:.6e}")
-                print(f"pump_dc {trim} {icp:.6e}")
+                print(f"pump_dc {trim} {result['icp_dc_a']:.6e}")
                 print(f"pump trim {trim}: {time.time() - begun:.1f} s", file=sys.stderr)
             return 0
         if not args.settle_only:
-            result, dc, icp = transfer(bench, TRIM, vdd)
-        _, log = bench.run("settle", settle_deck())
-        settle = figures_of(log, ["settle_ns", "trim_to_ns", "trim_back_ns"])
-        _, log_op = bench.run("op", op_deck())
-        ics = {node: float(value) for node, value in IC_NODES.findall(log_op)}
-        if not any(node.startswith("xcp.") for node in ics) or not any(node.startswith("xbias.") for node in ics):
-            raise spicerun.RunError("op: no node voltages of the pump and the bias")
-        ics |= {"vctrl": vdd / 2, "xlpf.c1n": vdd / 2}
-        _, log_ic = bench.run("ic_start", settle_deck(ics))
-        settle.update(figures_of(log_ic, ["ic_settle_ns"]))
-        log += log_ic
+            out |= transfer(bench, TRIM, vdd, SEQUENCE)
+        folder_settle, _ = bench.run("settle", settle_deck())
+        out |= measure("pump-settle", [str(folder_settle / "settle.txt"), "--window", repr(SETTLE_WINDOW),
+                                       "--mismatch-pct", repr(MISMATCH_PCT), "--dump-mv", repr(DUMP_MV)],
+                       ["settle_ns", "trim_settle_ns", "trim_settle_to_ns", "trim_settle_back_ns"])
+        if args.ic_start:
+            _, log_op = bench.run("op", op_deck())
+            ics = {node: float(value) for node, value in IC_NODES.findall(log_op)}
+            if not any(node.startswith("xcp.") for node in ics) or not any(node.startswith("xbias.") for node in ics):
+                raise spicerun.RunError("op: no node voltages of the pump and the bias")
+            ics |= {"vctrl": vdd / 2, "xlpf.c1n": vdd / 2}
+            folder_ic, _ = bench.run("ic_start", settle_deck(ics))
+            out |= measure("pump-settle", [str(folder_ic / "settle.txt"), "--window", repr(SETTLE_WINDOW),
+                                           "--mismatch-pct", repr(MISMATCH_PCT), "--dump-mv", repr(DUMP_MV),
+                                           "--start-only"], ["ic_settle_ns"])
     except spicerun.RunError as error:
         print(f"pump {corner} {temp:g}: FAILED: {error}", file=sys.stderr)
         return 1
-    for line in re.findall(r"^\w+: not settled within .*$", log, re.M):
-        print(f"pump: {line}", file=sys.stderr)
-    out = {}
-    if not args.settle_only:
-        up, dn = abs(result["up_err_pct"]), abs(result["dn_err_pct"])
-        out |= {"slope_up_err_pct": up, "slope_dn_err_pct": dn, "slope_err_pct": max(up, dn),
-                "offset_fc": abs(result["offset_c"]) * 1e15, "vctrl_dev_mv": result["vctrl_dev_mv"],
-                "vctrl_peak_mv": result["vctrl_peak_mv"]}
-    out |= {"settle_ns": settle["settle_ns"],
-            "trim_settle_ns": max(settle["trim_to_ns"], settle["trim_back_ns"]),
-            "trim_settle_to_ns": settle["trim_to_ns"],
-            "trim_settle_back_ns": settle["trim_back_ns"],
-            "ic_settle_ns": settle["ic_settle_ns"]}
-    if not args.settle_only:
-        out |= {"up_slope_ua": result["up_slope_a"] * 1e6, "dn_slope_ua": result["dn_slope_a"] * 1e6,
-                "offset_signed_fc": result["offset_c"] * 1e15,
-                "up_slope_i_ua": result["up_slope_a_i"] * 1e6, "dn_slope_i_ua": result["dn_slope_a_i"] * 1e6,
-                "offset_i_fc": result["offset_c_i"] * 1e15, "icp_dc_ua": icp * 1e6,
-                "iup_dc_ua": dc["iup_dc_a"] * 1e6, "idn_dc_ua": dc["idn_dc_a"] * 1e6}
     out["run_s"] = time.time() - start
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    out["cpu_s"] = used.ru_utime + used.ru_stime - children.ru_utime - children.ru_stime
     for name, value in out.items():
         print(f"{name} = {value:.6g}")
     return 0
