@@ -104,6 +104,31 @@ design notes keep the longer account and the figures of each run.
   With it the pump bench (trim 15) read slope errors 1.55 / 1.14 / 1.15%, offsets 0.038 / 0.011 / 0.019 fC and
   settling 34.8 / 59.1 / 54.5 ns at ff -40, ss 125 and ss -40 C (0.026 / 0.002 / 0.007 fC of offset without it);
   every pump row stays met. The other three points were not rerun with it.
+- Pump bench: a trim step that changes nothing would read trim_settle_ns = 0 and pass (design review X2). Cause:
+  the settling figures came from ngspice control code that reported 0 ns when the error never left its band, and
+  the bench took the worse step in Python. Fix: the settling run writes its wave, and `measure pump-settle` finds
+  each step's settling there: a step whose error never leaves its band, or is still out of it at the window's end,
+  fails; the worse trim step is picked in the library. Likewise the slopes, the offset and their errors, with the
+  filter's capacitance read from `.subckt lpf` instead of 13 pF and 0.65 pF typed into the bench.
+- Pump bench: a dead zone below about 13 ps passed the slope row (design review Y4). Cause: the fit through the
+  zero-skew point at +-100 to +-300 ps reads a dead zone D only as a slope loss of D/233 ps. Fix: skews of +-2, +-5,
+  +-10 and +-20 ps in the transfer run, and `deadzone_pct`, the charge at +-5 ps against the slope's.
+- Pump bench: 121-159 s a point against the 100 s of the CI budget. Cause: 26 REF cycles (three a skew) at a 2 ps
+  step throughout. Fix: one cycle a skew, and breakpoints every 2 ps only through each edge and the detector's and
+  pump's switching, with steps up to 10 ps between. With the breakpoints ending 200 ps after a cycle's later edge,
+  the model records at trim 3 (tt 25 C) stopped with "timestep too small" 236 ps after a -300 ps cycle's REF edge,
+  where the pump's smaller current still switched; they run to 400 ps. At ff -40 C a run stopped 151 ps after a
+  REF falling edge, where the error flag's delayed sample clock falls; they run to 250 ps after REF falls.
+- Pump transfer run with skews of a few ps: "timestep too small" at a source edge (FB rising 5 ps before REF at a
+  2 ps step; at the run's end, which fell on a REF edge; at a 5 or 20 ps step, 40 ps after a REF edge, on the bias
+  block's enable node). Cause: not separated; it moved with the step (1.9 and 2.5 ps ran the deck that 2.0 ps
+  stopped), with REF from a pulse source beside FB's PWL, and with FB's falling edges a few ps from REF's. Fix:
+  REF and FB both PWL with every time written from whole picoseconds alike, FB falling 0.5 ns before REF, the run
+  ending between edges, and short steps forced through the switching by breakpoints.
+- Pump transfer: the first zero-skew cycle after HOLD and PRESET are released read 0.017 fC off the next at
+  ff -40 C (-0.009 against -0.026 fC), which moved the offset by 0.009 fC and the dead-zone figure by 4 points.
+  Cause: the first pulses meet a pump settled in DC, not in the loop's periodic state. Fix: that cycle is run but
+  not counted. A zero-skew cycle right after a 300 ps pulse likewise read 0.02 fC off, so no zero follows one.
 
 ## Phase-frequency detector
 

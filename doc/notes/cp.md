@@ -103,46 +103,73 @@ Normalised to IREF (10 uA/rscale), Icp at TRIM 15 is 0.92 (ss -40 C), 1.00 (tt),
 
 `benches/pump.py` (command bench `pump`) runs the transistor PFD, pump and filter (`pfd`, `cp`, `lpf`) with the bias
 block, whose IREF feeds the pump: the settling from power-up includes the bias block's own start. VMID comes from a
-source at VDD/2; the bias block's 20 uA outputs are unloaded. Four runs a point:
+source at VDD/2; the bias block's 20 uA outputs are unloaded. Three runs a point; every figure comes from the
+measurement library (`measure pump-transfer`, `measure pump-settle`) on the runs' saved waves.
 
 | run | what |
 |---|---|
-| transfer | from the operating point with HOLD and PRESET on (the settled pump); both released on REF's falling edge at 3 ns; REF and FB through 1 kOhm, 20 ps edges, 250 MHz; FB skew 0, +300, -300, +200, -200, +100, -100, 0 ps, three cycles each; time step at most 2 ps |
-| charge per cycle | C2*dVCTRL + C1*dV(C1 node) between points 1.2 ns before successive REF edges, in ngspice; slopes (least squares through the mean at zero skew) and offset by `measure pump --table` |
-| second method | the pump's output current (a 0 V source between the pump and the filter) integrated over one period centred on each REF edge, against the skew at the PFD's pins, by `measure pump` on the wave |
+| transfer | from the operating point with HOLD and PRESET on (the settled pump); both released in REF's low phase at 0.5 ns; REF and FB through 1 kOhm, 20 ps edges, 250 MHz, first REF edge at 2 ns. One cycle at zero skew that is not counted, then one cycle a skew: 0, 0, +2, -2, +5, -5, +10, -10, +20, -20, +100, -100, +300, -300 ps (FB - REF). A breakpoint every 2 ps from 10 ps before a cycle's first rising edge to 200 ps after its later one (steps of about 0.5 ps through the switching), every 5 ps on to 400 ps, to 250 ps after REF's falling edge (the error flag's delayed sample clock), to 60 ps after FB's and through the release; steps up to 10 ps between |
+| charge per cycle | the filter's capacitance on VCTRL and on the C1 node, read from `.subckt lpf` with the corner's cscale and cwire (C2 plus a wire load, C1 plus a wire load), times the change of each node's voltage from 1.2 ns before the cycle's REF edge to 1.2 ns before the next |
+| slopes, offset | the offset is the mean charge at zero skew; each sign's slope is the least-squares line through it over that sign's skews of at least 50 ps (+-100 and +-300 ps) |
+| dead zone | the worse of the two signs of \|1 - (q - q0)/(k s)\| at s = +-5 ps, k that sign's slope (`deadzone_pct`) |
+| reset pulse | the least time, over the zero-skew cycles, that both switches to VCTRL are on together (UPB below VDD/2 and DN above it) (`reset_ps`) |
+| second method | the pump's output current (a 0 V source between the pump and the filter) integrated over one period centred on each REF edge, against the skew at the PFD's pins; the same fits |
 | DC | operating point, VCTRL at VMID from a source, UP and then DN steered to VCTRL; Icp is their mean |
-| settling | every node at 0 V with VDD, EN, HOLD and PRESET up (`uic`), trim 15; trim 15 -> 7 at 200 ns, 7 -> 15 at 400 ns. Error: the larger of \|Iup-Idn\|/Idn over 2% (drain currents of `Npv`+`Npf` and `Nsn`) and \|dump-VCTRL\| over 5 mV; settled at its last crossing of 1 in each 200 ns window |
-| start from the operating point | every node of `xcp` and `xbias` from the operating point of the same blocks, VCTRL and the C1 node at VMID, then as the settling run (`ic_settle_ns`) |
+| settling | every node at 0 V with VDD, EN, HOLD and PRESET up (`uic`), trim 15; trim 15 -> 7 at 200 ns, 7 -> 15 at 400 ns. Error: the larger of \|Iup-Idn\|/Idn over 2% (drain currents of `Npv`+`Npf` and `Nsn`) and \|dump-VCTRL\| over 5 mV; settled at its last fall through 1 in each 200 ns window. A window whose error never leaves its band, or is still out of it at the window's end, fails the bench |
+| start from the operating point | with `--ic-start` only: every node of `xcp` and `xbias` from the operating point of the same blocks, VCTRL and the C1 node at VMID, then as the settling run (`ic_settle_ns`, which may read 0) |
 
-`python3 benches/pump.py --corner C --temp T`, schematic, cp.sp and bias.sp as committed with this note. Slope
-errors are \|slope/Icp - 1\|; the offset is the charge per cycle at zero skew; VCTRL deviation is the largest
-\|VCTRL - VMID\| at the sampling points, the peak is over the whole run (a 300 ps pulse alone lifts C2 by 18 mV).
+`python3 benches/pump.py --corner C --temp T`, schematic, the cells as committed with this note (the PFD's
+make-before-break output stage). Slope errors are slope/Icp - 1, signed; `slope_err_pct` is the larger magnitude.
 
-| figure | tt 25 C | tt -40 C | ss -40 C | ss 125 C | ff -40 C | ff 125 C |
-|---|---|---|---|---|---|---|
-| slope_up_err_pct (limit 10) | 1.70 | 1.63 | 1.33 | 1.33 | 1.71 | 1.79 |
-| slope_dn_err_pct (limit 10) | 0.31 | 0.30 | 0.13 | 0.21 | 0.56 | 0.64 |
-| offset_fc, signed (limit 0.2) | -0.012 | -0.011 | -0.007 | -0.002 | -0.026 | -0.012 |
-| up / dn slope, uA | 38.87 / 39.41 | 37.02 / 37.52 | 31.75 / 32.14 | 36.75 / 37.17 | 44.43 / 44.95 | 50.96 / 51.56 |
-| DC Icp at VMID, uA | 39.54 | 37.63 | 32.18 | 37.25 | 45.20 | 51.89 |
-| settle_ns from zero (limit 128) | 45.6 | 44.3 | 54.3 | 58.9 | 34.8 | 37.6 |
-| trim_settle_ns, worse step (limit 128) | 6.7 | 5.0 | 6.9 | 12.7 | 3.5 | 6.6 |
-| ic_settle_ns | 1.9 | 1.7 | 1.3 | 1.6 | 1.7 | 2.0 |
-| VCTRL deviation / peak, mV | 22.8 / 32.8 | 21.7 / 31.3 | 19.7 / 26.6 | 22.9 / 30.6 | 23.5 / 37.5 | 27.0 / 42.8 |
-| second method: up / dn slope, uA | 38.91 / 39.47 | 37.06 / 37.58 | 31.78 / 32.18 | 36.79 / 37.23 | 44.47 / 45.02 | 51.01 / 51.63 |
-| second method: slope errors up / dn, % | -1.60 / -0.17 | -1.53 / -0.15 | -1.22 / +0.02 | -1.23 / -0.06 | -1.61 / -0.41 | -1.69 / -0.50 |
-| second method: offset, fC | -0.011 | -0.010 | -0.007 | -0.001 | -0.024 | -0.010 |
-| run_s | 122 | 144 | 121 | 127 | 123 | 123 |
+| figure | tt 25 C | ff -40 C | ss 125 C |
+|---|---|---|---|
+| slope_err_pct (limit 10) | 2.42 | 2.73 | 2.44 |
+| up / dn slope error, % | -2.42 / -1.24 | -2.73 / -1.52 | -2.44 / -1.37 |
+| offset_fc (limit 0.2), signed | -0.027 | -0.031 | -0.015 |
+| deadzone_pct (proposed limit 20) | 4.5 | 4.6 | 3.8 |
+| reset_ps (plan 50-80) | 55.4 | 41.3 | 77.3 |
+| up / dn slope, uA | 38.58 / 39.05 | 43.97 / 44.51 | 36.34 / 36.74 |
+| DC Icp at VMID, uA | 39.54 | 45.20 | 37.25 |
+| filter capacitance on VCTRL / C1 node, pF | 0.650 / 13.000 | 0.585 / 11.700 | 0.715 / 14.300 |
+| settle_ns from zero (limit 128) | 45.7 | 34.8 | 59.1 |
+| trim_settle_ns, worse step (limit 128) | 6.6 | 3.4 | 13.0 |
+| second method: up / dn slope, uA | 38.63 / 39.11 | 44.02 / 44.58 | 36.38 / 36.79 |
+| second method: offset, fC; dead zone, % | -0.019; 4.5 | -0.021; 4.7 | -0.007; 3.8 |
+| run_s (cpu_s) | 95 (95) | 98 (98) | 91 (91) |
 
-`signoff sim signoff/pll.toml pump --corner tt` ran tt at -40 C (the same figures as above) and 125 C: slope errors
-1.58 / 0.39%, offset -0.007 fC, settle_ns 47.7, trim_settle_ns 9.2, run_s 126; all four rows met on the schematic.
+The two methods agree within 0.15% of Icp in slope and within 0.01 fC in offset; the capacitor method includes the
+charge that leaks between pulses, the current method only the pump's own. Both slopes fall below the DC current,
+UP by 2.4-2.7% and DN by 1.2-1.5%. Near zero skew the transfer stays a straight line through the zero-skew charge:
+from +-2 to +-20 ps the charge a picosecond lies 0.5-5% above each sign's slope (tt 25 C: 39.9, 39.7, 39.6, 39.7 uA
+at +2, +5, +10, +20 ps and 41.0, 40.8, 40.5, 40.0 uA at -2 to -20 ps), as the detector widens a pulse by 1.03-1.05
+ps for each picosecond of error (detector notes). With a uniform 2.5 ps step and no breakpoints, the +2 and -2 ps
+charges at ff -40 C read 0.5 and 1.5 times the slope's: a numerical error of about 0.05 fC a cycle.
 
-The two methods agree within 0.15% of Icp in slope and 0.003 fC in offset. Both slopes fall below the DC current,
-UP by 1.3-1.8% and DN by 0.1-0.6%; the cause of the UP side's larger share
-has not been separated (the dump node dips by about Icp*300 ps/200 fF = 60 mV during a long one-sided UP pulse).
-Within a group of equal +300 ps cycles the charge grows by about 0.25% a cycle while VCTRL rises.
+Steps of the transfer run, tt 25 C. Breakpoints every 2 or 5 ps from 10 ps before a cycle's first rising edge to
+200 ps after its later one (the bench: then every 5 ps to 400 ps and through the falling edges); the step between
+them at most tmax:
 
-Settling at other trims, `--settle-only --trim A --trim-step B` (power-up at A, then A -> B -> A):
+| breakpoints, tmax | up / dn slope error, % | offset, fC | deadzone_pct | reset_ps | transfer run, s |
+|---|---|---|---|---|---|
+| 2 ps, 1 ps | -2.419 / -1.244 | -0.0275 | 4.45 | 55.37 | 220 |
+| 2 ps and the bench's 5 ps, 10 ps (the bench) | -2.422 / -1.238 | -0.0274 | 4.55 | 55.37 | 78 |
+| 2 ps, 10 ps | -2.419 / -1.247 | -0.0274 | 4.53 | 55.36 | 66 |
+| 5 ps, 10 ps | -2.374 / -1.144 | -0.0252 | 7.64 | 55.50 | 62 |
+| 5 ps, 2.5 ps | -2.483 / -1.212 | -0.0229 | 7.13 | 55.48 | 88 |
+| none, 2.5 ps | -2.428 / -1.324 | -0.0314 | 2.71 | 55.67 | 90 |
+
+The dead-zone figure rests on charges of about 0.2 fC and follows the step through the switching, not the step
+between pulses. The run times are from a machine shared with other runs and vary by about 30%.
+
+Against the previous bench (26 cycles, three a skew at 0, +-100, +-200 and +-300 ps, 2 ps steps throughout,
+figures from ngspice control code and Python), run on the same cells at tt 25 C: slope errors -2.45 / -1.74%
+against -2.42 / -1.24%, offset -0.029 against -0.027 fC, settle_ns 45.72 and trim_settle_ns 6.59 the same, run_s
+158 against 95. The DN slope moved by 0.5% of Icp; the likely cause, not separated, is that each group of three
+equal cycles in the previous bench moved VCTRL by a few mV before the opposite sign came (the charge of equal
++300 ps cycles grew by about 0.25% a cycle there). Every row keeps its meaning and its verdict.
+
+Settling at other trims, `--settle-only --trim A --trim-step B` (power-up at A, then A -> B -> A; the previous
+bench, whose settling definition the library keeps: both read 45.72 / 6.43 / 6.59 ns at tt 25 C):
 
 | case | ss -40 C | ss 125 C |
 |---|---|---|
@@ -155,17 +182,18 @@ Idn, the dump node 0.3 V above VCTRL because the follower cannot sink the differ
 49 ns of margin (trim 0, ss 125 C); it was not changed. The first loop bench released HOLD at 30 ns, before this
 slew ended.
 
-Model records, tt 25 C, `python3 benches/pump.py --corner tt --model-rows --trims 3,7,15` (115-127 s a trim):
+Model records, tt 25 C, `python3 benches/pump.py --corner tt --model-rows --trims 3,15`: one transient a trim, one
+uncounted cycle then 0, 0, +100, -100, +300, -300 ps.
 
-| trim | up slope, uA | dn slope, uA | offset, fC | DC Icp, uA |
-|---|---|---|---|---|
-| 3 | 10.424 | 10.537 | -0.036 | 10.632 |
-| 7 | 20.095 | 20.355 | -0.022 | 20.507 |
-| 15 | 38.866 | 39.415 | -0.012 | 39.539 |
+| point, trim | up slope, uA | dn slope, uA | offset, fC | DC Icp, uA | s |
+|---|---|---|---|---|---|
+| tt 25 C, 3 | 10.469 | 10.527 | -0.018 | 10.632 | 47.4 |
+| tt 25 C, 15 | 38.585 | 39.047 | -0.027 | 39.539 | 34.3 |
+| ss 125 C, 0 | 3.391 | 3.370 | -0.014 | 3.386 | 41.5 |
+| ss 125 C, 31 | 66.971 | 67.903 | -0.023 | 69.272 | 46.0 |
 
-Time step of the transfer run, tt 25 C, `--tmax`: at 1 ps the slope errors read 1.69 / 0.31% and the offset
--0.016 fC (224 s); at 2 ps 1.70 / 0.31% and -0.012 fC (121 s); at 5 ps 2.17 / 0.02% and +0.001 fC (58 s). The bench
-uses 2 ps.
+The model bench's pump share is the two trims' sum: 82 s (tt) and 88 s (ss 125 C) against its 120 s budget; the
+previous bench took 115-127 s a trim.
 
 ### Starting a loop deck with the pump settled
 
@@ -175,7 +203,7 @@ trim 15 (78.5 ns at trim 0) to settle. Either of these starts it settled:
 - Initial conditions from an operating point: run `op` on the bias block, the pump and the filter (and the PFD with
   HOLD on) with PRESET on and VMID at the preset voltage, the trim code of the run and VDD; give every node of the
   bias block and of the pump (`xpll.xbias.*`, `xpll.xcp.*`, from `print all`) its value as `.ic`, with VDD, VCTRL and
-  the C1 node as the loop deck sets them now. `benches/pump.py` does this in its run `ic_start`: the pump is then
+  the C1 node as the loop deck sets them now. `benches/pump.py --ic-start` does this in its run `ic_start`: the pump is then
   settled after 1.3-2.0 ns at trim 15 and 1.6-2.9 ns at trims 0 and 3, the time the remaining nodes need. The nodes
   vbp, vbpz and dump alone are not enough: the bias block's own start then takes 22 ns at ss 125 C (one-off run,
   not in the project).
@@ -227,7 +255,10 @@ trim 15 (78.5 ns at trim 0) to settle. Either of these starts it settled:
   separated.
 - The start-up rise at TRIM 0 with vbp held at VDD is slow (17 mV in 200 ns at tt), although it is positive.
 - Power is measured with both switches off at VMID; the driver inverters are on their own supply.
-- Both transfer slopes are below the DC current, UP by 1.3-1.8% and DN by 0.1-0.6%; the cause of the UP side's
-  larger share has not been separated.
-- The transfer bench runs trim 15 at each point; the model records were run at tt 25 C only (trims 3, 7, 15). The
+- Both transfer slopes are below the DC current, UP by 2.4-2.7% and DN by 1.2-1.5% (three points); the cause of the
+  UP side's larger share has not been separated.
+- This bench was run at tt 25 C, ff -40 C and ss 125 C (and at tt -40 and 125 C under signoff); ss -40 C and
+  ff 125 C were not run with it. Its run time, 91-98 s a point on a machine shared with other runs, leaves little
+  of the 100 s budget. The model records were run at tt 25 C (trims 3, 15) and ss 125 C (trims 0, 31). The
   settling at trims 0 and 3 was run at ss only.
+- The reset pulse is 41.3 ps at ff -40 C against the plan's 50-80 ps; the dead-zone figure is 4.6% there.

@@ -90,6 +90,18 @@ rests on the DN delay and the lag side on the sample delay less the reset pulse.
 The reset pulse is inside 50-80 ps at tt, and the 1 ps phase error gives 1.03 to 1.05 ps of UP-minus-DN width at
 the three corners run, so there is no dead zone.
 
+The pump bench (`benches/pump.py`, cp notes) prints `reset_ps`, the reset pulse as the loop sees it: the least
+time, over the zero-skew cycles of its transfer run, that both of the pump's switches to VCTRL are on together (UPB
+below VDD/2 and DN above it), with the transistor pump, filter and bias block on the outputs. Schematic, trim 15:
+
+| figure | tt 25 C | ff -40 C | ss 125 C |
+|---|---|---|---|
+| reset_ps (plan 50-80) | 55.4 | 41.3 | 77.3 |
+| deadzone_pct, charge at +-5 ps against the slope's (proposed limit 20) | 4.5 | 4.6 | 3.8 |
+
+At ff -40 C the reset pulse is 41.3 ps, below the plan's 50 ps; the charge at +-5 ps is still within 5% of the
+slope's there, so the short pulse opens no dead zone that the pump bench sees.
+
 ## HOLD release
 
 HOLD must be released in REF's low phase (for example on REF's falling edge). A run with HOLD released 50 ps after a
