@@ -41,9 +41,9 @@ STEP_PS = 2
 SWITCH_PS = 200
 TAIL_STEP_PS = 5
 TAIL_PS = 400
-# after REF falls the error flag's delayed sample clock falls too, about 150 ps later: steps of 10 ps there
-# stopped a run at ff -40 C
-REF_FALL_PS = 250
+# after REF falls the error flag's delayed sample clock falls too, 150 to 350 ps later: long steps there stopped
+# runs at ff -40 C (10 ps, 151 ps after the edge) and ss 125 C (20 ps, 350 ps after)
+REF_FALL_PS = 500
 # the dead zone's figure: the charge at +-5 ps against the slope's
 DEADZONE_PS = 5
 SETTLE_WINDOW = 200e-9

@@ -118,7 +118,9 @@ design notes keep the longer account and the figures of each run.
   pump's switching, with steps up to 10 ps between. With the breakpoints ending 200 ps after a cycle's later edge,
   the model records at trim 3 (tt 25 C) stopped with "timestep too small" 236 ps after a -300 ps cycle's REF edge,
   where the pump's smaller current still switched; they run to 400 ps. At ff -40 C a run stopped 151 ps after a
-  REF falling edge, where the error flag's delayed sample clock falls; they run to 250 ps after REF falls.
+  REF falling edge, where the error flag's delayed sample clock falls, and with steps up to 20 ps one at ss 125 C
+  350 ps after it; they run to 500 ps after REF falls. Steps up to 20 ps ran ff -40 C in 83 s against 98 s but
+  ss 125 C in 122 s against 91 s, so the bench keeps 10 ps.
 - Pump transfer run with skews of a few ps: "timestep too small" at a source edge (FB rising 5 ps before REF at a
   2 ps step; at the run's end, which fell on a REF edge; at a 5 or 20 ps step, 40 ps after a REF edge, on the bias
   block's enable node). Cause: not separated; it moved with the step (1.9 and 2.5 ps ran the deck that 2.0 ps

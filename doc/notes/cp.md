@@ -108,7 +108,7 @@ measurement library (`measure pump-transfer`, `measure pump-settle`) on the runs
 
 | run | what |
 |---|---|
-| transfer | from the operating point with HOLD and PRESET on (the settled pump); both released in REF's low phase at 0.5 ns; REF and FB through 1 kOhm, 20 ps edges, 250 MHz, first REF edge at 2 ns. One cycle at zero skew that is not counted, then one cycle a skew: 0, 0, +2, -2, +5, -5, +10, -10, +20, -20, +100, -100, +300, -300 ps (FB - REF). A breakpoint every 2 ps from 10 ps before a cycle's first rising edge to 200 ps after its later one (steps of about 0.5 ps through the switching), every 5 ps on to 400 ps, to 250 ps after REF's falling edge (the error flag's delayed sample clock), to 60 ps after FB's and through the release; steps up to 10 ps between |
+| transfer | from the operating point with HOLD and PRESET on (the settled pump); both released in REF's low phase at 0.5 ns; REF and FB through 1 kOhm, 20 ps edges, 250 MHz, first REF edge at 2 ns. One cycle at zero skew that is not counted, then one cycle a skew: 0, 0, +2, -2, +5, -5, +10, -10, +20, -20, +100, -100, +300, -300 ps (FB - REF). A breakpoint every 2 ps from 10 ps before a cycle's first rising edge to 200 ps after its later one (steps of about 0.5 ps through the switching), every 5 ps on to 400 ps, to 500 ps after REF's falling edge (the error flag's delayed sample clock), to 60 ps after FB's and through the release; steps up to 10 ps between |
 | charge per cycle | the filter's capacitance on VCTRL and on the C1 node, read from `.subckt lpf` with the corner's cscale and cwire (C2 plus a wire load, C1 plus a wire load), times the change of each node's voltage from 1.2 ns before the cycle's REF edge to 1.2 ns before the next |
 | slopes, offset | the offset is the mean charge at zero skew; each sign's slope is the least-squares line through it over that sign's skews of at least 50 ps (+-100 and +-300 ps) |
 | dead zone | the worse of the two signs of \|1 - (q - q0)/(k s)\| at s = +-5 ps, k that sign's slope (`deadzone_pct`) |
@@ -123,10 +123,10 @@ make-before-break output stage). Slope errors are slope/Icp - 1, signed; `slope_
 
 | figure | tt 25 C | ff -40 C | ss 125 C |
 |---|---|---|---|
-| slope_err_pct (limit 10) | 2.42 | 2.73 | 2.44 |
-| up / dn slope error, % | -2.42 / -1.24 | -2.73 / -1.52 | -2.44 / -1.37 |
+| slope_err_pct (limit 10) | 2.42 | 2.73 | 2.43 |
+| up / dn slope error, % | -2.42 / -1.24 | -2.73 / -1.52 | -2.43 / -1.37 |
 | offset_fc (limit 0.2), signed | -0.027 | -0.031 | -0.015 |
-| deadzone_pct (proposed limit 20) | 4.5 | 4.6 | 3.8 |
+| deadzone_pct (proposed limit 20) | 4.6 | 4.5 | 3.8 |
 | reset_ps (plan 50-80) | 55.4 | 41.3 | 77.3 |
 | up / dn slope, uA | 38.58 / 39.05 | 43.97 / 44.51 | 36.34 / 36.74 |
 | DC Icp at VMID, uA | 39.54 | 45.20 | 37.25 |
@@ -134,10 +134,10 @@ make-before-break output stage). Slope errors are slope/Icp - 1, signed; `slope_
 | settle_ns from zero (limit 128) | 45.7 | 34.8 | 59.1 |
 | trim_settle_ns, worse step (limit 128) | 6.6 | 3.4 | 13.0 |
 | second method: up / dn slope, uA | 38.63 / 39.11 | 44.02 / 44.58 | 36.38 / 36.79 |
-| second method: offset, fC; dead zone, % | -0.019; 4.5 | -0.021; 4.7 | -0.007; 3.8 |
-| run_s (cpu_s) | 95 (95) | 98 (98) | 91 (91) |
+| second method: offset, fC; dead zone, % | -0.019; 4.5 | -0.022; 4.6 | -0.007; 3.8 |
+| run_s (cpu_s) | 85 (85) | 88 (88) | 99 (99) |
 
-The two methods agree within 0.15% of Icp in slope and within 0.01 fC in offset; the capacitor method includes the
+The two methods agree within 0.16% of Icp in slope and within 0.01 fC in offset; the capacitor method includes the
 charge that leaks between pulses, the current method only the pump's own. Both slopes fall below the DC current,
 UP by 2.4-2.7% and DN by 1.2-1.5%. Near zero skew the transfer stays a straight line through the zero-skew charge:
 from +-2 to +-20 ps the charge a picosecond lies 0.5-5% above each sign's slope (tt 25 C: 39.9, 39.7, 39.6, 39.7 uA
@@ -152,7 +152,7 @@ them at most tmax:
 | breakpoints, tmax | up / dn slope error, % | offset, fC | deadzone_pct | reset_ps | transfer run, s |
 |---|---|---|---|---|---|
 | 2 ps, 1 ps | -2.419 / -1.244 | -0.0275 | 4.45 | 55.37 | 220 |
-| 2 ps and the bench's 5 ps, 10 ps (the bench) | -2.422 / -1.238 | -0.0274 | 4.55 | 55.37 | 78 |
+| 2 ps and the bench's 5 ps, 10 ps (the bench) | -2.422 / -1.245 | -0.0273 | 4.57 | 55.37 | 74 |
 | 2 ps, 10 ps | -2.419 / -1.247 | -0.0274 | 4.53 | 55.36 | 66 |
 | 5 ps, 10 ps | -2.374 / -1.144 | -0.0252 | 7.64 | 55.50 | 62 |
 | 5 ps, 2.5 ps | -2.483 / -1.212 | -0.0229 | 7.13 | 55.48 | 88 |
@@ -164,7 +164,7 @@ between pulses. The run times are from a machine shared with other runs and vary
 Against the previous bench (26 cycles, three a skew at 0, +-100, +-200 and +-300 ps, 2 ps steps throughout,
 figures from ngspice control code and Python), run on the same cells at tt 25 C: slope errors -2.45 / -1.74%
 against -2.42 / -1.24%, offset -0.029 against -0.027 fC, settle_ns 45.72 and trim_settle_ns 6.59 the same, run_s
-158 against 95. The DN slope moved by 0.5% of Icp; the likely cause, not separated, is that each group of three
+158 against 85. The DN slope moved by 0.5% of Icp; the likely cause, not separated, is that each group of three
 equal cycles in the previous bench moved VCTRL by a few mV before the opposite sign came (the charge of equal
 +300 ps cycles grew by about 0.25% a cycle there). Every row keeps its meaning and its verdict.
 
@@ -187,13 +187,13 @@ uncounted cycle then 0, 0, +100, -100, +300, -300 ps.
 
 | point, trim | up slope, uA | dn slope, uA | offset, fC | DC Icp, uA | s |
 |---|---|---|---|---|---|
-| tt 25 C, 3 | 10.469 | 10.527 | -0.018 | 10.632 | 47.4 |
-| tt 25 C, 15 | 38.585 | 39.047 | -0.027 | 39.539 | 34.3 |
-| ss 125 C, 0 | 3.391 | 3.370 | -0.014 | 3.386 | 41.5 |
-| ss 125 C, 31 | 66.971 | 67.903 | -0.023 | 69.272 | 46.0 |
+| tt 25 C, 3 | 10.469 | 10.528 | -0.018 | 10.632 | 48.7 |
+| tt 25 C, 15 | 38.585 | 39.048 | -0.027 | 39.539 | 47.3 |
+| ss 125 C, 0 | 3.391 | 3.370 | -0.014 | 3.386 | 43.7 |
+| ss 125 C, 31 | 66.971 | 67.903 | -0.023 | 69.272 | 58.8 |
 
-The model bench's pump share is the two trims' sum: 82 s (tt) and 88 s (ss 125 C) against its 120 s budget; the
-previous bench took 115-127 s a trim.
+The model bench's pump share is the two trims' sum: 96 s (tt) and 103 s (ss 125 C) against its 120 s budget;
+the previous bench took 115-127 s a trim.
 
 ### Starting a loop deck with the pump settled
 
@@ -258,7 +258,7 @@ trim 15 (78.5 ns at trim 0) to settle. Either of these starts it settled:
 - Both transfer slopes are below the DC current, UP by 2.4-2.7% and DN by 1.2-1.5% (three points); the cause of the
   UP side's larger share has not been separated.
 - This bench was run at tt 25 C, ff -40 C and ss 125 C (and at tt -40 and 125 C under signoff); ss -40 C and
-  ff 125 C were not run with it. Its run time, 91-98 s a point on a machine shared with other runs, leaves little
+  ff 125 C were not run with it. Its run time, 85-99 s a point on a machine shared with other runs, leaves little
   of the 100 s budget. The model records were run at tt 25 C (trims 3, 15) and ss 125 C (trims 0, 31). The
   settling at trims 0 and 3 was run at ss only.
-- The reset pulse is 41.3 ps at ff -40 C against the plan's 50-80 ps; the dead-zone figure is 4.6% there.
+- The reset pulse is 41.3 ps at ff -40 C against the plan's 50-80 ps; the dead-zone figure is 4.5% there.

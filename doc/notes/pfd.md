@@ -97,7 +97,7 @@ below VDD/2 and DN above it), with the transistor pump, filter and bias block on
 | figure | tt 25 C | ff -40 C | ss 125 C |
 |---|---|---|---|
 | reset_ps (plan 50-80) | 55.4 | 41.3 | 77.3 |
-| deadzone_pct, charge at +-5 ps against the slope's (proposed limit 20) | 4.5 | 4.6 | 3.8 |
+| deadzone_pct, charge at +-5 ps against the slope's (proposed limit 20) | 4.6 | 4.5 | 3.8 |
 
 At ff -40 C the reset pulse is 41.3 ps, below the plan's 50 ps; the charge at +-5 ps is still within 5% of the
 slope's there, so the short pulse opens no dead zone that the pump bench sees.
