@@ -137,6 +137,10 @@ make-before-break output stage). Slope errors are slope/Icp - 1, signed; `slope_
 | second method: offset, fC; dead zone, % | -0.019; 4.5 | -0.022; 4.6 | -0.007; 3.8 |
 | run_s (cpu_s) | 85 (85) | 88 (88) | 99 (99) |
 
+`signoff sim signoff/pll.toml pump --corner tt` (the bench as committed with this note) ran tt at -40 and 125 C:
+slope_err_pct 2.01 and 3.32, offset_fc 0.026 and 0.020, deadzone_pct 3.5 and 4.7, reset_ps 51.0 and 60.5,
+settle_ns 44.4 and 47.9, trim_settle_ns 4.9 and 9.4, run_s 99 and 97; all four rows met on the schematic.
+
 The two methods agree within 0.16% of Icp in slope and within 0.01 fC in offset; the capacitor method includes the
 charge that leaks between pulses, the current method only the pump's own. Both slopes fall below the DC current,
 UP by 2.4-2.7% and DN by 1.2-1.5%. Near zero skew the transfer stays a straight line through the zero-skew charge:
