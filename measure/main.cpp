@@ -11,6 +11,7 @@
 
 #include "bands.hpp"
 #include "io.hpp"
+#include "loop_figures.hpp"
 #include "measure.hpp"
 
 using namespace measure;
@@ -19,14 +20,23 @@ namespace {
 
 const char* usage = R"(usage: measure COMMAND ...   (figures print as `name = number`; any error exits 1 with a message)
 
-measure loop WAVE --vdd V --fref HZ --ratio N --c1 F --c2 F [--lock-cycles 20] [--count-cycles 10]
-             [--sign-resolution 1e-12] [--lock-limit 20e-12] [--settle-from T] [--phase-out FILE]
-             [--columns ref,fb,clkout,osc,vctrl,c1node,idd]
+measure loop WAVE --vdd V --fref HZ --ratio N --c1 F --c2 F --c-device F [--lock-cycles 20] [--count-cycles 10]
+             [--rest-cycles 10] [--judge-margin 3e-12] [--least-judged 5] [--lock-limit 20e-12]
+             [--settle-from T] [--phase-out FILE] [--columns ref,fb,clkout,osc,vctrl,c1node,idd]
     the loop deck's wrdata file; REF and FB at VDD/2, the oscillator (outp - outn) at 0.
-    prints lock_pe_ps (last lock-cycles REF edges), count_err and sign_err (the last count-cycles REF
-    cycles), spur_dbc, power_mw and vctrl_lock_v (the last lock-cycles whole REF cycles), settle_cycles
-    (REF edges after --settle-from up to the last outside --lock-limit); C1 and C2 with the corner's scale.
+    prints lock_pe_ps (last lock-cycles REF edges), count_err (last count-cycles REF cycles), spur_dbc,
+    power_mw and vctrl_lock_v (the last lock-cycles whole REF cycles); over the settling run (REF edges after
+    --settle-from): settle_cycles (up to the last outside --lock-limit), static_offset_ps (the resting point, the
+    mean of its last rest-cycles errors), and over its cycles with a whole window more than --judge-margin from
+    that point sign_judged_pos, sign_judged_neg and sign_err (net charge (C2 + C_device) dV(vctrl) +
+    C1 dV(c1node) of the wrong sign for the error from the resting point). Exits 1 after the figures when
+    fewer than --least-judged cycles of either sign were judged, and without figures when the power is
+    not positive. C1, C2 and the device capacitance with the corner's scale.
     --phase-out writes ref_edge_s,fb_minus_ref_s for every REF edge.
+
+measure vctrl-cap AC --vctrl V1,V2,... --c2 F [--vac 1]
+    AC: ngspice wrdata rows of frequency, real and imaginary current of the ac source on VCTRL, one row a
+    control voltage in the order given; prints a row `vctrl_cap V F` for each, C = -Im(I)/(2 pi f vac) - C2.
 
 measure phase WAVE --vdd V [--columns ref,fb] [--ref ref] [--fb fb] [--from T] [--out FILE]
     phase error (nearest FB edge - REF edge) at each REF edge after T; prints edges and
@@ -143,8 +153,6 @@ void print(const char* name, double value) { std::printf("%s = %.6g\n", name, va
 void print(const char* name, int value) { std::printf("%s = %d\n", name, value); }
 void print_exact(const char* name, double value) { std::printf("%s = %.17g\n", name, value); }
 
-Vec tail(const Vec& v, std::size_t from, std::size_t to) { return Vec(v.begin() + from, v.begin() + to); }
-
 std::vector<Measured> measured(const std::string& path, bool with_vdd, double vdd = 0) {
     std::vector<std::string> need{"band", "vctrl", "f_ghz"};
     if (with_vdd) need.push_back("vdd");
@@ -171,44 +179,62 @@ std::vector<Measured> known_points(const std::string& path) {
 
 int loop(int argc, char** argv) {
     Options o(argc, argv,
-              {"--vdd", "--fref", "--ratio", "--c1", "--c2", "--lock-cycles", "--count-cycles", "--sign-resolution",
-               "--lock-limit", "--settle-from", "--phase-out", "--columns"},
+              {"--vdd", "--fref", "--ratio", "--c1", "--c2", "--c-device", "--lock-cycles", "--count-cycles",
+               "--rest-cycles", "--judge-margin", "--least-judged", "--lock-limit", "--settle-from", "--phase-out",
+               "--columns"},
               {});
     std::string path = o.file(0, "WAVE");
     o.files(1);
-    const double vdd = o.number("--vdd"), fref = o.number("--fref"), c1 = o.number("--c1"), c2 = o.number("--c2");
-    const int ratio = o.count("--ratio");
-    const std::size_t lock = o.count("--lock-cycles", 20, 1), counted = o.count("--count-cycles", 10, 1);
+    LoopSettings s;
+    s.vdd = o.number("--vdd"), s.fref = o.number("--fref"), s.c1 = o.number("--c1"), s.c2 = o.number("--c2");
+    s.c_device = o.number("--c-device");
+    s.ratio = o.count("--ratio");
+    s.lock_cycles = o.count("--lock-cycles", 20, 1), s.count_cycles = o.count("--count-cycles", 10, 1);
+    s.rest_cycles = o.count("--rest-cycles", 10, 1);
+    s.judge_margin = o.number("--judge-margin", 3e-12), s.lock_limit = o.number("--lock-limit", 20e-12);
+    s.settle_from = o.number("--settle-from", -INFINITY);
+    const int least = o.count("--least-judged", 5, 0);
     Wave w = read_wrdata(path, split(o.text("--columns", "ref,fb,clkout,osc,vctrl,c1node,idd")));
-    const Vec& t = w.time;
-    Vec ref = crossings(t, w["ref"], vdd / 2), fb = crossings(t, w["fb"], vdd / 2), osc = crossings(t, w["osc"], 0);
-    Vec errors = phase_errors(ref, fb);
-    if (o.has("--phase-out")) write_csv(o.text("--phase-out"), {"ref_edge_s", "fb_minus_ref_s"}, {ref, errors});
-    if (ref.size() < std::max(lock, counted) + 1)
-        throw Error(path + ": " + std::to_string(ref.size()) + " REF edges, " +
-                    std::to_string(std::max(lock, counted) + 1) + " needed");
-    const std::size_t n = ref.size();
-    double pe = lock_pe(ref, fb, lock);
-    int count_err = count_error(tail(ref, n - counted - 1, n), osc, ratio);
-    Vec charges = net_charge(t, w["vctrl"], w["c1node"], c2, c1, centred_windows(tail(ref, n - counted - 1, n - 1), 1 / fref));
-    int sign_err = sign_errors(tail(errors, n - counted - 1, n - 1), charges, o.number("--sign-resolution", 1e-12));
-    double start = ref[n - lock - 1], stop = start + lock / fref;
-    double spur = spur_dbc(t, w["clkout"], start, fref, ratio, static_cast<int>(lock));
-    double power = mean_power(t, w["idd"], vdd, start, stop);
-    double vctrl = mean_value(t, w["vctrl"], start, stop);
-    Vec settling;
-    const double from = o.number("--settle-from", -INFINITY);
-    for (std::size_t k = 0; k < n; ++k)
-        if (ref[k] > from) settling.push_back(errors[k]);
-    if (settling.empty()) throw Error(path + ": no REF edge after --settle-from");
-    int settle = settle_cycles(settling, o.number("--lock-limit", 20e-12));
-    print("lock_pe_ps", pe * 1e12);
-    print("count_err", count_err);
-    print("sign_err", sign_err);
-    print("spur_dbc", spur);
-    print("power_mw", power * 1e3);
-    print("settle_cycles", settle);
-    print("vctrl_lock_v", vctrl);
+    LoopFigures f = loop_figures(w, s);
+    if (o.has("--phase-out")) write_csv(o.text("--phase-out"), {"ref_edge_s", "fb_minus_ref_s"}, {f.ref, f.errors});
+    print("lock_pe_ps", f.lock_pe * 1e12);
+    print("count_err", f.count_err);
+    print("sign_err", f.signs.wrong);
+    print("sign_judged_pos", f.signs.positive);
+    print("sign_judged_neg", f.signs.negative);
+    print("static_offset_ps", f.static_offset * 1e12);
+    print("spur_dbc", f.spur_dbc);
+    print("power_mw", f.power * 1e3);
+    print("settle_cycles", f.settle_cycles);
+    print("vctrl_lock_v", f.vctrl_lock);
+    if (f.signs.positive < least || f.signs.negative < least) {
+        std::cerr << "measure loop: " << path << ": " << f.signs.positive << " cycles above and " << f.signs.negative
+                  << " below the resting point judged, at least " << least << " of each needed\n";
+        return 1;
+    }
+    return 0;
+}
+
+int vctrl_cap(int argc, char** argv) {
+    Options o(argc, argv, {"--vctrl", "--c2", "--vac"}, {});
+    std::string path = o.file(0, "AC");
+    o.files(1);
+    Vec volts;
+    for (const std::string& item : split(o.text("--vctrl"))) {
+        char* end = nullptr;
+        double v = std::strtod(item.c_str(), &end);
+        if (end != item.c_str() + item.size() || !std::isfinite(v)) throw Error("--vctrl: not a number: '" + item + "'");
+        volts.push_back(v);
+    }
+    Table t = read_table(path, {}, true);
+    if (t.names.size() != 3 || t.names.front() != "c0")
+        throw Error(path + ": expected wrdata rows of frequency, real and imaginary source current");
+    if (t.rows() != volts.size())
+        throw Error(path + ": " + std::to_string(t.rows()) + " rows for " + std::to_string(volts.size()) +
+                    " control voltages");
+    const double c2 = o.number("--c2"), vac = o.number("--vac", 1.0);
+    for (std::size_t r = 0; r < t.rows(); ++r)
+        std::printf("vctrl_cap %.4f %.6e\n", volts[r], device_capacitance(t.columns[0][r], t.columns[2][r], vac, c2));
     return 0;
 }
 
@@ -422,7 +448,7 @@ int main(int argc, char** argv) {
     const std::map<std::string, int (*)(int, char**)> commands{
         {"loop", loop},         {"phase", phase},     {"agree", agree},         {"pump", pump},
         {"vco", vco},           {"drift-next", drift_next}, {"search-band", search}, {"vctrl-for", vctrl},
-        {"edges", edges},       {"period", period_of}};
+        {"edges", edges},       {"period", period_of}, {"vctrl-cap", vctrl_cap}};
     for (int i = 2; i < argc; ++i)
         if (std::string(argv[i]) == "--help") {
             std::cout << usage;

@@ -18,13 +18,34 @@ good_phase)
     passes phase "$cases/good_loop.txt" --vdd 0.7; prints "edges = 2"; prints "phase_error_last_ps = -2000" ;;
 garbled_loop)
     fails loop "$cases/garbled_loop.txt" --vdd 0.7 --fref 250e6 --ratio 14 --c1 13e-12 --c2 0.65e-12 \
-        --columns ref,fb
+        --c-device 0.1e-12 --columns ref,fb
     says "garbled_loop.txt:3: not a number" ;;
 missing_file)
-    fails loop "$cases/no_such_file.txt" --vdd 0.7 --fref 250e6 --ratio 14 --c1 13e-12 --c2 0.65e-12
+    fails loop "$cases/no_such_file.txt" --vdd 0.7 --fref 250e6 --ratio 14 --c1 13e-12 --c2 0.65e-12 \
+        --c-device 0.1e-12
     says "no_such_file.txt: cannot open" ;;
 bad_option)
     fails loop "$cases/good_loop.txt" --vdd 0.7 --bogus 1; says "unknown option --bogus" ;;
+known_loop)
+    # the figures that tests/cases/loop_known.txt states in its header
+    passes loop "$cases/loop_known.txt" --vdd 0.7 --fref 250e6 --ratio 4 --c1 13e-12 --c2 0.65e-12 \
+        --c-device 0.2e-12 --lock-cycles 8 --count-cycles 10 --settle-from 1e-9 --phase-out "$work/phase.csv"
+    prints "lock_pe_ps = 3"; prints "count_err = 2"; prints "sign_err = 2"; prints "sign_judged_pos = 6"
+    prints "sign_judged_neg = 6"; prints "static_offset_ps = 2"; prints "power_mw = 1.75"; prints "settle_cycles = 4"
+    prints "vctrl_lock_v = 0.36"; grep -q "^spur_dbc = -39\.[7-9]" "$out" || fail "spur_dbc not -40 dB"
+    [ "$(wc -l <"$work/phase.csv")" = 27 ] || fail "phase-out lacks its 26 edges" ;;
+few_judged)
+    fails loop "$cases/loop_known.txt" --vdd 0.7 --fref 250e6 --ratio 4 --c1 13e-12 --c2 0.65e-12 \
+        --c-device 0.2e-12 --lock-cycles 8 --count-cycles 10 --least-judged 7
+    says "6 cycles above and 6 below the resting point judged, at least 7"; prints "sign_judged_pos = 6"
+    fails loop "$cases/loop_known.txt" --vdd 0.7 --fref 250e6 --ratio 4 --c1 13e-12 --c2 0.65e-12 \
+        --lock-cycles 8 --count-cycles 10
+    says "c-device: required" ;;
+vctrl_cap)
+    passes vctrl-cap "$cases/vctrl_ac.txt" --vctrl 0.2,0.35 --c2 0.65e-12
+    prints "vctrl_cap 0.2000 3.500000e-13"; prints "vctrl_cap 0.3500 1.000000e-13"
+    fails vctrl-cap "$cases/vctrl_ac.txt" --vctrl 0.2 --c2 0.65e-12; says "2 rows for 1 control voltages"
+    fails vctrl-cap "$cases/vctrl_ac.txt" --vctrl 0.2,0.35 --c2 1.0e-12; says "not positive" ;;
 good_agree)
     passes agree "$cases/agree_model.txt" "$cases/agree_transistor.csv" --step 100e-12 --edges 5
     prints "agree_pct = 10"

@@ -1,0 +1,137 @@
+#include "loop_figures.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <string>
+
+namespace measure {
+
+namespace {
+
+int sign(double x) { return (x > 0) - (x < 0); }
+
+Vec part(const Vec& v, std::size_t from, std::size_t to) {
+    return Vec(v.begin() + static_cast<std::ptrdiff_t>(from), v.begin() + static_cast<std::ptrdiff_t>(to));
+}
+
+}  // namespace
+
+double resting_point(const Vec& errors, std::size_t cycles) {
+    if (cycles == 0 || errors.size() < cycles)
+        throw Error("resting point: " + std::to_string(errors.size()) + " compared edges, " + std::to_string(cycles) +
+                    " needed");
+    double sum = 0;
+    for (std::size_t k = errors.size() - cycles; k < errors.size(); ++k) sum += errors[k];
+    return sum / static_cast<double>(cycles);
+}
+
+SignJudgement judge_signs(const Vec& errors, const Vec& charges, double rest, double margin) {
+    if (errors.size() != charges.size() || errors.empty())
+        throw Error("sign judgement: phase errors and charges must be equal, non-empty arrays");
+    if (!(margin > 0) || !std::isfinite(rest)) throw Error("sign judgement: the margin must be positive");
+    SignJudgement judged;
+    for (std::size_t k = 0; k < errors.size(); ++k) {
+        double d = errors[k] - rest;
+        if (std::abs(d) <= margin) continue;
+        (d > 0 ? judged.positive : judged.negative) += 1;
+        if (sign(charges[k]) != sign(d)) ++judged.wrong;
+    }
+    return judged;
+}
+
+double device_capacitance(double freq, double source_current_imag, double vac, double c_known) {
+    if (!(freq > 0) || !(vac != 0) || !std::isfinite(source_current_imag) || !(c_known >= 0))
+        throw Error("device capacitance: frequency, ac amplitude or known capacitance out of range");
+    const double pi = std::acos(-1.0);
+    double c = -source_current_imag / vac / (2 * pi * freq) - c_known;
+    if (!(c > 0))
+        throw Error("device capacitance: " + std::to_string(c * 1e15) +
+                    " fF is not positive (the source current's sign, or C2 counted twice)");
+    return c;
+}
+
+LoopFigures loop_figures(const Wave& w, const LoopSettings& s) {
+    if (!(s.vdd > 0) || !(s.fref > 0) || s.ratio <= 0 || !(s.c1 > 0) || !(s.c2 > 0))
+        throw Error(w.path + ": vdd, fref, ratio, C1 and C2 must be positive");
+    if (!(s.c_device >= 0) || !std::isfinite(s.c_device))
+        throw Error(w.path + ": VCTRL's device capacitance is missing or negative");
+    if (s.lock_cycles == 0 || s.count_cycles == 0) throw Error(w.path + ": zero lock or count cycles");
+    const Vec& t = w.time;
+    LoopFigures f;
+    f.ref = crossings(t, w["ref"], s.vdd / 2);
+    Vec fb = crossings(t, w["fb"], s.vdd / 2), osc = crossings(t, w["osc"], 0);
+    f.errors = phase_errors(f.ref, fb);
+    const std::size_t n = f.ref.size(), need = std::max(s.lock_cycles, s.count_cycles) + 1;
+    if (n < need) throw Error(w.path + ": " + std::to_string(n) + " REF edges, " + std::to_string(need) + " needed");
+
+    f.lock_pe = lock_pe(f.ref, fb, s.lock_cycles);
+    f.count_err = count_error(part(f.ref, n - s.count_cycles - 1, n), osc, s.ratio);
+
+    // the settling run: every REF edge after settle_from; its charges over the edges with a whole window
+    std::size_t first = 0;
+    while (first < n && !(f.ref[first] > s.settle_from)) ++first;
+    if (first == n) throw Error(w.path + ": no REF edge after the settling run's start");
+    Vec settling = part(f.errors, first, n);
+    f.settle_cycles = settle_cycles(settling, s.lock_limit);
+    f.static_offset = resting_point(settling, s.rest_cycles);
+    if (n - first < 2) throw Error(w.path + ": the settling run has no whole REF cycle");
+    Vec judged_ref = part(f.ref, first, n - 1), judged_errors = part(f.errors, first, n - 1);
+    Vec charges = net_charge(t, w["vctrl"], w["c1node"], s.c2 + s.c_device, s.c1,
+                             centred_windows(judged_ref, 1 / s.fref));
+    f.signs = judge_signs(judged_errors, charges, f.static_offset, s.judge_margin);
+
+    double start = f.ref[n - s.lock_cycles - 1], stop = start + s.lock_cycles / s.fref;
+    f.spur_dbc = spur_dbc(t, w["clkout"], start, s.fref, s.ratio, static_cast<int>(s.lock_cycles));
+    f.power = mean_power(t, w["idd"], s.vdd, start, stop);
+    if (!(f.power > 0))
+        throw Error(w.path + ": mean supply power " + std::to_string(f.power * 1e3) +
+                    " mW is not positive (the supply current's sign)");
+    f.vctrl_lock = mean_value(t, w["vctrl"], start, stop);
+    return f;
+}
+
+GainFit fit_gain(const std::function<Vec(double)>& model, const Vec& measured, double low, double high, int points) {
+    if (measured.empty()) throw Error("gain fit: no measured phase errors");
+    if (!(low > 0) || !(high > low) || points < 3) throw Error("gain fit: the range must be positive and rising");
+    auto squares = [&](double g) {
+        Vec m = model(g);
+        if (m.size() < measured.size())
+            throw Error("gain fit: the model gave " + std::to_string(m.size()) + " edges, " +
+                        std::to_string(measured.size()) + " needed");
+        double sum = 0;
+        for (std::size_t k = 0; k < measured.size(); ++k) {
+            if (!std::isfinite(m[k]) || !std::isfinite(measured[k])) throw Error("gain fit: a phase error is not finite");
+            sum += (m[k] - measured[k]) * (m[k] - measured[k]);
+        }
+        return sum;
+    };
+    Vec grid, sums;
+    for (int i = 0; i < points; ++i) {
+        grid.push_back(low + (high - low) * i / (points - 1));
+        sums.push_back(squares(grid.back()));
+    }
+    std::size_t best = std::min_element(sums.begin(), sums.end()) - sums.begin();
+    if (best == 0 || best + 1 == grid.size())
+        throw Error("gain fit: the best scale lies at the end of the range " + std::to_string(low) + " to " +
+                    std::to_string(high));
+    // golden section between the neighbours
+    const double golden = (std::sqrt(5.0) - 1) / 2;
+    double a = grid[best - 1], b = grid[best + 1];
+    double x1 = b - golden * (b - a), x2 = a + golden * (b - a);
+    double s1 = squares(x1), s2 = squares(x2);
+    while (b - a > 1e-5) {
+        if (s1 < s2) {
+            b = x2, x2 = x1, s2 = s1;
+            x1 = b - golden * (b - a), s1 = squares(x1);
+        } else {
+            a = x1, x1 = x2, s1 = s2;
+            x2 = a + golden * (b - a), s2 = squares(x2);
+        }
+    }
+    GainFit fit;
+    fit.scale = 0.5 * (a + b);
+    fit.rms = std::sqrt(squares(fit.scale) / static_cast<double>(measured.size()));
+    return fit;
+}
+
+}  // namespace measure

@@ -1,0 +1,66 @@
+#pragma once
+
+#include <cstddef>
+#include <functional>
+#include <limits>
+
+#include "io.hpp"
+#include "measure.hpp"
+
+namespace measure {
+
+// the loop's resting point: the mean of the last `cycles` phase errors
+double resting_point(const Vec& errors, std::size_t cycles);
+
+// cycles judged against the resting point r: d_k = e_k - r, judged where |d_k| > margin;
+// wrong where sign(q_k) != sign(d_k) (FB lagging its resting point needs positive charge)
+struct SignJudgement {
+    int positive = 0;  // judged cycles with d_k > margin
+    int negative = 0;  // judged cycles with d_k < -margin
+    int wrong = 0;
+};
+SignJudgement judge_signs(const Vec& errors, const Vec& charges, double rest, double margin);
+
+// C = Im(Y) / (2 pi f) - C_known, Y = -I / V: ngspice's source current flows into its + node, so the current
+// that a 1 V ac source on VCTRL drives into the circuit is -I; C_known the capacitors counted elsewhere (C2)
+double device_capacitance(double freq, double source_current_imag, double vac, double c_known);
+
+struct LoopSettings {
+    double vdd = 0, fref = 0;
+    int ratio = 0;
+    double c1 = 0, c2 = 0;
+    double c_device = std::numeric_limits<double>::quiet_NaN();  // VCTRL's device capacitance, beside C2
+    std::size_t lock_cycles = 20;   // lock_pe, spur, power, VCTRL in lock
+    std::size_t count_cycles = 10;  // count_err
+    std::size_t rest_cycles = 10;   // the resting point
+    double lock_limit = 20e-12;     // settle_cycles
+    double judge_margin = 3e-12;    // sign judgement, from the resting point
+    double settle_from = -std::numeric_limits<double>::infinity();  // the settling run's first compared edge after
+};
+
+struct LoopFigures {
+    double lock_pe = 0;        // s, max |e| over the last lock_cycles REF edges
+    int count_err = 0;         // max |round(n) - N| over the last count_cycles REF cycles
+    SignJudgement signs;       // over every compared cycle of the settling run with a whole window
+    double static_offset = 0;  // s, the resting point
+    double spur_dbc = 0;
+    double power = 0;          // W, positive
+    double vctrl_lock = 0;     // V
+    int settle_cycles = 0;
+    Vec ref, errors;           // every REF edge and its phase error
+};
+
+// the loop deck's figures from its waveform (columns ref, fb, clkout, osc, vctrl, c1node, idd)
+LoopFigures loop_figures(const Wave& wave, const LoopSettings& settings);
+
+// the scale g in [low, high] that minimises S(g) = sum_k (m_k(g) - x_k)^2, with m(g) the model's phase errors at
+// REF edges at loop gain g times its own and x the measured ones, compared by index over x's length: S on a grid of
+// `points`, then golden section between the best point's neighbours; a best point at an end of the grid fails
+struct GainFit {
+    double scale = 0;
+    double rms = 0;  // sqrt(S / K) at the fit
+};
+GainFit fit_gain(const std::function<Vec(double)>& model, const Vec& measured, double low, double high,
+                 int points = 15);
+
+}  // namespace measure
