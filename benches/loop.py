@@ -440,6 +440,42 @@ def divider_delay(corner, band, nodes):
     return deck_figures(log, "div_delay", ["div_delay_s"])["div_delay_s"]
 
 
+# VCTRL's device capacitance
+
+VCTRL_CAP_POINTS = (0.10, 0.15, 0.20, 0.25, 0.30, 0.35, 0.40, 0.45, 0.50, 0.55, 0.60, 0.65)
+
+
+def filter_resistor(corner):
+    """R1 of `.subckt lpf` in the cell netlist, with the corner's scale."""
+    body = re.search(r"^\.subckt\s+lpf\b(.*?)^\.ends", corner.netlist.read_text(), re.M | re.S | re.I)
+    match = body and re.search(r"^R1\s+\S+\s+\S+\s+\{([0-9.]+)k\*rscale\}", body[1], re.M | re.I)
+    if not match:
+        raise BenchError(f"{corner.netlist}: no R1 of the form {{Rk*rscale}} in .subckt lpf")
+    return float(match[1]) * 1e3 * corner.rscale
+
+
+def vctrl_capacitance(corner, band, trim=15):
+    """`vctrl_cap` rows for the model: benches/vctrl_cap.sp (bias, detector held, pump, filter with the preset
+    gates off, the balanced ring in `band`) at 10 MHz at each of VCTRL_CAP_POINTS, less the filter's own R1, C1
+    and C2 (measure vctrl-cap). The band sets no node at the operating point; it is the N = 14 search band."""
+    deck = (HERE / "vctrl_cap.sp").read_text()
+    listed = re.search(r"^\s*foreach v ([0-9. ]+)$", deck, re.M)
+    if not listed or tuple(float(v) for v in listed[1].split()) != VCTRL_CAP_POINTS:
+        raise BenchError("vctrl_cap.sp: its control voltages differ from VCTRL_CAP_POINTS")
+    for name in ("vctrl_cap_10meg.txt", "vctrl_cap_1g.txt"):
+        (corner.folder / name).unlink(missing_ok=True)
+    spice(corner, deck, "vctrl_cap", {"vctrl_cap.param": f".param {bits('band', band)} {bits('trim', trim)}\n"})
+    c1, c2 = filter_capacitors(corner)
+    text = call([tool("measure"), "vctrl-cap", corner.folder / "vctrl_cap_10meg.txt",
+                 "--vctrl", ",".join(f"{v:.2f}" for v in VCTRL_CAP_POINTS), "--r1", f"{filter_resistor(corner):.6e}",
+                 "--c1", f"{c1:.6e}", "--c2", f"{c2:.6e}"], "measure vctrl-cap")
+    _, rows = figures_of(text, "measure vctrl-cap", rows=("vctrl_cap",))
+    if len(rows) != len(VCTRL_CAP_POINTS):
+        raise BenchError(f"measure vctrl-cap: {len(rows)} rows for {len(VCTRL_CAP_POINTS)} control voltages")
+    note("VCTRL's device capacitance (fF): " + " ".join(f"{float(row.split()[2]) * 1e15:.1f}" for row in rows))
+    return rows
+
+
 # model stage
 
 def parameter_text(corner, oscillator, kvdd, timing, pump):
@@ -450,6 +486,7 @@ def parameter_text(corner, oscillator, kvdd, timing, pump):
     lines += [f"osc {band} {vctrl:.4f} {f:.6e}" for (band, vctrl), f in sorted(oscillator.table.items())]
     lines += [f"{name} {value:.4e}" for name, value in timing.items()]
     lines += pump
+    lines += getattr(corner, "vctrl_cap", [])
     return "\n".join(lines) + "\n"
 
 
@@ -459,6 +496,7 @@ def model_stage(corner):
     note(f"bands holding a target: {' '.join(map(str, holders))}")
     timing = pfd_timing(corner)
     band35 = picks[STEP_RATIO * FREF]
+    corner.vctrl_cap = vctrl_capacitance(corner, band35)
     nodes = operating_point(corner, 15, corner.vdd / 2)
     timing["div_delay_s"] = divider_delay(corner, band35, nodes)
 
@@ -703,11 +741,6 @@ def loop_stage(corner, figures, state):
 
     c1, c2 = filter_capacitors(corner)
     wave = corner.folder / "loop.txt"
-    text = call([measure, "loop", wave, "--vdd", f"{corner.vdd:g}", "--fref", f"{FREF:g}", "--ratio", STEP_RATIO,
-                 "--c1", f"{c1:.5e}", "--c2", f"{c2:.5e}", "--lock-cycles", LOCK_CYCLES,
-                 "--settle-from", f"{thold:.5e}", "--columns", WAVE_COLUMNS], "measure loop")
-    loop = figures_of(text, "measure loop", ["lock_pe_ps", "count_err", "sign_err", "spur_dbc", "power_mw",
-                                             "settle_cycles", "vctrl_lock_v"])
 
     # the model from the transistors' own first phase error, against their phase error at every REF edge
     transistor = corner.folder / "transistor_phase.csv"
@@ -727,14 +760,33 @@ def loop_stage(corner, figures, state):
     text = call([measure, "agree", model_file, transistor, "--step", f"{start_error:.5e}", "--edges", edges],
                 "measure agree")
     agree = figures_of(text, "measure agree", ["agree_pct"])["agree_pct"]
+    gain = gain_fit(corner, params, band, trim, vpre, start_error, transistor, edges)
 
-    result = {name: loop[name] for name in ("lock_pe_ps", "count_err", "sign_err", "spur_dbc", "power_mw",
-                                            "settle_cycles", "vctrl_lock_v")}
-    result |= {"agree_pct": agree, "start_error_ps": start_error * 1e12, "model_settle_cycles": settle,
+    text = call([measure, "loop", wave, "--vdd", f"{corner.vdd:g}", "--fref", f"{FREF:g}", "--ratio", STEP_RATIO,
+                 "--c1", f"{c1:.5e}", "--c2", f"{c2:.5e}", "--c-device", f"{gain['vctrl_cap_ff'] * 1e-15:.5e}",
+                 "--lock-cycles", LOCK_CYCLES, "--settle-from", f"{thold:.5e}", "--columns", WAVE_COLUMNS],
+                "measure loop")
+    graded = ["lock_pe_ps", "count_err", "sign_err", "sign_judged_pos", "sign_judged_neg", "static_offset_ps",
+              "spur_dbc", "power_mw", "settle_cycles", "vctrl_lock_v"]
+    loop = figures_of(text, "measure loop", graded)
+
+    result = {name: loop[name] for name in graded}
+    result |= {"agree_pct": agree} | gain
+    result |= {"start_error_ps": start_error * 1e12, "model_settle_cycles": settle,
                "loop_cycles": cycles, "loop_band": band, "loop_trim": trim, "loop_vpre_v": vloop,
                "model_vpre_v": vpre, "preset_correction_mv": correction * 1e3, "preset_residual_mv": residual * 1e3}
     result["loop_run_s"] = loop_seconds
     return result
+
+
+def gain_fit(corner, params, band, trim, vpre, start_error, transistor, edges):
+    """gain_ratio: the loop gain, as a multiple of the model's, whose step from the transistors' first phase error
+    fits their phase errors at every compared REF edge (pllmodel gain); with the fit's rms and VCTRL's device
+    capacitance at the preset, which the net charge of `measure loop` takes."""
+    text = call([tool("pllmodel"), "gain", "--params", params, "--netlist", corner.netlist, "--ratio", STEP_RATIO,
+                 "--band", band, "--trim", trim, "--vctrl", f"{vpre:.5f}", "--phase-error", f"{start_error:.4e}",
+                 "--transistor", transistor, "--edges", edges], "pllmodel gain")
+    return figures_of(text, "pllmodel gain", ["gain_ratio", "gain_fit_rms_ps", "vctrl_cap_ff"])
 
 
 def show(figures):

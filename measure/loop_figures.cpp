@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <complex>
 #include <string>
 
 namespace measure {
@@ -39,11 +40,13 @@ SignJudgement judge_signs(const Vec& errors, const Vec& charges, double rest, do
     return judged;
 }
 
-double device_capacitance(double freq, double source_current_imag, double vac, double c_known) {
-    if (!(freq > 0) || !(vac != 0) || !std::isfinite(source_current_imag) || !(c_known >= 0))
-        throw Error("device capacitance: frequency, ac amplitude or known capacitance out of range");
-    const double pi = std::acos(-1.0);
-    double c = -source_current_imag / vac / (2 * pi * freq) - c_known;
+double device_capacitance(double freq, double source_current_imag, double vac, double r1, double c1, double c2) {
+    if (!(freq > 0) || !(vac != 0) || !std::isfinite(source_current_imag) || !(r1 > 0) || !(c1 > 0) || !(c2 > 0))
+        throw Error("device capacitance: frequency, ac amplitude or filter values out of range");
+    const double w = 2 * std::acos(-1.0) * freq;
+    const std::complex<double> j(0, 1);
+    std::complex<double> filter = j * w * c2 + 1.0 / (r1 + 1.0 / (j * w * c1));
+    double c = (-source_current_imag / vac - filter.imag()) / w;
     if (!(c > 0))
         throw Error("device capacitance: " + std::to_string(c * 1e15) +
                     " fF is not positive (the source current's sign, or C2 counted twice)");

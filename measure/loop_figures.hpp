@@ -21,9 +21,10 @@ struct SignJudgement {
 };
 SignJudgement judge_signs(const Vec& errors, const Vec& charges, double rest, double margin);
 
-// C = Im(Y) / (2 pi f) - C_known, Y = -I / V: ngspice's source current flows into its + node, so the current
-// that a 1 V ac source on VCTRL drives into the circuit is -I; C_known the capacitors counted elsewhere (C2)
-double device_capacitance(double freq, double source_current_imag, double vac, double c_known);
+// C = (Im(Y) - Im(Y_filter)) / w, Y = -I / V, Y_filter = j w C2 + 1 / (R1 + 1 / (j w C1)), w = 2 pi f: ngspice's
+// source current flows into its + node, so the current that an ac source on VCTRL drives into the circuit is -I;
+// the filter's own elements are counted by the model, the rest is the devices'
+double device_capacitance(double freq, double source_current_imag, double vac, double r1, double c1, double c2);
 
 struct LoopSettings {
     double vdd = 0, fref = 0;

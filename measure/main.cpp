@@ -34,9 +34,10 @@ measure loop WAVE --vdd V --fref HZ --ratio N --c1 F --c2 F --c-device F [--lock
     not positive. C1, C2 and the device capacitance with the corner's scale.
     --phase-out writes ref_edge_s,fb_minus_ref_s for every REF edge.
 
-measure vctrl-cap AC --vctrl V1,V2,... --c2 F [--vac 1]
+measure vctrl-cap AC --vctrl V1,V2,... --r1 OHM --c1 F --c2 F [--vac 1]
     AC: ngspice wrdata rows of frequency, real and imaginary current of the ac source on VCTRL, one row a
-    control voltage in the order given; prints a row `vctrl_cap V F` for each, C = -Im(I)/(2 pi f vac) - C2.
+    control voltage in the order given; prints a row `vctrl_cap V F` for each: the capacitance of
+    Y = -I/vac less the filter's own R1-C1 branch and C2 (values with the corner's scale).
 
 measure phase WAVE --vdd V [--columns ref,fb] [--ref ref] [--fb fb] [--from T] [--out FILE]
     phase error (nearest FB edge - REF edge) at each REF edge after T; prints edges and
@@ -216,7 +217,7 @@ int loop(int argc, char** argv) {
 }
 
 int vctrl_cap(int argc, char** argv) {
-    Options o(argc, argv, {"--vctrl", "--c2", "--vac"}, {});
+    Options o(argc, argv, {"--vctrl", "--r1", "--c1", "--c2", "--vac"}, {});
     std::string path = o.file(0, "AC");
     o.files(1);
     Vec volts;
@@ -232,9 +233,10 @@ int vctrl_cap(int argc, char** argv) {
     if (t.rows() != volts.size())
         throw Error(path + ": " + std::to_string(t.rows()) + " rows for " + std::to_string(volts.size()) +
                     " control voltages");
-    const double c2 = o.number("--c2"), vac = o.number("--vac", 1.0);
+    const double r1 = o.number("--r1"), c1 = o.number("--c1"), c2 = o.number("--c2"), vac = o.number("--vac", 1.0);
     for (std::size_t r = 0; r < t.rows(); ++r)
-        std::printf("vctrl_cap %.4f %.6e\n", volts[r], device_capacitance(t.columns[0][r], t.columns[2][r], vac, c2));
+        std::printf("vctrl_cap %.4f %.6e\n", volts[r],
+                    device_capacitance(t.columns[0][r], t.columns[2][r], vac, r1, c1, c2));
     return 0;
 }
 

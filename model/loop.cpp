@@ -27,7 +27,7 @@ int mdiv_of(int ratio)
 
 Loop::Loop(const Params& params, const FilterValues& values, const Stimulus& stimulus)
     : params_(params), values_(values), stimulus_(stimulus), osc_(params.osc),
-      filter_{values.r1, values.c1, values.c2}
+      filter_{values.r1, values.c1, values.c2 + device_cap(params, params.vdd / 2)}
 {
     if (stimulus_.fref <= 0)
         stimulus_.fref = params.fref;
@@ -121,6 +121,7 @@ void Loop::hold_preset(double t)
 bool Loop::advance_to(double target)
 {
     while (time_ < target) {
+        filter_.c2 = values_.c2 + device_cap(params_, vctrl());
         double step = std::min(max_step, target - time_);
         bool last = step == target - time_;
         double current = current_now();

@@ -62,7 +62,11 @@ public:
     int ratio() const { return ratio_of(codes_.mdiv); }
     const LogicOut& codes() const { return codes_; }
     double tref() const { return 1 / stimulus_.fref; }
-    double charge() const { return filter_.c1 * filter_.vc1 + filter_.c2 * filter_.vctrl; }
+    // C1 v1 + C2 v + Q_device(VCTRL): the charge that the pump has put on VCTRL, up to a constant
+    double charge() const
+    {
+        return filter_.c1 * filter_.vc1 + values_.c2 * filter_.vctrl + device_charge(params_, vctrl());
+    }
 
     struct Change {
         double time;

@@ -1,5 +1,6 @@
 #include "params.h"
 
+#include <algorithm>
 #include <cmath>
 #include <fstream>
 #include <set>
@@ -109,6 +110,15 @@ Params parse_params(const std::string& text, const std::string& source, bool nee
             if (params.pump_dc.count(trim))
                 fail(source, line, "record 'pump_dc': trim " + fields[1] + " repeated");
             params.pump_dc[trim] = number(fields[2], record, source, line);
+        } else if (record == "vctrl_cap") {
+            want(2);
+            CapRow row{number(fields[1], record, source, line), number(fields[2], record, source, line)};
+            if (!(row.cap > 0) || row.cap > 10e-12)
+                fail(source, line, "record 'vctrl_cap': capacitance must lie between 0 and 10 pF (farads)");
+            for (const auto& other : params.vctrl_cap)
+                if (other.vctrl == row.vctrl)
+                    fail(source, line, "record 'vctrl_cap': " + fields[1] + " V repeated");
+            params.vctrl_cap.push_back(row);
         } else {
             fail(source, line, "unknown record '" + record + "'");
         }
@@ -123,11 +133,48 @@ Params parse_params(const std::string& text, const std::string& source, bool nee
         fail(source, line, "no 'osc' rows");
     if (need_pump && params.pump.empty())
         fail(source, line, "no 'pump' rows");
+    if (params.vctrl_cap.empty())
+        fail(source, line, "no 'vctrl_cap' rows (VCTRL's device capacitance)");
+    std::sort(params.vctrl_cap.begin(), params.vctrl_cap.end(),
+              [](const CapRow& a, const CapRow& b) { return a.vctrl < b.vctrl; });
 
     for (const auto& [name, value] : scalars)
         if (name != "temp_c" && name != "kvdd_hz_per_v" && !(*value > 0))
             fail(source, seen[name], "record '" + name + "' must be positive");
     return params;
+}
+
+double device_cap(const Params& params, double vctrl)
+{
+    const auto& rows = params.vctrl_cap;
+    if (rows.empty())
+        throw InputError(params.source + ": no 'vctrl_cap' rows (VCTRL's device capacitance)");
+    if (vctrl <= rows.front().vctrl)
+        return rows.front().cap;
+    for (size_t k = 1; k < rows.size(); ++k)
+        if (vctrl <= rows[k].vctrl) {
+            double share = (vctrl - rows[k - 1].vctrl) / (rows[k].vctrl - rows[k - 1].vctrl);
+            return rows[k - 1].cap + share * (rows[k].cap - rows[k - 1].cap);
+        }
+    return rows.back().cap;
+}
+
+double device_charge(const Params& params, double vctrl)
+{
+    const auto& rows = params.vctrl_cap;
+    if (rows.empty())
+        throw InputError(params.source + ": no 'vctrl_cap' rows (VCTRL's device capacitance)");
+    if (vctrl <= rows.front().vctrl)
+        return rows.front().cap * (vctrl - rows.front().vctrl);
+    double charge = 0;
+    for (size_t k = 1; k < rows.size(); ++k) {
+        double top = std::min(vctrl, rows[k].vctrl), width = top - rows[k - 1].vctrl;
+        charge += width * (rows[k - 1].cap + 0.5 * width * (rows[k].cap - rows[k - 1].cap) /
+                                                 (rows[k].vctrl - rows[k - 1].vctrl));
+        if (vctrl <= rows[k].vctrl)
+            return charge;
+    }
+    return charge + rows.back().cap * (vctrl - rows.back().vctrl);
 }
 
 Params read_params(const std::string& path, bool need_pump)

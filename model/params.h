@@ -24,6 +24,13 @@ struct PumpRow {
     double offset;
 };
 
+// the devices' own capacitance on VCTRL (varactor channels, pump switches and inputs, preset gates off) at a
+// control voltage, from an .ac run of those blocks at their bias point; it adds to C2
+struct CapRow {
+    double vctrl;
+    double cap;
+};
+
 struct Params {
     std::string corner;
     double temp_c = 0;
@@ -38,8 +45,15 @@ struct Params {
     std::vector<OscRow> osc;
     std::vector<PumpRow> pump;
     std::map<int, double> pump_dc;
+    std::vector<CapRow> vctrl_cap;
     std::string source;
 };
+
+// C_device(VCTRL): linear between the 'vctrl_cap' rows, held at the end rows beyond them
+double device_cap(const Params& params, double vctrl);
+
+// Q_device(VCTRL) = integral of C_device from the first row's voltage
+double device_charge(const Params& params, double vctrl);
 
 // pump rows are optional only for `pllmodel needs`, which runs before the pump is measured
 Params read_params(const std::string& path, bool need_pump = true);

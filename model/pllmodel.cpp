@@ -1,5 +1,8 @@
 #include "runs.h"
 
+#include "io.hpp"
+#include "loop_figures.hpp"
+
 #include <chrono>
 #include <cmath>
 #include <cstdio>
@@ -18,6 +21,12 @@ const char* usage = R"(usage:
   pllmodel needs   --params P --netlist N
   pllmodel figures --params P --netlist N
   pllmodel step    --params P --netlist N --ratio R --band B --trim T --vctrl V --phase-error E --cycles K --out FILE
+                   [--gain-scale G]
+  pllmodel gain    --params P --netlist N --ratio R --band B --trim T --vctrl V --phase-error E
+                   --transistor FILE --edges K [--low 0.5] [--high 2.0]
+      the loop gain, as a multiple of the model's, whose step from the same start fits the transistors' phase
+      errors (FILE: measure phase's ref_edge_s,fb_minus_ref_s) at their first K REF edges by least squares;
+      prints gain_ratio, gain_fit_rms_ps and vctrl_cap_ff (the devices' capacitance on VCTRL at V)
 )";
 
 std::map<std::string, std::string> options_of(int argc, char** argv)
@@ -144,9 +153,9 @@ int figures(const std::map<std::string, std::string>& options)
             LinearLoop loop = linear_loop(design, pair.ratio, pair, trim);
             double bw = loop.bandwidth_hz(), pm = loop.phase_margin_deg();
             std::fprintf(stderr,
-                         "ratio %d band %2d: lock %.3f V, Kvco %.3f GHz/V, trim %2d, Icp %.2f uA: crossover %.2f MHz, "
-                         "bandwidth %.2f MHz, margin %.1f deg\n",
-                         pair.ratio, pair.band, pair.vctrl, pair.kvco * 1e-9, trim, loop.icp * 1e6,
+                         "ratio %d band %2d: lock %.3f V, Kvco %.3f GHz/V, trim %2d, Icp %.2f uA, C2 + C_device "
+                         "%.1f fF: crossover %.2f MHz, bandwidth %.2f MHz, margin %.1f deg\n",
+                         pair.ratio, pair.band, pair.vctrl, pair.kvco * 1e-9, trim, loop.icp * 1e6, loop.c2 * 1e15,
                          loop.crossover_hz() * 1e-6, bw * 1e-6, pm);
             bw_min = std::min(bw_min, bw);
             bw_max = std::max(bw_max, bw);
@@ -258,8 +267,9 @@ int step(const std::map<std::string, std::string>& options)
     int cycles = integer_of(options, "cycles");
     if (band < 0 || band > 31 || trim < 0 || trim > 31 || cycles < 2)
         throw InputError("band and trim must be 5-bit codes, cycles at least 2");
+    double gain_scale = options.count("gain-scale") ? number_of(options, "gain-scale") : 1.0;
     StepResult result = step_run(design, ratio, band, trim, number_of(options, "vctrl"),
-                                 number_of(options, "phase-error"), cycles);
+                                 number_of(options, "phase-error"), cycles, gain_scale);
     std::string out = need(options, "out");
     std::ofstream file(out);
     if (!file)
@@ -281,6 +291,41 @@ int step(const std::map<std::string, std::string>& options)
     return 0;
 }
 
+int gain(const std::map<std::string, std::string>& options)
+{
+    Design design = design_of(options, true);
+    int ratio = integer_of(options, "ratio");
+    int band = integer_of(options, "band");
+    int trim = integer_of(options, "trim");
+    int edges = integer_of(options, "edges");
+    double vctrl = number_of(options, "vctrl"), start = number_of(options, "phase-error");
+    double low = options.count("low") ? number_of(options, "low") : 0.5;
+    double high = options.count("high") ? number_of(options, "high") : 2.0;
+    if (band < 0 || band > 31 || trim < 0 || trim > 31 || edges < 5)
+        throw InputError("band and trim must be 5-bit codes, edges at least 5");
+    measure::Table table = measure::read_table(need(options, "transistor"), {"fb_minus_ref_s"});
+    const auto& errors = table["fb_minus_ref_s"];
+    if (errors.size() < size_t(edges))
+        throw InputError(table.path + ": " + std::to_string(errors.size()) + " edges, " + std::to_string(edges) +
+                         " needed");
+    std::vector<double> measured(errors.begin(), errors.begin() + edges);
+    // the model's step writes one row fewer than the cycles it runs
+    auto model = [&](double scale) {
+        return step_run(design, ratio, band, trim, vctrl, start, edges + 1, scale).phases.errors;
+    };
+    measure::GainFit fit = measure::fit_gain(model, measured, low, high);
+    std::vector<double> own = model(1.0);
+    double own_squares = 0;
+    for (int k = 0; k < edges; ++k)
+        own_squares += (own[k] - measured[k]) * (own[k] - measured[k]);
+    std::fprintf(stderr, "gain fit over %d edges: rms %.3f ps at x%.4f, %.3f ps at x1\n", edges, fit.rms * 1e12,
+                 fit.scale, std::sqrt(own_squares / edges) * 1e12);
+    figure("gain_ratio", fit.scale);
+    figure("gain_fit_rms_ps", fit.rms * 1e12);
+    figure("vctrl_cap_ff", device_cap(design.params, vctrl) * 1e15);
+    return 0;
+}
+
 }
 
 int main(int argc, char** argv)
@@ -298,6 +343,8 @@ int main(int argc, char** argv)
             return figures(options);
         if (command == "step")
             return step(options);
+        if (command == "gain")
+            return gain(options);
         std::cerr << "pllmodel: unknown command '" << command << "'\n" << usage;
         return 2;
     } catch (const std::exception& error) {

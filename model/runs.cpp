@@ -153,9 +153,22 @@ int table_trim(const Design& design, int ratio, int band)
     return trim;
 }
 
-StepResult step_run(const Design& design, int ratio, int band, int trim, double vctrl, double phase_error,
-                    int cycles)
+Design scaled_gain(const Design& design, double gain_scale)
 {
+    if (!(gain_scale > 0))
+        throw InputError("the gain scale must be positive");
+    Design scaled = design;
+    for (auto& row : scaled.params.pump) {
+        row.up_slope *= gain_scale;
+        row.dn_slope *= gain_scale;
+    }
+    return scaled;
+}
+
+StepResult step_run(const Design& unscaled, int ratio, int band, int trim, double vctrl, double phase_error,
+                    int cycles, double gain_scale)
+{
+    const Design design = scaled_gain(unscaled, gain_scale);
     Stimulus stimulus;
     Loop loop(design.params, design.filter, stimulus);
     double tref = loop.tref();
@@ -260,7 +273,7 @@ double supply_jitter_preset(const Design& design, int ratio, int band, int trim,
 LinearLoop linear_loop(const Design& design, int ratio, const Pair& pair, int trim)
 {
     return {pump_at(design.params, trim).icp(), pair.kvco, double(ratio), design.filter.r1, design.filter.c1,
-            design.filter.c2, 1 / design.params.fref};
+            design.filter.c2 + device_cap(design.params, pair.vctrl), 1 / design.params.fref};
 }
 
 int Registers::control_word(int ratio, bool enable, bool manual_band, bool manual_trim, bool relock)

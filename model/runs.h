@@ -88,8 +88,10 @@ struct StepResult {
     Phases phases;
     int settle_cycles = 0;
 };
+// the pump's slopes times gain_scale, so the loop gain Icp Kvco / N scales by it; the offset stays as measured
+Design scaled_gain(const Design& design, double gain_scale);
 StepResult step_run(const Design& design, int ratio, int band, int trim, double vctrl, double phase_error,
-                    int cycles);
+                    int cycles, double gain_scale = 1.0);
 
 // peak-to-peak time error of the output after lock with 10 mV peak at 20 MHz on VDD
 struct SupplyJitter {

@@ -42,10 +42,12 @@ few_judged)
         --lock-cycles 8 --count-cycles 10
     says "c-device: required" ;;
 vctrl_cap)
-    passes vctrl-cap "$cases/vctrl_ac.txt" --vctrl 0.2,0.35 --c2 0.65e-12
-    prints "vctrl_cap 0.2000 3.500000e-13"; prints "vctrl_cap 0.3500 1.000000e-13"
-    fails vctrl-cap "$cases/vctrl_ac.txt" --vctrl 0.2 --c2 0.65e-12; says "2 rows for 1 control voltages"
-    fails vctrl-cap "$cases/vctrl_ac.txt" --vctrl 0.2,0.35 --c2 1.0e-12; says "not positive" ;;
+    # 10 kOhm, 13 pF and 0.65 pF at 1 GHz: the branch adds 0.0195 fF
+    passes vctrl-cap "$cases/vctrl_ac.txt" --vctrl 0.2,0.35 --r1 10e3 --c1 13e-12 --c2 0.65e-12
+    prints "vctrl_cap 0.2000 3.499805e-13"; prints "vctrl_cap 0.3500 9.998052e-14"
+    fails vctrl-cap "$cases/vctrl_ac.txt" --vctrl 0.2 --r1 10e3 --c1 13e-12 --c2 0.65e-12
+    says "2 rows for 1 control voltages"
+    fails vctrl-cap "$cases/vctrl_ac.txt" --vctrl 0.2,0.35 --r1 10e3 --c1 13e-12 --c2 1.0e-12; says "not positive" ;;
 good_agree)
     passes agree "$cases/agree_model.txt" "$cases/agree_transistor.csv" --step 100e-12 --edges 5
     prints "agree_pct = 10"

@@ -167,13 +167,18 @@ TEST(CountError, WorstNotLastInEitherOrder) {
 // device capacitance from an ac source on VCTRL
 
 TEST(DeviceCapacitance, FromTheSourceCurrent) {
-    // 1 pF at 1 GHz draws Im(I) = -2 pi f C through ngspice's source; 0.65 pF of it is C2
-    const double pi = std::acos(-1.0);
-    EXPECT_NEAR(device_capacitance(1e9, -2 * pi * 1e9 * 1e-12, 1.0, 0.65e-12), 0.35e-12, 1e-18);
-    EXPECT_NEAR(device_capacitance(1e8, -2 * pi * 1e8 * 2e-12 * 0.5, 0.5, 0), 2e-12, 1e-18);
-    EXPECT_ERROR_WITH(device_capacitance(1e9, 2 * pi * 1e9 * 1e-12, 1.0, 0.65e-12), "not positive");
-    EXPECT_ERROR_WITH(device_capacitance(1e9, -2 * pi * 1e9 * 0.5e-12, 1.0, 0.65e-12), "not positive");
-    EXPECT_ERROR_WITH(device_capacitance(0, -1e-3, 1.0, 0), "out of range");
+    // 10 kOhm and 13 pF at 10 MHz: w R1 C1 = 8.168, the branch looks like 13 pF / (1 + 8.168^2) = 192.0 fF;
+    // with C2 0.65 pF and 0.1 pF of devices ngspice's source carries Im(I) = -w (0.65 + 0.1 + 0.1920) pF
+    const double pi = std::acos(-1.0), w = 2 * pi * 1e7, x = w * 10e3 * 13e-12;
+    const double branch = 13e-12 / (1 + x * x);
+    EXPECT_NEAR(branch, 192.0e-15, 0.1e-15);
+    EXPECT_NEAR(device_capacitance(1e7, -w * (0.75e-12 + branch), 1.0, 10e3, 13e-12, 0.65e-12), 0.1e-12, 1e-18);
+    EXPECT_NEAR(device_capacitance(1e7, -w * (0.75e-12 + branch) * 0.5, 0.5, 10e3, 13e-12, 0.65e-12), 0.1e-12, 1e-18);
+    // at 1 GHz the branch is 0.02 fF
+    EXPECT_NEAR(device_capacitance(1e9, -2 * pi * 1e9 * 1e-12, 1.0, 10e3, 13e-12, 0.65e-12), 0.35e-12, 0.03e-15);
+    EXPECT_ERROR_WITH(device_capacitance(1e7, w * (0.75e-12 + branch), 1.0, 10e3, 13e-12, 0.65e-12), "not positive");
+    EXPECT_ERROR_WITH(device_capacitance(1e7, -w * 0.75e-12, 1.0, 10e3, 13e-12, 0.65e-12), "not positive");
+    EXPECT_ERROR_WITH(device_capacitance(0, -1e-3, 1.0, 10e3, 13e-12, 0.65e-12), "out of range");
 }
 
 // loop-gain fit

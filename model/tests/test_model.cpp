@@ -34,6 +34,8 @@ pump 15 40e-6 42e-6 0.2e-15
 osc 12 0.2 3.2e9
 osc 12 0.35 3.5e9
 osc 12 0.5 3.8e9
+vctrl_cap 0.2 100e-15
+vctrl_cap 0.5 160e-15
 )";
 
 std::string message_of(const std::string& text)
@@ -146,7 +148,7 @@ TEST(Params, MissingRecordFailsNamingIt)
 TEST(Params, RepeatedRecordFailsNamingBothLines)
 {
     std::string message = message_of(header + "vdd_v 0.665\n");
-    EXPECT_NE(message.find("case.txt:16"), std::string::npos) << message;
+    EXPECT_NE(message.find("case.txt:18"), std::string::npos) << message;
     EXPECT_NE(message.find("vdd_v"), std::string::npos) << message;
     EXPECT_NE(message.find("line 3"), std::string::npos) << message;
     EXPECT_NE(message_of(header + "osc 12 0.35 3.6e9\n").find("repeated"), std::string::npos);
@@ -156,7 +158,7 @@ TEST(Params, RepeatedRecordFailsNamingBothLines)
 TEST(Params, GarbledRecordFailsNamingIt)
 {
     std::string message = message_of(header + "osc 12 0.4 3.6GHz\n");
-    EXPECT_NE(message.find("case.txt:16"), std::string::npos) << message;
+    EXPECT_NE(message.find("case.txt:18"), std::string::npos) << message;
     EXPECT_NE(message.find("osc"), std::string::npos) << message;
     EXPECT_NE(message_of(header + "pump 7 20e-6\n").find("needs 4"), std::string::npos);
     EXPECT_NE(message_of(header + "osc 40 0.4 3.6e9\n").find("5-bit"), std::string::npos);

@@ -46,4 +46,20 @@ for band in range(32):
     for step in range(21):
         vctrl = 0.10 + 0.025 * step
         lines.append(f"osc {band} {vctrl:.3f} {frequency(band, vctrl):.6e}")
+# VCTRL's device capacitance: the .ac run of benches/vctrl_cap.sp at tt 25 C, 10 MHz (schematic, band 12, trim 12)
+CAP = [
+    (0.1000, 1.8410e-13),
+    (0.1500, 1.6726e-13),
+    (0.2000, 1.4617e-13),
+    (0.2500, 1.2717e-13),
+    (0.3000, 1.1156e-13),
+    (0.3500, 9.7580e-14),
+    (0.4000, 8.1278e-14),
+    (0.4500, 6.3743e-14),
+    (0.5000, 4.5969e-14),
+    (0.5500, 3.2833e-14),
+    (0.6000, 2.8100e-14),
+    (0.6500, 2.7316e-14),
+]
+lines += [f"vctrl_cap {vctrl:.2f} {cap:.4e}" for vctrl, cap in CAP]
 Path(__file__).with_suffix(".txt").write_text("\n".join(lines) + "\n")
