@@ -228,7 +228,25 @@ design notes keep the longer account and the figures of each run.
   it at the end of the run. Not fixed: the row stays on the pending list; a smaller charge at zero skew (about
   0.03 fC at 37 uA) is what would meet it as measured.
 
+- After the 90 ps step the transistor loop undershot more than the model in the CI run of commit f2b7635 (-16.2
+  against -11.9 ps at ss 125 C, -17.1 against -14.9 at ff -40 C, -14.2 against -13.4 at tt). Cause: the model
+  left out the devices' own capacitance on VCTRL; at tt 25 C the .ac run puts 97.6 fF on it at 0.35 V (184 fF at
+  0.10 V, 27 fF at 0.65 V), 15% of C2 at the lock voltage, most of it the varactors. Fix: the model bench measures
+  it (`benches/vctrl_cap.sp`) and the model adds it to C2 at VCTRL; the loop bench fits the transistors' loop gain
+  against the model's (`gain_ratio`) to show what remains.
+- lock_sign counted cycles between zero error and the loop's static offset as wrong-sign (ff -40 C, +1.0 to
+  +1.1 ps), where the pump rightly pulls toward the offset, and judged only the last ten cycles, which a swapped
+  pump could pass. Cause: the sign was taken from zero error, and the net charge left out VCTRL's device
+  capacitance. Fix: every cycle of the settling run more than 3 ps from the resting point (the mean of its last
+  ten cycles) is judged against that point with the device capacitance in the charge, and the bench fails with
+  fewer than five judged cycles of either sign.
+
 ## Loop model
+
+- With the device capacitance on VCTRL the pump-charge test read 7% low (0.186 against 0.200 fC at zero skew).
+  Cause: the model's charge was taken as C(v) v, which moves when the capacitance moves with VCTRL. Fix: the
+  charge is C1 v1 + C2 v plus the integral of the device capacitance over VCTRL; the filter's step itself was
+  right, since it uses C dv = I dt.
 
 - The Verilated logic never left reset in the model (HOLD stayed low, no state changed). Cause: rst_n started low,
   so the asynchronous resets saw no falling edge. Fix: the model starts with rst_n high and then drops it.

@@ -22,6 +22,7 @@ line or a missing figure stops the bench with a non-zero exit.
 | oscillator, every band at VMID | one transient a band, started as the oscillator module starts its points | `osc` rows at VDD/2 |
 | oscillator grid | window ends (0.20 V, VDD - 0.20 V) of the search bands and of every band near a target, then a staircase over 0.15 V, 0.20 V ... VDD - 0.20 V in about 50 mV steps and VDD - 0.15 V in every band that holds 3.0, 3.5 or 4.0 GHz inside 0.20 V ... VDD - 0.20 V | `osc` rows |
 | pushing | two settled points of `benches/oscillator.py` in the 3.5 GHz search band, VDD and VCTRL both moved by 50 mV | `kvdd_hz_per_v` |
+| VCTRL's device capacitance | `benches/vctrl_cap.sp`: bias, PFD with HOLD on, pump (trim 15), filter with the preset gates off and the ring in the N = 14 search band at their operating point (balanced ring, not running), an ac source on VCTRL at 10 MHz, VCTRL from 0.10 to 0.65 V in 50 mV steps; `measure vctrl-cap` takes the filter's own R1-C1 branch and C2 off the source's admittance | `vctrl_cap` rows |
 | detector | `benches/pfd_timing.sp`: PFD driving the pump's switches, REF and FB together through 1 kOhm with 20 ps edges | `pfd_reset_s` (UP and DN both high), `perr_delay_s` (REF pin to the clock of the error sample) |
 | dividers | `benches/div_delay.sp`: ring at VMID in the 3.5 GHz band, ÷2, converter, TSPC ÷7 and the PFD as FB's load | `div_delay_s`, from the last rising zero crossing of the ring before FB's first edge after RSTB rises |
 | trims | `pllmodel needs` on the file without pump rows | the trims the logic's table picks at this corner |
@@ -76,11 +77,18 @@ The loop starts from the codes of the model's cold start for N = 14 (`band_n14`,
    that pre-run (same preset, same start) up to its first REF edge; a loop run at another preset than its
    pre-run once started its dividers one ring cycle apart. A first phase error more than 0.3 ring periods from
    100 ps stops the bench.
-6. `measure loop` reads `lock_pe_ps`, `count_err`, `sign_err`, `spur_dbc`, `power_mw`, `settle_cycles` and
-   `vctrl_lock_v` from the run. `measure phase` writes the phase error (FB minus REF) at every compared REF
-   edge; `pllmodel step` runs again from the transistors' own first phase error and the model's own preset (on
-   the target in its table, so both start at N fref), and `measure agree` gives `agree_pct`, the largest
-   difference over all compared edges as a share of that first error.
+6. `measure phase` writes the phase error (FB minus REF) at every compared REF edge; `pllmodel step` runs again
+   from the transistors' own first phase error and the model's own preset (on the target in its table, so both
+   start at N fref), and `measure agree` gives `agree_pct`, the largest difference over all compared edges as a
+   share of that first error. `pllmodel gain` fits the model's step at scaled loop gains to the same edges and
+   prints `gain_ratio` (the transistors' loop gain over the model's), `gain_fit_rms_ps` and `vctrl_cap_ff`.
+7. `measure loop` reads `lock_pe_ps`, `count_err`, `spur_dbc`, `power_mw`, `settle_cycles` and `vctrl_lock_v`
+   from the run, and over the settling run (every REF edge after HOLD's release) the loop's resting point,
+   `static_offset_ps`, the mean error of its last ten cycles. Each cycle with a whole window that lies more than
+   3 ps from that point is judged: its net charge (C2 + Cdev) dV(VCTRL) + C1 dV(C1 node), with Cdev the model's
+   at the preset, must have the sign of its error counted from the resting point. It prints `sign_judged_pos`,
+   `sign_judged_neg` and `sign_err`, the judged cycles of the wrong sign, and exits non-zero, so that the bench
+   fails, when either sign has fewer than five judged cycles.
 
 ## Results
 

@@ -12,7 +12,8 @@ Filter voltages are taken across the capacitors, against their return node (VDD 
 
 | quantity | as the code has it |
 |---|---|
-| filter | C2 dv/dt = I - (v - v1)/R1, C1 dv1/dt = (v - v1)/R1 |
+| filter | (C2 + Cdev(VCTRL)) dv/dt = I - (v - v1)/R1, C1 dv1/dt = (v - v1)/R1 |
+| device capacitance | Cdev(VCTRL): linear between the `vctrl_cap` rows, held beyond them; taken at VCTRL at the start of each step of at most 20 ps, so the filter's exact step holds within it |
 | exact step under a constant I for dt | Q = C1 v1 + C2 v grows by I dt; d = v - v1 relaxes to I R1 C1/(C1+C2) with tau = R1 C1 C2/(C1+C2); v = (Q + C1 d)/(C1+C2), v1 = (Q - C2 d)/(C1+C2) |
 | control voltage | VCTRL = Vret(t) + v, Vret = VDD(t) or 0, limited to 0 ... VDD(t) |
 | preset | v = v1 = VDD(t)/2 - Vret(t) while PRESET is on |
@@ -30,7 +31,7 @@ and the oscillator sees the supply only through Kvdd. Returned to VSS, VDD - VCT
 the oscillator sees it through Kvco as well.
 
 The linear loop for the bandwidth and margin figures is L(s) = Icp Kvco Z(s) exp(-s Tref/2)/(N s) with
-Z(s) = (1 + s R1 C1)/(s (C1+C2)(1 + s R1 C1 C2/(C1+C2))). Icp is the mean of the two transfer slopes at the table's
+Z(s) = (1 + s R1 C1)/(s (C1+C2)(1 + s R1 C1 C2/(C1+C2))), C2 there being C2 + Cdev at the pair's lock voltage. Icp is the mean of the two transfer slopes at the table's
 trim, and Kvco the slope of F at the lock point (central difference over 10 mV).
 
 ## Events
@@ -61,10 +62,18 @@ is entered with a falling rst_n, so that its asynchronous resets see an edge.
 | settle_cycles_nN | the last REF cycle outside 20 ps, plus one, after a 100 ps step from those codes (`step`) |
 | model_run_s | wall time of the command |
 
+The parameter file's `vctrl_cap V F` rows hold the devices' own capacitance on VCTRL (varactor channels, the
+pump's switches and amplifier inputs, the preset gates off) at a control voltage; a file without them fails. The
+model bench measures them (loop notes, model stage).
+
 `pllmodel needs` prints `needs_trim = T` for every trim that the logic's table gives to a pair, with the pairs on
 stderr. `pllmodel step` runs the loop without the logic from the given codes and VCTRL, HOLD released on REF's
 falling edge before the first compared edge (8 ns), the first FB edge placed at the phase error, and writes
-`k ref_edge_s phase_error_s` for each compared REF edge. A missing, repeated or garbled record stops every command
+`k ref_edge_s phase_error_s` for each compared REF edge; `--gain-scale G` multiplies the pump's slopes, and so
+the loop gain, by G (the offset at zero skew stays). `pllmodel gain` runs that step at gain scales from 0.5 to 2.0
+(15 points, then a golden section between the best point's neighbours) and prints `gain_ratio`, the scale whose
+step fits a transistor run's phase errors at its first K REF edges by least squares, with `gain_fit_rms_ps` and
+`vctrl_cap_ff` (Cdev at the given VCTRL); a best point at an end of the range fails. A missing, repeated or garbled record stops every command
 with the file, line and record named and no figure printed. The random jitter and the mismatch spur
 (`rj_ps`, `spur_mm_dbc`) are not built.
 
@@ -83,6 +92,8 @@ with the file, line and record named and no figure printed. The random jitter an
 | divider | FB high in reset on the next ÷2 edge; first rise after release on the M-th ÷2 edge, then every N cycles |
 | PERR | flagged at 100 ps lag, 200 ps and 1 ns lead and 1 ns lag; not at 70 ps lag, 0 or 120 ps lead |
 | phase step | 100 ps at band 12: right sign, settles, within 2 ps after 150 cycles |
+| device capacitance | rows missing, negative, above 10 pF or repeated fail; interpolation and its integral at 0.1, 0.25, 0.35 and 0.6 V; C2 + Cdev at the pair's lock voltage in the linear loop, whose margin falls; the step from 90 ps undershoots more with it than with 1 aF |
+| gain fit | the model's own step at x1.2 and x0.85 fitted back within 0.01; the gain scale multiplies both slopes and not the offset |
 | supply ripple | no pushing: 0 ps with the capacitors on VDD, 60 to 160 ps on VSS; 1464 MHz/V on VDD: 50 to 100 ps |
 | command line | a garbled record, a missing netlist and a bad ratio exit non-zero with no figure |
 
