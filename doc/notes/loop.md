@@ -266,3 +266,37 @@ oscillator (smaller bank unit) 18 bands hold a target at tt, and the model stage
 that the trim table adds costs another 100 to 115 s of pump transfer run. The loop bench spends about 125 s in its
 pre-run (twice that when the preset correction exceeds 0.2 mV) and 565 to 590 s in the loop run;
 runs A to C took 21 to 24 minutes; run D, with two pre-runs and the pump at five trims, 31.6 minutes.
+
+### Runs with VCTRL's device capacitance, the gain fit and the resting point
+
+Loop bench at tt 25 C (`python3 benches/loop.py loop --corner tt`), schematic, cells of commit 41f6fff (the
+commit that carries this section changes only notes), beside four other benches:
+
+| figure | value |
+|---|---|
+| VCTRL's device capacitance, 10 MHz, 0.10 / 0.20 / 0.35 / 0.50 / 0.65 V (fF) | 184.1 / 146.2 / 97.6 / 46.0 / 27.3 |
+| the same at the loop's preset 0.357 V (`vctrl_cap_ff`) | 95.3 |
+| model stage: bw_min / bw_max (MHz), pm_min (deg) | 5.80 / 10.39, 58.3 (on the same file with the device rows at 1 aF: 5.77 / 10.34, 60.7) |
+| gain_ratio, gain_fit_rms_ps (rms at x1) | 1.060, 0.72 (1.30) over 85 edges |
+| static_offset_ps | +0.05 |
+| sign_judged_pos / sign_judged_neg, sign_err | 13 / 46, 0 |
+| lock_pe_ps, count_err, spur_dbc, power_mw | 1.89, 0, -78.6, 1.790 |
+| agree_pct, settle_cycles | 2.68, 9 |
+| first phase error (ps), REF cycles run (model's worst settling) | 89.7, 85 (62) |
+| loop_run_s / run_s | 1823 / 3363 |
+
+With the charges of that waveform negated (VCTRL and the C1 node mirrored, the pump's sign swapped) every one of
+the 59 judged cycles counts (`sign_err` 59); with the device capacitance left out of the charge the count stays 0.
+
+The .ac run at the other corners (band 12, trim 15, schematic), against the review's charge-step runs on a running
+ring outside the project (76 fF at ss 125 C in band 4, 132 fF at ff -40 C in band 23, 91 fF at tt in band 12):
+
+| VCTRL (V) | 0.20 | 0.30 | 0.35 | 0.40 | 0.50 |
+|---|---|---|---|---|---|
+| ss 125 C (fF) | 107.4 | 83.7 | 73.0 | 61.5 | 38.2 |
+| tt 25 C (fF) | 146.2 | 111.6 | 97.6 | 81.3 | 46.0 |
+| ff -40 C (fF) | 217.1 | 161.3 | 141.3 | 118.7 | 64.8 |
+
+At 1 GHz the tt run reads 88.4 fF at 0.35 V instead of 97.6: there the top slices' gates sit on their 35 and 25 fF
+series capacitors rather than on their 100 kOhm bias, so the rows are taken at 10 MHz, near the loop's crossover
+(3.8 to 6.0 MHz at tt).
