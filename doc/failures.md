@@ -233,7 +233,8 @@ design notes keep the longer account and the figures of each run.
   left out the devices' own capacitance on VCTRL; at tt 25 C the .ac run puts 97.6 fF on it at 0.35 V (184 fF at
   0.10 V, 27 fF at 0.65 V), 15% of C2 at the lock voltage, most of it the varactors. Fix: the model bench measures
   it (`benches/vctrl_cap.sp`) and the model adds it to C2 at VCTRL; the loop bench fits the transistors' loop gain
-  against the model's (`gain_ratio`) to show what remains.
+  against the model's (`gain_ratio`) to show what remains: 1.06 at tt 25 C, with the model's least margin there
+  2.4 deg lower (58.3 deg) than without the device capacitance.
 - lock_sign counted cycles between zero error and the loop's static offset as wrong-sign (ff -40 C, +1.0 to
   +1.1 ps), where the pump rightly pulls toward the offset, and judged only the last ten cycles, which a swapped
   pump could pass. Cause: the sign was taken from zero error, and the net charge left out VCTRL's device

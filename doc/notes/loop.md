@@ -269,8 +269,8 @@ runs A to C took 21 to 24 minutes; run D, with two pre-runs and the pump at five
 
 ### Runs with VCTRL's device capacitance, the gain fit and the resting point
 
-Loop bench at tt 25 C (`python3 benches/loop.py loop --corner tt`), schematic, cells of commit 41f6fff (the
-commit that carries this section changes only notes), beside four other benches:
+Loop bench at tt 25 C (`python3 benches/loop.py loop --corner tt`), schematic, begun after commit 2938444 (later
+commits change only notes), beside four other benches:
 
 | figure | value |
 |---|---|
