@@ -269,21 +269,26 @@ runs A to C took 21 to 24 minutes; run D, with two pre-runs and the pump at five
 
 ### Runs with VCTRL's device capacitance, the gain fit and the resting point
 
-Loop bench at tt 25 C (`python3 benches/loop.py loop --corner tt`), schematic, begun after commit 2938444 (later
-commits change only notes), beside four other benches:
+Loop bench (`python3 benches/loop.py loop --corner C`), schematic, begun after commit 2938444 (tt) and f76a31b
+(ss; the commits between change only notes), one at a time beside four other benches:
 
-| figure | value |
-|---|---|
-| VCTRL's device capacitance, 10 MHz, 0.10 / 0.20 / 0.35 / 0.50 / 0.65 V (fF) | 184.1 / 146.2 / 97.6 / 46.0 / 27.3 |
-| the same at the loop's preset 0.357 V (`vctrl_cap_ff`) | 95.3 |
-| model stage: bw_min / bw_max (MHz), pm_min (deg) | 5.80 / 10.39, 58.3 (on the same file with the device rows at 1 aF: 5.77 / 10.34, 60.7) |
-| gain_ratio, gain_fit_rms_ps (rms at x1) | 1.060, 0.72 (1.30) over 85 edges |
-| static_offset_ps | +0.05 |
-| sign_judged_pos / sign_judged_neg, sign_err | 13 / 46, 0 |
-| lock_pe_ps, count_err, spur_dbc, power_mw | 1.89, 0, -78.6, 1.790 |
-| agree_pct, settle_cycles | 2.68, 9 |
-| first phase error (ps), REF cycles run (model's worst settling) | 89.7, 85 (62) |
-| loop_run_s / run_s | 1823 / 3363 |
+| figure | tt 25 C | ss 125 C |
+|---|---|---|
+| VCTRL's device capacitance, 10 MHz, 0.10 / 0.20 / 0.35 / 0.50 / 0.65 V (fF) | 184.1 / 146.2 / 97.6 / 46.0 / 27.3 | 135.1 / 107.4 / 73.0 / 38.2 / 25.9 |
+| the same at the model's preset (`vctrl_cap_ff`) | 95.3 at 0.357 V | 78.7 at 0.323 V |
+| model stage: bw_min / bw_max (MHz), pm_min (deg) | 5.80 / 10.39, 58.3 | 6.79 / 9.43, 58.8 |
+| the same on that file with the device rows at 1 aF | 5.77 / 10.34, 60.7 | 6.76 / 9.41, 60.6 |
+| gain_ratio, gain_fit_rms_ps (rms at x1), over 85 edges | 1.060, 0.72 (1.30) | 1.089, 2.21 (2.73) |
+| static_offset_ps | +0.05 | -2.03 |
+| sign_judged_pos / sign_judged_neg, sign_err | 13 / 46, 0 | 12 / 46, 0 |
+| lock_pe_ps, count_err, spur_dbc, power_mw | 1.89, 0, -78.6, 1.790 | 3.96, 0, -75.8, 1.528 |
+| agree_pct, settle_cycles | 2.68, 9 | 6.61, 9 |
+| start: band, trim; first phase error (ps), REF cycles run (model's worst settling) | 12, 12; 89.7, 85 (62) | 4, 14; 89.8, 85 (62) |
+| loop_run_s / run_s | 1823 / 3363 | 1589 / 2830 |
+
+At ss 125 C the gain ratio sits 0.011 inside the proposed 1.1, and the fit leaves 2.2 ps rms against 0.7 at tt;
+the review's linear fit of the earlier ss step wanted 1.1 to 1.2 times the model's gain with 0.2 to 0.4 pF more on
+VCTRL, so the device capacitance (79 fF here) explains part of that gap, not all of it. ff -40 C was not run.
 
 With the charges of that waveform negated (VCTRL and the C1 node mirrored, the pump's sign swapped) every one of
 the 59 judged cycles counts (`sign_err` 59); with the device capacitance left out of the charge the count stays 0.
