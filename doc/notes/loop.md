@@ -22,6 +22,7 @@ line or a missing figure stops the bench with a non-zero exit.
 | oscillator, every band at VMID | one transient a band, started as the oscillator module starts its points | `osc` rows at VDD/2 |
 | oscillator grid | window ends (0.20 V, VDD - 0.20 V) of the search bands and of every band near a target, then a staircase over 0.15 V, 0.20 V ... VDD - 0.20 V in about 50 mV steps and VDD - 0.15 V in every band that holds 3.0, 3.5 or 4.0 GHz inside 0.20 V ... VDD - 0.20 V | `osc` rows |
 | pushing | two settled points of `benches/oscillator.py` in the 3.5 GHz search band, VDD and VCTRL both moved by 50 mV | `kvdd_hz_per_v` |
+| VCTRL's device capacitance | `benches/vctrl_cap.sp`: bias, PFD with HOLD on, pump (trim 15), filter with the preset gates off and the ring in the N = 14 search band at their operating point (balanced ring, not running), an ac source on VCTRL at 10 MHz, VCTRL from 0.10 to 0.65 V in 50 mV steps; `measure vctrl-cap` takes the filter's own R1-C1 branch and C2 off the source's admittance | `vctrl_cap` rows |
 | detector | `benches/pfd_timing.sp`: PFD driving the pump's switches, REF and FB together through 1 kOhm with 20 ps edges | `pfd_reset_s` (UP and DN both high), `perr_delay_s` (REF pin to the clock of the error sample) |
 | dividers | `benches/div_delay.sp`: ring at VMID in the 3.5 GHz band, ÷2, converter, TSPC ÷7 and the PFD as FB's load | `div_delay_s`, from the last rising zero crossing of the ring before FB's first edge after RSTB rises |
 | trims | `pllmodel needs` on the file without pump rows | the trims the logic's table picks at this corner |
@@ -76,11 +77,18 @@ The loop starts from the codes of the model's cold start for N = 14 (`band_n14`,
    that pre-run (same preset, same start) up to its first REF edge; a loop run at another preset than its
    pre-run once started its dividers one ring cycle apart. A first phase error more than 0.3 ring periods from
    100 ps stops the bench.
-6. `measure loop` reads `lock_pe_ps`, `count_err`, `sign_err`, `spur_dbc`, `power_mw`, `settle_cycles` and
-   `vctrl_lock_v` from the run. `measure phase` writes the phase error (FB minus REF) at every compared REF
-   edge; `pllmodel step` runs again from the transistors' own first phase error and the model's own preset (on
-   the target in its table, so both start at N fref), and `measure agree` gives `agree_pct`, the largest
-   difference over all compared edges as a share of that first error.
+6. `measure phase` writes the phase error (FB minus REF) at every compared REF edge; `pllmodel step` runs again
+   from the transistors' own first phase error and the model's own preset (on the target in its table, so both
+   start at N fref), and `measure agree` gives `agree_pct`, the largest difference over all compared edges as a
+   share of that first error. `pllmodel gain` fits the model's step at scaled loop gains to the same edges and
+   prints `gain_ratio` (the transistors' loop gain over the model's), `gain_fit_rms_ps` and `vctrl_cap_ff`.
+7. `measure loop` reads `lock_pe_ps`, `count_err`, `spur_dbc`, `power_mw`, `settle_cycles` and `vctrl_lock_v`
+   from the run, and over the settling run (every REF edge after HOLD's release) the loop's resting point,
+   `static_offset_ps`, the mean error of its last ten cycles. Each cycle with a whole window that lies more than
+   3 ps from that point is judged: its net charge (C2 + Cdev) dV(VCTRL) + C1 dV(C1 node), with Cdev the model's
+   at the preset, must have the sign of its error counted from the resting point. It prints `sign_judged_pos`,
+   `sign_judged_neg` and `sign_err`, the judged cycles of the wrong sign, and exits non-zero, so that the bench
+   fails, when either sign has fewer than five judged cycles.
 
 ## Results
 
@@ -258,3 +266,42 @@ oscillator (smaller bank unit) 18 bands hold a target at tt, and the model stage
 that the trim table adds costs another 100 to 115 s of pump transfer run. The loop bench spends about 125 s in its
 pre-run (twice that when the preset correction exceeds 0.2 mV) and 565 to 590 s in the loop run;
 runs A to C took 21 to 24 minutes; run D, with two pre-runs and the pump at five trims, 31.6 minutes.
+
+### Runs with VCTRL's device capacitance, the gain fit and the resting point
+
+Loop bench (`python3 benches/loop.py loop --corner C`), schematic, begun after commit 2938444 (tt) and f76a31b
+(ss; the commits between change only notes), one at a time beside four other benches:
+
+| figure | tt 25 C | ss 125 C |
+|---|---|---|
+| VCTRL's device capacitance, 10 MHz, 0.10 / 0.20 / 0.35 / 0.50 / 0.65 V (fF) | 184.1 / 146.2 / 97.6 / 46.0 / 27.3 | 135.1 / 107.4 / 73.0 / 38.2 / 25.9 |
+| the same at the model's preset (`vctrl_cap_ff`) | 95.3 at 0.357 V | 78.7 at 0.323 V |
+| model stage: bw_min / bw_max (MHz), pm_min (deg) | 5.80 / 10.39, 58.3 | 6.79 / 9.43, 58.8 |
+| the same on that file with the device rows at 1 aF | 5.77 / 10.34, 60.7 | 6.76 / 9.41, 60.6 |
+| gain_ratio, gain_fit_rms_ps (rms at x1), over 85 edges | 1.060, 0.72 (1.30) | 1.089, 2.21 (2.73) |
+| static_offset_ps | +0.05 | -2.03 |
+| sign_judged_pos / sign_judged_neg, sign_err | 13 / 46, 0 | 12 / 46, 0 |
+| lock_pe_ps, count_err, spur_dbc, power_mw | 1.89, 0, -78.6, 1.790 | 3.96, 0, -75.8, 1.528 |
+| agree_pct, settle_cycles | 2.68, 9 | 6.61, 9 |
+| start: band, trim; first phase error (ps), REF cycles run (model's worst settling) | 12, 12; 89.7, 85 (62) | 4, 14; 89.8, 85 (62) |
+| loop_run_s / run_s | 1823 / 3363 | 1589 / 2830 |
+
+At ss 125 C the gain ratio sits 0.011 inside the proposed 1.1, and the fit leaves 2.2 ps rms against 0.7 at tt;
+the review's linear fit of the earlier ss step wanted 1.1 to 1.2 times the model's gain with 0.2 to 0.4 pF more on
+VCTRL, so the device capacitance (79 fF here) explains part of that gap, not all of it. ff -40 C was not run.
+
+With the charges of that waveform negated (VCTRL and the C1 node mirrored, the pump's sign swapped) every one of
+the 59 judged cycles counts (`sign_err` 59); with the device capacitance left out of the charge the count stays 0.
+
+The .ac run at the other corners (band 12, trim 15, schematic), against the review's charge-step runs on a running
+ring outside the project (76 fF at ss 125 C in band 4, 132 fF at ff -40 C in band 23, 91 fF at tt in band 12):
+
+| VCTRL (V) | 0.20 | 0.30 | 0.35 | 0.40 | 0.50 |
+|---|---|---|---|---|---|
+| ss 125 C (fF) | 107.4 | 83.7 | 73.0 | 61.5 | 38.2 |
+| tt 25 C (fF) | 146.2 | 111.6 | 97.6 | 81.3 | 46.0 |
+| ff -40 C (fF) | 217.1 | 161.3 | 141.3 | 118.7 | 64.8 |
+
+At 1 GHz the tt run reads 88.4 fF at 0.35 V instead of 97.6: there the top slices' gates sit on their 35 and 25 fF
+series capacitors rather than on their 100 kOhm bias, so the rows are taken at 10 MHz, near the loop's crossover
+(3.8 to 6.0 MHz at tt).
