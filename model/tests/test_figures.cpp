@@ -90,9 +90,16 @@ TEST(ModelFigures, EachFigureIsTheWorstItemNotTheFirstOrTheLast)
     // the case can tell: each worst lies clear of the first and the last item, the ripple's is the first
     for (const auto* items : {&run.bandwidth_mhz, &run.lock_us})
         EXPECT_GT(most(*items) - std::max(items->front(), items->back()), 0.0);
-    for (const auto* items : {&run.bandwidth_mhz, &run.margin_deg})
-        EXPECT_GT(std::min(items->front(), items->back()) - least(*items), 0.0);
+    EXPECT_GT(std::min(run.bandwidth_mhz.front(), run.bandwidth_mhz.back()) - least(run.bandwidth_mhz), 0.0);
     EXPECT_GT(run.ripple_ps.front() - std::max(run.ripple_ps[1], run.ripple_ps.back()), 0.1);
+
+    // with VCTRL's device capacitance the bench file's least margin is its first pair, so the margin's case is
+    // the oscillator-table file, whose least margin lies inside
+    ModelRun table = run_figures("tt_table", root + "/tests/cases/model_tt.txt", root + "/spice/lpf.sp");
+    ASSERT_EQ(table.status, 0);
+    ASSERT_GE(table.margin_deg.size(), 3u);
+    EXPECT_NEAR(table.figures.at("pm_min_deg"), least(table.margin_deg), 0.051);
+    EXPECT_GT(std::min(table.margin_deg.front(), table.margin_deg.back()) - least(table.margin_deg), 0.0);
 }
 
 TEST(ModelFigures, SupplyJitterIsTheWorstRatioWhenItIsTheLast)
