@@ -1,5 +1,7 @@
 #include "runs.h"
+#include "measure.hpp"
 
+#include <algorithm>
 #include <chrono>
 #include <cmath>
 #include <cstdio>
@@ -17,7 +19,12 @@ namespace {
 const char* usage = R"(usage:
   pllmodel needs   --params P --netlist N
   pllmodel figures --params P --netlist N
+  pllmodel start   --params P --netlist N --ratio R
   pllmodel step    --params P --netlist N --ratio R --band B --trim T --vctrl V --phase-error E --cycles K --out FILE
+                   [--lock-limit 20e-12]
+start: one ratio's cold start from start phase 0 (the codes that figures prints for it) and the settling of a
+100 ps step from them, for a table that holds only the bands that cold start visits.
+step: settle_cycles counts the REF edges up to the last one outside --lock-limit.
 )";
 
 std::map<std::string, std::string> options_of(int argc, char** argv)
@@ -248,6 +255,29 @@ int figures(const std::map<std::string, std::string>& options)
     return failures.empty() ? 0 : 1;
 }
 
+int start(const std::map<std::string, std::string>& options)
+{
+    Design design = design_of(options, true);
+    int ratio = integer_of(options, "ratio");
+    if (std::find(std::begin(ratios), std::end(ratios), ratio) == std::end(ratios))
+        throw InputError("option --ratio: " + std::to_string(ratio) + " is not one of 12, 14, 16");
+    ColdStartOptions cold;
+    cold.ratio = ratio;
+    ColdStart result = cold_start(design, cold);
+    std::fprintf(stderr, "cold start ratio %d phase 0: band %d trim %d vctrl %.4f V, lock time %.3f us%s%s\n", ratio,
+                 result.band, result.trim, result.vctrl, result.lock_us(), result.locked ? "" : ": ",
+                 result.failure.c_str());
+    if (!result.locked)
+        throw InputError("cold start ratio " + std::to_string(ratio) + ": " + result.failure);
+    std::string n = std::to_string(ratio);
+    figure("band_n" + n, result.band);
+    figure("trim_n" + n, result.trim);
+    figure("vctrl_n" + n, result.vctrl);
+    StepResult step = step_run(design, ratio, result.band, result.trim, result.vctrl, 100e-12, 200);
+    figure("settle_cycles_n" + n, step.settle_cycles);
+    return 0;
+}
+
 int step(const std::map<std::string, std::string>& options)
 {
     auto wall = std::chrono::steady_clock::now();
@@ -258,8 +288,12 @@ int step(const std::map<std::string, std::string>& options)
     int cycles = integer_of(options, "cycles");
     if (band < 0 || band > 31 || trim < 0 || trim > 31 || cycles < 2)
         throw InputError("band and trim must be 5-bit codes, cycles at least 2");
+    double limit = options.count("lock-limit") ? number_of(options, "lock-limit") : lock_limit;
+    if (!(limit > 0))
+        throw InputError("option --lock-limit must be positive");
     StepResult result = step_run(design, ratio, band, trim, number_of(options, "vctrl"),
                                  number_of(options, "phase-error"), cycles);
+    result.settle_cycles = measure::settle_cycles(result.phases.errors, limit);
     std::string out = need(options, "out");
     std::ofstream file(out);
     if (!file)
@@ -275,7 +309,7 @@ int step(const std::map<std::string, std::string>& options)
     figure("settle_cycles", result.settle_cycles);
     figure("model_run_s", std::chrono::duration<double>(std::chrono::steady_clock::now() - wall).count());
     if (result.settle_cycles >= int(result.phases.errors.size())) {
-        std::cerr << "pllmodel: the phase error is outside 20 ps at the last cycle\n";
+        std::cerr << "pllmodel: the phase error is outside " << limit * 1e12 << " ps at the last cycle\n";
         return 1;
     }
     return 0;
@@ -296,6 +330,8 @@ int main(int argc, char** argv)
             return needs(options);
         if (command == "figures")
             return figures(options);
+        if (command == "start")
+            return start(options);
         if (command == "step")
             return step(options);
         std::cerr << "pllmodel: unknown command '" << command << "'\n" << usage;
