@@ -17,11 +17,12 @@ using namespace pll;
 namespace {
 
 const char* usage = R"(usage:
-  pllmodel needs   --params P --netlist N
+  pllmodel needs   --params P --netlist N [--ratio R]
   pllmodel figures --params P --netlist N
   pllmodel start   --params P --netlist N --ratio R
   pllmodel step    --params P --netlist N --ratio R --band B --trim T --vctrl V --phase-error E --cycles K --out FILE
                    [--lock-limit 20e-12]
+needs with --ratio: the trims of that ratio's pairs alone.
 start: one ratio's cold start from start phase 0 (the codes that figures prints for it) and the settling of a
 100 ps step from them, for a table that holds only the bands that cold start visits.
 step: settle_cycles counts the REF edges up to the last one outside --lock-limit.
@@ -106,6 +107,13 @@ int needs(const std::map<std::string, std::string>& options)
 {
     Design design = design_of(options, false);
     auto pairs = pairs_in_window(design.params);
+    if (options.count("ratio")) {
+        int ratio = integer_of(options, "ratio");
+        pairs.erase(std::remove_if(pairs.begin(), pairs.end(), [&](const Pair& pair) { return pair.ratio != ratio; }),
+                    pairs.end());
+        if (pairs.empty())
+            throw InputError("no band holds ratio " + std::to_string(ratio) + "'s target inside the window");
+    }
     if (pairs.empty())
         throw InputError("no band holds a ratio's target inside the window at this corner");
     auto trims = trims_of(design, pairs);
