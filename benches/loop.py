@@ -3,8 +3,9 @@
 
 `python3 benches/loop.py model` measures the oscillator, the pump in pulses, the detector's timing and the
 dividers' delay, writes the model's parameter file and prints the model's figures (bench `model`).
-`python3 benches/loop.py loop` does the same, then runs the corner's whole transistor deck from the model's
-lock with a phase error and compares it with the model's step from the same start (bench `loop`).
+`python3 benches/loop.py loop` measures only what the model's cold start for N = 14 needs, then runs the
+corner's whole transistor deck from that start with a phase error and compares it with the model's step from the
+same start (bench `loop`).
 Under signoff the corner, header and cell netlist come from the SIGNOFF_* environment; outside it,
 `--corner` and `--temp` build them. Figures go to stdout as `name = number`, progress to stderr.
 """
@@ -35,7 +36,9 @@ PUSH_DV = 0.05
 STEP_RATIO = 14
 PHASE_STEP = 100e-12
 LOCK_CYCLES = 20
-MARGIN_CYCLES = 3
+SETTLE_LIMIT = 5e-12
+COUNT_DOUBT = 0.01
+MARGIN_CYCLES = 1
 MODEL_CYCLES = 200
 START = 30e-9
 PRERUN = 36e-9
@@ -357,8 +360,9 @@ def measure_oscillator(corner):
 
 # pump, detector and dividers
 
-def needs(corner, params):
-    text = call([tool("pllmodel"), "needs", "--params", params, "--netlist", corner.netlist], "pllmodel needs")
+def needs(corner, params, ratio=None):
+    text = call([tool("pllmodel"), "needs", "--params", params, "--netlist", corner.netlist] +
+                ([] if ratio is None else ["--ratio", ratio]), "pllmodel needs")
     trims = []
     for line in text.splitlines():
         match = re.match(r"^\s*needs_trim\s*=\s*(\d+)\s*$", line)
@@ -416,7 +420,7 @@ def operating_point(corner, trim, vpre, band=None):
         if not equal or "#" in name or name.startswith("n.") or name.endswith("branch"):
             continue
         nodes[name] = float(value)
-    wanted = ("xcp.vbp", "vbn_vco") + (("outp", "outn", "xvco.p1") if ring else ())
+    wanted = ("xcp.vbp", "vbn_vco") + (("outp", "outn", "xvco.p1", "d2p", "d2n", "xdiv2.mq", "ck") if ring else ())
     if any(name not in nodes for name in wanted):
         raise BenchError("start: operating point lacks the pump's, the bias's or the ring's nodes")
     return nodes
@@ -499,6 +503,126 @@ def model_stage(corner):
     return figures, record, state
 
 
+# the loop bench's model stage: what the model's cold start for N = 14 needs
+
+def search_bands(frequency, target):
+    """The bands the logic's search may count (five steps of successive approximation, then the found band and its
+    slower neighbour) with `frequency(band)` at VMID, and the bands it may end on. A band within COUNT_DOUBT of
+    the target may count either way (a CK period's count in the window is 0.45%), so both ways are followed."""
+    counted, ends = set(), set()
+
+    def walk(result, mask, band, step):
+        if step == 5:
+            counted.update({result, min(result + 1, BANDS - 1)})
+            ends.add(result)
+            return
+        counted.add(band)
+        ratio = frequency(band) / target
+        for kept in ([band] if ratio >= 1 - COUNT_DOUBT else []) + ([result] if ratio < 1 + COUNT_DOUBT else []):
+            walk(kept, mask >> 1, kept | (mask >> 1), step + 1)
+
+    walk(0, 16, 16, 0)
+    return counted, ends
+
+
+def start_stage(corner):
+    """The bands the logic's search counts at VMID, the band it ends on (and its neighbours if the model's start
+    ends there) on the grid at the loop deck's step, the pump at the trims the table gives those bands, the
+    detector's and dividers' delays, pushing, and the model's cold start for N = 14 on them."""
+    begun = time.time()
+    oscillator = Oscillator(corner)
+    vdd, mid = corner.vdd, round(corner.vdd / 2, 4)
+    target = STEP_RATIO * FREF
+
+    oscillator.measure([(BANDS - 1, [mid], 1.0e9), (0, [mid], 1.0e9)], "end bands at VMID", 3e-12)
+    slow, fast = oscillator.at(BANDS - 1, mid), oscillator.at(0, mid)
+    guess = {band: 0.85 / (1 / fast + (1 / slow - 1 / fast) * band / (BANDS - 1)) for band in range(BANDS)}
+    at_mid = {0: fast, BANDS - 1: slow}
+    estimate = lambda band: at_mid.get(band, guess[band] / 0.85)
+    # the search's paths on the estimates, then again on what was measured, until every band they count is known
+    while True:
+        counted, ends = search_bands(estimate, target)
+        missing = sorted(counted - set(at_mid))
+        if not missing:
+            break
+        oscillator.measure([(band, [mid], guess[band]) for band in missing], "bands of the search at VMID")
+        at_mid |= {band: oscillator.at(band, mid) for band in missing}
+    found = search_band({band: at_mid[band] for band in counted}, target)
+    note(f"search for {target / 1e9:g} GHz counts bands {' '.join(map(str, sorted(counted)))} and ends on "
+         f"{' or '.join(map(str, sorted(ends)))}; band {found} reaches the target at VMID")
+
+    push = [(found, mid + PUSH_DV, vdd + PUSH_DV, 0.85 * at_mid[found]),
+            (found, mid - PUSH_DV, vdd - PUSH_DV, 0.75 * at_mid[found])]
+    high_f, low_f = oscillator.settled(push, "pushing at VDD +- 50 mV")
+    kvdd = (high_f - low_f) / (2 * PUSH_DV)
+    timing = pfd_timing(corner)
+    nodes = operating_point(corner, 15, vdd / 2)
+    timing["div_delay_s"] = divider_delay(corner, found, nodes)
+
+    # the grid at the loop deck's time step (a 3.5 ps step reads the ring about 0.05% slow) in the band the
+    # model's start locks in, and the pump at the trims the table gives; a start that ends in a band without
+    # its grid fails, and that band is measured too
+    gridded, trims, pump = set(), set(), []
+    bands = sorted(ends)
+    while True:
+        if set(bands) <= gridded or len(gridded) > 4:
+            raise BenchError(f"the model's N = {STEP_RATIO} start ends in band {bands}, measured already")
+        fresh = [band for band in bands if band not in at_mid]
+        if fresh:
+            oscillator.measure([(band, [mid], guess[band]) for band in fresh], "bands at VMID")
+            at_mid |= {band: oscillator.at(band, mid) for band in fresh}
+        bands = [band for band in bands if band not in gridded]
+        oscillator.measure([(band, window_grid(vdd), 0.75 * at_mid[band]) for band in bands],
+                           f"band {' '.join(map(str, bands))} at the loop's time step", TMAX)
+        gridded |= set(bands)
+        params = corner.folder / "loop.params"
+        params.write_text(parameter_text(corner, oscillator, kvdd, timing, []))
+        needed = needs(corner, params, STEP_RATIO)
+        fresh = {needed[0], needed[-1]} - trims
+        if fresh:
+            pump += pump_rows(corner, sorted(fresh))
+            trims |= fresh
+        params.write_text(parameter_text(corner, oscillator, kvdd, timing, pump))
+        try:
+            text = call([tool("pllmodel"), "start", "--params", params, "--netlist", corner.netlist,
+                         "--ratio", STEP_RATIO], "pllmodel start")
+        except BenchError:
+            # a start that ends in another band the search may end on, or in its slower neighbour (the search's
+            # final check), finds no grid there
+            others = sorted(ends | {b + 1 for b in ends if b + 1 < BANDS}, key=lambda b: abs(b - found))
+            band = next((b for b in others if b not in gridded), None)
+            if band is None:
+                raise
+            note(f"pllmodel start failed on the grid of bands {sorted(gridded)}: band {band} measured too")
+            bands = [band]
+            continue
+        start = figures_of(text, "pllmodel start", [f"band_n{STEP_RATIO}", f"trim_n{STEP_RATIO}",
+                                                    f"vctrl_n{STEP_RATIO}", f"settle_cycles_n{STEP_RATIO}"])
+        if int(start[f"band_n{STEP_RATIO}"]) in gridded:
+            break
+        bands = [int(start[f"band_n{STEP_RATIO}"])]
+
+    lock = int(start[f"band_n{STEP_RATIO}"])
+    volts = sorted(v for (b, v) in oscillator.table if b == lock)
+    below = max(v for v in volts if v < mid)
+    above = min(v for v in volts if v > mid)
+    kvco = (oscillator.at(lock, above) - oscillator.at(lock, below)) / (above - below)
+    record = {"kvco_ghz_v": kvco / 1e9, "kvdd_mhz_v": kvdd / 1e6, "band_search_n14": found,
+              "pfd_reset_ps": timing["pfd_reset_s"] * 1e12, "perr_delay_ps": timing["perr_delay_s"] * 1e12,
+              "div_delay_ps": timing["div_delay_s"] * 1e12}
+    for row in pump:
+        fields = row.split()
+        if fields[0] == "pump":
+            record[f"icp_up_ua_t{fields[1]}"] = float(fields[2]) * 1e6
+            record[f"icp_dn_ua_t{fields[1]}"] = float(fields[3]) * 1e6
+            record[f"q_offset_fc_t{fields[1]}"] = float(fields[4]) * 1e15
+        else:
+            record[f"icp_dc_ua_t{fields[1]}"] = float(fields[2]) * 1e6
+    record["model_stage_s"] = time.time() - begun
+    state = {"oscillator": oscillator, "params": params}
+    return start, record, state
+
+
 # loop stage
 
 def preset_text(band, trim, vpre, tref, thold, tstop):
@@ -512,11 +636,13 @@ def loop_start_ic(nodes, bank_v):
 
     The ring starts as the oscillator deck starts it: every node at the balanced operating point, the off bank
     switches' floating nodes at their settled level, and a differential kick on outp and outn that moves the bank
-    nodes under them by the same step. Ring nodes left at 0 V lift the bank nodes by about 0.45 V through the bank
+    nodes under them by the same step. The ÷2 and its converter start from the same operating point, with the
+    ÷2's outputs held in one state (slave out high, master tracking its low), which the kick (outp high) keeps. Ring nodes left at 0 V lift the bank nodes by about 0.45 V through the bank
     capacitors, and at ss 125 C they take about 90 ns to return, with the ring about 0.2% slow meanwhile.
     """
-    blocks = ("xbias.", "xpfd.", "xcp.", "xlpf.", "xvco.")
-    nets = {"up", "upb", "dn", "dnb", "iref", "vmid", "vbn_vco", "vbn_div", "vbn_c2c", "presetb"}
+    blocks = ("xbias.", "xpfd.", "xcp.", "xlpf.", "xvco.", "xdiv2.", "xc2cdiv.")
+    nets = {"up", "upb", "dn", "dnb", "iref", "vmid", "vbn_vco", "vbn_div", "vbn_c2c", "presetb", "d2p", "d2n",
+            "ck", "ckb"}
     keep = lambda name: (name.startswith(blocks) and name != "xlpf.c1n" and ".xb" not in name) or name in nets
     from oscillator import BANK_NODES
     kick = {"outp": RING_KICK_V, "outn": -RING_KICK_V}
@@ -590,13 +716,13 @@ def filter_capacitors(corner):
     return values["C1"], values["C2"]
 
 
-def model_step(corner, params, band, trim, vctrl, phase_error, cycles, out, unsettled=False):
-    """settle_cycles of the model's step; `unsettled` accepts a run that ends outside 20 ps (exit 1), for the
-    comparison, which needs the rows and not the settling."""
+def model_step(corner, params, band, trim, vctrl, phase_error, cycles, out, unsettled=False, limit=20e-12):
+    """settle_cycles of the model's step (REF edges up to the last outside `limit`); `unsettled` accepts a run
+    that ends outside the limit (exit 1), for the comparison, which needs the rows and not the settling."""
     text = call([tool("pllmodel"), "step", "--params", params, "--netlist", corner.netlist,
                  "--ratio", STEP_RATIO, "--band", band, "--trim", trim, "--vctrl", f"{vctrl:.5f}",
-                 "--phase-error", f"{phase_error:.4e}", "--cycles", cycles, "--out", out], "pllmodel step",
-                allowed=(0, 1) if unsettled else (0,))
+                 "--phase-error", f"{phase_error:.4e}", "--cycles", cycles, "--out", out,
+                 "--lock-limit", f"{limit:.3e}"], "pllmodel step", allowed=(0, 1) if unsettled else (0,))
     return int(figures_of(text, "pllmodel step", ["settle_cycles"])["settle_cycles"])
 
 
@@ -643,56 +769,39 @@ def prerun(corner, deck, band, trim, vpre, bank_v, name):
     return fb_edge, f_ring
 
 
-def loop_stage(corner, figures, state):
+def loop_stage(corner, start, state):
     measure = tool("measure")
-    band = int(figures[f"band_n{STEP_RATIO}"])
-
-    # the start band again at the loop deck's time step (a 3.5 ps step reads the ring about 0.05% slow), and the
-    # model's cold start again on it, so that the preset is the lock voltage of the ring the transistors run
-    oscillator = state["oscillator"]
-    params = corner.folder / "loop.params"
-    refined = set()
-    while band not in refined:
-        volts = window_grid(corner.vdd)
-        oscillator.measure([(band, volts, 0.75 * state["at_mid"][band])], f"band {band} at the loop's time step",
-                           TMAX)
-        refined.add(band)
-        params.write_text(parameter_text(corner, oscillator, state["kvdd"], state["timing"], state["pump"]))
-        text = call([tool("pllmodel"), "figures", "--params", params, "--netlist", corner.netlist],
-                    "pllmodel figures on the refined band")
-        start = figures_of(text, "pllmodel figures", [f"band_n{STEP_RATIO}", f"trim_n{STEP_RATIO}",
-                                                      f"vctrl_n{STEP_RATIO}"])
-        band = int(start[f"band_n{STEP_RATIO}"])
+    oscillator, params = state["oscillator"], state["params"]
+    band = int(start[f"band_n{STEP_RATIO}"])
     trim = int(start[f"trim_n{STEP_RATIO}"])
     vpre = start[f"vctrl_n{STEP_RATIO}"]
 
-    # the ÷2 starts from a kick and may resolve either way, so FB can come one ring period either side of the
-    # pre-run's edge: the run lasts for the model's settling from the worst of the three starts
+    # the dividers start in one known state, so the first phase error is the planned step; the run lasts the
+    # model's settling from it to within SETTLE_LIMIT, then the measured cycles (settling to within 20 ps would
+    # leave the undershoot in them)
     ring_period = 1 / (STEP_RATIO * FREF)
-    starts = [PHASE_STEP + k * ring_period for k in (-1, 0, 1)]
-    settle = max(model_step(corner, params, band, trim, vpre, error, MODEL_CYCLES,
-                            corner.folder / f"model_step_start{k}.txt") for k, error in zip((-1, 0, 1), starts))
+    settle = model_step(corner, params, band, trim, vpre, PHASE_STEP, MODEL_CYCLES,
+                        corner.folder / "model_step_start.txt", limit=SETTLE_LIMIT)
     cycles = settle + LOCK_CYCLES + MARGIN_CYCLES
     note(f"transistor loop: band {band}, trim {trim}, VCTRL {vpre:.4f} V, {cycles} REF cycles "
-         f"(model settles in {settle} from the worst of {', '.join(f'{e * 1e12:.0f}' for e in starts)} ps)")
+         f"(model within {SETTLE_LIMIT * 1e12:g} ps of lock {settle} cycles after a {PHASE_STEP * 1e12:g} ps step)")
     bank_v = oscillator.bank()
 
-    # preset corrected by the ring's frequency in the pre-run (HOLD on), and a second pre-run at the corrected
-    # preset, which the loop run repeats up to its first REF edge: it places REF 100 ps ahead of an FB edge after
-    # START (a loop run at another preset than its pre-run once started its dividers a ring cycle apart)
+    # the pre-run (HOLD on) reads the ring's frequency at the model's preset and FB's first edge after START; the
+    # loop runs at the corrected preset, where that edge comes earlier by the frequency's ratio (the dividers
+    # start in the same state), and REF leads it by the step
     kvco = table_kvco(oscillator, band, vpre)
     target = STEP_RATIO * FREF
     deck = (HERE / "loop_tran.sp").read_text()
     fb_edge, f_ring = prerun(corner, deck, band, trim, vpre, bank_v, "prerun")
     correction = (target - f_ring) / kvco
     vloop = vpre + correction
+    fb_loop = fb_edge * f_ring / target
     note(f"pre-run: ring {f_ring / 1e9:.6f} GHz at {vpre:.5f} V, Kvco {kvco / 1e9:.3f} GHz/V, "
-         f"preset corrected by {correction * 1e3:+.3f} mV to {vloop:.5f} V")
-    fb_edge, f_ring = prerun(corner, deck, band, trim, vloop, bank_v, "prerun2")
-    residual = (target - f_ring) / kvco
-    note(f"second pre-run: ring {f_ring / 1e9:.6f} GHz at {vloop:.5f} V, {residual * 1e3:+.3f} mV left "
-         f"(not applied)")
-    first = fb_edge - PHASE_STEP
+         f"preset corrected by {correction * 1e3:+.3f} mV to {vloop:.5f} V; FB at {fb_edge * 1e9:.4f} ns, "
+         f"{fb_loop * 1e9:.4f} ns at the corrected preset")
+    start_state(corner, band, trim, vloop, bank_v)
+    first = fb_loop - PHASE_STEP
     tref = first - math.floor(first * FREF) / FREF
     thold = first - 0.5 / FREF
     tstop = first + (cycles - 0.5) / FREF
@@ -716,11 +825,9 @@ def loop_stage(corner, figures, state):
     edges = int(figures_of(text, "measure phase", ["edges"])["edges"])
     rows = [line.split(",") for line in transistor.read_text().splitlines()[1:] if line.strip()]
     start_error = float(rows[0][1])
-    if min(abs(start_error - error) for error in starts) > 0.3 * ring_period:
-        raise BenchError(f"first phase error {start_error * 1e12:.1f} ps, not within 0.3 ring periods of "
-                         f"{', '.join(f'{e * 1e12:.0f}' for e in starts)} ps: REF is misplaced")
     if abs(start_error - PHASE_STEP) > 0.3 * ring_period:
-        note(f"first phase error {start_error * 1e12:.1f} ps: the ÷2 resolved the other way than in the pre-run")
+        raise BenchError(f"first phase error {start_error * 1e12:.1f} ps, not within 0.3 ring periods of "
+                         f"{PHASE_STEP * 1e12:.0f} ps: REF is misplaced, or the dividers left their start state")
     model_file = corner.folder / "model_step.txt"
     # the model's step writes one row fewer than the cycles it runs (no row for the last REF edge)
     model_step(corner, params, band, trim, vpre, start_error, edges + 1, model_file, unsettled=True)
@@ -732,7 +839,8 @@ def loop_stage(corner, figures, state):
                                             "settle_cycles", "vctrl_lock_v")}
     result |= {"agree_pct": agree, "start_error_ps": start_error * 1e12, "model_settle_cycles": settle,
                "loop_cycles": cycles, "loop_band": band, "loop_trim": trim, "loop_vpre_v": vloop,
-               "model_vpre_v": vpre, "preset_correction_mv": correction * 1e3, "preset_residual_mv": residual * 1e3}
+               "model_vpre_v": vpre, "preset_correction_mv": correction * 1e3,
+               "preset_residual_mv": (loop["vctrl_lock_v"] - vloop) * 1e3}
     result["loop_run_s"] = loop_seconds
     return result
 
@@ -758,11 +866,15 @@ def main():
         import oscillator  # noqa: F401
         corner = Corner(args, args.stage)
         note(f"{args.stage} stage at {corner.name} {corner.temp:g} C, {corner.vdd:g} V, in {corner.folder}")
-        figures, record, state = model_stage(corner)
-        show(figures)
-        show(record)
-        if args.stage == "loop":
-            show(loop_stage(corner, figures, state))
+        if args.stage == "model":
+            figures, record, _ = model_stage(corner)
+            show(figures)
+            show(record)
+        else:
+            start, record, state = start_stage(corner)
+            show(start)
+            show(record)
+            show(loop_stage(corner, start, state))
     except (BenchError, spicerun.RunError, OSError, KeyError, ImportError) as error:
         print(f"loop.py {args.stage}: FAILED: {error}", file=sys.stderr)
         return 1

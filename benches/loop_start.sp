@@ -1,4 +1,4 @@
-* operating point of bias, detector, pump, filter and ring with hold on, for the loop's initial conditions
+* operating point of bias, detector, pump, filter, ring and ÷2 with hold on, for the loop's initial conditions
 .include header.spice
 .include cells.spice
 .include spice/vco.sp
@@ -33,6 +33,15 @@ xlpf vctrl vmid preset presetb vdd 0 lpf
 * deck's hints, ring=2 held at them (the rerun of a failed operating point)
 .if (ring > 0)
 xvco vctrl vbn_vco b0 b1 b2 b3 b4 outp outn vdd 0 vco
+* the ÷2 and its converter in one known state, slave out high and master already tracking its low (the ring
+* is kicked with outp high): at the balanced clock the op finds the latches' metastable point, so their outputs
+* are held at the levels of that state (360 mV swing) and every other node follows
+xdiv2 outp outn d2p d2n vbn_div vdd 0 div2
+xc2cdiv d2p d2n vdd ck ckb vbn_c2c vdd 0 c2c
+vd2p d2p 0 {vdd}
+vd2n d2n 0 {vdd-0.36}
+vmq xdiv2.mq 0 {vdd-0.36}
+vmqb xdiv2.mqb 0 {vdd}
 .endif
 .if (ring == 1)
 .nodeset v(outp)={vdd-0.14} v(outn)={vdd-0.14} v(xvco.p1)={vdd-0.14} v(xvco.n1)={vdd-0.14} v(xvco.p2)={vdd-0.14}

@@ -42,12 +42,17 @@ rhold holdsrc hold 1k
 xpll ref clkout fb vdd hold 0 vdd vdd b0 b1 b2 b3 b4 t0 t1 t2 t3 t4 m0 m1 perr vdd 0 pll
 cload clkout 0 10f
 
-* no operating point: the dividers' dynamic nodes have no DC path. Bias, detector, pump and the
-* balanced ring start from their own operating point with HOLD on (start.ic), so the pump's replica
-* loop is settled; the off bank switches' floating nodes start at their settled level and the ring
-* from a kick on outp and outn (start.ic), the dividers from a kick
+* no operating point: the TSPC divider's dynamic nodes have no DC path. Bias, detector, pump, the
+* balanced ring, the ÷2 and its converter start from their own operating point with HOLD on (start.ic),
+* so the pump's replica loop is settled and the ÷2 holds one known state; the off bank switches' floating
+* nodes start at their settled level and the ring from a kick on outp and outn (start.ic)
 .include start.ic
-.ic v(vdd)={vdd} v(xpll.vctrl)={vpre} v(xpll.xlpf.c1n)={vpre} v(xpll.d2p)={vdd} v(xpll.d2n)={vdd-0.3}
+.ic v(vdd)={vdd} v(xpll.vctrl)={vpre} v(xpll.xlpf.c1n)={vpre}
+* the TSPC divider in its reset state, q0..q3 = 1000 (o1 = !q1, o2 = q2, o3 = !q3), selects at m = 01
+.ic v(xpll.xtspc.o0)={vdd} v(xpll.xtspc.o1)={vdd} v(xpll.xtspc.o2)=0 v(xpll.xtspc.o3)={vdd} v(xpll.xtspc.q3)=0
+.ic v(xpll.xtspc.f0n2)=0 v(xpll.xtspc.xf1.n2)=0 v(xpll.xtspc.xf2.n2)={vdd} v(xpll.xtspc.xf3.n2)=0
+.ic v(xpll.xtspc.fbb)=0 v(fb)={vdd} v(xpll.xtspc.a)={vdd} v(xpll.xtspc.bb)=0 v(xpll.xtspc.b)={vdd}
+.ic v(xpll.xtspc.rst)=0
 .tran 1p {tstop} 0 {tmax} uic
 
 .control
