@@ -43,7 +43,7 @@ MODEL_CYCLES = 200
 START = 30e-9
 PRERUN = 36e-9
 PRERUN_SKIP = 12e-9
-TMAX = 2e-12
+TMAX = 3e-12
 RING_KICK_V = 0.14
 WAVE_COLUMNS = "ref,fb,clkout,osc,vctrl,c1node,idd"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
