@@ -559,9 +559,9 @@ def start_stage(corner):
     nodes = operating_point(corner, 15, vdd / 2)
     timing["div_delay_s"] = divider_delay(corner, found, nodes)
 
-    # the grid at the loop deck's time step (a 3.5 ps step reads the ring about 0.05% slow) in the band the
-    # model's start locks in, and the pump at the trims the table gives; a start that ends in a band without
-    # its grid fails, and that band is measured too
+    # the grid at the loop deck's time step (a larger step reads the ring slower: 0.033% at 3 ps against 2 ps at
+    # tt 25 C) in every band the search may end on, and the pump at the trims the table gives them; a start that
+    # ends in a band without its grid fails, and that band is measured too
     gridded, trims, pump = set(), set(), []
     bands = sorted(ends)
     while True:

@@ -227,6 +227,15 @@ design notes keep the longer account and the figures of each run.
   static phase offset near +1.4 ps, above the measurement's 1 ps resolution; the error was still creeping toward
   it at the end of the run. Not fixed: the row stays on the pending list; a smaller charge at zero skew (about
   0.03 fC at 37 uA) is what would meet it as measured.
+- The loop bench's own model stage (only what the N = 14 start needs) first stopped at tt 25 C: `pllmodel start`
+  found no oscillator row for band 14. Cause: band 12 lies 0.3% below 3.5 GHz at VMID, inside the search count's
+  resolution (a CK period in the 32-period window, 0.45%), and the model's search counted it as reaching the
+  target and went on to band 14, while the bench had followed the search on the measured frequencies alone.
+  Fix: a band within 1% of the target is followed both ways, and every band the search may end on gets its grid.
+- The start deck's operating point with nodesets on the ÷2's four outputs put all four at 0.519 V (tt 25 C).
+  Cause: at the balanced clock of the op both latches hold, and the op found their metastable point; a nodeset
+  only guesses. Fix: in the op, sources hold the four outputs at the levels of one state (slave out high, master
+  low), which the ring's kick keeps, so the ÷2 starts in that state in every run.
 
 ## Loop model
 

@@ -1,9 +1,10 @@
 # Model and loop benches
 
 `benches/loop.py` serves two command benches of `signoff/pll.toml`. Bench `model` measures every block at the
-corner and temperature, writes the loop model's parameter file and prints the model's figures. Bench `loop` does
-the same, then runs the corner's whole transistor deck (`benches/loop_tran.sp`, every analog block as transistors)
-from the model's lock with a phase error, and compares the model's step with it. Under signoff the blocks come
+corner and temperature, writes the loop model's parameter file and prints the model's figures. Bench `loop`
+measures only what the model's cold start for N = 14 needs, then runs the corner's whole transistor deck
+(`benches/loop_tran.sp`, every analog block as transistors) from the model's lock with a phase error, and compares
+the model's step with it. Under signoff the blocks come
 from `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`; outside it the script builds both from the corner list and
 `spice/`. Figures go to stdout as `name = number`, progress to stderr. A missing tool, a failed run, an unparsed
 line or a missing figure stops the bench with a non-zero exit.
@@ -47,36 +48,63 @@ measured trim the pulse slopes `icp_up_ua_tT` and `icp_dn_ua_tT`, the offset `q_
 
 ## Loop stage
 
-The loop starts from the codes of the model's cold start for N = 14 (`band_n14`, `trim_n14`, `vctrl_n14`):
+The loop bench does not run the model bench's stage: it measures only what the model's cold start for N = 14
+needs, then the transistor loop from that start.
 
-1. The start band is measured again on the grid with the loop deck's 2 ps step, its rows replace the model
-   stage's in `loop.params`, and `pllmodel figures` runs again on that file; its N = 14 band, trim and VCTRL are
-   the start (a band that changes is measured too). A 3.5 ps step reads the ring about 0.05% slow. At ss 125 C
-   the first table's preset, on the band measured at 2 ps, settled in 39 cycles in the model instead of 12.
-2. `pllmodel step` from the preset with 100 ps of phase error gives the model's settling; the transistor run
-   lasts that many cycles plus the 20 measured cycles plus 3.
-3. An operating point of bias, PFD, pump, filter and the balanced ring with HOLD on, VCTRL forced to the preset
-   and the band and trim set (`benches/loop_start.sp`), gives initial conditions for every node of those blocks.
-   The pump's replica loop therefore starts settled (design-review finding V1). The ring starts as the
-   oscillator deck starts it: every node at the balanced level, the off bank nodes at their settled level, and
-   a kick of +-0.1 V on outp and outn that moves the bank nodes under them by the same step. The dividers start
-   from a kick. A switch holds VCTRL and the C1 node at the preset for the first 4 ns: with `uic` the kit's
-   devices start from charges that don't match their nodes' initial voltages, and at ss 125 C the first step
-   pulled VCTRL 36 mV down and the C1 node 2.2 mV (a 100 ns run with HOLD on). Where the ring's operating point
-   fails, it is found again with the ring held at the oscillator deck's hints.
-4. A pre-run of 36 ns, the loop deck with HOLD on (pump off, VCTRL held by the filter at the preset), measures the
-   ring's frequency with `measure period` over the whole periods of v(outp) - v(outn) after 12 ns (about 84).
-   The preset moves by (N fref - f) / Kvco, with Kvco the table's slope in the start band between the grid rows
-   around the preset, so that the transistor loop starts at the frequency it locks at. A second pre-run
-   (operating point again at the corrected preset) follows every correction; its remaining error is printed as
-   `preset_residual_mv` and not applied. The bench prints `preset_correction_mv`, the loop's preset
-   `loop_vpre_v` and the model's `model_vpre_v`.
-5. The second pre-run finds FB's first edge after 30 ns. REF is placed 100 ps ahead of it (FB lags), and HOLD is
-   released on REF's falling edge before that first compared edge, as the sequencer does. The loop run repeats
-   that pre-run (same preset, same start) up to its first REF edge; a loop run at another preset than its
-   pre-run once started its dividers one ring cycle apart. A first phase error more than 0.3 ring periods from
-   100 ps stops the bench.
-6. `measure loop` reads `lock_pe_ps`, `count_err`, `sign_err`, `spur_dbc`, `power_mw`, `settle_cycles` and
+### Model stage of the loop bench
+
+| step | deck or tool | gives |
+|---|---|---|
+| bank | `bank_levels` of `benches/oscillator.py` | the off bank nodes' settled level, the start of every ring run |
+| search | the two end bands at VMID, then every band that the logic's search can count, at VMID | the bands of the search and where it ends |
+| pushing | two settled points in the band the search ends on | `kvdd_hz_per_v` (the file needs it; the start does not use it) |
+| detector, dividers | `benches/pfd_timing.sp`, `benches/div_delay.sp` | `pfd_reset_s`, `perr_delay_s`, `div_delay_s` |
+| grid | the window grid at the loop deck's time step in every band the search can end on | `osc` rows |
+| trims | `pllmodel needs --ratio 14` | the trims of the table for those bands |
+| pump | `benches/pump.py --model-rows` at the lowest and highest of them | `pump` and `pump_dc` rows |
+| start | `pllmodel start --ratio 14` | `band_n14`, `trim_n14`, `vctrl_n14` (the cold start from start phase 0) and `settle_cycles_n14` |
+
+The search counts five bands by successive approximation from band 16, then the band it found and its slower
+neighbour. A band within 1% of the target at VMID is followed both ways, since a band within a CK period's
+count of the target (0.45% of the 32-period window) may count either way: at tt 25 C band 12 lies 0.3% below
+3.5 GHz at VMID, and the model's search counted it as reaching. The path is found on the end bands' interpolation
+first, then on the measured bands, until every band it counts has been measured. If the model's start still
+ends in a band without its grid, `pllmodel start` fails and that band is measured too. The stage prints the
+start's codes, `kvco_ghz_v` (the start band's slope across VMID), `kvdd_mhz_v`, `band_search_n14` (the slowest
+band that reaches the target at VMID), `pfd_reset_ps`, `perr_delay_ps`, `div_delay_ps`, the pump rows' figures
+and `model_stage_s`; it does not print the model bench's figures (bandwidth, margin, lock time, supply jitter),
+which need every ratio.
+
+### Transistor loop
+
+1. `pllmodel step --lock-limit 5e-12` from the start's codes with 100 ps of phase error gives the model's
+   settling to within 5 ps (`model_settle_cycles`); the transistor run lasts that many REF cycles plus the 20
+   measured cycles plus one. Settling to within 20 ps would end the run inside the undershoot (about -13 ps at
+   tt), which the measured window would then hold.
+2. An operating point of bias, PFD, pump, filter, the balanced ring and the ÷2 with its converter, with HOLD on,
+   VCTRL forced to the preset and the band and trim set (`benches/loop_start.sp`), gives initial conditions for
+   every node of those blocks. The pump's replica loop therefore starts settled (design-review finding V1). The
+   ring starts as the oscillator deck starts it: every node at the balanced level, the off bank nodes at their
+   settled level, and a kick of +-0.14 V on outp and outn that moves the bank nodes under them by the same step.
+   At the balanced clock the ÷2's operating point is its latches' metastable point, so its four outputs are held
+   in the op at the levels of one state (slave out high, master low, 360 mV swing), the state that the kick with
+   outp high keeps: the master tracks while outp is high and already holds what it tracks. The TSPC divider starts
+   in its reset state (q0..q3 = 1000) from initial conditions on its outputs and precharge nodes
+   (`benches/loop_tran.sp`). A switch holds VCTRL and the C1 node at the preset for the first 4 ns: with `uic`
+   the kit's devices start from charges that don't match their nodes' initial voltages, and at ss 125 C the
+   first step pulled VCTRL 36 mV down and the C1 node 2.2 mV. Where the ring's operating point fails, it is found
+   again with the ring held at the oscillator deck's hints.
+3. One pre-run of 36 ns, the loop deck with HOLD on at the model's preset, measures the ring's frequency with
+   `measure period` over the whole periods of v(outp) - v(outn) after 12 ns (about 84) and FB's first edge after
+   30 ns. The preset moves by (N fref - f) / Kvco, with Kvco the table's slope in the start band between the grid
+   rows around the preset, so that the transistor loop starts at the frequency it locks at. The bench prints
+   `preset_correction_mv`, the loop's preset `loop_vpre_v`, the model's `model_vpre_v`, and
+   `preset_residual_mv`, the transistor loop's VCTRL in lock less the loop's preset.
+4. With the dividers in the same start state, FB's first edge after 30 ns comes at the pre-run's edge times the
+   ratio of the pre-run's ring frequency to N fref; REF is placed 100 ps ahead of it (FB lags), and HOLD is
+   released on REF's falling edge before that first compared edge, as the sequencer does. A first phase error
+   more than 0.3 ring periods from 100 ps stops the bench.
+5. `measure loop` reads `lock_pe_ps`, `count_err`, `sign_err`, `spur_dbc`, `power_mw`, `settle_cycles` and
    `vctrl_lock_v` from the run. `measure phase` writes the phase error (FB minus REF) at every compared REF
    edge; `pllmodel step` runs again from the transistors' own first phase error and the model's own preset (on
    the target in its table, so both start at N fref), and `measure agree` gives `agree_pct`, the largest
@@ -237,6 +265,37 @@ agree_pct 2.84, 6.95, 4.49; settle_cycles 9 at each; loop_run_s 1465, 1384, 1313
 ss 125, ff -40 C). The ff loop crept to +1.05 and +1.12 ps at its last two cycles, toward a zero-charge point
 near +1.2 ps, so one cycle counts wrong-sign (attempt record for lock_sign).
 
+### Runs with the dividers in a known state
+
+Loop bench (`python3 benches/loop.py loop --corner C`) with its own model stage, the dividers started in one
+state and the run sized from the model's settling to within 5 ps, schematic, cells of commit de98174, one run
+at a time beside four other helpers' runs on 8 cores. Column 3 ps (tt) is the loop stage alone at a 3 ps step on
+the 2 ps run's model stage (its parameter file, so the model's start and step are the same); SS_COLUMN_NOTE
+
+| figure (specification's limit) | tt 25 C, 2 ps | tt 25 C, 3 ps | ss 125 C, 3 ps |
+|---|---|---|---|
+| lock_pe_ps (<= 20) | 2.71 | 2.55 | SS_LOCK |
+| count_err (0) | 0 | 0 | SS_COUNT |
+| sign_err (0) | 0 | 0 | SS_SIGN |
+| spur_dbc (<= -35) | -77.3 | -77.4 | SS_SPUR |
+| power_mw (<= 12, tt) | 1.790 | 1.790 | SS_POWER |
+| agree_pct (<= 20) | 2.82 | 3.29 | SS_AGREE |
+| settle_cycles, transistors | 9 | 9 | SS_SETTLE |
+| start: band, trim (search's band at VMID) | 12, 12 (11) | 12, 12 | SS_START |
+| first phase error (ps) | 88.68 | 88.74 | SS_FIRST |
+| REF cycles run (model within 5 ps after) | 81 (60) | 81 (60) | SS_CYCLES |
+| ring at the model's preset in the pre-run (GHz) | 3.505424 | 3.504257 | SS_RING |
+| preset correction (mV) | -3.776 | -2.963 | SS_CORR |
+| VCTRL in lock, transistors (V); less the loop's preset (mV) | 0.35290; -0.42 | 0.35371; -0.43 | SS_VLOCK |
+| model_stage_s / pre-run (s) / loop_run_s / run_s | 469 / 234 / 1750 / 2460 | - / 140 / 1428 / 1574 | SS_TIMES |
+
+The first phase error is the planned one in every run (88.7 ps; REF 100 ps ahead of FB at the pins). After the
+step the transistors undershoot to -14.0 ps at tt (model -13.2 ps) and are at -0.4 to +0.2 ps over the last
+cycles; the measured window no longer holds the undershoot. At 3 ps the pre-run reads the ring 0.033% slower
+than at 2 ps at the same VCTRL, so the corrected preset and the lock voltage lie 0.8 mV higher; `lock_pe_ps`,
+`agree_pct` and the first error move by 0.2 ps, 0.5 points and 0.06 ps, and the loop run takes 18% less time
+beside the same load. The loop deck's step is 3 ps (attempt record for the loop's run time).
+
 ## Run time
 
 The oscillator dominates the model bench. Run times in seconds, one core, beside one other run:
@@ -252,6 +311,11 @@ The oscillator dominates the model bench. Run times in seconds, one core, beside
 | pump at one trim | 99 | 113 | 108 |
 | model | 1 | 1 | 1 |
 | whole bench | 545 | 415 | 737 |
+
+The loop bench's own model stage (tt 25 C, 2 ps, under load): bank levels 100 s, the search's bands at VMID
+37 s, pushing 16 s, detector and dividers 63 s, the grids of bands 11 and 12 99 s (58 of it band 12 again at 1 ps
+after a too-small step), the pump at one trim 151 s: 469 s against the plan's 150 s. The bank levels' run and the
+pump's transfer belong to the shared modules.
 
 At ff -40 C twenty bands hold a target, and the bench takes 12.3 minutes against a budget of 10; with the later
 oscillator (smaller bank unit) 18 bands hold a target at tt, and the model stage of run B took 730 s. Each trim
