@@ -636,9 +636,10 @@ def loop_start_ic(nodes, bank_v):
 
     The ring starts as the oscillator deck starts it: every node at the balanced operating point, the off bank
     switches' floating nodes at their settled level, and a differential kick on outp and outn that moves the bank
-    nodes under them by the same step. The ÷2 and its converter start from the same operating point, with the
-    ÷2's outputs held in one state (slave out high, master tracking its low), which the kick (outp high) keeps. Ring nodes left at 0 V lift the bank nodes by about 0.45 V through the bank
-    capacitors, and at ss 125 C they take about 90 ns to return, with the ring about 0.2% slow meanwhile.
+    nodes under them by the same step. Ring nodes left at 0 V lift the bank nodes by about 0.45 V through the bank
+    capacitors, and at ss 125 C they take about 90 ns to return, with the ring about 0.2% slow meanwhile. The ÷2
+    and its converter start from the same operating point, the ÷2's outputs held there in one state (slave out
+    high, master tracking its low), which the kick (outp high) keeps.
     """
     blocks = ("xbias.", "xpfd.", "xcp.", "xlpf.", "xvco.", "xdiv2.", "xc2cdiv.")
     nets = {"up", "upb", "dn", "dnb", "iref", "vmid", "vbn_vco", "vbn_div", "vbn_c2c", "presetb", "d2p", "d2n",
