@@ -526,8 +526,8 @@ def search_bands(frequency, target):
 
 
 def start_stage(corner):
-    """The bands the logic's search counts at VMID, the band it ends on (and its neighbours if the model's start
-    ends there) on the grid at the loop deck's step, the pump at the trims the table gives those bands, the
+    """The bands the logic's search counts at VMID, the band it ends on (and another it may end on, if the model's
+    start ends there) on the grid at the loop deck's step, the pump at the trims the table gives those bands, the
     detector's and dividers' delays, pushing, and the model's cold start for N = 14 on them."""
     begun = time.time()
     oscillator = Oscillator(corner)
@@ -560,10 +560,11 @@ def start_stage(corner):
     timing["div_delay_s"] = divider_delay(corner, found, nodes)
 
     # the grid at the loop deck's time step (a larger step reads the ring slower: 0.033% at 3 ps against 2 ps at
-    # tt 25 C) in every band the search may end on, and the pump at the trims the table gives them; a start that
-    # ends in a band without its grid fails, and that band is measured too
+    # tt 25 C) in the band that reaches the target at VMID, and the pump at the trim the table gives it; a start
+    # that ends in another band the search may end on finds no grid there and fails, and that band is measured too
+    # (a pump transfer costs about three grids, so the other band is not measured ahead)
     gridded, trims, pump = set(), set(), []
-    bands = sorted(ends)
+    bands = [found]
     while True:
         if set(bands) <= gridded or len(gridded) > 4:
             raise BenchError(f"the model's N = {STEP_RATIO} start ends in band {bands}, measured already")
@@ -587,9 +588,9 @@ def start_stage(corner):
             text = call([tool("pllmodel"), "start", "--params", params, "--netlist", corner.netlist,
                          "--ratio", STEP_RATIO], "pllmodel start")
         except BenchError:
-            # a start that ends in another band the search may end on, or in its slower neighbour (the search's
-            # final check), finds no grid there
-            others = sorted(ends | {b + 1 for b in ends if b + 1 < BANDS}, key=lambda b: abs(b - found))
+            # a start that ends in another band the search may end on finds no grid there; the nearest first, the
+            # slower of two (the one just below the target, which may count as reaching it)
+            others = sorted(ends, key=lambda b: (abs(b - found), -b))
             band = next((b for b in others if b not in gridded), None)
             if band is None:
                 raise

@@ -59,7 +59,7 @@ needs, then the transistor loop from that start.
 | search | the two end bands at VMID, then every band that the logic's search can count, at VMID | the bands of the search and where it ends |
 | pushing | two settled points in the band the search ends on | `kvdd_hz_per_v` (the file needs it; the start does not use it) |
 | detector, dividers | `benches/pfd_timing.sp`, `benches/div_delay.sp` | `pfd_reset_s`, `perr_delay_s`, `div_delay_s` |
-| grid | the window grid at the loop deck's time step in every band the search can end on | `osc` rows |
+| grid | the window grid at the loop deck's time step in the band that reaches the target at VMID, then in each other band the search may end on where the model's start ends | `osc` rows |
 | trims | `pllmodel needs --ratio 14` | the trims of the table for those bands |
 | pump | `benches/pump.py --model-rows` at the lowest and highest of them | `pump` and `pump_dc` rows |
 | start | `pllmodel start --ratio 14` | `band_n14`, `trim_n14`, `vctrl_n14` (the cold start from start phase 0) and `settle_cycles_n14` |
@@ -68,8 +68,10 @@ The search counts five bands by successive approximation from band 16, then the 
 neighbour. A band within 1% of the target at VMID is followed both ways, since a band within a CK period's
 count of the target (0.45% of the 32-period window) may count either way: at tt 25 C band 12 lies 0.3% below
 3.5 GHz at VMID, and the model's search counted it as reaching. The path is found on the end bands' interpolation
-first, then on the measured bands, until every band it counts has been measured. If the model's start still
-ends in a band without its grid, `pllmodel start` fails and that band is measured too. The stage prints the
+first, then on the measured bands, until every band it counts has been measured. The grid and the pump come
+first for the slowest band that reaches the target at VMID; if the model's start ends in another band (at tt
+25 C band 12, 0.3% below the target, against band 11), `pllmodel start` fails on the missing grid and that band
+is measured too, with the pump at its trim if the table gives it another one. The stage prints the
 start's codes, `kvco_ghz_v` (the start band's slope across VMID), `kvdd_mhz_v`, `band_search_n14` (the slowest
 band that reaches the target at VMID), `pfd_reset_ps`, `perr_delay_ps`, `div_delay_ps`, the pump rows' figures
 and `model_stage_s`; it does not print the model bench's figures (bandwidth, margin, lock time, supply jitter),
