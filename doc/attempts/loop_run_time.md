@@ -44,3 +44,11 @@ long, so the time has to come from the stages around it and from the cost of a c
   370 + 110 + 1300 s, about 1780 s, still over 1700 s; the model stage's fixed parts (bank levels and pump
   transfer, about 170 s in CI) and the 30 ns of HOLD before the first compared edge (about 110 s of the loop
   run) are what is left to cut. Not met; loop_run_time stays on the pending list with these figures.
+
+## Attempt 3: one pump trim where one band is enough
+- change: at ss 125 C the search could end on band 3 or 4, whose table trims differ (13, 14); the model stage
+  measured both grids and the pump at both trims (331 s), though the model's start ended in band 4, the band that
+  reaches the target at VMID. The grid and the pump now come first for that band alone; another band the search
+  may end on gets its grid (and the pump at its trim) only where the model's start fails on the missing grid.
+- result: checked on the stage's decisions with the simulations replaced by stand-ins (both orders of the start's
+  band); not yet run on ngspice. At ss 125 C it would have saved one pump trim (about 165 s).

@@ -57,7 +57,7 @@ needs, then the transistor loop from that start.
 |---|---|---|
 | bank | `bank_levels` of `benches/oscillator.py` | the off bank nodes' settled level, the start of every ring run |
 | search | the two end bands at VMID, then every band that the logic's search can count, at VMID | the bands of the search and where it ends |
-| pushing | two settled points in the band the search ends on | `kvdd_hz_per_v` (the file needs it; the start does not use it) |
+| pushing | two settled points in the slowest band that reaches the target at VMID | `kvdd_hz_per_v` (the file needs it; the start does not use it) |
 | detector, dividers | `benches/pfd_timing.sp`, `benches/div_delay.sp` | `pfd_reset_s`, `perr_delay_s`, `div_delay_s` |
 | grid | the window grid at the loop deck's time step in the band that reaches the target at VMID, then in each other band the search may end on where the model's start ends | `osc` rows |
 | trims | `pllmodel needs --ratio 14` | the trims of the table for those bands |
