@@ -52,3 +52,10 @@ long, so the time has to come from the stages around it and from the cost of a c
   may end on gets its grid (and the pump at its trim) only where the model's start fails on the missing grid.
 - result: checked on the stage's decisions with the simulations replaced by stand-ins (both orders of the start's
   band); not yet run on ngspice. At ss 125 C it would have saved one pump trim (about 165 s).
+
+## Where it stands
+Whole bench at 3 ps, ss 125 C (beside three other runs): model stage 554 s (331 s of it the pump at two trims),
+pre-run 112 s, loop run 1149 s for 83 cycles and 362 ns (3.2 s a ns), run_s 1819; with attempt 3 about 1650 s.
+At tt 25 C the 2 ps run took 2460 s under a heavier load; the 3 ps loop stage on its model stage 1574 s. The
+1700 s holds at ss only with attempt 3 and a load like this run's, not at CI's unit costs at tt (about 1780 s);
+the next cuts are the 30 ns of HOLD before the first compared edge and the model stage's fixed parts.

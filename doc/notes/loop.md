@@ -272,31 +272,34 @@ near +1.2 ps, so one cycle counts wrong-sign (attempt record for lock_sign).
 Loop bench (`python3 benches/loop.py loop --corner C`) with its own model stage, the dividers started in one
 state and the run sized from the model's settling to within 5 ps, schematic, cells of commit de98174, one run
 at a time beside four other helpers' runs on 8 cores. Column 3 ps (tt) is the loop stage alone at a 3 ps step on
-the 2 ps run's model stage (its parameter file, so the model's start and step are the same); SS_COLUMN_NOTE
+the 2 ps run's model stage (its parameter file, so the model's start and step are the same); ss 125 C is the whole bench at 3 ps, its model stage with the grids of bands 3 and 4 and the pump at trims 13 and 14 (331 s).
 
 | figure (specification's limit) | tt 25 C, 2 ps | tt 25 C, 3 ps | ss 125 C, 3 ps |
 |---|---|---|---|
-| lock_pe_ps (<= 20) | 2.71 | 2.55 | SS_LOCK |
-| count_err (0) | 0 | 0 | SS_COUNT |
-| sign_err (0) | 0 | 0 | SS_SIGN |
-| spur_dbc (<= -35) | -77.3 | -77.4 | SS_SPUR |
-| power_mw (<= 12, tt) | 1.790 | 1.790 | SS_POWER |
-| agree_pct (<= 20) | 2.82 | 3.29 | SS_AGREE |
-| settle_cycles, transistors | 9 | 9 | SS_SETTLE |
-| start: band, trim (search's band at VMID) | 12, 12 (11) | 12, 12 | SS_START |
-| first phase error (ps) | 88.68 | 88.74 | SS_FIRST |
-| REF cycles run (model within 5 ps after) | 81 (60) | 81 (60) | SS_CYCLES |
-| ring at the model's preset in the pre-run (GHz) | 3.505424 | 3.504257 | SS_RING |
-| preset correction (mV) | -3.776 | -2.963 | SS_CORR |
-| VCTRL in lock, transistors (V); less the loop's preset (mV) | 0.35290; -0.42 | 0.35371; -0.43 | SS_VLOCK |
-| model_stage_s / pre-run (s) / loop_run_s / run_s | 469 / 234 / 1750 / 2460 | - / 140 / 1428 / 1574 | SS_TIMES |
+| lock_pe_ps (<= 20) | 2.71 | 2.55 | 4.42 |
+| count_err (0) | 0 | 0 | 0 |
+| sign_err (0) | 0 | 0 | 0 |
+| spur_dbc (<= -35) | -77.3 | -77.4 | -75.3 |
+| power_mw (<= 12, tt) | 1.790 | 1.790 | 1.528 |
+| agree_pct (<= 20) | 2.82 | 3.29 | 7.28 |
+| settle_cycles, transistors | 9 | 9 | 9 |
+| start: band, trim (search's band at VMID) | 12, 12 (11) | 12, 12 | 4, 14 (4) |
+| first phase error (ps) | 88.68 | 88.74 | 89.29 |
+| REF cycles run (model within 5 ps after) | 81 (60) | 81 (60) | 83 (62) |
+| ring at the model's preset in the pre-run (GHz) | 3.505424 | 3.504257 | 3.503032 |
+| preset correction (mV) | -3.776 | -2.963 | -2.416 |
+| VCTRL in lock, transistors (V); less the loop's preset (mV) | 0.35290; -0.42 | 0.35371; -0.43 | 0.32078; -0.88 |
+| model_stage_s / pre-run (s) / loop_run_s / run_s | 469 / 234 / 1750 / 2460 | - / 140 / 1428 / 1574 | 554 / 112 / 1149 / 1819 |
 
 The first phase error is the planned one in every run (88.7 ps; REF 100 ps ahead of FB at the pins). After the
 step the transistors undershoot to -14.0 ps at tt (model -13.2 ps) and are at -0.4 to +0.2 ps over the last
 cycles; the measured window no longer holds the undershoot. At 3 ps the pre-run reads the ring 0.033% slower
 than at 2 ps at the same VCTRL, so the corrected preset and the lock voltage lie 0.8 mV higher; `lock_pe_ps`,
 `agree_pct` and the first error move by 0.2 ps, 0.5 points and 0.06 ps, and the loop run takes 18% less time
-beside the same load. The loop deck's step is 3 ps (attempt record for the loop's run time).
+beside the same load. The loop deck's step is 3 ps (attempt record for the loop's run time). At ss 125 C the
+transistors undershoot to -16.4 ps (model -11.8 ps, design-review finding X12) and are still rising from -4.4 to
+-1.8 ps over the measured cycles, which sets `lock_pe_ps` 4.42 and `agree_pct` 7.28; the lock voltage lies
+0.88 mV below the loop's preset there.
 
 ## Run time
 
