@@ -1,8 +1,10 @@
 #include "runs.h"
+#include "measure.hpp"
 
 #include "io.hpp"
 #include "loop_figures.hpp"
 
+#include <algorithm>
 #include <chrono>
 #include <cmath>
 #include <cstdio>
@@ -18,15 +20,20 @@ using namespace pll;
 namespace {
 
 const char* usage = R"(usage:
-  pllmodel needs   --params P --netlist N
+  pllmodel needs   --params P --netlist N [--ratio R]
   pllmodel figures --params P --netlist N
+  pllmodel start   --params P --netlist N --ratio R
   pllmodel step    --params P --netlist N --ratio R --band B --trim T --vctrl V --phase-error E --cycles K --out FILE
-                   [--gain-scale G]
+                   [--gain-scale G] [--lock-limit 20e-12]
   pllmodel gain    --params P --netlist N --ratio R --band B --trim T --vctrl V --phase-error E
                    --transistor FILE --edges K [--low 0.5] [--high 2.0]
       the loop gain, as a multiple of the model's, whose step from the same start fits the transistors' phase
       errors (FILE: measure phase's ref_edge_s,fb_minus_ref_s) at their first K REF edges by least squares;
       prints gain_ratio, gain_fit_rms_ps and vctrl_cap_ff (the devices' capacitance on VCTRL at V)
+needs with --ratio: the trims of that ratio's pairs alone.
+start: one ratio's cold start from start phase 0 (the codes that figures prints for it) and the settling of a
+100 ps step from them, for a table that holds only the bands that cold start visits.
+step: settle_cycles counts the REF edges up to the last one outside --lock-limit.
 )";
 
 std::map<std::string, std::string> options_of(int argc, char** argv)
@@ -108,6 +115,13 @@ int needs(const std::map<std::string, std::string>& options)
 {
     Design design = design_of(options, false);
     auto pairs = pairs_in_window(design.params);
+    if (options.count("ratio")) {
+        int ratio = integer_of(options, "ratio");
+        pairs.erase(std::remove_if(pairs.begin(), pairs.end(), [&](const Pair& pair) { return pair.ratio != ratio; }),
+                    pairs.end());
+        if (pairs.empty())
+            throw InputError("no band holds ratio " + std::to_string(ratio) + "'s target inside the window");
+    }
     if (pairs.empty())
         throw InputError("no band holds a ratio's target inside the window at this corner");
     auto trims = trims_of(design, pairs);
@@ -257,6 +271,29 @@ int figures(const std::map<std::string, std::string>& options)
     return failures.empty() ? 0 : 1;
 }
 
+int start(const std::map<std::string, std::string>& options)
+{
+    Design design = design_of(options, true);
+    int ratio = integer_of(options, "ratio");
+    if (std::find(std::begin(ratios), std::end(ratios), ratio) == std::end(ratios))
+        throw InputError("option --ratio: " + std::to_string(ratio) + " is not one of 12, 14, 16");
+    ColdStartOptions cold;
+    cold.ratio = ratio;
+    ColdStart result = cold_start(design, cold);
+    std::fprintf(stderr, "cold start ratio %d phase 0: band %d trim %d vctrl %.4f V, lock time %.3f us%s%s\n", ratio,
+                 result.band, result.trim, result.vctrl, result.lock_us(), result.locked ? "" : ": ",
+                 result.failure.c_str());
+    if (!result.locked)
+        throw InputError("cold start ratio " + std::to_string(ratio) + ": " + result.failure);
+    std::string n = std::to_string(ratio);
+    figure("band_n" + n, result.band);
+    figure("trim_n" + n, result.trim);
+    figure("vctrl_n" + n, result.vctrl);
+    StepResult step = step_run(design, ratio, result.band, result.trim, result.vctrl, 100e-12, 200);
+    figure("settle_cycles_n" + n, step.settle_cycles);
+    return 0;
+}
+
 int step(const std::map<std::string, std::string>& options)
 {
     auto wall = std::chrono::steady_clock::now();
@@ -268,8 +305,12 @@ int step(const std::map<std::string, std::string>& options)
     if (band < 0 || band > 31 || trim < 0 || trim > 31 || cycles < 2)
         throw InputError("band and trim must be 5-bit codes, cycles at least 2");
     double gain_scale = options.count("gain-scale") ? number_of(options, "gain-scale") : 1.0;
+    double limit = options.count("lock-limit") ? number_of(options, "lock-limit") : lock_limit;
+    if (!(limit > 0))
+        throw InputError("option --lock-limit must be positive");
     StepResult result = step_run(design, ratio, band, trim, number_of(options, "vctrl"),
                                  number_of(options, "phase-error"), cycles, gain_scale);
+    result.settle_cycles = measure::settle_cycles(result.phases.errors, limit);
     std::string out = need(options, "out");
     std::ofstream file(out);
     if (!file)
@@ -285,7 +326,7 @@ int step(const std::map<std::string, std::string>& options)
     figure("settle_cycles", result.settle_cycles);
     figure("model_run_s", std::chrono::duration<double>(std::chrono::steady_clock::now() - wall).count());
     if (result.settle_cycles >= int(result.phases.errors.size())) {
-        std::cerr << "pllmodel: the phase error is outside 20 ps at the last cycle\n";
+        std::cerr << "pllmodel: the phase error is outside " << limit * 1e12 << " ps at the last cycle\n";
         return 1;
     }
     return 0;
@@ -341,6 +382,8 @@ int main(int argc, char** argv)
             return needs(options);
         if (command == "figures")
             return figures(options);
+        if (command == "start")
+            return start(options);
         if (command == "step")
             return step(options);
         if (command == "gain")
