@@ -598,6 +598,7 @@ def start_stage(corner):
     high_f, low_f = oscillator.settled(push, "pushing at VDD +- 50 mV")
     kvdd = (high_f - low_f) / (2 * PUSH_DV)
     timing = pfd_timing(corner)
+    corner.vctrl_cap = vctrl_capacitance(corner, found)
     nodes = operating_point(corner, 15, vdd / 2)
     timing["div_delay_s"] = divider_delay(corner, found, nodes)
 
