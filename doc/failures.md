@@ -74,6 +74,13 @@ design notes keep the longer account and the figures of each run.
   slvt l=20n slice moved nothing (3.13:1). Fix: two slices (slvt, lvt) coupled to the output through a series
   capacitor with the gate held at VDD through 100 kOhm, which puts their steps in the top half of the window.
 
+- The model's Kvco at lock zig-zagged (band 21 at tt 25 C: 50 mV segment slopes from 0.84 to 1.20 GHz/V).
+  Cause: each band's rows were read 0.8 ns after each VCTRL step, while the coupled varactor gates settle
+  through 100 kOhm behind their series capacitor with a time constant of 3 to 4 ns (a 50 mV step at tt 25 C,
+  band 12, still 0.077% off after 1 ns). Fix tried: the gate resistors at 20 kOhm and staircases of 2 ns holds;
+  it settles, but the ring runs 2.7% faster and drift_reach fails at ff -40 C (-13.5 mV), so it was not taken
+  (attempt record for the oscillator tables). Open.
+
 ## Charge pump
 
 - Replica opamp built from two five-transistor amplifiers: 5.0% current mismatch at TRIM 0, VCTRL 0.20 V. Cause: the
