@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed three times: before any circuit existed (R1 to R10), in a second reading of the plan and the
-specification (S1 to S3), on the first transistor loop (V1 to V7), and on the revised plan (W1 to W5); L1 is a
+specification (S1 to S3), on the first transistor loop (V1 to V7), and on the revised plan (W1 to W5), and on the calibrated loop (X1 to X13, then Y1 to Y5); L1 is a
 finding of this project's own loop runs. Each row
 gives the failing case, its severity, the fix or the reason for none, the test or run that guards the fix, and its
 status with the run that made the figure. Figures are from the schematic unless they say model.
@@ -200,3 +200,139 @@ status with the run that made the figure. Figures are from the schematic unless 
        -0.09 ps. Loop bench in the CI run of commit f2b7635: sign_err 0, 0 and 1 (tt, ss, ff), the ff loop
        creeping to +1.12 ps; on the pending list with four attempts recorded. PFD bench window_diff_ps -0.09,
        0.11, -0.2 ps (tt, ss 125, ff -40; one run a corner).
+   * - X1 graded figures whose tests can't fail
+     - slips planted in a scratch copy passed all 102 measurement tests: sign_errors counting agreeing cycles,
+       count_error from the last cycle, measure loop pairing a charge with the next cycle's error or taking
+       lock_pe over the first 20 edges, a negative power, the drift margin from the 0.735 V search alone, spread
+       and reach from the last band.
+     - high
+     - a known-answer waveform for ``measure loop`` with every figure asserted; unequal values in both orders
+       wherever a worst is picked; sign cases whose answer changes with the convention; a power that is not
+       positive fails.
+     - ctest (measurement and model tests); each slip planted once in a scratch copy
+     - Built. Known-answer waveform ``tests/cases/loop_known.txt`` (made by ``loop_known.py``) with every figure of ``measure loop`` asserted; worst-first and worst-last cases for the drift margin, spread, ratio, reach, overlap, the pump's slope error, the dead zone and the model's figures; a power that is not positive fails. Slips planted once in scratch copies (not CI gates), each failing a test: sign_errors counting agreeing cycles, judging from zero, a charge paired with the next error, lock_pe over the first edges, count_error from the last cycle, power negated or doubled, the drift margin from one supply end, spread and reach from the first or last band, the model's figures from the first or last item.
+   * - X2 graded figures made in Python and ngspice control code
+     - the pump bench took slope_err_pct, offset_fc and the worse trim settling in Python, its settling in
+       control code that read 0 ns for a step that never left its band, and typed 13 pF and 0.65 pF.
+     - high
+     - the pump's slopes, offset, dead zone, reset pulse and settling from the saved waves in the measurement
+       library, a step that never leaves its band a failure; the filter's capacitors read from the netlist;
+       pushing and the band search in the library.
+     - ctest (pump and tuning tests); pump and oscillator benches
+     - Built for the pump: ``measure pump-transfer`` and ``pump-settle`` make every pump figure from the saved waves, a settling step that never leaves its band fails, and the filter's capacitors are read from ``.subckt lpf`` (an unknown element fails). Pushing and the band search in the loop bench remain in Python (pushing_bands on the pending list).
+   * - X3 CI steps whose failure does not fail
+     - ``vvp | tee`` under make's shell passed a simulator that exited 3; ctest passed with no test; a part
+       without its CMakeLists was skipped; a failed ``apt-get update`` did not stop ``.ci/run``;
+       ``rtl-synth`` printed a fixed latch count; the Icarus search checks ran in no bench.
+     - medium
+     - recipes under bash with pipefail; ``ctest --no-tests=error``; every part required; each install step
+       checked; latches counted from Yosys' statistics; the search checks counted in the logic bench's failures.
+     - ``.ci/run``, ``make unit``, ``make rtl-synth``, logic bench; each made to fail in a scratch copy
+     - Built. Each change was made to fail once in a scratch copy: a reset simulator exiting 3, a failed ``apt-get update`` or install, a missing part, a build with no test, a latch, a silent search simulator.
+   * - X4 a register write moves a locked loop with the output on
+     - locked at N = 14, band 12: a manual-band write jumps the band to 16 with OUTEN on; a ratio write changes
+       the divider with OUTEN on.
+     - high
+     - ratio, both enables and both manual values copied into working registers on entry to BIAS, readable as
+       applied.
+     - logic bench cases writing each while locked, OUTEN never on above the target +1%
+     - Open: not built yet (next logic change); on the pending list as logic_registers.
+   * - X5 lock-detection and reset checks that don't pin their rules
+     - LOCK ignoring the count, no LOL on two bad windows, PERR limit 8 of 16, 16 clean cycles and a
+       manual-band register without reset all passed the logic bench and the reset test.
+     - medium
+     - cases with PERR quiet and an FB pulse gained or lost; PERR at 3 and 4 of 16; 63 and 64 clean cycles;
+       LOL within 19 FB periods and two REF periods; the search's CAL_FAIL path; registers read after reset; the
+       reset test run to LOCKED and CAL_FAIL; random initial flop values over fixed seeds.
+     - logic bench and reset test; each slip planted in a scratch copy
+     - Open except the Icarus search checks, which now count in the logic bench's failures (a PERR limit of 5 of
+       16 planted in a scratch copy gave failures = 1); on the pending list as logic_rules.
+   * - X6 Kvco taken from a table that zig-zags
+     - band 21 at tt 25 C: 50 mV segment slopes 1.11, 1.18, 0.98, 0.96, 0.92, 1.10, 0.84, 1.20 GHz/V; the
+       model's 10 mV difference gave 0.84 GHz/V where a cubic gives 1.01.
+     - high
+     - each band's rows from one monotonic staircase of equal settled steps; Kvco from a local least-squares
+       fit; the bench's alternation figure.
+     - oscillator bench ``alternation_pct`` (own row); staircase against settled points at tt 25 C
+     - Open. The slowest node is the coupled varactor gate (a time constant of 3 to 4 ns). An attempt with the gate resistors at 20 kOhm settled the staircases (within 0.024% of settled points at tt 25 C) but failed drift_reach at ff -40 C (-13.5 mV) and overran the bench budgets, so it is not in the design (attempt record for the oscillator tables; pending vco_tables).
+   * - X7 supply jitter from pushing in one band
+     - kvdd measured in the N = 14 band and applied to every band; bank switches' resistance follows VDD.
+     - medium
+     - pushing in every band the supply-jitter figure uses, at its lock voltage; a missing band fails the model.
+     - model bench ``sij_pp_ps``; model tests
+     - Open (pending pushing_bands): the model takes one pushing figure, from the N = 14 search band.
+   * - X8 the agreement row passes a wrong loop gain
+     - the model against itself with the pump scaled by 0.7 and 1.4 reads 17.3% and 17.0%.
+     - medium
+     - the loop bench fits the transistor step's loop gain against the model's and prints the ratio.
+     - loop bench ``gain_ratio`` (own row, 0.9 to 1.1)
+     - Built. ``pllmodel gain`` fits the model's step at scaled pump slopes to the transistors' phase errors; loop bench before CI: 1.060 at tt 25 C, 1.089 at ss 125 C (schematic, one run each).
+   * - X9 the filter reader accepts a filter it does not model
+     - a third capacitor, 0.65 pF from VCTRL to VSS, read as the usual filter.
+     - medium
+     - any element beyond R1, C1, C2, the preset gates and the wire loads fails the reader.
+     - model tests ``Netlist.ElementsTheModelLeavesOutFail`` and the VSS-return case
+     - Built. Eleven garbled filters fail the reader; the filter returned to VSS is still read as such and the
+       model's supply jitter reads 75.0 ps on it against 1.79 ps (model, tt 25 C parameters of the logic bench).
+   * - X10 lock_sign judges cycles inside the static offset
+     - ff -40 C: the loop rests near +1.2 ps; cycles between 0 and that point pump toward it and count wrong.
+     - medium
+     - judged against the loop's resting point (Y3).
+     - loop bench ``sign_err``, ``judged_pos``, ``judged_neg``, ``static_offset_ps``
+     - Built with Y3.
+   * - X11 CI takes 90 minutes and twice its cores
+     - about 90 minutes on 8 cores and 6 CPU-hours; the loop run sized for three ÷2 starts.
+     - high
+     - the budget of the plan's section on budgets; dividers started in a known state; a reduced model stage in
+       the loop bench; staircases; one pump transient a trim.
+     - ``run_s`` of every bench in the CI run
+     - Built in part: the ÷2 and the TSPC start in one known state (first error 88.7 to 89.3 ps in three runs, against -186, 100 or 386 ps), the loop bench runs its own model stage for the N = 14 start and one pre-run at a 3 ps step (attempt record for the loop's run time), the pump bench runs one transient a trim (85 to 99 s a point). The oscillator and model benches are still over budget (pending).
+   * - X12 the transistor loop rings more than the model at ss
+     - ss 125 C: undershoot -16.2 ps against the model's -11.9 ps; 76 to 132 fF of varactor capacitance on VCTRL
+       left out of the model.
+     - medium
+     - VCTRL's device capacitance from an .ac run at the lock voltage, added to C2.
+     - loop bench ``gain_ratio``; model margin rows
+     - Built. ``benches/vctrl_cap.sp`` at 10 MHz: 73, 97.6 and 141 fF at 0.35 V (ss, tt, ff), added to C2 at the current VCTRL in the model; it takes about 2 deg of the least margin. The review's charge-step runs read 76, 91 and 132 fF (a second method, run outside the project).
+   * - X13 two benches read the same pushing 17 times apart
+     - ss 125 C: 4.5 MHz/V at +-10 mV against 76.7 MHz/V at +-50 mV; the frequency peaks near the nominal
+       supply.
+     - medium
+     - one library function: the slope of a fit within +-10 mV, with the curvature and the drift printed.
+     - oscillator bench ``pushing_mhz_v`` (vco_pushing) and model bench ``sij_pp_ps`` from the same fit
+     - Open with X7 (pending pushing_bands); the own row vco_pushing still reads +-10 mV, the model's figure +-50 mV.
+   * - Y1 the CI budget had no route
+     - the model bench's fixed parts alone cost 306 to 340 s a point against 300 s.
+     - high
+     - a budget costed from the run's unit costs, about 40 minutes on 8 cores and 4.2 CPU-hours; the two-core
+       risk stated.
+     - ``run_s`` of every bench in the CI run
+     - Built in part, as X11.
+   * - Y2 a run sized to enter 20 ps ends inside the undershoot
+     - from 100 ps the model enters 20 ps in 9 to 10 cycles; the undershoot of -14 to -17 ps falls in the
+       measured window.
+     - high
+     - the run lasts the model's settling to within 5 ps plus the 20 measured cycles.
+     - loop bench ``lock_pe_ps`` at every corner
+     - Built. ``pllmodel step --lock-limit 5e-12`` sizes the run: 81 REF cycles at tt (the model within 5 ps after 60), 83 at ss 125 C.
+   * - Y3 lock_sign from the pump bench's zero point misjudges the tail
+     - the loop's resting point lies 1.6 to 2.0 ps from the pump bench's zero-charge skew; about 30 cycles at ff
+       would count wrong.
+     - high
+     - judge cycles more than 3 ps from the resting point (mean error of the last ten cycles), VCTRL's device
+       capacitance in the charge; fewer than five judged cycles of either sign fail the bench.
+     - loop bench ``sign_err`` (lock_sign) and ``static_offset_ps`` (own row)
+     - Built. Loop bench before CI (schematic): static offset +0.05 ps at tt 25 C and -2.03 ps at ss 125 C; 13 and 12 cycles judged above, 46 and 46 below; sign_err 0 at both. With VCTRL and the C1 node mirrored on the tt waveform every one of the 59 judged cycles counts.
+   * - Y4 no row sees a dead zone below 13 ps
+     - a dead zone D reads as a slope loss of D/233 ps; the reset pulse at ff -40 C is 41.6 ps and had no row.
+     - medium
+     - skews of +-2, +-5, +-10 and +-20 ps in the transfer; the charge at +-5 ps within 20% of the slope's;
+       the reset pulse printed.
+     - pump bench ``deadzone_err_pct`` (own row), ``reset_ps``
+     - Built. Pump bench (trim 15, schematic): deadzone_pct 3.5 to 4.7% at tt 25, tt -40, tt 125, ff -40 and ss 125 C; reset pulse 41.3 ps at ff -40 C (plan 50 to 80 ps) opens no dead zone that the bench sees.
+   * - Y5 the register fix named three of five settings
+     - shadowing only the values or only the enables still jumps the band with OUTEN on.
+     - medium
+     - ratio, both enables and both values copied at BIAS entry.
+     - logic bench, both writes
+     - Open with X4.
