@@ -37,7 +37,8 @@ STEP_RATIO = 14
 PHASE_STEP = 100e-12
 LOCK_CYCLES = 20
 SETTLE_LIMIT = 5e-12
-COUNT_DOUBT = 0.01
+COUNT_LOW = 0.975
+COUNT_HIGH = 1.01
 MARGIN_CYCLES = 1
 MODEL_CYCLES = 200
 START = 30e-9
@@ -549,8 +550,10 @@ def model_stage(corner):
 
 def search_bands(frequency, target):
     """The bands the logic's search may count (five steps of successive approximation, then the found band and its
-    slower neighbour) with `frequency(band)` at VMID, and the bands it may end on. A band within COUNT_DOUBT of
-    the target may count either way (a CK period's count in the window is 0.45%), so both ways are followed."""
+    slower neighbour) with `frequency(band)` at VMID, and the bands it may end on. A band from COUNT_LOW to
+    COUNT_HIGH of the target may count either way, so both ways are followed: the window closes half a REF period
+    after its 32nd, so the logic takes a band from about 98.5% of the target (98.6% at ff -40 C counted as
+    reaching in the model), and a CK period's count in the window is 0.45%."""
     counted, ends = set(), set()
 
     def walk(result, mask, band, step):
@@ -560,7 +563,7 @@ def search_bands(frequency, target):
             return
         counted.add(band)
         ratio = frequency(band) / target
-        for kept in ([band] if ratio >= 1 - COUNT_DOUBT else []) + ([result] if ratio < 1 + COUNT_DOUBT else []):
+        for kept in ([band] if ratio >= COUNT_LOW else []) + ([result] if ratio < COUNT_HIGH else []):
             walk(kept, mask >> 1, kept | (mask >> 1), step + 1)
 
     walk(0, 16, 16, 0)
