@@ -285,6 +285,12 @@ design notes keep the longer account and the figures of each run.
   ten cycles) is judged against that point with the device capacitance in the charge, and the bench fails with
   fewer than five judged cycles of either sign.
 
+- The loop bench's own model stage stopped at ff -40 C in CI (commit 23f51ab): `pllmodel start` found no row for
+  band 28. Cause: the bench followed the search both ways only for bands within 1% of the target, while the
+  logic's window closes half a REF period after its 32nd and takes a band from about 98.5% of the target; band 24
+  at 98.6% counted as reaching in the model, whose search went on to band 28. Fix: bands from 97.5% to 101% of
+  the target are followed both ways.
+
 ## Loop model
 
 - With the device capacitance on VCTRL the pump-charge test read 7% low (0.186 against 0.200 fC at zero skew).

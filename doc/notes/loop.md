@@ -66,9 +66,10 @@ needs, then the transistor loop from that start.
 | start | `pllmodel start --ratio 14` | `band_n14`, `trim_n14`, `vctrl_n14` (the cold start from start phase 0) and `settle_cycles_n14` |
 
 The search counts five bands by successive approximation from band 16, then the band it found and its slower
-neighbour. A band within 1% of the target at VMID is followed both ways, since a band within a CK period's
-count of the target (0.45% of the 32-period window) may count either way: at tt 25 C band 12 lies 0.3% below
-3.5 GHz at VMID, and the model's search counted it as reaching. The path is found on the end bands' interpolation
+neighbour. A band from 97.5% to 101% of the target at VMID is followed both ways: the window closes half a REF
+period after its 32nd, so the logic takes a band from about 98.5% of the target, and a CK period's count is 0.45%
+of the window. At tt 25 C band 12 lies 0.3% below 3.5 GHz at VMID and at ff -40 C band 24 1.4% below, and the
+model's search counted both as reaching. The path is found on the end bands' interpolation
 first, then on the measured bands, until every band it counts has been measured. The grid and the pump come
 first for the slowest band that reaches the target at VMID; if the model's start ends in another band (at tt
 25 C band 12, 0.3% below the target, against band 11), `pllmodel start` fails on the missing grid and that band
