@@ -45,6 +45,7 @@ START = 30e-9
 PRERUN = 36e-9
 PRERUN_SKIP = 12e-9
 TMAX = 3e-12
+TMAX_FALLBACK = 2e-12
 RING_KICK_V = 0.14
 WAVE_COLUMNS = "ref,fb,clkout,osc,vctrl,c1node,idd"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
@@ -672,10 +673,10 @@ def start_stage(corner):
 
 # loop stage
 
-def preset_text(band, trim, vpre, tref, thold, tstop):
+def preset_text(band, trim, vpre, tref, thold, tstop, tmax=TMAX):
     mode0, mode1 = MODES[STEP_RATIO]
     return (f".param {bits('band', band)} {bits('trim', trim)} mode0={mode0} mode1={mode1}\n"
-            f".param vpre={vpre:.5f} tref={tref:.5e} thold={thold:.5e} tstop={tstop:.5e} tmax={TMAX:.1e}\n")
+            f".param vpre={vpre:.5f} tref={tref:.5e} thold={thold:.5e} tstop={tstop:.5e} tmax={tmax:.1e}\n")
 
 
 def loop_start_ic(nodes, bank_v):
@@ -793,11 +794,11 @@ def start_state(corner, band, trim, vpre, bank_v):
     (corner.folder / "start.ic").write_text(loop_start_ic(operating_point(corner, trim, vpre, band), bank_v))
 
 
-def prerun(corner, deck, band, trim, vpre, bank_v, name):
+def prerun(corner, deck, band, trim, vpre, bank_v, name, tmax=TMAX):
     """A pre-run with HOLD on and VCTRL at `vpre`: FB's first edge after START and the ring's frequency over
     whole periods of v(outp) - v(outn) after PRERUN_SKIP."""
     start_state(corner, band, trim, vpre, bank_v)
-    (corner.folder / "preset.spice").write_text(preset_text(band, trim, vpre, 1.0, 1.0, PRERUN))
+    (corner.folder / "preset.spice").write_text(preset_text(band, trim, vpre, 1.0, 1.0, PRERUN, tmax))
     run_watched(corner, deck, name, PRERUN)
     wave = corner.folder / "loop.txt"
     edges = [tool("measure"), "edges", wave, "--columns", WAVE_COLUMNS]
@@ -841,7 +842,17 @@ def loop_stage(corner, start, state):
     kvco = table_kvco(oscillator, band, vpre)
     target = STEP_RATIO * FREF
     deck = (HERE / "loop_tran.sp").read_text()
-    fb_edge, f_ring = prerun(corner, deck, band, trim, vpre, bank_v, "prerun")
+    # at ff -40 C the pre-run stopped at 1.6 ns on a too-small step (node vctrl) with the 3 ps step; there the
+    # pre-run and the loop run take the 2 ps step, which ran every corner before
+    tmax = TMAX
+    try:
+        fb_edge, f_ring = prerun(corner, deck, band, trim, vpre, bank_v, "prerun", tmax)
+    except spicerun.RunError as error:
+        if "Timestep too small" not in str(error):
+            raise
+        tmax = TMAX_FALLBACK
+        note(f"pre-run stopped on a too-small step; pre-run and loop run again at {tmax * 1e12:g} ps")
+        fb_edge, f_ring = prerun(corner, deck, band, trim, vpre, bank_v, "prerun_fine", tmax)
     correction = (target - f_ring) / kvco
     vloop = vpre + correction
     fb_loop = fb_edge * f_ring / target
@@ -853,7 +864,7 @@ def loop_stage(corner, start, state):
     tref = first - math.floor(first * FREF) / FREF
     thold = first - 0.5 / FREF
     tstop = first + (cycles - 0.5) / FREF
-    (corner.folder / "preset.spice").write_text(preset_text(band, trim, vloop, tref, thold, tstop))
+    (corner.folder / "preset.spice").write_text(preset_text(band, trim, vloop, tref, thold, tstop, tmax))
     begun = time.time()
     run_watched(corner, deck, "loop", tstop)
     loop_seconds = time.time() - begun
@@ -893,6 +904,7 @@ def loop_stage(corner, start, state):
                "loop_cycles": cycles, "loop_band": band, "loop_trim": trim, "loop_vpre_v": vloop,
                "model_vpre_v": vpre, "preset_correction_mv": correction * 1e3,
                "preset_residual_mv": (loop["vctrl_lock_v"] - vloop) * 1e3}
+    result["loop_step_ps"] = tmax * 1e12
     result["loop_run_s"] = loop_seconds
     return result
 
