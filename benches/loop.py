@@ -466,22 +466,26 @@ def filter_resistor(corner):
 
 def vctrl_capacitance(corner, band, trim=15):
     """`vctrl_cap` rows for the model: benches/vctrl_cap.sp (bias, detector held, pump, filter with the preset
-    gates off, the balanced ring in `band`) at 10 MHz at each of VCTRL_CAP_POINTS, less the filter's own R1, C1
-    and C2 (measure vctrl-cap). The band sets no node at the operating point; it is the N = 14 search band."""
+    gates off, the balanced ring in `band`) at 10 MHz at each of VCTRL_CAP_POINTS up to VDD - 0.15 V, less the
+    filter's own R1, C1 and C2 (measure vctrl-cap). The band sets no node at the operating point; it is the N = 14
+    search band. The model holds the last row above it: every lock point lies below VDD - 0.20 V, and at ss
+    -40 C the ring's operating point failed at 0.55 V."""
     deck = (HERE / "vctrl_cap.sp").read_text()
     listed = re.search(r"^\s*foreach v ([0-9. ]+)$", deck, re.M)
     if not listed or tuple(float(v) for v in listed[1].split()) != VCTRL_CAP_POINTS:
         raise BenchError("vctrl_cap.sp: its control voltages differ from VCTRL_CAP_POINTS")
+    points = [v for v in VCTRL_CAP_POINTS if v <= corner.vdd - 0.15 + 1e-9]
+    deck = deck.replace(listed[0], listed[0].replace(listed[1], " ".join(f"{v:.2f}" for v in points)))
     for name in ("vctrl_cap_10meg.txt", "vctrl_cap_1g.txt"):
         (corner.folder / name).unlink(missing_ok=True)
     spice(corner, deck, "vctrl_cap", {"vctrl_cap.param": f".param {bits('band', band)} {bits('trim', trim)}\n"})
     c1, c2 = filter_capacitors(corner)
     text = call([tool("measure"), "vctrl-cap", corner.folder / "vctrl_cap_10meg.txt",
-                 "--vctrl", ",".join(f"{v:.2f}" for v in VCTRL_CAP_POINTS), "--r1", f"{filter_resistor(corner):.6e}",
+                 "--vctrl", ",".join(f"{v:.2f}" for v in points), "--r1", f"{filter_resistor(corner):.6e}",
                  "--c1", f"{c1:.6e}", "--c2", f"{c2:.6e}"], "measure vctrl-cap")
     _, rows = figures_of(text, "measure vctrl-cap", rows=("vctrl_cap",))
-    if len(rows) != len(VCTRL_CAP_POINTS):
-        raise BenchError(f"measure vctrl-cap: {len(rows)} rows for {len(VCTRL_CAP_POINTS)} control voltages")
+    if len(rows) != len(points):
+        raise BenchError(f"measure vctrl-cap: {len(rows)} rows for {len(points)} control voltages")
     note("VCTRL's device capacitance (fF): " + " ".join(f"{float(row.split()[2]) * 1e15:.1f}" for row in rows))
     return rows
 
