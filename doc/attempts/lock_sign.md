@@ -89,3 +89,16 @@ that flows between pulses (about -0.008 fC a cycle in the diagnosis deck; about 
 the pump's output at every corner, of it about 0.37 nA the deck's 1 GOhm shunt) together with the window's part at the loop's own VCTRL. A fifth attempt would trace that
 current (switch leakage, the replica and dump-follower inputs on VCTRL) and measure the zero-charge point on
 the loop's own VCTRL and trim before a loop run.
+
+## The row judged from the loop's resting point
+
+The design review of the calibrated loop (findings X10 and Y3) showed that the row judged cycles inside the loop's
+static offset, where every cycle pumps toward the resting point against the sign of its own error, which is the
+right correction. The row now judges every compared cycle of the settling run more than 3 ps from the resting
+point (the mean error of the last ten cycles), with VCTRL's device capacitance in the net charge, and the
+resting point is an own row (static_offset, within +-5 ps). This is a change of the measurement, not of the
+design: the detector and the pump are as in attempt 4.
+- CI rehearsal of commit 23f51ab (schematic): sign_err 0 at tt 25 C (13 cycles judged above the resting point,
+  43 below; static offset -0.54 ps) and at ss 125 C (12 and 45; -2.52 ps). Its ff -40 C loop bench stopped before
+  the loop run (failure notes).
+- loop bench of the final version at ff -40 C, run once outside CI: FF_SIGN_TEXT

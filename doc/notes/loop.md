@@ -103,7 +103,9 @@ which need every ratio.
    30 ns. The preset moves by (N fref - f) / Kvco, with Kvco the table's slope in the start band between the grid
    rows around the preset, so that the transistor loop starts at the frequency it locks at. The bench prints
    `preset_correction_mv`, the loop's preset `loop_vpre_v`, the model's `model_vpre_v`, and
-   `preset_residual_mv`, the transistor loop's VCTRL in lock less the loop's preset.
+   `preset_residual_mv`, the transistor loop's VCTRL in lock less the loop's preset. The pre-run and the loop run
+   take a largest step of 3 ps; where the pre-run stops on a too-small step (ff -40 C, node vctrl at 1.6 ns), both
+   run again at 2 ps, and the bench prints the step as `loop_step_ps`.
 4. With the dividers in the same start state, FB's first edge after 30 ns comes at the pre-run's edge times the
    ratio of the pre-run's ring frequency to N fref; REF is placed 100 ps ahead of it (FB lags), and HOLD is
    released on REF's falling edge before that first compared edge, as the sequencer does. A first phase error
