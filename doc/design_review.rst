@@ -196,10 +196,12 @@ status with the run that made the figure. Figures are from the schematic unless 
        that both sides open and close through the same kinds of stage (attempt record for lock_sign).
      - loop bench ``sign_err`` (lock_sign); pump bench ``offset_fc`` at trim 15 and the model bench's
        ``q_offset_fc_t*`` at the table's trims; PFD bench ``window_diff_ps``
-     - Open. Diagnosis deck: the pulse window -0.60 to -0.17 ps at nine (corner, trim) cases, against -1.73 to
+     - Met. Diagnosis deck: the pulse window -0.60 to -0.17 ps at nine (corner, trim) cases, against -1.73 to
        -0.09 ps. Loop bench in the CI run of commit f2b7635: sign_err 0, 0 and 1 (tt, ss, ff), the ff loop
        creeping to +1.12 ps; on the pending list with four attempts recorded. PFD bench window_diff_ps -0.09,
-       0.11, -0.2 ps (tt, ss 125, ff -40; one run a corner).
+       0.11, -0.2 ps (tt, ss 125, ff -40; one run a corner). Judged from the loop's resting point (X10, Y3) the
+       row reads 0 at tt, ss and ff (CI rehearsal of commit 23f51ab and a run of the final version at ff) and is
+       met.
    * - X1 graded figures whose tests can't fail
      - slips planted in a scratch copy passed all 102 measurement tests: sign_errors counting agreeing cycles,
        count_error from the last cycle, measure loop pairing a charge with the next cycle's error or taking
@@ -266,7 +268,7 @@ status with the run that made the figure. Figures are from the schematic unless 
      - medium
      - the loop bench fits the transistor step's loop gain against the model's and prints the ratio.
      - loop bench ``gain_ratio`` (own row, 0.9 to 1.1)
-     - Built. ``pllmodel gain`` fits the model's step at scaled pump slopes to the transistors' phase errors; loop bench before CI: 1.060 at tt 25 C, 1.089 at ss 125 C (schematic, one run each).
+     - Built. ``pllmodel gain`` fits the model's step at scaled pump slopes to the transistors' phase errors: 1.065 (tt 25 C) and 1.081 (ss 125 C) in the CI rehearsal of commit 23f51ab, 1.069 at ff -40 C in a run of the final version (schematic); own row loop_gain_ratio.
    * - X9 the filter reader accepts a filter it does not model
      - a third capacitor, 0.65 pF from VCTRL to VSS, read as the usual filter.
      - medium
@@ -286,7 +288,7 @@ status with the run that made the figure. Figures are from the schematic unless 
      - the budget of the plan's section on budgets; dividers started in a known state; a reduced model stage in
        the loop bench; staircases; one pump transient a trim.
      - ``run_s`` of every bench in the CI run
-     - Built in part: the ÷2 and the TSPC start in one known state (first error 88.7 to 89.3 ps in three runs, against -186, 100 or 386 ps), the loop bench runs its own model stage for the N = 14 start and one pre-run at a 3 ps step (attempt record for the loop's run time), the pump bench runs one transient a trim (85 to 99 s a point). The oscillator and model benches are still over budget (pending).
+     - Built in part: the ÷2 and the TSPC start in one known state (first error 87.4 to 89.3 ps, against -186, 100 or 386 ps), the loop bench runs its own model stage for the N = 14 start and one pre-run at a 3 ps step, 2 ps where that stops (attempt record for the loop's run time), the pump bench runs one transient a trim. CI rehearsal of commit 23f51ab: 74 minutes; loop bench 1614 and 1533 s (tt, ss), 1854 s at ff in a run of the final version; pump 91 to 102 s; oscillator 1225 to 1631 s and model 619 to 1080 s a point, over the plan (pending).
    * - X12 the transistor loop rings more than the model at ss
      - ss 125 C: undershoot -16.2 ps against the model's -11.9 ps; 76 to 132 fF of varactor capacitance on VCTRL
        left out of the model.
@@ -314,7 +316,7 @@ status with the run that made the figure. Figures are from the schematic unless 
      - high
      - the run lasts the model's settling to within 5 ps plus the 20 measured cycles.
      - loop bench ``lock_pe_ps`` at every corner
-     - Built. ``pllmodel step --lock-limit 5e-12`` sizes the run: 81 REF cycles at tt (the model within 5 ps after 60), 83 at ss 125 C.
+     - Built. ``pllmodel step --lock-limit 5e-12`` sizes the run: 81 REF cycles at tt 25 C and 82 at ss 125 C (CI rehearsal of commit 23f51ab), 74 at ff -40 C; lock_pe 2.49, 4.64 and 2.46 ps.
    * - Y3 lock_sign from the pump bench's zero point misjudges the tail
      - the loop's resting point lies 1.6 to 2.0 ps from the pump bench's zero-charge skew; about 30 cycles at ff
        would count wrong.
@@ -322,7 +324,7 @@ status with the run that made the figure. Figures are from the schematic unless 
      - judge cycles more than 3 ps from the resting point (mean error of the last ten cycles), VCTRL's device
        capacitance in the charge; fewer than five judged cycles of either sign fail the bench.
      - loop bench ``sign_err`` (lock_sign) and ``static_offset_ps`` (own row)
-     - Built. Loop bench before CI (schematic): static offset +0.05 ps at tt 25 C and -2.03 ps at ss 125 C; 13 and 12 cycles judged above, 46 and 46 below; sign_err 0 at both. With VCTRL and the C1 node mirrored on the tt waveform every one of the 59 judged cycles counts.
+     - Built. Static offset -0.54 ps (tt 25 C) and -2.52 ps (ss 125 C) in the CI rehearsal of commit 23f51ab, +0.42 ps at ff -40 C in a run of the final version; judged cycles above and below the resting point 13/43, 12/45, 11/41; sign_err 0 at all three (schematic). With VCTRL and the C1 node mirrored on a tt waveform every one of the 59 judged cycles counts.
    * - Y4 no row sees a dead zone below 13 ps
      - a dead zone D reads as a slope loss of D/233 ps; the reset pulse at ff -40 C is 41.6 ps and had no row.
      - medium

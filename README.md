@@ -36,15 +36,15 @@ every parameter from block simulations at the corner and temperature it is run a
 ## Results
 
 Every figure below is from the schematic (no block is drawn), or from the loop model on parameters simulated from
-it, in one rehearsal of CI on a clean clone of the previous version's design (commit 1c62fdf; `.ci/run`, which ends
-with `signoff run signoff/pll.toml`; 86 minutes), except the loop table, which comes from the loop benches of the CI
-run of this version (commit f2b7635). This version
-rebuilt the PFD's output stage (failure notes), which changes the pump's and the loop's figures, not the
-oscillator's; the pump and model tables below are the previous version's. The previous rehearsal ended SIGNOFF FAIL
-only on its pending list. Both planted faults were caught. The oscillator's figures come from its bench, `benches/vco.py`;
-the pump's from `benches/pump.py` (trim 15); the model's from `benches/loop.py model`, which measures every block
-at the point and runs the loop model; the loop's from `benches/loop.py loop`, which goes on to the whole
-transistor loop from the model's lock at N = 14 with about 100 ps of phase error.
+it. The tables come from one rehearsal of CI on a clean clone of commit 23f51ab (`.ci/run`, which ends with
+`signoff run signoff/pll.toml`; 74 minutes on 8 cores), except two runs of the final version: that rehearsal's
+model bench stopped at ss -40 C (the .ac run of VCTRL's device capacitance found no operating point at 0.55 V)
+and its loop bench at ff -40 C (its search stage left out a band that the model's search visits); both are mended
+(failure notes), and the two columns marked below come from the mended bench run once at that point outside CI.
+The oscillator's figures come from its bench, `benches/vco.py`; the pump's from `benches/pump.py` (trim 15); the
+model's from `benches/loop.py model`, which measures every block at the point and runs the loop model; the loop's
+from `benches/loop.py loop`, which measures what the model's N = 14 cold start needs and goes on to the whole
+transistor loop from that start with about 90 ps of phase error.
 
 | row (limit) | tt -40 C | tt 125 C | ss -40 C | ss 125 C | ff -40 C | ff 125 C |
 |---|---|---|---|---|---|---|
@@ -55,71 +55,82 @@ transistor loop from the model's lock at N = 14 with about 100 ps of phase error
 | pushing, MHz/V (<= 100, own row) | 1 | 59 | 6 | 4.5 | 1 | 14 |
 | Kvco at VMID in the 3.5 GHz band, GHz/V | 1.53 | 1.46 | 1.45 | 1.28 | 1.69 | 1.72 |
 | Kvco spread over VMID +- one band step, % (plan 20) | 15.9 | 5.1 | 15.1 | 9.6 | 10.7 | 5.6 |
-| largest over smallest chord slope in the picked bands | 1.35 | 1.15 | 1.46 | 1.15 | 1.33 | 1.16 |
 | reach from VMID, band steps (plan 1.5) | 2.52 | 2.62 | 1.81 | 1.54 | 4.07 | 3.99 |
-| oscillator bench run time, s | 919 | 826 | 1078 | 803 | 908 | 781 |
+| oscillator bench run time, s (plan 400) | 1370 | 1264 | 1631 | 1239 | 1381 | 1225 |
 
-The oscillator's rows (band_low, band_high, band_overlap, drift_reach, vco_pushing) are met at all six points.
-The ring's tail, its bias replica and the VBN_VCO diode at l=160n took the pushing at ss -40 C from +244.5 to
-+6 MHz/V (oscillator failure notes).
+The oscillator's rows are met at all six points. Its tables and pushing are not yet what the review asks for
+(settled staircases and a local fit for Kvco, pushing in every band the supply-jitter figure uses); an attempt with
+faster-settling varactor gates failed drift_reach at ff -40 C (attempt record for the oscillator tables).
 
 | row (limit) | tt -40 C | tt 125 C | ss -40 C | ss 125 C | ff -40 C | ff 125 C |
 |---|---|---|---|---|---|---|
-| UP slope against DC Icp, % (<= 10, own row) | 1.46 | 1.39 | 1.15 | 1.14 | 1.55 | 1.62 |
-| DN slope against DC Icp, % (<= 10, own row) | 0.22 | 0.26 | 0.06 | 0.08 | 0.46 | 0.52 |
-| charge at zero skew, fC (<= 0.2, own row) | 0.023 | 0.017 | 0.019 | 0.011 | 0.038 | 0.023 |
+| worse slope against DC Icp, % (<= 10, own row) | -2.01 | -3.32 | -1.45 | -2.43 | -2.73 | -4.62 |
+| charge at zero skew, fC (<= 0.2, own row) | 0.026 | 0.020 | 0.023 | 0.015 | 0.031 | 0.026 |
+| charge at +-5 ps against the slope's, % (<= 20, own row) | 3.4 | 4.7 | 4.1 | 3.8 | 4.5 | 4.9 |
+| reset pulse, ps (plan 50 to 80) | 51.0 | 60.5 | 65.5 | 77.3 | 41.3 | 49.0 |
 | settling from power-up, ns (<= 128, own row) | 44.4 | 47.9 | 54.5 | 59.1 | 34.8 | 37.7 |
 | settling after a trim step, ns (<= 128, own row) | 4.9 | 9.4 | 6.8 | 13.0 | 3.4 | 6.7 |
-| pump bench run time, s | 135 | 151 | 136 | 131 | 139 | 150 |
+| pump bench run time, s (plan 100) | 102 | 100 | 99 | 94 | 93 | 91 |
 
-| row (limit) | tt -40 C | tt 125 C | ss -40 C | ss 125 C | ff -40 C | ff 125 C |
+Every pump row is met. The transfer now includes skews of +-2, +-5, +-10 and +-20 ps, and every figure is made by
+the measurement library from the saved waves; a slope below the DC current reads negative.
+
+| row (limit) | tt -40 C | tt 125 C | ss -40 C (1) | ss 125 C | ff -40 C | ff 125 C |
 |---|---|---|---|---|---|---|
-| least closed-loop bandwidth, MHz (>= 6) | 5.55 | 6.25 | 6.13 | 6.91 | 3.77 | 4.94 |
-| greatest closed-loop bandwidth, MHz (<= 12) | 9.50 | 11.34 | 8.60 | 9.62 | 10.47 | 11.72 |
-| least phase margin, deg (>= 55) | 60.7 | 60.1 | 61.3 | 60.5 | 51.2 | 56.0 |
+| least closed-loop bandwidth, MHz (>= 6) | 5.56 | 6.17 | 6.15 | 6.84 | 3.75 | 4.84 |
+| greatest closed-loop bandwidth, MHz (<= 12) | 9.56 | 11.14 | 8.62 | 9.50 | 10.49 | 11.50 |
+| least phase margin, deg (>= 55) | 58.8 | 57.8 | 59.6 | 58.7 | 50.7 | 55.0 (54.96) |
 | lock from cold start, us (<= 3) | 1.86 | 1.80 | 1.87 | 1.80 | 1.84 | 1.79 |
-| supply-induced jitter, ps pp (<= 15) | 0.12 | 3.50 | 1.25 | 4.73 | 0.02 | 1.24 |
-| model bench run time, s | 803 | 710 | 782 | 631 | 967 | 1009 |
+| supply-induced jitter, ps pp (<= 15) | 0.12 | 3.50 | 1.25 | 4.72 | 0.02 | 1.25 |
+| model bench run time, s (plan 500) | 1080 | 875 | 687 | 619 | 964 | 967 |
 
-Lock time, the greatest bandwidth and the supply-induced jitter are met at every point; the least bandwidth at
-three and the margin at five. The misses are single (ratio, band) pairs whose lock slope at that point lies far
-from the same band's slope elsewhere: ratio 14, band 27 at ff -40 C locks at 0.526 V with 0.73 GHz/V, where the
-coupled fine tune's slope runs out near VDD - 0.2 V (3.77 MHz, 51.2 deg); ratio 16, band 16 at ff 125 C at
-0.530 V with 1.09 GHz/V (4.94 MHz); ratio 16, band 10 at tt -40 C at 0.480 V (5.55 MHz). The trim table holds one
-trim per (ratio, band), centred over the oscillator tables of the six points and tt 25 C, and a band's lock
-slope over the corners spans more than the 2 to 1 that a 6 to 12 MHz window allows one trim. The bandwidth and
-margin rows stand on the pending list with these figures after six recorded attempts.
+(1) The final version's model bench, run once at ss -40 C outside CI.
 
-| row (limit) | tt 25 C | ss 125 C | ff -40 C |
+The model now adds the devices' capacitance on VCTRL (varactor channels, pump switches, preset gates, from an .ac
+run at 10 MHz) to C2; it takes about 2 deg of margin, which brings ff 125 C from 56.0 to 54.96 deg. Lock time,
+the greatest bandwidth and the supply-induced jitter are met at every point. The least bandwidth and the margin
+miss at single (ratio, band) pairs that lock near the top of the window, where the fine tune's slope falls
+(ratio 14, band 27 at ff -40 C); they stand on the pending list after six recorded attempts.
+
+| row (limit) | tt 25 C | ss 125 C | ff -40 C (2) |
 |---|---|---|---|
-| phase error over the last 20 cycles, ps (<= 20) | 1.89 | 3.80 | 1.56 |
+| phase error over the last 20 cycles, ps (<= 20) | 2.49 | 4.64 | 2.46 |
 | oscillator cycles a reference cycle minus N (0) | 0 | 0 | 0 |
-| cycles with pump charge of the wrong sign (0) | 0 | 0 | 1 |
-| reference spur, dBc (<= -35) | -78.6 | -76.0 | -79.7 |
+| judged cycles with pump charge of the wrong sign (0) | 0 | 0 | 0 |
+| judged cycles above / below the resting point (>= 5 each) | 13 / 43 | 12 / 45 | 11 / 41 |
+| static phase offset, ps (+-5, own row) | -0.54 | -2.52 | +0.42 |
+| loop gain, transistors over model (0.9 to 1.1, own row) | 1.065 | 1.081 | 1.069 |
+| reference spur, dBc (<= -35) | -77.5 | -75.1 | -78.0 |
 | supply power in lock, mW (<= 12 at tt) | 1.79 | 1.53 | 2.14 |
-| model against transistors after the phase step, % of the step (<= 20) | 2.84 | 6.95 | 4.49 |
-| cycles to settle within 20 ps, transistors | 9 | 9 | 9 |
-| first phase error, ps; REF cycles run | 89.7; 85 | 89.8; 86 | 89.5; 77 |
-| preset correction from the pre-run, mV | -3.78 | -2.44 | -2.99 |
-| model stage of the loop bench, s | 773 | 595 | 944 |
-| transistor loop run time, s | 1465 | 1384 | 1313 |
-| loop bench run time, s | 2567 | 2272 | 2587 |
+| model against transistors after the phase step, % of the step (<= 20) | 2.90 | 6.83 | 3.93 |
+| VCTRL's device capacitance at the preset, fF | 94.8 | 78.5 | 136.8 |
+| first phase error, ps; REF cycles run | 88.4; 81 | 89.3; 82 | 87.4; 74 |
+| time step of the transistor loop, ps | 3 | 3 | 2 |
+| model stage of the loop bench, s (plan 150) | 330 | 283 | 344 |
+| transistor loop run time, s | 1136 | 1104 | 1341 |
+| loop bench run time, s (plan 1700) | 1614 | 1533 | 1854 |
 
-The transistor loop locks at every corner and the model follows it within 2.8 to 6.9% of the step. At ff one
-of the last ten cycles counts as wrong-sign: the loop creeps to +1.05 and +1.12 ps toward a static phase offset
-of about 1.2 ps, just over the measurement's 1 ps resolution (two cycles with the first output stage); lock_sign
-stands on the pending list with four recorded attempts. The loop model runs a 3 us cold start in 0.023 s of CPU (`pllmodel` in
-the loop bench at tt 25 C of the CI rehearsal); the transistor loop above took 1465 s for 370 ns at tt, about
-11 000 s for 3 us, so the model runs about 5 x 10^5 times faster.
+(2) The final version's loop bench, run once at ff -40 C outside CI, beside the model bench at ss -40 C.
 
-The logic bench (`bash benches/logic.sh`: 17 self-checking cases around the model, parameters from the model
-stage of this version's loop bench at tt 25 C) reports no failure, and the reset test in Icarus finds no unknown output.
-Random jitter, the mismatch spur and the stock-flow rows are not built yet.
+The dividers now start in one known state, so the first phase error is the planned one (88 to 89 ps), and the run
+lasts the model's settling to within 5 ps plus the 20 measured cycles. lock_sign judges every compared cycle more
+than 3 ps from the loop's resting point; with VCTRL and the C1 node mirrored on the tt waveform every one of the
+59 judged cycles counts. The loop model runs a 3 us cold start in 0.022 s of CPU (`pllmodel figures` in the final version's model bench
+at ss -40 C); the transistor loop at tt took 1136 s for 354 ns in the rehearsal, about 9600 s for 3 us, so the
+model runs about 4 x 10^5 times faster.
+
+The logic bench (`bash benches/logic.sh`: 17 self-checking cases around the model and the Icarus search checks)
+reports no failure in the rehearsal, and the reset test in Icarus finds no unknown output. Both planted faults are
+in the configuration; the rehearsal caught search_count (17 failures) and could not judge filter_return, since
+supply_jitter had no figure at ss -40 C without it. Random jitter, the mismatch spur and the stock-flow rows are
+not built yet.
 
 ![tuning curves at typical](doc/plots/tuning_tt.png)
 ![lock transient at typical](doc/plots/lock_tt.png)
 
-The plots are made by `tools/plots.py` (`make plots`) from the oscillator bench at tt 25 C (cells of commit fd6c5bb) and from the loop bench at tt 25 C on this version (loop notes, runs of this version), both run here outside CI; the lock plot shows the model's step beside the transistors'.
+The plots are made by `tools/plots.py` (`make plots`) from the oscillator bench at tt 25 C (cells of commit fd6c5bb)
+and from the loop bench at tt 25 C of the previous version (loop notes), both run outside CI; the lock plot shows
+the model's step beside the transistors'.
 
 ## Use
 
@@ -131,12 +142,12 @@ the pending list (`signoff/pending`), which the run prints.
 |---|---|
 | `make` | the model bench at typical: every block measured, the loop model's figures and its cold-start lock |
 | `make model CORNER=ss TEMP=-40` | the model bench at one point |
-| `make loop` | the loop bench at typical: the model bench, then the whole transistor loop from the model's lock, compared with the model |
+| `make loop` | the loop bench at typical: what the model's N = 14 cold start needs, then the whole transistor loop from that start, compared with the model |
 | `make test` | what CI runs: the C++ tests through ctest, then `signoff run signoff/pll.toml` |
 | `make build` | builds the measurement tool, the Verilated logic, the model and the logic bench in `build/cmake` |
 | `make vco CORNER=ss TEMP=-40` | the oscillator bench at one point |
 | `make cp_tb CORNER=ff` | one block bench (also `pfd_tb`, `pfd_window_tb`, `cp_start_tb`, `div_tb`, `c2c_tb`, `tspc_tb`, `bias_tb`, `preset_tb`); `python3 benches/pump.py --corner ss --temp -40` runs the pump transfer bench |
-| `make rtl-synth`, `make logic-reset`, `make logic-search` | the logic's synthesis with Yosys (no latch), its reset test and its search self-check in Icarus |
+| `make rtl-synth`, `make logic-reset`, `make logic-search` | the logic's synthesis with Yosys (fails on any latch), its reset test and its search self-check in Icarus (the logic bench counts its failures) |
 | `make trim-table` | the pump trim table from oscillator bench runs at tt 25 C and at the six points of the rows (about 15 minutes each; seven runs) |
 | `make tables` | regenerates the gm/ID and delay tables in `tools/tables` |
 | `make plots` | regenerates the plots in `doc/plots` from the runs in `build/runs` (needs matplotlib) |

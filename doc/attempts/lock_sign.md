@@ -101,4 +101,6 @@ design: the detector and the pump are as in attempt 4.
 - CI rehearsal of commit 23f51ab (schematic): sign_err 0 at tt 25 C (13 cycles judged above the resting point,
   43 below; static offset -0.54 ps) and at ss 125 C (12 and 45; -2.52 ps). Its ff -40 C loop bench stopped before
   the loop run (failure notes).
-- loop bench of the final version at ff -40 C, run once outside CI: FF_SIGN_TEXT
+- loop bench of the final version at ff -40 C, run once outside CI: sign_err 0, 11 cycles judged above the resting point and 41
+  below, static offset +0.42 ps (2 ps step, 74 REF cycles from 87.4 ps). The row is met at the three corners and
+  is off the pending list; the wrong-sign cycles of attempt 4 lay inside the 3 ps around the resting point.

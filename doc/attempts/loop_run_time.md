@@ -59,3 +59,12 @@ pre-run 112 s, loop run 1149 s for 83 cycles and 362 ns (3.2 s a ns), run_s 1819
 At tt 25 C the 2 ps run took 2460 s under a heavier load; the 3 ps loop stage on its model stage 1574 s. The
 1700 s holds at ss only with attempt 3 and a load like this run's, not at CI's unit costs at tt (about 1780 s);
 the next cuts are the 30 ns of HOLD before the first compared edge and the model stage's fixed parts.
+
+## In CI
+The CI rehearsal of commit 23f51ab (attempts 1 to 3, on 8 cores beside the other benches) took 1614 s at tt 25 C
+(model stage 330 s, loop run 1136 s for 81 cycles) and 1533 s at ss 125 C (283 s, 1104 s for 82 cycles), inside
+the 1700 s. Its ff -40 C bench stopped in the model stage (failure notes). With that mended, the bench at ff -40 C
+(one run outside CI) found the 3 ps pre-run stopped on a too-small step at 1.6 ns (node vctrl), so the pre-run
+and the loop run take the 2 ps step there: model stage 344 s, loop run 1341 s for 74 cycles, run_s 1854 against
+1700. The row loop_run_time stays on the pending list with these times; the next cut at ff is a start that the
+3 ps step survives.
