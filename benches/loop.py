@@ -504,6 +504,20 @@ def parameter_text(corner, oscillator, kvdd, timing, pump):
     return "\n".join(lines) + "\n"
 
 
+def pump_record(pump):
+    """The pump rows' pulse slopes, offset and DC current as figures worth a record, for each measured trim."""
+    record = {}
+    for row in pump:
+        fields = row.split()
+        if fields[0] == "pump":
+            record[f"icp_up_ua_t{fields[1]}"] = float(fields[2]) * 1e6
+            record[f"icp_dn_ua_t{fields[1]}"] = float(fields[3]) * 1e6
+            record[f"q_offset_fc_t{fields[1]}"] = float(fields[4]) * 1e15
+        else:
+            record[f"icp_dc_ua_t{fields[1]}"] = float(fields[2]) * 1e6
+    return record
+
+
 def model_stage(corner):
     begun = time.time()
     oscillator, at_mid, picks, holders, kvdd = measure_oscillator(corner)
@@ -537,14 +551,7 @@ def model_stage(corner):
     record = {"kvco_ghz_v": kvco / 1e9, "kvdd_mhz_v": kvdd / 1e6, "band_search_n14": band35,
               "bands_holding": len(holders), "pfd_reset_ps": timing["pfd_reset_s"] * 1e12,
               "perr_delay_ps": timing["perr_delay_s"] * 1e12, "div_delay_ps": timing["div_delay_s"] * 1e12}
-    for row in pump:
-        fields = row.split()
-        if fields[0] == "pump":
-            record[f"icp_up_ua_t{fields[1]}"] = float(fields[2]) * 1e6
-            record[f"icp_dn_ua_t{fields[1]}"] = float(fields[3]) * 1e6
-            record[f"q_offset_fc_t{fields[1]}"] = float(fields[4]) * 1e15
-        else:
-            record[f"icp_dc_ua_t{fields[1]}"] = float(fields[2]) * 1e6
+    record |= pump_record(pump)
     record["model_stage_s"] = time.time() - begun
     state = {"oscillator": oscillator, "at_mid": at_mid, "kvdd": kvdd, "timing": timing, "pump": pump,
              "params": params}
@@ -662,14 +669,7 @@ def start_stage(corner):
     record = {"kvco_ghz_v": kvco / 1e9, "kvdd_mhz_v": kvdd / 1e6, "band_search_n14": found,
               "pfd_reset_ps": timing["pfd_reset_s"] * 1e12, "perr_delay_ps": timing["perr_delay_s"] * 1e12,
               "div_delay_ps": timing["div_delay_s"] * 1e12}
-    for row in pump:
-        fields = row.split()
-        if fields[0] == "pump":
-            record[f"icp_up_ua_t{fields[1]}"] = float(fields[2]) * 1e6
-            record[f"icp_dn_ua_t{fields[1]}"] = float(fields[3]) * 1e6
-            record[f"q_offset_fc_t{fields[1]}"] = float(fields[4]) * 1e15
-        else:
-            record[f"icp_dc_ua_t{fields[1]}"] = float(fields[2]) * 1e6
+    record |= pump_record(pump)
     record["model_stage_s"] = time.time() - begun
     state = {"oscillator": oscillator, "params": params}
     return start, record, state
