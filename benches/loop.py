@@ -476,9 +476,22 @@ def vctrl_capacitance(corner, band, trim=15):
         raise BenchError("vctrl_cap.sp: its control voltages differ from VCTRL_CAP_POINTS")
     points = [v for v in VCTRL_CAP_POINTS if v <= corner.vdd - 0.15 + 1e-9]
     deck = deck.replace(listed[0], listed[0].replace(listed[1], " ".join(f"{v:.2f}" for v in points)))
-    for name in ("vctrl_cap_10meg.txt", "vctrl_cap_1g.txt"):
-        (corner.folder / name).unlink(missing_ok=True)
-    spice(corner, deck, "vctrl_cap", {"vctrl_cap.param": f".param {bits('band', band)} {bits('trim', trim)}\n"})
+    # the balanced ring's operating point can fail at a single control voltage (ss -40 C at 0.55 V; ss and ff
+    # -40 C with the filter returned to VSS); a gmin of 1e-11 S, or 1 TOhm from every node, finds it, and either
+    # is below a millionth of the 10 MHz admittance measured
+    options = ["", " gmin=1e-11", " rshunt=1e12"]
+    for attempt, option in enumerate(options):
+        for name in ("vctrl_cap_10meg.txt", "vctrl_cap_1g.txt"):
+            (corner.folder / name).unlink(missing_ok=True)
+        text = deck.replace(".options method=trap\n", f".options method=trap{option}\n", 1)
+        try:
+            spice(corner, text, "vctrl_cap" if not option else f"vctrl_cap{attempt}",
+                  {"vctrl_cap.param": f".param {bits('band', band)} {bits('trim', trim)}\n"})
+            break
+        except spicerun.RunError as error:
+            if attempt == len(options) - 1:
+                raise
+            note(f"vctrl_cap: {error}; again with{options[attempt + 1]}")
     c1, c2 = filter_capacitors(corner)
     text = call([tool("measure"), "vctrl-cap", corner.folder / "vctrl_cap_10meg.txt",
                  "--vctrl", ",".join(f"{v:.2f}" for v in points), "--r1", f"{filter_resistor(corner):.6e}",

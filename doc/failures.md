@@ -291,6 +291,14 @@ design notes keep the longer account and the figures of each run.
   at 98.6% counted as reaching in the model, whose search went on to band 28. Fix: bands from 97.5% to 101% of
   the target are followed both ways.
 
+- The .ac run of VCTRL's device capacitance stopped on the ring's operating point (CI rehearsal of commit
+  23f51ab): at ss -40 C at VCTRL 0.55 V, and, in the filter_return fault's runs, at ff -40 C at 0.35 V and at ss
+  -40 C below 0.50 V, though the filter's return does not change the operating point. Cause: the balanced ring's
+  operating point at -40 C is found or missed by Newton depending on the matrix's order. Fix: the sweep ends at
+  VDD - 0.15 V (every lock point lies below VDD - 0.20 V), and a sweep that stops runs again with a gmin of
+  1e-11 S, then with 1 TOhm from every node; both retried cases then read the capacitance of the unfaulted runs
+  to 0.1 fF.
+
 ## Loop model
 
 - With the device capacitance on VCTRL the pump-charge test read 7% low (0.186 against 0.200 fC at zero skew).
