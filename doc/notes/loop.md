@@ -23,7 +23,7 @@ line or a missing figure stops the bench with a non-zero exit.
 | oscillator, every band at VMID | one transient a band, started as the oscillator module starts its points | `osc` rows at VDD/2 |
 | oscillator grid | window ends (0.20 V, VDD - 0.20 V) of the search bands and of every band near a target, then a staircase over 0.15 V, 0.20 V ... VDD - 0.20 V in about 50 mV steps and VDD - 0.15 V in every band that holds 3.0, 3.5 or 4.0 GHz inside 0.20 V ... VDD - 0.20 V | `osc` rows |
 | pushing | two settled points of `benches/oscillator.py` in the 3.5 GHz search band, VDD and VCTRL both moved by 50 mV | `kvdd_hz_per_v` |
-| VCTRL's device capacitance | `benches/vctrl_cap.sp`: bias, PFD with HOLD on, pump (trim 15), filter with the preset gates off and the ring in the N = 14 search band at their operating point (balanced ring, not running), an ac source on VCTRL at 10 MHz, VCTRL from 0.10 to 0.65 V in 50 mV steps; `measure vctrl-cap` takes the filter's own R1-C1 branch and C2 off the source's admittance | `vctrl_cap` rows |
+| VCTRL's device capacitance | `benches/vctrl_cap.sp`: bias, PFD with HOLD on, pump (trim 15), filter with the preset gates off and the ring in the N = 14 search band at their operating point (balanced ring, not running), an ac source on VCTRL at 10 MHz, VCTRL from 0.10 V to VDD - 0.15 V in 50 mV steps (a sweep whose operating point fails runs again with a gmin of 1e-11 S, then with 1 TOhm from every node); `measure vctrl-cap` takes the filter's own R1-C1 branch and C2 off the source's admittance | `vctrl_cap` rows |
 | detector | `benches/pfd_timing.sp`: PFD driving the pump's switches, REF and FB together through 1 kOhm with 20 ps edges | `pfd_reset_s` (UP and DN both high), `perr_delay_s` (REF pin to the clock of the error sample) |
 | dividers | `benches/div_delay.sp`: ring at VMID in the 3.5 GHz band, ÷2, converter, TSPC ÷7 and the PFD as FB's load | `div_delay_s`, from the last rising zero crossing of the ring before FB's first edge after RSTB rises |
 | trims | `pllmodel needs` on the file without pump rows | the trims the logic's table picks at this corner |
