@@ -1,6 +1,7 @@
 #include "netlist.h"
 #include "params.h"
 #include "runs.h"
+#include "params_message.h"
 
 #include "loop_figures.hpp"
 
@@ -16,16 +17,6 @@ namespace {
 const std::string root = PLL_SOURCE_DIR;
 
 Design tt_design() { return {read_params(root + "/tests/cases/model_tt.txt"), read_filter(root + "/spice/lpf.sp", 1, 1)}; }
-
-std::string message_of(const std::string& text)
-{
-    try {
-        parse_params(text, "case.txt");
-    } catch (const InputError& error) {
-        return error.what();
-    }
-    return "";
-}
 
 const std::string base = R"(corner tt
 temp_c 25

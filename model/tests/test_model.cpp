@@ -6,6 +6,7 @@
 #include "params.h"
 #include "pump.h"
 #include "runs.h"
+#include "params_message.h"
 
 #include <gtest/gtest.h>
 
@@ -39,16 +40,6 @@ osc 12 0.5 3.8e9
 vctrl_cap 0.2 100e-15
 vctrl_cap 0.5 160e-15
 )";
-
-std::string message_of(const std::string& text)
-{
-    try {
-        parse_params(text, "case.txt");
-    } catch (const InputError& error) {
-        return error.what();
-    }
-    return "";
-}
 
 const std::string lpf_vdd = R"(* filter
 .subckt lpf VCTRL VMID PRESET PRESETB VDD VSS
