@@ -73,6 +73,55 @@ std::size_t search_band(const Vec& at_mid, double target) {
     return std::max_element(at_mid.begin(), at_mid.end()) - at_mid.begin();
 }
 
+SearchPaths search_paths(const Vec& at_mid, double target, double low, double high) {
+    checked(at_mid, "f(VMID)");
+    const std::size_t codes = at_mid.size();
+    if (codes < 2 || (codes & (codes - 1)) != 0)
+        throw Error("f(VMID): " + std::to_string(codes) + " bands, not a power of two of at least 2");
+    if (!std::isfinite(target) || target <= 0) throw Error("target: not a positive frequency");
+    if (!(std::isfinite(low) && std::isfinite(high) && 0 < low && low <= 1 && 1 <= high && low < high))
+        throw Error("count window: need 0 < low <= 1 <= high, low < high");
+    std::set<int> counted, ends;
+    const int last = static_cast<int>(codes) - 1;
+    // result: the bits kept so far; band: result with the bit under test set
+    auto walk = [&](auto& self, int result, int mask, int band) -> void {
+        if (mask == 0) {
+            counted.insert({result, std::min(result + 1, last)});
+            ends.insert(result);
+            return;
+        }
+        counted.insert(band);
+        const double ratio = at_mid[band] / target;
+        if (ratio >= low) self(self, band, mask >> 1, band | (mask >> 1));
+        if (ratio < high) self(self, result, mask >> 1, result | (mask >> 1));
+    };
+    const int middle = static_cast<int>(codes / 2);
+    walk(walk, 0, middle, middle);
+    SearchPaths paths{{counted.begin(), counted.end()}, {ends.begin(), ends.end()}, 0};
+    Vec f;
+    for (int band : paths.counted) f.push_back(at_mid[band]);
+    paths.reach = paths.counted[search_band(f, target)];
+    return paths;
+}
+
+Vec by_band(const Vec& bands, const Vec& freqs) {
+    if (bands.size() != freqs.size()) throw Error("band table: bands and frequencies differ in length");
+    if (bands.empty()) throw Error("band table: empty");
+    Vec f(bands.size());
+    std::vector<bool> seen(bands.size(), false);
+    for (std::size_t r = 0; r < bands.size(); ++r) {
+        const double b = bands[r];
+        if (!(b >= 0 && b < static_cast<double>(bands.size()) && b == std::floor(b)))
+            throw Error("band table: row " + std::to_string(r + 1) + ": band " + std::to_string(b) +
+                        " is not a code 0 .. " + std::to_string(bands.size() - 1));
+        const std::size_t k = static_cast<std::size_t>(b);
+        if (seen[k]) throw Error("band table: band " + std::to_string(k) + " given twice");
+        seen[k] = true;
+        f[k] = freqs[r];
+    }
+    return checked(f, "f(VMID)");
+}
+
 Steps neighbour_steps(const Vec& at_mid, std::size_t band) {
     checked(at_mid, "f(VMID)");
     if (at_mid.size() < 2) throw Error("f(VMID): a step needs two bands");

@@ -19,6 +19,20 @@ const Vec& checked(const Vec& values, const char* name = "frequencies");
 // the band a counting search picks: the slowest band with f(VMID) >= target; the fastest if none reaches
 std::size_t search_band(const Vec& at_mid, double target);
 
+// the logic's band search for a target at VMID, at_mid by band code (2^k codes): k steps of successive
+// approximation from the middle code, a code's bit kept when its band counts as reaching the target; then the
+// found band and its slower neighbour (code + 1, the last code at most) are counted for the trim. A band with
+// count_low <= f / target < count_high may count either way: both ways are followed.
+struct SearchPaths {
+    std::vector<int> counted, ends;  // codes the search may count, codes it may end on; ascending, each once
+    int reach;                       // of the counted bands, the one search_band picks
+};
+constexpr double count_low = 0.975, count_high = 1.01;
+SearchPaths search_paths(const Vec& at_mid, double target, double low = count_low, double high = count_high);
+
+// f(VMID) by band code from rows (band, f) in any order; every code 0 .. n-1 once
+Vec by_band(const Vec& bands, const Vec& freqs);
+
 // f(VMID) step to the faster and to the slower neighbour in frequency order; an end band uses its one step
 struct Steps {
     double up, down;

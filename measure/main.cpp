@@ -95,6 +95,13 @@ measure search-band TABLE --target GHZ [--vctrl V]
     the slowest band whose frequency reaches the target (the fastest if none); TABLE: band,f_ghz, with
     --vctrl only its rows at that voltage. prints band.
 
+measure search-paths TABLE --target GHZ [--count-low 0.975] [--count-high 1.01]
+    the logic's band search at VMID (TABLE: band,f_ghz, every code 0 .. 2^k - 1 once, any order): k steps of
+    successive approximation from the middle code, then the found band and its slower neighbour counted for the
+    trim; a band with count-low <= f / target < count-high may count either way and both ways are followed.
+    prints bands_counted, bands_ending, band_reach (the slowest counted band reaching the target, the fastest
+    if none), then a row `counted B` for each band the search may count and `end B` for each it may end on.
+
 measure vctrl-for CURVE --target GHZ [--band B]
     the control voltage for the target on CURVE (vctrl,f_ghz; with --band only that band's rows),
     linear beyond its ends. prints vctrl_v.
@@ -499,6 +506,27 @@ int search(int argc, char** argv) {
     return 0;
 }
 
+int search_paths_of(int argc, char** argv) {
+    Options o(argc, argv, {"--target", "--count-low", "--count-high"}, {});
+    std::string path = o.file(0, "TABLE");
+    o.files(1);
+    Table t = read_table(path, {"band", "f_ghz"});
+    const double target = o.number("--target"), low = o.number("--count-low", count_low),
+                 high = o.number("--count-high", count_high);
+    SearchPaths s;
+    try {
+        s = search_paths(by_band(t["band"], t["f_ghz"]), target, low, high);
+    } catch (const Error& e) {
+        throw Error(path + ": " + e.what());
+    }
+    print("bands_counted", static_cast<int>(s.counted.size()));
+    print("bands_ending", static_cast<int>(s.ends.size()));
+    print("band_reach", s.reach);
+    for (int band : s.counted) std::printf("counted %d\n", band);
+    for (int band : s.ends) std::printf("end %d\n", band);
+    return 0;
+}
+
 int vctrl(int argc, char** argv) {
     Options o(argc, argv, {"--target", "--band"}, {});
     std::string path = o.file(0, "CURVE");
@@ -560,7 +588,8 @@ int main(int argc, char** argv) {
     const std::map<std::string, int (*)(int, char**)> commands{
         {"loop", loop},         {"phase", phase},     {"agree", agree},         {"pump", pump},
         {"pump-transfer", pump_transfer_of}, {"pump-settle", pump_settle},
-        {"vco", vco},           {"drift-next", drift_next}, {"search-band", search}, {"vctrl-for", vctrl},
+        {"vco", vco},           {"drift-next", drift_next}, {"search-band", search},
+        {"search-paths", search_paths_of}, {"vctrl-for", vctrl},
         {"edges", edges},       {"period", period_of}, {"vctrl-cap", vctrl_cap}};
     for (int i = 2; i < argc; ++i)
         if (std::string(argv[i]) == "--help") {

@@ -132,6 +132,24 @@ good_vco)
     prints "overlap_min_pct = 66.6667"; prints "kvco_ghz_v = 1"; prints "kvco_ratio_max = 1"; prints "reach_steps = 1.5"
     prints "kvdd_mhz_v = 100"; prints "band_n14 = $band"; prints "drift_margin_mv = 15"
     prints "fmin_ghz = 1.75"; prints "fmax_ghz = 5.15" ;;
+good_search_paths)
+    # f = 6.0 - 0.15 band GHz: at 3.6 GHz band 16 counts either way; rows in either order read alike
+    for table in search_mid.csv search_mid_reversed.csv; do
+        passes search-paths "$cases/$table" --target 3.6
+        prints "bands_counted = 9"; prints "bands_ending = 2"; prints "band_reach = 16"
+        [ "$(grep '^counted ' "$out" | tr '\n' ' ')" = "counted 8 counted 12 counted 14 counted 15 counted 16 counted 17 counted 18 counted 20 counted 24 " ] || fail "counted bands"
+        [ "$(grep '^end ' "$out" | tr '\n' ' ')" = "end 15 end 16 " ] || fail "end bands"
+    done
+    passes search-paths "$cases/search_mid.csv" --target 3.55
+    prints "bands_ending = 1"; prints "end 16" ;;
+bad_search_paths)
+    fails search-paths "$cases/search_mid_gap.csv" --target 3.6; says "search_mid_gap.csv: band table: band 16 given twice"
+    fails search-paths "$cases/search_mid_short.csv" --target 3.6; says "search_mid_short.csv: f(VMID): 24 bands"
+    fails search-paths "$cases/vco_mid_header_only.csv" --target 3.6; says "vco_mid_header_only.csv: empty"
+    fails search-paths "$cases/vco_mid_text.csv" --target 3.6; says "vco_mid_text.csv:3: not a number"
+    fails search-paths "$cases/no_such_file.csv" --target 3.6; says "no_such_file.csv: cannot open"
+    fails search-paths "$cases/search_mid.csv"; says "target: required"
+    fails search-paths "$cases/search_mid.csv" --target 3.6 --count-low 1.02; says "count window" ;;
 *)
     fail "unknown check" ;;
 esac

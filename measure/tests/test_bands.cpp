@@ -420,3 +420,123 @@ TEST(VcoFigures, MissingInputsFail) {
     std::vector<Measured> partial(bench.known.begin(), bench.known.end() - 1);
     EXPECT_ERROR_WITH(vco_figures(table, vdd, push, partial), "more points needed");
 }
+
+// the search's paths
+
+namespace {
+
+// f = 6.0 - 0.15 band GHz over 32 codes
+Vec falling_bank() {
+    Vec f;
+    for (int b = 0; b < 32; ++b) f.push_back(6.0 - 0.15 * b);
+    return f;
+}
+
+std::vector<int> codes(std::initializer_list<int> list) { return std::vector<int>(list); }
+
+}  // namespace
+
+TEST(SearchPaths, OneWayWhereNoBandLiesInTheWindow) {
+    // 3.55 GHz: band 16 (3.60, 101.4%) reaches, band 17 (3.45, 97.2%) does not; 18, 20, 24 are far below
+    SearchPaths s = search_paths(falling_bank(), 3.55);
+    EXPECT_EQ(s.counted, codes({16, 17, 18, 20, 24}));
+    EXPECT_EQ(s.ends, codes({16}));
+    EXPECT_EQ(s.reach, 16);
+}
+
+TEST(SearchPaths, BothWaysFromABandInTheWindow) {
+    // 3.60 GHz: band 16 counts at 100%; kept, the walk tries 24, 20, 18, 17 and ends on 16; dropped, it tries
+    // 8, 12, 14, 15 (all reach) and ends on 15, counting 16 as its slower neighbour
+    SearchPaths s = search_paths(falling_bank(), 3.60);
+    EXPECT_EQ(s.counted, codes({8, 12, 14, 15, 16, 17, 18, 20, 24}));
+    EXPECT_EQ(s.ends, codes({15, 16}));
+    EXPECT_EQ(s.reach, 16);
+}
+
+TEST(SearchPaths, LastStepInTheWindow) {
+    // 3.45 GHz: band 17 at 100% is the last step; both ends, and 17 reaches
+    SearchPaths s = search_paths(falling_bank(), 3.45);
+    EXPECT_EQ(s.counted, codes({16, 17, 18, 20, 24}));
+    EXPECT_EQ(s.ends, codes({16, 17}));
+    EXPECT_EQ(s.reach, 17);
+}
+
+TEST(SearchPaths, SlowerNeighbourStopsAtTheLastCode) {
+    // every band reaches: the walk keeps every bit and ends on 31, its own slower neighbour
+    SearchPaths all = search_paths(falling_bank(), 1.0);
+    EXPECT_EQ(all.counted, codes({16, 24, 28, 30, 31}));
+    EXPECT_EQ(all.ends, codes({31}));
+    EXPECT_EQ(all.reach, 31);
+    // no band reaches: the walk ends on 0, counts 1 beside it, and the fastest counted band is band 0
+    SearchPaths none = search_paths(falling_bank(), 9.0);
+    EXPECT_EQ(none.counted, codes({0, 1, 2, 4, 8, 16}));
+    EXPECT_EQ(none.ends, codes({0}));
+    EXPECT_EQ(none.reach, 0);
+}
+
+TEST(SearchPaths, WindowEdgesExactly) {
+    // two codes: the one step tests band 1; f / target exactly 0.975 counts both ways, exactly 1.01 only as reaching
+    EXPECT_EQ(search_paths({4.4, 3.9}, 4.0).ends, codes({0, 1}));
+    EXPECT_EQ(search_paths({4.4, 3.8999}, 4.0).ends, codes({0}));
+    EXPECT_EQ(search_paths({4.4, 4.04}, 4.0).ends, codes({1}));
+    EXPECT_EQ(search_paths({4.4, 4.0399}, 4.0).ends, codes({0, 1}));
+    EXPECT_EQ(search_paths({4.4, 3.9}, 4.0).counted, codes({0, 1}));
+    EXPECT_EQ(search_paths({4.4, 3.8999}, 4.0).counted, codes({0, 1}));
+    EXPECT_EQ(search_paths({4.4, 4.04}, 4.0).counted, codes({1}));
+}
+
+TEST(SearchPaths, WindowFromTheCaller) {
+    // 3.44 GHz: band 17 at 100.3% counts either way in the default window, only as reaching in 0.99 .. 1.0
+    EXPECT_EQ(search_paths(falling_bank(), 3.44).ends, codes({16, 17}));
+    EXPECT_EQ(search_paths(falling_bank(), 3.44, 0.99, 1.0).ends, codes({17}));
+    // 3.60 GHz in 0.9 .. 1.1: bands 14 to 18 lie in the window, and every walk through them is followed
+    SearchPaths wide = search_paths(falling_bank(), 3.60, 0.9, 1.1);
+    EXPECT_EQ(wide.counted, codes({8, 12, 13, 14, 15, 16, 17, 18, 19, 20, 24}));
+    EXPECT_EQ(wide.ends, codes({13, 14, 15, 16, 17, 18}));
+}
+
+TEST(SearchPaths, ReadsBandCodesNotFrequencyOrder) {
+    // four codes, band 2 tested first: fast bank at code 2 (reaches), so the walk goes on to code 3
+    EXPECT_EQ(search_paths({3.0, 3.2, 3.8, 3.4}, 3.5).counted, codes({2, 3}));
+    EXPECT_EQ(search_paths({3.0, 3.2, 3.8, 3.4}, 3.5).ends, codes({2}));
+    // the same frequencies under other codes: code 2 does not reach, code 1 does
+    EXPECT_EQ(search_paths({3.0, 3.8, 3.4, 3.2}, 3.5).counted, codes({1, 2}));
+    EXPECT_EQ(search_paths({3.0, 3.8, 3.4, 3.2}, 3.5).ends, codes({1}));
+}
+
+TEST(SearchPaths, RefusesGarbledInput) {
+    EXPECT_ERROR_WITH(search_paths({}, 3.5), "empty");
+    EXPECT_ERROR_WITH(search_paths({3.0, nan_value, 3.4, 3.6}, 3.5), "not finite");
+    EXPECT_ERROR_WITH(search_paths({3.0, -3.2, 3.4, 3.6}, 3.5), "not positive");
+    EXPECT_ERROR_WITH(search_paths({3.0, 3.2, 3.4}, 3.5), "3 bands, not a power of two");
+    EXPECT_ERROR_WITH(search_paths({3.0}, 3.5), "1 bands, not a power of two");
+    EXPECT_ERROR_WITH(search_paths({3.0, 3.2}, nan_value), "target");
+    EXPECT_ERROR_WITH(search_paths({3.0, 3.2}, 0.0), "target");
+    EXPECT_ERROR_WITH(search_paths({3.0, 3.2}, 3.5, 1.01, 0.975), "count window");
+    EXPECT_ERROR_WITH(search_paths({3.0, 3.2}, 3.5, nan_value, 1.01), "count window");
+    EXPECT_ERROR_WITH(search_paths({3.0, 3.2}, 3.5, 0.0, 1.01), "count window");
+}
+
+TEST(ByBand, RowsInEitherOrderGiveOneBank) {
+    Table up = read_table(case_file("search_mid.csv"), {"band", "f_ghz"});
+    Table down = read_table(case_file("search_mid_reversed.csv"), {"band", "f_ghz"});
+    Vec a = by_band(up["band"], up["f_ghz"]), b = by_band(down["band"], down["f_ghz"]);
+    ASSERT_EQ(a.size(), 32u);
+    EXPECT_EQ(a, b);
+    EXPECT_DOUBLE_EQ(a[0], 6.0);
+    EXPECT_DOUBLE_EQ(a[17], 3.45);
+    EXPECT_DOUBLE_EQ(a[31], 1.35);
+    SearchPaths s = search_paths(b, 3.60);
+    EXPECT_EQ(s.ends, codes({15, 16}));
+}
+
+TEST(ByBand, RefusesMissingRepeatedOrForeignCodes) {
+    Table gap = read_table(case_file("search_mid_gap.csv"), {"band", "f_ghz"});
+    EXPECT_ERROR_WITH(by_band(gap["band"], gap["f_ghz"]), "band 16 given twice");
+    EXPECT_ERROR_WITH(by_band({0, 2}, {3.0, 3.2}), "row 2: band 2");
+    EXPECT_ERROR_WITH(by_band({0, 0.5}, {3.0, 3.2}), "row 2: band 0.5");
+    EXPECT_ERROR_WITH(by_band({-1, 0}, {3.0, 3.2}), "row 1: band -1");
+    EXPECT_ERROR_WITH(by_band({0, 1}, {3.0}), "differ in length");
+    EXPECT_ERROR_WITH(by_band({}, {}), "empty");
+    EXPECT_ERROR_WITH(by_band({1, 0}, {3.0, nan_value}), "not finite");
+}
