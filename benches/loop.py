@@ -37,8 +37,6 @@ STEP_RATIO = 14
 PHASE_STEP = 100e-12
 LOCK_CYCLES = 20
 SETTLE_LIMIT = 5e-12
-COUNT_LOW = 0.975
-COUNT_HIGH = 1.01
 MARGIN_CYCLES = 1
 MODEL_CYCLES = 200
 START = 30e-9
@@ -573,26 +571,19 @@ def model_stage(corner):
 
 # the loop bench's model stage: what the model's cold start for N = 14 needs
 
-def search_bands(frequency, target):
-    """The bands the logic's search may count (five steps of successive approximation, then the found band and its
-    slower neighbour) with `frequency(band)` at VMID, and the bands it may end on. A band from COUNT_LOW to
-    COUNT_HIGH of the target may count either way, so both ways are followed: the window closes half a REF period
-    after its 32nd, so the logic takes a band from about 98.5% of the target (98.6% at ff -40 C counted as
-    reaching in the model), and a CK period's count in the window is 0.45%."""
-    counted, ends = set(), set()
-
-    def walk(result, mask, band, step):
-        if step == 5:
-            counted.update({result, min(result + 1, BANDS - 1)})
-            ends.add(result)
-            return
-        counted.add(band)
-        ratio = frequency(band) / target
-        for kept in ([band] if ratio >= COUNT_LOW else []) + ([result] if ratio < COUNT_HIGH else []):
-            walk(kept, mask >> 1, kept | (mask >> 1), step + 1)
-
-    walk(0, 16, 16, 0)
-    return counted, ends
+def search_bands(corner, frequency, target):
+    """The bands the logic's search may count and end on with `frequency(band)` at VMID, and the counted band
+    that reaches the target (measure search-paths)."""
+    table = corner.folder / "search_vmid.csv"
+    table.write_text("band,f_ghz\n" + "".join(f"{band},{frequency(band) / 1e9!r}\n" for band in range(BANDS)))
+    text = call([tool("measure"), "search-paths", table, "--target", repr(target / 1e9)], "measure search-paths")
+    figures, rows = figures_of(text, "measure search-paths", ["bands_counted", "bands_ending", "band_reach"],
+                               rows=("counted", "end"))
+    counted = {int(row.split()[1]) for row in rows if row.split()[0] == "counted"}
+    ends = {int(row.split()[1]) for row in rows if row.split()[0] == "end"}
+    if len(counted) != figures["bands_counted"] or len(ends) != figures["bands_ending"]:
+        raise BenchError("measure search-paths: its rows disagree with its counts")
+    return counted, ends, int(figures["band_reach"])
 
 
 def start_stage(corner):
@@ -611,13 +602,12 @@ def start_stage(corner):
     estimate = lambda band: at_mid.get(band, guess[band] / 0.85)
     # the search's paths on the estimates, then again on what was measured, until every band they count is known
     while True:
-        counted, ends = search_bands(estimate, target)
+        counted, ends, found = search_bands(corner, estimate, target)
         missing = sorted(counted - set(at_mid))
         if not missing:
             break
         oscillator.measure([(band, [mid], guess[band]) for band in missing], "bands of the search at VMID")
         at_mid |= {band: oscillator.at(band, mid) for band in missing}
-    found = search_band({band: at_mid[band] for band in counted}, target)
     note(f"search for {target / 1e9:g} GHz counts bands {' '.join(map(str, sorted(counted)))} and ends on "
          f"{' or '.join(map(str, sorted(ends)))}; band {found} reaches the target at VMID")
 

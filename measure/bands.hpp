@@ -22,7 +22,9 @@ std::size_t search_band(const Vec& at_mid, double target);
 // the logic's band search for a target at VMID, at_mid by band code (2^k codes): k steps of successive
 // approximation from the middle code, a code's bit kept when its band counts as reaching the target; then the
 // found band and its slower neighbour (code + 1, the last code at most) are counted for the trim. A band with
-// count_low <= f / target < count_high may count either way: both ways are followed.
+// count_low <= f / target < count_high may count either way: both ways are followed. The logic's count window
+// closes half a REF period after its 32nd edge, so it takes a band from about 98.5% of the target (98.6% counted as
+// reaching in the model at ff -40 C), and one CK period's count in the window is 0.45%.
 struct SearchPaths {
     std::vector<int> counted, ends;  // codes the search may count, codes it may end on; ascending, each once
     int reach;                       // of the counted bands, the one search_band picks
