@@ -69,8 +69,10 @@ The search counts five bands by successive approximation from band 16, then the 
 neighbour. A band from 97.5% to 101% of the target at VMID is followed both ways: the window closes half a REF
 period after its 32nd, so the logic takes a band from about 98.5% of the target, and a CK period's count is 0.45%
 of the window. At tt 25 C band 12 lies 0.3% below 3.5 GHz at VMID and at ff -40 C band 24 1.4% below, and the
-model's search counted both as reaching. The path is found on the end bands' interpolation
-first, then on the measured bands, until every band it counts has been measured. The grid and the pump come
+model's search counted both as reaching. The paths, the bands they end on and the slowest counted band that
+reaches the target come from `measure search-paths` on a table of every band's frequency at VMID: first the end
+bands' interpolation, then with each measured band in place of its estimate, until every band the paths count
+has been measured. The grid and the pump come
 first for the slowest band that reaches the target at VMID; if the model's start ends in another band (at tt
 25 C band 12, 0.3% below the target, against band 11), `pllmodel start` fails on the missing grid and that band
 is measured too, with the pump at its trim if the table gives it another one. The stage prints the
