@@ -35,11 +35,12 @@ SEQUENCE = [0, 0, 2, -2, 5, -5, 10, -10, 20, -20, 100, -100, 300, -300]
 MODEL_SEQUENCE = [0, 0, 100, -100, 300, -300]
 # breakpoints every STEP_PS from 10 ps before a cycle's first rising edge to SWITCH_PS after its later one, then
 # every TAIL_STEP_PS to TAIL_PS after it and through the falling edges and the release. The dead-zone figure
-# follows the step through the switching (4.5% at 2 ps against 7.6% at 5 ps, tt), and steps of 10 ps stopped a
-# trim 3 run 236 ps after a cycle's later edge
+# follows the step through the switching (4.5% at 2 ps against 7.6% at 5 ps, tt), and steps of up to 10 ps without
+# breakpoints stopped a trim 3 run 236 ps after a cycle's later edge. After each breakpoint ngspice starts at a
+# tenth of the gap, so breakpoints 10 ps apart still hold the steps there to about 5 ps (tt: 1.7 ps median)
 STEP_PS = 2
 SWITCH_PS = 200
-TAIL_STEP_PS = 5
+TAIL_STEP_PS = 10
 TAIL_PS = 400
 # after REF falls the error flag's delayed sample clock falls too, 150 to 350 ps later: long steps there stopped
 # runs at ff -40 C (10 ps, 151 ps after the edge) and ss 125 C (20 ps, 350 ps after)
@@ -292,7 +293,7 @@ def transfer(bench, trim, vdd, sequence):
 
 
 def main():
-    global TRIM, TRIM_STEP, STEP_PS
+    global TRIM, TRIM_STEP, STEP_PS, TAIL_STEP_PS
     parser = argparse.ArgumentParser(description="pump bench: PFD and pump transfer in pulses, DC current, settling")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--temp", type=float)
@@ -301,6 +302,8 @@ def main():
     parser.add_argument("--trims", default="3,7,15", help="trims of the model rows")
     parser.add_argument("--tmax", type=float, default=10e-12, help="largest time step of the transfer run (s)")
     parser.add_argument("--step-ps", type=int, default=STEP_PS, help="breakpoint spacing through the switching (ps)")
+    parser.add_argument("--tail-step-ps", type=int, default=TAIL_STEP_PS,
+                        help="breakpoint spacing after the switching and through the falling edges (ps)")
     parser.add_argument("--trim", type=int, default=TRIM, help="trim of the figures and of the start")
     parser.add_argument("--trim-step", type=int, default=TRIM_STEP, help="trim stepped to and back")
     parser.add_argument("--settle-only", action="store_true", help="only the settling runs")
@@ -308,7 +311,7 @@ def main():
     args = parser.parse_args()
     start = time.time()
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    TRIM, TRIM_STEP, STEP_PS = args.trim, args.trim_step, args.step_ps
+    TRIM, TRIM_STEP, STEP_PS, TAIL_STEP_PS = args.trim, args.trim_step, args.step_ps, args.tail_step_ps
     if not 0 <= TRIM <= 31 or not 0 <= TRIM_STEP <= 31 or TRIM == TRIM_STEP:
         raise SystemExit("pump: trims must differ and lie in 0..31")
 

@@ -108,7 +108,7 @@ measurement library (`measure pump-transfer`, `measure pump-settle`) on the runs
 
 | run | what |
 |---|---|
-| transfer | from the operating point with HOLD and PRESET on (the settled pump); both released in REF's low phase at 0.5 ns; REF and FB through 1 kOhm, 20 ps edges, 250 MHz, first REF edge at 2 ns. One cycle at zero skew that is not counted, then one cycle a skew: 0, 0, +2, -2, +5, -5, +10, -10, +20, -20, +100, -100, +300, -300 ps (FB - REF). A breakpoint every 2 ps from 10 ps before a cycle's first rising edge to 200 ps after its later one (steps of about 0.5 ps through the switching), every 5 ps on to 400 ps, to 500 ps after REF's falling edge (the error flag's delayed sample clock), to 60 ps after FB's and through the release; steps up to 10 ps between |
+| transfer | from the operating point with HOLD and PRESET on (the settled pump); both released in REF's low phase at 0.5 ns; REF and FB through 1 kOhm, 20 ps edges, 250 MHz, first REF edge at 2 ns. One cycle at zero skew that is not counted, then one cycle a skew: 0, 0, +2, -2, +5, -5, +10, -10, +20, -20, +100, -100, +300, -300 ps (FB - REF). A breakpoint every 2 ps from 10 ps before a cycle's first rising edge to 200 ps after its later one (steps of about 0.5 ps through the switching), every 10 ps on to 400 ps, to 500 ps after REF's falling edge (the error flag's delayed sample clock), to 60 ps after FB's and through the release; steps up to 10 ps between |
 | charge per cycle | the filter's capacitance on VCTRL and on the C1 node, read from `.subckt lpf` with the corner's cscale and cwire (C2 plus a wire load, C1 plus a wire load), times the change of each node's voltage from 1.2 ns before the cycle's REF edge to 1.2 ns before the next |
 | slopes, offset | the offset is the mean charge at zero skew; each sign's slope is the least-squares line through it over that sign's skews of at least 50 ps (+-100 and +-300 ps) |
 | dead zone | the worse of the two signs of \|1 - (q - q0)/(k s)\| at s = +-5 ps, k that sign's slope (`deadzone_pct`) |
@@ -156,14 +156,20 @@ them at most tmax:
 | breakpoints, tmax | up / dn slope error, % | offset, fC | deadzone_pct | reset_ps | transfer run, s |
 |---|---|---|---|---|---|
 | 2 ps, 1 ps | -2.419 / -1.244 | -0.0275 | 4.45 | 55.37 | 220 |
-| 2 ps and the bench's 5 ps, 10 ps (the bench) | -2.422 / -1.245 | -0.0273 | 4.57 | 55.37 | 74 |
+| 2 ps and 5 ps after the switching, 10 ps | -2.422 / -1.245 | -0.0273 | 4.57 | 55.37 | 74 |
+| 2 ps and 10 ps after the switching, 10 ps (the bench) | -2.422 / -1.244 | -0.0273 | 4.57 | 55.37 | 47 (the row above: 58 in the same hour) |
 | 2 ps, 10 ps | -2.419 / -1.247 | -0.0274 | 4.53 | 55.36 | 66 |
 | 5 ps, 10 ps | -2.374 / -1.144 | -0.0252 | 7.64 | 55.50 | 62 |
 | 5 ps, 2.5 ps | -2.483 / -1.212 | -0.0229 | 7.13 | 55.48 | 88 |
 | none, 2.5 ps | -2.428 / -1.324 | -0.0314 | 2.71 | 55.67 | 90 |
 
 The dead-zone figure rests on charges of about 0.2 fC and follows the step through the switching, not the step
-between pulses. The run times are from a machine shared with other runs and vary by about 30%.
+between pulses. The run times are from a machine shared with other runs and vary by about 30%. Each breakpoint
+restarts ngspice's step at a tenth of the gap, so a train of breakpoints costs about four steps a gap: breakpoints
+10 ps apart after the switching and through the falling edges hold the steps there to about 5 ps with half the
+points of 5 ps. At tt 25 C, ss -40 C, ss 125 C and ff -40 C the judged figures moved by 0.001 percentage points
+at most (offset by under 0.00001 fC; reset pulse and settling unchanged), and the bench took 55-57 s against
+67-71 s a point (attempt record of the pump's run time).
 
 Against the previous bench (26 cycles, three a skew at 0, +-100, +-200 and +-300 ps, 2 ps steps throughout,
 figures from ngspice control code and Python), run on the same cells at tt 25 C: slope errors -2.45 / -1.74%
