@@ -574,7 +574,7 @@ def model_stage(corner):
 def search_bands(corner, frequency, target):
     """The bands the logic's search may count and end on with `frequency(band)` at VMID, and the counted band
     that reaches the target (measure search-paths)."""
-    table = corner.folder / "search_vmid.csv"
+    table = (corner.folder / "search_vmid.csv").resolve()
     table.write_text("band,f_ghz\n" + "".join(f"{band},{frequency(band) / 1e9!r}\n" for band in range(BANDS)))
     text = call([tool("measure"), "search-paths", table, "--target", repr(target / 1e9)], "measure search-paths")
     figures, rows = figures_of(text, "measure search-paths", ["bands_counted", "bands_ending", "band_reach"],
