@@ -9,12 +9,16 @@ temp_flag = $(if $(TEMP),--temp $(TEMP),)
 
 BLOCK_BENCHES = pfd_tb pfd_window_tb cp_tb cp_start_tb div_tb c2c_tb tspc_tb bias_tb preset_tb
 
-.PHONY: all build model loop vco test unit signoff benches tables plots clean $(BLOCK_BENCHES)
+.PHONY: all build model loop ripple vco test unit signoff benches tables plots clean $(BLOCK_BENCHES)
 
 all: model
 
 model loop: build
 	$(PYTHON) benches/loop.py $@ --corner $(CORNER) $(temp_flag)
+
+# the transistor loop locked with 10 mV at 20 MHz on VDD beside the model's figure (review X7; not in CI)
+ripple: build
+	$(PYTHON) benches/ripple.py --corner $(CORNER) $(temp_flag)
 
 vco:
 	$(PYTHON) benches/vco.py --corner $(CORNER) $(temp_flag)

@@ -14,6 +14,7 @@
 #include "loop_figures.hpp"
 #include "measure.hpp"
 #include "pump.hpp"
+#include "ripple.hpp"
 
 using namespace measure;
 
@@ -104,6 +105,13 @@ measure edges WAVE --columns NAMES --signal NAME --level V [--falling] [--after 
 
 measure period WAVE --columns NAMES --signal NAME --level V --cycles C [--skip 0] [--falling]
     prints period_s and f_hz (to 17 digits) over C cycles after the first `skip` crossings.
+
+measure ripple WAVE --columns NAMES --signal NAME --level V --fref HZ --ratio N --on-from T --on-to T
+               --off-from T --off-to T [--model-pp S] [--out FILE]
+    time error of the signal's rising edges against an ideal clock of period 1 / (N fref) through the window's
+    first edge (positive when an edge comes early), over the ripple's window (on) and a window without it (off);
+    prints edges_on, tie_on_pp_ps, tie_on_high_ps, tie_on_low_ps, edges_off, tie_off_pp_ps, and with --model-pp
+    (the model's figure, seconds) model_pp_ps and on_over_model. --out writes edge_s,time_error_s of the on window.
 )";
 
 struct Options {
@@ -545,6 +553,42 @@ int period_of(int argc, char** argv) {
     return 0;
 }
 
+int ripple(int argc, char** argv) {
+    Options o(argc, argv,
+              {"--columns", "--signal", "--level", "--fref", "--ratio", "--on-from", "--on-to", "--off-from",
+               "--off-to", "--model-pp", "--out"},
+              {});
+    std::string path;
+    Vec all = signal_edges(o, path);
+    const double fref = o.number("--fref");
+    const int ratio = o.count("--ratio");
+    if (!(fref > 0)) throw Error("--fref: must be positive");
+    const double period = 1 / (ratio * fref);
+    const double on_from = o.number("--on-from"), on_to = o.number("--on-to");
+    Vec on = clock_time_errors(all, period, on_from, on_to);
+    Vec off = clock_time_errors(all, period, o.number("--off-from"), o.number("--off-to"));
+    Spread s_on = peak_to_peak(on), s_off = peak_to_peak(off);
+    if (o.has("--out")) {
+        Vec times;
+        for (double e : all)
+            if (e >= on_from && e <= on_to) times.push_back(e);
+        write_csv(o.text("--out"), {"edge_s", "time_error_s"}, {times, on});
+    }
+    print("edges_on", static_cast<int>(on.size()));
+    print("tie_on_pp_ps", s_on.pp * 1e12);
+    print("tie_on_high_ps", s_on.high * 1e12);
+    print("tie_on_low_ps", s_on.low * 1e12);
+    print("edges_off", static_cast<int>(off.size()));
+    print("tie_off_pp_ps", s_off.pp * 1e12);
+    if (o.has("--model-pp")) {
+        const double model = o.number("--model-pp");
+        if (!(model > 0)) throw Error("--model-pp: must be positive");
+        print("model_pp_ps", model * 1e12);
+        print("on_over_model", s_on.pp / model);
+    }
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -561,7 +605,7 @@ int main(int argc, char** argv) {
         {"loop", loop},         {"phase", phase},     {"agree", agree},         {"pump", pump},
         {"pump-transfer", pump_transfer_of}, {"pump-settle", pump_settle},
         {"vco", vco},           {"drift-next", drift_next}, {"search-band", search}, {"vctrl-for", vctrl},
-        {"edges", edges},       {"period", period_of}, {"vctrl-cap", vctrl_cap}};
+        {"edges", edges},       {"period", period_of}, {"vctrl-cap", vctrl_cap}, {"ripple", ripple}};
     for (int i = 2; i < argc; ++i)
         if (std::string(argv[i]) == "--help") {
             std::cout << usage;

@@ -30,6 +30,10 @@ const char* usage = R"(usage:
       the loop gain, as a multiple of the model's, whose step from the same start fits the transistors' phase
       errors (FILE: measure phase's ref_edge_s,fb_minus_ref_s) at their first K REF edges by least squares;
       prints gain_ratio, gain_fit_rms_ps and vctrl_cap_ff (the devices' capacitance on VCTRL at V)
+  pllmodel ripple  --params P --netlist N --ratio R --band B --trim T --vctrl V
+      one ratio's share of sij_pp_ps: peak-to-peak output time error with 10 mV peak at 20 MHz on VDD after the
+      cold start's lock (sij_pp_ps, as figures takes it), and the same from a preset lock at B, T and V without
+      the logic (sij_preset_pp_ps)
 needs with --ratio: the trims of that ratio's pairs alone.
 start: one ratio's cold start from start phase 0 (the codes that figures prints for it) and the settling of a
 100 ps step from them, for a table that holds only the bands that cold start visits.
@@ -367,6 +371,25 @@ int gain(const std::map<std::string, std::string>& options)
     return 0;
 }
 
+int ripple(const std::map<std::string, std::string>& options)
+{
+    Design design = design_of(options, true);
+    int ratio = integer_of(options, "ratio");
+    int band = integer_of(options, "band");
+    int trim = integer_of(options, "trim");
+    if (std::find(std::begin(ratios), std::end(ratios), ratio) == std::end(ratios))
+        throw InputError("option --ratio: " + std::to_string(ratio) + " is not one of 12, 14, 16");
+    if (band < 0 || band > 31 || trim < 0 || trim > 31)
+        throw InputError("band and trim must be 5-bit codes");
+    SupplyJitter jitter = supply_jitter(design, ratio);
+    if (!jitter.failure.empty())
+        throw InputError("supply ripple ratio " + std::to_string(ratio) + ": " + jitter.failure);
+    double preset = supply_jitter_preset(design, ratio, band, trim, number_of(options, "vctrl"));
+    figure("sij_pp_ps", jitter.pp * 1e12);
+    figure("sij_preset_pp_ps", preset * 1e12);
+    return 0;
+}
+
 }
 
 int main(int argc, char** argv)
@@ -388,6 +411,8 @@ int main(int argc, char** argv)
             return step(options);
         if (command == "gain")
             return gain(options);
+        if (command == "ripple")
+            return ripple(options);
         std::cerr << "pllmodel: unknown command '" << command << "'\n" << usage;
         return 2;
     } catch (const std::exception& error) {

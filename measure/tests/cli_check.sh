@@ -132,6 +132,26 @@ good_vco)
     prints "overlap_min_pct = 66.6667"; prints "kvco_ghz_v = 1"; prints "kvco_ratio_max = 1"; prints "reach_steps = 1.5"
     prints "kvdd_mhz_v = 100"; prints "band_n14 = $band"; prints "drift_margin_mv = 15"
     prints "fmin_ghz = 1.75"; prints "fmax_ghz = 5.15" ;;
+known_ripple)
+    # a 3.5 GHz sine, 0.5 ps samples over 100 ns: from 50 ns its edges come early by 2 ps sin(2 pi 20 MHz t);
+    # against a model figure of 8 ps, 4 ps on is half of it
+    awk 'BEGIN { pi = atan2(0, -1); for (i = 0; i <= 200000; i++) { x = i * 0.5e-12
+                     d = x > 50e-9 ? 2e-12 * sin(2 * pi * 20e6 * x) : 0
+                     printf "%.12e %.12e\n", x, sin(2 * pi * 3.5e9 * (x + d)) } }' >"$work/ripple.txt"
+    passes ripple "$work/ripple.txt" --columns osc --signal osc --level 0 --fref 250e6 --ratio 14 \
+        --on-from 50.1e-9 --on-to 99.9e-9 --off-from 1e-9 --off-to 49e-9 --model-pp 8e-12 --out "$work/tie.csv"
+    prints "edges_on = 174"; prints "edges_off = 168"; prints "model_pp_ps = 8"
+    grep -q "^tie_on_pp_ps = 3\.99[0-9]*$\|^tie_on_pp_ps = 4$\|^tie_on_pp_ps = 4\.00[0-9]*$" "$out" || fail "tie_on_pp_ps not 4"
+    grep -q "^tie_off_pp_ps = [0-9.e-]*$" "$out" || fail "no tie_off_pp_ps"
+    awk '$1 == "tie_off_pp_ps" { exit !($3 < 0.01) }' "$out" || fail "tie_off_pp_ps not 0"
+    awk '$1 == "on_over_model" { exit !($3 > 0.499 && $3 < 0.501) }' "$out" || fail "on_over_model not 0.5"
+    [ "$(wc -l <"$work/tie.csv")" = 175 ] || fail "--out lacks its 174 edges"
+    fails ripple "$work/ripple.txt" --columns osc --signal osc --level 0 --fref 250e6 --ratio 5 \
+        --on-from 50.1e-9 --on-to 99.9e-9 --off-from 1e-9 --off-to 49e-9
+    says "lost or extra edge"
+    fails ripple "$work/ripple.txt" --columns osc --signal osc --level 0 --fref 250e6 --ratio 14 \
+        --on-from 50.1e-9 --on-to 99.9e-9
+    says "off-[a-z]*: required" ;;
 *)
     fail "unknown check" ;;
 esac

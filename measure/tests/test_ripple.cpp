@@ -1,0 +1,117 @@
+#include <gtest/gtest.h>
+
+#include <cmath>
+
+#include "common.hpp"
+#include "measure.hpp"
+#include "ripple.hpp"
+
+using namespace measure;
+
+namespace {
+
+const double pi = std::acos(-1.0);
+const double T = 1 / 3.5e9;  // N = 14 at 250 MHz
+const double fm = 20e6;
+
+// t_k = 1 ns + k T - a sin(2 pi fm k T): the edge early by a sin(...)
+Vec modulated_edges(double a, int count) {
+    Vec e;
+    for (int k = 0; k < count; ++k) e.push_back(1e-9 + k * T - a * std::sin(2 * pi * fm * k * T));
+    return e;
+}
+
+}  // namespace
+
+// time error against an ideal clock
+
+TEST(ClockTimeErrors, KnownSinusoidPeakToPeak) {
+    // 3 ps peak, three ripple periods of 175 cycles: pp 6 ps, the peaks a quarter and three quarters in
+    Vec x = clock_time_errors(modulated_edges(3e-12, 526), T, 0, 1);
+    ASSERT_EQ(x.size(), 526u);
+    Spread s = peak_to_peak(x);
+    EXPECT_NEAR(s.pp, 6e-12, 0.002e-12);
+    EXPECT_NEAR(s.high, 3e-12, 0.002e-12);
+    EXPECT_NEAR(s.low, -3e-12, 0.002e-12);
+    EXPECT_NEAR(static_cast<double>(s.high_at % 175), 43.75, 0.5);
+    EXPECT_NEAR(static_cast<double>(s.low_at % 175), 131.25, 0.5);
+}
+
+TEST(ClockTimeErrors, EarlyEdgeIsPositive) {
+    // an ideal train with its fourth edge 2 ps late and its sixth 1 ps early
+    Vec e;
+    for (int k = 0; k < 8; ++k) e.push_back(2e-9 + k * T);
+    e[3] += 2e-12;
+    e[5] -= 1e-12;
+    Vec x = clock_time_errors(e, T, 0, 1);
+    EXPECT_NEAR(x[0], 0, 1e-18);
+    EXPECT_NEAR(x[3], -2e-12, 1e-18);
+    EXPECT_NEAR(x[5], 1e-12, 1e-18);
+    Spread s = peak_to_peak(x);
+    EXPECT_NEAR(s.pp, 3e-12, 1e-18);
+    EXPECT_EQ(s.low_at, 3u);
+    EXPECT_EQ(s.high_at, 5u);
+}
+
+TEST(ClockTimeErrors, OnlyTheWindowsEdges) {
+    // a 20 ps step after 5 ns stays out of a window that ends before it
+    Vec e;
+    for (int k = 0; k < 40; ++k) e.push_back(1e-9 + k * T + (1e-9 + k * T > 5e-9 ? 20e-12 : 0));
+    EXPECT_NEAR(peak_to_peak(clock_time_errors(e, T, 1e-9, 4.9e-9)).pp, 0, 1e-18);
+    EXPECT_NEAR(peak_to_peak(clock_time_errors(e, T, 1e-9, 8e-9)).pp, 20e-12, 1e-18);
+    // the clock runs through the window's first edge, not the train's
+    EXPECT_NEAR(clock_time_errors(e, T, 5.1e-9, 8e-9).front(), 0, 1e-18);
+}
+
+TEST(ClockTimeErrors, FromACrossedWaveform) {
+    // v = sin(2 pi (t + a sin(2 pi fm t)) / T), 0.25 ps samples over one ripple period: rising crossings at
+    // t + a sin(2 pi fm t) = k T, so the edges come early by a sin(...), pp 2a
+    const double a = 2.5e-12;
+    Vec t = linspace(0, 50e-9, 200001), v;
+    for (double s : t) v.push_back(std::sin(2 * pi * (s + a * std::sin(2 * pi * fm * s)) / T));
+    Vec edges = crossings(t, v, 0.0);
+    Spread s = peak_to_peak(clock_time_errors(edges, T, 0, 50e-9));
+    EXPECT_NEAR(s.pp, 5e-12, 0.02e-12);
+    // earliest a quarter ripple period in, latest three quarters
+    EXPECT_NEAR(edges.at(s.high_at), 12.5e-9, 0.3e-9);
+    EXPECT_NEAR(edges.at(s.low_at), 37.5e-9, 0.3e-9);
+}
+
+TEST(ClockTimeErrors, LostOrExtraEdgeFails) {
+    Vec e;
+    for (int k = 0; k < 10; ++k) e.push_back(1e-9 + k * T);
+    Vec lost = e;
+    lost.erase(lost.begin() + 4);
+    EXPECT_ERROR_WITH(clock_time_errors(lost, T, 0, 1), "lost or extra edge");
+    Vec extra = e;
+    extra.insert(extra.begin() + 5, e[4] + 0.3 * T);
+    EXPECT_ERROR_WITH(clock_time_errors(extra, T, 0, 1), "lost or extra edge");
+}
+
+TEST(ClockTimeErrors, EmptyOrBadInputsFail) {
+    Vec e{1e-9, 1e-9 + T, 1e-9 + 2 * T, 1e-9 + 3 * T};
+    EXPECT_ERROR_WITH(clock_time_errors({}, T, 0, 1), "0 edges in the window");
+    EXPECT_ERROR_WITH(clock_time_errors(e, T, 2e-9, 3e-9), "0 edges in the window");
+    EXPECT_ERROR_WITH(clock_time_errors(e, 0, 0, 1), "period must be positive");
+    EXPECT_ERROR_WITH(clock_time_errors(e, -T, 0, 1), "period must be positive");
+    EXPECT_ERROR_WITH(clock_time_errors(e, T, 1, 0), "end must lie after");
+}
+
+// peak to peak
+
+TEST(PeakToPeak, UnequalValuesInBothOrders) {
+    Vec x{1e-12, -3e-12, 2e-12, 5e-12, -1e-12};
+    Spread s = peak_to_peak(x);
+    EXPECT_DOUBLE_EQ(s.pp, 8e-12);
+    EXPECT_EQ(s.high_at, 3u);
+    EXPECT_EQ(s.low_at, 1u);
+    Vec r(x.rbegin(), x.rend());
+    s = peak_to_peak(r);
+    EXPECT_DOUBLE_EQ(s.pp, 8e-12);
+    EXPECT_EQ(s.high_at, 1u);
+    EXPECT_EQ(s.low_at, 3u);
+    // neither extreme at an end
+    EXPECT_DOUBLE_EQ(peak_to_peak({0, 4e-12, -2e-12, 1e-12}).pp, 6e-12);
+}
+
+TEST(PeakToPeak, EmptyFails) { EXPECT_ERROR_WITH(peak_to_peak({}), "no values"); }
