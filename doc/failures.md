@@ -314,6 +314,13 @@ design notes keep the longer account and the figures of each run.
   frequency in 4 us needs about 0.45 uA of mean pump current, 90 ps of phase error at 20 uA, past PERR's lag edge.
   Fix: a 100 us ramp, slow against the loop, as a drift in temperature or supply is.
 
+- The model's supply-induced jitter read 1.55 ps (ratio 14, tt 25 C) where the locked transistor loop with 10 mV
+  at 20 MHz on VDD read 5.02 ps at the ring and 7.00 ps at CLKOUT (`make ripple`, loop notes). Cause: the model
+  takes pushing from two settled points, which gives the in-phase part (-28 MHz/V); at 20 MHz the ring's
+  frequency also answers the supply's rate of change (79 MHz/V in quadrature, open-loop run of the loop deck), and
+  the output converter's and dividers' delays follow VDD, which the model does not carry. Fix: open; pushing
+  measured at the ripple's frequency, and the converter's delay against VDD, as model inputs.
+
 ## Logic
 
 - The latch check passed a design with an incomplete `always_comb` (a test edit of the sequencer). Cause:

@@ -14,6 +14,7 @@ line or a missing figure stops the bench with a non-zero exit.
 | `make` | model stage at tt 25 C: block measurements, parameter file, the model's cold start and figures |
 | `make model CORNER=ss TEMP=-40` | model stage at one point |
 | `make loop` | loop stage at tt 25 C |
+| `make ripple` | the transistor loop locked with 10 mV at 20 MHz on VDD beside the model's figure (tt 25 C; not in CI) |
 
 ## Model stage
 
@@ -311,6 +312,74 @@ beside the same load. The loop deck's step is 3 ps (attempt record for the loop'
 transistors undershoot to -16.4 ps (model -11.8 ps, design-review finding X12) and are still rising from -4.4 to
 -1.8 ps over the measured cycles, which sets `lock_pe_ps` 4.42 and `agree_pct` 7.28; the lock voltage lies
 0.88 mV below the loop's preset there.
+
+## Supply ripple on transistors
+
+`make ripple` (`benches/ripple.py`; not a signoff bench, not in CI) checks the model's `sij_pp_ps` against one
+locked transistor loop (design-review finding X7). It runs the loop bench's own model stage at the corner, the
+model's figure on that stage's parameter file, then the transistor loop at the stage's N = 14 codes.
+
+| step | tool | gives |
+|---|---|---|
+| model stage | `start_stage` of `benches/loop.py` | the start's band, trim and VCTRL, the parameter file (pushing from two settled points in the slowest band that reaches 3.5 GHz at VMID) |
+| model | `pllmodel ripple --ratio 14` | `model_sij_pp_ps`: ratio 14's share of `sij_pp_ps` as `pllmodel figures` takes it (cold start with the ripple on, one microsecond after LOCK, twenty ripple periods, peak to peak of the oscillator's phase / (N fref) - t); `model_sij_preset_pp_ps`, the same from the preset codes without the logic |
+| settled stretch | `pllmodel step --lock-limit 1e-12` from 12 ps | REF cycles before the first measured window: the loop bench's first errors came within 11 ps of their plan, so a start planned at zero error is settled to within 1 ps after them |
+| transistor loop | `benches/loop_tran.sp` with the ripple in series with VDD | the wave; start as in the loop bench (operating point with HOLD on, the ring's kick, the dividers' known state, a pre-run that corrects the preset), REF placed on FB's predicted first edge |
+| figures | `measure ripple` on the ring (v(outp) - v(outn) at 0) and on CLKOUT (at VDD/2) | time error of the rising edges against an ideal clock of 1 / (N fref) through the window's first edge, positive early (the model's phase / (N fref) - t): peak to peak over the three ripple periods (`tie_on_pp_ps`) and over the three periods before the ripple (`tie_off_pp_ps`), and `on_over_model`, the first over `model_sij_pp_ps` |
+
+The run lasts a whole number of REF cycles from the first compared edge: the settled stretch, three ripple periods
+without ripple (37.5 cycles), one ripple period of lead-in, three measured ripple periods. The ripple is two sine
+sources in series with the deck's VDD source, 5 mV from the ripple's start and 5 mV more from half a period later:
+the phase that the ring integrates then swings about its old mean from the first half period on, instead of
+stepping by half its swing, which the loop would take some 60 REF cycles to remove. VDD feeds every block (bias,
+PFD, pump, the filter's return and VMID, the ring, the ÷2, both converters, the TSPC divider, the preset's
+inverter) and the pins EN, RSTB and OUTEN. REF's source (0 to the nominal VDD through 1 kOhm, an off-die
+reference), HOLD's source and the band, trim and mode code sources are not rippled. The PFD's threshold moves with
+VDD/2; 5 mV on REF's 20 ps edge is about 0.14 ps.
+
+Run (`make ripple`, tt 25 C, 0.70 V, schematic, commit 1d40be1; 3 ps step, beside one other ngspice run):
+
+| figure | value |
+|---|---|
+| start: band, trim, loop's preset (V) | 12, 12, 0.3541 (model 0.3584) |
+| REF cycles: settled stretch, whole run | 32, 120 |
+| `model_sij_pp_ps` (ratio 14), `model_sij_preset_pp_ps` | 1.553, 1.553 |
+| ring: `tie_on_pp_ps` / `tie_off_pp_ps` (525 edges each) | 5.017 / 0.185 |
+| ring: `on_over_model` | 3.23 |
+| CLKOUT: `tie_on_pp_ps` / `tie_off_pp_ps` | 7.000 / 0.201 |
+| CLKOUT: `on_over_model` | 4.51 |
+| `model_stage_s`, `ripple_run_s`, `run_s` | 211, 1330, 1636 |
+
+The model bench at the same point (`python3 benches/loop.py model --corner tt`, same tree) gives `sij_pp_ps`
+1.79 (ratio 12; ratio 14 1.54, ratio 16 1.34) and `kvdd_mhz_v` -29.8.
+
+The ripple's time error is one clean sinusoid, the same in each of the three periods: a least-squares fit over the
+window (sine at 20 MHz, offset, slope) leaves 0.07 ps rms and a slope of 0.002 ps/ns, so neither the ripple's
+onset nor the settling is in the figure. It exceeds the model's by more than 30%. Of the model's inputs:
+
+- Pushing per band does not explain it as a settled figure. Settled pairs of the oscillator module (runs outside
+  the bench, tt 25 C, schematic) read -28.9 MHz/V (+-50 mV) and -27 MHz/V (+-10 mV) in band 12 at its lock
+  voltage, against -29.8 and -26.5 MHz/V in band 11 at VMID, the model's point.
+- Pushing at the ripple's frequency explains most of it. The loop deck with HOLD held on (open loop, same start,
+  same ripple from 40 ns, 240 ns, the last three periods; a run outside the bench) shows the ring's time error at
+  3.74 ps pp, twice the amplitude of a least-squares fit of a 20 MHz sine, offset and slope (the free ring's mean
+  period is not 1 / (N fref)), against 1.36 ps from the settled pushing (2 Kvdd Vp / (2 pi fm f0)). The ring's
+  frequency deviation (0.82 MHz open loop, 1.03 MHz locked), less Kvco times the ripple of VDD - VCTRL (0.008 mV
+  open, 0.19 mV locked), is -27.7 MHz/V in phase with VDD, the settled pushing, and 79 MHz/V in quadrature
+  (-27.8 and 82 MHz/V from the locked run): the ring's frequency follows the supply's rate of change as well as
+  its level, which two settled points can't see. Nodes that follow VDD through a time constant of a few ns would
+  do it (the varactor slices' 100 kOhm bias, the off bank switches' floating nodes, the tails' replica loop);
+  which one was not traced.
+- Peaking adds little: the model's figure is 1.14 times its open-loop 1.36 ps, and the transistors' 5.02 ps is
+  1.34 times their open-loop 3.74 ps. The rest of that gap is the loop's answer to the dividers' and detector's
+  delays, which follow VDD too (FB - REF plus the ring's time error at the REF edges: a 20 MHz amplitude of
+  0.68 ps in the locked run), and which the model does not carry.
+- CLKOUT adds the output converter's delay, which follows VDD: 7.00 against 5.02 ps locked, 5.79 against 3.74 ps
+  open loop. The model's figure is the oscillator's phase.
+
+The model's figure was not changed here. At 7.0 ps the output stays under the specification's 15 ps but above the
+plan's 6.8 ps, at tt. At ss 125 C the model reads 4.72 ps; the same factors there would put the ring near 15 ps
+and the output near 21 ps, an extrapolation that only a run at ss 125 C can settle.
 
 ## Run time
 
