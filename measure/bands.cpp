@@ -1,4 +1,5 @@
 #include "bands.hpp"
+#include "tuning.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -341,14 +342,34 @@ VcoFigures vco_figures(const std::vector<Measured>& table, double vdd, const std
     fig.reach_steps = reach;
     fig.band_n14 = static_cast<int>(band35);
 
-    if (push.size() != 2) throw Error("pushing: two points needed, " + std::to_string(push.size()) + " given");
-    const Measured& lo = push[0].vdd < push[1].vdd ? push[0] : push[1];
-    const Measured& hi = push[0].vdd < push[1].vdd ? push[1] : push[0];
-    if (!(hi.vdd > lo.vdd) || std::abs((hi.vdd - hi.vctrl) - (lo.vdd - lo.vctrl)) > 1e-6)
-        throw Error("pushing: the points must differ in VDD and hold VDD - VCTRL");
-    if (lo.band != fig.band_n14 || hi.band != fig.band_n14)
-        throw Error("pushing: the points are not in the 3.5 GHz band " + std::to_string(fig.band_n14));
-    fig.kvdd_mhz_v = pushing(hi.f, lo.f, (hi.vdd - lo.vdd) / 2);
+    double alternating = 0;
+    for (std::size_t band : picked) {
+        std::vector<std::pair<double, double>> curve;
+        for (const Measured& m : table)
+            if (m.band == static_cast<int>(band)) curve.push_back({m.vctrl, m.f});
+        if (curve.size() < 4)
+            throw Error("band " + std::to_string(band) + ": " + std::to_string(curve.size()) +
+                        " rows, an alternation needs four or more");
+        std::sort(curve.begin(), curve.end());
+        Vec volts, freqs;
+        for (auto [v, f] : curve) volts.push_back(v), freqs.push_back(f);
+        alternating = std::max(alternating, alternation(volts, freqs).pct);
+    }
+    fig.alternation_pct = alternating;
+
+    std::map<int, Pushing> fits = pushing_by_band(push, vdd);
+    for (std::size_t band : picked)
+        if (!fits.count(static_cast<int>(band)))
+            throw Error("pushing: no points in the picked band " + std::to_string(band));
+    std::vector<Pushing> worst;
+    for (const auto& [band, p] : fits) {
+        if (!picked.count(static_cast<std::size_t>(band)))
+            throw Error("pushing: band " + std::to_string(band) + " is not a picked band");
+        fig.bands.push_back({band, p.slope * 1000, p.curvature * 1000, p.drift * 1000});
+        worst.push_back(p);
+    }
+    fig.kvdd_mhz_v = worst_pushing(worst) * 1000;
+    fig.pushing_mhz_v = std::abs(fig.kvdd_mhz_v);
 
     DriftPlan plan = drift_plan(bt.mid, vdd, drift);
     if (!plan.done())

@@ -80,13 +80,20 @@ struct DriftPlan {
 };
 DriftPlan drift_plan(const Vec& table_mid, double vdd, const std::vector<Measured>& known);
 
-// oscillator bench figures from its table (band, vctrl, f) at the corner's VDD, the two pushing points
-// (VDD and VCTRL moved together) and the drift points
+// oscillator bench figures from its table (band, vctrl, f) at the corner's VDD, the pushing points of every
+// picked band (VDD and VCTRL moved together from the band's lock voltage; see pushing_by_band) and the drift
+// points. kvdd_mhz_v: the picked bands' slope of the largest magnitude, signed; pushing_mhz_v: its magnitude;
+// alternation_pct: the largest alternation over the picked bands' rows (four or more a band)
+struct BandPush {
+    int band;
+    double slope_mhz_v, curvature_mhz_v2, drift_mhz;
+};
 struct VcoFigures {
     double fmin_ghz, fmax_ghz, overlap_min_pct, kvco_ghz_v, kvco_spread_pct, kvco_ratio_max, reach_steps,
-        kvdd_mhz_v;
+        kvdd_mhz_v, pushing_mhz_v, alternation_pct;
     int band_n14;
     double drift_margin_mv;
+    std::vector<BandPush> bands;
 };
 struct BandTable {
     Vec low, mid, high;  // f at edge, VDD/2, VDD - edge, by band

@@ -47,9 +47,12 @@ measure pump --table FILE [--zero-skew 0] [--idc A]
 
 measure vco TABLE --vdd V --push PUSH --drift DRIFT
     the oscillator bench's figures. TABLE: band,vctrl,f_ghz with every band at 0.20 V, VDD/2 and
-    VDD - 0.20 V; PUSH: band,vctrl,vdd,f_ghz, two points with VDD - VCTRL held; DRIFT: band,vctrl,vdd,f_ghz,
-    the points that drift-next asked for. prints fmin_ghz, fmax_ghz, overlap_min_pct, kvco_ghz_v,
-    kvco_spread_pct, kvco_ratio_max, reach_steps, kvdd_mhz_v, band_n14, drift_margin_mv.
+    VDD - 0.20 V, the bands picked for 3.0, 3.5 and 4.0 GHz on four or more rows; PUSH: band,vctrl,vdd,f_ghz,
+    in each picked band points within 10 mV of VDD on both sides and at 0.665 and 0.735 V, VDD - VCTRL held;
+    DRIFT: band,vctrl,vdd,f_ghz, the points that drift-next asked for. prints fmin_ghz, fmax_ghz,
+    overlap_min_pct, kvco_ghz_v, kvco_spread_pct, kvco_ratio_max, reach_steps, kvdd_mhz_v (the picked bands'
+    largest pushing, signed), pushing_mhz_v (its magnitude), pushing_bB_mhz_v, curvature_bB_mhz_v2 and
+    drift_bB_mhz of each picked band B, alternation_pct, band_n14, drift_margin_mv.
 
 measure drift-next TABLE --vdd V --known KNOWN --out NEXT
     the drift search's next batch from the points measured so far (KNOWN: band,vctrl,vdd,f_ghz, may hold
@@ -326,6 +329,14 @@ int vco(int argc, char** argv) {
     print("kvco_ratio_max", f.kvco_ratio_max);
     print("reach_steps", f.reach_steps);
     print("kvdd_mhz_v", f.kvdd_mhz_v);
+    print("pushing_mhz_v", f.pushing_mhz_v);
+    for (const BandPush& b : f.bands) {
+        std::string n = std::to_string(b.band);
+        print(("pushing_b" + n + "_mhz_v").c_str(), b.slope_mhz_v);
+        print(("curvature_b" + n + "_mhz_v2").c_str(), b.curvature_mhz_v2);
+        print(("drift_b" + n + "_mhz").c_str(), b.drift_mhz);
+    }
+    print("alternation_pct", f.alternation_pct);
     print("band_n14", f.band_n14);
     print("drift_margin_mv", f.drift_margin_mv);
     return 0;

@@ -85,7 +85,8 @@ double Loop::freq_at(double t, const Filter& filter) const
     // the tuning element sees VDD - VCTRL; the table is taken at the corner's own supply
     double table_vctrl = control - (supply - params_.vdd);
     double scale = stimulus_.freq_scale ? stimulus_.freq_scale(t) : 1.0;
-    return scale * osc_.frequency(codes_.band, table_vctrl) + params_.kvdd * (supply - params_.vdd);
+    double pushed = supply == params_.vdd ? 0 : kvdd_of(params_, codes_.band) * (supply - params_.vdd);
+    return scale * osc_.frequency(codes_.band, table_vctrl) + pushed;
 }
 
 double Loop::current_now() const

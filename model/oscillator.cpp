@@ -2,6 +2,8 @@
 
 #include <algorithm>
 
+#include "tuning.hpp"
+
 namespace pll {
 
 OscTable::OscTable(const std::vector<OscRow>& rows)
@@ -36,9 +38,16 @@ double OscTable::frequency(int band, double vctrl) const
 
 double OscTable::slope(int band, double vctrl) const
 {
-    // central difference over 10 mV, so that a row point reads the mean of its two segments
-    const double step = 5e-3;
-    return (frequency(band, vctrl + step) - frequency(band, vctrl - step)) / (2 * step);
+    // the measure library's local least-squares parabola over the band's rows nearest to vctrl
+    const auto& points = curve(band);
+    measure::Vec volts, freqs;
+    for (const Point& p : points)
+        volts.push_back(p.vctrl), freqs.push_back(p.freq);
+    try {
+        return measure::local_slope(volts, freqs, vctrl);
+    } catch (const measure::Error& error) {
+        throw InputError("oscillator table, band " + std::to_string(band) + ": " + error.what());
+    }
 }
 
 std::optional<double> OscTable::lock_voltage(int band, double freq, double low, double high) const

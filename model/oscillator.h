@@ -16,6 +16,7 @@ public:
     bool has(int band) const { return curves_.count(band) > 0; }
     // linear between rows, flat beyond the measured ends
     double frequency(int band, double vctrl) const;
+    // df/dVCTRL from a local least-squares fit (measure::local_slope), not from a difference of rows
     double slope(int band, double vctrl) const;
     // lowest VCTRL inside [low, high] where the band gives freq, if any
     std::optional<double> lock_voltage(int band, double freq, double low, double high) const;

@@ -1,5 +1,7 @@
 #include "params.h"
 
+#include "tuning.hpp"
+
 #include <cmath>
 #include <fstream>
 #include <set>
@@ -45,7 +47,7 @@ Params parse_params(const std::string& text, const std::string& source, bool nee
     std::map<std::string, double*> scalars = {
         {"temp_c", &params.temp_c},         {"vdd_v", &params.vdd},
         {"rscale", &params.rscale},         {"cscale", &params.cscale},
-        {"fref_hz", &params.fref},          {"kvdd_hz_per_v", &params.kvdd},
+        {"fref_hz", &params.fref},
         {"pfd_reset_s", &params.pfd_reset}, {"perr_delay_s", &params.perr_delay},
         {"div_delay_s", &params.div_delay},
     };
@@ -94,6 +96,16 @@ Params parse_params(const std::string& text, const std::string& source, bool nee
             if (!osc_points.insert({row.band, row.vctrl}).second)
                 fail(source, line, "record 'osc': band " + fields[1] + " at " + fields[2] + " V repeated");
             params.osc.push_back(row);
+        } else if (record == "push") {
+            want(4);
+            PushRow row{code(fields[1], record, source, line), number(fields[2], record, source, line),
+                        number(fields[3], record, source, line), number(fields[4], record, source, line)};
+            if (row.freq <= 0 || row.vdd <= 0)
+                fail(source, line, "record 'push': supply and frequency must be positive");
+            params.push.push_back(row);
+        } else if (record == "kvdd_hz_per_v") {
+            fail(source, line, "record 'kvdd_hz_per_v': one pushing for every band is not read; give each band "
+                               "its 'push' rows (band vctrl vdd freq)");
         } else if (record == "pump") {
             want(4);
             PumpRow row{code(fields[1], record, source, line), number(fields[2], record, source, line),
@@ -125,9 +137,30 @@ Params parse_params(const std::string& text, const std::string& source, bool nee
         fail(source, line, "no 'pump' rows");
 
     for (const auto& [name, value] : scalars)
-        if (name != "temp_c" && name != "kvdd_hz_per_v" && !(*value > 0))
+        if (name != "temp_c" && !(*value > 0))
             fail(source, seen[name], "record '" + name + "' must be positive");
+
+    if (!params.push.empty()) {
+        std::vector<measure::Measured> points;
+        for (const PushRow& row : params.push)
+            points.push_back({row.band, row.vctrl, row.vdd, row.freq});
+        try {
+            for (const auto& [band, fit] : measure::pushing_by_band(points, params.vdd))
+                params.kvdd[band] = fit.slope;
+        } catch (const measure::Error& error) {
+            throw InputError(source + ": push rows: " + error.what());
+        }
+    }
     return params;
+}
+
+double kvdd_of(const Params& params, int band)
+{
+    auto found = params.kvdd.find(band);
+    if (found == params.kvdd.end())
+        throw InputError(params.source + ": no 'push' rows for band " + std::to_string(band) +
+                         ": its pushing is not known");
+    return found->second;
 }
 
 Params read_params(const std::string& path, bool need_pump)

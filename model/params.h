@@ -17,6 +17,14 @@ struct OscRow {
     double freq;
 };
 
+// a settled oscillator point with VDD and VCTRL moved together from a band's lock voltage
+struct PushRow {
+    int band;
+    double vctrl;
+    double vdd;
+    double freq;
+};
+
 struct PumpRow {
     int trim;
     double up_slope;
@@ -31,15 +39,19 @@ struct Params {
     double rscale = 0;
     double cscale = 0;
     double fref = 0;
-    double kvdd = 0;
     double pfd_reset = 0;
     double perr_delay = 0;
     double div_delay = 0;
     std::vector<OscRow> osc;
+    std::vector<PushRow> push;
+    std::map<int, double> kvdd;  // Hz/V by band: the measure library's fit of the band's push rows
     std::vector<PumpRow> pump;
     std::map<int, double> pump_dc;
     std::string source;
 };
+
+// df/dVDD of `band` (Hz/V); a band without push rows is an InputError
+double kvdd_of(const Params& params, int band);
 
 // pump rows are optional only for `pllmodel needs`, which runs before the pump is measured
 Params read_params(const std::string& path, bool need_pump = true);

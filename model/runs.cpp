@@ -4,6 +4,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <memory>
 
 namespace pll {
 
@@ -189,9 +190,13 @@ SupplyJitter supply_jitter(const Design& design, int ratio)
 {
     const double ripple = 10e-3, ripple_hz = 20e6;
     double vdd0 = design.params.vdd;
+    // the ripple starts at lock: the search passes through bands whose pushing is not measured
+    auto from_lock = std::make_shared<double>(never);
     ColdStartOptions options;
     options.ratio = ratio;
-    options.stimulus.vdd = [=](double t) { return vdd0 + ripple * std::sin(2 * pi * ripple_hz * t); };
+    options.stimulus.vdd = [=](double t) {
+        return t < *from_lock ? vdd0 : vdd0 + ripple * std::sin(2 * pi * ripple_hz * (t - *from_lock));
+    };
     Session session = start_session(design, options);
     Loop& loop = *session.loop;
 
@@ -200,9 +205,10 @@ SupplyJitter supply_jitter(const Design& design, int ratio)
     while (!loop.codes().lock && loop.time() < limit)
         loop.run_until(loop.time() + 50e-9);
     if (!loop.codes().lock) {
-        result.failure = "no lock with the supply ripple within 8 us";
+        result.failure = "no lock within 8 us";
         return result;
     }
+    *from_lock = loop.time();
     // one microsecond for the loop's zero to settle, then twenty ripple periods
     double from = loop.time() + 1e-6, to = from + 1e-6;
     double scale = 1 / (ratio * design.params.fref);

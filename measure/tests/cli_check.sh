@@ -8,6 +8,7 @@ fail() { echo "cli check $check: $*"; echo "stdout:"; cat "$out"; echo "stderr:"
 passes() { "$tool" "$@" >"$out" 2>"$err" || fail "exit $? from measure $*"; }
 fails() { if "$tool" "$@" >"$out" 2>"$err"; then fail "measure $* exited 0"; fi; [ -s "$err" ] || fail "no message"; }
 prints() { grep -qx "$1" "$out" || fail "no line '$1'"; }
+small() { awk -v n="$1" '$1 == n && $3 + 0 < 1e-6 && $3 + 0 >= 0 { found = 1 } END { exit !found }' "$out" || fail "$1 not near 0"; }
 says() { grep -q "$1" "$err" || fail "message lacks '$1'"; }
 
 check=$4
@@ -44,7 +45,7 @@ good_vco)
     # a bank of 32 bands 0.1 GHz apart at 1 GHz/V that follows VDD - VCTRL; the drift search runs as the
     # bench runs it, each point answered by f = 5.0 - 0.1 band + (0.35 - (vdd - vctrl))
     awk 'BEGIN { print "band,vctrl,f_ghz"; for (b = 0; b < 32; b++) { f = 5.0 - 0.1 * b
-         printf "%d,0.2,%.17g\n%d,0.35,%.17g\n%d,0.5,%.17g\n", b, f - 0.15, b, f, b, f + 0.15 } }' >"$work/table.csv"
+         for (k = 0; k < 5; k++) printf "%d,%.17g,%.17g\n", b, 0.2 + 0.075 * k, f - 0.15 + 0.075 * k } }' >"$work/table.csv"
     echo "band,vctrl,vdd,f_ghz" >"$work/known.csv"
     for batch in 1 2 3 4 5 6 7 8 9 10; do
         passes drift-next "$work/table.csv" --vdd 0.7 --known "$work/known.csv" --out "$work/next.csv"
@@ -53,12 +54,23 @@ good_vco)
             "$work/next.csv" >>"$work/known.csv"
     done
     prints "drift_margin_mv = 15"
-    passes search-band "$work/table.csv" --vctrl 0.35 --target 3.5
-    band=$(sed -n 's/^band = //p' "$out")
-    printf 'band,vctrl,vdd,f_ghz\n%s,0.4,0.75,3.505\n%s,0.3,0.65,3.495\n' "$band" "$band" >"$work/push.csv"
+    # pushing: +50 MHz/V in the bands picked for 3.0 and 4.0 GHz, +100 MHz/V in the 3.5 GHz band
+    echo "band,vctrl,vdd,f_ghz" >"$work/push.csv"
+    for target in 3.0 3.5 4.0; do
+        passes search-band "$work/table.csv" --vctrl 0.35 --target $target
+        band=$(sed -n 's/^band = //p' "$out")
+        slope=0.05; [ $target = 3.5 ] && slope=0.1
+        for vdd in 0.665 0.69 0.695 0.705 0.71 0.735; do
+            awk -v b=$band -v s=$vdd -v k=$slope -v f=$target \
+                'BEGIN { printf "%d,%.17g,%.17g,%.17g\n", b, 0.35 + s - 0.7, s, f + k * (s - 0.7) }' >>"$work/push.csv"
+        done
+        [ $target = 3.5 ] && band35=$band
+    done
+    band=$band35
     passes vco "$work/table.csv" --vdd 0.7 --push "$work/push.csv" --drift "$work/known.csv"
     prints "overlap_min_pct = 66.6667"; prints "kvco_ghz_v = 1"; prints "kvco_ratio_max = 1"; prints "reach_steps = 1.5"
-    prints "kvdd_mhz_v = 100"; prints "band_n14 = $band"; prints "drift_margin_mv = 15"
+    prints "kvdd_mhz_v = 100"; prints "pushing_mhz_v = 100"; small alternation_pct
+    prints "band_n14 = $band"; prints "drift_margin_mv = 15"
     prints "fmin_ghz = 1.75"; prints "fmax_ghz = 5.15" ;;
 *)
     fail "unknown check" ;;

@@ -343,13 +343,30 @@ TEST(Drift, FirstBatchIsTheSearchAtTheHighSupply) {
 
 namespace {
 
-// 32 bands 0.1 GHz apart, 1 GHz/V, rows at 0.20, 0.35 and 0.50 V, plus a grid in the picked bands
+// 32 bands 0.1 GHz apart, 1 GHz/V, rows at 0.20, 0.35 and 0.50 V and between them
 std::vector<Measured> straight_table(double vdd, double kvco = 1.0) {
     std::vector<Measured> rows;
     Vec f = evenly_stepped();
     for (int b = 0; b < 32; ++b)
-        for (double v : {window_edge, vdd / 2, vdd - window_edge}) rows.push_back({b, v, vdd, f[b] + kvco * (v - vdd / 2)});
+        for (double v : linspace(window_edge, vdd - window_edge, 5)) rows.push_back({b, v, vdd, f[b] + kvco * (v - vdd / 2)});
     return rows;
+}
+
+// a band's pushing points at 0.665, 0.69, 0.695, 0.705, 0.71 and 0.735 V, VCTRL = 0.35 + (VDD - 0.70):
+// f = f0 + slope (vdd - 0.7) + 0.5 curvature (vdd - 0.7)^2, GHz and GHz/V
+std::vector<Measured> push_points(int band, double f0, double slope, double curvature = 0) {
+    std::vector<Measured> points;
+    for (double vdd : {0.665, 0.69, 0.695, 0.705, 0.71, 0.735}) {
+        double x = vdd - 0.70;
+        points.push_back({band, 0.35 + x, vdd, f0 + slope * x + 0.5 * curvature * x * x});
+    }
+    return points;
+}
+
+std::vector<Measured> joined(std::vector<std::vector<Measured>> parts) {
+    std::vector<Measured> all;
+    for (auto& part : parts) all.insert(all.end(), part.begin(), part.end());
+    return all;
 }
 
 }  // namespace
@@ -359,8 +376,12 @@ TEST(VcoFigures, StraightBankKnownFigures) {
     std::vector<Measured> table = straight_table(vdd);
     TableBench bench{evenly_stepped(), 1.0};
     bench.run(bench.table(vdd), vdd);
-    int band35 = static_cast<int>(search_band(band_table(table, vdd).mid, 3.5));
-    std::vector<Measured> push{{band35, 0.40, 0.75, 3.505}, {band35, 0.30, 0.65, 3.495}};
+    Vec mid = band_table(table, vdd).mid;
+    int b30 = static_cast<int>(search_band(mid, 3.0)), band35 = static_cast<int>(search_band(mid, 3.5));
+    int b40 = static_cast<int>(search_band(mid, 4.0));
+    // slopes +40, -70 and +60 MHz/V; curvature -2 GHz/V^2 in the 3.5 GHz band
+    std::vector<Measured> push = joined({push_points(b30, 3.0, 0.04), push_points(band35, 3.5, -0.07, -2.0),
+                                         push_points(b40, 4.0, 0.06)});
     VcoFigures f = vco_figures(table, vdd, push, bench.known);
     EXPECT_NEAR(f.fmin_ghz, 5.0 - 3.1 - 0.15, 1e-9);
     EXPECT_NEAR(f.fmax_ghz, 5.15, 1e-9);
@@ -369,12 +390,46 @@ TEST(VcoFigures, StraightBankKnownFigures) {
     EXPECT_NEAR(f.kvco_spread_pct, 0.0, 1e-6);
     EXPECT_NEAR(f.kvco_ratio_max, 1.0, 1e-9);
     EXPECT_NEAR(f.reach_steps, 1.5, 1e-6);
-    EXPECT_NEAR(f.kvdd_mhz_v, 100.0, 1e-6);
+    EXPECT_NEAR(f.kvdd_mhz_v, -70.0, 1e-6);
+    EXPECT_NEAR(f.pushing_mhz_v, 70.0, 1e-6);
+    ASSERT_EQ(f.bands.size(), 3u);
+    for (const BandPush& b : f.bands) {
+        double slope = b.band == b30 ? 40 : b.band == band35 ? -70 : 60;
+        EXPECT_NEAR(b.slope_mhz_v, slope, 1e-6) << b.band;
+        EXPECT_NEAR(b.curvature_mhz_v2, b.band == band35 ? -2000 : 0, 1e-3) << b.band;
+        EXPECT_NEAR(b.drift_mhz, slope * 0.07, 1e-6) << b.band;
+    }
+    EXPECT_NEAR(f.alternation_pct, 0.0, 1e-9);
     EXPECT_EQ(f.band_n14, band35);
     EXPECT_NEAR(f.drift_margin_mv, 15.0, 1e-6);
-    // pushing points swapped in the file give the same sign
-    std::vector<Measured> swapped{push[1], push[0]};
-    EXPECT_NEAR(vco_figures(table, vdd, swapped, bench.known).kvdd_mhz_v, 100.0, 1e-6);
+    // the points in another order give the same figures
+    std::vector<Measured> backwards(push.rbegin(), push.rend());
+    EXPECT_NEAR(vco_figures(table, vdd, backwards, bench.known).kvdd_mhz_v, -70.0, 1e-6);
+}
+
+TEST(VcoFigures, AlternationOfTheWorstPickedBandInEitherOrder) {
+    const double vdd = 0.70;
+    TableBench bench{evenly_stepped(), 1.0};
+    bench.run(bench.table(vdd), vdd);
+    Vec mid = band_table(straight_table(vdd), vdd).mid;
+    int b30 = static_cast<int>(search_band(mid, 3.0)), b35 = static_cast<int>(search_band(mid, 3.5));
+    int b40 = static_cast<int>(search_band(mid, 4.0));
+    std::vector<Measured> push = joined({push_points(b30, 3.0, 0.04), push_points(b35, 3.5, 0.05), push_points(b40, 4.0, 0.06)});
+    // 75 mV segments: slopes 1.0, 1.1, 0.9, 1.0 (the largest turn, 0.1 and 0.2 against 0.9: 11.1%) in one
+    // band and 1.0, 1.05, 1.0, 1.0 (4.8%) in another
+    auto zig = [&](int large, int small) {
+        std::vector<Measured> rows;
+        for (const Measured& m : straight_table(vdd))
+            if (m.band != large && m.band != small) rows.push_back(m);
+        for (auto [band, slopes] : {std::pair{large, Vec{1.0, 1.1, 0.9, 1.0}}, std::pair{small, Vec{1.0, 1.05, 1.0, 1.0}}}) {
+            double f = mid[band] - 0.15;
+            rows.push_back({band, 0.20, vdd, f});
+            for (int k = 0; k < 4; ++k) rows.push_back({band, 0.20 + 0.075 * (k + 1), vdd, f += slopes[k] * 0.075});
+        }
+        return rows;
+    };
+    EXPECT_NEAR(vco_figures(zig(b30, b40), vdd, push, bench.known).alternation_pct, 0.1 / 0.9 * 100, 1e-6);
+    EXPECT_NEAR(vco_figures(zig(b40, b30), vdd, push, bench.known).alternation_pct, 0.1 / 0.9 * 100, 1e-6);
 }
 
 TEST(VcoFigures, KvcoRatioIsTheWorstPickedBandInEitherOrder) {
@@ -384,7 +439,7 @@ TEST(VcoFigures, KvcoRatioIsTheWorstPickedBandInEitherOrder) {
     Vec mid = band_table(straight_table(vdd), vdd).mid;
     int b30 = static_cast<int>(search_band(mid, 3.0)), b35 = static_cast<int>(search_band(mid, 3.5));
     int b40 = static_cast<int>(search_band(mid, 4.0));
-    std::vector<Measured> push{{b35, 0.40, 0.75, 3.505}, {b35, 0.30, 0.65, 3.495}};
+    std::vector<Measured> push = joined({push_points(b30, 3.0, 0.04), push_points(b35, 3.5, 0.05), push_points(b40, 4.0, 0.06)});
     // two picked bands bent: chords 0.8, 1.2 and 1.0, 1.0 (ratio 1.5), or 0.5, 1.5 and 1.0, 1.0 (ratio 3)
     auto bent = [&](int gentle, int sharp) {
         std::vector<Measured> rows;
@@ -409,14 +464,27 @@ TEST(VcoFigures, MissingInputsFail) {
     std::vector<Measured> table = straight_table(vdd);
     TableBench bench{evenly_stepped(), 1.0};
     bench.run(bench.table(vdd), vdd);
-    int b = static_cast<int>(search_band(band_table(table, vdd).mid, 3.5));
-    std::vector<Measured> push{{b, 0.40, 0.75, 3.505}, {b, 0.30, 0.65, 3.495}};
+    Vec mid = band_table(table, vdd).mid;
+    int b30 = static_cast<int>(search_band(mid, 3.0)), b = static_cast<int>(search_band(mid, 3.5));
+    int b40 = static_cast<int>(search_band(mid, 4.0));
+    std::vector<Measured> push = joined({push_points(b30, 3.0, 0.04), push_points(b, 3.5, 0.05), push_points(b40, 4.0, 0.06)});
     std::vector<Measured> short_table(table.begin() + 1, table.end());
     EXPECT_ERROR_WITH(vco_figures(short_table, vdd, push, bench.known), "band 0 has no point at 0.2");
-    EXPECT_ERROR_WITH(vco_figures(table, vdd, {push[0]}, bench.known), "two points needed");
-    std::vector<Measured> unheld{{b, 0.40, 0.75, 3.505}, {b, 0.35, 0.65, 3.495}};
-    EXPECT_ERROR_WITH(vco_figures(table, vdd, {{b + 1, 0.40, 0.75, 3.505}, push[1]}, bench.known), "3.5 GHz band");
+    std::vector<Measured> one_band = joined({push_points(b30, 3.0, 0.04), push_points(b40, 4.0, 0.06)});
+    EXPECT_ERROR_WITH(vco_figures(table, vdd, one_band, bench.known), "no points in the picked band " + std::to_string(b));
+    std::vector<Measured> extra = joined({push, push_points(b + 2, 3.0, 0.04)});
+    EXPECT_ERROR_WITH(vco_figures(table, vdd, extra, bench.known), "is not a picked band");
+    std::vector<Measured> unheld = push;
+    unheld[7].vctrl += 0.01;
     EXPECT_ERROR_WITH(vco_figures(table, vdd, unheld, bench.known), "hold VDD - VCTRL");
+    std::vector<Measured> no_end = push;
+    no_end.erase(no_end.begin() + 6);  // band b's point at 0.665 V
+    EXPECT_ERROR_WITH(vco_figures(table, vdd, no_end, bench.known), "end of the supply range");
+    EXPECT_ERROR_WITH(vco_figures(table, vdd, {}, bench.known), "no points");
+    std::vector<Measured> few;
+    for (const Measured& m : table)
+        if (m.band != b || (std::abs(m.vctrl - 0.275) > 1e-9 && std::abs(m.vctrl - 0.425) > 1e-9)) few.push_back(m);
+    EXPECT_ERROR_WITH(vco_figures(few, vdd, push, bench.known), "an alternation needs four or more");
     std::vector<Measured> partial(bench.known.begin(), bench.known.end() - 1);
     EXPECT_ERROR_WITH(vco_figures(table, vdd, push, partial), "more points needed");
 }

@@ -1,7 +1,7 @@
 # a garbled parameter file or a missing netlist: pllmodel exits non-zero, names the record and prints no figure
 if(CHECK STREQUAL "garbled_params")
   set(arguments figures --params ${CASES}/model_garbled.txt --netlist ${ROOT}/spice/lpf.sp)
-  set(expected "kvdd_hz_per_v")
+  set(expected "record 'push' needs 4")
 elseif(CHECK STREQUAL "missing_netlist")
   set(arguments figures --params ${CASES}/model_tt.txt --netlist ${CASES}/no_such_netlist.sp)
   set(expected "cannot open netlist")

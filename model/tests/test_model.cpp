@@ -25,7 +25,7 @@ vdd_v 0.7
 rscale 1.0
 cscale 1.0
 fref_hz 250e6
-kvdd_hz_per_v 4.0e7
+# no push rows: the pushing of every band is unknown
 pfd_reset_s 66e-12
 perr_delay_s 150e-12
 div_delay_s 60e-12
@@ -213,6 +213,7 @@ TEST(Tables, OscillatorAndPumpInterpolate)
     EXPECT_NEAR(osc.frequency(12, 0.275), 3.35e9, 1);
     EXPECT_NEAR(osc.frequency(12, 0.6), 3.8e9, 1);
     EXPECT_NEAR(osc.slope(12, 0.3), 2e9, 1e3);
+    EXPECT_THROW(osc.slope(3, 0.3), InputError);
     EXPECT_NEAR(*osc.lock_voltage(12, 3.4e9, 0.2, 0.5), 0.3, 1e-12);
     EXPECT_FALSE(osc.lock_voltage(12, 3.9e9, 0.2, 0.5));
     EXPECT_THROW(osc.frequency(3, 0.35), InputError);
@@ -273,7 +274,7 @@ TEST(Loop, SupplyRippleReachesTheOscillatorOnlyThroughAVssReturn)
     // on VSS the tuning element sees the ripple through Kvco (2.2 GHz/V, 10 mV at 20 MHz: about 100 ps peak to
     // peak above the loop's bandwidth)
     Params params = read_params(root + "/tests/cases/model_tt.txt");
-    params.kvdd = 0;
+    params.kvdd[12] = 0;
     std::string text = lpf_vdd;
     Design vdd{params, parse_filter(text, "lpf.sp", 1, 1)};
     text.replace(text.find("C1N VDD"), 7, "C1N VSS");
@@ -288,11 +289,57 @@ TEST(Loop, SupplyRippleReachesTheOscillatorOnlyThroughAVssReturn)
     EXPECT_LT(rippled, 160e-12);
 
     // pushing alone, with the VDD return: 1.464 GHz/V gives 14.6 MHz peak at 20 MHz, about 70 ps peak to peak
-    params.kvdd = 1.464e9;
+    params.kvdd[12] = 1.464e9;
     Design pushed{params, vdd.filter};
     double pushing = supply_jitter_preset(pushed, 14, 12, 7, vctrl);
     EXPECT_GT(pushing, 50e-12);
     EXPECT_LT(pushing, 100e-12);
+    // the band's own pushing: twice the slope, twice the time error; the sign does not change the swing
+    params.kvdd[12] = 2 * 1.464e9;
+    Design twice{params, vdd.filter};
+    EXPECT_NEAR(supply_jitter_preset(twice, 14, 12, 7, vctrl), 2 * pushing, 0.1 * pushing);
+    params.kvdd[12] = -1.464e9;
+    Design negative{params, vdd.filter};
+    EXPECT_NEAR(supply_jitter_preset(negative, 14, 12, 7, vctrl), pushing, 0.1 * pushing);
+    // another band's pushing does not serve band 12
+    params.kvdd.clear();
+    params.kvdd[13] = 1.464e9;
+    Design other{params, vdd.filter};
+    EXPECT_THROW(supply_jitter_preset(other, 14, 12, 7, vctrl), InputError);
+}
+
+TEST(Params, PushRowsGiveEachBandItsPushing)
+{
+    // band 12: +40 MHz/V with a curvature; band 20: -90 MHz/V; VCTRL moved with VDD from 0.33 and 0.41 V
+    std::string text = header;
+    for (double vdd : {0.665, 0.69, 0.695, 0.705, 0.71, 0.735}) {
+        double x = vdd - 0.7;
+        char line[160];
+        std::snprintf(line, sizeof line, "push 12 %.6f %.6f %.9e\npush 20 %.6f %.6f %.9e\n", 0.33 + x, vdd,
+                      3.5e9 + 40e6 * x - 2e9 * x * x, 0.41 + x, vdd, 3.1e9 - 90e6 * x);
+        text += line;
+    }
+    Params params = parse_params(text, "case.txt");
+    EXPECT_NEAR(kvdd_of(params, 12), 40e6, 1e3);
+    EXPECT_NEAR(kvdd_of(params, 20), -90e6, 1e3);
+    try {
+        kvdd_of(params, 13);
+        ADD_FAILURE() << "no error for a band without push rows";
+    } catch (const InputError& error) {
+        EXPECT_NE(std::string(error.what()).find("no 'push' rows for band 13"), std::string::npos) << error.what();
+    }
+}
+
+TEST(Params, PushRowsThatDoNotFitFail)
+{
+    // one side of the supply only, VDD - VCTRL not held, a missing field, the old single pushing
+    std::string one_side = header + "push 12 0.33 0.70 3.5e9\npush 12 0.335 0.705 3.5e9\npush 12 0.34 0.71 3.5e9\n"
+                                    "push 12 0.365 0.735 3.5e9\npush 12 0.295 0.665 3.5e9\n";
+    EXPECT_NE(message_of(one_side).find("both sides"), std::string::npos) << message_of(one_side);
+    std::string unheld = header + "push 12 0.33 0.69 3.5e9\npush 12 0.33 0.71 3.5e9\n";
+    EXPECT_NE(message_of(unheld).find("does not hold VDD - VCTRL"), std::string::npos) << message_of(unheld);
+    EXPECT_NE(message_of(header + "push 12 0.33 0.70\n").find("needs 4"), std::string::npos);
+    EXPECT_NE(message_of(header + "kvdd_hz_per_v 4e7\n").find("'push' rows"), std::string::npos);
 }
 
 namespace {

@@ -29,7 +29,6 @@ lines = [
     "rscale 1.0",
     "cscale 1.0",
     "fref_hz 250e6",
-    "kvdd_hz_per_v 1.464e9     # oscillator bench pushing, tt 25 C",
     "pfd_reset_s 65.65e-12     # PFD bench reset pulse, tt",
     "perr_delay_s 150e-12      # between the lag edge plus reset (137 ps) and the lead edge (177 ps) at tt",
     "div_delay_s 70.7e-12      # c2c 42.4 ps and TSPC CK to FB 28.3 ps at tt",
@@ -46,4 +45,8 @@ for band in range(32):
     for step in range(21):
         vctrl = 0.10 + 0.025 * step
         lines.append(f"osc {band} {vctrl:.3f} {frequency(band, vctrl):.6e}")
+# pushing: 1.464 GHz/V in every band (an early oscillator bench's figure), VCTRL moved with VDD from VMID
+for band in range(32):
+    for vdd in (0.665, 0.69, 0.695, 0.705, 0.71, 0.735):
+        lines.append(f"push {band} {VDD / 2 + vdd - VDD:.4f} {vdd:.3f} {frequency(band, VDD / 2) + 1.464e9 * (vdd - VDD):.6e}")
 Path(__file__).with_suffix(".txt").write_text("\n".join(lines) + "\n")
