@@ -159,138 +159,19 @@ def deck_figures(log, what, names):
     return {name: found[name] for name in names}
 
 
-# oscillator
+# oscillator: the shared module's staircases (one a band, equal settled steps) and settled points
 
-class Oscillator:
-    """The ring with its bias and real loads (the shared oscillator module's deck and loads) at the corner's supply.
-
-    Each band is one transient, started as the module starts its points (the off bank switches' floating nodes at
-    their settled levels, a differential kick), that holds one VCTRL step after another: the first is read after
-    the module's settling time, every later one after STEP_SETTLE_S, two periods each. A separate settled run
-    for every point takes about four times as long; the two read the same frequency within 0.03% (tt 25 C,
-    band 12, 0.20, 0.35 and 0.50 V), while a hold of 0.4 ns reads 0.1% low.
-    """
-
-    STEP_SETTLE_S = 0.8e-9
-    WINDOW_PERIODS = 3.2
-    READ_PERIODS = 2
-    RAMP_S = 50e-12
-
-    def __init__(self, corner):
-        import oscillator
-        self.module, self.corner = oscillator, corner
-        self.table, self.runs, self.bank_v = {}, 0, None
-
-    def bank(self):
-        if self.bank_v is None:
-            begun = time.time()
-            note("oscillator: bank node levels (the module's 80 ns calibration run)")
-            self.bank_v = self.module.bank_levels(self.corner.folder / "oscillator", self.corner.header,
-                                                  self.corner.netlist, self.corner.vdd)
-            note(f"oscillator: bank node levels {' '.join(f'{v:.4f}' for v in self.bank_v)} V, "
-                 f"{time.time() - begun:.0f} s")
-        return self.bank_v
-
-    def times(self, count, guess):
-        ends, t = [], 0.0
-        for k in range(count):
-            t += (self.module.SETTLE_S if k == 0 else self.STEP_SETTLE_S) + self.WINDOW_PERIODS / guess
-            ends.append(t)
-        return ends
-
-    def deck(self, groups, max_step):
-        """One transient a (band, volts, guess_hz) group; `max_step` None takes a period/80 of the guess."""
-        width = max(len(volts) for _, volts, _ in groups)
-        vdd = self.corner.vdd
-        levels = [f"{{v{k}}}" for k in range(width)]
-        points = [f"0 {levels[0]}"]
-        for k in range(1, width):
-            points += [f"{{t{k}}} {levels[k - 1]}", f"{{t{k} + {self.RAMP_S:g}}} {levels[k]}"]
-        defaults = " ".join([f"b{k}=0" for k in range(5)] + [f"v{k}=0" for k in range(width)] +
-                            [f"t{k}={k}" for k in range(1, width)])
-        bank = " ".join(f"v({node})={self.bank()[int(node[-1])]:.5f}" for node in self.module.BANK_NODES)
-        lines = ["oscillator staircases", f".include {self.corner.header}", f".include {self.corner.netlist}",
-                 f".include {ROOT / 'spice' / 'vco.sp'}", ".options method=trap rshunt=1e12",
-                 f".param vs={vdd:g} {defaults}",
-                 "vdd vdd 0 {vs}", "vctrl vctrl 0 pwl(" + " ".join(points) + ")"]
-        lines += [f"vb{k} b{k} 0 {{b{k}*vs}}" for k in range(5)]
-        # the module's operating-point hints, without which the cold corners' op fails
-        ring = ["outp", "outn"] + [f"xvco.{half}{stage}" for half in "pn" for stage in (1, 2, 3)]
-        hints = [f"v({node})={{vs-0.14}}" for node in ring] + [f"v(xvco.x{k}.tail)={{vs-0.42}}" for k in range(1, 5)]
-        lines += ["Xvco vctrl vbn b0 b1 b2 b3 b4 outp outn vdd 0 vco", self.module.LOADS, ".nodeset " + " ".join(hints),
-                  f".ic {bank}", ".control"]
-        for g, (band, volts, guess) in enumerate(groups):
-            ends = self.times(len(volts), guess)
-            padded = list(volts) + [volts[-1]] * (width - len(volts))
-            switch = ends[:-1] + [ends[-1] + k * 1e-9 for k in range(1, width - len(volts) + 1)]
-            step = max_step or min(3.5e-12, 0.85 / (80 * guess))
-            lines += [f"alterparam b{k}={(band >> k) & 1}" for k in range(5)]
-            lines += [f"alterparam v{k}={v:.5f}" for k, v in enumerate(padded)]
-            lines += [f"alterparam t{k + 1}={t:.5e}" for k, t in enumerate(switch[:width - 1])]
-            lines += ["reset", f"tran {step:.3g} {ends[-1]:.5e} 0 {step:.3g}", "let vdiff = v(outp) - v(outn)"]
-            for k, end in enumerate(ends):
-                read = end - self.WINDOW_PERIODS / guess
-                lines += [f"meas tran a{g}x{k} when vdiff=0 rise=1 td={read:.5e}",
-                          f"meas tran b{g}x{k} when vdiff=0 rise={self.READ_PERIODS + 1} td={read:.5e}",
-                          f"let f{g}x{k} = {self.READ_PERIODS}/(b{g}x{k} - a{g}x{k})",
-                          f"echo \"step{g}x{k} = $&f{g}x{k}\""]
-            lines.append("destroy all")
-        lines += ["echo bench_end", ".endc", ".end"]
-        return "\n".join(lines) + "\n", sum(self.times(len(volts), guess)[-1] for _, volts, guess in groups)
-
-    def measure(self, groups, label, max_step=None):
-        """Frequencies (Hz) of (band, volts, guess_hz) groups into the table; a guess must not exceed the
-        frequency. A band whose transient stops on a too-small step runs again at half the step."""
-        groups = [(band, list(volts), guess) for band, volts, guess in groups if volts]
-        if not groups:
-            return
-        self.runs += 1
-        name = f"osc{self.runs}"
-        text, stop = self.deck(groups, max_step)
-        count = sum(len(volts) for _, volts, _ in groups)
-        note(f"{name}, {label}: {count} points in {len(groups)} bands, {stop * 1e9:.0f} ns")
-        try:
-            log = run_watched(self.corner, text, name, stop)
-        except spicerun.RunError as error:
-            log = (self.corner.folder / f"{name}.log").read_text()
-            if "Timestep too small" not in log or not re.search(r"^bench_end\s*$", log, re.M):
-                raise
-            note(f"{name}: a transient stopped on a too-small step")
-        found = spicerun.figures(log)
-        again = []
-        for g, (band, volts, guess) in enumerate(groups):
-            values = [found.get(f"step{g}x{k}") for k in range(len(volts))]
-            if all(value is not None and 1e8 < value < 5e10 for value in values):
-                for vctrl, f in zip(volts, values):
-                    self.table[band, round(vctrl, 4)] = f
-            else:
-                again.append((band, volts, guess))
-        if again:
-            step = (max_step or 3.5e-12) / 2
-            if step < 0.5e-12:
-                raise BenchError(f"{self.corner.folder}/{name}.log: band {again[0][0]} has no oscillation")
-            self.measure(again, f"again at {step * 1e12:.2g} ps", step)
-
-    def settled(self, points, label):
-        """Separate settled runs of the shared module, at (band, vctrl, vdd, guess_hz) points."""
-        note(f"oscillator, {label}: {len(points)} settled points")
-        begun = time.time()
-        values = self.module.measure_points(self.corner.folder / "oscillator", self.corner.header,
-                                            self.corner.netlist, [point[:3] for point in points],
-                                            [point[3] for point in points], name=label.split()[0],
-                                            bank_v=self.bank())
-        note(f"oscillator, {label}: {time.time() - begun:.0f} s")
-        return values
-
-    def at(self, band, vctrl):
-        return self.table[band, round(vctrl, 4)]
+def Oscillator(corner):
+    """The module's staircase bench in the corner's folder, its long runs reported as they go."""
+    import oscillator
+    return oscillator.Staircase(corner.folder, corner.header, corner.netlist, corner.vdd,
+                                runner=lambda text, name, simulated: run_watched(corner, text, name, simulated))
 
 
 def window_grid(vdd):
-    low, high = EDGE, vdd - EDGE
-    steps = max(2, round((high - low) / GRID))
-    inner = [round(low + (high - low) * k / steps, 4) for k in range(steps + 1)]
-    return sorted(set(inner + [round(vdd / 2, 4), round(low - BEYOND, 4), round(high + BEYOND, 4)]))
+    """Equal steps near GRID from BEYOND below the window to BEYOND above it, VMID the middle row."""
+    import oscillator
+    return oscillator.equal_steps(EDGE - BEYOND, vdd - EDGE + BEYOND, GRID)
 
 
 def search_band(at_mid, target):
@@ -302,10 +183,13 @@ def search_band(at_mid, target):
 
 
 def measure_oscillator(corner):
-    """Every band at VMID; every band that holds a ratio's target inside the window on a grid; pushing."""
+    """Every band at VMID; every band that holds a ratio's target inside the window on a grid of equal steps;
+    pushing in the band that the search picks for each ratio, at its lock voltage."""
+    import oscillator as module
     oscillator = Oscillator(corner)
-    vdd, mid = corner.vdd, round(corner.vdd / 2, 4)
-    low, high = round(EDGE, 4), round(vdd - EDGE, 4)
+    oscillator.bank()
+    vdd, mid = corner.vdd, round(corner.vdd / 2, 5)
+    low, high = round(EDGE, 5), round(vdd - EDGE, 5)
     grid = window_grid(vdd)
 
     # end bands first, slow guesses, to size the other runs
@@ -321,7 +205,8 @@ def measure_oscillator(corner):
         return any(oscillator.at(band, low) <= target <= oscillator.at(band, high) for target in targets)
 
     def ends(bands, label):
-        oscillator.measure([(band, [low, high], 0.75 * at_mid[band]) for band in sorted(bands)], label)
+        oscillator.measure([(band, [low, high], 0.75 * at_mid[band]) for band in sorted(bands)], label,
+                           replace=False)
 
     # window ends first: of the search bands, then of every band within 1.1 times their range of a target,
     # then of an unmeasured neighbour of a holder; the grid only in the holders
@@ -344,15 +229,25 @@ def measure_oscillator(corner):
     holders = sorted(band for band in done if holds(band))
     if not holders:
         raise BenchError("no band holds a ratio's target inside the control window")
-    oscillator.measure([(band, [v for v in grid if (band, v) not in oscillator.table], 0.75 * at_mid[band])
-                        for band in holders], "grid in the bands that hold a target")
+    # a holder's rows are its grid alone, one staircase
+    oscillator.measure([(band, grid, 0.75 * at_mid[band]) for band in holders], "grid in the bands that hold a target")
+    at_mid.update({band: oscillator.at(band, mid) for band in holders})
+    picks = {target: search_band(at_mid, target) for target in targets}
 
-    band35 = picks[STEP_RATIO * FREF]
-    push = [(band35, mid + PUSH_DV, vdd + PUSH_DV, 0.85 * at_mid[band35]),
-            (band35, mid - PUSH_DV, vdd - PUSH_DV, 0.75 * at_mid[band35])]
-    high_f, low_f = oscillator.settled(push, "pushing at VDD +- 50 mV")
-    kvdd = (high_f - low_f) / (2 * PUSH_DV)
-    return oscillator, at_mid, picks, holders, kvdd
+    # pushing: settled points at +-5, +-10 mV and the supply range's ends, VCTRL moved with VDD from the lock
+    points = []
+    for target in sorted(targets):
+        band = picks[target]
+        if any(point[0] == band for point in points):
+            continue
+        curve = corner.folder / f"osc_band{band}.csv"
+        curve.write_text("vctrl,f_ghz\n" + "".join(f"{v!r},{f / 1e9!r}\n" for v, f in oscillator.rows(band)))
+        text = call([tool("measure"), "vctrl-for", curve, "--target", repr(target / 1e9)], "measure vctrl-for")
+        vlock = figures_of(text, "measure vctrl-for", ["vctrl_v"])["vctrl_v"]
+        points += module.push_points(band, vlock, vdd, 0.75 * at_mid[band])
+    values = oscillator.settled(points, "pushing points")
+    push = [(band, vctrl, supply, f) for (band, vctrl, supply, _), f in zip(points, values)]
+    return oscillator, at_mid, picks, holders, push
 
 
 # pump, detector and dividers
@@ -442,12 +337,12 @@ def divider_delay(corner, band, nodes):
 
 # model stage
 
-def parameter_text(corner, oscillator, kvdd, timing, pump):
+def parameter_text(corner, oscillator, push, timing, pump):
     lines = ["# model parameters, written by benches/loop.py from this run's block simulations",
              f"corner {corner.name}", f"temp_c {corner.temp:g}", f"vdd_v {corner.vdd:g}",
-             f"rscale {corner.rscale:g}", f"cscale {corner.cscale:g}", f"fref_hz {FREF:g}",
-             f"kvdd_hz_per_v {kvdd:.6e}"]
-    lines += [f"osc {band} {vctrl:.4f} {f:.6e}" for (band, vctrl), f in sorted(oscillator.table.items())]
+             f"rscale {corner.rscale:g}", f"cscale {corner.cscale:g}", f"fref_hz {FREF:g}"]
+    lines += [f"osc {band} {vctrl:.5f} {f:.9e}" for (band, vctrl), f in sorted(oscillator.table.items())]
+    lines += [f"push {band} {vctrl:.5f} {vdd:.5f} {f:.9e}" for band, vctrl, vdd, f in push]
     lines += [f"{name} {value:.4e}" for name, value in timing.items()]
     lines += pump
     return "\n".join(lines) + "\n"
@@ -455,6 +350,7 @@ def parameter_text(corner, oscillator, kvdd, timing, pump):
 
 def model_stage(corner):
     begun = time.time()
+    # kvdd: the push rows (band, vctrl, vdd, f) from which the model fits each band's pushing
     oscillator, at_mid, picks, holders, kvdd = measure_oscillator(corner)
     note(f"bands holding a target: {' '.join(map(str, holders))}")
     timing = pfd_timing(corner)
@@ -482,7 +378,7 @@ def model_stage(corner):
     below = max(v for v in volts if v < mid)
     above = min(v for v in volts if v > mid)
     kvco = (oscillator.at(band35, above) - oscillator.at(band35, below)) / (above - below)
-    record = {"kvco_ghz_v": kvco / 1e9, "kvdd_mhz_v": kvdd / 1e6, "band_search_n14": band35,
+    record = {"kvco_ghz_v": kvco / 1e9, "band_search_n14": band35,
               "bands_holding": len(holders), "pfd_reset_ps": timing["pfd_reset_s"] * 1e12,
               "perr_delay_ps": timing["perr_delay_s"] * 1e12, "div_delay_ps": timing["div_delay_s"] * 1e12}
     for row in pump:

@@ -6,6 +6,7 @@ measure_points(). A point is (band, vctrl_v, vdd_v); the result is the settled f
 
 import re
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -152,3 +153,166 @@ def _run(folder, header_path, netlist_path, points, guesses, level, name, bank_v
         raise spicerun.RunError(f"{folder}/{run_name}.log: no oscillation measured at band {band}, "
                                 f"vctrl {vctrl:.3f} V, vdd {vdd:.3f} V")
     return result
+
+
+def note(text):
+    print(f"[{time.strftime('%H:%M:%S')}] {text}", file=sys.stderr, flush=True)
+
+
+def equal_steps(low, high, step):
+    """Rising voltages from low to high in equal steps near `step`, an even count of them, so that the middle
+    (VMID when low and high lie symmetric about it) is a row."""
+    count = max(2, 2 * round((high - low) / step / 2))
+    return [round(low + (high - low) * k / count, 5) for k in range(count + 1)]
+
+
+class Staircase:
+    """The ring with its bias and real loads at one supply: one transient a band, holding one VCTRL step after
+    another, a monotonic staircase of equal steps.
+
+    Each band starts as measure_points starts its points (the off bank switches' floating nodes at their settled
+    levels, a differential kick) and reads its first step after SETTLE_S; each later step is read after `hold`,
+    READ_PERIODS periods. The slowest node after a step is the coupled varactor gate (20 kOhm with its series
+    capacitor and slice, 0.8 ns at tt); at tt 25 C, band 12, a 50 mV step reads within 0.02% of its settled
+    frequency 1.5 ns after it and within 0.002% after 2.5 ns (the oscillator notes). The band's rows are that
+    one staircase: a band measured again loses its earlier rows.
+    """
+
+    HOLD_S = 2.0e-9
+    WINDOW_PERIODS = 3.2
+    READ_PERIODS = 2
+    RAMP_S = 50e-12
+
+    def __init__(self, folder, header_path, netlist_path, vdd, runner=None, bank_v=None):
+        self.folder, self.header_path, self.netlist_path, self.vdd = Path(folder), header_path, netlist_path, vdd
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.runner = runner or (lambda text, name, simulated: spicerun.run(text, self.folder, name))
+        self.table, self.runs, self.bank_v, self.power = {}, 0, bank_v, {}
+
+    def bank(self):
+        if self.bank_v is None:
+            begun = time.time()
+            note("oscillator: bank node levels (80 ns of band 0)")
+            self.bank_v = bank_levels(self.folder, self.header_path, self.netlist_path, self.vdd, figures=self.power)
+            note(f"oscillator: bank node levels {' '.join(f'{v:.4f}' for v in self.bank_v)} V, "
+                 f"{time.time() - begun:.0f} s")
+        return self.bank_v
+
+    def times(self, count, guess, hold):
+        ends, t = [], 0.0
+        for k in range(count):
+            t += (SETTLE_S if k == 0 else hold) + self.WINDOW_PERIODS / guess
+            ends.append(t)
+        return ends
+
+    def deck(self, groups, max_step, hold):
+        """One transient a (band, volts, guess_hz) group; `max_step` None takes a period/80 of the guess."""
+        width = max(len(volts) for _, volts, _ in groups)
+        levels = [f"{{v{k}}}" for k in range(width)]
+        points = [f"0 {levels[0]}"]
+        for k in range(1, width):
+            points += [f"{{t{k}}} {levels[k - 1]}", f"{{t{k} + {self.RAMP_S:g}}} {levels[k]}"]
+        defaults = " ".join([f"b{k}=0" for k in range(5)] + [f"v{k}=0" for k in range(width)] +
+                            [f"t{k}={k}" for k in range(1, width)])
+        bank = " ".join(f"v({node})={self.bank()[int(node[-1])]:.5f}" for node in BANK_NODES)
+        lines = ["oscillator staircases", f".include {self.header_path}", f".include {self.netlist_path}",
+                 f".include {ROOT / 'spice' / 'vco.sp'}", ".options method=trap rshunt=1e12",
+                 f".param vs={self.vdd:g} {defaults}",
+                 "vdd vdd 0 {vs}", "vctrl vctrl 0 pwl(" + " ".join(points) + ")"]
+        lines += [f"vb{k} b{k} 0 {{b{k}*vs}}" for k in range(5)]
+        # measure_points' operating-point hints, without which the cold corners' op fails
+        ring = ["outp", "outn"] + [f"xvco.{half}{stage}" for half in "pn" for stage in (1, 2, 3)]
+        hints = [f"v({node})={{vs-0.14}}" for node in ring] + [f"v(xvco.x{k}.tail)={{vs-0.42}}" for k in range(1, 5)]
+        lines += ["Xvco vctrl vbn b0 b1 b2 b3 b4 outp outn vdd 0 vco", LOADS, ".nodeset " + " ".join(hints),
+                  f".ic {bank}", ".control"]
+        for g, (band, volts, guess) in enumerate(groups):
+            ends = self.times(len(volts), guess, hold)
+            padded = list(volts) + [volts[-1]] * (width - len(volts))
+            switch = ends[:-1] + [ends[-1] + k * 1e-9 for k in range(1, width - len(volts) + 1)]
+            step = max_step or min(3.5e-12, 0.85 / (80 * guess))
+            lines += [f"alterparam b{k}={(band >> k) & 1}" for k in range(5)]
+            lines += [f"alterparam v{k}={v:.5f}" for k, v in enumerate(padded)]
+            lines += [f"alterparam t{k + 1}={t:.5e}" for k, t in enumerate(switch[:width - 1])]
+            lines += ["reset", f"tran {step:.3g} {ends[-1]:.5e} 0 {step:.3g}", "let vdiff = v(outp) - v(outn)"]
+            for k, end in enumerate(ends):
+                read = end - self.WINDOW_PERIODS / guess
+                lines += [f"let a{g}x{k} = -1", f"let b{g}x{k} = -2",
+                          f"meas tran a{g}x{k} when vdiff=0 rise=1 td={read:.5e}",
+                          f"meas tran b{g}x{k} when vdiff=0 rise={self.READ_PERIODS + 1} td={read:.5e}",
+                          f"let f{g}x{k} = {self.READ_PERIODS}/(b{g}x{k} - a{g}x{k})",
+                          f"echo \"step{g}x{k} = $&f{g}x{k}\""]
+            lines.append("destroy all")
+        lines += ["echo bench_end", ".endc", ".end"]
+        return "\n".join(lines) + "\n", sum(self.times(len(volts), guess, hold)[-1] for _, volts, guess in groups)
+
+    def measure(self, groups, label, max_step=None, hold=None, replace=True):
+        """Frequencies (Hz) of (band, volts, guess_hz) groups into the table; a guess must not exceed the
+        frequency, and each group's volts rise in equal steps. `replace` drops a band's earlier rows. A band
+        whose transient stops on a too-small step runs again at half the step."""
+        hold = self.HOLD_S if hold is None else hold
+        groups = [(band, list(volts), guess) for band, volts, guess in groups if volts]
+        for band, volts, _ in groups:
+            steps = [b - a for a, b in zip(volts, volts[1:])]
+            if any(step <= 0 or abs(step - steps[0]) > 1e-5 for step in steps):
+                raise ValueError(f"band {band}: a staircase rises in equal steps, not {volts}")
+        if not groups:
+            return
+        self.runs += 1
+        name = f"osc{self.runs}"
+        text, stop = self.deck(groups, max_step, hold)
+        count = sum(len(volts) for _, volts, _ in groups)
+        note(f"{name}, {label}: {count} points in {len(groups)} bands, {stop * 1e9:.0f} ns")
+        begun = time.time()
+        try:
+            log = self.runner(text, name, stop)
+        except spicerun.RunError:
+            log = (self.folder / f"{name}.log").read_text()
+            if "Timestep too small" not in log or not re.search(r"^bench_end\s*$", log, re.M):
+                raise
+            note(f"{name}: a transient stopped on a too-small step")
+        note(f"{name}: {time.time() - begun:.0f} s")
+        found = spicerun.figures(log)
+        again = []
+        for g, (band, volts, guess) in enumerate(groups):
+            values = [found.get(f"step{g}x{k}") for k in range(len(volts))]
+            if all(value is not None and 1e8 < value < 5e10 for value in values):
+                if replace:
+                    for key in [key for key in self.table if key[0] == band]:
+                        del self.table[key]
+                for vctrl, f in zip(volts, values):
+                    self.table[band, round(vctrl, 5)] = f
+            else:
+                again.append((band, volts, guess))
+        if again:
+            step = (max_step or 3.5e-12) / 2
+            if step < 0.5e-12:
+                raise spicerun.RunError(f"{self.folder}/{name}.log: band {again[0][0]} has no oscillation")
+            self.measure(again, f"again at {step * 1e12:.2g} ps", step, hold, replace)
+
+    def settled(self, points, label):
+        """Separate settled runs (measure_points) at (band, vctrl, vdd, guess_hz) points, in Hz."""
+        note(f"oscillator, {label}: {len(points)} settled points")
+        begun = time.time()
+        values = measure_points(self.folder, self.header_path, self.netlist_path, [point[:3] for point in points],
+                                [point[3] for point in points], name=label.split()[0], bank_v=self.bank())
+        note(f"oscillator, {label}: {time.time() - begun:.0f} s")
+        return values
+
+    def at(self, band, vctrl):
+        return self.table[band, round(vctrl, 5)]
+
+    def rows(self, band):
+        return sorted((v, f) for (b, v), f in self.table.items() if b == band)
+
+
+def push_points(band, vlock, vdd, guess):
+    """Pushing points of one band (band, vctrl, vdd, guess_hz): VDD at +-5 and +-10 mV and at the supply range's
+    ends (and at the corner's own VDD where that is an end), VCTRL moved with VDD from the lock voltage."""
+    vlock = round(vlock, 5)
+    supplies = sorted({round(vdd + dv, 5) for dv in (-0.010, -0.005, 0.005, 0.010)} | {SUPPLY_LOW, SUPPLY_HIGH}
+                      | ({round(vdd, 5)} if min(abs(vdd - SUPPLY_LOW), abs(vdd - SUPPLY_HIGH)) < 1e-6 else set()))
+    return [(band, round(vlock + s - vdd, 5), s, 0.85 * guess) for s in supplies]
+
+
+SUPPLY_LOW, SUPPLY_HIGH = 0.665, 0.735  # the supply range (measure library: supply_low, supply_high)
+

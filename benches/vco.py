@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
-"""Oscillator bench: band table, coverage, overlap, Kvco, its spread and ratio, reach, pushing and supply-drift margin.
+"""Oscillator bench: band table, coverage, overlap, Kvco, its spread and ratio, the alternation of its slopes,
+reach, pushing in the picked bands and supply-drift margin.
 
 Under signoff the corner, header and cell netlist come from the SIGNOFF_* environment;
 outside it, `python3 benches/vco.py --corner tt --temp 125` builds them itself.
-Prints only `name = number` lines.
+Figures go to stdout as `name = number`, progress to stderr.
 """
 
 import argparse
@@ -20,11 +21,12 @@ sys.path.insert(0, str(ROOT / "benches"))
 import spicerun  # noqa: E402
 
 import oscillator  # noqa: E402
+from oscillator import note  # noqa: E402
 
 BANDS = 32
 TARGETS = (3.0, 3.5, 4.0)
 EDGE = 0.20
-PUSH_DV = 0.01  # inside the supply range at every corner
+TABLE_HOLD_S = 1.0e-9  # the three rows of every band are not differentiated
 CELLS = oscillator.CELLS
 
 
@@ -49,37 +51,17 @@ def write_table(path, table):
     with open(path, "w") as out:
         out.write("band,vctrl,f_ghz\n")
         for (band, v) in sorted(table):
-            out.write(f"{band},{v:.4f},{table[(band, v)]!r}\n")
+            out.write(f"{band},{v:.5f},{table[(band, v)] / 1e9!r}\n")
+
+
+def write_points(path, points, values):
+    with open(path, "w") as out:
+        out.write("band,vctrl,vdd,f_ghz\n")
+        out.writelines(f"{band},{v!r},{s!r},{f / 1e9!r}\n" for (band, v, s, _), f in zip(points, values))
 
 
 def search_band(table_path, vctrl, target):
     return int(run_measure("search-band", table_path, "--vctrl", repr(vctrl), "--target", repr(target))["band"])
-
-
-# simulation: the shared oscillator deck (settled frequencies)
-
-class Bench:
-    def __init__(self, folder, header_path, netlist_path, vdd):
-        self.folder, self.header_path, self.netlist_path = folder, header_path, netlist_path
-        self.runs = 0
-        self.power = {}
-        self.bank_v = oscillator.bank_levels(folder, header_path, netlist_path, vdd, figures=self.power)
-
-    def measure(self, points):
-        """Frequencies in GHz at (band, vctrl, vdd, guess_ghz) points; the guess must not exceed the frequency."""
-        if not points:
-            return []
-        self.runs += 1
-        begun = time.time()
-        print(f"[{time.strftime('%H:%M:%S')}] vco: run {self.runs}, {len(points)} points", file=sys.stderr,
-              flush=True)
-        values = oscillator.measure_points(self.folder, self.header_path, self.netlist_path,
-                                           [(band, vctrl, vdd) for band, vctrl, vdd, _ in points],
-                                           [guess * 1e9 for *_, guess in points], name=f"table{self.runs}",
-                                           bank_v=self.bank_v)
-        print(f"[{time.strftime('%H:%M:%S')}] vco: run {self.runs}: {time.time() - begun:.0f} s", file=sys.stderr,
-              flush=True)
-        return [value / 1e9 for value in values]
 
 
 def drift_points(bench, folder, table_path, vdd):
@@ -88,11 +70,11 @@ def drift_points(bench, folder, table_path, vdd):
     known.write_text("band,vctrl,vdd,f_ghz\n")
     while run_measure("drift-next", table_path, "--vdd", repr(vdd), "--known", known, "--out", batch)["points"]:
         with open(batch) as rows:
-            points = [(int(row["band"]), float(row["vctrl"]), float(row["vdd"]), float(row["guess_ghz"]))
+            points = [(int(row["band"]), float(row["vctrl"]), float(row["vdd"]), float(row["guess_ghz"]) * 1e9)
                       for row in csv.DictReader(rows)]
-        values = bench.measure(points)
+        values = bench.settled(points, "drift points")
         with open(known, "a") as out:
-            out.writelines(f"{band},{v!r},{s!r},{f!r}\n" for (band, v, s, _), f in zip(points, values))
+            out.writelines(f"{band},{v!r},{s!r},{f / 1e9!r}\n" for (band, v, s, _), f in zip(points, values))
     return known
 
 
@@ -101,7 +83,9 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--temp", type=float)
     parser.add_argument("--vdd", type=float)
-    parser.add_argument("--grid", type=float, default=0.025, help="control-voltage grid in the searched bands (V)")
+    parser.add_argument("--grid", type=float, default=0.025, help="control-voltage step in the picked bands (V)")
+    parser.add_argument("--against-points", type=int, metavar="BAND",
+                        help="also read five of BAND's staircase rows as separate settled points (stderr)")
     args = parser.parse_args()
     start = time.time()
 
@@ -125,44 +109,54 @@ def main():
         netlist_path = folder / "cells.sp"
         netlist_path.write_text(spicerun.cells_netlist(CELLS))
     folder.mkdir(parents=True, exist_ok=True)
-    bench = Bench(folder, header_path, netlist_path, vdd)
-    low_v, high_v, mid_v = EDGE, vdd - EDGE, vdd / 2
+    bench = oscillator.Staircase(folder, header_path, netlist_path, vdd)
+    bench.bank()
+    low_v, high_v, mid_v = round(EDGE, 5), round(vdd - EDGE, 5), round(vdd / 2, 5)
 
     # end bands first, slow guesses, to size the other runs
-    ends = bench.measure([(0, mid_v, vdd, 2.5), (BANDS - 1, mid_v, vdd, 1.3)])
+    bench.measure([(0, [mid_v], 2.5e9), (BANDS - 1, [mid_v], 1.3e9)], "end bands at VMID")
+    ends = bench.at(0, mid_v), bench.at(BANDS - 1, mid_v)
     slope = (1 / ends[1] - 1 / ends[0]) / (BANDS - 1)
-    guess = [0.85 / (slope * band + 1 / ends[0]) for band in range(BANDS - 1)] + [0.85 / (1 / ends[1])]
+    guess = [0.85 / (slope * band + 1 / ends[0]) for band in range(BANDS)]
 
-    # every band at the window's ends and at VMID
-    points = []
-    for band in range(BANDS):
-        points += [(band, low_v, vdd, guess[band] * 0.9), (band, mid_v, vdd, guess[band]),
-                   (band, high_v, vdd, guess[band])]
-    values = bench.measure(points)
-    table = {(band, round(v, 4)): f for (band, v, _, _), f in zip(points, values)}
+    # every band at the window's ends and VMID, one staircase a band
+    bench.measure([(band, [low_v, mid_v, high_v], 0.9 * guess[band]) for band in range(BANDS)],
+                  "every band at 0.20 V, VMID and VDD - 0.20 V", hold=TABLE_HOLD_S)
     table_path = folder / "vco_table.csv"
-    write_table(table_path, table)
+    write_table(table_path, bench.table)
 
-    # fine grid and pushing in the bands that the search picks for the three ratios
-    picked = sorted({search_band(table_path, mid_v, target) for target in TARGETS})
-    steps = int(round((high_v - low_v) / args.grid))
-    grid = [low_v + (high_v - low_v) * k / steps for k in range(steps + 1)]
-    fine = [(band, v, vdd, guess[band] * 0.9) for band in picked for v in grid if (band, round(v, 4)) not in table]
-    band35 = search_band(table_path, mid_v, TARGETS[1])
-    fine += [(band35, mid_v + PUSH_DV, vdd + PUSH_DV, guess[band35]),
-             (band35, mid_v - PUSH_DV, vdd - PUSH_DV, guess[band35] * 0.9)]
-    values = bench.measure(fine)
-    for (band, v, _, _), f in zip(fine[:-2], values[:-2]):
-        table[(band, round(v, 4))] = f
-    write_table(table_path, table)
+    # the picked bands again on a grid of equal steps over the window, settled holds
+    picks = {target: search_band(table_path, mid_v, target) for target in TARGETS}
+    picked = sorted(set(picks.values()))
+    grid = oscillator.equal_steps(low_v, high_v, args.grid)
+    bench.measure([(band, grid, 0.9 * guess[band]) for band in picked], "grid in the picked bands")
+    write_table(table_path, bench.table)
+
+    if args.against_points is not None:
+        band = args.against_points
+        rows = bench.rows(band) if band in picked else []
+        if not rows:
+            bench.measure([(band, grid, 0.9 * guess[band])], f"grid in band {band}")
+            rows = bench.rows(band)
+        chosen = [rows[k * (len(rows) - 1) // 4] for k in range(5)]
+        values = bench.settled([(band, v, vdd, 0.9 * guess[band]) for v, _ in chosen], "against settled points")
+        for (v, f_stair), f_point in zip(chosen, values):
+            note(f"band {band} at {v:.4f} V: staircase {f_stair:.1f} Hz, settled point {f_point:.1f} Hz")
+
+    # pushing in each picked band at its lock voltage, VDD and VCTRL moved together
+    push = []
+    for target, band in sorted(picks.items()):
+        curve = folder / f"vco_band{band}.csv"
+        curve.write_text("vctrl,f_ghz\n" + "".join(f"{v!r},{f / 1e9!r}\n" for v, f in bench.rows(band)))
+        vlock = run_measure("vctrl-for", curve, "--target", repr(target))["vctrl_v"]
+        if not any(point[0] == band for point in push):
+            push += oscillator.push_points(band, vlock, vdd, 0.9 * guess[band])
     push_path = folder / "vco_push.csv"
-    push_path.write_text("band,vctrl,vdd,f_ghz\n" + "".join(f"{band},{v!r},{s!r},{f!r}\n" for (band, v, s, _), f
-                                                           in zip(fine[-2:], values[-2:])))
+    write_points(push_path, push, bench.settled(push, "pushing points"))
 
     drift_path = drift_points(bench, folder, table_path, vdd)
 
     figures = run_measure("vco", table_path, "--vdd", repr(vdd), "--push", push_path, "--drift", drift_path)
-    figures["pushing_mhz_v"] = abs(figures["kvdd_mhz_v"])
     figures["power_mw"] = bench.power["power_uw"] / 1000
     figures["run_s"] = time.time() - start
     for name, value in figures.items():

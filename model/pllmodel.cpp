@@ -225,6 +225,12 @@ int figures(const std::map<std::string, std::string>& options)
         figure("trim_n" + n, result.trim);
         figure("vctrl_n" + n, result.vctrl);
         try {
+            // the pushing that the supply ripple used in this band (Hz/V, the band's push rows)
+            figure("kvdd_n" + n + "_mhz_v", kvdd_of(design.params, result.band) * 1e-6);
+        } catch (const std::exception& error) {
+            failures.push_back("pushing ratio " + n + ": " + error.what());
+        }
+        try {
             StepResult step = step_run(design, ratio, result.band, result.trim, result.vctrl, 100e-12, 200);
             figure("settle_cycles_n" + n, step.settle_cycles);
         } catch (const std::exception& error) {

@@ -26,11 +26,11 @@ Cw_tail TAIL VSS {cwire}
 * by the slowest band at ff -40 c, which must still reach 3.0 GHz at vdd 0.665 V.
 .subckt vco_cell_tune OUT VCTRL VDD VSS
 Cs1 OUT G1 {35f*cscale} $ 5x the slice in inversion: keeps 70% of its swing
-Rg1 VDD G1 {100k*rscale} $ 4 ns with cs: settles in the bias state; 145k across the 650 ohm load
+Rg1 VDD G1 {20k*rscale} $ 0.8 ns with cs: a vctrl step settles in 2 ns (100k: 4 ns, tables zig-zagged); 29k across the 650 ohm load
 Na1 VCTRL G1 VCTRL VCTRL nmos_slvt l=80n nfin=35 $ top of the window: step near vdd - 0.19 V
 Cw_g1 G1 VSS {cwire}
 Cs2 OUT G2 {25f*cscale}
-Rg2 VDD G2 {100k*rscale} $ thermal noise of both: about -99 dBc/Hz at 1 MHz
+Rg2 VDD G2 {20k*rscale} $ thermal noise of both: about -106 dBc/Hz at 1 MHz
 Na2 VCTRL G2 VCTRL VCTRL nmos_lvt l=80n nfin=25 $ step near vdd - 0.25 V
 Cw_g2 G2 VSS {cwire}
 Nd1 VCTRL OUT VCTRL VCTRL nmos_slvt l=80n nfin=20 $ around vmid
