@@ -36,7 +36,14 @@ MAX_STEP_S = 4e-12   # slow bands stopped on a too-small step at 9.6 ps
 
 
 BANK_NODES = [f"xvco.x{stage}.xb{side}.s{bit}" for stage in range(1, 5) for side in "pn" for bit in range(5)]
-CALIBRATE_S = 80e-9  # band 0 (every bank switch off) run this long to find where the floating bank nodes settle
+CALIBRATE_S = 24e-9  # band 0 (every bank switch off) run this long to find where the floating bank nodes settle
+CALIBRATE_START_V = 0.05  # near their level at every corner (45 to 55 mV), so that 24 ns serve where 80 ns did
+
+
+def time_step(guess):
+    """The transient's step for a frequency guess in Hz (at or below the frequency): a period/STEP_DIV, at most
+    MAX_STEP_S. Points compared with each other share it: a period/50 reads 0.15% below a period/80."""
+    return min(MAX_STEP_S, 1 / (STEP_DIV * guess))
 
 
 def deck(header_path, netlist_path, points, guesses, fine=False, bank_v=None, probe=False, hold=False):
@@ -63,11 +70,11 @@ def deck(header_path, netlist_path, points, guesses, fine=False, bank_v=None, pr
                  + " ".join(f"v(xvco.x{stage}.tail)={{vs-0.42}}" for stage in range(1, 5)))
     if bank_v is not None:
         lines.append(".ic " + " ".join(f"v({node})={bank_v[int(node[-1])]:.5f}" for node in BANK_NODES))
-    lines.append(".control")
+    lines += [".control", "set numdgt=12"]
     for index, ((band, vctrl, vdd), guess) in enumerate(zip(points, guesses)):
         period = 1.0 / guess
         stop = CALIBRATE_S if probe else SETTLE_S + (MEASURE_PERIODS + 2.5) * period
-        step = min(2e-12, period / 150) if fine else min(MAX_STEP_S, period / STEP_DIV)
+        step = min(2e-12, period / 150) if fine else time_step(guess)
         lines += [f"alterparam vs={vdd:.5f}", f"alterparam vc={vctrl:.5f}"]
         lines += [f"alterparam b{k}={(band >> k) & 1}" for k in range(5)]
         lines += ["reset", f"tran {step:.3g} {stop:.4g} 0 {step:.3g}",
@@ -75,8 +82,8 @@ def deck(header_path, netlist_path, points, guesses, fine=False, bank_v=None, pr
                   "let t1 = -1", "let t2 = -2",
                   f"meas tran t1 when vdiff=0 rise=1 td={SETTLE_S:.4g}",
                   f"meas tran t2 when vdiff=0 rise={MEASURE_PERIODS + 1} td={SETTLE_S:.4g}",
-                  f"let fpt = {MEASURE_PERIODS}/(t2-t1)",
-                  f"echo \"point{index} = $&fpt\""]
+                  f"let point{index} = {MEASURE_PERIODS}/(t2-t1)",
+                  f"print point{index}"]
         if probe:
             for bit in range(5):
                 lines += [f"meas tran sb avg v(xvco.x1.xbp.s{bit}) from={0.75 * stop:.4g} to={stop:.4g}",
@@ -115,7 +122,8 @@ def bank_levels(folder, header_path, netlist_path, vdd, name="bank", figures=Non
     from 0 to about 55 mV); started there, a point reads its settled frequency after SETTLE_S. figures, when a
     dict, receives power_uw: the deck's supply power (ring, bias block, divider and converter) in that run.
     """
-    text = deck(header_path, netlist_path, [(0, vdd / 2, vdd)], [3e9], bank_v=[0.03] * 5, probe=True)
+    text = deck(header_path, netlist_path, [(0, vdd / 2, vdd)], [3e9], bank_v=[CALIBRATE_START_V] * 5,
+                probe=True)
     log = spicerun.run(text, Path(folder), name)
     values = spicerun.figures(log)
     levels = [values.get(f"bank{bit}") for bit in range(5)]
@@ -171,8 +179,8 @@ class Staircase:
     another, a monotonic staircase of equal steps.
 
     Each band starts as measure_points starts its points (the off bank switches' floating nodes at their settled
-    levels, a differential kick) and reads its first step after SETTLE_S; each later step is read after `hold`,
-    READ_PERIODS periods. The slowest node after a step is the coupled varactor gate (20 kOhm with its series
+    levels, a differential kick) one step below its first row, read after SETTLE_S and dropped; each row is then
+    read after an equal step and `hold`, READ_PERIODS periods. A one-row group is read after SETTLE_S. The slowest node after a step is the coupled varactor gate (20 kOhm with its series
     capacitor and slice, 0.8 ns at tt); at tt 25 C, band 12, a 50 mV step reads within 0.02% of its settled
     frequency 1.5 ns after it and within 0.002% after 2.5 ns (the oscillator notes). The band's rows are that
     one staircase: a band measured again loses its earlier rows.
@@ -192,7 +200,7 @@ class Staircase:
     def bank(self):
         if self.bank_v is None:
             begun = time.time()
-            note("oscillator: bank node levels (80 ns of band 0)")
+            note(f"oscillator: bank node levels ({CALIBRATE_S * 1e9:.0f} ns of band 0)")
             self.bank_v = bank_levels(self.folder, self.header_path, self.netlist_path, self.vdd, figures=self.power)
             note(f"oscillator: bank node levels {' '.join(f'{v:.4f}' for v in self.bank_v)} V, "
                  f"{time.time() - begun:.0f} s")
@@ -224,12 +232,12 @@ class Staircase:
         ring = ["outp", "outn"] + [f"xvco.{half}{stage}" for half in "pn" for stage in (1, 2, 3)]
         hints = [f"v({node})={{vs-0.14}}" for node in ring] + [f"v(xvco.x{k}.tail)={{vs-0.42}}" for k in range(1, 5)]
         lines += ["Xvco vctrl vbn b0 b1 b2 b3 b4 outp outn vdd 0 vco", LOADS, ".nodeset " + " ".join(hints),
-                  f".ic {bank}", ".control"]
+                  f".ic {bank}", ".control", "set numdgt=12"]
         for g, (band, volts, guess) in enumerate(groups):
             ends = self.times(len(volts), guess, hold)
             padded = list(volts) + [volts[-1]] * (width - len(volts))
             switch = ends[:-1] + [ends[-1] + k * 1e-9 for k in range(1, width - len(volts) + 1)]
-            step = max_step or min(3.5e-12, 0.85 / (80 * guess))
+            step = max_step or time_step(guess)
             lines += [f"alterparam b{k}={(band >> k) & 1}" for k in range(5)]
             lines += [f"alterparam v{k}={v:.5f}" for k, v in enumerate(padded)]
             lines += [f"alterparam t{k + 1}={t:.5e}" for k, t in enumerate(switch[:width - 1])]
@@ -239,8 +247,8 @@ class Staircase:
                 lines += [f"let a{g}x{k} = -1", f"let b{g}x{k} = -2",
                           f"meas tran a{g}x{k} when vdiff=0 rise=1 td={read:.5e}",
                           f"meas tran b{g}x{k} when vdiff=0 rise={self.READ_PERIODS + 1} td={read:.5e}",
-                          f"let f{g}x{k} = {self.READ_PERIODS}/(b{g}x{k} - a{g}x{k})",
-                          f"echo \"step{g}x{k} = $&f{g}x{k}\""]
+                          f"let step{g}x{k} = {self.READ_PERIODS}/(b{g}x{k} - a{g}x{k})",
+                          f"print step{g}x{k}"]
             lines.append("destroy all")
         lines += ["echo bench_end", ".endc", ".end"]
         return "\n".join(lines) + "\n", sum(self.times(len(volts), guess, hold)[-1] for _, volts, guess in groups)
@@ -257,9 +265,13 @@ class Staircase:
                 raise ValueError(f"band {band}: a staircase rises in equal steps, not {volts}")
         if not groups:
             return
+        # a staircase starts one step below its first row, so that every row is read after an equal step
+        lead = {band: len(volts) >= 2 for band, volts, _ in groups}
+        simulated = [(band, [round(2 * volts[0] - volts[1], 5)] + volts if lead[band] else volts, guess)
+                     for band, volts, guess in groups]
         self.runs += 1
         name = f"osc{self.runs}"
-        text, stop = self.deck(groups, max_step, hold)
+        text, stop = self.deck(simulated, max_step, hold)
         count = sum(len(volts) for _, volts, _ in groups)
         note(f"{name}, {label}: {count} points in {len(groups)} bands, {stop * 1e9:.0f} ns")
         begun = time.time()
@@ -274,7 +286,7 @@ class Staircase:
         found = spicerun.figures(log)
         again = []
         for g, (band, volts, guess) in enumerate(groups):
-            values = [found.get(f"step{g}x{k}") for k in range(len(volts))]
+            values = [found.get(f"step{g}x{k + lead[band]}") for k in range(len(volts))]
             if all(value is not None and 1e8 < value < 5e10 for value in values):
                 if replace:
                     for key in [key for key in self.table if key[0] == band]:
