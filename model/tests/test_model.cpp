@@ -301,6 +301,14 @@ TEST(Loop, SupplyRippleReachesTheOscillatorOnlyThroughAVssReturn)
     params.kvdd[12] = -1.464e9;
     Design negative{params, vdd.filter};
     EXPECT_NEAR(supply_jitter_preset(negative, 14, 12, 7, vctrl), pushing, 0.1 * pushing);
+    // on a VSS return the tuning element sees the ripple (f falls as VDD rises) and pushing of the same sign
+    // as that fall adds to it, of the other sign takes from it
+    params.kvdd[12] = -1.0e9;
+    Design adds{params, vss.filter};
+    params.kvdd[12] = 1.0e9;
+    Design takes{params, vss.filter};
+    EXPECT_GT(supply_jitter_preset(adds, 14, 12, 7, vctrl), 1.2 * rippled);
+    EXPECT_LT(supply_jitter_preset(takes, 14, 12, 7, vctrl), 0.8 * rippled);
     // another band's pushing does not serve band 12
     params.kvdd.clear();
     params.kvdd[13] = 1.464e9;

@@ -74,6 +74,24 @@ design notes keep the longer account and the figures of each run.
   slvt l=20n slice moved nothing (3.13:1). Fix: two slices (slvt, lvt) coupled to the output through a series
   capacitor with the gate held at VDD through 100 kOhm, which puts their steps in the top half of the window.
 
+- The model's Kvco at lock zig-zagged (review X6): band 21 at tt 25 C had 50 mV segment slopes 1.11, 1.18, 0.98,
+  0.96, 0.92, 1.10, 0.84 and 1.20 GHz/V, and a 10 mV central difference of that table read 0.84 GHz/V where a
+  cubic over the band read 1.01. Cause: each band's rows were stitched from runs with different histories, read
+  0.8 ns after each VCTRL step, while the coupled varactor gates settle through 100 kOhm with their series
+  capacitor and slice, about 4 ns. A 50 mV step at tt 25 C, band 12, read 3.49109, 3.49184, 3.49238, 3.49280,
+  3.49328 and 3.49378 GHz at 1, 2, 3, 5, 7 and 18 ns after it (0.077% still to go after 1 ns; a time constant
+  of 3 to 4 ns). Fix: the gate resistors at 20 kOhm (0.8 ns; the same step reads within 0.015% after 1.5 ns
+  and 0.002% after 2.5 ns, and the ring runs 2.7% faster, the resistors now loading each output with about
+  29 kOhm a slice), each band's rows from one staircase of equal steps held 2 ns, and Kvco at a lock point from
+  a local least-squares parabola over the five nearest rows.
+- The two benches read the same oscillator's pushing 17 times apart at ss 125 C (review X13: 4.5 MHz/V from
+  +-10 mV, 76.7 MHz/V from +-50 mV), and the model applied the 3.5 GHz band's figure to every band (X7). Cause:
+  the frequency has a maximum near the nominal supply, so a wide step reads higher orders, and the switches'
+  resistance makes pushing differ by band. Fix: one library fit, a line over settled points at +-5 and
+  +-10 mV with VDD - VCTRL held, in the band that the search picks for each ratio at its lock voltage, with the
+  curvature and the drift over 0.665 to 0.735 V beside it; the model reads each band's own points and fails on
+  a band without them.
+
 ## Charge pump
 
 - Replica opamp built from two five-transistor amplifiers: 5.0% current mismatch at TRIM 0, VCTRL 0.20 V. Cause: the

@@ -24,7 +24,7 @@ I x 650 ohm.
 Each output carries five MOS varactors with source, drain and body on VCTRL. A slice's capacitance steps from
 inversion to depletion near VCTRL = V(gate) - VT, so raising VCTRL removes inversion charge and raises f (UP
 raises VCTRL). Three slices have the gate on the output. Two have the gate on their own node, coupled to the
-output through a series capacitor and held at VDD through 100 kOhm. Every gate is referred to VDD (the output
+output through a series capacitor and held at VDD through 20 kOhm. Every gate is referred to VDD (the output
 sits at VDD less the swing), and the loop filter returns to VDD, so the varactors see VDD - VCTRL, which the
 loop holds.
 
@@ -54,8 +54,8 @@ flat between them.
 
 | slice | device | fins | gate | step (tt 25 C) |
 |---|---|---|---|---|
-| Na1 | slvt l=80n | 35 | 35 fF to the output, 100 kOhm to VDD | VCTRL ~0.51 V |
-| Na2 | lvt l=80n | 25 | 25 fF to the output, 100 kOhm to VDD | ~0.45 V |
+| Na1 | slvt l=80n | 35 | 35 fF to the output, 20 kOhm to VDD | VCTRL ~0.51 V |
+| Na2 | lvt l=80n | 25 | 25 fF to the output, 20 kOhm to VDD | ~0.45 V |
 | Nd1 | slvt l=80n | 20 | output | ~0.37 V |
 | Nd2 | rvt l=80n | 25 | output | ~0.25 V |
 | Nd3 | sram l=80n | 35 | output | ~0.17 V |
@@ -64,71 +64,91 @@ The series capacitor is five times the slice's inversion capacitance (0.2 fF a f
 slice keeps (5/6)^2, about 70%, of its swing at the inversion end and 96% at the depletion end. An ideal
 capacitor adds nothing fixed beyond its node's wire load.
 
-The resistor sets three things. Across the output it appears as about 100 kOhm x (1 + Cv/Cs)^2 = 145 kOhm
-against the 650 ohm load, a 0.5% loss a slice. With Cs + Cv of about 40 fF its time constant is 4 ns (5 ns at
-ss 125 C with the passive spread), so the gate settles within the bias state (128 ns) after power-up and
-follows a VCTRL step within a few ns; above about 40 MHz the gate follows VCTRL through Cv, which lowers the
-slice's share of Kvco only far above the loop's bandwidth. The settled read of the oscillator deck
-(1.5 ns) reads 0.006%, 0.023% and 0.060% above a read after 40 ns at VCTRL 0.20, 0.35 and 0.50 V (tt 25 C,
-band 12, schematic), as the coupled gates finish settling after the start. That is 2.4% of a band step at most
-and tilts Kvco by 0.4%.
+The resistor sets three things. Across the output it appears as about 20 kOhm x (1 + Cv/Cs)^2 = 29 kOhm
+against the 650 ohm load, a 2.2% loss a slice; with both slices the ring runs 2.7% faster and swings about 4%
+less than with 100 kOhm (tt 25 C, band 12, VCTRL 0.35 V: 3.5885 against 3.4938 GHz). With Cs + Cv of about
+40 fF its time constant is 0.8 ns (1.0 ns at ss 125 C with the passive spread), so a VCTRL step settles within
+the holds of a staircase and the gate follows VCTRL through Cv only above about 200 MHz, far above the loop's
+bandwidth. At 100 kOhm (4 ns) a 50 mV step at tt 25 C, band 12, still had 0.077% to go 1 ns after it and
+0.002% after 18 ns; at 20 kOhm the same step reads within 0.015% after 1.5 ns and within 0.002% after 2.5 ns
+(one transient each, frequencies of consecutive windows; schematic). That slow gate made the earlier tables
+zig-zag (design-review finding X6).
 
-Its thermal noise moves the gate and so the frequency. The pole of R with Cs + Cv lies near 40 MHz, so at
-1 MHz the gate sees the whole 4kTR = 1.65e-15 V^2/Hz (tt 25 C). Moving the gates of one coupled slice type on
-all eight outputs by +10 mV (tt 25 C, band 12, schematic) moves f by -0.95 GHz/V (slvt) and -0.51 GHz/V (lvt)
-at VCTRL 0.50 V, the worst point (-0.61 and -0.63 GHz/V at 0.425 V, -0.31 and -0.37 GHz/V at VMID). Each
-output's resistor is independent, so S_f = sum of K^2 / 8 x 4kTR = 240 Hz^2/Hz, and L(1 MHz) = S_f / (2 fm^2)
-= -99 dBc/Hz (-98 dBc/Hz at 125 C for the same sensitivities). This is an estimate from the measured
-sensitivities and the resistors' noise, not a noise simulation; it takes 6% of the plan's -87 dBc/Hz for the
-oscillator.
+Its thermal noise moves the gate and so the frequency. Below the pole (near 200 MHz) the gate sees the whole
+4kTR = 3.3e-16 V^2/Hz (tt 25 C). With 100 kOhm, moving the gates of one coupled slice type on all eight outputs
+by +10 mV (tt 25 C, band 12, schematic) moved f by -0.95 GHz/V (slvt) and -0.51 GHz/V (lvt) at VCTRL 0.50 V, the
+worst point (-0.61 and -0.63 GHz/V at 0.425 V, -0.31 and -0.37 GHz/V at VMID). Each output's resistor is
+independent, so S_f = sum of K^2 / 8 x 4kTR: 240 Hz^2/Hz at 100 kOhm, L(1 MHz) = S_f / (2 fm^2) = -99 dBc/Hz,
+and about -106 dBc/Hz at 20 kOhm for the same sensitivities (not measured again on the 20 kOhm ring). This is an
+estimate from the measured sensitivities and the resistors' noise, not a noise simulation.
 
 ## Bench
 
-`benches/oscillator.py` is the one oscillator deck writer: `measure_points(folder, header_path, netlist_path,
-points, guesses=None, name="points", bank_v=None)` takes (band, VCTRL, VDD) points and returns settled
-frequencies in Hz. The deck holds the ring, the bias block (EN on VDD, IREF through 30 kOhm to VDD) and its
-real loads: `div2` on VBN_DIV and `c2c` (EN on VDD, VBN_C2C) whose outputs carry the 10 fF of its specification.
-`benches/vco.py` and the model/loop bench both call it.
+`benches/oscillator.py` is the one oscillator deck writer. The deck holds the ring, the bias block (EN on VDD,
+IREF through 30 kOhm to VDD) and its real loads: `div2` on VBN_DIV and `c2c` (EN on VDD, VBN_C2C) whose outputs
+carry the 10 fF of its specification. It reads the ring in two ways, and `benches/vco.py` and the model/loop
+bench both use both:
 
-What settles slowly is the bank: an off switch leaves its node floating behind the bank capacitor, and that
-node charges through the switch on each negative swing. With the old start (`.ic` on a stage's outputs at VDD
-and VDD - 0.25 V) the nodes began near -0.08 V and rose for 50 to 80 ns (to +0.04 V at tt 25 C, +0.06 V at
-ss 125 C), and the frequency fell with them: a read 4 to 8 ns in was 0.08% fast at tt and 0.14% fast at
-ss 125 C. The deck now starts from the balanced operating point (no `.ic` on the ring; the outputs then sit at
-the oscillation's mean), puts every bank node at its settled level from one 80 ns calibration run of band 0
-(all switches off, `bank_levels`), and kicks the ring with 40 fC of differential charge. `.nodeset` hints at
-the balanced levels and `rshunt=1e12` let the operating point converge at -40 C with VCTRL high. The frequency is the
-mean of 8 periods after 1.5 ns, with a step of a period/80 (at most 4 ps).
+- `measure_points(folder, header_path, netlist_path, points, guesses=None, name="points", bank_v=None)`: one
+  transient a (band, VCTRL, VDD) point, the frequency the mean of 8 periods after 1.5 ns (settled points; the
+  pushing and drift points, which move VDD).
+- `Staircase(folder, header_path, netlist_path, vdd).measure(groups, label, hold=2 ns)`: one transient a band
+  that holds one VCTRL step after another, rising in equal steps. It starts one step below the first row
+  (read and dropped), so that every row is read after an equal step and the hold, 2 periods. A band's rows are
+  that one staircase: a band measured again loses its earlier rows. A one-row group is read 1.5 ns after the
+  start, which reads low (tt 25 C, band 13, VMID: 3.50495 GHz, then 3.51007, 3.51027, 3.51000, 3.50988 and
+  3.50994 GHz at each further 2 ns hold); such rows only order and pick bands.
 
-Check against one long run (300 ns, 20-period windows, plain start, same step; schematic):
+Both share the time step, a period/80 of the guess and at most 4 ps: at tt 25 C band 12, a period/50 step read
+0.15% lower than a period/80 step. Figures print to 12 digits (`print` under `numdgt`; `echo` gives 6).
+
+What settles slowly at the start is the bank: an off switch leaves its node floating behind the bank capacitor,
+and that node charges through the switch on each negative swing. With an early start (`.ic` on a stage's
+outputs at VDD and VDD - 0.25 V) the nodes began near -0.08 V and rose for 50 to 80 ns (to +0.04 V at tt 25 C,
++0.06 V at ss 125 C), and the frequency fell with them: a read 4 to 8 ns in was 0.08% fast at tt and 0.14% fast
+at ss 125 C. The deck starts from the balanced operating point (no `.ic` on the ring; the outputs then sit at the
+oscillation's mean), puts every bank node at its level from one 24 ns calibration run of band 0 started at 50 mV
+(all switches off, `bank_levels`), and kicks the ring with 40 fC of differential charge. At tt 25 C the 24 ns run
+reads 50.4 to 51.9 mV where an 80 ns run from 30 mV read 45.4 to 49.9 mV; 0.12 V of start error cost about 0.1%,
+so these 2 to 5 mV cost a few thousandths of a percent and drift slowly over a staircase. `.nodeset` hints at
+the balanced levels and `rshunt=1e12` let the operating point converge at -40 C with VCTRL high.
+
+Check of the settled read against one long run (300 ns, 20-period windows, plain start, same step; schematic,
+with 100 kOhm gate resistors):
 
 | point | settled read | long run, 280-300 ns | difference | read time |
 |---|---|---|---|---|
-| tt 25 C, band 12, VMID, committed design | 3.54237 GHz | 3.54227 GHz | +0.003% | 3.8 s |
+| tt 25 C, band 12, VMID | 3.54237 GHz | 3.54227 GHz | +0.003% | 3.8 s |
 | tt 25 C, band 12, VMID, Cu 2.6 fF, 3-fin switches | 3.43700 GHz | 3.43696 GHz | +0.001% | 4.8 s |
 | ss 125 C, band 4, VMID, Cu 2.6 fF, 3-fin switches | 3.59334 GHz | 3.59370 GHz | -0.010% | 3.5 s |
 
-The calibration run takes about a minute (58.7 s at tt 25 C).
+Check of the staircase against settled points: tt 25 C, band 13 (the 3.5 GHz band), one staircase of 25 mV
+steps from 0.20 to 0.50 V against `measure_points` at five of its rows (the module's two reads, one run each,
+schematic):
 
-The frequency depends on the time step: at tt 25 C band 12, a period/50 step read 0.15% lower than a period/80
-step. Points compared with each other (a Kvco curve, the pushing pair) share their step.
+STAIRCASE_TABLE
 
-Runs of `benches/vco.py`: the bank calibration; the end bands at VMID; all 32 bands at 0.20 V, VMID and
-VDD-0.20 V; a 25 mV grid over the whole window in the bands that the search picks for 3.0, 3.5 and 4.0 GHz;
-pushing with VDD and VCTRL both moved +-10 mV in the 3.5 GHz band; and the drift runs. The figures come from
-the measure tool (`measure vco`), as in the table below; `pushing_mhz_v` is the absolute value of
-`kvdd_mhz_v`, and `power_mw` is the supply power of the whole deck (ring, bias block, divider, converter) in the
+Runs of `benches/vco.py`: the bank calibration; the end bands at VMID; every band on a three-row staircase at
+0.20 V, VMID and VDD-0.20 V (1 ns holds: these rows are not differentiated); the bands that the search picks for
+3.0, 3.5 and 4.0 GHz again on a staircase of about 25 mV steps over the window, an even count so that VMID is a
+row (2 ns holds); in each picked band, settled pushing points at its lock voltage for its target, VDD at +-5 and
++-10 mV and at the supply range's ends 0.665 and 0.735 V, VCTRL moved with VDD; and the drift runs.
+`--against-points BAND` adds the check above. The figures come from the measure tool (`measure vco`), as in the
+table below; `power_mw` is the supply power of the whole deck (ring, bias block, divider, converter) in the
 calibration run.
 
 | figure | measure |
 |---|---|
 | fmin_ghz, fmax_ghz | lowest and highest frequency measured with VCTRL in 0.20 V ... VDD-0.20 V |
 | overlap_min_pct | least overlap of adjacent bands (by f at VMID), in percent of the narrower span |
-| kvco_ghz_v | slope at VMID in the 3.5 GHz band (central differences on the 25 mV grid) |
+| kvco_ghz_v | slope at VMID in the 3.5 GHz band (central differences on the grid) |
 | kvco_spread_pct | largest deviation of the slope from its VMID value within VMID +- one band step, over the three picked bands |
-| kvco_ratio_max | largest over the picked bands of the steepest over the shallowest 25 mV chord slope in 0.20 V ... VDD-0.20 V |
+| kvco_ratio_max | largest over the picked bands of the steepest over the shallowest chord slope of the grid in 0.20 V ... VDD-0.20 V |
+| alternation_pct | largest over the picked bands' grids of an alternation of adjacent segment slopes: where successive slope differences d_i, d_i+1 change sign, min(\|d_i\|, \|d_i+1\|) over the middle segment's slope, in percent (a smooth curve turns once, by little) |
 | reach_steps | least over the picked bands of (f(VDD-0.2) - f(VMID)) / step up and (f(VMID) - f(0.2)) / step down |
-| kvdd_mhz_v, pushing_mhz_v | (f(VDD+10 mV) - f(VDD-10 mV)) / 20 mV with VDD-VCTRL held, 3.5 GHz band; and its magnitude |
+| pushing_bB_mhz_v | in picked band B at its lock voltage, the slope of a least-squares line over the settled points within +-10 mV of VDD, VDD - VCTRL held |
+| curvature_bB_mhz_v2, drift_bB_mhz | in band B, d2f/dVDD2 of a least-squares parabola over all its pushing points; f(0.735 V) - f(0.665 V) |
+| kvdd_mhz_v, pushing_mhz_v | the picked bands' slope of the largest magnitude, signed; and its magnitude |
 | band_n14 | band that the search picks for 3.5 GHz |
 | drift_margin_mv | VCTRL's least distance inside the pump's window after a search at one supply end and a drift to the other |
 
