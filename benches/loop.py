@@ -205,8 +205,8 @@ def measure_oscillator(corner):
         return any(oscillator.at(band, low) <= target <= oscillator.at(band, high) for target in targets)
 
     def ends(bands, label):
-        oscillator.measure([(band, [low, high], 0.75 * at_mid[band]) for band in sorted(bands)], label,
-                           replace=False)
+        # one staircase a band through VMID, so that the band's rows share one history
+        oscillator.measure([(band, [low, mid, high], 0.75 * at_mid[band]) for band in sorted(bands)], label)
 
     # window ends first: of the search bands, then of every band within 1.1 times their range of a target,
     # then of an unmeasured neighbour of a holder; the grid only in the holders
@@ -231,7 +231,7 @@ def measure_oscillator(corner):
         raise BenchError("no band holds a ratio's target inside the control window")
     # a holder's rows are its grid alone, one staircase
     oscillator.measure([(band, grid, 0.75 * at_mid[band]) for band in holders], "grid in the bands that hold a target")
-    at_mid.update({band: oscillator.at(band, mid) for band in holders})
+    at_mid.update({band: oscillator.at(band, mid) for band in done})
     picks = {target: search_band(at_mid, target) for target in targets}
 
     # pushing: settled points at +-5, +-10 mV and the supply range's ends, VCTRL moved with VDD from the lock

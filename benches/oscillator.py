@@ -180,10 +180,11 @@ class Staircase:
 
     Each band starts as measure_points starts its points (the off bank switches' floating nodes at their settled
     levels, a differential kick) one step below its first row, read after SETTLE_S and dropped; each row is then
-    read after an equal step and `hold`, READ_PERIODS periods. A one-row group is read after SETTLE_S. The slowest node after a step is the coupled varactor gate (20 kOhm with its series
-    capacitor and slice, 0.8 ns at tt); at tt 25 C, band 12, a 50 mV step reads within 0.02% of its settled
-    frequency 1.5 ns after it and within 0.002% after 2.5 ns (the oscillator notes). The band's rows are that
-    one staircase: a band measured again loses its earlier rows.
+    read after an equal step and `hold`, READ_PERIODS periods. A one-row group is read after SETTLE_S, which
+    reads about 0.14% low (the oscillator notes): such rows only order and pick bands. The slowest node after a
+    step is the coupled varactor gate (20 kOhm with its series capacitor and slice, 0.8 ns at tt); at tt 25 C,
+    band 12, a 50 mV step reads within 0.015% of its settled frequency 1.5 ns after it and within 0.002% after
+    2.5 ns. The band's rows are that one staircase: a band measured again loses its earlier rows.
     """
 
     HOLD_S = 2.0e-9
