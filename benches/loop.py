@@ -366,7 +366,33 @@ def model_stage(corner):
     pump = pump_rows(corner, sorted({trims[0], trims[-1]}))
     params.write_text(parameter_text(corner, oscillator, kvdd, timing, pump))
 
-    text = call([tool("pllmodel"), "figures", "--params", params, "--netlist", corner.netlist], "pllmodel figures")
+    # the logic's search may end a band slower than the table's (it takes a band at 98 to 98.6% of the target):
+    # a band that the model locks in without pushing points gets them at the model's lock voltage, then the model
+    # runs again; any other failure stops the bench
+    while True:
+        begun_model = time.time()
+        done = subprocess.run([str(tool("pllmodel")), "figures", "--params", str(params), "--netlist",
+                               str(corner.netlist)], stdout=subprocess.PIPE, text=True, cwd=ROOT)
+        if done.returncode not in (0, 1):
+            raise BenchError(f"pllmodel figures failed (exit {done.returncode})")
+        note(f"pllmodel figures: {time.time() - begun_model:.0f} s")
+        found = figures_of(done.stdout, "pllmodel figures")
+        pushed = {row[0] for row in kvdd}
+        missing = {}
+        for r in RATIOS:
+            if f"band_n{r}" in found and f"vctrl_n{r}" in found and int(found[f"band_n{r}"]) not in pushed:
+                missing.setdefault(int(found[f"band_n{r}"]), found[f"vctrl_n{r}"])
+        if not missing:
+            if done.returncode:
+                raise BenchError("pllmodel figures failed (exit 1)")
+            text = done.stdout
+            break
+        import oscillator as module
+        points = [point for band, vlock in sorted(missing.items())
+                  for point in module.push_points(band, vlock, corner.vdd, 0.75 * at_mid[band])]
+        values = oscillator.settled(points, "pushing points in the model's lock bands")
+        kvdd += [(band, vctrl, supply, f) for (band, vctrl, supply, _), f in zip(points, values)]
+        params.write_text(parameter_text(corner, oscillator, kvdd, timing, pump))
     required = ["bw_min_mhz", "bw_max_mhz", "pm_min_deg", "lock_us", "sij_pp_ps"]
     for ratio in RATIOS:
         required += [f"band_n{ratio}", f"trim_n{ratio}", f"vctrl_n{ratio}", f"settle_cycles_n{ratio}"]
