@@ -126,7 +126,19 @@ Check of the staircase against settled points: tt 25 C, band 13 (the 3.5 GHz ban
 steps from 0.20 to 0.50 V against `measure_points` at five of its rows (the module's two reads, one run each,
 schematic):
 
-STAIRCASE_TABLE
+| VCTRL | staircase | settled point | difference |
+|---|---|---|---|
+| 0.200 V | 3.282563 GHz | 3.282162 GHz | +0.012% |
+| 0.275 V | 3.401997 GHz | 3.401395 GHz | +0.018% |
+| 0.350 V | 3.510127 GHz | 3.509321 GHz | +0.023% |
+| 0.425 V | 3.629632 GHz | 3.629084 GHz | +0.015% |
+| 0.500 V | 3.763856 GHz | 3.762940 GHz | +0.024% |
+
+(`python3 benches/vco.py --corner tt --against-points 13`.) Two rows lie 0.003 and 0.004% beyond 0.02%. The
+settled point is itself low: its 8 periods start 1.5 ns after the kick, and repeated 2 ns holds at VMID in one
+transient read 3.51007, 3.51027, 3.51000, 3.50988 and 3.50994 GHz, 0.018 to 0.027% above the settled point's
+3.50932 GHz. Two staircases of the same band in different runs (its deck shared with other bands, or alone)
+agree within 0.005%.
 
 Runs of `benches/vco.py`: the bank calibration; the end bands at VMID; every band on a three-row staircase at
 0.20 V, VMID and VDD-0.20 V (1 ns holds: these rows are not differentiated); the bands that the search picks for
@@ -154,35 +166,44 @@ calibration run.
 
 ## Figures
 
-Bench `benches/vco.py`, schematic, cells of commit fd6c5bb, one run a point (`python3 benches/vco.py --corner X
---temp T`, seven at a time beside one loop bench); `pushing` is the signed `kvdd_mhz_v`, power the whole deck
-(ring, bias block, divider, converter); `ratio` is `kvco_ratio_max`, the largest chord slope over the smallest in
-the picked bands; band (3.5) is the band that the search picks for N = 14:
+Bench `benches/vco.py`, schematic, the cells of this branch (20 kOhm gate resistors), one run a point
+(`python3 benches/vco.py --corner X --temp T`, one at a time beside four other workers' runs); `pushing` is the
+signed `kvdd_mhz_v` with its band, power the whole deck (ring, bias block, divider, converter); `ratio` is
+`kvco_ratio_max`; `alt.` is `alternation_pct`; band (3.5) is the band that the search picks for N = 14:
 
-| corner | temp | fmin GHz | fmax GHz | overlap % | Kvco GHz/V | spread % | ratio | reach steps | pushing MHz/V | drift margin mV | band (3.5) | power mW | run_s |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | -40 | 2.369 | 5.535 | 81.8 | 1.53 | 15.9 | 1.35 | 2.52 | -1.0 | 48.5 | 13 | 1.70 | 863 |
-| tt | 125 | 2.226 | 5.049 | 79.6 | 1.46 | 5.1 | 1.15 | 2.62 | -59.0 | 50.5 | 10 | 1.70 | 779 |
-| ss | -40 | 1.976 | 4.579 | 69.1 | 1.45 | 15.1 | 1.46 | 1.81 | +6.0 | 26.3 | 6 | 1.44 | 1042 |
-| ss | 125 | 1.862 | 4.220 | 65.7 | 1.28 | 9.6 | 1.15 | 1.54 | -4.5 | 40.0 | 4 | 1.45 | 758 |
-| ff | -40 | 2.847 | 6.825 | 90.0 | 1.69 | 10.7 | 1.33 | 4.07 | +1.0 | 33.0 | 23 | 2.05 | 874 |
-| ff | 125 | 2.680 | 6.161 | 88.4 | 1.72 | 5.6 | 1.16 | 3.99 | -14.0 | 68.9 | 19 | 2.06 | 770 |
-| tt | 25 | 2.304 | 5.307 | 80.9 | 1.52 | 10.9 | 1.23 | 2.65 | -26.5 | 59.2 | 11 | 1.71 | 835 |
+| corner | temp | fmin GHz | fmax GHz | overlap % | Kvco GHz/V | spread % | ratio | alt. % | reach steps | pushing MHz/V | drift margin mV | band (3.5) | power mW | run_s |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 25 | 2.362 | 5.466 | 81.5 | 1.47 | 12.4 | 1.29 | 1.70 | 2.46 | -30.4 (band 7) | 42.1 | 13 | 1.71 | 819 |
+| ss | 125 | 1.912 | 4.353 | 66.8 | 1.28 | 11.6 | 1.16 | 1.12 | 1.69 | +18.3 (band 0) | 50.6 | 5 | 1.45 | 811 |
+SS_MINUS_40
 
-Against the specification's rows (fmin <= 3.0, fmax >= 4.0, overlap >= 10) every point passes; the tightest are
-fmin at ff -40 C (2.847 GHz, 5.1% below 3.0) and fmax at ss 125 C (4.220 GHz, 5.5% above 4.0). The drift margin
-(at least 0 mV) and the pushing (at most 100 MHz/V) pass at every point; the largest pushing is -59 MHz/V at
-tt 125 C. The plan's Kvco spread (20%) and reach (1.5 band steps) hold at every point (15.9% and 1.54 at worst).
+Pushing by picked band (MHz/V at the lock voltage; curvature MHz/V^2 over 0.665 to 0.735 V; drift MHz from
+0.665 to 0.735 V):
 
-- Kvco at VMID in the 3.5 GHz band is 1.28 to 1.72 GHz/V, and the chord slopes within a picked band stay within
-  1.46 to 1 over the window; the pump's trim table comes from the seven tables of these runs (the six points
-  and tt 25 C, `make trim-table`).
-- Every run took 13 to 17 minutes on one core (run_s), against the plan's 5 minutes: each point reads 8 periods
-  after 1.5 ns, and a calibration run adds about a minute.
-- Power: the deck's 1.44 to 2.06 mW is the ring's four tails, the bias block, the divider and the converter.
+| corner | temp | band: slope / curvature / drift |
+|---|---|---|
+| tt | 25 | 7: -30.4 / +556 / -2.19; 13: -26.7 / +385 / -2.01; 20: -23.8 / +320 / -1.73 |
+| ss | 125 | 0: +18.3 / -1530 / -2.48; 5: -0.7 / -1240 / -3.10; 10: -4.9 / -1057 / -2.95 |
+SS_PUSH
 
-Earlier cuts (second cut: capacitor-and-channel fine tune, VDD/2 bias; first cut: stand-in loads) read pushing of
-995 to 1785 MHz/V and reach 1.10 at ss -40 C; their tables are in the history of this file.
+The tt 25 C run's first pass, before its staircases started a step below their first row, read the first
+25 mV segment of each picked band 10 to 17% steep (band 13: 1.829 against 1.605 GHz/V next), since the first row
+was read 1.5 ns after the start, which reads about 0.14% low; the lead step removed it (1.658 and 1.602 GHz/V).
+The slopes of the picked bands' staircases are smooth (tt 25 C, band 13, 25 mV segments: 1.658, 1.602, 1.520,
+1.462, 1.422, 1.434, 1.499, 1.593, 1.698, 1.793, 1.821, 1.742 GHz/V); their largest alternation is where the
+slope turns at its minimum and maximum.
+
+Against the tables of the 100 kOhm ring (cells of commit fd6c5bb, same bench with separately settled points) at
+tt 25 C, every band runs 2.6 to 2.7% faster at VMID and its chord slope over the window is 4.4% (band 0) to 7.9%
+(band 20) higher; the search picks bands 7, 13 and 20 for 4.0, 3.5 and 3.0 GHz where it picked 6, 11 and 19.
+
+- Run time: 811 and 819 s a point against the plan's 400 s. At tt 25 C: bank levels 30 s, end bands 12 s,
+  every band's three rows 306 s (96 rows and their lead steps, 306 ns of ring), the picked bands' grids 140 s
+  (39 rows), the check against settled points 31 s, pushing 103 s (18 settled points), the drift search about
+  195 s (31 settled points). The drift search and the pushing points, being separately settled points, are
+  the next to move onto staircases at each supply; that needs the bias block's settling after a VDD step shown
+  first.
+- Power: the deck's 1.45 to 1.71 mW is the ring's four tails, the bias block, the divider and the converter.
 
 ## Failures
 
