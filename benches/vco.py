@@ -1,11 +1,4 @@
 #!/usr/bin/env python3
-"""Oscillator bench: band table, coverage, overlap, Kvco, its spread and ratio, the alternation of its slopes,
-reach, pushing in the picked bands and supply-drift margin.
-
-Under signoff the corner, header and cell netlist come from the SIGNOFF_* environment;
-outside it, `python3 benches/vco.py --corner tt --temp 125` builds them itself.
-Figures go to stdout as `name = number`, progress to stderr.
-"""
 
 import argparse
 import csv
@@ -79,7 +72,7 @@ def drift_points(bench, folder, table_path, vdd):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser = argparse.ArgumentParser(description="oscillator bench; figures as `name = number` on stdout")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--temp", type=float)
     parser.add_argument("--vdd", type=float)
