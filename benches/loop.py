@@ -234,17 +234,23 @@ def measure_oscillator(corner):
     at_mid.update({band: oscillator.at(band, mid) for band in done})
     picks = {target: search_band(at_mid, target) for target in targets}
 
-    # pushing: settled points at +-5, +-10 mV and the supply range's ends, VCTRL moved with VDD from the lock
+    # pushing in each band that the logic's search may lock in for a target: settled points at +-5, +-10 mV and
+    # the supply range's ends, VCTRL moved with VDD from the lock voltage
+    table = corner.folder / "osc_mid.csv"
+    table.write_text("band,f_ghz\n" + "".join(f"{band},{f / 1e9!r}\n" for band, f in sorted(at_mid.items())))
     points = []
     for target in sorted(targets):
-        band = picks[target]
-        if any(point[0] == band for point in points):
-            continue
-        curve = corner.folder / f"osc_band{band}.csv"
-        curve.write_text("vctrl,f_ghz\n" + "".join(f"{v!r},{f / 1e9!r}\n" for v, f in oscillator.rows(band)))
-        text = call([tool("measure"), "vctrl-for", curve, "--target", repr(target / 1e9)], "measure vctrl-for")
-        vlock = figures_of(text, "measure vctrl-for", ["vctrl_v"])["vctrl_v"]
-        points += module.push_points(band, vlock, vdd, 0.75 * at_mid[band])
+        text = call([tool("measure"), "lock-bands", table, "--target", repr(target / 1e9)], "measure lock-bands")
+        found = figures_of(text, "measure lock-bands", ["bands"])
+        for k in range(1, int(found["bands"]) + 1):
+            band = int(found[f"band_{k}"])
+            if any(point[0] == band for point in points):
+                continue
+            curve = corner.folder / f"osc_band{band}.csv"
+            curve.write_text("vctrl,f_ghz\n" + "".join(f"{v!r},{f / 1e9!r}\n" for v, f in oscillator.rows(band)))
+            text = call([tool("measure"), "vctrl-for", curve, "--target", repr(target / 1e9)], "measure vctrl-for")
+            vlock = figures_of(text, "measure vctrl-for", ["vctrl_v"])["vctrl_v"]
+            points += module.push_points(band, vlock, vdd, 0.75 * at_mid[band])
     values = oscillator.settled(points, "pushing points")
     push = [(band, vctrl, supply, f) for (band, vctrl, supply, _), f in zip(points, values)]
     return oscillator, at_mid, picks, holders, push

@@ -136,13 +136,18 @@ def main():
         for (v, f_stair), f_point in zip(chosen, values):
             note(f"band {band} at {v:.4f} V: staircase {f_stair:.1f} Hz, settled point {f_point:.1f} Hz")
 
-    # pushing in each picked band at its lock voltage, VDD and VCTRL moved together
+    # pushing in each band that the logic's search may lock in for a target, at its lock voltage, VDD and VCTRL
+    # moved together
     push = []
-    for target, band in sorted(picks.items()):
-        curve = folder / f"vco_band{band}.csv"
-        curve.write_text("vctrl,f_ghz\n" + "".join(f"{v!r},{f / 1e9!r}\n" for v, f in bench.rows(band)))
-        vlock = run_measure("vctrl-for", curve, "--target", repr(target))["vctrl_v"]
-        if not any(point[0] == band for point in push):
+    for target in TARGETS:
+        found = run_measure("lock-bands", table_path, "--vctrl", repr(mid_v), "--target", repr(target))
+        for k in range(1, int(found["bands"]) + 1):
+            band = int(found[f"band_{k}"])
+            if any(point[0] == band for point in push):
+                continue
+            curve = folder / f"vco_band{band}.csv"
+            curve.write_text("vctrl,f_ghz\n" + "".join(f"{v!r},{f / 1e9!r}\n" for v, f in bench.rows(band)))
+            vlock = run_measure("vctrl-for", curve, "--target", repr(target))["vctrl_v"]
             push += oscillator.push_points(band, vlock, vdd, 0.9 * guess[band])
     push_path = folder / "vco_push.csv"
     write_points(push_path, push, bench.settled(push, "pushing points"))

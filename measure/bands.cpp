@@ -74,6 +74,13 @@ std::size_t search_band(const Vec& at_mid, double target) {
     return std::max_element(at_mid.begin(), at_mid.end()) - at_mid.begin();
 }
 
+std::set<std::size_t> lock_bands(const Vec& at_mid, double target) {
+    if (!std::isfinite(target) || target <= 0) throw Error("target: not a positive frequency");
+    std::set<std::size_t> bands;
+    for (double share : search_share) bands.insert(search_band(at_mid, share * target));
+    return bands;
+}
+
 Steps neighbour_steps(const Vec& at_mid, std::size_t band) {
     checked(at_mid, "f(VMID)");
     if (at_mid.size() < 2) throw Error("f(VMID): a step needs two bands");
@@ -357,14 +364,17 @@ VcoFigures vco_figures(const std::vector<Measured>& table, double vdd, const std
     }
     fig.alternation_pct = alternating;
 
+    std::set<std::size_t> locking;
+    for (double target : targets)
+        for (std::size_t band : lock_bands(bt.mid, target)) locking.insert(band);
     std::map<int, Pushing> fits = pushing_by_band(push, vdd);
-    for (std::size_t band : picked)
+    for (std::size_t band : locking)
         if (!fits.count(static_cast<int>(band)))
-            throw Error("pushing: no points in the picked band " + std::to_string(band));
+            throw Error("pushing: no points in band " + std::to_string(band) + ", which the search may lock in");
     std::vector<Pushing> worst;
     for (const auto& [band, p] : fits) {
-        if (!picked.count(static_cast<std::size_t>(band)))
-            throw Error("pushing: band " + std::to_string(band) + " is not a picked band");
+        if (!locking.count(static_cast<std::size_t>(band)))
+            throw Error("pushing: band " + std::to_string(band) + " is not a band that the search locks in");
         fig.bands.push_back({band, p.slope * 1000, p.curvature * 1000, p.drift * 1000});
         worst.push_back(p);
     }

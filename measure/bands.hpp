@@ -1,6 +1,7 @@
 #pragma once
 
 #include <cstddef>
+#include <set>
 #include <vector>
 
 #include "measure.hpp"
@@ -18,6 +19,12 @@ const Vec& checked(const Vec& values, const char* name = "frequencies");
 
 // the band a counting search picks: the slowest band with f(VMID) >= target; the fastest if none reaches
 std::size_t search_band(const Vec& at_mid, double target);
+
+// the logic's search ends on a band whose f(VMID) is at least this share of the target; the share depends on the
+// ring's phase at the divider's release (the trim table's generator uses the same range)
+constexpr double search_share[] = {0.980, 0.986};
+// the bands the logic's search may end on for a target: search_band at each share
+std::set<std::size_t> lock_bands(const Vec& at_mid, double target);
 
 // f(VMID) step to the faster and to the slower neighbour in frequency order; an end band uses its one step
 struct Steps {
@@ -81,9 +88,10 @@ struct DriftPlan {
 DriftPlan drift_plan(const Vec& table_mid, double vdd, const std::vector<Measured>& known);
 
 // oscillator bench figures from its table (band, vctrl, f) at the corner's VDD, the pushing points of every
-// picked band (VDD and VCTRL moved together from the band's lock voltage; see pushing_by_band) and the drift
-// points. kvdd_mhz_v: the picked bands' slope of the largest magnitude, signed; pushing_mhz_v: its magnitude;
-// alternation_pct: the largest alternation over the picked bands' rows (four or more a band)
+// band that the logic's search may lock in for a target (lock_bands; VDD and VCTRL moved together from the
+// band's lock voltage, see pushing_by_band) and the drift points. kvdd_mhz_v: those bands' slope of the largest
+// magnitude, signed; pushing_mhz_v: its magnitude; alternation_pct: the largest alternation over the picked
+// bands' rows (four or more a band)
 struct BandPush {
     int band;
     double slope_mhz_v, curvature_mhz_v2, drift_mhz;

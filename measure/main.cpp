@@ -59,6 +59,10 @@ measure drift-next TABLE --vdd V --known KNOWN --out NEXT
     no rows); writes band,vctrl,vdd,guess_ghz to NEXT and prints points (0 when done) and, when done,
     drift_margin_mv.
 
+measure lock-bands TABLE --target GHZ [--vctrl V]
+    the bands the logic's search may end on (search-band at 98.0% and 98.6% of the target); prints bands
+    (their count) and band_1, band_2, ... in rising order.
+
 measure search-band TABLE --target GHZ [--vctrl V]
     the slowest band whose frequency reaches the target (the fastest if none); TABLE: band,f_ghz, with
     --vctrl only its rows at that voltage. prints band.
@@ -368,6 +372,14 @@ int search(int argc, char** argv) {
         if (!o.has("--vctrl") || std::abs(t["vctrl"][r] - o.number("--vctrl")) < 5e-5)
             f.push_back(t["f_ghz"][r]), band.push_back(t["band"][r]);
     if (f.empty()) throw Error(path + ": no row at vctrl " + o.text("--vctrl"));
+    if (std::string(argv[1]) == "lock-bands") {
+        std::set<int> found;
+        for (std::size_t k : lock_bands(f, o.number("--target"))) found.insert(static_cast<int>(band[k]));
+        print("bands", static_cast<int>(found.size()));
+        int k = 0;
+        for (int b : found) print(("band_" + std::to_string(++k)).c_str(), b);
+        return 0;
+    }
     print("band", static_cast<int>(band[search_band(f, o.number("--target"))]));
     return 0;
 }
@@ -432,7 +444,7 @@ int main(int argc, char** argv) {
     }
     const std::map<std::string, int (*)(int, char**)> commands{
         {"loop", loop},         {"phase", phase},     {"agree", agree},         {"pump", pump},
-        {"vco", vco},           {"drift-next", drift_next}, {"search-band", search}, {"vctrl-for", vctrl},
+        {"vco", vco},           {"drift-next", drift_next}, {"search-band", search}, {"lock-bands", search}, {"vctrl-for", vctrl},
         {"edges", edges},       {"period", period_of}};
     for (int i = 2; i < argc; ++i)
         if (std::string(argv[i]) == "--help") {

@@ -81,6 +81,18 @@ TEST(Search, ReadsFrequencyNotBandOrder) {
     EXPECT_EQ(search_band({3.6, 3.4, 4.1, 3.8}, 3.5), 0u);
 }
 
+TEST(Search, LockBandsAtEitherShareOfTheTarget) {
+    // 3.45 GHz is 98.6% of 3.5 less 0.03%: the search may end on it or on the 3.55 GHz band, in either order
+    EXPECT_EQ(lock_bands({3.55, 3.45, 3.35}, 3.5), (std::set<std::size_t>{0, 1}));
+    EXPECT_EQ(lock_bands({3.35, 3.45, 3.55}, 3.5), (std::set<std::size_t>{1, 2}));
+    // 3.452 GHz lies above both shares: one band
+    EXPECT_EQ(lock_bands({3.55, 3.452, 3.35}, 3.5), (std::set<std::size_t>{1}));
+    // below both: the faster band alone
+    EXPECT_EQ(lock_bands({3.55, 3.42, 3.35}, 3.5), (std::set<std::size_t>{0}));
+    EXPECT_ERROR_WITH(lock_bands({3.55, 3.45}, -3.5), "not a positive");
+    EXPECT_ERROR_WITH(lock_bands({}, 3.5), "empty");
+}
+
 TEST(Search, BeyondTheBankEndsOnTheFastestBand) { EXPECT_EQ(search_band({3.0, 3.3, 2.8}, 5.0), 1u); }
 
 TEST(Search, RefusesEmptyTable) { EXPECT_ERROR_WITH(search_band({}, 3.5), "empty"); }
@@ -471,9 +483,9 @@ TEST(VcoFigures, MissingInputsFail) {
     std::vector<Measured> short_table(table.begin() + 1, table.end());
     EXPECT_ERROR_WITH(vco_figures(short_table, vdd, push, bench.known), "band 0 has no point at 0.2");
     std::vector<Measured> one_band = joined({push_points(b30, 3.0, 0.04), push_points(b40, 4.0, 0.06)});
-    EXPECT_ERROR_WITH(vco_figures(table, vdd, one_band, bench.known), "no points in the picked band " + std::to_string(b));
+    EXPECT_ERROR_WITH(vco_figures(table, vdd, one_band, bench.known), "no points in band " + std::to_string(b));
     std::vector<Measured> extra = joined({push, push_points(b + 2, 3.0, 0.04)});
-    EXPECT_ERROR_WITH(vco_figures(table, vdd, extra, bench.known), "is not a picked band");
+    EXPECT_ERROR_WITH(vco_figures(table, vdd, extra, bench.known), "is not a band that the search locks in");
     std::vector<Measured> unheld = push;
     unheld[7].vctrl += 0.01;
     EXPECT_ERROR_WITH(vco_figures(table, vdd, unheld, bench.known), "hold VDD - VCTRL");
