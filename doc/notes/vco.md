@@ -143,8 +143,11 @@ agree within 0.005%.
 Runs of `benches/vco.py`: the bank calibration; the end bands at VMID; every band on a three-row staircase at
 0.20 V, VMID and VDD-0.20 V (1 ns holds: these rows are not differentiated); the bands that the search picks for
 3.0, 3.5 and 4.0 GHz again on a staircase of about 25 mV steps over the window, an even count so that VMID is a
-row (2 ns holds); in each picked band, settled pushing points at its lock voltage for its target, VDD at +-5 and
-+-10 mV and at the supply range's ends 0.665 and 0.735 V, VCTRL moved with VDD; and the drift runs.
+row (2 ns holds); in each band that the logic's search may lock in for a target (`measure lock-bands`: the
+slowest band at or above 98.0% and 98.6% of it at VMID, the range of the search's threshold over the ring's phase
+at the divider's release), settled pushing points at its lock voltage, VDD at +-5 and +-10 mV and at the supply
+range's ends 0.665 and 0.735 V, VCTRL moved with VDD; and the drift runs. The model bench measures its pushing
+the same way in the same bands, and again in any band that the model then locks in without points.
 `--against-points BAND` adds the check above. The figures come from the measure tool (`measure vco`), as in the
 table below; `power_mw` is the supply power of the whole deck (ring, bias block, divider, converter) in the
 calibration run.
@@ -158,9 +161,9 @@ calibration run.
 | kvco_ratio_max | largest over the picked bands of the steepest over the shallowest chord slope of the grid in 0.20 V ... VDD-0.20 V |
 | alternation_pct | largest over the picked bands' grids of an alternation of adjacent segment slopes: where successive slope differences d_i, d_i+1 change sign, min(\|d_i\|, \|d_i+1\|) over the middle segment's slope, in percent (a smooth curve turns once, by little) |
 | reach_steps | least over the picked bands of (f(VDD-0.2) - f(VMID)) / step up and (f(VMID) - f(0.2)) / step down |
-| pushing_bB_mhz_v | in picked band B at its lock voltage, the slope of a least-squares line over the settled points within +-10 mV of VDD, VDD - VCTRL held |
+| pushing_bB_mhz_v | in lock band B at its lock voltage, the slope of a least-squares line over the settled points within +-10 mV of VDD, VDD - VCTRL held |
 | curvature_bB_mhz_v2, drift_bB_mhz | in band B, d2f/dVDD2 of a least-squares parabola over all its pushing points; f(0.735 V) - f(0.665 V) |
-| kvdd_mhz_v, pushing_mhz_v | the picked bands' slope of the largest magnitude, signed; and its magnitude |
+| kvdd_mhz_v, pushing_mhz_v | the lock bands' slope of the largest magnitude, signed; and its magnitude |
 | band_n14 | band that the search picks for 3.5 GHz |
 | drift_margin_mv | VCTRL's least distance inside the pump's window after a search at one supply end and a drift to the other |
 
@@ -177,7 +180,10 @@ signed `kvdd_mhz_v` with its band, power the whole deck (ring, bias block, divid
 | ss | 125 | 1.912 | 4.353 | 66.8 | 1.28 | 11.6 | 1.16 | 1.12 | 1.69 | +18.3 (band 0) | 50.6 | 5 | 1.45 | 811 |
 SS_MINUS_40
 
-Pushing by picked band (MHz/V at the lock voltage; curvature MHz/V^2 over 0.665 to 0.735 V; drift MHz from
+The tt 25 C and ss 125 C runs measured pushing in the bands picked at 100% of the target (bands 7, 13 and 20 at
+tt); the model's search locks in bands 8, 13 and 21 there, which `lock-bands` now gives.
+
+Pushing by band (MHz/V at the lock voltage; curvature MHz/V^2 over 0.665 to 0.735 V; drift MHz from
 0.665 to 0.735 V):
 
 | corner | temp | band: slope / curvature / drift |
@@ -203,6 +209,12 @@ tt 25 C, every band runs 2.6 to 2.7% faster at VMID and its chord slope over the
   195 s (31 settled points). The drift search and the pushing points, being separately settled points, are
   the next to move onto staircases at each supply; that needs the bias block's settling after a VDD step shown
   first.
+- The model bench at tt 25 C (`python3 benches/loop.py model --corner tt`, run before `lock-bands`): the
+  oscillator took about 1210 s of its 1550 s (bank levels 24 s, every band at VMID 110 s, window ends of 13
+  bands 266 s, the grids of the 17 bands that hold a target 610 s (153 rows), pushing 119 s, and 85 s more
+  for bands 8 and 21, where the model locked) against the plan's 240 s. The model reads the tables: Kvco at
+  lock 1.08 to 2.30 GHz/V from the local fit, bw 7.05 to 9.59 MHz, phase margin 61.1 deg, supply jitter
+  1.46 ps from each lock band's own pushing (-24.2, -26.7 and -28.4 MHz/V in bands 21, 13 and 8).
 - Power: the deck's 1.45 to 1.71 mW is the ring's four tails, the bias block, the divider and the converter.
 
 ## Failures
