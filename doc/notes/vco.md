@@ -210,7 +210,7 @@ tt 25 C, every band runs 2.6 to 2.7% faster at VMID and its chord slope over the
   the next to move onto staircases at each supply; that needs the bias block's settling after a VDD step shown
   first.
 - The model bench at tt 25 C (`python3 benches/loop.py model --corner tt`, run before `lock-bands`): the
-  oscillator took about 1210 s of its 1550 s (bank levels 24 s, every band at VMID 110 s, window ends of 13
+  oscillator took about 1210 s of its 1550 s (bank levels 24 s, every band at VMID 110 s, window ends of 21
   bands 266 s, the grids of the 17 bands that hold a target 610 s (153 rows), pushing 119 s, and 85 s more
   for bands 8 and 21, where the model locked) against the plan's 240 s. The model reads the tables: Kvco at
   lock 1.08 to 2.30 GHz/V from the local fit, bw 7.05 to 9.59 MHz, phase margin 61.1 deg, supply jitter
