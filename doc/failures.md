@@ -88,9 +88,13 @@ design notes keep the longer account and the figures of each run.
   +-10 mV, 76.7 MHz/V from +-50 mV), and the model applied the 3.5 GHz band's figure to every band (X7). Cause:
   the frequency has a maximum near the nominal supply, so a wide step reads higher orders, and the switches'
   resistance makes pushing differ by band. Fix: one library fit, a line over settled points at +-5 and
-  +-10 mV with VDD - VCTRL held, in the band that the search picks for each ratio at its lock voltage, with the
-  curvature and the drift over 0.665 to 0.735 V beside it; the model reads each band's own points and fails on
-  a band without them.
+  +-10 mV with VDD - VCTRL held, in each band that the logic's search may lock in for a ratio, at its lock
+  voltage, with the curvature and the drift over 0.665 to 0.735 V beside it; the model reads each band's own
+  points and fails on a band without them.
+- The model bench's first run with per-band pushing measured it in bands 7, 13 and 20 (tt 25 C) and the model
+  then locked in bands 8 and 21 and named them as missing. Cause: the bench picked the slowest band at or above
+  the target at VMID, while the logic's search takes a band at 98.0 to 98.6% of it. Fix: `lock-bands` in the
+  library gives the bands at both shares, and the model bench measures any band that the model still names.
 
 ## Charge pump
 
