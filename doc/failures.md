@@ -84,6 +84,9 @@ design notes keep the longer account and the figures of each run.
   and 0.002% after 2.5 ns, and the ring runs 2.7% faster, the resistors now loading each output with about
   29 kOhm a slice), each band's rows from one staircase of equal steps held 2 ns, and Kvco at a lock point from
   a local least-squares parabola over the five nearest rows.
+- The first staircase bench read the first 25 mV segment of each picked band 10 to 17% steep (tt 25 C, band 13:
+  1.829 against 1.605 GHz/V next). Cause: the first row was read 1.5 ns after the start, which reads about 0.14%
+  low. Fix: each staircase starts one step below its first row and drops that read (1.658 and 1.602 GHz/V).
 - The two benches read the same oscillator's pushing 17 times apart at ss 125 C (review X13: 4.5 MHz/V from
   +-10 mV, 76.7 MHz/V from +-50 mV), and the model applied the 3.5 GHz band's figure to every band (X7). Cause:
   the frequency has a maximum near the nominal supply, so a wide step reads higher orders, and the switches'

@@ -169,7 +169,7 @@ calibration run.
 
 ## Figures
 
-Bench `benches/vco.py`, schematic, the cells of this branch (20 kOhm gate resistors), one run a point
+Bench `benches/vco.py`, schematic, the ring with 20 kOhm gate resistors, one run a point
 (`python3 benches/vco.py --corner X --temp T`, one at a time beside four other workers' runs); `pushing` is the
 signed `kvdd_mhz_v` with its band, power the whole deck (ring, bias block, divider, converter); `ratio` is
 `kvco_ratio_max`; `alt.` is `alternation_pct`; band (3.5) is the band that the search picks for N = 14:
@@ -198,9 +198,6 @@ read 30 pushing points (258 s of its 1019 s). Against the rows: fmin at most 3.0
 worst, alternation 1.75% at worst, at the three points run; tt -40 C, tt 125 C, ff -40 C and ff 125 C were not run
 on this design (the 100 kOhm ring's fmin at ff -40 C was 2.847 GHz; 2.7% faster reads about 2.92).
 
-The tt 25 C run's first pass, before its staircases started a step below their first row, read the first
-25 mV segment of each picked band 10 to 17% steep (band 13: 1.829 against 1.605 GHz/V next), since the first row
-was read 1.5 ns after the start, which reads about 0.14% low; the lead step removed it (1.658 and 1.602 GHz/V).
 The slopes of the picked bands' staircases are smooth (tt 25 C, band 13, 25 mV segments: 1.658, 1.602, 1.520,
 1.462, 1.422, 1.434, 1.499, 1.593, 1.698, 1.793, 1.821, 1.742 GHz/V); their largest alternation is where the
 slope turns at its minimum and maximum.
@@ -209,7 +206,7 @@ Against the tables of the 100 kOhm ring (cells of commit fd6c5bb, same bench wit
 tt 25 C, every band runs 2.6 to 2.7% faster at VMID and its chord slope over the window is 4.4% (band 0) to 7.9%
 (band 20) higher; the search picks bands 7, 13 and 20 for 4.0, 3.5 and 3.0 GHz where it picked 6, 11 and 19.
 
-- Run time: 811 and 819 s a point against the plan's 400 s. At tt 25 C: bank levels 30 s, end bands 12 s,
+- Run time: 811 to 1019 s a point against the plan's 400 s. At tt 25 C: bank levels 30 s, end bands 12 s,
   every band's three rows 306 s (96 rows and their lead steps, 306 ns of ring), the picked bands' grids 140 s
   (39 rows), the check against settled points 31 s, pushing 103 s (18 settled points), the drift search about
   195 s (31 settled points). The drift search and the pushing points, being separately settled points, are
