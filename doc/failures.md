@@ -87,6 +87,11 @@ design notes keep the longer account and the figures of each run.
 - The first staircase bench read the first 25 mV segment of each picked band 10 to 17% steep (tt 25 C, band 13:
   1.829 against 1.605 GHz/V next). Cause: the first row was read 1.5 ns after the start, which reads about 0.14%
   low. Fix: each staircase starts one step below its first row and drops that read (1.658 and 1.602 GHz/V).
+- With the 20 kOhm gate resistors the drift row failed at ff -40 C: drift_margin_mv -13.5 (33.0 on the 100 kOhm
+  ring; `benches/vco.py --corner ff --temp -40`, schematic). Cause: the ring runs 2.7% faster, so at ff -40 C the
+  slowest band reaches 3.0 GHz only near the bottom of the window (fmin 2.908 GHz) and a supply move with
+  VDD - VCTRL held takes VCTRL below 0.20 V. Fix under test: the fixed load C0 from 39 to 43 fF, which gives
+  back about the 2.7% at the slow end.
 - The two benches read the same oscillator's pushing 17 times apart at ss 125 C (review X13: 4.5 MHz/V from
   +-10 mV, 76.7 MHz/V from +-50 mV), and the model applied the 3.5 GHz band's figure to every band (X7). Cause:
   the frequency has a maximum near the nominal supply, so a wide step reads higher orders, and the switches'

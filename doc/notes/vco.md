@@ -179,6 +179,7 @@ signed `kvdd_mhz_v` with its band, power the whole deck (ring, bias block, divid
 | tt | 25 | 2.362 | 5.466 | 81.5 | 1.47 | 12.4 | 1.29 | 1.70 | 2.46 | -30.4 (band 7) | 42.1 | 13 | 1.71 | 819 |
 | ss | 125 | 1.912 | 4.353 | 66.8 | 1.28 | 11.6 | 1.16 | 1.12 | 1.69 | +18.3 (band 0) | 50.6 | 5 | 1.45 | 811 |
 | ss | -40 | 2.032 | 4.732 | 70.5 | 1.47 | 17.7 | 1.43 | 1.75 | 1.52 | -46.5 (band 3) | 34.4 | 7 | 1.44 | 1019 |
+| ff | -40 | 2.908 | 7.012 | 90.4 | 1.73 | 6.2 | 1.41 | 1.72 | 4.89 | +3.7 (band 31) | **-13.5** | 24 | 2.05 | 749 |
 
 The tt 25 C and ss 125 C runs measured pushing in the bands picked at 100% of the target (bands 7, 13 and 20 at
 tt); the model's search locks in bands 8, 13 and 21 there, which `lock-bands` now gives.
@@ -191,12 +192,14 @@ Pushing by band (MHz/V at the lock voltage; curvature MHz/V^2 over 0.665 to 0.73
 | tt | 25 | 7: -30.4 / +556 / -2.19; 13: -26.7 / +385 / -2.01; 20: -23.8 / +320 / -1.73 |
 | ss | 125 | 0: +18.3 / -1530 / -2.48; 5: -0.7 / -1240 / -3.10; 10: -4.9 / -1057 / -2.95 |
 | ss | -40 | 3: -46.5 / +1636 / +0.72; 7: +2.0 / -20 / +0.09; 8: +6.0 / -85 / +0.21; 13: -1.1 / -3 / -0.09; 14: +14.6 / -410 / +0.01 |
+| ff | -40 | 17: -1.1 / +196 / -0.56; 18: -1.4 / +194 / -0.57; 25: +0.9 / +133 / -0.26; 31: +3.7 / +117 / -0.02 |
 
-At ss -40 C (run after `lock-bands`) two targets each have two bands that the search may lock in, so the bench
-read 30 pushing points (258 s of its 1019 s). Against the rows: fmin at most 3.0 GHz, fmax at least 4.0 GHz
-(4.353 at ss 125 C, the least), overlap 66.8% at worst, drift margin 34.4 mV at worst, pushing 46.5 MHz/V at
-worst, alternation 1.75% at worst, at the three points run; tt -40 C, tt 125 C, ff -40 C and ff 125 C were not run
-on this design (the 100 kOhm ring's fmin at ff -40 C was 2.847 GHz; 2.7% faster reads about 2.92).
+At ss -40 C and ff -40 C (runs after `lock-bands`) some targets have two bands that the search may lock in, so
+the bench read 30 and 24 pushing points (258 s of 1019 s at ss -40 C). Against the rows at the four points run:
+fmin at most 3.0 GHz (2.908 at ff -40 C, the most), fmax at least 4.0 GHz (4.353 at ss 125 C, the least),
+overlap 66.8% at worst, pushing 46.5 MHz/V at worst, alternation 1.75% at worst; the drift margin fails at
+ff -40 C (-13.5 mV; 33.0 mV on the 100 kOhm ring), see the failure notes. tt -40 C, tt 125 C and ff 125 C were
+not run on this design.
 
 The slopes of the picked bands' staircases are smooth (tt 25 C, band 13, 25 mV segments: 1.658, 1.602, 1.520,
 1.462, 1.422, 1.434, 1.499, 1.593, 1.698, 1.793, 1.821, 1.742 GHz/V); their largest alternation is where the
