@@ -90,8 +90,11 @@ design notes keep the longer account and the figures of each run.
 - With the 20 kOhm gate resistors the drift row failed at ff -40 C: drift_margin_mv -13.5 (33.0 on the 100 kOhm
   ring; `benches/vco.py --corner ff --temp -40`, schematic). Cause: the ring runs 2.7% faster, so at ff -40 C the
   slowest band reaches 3.0 GHz only near the bottom of the window (fmin 2.908 GHz) and a supply move with
-  VDD - VCTRL held takes VCTRL below 0.20 V. Fix under test: the fixed load C0 from 39 to 43 fF, which gives
-  back about the 2.7% at the slow end.
+  VDD - VCTRL held takes VCTRL below 0.20 V. Fix under test, not committed: the fixed load C0 from 39 to 43 fF.
+  One run at ff -40 C reads drift_margin_mv +50.7, fmin 2.825 GHz, overlap 90.2%, pushing 4.4 MHz/V,
+  alternation 1.52%; but band 0 at VDD - 0.20 V fell 6.5% (7.012 to 6.554 GHz), and the same share at ss 125 C
+  would put fmax near 4.07 GHz against its 4.0 floor. It needs the ss 125 C run (and the other points) before
+  it goes in; a value between 39 and 43 fF may balance the two.
 - The two benches read the same oscillator's pushing 17 times apart at ss 125 C (review X13: 4.5 MHz/V from
   +-10 mV, 76.7 MHz/V from +-50 mV), and the model applied the 3.5 GHz band's figure to every band (X7). Cause:
   the frequency has a maximum near the nominal supply, so a wide step reads higher orders, and the switches'
