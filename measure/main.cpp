@@ -11,7 +11,9 @@
 
 #include "bands.hpp"
 #include "io.hpp"
+#include "loop_figures.hpp"
 #include "measure.hpp"
+#include "pump.hpp"
 
 using namespace measure;
 
@@ -19,14 +21,24 @@ namespace {
 
 const char* usage = R"(usage: measure COMMAND ...   (figures print as `name = number`; any error exits 1 with a message)
 
-measure loop WAVE --vdd V --fref HZ --ratio N --c1 F --c2 F [--lock-cycles 20] [--count-cycles 10]
-             [--sign-resolution 1e-12] [--lock-limit 20e-12] [--settle-from T] [--phase-out FILE]
-             [--columns ref,fb,clkout,osc,vctrl,c1node,idd]
+measure loop WAVE --vdd V --fref HZ --ratio N --c1 F --c2 F --c-device F [--lock-cycles 20] [--count-cycles 10]
+             [--rest-cycles 10] [--judge-margin 3e-12] [--least-judged 5] [--lock-limit 20e-12]
+             [--settle-from T] [--phase-out FILE] [--columns ref,fb,clkout,osc,vctrl,c1node,idd]
     the loop deck's wrdata file; REF and FB at VDD/2, the oscillator (outp - outn) at 0.
-    prints lock_pe_ps (last lock-cycles REF edges), count_err and sign_err (the last count-cycles REF
-    cycles), spur_dbc, power_mw and vctrl_lock_v (the last lock-cycles whole REF cycles), settle_cycles
-    (REF edges after --settle-from up to the last outside --lock-limit); C1 and C2 with the corner's scale.
+    prints lock_pe_ps (last lock-cycles REF edges), count_err (last count-cycles REF cycles), spur_dbc,
+    power_mw and vctrl_lock_v (the last lock-cycles whole REF cycles); over the settling run (REF edges after
+    --settle-from): settle_cycles (up to the last outside --lock-limit), static_offset_ps (the resting point, the
+    mean of its last rest-cycles errors), and over its cycles with a whole window more than --judge-margin from
+    that point sign_judged_pos, sign_judged_neg and sign_err (net charge (C2 + C_device) dV(vctrl) +
+    C1 dV(c1node) of the wrong sign for the error from the resting point). Exits 1 after the figures when
+    fewer than --least-judged cycles of either sign were judged, and without figures when the power is
+    not positive. C1, C2 and the device capacitance with the corner's scale.
     --phase-out writes ref_edge_s,fb_minus_ref_s for every REF edge.
+
+measure vctrl-cap AC --vctrl V1,V2,... --r1 OHM --c1 F --c2 F [--vac 1]
+    AC: ngspice wrdata rows of frequency, real and imaginary current of the ac source on VCTRL, one row a
+    control voltage in the order given; prints a row `vctrl_cap V F` for each: the capacitance of
+    Y = -I/vac less the filter's own R1-C1 branch and C2 (values with the corner's scale).
 
 measure phase WAVE --vdd V [--columns ref,fb] [--ref ref] [--fb fb] [--from T] [--out FILE]
     phase error (nearest FB edge - REF edge) at each REF edge after T; prints edges and
@@ -44,6 +56,29 @@ measure pump --table FILE [--zero-skew 0] [--idc A]
     edge; --negate flips the current's sign) against skew (FB - REF); or a table with columns
     skew_s,charge_c. prints up_slope_a, dn_slope_a, offset_c, points; with --idc also up_err_pct,
     dn_err_pct and slope_err_pct (the larger in magnitude, signed).
+
+measure pump-transfer WAVE --vdd V --fref HZ --from T --netlist CELLS --cscale X --cwire F --iup-dc A
+             --idn-dc A [--columns ref,fb,vctrl,c1node,iout,upb,dn] [--lead 1.2e-9] [--zero-skew 0.5e-12]
+             [--fit-from 50e-12] [--deadzone-at S] [--deadzone-tol 1e-12] [--pairs-out FILE]
+    the pump transfer run's wrdata file, REF and FB at VDD/2. Each REF edge after T is a cycle at its skew
+    (FB - REF at the pins). Charge per cycle: the filter's capacitance (read from `.subckt lpf` of CELLS with
+    cscale and cwire) times the change of VCTRL and of the C1 node from `lead` before the cycle's REF edge to
+    `lead` before the next; second method: the pump's output current over one period centred on the edge.
+    Slopes through the mean charge at zero skew over the skews of at least --fit-from; Icp the mean of the
+    DC currents. prints up_slope_a, dn_slope_a, offset_c, offset_fc (magnitude), icp_dc_a, up_err_pct,
+    dn_err_pct, slope_err_pct (the larger magnitude), with --deadzone-at deadzone_pct (worst
+    |1 - charge / (slope x skew)| at +-S, the charge from the zero-skew mean), reset_ps (least overlap of the two switches to VCTRL
+    at zero skew), points, c_vctrl_f, c_c1node_f, and the second method's up_slope_i_a, dn_slope_i_a,
+    offset_i_c, points_i and with --deadzone-at deadzone_i_pct.
+
+measure pump-settle WAVE --window S [--mismatch-pct 2] [--dump-mv 5] [--columns npv,npf,nsn,dump,vctrl]
+             [--start-only]
+    the pump settling run's wrdata file: Iup = -(npv + npf) (drain currents of the UP source), Idn = nsn;
+    error max(|Iup - Idn| / Idn / mismatch, |dump - VCTRL| / dump band); settled at its last fall through 1.
+    Power-up at 0, trim steps at S and 2S, each over one window S: prints settle_ns, trim_settle_to_ns,
+    trim_settle_back_ns and trim_settle_ns (the worse step). A window whose error never leaves its band, or
+    is still out of it at the window's end, fails. --start-only: one window from 0, prints ic_settle_ns,
+    which may read 0 (a start already settled).
 
 measure vco TABLE --vdd V --push PUSH --drift DRIFT
     the oscillator bench's figures. TABLE: band,vctrl,f_ghz with every band at 0.20 V, VDD/2 and
@@ -150,8 +185,6 @@ void print(const char* name, double value) { std::printf("%s = %.6g\n", name, va
 void print(const char* name, int value) { std::printf("%s = %d\n", name, value); }
 void print_exact(const char* name, double value) { std::printf("%s = %.17g\n", name, value); }
 
-Vec tail(const Vec& v, std::size_t from, std::size_t to) { return Vec(v.begin() + from, v.begin() + to); }
-
 std::vector<Measured> measured(const std::string& path, bool with_vdd, double vdd = 0) {
     std::vector<std::string> need{"band", "vctrl", "f_ghz"};
     if (with_vdd) need.push_back("vdd");
@@ -178,44 +211,63 @@ std::vector<Measured> known_points(const std::string& path) {
 
 int loop(int argc, char** argv) {
     Options o(argc, argv,
-              {"--vdd", "--fref", "--ratio", "--c1", "--c2", "--lock-cycles", "--count-cycles", "--sign-resolution",
-               "--lock-limit", "--settle-from", "--phase-out", "--columns"},
+              {"--vdd", "--fref", "--ratio", "--c1", "--c2", "--c-device", "--lock-cycles", "--count-cycles",
+               "--rest-cycles", "--judge-margin", "--least-judged", "--lock-limit", "--settle-from", "--phase-out",
+               "--columns"},
               {});
     std::string path = o.file(0, "WAVE");
     o.files(1);
-    const double vdd = o.number("--vdd"), fref = o.number("--fref"), c1 = o.number("--c1"), c2 = o.number("--c2");
-    const int ratio = o.count("--ratio");
-    const std::size_t lock = o.count("--lock-cycles", 20, 1), counted = o.count("--count-cycles", 10, 1);
+    LoopSettings s;
+    s.vdd = o.number("--vdd"), s.fref = o.number("--fref"), s.c1 = o.number("--c1"), s.c2 = o.number("--c2");
+    s.c_device = o.number("--c-device");
+    s.ratio = o.count("--ratio");
+    s.lock_cycles = o.count("--lock-cycles", 20, 1), s.count_cycles = o.count("--count-cycles", 10, 1);
+    s.rest_cycles = o.count("--rest-cycles", 10, 1);
+    s.judge_margin = o.number("--judge-margin", 3e-12), s.lock_limit = o.number("--lock-limit", 20e-12);
+    s.settle_from = o.number("--settle-from", -INFINITY);
+    const int least = o.count("--least-judged", 5, 0);
     Wave w = read_wrdata(path, split(o.text("--columns", "ref,fb,clkout,osc,vctrl,c1node,idd")));
-    const Vec& t = w.time;
-    Vec ref = crossings(t, w["ref"], vdd / 2), fb = crossings(t, w["fb"], vdd / 2), osc = crossings(t, w["osc"], 0);
-    Vec errors = phase_errors(ref, fb);
-    if (o.has("--phase-out")) write_csv(o.text("--phase-out"), {"ref_edge_s", "fb_minus_ref_s"}, {ref, errors});
-    if (ref.size() < std::max(lock, counted) + 1)
-        throw Error(path + ": " + std::to_string(ref.size()) + " REF edges, " +
-                    std::to_string(std::max(lock, counted) + 1) + " needed");
-    const std::size_t n = ref.size();
-    double pe = lock_pe(ref, fb, lock);
-    int count_err = count_error(tail(ref, n - counted - 1, n), osc, ratio);
-    Vec charges = net_charge(t, w["vctrl"], w["c1node"], c2, c1, centred_windows(tail(ref, n - counted - 1, n - 1), 1 / fref));
-    int sign_err = sign_errors(tail(errors, n - counted - 1, n - 1), charges, o.number("--sign-resolution", 1e-12));
-    double start = ref[n - lock - 1], stop = start + lock / fref;
-    double spur = spur_dbc(t, w["clkout"], start, fref, ratio, static_cast<int>(lock));
-    double power = mean_power(t, w["idd"], vdd, start, stop);
-    double vctrl = mean_value(t, w["vctrl"], start, stop);
-    Vec settling;
-    const double from = o.number("--settle-from", -INFINITY);
-    for (std::size_t k = 0; k < n; ++k)
-        if (ref[k] > from) settling.push_back(errors[k]);
-    if (settling.empty()) throw Error(path + ": no REF edge after --settle-from");
-    int settle = settle_cycles(settling, o.number("--lock-limit", 20e-12));
-    print("lock_pe_ps", pe * 1e12);
-    print("count_err", count_err);
-    print("sign_err", sign_err);
-    print("spur_dbc", spur);
-    print("power_mw", power * 1e3);
-    print("settle_cycles", settle);
-    print("vctrl_lock_v", vctrl);
+    LoopFigures f = loop_figures(w, s);
+    if (o.has("--phase-out")) write_csv(o.text("--phase-out"), {"ref_edge_s", "fb_minus_ref_s"}, {f.ref, f.errors});
+    print("lock_pe_ps", f.lock_pe * 1e12);
+    print("count_err", f.count_err);
+    print("sign_err", f.signs.wrong);
+    print("sign_judged_pos", f.signs.positive);
+    print("sign_judged_neg", f.signs.negative);
+    print("static_offset_ps", f.static_offset * 1e12);
+    print("spur_dbc", f.spur_dbc);
+    print("power_mw", f.power * 1e3);
+    print("settle_cycles", f.settle_cycles);
+    print("vctrl_lock_v", f.vctrl_lock);
+    if (f.signs.positive < least || f.signs.negative < least) {
+        std::cerr << "measure loop: " << path << ": " << f.signs.positive << " cycles above and " << f.signs.negative
+                  << " below the resting point judged, at least " << least << " of each needed\n";
+        return 1;
+    }
+    return 0;
+}
+
+int vctrl_cap(int argc, char** argv) {
+    Options o(argc, argv, {"--vctrl", "--r1", "--c1", "--c2", "--vac"}, {});
+    std::string path = o.file(0, "AC");
+    o.files(1);
+    Vec volts;
+    for (const std::string& item : split(o.text("--vctrl"))) {
+        char* end = nullptr;
+        double v = std::strtod(item.c_str(), &end);
+        if (end != item.c_str() + item.size() || !std::isfinite(v)) throw Error("--vctrl: not a number: '" + item + "'");
+        volts.push_back(v);
+    }
+    Table t = read_table(path, {}, true);
+    if (t.names.size() != 3 || t.names.front() != "c0")
+        throw Error(path + ": expected wrdata rows of frequency, real and imaginary source current");
+    if (t.rows() != volts.size())
+        throw Error(path + ": " + std::to_string(t.rows()) + " rows for " + std::to_string(volts.size()) +
+                    " control voltages");
+    const double r1 = o.number("--r1"), c1 = o.number("--c1"), c2 = o.number("--c2"), vac = o.number("--vac", 1.0);
+    for (std::size_t r = 0; r < t.rows(); ++r)
+        std::printf("vctrl_cap %.4f %.6e\n", volts[r],
+                    device_capacitance(t.columns[0][r], t.columns[2][r], vac, r1, c1, c2));
     return 0;
 }
 
@@ -315,6 +367,92 @@ int pump(int argc, char** argv) {
         print("dn_err_pct", dn);
         print("slope_err_pct", std::abs(up) >= std::abs(dn) ? up : dn);
     }
+    return 0;
+}
+
+int pump_transfer_of(int argc, char** argv) {
+    Options o(argc, argv,
+              {"--vdd", "--fref", "--from", "--netlist", "--cscale", "--cwire", "--iup-dc", "--idn-dc", "--columns",
+               "--lead", "--zero-skew", "--fit-from", "--deadzone-at", "--deadzone-tol", "--pairs-out"},
+              {});
+    std::string path = o.file(0, "WAVE");
+    o.files(1);
+    const double vdd = o.number("--vdd"), fref = o.number("--fref"), from = o.number("--from");
+    if (!(fref > 0) || !(vdd > 0)) throw Error("--vdd and --fref must be positive");
+    const double lead = o.number("--lead", 1.2e-9), zero = o.number("--zero-skew", 0.5e-12);
+    const double fit_from = o.number("--fit-from", 50e-12);
+    FilterCaps caps = read_filter_caps(o.text("--netlist"), o.number("--cscale"), o.number("--cwire"));
+    const double icp = dc_current(o.number("--iup-dc"), o.number("--idn-dc"));
+    Wave w = read_wrdata(path, split(o.text("--columns", "ref,fb,vctrl,c1node,iout,upb,dn")));
+    const Vec& t = w.time;
+    Vec ref_all = crossings(t, w["ref"], vdd / 2), fb = crossings(t, w["fb"], vdd / 2);
+    Vec ref;
+    for (double e : ref_all)
+        if (e > from) ref.push_back(e);
+    if (ref.size() < 2) throw Error(path + ": fewer than two REF edges after --from");
+
+    // charge from the filter's capacitors: every edge but the last has a window to the next
+    Vec skew = phase_errors(ref, fb);
+    std::vector<Window> windows = lead_windows(ref, lead);
+    if (windows.front().start < t.front()) throw Error(path + ": the first cycle starts before the run");
+    Vec charge = net_charge(t, w["vctrl"], w["c1node"], caps.vctrl, caps.c1node, windows);
+    Vec skew_c(skew.begin(), skew.end() - 1), edges_c(ref.begin(), ref.end() - 1);
+    if (o.has("--pairs-out")) write_csv(o.text("--pairs-out"), {"skew_s", "charge_c"}, {skew_c, charge});
+    PumpTransfer p = pump_transfer(skew_c, charge, zero, fit_from);
+
+    // second method: the output current over one period centred on each edge
+    Vec skew_i, charge_i;
+    for (std::size_t k = 0; k < ref.size(); ++k) {
+        Window win{ref[k] - 0.5 / fref, ref[k] + 0.5 / fref};
+        if (win.start < t.front() || win.stop > t.back()) continue;
+        skew_i.push_back(skew[k]);
+        charge_i.push_back(mean_value(t, w["iout"], win.start, win.stop) / fref);
+    }
+    PumpTransfer pi = pump_transfer(skew_i, charge_i, zero, fit_from);
+
+    const bool deadzone = o.has("--deadzone-at");
+    const double at = deadzone ? o.number("--deadzone-at") : 0, tol = o.number("--deadzone-tol", 1e-12);
+    const double up = slope_error_pct(p.up_slope, icp), dn = slope_error_pct(p.dn_slope, icp);
+    print("up_slope_a", p.up_slope);
+    print("dn_slope_a", p.dn_slope);
+    print("offset_c", p.offset);
+    print("offset_fc", std::abs(p.offset) * 1e15);
+    print("icp_dc_a", icp);
+    print("up_err_pct", up);
+    print("dn_err_pct", dn);
+    print("slope_err_pct", worst_slope_error_pct(up, dn));
+    if (deadzone) print("deadzone_pct", deadzone_pct(skew_c, charge, p, at, tol));
+    print("reset_ps", 1e12 * least_reset_pulse(t, w["upb"], w["dn"], vdd, edges_c, skew_c, zero, 1 / fref));
+    print("points", static_cast<int>(charge.size()));
+    print("c_vctrl_f", caps.vctrl);
+    print("c_c1node_f", caps.c1node);
+    print("up_slope_i_a", pi.up_slope);
+    print("dn_slope_i_a", pi.dn_slope);
+    print("offset_i_c", pi.offset);
+    if (deadzone) print("deadzone_i_pct", deadzone_pct(skew_i, charge_i, pi, at, tol));
+    print("points_i", static_cast<int>(charge_i.size()));
+    return 0;
+}
+
+int pump_settle(int argc, char** argv) {
+    Options o(argc, argv, {"--window", "--mismatch-pct", "--dump-mv", "--columns"}, {"--start-only"});
+    std::string path = o.file(0, "WAVE");
+    o.files(1);
+    const double window = o.number("--window");
+    Wave w = read_wrdata(path, split(o.text("--columns", "npv,npf,nsn,dump,vctrl")));
+    Vec iup;
+    for (std::size_t i = 0; i < w.time.size(); ++i) iup.push_back(-(w["npv"][i] + w["npf"][i]));
+    Vec e = pump_settle_error(iup, w["nsn"], w["dump"], w["vctrl"], o.number("--mismatch-pct", 2.0) / 100,
+                              o.number("--dump-mv", 5.0) / 1000);
+    if (o.flags.count("--start-only")) {
+        print("ic_settle_ns", 1e9 * settle_time(w.time, e, 0.0, window, true));
+        return 0;
+    }
+    PumpSettling s = pump_settling(w.time, e, window);
+    print("settle_ns", s.power_up * 1e9);
+    print("trim_settle_to_ns", s.trim_to * 1e9);
+    print("trim_settle_back_ns", s.trim_back * 1e9);
+    print("trim_settle_ns", s.trim * 1e9);
     return 0;
 }
 
@@ -444,8 +582,10 @@ int main(int argc, char** argv) {
     }
     const std::map<std::string, int (*)(int, char**)> commands{
         {"loop", loop},         {"phase", phase},     {"agree", agree},         {"pump", pump},
-        {"vco", vco},           {"drift-next", drift_next}, {"search-band", search}, {"lock-bands", search}, {"vctrl-for", vctrl},
-        {"edges", edges},       {"period", period_of}};
+        {"pump-transfer", pump_transfer_of}, {"pump-settle", pump_settle},
+        {"vco", vco},           {"drift-next", drift_next}, {"search-band", search}, {"lock-bands", search},
+        {"vctrl-for", vctrl},
+        {"edges", edges},       {"period", period_of}, {"vctrl-cap", vctrl_cap}};
     for (int i = 2; i < argc; ++i)
         if (std::string(argv[i]) == "--help") {
             std::cout << usage;

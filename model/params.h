@@ -32,6 +32,13 @@ struct PumpRow {
     double offset;
 };
 
+// the devices' own capacitance on VCTRL (varactor channels, pump switches and inputs, preset gates off) at a
+// control voltage, from an .ac run of those blocks at their bias point; it adds to C2
+struct CapRow {
+    double vctrl;
+    double cap;
+};
+
 struct Params {
     std::string corner;
     double temp_c = 0;
@@ -47,11 +54,18 @@ struct Params {
     std::map<int, double> kvdd;  // Hz/V by band: the measure library's fit of the band's push rows
     std::vector<PumpRow> pump;
     std::map<int, double> pump_dc;
+    std::vector<CapRow> vctrl_cap;
     std::string source;
 };
 
 // df/dVDD of `band` (Hz/V); a band without push rows is an InputError
 double kvdd_of(const Params& params, int band);
+
+// C_device(VCTRL): linear between the 'vctrl_cap' rows, held at the end rows beyond them
+double device_cap(const Params& params, double vctrl);
+
+// Q_device(VCTRL) = integral of C_device from the first row's voltage
+double device_charge(const Params& params, double vctrl);
 
 // pump rows are optional only for `pllmodel needs`, which runs before the pump is measured
 Params read_params(const std::string& path, bool need_pump = true);

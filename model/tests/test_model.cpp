@@ -6,11 +6,14 @@
 #include "params.h"
 #include "pump.h"
 #include "runs.h"
+#include "params_message.h"
 
 #include <gtest/gtest.h>
 
 #include <algorithm>
 #include <cmath>
+#include <fstream>
+#include <sstream>
 #include <string>
 
 using namespace pll;
@@ -34,17 +37,9 @@ pump 15 40e-6 42e-6 0.2e-15
 osc 12 0.2 3.2e9
 osc 12 0.35 3.5e9
 osc 12 0.5 3.8e9
+vctrl_cap 0.2 100e-15
+vctrl_cap 0.5 160e-15
 )";
-
-std::string message_of(const std::string& text)
-{
-    try {
-        parse_params(text, "case.txt");
-    } catch (const InputError& error) {
-        return error.what();
-    }
-    return "";
-}
 
 const std::string lpf_vdd = R"(* filter
 .subckt lpf VCTRL VMID PRESET PRESETB VDD VSS
@@ -146,7 +141,7 @@ TEST(Params, MissingRecordFailsNamingIt)
 TEST(Params, RepeatedRecordFailsNamingBothLines)
 {
     std::string message = message_of(header + "vdd_v 0.665\n");
-    EXPECT_NE(message.find("case.txt:16"), std::string::npos) << message;
+    EXPECT_NE(message.find("case.txt:18"), std::string::npos) << message;
     EXPECT_NE(message.find("vdd_v"), std::string::npos) << message;
     EXPECT_NE(message.find("line 3"), std::string::npos) << message;
     EXPECT_NE(message_of(header + "osc 12 0.35 3.6e9\n").find("repeated"), std::string::npos);
@@ -156,7 +151,7 @@ TEST(Params, RepeatedRecordFailsNamingBothLines)
 TEST(Params, GarbledRecordFailsNamingIt)
 {
     std::string message = message_of(header + "osc 12 0.4 3.6GHz\n");
-    EXPECT_NE(message.find("case.txt:16"), std::string::npos) << message;
+    EXPECT_NE(message.find("case.txt:18"), std::string::npos) << message;
     EXPECT_NE(message.find("osc"), std::string::npos) << message;
     EXPECT_NE(message_of(header + "pump 7 20e-6\n").find("needs 4"), std::string::npos);
     EXPECT_NE(message_of(header + "osc 40 0.4 3.6e9\n").find("5-bit"), std::string::npos);
@@ -204,6 +199,72 @@ TEST(Netlist, BadFilterFails)
     elsewhere.replace(elsewhere.find("C1N VDD"), 7, "C1N VMID");
     EXPECT_THROW(parse_filter(elsewhere, "lpf.sp", 1, 1), InputError);
     EXPECT_THROW(parse_filter("* nothing\n", "lpf.sp", 1, 1), InputError);
+}
+
+namespace {
+
+std::string project_filter()
+{
+    std::ifstream file(root + "/spice/lpf.sp");
+    std::stringstream text;
+    text << file.rdbuf();
+    return text.str();
+}
+
+// the project's filter with `line` added before `.ends lpf`: the reader's message, empty if it read it
+std::string added(const std::string& line)
+{
+    std::string text = project_filter();
+    text.insert(text.find(".ends lpf"), line + "\n");
+    try {
+        parse_filter(text, "lpf.sp", 1, 1);
+    } catch (const InputError& error) {
+        return error.what();
+    }
+    return "";
+}
+
+}
+
+TEST(Netlist, ProjectFilterReturnedToVssIsReadSo)
+{
+    // the planted fault filter_return: both capacitors to VSS, gates and wire loads as they are
+    std::string text = project_filter();
+    text.replace(text.find("C1 C1N VDD"), 10, "C1 C1N VSS");
+    text.replace(text.find("C2 VCTRL VDD"), 12, "C2 VCTRL VSS");
+    FilterValues vss = parse_filter(text, "lpf.sp", 1, 1);
+    EXPECT_EQ(vss.ret, Return::vss);
+    EXPECT_NEAR(vss.c1, 13e-12, 1e-20);
+    EXPECT_NEAR(vss.c2, 0.65e-12, 1e-20);
+}
+
+TEST(Netlist, ElementsTheModelLeavesOutFail)
+{
+    EXPECT_EQ(added(""), "");
+    // the review's case: a third capacitor on VCTRL, returned to VSS
+    std::string third = added("C3 VCTRL VSS {0.65p*cscale}");
+    EXPECT_NE(third.find("lpf.sp:"), std::string::npos) << third;
+    EXPECT_NE(third.find("element 'C3' in '.subckt lpf' is not modelled"), std::string::npos) << third;
+    for (const char* line : {
+             "R2 C1N VSS 1meg",                                  // a leak from the C1 node
+             "R3 VCTRL C1N 10k",                                 // a second R1
+             "Cw_big VCTRL VSS {0.65p*cscale}",                  // a wire load that is not one
+             "Cw_vmid VMID VSS {cwire}",                         // a wire load off the filter's nodes
+             "Npv3 VCTRL PRESET VSS VSS nmos_rvt l=40n nfin=8",  // a gate to VSS, not VMID
+             "Npv4 VCTRL VDD VMID VSS nmos_rvt l=40n nfin=8",    // a gate not driven by PRESET
+             "Dleak VSS VCTRL dmodel",                           // a diode
+             "Xextra VCTRL VSS cap_cell",                        // a subcircuit
+             "Ileak VCTRL VSS 1n",                               // a current source
+             "Eamp VCTRL VSS C1N VSS 1",                         // a controlled source
+         }) {
+        std::string message = added(line);
+        EXPECT_NE(message.find("is not modelled"), std::string::npos) << line << ": '" << message << "'";
+    }
+    EXPECT_NE(added(".param cwire=1p").find("the model reads elements only"), std::string::npos);
+    EXPECT_NE(added(".include other.sp").find("the model reads elements only"), std::string::npos);
+    // a preset gate and a wire load of the kinds the filter holds are read
+    EXPECT_EQ(added("Npv5 VMID PRESETB C1N VDD pmos_rvt l=80n nfin=4"), "");
+    EXPECT_EQ(added("Cw_extra VSS VCTRL {cwire}"), "");
 }
 
 TEST(Tables, OscillatorAndPumpInterpolate)
@@ -348,6 +409,36 @@ TEST(Params, PushRowsThatDoNotFitFail)
     EXPECT_NE(message_of(unheld).find("does not hold VDD - VCTRL"), std::string::npos) << message_of(unheld);
     EXPECT_NE(message_of(header + "push 12 0.33 0.70\n").find("needs 4"), std::string::npos);
     EXPECT_NE(message_of(header + "kvdd_hz_per_v 4e7\n").find("'push' rows"), std::string::npos);
+}
+
+TEST(Loop, SupplyJitterOfPushingAloneFollowsTheLinearLoop)
+{
+    // 1 GHz/V of pushing, 10 mV at 20 MHz: 10 MHz peak, 10 / (2 pi 20) = 0.0796 cycle peak at 3.5 GHz,
+    // 45.5 ps peak to peak free running, times |1 / (1 + G)| at 20 MHz for the loop at the cold start's codes.
+    // a peak to peak taken from the last sample for either end, halved or doubled, lies outside 6%
+    const double pi = std::acos(-1.0);
+    Params params = read_params(root + "/tests/cases/model_tt_bench.txt");
+    for (int band = 0; band < 32; ++band)
+        params.kvdd[band] = 1e9;
+    Design design{params, read_filter(root + "/spice/lpf.sp", params.rscale, params.cscale)};
+    ColdStartOptions start;
+    start.ratio = 14;
+    ColdStart lock = cold_start(design, start);
+    ASSERT_TRUE(lock.locked) << lock.failure;
+    OscTable osc(params.osc);
+    LinearLoop loop{pump_at(params, lock.trim).icp(), osc.slope(lock.band, lock.vctrl), 14.0, design.filter.r1,
+                    design.filter.c1, design.filter.c2, 1 / params.fref};
+    double free_pp = 2 * 1e9 * 10e-3 / (2 * pi * 20e6) / 3.5e9;
+    EXPECT_NEAR(free_pp, 45.47e-12, 0.01e-12);
+    double expected = free_pp / std::abs(1.0 + loop.open(20e6));
+    SupplyJitter jitter = supply_jitter(design, 14);
+    EXPECT_EQ(jitter.failure, "");
+    EXPECT_NEAR(jitter.pp, expected, 0.06 * expected);
+    EXPECT_NEAR(supply_jitter_preset(design, 14, lock.band, lock.trim, lock.vctrl), expected, 0.06 * expected);
+    // the pushing's sign moves the error's phase, not its size
+    for (auto& [band, slope] : design.params.kvdd)
+        slope = -1e9;
+    EXPECT_NEAR(supply_jitter(design, 14).pp, expected, 0.06 * expected);
 }
 
 namespace {

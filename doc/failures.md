@@ -137,6 +137,33 @@ design notes keep the longer account and the figures of each run.
   With it the pump bench (trim 15) read slope errors 1.55 / 1.14 / 1.15%, offsets 0.038 / 0.011 / 0.019 fC and
   settling 34.8 / 59.1 / 54.5 ns at ff -40, ss 125 and ss -40 C (0.026 / 0.002 / 0.007 fC of offset without it);
   every pump row stays met. The other three points were not rerun with it.
+- Pump bench: a trim step that changes nothing would read trim_settle_ns = 0 and pass (design review X2). Cause:
+  the settling figures came from ngspice control code that reported 0 ns when the error never left its band, and
+  the bench took the worse step in Python. Fix: the settling run writes its wave, and `measure pump-settle` finds
+  each step's settling there: a step whose error never leaves its band, or is still out of it at the window's end,
+  fails; the worse trim step is picked in the library. Likewise the slopes, the offset and their errors, with the
+  filter's capacitance read from `.subckt lpf` instead of 13 pF and 0.65 pF typed into the bench.
+- Pump bench: a dead zone below about 13 ps passed the slope row (design review Y4). Cause: the fit through the
+  zero-skew point at +-100 to +-300 ps reads a dead zone D only as a slope loss of D/233 ps. Fix: skews of +-2, +-5,
+  +-10 and +-20 ps in the transfer run, and `deadzone_pct`, the charge at +-5 ps against the slope's.
+- Pump bench: 121-159 s a point against the 100 s of the CI budget. Cause: 26 REF cycles (three a skew) at a 2 ps
+  step throughout. Fix: one cycle a skew, and breakpoints every 2 ps only through each edge and the detector's and
+  pump's switching, with steps up to 10 ps between. With the breakpoints ending 200 ps after a cycle's later edge,
+  the model records at trim 3 (tt 25 C) stopped with "timestep too small" 236 ps after a -300 ps cycle's REF edge,
+  where the pump's smaller current still switched; they run to 400 ps. At ff -40 C a run stopped 151 ps after a
+  REF falling edge, where the error flag's delayed sample clock falls, and with steps up to 20 ps one at ss 125 C
+  350 ps after it; they run to 500 ps after REF falls. Steps up to 20 ps ran ff -40 C in 83 s against 98 s but
+  ss 125 C in 122 s against 91 s, so the bench keeps 10 ps.
+- Pump transfer run with skews of a few ps: "timestep too small" at a source edge (FB rising 5 ps before REF at a
+  2 ps step; at the run's end, which fell on a REF edge; at a 5 or 20 ps step, 40 ps after a REF edge, on the bias
+  block's enable node). Cause: not separated; it moved with the step (1.9 and 2.5 ps ran the deck that 2.0 ps
+  stopped), with REF from a pulse source beside FB's PWL, and with FB's falling edges a few ps from REF's. Fix:
+  REF and FB both PWL with every time written from whole picoseconds alike, FB falling 0.5 ns before REF, the run
+  ending between edges, and short steps forced through the switching by breakpoints.
+- Pump transfer: the first zero-skew cycle after HOLD and PRESET are released read 0.017 fC off the next at
+  ff -40 C (-0.009 against -0.026 fC), which moved the offset by 0.009 fC and the dead-zone figure by 4 points.
+  Cause: the first pulses meet a pump settled in DC, not in the loop's periodic state. Fix: that cycle is run but
+  not counted. A zero-skew cycle right after a 300 ps pulse likewise read 0.02 fC off, so no zero follows one.
 
 ## Phase-frequency detector
 
@@ -260,8 +287,50 @@ design notes keep the longer account and the figures of each run.
   static phase offset near +1.4 ps, above the measurement's 1 ps resolution; the error was still creeping toward
   it at the end of the run. Not fixed: the row stays on the pending list; a smaller charge at zero skew (about
   0.03 fC at 37 uA) is what would meet it as measured.
+- The loop bench's own model stage (only what the N = 14 start needs) first stopped at tt 25 C: `pllmodel start`
+  found no oscillator row for band 14. Cause: band 12 lies 0.3% below 3.5 GHz at VMID, inside the search count's
+  resolution (a CK period in the 32-period window, 0.45%), and the model's search counted it as reaching the
+  target and went on to band 14, while the bench had followed the search on the measured frequencies alone.
+  Fix: a band within 1% of the target is followed both ways, and every band the search may end on gets its grid.
+- The start deck's operating point with nodesets on the ÷2's four outputs put all four at 0.519 V (tt 25 C).
+  Cause: at the balanced clock of the op both latches hold, and the op found their metastable point; a nodeset
+  only guesses. Fix: in the op, sources hold the four outputs at the levels of one state (slave out high, master
+  low), which the ring's kick keeps, so the ÷2 starts in that state in every run.
+
+- After the 90 ps step the transistor loop undershot more than the model in the CI run of commit f2b7635 (-16.2
+  against -11.9 ps at ss 125 C, -17.1 against -14.9 at ff -40 C, -14.2 against -13.4 at tt). Cause: the model
+  left out the devices' own capacitance on VCTRL; at tt 25 C the .ac run puts 97.6 fF on it at 0.35 V (184 fF at
+  0.10 V, 27 fF at 0.65 V), 15% of C2 at the lock voltage, most of it the varactors. Fix: the model bench measures
+  it (`benches/vctrl_cap.sp`) and the model adds it to C2 at VCTRL; the loop bench fits the transistors' loop gain
+  against the model's (`gain_ratio`) to show what remains: 1.06 at tt 25 C, with the model's least margin there
+  2.4 deg lower (58.3 deg) than without the device capacitance.
+- lock_sign counted cycles between zero error and the loop's static offset as wrong-sign (ff -40 C, +1.0 to
+  +1.1 ps), where the pump rightly pulls toward the offset, and judged only the last ten cycles, which a swapped
+  pump could pass. Cause: the sign was taken from zero error, and the net charge left out VCTRL's device
+  capacitance. Fix: every cycle of the settling run more than 3 ps from the resting point (the mean of its last
+  ten cycles) is judged against that point with the device capacitance in the charge, and the bench fails with
+  fewer than five judged cycles of either sign.
+
+- The loop bench's own model stage stopped at ff -40 C in CI (commit 23f51ab): `pllmodel start` found no row for
+  band 28. Cause: the bench followed the search both ways only for bands within 1% of the target, while the
+  logic's window closes half a REF period after its 32nd and takes a band from about 98.5% of the target; band 24
+  at 98.6% counted as reaching in the model, whose search went on to band 28. Fix: bands from 97.5% to 101% of
+  the target are followed both ways.
+
+- The .ac run of VCTRL's device capacitance stopped on the ring's operating point (CI rehearsal of commit
+  23f51ab): at ss -40 C at VCTRL 0.55 V, and, in the filter_return fault's runs, at ff -40 C at 0.35 V and at ss
+  -40 C below 0.50 V, though the filter's return does not change the operating point. Cause: the balanced ring's
+  operating point at -40 C is found or missed by Newton depending on the matrix's order. Fix: the sweep ends at
+  VDD - 0.15 V (every lock point lies below VDD - 0.20 V), and a sweep that stops runs again with a gmin of
+  1e-11 S, then with 1 TOhm from every node; both retried cases then read the capacitance of the unfaulted runs
+  to 0.1 fF.
 
 ## Loop model
+
+- With the device capacitance on VCTRL the pump-charge test read 7% low (0.186 against 0.200 fC at zero skew).
+  Cause: the model's charge was taken as C(v) v, which moves when the capacitance moves with VCTRL. Fix: the
+  charge is C1 v1 + C2 v plus the integral of the device capacitance over VCTRL; the filter's step itself was
+  right, since it uses C dv = I dt.
 
 - The Verilated logic never left reset in the model (HOLD stayed low, no state changed). Cause: rst_n started low,
   so the asynchronous resets saw no falling edge. Fix: the model starts with rst_n high and then drops it.
