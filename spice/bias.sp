@@ -52,8 +52,8 @@ Cw_vbn_c2c VBN_C2C VSS {cwire}
 
 * oscillator tails: a 1/50 replica of a stage at full switch, held to a vdd-referenced drop
 * the replica's tail drain follows vdd as the ring's does, so the tails' own drain sensitivity cancels
-Rrp1 VDD RG {10k*rscale} $ 50 x 650 ohm in two
-Rrp2 RG RA {22.5k*rscale}
+Rrp1 VDD RG {10.31k*rscale} $ 50 x the ring's 670 ohm load in two
+Rrp2 RG RA {23.19k*rscale}
 Nrp RA RG RT VSS nmos_lvt l=20n nfin=3 $ pair device at the ring's 4 uA a fin; gate 0.1 V down as the ring's mean
 Cw_rg RG VSS {cwire}
 Nrt RT VBN_VCO VSS VSS nmos_lvt l=160n nfin=4 $ 1/50 of a 200-fin tail, same length as the ring's

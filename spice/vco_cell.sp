@@ -1,7 +1,7 @@
 .subckt vco_cell INP INN OUTP OUTN VCTRL VBN B0 B1 B2 B3 B4 VDD VSS
 * loads and pair
-R1 VDD OUTP {650*rscale} $ 0.43 mA x 650 = 280 mV full switch
-R2 VDD OUTN {650*rscale}
+R1 VDD OUTP {670*rscale} $ 0.42 mA x 670 = 280 mV full switch; the gates' 20k load an output with 76 uS at 3.5 GHz (100k: 15 uS): 670 runs the ring as 650 did with 100k
+R2 VDD OUTN {670*rscale}
 Nin1 OUTN INP TAIL VSS nmos_lvt l=20n nfin=128 $ 2 uA/fin, near weak inversion: gain > 1.41 kept at 125 C
 Nin2 OUTP INN TAIL VSS nmos_lvt l=20n nfin=128
 Ntail TAIL VBN VSS VSS nmos_lvt l=160n nfin=200 $ 50x the bias block's replica tail: 0.43 mA at tt, set by a drop; l=160n: the replica follows it, pushing +244 -> +6 MHz/V at ss -40 c
@@ -26,7 +26,7 @@ Cw_tail TAIL VSS {cwire}
 * by the slowest band at ff -40 c, which must still reach 3.0 GHz at vdd 0.665 V.
 .subckt vco_cell_tune OUT VCTRL VDD VSS
 Cs1 OUT G1 {35f*cscale} $ 5x the slice in inversion: keeps 70% of its swing
-Rg1 VDD G1 {20k*rscale} $ 0.8 ns with cs: a vctrl step settles in 2 ns (100k: 4 ns, tables zig-zagged); 29k across the 650 ohm load
+Rg1 VDD G1 {20k*rscale} $ 0.8 ns with cs: a vctrl step settles in 2 ns (100k: 4 ns, tables zig-zagged); 26k across the load, r1 raised for it
 Na1 VCTRL G1 VCTRL VCTRL nmos_slvt l=80n nfin=35 $ top of the window: step near vdd - 0.19 V
 Cw_g1 G1 VSS {cwire}
 Cs2 OUT G2 {25f*cscale}
