@@ -79,22 +79,22 @@ design notes keep the longer account and the figures of each run.
   cubic over the band read 1.01. Cause: each band's rows were stitched from runs with different histories, read
   0.8 ns after each VCTRL step, while the coupled varactor gates settle through 100 kOhm with their series
   capacitor and slice, about 4 ns. A 50 mV step at tt 25 C, band 12, read 3.49109, 3.49184, 3.49238, 3.49280,
-  3.49328 and 3.49378 GHz at 1, 2, 3, 5, 7 and 18 ns after it (0.077% still to go after 1 ns; a time constant
-  of 3 to 4 ns). Fix: the gate resistors at 20 kOhm (0.8 ns; the same step reads within 0.015% after 1.5 ns
-  and 0.002% after 2.5 ns, and the ring runs 2.7% faster, the resistors now loading each output with about
-  29 kOhm a slice), each band's rows from one staircase of equal steps held 2 ns, and Kvco at a lock point from
-  a local least-squares parabola over the five nearest rows.
+  3.49328 and 3.49378 GHz at 1, 2, 3, 5, 7 and 18 ns after it (0.077% still to go after 1 ns; a time constant of 3
+  to 4 ns). Fix: the gate resistors at 20 kOhm (0.8 ns; the same step reads within 0.015% after 1.5 ns and 0.002%
+  after 2.5 ns; the resistors' load on the outputs is made up by 670 ohm loads, next note), each band's rows from
+  one staircase of equal steps held 2 ns, and Kvco at a lock point from a local least-squares parabola over the
+  five nearest rows.
 - The first staircase bench read the first 25 mV segment of each picked band 10 to 17% steep (tt 25 C, band 13:
   1.829 against 1.605 GHz/V next). Cause: the first row was read 1.5 ns after the start, which reads about 0.14%
   low. Fix: each staircase starts one step below its first row and drops that read (1.658 and 1.602 GHz/V).
 - With the 20 kOhm gate resistors the drift row failed at ff -40 C: drift_margin_mv -13.5 (33.0 on the 100 kOhm
-  ring; `benches/vco.py --corner ff --temp -40`, schematic). Cause: the ring runs 2.7% faster, so at ff -40 C the
-  slowest band reaches 3.0 GHz only near the bottom of the window (fmin 2.908 GHz) and a supply move with
-  VDD - VCTRL held takes VCTRL below 0.20 V. Fix under test, not committed: the fixed load C0 from 39 to 43 fF.
-  One run at ff -40 C reads drift_margin_mv +50.7, fmin 2.825 GHz, overlap 90.2%, pushing 4.4 MHz/V,
-  alternation 1.52%; but band 0 at VDD - 0.20 V fell 6.5% (7.012 to 6.554 GHz), and the same share at ss 125 C
-  would put fmax near 4.07 GHz against its 4.0 floor. It needs the ss 125 C run (and the other points) before
-  it goes in; a value between 39 and 43 fF may balance the two.
+  ring; `benches/vco.py --corner ff --temp -40`, schematic). Cause: the resistors, seen from the output through
+  the series capacitor, load each output with 76 uS at 3.5 GHz (15 uS at 100 kOhm), 3.9% more of the 650 ohm
+  load's 1.54 mS, so the ring ran 2.6 to 2.7% faster in every band; at ff -40 C the slowest band reached 3.0 GHz
+  only near the bottom of the window (fmin 2.908 GHz). A fixed load C0 of 43 fF mended ff -40 C (+50.7 mV) but
+  cut band 0's top by 6.5%, toward the 4.0 GHz floor at ss 125 C. Fix: the loads at 670 ohm and the bias
+  block's replica at 50 times them, which runs the ring at the 100 kOhm ring's frequencies (tt 25 C, VMID:
+  +0.01, -0.04 and -0.15% in bands 0, 11 and 31); ff -40 C then reads drift_margin_mv +43.4, fmin 2.829 GHz.
 - The two benches read the same oscillator's pushing 17 times apart at ss 125 C (review X13: 4.5 MHz/V from
   +-10 mV, 76.7 MHz/V from +-50 mV), and the model applied the 3.5 GHz band's figure to every band (X7). Cause:
   the frequency has a maximum near the nominal supply, so a wide step reads higher orders, and the switches'

@@ -35,3 +35,35 @@ point, 1.9 s a staircase row) can't hold, so the time constant has to come down 
   +50.7 mV and fmin 2.825 GHz, but band 0's top fell 6.5%, which at ss 125 C would put fmax near 4.07 GHz against
   the 4.0 floor); the drift search and the pushing points on staircases once the bias block's settling after a
   VDD step is shown; grids of the candidate bands directly, not their window ends first.
+
+## Attempt 2: the ring's loads at 670 Ohm against the 20 kOhm gates
+- analysis: the gate resistor, seen from the output through Cs with the slice's Cv to VCTRL, adds about
+  G x (Cs / (Cs + Cv))^2 at the output. By hand, with Cs five times Cv: 35 uS a slice at 20 kOhm, 7 uS at
+  100 kOhm, 56 uS more on each output, 3.6% of the 650 ohm load's 1.54 mS. By `.ac` of the fine-tune element
+  (tt 25 C, VCTRL 0.35 V, output at VDD - 0.14 V): 75.7 uS at 20 kOhm, 15.2 uS at 100 kOhm, 0 with the gates
+  open, the same from 3.0 to 4.0 GHz; 60 uS more, 3.9%. The two agree within 8%; the lower effective load
+  speeds every band alike, which is what attempt 1 read (2.6 to 2.7%).
+- change: R1 and R2 of spice/vco_cell.sp at 670 ohm, the bias block's replica load (Rrp1 + Rrp2) at 50 times
+  it (33.5 kOhm), so the replica still copies the load and holds the full-switch drop at 0.325 V; C0 stays
+  39 fF (43 fF compressed the top band); Rg stays 20 kOhm. 670 ohm from settled points at VMID, tt 25 C,
+  bands 0, 11 and 31 against the 100 kOhm ring in the same deck (4.8327, 3.5822, 2.4152 GHz): 650 ohm
+  +2.70, +2.70, +2.62%; 670 ohm +0.01, -0.04, -0.15%; 675 ohm -0.63, -0.70, -0.82% (the conductance alone
+  gives 677 ohm; the replica lowers the tail current as the load rises). Stage gain at 1 MHz (one cell with the
+  bias block, inputs at VDD - 0.14 V, ss 125 C): 2.48 against 2.45 with 650 ohm and 100 kOhm, above 1.41. Bias
+  bench: ring tail 425.0 uA at tt 25 C (438.1 before), 391.0 uA at ss -40 C (403.3), itail_pct_10mv -0.053 and
+  -0.208% (-0.055 and -0.214%), up_ns 13.6 and 18.9. Power of the oscillator deck 1.668 against 1.706 mW.
+  Noise: a lower Rg lowers the gate's voltage noise below its pole, so the noise budget is not hurt.
+- result (`python3 benches/vco.py`, schematic, cells of commit ff07772, one run a point, five at a time):
+  every oscillator row met at tt, ss and ff at -40 and 125 C and at tt 25 C. fmin 1.860 to 2.829 GHz (max 3.0;
+  ff -40 C the most), fmax 4.241 GHz at ss 125 C the least (min 4.0), overlap 66.9% at worst (min 10), pushing
+  57.4 MHz/V at worst (tt 125 C, band 5; max 100), alternation 0.79 to 2.63% (max 8), drift margin 36.9 mV
+  (ss -40 C) to 76.5 mV (ff 125 C); ff -40 C reads +43.4 mV where attempt 1 read -13.5. The staircase against
+  separately settled points in band 11 at tt 25 C (0.200, 0.275, 0.350, 0.425, 0.500 V): +0.014, +0.022,
+  +0.021, +0.022 and +0.026%, all of one sign; a hold that had not settled would read low on a rising
+  staircase, so this is the two methods' offset (read over 2 against 8 periods), not a residual, and it moves
+  the chord slope over the band by 0.08%. At tt 25 C the search picks bands 6, 11 and 18 for 4.0, 3.5 and
+  3.0 GHz (band 19 now 2.9968 GHz at VMID, 3.0004 before), so the trim table was generated again from the seven
+  runs (`make trim-table`).
+- run time: 618 to 819 s a point against 400 s (ss -40 C: bank 20 s, every band's three rows 353 s, grids
+  108 s, pushing 153 s, drift search 175 s). Not met; the holds (2 ns on the grid, 1 ns on the three-row
+  table) and the separately settled pushing and drift points are where it goes.

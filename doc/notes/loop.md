@@ -43,7 +43,7 @@ within 1.1 times that range of a target gets its window ends measured, and so do
 (in frequency) of a band that holds. Only the bands that hold get the grid.
 
 Besides the model's figures the stage prints the measured parameters worth a record: `kvco_ghz_v` (slope across
-VMID in the 3.5 GHz search band), `kvdd_mhz_v`, `pfd_reset_ps`, `perr_delay_ps`, `div_delay_ps`, and for each
+VMID in the 3.5 GHz search band), `pfd_reset_ps`, `perr_delay_ps`, `div_delay_ps`, and for each
 measured trim the pulse slopes `icp_up_ua_tT` and `icp_dn_ua_tT`, the offset `q_offset_fc_tT` and the DC current
 `icp_dc_ua_tT`, then `model_stage_s` and `run_s`.
 
@@ -74,10 +74,12 @@ first, then on the measured bands, until every band it counts has been measured.
 first for the slowest band that reaches the target at VMID; if the model's start ends in another band (at tt
 25 C band 12, 0.3% below the target, against band 11), `pllmodel start` fails on the missing grid and that band
 is measured too, with the pump at its trim if the table gives it another one. The stage prints the
-start's codes, `kvco_ghz_v` (the start band's slope across VMID), `kvdd_mhz_v`, `band_search_n14` (the slowest
+start's codes, `kvco_ghz_v` (the start band's slope across VMID), `band_search_n14` (the slowest
 band that reaches the target at VMID), `pfd_reset_ps`, `perr_delay_ps`, `div_delay_ps`, the pump rows' figures
 and `model_stage_s`; it does not print the model bench's figures (bandwidth, margin, lock time, supply jitter),
-which need every ratio.
+which need every ratio. Pushing is measured as in the model bench, in the start's band at its lock voltage
+(the oscillator notes), and goes into the parameter file as that band's `push` rows; the model fits it, so the
+stage prints no pushing figure of its own.
 
 ### Transistor loop
 

@@ -3,7 +3,7 @@
 ## Design
 
 The ring (`spice/vco.sp`) has four `vco_cell` stages with one crossed pair of wires. Each stage is an
-`nmos_lvt` pair (nfin 128) with 650 ohm loads and an `nmos_lvt` l=160n nfin 200 tail on VBN_VCO. Every output
+`nmos_lvt` pair (nfin 128) with 670 ohm loads and an `nmos_lvt` l=160n nfin 200 tail on VBN_VCO. Every output
 carries a fixed 39 fF, a MOS-varactor fine tune and a five-bit bank (Cu = 2.1 fF, switches nfin 9*2^k). A bank
 bit at 1 adds capacitance (lower frequency); a higher VCTRL gives a higher frequency. An on switch has its gate
 on the band bit, at VDD, so its resistance follows VDD; with 3*2^k fins that alone pushed the ring by about
@@ -16,8 +16,9 @@ to a drop of 5 uA x 65 kOhm below VDD, so the tail current does not follow VDD a
 against the replica's, whose drain follows VDD as the ring's does. With l=40n tails (nfin 50, replica nfin 1)
 that cancellation left +244.5 MHz/V at ss -40 C; with the tail, the replica and the VBN_VCO diode all at l=160n
 (nfin 200, 4 and 8) the same deck reads +6 MHz/V there (diagnosis runs in the failure notes; the replica's
-closer tracking is measured, its mechanism not traced). Tail current 0.44 mA at tt (bias bench), swing
-I x 650 ohm.
+closer tracking is measured, its mechanism not traced). The replica's load is 50 times the ring's (33.5 kOhm),
+so the tail current is 0.325 V over 670 ohm, about 0.43 mA at tt (bias bench), and the full-switch drop
+I x 670 ohm does not depend on the load's value.
 
 ### Varactor
 
@@ -64,9 +65,19 @@ The series capacitor is five times the slice's inversion capacitance (0.2 fF a f
 slice keeps (5/6)^2, about 70%, of its swing at the inversion end and 96% at the depletion end. An ideal
 capacitor adds nothing fixed beyond its node's wire load.
 
-The resistor sets three things. Across the output it appears as about 20 kOhm x (1 + Cv/Cs)^2 = 29 kOhm
-against the 650 ohm load, a 2.2% loss a slice; with both slices the ring runs 2.7% faster and swings about 4%
-less than with 100 kOhm (tt 25 C, band 12, VCTRL 0.35 V: 3.5885 against 3.4938 GHz). With Cs + Cv of about
+The resistor sets three things. Seen from the output through Cs, with the slice's Cv to VCTRL, it adds a
+conductance of about G x (Cs / (Cs + Cv))^2 (G = 1/Rg): with Cs five times Cv, 35 uS a slice at 20 kOhm, and
+7 uS at 100 kOhm. An `.ac` of the fine-tune element alone (tt 25 C, VCTRL 0.35 V, output at VDD - 0.14 V) reads
+75.7 uS at 3.5 GHz with 20 kOhm, 15.2 uS with 100 kOhm and 0 with the gates open, 3.0 to 4.0 GHz alike: the
+difference, 60 uS, is 3.9% of the 650 ohm load's 1.54 mS, and with the 650 ohm load the 20 kOhm ring ran 2.6 to
+2.7% faster in every band (settled points at VMID, tt 25 C: bands 0, 11 and 31 at 4.9633, 3.6788 and 2.4785 GHz
+against 4.8327, 3.5822 and 2.4152 GHz with 100 kOhm). The load makes it up: 1 / (1.54 mS - 60 uS) is 677 ohm by
+the conductance alone; in the ring, with the replica at 50 times the load (so the tail current falls as the load
+rises), 670 ohm reads 4.8333, 3.5808 and 2.4115 GHz (+0.01, -0.04 and -0.15%), and 675 ohm -0.63 to -0.82%.
+The fixed load C0 would also slow the ring, but it compresses the top band (43 fF cut band 0's top by 6.5%), so
+it stays at 39 fF. The full-switch drop stays 0.325 V (the replica holds I x R), the effective load at the
+oscillation 644 ohm as before, the tail current 3% lower (power 1.668 against 1.706 mW in the same deck), and
+with it the pair's gm and gain about 3% lower. With Cs + Cv of about
 40 fF its time constant is 0.8 ns (1.0 ns at ss 125 C with the passive spread), so a VCTRL step settles within
 the holds of a staircase and the gate follows VCTRL through Cv only above about 200 MHz, far above the loop's
 bandwidth. At 100 kOhm (4 ns) a 50 mV step at tt 25 C, band 12, still had 0.077% to go 1 ns after it and
@@ -80,7 +91,9 @@ by +10 mV (tt 25 C, band 12, schematic) moved f by -0.95 GHz/V (slvt) and -0.51 
 worst point (-0.61 and -0.63 GHz/V at 0.425 V, -0.31 and -0.37 GHz/V at VMID). Each output's resistor is
 independent, so S_f = sum of K^2 / 8 x 4kTR: 240 Hz^2/Hz at 100 kOhm, L(1 MHz) = S_f / (2 fm^2) = -99 dBc/Hz,
 and about -106 dBc/Hz at 20 kOhm for the same sensitivities (not measured again on the 20 kOhm ring). This is an
-estimate from the measured sensitivities and the resistors' noise, not a noise simulation.
+estimate from the measured sensitivities and the resistors' noise, not a noise simulation. A lower Rg lowers the
+gate's voltage noise below the node's pole (4kTR scales with R, the pole rises as 1/R), so the 20 kOhm gates
+do not hurt the noise budget.
 
 ## Bench
 
@@ -169,59 +182,52 @@ calibration run.
 
 ## Figures
 
-Bench `benches/vco.py`, schematic, the ring with 20 kOhm gate resistors, one run a point
-(`python3 benches/vco.py --corner X --temp T`, one at a time beside four other workers' runs); `pushing` is the
-signed `kvdd_mhz_v` with its band, power the whole deck (ring, bias block, divider, converter); `ratio` is
-`kvco_ratio_max`; `alt.` is `alternation_pct`; band (3.5) is the band that the search picks for N = 14:
+Bench `benches/vco.py`, schematic, the ring with 20 kOhm gate resistors and 670 ohm loads (cells of commit
+ff07772), one run a point (`python3 benches/vco.py --corner X --temp T`, five at a time beside other workers'
+runs); `pushing` is the signed `kvdd_mhz_v` with its band, power the whole deck (ring, bias block, divider,
+converter); `ratio` is `kvco_ratio_max`; `alt.` is `alternation_pct`; band (3.5) is the band that the search
+picks for N = 14:
 
 | corner | temp | fmin GHz | fmax GHz | overlap % | Kvco GHz/V | spread % | ratio | alt. % | reach steps | pushing MHz/V | drift margin mV | band (3.5) | power mW | run_s |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 25 | 2.362 | 5.466 | 81.5 | 1.47 | 12.4 | 1.29 | 1.70 | 2.46 | -30.4 (band 7) | 42.1 | 13 | 1.71 | 819 |
-| ss | 125 | 1.912 | 4.353 | 66.8 | 1.28 | 11.6 | 1.16 | 1.12 | 1.69 | +18.3 (band 0) | 50.6 | 5 | 1.45 | 811 |
-| ss | -40 | 2.032 | 4.732 | 70.5 | 1.47 | 17.7 | 1.43 | 1.75 | 1.52 | -46.5 (band 3) | 34.4 | 7 | 1.44 | 1019 |
-| ff | -40 | 2.908 | 7.012 | 90.4 | 1.73 | 6.2 | 1.41 | 1.72 | 4.89 | +3.7 (band 31) | **-13.5** | 24 | 2.05 | 749 |
+| tt | 25 | 2.298 | 5.325 | 81.5 | 1.57 | 13.1 | 1.30 | 1.85 | 2.64 | -27.4 (band 7) | 61.1 | 11 | 1.67 | 675 |
+| tt | -40 | 2.364 | 5.555 | 82.7 | 1.58 | 19.2 | 1.42 | 1.79 | 2.50 | -2.1 (band 13) | 48.8 | 13 | 1.66 | 750 |
+| tt | 125 | 2.218 | 5.060 | 80.1 | 1.51 | 4.5 | 1.16 | 1.64 | 2.75 | -57.4 (band 5) | 42.2 | 10 | 1.66 | 779 |
+| ss | -40 | 1.977 | 4.609 | 70.6 | 1.50 | 18.0 | 1.45 | 2.63 | 1.79 | -40.9 (band 2) | 36.9 | 6 | 1.41 | 819 |
+| ss | 125 | 1.860 | 4.241 | 66.9 | 1.31 | 12.4 | 1.16 | 0.79 | 1.63 | +17.6 (band 0) | 37.8 | 4 | 1.42 | 618 |
+| ff | -40 | 2.829 | 6.828 | 90.3 | 1.75 | 6.4 | 1.40 | 1.64 | 4.03 | -4.5 (band 16) | 43.4 | 23 | 2.00 | 716 |
+| ff | 125 | 2.662 | 6.162 | 88.6 | 1.77 | 2.7 | 1.23 | 0.92 | 4.25 | -14.7 (band 13) | 76.5 | 19 | 2.01 | 709 |
 
-The tt 25 C and ss 125 C runs measured pushing in the bands picked at 100% of the target (bands 7, 13 and 20 at
-tt); the model's search locks in bands 8, 13 and 21 there, which `lock-bands` now gives.
+Every oscillator row is met at the six points and at tt 25 C: fmin at most 3.0 GHz (2.829 at ff -40 C, the
+most), fmax at least 4.0 GHz (4.241 at ss 125 C, the least), overlap 66.9% at worst, pushing 57.4 MHz/V at
+worst (limit 100), alternation 2.63% at worst (limit 8), drift margin 36.9 mV at worst. With the 650 ohm loads
+the same gates read drift margin -13.5 mV and fmin 2.908 GHz at ff -40 C (failure notes).
 
 Pushing by band (MHz/V at the lock voltage; curvature MHz/V^2 over 0.665 to 0.735 V; drift MHz from
-0.665 to 0.735 V):
+0.665 to 0.735 V), in each band that the logic's search may lock in (`lock-bands`):
 
 | corner | temp | band: slope / curvature / drift |
 |---|---|---|
-| tt | 25 | 7: -30.4 / +556 / -2.19; 13: -26.7 / +385 / -2.01; 20: -23.8 / +320 / -1.73 |
-| ss | 125 | 0: +18.3 / -1530 / -2.48; 5: -0.7 / -1240 / -3.10; 10: -4.9 / -1057 / -2.95 |
-| ss | -40 | 3: -46.5 / +1636 / +0.72; 7: +2.0 / -20 / +0.09; 8: +6.0 / -85 / +0.21; 13: -1.1 / -3 / -0.09; 14: +14.6 / -410 / +0.01 |
-| ff | -40 | 17: -1.1 / +196 / -0.56; 18: -1.4 / +194 / -0.57; 25: +0.9 / +133 / -0.26; 31: +3.7 / +117 / -0.02 |
+| tt | 25 | 7: -27.4 / +430 / -2.08; 12: -26.2 / +385 / -1.97; 19: -22.8 / +335 / -1.70 |
+| tt | -40 | 8: -1.1 / +191 / -0.12; 13: -2.1 / +167 / -0.19; 14: -1.7 / +143 / -0.18; 21: -0.4 / +113 / -0.06 |
+| tt | 125 | 5: -57.4 / +749 / -4.14; 10: -57.3 / +540 / -3.89; 11: -55.0 / +554 / -3.91; 17: -48.4 / +462 / -3.40; 18: -48.0 / +500 / -3.34 |
+| ss | -40 | 2: -40.9 / +1502 / +0.79; 7: +3.0 / +13 / +0.24; 12: -2.4 / +44 / -0.06; 13: +0.9 / -12 / +0.03 |
+| ss | 125 | 0: +17.6 / -1465 / -2.37; 4: +2.7 / -1265 / -2.93; 10: -5.5 / -1010 / -2.87 |
+| ff | -40 | 16: -4.5 / +108 / -0.52; 23: +1.3 / +156 / -0.29; 24: +1.3 / +141 / -0.26; 31: +3.7 / +94 / +0.03 |
+| ff | 125 | 13: -14.7 / +985 / -3.44; 19: -13.2 / +877 / -3.08; 20: -13.3 / +876 / -3.08; 28: -11.2 / +734 / -2.58; 29: -12.4 / +695 / -2.57 |
 
-At ss -40 C and ff -40 C (runs after `lock-bands`) some targets have two bands that the search may lock in, so
-the bench read 30 and 24 pushing points (258 s of 1019 s at ss -40 C). Against the rows at the four points run:
-fmin at most 3.0 GHz (2.908 at ff -40 C, the most), fmax at least 4.0 GHz (4.353 at ss 125 C, the least),
-overlap 66.8% at worst, pushing 46.5 MHz/V at worst, alternation 1.75% at worst; the drift margin fails at
-ff -40 C (-13.5 mV; 33.0 mV on the 100 kOhm ring), see the failure notes. tt -40 C, tt 125 C and ff 125 C were
-not run on this design.
+Against the 100 kOhm ring's tables (`rtl/trim/tt_25.csv` of the trim table before these loads), at tt 25 C
+and VMID every band reads -0.01% (band 6) to -0.18% (band 31) apart; band 19 falls from 3.0004 to
+2.9968 GHz, so the search picks bands 6, 11 and 18 for 4.0, 3.5 and 3.0 GHz where it picked 6, 11 and 19, and
+the trim table was generated again from the seven points above (`make trim-table`).
 
-The slopes of the picked bands' staircases are smooth (tt 25 C, band 13, 25 mV segments: 1.658, 1.602, 1.520,
-1.462, 1.422, 1.434, 1.499, 1.593, 1.698, 1.793, 1.821, 1.742 GHz/V); their largest alternation is where the
-slope turns at its minimum and maximum.
-
-Against the tables of the 100 kOhm ring (cells of commit fd6c5bb, same bench with separately settled points) at
-tt 25 C, every band runs 2.6 to 2.7% faster at VMID and its chord slope over the window is 4.4% (band 0) to 7.9%
-(band 20) higher; the search picks bands 7, 13 and 20 for 4.0, 3.5 and 3.0 GHz where it picked 6, 11 and 19.
-
-- Run time: 811 to 1019 s a point against the plan's 400 s. At tt 25 C: bank levels 30 s, end bands 12 s,
-  every band's three rows 306 s (96 rows and their lead steps, 306 ns of ring), the picked bands' grids 140 s
-  (39 rows), the check against settled points 31 s, pushing 103 s (18 settled points), the drift search about
-  195 s (31 settled points). The drift search and the pushing points, being separately settled points, are
-  the next to move onto staircases at each supply; that needs the bias block's settling after a VDD step shown
-  first.
-- The model bench at tt 25 C (`python3 benches/loop.py model --corner tt`, run before `lock-bands`): the
-  oscillator took about 1210 s of its 1550 s (bank levels 24 s, every band at VMID 110 s, window ends of 21
-  bands 266 s, the grids of the 17 bands that hold a target 610 s (153 rows), pushing 119 s, and 85 s more
-  for bands 8 and 21, where the model locked) against the plan's 240 s. The model reads the tables: Kvco at
-  lock 1.08 to 2.30 GHz/V from the local fit, bw 7.05 to 9.59 MHz, phase margin 61.1 deg, supply jitter
-  1.46 ps from each lock band's own pushing (-24.2, -26.7 and -28.4 MHz/V in bands 21, 13 and 8).
-- Power: the deck's 1.45 to 1.71 mW is the ring's four tails, the bias block, the divider and the converter.
+- Run time: 618 to 819 s a point against the plan's 400 s. At ss -40 C (819 s): bank levels 20 s, every band's
+  three rows 353 s (96 rows and their lead steps, 338 ns of ring), the picked bands' grids 108 s (33 rows),
+  pushing 153 s (24 settled points), the drift search 175 s (29 settled points in seven batches). The drift search and the pushing points,
+  being separately settled points, are the next to move onto staircases at each supply; that needs the bias
+  block's settling after a VDD step shown first.
+- Power: the deck's 1.41 to 2.01 mW is the ring's four tails, the bias block, the divider and the converter;
+  the 670 ohm loads take 3% less tail current than 650 ohm did (1.668 against 1.706 mW at tt 25 C).
 
 ## Failures
 
