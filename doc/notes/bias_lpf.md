@@ -17,14 +17,14 @@ saturation at ss 125 C (with LVT the core moved 0.83%/10 mV there).
 | IREF | `nmos_lvt l=40n nfin=2` drain, gate on the internal 5 uA diode VBI | 10 uA sunk |
 | VMID | 5-transistor follower of VDD/2 (200 kOhm divider), 150 uA tail, 1 pF | VDD/2, < 1 kOhm |
 
-The oscillator's tails are held by a replica of one stage at full switch, scaled 1/50: 32.5 kOhm (50 x 650 Ohm)
+The oscillator's tails are held by a replica of one stage at full switch, scaled 1/50: 33.5 kOhm (50 x the ring's 670 Ohm)
 from VDD, a pair device `nmos_lvt l=20n nfin=3` with its gate 0.1 V below VDD (a tap of the load resistor, as
 the ring's mean level), and a tail `nmos_lvt l=160n nfin=4` on VBN_VCO (the ring's tail is l=160n nfin=200). Its drain follows VDD as the ring's tail
 node does. A second amplifier compares the replica's drop with 5 uA through Rx = 65 kOhm from VDD (a cascoded
 copy of VBI, cascode gate on VREF) and drives the PMOS that feeds the VBN_VCO diode. Its output is a PMOS gate,
 which rides VDD as its own mirror node does, so VDD puts no offset on it. The replica then carries
-5 uA x 65k / 32.5k = 10 uA at any VDD and the tails 50 times that, less what their lower drain voltage costs.
-Tail current x 650 Ohm and Icp x R hold over the resistor spread; the swing I R follows the diode's VGS.
+5 uA x 65k / 33.5k = 9.7 uA at any VDD and the tails 50 times that, less what their lower drain voltage costs.
+Tail current x 670 Ohm and Icp x R hold over the resistor spread; the swing I R follows the diode's VGS.
 
 The start-up (weak PMOS pull-up, NMOS pull-down on VBI) pulls PG low until VBI passes about 0.3 V. Ccomp
 (0.15 pF, PG to VDD) and Ck (0.2 pF, PK to VDD) set the two loops' dominant poles. EN low pulls PG, the replica
@@ -88,7 +88,10 @@ same bench read up_ns 4.5 to 17.7 and itail_pct_10mv -0.325% at ss -40 C; the lo
 start by up to 4.9 ns, inside the BIAS state.
 
 The tail current holds within -7.5% and +12% of 440 uA over process and temperature (the diode's VGS and the
-cascoded sink's density set it); times 650 ohm x rscale the full swing is 0.26 to 0.33 V. The supply figure
+cascoded sink's density set it); times 650 ohm x rscale the full swing is 0.26 to 0.33 V. With the ring's loads
+and the replica at 670 ohm and 33.5 kOhm (cells of commit ff07772) the same bench reads itail 425.0 uA at tt 25 C
+and 391.0 uA at ss -40 C (3% less, as 650/670), itail_pct_10mv -0.053 and -0.208%, up_ns 13.6 and 18.9, power
+164 and 127 uW. The supply figure
 misses the 0.12% budget at ss -40 C only (-0.214%; -0.325% with the l=40n tails): there the reference sink's cascode leaves its lower device
 0.15 V and the replica amplifier's tail 0.12 V, and both lose gain. VMID falls 16 to 28 mV below VDD/2 at 125 C:
 the follower's sink boost (`nmos_rvt`, nfin 8) leaks more when hot (not changed in this landing). Power is 128 to
