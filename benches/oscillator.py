@@ -262,7 +262,7 @@ class Staircase:
         groups = [(band, list(volts), guess) for band, volts, guess in groups if volts]
         for band, volts, _ in groups:
             steps = [b - a for a, b in zip(volts, volts[1:])]
-            if any(step <= 0 or abs(step - steps[0]) > 1e-5 for step in steps):
+            if any(step <= 0 or abs(step - steps[0]) > 3e-5 for step in steps):  # rows rounded to 10 uV
                 raise ValueError(f"band {band}: a staircase rises in equal steps, not {volts}")
         if not groups:
             return
