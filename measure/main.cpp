@@ -83,14 +83,21 @@ measure pump-settle WAVE --window S [--mismatch-pct 2] [--dump-mv 5] [--columns 
 
 measure vco TABLE --vdd V --push PUSH --drift DRIFT
     the oscillator bench's figures. TABLE: band,vctrl,f_ghz with every band at 0.20 V, VDD/2 and
-    VDD - 0.20 V; PUSH: band,vctrl,vdd,f_ghz, two points with VDD - VCTRL held; DRIFT: band,vctrl,vdd,f_ghz,
-    the points that drift-next asked for. prints fmin_ghz, fmax_ghz, overlap_min_pct, kvco_ghz_v,
-    kvco_spread_pct, kvco_ratio_max, reach_steps, kvdd_mhz_v, band_n14, drift_margin_mv.
+    VDD - 0.20 V, the bands picked for 3.0, 3.5 and 4.0 GHz on four or more rows; PUSH: band,vctrl,vdd,f_ghz,
+    in each picked band points within 10 mV of VDD on both sides and at 0.665 and 0.735 V, VDD - VCTRL held;
+    DRIFT: band,vctrl,vdd,f_ghz, the points that drift-next asked for. prints fmin_ghz, fmax_ghz,
+    overlap_min_pct, kvco_ghz_v, kvco_spread_pct, kvco_ratio_max, reach_steps, kvdd_mhz_v (the picked bands'
+    largest pushing, signed), pushing_mhz_v (its magnitude), pushing_bB_mhz_v, curvature_bB_mhz_v2 and
+    drift_bB_mhz of each picked band B, alternation_pct, band_n14, drift_margin_mv.
 
 measure drift-next TABLE --vdd V --known KNOWN --out NEXT
     the drift search's next batch from the points measured so far (KNOWN: band,vctrl,vdd,f_ghz, may hold
     no rows); writes band,vctrl,vdd,guess_ghz to NEXT and prints points (0 when done) and, when done,
     drift_margin_mv.
+
+measure lock-bands TABLE --target GHZ [--vctrl V]
+    the bands the logic's search may end on (search-band at 98.0% and 98.6% of the target); prints bands
+    (their count) and band_1, band_2, ... in rising order.
 
 measure search-band TABLE --target GHZ [--vctrl V]
     the slowest band whose frequency reaches the target (the fastest if none); TABLE: band,f_ghz, with
@@ -479,6 +486,14 @@ int vco(int argc, char** argv) {
     print("kvco_ratio_max", f.kvco_ratio_max);
     print("reach_steps", f.reach_steps);
     print("kvdd_mhz_v", f.kvdd_mhz_v);
+    print("pushing_mhz_v", f.pushing_mhz_v);
+    for (const BandPush& b : f.bands) {
+        std::string n = std::to_string(b.band);
+        print(("pushing_b" + n + "_mhz_v").c_str(), b.slope_mhz_v);
+        print(("curvature_b" + n + "_mhz_v2").c_str(), b.curvature_mhz_v2);
+        print(("drift_b" + n + "_mhz").c_str(), b.drift_mhz);
+    }
+    print("alternation_pct", f.alternation_pct);
     print("band_n14", f.band_n14);
     print("drift_margin_mv", f.drift_margin_mv);
     return 0;
@@ -510,6 +525,14 @@ int search(int argc, char** argv) {
         if (!o.has("--vctrl") || std::abs(t["vctrl"][r] - o.number("--vctrl")) < 5e-5)
             f.push_back(t["f_ghz"][r]), band.push_back(t["band"][r]);
     if (f.empty()) throw Error(path + ": no row at vctrl " + o.text("--vctrl"));
+    if (std::string(argv[1]) == "lock-bands") {
+        std::set<int> found;
+        for (std::size_t k : lock_bands(f, o.number("--target"))) found.insert(static_cast<int>(band[k]));
+        print("bands", static_cast<int>(found.size()));
+        int k = 0;
+        for (int b : found) print(("band_" + std::to_string(++k)).c_str(), b);
+        return 0;
+    }
     print("band", static_cast<int>(band[search_band(f, o.number("--target"))]));
     return 0;
 }
@@ -632,7 +655,7 @@ int main(int argc, char** argv) {
     const std::map<std::string, int (*)(int, char**)> commands{
         {"loop", loop},         {"phase", phase},     {"agree", agree},         {"pump", pump},
         {"pump-transfer", pump_transfer_of}, {"pump-settle", pump_settle},
-        {"vco", vco},           {"drift-next", drift_next}, {"search-band", search},
+        {"vco", vco},           {"drift-next", drift_next}, {"search-band", search}, {"lock-bands", search},
         {"search-paths", search_paths_of}, {"vctrl-for", vctrl},
         {"edges", edges},       {"period", period_of}, {"vctrl-cap", vctrl_cap}, {"ripple", ripple}};
     for (int i = 2; i < argc; ++i)

@@ -66,13 +66,15 @@ std::vector<Measured> bent_table(const std::vector<std::pair<int, double>>& bent
     std::vector<Measured> rows;
     for (int b = 0; b < 32; ++b) {
         auto c = std::find_if(bent.begin(), bent.end(), [&](const auto& item) { return item.first == b; });
-        if (c == bent.end()) {
+        bool picked = b == 10 || b == 15 || b == 20;
+        if (c == bent.end() && !picked) {
             for (double v : {0.20, 0.35, 0.50}) rows.push_back({b, v, vdd, f[b] + (v - 0.35)});
             continue;
         }
+        double bend = c == bent.end() ? 0.0 : c->second;
         for (int k = 0; k <= 12; ++k) {
             double v = 0.20 + 0.025 * k;
-            rows.push_back({b, v, vdd, f[b] + (v - 0.35) + c->second * (v - 0.35) * (v - 0.35)});
+            rows.push_back({b, v, vdd, f[b] + (v - 0.35) + bend * (v - 0.35) * (v - 0.35)});
         }
     }
     return rows;
@@ -81,7 +83,11 @@ std::vector<Measured> bent_table(const std::vector<std::pair<int, double>>& bent
 VcoFigures figures_of(const std::vector<Measured>& table) {
     PushedBank drift{bank(), 1.0, -0.5};
     drift.run(0.70);
-    std::vector<Measured> push{{15, 0.40, 0.75, 3.505}, {15, 0.30, 0.65, 3.495}};
+    // each picked band's pushing points, 100 MHz/V, VDD - VCTRL held
+    std::vector<Measured> push;
+    for (int b : {10, 15, 20})
+        for (double s : {0.665, 0.69, 0.695, 0.705, 0.71, 0.735})
+            push.push_back({b, 0.35 + s - 0.70, s, bank()[b] + 0.1 * (s - 0.70)});
     return vco_figures(table, 0.70, push, drift.known);
 }
 

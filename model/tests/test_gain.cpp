@@ -24,7 +24,6 @@ vdd_v 0.7
 rscale 1.0
 cscale 1.0
 fref_hz 250e6
-kvdd_hz_per_v 0
 pfd_reset_s 66e-12
 perr_delay_s 150e-12
 div_delay_s 60e-12

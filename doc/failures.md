@@ -74,12 +74,38 @@ design notes keep the longer account and the figures of each run.
   slvt l=20n slice moved nothing (3.13:1). Fix: two slices (slvt, lvt) coupled to the output through a series
   capacitor with the gate held at VDD through 100 kOhm, which puts their steps in the top half of the window.
 
-- The model's Kvco at lock zig-zagged (band 21 at tt 25 C: 50 mV segment slopes from 0.84 to 1.20 GHz/V).
-  Cause: each band's rows were read 0.8 ns after each VCTRL step, while the coupled varactor gates settle
-  through 100 kOhm behind their series capacitor with a time constant of 3 to 4 ns (a 50 mV step at tt 25 C,
-  band 12, still 0.077% off after 1 ns). Fix tried: the gate resistors at 20 kOhm and staircases of 2 ns holds;
-  it settles, but the ring runs 2.7% faster and drift_reach fails at ff -40 C (-13.5 mV), so it was not taken
-  (attempt record for the oscillator tables). Open.
+- The model's Kvco at lock zig-zagged (review X6): band 21 at tt 25 C had 50 mV segment slopes 1.11, 1.18, 0.98,
+  0.96, 0.92, 1.10, 0.84 and 1.20 GHz/V, and a 10 mV central difference of that table read 0.84 GHz/V where a
+  cubic over the band read 1.01. Cause: each band's rows were stitched from runs with different histories, read
+  0.8 ns after each VCTRL step, while the coupled varactor gates settle through 100 kOhm with their series
+  capacitor and slice, about 4 ns. A 50 mV step at tt 25 C, band 12, read 3.49109, 3.49184, 3.49238, 3.49280,
+  3.49328 and 3.49378 GHz at 1, 2, 3, 5, 7 and 18 ns after it (0.077% still to go after 1 ns; a time constant of 3
+  to 4 ns). Fix: the gate resistors at 20 kOhm (0.8 ns; the same step reads within 0.015% after 1.5 ns and 0.002%
+  after 2.5 ns; the resistors' load on the outputs is made up by 670 ohm loads, next note), each band's rows from
+  one staircase of equal steps held 2 ns, and Kvco at a lock point from a local least-squares parabola over the
+  five nearest rows.
+- The first staircase bench read the first 25 mV segment of each picked band 10 to 17% steep (tt 25 C, band 13:
+  1.829 against 1.605 GHz/V next). Cause: the first row was read 1.5 ns after the start, which reads about 0.14%
+  low. Fix: each staircase starts one step below its first row and drops that read (1.658 and 1.602 GHz/V).
+- With the 20 kOhm gate resistors the drift row failed at ff -40 C: drift_margin_mv -13.5 (33.0 on the 100 kOhm
+  ring; `benches/vco.py --corner ff --temp -40`, schematic). Cause: the resistors, seen from the output through
+  the series capacitor, load each output with 76 uS at 3.5 GHz (15 uS at 100 kOhm), 3.9% more of the 650 ohm
+  load's 1.54 mS, so the ring ran 2.6 to 2.7% faster in every band; at ff -40 C the slowest band reached 3.0 GHz
+  only near the bottom of the window (fmin 2.908 GHz). A fixed load C0 of 43 fF mended ff -40 C (+50.7 mV) but
+  cut band 0's top by 6.5%, toward the 4.0 GHz floor at ss 125 C. Fix: the loads at 670 ohm and the bias
+  block's replica at 50 times them, which runs the ring at the 100 kOhm ring's frequencies (tt 25 C, VMID:
+  +0.01, -0.04 and -0.15% in bands 0, 11 and 31); ff -40 C then reads drift_margin_mv +43.4, fmin 2.829 GHz.
+- The two benches read the same oscillator's pushing 17 times apart at ss 125 C (review X13: 4.5 MHz/V from
+  +-10 mV, 76.7 MHz/V from +-50 mV), and the model applied the 3.5 GHz band's figure to every band (X7). Cause:
+  the frequency has a maximum near the nominal supply, so a wide step reads higher orders, and the switches'
+  resistance makes pushing differ by band. Fix: one library fit, a line over settled points at +-5 and
+  +-10 mV with VDD - VCTRL held, in each band that the logic's search may lock in for a ratio, at its lock
+  voltage, with the curvature and the drift over 0.665 to 0.735 V beside it; the model reads each band's own
+  points and fails on a band without them.
+- The model bench's first run with per-band pushing measured it in bands 7, 13 and 20 (tt 25 C) and the model
+  then locked in bands 8 and 21 and named them as missing. Cause: the bench picked the slowest band at or above
+  the target at VMID, while the logic's search takes a band at 98.0 to 98.6% of it. Fix: `lock-bands` in the
+  library gives the bands at both shares, and the model bench measures any band that the model still names.
 
 ## Charge pump
 

@@ -3,7 +3,7 @@
 ## Design
 
 The ring (`spice/vco.sp`) has four `vco_cell` stages with one crossed pair of wires. Each stage is an
-`nmos_lvt` pair (nfin 128) with 650 ohm loads and an `nmos_lvt` l=160n nfin 200 tail on VBN_VCO. Every output
+`nmos_lvt` pair (nfin 128) with 670 ohm loads and an `nmos_lvt` l=160n nfin 200 tail on VBN_VCO. Every output
 carries a fixed 39 fF, a MOS-varactor fine tune and a five-bit bank (Cu = 2.1 fF, switches nfin 9*2^k). A bank
 bit at 1 adds capacitance (lower frequency); a higher VCTRL gives a higher frequency. An on switch has its gate
 on the band bit, at VDD, so its resistance follows VDD; with 3*2^k fins that alone pushed the ring by about
@@ -16,15 +16,16 @@ to a drop of 5 uA x 65 kOhm below VDD, so the tail current does not follow VDD a
 against the replica's, whose drain follows VDD as the ring's does. With l=40n tails (nfin 50, replica nfin 1)
 that cancellation left +244.5 MHz/V at ss -40 C; with the tail, the replica and the VBN_VCO diode all at l=160n
 (nfin 200, 4 and 8) the same deck reads +6 MHz/V there (diagnosis runs in the failure notes; the replica's
-closer tracking is measured, its mechanism not traced). Tail current 0.44 mA at tt (bias bench), swing
-I x 650 ohm.
+closer tracking is measured, its mechanism not traced). The replica's load is 50 times the ring's (33.5 kOhm),
+so the tail current is 0.325 V over 670 ohm, about 0.43 mA at tt (bias bench), and the full-switch drop
+I x 670 ohm does not depend on the load's value.
 
 ### Varactor
 
 Each output carries five MOS varactors with source, drain and body on VCTRL. A slice's capacitance steps from
 inversion to depletion near VCTRL = V(gate) - VT, so raising VCTRL removes inversion charge and raises f (UP
 raises VCTRL). Three slices have the gate on the output. Two have the gate on their own node, coupled to the
-output through a series capacitor and held at VDD through 100 kOhm. Every gate is referred to VDD (the output
+output through a series capacitor and held at VDD through 20 kOhm. Every gate is referred to VDD (the output
 sits at VDD less the swing), and the loop filter returns to VDD, so the varactors see VDD - VCTRL, which the
 loop holds.
 
@@ -54,8 +55,8 @@ flat between them.
 
 | slice | device | fins | gate | step (tt 25 C) |
 |---|---|---|---|---|
-| Na1 | slvt l=80n | 35 | 35 fF to the output, 100 kOhm to VDD | VCTRL ~0.51 V |
-| Na2 | lvt l=80n | 25 | 25 fF to the output, 100 kOhm to VDD | ~0.45 V |
+| Na1 | slvt l=80n | 35 | 35 fF to the output, 20 kOhm to VDD | VCTRL ~0.51 V |
+| Na2 | lvt l=80n | 25 | 25 fF to the output, 20 kOhm to VDD | ~0.45 V |
 | Nd1 | slvt l=80n | 20 | output | ~0.37 V |
 | Nd2 | rvt l=80n | 25 | output | ~0.25 V |
 | Nd3 | sram l=80n | 35 | output | ~0.17 V |
@@ -64,105 +65,169 @@ The series capacitor is five times the slice's inversion capacitance (0.2 fF a f
 slice keeps (5/6)^2, about 70%, of its swing at the inversion end and 96% at the depletion end. An ideal
 capacitor adds nothing fixed beyond its node's wire load.
 
-The resistor sets three things. Across the output it appears as about 100 kOhm x (1 + Cv/Cs)^2 = 145 kOhm
-against the 650 ohm load, a 0.5% loss a slice. With Cs + Cv of about 40 fF its time constant is 4 ns (5 ns at
-ss 125 C with the passive spread), so the gate settles within the bias state (128 ns) after power-up and
-follows a VCTRL step within a few ns; above about 40 MHz the gate follows VCTRL through Cv, which lowers the
-slice's share of Kvco only far above the loop's bandwidth. The settled read of the oscillator deck
-(1.5 ns) reads 0.006%, 0.023% and 0.060% above a read after 40 ns at VCTRL 0.20, 0.35 and 0.50 V (tt 25 C,
-band 12, schematic), as the coupled gates finish settling after the start. That is 2.4% of a band step at most
-and tilts Kvco by 0.4%.
+The resistor sets three things. Seen from the output through Cs, with the slice's Cv to VCTRL, it adds a
+conductance of about G x (Cs / (Cs + Cv))^2 (G = 1/Rg): with Cs five times Cv, 35 uS a slice at 20 kOhm, and
+7 uS at 100 kOhm. An `.ac` of the fine-tune element alone (tt 25 C, VCTRL 0.35 V, output at VDD - 0.14 V) reads
+75.7 uS at 3.5 GHz with 20 kOhm, 15.2 uS with 100 kOhm and 0 with the gates open, 3.0 to 4.0 GHz alike: the
+difference, 60 uS, is 3.9% of the 650 ohm load's 1.54 mS, and with the 650 ohm load the 20 kOhm ring ran 2.6 to
+2.7% faster in every band (settled points at VMID, tt 25 C: bands 0, 11 and 31 at 4.9633, 3.6788 and 2.4785 GHz
+against 4.8327, 3.5822 and 2.4152 GHz with 100 kOhm). The load makes it up: 1 / (1.54 mS - 60 uS) is 677 ohm by
+the conductance alone; in the ring, with the replica at 50 times the load (so the tail current falls as the load
+rises), 670 ohm reads 4.8333, 3.5808 and 2.4115 GHz (+0.01, -0.04 and -0.15%), and 675 ohm -0.63 to -0.82%.
+The fixed load C0 would also slow the ring, but it compresses the top band (43 fF cut band 0's top by 6.5%), so
+it stays at 39 fF. The full-switch drop stays 0.325 V (the replica holds I x R), the effective load at the
+oscillation 644 ohm as before, the tail current 3% lower (power 1.668 against 1.706 mW in the same deck), and
+with it the pair's gm and gain about 3% lower. With Cs + Cv of about
+40 fF its time constant is 0.8 ns (1.0 ns at ss 125 C with the passive spread), so a VCTRL step settles within
+the holds of a staircase and the gate follows VCTRL through Cv only above about 200 MHz, far above the loop's
+bandwidth. At 100 kOhm (4 ns) a 50 mV step at tt 25 C, band 12, still had 0.077% to go 1 ns after it and
+0.002% after 18 ns; at 20 kOhm the same step reads within 0.015% after 1.5 ns and within 0.002% after 2.5 ns
+(one transient each, frequencies of consecutive windows; schematic). That slow gate made the earlier tables
+zig-zag (design-review finding X6).
 
-Its thermal noise moves the gate and so the frequency. The pole of R with Cs + Cv lies near 40 MHz, so at
-1 MHz the gate sees the whole 4kTR = 1.65e-15 V^2/Hz (tt 25 C). Moving the gates of one coupled slice type on
-all eight outputs by +10 mV (tt 25 C, band 12, schematic) moves f by -0.95 GHz/V (slvt) and -0.51 GHz/V (lvt)
-at VCTRL 0.50 V, the worst point (-0.61 and -0.63 GHz/V at 0.425 V, -0.31 and -0.37 GHz/V at VMID). Each
-output's resistor is independent, so S_f = sum of K^2 / 8 x 4kTR = 240 Hz^2/Hz, and L(1 MHz) = S_f / (2 fm^2)
-= -99 dBc/Hz (-98 dBc/Hz at 125 C for the same sensitivities). This is an estimate from the measured
-sensitivities and the resistors' noise, not a noise simulation; it takes 6% of the plan's -87 dBc/Hz for the
-oscillator.
+Its thermal noise moves the gate and so the frequency. Below the pole (near 200 MHz) the gate sees the whole
+4kTR = 3.3e-16 V^2/Hz (tt 25 C). With 100 kOhm, moving the gates of one coupled slice type on all eight outputs
+by +10 mV (tt 25 C, band 12, schematic) moved f by -0.95 GHz/V (slvt) and -0.51 GHz/V (lvt) at VCTRL 0.50 V, the
+worst point (-0.61 and -0.63 GHz/V at 0.425 V, -0.31 and -0.37 GHz/V at VMID). Each output's resistor is
+independent, so S_f = sum of K^2 / 8 x 4kTR: 240 Hz^2/Hz at 100 kOhm, L(1 MHz) = S_f / (2 fm^2) = -99 dBc/Hz,
+and about -106 dBc/Hz at 20 kOhm for the same sensitivities (not measured again on the 20 kOhm ring). This is an
+estimate from the measured sensitivities and the resistors' noise, not a noise simulation. A lower Rg lowers the
+gate's voltage noise below the node's pole (4kTR scales with R, the pole rises as 1/R), so the 20 kOhm gates
+do not hurt the noise budget.
 
 ## Bench
 
-`benches/oscillator.py` is the one oscillator deck writer: `measure_points(folder, header_path, netlist_path,
-points, guesses=None, name="points", bank_v=None)` takes (band, VCTRL, VDD) points and returns settled
-frequencies in Hz. The deck holds the ring, the bias block (EN on VDD, IREF through 30 kOhm to VDD) and its
-real loads: `div2` on VBN_DIV and `c2c` (EN on VDD, VBN_C2C) whose outputs carry the 10 fF of its specification.
-`benches/vco.py` and the model/loop bench both call it.
+`benches/oscillator.py` is the one oscillator deck writer. The deck holds the ring, the bias block (EN on VDD,
+IREF through 30 kOhm to VDD) and its real loads: `div2` on VBN_DIV and `c2c` (EN on VDD, VBN_C2C) whose outputs
+carry the 10 fF of its specification. It reads the ring in two ways, and `benches/vco.py` and the model/loop
+bench both use both:
 
-What settles slowly is the bank: an off switch leaves its node floating behind the bank capacitor, and that
-node charges through the switch on each negative swing. With the old start (`.ic` on a stage's outputs at VDD
-and VDD - 0.25 V) the nodes began near -0.08 V and rose for 50 to 80 ns (to +0.04 V at tt 25 C, +0.06 V at
-ss 125 C), and the frequency fell with them: a read 4 to 8 ns in was 0.08% fast at tt and 0.14% fast at
-ss 125 C. The deck now starts from the balanced operating point (no `.ic` on the ring; the outputs then sit at
-the oscillation's mean), puts every bank node at its settled level from one 80 ns calibration run of band 0
-(all switches off, `bank_levels`), and kicks the ring with 40 fC of differential charge. `.nodeset` hints at
-the balanced levels and `rshunt=1e12` let the operating point converge at -40 C with VCTRL high. The frequency is the
-mean of 8 periods after 1.5 ns, with a step of a period/80 (at most 4 ps).
+- `measure_points(folder, header_path, netlist_path, points, guesses=None, name="points", bank_v=None)`: one
+  transient a (band, VCTRL, VDD) point, the frequency the mean of 8 periods after 1.5 ns (settled points; the
+  pushing and drift points, which move VDD).
+- `Staircase(folder, header_path, netlist_path, vdd).measure(groups, label, hold=2 ns)`: one transient a band
+  that holds one VCTRL step after another, rising in equal steps. It starts one step below the first row
+  (read and dropped), so that every row is read after an equal step and the hold, 2 periods. A band's rows are
+  that one staircase: a band measured again loses its earlier rows. A one-row group is read 1.5 ns after the
+  start, which reads low (tt 25 C, band 13, VMID: 3.50495 GHz, then 3.51007, 3.51027, 3.51000, 3.50988 and
+  3.50994 GHz at each further 2 ns hold); such rows only order and pick bands.
 
-Check against one long run (300 ns, 20-period windows, plain start, same step; schematic):
+Both share the time step, a period/80 of the guess and at most 4 ps: at tt 25 C band 12, a period/50 step read
+0.15% lower than a period/80 step. Figures print to 12 digits (`print` under `numdgt`; `echo` gives 6).
+
+What settles slowly at the start is the bank: an off switch leaves its node floating behind the bank capacitor,
+and that node charges through the switch on each negative swing. With an early start (`.ic` on a stage's
+outputs at VDD and VDD - 0.25 V) the nodes began near -0.08 V and rose for 50 to 80 ns (to +0.04 V at tt 25 C,
++0.06 V at ss 125 C), and the frequency fell with them: a read 4 to 8 ns in was 0.08% fast at tt and 0.14% fast
+at ss 125 C. The deck starts from the balanced operating point (no `.ic` on the ring; the outputs then sit at the
+oscillation's mean), puts every bank node at its level from one 24 ns calibration run of band 0 started at 50 mV
+(all switches off, `bank_levels`), and kicks the ring with 40 fC of differential charge. At tt 25 C the 24 ns run
+reads 50.4 to 51.9 mV where an 80 ns run from 30 mV read 45.4 to 49.9 mV; 0.12 V of start error cost about 0.1%,
+so these 2 to 5 mV cost a few thousandths of a percent and drift slowly over a staircase. `.nodeset` hints at
+the balanced levels and `rshunt=1e12` let the operating point converge at -40 C with VCTRL high.
+
+Check of the settled read against one long run (300 ns, 20-period windows, plain start, same step; schematic,
+with 100 kOhm gate resistors):
 
 | point | settled read | long run, 280-300 ns | difference | read time |
 |---|---|---|---|---|
-| tt 25 C, band 12, VMID, committed design | 3.54237 GHz | 3.54227 GHz | +0.003% | 3.8 s |
+| tt 25 C, band 12, VMID | 3.54237 GHz | 3.54227 GHz | +0.003% | 3.8 s |
 | tt 25 C, band 12, VMID, Cu 2.6 fF, 3-fin switches | 3.43700 GHz | 3.43696 GHz | +0.001% | 4.8 s |
 | ss 125 C, band 4, VMID, Cu 2.6 fF, 3-fin switches | 3.59334 GHz | 3.59370 GHz | -0.010% | 3.5 s |
 
-The calibration run takes about a minute (58.7 s at tt 25 C).
+Check of the staircase against settled points: tt 25 C, band 13 (the 3.5 GHz band), one staircase of 25 mV
+steps from 0.20 to 0.50 V against `measure_points` at five of its rows (the module's two reads, one run each,
+schematic):
 
-The frequency depends on the time step: at tt 25 C band 12, a period/50 step read 0.15% lower than a period/80
-step. Points compared with each other (a Kvco curve, the pushing pair) share their step.
+| VCTRL | staircase | settled point | difference |
+|---|---|---|---|
+| 0.200 V | 3.282563 GHz | 3.282162 GHz | +0.012% |
+| 0.275 V | 3.401997 GHz | 3.401395 GHz | +0.018% |
+| 0.350 V | 3.510127 GHz | 3.509321 GHz | +0.023% |
+| 0.425 V | 3.629632 GHz | 3.629084 GHz | +0.015% |
+| 0.500 V | 3.763856 GHz | 3.762940 GHz | +0.024% |
 
-Runs of `benches/vco.py`: the bank calibration; the end bands at VMID; all 32 bands at 0.20 V, VMID and
-VDD-0.20 V; a 25 mV grid over the whole window in the bands that the search picks for 3.0, 3.5 and 4.0 GHz;
-pushing with VDD and VCTRL both moved +-10 mV in the 3.5 GHz band; and the drift runs. The figures come from
-the measure tool (`measure vco`), as in the table below; `pushing_mhz_v` is the absolute value of
-`kvdd_mhz_v`, and `power_mw` is the supply power of the whole deck (ring, bias block, divider, converter) in the
+(`python3 benches/vco.py --corner tt --against-points 13`.) Two rows lie 0.003 and 0.004% beyond 0.02%. The
+settled point is itself low: its 8 periods start 1.5 ns after the kick, and repeated 2 ns holds at VMID in one
+transient read 3.51007, 3.51027, 3.51000, 3.50988 and 3.50994 GHz, 0.018 to 0.027% above the settled point's
+3.50932 GHz. Two staircases of the same band in different runs (its deck shared with other bands, or alone)
+agree within 0.005%.
+
+Runs of `benches/vco.py`: the bank calibration; the end bands at VMID; every band on a three-row staircase at
+0.20 V, VMID and VDD-0.20 V (1 ns holds: these rows are not differentiated); the bands that the search picks for
+3.0, 3.5 and 4.0 GHz again on a staircase of about 25 mV steps over the window, an even count so that VMID is a
+row (2 ns holds); in each band that the logic's search may lock in for a target (`measure lock-bands`: the
+slowest band at or above 98.0% and 98.6% of it at VMID, the range of the search's threshold over the ring's phase
+at the divider's release), settled pushing points at its lock voltage, VDD at +-5 and +-10 mV and at the supply
+range's ends 0.665 and 0.735 V, VCTRL moved with VDD; and the drift runs. The model bench measures its pushing
+the same way in the same bands, and again in any band that the model then locks in without points.
+`--against-points BAND` adds the check above. The figures come from the measure tool (`measure vco`), as in the
+table below; `power_mw` is the supply power of the whole deck (ring, bias block, divider, converter) in the
 calibration run.
 
 | figure | measure |
 |---|---|
 | fmin_ghz, fmax_ghz | lowest and highest frequency measured with VCTRL in 0.20 V ... VDD-0.20 V |
 | overlap_min_pct | least overlap of adjacent bands (by f at VMID), in percent of the narrower span |
-| kvco_ghz_v | slope at VMID in the 3.5 GHz band (central differences on the 25 mV grid) |
+| kvco_ghz_v | slope at VMID in the 3.5 GHz band (central differences on the grid) |
 | kvco_spread_pct | largest deviation of the slope from its VMID value within VMID +- one band step, over the three picked bands |
-| kvco_ratio_max | largest over the picked bands of the steepest over the shallowest 25 mV chord slope in 0.20 V ... VDD-0.20 V |
+| kvco_ratio_max | largest over the picked bands of the steepest over the shallowest chord slope of the grid in 0.20 V ... VDD-0.20 V |
+| alternation_pct | largest over the picked bands' grids of an alternation of adjacent segment slopes: where successive slope differences d_i, d_i+1 change sign, min(\|d_i\|, \|d_i+1\|) over the middle segment's slope, in percent (a smooth curve turns once, by little) |
 | reach_steps | least over the picked bands of (f(VDD-0.2) - f(VMID)) / step up and (f(VMID) - f(0.2)) / step down |
-| kvdd_mhz_v, pushing_mhz_v | (f(VDD+10 mV) - f(VDD-10 mV)) / 20 mV with VDD-VCTRL held, 3.5 GHz band; and its magnitude |
+| pushing_bB_mhz_v | in lock band B at its lock voltage, the slope of a least-squares line over the settled points within +-10 mV of VDD, VDD - VCTRL held |
+| curvature_bB_mhz_v2, drift_bB_mhz | in band B, d2f/dVDD2 of a least-squares parabola over all its pushing points; f(0.735 V) - f(0.665 V) |
+| kvdd_mhz_v, pushing_mhz_v | the lock bands' slope of the largest magnitude, signed; and its magnitude |
 | band_n14 | band that the search picks for 3.5 GHz |
 | drift_margin_mv | VCTRL's least distance inside the pump's window after a search at one supply end and a drift to the other |
 
 ## Figures
 
-Bench `benches/vco.py`, schematic, cells of commit fd6c5bb, one run a point (`python3 benches/vco.py --corner X
---temp T`, seven at a time beside one loop bench); `pushing` is the signed `kvdd_mhz_v`, power the whole deck
-(ring, bias block, divider, converter); `ratio` is `kvco_ratio_max`, the largest chord slope over the smallest in
-the picked bands; band (3.5) is the band that the search picks for N = 14:
+Bench `benches/vco.py`, schematic, the ring with 20 kOhm gate resistors and 670 ohm loads (cells of commit
+ff07772), one run a point (`python3 benches/vco.py --corner X --temp T`, five at a time beside other workers'
+runs); `pushing` is the signed `kvdd_mhz_v` with its band, power the whole deck (ring, bias block, divider,
+converter); `ratio` is `kvco_ratio_max`; `alt.` is `alternation_pct`; band (3.5) is the band that the search
+picks for N = 14:
 
-| corner | temp | fmin GHz | fmax GHz | overlap % | Kvco GHz/V | spread % | ratio | reach steps | pushing MHz/V | drift margin mV | band (3.5) | power mW | run_s |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | -40 | 2.369 | 5.535 | 81.8 | 1.53 | 15.9 | 1.35 | 2.52 | -1.0 | 48.5 | 13 | 1.70 | 863 |
-| tt | 125 | 2.226 | 5.049 | 79.6 | 1.46 | 5.1 | 1.15 | 2.62 | -59.0 | 50.5 | 10 | 1.70 | 779 |
-| ss | -40 | 1.976 | 4.579 | 69.1 | 1.45 | 15.1 | 1.46 | 1.81 | +6.0 | 26.3 | 6 | 1.44 | 1042 |
-| ss | 125 | 1.862 | 4.220 | 65.7 | 1.28 | 9.6 | 1.15 | 1.54 | -4.5 | 40.0 | 4 | 1.45 | 758 |
-| ff | -40 | 2.847 | 6.825 | 90.0 | 1.69 | 10.7 | 1.33 | 4.07 | +1.0 | 33.0 | 23 | 2.05 | 874 |
-| ff | 125 | 2.680 | 6.161 | 88.4 | 1.72 | 5.6 | 1.16 | 3.99 | -14.0 | 68.9 | 19 | 2.06 | 770 |
-| tt | 25 | 2.304 | 5.307 | 80.9 | 1.52 | 10.9 | 1.23 | 2.65 | -26.5 | 59.2 | 11 | 1.71 | 835 |
+| corner | temp | fmin GHz | fmax GHz | overlap % | Kvco GHz/V | spread % | ratio | alt. % | reach steps | pushing MHz/V | drift margin mV | band (3.5) | power mW | run_s |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 25 | 2.298 | 5.325 | 81.5 | 1.57 | 13.1 | 1.30 | 1.85 | 2.64 | -27.4 (band 7) | 61.1 | 11 | 1.67 | 675 |
+| tt | -40 | 2.364 | 5.555 | 82.7 | 1.58 | 19.2 | 1.42 | 1.79 | 2.50 | -2.1 (band 13) | 48.8 | 13 | 1.66 | 750 |
+| tt | 125 | 2.218 | 5.060 | 80.1 | 1.51 | 4.5 | 1.16 | 1.64 | 2.75 | -57.4 (band 5) | 42.2 | 10 | 1.66 | 779 |
+| ss | -40 | 1.977 | 4.609 | 70.6 | 1.50 | 18.0 | 1.45 | 2.63 | 1.79 | -40.9 (band 2) | 36.9 | 6 | 1.41 | 819 |
+| ss | 125 | 1.860 | 4.241 | 66.9 | 1.31 | 12.4 | 1.16 | 0.79 | 1.63 | +17.6 (band 0) | 37.8 | 4 | 1.42 | 618 |
+| ff | -40 | 2.829 | 6.828 | 90.3 | 1.75 | 6.4 | 1.40 | 1.64 | 4.03 | -4.5 (band 16) | 43.4 | 23 | 2.00 | 716 |
+| ff | 125 | 2.662 | 6.162 | 88.6 | 1.77 | 2.7 | 1.23 | 0.92 | 4.25 | -14.7 (band 13) | 76.5 | 19 | 2.01 | 709 |
 
-Against the specification's rows (fmin <= 3.0, fmax >= 4.0, overlap >= 10) every point passes; the tightest are
-fmin at ff -40 C (2.847 GHz, 5.1% below 3.0) and fmax at ss 125 C (4.220 GHz, 5.5% above 4.0). The drift margin
-(at least 0 mV) and the pushing (at most 100 MHz/V) pass at every point; the largest pushing is -59 MHz/V at
-tt 125 C. The plan's Kvco spread (20%) and reach (1.5 band steps) hold at every point (15.9% and 1.54 at worst).
+Every oscillator row is met at the six points and at tt 25 C: fmin at most 3.0 GHz (2.829 at ff -40 C, the
+most), fmax at least 4.0 GHz (4.241 at ss 125 C, the least), overlap 66.9% at worst, pushing 57.4 MHz/V at
+worst (limit 100), alternation 2.63% at worst (limit 8), drift margin 36.9 mV at worst. With the 650 ohm loads
+the same gates read drift margin -13.5 mV and fmin 2.908 GHz at ff -40 C (failure notes).
 
-- Kvco at VMID in the 3.5 GHz band is 1.28 to 1.72 GHz/V, and the chord slopes within a picked band stay within
-  1.46 to 1 over the window; the pump's trim table comes from the seven tables of these runs (the six points
-  and tt 25 C, `make trim-table`).
-- Every run took 13 to 17 minutes on one core (run_s), against the plan's 5 minutes: each point reads 8 periods
-  after 1.5 ns, and a calibration run adds about a minute.
-- Power: the deck's 1.44 to 2.06 mW is the ring's four tails, the bias block, the divider and the converter.
+Pushing by band (MHz/V at the lock voltage; curvature MHz/V^2 over 0.665 to 0.735 V; drift MHz from
+0.665 to 0.735 V), in each band that the logic's search may lock in (`lock-bands`):
 
-Earlier cuts (second cut: capacitor-and-channel fine tune, VDD/2 bias; first cut: stand-in loads) read pushing of
-995 to 1785 MHz/V and reach 1.10 at ss -40 C; their tables are in the history of this file.
+| corner | temp | band: slope / curvature / drift |
+|---|---|---|
+| tt | 25 | 7: -27.4 / +430 / -2.08; 12: -26.2 / +385 / -1.97; 19: -22.8 / +335 / -1.70 |
+| tt | -40 | 8: -1.1 / +191 / -0.12; 13: -2.1 / +167 / -0.19; 14: -1.7 / +143 / -0.18; 21: -0.4 / +113 / -0.06 |
+| tt | 125 | 5: -57.4 / +749 / -4.14; 10: -57.3 / +540 / -3.89; 11: -55.0 / +554 / -3.91; 17: -48.4 / +462 / -3.40; 18: -48.0 / +500 / -3.34 |
+| ss | -40 | 2: -40.9 / +1502 / +0.79; 7: +3.0 / +13 / +0.24; 12: -2.4 / +44 / -0.06; 13: +0.9 / -12 / +0.03 |
+| ss | 125 | 0: +17.6 / -1465 / -2.37; 4: +2.7 / -1265 / -2.93; 10: -5.5 / -1010 / -2.87 |
+| ff | -40 | 16: -4.5 / +108 / -0.52; 23: +1.3 / +156 / -0.29; 24: +1.3 / +141 / -0.26; 31: +3.7 / +94 / +0.03 |
+| ff | 125 | 13: -14.7 / +985 / -3.44; 19: -13.2 / +877 / -3.08; 20: -13.3 / +876 / -3.08; 28: -11.2 / +734 / -2.58; 29: -12.4 / +695 / -2.57 |
+
+Against the 100 kOhm ring's tables (`rtl/trim/tt_25.csv` of the trim table before these loads), at tt 25 C
+and VMID every band reads -0.01% (band 6) to -0.18% (band 31) apart; band 19 falls from 3.0004 to
+2.9968 GHz, so the search picks bands 6, 11 and 18 for 4.0, 3.5 and 3.0 GHz where it picked 6, 11 and 19, and
+the trim table was generated again from the seven points above (`make trim-table`).
+
+- Run time: 618 to 819 s a point against the plan's 400 s. At ss -40 C (819 s): bank levels 20 s, every band's
+  three rows 353 s (96 rows and their lead steps, 338 ns of ring), the picked bands' grids 108 s (33 rows),
+  pushing 153 s (24 settled points), the drift search 175 s (29 settled points in seven batches). The drift search and the pushing points,
+  being separately settled points, are the next to move onto staircases at each supply; that needs the bias
+  block's settling after a VDD step shown first.
+- Power: the deck's 1.41 to 2.01 mW is the ring's four tails, the bias block, the divider and the converter;
+  the 670 ohm loads take 3% less tail current than 650 ohm did (1.668 against 1.706 mW at tt 25 C).
 
 ## Failures
 
