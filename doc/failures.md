@@ -324,6 +324,17 @@ design notes keep the longer account and the figures of each run.
   VDD - 0.15 V (every lock point lies below VDD - 0.20 V), and a sweep that stops runs again with a gmin of
   1e-11 S, then with 1 TOhm from every node; both retried cases then read the capacitance of the unfaulted runs
   to 0.1 fF.
+- lock_sign failed at ss 125 C on the 670 ohm ring (loop bench, schematic, cells of commit 20c8bda): sign_err 1,
+  13 cycles judged above the resting point and 41 below, static offset -2.03 ps; lock_pe 3.82 ps, agree 2.32%,
+  gain ratio 1.037 are met. The wrong cycle is the 13th of the settling run, 3.49 ps above the resting point on
+  the first swing through it, with a net charge of -0.002 fC, none. Cause: the resting point (the mean of the
+  last ten of 80 cycles) is still on the loop's slow tail, which rises 0.12 ps a cycle at the run's end; the
+  charges of the judged cycles lie on one line through zero near +1.5 ps (the 14th, -3.01 ps from the resting
+  point, carries -0.229 fC; the 55th, -3.02 ps, -0.230 fC), 3.5 ps above it, so a cycle between 3 and 3.5 ps
+  above the resting point carries no charge and counts wrong. The CI rehearsal's run at ss 125 C (static offset
+  -2.52 ps) had no cycle in that gap. Open: the resting point from the zero of a line fitted to the judged
+  cycles' charges against their errors, or a settling run long enough for the tail, is a change to the loop
+  bench's measurement (attempt record for lock_sign).
 
 ## Loop model
 

@@ -104,3 +104,10 @@ design: the detector and the pump are as in attempt 4.
 - loop bench of the final version at ff -40 C, run once outside CI: sign_err 0, 11 cycles judged above the resting point and 41
   below, static offset +0.42 ps (2 ps step, 74 REF cycles from 87.4 ps). The row is met at the three corners and
   is off the pending list; the wrong-sign cycles of attempt 4 lay inside the 3 ps around the resting point.
+- loop bench at ss 125 C on the oscillator's 670 ohm loads (cells of commit 20c8bda, schematic, one run
+  outside CI): sign_err 1 (13 above, 41 below, static offset -2.03 ps). The one wrong cycle lies 3.49 ps above
+  the resting point on the first swing and carries -0.002 fC. The judged cycles' charges fall on one line
+  (-0.229 fC at -3.01 ps, -0.525 fC at -11.34 ps) whose zero lies about 3.45 ps above the resting point: the
+  mean of the last ten cycles is still on the slow tail (+0.12 ps a cycle at the end of 80), so the row's
+  reference sits below the loop's zero-charge point by more than half its 3 ps margin. Open; the next step is
+  the reference from that line's zero (a library change with its own tests), or a longer settling run.
