@@ -67,3 +67,23 @@ point, 1.9 s a staircase row) can't hold, so the time constant has to come down 
 - run time: 618 to 819 s a point against 400 s (ss -40 C: bank 20 s, every band's three rows 353 s, grids
   108 s, pushing 153 s, drift search 175 s). Not met; the holds (2 ns on the grid, 1 ns on the three-row
   table) and the separately settled pushing and drift points are where it goes.
+- model bench (`python3 benches/loop.py model`, schematic, five runs at a time): tt 25 C bw 7.04 to 9.92 MHz,
+  margin 58.6 deg, lock 1.755 us, supply jitter 1.50 ps (pushing -24.4, -28.8 and -27.3 MHz/V in lock bands
+  19, 12 and 7), run_s 1006, of it the oscillator 887 s (every band at VMID 80 s, window ends of 21 bands
+  233 s, grids of 17 bands 452 s, pushing 92 s); ss 125 C bw 8.45 to 9.67 MHz, margin 58.5 deg, lock
+  1.775 us, supply jitter 0.82 ps (-5.5, +2.7 and +17.6 MHz/V in bands 10, 4 and 0), run_s 733, the
+  oscillator about 600 s. Against 500 s a point and about 240 s for the oscillator: not met.
+- loop bench (`python3 benches/loop.py loop`, transistors from the model's start): tt 25 C lock_pe 2.47 ps,
+  agree 3.84%, gain ratio 0.970, static offset -0.49 ps, sign_err 0 (15 and 40 judged), run_s 1383; ff -40 C
+  lock_pe 1.92 ps, agree 2.60%, gain ratio 1.026, static offset +0.62 ps, sign_err 0 (12 and 38), run_s 1632
+  (2 ps step); ss 125 C lock_pe 3.82 ps, agree 2.32%, gain ratio 1.037, static offset -2.03 ps, but sign_err 1
+  (13 and 41): one cycle on the first swing 3.49 ps above a resting point that is still on the slow tail
+  (failure notes, attempt record for lock_sign). The start stage measures pushing with the module's points in
+  the start's band (6 settled points, 32 s at tt). The first ss and ff runs stopped on the staircase's
+  equal-step check, which read rows rounded to 10 uV at 0.665 and 0.735 V as unequal; the check now allows
+  the rounding.
+- kept: the 670 ohm loads and the 33.5 kOhm replica (every oscillator row met at seven points); the trim table
+  generated again. Not met: the benches' time (oscillator and model), and lock_sign at ss 125 C.
+- next: the three-row table's lead steps and 1 ns holds (353 s of 819 s at ss -40 C), the grid's 2 ns holds
+  (a 25 mV step is within 0.008% after 1.5 ns), and the pushing and drift points on staircases at each supply
+  once the bias block's settling after a VDD step is shown.
