@@ -72,7 +72,9 @@ point, 1.9 s a staircase row) can't hold, so the time constant has to come down 
   19, 12 and 7), run_s 1006, of it the oscillator 887 s (every band at VMID 80 s, window ends of 21 bands
   233 s, grids of 17 bands 452 s, pushing 92 s); ss 125 C bw 8.45 to 9.67 MHz, margin 58.5 deg, lock
   1.775 us, supply jitter 0.82 ps (-5.5, +2.7 and +17.6 MHz/V in bands 10, 4 and 0), run_s 733, the
-  oscillator about 600 s. Against 500 s a point and about 240 s for the oscillator: not met.
+  oscillator about 600 s; ff -40 C bw 7.74 to 9.65 MHz, margin 57.4 deg, lock 1.787 us, supply jitter 0.23 ps
+  (+3.8, +1.3 and -0.8 MHz/V in bands 31, 23 and 16), run_s 1262. Against 500 s a point and about 240 s for
+  the oscillator: not met.
 - loop bench (`python3 benches/loop.py loop`, transistors from the model's start): tt 25 C lock_pe 2.47 ps,
   agree 3.84%, gain ratio 0.970, static offset -0.49 ps, sign_err 0 (15 and 40 judged), run_s 1383; ff -40 C
   lock_pe 1.92 ps, agree 2.60%, gain ratio 1.026, static offset +0.62 ps, sign_err 0 (12 and 38), run_s 1632
