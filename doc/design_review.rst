@@ -256,13 +256,13 @@ status with the run that made the figure. Figures are from the schematic unless 
      - each band's rows from one monotonic staircase of equal settled steps; Kvco from a local least-squares
        fit; the bench's alternation figure.
      - oscillator bench ``alternation_pct`` (own row); staircase against settled points at tt 25 C
-     - Open. The slowest node is the coupled varactor gate (a time constant of 3 to 4 ns). An attempt with the gate resistors at 20 kOhm settled the staircases (within 0.024% of settled points at tt 25 C) but failed drift_reach at ff -40 C (-13.5 mV) and overran the bench budgets, so it is not in the design (attempt record for the oscillator tables; pending vco_tables).
+     - Built in part. The coupled varactor gates' resistors are 20 kOhm (time constant 0.8 ns) and the ring's loads 670 Ohm against their conductance (attempt 2 of the oscillator tables); each band's rows come from one staircase of equal steps, Kvco from a local least-squares parabola over five rows (``measure/tuning``, used by the model), own row vco_alternation: 0.79 to 2.63% at seven points (oscillator bench, schematic, one run a point outside CI, cells of commit ff07772). Open: the staircase against separately settled points in band 11 at tt 25 C reads +0.014 to +0.026% (three of five above 0.02%, all of one sign), and the oscillator bench takes 618 to 819 s a point against 400 s (pending vco_tables, vco_run_time).
    * - X7 supply jitter from pushing in one band
      - kvdd measured in the N = 14 band and applied to every band; bank switches' resistance follows VDD.
      - medium
      - pushing in every band the supply-jitter figure uses, at its lock voltage; a missing band fails the model.
      - model bench ``sij_pp_ps``; model tests
-     - Open (pending pushing_bands): the model takes one pushing figure, from the N = 14 search band.
+     - Built in part: the model bench measures pushing in every band the search may lock in for ratios 12, 14 and 16 (fit within +-10 mV, ``measure/tuning``) and the model takes each band's own slope; a band without one fails the model. Open (pending ripple_model): one locked transistor run with 10 mV at 20 MHz on VDD (``make ripple``, tt 25 C, schematic) reads 4.66 ps at the ring and 6.67 ps at CLKOUT against the model's 1.44 ps; the ring answers VDD's rate of change (about 80 MHz/V in quadrature) and the dividers' and converter's delays follow VDD, none of which the model carries (loop notes, supply ripple on transistors).
    * - X8 the agreement row passes a wrong loop gain
      - the model against itself with the pump scaled by 0.7 and 1.4 reads 17.3% and 17.0%.
      - medium
@@ -302,7 +302,7 @@ status with the run that made the figure. Figures are from the schematic unless 
      - medium
      - one library function: the slope of a fit within +-10 mV, with the curvature and the drift printed.
      - oscillator bench ``pushing_mhz_v`` (vco_pushing) and model bench ``sij_pp_ps`` from the same fit
-     - Open with X7 (pending pushing_bands); the own row vco_pushing still reads +-10 mV, the model's figure +-50 mV.
+     - Built: ``measure/tuning`` fits pushing over settled points within +-10 mV (VDD and VCTRL together) with the curvature and the drift over 0.665 to 0.735 V beside it, in every band the search may lock in for 3.0, 3.5 and 4.0 GHz; the oscillator bench's vco_pushing is the worst of them (57.4 MHz/V at tt 125 C, band 5, one run outside CI) and the model bench takes each band's own fit (a band without one fails the model).
    * - Y1 the CI budget had no route
      - the model bench's fixed parts alone cost 306 to 340 s a point against 300 s.
      - high

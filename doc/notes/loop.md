@@ -381,6 +381,14 @@ onset nor the settling is in the figure. It exceeds the model's by more than 30%
 - CLKOUT adds the output converter's delay, which follows VDD: 7.00 against 5.02 ps locked, 5.79 against 3.74 ps
   open loop. The model's figure is the oscillator's phase.
 
+Second run, on the 670 Ohm loads and 20 kOhm varactor gates (`make ripple`, tt 25 C, 0.70 V, schematic, the
+merge of the oscillator's second attempt into main; 3 ps step): start band 12, trim 11, preset 0.3545 V; 118 REF
+cycles, 30 before the ripple's stretch; `model_sij_pp_ps` 1.443. Ring: `tie_on_pp_ps` 4.66, `tie_off_pp_ps` 1.70,
+`on_over_model` 3.23; CLKOUT: 6.67, 1.70, 4.62; `ripple_run_s` 1437, `run_s` 1790. The stretch without ripple had
+not settled this time (1.63 ps of phase error at the last compared edge; `tie_off_pp_ps` 1.70 against 0.19), so
+part of the on figure is that drift. Cutting the varactor gates' time constant from 4 to 0.8 ns left the ratio
+where it was: the gates are not the node behind the quadrature term.
+
 The model's figure was not changed here. At 7.0 ps the output stays under the specification's 15 ps but above the
 plan's 6.8 ps, at tt. At ss 125 C the model reads 4.72 ps; the same factors there would put the ring near 15 ps
 and the output near 21 ps, an extrapolation that only a run at ss 125 C can settle.
