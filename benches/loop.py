@@ -306,17 +306,23 @@ def operating_point(corner, trim, vpre, band=None):
     """Node voltages of bias, detector, pump and filter with HOLD on, VCTRL at vpre; with a band, of the balanced
     ring too (its operating point fails at ss -40 C, where only the loop stage's corners need it)."""
     deck = (HERE / "loop_start.sp").read_text()
-    ring = 0 if band is None else 1
     param = lambda ring: {"start.param": f".param {bits('band', band or 0)} {bits('trim', trim)} "
                                          f"vpre={vpre:.5f} ring={ring}\n"}
-    try:
-        spice(corner, deck, "start", param(ring))
-    except spicerun.RunError:
-        if not ring:
-            raise
-        note("start: no operating point with the ring free; again with the ring held at the hints")
-        ring = 2
-        spice(corner, deck, "start", param(ring))
+    # the ring held at the hints where it fails free; then, as for VCTRL's capacitance, a gmin of 1e-11 S (bias,
+    # detector, pump and filter alone at ss -40 C on the 670 ohm ring's replica), then 1 TOhm from every node:
+    # 7 pA at most on nodes that carry microamperes
+    tries = [(0, "")] if band is None else [(1, ""), (2, "")]
+    tries += [(tries[-1][0], " gmin=1e-11"), (tries[-1][0], " rshunt=1e12")]
+    for attempt, (ring, option) in enumerate(tries):
+        text = deck.replace(".options method=trap\n", f".options method=trap{option}\n", 1)
+        try:
+            spice(corner, text, "start", param(ring))
+            break
+        except spicerun.RunError as error:
+            if attempt == len(tries) - 1:
+                raise
+            after = tries[attempt + 1]
+            note(f"start: {error}; again with ring={after[0]}{after[1]}")
     nodes = {}
     for line in (corner.folder / "start_op.txt").read_text().splitlines():
         name, equal, value = line.partition("=")

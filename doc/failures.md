@@ -335,6 +335,13 @@ design notes keep the longer account and the figures of each run.
   -2.52 ps) had no cycle in that gap. Open: the resting point from the zero of a line fitted to the judged
   cycles' charges against their errors, or a settling run long enough for the tail, is a change to the loop
   bench's measurement (attempt record for lock_sign).
+- The model bench stopped at ss -40 C on the 670 ohm ring (signoff sim of the model bench, schematic, before the
+  CI run): the start deck's operating point of bias, detector, pump and filter with HOLD on (no ring) failed
+  after gmin and source stepping ("timestep too small", node xbias.enb). Cause: not traced past the bias block's
+  new replica load (33.5 kOhm); the oscillator bench's own bias operating point at that point converged. Fix: the
+  start deck is tried again with a gmin of 1e-11 S, then with 1 TOhm from every node, as the device-capacitance
+  sweep is; with the gmin the deck converged on the running state (VBN_VCO 0.404 V, VMID 0.325 V, the start-up
+  released: VBI 0.374 V).
 
 ## Loop model
 

@@ -14,3 +14,10 @@ is one of the bandwidth attempts (attempt record for bandwidth_low), which moved
 
 Best figure: 51.2 deg at ff -40 C, one pair whose lock point lies near the top of the window, where the coupled
 slices' slope runs out; every pair that locks below 0.5 V there has at least 59.7 deg.
+
+## On the oscillator's second attempt (not an attempt of this row)
+The oscillator's tables from settled staircases with Kvco from a local fit (attempt 2 of the oscillator tables)
+read a least phase margin of 57.3 to 58.7 deg at tt -40, tt 125, ss 125, ff -40 and ff 125 C (model bench,
+signoff sim of the final version outside CI; ss -40 C stopped there on the start deck's operating point, since
+mended). The row's misses at ff -40 and ff 125 C (50.7 and 54.96 deg) came from single pairs whose Kvco the old
+tables' 10 mV difference read from a zig-zag; the row leaves the pending list, to be confirmed by the CI run.
