@@ -36,101 +36,94 @@ every parameter from block simulations at the corner and temperature it is run a
 ## Results
 
 Every figure below is from the schematic (no block is drawn), or from the loop model on parameters simulated from
-it. The tables come from one rehearsal of CI on a clean clone of commit 23f51ab (`.ci/run`, which ends with
-`signoff run signoff/pll.toml`; 74 minutes on 8 cores), except two runs of the final version: that rehearsal's
-model bench stopped at ss -40 C (the .ac run of VCTRL's device capacitance found no operating point at 0.55 V)
-and its loop bench at ff -40 C (its search stage left out a band that the model's search visits); both are mended
-(failure notes), and the two columns marked below come from the mended bench run once at that point outside CI.
-The oscillator's figures come from its bench, `benches/vco.py`; the pump's from `benches/pump.py` (trim 15); the
+it. The tables come from one run of CI on a clean clone of commit 2f2ecb4 (`.ci/run`, which ends with
+`signoff run signoff/pll.toml`; 93 minutes on 8 cores, spec check 2905 s, planted faults 2676 s). The
+oscillator's figures come from its bench, `benches/vco.py`; the pump's from `benches/pump.py` (trim 15); the
 model's from `benches/loop.py model`, which measures every block at the point and runs the loop model; the loop's
 from `benches/loop.py loop`, which measures what the model's N = 14 cold start needs and goes on to the whole
 transistor loop from that start with about 90 ps of phase error.
 
 | row (limit) | tt -40 C | tt 125 C | ss -40 C | ss 125 C | ff -40 C | ff 125 C |
 |---|---|---|---|---|---|---|
-| lowest band frequency, GHz (<= 3.0) | 2.369 | 2.226 | 1.976 | 1.862 | 2.847 | 2.680 |
-| highest band frequency, GHz (>= 4.0) | 5.535 | 5.049 | 4.579 | 4.220 | 6.825 | 6.161 |
-| least band overlap, % (>= 10) | 81.8 | 79.6 | 69.1 | 65.7 | 90.0 | 88.4 |
-| lock voltage margin after a full supply drift, mV (>= 0, own row) | 48.5 | 50.5 | 26.3 | 40.0 | 33.0 | 68.9 |
-| pushing, MHz/V (<= 100, own row) | 1 | 59 | 6 | 4.5 | 1 | 14 |
-| Kvco at VMID in the 3.5 GHz band, GHz/V | 1.53 | 1.46 | 1.45 | 1.28 | 1.69 | 1.72 |
-| Kvco spread over VMID +- one band step, % (plan 20) | 15.9 | 5.1 | 15.1 | 9.6 | 10.7 | 5.6 |
-| reach from VMID, band steps (plan 1.5) | 2.52 | 2.62 | 1.81 | 1.54 | 4.07 | 3.99 |
-| oscillator bench run time, s (plan 400) | 1370 | 1264 | 1631 | 1239 | 1381 | 1225 |
+| lowest band frequency, GHz (<= 3.0) | 2.364 | 2.218 | 1.977 | 1.860 | 2.829 | 2.662 |
+| highest band frequency, GHz (>= 4.0) | 5.555 | 5.060 | 4.609 | 4.241 | 6.828 | 6.162 |
+| least band overlap, % (>= 10) | 82.7 | 80.1 | 70.6 | 66.9 | 90.3 | 88.6 |
+| lock voltage margin after a full supply drift, mV (>= 0, own row) | 48.8 | 42.2 | 36.9 | 37.8 | 43.4 | 76.5 |
+| worst pushing over the lock bands, MHz/V (<= 100, own row) | 2.1 | 57.4 | 40.9 | 17.6 | 4.5 | 14.7 |
+| alternation of segment slopes, % (<= 8, own row) | 1.79 | 1.64 | 2.63 | 0.79 | 1.64 | 0.92 |
+| Kvco at VMID in the 3.5 GHz band, GHz/V | 1.58 | 1.51 | 1.51 | 1.31 | 1.75 | 1.77 |
+| Kvco spread over VMID +- one band step, % (plan 20) | 19.3 | 4.5 | 18.0 | 12.5 | 6.4 | 2.7 |
+| reach from VMID, band steps (plan 1.5) | 2.50 | 2.75 | 1.79 | 1.63 | 4.03 | 4.25 |
+| oscillator bench run time, s (plan 400) | 805 | 837 | 868 | 665 | 760 | 745 |
 
-The oscillator's rows are met at all six points. Its tables and pushing are not yet what the review asks for
-(settled staircases and a local fit for Kvco, pushing in every band the supply-jitter figure uses); an attempt with
-faster-settling varactor gates failed drift_reach at ff -40 C (attempt record for the oscillator tables).
+The oscillator's rows are met at all six points. The coupled varactor gates' resistors are 20 kOhm (time constant
+0.8 ns) and the ring's loads 670 Ohm against their conductance, so each band's rows come from one staircase of
+settled equal steps and Kvco from a local least-squares fit; pushing is fitted within +-10 mV in every band the
+search may lock in (attempt record for the oscillator tables). The staircase reads 0.014 to 0.026% above separately
+settled points at tt 25 C (0.02% asked), and the bench takes about twice its plan's time (pending).
 
 | row (limit) | tt -40 C | tt 125 C | ss -40 C | ss 125 C | ff -40 C | ff 125 C |
 |---|---|---|---|---|---|---|
-| worse slope against DC Icp, % (<= 10, own row) | -2.01 | -3.32 | -1.45 | -2.43 | -2.73 | -4.62 |
+| worse slope against DC Icp, % (<= 10, own row) | 2.01 | 3.32 | 1.45 | 2.43 | 2.73 | 4.62 |
 | charge at zero skew, fC (<= 0.2, own row) | 0.026 | 0.020 | 0.023 | 0.015 | 0.031 | 0.026 |
 | charge at +-5 ps against the slope's, % (<= 20, own row) | 3.4 | 4.7 | 4.1 | 3.8 | 4.5 | 4.9 |
 | reset pulse, ps (plan 50 to 80) | 51.0 | 60.5 | 65.5 | 77.3 | 41.3 | 49.0 |
 | settling from power-up, ns (<= 128, own row) | 44.4 | 47.9 | 54.5 | 59.1 | 34.8 | 37.7 |
 | settling after a trim step, ns (<= 128, own row) | 4.9 | 9.4 | 6.8 | 13.0 | 3.4 | 6.7 |
-| pump bench run time, s (plan 100) | 102 | 100 | 99 | 94 | 93 | 91 |
+| pump bench run time, s (plan 100) | 74 | 70 | 71 | 69 | 66 | 66 |
 
-Every pump row is met. The transfer now includes skews of +-2, +-5, +-10 and +-20 ps, and every figure is made by
-the measurement library from the saved waves; a slope below the DC current reads negative.
+Every pump row is met, and the pump bench is inside its plan.
 
-| row (limit) | tt -40 C | tt 125 C | ss -40 C (1) | ss 125 C | ff -40 C | ff 125 C |
+| row (limit) | tt -40 C | tt 125 C | ss -40 C | ss 125 C | ff -40 C | ff 125 C |
 |---|---|---|---|---|---|---|
-| least closed-loop bandwidth, MHz (>= 6) | 5.56 | 6.17 | 6.15 | 6.84 | 3.75 | 4.84 |
-| greatest closed-loop bandwidth, MHz (<= 12) | 9.56 | 11.14 | 8.62 | 9.50 | 10.49 | 11.50 |
-| least phase margin, deg (>= 55) | 58.8 | 57.8 | 59.6 | 58.7 | 50.7 | 55.0 (54.96) |
-| lock from cold start, us (<= 3) | 1.86 | 1.80 | 1.87 | 1.80 | 1.84 | 1.79 |
-| supply-induced jitter, ps pp (<= 15) | 0.12 | 3.50 | 1.25 | 4.72 | 0.02 | 1.25 |
-| model bench run time, s (plan 500) | 1080 | 875 | 687 | 619 | 964 | 967 |
+| least closed-loop bandwidth, MHz (>= 6) | 5.42 | 8.33 | 6.30 | 8.45 | 7.74 | 8.13 |
+| greatest closed-loop bandwidth, MHz (<= 12) | 9.74 | 9.91 | 8.51 | 9.67 | 9.65 | 11.08 |
+| least phase margin, deg (>= 55) | 58.7 | 58.7 | 59.9 | 58.5 | 57.4 | 57.3 |
+| lock from cold start, us (<= 3) | 1.83 | 1.79 | 1.87 | 1.78 | 1.79 | 1.80 |
+| supply-induced jitter, ps pp (<= 15) | 0.40 | 2.95 | 0.51 | 0.82 | 0.23 | 0.74 |
+| model bench run time, s (plan 500) | 1279 | 1072 | 1223 | 781 | 1373 | 1355 |
 
-(1) The final version's model bench, run once at ss -40 C outside CI.
+On the settled tables the phase margin is met at every point and the least bandwidth everywhere but tt -40 C
+(5.42 MHz, pending, six recorded attempts). The supply-induced jitter is the model's; one locked transistor run
+with the same ripple (`make ripple`, tt 25 C, outside CI) reads 4.66 ps at the ring and 6.67 ps at the output
+against the model's 1.44 ps there: the model leaves out the ring's answer to the supply's rate of change and the
+dividers' and converter's delays (loop notes; pending ripple_model).
 
-The model now adds the devices' capacitance on VCTRL (varactor channels, pump switches, preset gates, from an .ac
-run at 10 MHz) to C2; it takes about 2 deg of margin, which brings ff 125 C from 56.0 to 54.96 deg. Lock time,
-the greatest bandwidth and the supply-induced jitter are met at every point. The least bandwidth and the margin
-miss at single (ratio, band) pairs that lock near the top of the window, where the fine tune's slope falls
-(ratio 14, band 27 at ff -40 C); they stand on the pending list after six recorded attempts.
-
-| row (limit) | tt 25 C | ss 125 C | ff -40 C (2) |
+| row (limit) | tt 25 C | ss 125 C | ff -40 C |
 |---|---|---|---|
-| phase error over the last 20 cycles, ps (<= 20) | 2.49 | 4.64 | 2.46 |
+| phase error over the last 20 cycles, ps (<= 20) | 2.47 | 3.82 | 1.92 |
 | oscillator cycles a reference cycle minus N (0) | 0 | 0 | 0 |
-| judged cycles with pump charge of the wrong sign (0) | 0 | 0 | 0 |
-| judged cycles above / below the resting point (>= 5 each) | 13 / 43 | 12 / 45 | 11 / 41 |
-| static phase offset, ps (+-5, own row) | -0.54 | -2.52 | +0.42 |
-| loop gain, transistors over model (0.9 to 1.1, own row) | 1.065 | 1.081 | 1.069 |
-| reference spur, dBc (<= -35) | -77.5 | -75.1 | -78.0 |
-| supply power in lock, mW (<= 12 at tt) | 1.79 | 1.53 | 2.14 |
-| model against transistors after the phase step, % of the step (<= 20) | 2.90 | 6.83 | 3.93 |
-| VCTRL's device capacitance at the preset, fF | 94.8 | 78.5 | 136.8 |
-| first phase error, ps; REF cycles run | 88.4; 81 | 89.3; 82 | 87.4; 74 |
+| judged cycles with pump charge of the wrong sign (0) | 0 | 1 | 0 |
+| judged cycles above / below the resting point (>= 5 each) | 15 / 40 | 13 / 41 | 12 / 38 |
+| static phase offset, ps (+-5, own row) | -0.49 | -2.03 | +0.62 |
+| loop gain, transistors over model (0.9 to 1.1, own row) | 0.970 | 1.037 | 1.026 |
+| reference spur, dBc (<= -35) | -77.7 | -75.6 | -78.2 |
+| supply power in lock, mW (<= 12 at tt) | 1.75 | 1.49 | 2.10 |
+| model against transistors after the phase step, % of the step (<= 20) | 3.84 | 2.32 | 2.60 |
+| VCTRL's device capacitance at the preset, fF | 96.6 | 80.3 | 135.5 |
+| first phase error, ps; REF cycles run | 90.0; 80 | 89.6; 80 | 89.6; 73 |
 | time step of the transistor loop, ps | 3 | 3 | 2 |
-| model stage of the loop bench, s (plan 150) | 330 | 283 | 344 |
-| transistor loop run time, s | 1136 | 1104 | 1341 |
-| loop bench run time, s (plan 1700) | 1614 | 1533 | 1854 |
+| model stage of the loop bench, s (plan 150) | 230 | 186 | 261 |
+| transistor loop run time, s | 1141 | 1094 | 1406 |
+| loop bench run time, s (plan 1700) | 1511 | 1397 | 1833 |
 
-(2) The final version's loop bench, run once at ff -40 C outside CI, beside the model bench at ss -40 C.
+At ss 125 C one judged cycle carries charge of the wrong sign: it lies 3.49 ps above a resting point that is still
+on the loop's slow tail and carries -0.002 fC (pending lock_sign; failure notes). The dividers start in one known
+state, so the first phase error is the planned one, and the run lasts the model's settling to within 5 ps plus
+the 20 measured cycles. The loop model runs a 3 us cold start in 0.022 s of CPU; the transistor loop at tt took
+1141 s for about 350 ns here, so the model runs about 4 x 10^5 times faster.
 
-The dividers now start in one known state, so the first phase error is the planned one (88 to 89 ps), and the run
-lasts the model's settling to within 5 ps plus the 20 measured cycles. lock_sign judges every compared cycle more
-than 3 ps from the loop's resting point; with VCTRL and the C1 node mirrored on the tt waveform every one of the
-59 judged cycles counts. The loop model runs a 3 us cold start in 0.022 s of CPU (`pllmodel figures` in the final version's model bench
-at ss -40 C); the transistor loop at tt took 1136 s for 354 ns in the rehearsal, about 9600 s for 3 us, so the
-model runs about 4 x 10^5 times faster.
-
-The logic bench (`bash benches/logic.sh`: 17 self-checking cases around the model and the Icarus search checks)
-reports no failure in the rehearsal, and the reset test in Icarus finds no unknown output. Both planted faults are
-in the configuration; the rehearsal caught search_count (17 failures) and could not judge filter_return, since
-supply_jitter had no figure at ss -40 C without it. Random jitter, the mismatch spur and the stock-flow rows are
-not built yet.
+The logic bench reports no failure and the reset test finds no unknown output. The run ended SIGNOFF FAIL on the
+planted faults: search_count was caught, but filter_return could not be judged, since under that fault the model
+bench's sweep of VCTRL's device capacitance found no operating point at ss -40 C with any of its three retries
+(pending). Random jitter, the mismatch spur and the stock-flow rows are not built yet.
 
 ![tuning curves at typical](doc/plots/tuning_tt.png)
 ![lock transient at typical](doc/plots/lock_tt.png)
 
 The plots are made by `tools/plots.py` (`make plots`) from the oscillator bench at tt 25 C (cells of commit fd6c5bb)
-and from the loop bench at tt 25 C of the previous version (loop notes), both run outside CI; the lock plot shows
-the model's step beside the transistors'.
+and from the loop bench at tt 25 C of an earlier version (loop notes), both run outside CI, before the oscillator's
+second attempt; the lock plot shows the model's step beside the transistors'.
 
 ## Use
 
