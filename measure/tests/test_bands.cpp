@@ -381,6 +381,14 @@ std::vector<Measured> joined(std::vector<std::vector<Measured>> parts) {
     return all;
 }
 
+int picked(const Vec& mid, double target) { return static_cast<int>(search_band(mid, target)); }
+
+// pushing of +40, +50 and +60 MHz/V in the bands picked for 3.0, 3.5 and 4.0 GHz
+std::vector<Measured> plain_push(const Vec& mid) {
+    return joined({push_points(picked(mid, 3.0), 3.0, 0.04), push_points(picked(mid, 3.5), 3.5, 0.05),
+                   push_points(picked(mid, 4.0), 4.0, 0.06)});
+}
+
 }  // namespace
 
 TEST(VcoFigures, StraightBankKnownFigures) {
@@ -424,9 +432,8 @@ TEST(VcoFigures, AlternationOfTheWorstPickedBandInEitherOrder) {
     TableBench bench{evenly_stepped(), 1.0};
     bench.run(bench.table(vdd), vdd);
     Vec mid = band_table(straight_table(vdd), vdd).mid;
-    int b30 = static_cast<int>(search_band(mid, 3.0)), b35 = static_cast<int>(search_band(mid, 3.5));
-    int b40 = static_cast<int>(search_band(mid, 4.0));
-    std::vector<Measured> push = joined({push_points(b30, 3.0, 0.04), push_points(b35, 3.5, 0.05), push_points(b40, 4.0, 0.06)});
+    int b30 = picked(mid, 3.0), b40 = picked(mid, 4.0);
+    std::vector<Measured> push = plain_push(mid);
     // 75 mV segments: slopes 1.0, 1.1, 0.9, 1.0 (the largest turn, 0.1 and 0.2 against 0.9: 11.1%) in one
     // band and 1.0, 1.05, 1.0, 1.0 (4.8%) in another
     auto zig = [&](int large, int small) {
@@ -449,9 +456,8 @@ TEST(VcoFigures, KvcoRatioIsTheWorstPickedBandInEitherOrder) {
     TableBench bench{evenly_stepped(), 1.0};
     bench.run(bench.table(vdd), vdd);
     Vec mid = band_table(straight_table(vdd), vdd).mid;
-    int b30 = static_cast<int>(search_band(mid, 3.0)), b35 = static_cast<int>(search_band(mid, 3.5));
-    int b40 = static_cast<int>(search_band(mid, 4.0));
-    std::vector<Measured> push = joined({push_points(b30, 3.0, 0.04), push_points(b35, 3.5, 0.05), push_points(b40, 4.0, 0.06)});
+    int b30 = picked(mid, 3.0), b40 = picked(mid, 4.0);
+    std::vector<Measured> push = plain_push(mid);
     // two picked bands bent: chords 0.8, 1.2 and 1.0, 1.0 (ratio 1.5), or 0.5, 1.5 and 1.0, 1.0 (ratio 3)
     auto bent = [&](int gentle, int sharp) {
         std::vector<Measured> rows;
@@ -477,9 +483,8 @@ TEST(VcoFigures, MissingInputsFail) {
     TableBench bench{evenly_stepped(), 1.0};
     bench.run(bench.table(vdd), vdd);
     Vec mid = band_table(table, vdd).mid;
-    int b30 = static_cast<int>(search_band(mid, 3.0)), b = static_cast<int>(search_band(mid, 3.5));
-    int b40 = static_cast<int>(search_band(mid, 4.0));
-    std::vector<Measured> push = joined({push_points(b30, 3.0, 0.04), push_points(b, 3.5, 0.05), push_points(b40, 4.0, 0.06)});
+    int b30 = picked(mid, 3.0), b = picked(mid, 3.5), b40 = picked(mid, 4.0);
+    std::vector<Measured> push = plain_push(mid);
     std::vector<Measured> short_table(table.begin() + 1, table.end());
     EXPECT_ERROR_WITH(vco_figures(short_table, vdd, push, bench.known), "band 0 has no point at 0.2");
     std::vector<Measured> one_band = joined({push_points(b30, 3.0, 0.04), push_points(b40, 4.0, 0.06)});
