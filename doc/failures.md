@@ -416,3 +416,13 @@ design notes keep the longer account and the figures of each run.
   (about -0.008 fC a cycle), which the pump bench's four-ns cycles include (-1.0 to -1.3 ps). Open (attempt
   record for lock_sign); a loop bench run outside CI that started one ring period away ended still settling and
   hid it.
+- Under the planted filter_return fault the model bench stopped at ss -40 C (CI run of commit 2f2ecb4): the sweep
+  of VCTRL's device capacitance found no operating point at 0.35 V (and, depending on the points run before it,
+  at 0.30 V) with the plain options, a gmin of 1e-11 S or 1 TOhm from every node. Cause: with the filter returned
+  to VSS the deck's transient operating point, which rescues the balanced ring in the unfaulted deck, stops too;
+  in a fresh one-point deck gmin and source stepping both fail there, as did itl1 at 1000 and 5000, gear, pivtol,
+  reltol, vntol and full nodesets taken from a DC sweep that converges by continuation. 100 GOhm, 10 GOhm and
+  1 GOhm from every node converge. Fix: the retry ladder tries 100 GOhm (1e-11 S, about 2e-7 of the 10 MHz
+  admittance measured) before the gmin; at the points that converge without it the nine-point sweep's
+  admittance moved by less than 1e-6. The faulted model bench then ran whole at ss -40 C (signoff sim, schematic,
+  13.8 min): sij_pp_ps 80.0 against 15, so supply_jitter fails as the fault asks.
