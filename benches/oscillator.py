@@ -46,12 +46,16 @@ def time_step(guess):
     return min(MAX_STEP_S, 1 / (STEP_DIV * guess))
 
 
-def deck(header_path, netlist_path, points, guesses, fine=False, bank_v=None, probe=False, hold=False):
+def deck(header_path, netlist_path, points, guesses, fine=False, bank_v=None, probe=False, hold=False,
+         nodeset=None, dump=False, stop_guesses=None):
     """One ngspice run; each point reports `pointK = f_hz` from MEASURE_PERIODS periods after SETTLE_S.
 
     bank_v: the settled level of the off bank switches' floating nodes (volts, bit k at index k), set as their
     initial condition; probe: the run instead reports those levels averaged over its last quarter; hold: the ring's
-    nodes held at the balanced level for the operating point; fine: a step of 2 ps or less.
+    nodes held at the balanced level for the operating point; fine: a step of 2 ps or less. nodeset: the other
+    nodes' levels from a solved operating point (solved_nodes), as hints that let Newton converge without gmin
+    stepping; dump: the run instead solves each point's operating point and prints every node; stop_guesses:
+    frequencies at or below the real ones that size only the stop time (the step stays the guess's).
     """
     lines = ["oscillator points",
              f".include {header_path}",
@@ -68,15 +72,21 @@ def deck(header_path, netlist_path, points, guesses, fine=False, bank_v=None, pr
     ring = ["outp", "outn"] + [f"xvco.{half}{stage}" for half in "pn" for stage in (1, 2, 3)]
     lines.append((".ic " if hold else ".nodeset ") + " ".join(f"v({node})={{vs-0.14}}" for node in ring) + " "
                  + " ".join(f"v(xvco.x{stage}.tail)={{vs-0.42}}" for stage in range(1, 5)))
+    if nodeset:
+        lines.append(".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in sorted(nodeset.items())))
     if bank_v is not None:
         lines.append(".ic " + " ".join(f"v({node})={bank_v[int(node[-1])]:.5f}" for node in BANK_NODES))
     lines += [".control", "set numdgt=12"]
     for index, ((band, vctrl, vdd), guess) in enumerate(zip(points, guesses)):
         period = 1.0 / guess
-        stop = CALIBRATE_S if probe else SETTLE_S + (MEASURE_PERIODS + 2.5) * period
+        stop_period = period if stop_guesses is None else 1.0 / max(guess, stop_guesses[index])
+        stop = CALIBRATE_S if probe else SETTLE_S + (MEASURE_PERIODS + 2.5) * stop_period
         step = min(2e-12, period / 150) if fine else time_step(guess)
         lines += [f"alterparam vs={vdd:.5f}", f"alterparam vc={vctrl:.5f}"]
         lines += [f"alterparam b{k}={(band >> k) & 1}" for k in range(5)]
+        if dump:
+            lines += ["reset", "op", "print all", "destroy all"]
+            continue
         lines += ["reset", f"tran {step:.3g} {stop:.4g} 0 {step:.3g}",
                   "let vdiff = v(outp)-v(outn)",
                   "let t1 = -1", "let t2 = -2",
@@ -95,7 +105,8 @@ def deck(header_path, netlist_path, points, guesses, fine=False, bank_v=None, pr
     return "\n".join(lines) + "\n"
 
 
-def measure_points(folder, header_path, netlist_path, points, guesses=None, name="points", bank_v=None):
+def measure_points(folder, header_path, netlist_path, points, guesses=None, name="points", bank_v=None,
+                   nodeset=None, stop_guesses=None):
     """Settled frequencies in Hz of the ring with its bias and real loads at (band, vctrl_v, vdd_v) points.
 
     folder: run folder (one a worker); header_path: the corner's header (models, .temp, params rscale, cscale,
@@ -106,13 +117,15 @@ def measure_points(folder, header_path, netlist_path, points, guesses=None, name
     MEASURE_PERIODS periods of v(outp)-v(outn) after SETTLE_S. A point whose transient stops (too small a step, or
     no operating point) is run again with the ring held at its balanced level for the operating point, and if it
     stops again, also with a step of 2 ps or less (which reads up to about 0.1% apart from the planned step).
-    Raises spicerun.RunError when a point does not oscillate or the last rerun fails.
+    Raises spicerun.RunError when a point does not oscillate or the last rerun fails. nodeset (solved_nodes) and
+    stop_guesses (frequencies at or below the real ones, sizing only the stop time): see deck().
     """
     points = [(int(band), float(vctrl), float(vdd)) for band, vctrl, vdd in points]
     guesses = [2e9] * len(points) if guesses is None else [float(g) for g in guesses]
+    stops = None if stop_guesses is None else [float(g) for g in stop_guesses]
     if points and bank_v is None:
         bank_v = bank_levels(folder, header_path, netlist_path, points[0][2], name=f"{name}_bank")
-    return _run(Path(folder), header_path, netlist_path, points, guesses, 0, name, bank_v)
+    return _run(Path(folder), header_path, netlist_path, points, guesses, 0, name, bank_v, nodeset, stops)
 
 
 def bank_levels(folder, header_path, netlist_path, vdd, name="bank", figures=None):
@@ -134,12 +147,31 @@ def bank_levels(folder, header_path, netlist_path, vdd, name="bank", figures=Non
     return levels
 
 
-def _run(folder, header_path, netlist_path, points, guesses, level, name, bank_v):
+def solved_nodes(folder, header_path, netlist_path, vdd, bank_v, name="op"):
+    """Every node's level at the balanced operating point of band 0 at VMID (volts by node), but the sources, the
+    nodes that a deck hints or starts itself (ring, tails, bank nodes, divider outputs) and the devices' internal
+    nodes. As a deck's .nodeset they let Newton converge directly (about 20 iterations) where the hints alone
+    need dynamic gmin stepping (about 2300 iterations, 1.7 s a point at ss -40 C); the point reads within 1e-6 of
+    its value without them (the oscillator notes)."""
+    text = deck(header_path, netlist_path, [(0, vdd / 2, vdd)], [3e9], bank_v=bank_v, dump=True)
+    log = spicerun.run(text, Path(folder), name)
+    ring = {"outp", "outn"} | {f"xvco.{half}{stage}" for half in "pn" for stage in (1, 2, 3)}
+    skip = ring | {f"xvco.x{stage}.tail" for stage in range(1, 5)} | {"vdd", "vctrl", "d2p", "d2n"} \
+        | {f"b{k}" for k in range(5)} | {node for node in BANK_NODES}
+    nodes = {name: float(value) for name, value in re.findall(r"^([a-z][\w.]*) = ([-+0-9.e]+)$", log, re.M)}
+    nodes = {node: value for node, value in nodes.items() if node not in skip}
+    if len(nodes) < 40:
+        raise spicerun.RunError(f"{folder}/{name}.log: the operating point's nodes not printed")
+    return nodes
+
+
+def _run(folder, header_path, netlist_path, points, guesses, level, name, bank_v, nodeset=None, stops=None):
     """level 0: as planned; 1: the ring held for the operating point; 2: that and a step of 2 ps or less."""
     if not points:
         return []
     run_name = f"{name}_retry{level}" if level else name
-    text = deck(header_path, netlist_path, points, guesses, level == 2, bank_v, hold=level > 0)
+    text = deck(header_path, netlist_path, points, guesses, level == 2, bank_v, hold=level > 0, nodeset=nodeset,
+                stop_guesses=stops if level == 0 else None)
     try:
         log = spicerun.run(text, folder, run_name)
     except spicerun.RunError:
@@ -152,7 +184,7 @@ def _run(folder, header_path, netlist_path, points, guesses, level, name, bank_v
     failed = [index for index, value in enumerate(result) if value is None or not 1e8 < value < 5e10]
     if failed and level < 2:
         again = _run(folder, header_path, netlist_path, [points[k] for k in failed], [guesses[k] for k in failed],
-                     level + 1, name, bank_v)
+                     level + 1, name, bank_v, nodeset)
         for index, value in zip(failed, again):
             result[index] = value
         failed = []
@@ -192,11 +224,20 @@ class Staircase:
     READ_PERIODS = 2
     RAMP_S = 50e-12
 
-    def __init__(self, folder, header_path, netlist_path, vdd, runner=None, bank_v=None):
+    def __init__(self, folder, header_path, netlist_path, vdd, runner=None, bank_v=None, solve=False):
         self.folder, self.header_path, self.netlist_path, self.vdd = Path(folder), header_path, netlist_path, vdd
         self.folder.mkdir(parents=True, exist_ok=True)
         self.runner = runner or (lambda text, name, simulated: spicerun.run(text, self.folder, name))
         self.table, self.runs, self.bank_v, self.power = {}, 0, bank_v, {}
+        self.solve, self.nodeset = solve, None  # solve: every run's .nodeset from one solved operating point
+
+    def solved(self):
+        if self.solve and self.nodeset is None:
+            begun = time.time()
+            self.nodeset = solved_nodes(self.folder, self.header_path, self.netlist_path, self.vdd, self.bank())
+            note(f"oscillator: operating point of band 0 at VMID, {len(self.nodeset)} nodes, "
+                 f"{time.time() - begun:.0f} s")
+        return self.nodeset
 
     def bank(self):
         if self.bank_v is None:
@@ -232,8 +273,10 @@ class Staircase:
         # measure_points' operating-point hints, without which the cold corners' op fails
         ring = ["outp", "outn"] + [f"xvco.{half}{stage}" for half in "pn" for stage in (1, 2, 3)]
         hints = [f"v({node})={{vs-0.14}}" for node in ring] + [f"v(xvco.x{k}.tail)={{vs-0.42}}" for k in range(1, 5)]
-        lines += ["Xvco vctrl vbn b0 b1 b2 b3 b4 outp outn vdd 0 vco", LOADS, ".nodeset " + " ".join(hints),
-                  f".ic {bank}", ".control", "set numdgt=12"]
+        lines += ["Xvco vctrl vbn b0 b1 b2 b3 b4 outp outn vdd 0 vco", LOADS, ".nodeset " + " ".join(hints)]
+        if self.solved():
+            lines.append(".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in sorted(self.nodeset.items())))
+        lines += [f".ic {bank}", ".control", "set numdgt=12"]
         for g, (band, volts, guess) in enumerate(groups):
             ends = self.times(len(volts), guess, hold)
             padded = list(volts) + [volts[-1]] * (width - len(volts))
@@ -254,10 +297,11 @@ class Staircase:
         lines += ["echo bench_end", ".endc", ".end"]
         return "\n".join(lines) + "\n", sum(self.times(len(volts), guess, hold)[-1] for _, volts, guess in groups)
 
-    def measure(self, groups, label, max_step=None, hold=None, replace=True):
+    def measure(self, groups, label, max_step=None, hold=None, replace=True, lead=True):
         """Frequencies (Hz) of (band, volts, guess_hz) groups into the table; a guess must not exceed the
         frequency, and each group's volts rise in equal steps. `replace` drops a band's earlier rows. A band
-        whose transient stops on a too-small step runs again at half the step."""
+        whose transient stops on a too-small step runs again at half the step. `lead` False starts each
+        staircase at its first row, read after SETTLE_S, for rows that are not differentiated."""
         hold = self.HOLD_S if hold is None else hold
         groups = [(band, list(volts), guess) for band, volts, guess in groups if volts]
         for band, volts, _ in groups:
@@ -267,8 +311,8 @@ class Staircase:
         if not groups:
             return
         # a staircase starts one step below its first row, so that every row is read after an equal step
-        lead = {band: len(volts) >= 2 for band, volts, _ in groups}
-        simulated = [(band, [round(2 * volts[0] - volts[1], 5)] + volts if lead[band] else volts, guess)
+        led = {band: lead and len(volts) >= 2 for band, volts, _ in groups}
+        simulated = [(band, [round(2 * volts[0] - volts[1], 5)] + volts if led[band] else volts, guess)
                      for band, volts, guess in groups]
         self.runs += 1
         name = f"osc{self.runs}"
@@ -287,7 +331,7 @@ class Staircase:
         found = spicerun.figures(log)
         again = []
         for g, (band, volts, guess) in enumerate(groups):
-            values = [found.get(f"step{g}x{k + lead[band]}") for k in range(len(volts))]
+            values = [found.get(f"step{g}x{k + led[band]}") for k in range(len(volts))]
             if all(value is not None and 1e8 < value < 5e10 for value in values):
                 if replace:
                     for key in [key for key in self.table if key[0] == band]:
@@ -300,14 +344,16 @@ class Staircase:
             step = (max_step or 3.5e-12) / 2
             if step < 0.5e-12:
                 raise spicerun.RunError(f"{self.folder}/{name}.log: band {again[0][0]} has no oscillation")
-            self.measure(again, f"again at {step * 1e12:.2g} ps", step, hold, replace)
+            self.measure(again, f"again at {step * 1e12:.2g} ps", step, hold, replace, lead)
 
-    def settled(self, points, label):
-        """Separate settled runs (measure_points) at (band, vctrl, vdd, guess_hz) points, in Hz."""
+    def settled(self, points, label, stop_guesses=None):
+        """Separate settled runs (measure_points) at (band, vctrl, vdd, guess_hz) points, in Hz; stop_guesses:
+        see deck()."""
         note(f"oscillator, {label}: {len(points)} settled points")
         begun = time.time()
         values = measure_points(self.folder, self.header_path, self.netlist_path, [point[:3] for point in points],
-                                [point[3] for point in points], name=label.split()[0], bank_v=self.bank())
+                                [point[3] for point in points], name=label.split()[0], bank_v=self.bank(),
+                                nodeset=self.solved(), stop_guesses=stop_guesses)
         note(f"oscillator, {label}: {time.time() - begun:.0f} s")
         return values
 

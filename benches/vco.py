@@ -19,7 +19,7 @@ from oscillator import note  # noqa: E402
 BANDS = 32
 TARGETS = (3.0, 3.5, 4.0)
 EDGE = 0.20
-TABLE_HOLD_S = 1.0e-9  # the three rows of every band are not differentiated
+TABLE_HOLD_S = 1.0e-9  # the three rows of every band are not differentiated: no lead step, 1 ns holds
 CELLS = oscillator.CELLS
 
 
@@ -102,7 +102,7 @@ def main():
         netlist_path = folder / "cells.sp"
         netlist_path.write_text(spicerun.cells_netlist(CELLS))
     folder.mkdir(parents=True, exist_ok=True)
-    bench = oscillator.Staircase(folder, header_path, netlist_path, vdd)
+    bench = oscillator.Staircase(folder, header_path, netlist_path, vdd, solve=True)
     bench.bank()
     low_v, high_v, mid_v = round(EDGE, 5), round(vdd - EDGE, 5), round(vdd / 2, 5)
 
@@ -114,7 +114,7 @@ def main():
 
     # every band at the window's ends and VMID, one staircase a band
     bench.measure([(band, [low_v, mid_v, high_v], 0.9 * guess[band]) for band in range(BANDS)],
-                  "every band at 0.20 V, VMID and VDD - 0.20 V", hold=TABLE_HOLD_S)
+                  "every band at 0.20 V, VMID and VDD - 0.20 V", hold=TABLE_HOLD_S, lead=False)
     table_path = folder / "vco_table.csv"
     write_table(table_path, bench.table)
 
@@ -138,7 +138,7 @@ def main():
 
     # pushing in each band that the logic's search may lock in for a target, at its lock voltage, VDD and VCTRL
     # moved together
-    push = []
+    push, stops = [], []
     for target in TARGETS:
         found = run_measure("lock-bands", table_path, "--vctrl", repr(mid_v), "--target", repr(target))
         for k in range(1, int(found["bands"]) + 1):
@@ -148,9 +148,11 @@ def main():
             curve = folder / f"vco_band{band}.csv"
             curve.write_text("vctrl,f_ghz\n" + "".join(f"{v!r},{f / 1e9!r}\n" for v, f in bench.rows(band)))
             vlock = run_measure("vctrl-for", curve, "--target", repr(target))["vctrl_v"]
-            push += oscillator.push_points(band, vlock, vdd, 0.9 * guess[band])
+            points = oscillator.push_points(band, vlock, vdd, 0.9 * guess[band])
+            push += points
+            stops += [0.9 * target * 1e9] * len(points)  # near the target at the lock voltage: sizes the stop time
     push_path = folder / "vco_push.csv"
-    write_points(push_path, push, bench.settled(push, "pushing points"))
+    write_points(push_path, push, bench.settled(push, "pushing points", stop_guesses=stops))
 
     drift_path = drift_points(bench, folder, table_path, vdd)
 
