@@ -182,6 +182,13 @@ def _run(folder, header_path, netlist_path, points, guesses, level, name, bank_v
     values = spicerun.figures(log)
     result = [values.get(f"point{index}") for index in range(len(points))]
     failed = [index for index, value in enumerate(result) if value is None or not 1e8 < value < 5e10]
+    if failed and stops is not None:
+        # a stop guess above the frequency ends the run before its periods: the same start, sized by the guess
+        again = _run(folder, header_path, netlist_path, [points[k] for k in failed], [guesses[k] for k in failed],
+                     level, f"{name}_long", bank_v, nodeset)
+        for index, value in zip(failed, again):
+            result[index] = value
+        failed = []
     if failed and level < 2:
         again = _run(folder, header_path, netlist_path, [points[k] for k in failed], [guesses[k] for k in failed],
                      level + 1, name, bank_v, nodeset)
