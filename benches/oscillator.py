@@ -150,9 +150,9 @@ def bank_levels(folder, header_path, netlist_path, vdd, name="bank", figures=Non
 def solved_nodes(folder, header_path, netlist_path, vdd, bank_v, name="op"):
     """Every node's level at the balanced operating point of band 0 at VMID (volts by node), but the sources, the
     nodes that a deck hints or starts itself (ring, tails, bank nodes, divider outputs) and the devices' internal
-    nodes. As a deck's .nodeset they let Newton converge directly (about 20 iterations) where the hints alone
-    need dynamic gmin stepping (about 2300 iterations, 1.7 s a point at ss -40 C); the point reads within 1e-6 of
-    its value without them (the oscillator notes)."""
+    nodes. As a deck's .nodeset they let Newton converge directly (10 to 25 iterations) where the hints alone
+    need dynamic gmin stepping (about 2300 iterations, 1.7 s a point at ss -40 C); a point reads within 1.3e-6 of
+    its value without them where both converge (eight points at ss -40 C, the oscillator notes)."""
     text = deck(header_path, netlist_path, [(0, vdd / 2, vdd)], [3e9], bank_v=bank_v, dump=True)
     log = spicerun.run(text, Path(folder), name)
     ring = {"outp", "outn"} | {f"xvco.{half}{stage}" for half in "pn" for stage in (1, 2, 3)}
@@ -218,8 +218,9 @@ class Staircase:
     another, a monotonic staircase of equal steps.
 
     Each band starts as measure_points starts its points (the off bank switches' floating nodes at their settled
-    levels, a differential kick) one step below its first row, read after SETTLE_S and dropped; each row is then
-    read after an equal step and `hold`, READ_PERIODS periods. A one-row group is read after SETTLE_S, which
+    levels, a differential kick) one step below its first row, read after SETTLE_S and dropped (or, with
+    measure's lead False, at its first row, read as a one-row group is); each row is then read after an equal
+    step and `hold`, READ_PERIODS periods. A one-row group is read after SETTLE_S, which
     reads about 0.14% low (the oscillator notes): such rows only order and pick bands. The slowest node after a
     step is the coupled varactor gate (20 kOhm with its series capacitor and slice, 0.8 ns at tt); at tt 25 C,
     band 12, a 50 mV step reads within 0.015% of its settled frequency 1.5 ns after it and within 0.002% after
@@ -318,6 +319,7 @@ class Staircase:
         if not groups:
             return
         # a staircase starts one step below its first row, so that every row is read after an equal step
+        # (lead False: rows not differentiated, the first one read after SETTLE_S)
         led = {band: lead and len(volts) >= 2 for band, volts, _ in groups}
         simulated = [(band, [round(2 * volts[0] - volts[1], 5)] + volts if led[band] else volts, guess)
                      for band, volts, guess in groups]

@@ -107,7 +107,8 @@ bench both use both:
   pushing and drift points, which move VDD).
 - `Staircase(folder, header_path, netlist_path, vdd).measure(groups, label, hold=2 ns)`: one transient a band
   that holds one VCTRL step after another, rising in equal steps. It starts one step below the first row
-  (read and dropped), so that every row is read after an equal step and the hold, 2 periods. A band's rows are
+  (read and dropped), so that every row is read after an equal step and the hold, 2 periods; with
+  `lead=False` it starts at the first row, which is then read as a one-row group is. A band's rows are
   that one staircase: a band measured again loses its earlier rows. A one-row group is read 1.5 ns after the
   start, which reads low (tt 25 C, band 13, VMID: 3.50495 GHz, then 3.51007, 3.51027, 3.51000, 3.50988 and
   3.50994 GHz at each further 2 ns hold); such rows only order and pick bands.
@@ -124,7 +125,13 @@ oscillation's mean), puts every bank node at its level from one 24 ns calibratio
 (all switches off, `bank_levels`), and kicks the ring with 40 fC of differential charge. At tt 25 C the 24 ns run
 reads 50.4 to 51.9 mV where an 80 ns run from 30 mV read 45.4 to 49.9 mV; 0.12 V of start error cost about 0.1%,
 so these 2 to 5 mV cost a few thousandths of a percent and drift slowly over a staircase. `.nodeset` hints at
-the balanced levels and `rshunt=1e12` let the operating point converge at -40 C with VCTRL high.
+the balanced levels and `rshunt=1e12` let the operating point converge at -40 C with VCTRL high, but through
+dynamic gmin stepping (about 2300 Newton iterations, 1.7 s of a 4.7 s settled point at ss -40 C), and some
+points not at all (they are rerun with the ring held, which reads about 0.03% apart). `benches/vco.py`
+(`Staircase(..., solve=True)`) solves one operating point, band 0 at VMID, and gives its other 79 nodes to
+every deck as a second `.nodeset` (`solved_nodes`); Newton then converges directly in 10 to 25 iterations.
+At eight settled points of ss -40 C (bands 2 to 31, VDD 0.655 to 0.735 V) the two starts read within 1.3 ppm
+where both converged; at ff -40 C the 24 pushing points within 0.75 ppm (attempt record vco_run_time).
 
 Check of the settled read against one long run (300 ns, 20-period windows, plain start, same step; schematic,
 with 100 kOhm gate resistors):
@@ -154,12 +161,16 @@ transient read 3.51007, 3.51027, 3.51000, 3.50988 and 3.50994 GHz, 0.018 to 0.02
 agree within 0.005%.
 
 Runs of `benches/vco.py`: the bank calibration; the end bands at VMID; every band on a three-row staircase at
-0.20 V, VMID and VDD-0.20 V (1 ns holds: these rows are not differentiated); the bands that the search picks for
+0.20 V, VMID and VDD-0.20 V (no lead step, the first row read 1.5 ns after the start, then 1 ns holds: these
+rows are not differentiated; against settled points at ss -40 and tt 125 C the 0.20 V row reads -0.05 to
+-0.14%, the VMID row -0.05 to +0.05%, the top row -0.11 to +0.01%); the bands that the search picks for
 3.0, 3.5 and 4.0 GHz again on a staircase of about 25 mV steps over the window, an even count so that VMID is a
 row (2 ns holds); in each band that the logic's search may lock in for a target (`measure lock-bands`: the
 slowest band at or above 98.0% and 98.6% of it at VMID, the range of the search's threshold over the ring's phase
 at the divider's release), settled pushing points at its lock voltage, VDD at +-5 and +-10 mV and at the supply
-range's ends 0.665 and 0.735 V, VCTRL moved with VDD; and the drift runs. The model bench measures its pushing
+range's ends 0.665 and 0.735 V, VCTRL moved with VDD (their stop time sized from 0.9 of the target, the step
+from the guess); and the drift runs. A staircase in VDD does not serve pushing: after a 5 mV step of VDD and
+VCTRL the bias block takes 3 to 5 ns and the floating bank nodes tens of ns (attempt record vco_run_time). The model bench measures its pushing
 the same way in the same bands, and again in any band that the model then locks in without points.
 `--against-points BAND` adds the check above. The figures come from the measure tool (`measure vco`), as in the
 table below; `power_mw` is the supply power of the whole deck (ring, bias block, divider, converter) in the
@@ -216,16 +227,25 @@ Pushing by band (MHz/V at the lock voltage; curvature MHz/V^2 over 0.665 to 0.73
 | ff | -40 | 16: -4.5 / +108 / -0.52; 23: +1.3 / +156 / -0.29; 24: +1.3 / +141 / -0.26; 31: +3.7 / +94 / +0.03 |
 | ff | 125 | 13: -14.7 / +985 / -3.44; 19: -13.2 / +877 / -3.08; 20: -13.3 / +876 / -3.08; 28: -11.2 / +734 / -2.58; 29: -12.4 / +695 / -2.57 |
 
+Two rows of this table came from a point whose operating point failed and was rerun with the ring held, which
+reads about 0.03% apart: ss -40 C band 2 (0.655 V) and ff -40 C band 16 (0.740 V). With the solved operating
+point (worktree commit 9597312, schematic) every pushing point converges directly and they read band 2
++11.2 / +2.6 / +0.79 and band 16 -0.7 / +176 / -0.48 (worst at ff -40 C band 31, +3.6 MHz/V); the directly
+converged points of the earlier runs give +10.5 and -0.8 MHz/V (attempt record vco_run_time).
+
 Against the 100 kOhm ring's tables (`rtl/trim/tt_25.csv` of the trim table before these loads), at tt 25 C
 and VMID every band reads -0.01% (band 6) to -0.18% (band 31) apart; band 19 falls from 3.0004 to
 2.9968 GHz, so the search picks bands 6, 11 and 18 for 4.0, 3.5 and 3.0 GHz where it picked 6, 11 and 19, and
 the trim table was generated again from the seven points above (`make trim-table`).
 
-- Run time: 618 to 819 s a point against the plan's 400 s. At ss -40 C (819 s): bank levels 20 s, every band's
-  three rows 353 s (96 rows and their lead steps, 338 ns of ring), the picked bands' grids 108 s (33 rows),
-  pushing 153 s (24 settled points), the drift search 175 s (29 settled points in seven batches). The drift search and the pushing points,
-  being separately settled points, are the next to move onto staircases at each supply; that needs the bias
-  block's settling after a VDD step shown first.
+- Run time: 618 to 819 s a point against the plan's 400 s with the cells above (ss -40 C, 819 s: bank levels
+  20 s, every band's three rows 353 s, the picked bands' grids 108 s, pushing 153 s for 24 settled points, the
+  drift search 175 s). With the solved operating point and the table without lead steps (worktree commit
+  9597312, schematic, beside other workers' runs) 321 s at ss -40 C (bank 12 s, table 119 s, grids 56 s,
+  pushing 56 s, drift 74 s), 335 s at ff -40 C and 395 s at tt 125 C, where commit ff3129b took 541 s at
+  ss -40 C on the same machine (868 s in CI): about 520 s on CI's measure, still over the plan (attempt record
+  vco_run_time). Pushing and drift stay separately settled points (the bias block and bank after a VDD step,
+  above).
 - Power: the deck's 1.41 to 2.01 mW is the ring's four tails, the bias block, the divider and the converter;
   the 670 ohm loads take 3% less tail current than 650 ohm did (1.668 against 1.706 mW at tt 25 C).
 
