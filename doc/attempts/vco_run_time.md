@@ -41,7 +41,7 @@ in seven batches).
 
   Without the lead step the first row is read 1.5 ns after the start (as a one-row group: 0.05 to 0.14% low)
   and the VMID row, which orders and picks the bands, lies as close to the settled points as before or closer;
-  0.5 ns holds double the error of the top row. Time of the three bands: 20.1 s (lead, 1 ns), 18.9 s (no lead),
+  0.5 ns holds double the top row's error or more. Time of the three bands at ss -40 C: 20.1 s (lead, 1 ns), 18.9 s (no lead),
   18.0 s (0.5 ns), the operating point being a quarter of it. So: no lead, 1 ns holds.
 - Pushing on a staircase (ss -40 C, band 12 at VMID; VDD and VCTRL stepped together by 5 mV from -10 to +10 mV,
   6 ns holds, 2-period windows every 0.25 ns): after each step the frequency jumps by +0.1% and settles over
@@ -50,9 +50,10 @@ in seven batches).
   a 5 mV step moves the settled points by 3 to 16 kHz (3.015111, .015108, .015097, .015083, .015067 GHz). The
   bias block and the bank do not settle fast after a VDD step, so pushing and drift stay separately settled points.
 - A settled point's stop time: SETTLE_S + 10.5 periods of the guess, and the pushing guess is about 0.65 of the
-  frequency (4 ps steps, 6.2 to 7.0 ns runs for 4.4 to 5.4 ns of need). The lock voltage puts every pushing
-  point near its target, so 0.9 of the target sizes the stop while the step stays the guess's; a shorter run up
-  to the same step reads the same value to the last digit (band 12 at VMID, ss -40 C: 3015097346.187 Hz both).
+  frequency (4 ps steps; runs of 5.5 to 7.0 ns at ss -40 C where SETTLE_S and 10.5 periods of the frequency are
+  4.1 to 5.0 ns). The lock voltage puts every pushing point near its target, so 0.9 of the target sizes the stop
+  while the step stays the guess's; a shorter run at the same step reads the same value to the last digit
+  (band 12 at VMID, ss -40 C: 3015097346.187 Hz both).
 
 ## Attempt 1: one solved operating point for every run, the three-row table without its lead step, pushing runs sized from the target
 - change (worktree commits 9597312 and 6fad016): `oscillator.solved_nodes()` and `Staircase(..., solve=True)`:
@@ -73,7 +74,8 @@ in seven batches).
   | ss -40 C | 321 | 12, 1, 3 | 119 | 56 | 56 | 74 |
   | ff -40 C, before (ff3129b) | 457 | 15, -, 6 | 177 | 87 | 95 | 78 |
   | ff -40 C | 335 | 14, 0, 3 | 120 | 76 | 59 | 64 |
-  | tt 125 C (CI before: 837) | 395 | 12, 0, 3 | 117 | 103 | 65 | 95 |
+  | tt 125 C, before (ff3129b) | 530 | 10, -, 4 | 175 | 119 | 106 | 117 |
+  | tt 125 C | 395 | 12, 0, 3 | 117 | 103 | 65 | 95 |
 
   | point | fmin GHz | fmax GHz | overlap % | drift margin mV | pushing MHz/V | alternation % |
   |---|---|---|---|---|---|---|
@@ -81,7 +83,7 @@ in seven batches).
   | ss -40 C | 1.97729 | 4.60859 | 71.0212 | 36.9137 | 11.1967 (band 2, +) | 2.64500 |
   | ff -40 C, before (ff3129b) | 2.8292 | 6.82787 | 90.3094 | 43.3679 | 4.48274 (band 16, -) | 1.63947 |
   | ff -40 C | 2.8292 | 6.82804 | 90.4624 | 43.3686 | 3.60245 (band 31, +) | 1.63947 |
-  | tt 125 C, CI before | 2.218 | 5.060 | 80.1 | 42.2 | 57.4 (band 5, -) | 1.64 |
+  | tt 125 C, before (ff3129b) | 2.21818 | 5.05991 | 80.0823 | 42.1913 | 57.3563 (band 5, -) | 1.63612 |
   | tt 125 C | 2.21507 | 5.06151 | 80.452 | 42.1913 | 57.3563 (band 5, -) | 1.63612 |
 
   Every limit is met at the three points. fmin, fmax and overlap move by the table's rows (no lead step: band 7
@@ -98,12 +100,17 @@ in seven batches).
   neighbours (4.001314, 4.001304, 4.001300, 4.001298 GHz at 0.725, 0.730, 0.735, 0.745 V), which made
   -4.48 MHz/V; those four give -0.8 MHz/V, and the new run, every point converged directly, -0.68 MHz/V (its
   lock voltage 0.37 mV higher, from the table's rows); the worst band is now band 31, +3.60 against +3.69 MHz/V.
-  tt 125 C was not run at the baseline here; its bands read within 1 MHz/V of CI's (band 5 -57.36 against
-  -57.4).
+  At tt 125 C (baseline run here, no held-ring rerun) the picked bands' pushing, drift margin and alternation
+  read as before to the last digit (bands 5, 10 -57.356, -57.298 MHz/V; band 17 -48.375 against -48.398);
+  bands 11 and 18, lock bands whose lock voltage comes from the three-row table, read -55.763 and -47.024
+  against -54.987 and -47.962 MHz/V, their lock voltages 0.40 and 0.51 mV lower (the VMID rows +0.014% and
+  +0.020% without the lead step). The new run's 30 pushing points run again without the solved nodes read
+  0.00 to 0.37 ppm apart and the same slopes within 0.05 MHz/V, so those two moves come with the lock voltage,
+  not the start.
   At tt 125 C band 10's grid stopped on a too-small step and ran again at 1.8 ps (42 s); the same deck without
-  the solved nodes stops at the same place (34.6 ns, node vb4#branch), so that is not this change.
-- run time: 321 to 395 s a point here, 41% less at ss -40 C and 27% less at ff -40 C than the baselines here;
-  at the baselines' ratio to CI (0.62 and 0.60) that is about 520 s at ss -40 C and 560 s at ff -40 C, against
+  the solved nodes stops at the same place (34.6 ns, node vb4#branch), and the baseline did the same (45 s).
+- run time: 321 to 395 s a point here, 41% less at ss -40 C, 27% at ff -40 C and 26% at tt 125 C than the
+  baselines here; at the baselines' ratios to CI (0.62, 0.60, 0.63) that is about 520, 560 and 620 s, against
   the plan's 400 s. Not met on CI's measure.
 - taken: yes (every limit met at three points; the figures move by what the change explains; the held-ring
   reruns that made the ss -40 C and ff -40 C pushing are gone there).
