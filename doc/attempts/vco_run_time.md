@@ -7,7 +7,7 @@ every band's three rows 353 s, grids of the picked bands 108 s, pushing points 1
 ## Analysis
 All runs below: oscillator bench or its decks, schematic, one thread a run, on this machine beside other
 workers' runs. The baseline (`signoff sim ... vco --corner ss --at temp=-40 --schematic`, worktree commit
-ff3129b) took 541 s here against CI's 868 s (a ratio of 0.62) and printed CI's figures to the last digit: bank
+ff3129b) took 541 s here against CI's 868 s (a ratio of 0.62) and printed CI's figures to the digits CI gave: bank
 13 s, end bands 6 s, three-row table 221 s, grids 68 s, pushing 107 s (24 points), drift 126 s (about 27 points
 in seven batches).
 
@@ -65,8 +65,8 @@ in seven batches).
   default: `benches/loop.py` gets what it got (the settled, held, fine and probe decks and a staircase with its
   two reruns, written with the defaults, compared equal to commit ff3129b's text).
 - result (oscillator bench, schematic, `signoff sim signoff/pll.toml vco --corner C --at temp=T --schematic -j 1`,
-  worktree commit 9597312, one run a point, up to three at a time beside other workers' runs), against the
-  baseline of commit ff3129b on this machine (ss -40 C) and CI's figures (README):
+  worktree commit 9597312, one run a point, up to three at a time beside other workers' runs), against
+  baselines of commit ff3129b at the same points on this machine:
 
   | point | run_s | bank, op, ends | table | grids | pushing | drift |
   |---|---|---|---|---|---|---|
@@ -119,4 +119,5 @@ in seven batches).
   would save about 15%. The drift search's points could take stop guesses as the pushing points do (the
   drift-next guesses are 0.75 to 0.9 of f(VMID)). The grid's 2 ns holds (a 25 mV step within 0.008% after
   1.5 ns) are differentiated rows and were left alone. These together are near 40 s at ss -40 C here, not the
-  75 s still missing (about 120 s on CI's measure); the cut of the slowest node in the circuit (the plan's second route) stays the larger one.
+  75 s still missing (about 120 s on CI's measure); the cut of the slowest node in the circuit (the plan's
+  second route) stays the larger one.
