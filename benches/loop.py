@@ -380,10 +380,11 @@ def vctrl_capacitance(corner, band, trim=15):
         raise BenchError("vctrl_cap.sp: its control voltages differ from VCTRL_CAP_POINTS")
     points = [v for v in VCTRL_CAP_POINTS if v <= corner.vdd - 0.15 + 1e-9]
     deck = deck.replace(listed[0], listed[0].replace(listed[1], " ".join(f"{v:.2f}" for v in points)))
-    # the balanced ring's operating point can fail at a single control voltage (ss -40 C at 0.55 V; ss and ff
-    # -40 C with the filter returned to VSS); a gmin of 1e-11 S, or 1 TOhm from every node, finds it, and either
-    # is below a millionth of the 10 MHz admittance measured
-    options = ["", " gmin=1e-11", " rshunt=1e12"]
+    # the balanced ring's operating point can fail at a single control voltage (ss -40 C at 0.55 V; ss -40 C at
+    # 0.35 V with the filter returned to VSS, where the transient op that rescues it unfaulted stops). 100 GOhm
+    # from every node finds it there (1 TOhm and a gmin of 1e-11 S did not): 1e-11 S, about 2e-7 of the 10 MHz
+    # admittance measured, which it moved by less than 1e-6 at the points that converge without it
+    options = ["", " rshunt=1e11", " gmin=1e-11"]
     for attempt, option in enumerate(options):
         for name in ("vctrl_cap_10meg.txt", "vctrl_cap_1g.txt"):
             (corner.folder / name).unlink(missing_ok=True)
