@@ -32,6 +32,8 @@ BANDS = 32
 EDGE = 0.20
 BEYOND = 0.05
 GRID = 0.05
+GRID_HOLD = 1.5e-9  # a 50 mV step reads within 0.015% of settled after 1.5 ns (oscillator notes)
+FIT_ROWS = 5  # the model's local fit of Kvco: measure::local_slope's default rows
 STEP_RATIO = 14
 PHASE_STEP = 100e-12
 LOCK_CYCLES = 20
@@ -184,9 +186,42 @@ def search_band(at_mid, target):
     return min(reaching, key=at_mid.get)
 
 
+def crossing(rows, target, low, high):
+    """The lowest VCTRL inside [low, high] at which the rows, linear between them, give `target`, or None (the
+    model's OscTable::lock_voltage)."""
+    for (va, fa), (vb, fb) in zip(rows, rows[1:]):
+        if (fa - target) * (fb - target) > 0 or fa == fb:
+            continue
+        v = va + (target - fa) / (fb - fa) * (vb - va)
+        if low <= v <= high:
+            return v
+    return None
+
+
+def linear(rows, v):
+    """The rows' frequency at `v`, linear between them and flat beyond their ends (the model's table)."""
+    if v <= rows[0][0]:
+        return rows[0][1]
+    for (va, fa), (vb, fb) in zip(rows, rows[1:]):
+        if v <= vb:
+            return fa + (fb - fa) * (v - va) / (vb - va)
+    return rows[-1][1]
+
+
+def span(grid, mid, volts):
+    """The grid rows from VMID to each voltage in `volts` and the FIT_ROWS grid rows nearest to each (the rows
+    the model's local fit takes there, measure::local_slope), as one run of adjacent grid rows."""
+    wanted = {grid.index(mid)}
+    for v in volts:
+        nearest = sorted(range(len(grid)), key=lambda k: abs(grid[k] - v))[:FIT_ROWS]
+        wanted |= set(nearest) | {k for k in range(len(grid)) if min(v, mid) <= grid[k] <= max(v, mid)}
+    return grid[min(wanted):max(wanted) + 1]
+
+
 def measure_oscillator(corner):
-    """Every band at VMID; every band that holds a ratio's target inside the window on a grid of equal steps;
-    pushing in the band that the search picks for each ratio, at its lock voltage."""
+    """Every band at VMID; in every band that may hold a ratio's target inside the window, the grid rows that the
+    model reads (from VMID to the lock voltage and the local fit's rows about it), one staircase a band; the
+    search bands' whole grid; pushing in the band that the search picks for each ratio, at its lock voltage."""
     import oscillator as module
     oscillator = Oscillator(corner)
     oscillator.bank()
@@ -203,38 +238,89 @@ def measure_oscillator(corner):
     targets = [ratio * FREF for ratio in RATIOS]
     picks = {target: search_band(at_mid, target) for target in targets}
 
-    def holds(band):
-        return any(oscillator.at(band, low) <= target <= oscillator.at(band, high) for target in targets)
-
-    def ends(bands, label):
+    def staircases(spans, label):
         # one staircase a band through VMID, so that the band's rows share one history
-        oscillator.measure([(band, [low, mid, high], 0.75 * at_mid[band]) for band in sorted(bands)], label)
+        oscillator.measure([(band, volts, 0.75 * at_mid[band]) for band, volts in sorted(spans.items())], label,
+                           hold=GRID_HOLD)
 
-    # window ends first: of the search bands, then of every band within 1.1 times their range of a target,
-    # then of an unmeasured neighbour of a holder; the grid only in the holders
-    done = set(picks.values())
-    ends(done, "window ends of the search bands")
-    up = max(oscillator.at(band, high) / at_mid[band] for band in done) - 1
-    down = 1 - min(oscillator.at(band, low) / at_mid[band] for band in done)
-    candidates = {band for band in range(BANDS) for target in targets
-                  if target / (1 + 1.1 * up) <= at_mid[band] <= target / (1 - min(0.9, 1.1 * down))}
-    ends(candidates - done, "window ends of the candidate bands")
-    done |= candidates
+    # the search bands' whole grid, which gives the bands' tuning shape about VMID
+    searched = set(picks.values())
+    staircases({band: grid for band in searched}, "grid in the search bands")
+    shapes = {band: [(v, f / oscillator.at(band, mid)) for v, f in oscillator.rows(band)] for band in searched}
+
+    def shape(band):
+        return shapes[min(searched, key=lambda s: abs(math.log(at_mid[s] / at_mid[band])))]
+
+    def first_span(band, near):
+        # the band's lock voltage for each target it may hold, from its VMID row and the nearest search band's
+        # shape; with none on the grid, the window's end on each target's side (`missing` adds what the rows
+        # then show)
+        estimate = [(v, at_mid[band] * r) for v, r in shape(band)]
+        volts = [v for v in (crossing(estimate, target, grid[0], grid[-1]) for target in near) if v is not None]
+        ends = [low if target < linear(estimate, low) else high for target in near]
+        return span(grid, mid, volts or ends)
+
+    def missing(band):
+        # grid rows the band's measured rows show it needs: about a lock voltage inside the window; or toward a
+        # window end beyond its rows where a target lies within 1.1 times the shape's remaining tuning
+        rows, r = oscillator.rows(band), shape(band)
+        measured = [v for v, _ in rows]
+        volts = []
+        for target in targets:
+            v = crossing(rows, target, low, high)
+            if v is None and measured[0] > low + 1e-9 and target < rows[0][1]:
+                reach = rows[0][1] * (1 - linear(r, low) / linear(r, measured[0]))
+                v = low if target >= rows[0][1] - 1.1 * reach else None
+            elif v is None and measured[-1] < high - 1e-9 and target > rows[-1][1]:
+                reach = rows[-1][1] * (linear(r, high) / linear(r, measured[-1]) - 1)
+                v = high if target <= rows[-1][1] + 1.1 * reach else None
+            if v is not None:
+                volts.append(v)
+        need = span(grid, mid, volts) if volts else []
+        if set(need) <= set(measured):
+            return None
+        return [v for v in grid if min(need[0], measured[0]) <= v <= max(need[-1], measured[-1])]
+
+    def holds(band):
+        return any(crossing(oscillator.rows(band), target, low, high) is not None for target in targets)
+
+    # candidates: every band within 1.1 times the search bands' range of a target, each on its first span; a
+    # band whose rows show more rows needed runs again on them; then an unmeasured neighbour of a holder
+    up = max(linear(oscillator.rows(band), high) / at_mid[band] for band in searched) - 1
+    down = 1 - min(linear(oscillator.rows(band), low) / at_mid[band] for band in searched)
+    near = {band: [target for target in targets
+                   if target / (1 + 1.1 * up) <= at_mid[band] <= target / (1 - min(0.9, 1.1 * down))]
+            for band in range(BANDS)}
+    todo = {band: first_span(band, near[band]) for band in range(BANDS) if near[band] and band not in searched}
+    label = "spans in the candidate bands"
+    done = set(searched)
     order = sorted(range(BANDS), key=at_mid.get)
-    while True:
-        outside = {order[k] for index in (order.index(band) for band in done if holds(band))
-                   for k in (index - 1, index + 1) if 0 <= k < BANDS and order[k] not in done}
-        if not outside:
+    for _ in range(8):
+        if not todo:
             break
-        ends(outside, "window ends of the holders' neighbours")
-        done |= outside
+        staircases(todo, label)
+        done |= set(todo)
+        todo = {band: volts for band in done if (volts := missing(band))}
+        label = "spans extended"
+        if not todo:
+            outside = {order[k] for index in (order.index(band) for band in done if holds(band))
+                       for k in (index - 1, index + 1) if 0 <= k < BANDS and order[k] not in done}
+            nearest = {band: [min(targets, key=lambda t: abs(math.log(t / at_mid[band])))] for band in outside}
+            todo = {band: first_span(band, near[band] or nearest[band]) for band in outside}
+            label = "spans in the holders' neighbours"
+    if todo:
+        raise BenchError("the oscillator's spans did not settle in eight runs")
     holders = sorted(band for band in done if holds(band))
     if not holders:
         raise BenchError("no band holds a ratio's target inside the control window")
-    # a holder's rows are its grid alone, one staircase
-    oscillator.measure([(band, grid, 0.75 * at_mid[band]) for band in holders], "grid in the bands that hold a target")
     at_mid.update({band: oscillator.at(band, mid) for band in done})
     picks = {target: search_band(at_mid, target) for target in targets}
+    # a search band moved by the staircases' VMID rows gets its whole grid too (the model stage's record reads
+    # its rows about VMID)
+    moved = {band for band in picks.values() if oscillator.rows(band)[0][0] > grid[0] or
+             oscillator.rows(band)[-1][0] < grid[-1]}
+    if moved:
+        staircases({band: grid for band in moved}, "grid in the moved search bands")
 
     # pushing in each band that the logic's search may lock in for a target: settled points at +-5, +-10 mV and
     # the supply range's ends, VCTRL moved with VDD from the lock voltage
