@@ -22,7 +22,7 @@ line or a missing figure stops the bench with a non-zero exit.
 |---|---|---|
 | oscillator, bank | `bank_levels` of `benches/oscillator.py` (one 80 ns run of band 0) | the settled level of the off bank switches' floating nodes, the start of every oscillator run and of the loop |
 | oscillator, every band at VMID | one transient a band, started as the oscillator module starts its points | `osc` rows at VDD/2 |
-| oscillator grid | window ends (0.20 V, VDD - 0.20 V) of the search bands and of every band near a target, then a staircase over 0.15 V, 0.20 V ... VDD - 0.20 V in about 50 mV steps and VDD - 0.15 V in every band that holds 3.0, 3.5 or 4.0 GHz inside 0.20 V ... VDD - 0.20 V | `osc` rows |
+| oscillator grid | the grid 0.15 V, 0.20 V ... VDD - 0.20 V, VDD - 0.15 V in about 50 mV steps: all of it in the three search bands; in every other band that may hold 3.0, 3.5 or 4.0 GHz inside 0.20 V ... VDD - 0.20 V only its rows from VMID to the lock voltage and the five rows nearest to it that the model's local fit takes, one staircase a band | `osc` rows |
 | pushing | two settled points of `benches/oscillator.py` in the 3.5 GHz search band, VDD and VCTRL both moved by 50 mV | `kvdd_hz_per_v` |
 | VCTRL's device capacitance | `benches/vctrl_cap.sp`: bias, PFD with HOLD on, pump (trim 15), filter with the preset gates off and the ring in the N = 14 search band at their operating point (balanced ring, not running), an ac source on VCTRL at 10 MHz, VCTRL from 0.10 V to VDD - 0.15 V in 50 mV steps (a sweep whose operating point fails runs again with a gmin of 1e-11 S, then with 1 TOhm from every node); `measure vctrl-cap` takes the filter's own R1-C1 branch and C2 off the source's admittance | `vctrl_cap` rows |
 | detector | `benches/pfd_timing.sp`: PFD driving the pump's switches, REF and FB together through 1 kOhm with 20 ps edges | `pfd_reset_s` (UP and DN both high), `perr_delay_s` (REF pin to the clock of the error sample) |
@@ -33,15 +33,24 @@ line or a missing figure stops the bench with a non-zero exit.
 
 Each band is one transient that holds one VCTRL step after another. It starts as the oscillator module starts its
 points (balanced operating point, off bank nodes at their settled level, a differential kick); the first step is
-read after the module's 1.5 ns of settling, every later one after 0.8 ns, two periods each. Separate settled
+read after the module's 1.5 ns of settling, every later one after the hold (1.5 ns here), two periods each. Separate settled
 points of the module take about four times as long. Against them (tt 25 C, band 12 at 0.20, 0.35 and 0.50 V,
 band 20 at VMID, same bank levels) the staircase reads 0.019% to 0.033% high, about 1% of a band step; a hold of
 0.4 ns read 0.1% low, and a time step of 4.5 ps instead of 3.5 ps 0.05% low. The step is a period/80 of the
 guess, at most 3.5 ps; a band whose transient stops on a too-small step runs again at half the step.
 
-The bands that hold a target are found from the three search bands' range: every band whose VMID frequency lies
-within 1.1 times that range of a target gets its window ends measured, and so does every unmeasured neighbour
-(in frequency) of a band that holds. Only the bands that hold get the grid.
+The bands that hold a target are found from the three search bands' grids. Every band whose VMID frequency lies
+within 1.1 times their range (0.20 V ... VDD - 0.20 V) of a target is a candidate; its lock voltage for each such
+target is estimated from its VMID row and the tuning shape (frequency over the VMID frequency) of the search band
+nearest in frequency, and it gets one staircase over the grid rows from VMID to that voltage and the five grid
+rows nearest to it (with no estimate on the grid, to the window's end on the target's side). A band runs again
+on a longer span when its own rows put a lock voltage inside the window whose five nearest rows it lacks, or
+leave a target beyond its rows on a side where the window goes on and the search band's shape gives 1.1 times
+the tuning left to reach it; then every unmeasured neighbour (in frequency) of a band that holds gets its span.
+A band holds a target when its rows, linear between them, give it inside the window (the model's lock voltage),
+so the model's lock voltage and Kvco in a band come from the same rows as a whole grid would give them. These
+staircases hold each step 1.5 ns (the search bands' too), the step the oscillator module's staircase reads
+within 0.015% of settled at tt 25 C, band 12.
 
 Besides the model's figures the stage prints the measured parameters worth a record: `kvco_ghz_v` (slope across
 VMID in the 3.5 GHz search band), `pfd_reset_ps`, `perr_delay_ps`, `div_delay_ps`, and for each

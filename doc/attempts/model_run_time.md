@@ -1,0 +1,103 @@
+# model_run_time (the model bench's run time)
+
+The architecture's budget (section 5) gives the model bench 500 s a point: bank levels 20 s, 32 bands at VMID
+100 s, grids of the bands that hold a target 120 s, pump at two trims 120 s, delays 40 s, noise 60 s, zero-skew
+charge of ten seeds 40 s (the last two not built). In the last clean-clone CI run it took 781 to 1373 s a point.
+At tt 25 C 887 of its 1006 s went to the oscillator: every band at VMID 80 s, window ends (0.20 V, VMID,
+VDD - 0.20 V) of 21 bands 233 s, grids (0.15 V to VDD - 0.15 V in about 50 mV steps, 2 ns holds) of the 17 bands
+that hold a target 452 s, pushing points (separately settled, about 6.4 s each) 92 s.
+
+## Analysis
+- The window-end stage only decides which bands hold a target; each of those bands then runs again on its grid.
+  The grid's own rows at 0.20 V and VDD - 0.20 V decide it as well, so the window ends are a second staircase of
+  the same bands.
+- What the model takes from a band's rows (model/oscillator.cpp, model/runs.cpp): the lock voltage, linear
+  between rows, inside 0.20 V ... VDD - 0.20 V (which decides whether the band holds the target and is a
+  bandwidth pair); Kvco at it, a least-squares parabola over the five rows nearest to it
+  (`measure::local_slope`); the frequency at VMID, where the logic's search counts; and the curve between VMID
+  and the lock voltage, which the cold start crosses. Beyond the rows the table is flat. Rows outside those are
+  not read in a band that only holds a target; in the search bands the stage's record `kvco_ghz_v` reads the
+  rows on both sides of VMID.
+- At VDD 0.7 V the grid has 9 rows; a lock voltage anywhere in the window takes 5 of them (VMID always among
+  them), so a band that holds one target needs 5 rows, one that holds two up to 9.
+- A row costs its hold plus a read window of 3.2 periods of the guess (0.75 of the VMID frequency), about 2.4 ns
+  of ring at 1.5 ns holds and 2.9 ns at 2 ns. The oscillator module's settling run (tt 25 C, band 12) reads a 50 mV
+  step within 0.015% of settled after 1.5 ns and 0.002% after 2.5 ns.
+- Not changed here: the pushing points (their fit needs the supply range's ends besides the +-5 and +-10 mV points,
+  `measure::pushing_fit`), the module's read window and time step (a different step moves every row, oscillator
+  notes), `benches/oscillator.py` (used unchanged), start_stage and loop_stage.
+
+## Attempt 1: spans instead of window ends and grids, 1.5 ns holds
+- change (benches/loop.py, `measure_oscillator`, commit 821c7cc; the lead's options ladder of
+  `vctrl_capacitance` committed before it as d7d4bef): the three search bands get the whole grid; every band whose
+  VMID frequency lies within 1.1 times the search bands' window range of a target (the rule that chose the
+  window-end bands) gets one staircase over the grid rows from VMID to its estimated lock voltage and the five grid
+  rows nearest to it, the estimate from its VMID row and the nearest search band's shape; a band whose own rows
+  show a lock voltage in the window without its five nearest rows, or leave a target beyond its rows on a side
+  where the window goes on and the shape gives 1.1 times the tuning left, runs again on the longer span; then every
+  unmeasured neighbour of a holder, as before. A band holds when its rows give the target inside the window, as
+  the model reads them. Every staircase of this stage holds each step 1.5 ns (`hold` of `Staircase.measure`,
+  the module's default 2 ns unchanged). Checked before the runs on a stand-in staircase with analytic bands
+  at VDD 0.665, 0.70 and 0.735 V and VMID rows 1.5% low: the same holders as whole grids, and in each holder the
+  five nearest rows of every lock voltage and the rows to VMID.
+- runs (model bench, `signoff sim signoff/pll.toml model ... --schematic -j 1`, schematic, this machine, two
+  to three of these runs at once beside others' runs): before = commit d7d4bef; after = commit 821c7cc; control
+  = 821c7cc with the holds at 2 ns (scratch copy), which separates the spans from the holds.
+
+| tt -40 C | before | after | control (2 ns) |
+|---|---|---|---|
+| bw_min_mhz / bw_max_mhz | 5.424 / 9.740 | 5.426 / 9.752 | 5.424 / 9.740 |
+| pm_min_deg / lock_us / sij_pp_ps | 58.668 / 1.827 / 0.401 | 58.659 / 1.819 / 0.090 | 58.668 / 1.823 / 0.088 |
+| bands holding / kvco_ghz_v | 18 / 1.6010 | 18 (the same) / 1.5997 | 18 / 1.6010 |
+| bank, end bands, every band at VMID | 16, 8, 71 | 16, 8, 69 | 14, 8, 70 |
+| window ends | 173 | - | - |
+| grids / spans (reruns at 1.8 ps in it) | 373 (35) | 274 (28) | 315 (32) |
+| pushing | 97 | 91 | 91 |
+| oscillator / rest / run_s | 738 / 87 / 825 | 458 / 77 / 535 | 498 / 75 / 573 |
+
+| ff -40 C | before | after | control (2 ns) |
+|---|---|---|---|
+| bw_min_mhz / bw_max_mhz | 7.739 / 9.651 | 7.750 / 9.688 | 7.739 / 9.651 |
+| pm_min_deg / lock_us / sij_pp_ps | 57.355 / 1.787 / 0.232 | 57.353 / 1.787 / 0.233 | 57.355 / 1.791 / 0.232 |
+| bands holding / kvco_ghz_v | 21 / 1.7918 | 21 (the same) / 1.7856 | 21 / 1.7918 |
+| bank, end bands, every band at VMID | 13, 7, 58 | 13, 7, 59 | 13, 8, 57 |
+| window ends | 153 | - | - |
+| grids / spans (reruns at 1.8 ps in it) | 393 (62) | 311 (53) | 369 (67) |
+| pushing | 85 | 81 | 94 |
+| oscillator / rest / run_s | 709 / 77 / 786 | 471 / 73 / 544 | 541 / 82 / 623 |
+
+| ss 125 C | before | after | control (2 ns) |
+|---|---|---|---|
+| bw_min_mhz / bw_max_mhz | 8.455 / 9.673 | 8.468 / 9.698 | 8.440 / 9.673 |
+| pm_min_deg / lock_us / sij_pp_ps | 58.529 / 1.775 / 0.819 | 58.503 / 1.775 / 0.826 | 58.529 / 1.779 / 0.820 |
+| bands holding / kvco_ghz_v | 9 / 1.3217 | 9 (the same) / 1.3209 | 9 / 1.3217 |
+| bank, end bands, every band at VMID | 10, 6, 46 | 10, 5, 45 | 11, 6, 46 |
+| window ends | 82 | - | - |
+| grids / spans (reruns at 1.8 ps in it) | 175 (33) | 128 (0) | 154 (0) |
+| pushing | 58 | 60 | 61 |
+| oscillator / rest / run_s | 377 / 76 / 453 | 248 / 74 / 322 | 278 / 73 / 351 |
+
+  (seconds; "rest" is the detector, capacitance sweep, operating point, dividers, pump at two trims and model.)
+- result: run_s 0.65, 0.69 and 0.71 of before (the oscillator 0.62, 0.66 and 0.66); the control's 2 ns holds
+  give 0.69, 0.79 and 0.77. The holders are the same bands at every point. With 2 ns holds the spans leave
+  bw and margin as they were at tt and ff -40 C (to every printed digit; 81 of 128 and 133 of 164 rows
+  there are the same to the last digit) and move bw_min at ss 125 C by -0.18%: a band's rows started at another row read up to 0.06% apart
+  (same hold), the staircase's spread against its start. The 1.5 ns holds move bw_max by +0.13, +0.38 and +0.26%
+  and bw_min by +0.04 to +0.16%, margin by 0.03 deg or less: Kvco from rows read 0.5 ns earlier after each step,
+  within what the staircase's rows resolve. lock_us moves by 8 ns or less. sij_pp_ps at tt -40 C falls from 0.40
+  to 0.09 ps by itself: in the before run the pushing point of band 21 at VDD 0.695 V lost its operating point
+  and its rerun with the ring held (`measure_points`, level 1) read 2.99942 GHz against 2.99976 GHz at its
+  neighbours, 0.012% low, which gave band 21 +6.6 MHz/V of pushing; in the after run (lock voltage 0.05 mV
+  apart) no point within +-10 mV was rerun (-0.3 MHz/V). A rerun point at a supply end in the after run
+  (band 8 at 0.665 V, 3.99989 against 4.00035 GHz) reads as low; the ends are not in the slope's fit. Every
+  figure stays on the same side of its limit (bw_min at tt -40 C still below 6 MHz).
+- against the budget: not met. Scaled by CI's times of the before code (1279, 1373 and 781 s against 825, 786 and
+  453 s here) the bench would take about 830, 950 and 550 s at these points. What is left a point: every band at
+  VMID 45 to 69 s, the search bands' grids 42 to 90 s (with reruns), the spans 86 to 223 s (ff -40 C: 13 of the
+  22 measured bands on 8 or 9 rows, the three search bands among them), pushing 60 to 91 s, the rest about 75 s.
+- taken: yes, with the 1.5 ns holds (the control at 2 ns is the fallback if the lead prefers rows unchanged by the
+  hold: 29 to 79 s more a point).
+- next: the reruns of a staircase that stops on a too-small step (28 to 62 s, the band again at 1.8 ps); a guess
+  nearer each span's lowest row for the read window (3.2 periods of 0.75 of the VMID frequency is about 4.3 real
+  periods) where the step stays at its 4 ps cap; the pushing points' supply ends, which only the oscillator
+  bench's curvature and drift read; the held-ring rerun of a settled point, which reads 0.012% low.
