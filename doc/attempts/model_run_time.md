@@ -20,8 +20,8 @@ that hold a target 452 s, pushing points (separately settled, about 6.4 s each) 
   rows on both sides of VMID.
 - At VDD 0.7 V the grid has 9 rows; a lock voltage anywhere in the window takes 5 of them (VMID always among
   them), so a band that holds one target needs 5 rows, one that holds two up to 9.
-- A row costs its hold plus a read window of 3.2 periods of the guess (0.75 of the VMID frequency), about 2.4 ns
-  of ring at 1.5 ns holds and 2.9 ns at 2 ns. The oscillator module's settling run (tt 25 C, band 12) reads a 50 mV
+- A row costs its hold plus a read window of 3.2 periods of the guess (0.75 of the VMID frequency), about 2.8 ns
+  of ring at 1.5 ns holds and 3.2 ns at 2 ns (tt -40 C spans). The oscillator module's settling run (tt 25 C, band 12) reads a 50 mV
   step within 0.015% of settled after 1.5 ns and 0.002% after 2.5 ns.
 - Not changed here: the pushing points (their fit needs the supply range's ends besides the +-5 and +-10 mV points,
   `measure::pushing_fit`), the module's read window and time step (a different step moves every row, oscillator
@@ -43,6 +43,17 @@ that hold a target 452 s, pushing points (separately settled, about 6.4 s each) 
 - runs (model bench, `signoff sim signoff/pll.toml model ... --schematic -j 1`, schematic, this machine, two
   to three of these runs at once beside others' runs): before = commit d7d4bef; after = commit 821c7cc; control
   = 821c7cc with the holds at 2 ns (scratch copy), which separates the spans from the holds.
+
+| tt 25 C | before | after | control (2 ns) |
+|---|---|---|---|
+| bw_min_mhz / bw_max_mhz | 7.036 / 9.917 | 7.001 / 9.878 | 7.036 / 9.917 |
+| pm_min_deg / lock_us / sij_pp_ps | 58.616 / 1.755 / 1.503 | 58.641 / 1.751 / 1.507 | 58.616 / 1.755 / 1.503 |
+| bands holding / kvco_ghz_v | 17 / 1.5906 | 17 (the same) / 1.5878 | 17 / 1.5906 |
+| bank, end bands, every band at VMID | 13, 6, 52 | 12, 6, 51 | 14, 6, 53 |
+| window ends | 141 | - | - |
+| grids / spans (reruns at 1.8 ps in it) | 311 (0) | 217 (0) | 259 (0) |
+| pushing | 71 | 71 | 68 |
+| oscillator / rest / run_s | 594 / 79 / 673 | 357 / 81 / 438 | 400 / 79 / 479 |
 
 | tt -40 C | before | after | control (2 ns) |
 |---|---|---|---|
@@ -78,13 +89,16 @@ that hold a target 452 s, pushing points (separately settled, about 6.4 s each) 
 | oscillator / rest / run_s | 377 / 76 / 453 | 248 / 74 / 322 | 278 / 73 / 351 |
 
   (seconds; "rest" is the detector, capacitance sweep, operating point, dividers, pump at two trims and model.)
-- result: run_s 0.65, 0.69 and 0.71 of before (the oscillator 0.62, 0.66 and 0.66); the control's 2 ns holds
-  give 0.69, 0.79 and 0.77. The holders are the same bands at every point. With 2 ns holds the spans leave
-  bw and margin as they were at tt and ff -40 C (to every printed digit; 81 of 128 and 133 of 164 rows
-  there are the same to the last digit) and move bw_min at ss 125 C by -0.18%: a band's rows started at another row read up to 0.06% apart
-  (same hold), the staircase's spread against its start. The 1.5 ns holds move bw_max by +0.13, +0.38 and +0.26%
-  and bw_min by +0.04 to +0.16%, margin by 0.03 deg or less: Kvco from rows read 0.5 ns earlier after each step,
-  within what the staircase's rows resolve. lock_us moves by 8 ns or less. sij_pp_ps at tt -40 C falls from 0.40
+- result: run_s 0.65, 0.65, 0.69 and 0.71 of before at tt 25, tt -40, ff -40 and ss 125 C (the oscillator 0.60,
+  0.62, 0.66 and 0.66); the control's 2 ns holds give 0.71, 0.69, 0.79 and 0.77. The holders are the same bands
+  at every point. With 2 ns holds the spans leave bw and margin as they were at tt 25, tt -40 and ff -40 C
+  (within 0.004%; 81 of 128 rows at tt -40 C and 133 of 164 at ff -40 C are the same to the last digit) and move
+  bw_min at ss 125 C by -0.18%: a band's rows started at another row read up to 0.06% apart (same hold), the
+  staircase's spread against its start. The 1.5 ns holds move bw_min by -0.50, +0.04, +0.14 and +0.16% and
+  bw_max by -0.39, +0.13, +0.38 and +0.26% (tt 25, tt -40, ff -40, ss 125 C), margin by 0.03 deg or less: Kvco
+  from rows read 0.5 ns earlier after each step, whose residual (0.015% of the frequency, near 1% of a 50 mV
+  step's change) bends the five-row fit; more than the spans move them, both signs, none near a limit but
+  bw_min at tt -40 C, which stays the known miss. lock_us moves by 8 ns or less. sij_pp_ps at tt -40 C falls from 0.40
   to 0.09 ps by itself: in the before run the pushing point of band 21 at VDD 0.695 V lost its operating point
   and its rerun with the ring held (`measure_points`, level 1) read 2.99942 GHz against 2.99976 GHz at its
   neighbours, 0.012% low, which gave band 21 +6.6 MHz/V of pushing; in the after run (lock voltage 0.05 mV
@@ -92,11 +106,12 @@ that hold a target 452 s, pushing points (separately settled, about 6.4 s each) 
   (band 8 at 0.665 V, 3.99989 against 4.00035 GHz) reads as low; the ends are not in the slope's fit. Every
   figure stays on the same side of its limit (bw_min at tt -40 C still below 6 MHz).
 - against the budget: not met. Scaled by CI's times of the before code (1279, 1373 and 781 s against 825, 786 and
-  453 s here) the bench would take about 830, 950 and 550 s at these points. What is left a point: every band at
+  453 s here; 1006 s at tt 25 C against 673 s) the bench would take about 650, 830, 950 and 550 s at tt 25,
+  tt -40, ff -40 and ss 125 C. What is left a point: every band at
   VMID 45 to 69 s, the search bands' grids 42 to 90 s (with reruns), the spans 86 to 223 s (ff -40 C: 13 of the
   22 measured bands on 8 or 9 rows, the three search bands among them), pushing 60 to 91 s, the rest about 75 s.
-- taken: yes, with the 1.5 ns holds (the control at 2 ns is the fallback if the lead prefers rows unchanged by the
-  hold: 29 to 79 s more a point).
+- taken: yes, with the 1.5 ns holds (`GRID_HOLD`); the 2 ns control is the fallback if the lead prefers the
+  locked figures unmoved by the hold (0.5% at most here): 29 to 79 s more a point.
 - next: the reruns of a staircase that stops on a too-small step (28 to 62 s, the band again at 1.8 ps); a guess
   nearer each span's lowest row for the read window (3.2 periods of 0.75 of the VMID frequency is about 4.3 real
   periods) where the step stays at its 4 ps cap; the pushing points' supply ends, which only the oscillator
