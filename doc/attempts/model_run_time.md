@@ -20,9 +20,9 @@ that hold a target 452 s, pushing points (separately settled, about 6.4 s each) 
   rows on both sides of VMID.
 - At VDD 0.7 V the grid has 9 rows; a lock voltage anywhere in the window takes 5 of them (VMID always among
   them), so a band that holds one target needs 5 rows, one that holds two up to 9.
-- A row costs its hold plus a read window of 3.2 periods of the guess (0.75 of the VMID frequency), about 2.8 ns
-  of ring at 1.5 ns holds and 3.2 ns at 2 ns (tt -40 C spans). The oscillator module's settling run (tt 25 C, band 12) reads a 50 mV
-  step within 0.015% of settled after 1.5 ns and 0.002% after 2.5 ns.
+- A row costs its hold plus a read window of 3.2 periods of the guess (0.75 of the VMID frequency), about
+  2.8 ns of ring at 1.5 ns holds and 3.2 ns at 2 ns (tt -40 C spans). The oscillator module's settling run
+  (tt 25 C, band 12) reads a 50 mV step within 0.015% of settled after 1.5 ns and 0.002% after 2.5 ns.
 - Not changed here: the pushing points (their fit needs the supply range's ends besides the +-5 and +-10 mV points,
   `measure::pushing_fit`), the module's read window and time step (a different step moves every row, oscillator
   notes), `benches/oscillator.py` (used unchanged), start_stage and loop_stage.
