@@ -166,9 +166,11 @@ def deck_figures(log, what, names):
 # oscillator: the shared module's staircases (one a band, equal settled steps) and settled points
 
 def Oscillator(corner):
-    """The module's staircase bench in the corner's folder, its long runs reported as they go."""
+    """The module's staircase bench in the corner's folder, its long runs reported as they go; every run's operating
+    point hinted by one solved operating point's nodes, as in the oscillator bench (no gmin stepping, and no point
+    rerun with the ring held, which reads about 0.012% low and bent the pushing fit at tt -40 C)."""
     import oscillator
-    return oscillator.Staircase(corner.folder, corner.header, corner.netlist, corner.vdd,
+    return oscillator.Staircase(corner.folder, corner.header, corner.netlist, corner.vdd, solve=True,
                                 runner=lambda text, name, simulated: run_watched(corner, text, name, simulated))
 
 

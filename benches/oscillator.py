@@ -47,7 +47,7 @@ def time_step(guess):
 
 
 def deck(header_path, netlist_path, points, guesses, fine=False, bank_v=None, probe=False, hold=False,
-         nodeset=None, dump=False, stop_guesses=None):
+         nodeset=None, dump=False, stop_guesses=None, settle_s=SETTLE_S):
     """One ngspice run; each point reports `pointK = f_hz` from MEASURE_PERIODS periods after SETTLE_S.
 
     bank_v: the settled level of the off bank switches' floating nodes (volts, bit k at index k), set as their
@@ -55,7 +55,8 @@ def deck(header_path, netlist_path, points, guesses, fine=False, bank_v=None, pr
     nodes held at the balanced level for the operating point; fine: a step of 2 ps or less. nodeset: the other
     nodes' levels from a solved operating point (solved_nodes), as hints that let Newton converge without gmin
     stepping; dump: the run instead solves each point's operating point and prints every node; stop_guesses:
-    frequencies at or below the real ones that size only the stop time (the step stays the guess's).
+    frequencies at or below the real ones that size only the stop time (the step stays the guess's); settle_s:
+    the read's start (a reference read later than SETTLE_S, for the staircase check of the oscillator notes).
     """
     lines = ["oscillator points",
              f".include {header_path}",
@@ -80,7 +81,7 @@ def deck(header_path, netlist_path, points, guesses, fine=False, bank_v=None, pr
     for index, ((band, vctrl, vdd), guess) in enumerate(zip(points, guesses)):
         period = 1.0 / guess
         stop_period = period if stop_guesses is None else 1.0 / max(guess, stop_guesses[index])
-        stop = CALIBRATE_S if probe else SETTLE_S + (MEASURE_PERIODS + 2.5) * stop_period
+        stop = CALIBRATE_S if probe else settle_s + (MEASURE_PERIODS + 2.5) * stop_period
         step = min(2e-12, period / 150) if fine else time_step(guess)
         lines += [f"alterparam vs={vdd:.5f}", f"alterparam vc={vctrl:.5f}"]
         lines += [f"alterparam b{k}={(band >> k) & 1}" for k in range(5)]
@@ -90,8 +91,8 @@ def deck(header_path, netlist_path, points, guesses, fine=False, bank_v=None, pr
         lines += ["reset", f"tran {step:.3g} {stop:.4g} 0 {step:.3g}",
                   "let vdiff = v(outp)-v(outn)",
                   "let t1 = -1", "let t2 = -2",
-                  f"meas tran t1 when vdiff=0 rise=1 td={SETTLE_S:.4g}",
-                  f"meas tran t2 when vdiff=0 rise={MEASURE_PERIODS + 1} td={SETTLE_S:.4g}",
+                  f"meas tran t1 when vdiff=0 rise=1 td={settle_s:.4g}",
+                  f"meas tran t2 when vdiff=0 rise={MEASURE_PERIODS + 1} td={settle_s:.4g}",
                   f"let point{index} = {MEASURE_PERIODS}/(t2-t1)",
                   f"print point{index}"]
         if probe:
@@ -106,7 +107,7 @@ def deck(header_path, netlist_path, points, guesses, fine=False, bank_v=None, pr
 
 
 def measure_points(folder, header_path, netlist_path, points, guesses=None, name="points", bank_v=None,
-                   nodeset=None, stop_guesses=None):
+                   nodeset=None, stop_guesses=None, settle_s=SETTLE_S):
     """Settled frequencies in Hz of the ring with its bias and real loads at (band, vctrl_v, vdd_v) points.
 
     folder: run folder (one a worker); header_path: the corner's header (models, .temp, params rscale, cscale,
@@ -118,14 +119,14 @@ def measure_points(folder, header_path, netlist_path, points, guesses=None, name
     no operating point) is run again with the ring held at its balanced level for the operating point, and if it
     stops again, also with a step of 2 ps or less (which reads up to about 0.1% apart from the planned step).
     Raises spicerun.RunError when a point does not oscillate or the last rerun fails. nodeset (solved_nodes) and
-    stop_guesses (frequencies at or below the real ones, sizing only the stop time): see deck().
+    stop_guesses (frequencies at or below the real ones, sizing only the stop time) and settle_s: see deck().
     """
     points = [(int(band), float(vctrl), float(vdd)) for band, vctrl, vdd in points]
     guesses = [2e9] * len(points) if guesses is None else [float(g) for g in guesses]
     stops = None if stop_guesses is None else [float(g) for g in stop_guesses]
     if points and bank_v is None:
         bank_v = bank_levels(folder, header_path, netlist_path, points[0][2], name=f"{name}_bank")
-    return _run(Path(folder), header_path, netlist_path, points, guesses, 0, name, bank_v, nodeset, stops)
+    return _run(Path(folder), header_path, netlist_path, points, guesses, 0, name, bank_v, nodeset, stops, settle_s)
 
 
 def bank_levels(folder, header_path, netlist_path, vdd, name="bank", figures=None):
@@ -165,13 +166,14 @@ def solved_nodes(folder, header_path, netlist_path, vdd, bank_v, name="op"):
     return nodes
 
 
-def _run(folder, header_path, netlist_path, points, guesses, level, name, bank_v, nodeset=None, stops=None):
+def _run(folder, header_path, netlist_path, points, guesses, level, name, bank_v, nodeset=None, stops=None,
+         settle_s=SETTLE_S):
     """level 0: as planned; 1: the ring held for the operating point; 2: that and a step of 2 ps or less."""
     if not points:
         return []
     run_name = f"{name}_retry{level}" if level else name
     text = deck(header_path, netlist_path, points, guesses, level == 2, bank_v, hold=level > 0, nodeset=nodeset,
-                stop_guesses=stops if level == 0 else None)
+                stop_guesses=stops if level == 0 else None, settle_s=settle_s)
     try:
         log = spicerun.run(text, folder, run_name)
     except spicerun.RunError:
@@ -185,13 +187,13 @@ def _run(folder, header_path, netlist_path, points, guesses, level, name, bank_v
     if failed and stops is not None:
         # a stop guess above the frequency ends the run before its periods: the same start, sized by the guess
         again = _run(folder, header_path, netlist_path, [points[k] for k in failed], [guesses[k] for k in failed],
-                     level, f"{name}_long", bank_v, nodeset)
+                     level, f"{name}_long", bank_v, nodeset, settle_s=settle_s)
         for index, value in zip(failed, again):
             result[index] = value
         failed = []
     if failed and level < 2:
         again = _run(folder, header_path, netlist_path, [points[k] for k in failed], [guesses[k] for k in failed],
-                     level + 1, name, bank_v, nodeset)
+                     level + 1, name, bank_v, nodeset, settle_s=settle_s)
         for index, value in zip(failed, again):
             result[index] = value
         failed = []
@@ -283,7 +285,8 @@ class Staircase:
         hints = [f"v({node})={{vs-0.14}}" for node in ring] + [f"v(xvco.x{k}.tail)={{vs-0.42}}" for k in range(1, 5)]
         lines += ["Xvco vctrl vbn b0 b1 b2 b3 b4 outp outn vdd 0 vco", LOADS, ".nodeset " + " ".join(hints)]
         if self.solved():
-            lines.append(".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in sorted(self.nodeset.items())))
+            solved = sorted(self.nodeset.items())
+            lines.append(".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in solved))
         lines += [f".ic {bank}", ".control", "set numdgt=12"]
         for g, (band, volts, guess) in enumerate(groups):
             ends = self.times(len(volts), guess, hold)
@@ -355,14 +358,14 @@ class Staircase:
                 raise spicerun.RunError(f"{self.folder}/{name}.log: band {again[0][0]} has no oscillation")
             self.measure(again, f"again at {step * 1e12:.2g} ps", step, hold, replace, lead)
 
-    def settled(self, points, label, stop_guesses=None):
-        """Separate settled runs (measure_points) at (band, vctrl, vdd, guess_hz) points, in Hz; stop_guesses:
-        see deck()."""
+    def settled(self, points, label, stop_guesses=None, settle_s=SETTLE_S):
+        """Separate settled runs (measure_points) at (band, vctrl, vdd, guess_hz) points, in Hz; stop_guesses and
+        settle_s: see deck()."""
         note(f"oscillator, {label}: {len(points)} settled points")
         begun = time.time()
         values = measure_points(self.folder, self.header_path, self.netlist_path, [point[:3] for point in points],
                                 [point[3] for point in points], name=label.split()[0], bank_v=self.bank(),
-                                nodeset=self.solved(), stop_guesses=stop_guesses)
+                                nodeset=self.solved(), stop_guesses=stop_guesses, settle_s=settle_s)
         note(f"oscillator, {label}: {time.time() - begun:.0f} s")
         return values
 

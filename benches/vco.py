@@ -19,6 +19,7 @@ from oscillator import note  # noqa: E402
 BANDS = 32
 TARGETS = (3.0, 3.5, 4.0)
 EDGE = 0.20
+AGAINST_SETTLE_S = 12e-9  # the staircase check's reference read
 TABLE_HOLD_S = 1.0e-9  # the three rows of every band are not differentiated: no lead step, 1 ns holds
 CELLS = oscillator.CELLS
 
@@ -132,9 +133,14 @@ def main():
             bench.measure([(band, grid, 0.9 * guess[band])], f"grid in band {band}")
             rows = bench.rows(band)
         chosen = [rows[k * (len(rows) - 1) // 4] for k in range(5)]
-        values = bench.settled([(band, v, vdd, 0.9 * guess[band]) for v, _ in chosen], "against settled points")
-        for (v, f_stair), f_point in zip(chosen, values):
-            note(f"band {band} at {v:.4f} V: staircase {f_stair:.1f} Hz, settled point {f_point:.1f} Hz")
+        # the reference read 8 periods from AGAINST_SETTLE_S: a point read from SETTLE_S lies 0.02 to 0.03% below its
+        # value at 12 to 20 ns (oscillator notes), which the staircase's rows, read after a step, do not
+        early = bench.settled([(band, v, vdd, 0.9 * guess[band]) for v, _ in chosen], "against settled points")
+        late = bench.settled([(band, v, vdd, 0.9 * guess[band]) for v, _ in chosen], "against late points",
+                             settle_s=AGAINST_SETTLE_S)
+        for (v, f_stair), f_point, f_late in zip(chosen, early, late):
+            note(f"band {band} at {v:.4f} V: staircase {f_stair:.1f} Hz, settled point {f_point:.1f} Hz, "
+                 f"read from {AGAINST_SETTLE_S * 1e9:g} ns {f_late:.1f} Hz")
 
     # pushing in each band that the logic's search may lock in for a target, at its lock voltage, VDD and VCTRL
     # moved together

@@ -256,7 +256,7 @@ status with the run that made the figure. Figures are from the schematic unless 
      - each band's rows from one monotonic staircase of equal settled steps; Kvco from a local least-squares
        fit; the bench's alternation figure.
      - oscillator bench ``alternation_pct`` (own row); staircase against settled points at tt 25 C
-     - Built in part. The coupled varactor gates' resistors are 20 kOhm (time constant 0.8 ns) and the ring's loads 670 Ohm against their conductance (attempt 2 of the oscillator tables); each band's rows come from one staircase of equal steps, Kvco from a local least-squares parabola over five rows (``measure/tuning``, used by the model), own row vco_alternation: 0.79 to 2.63% at seven points (oscillator bench, schematic, one run a point outside CI, cells of commit ff07772). Open: the staircase against separately settled points in band 11 at tt 25 C reads +0.014 to +0.026% (three of five above 0.02%, all of one sign), and the oscillator bench takes 618 to 819 s a point against 400 s (pending vco_tables, vco_run_time).
+     - Built in part. The coupled varactor gates' resistors are 20 kOhm (time constant 0.8 ns) and the ring's loads 670 Ohm against their conductance (attempt 2 of the oscillator tables); each band's rows come from one staircase of equal steps, Kvco from a local least-squares parabola over five rows (``measure/tuning``, used by the model), own row vco_alternation: 0.79 to 2.63% at seven points (oscillator bench, schematic, one run a point outside CI, cells of commit ff07772). The staircase against separate points in band 11 at tt 25 C read from 12 ns: -0.0051 to -0.0004% (points read from 1.5 ns lie 0.018 to 0.030% lower: they have not settled; oscillator bench ``--against-points 11``, schematic, one run, tree of commit 9bcb810; attempt record for the oscillator tables). Open: the oscillator bench's run time (pending vco_run_time).
    * - X7 supply jitter from pushing in one band
      - kvdd measured in the N = 14 band and applied to every band; bank switches' resistance follows VDD.
      - medium

@@ -426,3 +426,12 @@ design notes keep the longer account and the figures of each run.
   admittance measured) before the gmin; at the points that converge without it the nine-point sweep's
   admittance moved by less than 1e-6. The faulted model bench then ran whole at ss -40 C (signoff sim, schematic,
   13.8 min): sij_pp_ps 80.0 against 15, so supply_jitter fails as the fault asks.
+- The oscillator bench read 40.9 MHz/V of pushing at ss -40 C in band 2 (curvature 1502 MHz/V^2) and 4.5 MHz/V
+  at ff -40 C in band 16, and the model bench 0.40 ps of supply jitter at tt -40 C from +6.6 MHz/V in band 21 (CI
+  run of commit 2f2ecb4). Cause: one settled point of each fit failed its operating point and was run again
+  with the ring held at its balanced level, a start that reads 0.012 to 0.03% low (band 21 at 0.695 V: 2.99942
+  against 2.99976 GHz); on a 5 mV step that is a slope error of tens of MHz/V. Fix: every run of the oscillator,
+  model and loop benches hints its operating point with the nodes of one solved operating point (band 0 at
+  VMID), so that Newton converges without gmin stepping and no point needs the held start; where both converge a
+  point reads within 1.3e-6 of its value without the hints. Then (signoff sim, schematic) ss -40 C band 2 reads
+  +11.2 MHz/V (curvature 2.6) and the model at tt -40 C 0.09 ps (attempt records for the benches' run times).

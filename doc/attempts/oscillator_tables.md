@@ -89,3 +89,13 @@ point, 1.9 s a staircase row) can't hold, so the time constant has to come down 
 - next: the three-row table's lead steps and 1 ns holds (353 s of 819 s at ss -40 C), the grid's 2 ns holds
   (a 25 mV step is within 0.008% after 1.5 ns), and the pushing and drift points on staircases at each supply
   once the bias block's settling after a VDD step is shown.
+
+## The check against settled points read later
+Attempt 2's check compared the staircase with points read over 8 periods from 1.5 ns after the kick. Those points
+have not settled: at tt 25 C, band 13, 0.35 V, one 40 ns run read 3.41599 GHz from 1.5 ns and 3.41639 to
+3.41646 GHz from 8 to 37 ns (scratch deck of the bench's cells, schematic, tree of commit ff3129b). The bench's
+check (`--against-points`) now also reads each point from 12 ns. tt 25 C, band 11 (oscillator bench,
+schematic, one run, tree of commit 9bcb810 with the late read): the staircase lies -0.0051 to -0.0004% from the
+points read from 12 ns, and the points read from 1.5 ns -0.018 to -0.030% from them (oscillator notes); a
+scratch deck of 24 ns a point read from 12, 16 and 20 ns gave -0.0049 to +0.0014%. The 0.02% asked is met by
+both; the staircase's rows need no change, and the row vco_tables leaves the pending list.

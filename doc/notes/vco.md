@@ -142,23 +142,29 @@ with 100 kOhm gate resistors):
 | tt 25 C, band 12, VMID, Cu 2.6 fF, 3-fin switches | 3.43700 GHz | 3.43696 GHz | +0.001% | 4.8 s |
 | ss 125 C, band 4, VMID, Cu 2.6 fF, 3-fin switches | 3.59334 GHz | 3.59370 GHz | -0.010% | 3.5 s |
 
-Check of the staircase against settled points: tt 25 C, band 13 (the 3.5 GHz band), one staircase of 25 mV
-steps from 0.20 to 0.50 V against `measure_points` at five of its rows (the module's two reads, one run each,
-schematic):
+Check of the staircase against settled points: tt 25 C, band 11 (the 3.5 GHz band), its staircase of 25 mV
+steps from 0.20 to 0.50 V in the bench against separate points at five of its rows, each read over 8 periods
+from 1.5 ns after the kick (`measure_points` as the pushing and drift points use it) and from 12 ns
+(`AGAINST_SETTLE_S`); schematic, one run, `python3 benches/vco.py --corner tt --against-points 11` on the tree of
+commit 9bcb810 with the late read added:
 
-| VCTRL | staircase | settled point | difference |
-|---|---|---|---|
-| 0.200 V | 3.282563 GHz | 3.282162 GHz | +0.012% |
-| 0.275 V | 3.401997 GHz | 3.401395 GHz | +0.018% |
-| 0.350 V | 3.510127 GHz | 3.509321 GHz | +0.023% |
-| 0.425 V | 3.629632 GHz | 3.629084 GHz | +0.015% |
-| 0.500 V | 3.763856 GHz | 3.762940 GHz | +0.024% |
+| VCTRL | staircase | point from 1.5 ns | point from 12 ns | staircase - 12 ns | 1.5 ns - 12 ns |
+|---|---|---|---|---|---|
+| 0.200 V | 3.339261 GHz | 3.338792 GHz | 3.339400 GHz | -0.0042% | -0.0182% |
+| 0.275 V | 3.466385 GHz | 3.465635 GHz | 3.466400 GHz | -0.0004% | -0.0221% |
+| 0.350 V | 3.581534 GHz | 3.580782 GHz | 3.581662 GHz | -0.0036% | -0.0246% |
+| 0.425 V | 3.709680 GHz | 3.708872 GHz | 3.709870 GHz | -0.0051% | -0.0269% |
+| 0.500 V | 3.853490 GHz | 3.852494 GHz | 3.853657 GHz | -0.0043% | -0.0302% |
 
-(`python3 benches/vco.py --corner tt --against-points 13`.) Two rows lie 0.003 and 0.004% beyond 0.02%. The
-settled point is itself low: its 8 periods start 1.5 ns after the kick, and repeated 2 ns holds at VMID in one
-transient read 3.51007, 3.51027, 3.51000, 3.50988 and 3.50994 GHz, 0.018 to 0.027% above the settled point's
-3.50932 GHz. Two staircases of the same band in different runs (its deck shared with other bands, or alone)
-agree within 0.005%.
+The staircase lies within 0.006% of the points read from 12 ns. A point read from 1.5 ns is itself low, by 0.018
+to 0.030%, rising with VCTRL: its start has not settled. The same five voltages in a scratch deck of the same
+cells (tree of commit ff3129b, one 24 ns run a point, 8-period reads from 12, 16 and 20 ns, which agree within
+0.002%) read the staircase -0.0049 to +0.0014% from their mean and the 1.5 ns read -0.018 to -0.030%, and band 13
+at 0.35 V in a 40 ns run read 3.41599 GHz from 1.5 ns and 3.41639 to 3.41646 GHz from 8 to 37 ns. The pushing
+and drift points share the 1.5 ns read; its offset moves 0.012% over 0.3 V of VCTRL at one supply, which, if it
+followed VCTRL alone, would move a pushing fit (VDD and VCTRL together) by about 1.4 MHz/V at 3.5 GHz (not
+measured with the supply moved). Two staircases of the same band in different runs (its deck shared with
+other bands, or alone) agree within 0.005%.
 
 Runs of `benches/vco.py`: the bank calibration; the end bands at VMID; every band on a three-row staircase at
 0.20 V, VMID and VDD-0.20 V (no lead step, the first row read 1.5 ns after the start, then 1 ns holds: these
