@@ -221,7 +221,7 @@ status with the run that made the figure. Figures are from the schematic unless 
        library, a step that never leaves its band a failure; the filter's capacitors read from the netlist;
        pushing and the band search in the library.
      - ctest (pump and tuning tests); pump and oscillator benches
-     - Built for the pump: ``measure pump-transfer`` and ``pump-settle`` make every pump figure from the saved waves, a settling step that never leaves its band fails, and the filter's capacitors are read from ``.subckt lpf`` (an unknown element fails). The band search's paths come from ``measure search-paths`` (ctest ``SearchPaths.*``, ``ByBand.*``, ``measure_cli_good_search_paths``, ``measure_cli_bad_search_paths``; the window-edge, step-sign and neighbour slips each planted once in a scratch copy and caught). Pushing in the loop bench remains in Python (pushing_bands on the pending list).
+     - Built for the pump: ``measure pump-transfer`` and ``pump-settle`` make every pump figure from the saved waves, a settling step that never leaves its band fails, and the filter's capacitors are read from ``.subckt lpf`` (an unknown element fails). The band search's paths come from ``measure search-paths`` (ctest ``SearchPaths.*``, ``ByBand.*``, ``measure_cli_good_search_paths``, ``measure_cli_bad_search_paths``; the window-edge, step-sign and neighbour slips each planted once in a scratch copy and caught). Pushing is fitted in the library: the benches hand the settled points to ``measure`` (oscillator bench) and to the model's ``push`` rows, which ``measure::pushing_by_band`` fits (ctest ``PushingFit.*``, ``WorstPushing.*``); no bench script fits a slope.
    * - X3 CI steps whose failure does not fail
      - ``vvp | tee`` under make's shell passed a simulator that exited 3; ctest passed with no test; a part
        without its CMakeLists was skipped; a failed ``apt-get update`` did not stop ``.ci/run``;
