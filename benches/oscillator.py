@@ -258,15 +258,21 @@ class Staircase:
                  f"{time.time() - begun:.0f} s")
         return self.bank_v
 
-    def times(self, count, guess, hold):
+    def window(self, guess, windows, k):
+        """Row k's read window: WINDOW_PERIODS periods of the guess, or of windows[k] where that is higher."""
+        return self.WINDOW_PERIODS / (guess if windows is None else max(guess, windows[k]))
+
+    def times(self, count, guess, hold, windows=None):
         ends, t = [], 0.0
         for k in range(count):
-            t += (SETTLE_S if k == 0 else hold) + self.WINDOW_PERIODS / guess
+            t += (SETTLE_S if k == 0 else hold) + self.window(guess, windows, k)
             ends.append(t)
         return ends
 
-    def deck(self, groups, max_step, hold):
-        """One transient a (band, volts, guess_hz) group; `max_step` None takes a period/80 of the guess."""
+    def deck(self, groups, max_step, hold, windows=None):
+        """One transient a (band, volts, guess_hz) group; `max_step` None takes a period/80 of the guess;
+        windows: None, or for each group None or its rows' window frequencies (see measure)."""
+        windows = windows or [None] * len(groups)
         width = max(len(volts) for _, volts, _ in groups)
         levels = [f"{{v{k}}}" for k in range(width)]
         points = [f"0 {levels[0]}"]
@@ -289,7 +295,7 @@ class Staircase:
             lines.append(".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in solved))
         lines += [f".ic {bank}", ".control", "set numdgt=12"]
         for g, (band, volts, guess) in enumerate(groups):
-            ends = self.times(len(volts), guess, hold)
+            ends = self.times(len(volts), guess, hold, windows[g])
             padded = list(volts) + [volts[-1]] * (width - len(volts))
             switch = ends[:-1] + [ends[-1] + k * 1e-9 for k in range(1, width - len(volts) + 1)]
             step = max_step or time_step(guess)
@@ -298,7 +304,7 @@ class Staircase:
             lines += [f"alterparam t{k + 1}={t:.5e}" for k, t in enumerate(switch[:width - 1])]
             lines += ["reset", f"tran {step:.3g} {ends[-1]:.5e} 0 {step:.3g}", "let vdiff = v(outp) - v(outn)"]
             for k, end in enumerate(ends):
-                read = end - self.WINDOW_PERIODS / guess
+                read = end - self.window(guess, windows[g], k)
                 lines += [f"let a{g}x{k} = -1", f"let b{g}x{k} = -2",
                           f"meas tran a{g}x{k} when vdiff=0 rise=1 td={read:.5e}",
                           f"meas tran b{g}x{k} when vdiff=0 rise={self.READ_PERIODS + 1} td={read:.5e}",
@@ -306,13 +312,17 @@ class Staircase:
                           f"print step{g}x{k}"]
             lines.append("destroy all")
         lines += ["echo bench_end", ".endc", ".end"]
-        return "\n".join(lines) + "\n", sum(self.times(len(volts), guess, hold)[-1] for _, volts, guess in groups)
+        return "\n".join(lines) + "\n", sum(self.times(len(volts), guess, hold, w)[-1]
+                                             for (_, volts, guess), w in zip(groups, windows))
 
-    def measure(self, groups, label, max_step=None, hold=None, replace=True, lead=True):
+    def measure(self, groups, label, max_step=None, hold=None, replace=True, lead=True, windows=None):
         """Frequencies (Hz) of (band, volts, guess_hz) groups into the table; a guess must not exceed the
         frequency, and each group's volts rise in equal steps. `replace` drops a band's earlier rows. A band
         whose transient stops on a too-small step runs again at half the step. `lead` False starts each
-        staircase at its first row, read after SETTLE_S, for rows that are not differentiated."""
+        staircase at its first row, read after SETTLE_S, for rows that are not differentiated. windows: by band,
+        frequencies of its rows (one a row of volts) that size only the read windows (the step stays the
+        guess's; a row's window never shrinks below the guess's periods); a band whose read fails with them runs
+        again with the guess's windows before any other rerun."""
         hold = self.HOLD_S if hold is None else hold
         groups = [(band, list(volts), guess) for band, volts, guess in groups if volts]
         for band, volts, _ in groups:
@@ -328,7 +338,14 @@ class Staircase:
                      for band, volts, guess in groups]
         self.runs += 1
         name = f"osc{self.runs}"
-        text, stop = self.deck(simulated, max_step, hold)
+        sized = None
+        if windows:
+            sized = [None if band not in windows else
+                     ([windows[band][0]] if led[band] else []) + list(windows[band]) for band, _, _ in groups]
+            for (band, volts, _), w in zip(simulated, sized):
+                if w is not None and len(w) != len(volts):
+                    raise ValueError(f"band {band}: {len(w)} window frequencies for {len(volts)} rows")
+        text, stop = self.deck(simulated, max_step, hold, sized)
         count = sum(len(volts) for _, volts, _ in groups)
         note(f"{name}, {label}: {count} points in {len(groups)} bands, {stop * 1e9:.0f} ns")
         begun = time.time()
@@ -341,7 +358,7 @@ class Staircase:
             note(f"{name}: a transient stopped on a too-small step")
         note(f"{name}: {time.time() - begun:.0f} s")
         found = spicerun.figures(log)
-        again = []
+        again, plain = [], []
         for g, (band, volts, guess) in enumerate(groups):
             values = [found.get(f"step{g}x{k + led[band]}") for k in range(len(volts))]
             if all(value is not None and 1e8 < value < 5e10 for value in values):
@@ -350,8 +367,13 @@ class Staircase:
                         del self.table[key]
                 for vctrl, f in zip(volts, values):
                     self.table[band, round(vctrl, 5)] = f
+            elif windows and band in windows:
+                plain.append((band, volts, guess))
             else:
                 again.append((band, volts, guess))
+        if plain:
+            # a window frequency above the row's: the same run with the guess's windows
+            self.measure(plain, "again with the guess's windows", max_step, hold, replace, lead)
         if again:
             step = (max_step or 3.5e-12) / 2
             if step < 0.5e-12:

@@ -21,6 +21,12 @@ TARGETS = (3.0, 3.5, 4.0)
 EDGE = 0.20
 AGAINST_SETTLE_S = 12e-9  # the staircase check's reference read
 TABLE_HOLD_S = 1.0e-9  # the three rows of every band are not differentiated: no lead step, 1 ns holds
+# a run's read windows and stop times sized from frequencies known before it, at these fractions of them (the
+# time step stays the guess's): the three rows from the end bands' rows, the period linear in the band;
+# the grid's rows and the drift points from the band's table rows
+TABLE_WINDOW = 0.97
+GRID_WINDOW = 0.97
+DRIFT_STOP = 0.93
 CELLS = oscillator.CELLS
 
 
@@ -58,15 +64,25 @@ def search_band(table_path, vctrl, target):
     return int(run_measure("search-band", table_path, "--vctrl", repr(vctrl), "--target", repr(target))["band"])
 
 
+def interpolated(rows, v):
+    """f at v on a band's rows (vctrl, f), linear between the two nearest rows, extrapolated beyond the ends."""
+    k = min(max(1, sum(1 for x, _ in rows if x < v)), len(rows) - 1)
+    (v0, f0), (v1, f1) = rows[k - 1], rows[k]
+    return f0 + (f1 - f0) * (v - v0) / (v1 - v0)
+
+
 def drift_points(bench, folder, table_path, vdd):
-    """Supply drift: runs the batches that the tool's search at each supply end asks for, until it has them all."""
+    """Supply drift: runs the batches that the tool's search at each supply end asks for, until it has them all.
+    Each point's stop time is sized from the band's table rows at VCTRL moved by the point's supply step, VDD -
+    VCTRL held (at ss -40 C that lies 0.12% below to 0.63% above the drift points' frequencies)."""
     known, batch = folder / "vco_drift.csv", folder / "vco_drift_next.csv"
     known.write_text("band,vctrl,vdd,f_ghz\n")
     while run_measure("drift-next", table_path, "--vdd", repr(vdd), "--known", known, "--out", batch)["points"]:
         with open(batch) as rows:
             points = [(int(row["band"]), float(row["vctrl"]), float(row["vdd"]), float(row["guess_ghz"]) * 1e9)
                       for row in csv.DictReader(rows)]
-        values = bench.settled(points, "drift points")
+        stops = [DRIFT_STOP * interpolated(bench.rows(band), v - (s - vdd)) for band, v, s, _ in points]
+        values = bench.settled(points, "drift points", stop_guesses=stops)
         with open(known, "a") as out:
             out.writelines(f"{band},{v!r},{s!r},{f / 1e9!r}\n" for (band, v, s, _), f in zip(points, values))
     return known
@@ -107,15 +123,24 @@ def main():
     bench.bank()
     low_v, high_v, mid_v = round(EDGE, 5), round(vdd - EDGE, 5), round(vdd / 2, 5)
 
-    # end bands first, slow guesses, to size the other runs
-    bench.measure([(0, [mid_v], 2.5e9), (BANDS - 1, [mid_v], 1.3e9)], "end bands at VMID")
-    ends = bench.at(0, mid_v), bench.at(BANDS - 1, mid_v)
-    slope = (1 / ends[1] - 1 / ends[0]) / (BANDS - 1)
-    guess = [0.85 / (slope * band + 1 / ends[0]) for band in range(BANDS)]
+    # end bands first, slow guesses, to size the other runs: their three rows as the table reads them
+    rows = [low_v, mid_v, high_v]
+    bench.measure([(0, rows, 2.5e9), (BANDS - 1, rows, 1.3e9)], "end bands at 0.20 V, VMID and VDD - 0.20 V",
+                  hold=TABLE_HOLD_S, lead=False)
+
+    def between_ends(v):
+        """each band's f at v from the end bands', the period linear in the band"""
+        ends = bench.at(0, v), bench.at(BANDS - 1, v)
+        slope = (1 / ends[1] - 1 / ends[0]) / (BANDS - 1)
+        return [1 / (slope * band + 1 / ends[0]) for band in range(BANDS)]
+
+    guess = [0.85 * f for f in between_ends(mid_v)]
+    windows = list(zip(*(between_ends(v) for v in rows)))
 
     # every band at the window's ends and VMID, one staircase a band
-    bench.measure([(band, [low_v, mid_v, high_v], 0.9 * guess[band]) for band in range(BANDS)],
-                  "every band at 0.20 V, VMID and VDD - 0.20 V", hold=TABLE_HOLD_S, lead=False)
+    bench.measure([(band, rows, 0.9 * guess[band]) for band in range(BANDS)],
+                  "every band at 0.20 V, VMID and VDD - 0.20 V", hold=TABLE_HOLD_S, lead=False,
+                  windows={band: [TABLE_WINDOW * f for f in windows[band]] for band in range(BANDS)})
     table_path = folder / "vco_table.csv"
     write_table(table_path, bench.table)
 
@@ -123,7 +148,8 @@ def main():
     picks = {target: search_band(table_path, mid_v, target) for target in TARGETS}
     picked = sorted(set(picks.values()))
     grid = oscillator.equal_steps(low_v, high_v, args.grid)
-    bench.measure([(band, grid, 0.9 * guess[band]) for band in picked], "grid in the picked bands")
+    bench.measure([(band, grid, 0.9 * guess[band]) for band in picked], "grid in the picked bands",
+                  windows={band: [GRID_WINDOW * interpolated(bench.rows(band), v) for v in grid] for band in picked})
     write_table(table_path, bench.table)
 
     if args.against_points is not None:
