@@ -32,6 +32,7 @@ ikick outn outp pulse(0 1m 10p 10p 10p 30p 1)
 SETTLE_S = 1.5e-9     # read after this: see the settling run in the oscillator notes
 MEASURE_PERIODS = 8  # periods averaged after the settle
 STEP_DIV = 80        # time steps a period
+STOP_PERIODS = MEASURE_PERIODS + 2.5  # a settled run's length after SETTLE_S, in periods of its guess
 MAX_STEP_S = 4e-12   # slow bands stopped on a too-small step at 9.6 ps
 
 
@@ -47,7 +48,7 @@ def time_step(guess):
 
 
 def deck(header_path, netlist_path, points, guesses, fine=False, bank_v=None, probe=False, hold=False,
-         nodeset=None, dump=False, stop_guesses=None, settle_s=SETTLE_S):
+         nodeset=None, dump=False, stop_guesses=None, settle_s=SETTLE_S, stop_periods=STOP_PERIODS):
     """One ngspice run; each point reports `pointK = f_hz` from MEASURE_PERIODS periods after SETTLE_S.
 
     bank_v: the settled level of the off bank switches' floating nodes (volts, bit k at index k), set as their
@@ -56,7 +57,9 @@ def deck(header_path, netlist_path, points, guesses, fine=False, bank_v=None, pr
     nodes' levels from a solved operating point (solved_nodes), as hints that let Newton converge without gmin
     stepping; dump: the run instead solves each point's operating point and prints every node; stop_guesses:
     frequencies at or below the real ones that size only the stop time (the step stays the guess's); settle_s:
-    the read's start (a reference read later than SETTLE_S, for the staircase check of the oscillator notes).
+    the read's start (a reference read later than SETTLE_S, for the staircase check of the oscillator notes);
+    stop_periods: the run's length after the read's start in periods of the stop guess (with stop_guesses only;
+    the read needs MEASURE_PERIODS + 1 of the real ones at most).
     """
     lines = ["oscillator points",
              f".include {header_path}",
@@ -81,7 +84,8 @@ def deck(header_path, netlist_path, points, guesses, fine=False, bank_v=None, pr
     for index, ((band, vctrl, vdd), guess) in enumerate(zip(points, guesses)):
         period = 1.0 / guess
         stop_period = period if stop_guesses is None else 1.0 / max(guess, stop_guesses[index])
-        stop = CALIBRATE_S if probe else settle_s + (MEASURE_PERIODS + 2.5) * stop_period
+        length = STOP_PERIODS if stop_guesses is None else stop_periods
+        stop = CALIBRATE_S if probe else settle_s + length * stop_period
         step = min(2e-12, period / 150) if fine else time_step(guess)
         lines += [f"alterparam vs={vdd:.5f}", f"alterparam vc={vctrl:.5f}"]
         lines += [f"alterparam b{k}={(band >> k) & 1}" for k in range(5)]
@@ -107,7 +111,7 @@ def deck(header_path, netlist_path, points, guesses, fine=False, bank_v=None, pr
 
 
 def measure_points(folder, header_path, netlist_path, points, guesses=None, name="points", bank_v=None,
-                   nodeset=None, stop_guesses=None, settle_s=SETTLE_S):
+                   nodeset=None, stop_guesses=None, settle_s=SETTLE_S, stop_periods=STOP_PERIODS):
     """Settled frequencies in Hz of the ring with its bias and real loads at (band, vctrl_v, vdd_v) points.
 
     folder: run folder (one a worker); header_path: the corner's header (models, .temp, params rscale, cscale,
@@ -119,14 +123,16 @@ def measure_points(folder, header_path, netlist_path, points, guesses=None, name
     no operating point) is run again with the ring held at its balanced level for the operating point, and if it
     stops again, also with a step of 2 ps or less (which reads up to about 0.1% apart from the planned step).
     Raises spicerun.RunError when a point does not oscillate or the last rerun fails. nodeset (solved_nodes) and
-    stop_guesses (frequencies at or below the real ones, sizing only the stop time) and settle_s: see deck().
+    stop_guesses (frequencies at or below the real ones, sizing only the stop time), settle_s and stop_periods:
+    see deck().
     """
     points = [(int(band), float(vctrl), float(vdd)) for band, vctrl, vdd in points]
     guesses = [2e9] * len(points) if guesses is None else [float(g) for g in guesses]
     stops = None if stop_guesses is None else [float(g) for g in stop_guesses]
     if points and bank_v is None:
         bank_v = bank_levels(folder, header_path, netlist_path, points[0][2], name=f"{name}_bank")
-    return _run(Path(folder), header_path, netlist_path, points, guesses, 0, name, bank_v, nodeset, stops, settle_s)
+    return _run(Path(folder), header_path, netlist_path, points, guesses, 0, name, bank_v, nodeset, stops, settle_s,
+                stop_periods)
 
 
 def bank_levels(folder, header_path, netlist_path, vdd, name="bank", figures=None):
@@ -167,13 +173,13 @@ def solved_nodes(folder, header_path, netlist_path, vdd, bank_v, name="op"):
 
 
 def _run(folder, header_path, netlist_path, points, guesses, level, name, bank_v, nodeset=None, stops=None,
-         settle_s=SETTLE_S):
+         settle_s=SETTLE_S, stop_periods=STOP_PERIODS):
     """level 0: as planned; 1: the ring held for the operating point; 2: that and a step of 2 ps or less."""
     if not points:
         return []
     run_name = f"{name}_retry{level}" if level else name
     text = deck(header_path, netlist_path, points, guesses, level == 2, bank_v, hold=level > 0, nodeset=nodeset,
-                stop_guesses=stops if level == 0 else None, settle_s=settle_s)
+                stop_guesses=stops if level == 0 else None, settle_s=settle_s, stop_periods=stop_periods)
     try:
         log = spicerun.run(text, folder, run_name)
     except spicerun.RunError:
@@ -380,14 +386,15 @@ class Staircase:
                 raise spicerun.RunError(f"{self.folder}/{name}.log: band {again[0][0]} has no oscillation")
             self.measure(again, f"again at {step * 1e12:.2g} ps", step, hold, replace, lead)
 
-    def settled(self, points, label, stop_guesses=None, settle_s=SETTLE_S):
-        """Separate settled runs (measure_points) at (band, vctrl, vdd, guess_hz) points, in Hz; stop_guesses and
-        settle_s: see deck()."""
+    def settled(self, points, label, stop_guesses=None, settle_s=SETTLE_S, stop_periods=STOP_PERIODS):
+        """Separate settled runs (measure_points) at (band, vctrl, vdd, guess_hz) points, in Hz; stop_guesses,
+        settle_s and stop_periods: see deck()."""
         note(f"oscillator, {label}: {len(points)} settled points")
         begun = time.time()
         values = measure_points(self.folder, self.header_path, self.netlist_path, [point[:3] for point in points],
                                 [point[3] for point in points], name=label.split()[0], bank_v=self.bank(),
-                                nodeset=self.solved(), stop_guesses=stop_guesses, settle_s=settle_s)
+                                nodeset=self.solved(), stop_guesses=stop_guesses, settle_s=settle_s,
+                                stop_periods=stop_periods)
         note(f"oscillator, {label}: {time.time() - begun:.0f} s")
         return values
 

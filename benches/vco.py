@@ -26,7 +26,12 @@ TABLE_HOLD_S = 1.0e-9  # the three rows of every band are not differentiated: no
 # the grid's rows and the drift points from the band's table rows
 TABLE_WINDOW = 0.97
 GRID_WINDOW = 0.97
-DRIFT_STOP = 0.93
+DRIFT_STOP = 0.98
+# the pushing points' stop guesses, a fraction of the target (their lock voltage holds them within 0.1% of it),
+# and the settled runs' length after the read's start in periods of the stop guess: the read needs
+# MEASURE_PERIODS + 1 real periods at most
+PUSH_STOP = 0.98
+SETTLED_STOP_PERIODS = oscillator.MEASURE_PERIODS + 1.5
 CELLS = oscillator.CELLS
 
 
@@ -82,7 +87,7 @@ def drift_points(bench, folder, table_path, vdd):
             points = [(int(row["band"]), float(row["vctrl"]), float(row["vdd"]), float(row["guess_ghz"]) * 1e9)
                       for row in csv.DictReader(rows)]
         stops = [DRIFT_STOP * interpolated(bench.rows(band), v - (s - vdd)) for band, v, s, _ in points]
-        values = bench.settled(points, "drift points", stop_guesses=stops)
+        values = bench.settled(points, "drift points", stop_guesses=stops, stop_periods=SETTLED_STOP_PERIODS)
         with open(known, "a") as out:
             out.writelines(f"{band},{v!r},{s!r},{f / 1e9!r}\n" for (band, v, s, _), f in zip(points, values))
     return known
@@ -182,9 +187,10 @@ def main():
             vlock = run_measure("vctrl-for", curve, "--target", repr(target))["vctrl_v"]
             points = oscillator.push_points(band, vlock, vdd, 0.9 * guess[band])
             push += points
-            stops += [0.9 * target * 1e9] * len(points)  # near the target at the lock voltage: sizes the stop time
+            stops += [PUSH_STOP * target * 1e9] * len(points)  # near the target at the lock voltage
     push_path = folder / "vco_push.csv"
-    write_points(push_path, push, bench.settled(push, "pushing points", stop_guesses=stops))
+    write_points(push_path, push, bench.settled(push, "pushing points", stop_guesses=stops,
+                                                stop_periods=SETTLED_STOP_PERIODS))
 
     drift_path = drift_points(bench, folder, table_path, vdd)
 
