@@ -435,3 +435,11 @@ design notes keep the longer account and the figures of each run.
   VMID), so that Newton converges without gmin stepping and no point needs the held start; where both converge a
   point reads within 1.3e-6 of its value without the hints. Then (signoff sim, schematic) ss -40 C band 2 reads
   +11.2 MHz/V (curvature 2.6) and the model at tt -40 C 0.09 ps (attempt records for the benches' run times).
+- Staircase transients of the oscillator bench's grids stopped on "Timestep too small" with a step of 5e-24 s
+  (tt 125 C band 10 at 34.612 ns with commit 5bd7072, band 5 at 28.0285 ns with commit 41f1301, ss -40 C band 2
+  at 33.3936 ns; signoff sim, schematic). Cause: each stop lies on a breakpoint, a corner of the VCTRL staircase
+  (t11, t10 + 50 ps) or the run's end, where a time point falls a rounding sliver short of it: the staircase's
+  times, not the circuit. The rerun at half the step (1.8 ps) read band 10 640 to 800 ppm above its rows at the
+  bench's 4 ps step, which moved its pushing by 1.1 MHz/V and the alternation by 0.35 points. Fix so far: a band
+  whose windows were sized runs again with the guess's windows at the same step (41f1301), which another set of
+  times clears; a stop after the last read loses nothing. Breakpoints kept off such slivers are not done.

@@ -41,7 +41,8 @@ in seven batches).
 
   Without the lead step the first row is read 1.5 ns after the start (as a one-row group: 0.05 to 0.14% low)
   and the VMID row, which orders and picks the bands, lies as close to the settled points as before or closer;
-  0.5 ns holds double the top row's error or more. Time of the three bands at ss -40 C: 20.1 s (lead, 1 ns), 18.9 s (no lead),
+  0.5 ns holds double the top row's error or more. Time of the three bands at ss -40 C: 20.1 s (lead, 1 ns), 18.9 s
+  (no lead),
   18.0 s (0.5 ns), the operating point being a quarter of it. So: no lead, 1 ns holds.
 - Pushing on a staircase (ss -40 C, band 12 at VMID; VDD and VCTRL stepped together by 5 mV from -10 to +10 mV,
   6 ns holds, 2-period windows every 0.25 ns): after each step the frequency jumps by +0.1% and settles over
@@ -121,3 +122,75 @@ in seven batches).
   1.5 ns) are differentiated rows and were left alone. These together are near 40 s at ss -40 C here, not the
   75 s still missing (about 120 s on CI's measure); the cut of the slowest node in the circuit (the plan's
   second route) stays the larger one.
+
+## Attempt 2: read windows and stop times sized from the frequencies known before each run
+- change (worktree commit 41f1301; its runs below from that tree before one docstring edit): the end bands are
+  read on the table's three rows as the table reads them (no lead step, 1 ns holds, guesses 2.5 and 1.3 GHz); each
+  band's three windows are 3.2 periods of 0.97 of that row's frequency interpolated between the end bands (the
+  period linear in the band), the grid's windows 3.2 periods of 0.97 of the band's three table rows interpolated
+  linearly, and the drift points' stop times come from 0.93 of the band's table rows at VCTRL moved by the point's
+  supply step (VDD - VCTRL held). The time step stays the guess's. `Staircase.measure(..., windows=)` is optional:
+  a row's window is never shorter than the guess's, and a band whose read fails with the sized windows runs again
+  with the guess's (same step) before any other rerun. With the defaults every deck (settled, held, fine, probe, a
+  staircase and its two reruns) compared equal to commit 5bd7072's text.
+- sizing checks, on the baseline runs below: the end bands' interpolation lies -0.71 to +0.12% from the table's
+  rows at ss -40 C; the drift estimate -0.12 to +0.63% (ss -40 C), -0.31 to +0.73% (ff -40 C), -0.54 to +0.41% (tt
+  125 C) from the drift points; the pushing points read 0.9979 to 1.0008 of their target.
+- result (oscillator bench, schematic, `signoff sim signoff/pll.toml vco --corner C --at temp=T --schematic -j 1`,
+  one run a point, each beside a baseline of commit 5bd7072 started within six minutes of it, two of mine at a
+  time beside other workers' runs). The machine ran about half as fast as for attempt 1 (the baseline 626 s at ss
+  -40 C where attempt 1's run of the same code took 321 s) and the baselines printed attempt 1's figures to the
+  last digit at all three points. Stage times in s (wall time, which varies by about 10% with the load: the same
+  pushing deck took 99 and 117 s at ss -40 C), and ngspice's data rows (time points, which the load does not
+  change) of the table and the grids:
+
+  | point | run_s | bank, op, ends | table | grids | pushing | drift | rows: table, grids |
+  |---|---|---|---|---|---|---|---|
+  | ss -40 C, before (5bd7072) | 626 | 23, 1, 6 | 217 | 119 | 117 | 143 | 65282, 28726 |
+  | ss -40 C | 591 | 27, 2, 14 | 212 | 101 | 99 | 135 | 57527, 26409 |
+  | ff -40 C, before (5bd7072) | 631 | 27, 1, 6 | 229 | 136 | 109 | 123 | 58299, 38260 |
+  | ff -40 C | 596 | 24, 1, 13 | 190 | 149 | 117 | 103 | 52700, 35280 |
+  | tt 125 C, before (5bd7072) | 801 | 20, 1, 6 | 238 | 137 + 78 | 130 | 192 | 61865, 31186 + 25355 |
+  | tt 125 C | 724 | 27, 1, 21 | 214 | 111 + 41 | 138 | 170 | 54975, 28153 + 10625 |
+
+  | point | fmin GHz | fmax GHz | overlap % | drift margin mV | pushing MHz/V | alternation % |
+  |---|---|---|---|---|---|---|
+  | ss -40 C, before (5bd7072) | 1.97729 | 4.60859 | 71.0212 | 36.9137 | 11.1967 (band 2, +) | 2.64500 |
+  | ss -40 C | 1.97729 | 4.60797 | 71.0512 | 36.9137 | 11.1579 (band 2, +) | 2.88129 |
+  | ff -40 C, before (5bd7072) | 2.8292 | 6.82804 | 90.4624 | 43.3686 | 3.60245 (band 31, +) | 1.63947 |
+  | ff -40 C | 2.82929 | 6.82771 | 90.4815 | 43.3686 | 3.62493 (band 31, +) | 1.70423 |
+  | tt 125 C, before (5bd7072) | 2.21507 | 5.06151 | 80.452 | 42.1913 | 57.3563 (band 5, -) | 1.63612 |
+  | tt 125 C | 2.21507 | 5.06068 | 80.483 | 42.1913 | 57.3563 (band 5, -) | 1.99030 |
+
+  Every limit is met at the three points. The rows move although each is read at the same time after its step: the
+  shorter windows bring every step earlier in the ring's cycle, and a row read 1 ns (table) or 2 ns (grid) after
+  its step still carries a residual of the step that depends on that phase. The table's VMID and top rows moved by
+  -333 to +211 ppm at ss -40 C, -476 to +343 ppm at ff -40 C and -254 to +272 ppm at tt 125 C, inside their
+  distance from settled points (-0.14 to +0.05%, analysis above); the grids' rows by -130 to +133 ppm at the three
+  points (bands read at the bench's step in both runs), inside the staircase check's 0.02%. The 0.20 V rows, read
+  1.5 ns after the start as before, read the same to the last digit except where the step changed: the guesses
+  come from the end bands' VMID row, now read after a 1 ns hold instead of 1.5 ns after the start, and the step (a
+  period/80 of the guess, written to three digits) changed in a few fast bands (band 0 at ss -40 C -4 ppm; bands
+  1, 9, 10, 11 at ff -40 C -76 to +18 ppm; bands 1 and 4 at tt 125 C +21 and -21 ppm). So fmax moves by -0.005 to
+  -0.016%, overlap by +0.02 to +0.03 points, reach_steps and kvco_ratio_max by up to 0.9%, kvco_spread_pct by
+  -0.36 to +0.16 points, alternation by +0.06 (ff) and +0.24 points (ss). The lock voltages of the lock bands
+  moved by 0.05 to 0.12 mV at ss -40 C and the pushing slopes by 0.03 to 0.34 MHz/V (band 7 3.92 to 4.25, band 13
+  1.30 to 1.06), the size of the settled points' ppm scatter on +-10 mV (attempt 1); the worst band and its sign
+  stay. Drift margin and power read the same to the last digit. At tt 125 C a grid transient stopped on a
+  too-small step in both runs: in the baseline band 10's at 34.612 ns, which is t11, a corner of its VCTRL
+  staircase (step 5e-24 s), and band 10 ran again at 1.8 ps, reading 640 to 800 ppm above its rows at the bench's
+  4 ps step in attempt 2; in attempt 2 band 5's at 28.0285 ns (t10 + 50 ps, again a corner), and band 5 ran again
+  with the guess's windows at 4 ps (41 s against 78 s). Band 10's rows at the same step as every other band move
+  its pushing from -57.30 to -56.22 MHz/V and the tt alternation by +0.35 points; band 5, the worst, reads the
+  same to the last digit. At ss -40 C band 2's grid stopped the same way at its run's end (33.3936 ns), after its
+  last read: nothing ran again. These stops are a time point a rounding sliver before a breakpoint, set by the
+  staircase's times, not by the circuit (failure notes).
+- run time: run_s 5.7% less at ss -40 C and 5.6% at ff -40 C than the baselines beside them, 9.7% at tt 125 C (of
+  it about 37 s from the cheaper rerun). The table's time points 9.6 to 11.9% fewer, the grids' 7.8 to 9.7%, the
+  drift's last batch 8.6 to 8.9%, the end bands about 2900 more; the whole run's time points 4.2% (ff) and 5.4%
+  (ss) fewer without the drift batches before the last, which each run writes over. At attempt 1's speed that is
+  about 300 s at ss -40 C against the 250 s needed; not met.
+- taken: yes (every limit met at three points; the figures move by the steps' phase within the rows' known
+  accuracy, and at tt 125 C by band 10 read at the bench's step).
+- next: the settled runs' stop (pushing and drift: 10.5 periods of 0.9 of the target or of 0.75 to 0.85 of
+  f(VMID), where 9 real periods are read) and the staircase's breakpoint stops.

@@ -166,16 +166,18 @@ followed VCTRL alone, would move a pushing fit (VDD and VCTRL together) by about
 measured with the supply moved). Two staircases of the same band in different runs (its deck shared with
 other bands, or alone) agree within 0.005%.
 
-Runs of `benches/vco.py`: the bank calibration; the end bands at VMID; every band on a three-row staircase at
-0.20 V, VMID and VDD-0.20 V (no lead step, the first row read 1.5 ns after the start, then 1 ns holds: these
-rows are not differentiated; against settled points at ss -40 and tt 125 C the 0.20 V row reads -0.05 to
+Runs of `benches/vco.py`: the bank calibration; the end bands on the three rows below; every band on a
+three-row staircase at 0.20 V, VMID and VDD-0.20 V (no lead step, the first row read 1.5 ns after the start, then
+1 ns holds, each window 3.2 periods of 0.97 of the row's frequency interpolated between the end bands, the
+period linear in the band, which lies within 0.7% of the rows at ss -40 C: these rows are not differentiated; against settled points at ss -40 and tt 125 C the 0.20 V row reads -0.05 to
 -0.14%, the VMID row -0.05 to +0.05%, the top row -0.11 to +0.01%); the bands that the search picks for
 3.0, 3.5 and 4.0 GHz again on a staircase of about 25 mV steps over the window, an even count so that VMID is a
-row (2 ns holds); in each band that the logic's search may lock in for a target (`measure lock-bands`: the
+row (2 ns holds, windows from 0.97 of the band's three rows); in each band that the logic's search may lock in for a target (`measure lock-bands`: the
 slowest band at or above 98.0% and 98.6% of it at VMID, the range of the search's threshold over the ring's phase
 at the divider's release), settled pushing points at its lock voltage, VDD at +-5 and +-10 mV and at the supply
 range's ends 0.665 and 0.735 V, VCTRL moved with VDD (their stop time sized from 0.9 of the target, the step
-from the guess); and the drift runs. A staircase in VDD does not serve pushing: after a 5 mV step of VDD and
+from the guess); and the drift runs (their stop time sized from the band's table rows at VCTRL moved with the
+point's supply). A staircase in VDD does not serve pushing: after a 5 mV step of VDD and
 VCTRL the bias block takes 3 to 5 ns and the floating bank nodes tens of ns (attempt record vco_run_time). The model bench measures its pushing
 the same way in the same bands, and again in any band that the model then locks in without points.
 `--against-points BAND` adds the check above. The figures come from the measure tool (`measure vco`), as in the
@@ -250,8 +252,10 @@ the trim table was generated again from the seven points above (`make trim-table
   9597312, schematic, beside other workers' runs) 321 s at ss -40 C (bank 12 s, table 119 s, grids 56 s,
   pushing 56 s, drift 74 s), 335 s at ff -40 C and 395 s at tt 125 C, where commit ff3129b took 541 s at
   ss -40 C on the same machine (868 s in CI): about 520 s on CI's measure, still over the plan (attempt record
-  vco_run_time). Pushing and drift stay separately settled points (the bias block and bank after a VDD step,
-  above).
+  vco_run_time). Read windows and drift stops sized from the frequencies known before each run (worktree
+  commit 41f1301) took 591, 596 and 724 s at ss -40, ff -40 and tt 125 C beside runs of commit 5bd7072 that took
+  626, 631 and 801 s on the machine, then about half as fast. Pushing and drift stay separately settled points
+  (the bias block and bank after a VDD step, above).
 - Power: the deck's 1.41 to 2.01 mW is the ring's four tails, the bias block, the divider and the converter;
   the 670 ohm loads take 3% less tail current than 650 ohm did (1.668 against 1.706 mW at tt 25 C).
 
