@@ -194,3 +194,49 @@ in seven batches).
   accuracy, and at tt 125 C by band 10 read at the bench's step).
 - next: the settled runs' stop (pushing and drift: 10.5 periods of 0.9 of the target or of 0.75 to 0.85 of
   f(VMID), where 9 real periods are read) and the staircase's breakpoint stops.
+
+## Attempt 3: settled pushing and drift runs ended by their known frequency
+- change (worktree commit 5b88b3a): `deck`, `measure_points` and `Staircase.settled` take an optional
+  `stop_periods`, the run's length after the read's start in periods of the stop guess, used only with stop
+  guesses (default MEASURE_PERIODS + 2.5 = 10.5 as before). The bench gives its pushing and drift points 9.5
+  periods (the read's first crossing lies within one period of its start and its ninth within nine) of a stop
+  guess at 0.98 of the target (pushing, was 0.9) or of the band's table rows (drift, was 0.93 in attempt 2); the
+  step stays the guess's. A point whose run would end before its read runs again with the guess's stop, as in
+  attempt 1: none did. With the defaults every deck compared equal to commit 5bd7072's text.
+- sizing: the pushing points read 0.9979 to 1.0008 of their target and the drift estimate lies at most 0.73%
+  above a drift point (attempt 2's runs and baselines), so each run lasts at least 9.6 real periods after the
+  read's start.
+- result (oscillator bench, schematic, `signoff sim ... --schematic -j 1`, commit 5b88b3a, one run a point, after
+  attempt 2's runs at a lighter load: the same bank deck took 16 to 28 s): every printed figure at the three
+  points reads as attempt 2's to the last digit, and the pushing and drift points' files are the same, so the
+  figure table is attempt 2's (every limit met). At tt 125 C band 5's grid stopped at the same breakpoint and ran
+  again with the guess's windows, as in attempt 2. Stage times in s and the time points of the pushing run and of
+  the drift's last batch (the only one whose log each run keeps):
+
+  | point | run_s | bank, op, ends | table | grids | pushing | drift | rows: pushing, last drift batch |
+  |---|---|---|---|---|---|---|---|
+  | ss -40 C, attempt 2 (41f1301) | 591 | 27, 2, 14 | 212 | 101 | 99 | 135 | 30372, 7369 |
+  | ss -40 C | 538 | 25, 2, 20 | 205 | 81 | 104 | 100 | 26820, 6665 |
+  | ff -40 C, attempt 2 (41f1301) | 596 | 24, 1, 13 | 190 | 149 | 117 | 103 | 29538, 7339 |
+  | ff -40 C | 550 | 28, 0, 26 | 178 | 135 | 93 | 88 | 26124, 6636 |
+  | tt 125 C, attempt 2 (41f1301) | 724 | 27, 1, 21 | 214 | 111 + 41 | 138 | 170 | 37704, 7355 |
+  | tt 125 C | 552 | 16, 1, 13 | 162 | 99 + 40 | 90 | 131 | 33306, 6651 |
+  | ss -40 C, attempt 2 (41f1301), beside the next | 498 | 22, 2, 13 | 156 | 86 | 104 | 114 | 30372, 7369 |
+  | ss -40 C (5b88b3a), started 12 s after it | 478 | 22, 1, 12 | 156 | 86 | 91 | 110 | 26820, 6665 |
+
+  The last two runs, of the two commits side by side, printed their commits' figures again to the last digit.
+- run time: the pushing runs' time points 11.6 to 11.7% fewer, the drift's last batch 9.6% (ss, ff, tt); beside
+  each other at ss -40 C 478 s against 498 s (4.0%: pushing 91 against 104 s, drift 110 against 114 s). The
+  wall times of the unpaired runs above (8 to 24% less) mostly show the load: the same bank deck 16 against 27 s.
+  Attempts 2 and 3 together, against the baseline of attempt 1's code beside them: about 9% at ss -40 C and
+  ff -40 C, so about 290 s at ss -40 C at attempt 1's speed (321 s) and about 470 s on CI's measure (ratio 0.62),
+  against 400 s: not met.
+- also measured, not part of the attempt: a deck of the table's first eight bands (from the ss -40 C baseline of
+  commit 5bd7072, ngspice alone, one run at a time beside one bench) with `save outp outn` in its control section
+  read the same 24 rows to the last digit in 43.6 and 44.1 s, against 50.8 and 45.4 s without: about 8% less, in
+  a noisy measure; the benches' decks save every node today.
+- taken: yes (every figure as attempt 2's to the last digit at three points; 4% less beside attempt 2).
+- next: saving only the nodes that the reads use (above; the probe and bank runs read the bank nodes and the
+  supply current); keeping the staircase's breakpoints off the time step's slivers, so that no band runs twice
+  (40 s at tt 125 C); then the plan's second route, the slowest node's time constant cut in the circuit, which
+  the 1 ns and 2 ns holds and the 1.5 ns settle wait for.

@@ -175,9 +175,9 @@ period linear in the band, which lies within 0.7% of the rows at ss -40 C: these
 row (2 ns holds, windows from 0.97 of the band's three rows); in each band that the logic's search may lock in for a target (`measure lock-bands`: the
 slowest band at or above 98.0% and 98.6% of it at VMID, the range of the search's threshold over the ring's phase
 at the divider's release), settled pushing points at its lock voltage, VDD at +-5 and +-10 mV and at the supply
-range's ends 0.665 and 0.735 V, VCTRL moved with VDD (their stop time sized from 0.9 of the target, the step
-from the guess); and the drift runs (their stop time sized from the band's table rows at VCTRL moved with the
-point's supply). A staircase in VDD does not serve pushing: after a 5 mV step of VDD and
+range's ends 0.665 and 0.735 V, VCTRL moved with VDD (each run ends 9.5 periods of 0.98 of the target after the
+read's start, the step from the guess); and the drift runs (ending 9.5 periods of 0.98 of the band's table rows
+at VCTRL moved with the point's supply after the read's start). A staircase in VDD does not serve pushing: after a 5 mV step of VDD and
 VCTRL the bias block takes 3 to 5 ns and the floating bank nodes tens of ns (attempt record vco_run_time). The model bench measures its pushing
 the same way in the same bands, and again in any band that the model then locks in without points.
 `--against-points BAND` adds the check above. The figures come from the measure tool (`measure vco`), as in the
@@ -254,7 +254,8 @@ the trim table was generated again from the seven points above (`make trim-table
   ss -40 C on the same machine (868 s in CI): about 520 s on CI's measure, still over the plan (attempt record
   vco_run_time). Read windows and drift stops sized from the frequencies known before each run (worktree
   commit 41f1301) took 591, 596 and 724 s at ss -40, ff -40 and tt 125 C beside runs of commit 5bd7072 that took
-  626, 631 and 801 s on the machine, then about half as fast. Pushing and drift stay separately settled points
+  626, 631 and 801 s on the machine, then about half as fast; the settled runs ended by their known frequency
+  (commit 5b88b3a) took 478 s at ss -40 C beside attempt 2's 498 s, every figure the same to the last digit. Pushing and drift stay separately settled points
   (the bias block and bank after a VDD step, above).
 - Power: the deck's 1.41 to 2.01 mW is the ring's four tails, the bias block, the divider and the converter;
   the 670 ohm loads take 3% less tail current than 650 ohm did (1.668 against 1.706 mW at tt 25 C).
