@@ -27,7 +27,7 @@ TABLE_HOLD_S = 1.0e-9  # the three rows of every band are not differentiated: no
 TABLE_WINDOW = 0.97
 GRID_WINDOW = 0.97
 DRIFT_STOP = 0.98
-# the pushing points' stop guesses, a fraction of the target (their lock voltage holds them within 0.1% of it),
+# the pushing points' stop guesses, a fraction of the target (their lock voltage holds them within 0.21% of it),
 # and the settled runs' length after the read's start in periods of the stop guess: the read needs
 # MEASURE_PERIODS + 1 real periods at most
 PUSH_STOP = 0.98
