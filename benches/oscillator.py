@@ -32,6 +32,7 @@ ikick outn outp pulse(0 1m 10p 10p 10p 30p 1)
 SETTLE_S = 1.5e-9     # read after this: see the settling run in the oscillator notes
 MEASURE_PERIODS = 8  # periods averaged after the settle
 STEP_DIV = 80        # time steps a period
+STOP_PERIODS = MEASURE_PERIODS + 2.5  # a settled run's length after SETTLE_S, in periods of its guess
 MAX_STEP_S = 4e-12   # slow bands stopped on a too-small step at 9.6 ps
 
 
@@ -47,7 +48,7 @@ def time_step(guess):
 
 
 def deck(header_path, netlist_path, points, guesses, fine=False, bank_v=None, probe=False, hold=False,
-         nodeset=None, dump=False, stop_guesses=None, settle_s=SETTLE_S):
+         nodeset=None, dump=False, stop_guesses=None, settle_s=SETTLE_S, stop_periods=STOP_PERIODS):
     """One ngspice run; each point reports `pointK = f_hz` from MEASURE_PERIODS periods after SETTLE_S.
 
     bank_v: the settled level of the off bank switches' floating nodes (volts, bit k at index k), set as their
@@ -56,7 +57,9 @@ def deck(header_path, netlist_path, points, guesses, fine=False, bank_v=None, pr
     nodes' levels from a solved operating point (solved_nodes), as hints that let Newton converge without gmin
     stepping; dump: the run instead solves each point's operating point and prints every node; stop_guesses:
     frequencies at or below the real ones that size only the stop time (the step stays the guess's); settle_s:
-    the read's start (a reference read later than SETTLE_S, for the staircase check of the oscillator notes).
+    the read's start (a reference read later than SETTLE_S, for the staircase check of the oscillator notes);
+    stop_periods: the run's length after the read's start in periods of the stop guess (with stop_guesses only;
+    the read needs MEASURE_PERIODS + 1 of the real ones at most).
     """
     lines = ["oscillator points",
              f".include {header_path}",
@@ -81,7 +84,8 @@ def deck(header_path, netlist_path, points, guesses, fine=False, bank_v=None, pr
     for index, ((band, vctrl, vdd), guess) in enumerate(zip(points, guesses)):
         period = 1.0 / guess
         stop_period = period if stop_guesses is None else 1.0 / max(guess, stop_guesses[index])
-        stop = CALIBRATE_S if probe else settle_s + (MEASURE_PERIODS + 2.5) * stop_period
+        length = STOP_PERIODS if stop_guesses is None else stop_periods
+        stop = CALIBRATE_S if probe else settle_s + length * stop_period
         step = min(2e-12, period / 150) if fine else time_step(guess)
         lines += [f"alterparam vs={vdd:.5f}", f"alterparam vc={vctrl:.5f}"]
         lines += [f"alterparam b{k}={(band >> k) & 1}" for k in range(5)]
@@ -107,7 +111,7 @@ def deck(header_path, netlist_path, points, guesses, fine=False, bank_v=None, pr
 
 
 def measure_points(folder, header_path, netlist_path, points, guesses=None, name="points", bank_v=None,
-                   nodeset=None, stop_guesses=None, settle_s=SETTLE_S):
+                   nodeset=None, stop_guesses=None, settle_s=SETTLE_S, stop_periods=STOP_PERIODS):
     """Settled frequencies in Hz of the ring with its bias and real loads at (band, vctrl_v, vdd_v) points.
 
     folder: run folder (one a worker); header_path: the corner's header (models, .temp, params rscale, cscale,
@@ -119,14 +123,16 @@ def measure_points(folder, header_path, netlist_path, points, guesses=None, name
     no operating point) is run again with the ring held at its balanced level for the operating point, and if it
     stops again, also with a step of 2 ps or less (which reads up to about 0.1% apart from the planned step).
     Raises spicerun.RunError when a point does not oscillate or the last rerun fails. nodeset (solved_nodes) and
-    stop_guesses (frequencies at or below the real ones, sizing only the stop time) and settle_s: see deck().
+    stop_guesses (frequencies at or below the real ones, sizing only the stop time), settle_s and stop_periods:
+    see deck().
     """
     points = [(int(band), float(vctrl), float(vdd)) for band, vctrl, vdd in points]
     guesses = [2e9] * len(points) if guesses is None else [float(g) for g in guesses]
     stops = None if stop_guesses is None else [float(g) for g in stop_guesses]
     if points and bank_v is None:
         bank_v = bank_levels(folder, header_path, netlist_path, points[0][2], name=f"{name}_bank")
-    return _run(Path(folder), header_path, netlist_path, points, guesses, 0, name, bank_v, nodeset, stops, settle_s)
+    return _run(Path(folder), header_path, netlist_path, points, guesses, 0, name, bank_v, nodeset, stops, settle_s,
+                stop_periods)
 
 
 def bank_levels(folder, header_path, netlist_path, vdd, name="bank", figures=None):
@@ -167,13 +173,13 @@ def solved_nodes(folder, header_path, netlist_path, vdd, bank_v, name="op"):
 
 
 def _run(folder, header_path, netlist_path, points, guesses, level, name, bank_v, nodeset=None, stops=None,
-         settle_s=SETTLE_S):
+         settle_s=SETTLE_S, stop_periods=STOP_PERIODS):
     """level 0: as planned; 1: the ring held for the operating point; 2: that and a step of 2 ps or less."""
     if not points:
         return []
     run_name = f"{name}_retry{level}" if level else name
     text = deck(header_path, netlist_path, points, guesses, level == 2, bank_v, hold=level > 0, nodeset=nodeset,
-                stop_guesses=stops if level == 0 else None, settle_s=settle_s)
+                stop_guesses=stops if level == 0 else None, settle_s=settle_s, stop_periods=stop_periods)
     try:
         log = spicerun.run(text, folder, run_name)
     except spicerun.RunError:
@@ -258,15 +264,21 @@ class Staircase:
                  f"{time.time() - begun:.0f} s")
         return self.bank_v
 
-    def times(self, count, guess, hold):
+    def window(self, guess, windows, k):
+        """Row k's read window: WINDOW_PERIODS periods of the guess, or of windows[k] where that is higher."""
+        return self.WINDOW_PERIODS / (guess if windows is None else max(guess, windows[k]))
+
+    def times(self, count, guess, hold, windows=None):
         ends, t = [], 0.0
         for k in range(count):
-            t += (SETTLE_S if k == 0 else hold) + self.WINDOW_PERIODS / guess
+            t += (SETTLE_S if k == 0 else hold) + self.window(guess, windows, k)
             ends.append(t)
         return ends
 
-    def deck(self, groups, max_step, hold):
-        """One transient a (band, volts, guess_hz) group; `max_step` None takes a period/80 of the guess."""
+    def deck(self, groups, max_step, hold, windows=None):
+        """One transient a (band, volts, guess_hz) group; `max_step` None takes a period/80 of the guess;
+        windows: None, or for each group None or its rows' window frequencies (see measure)."""
+        windows = windows or [None] * len(groups)
         width = max(len(volts) for _, volts, _ in groups)
         levels = [f"{{v{k}}}" for k in range(width)]
         points = [f"0 {levels[0]}"]
@@ -289,7 +301,7 @@ class Staircase:
             lines.append(".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in solved))
         lines += [f".ic {bank}", ".control", "set numdgt=12"]
         for g, (band, volts, guess) in enumerate(groups):
-            ends = self.times(len(volts), guess, hold)
+            ends = self.times(len(volts), guess, hold, windows[g])
             padded = list(volts) + [volts[-1]] * (width - len(volts))
             switch = ends[:-1] + [ends[-1] + k * 1e-9 for k in range(1, width - len(volts) + 1)]
             step = max_step or time_step(guess)
@@ -298,7 +310,7 @@ class Staircase:
             lines += [f"alterparam t{k + 1}={t:.5e}" for k, t in enumerate(switch[:width - 1])]
             lines += ["reset", f"tran {step:.3g} {ends[-1]:.5e} 0 {step:.3g}", "let vdiff = v(outp) - v(outn)"]
             for k, end in enumerate(ends):
-                read = end - self.WINDOW_PERIODS / guess
+                read = end - self.window(guess, windows[g], k)
                 lines += [f"let a{g}x{k} = -1", f"let b{g}x{k} = -2",
                           f"meas tran a{g}x{k} when vdiff=0 rise=1 td={read:.5e}",
                           f"meas tran b{g}x{k} when vdiff=0 rise={self.READ_PERIODS + 1} td={read:.5e}",
@@ -306,13 +318,17 @@ class Staircase:
                           f"print step{g}x{k}"]
             lines.append("destroy all")
         lines += ["echo bench_end", ".endc", ".end"]
-        return "\n".join(lines) + "\n", sum(self.times(len(volts), guess, hold)[-1] for _, volts, guess in groups)
+        return "\n".join(lines) + "\n", sum(self.times(len(volts), guess, hold, w)[-1]
+                                             for (_, volts, guess), w in zip(groups, windows))
 
-    def measure(self, groups, label, max_step=None, hold=None, replace=True, lead=True):
+    def measure(self, groups, label, max_step=None, hold=None, replace=True, lead=True, windows=None):
         """Frequencies (Hz) of (band, volts, guess_hz) groups into the table; a guess must not exceed the
         frequency, and each group's volts rise in equal steps. `replace` drops a band's earlier rows. A band
         whose transient stops on a too-small step runs again at half the step. `lead` False starts each
-        staircase at its first row, read after SETTLE_S, for rows that are not differentiated."""
+        staircase at its first row, read after SETTLE_S, for rows that are not differentiated. windows: by band,
+        frequencies of its rows (one a row of volts) that size only the read windows (the step stays the
+        guess's; a row's window never shrinks below the guess's periods); a band whose read fails with them runs
+        again with the guess's windows before any other rerun."""
         hold = self.HOLD_S if hold is None else hold
         groups = [(band, list(volts), guess) for band, volts, guess in groups if volts]
         for band, volts, _ in groups:
@@ -328,7 +344,14 @@ class Staircase:
                      for band, volts, guess in groups]
         self.runs += 1
         name = f"osc{self.runs}"
-        text, stop = self.deck(simulated, max_step, hold)
+        sized = None
+        if windows:
+            sized = [None if band not in windows else
+                     ([windows[band][0]] if led[band] else []) + list(windows[band]) for band, _, _ in groups]
+            for (band, volts, _), w in zip(simulated, sized):
+                if w is not None and len(w) != len(volts):
+                    raise ValueError(f"band {band}: {len(w)} window frequencies for {len(volts)} rows")
+        text, stop = self.deck(simulated, max_step, hold, sized)
         count = sum(len(volts) for _, volts, _ in groups)
         note(f"{name}, {label}: {count} points in {len(groups)} bands, {stop * 1e9:.0f} ns")
         begun = time.time()
@@ -341,7 +364,7 @@ class Staircase:
             note(f"{name}: a transient stopped on a too-small step")
         note(f"{name}: {time.time() - begun:.0f} s")
         found = spicerun.figures(log)
-        again = []
+        again, plain = [], []
         for g, (band, volts, guess) in enumerate(groups):
             values = [found.get(f"step{g}x{k + led[band]}") for k in range(len(volts))]
             if all(value is not None and 1e8 < value < 5e10 for value in values):
@@ -350,22 +373,28 @@ class Staircase:
                         del self.table[key]
                 for vctrl, f in zip(volts, values):
                     self.table[band, round(vctrl, 5)] = f
+            elif windows and band in windows:
+                plain.append((band, volts, guess))
             else:
                 again.append((band, volts, guess))
+        if plain:
+            # a window frequency above the row's: the same run with the guess's windows
+            self.measure(plain, "again with the guess's windows", max_step, hold, replace, lead)
         if again:
             step = (max_step or 3.5e-12) / 2
             if step < 0.5e-12:
                 raise spicerun.RunError(f"{self.folder}/{name}.log: band {again[0][0]} has no oscillation")
             self.measure(again, f"again at {step * 1e12:.2g} ps", step, hold, replace, lead)
 
-    def settled(self, points, label, stop_guesses=None, settle_s=SETTLE_S):
-        """Separate settled runs (measure_points) at (band, vctrl, vdd, guess_hz) points, in Hz; stop_guesses and
-        settle_s: see deck()."""
+    def settled(self, points, label, stop_guesses=None, settle_s=SETTLE_S, stop_periods=STOP_PERIODS):
+        """Separate settled runs (measure_points) at (band, vctrl, vdd, guess_hz) points, in Hz; stop_guesses,
+        settle_s and stop_periods: see deck()."""
         note(f"oscillator, {label}: {len(points)} settled points")
         begun = time.time()
         values = measure_points(self.folder, self.header_path, self.netlist_path, [point[:3] for point in points],
                                 [point[3] for point in points], name=label.split()[0], bank_v=self.bank(),
-                                nodeset=self.solved(), stop_guesses=stop_guesses, settle_s=settle_s)
+                                nodeset=self.solved(), stop_guesses=stop_guesses, settle_s=settle_s,
+                                stop_periods=stop_periods)
         note(f"oscillator, {label}: {time.time() - begun:.0f} s")
         return values
 
