@@ -34,6 +34,9 @@ BEYOND = 0.05
 GRID = 0.05
 GRID_HOLD = 1.5e-9  # a 50 mV step reads within 0.015% of settled after 1.5 ns (oscillator notes)
 FIT_ROWS = 5  # the model's local fit of Kvco: measure::local_slope's default rows
+WINDOW_MARGIN = 0.9  # a span's read windows: this share of its lowest row's estimated frequency (a read needs
+                     # 3 real periods of the window's 3.2, so the estimate may lie up to 18% high)
+STOP_MARGIN = 0.9  # a pushing point's stop time: this share of its target (the oscillator bench's, vco.py)
 STEP_RATIO = 14
 PHASE_STEP = 100e-12
 LOCK_CYCLES = 20
@@ -240,14 +243,18 @@ def measure_oscillator(corner):
     targets = [ratio * FREF for ratio in RATIOS]
     picks = {target: search_band(at_mid, target) for target in targets}
 
-    def staircases(spans, label):
-        # one staircase a band through VMID, so that the band's rows share one history
-        oscillator.measure([(band, volts, 0.75 * at_mid[band]) for band, volts in sorted(spans.items())], label,
-                           hold=GRID_HOLD)
+    def staircases(spans, label, sized=True):
+        # one staircase a band through VMID, so that the band's rows share one history; the time step from 0.75
+        # of the VMID frequency, the read windows (sized) from the lowest row's estimate
+        steps = {band: 0.75 * at_mid[band] for band in spans}
+        windows = {band: max(steps[band], WINDOW_MARGIN * at_mid[band] * min(linear(shape(band), v) for v in volts))
+                   for band, volts in spans.items()} if sized else None
+        oscillator.measure([(band, volts, steps[band]) for band, volts in sorted(spans.items())], label,
+                           hold=GRID_HOLD, windows=windows)
 
     # the search bands' whole grid, which gives the bands' tuning shape about VMID
     searched = set(picks.values())
-    staircases({band: grid for band in searched}, "grid in the search bands")
+    staircases({band: grid for band in searched}, "grid in the search bands", sized=False)
     shapes = {band: [(v, f / oscillator.at(band, mid)) for v, f in oscillator.rows(band)] for band in searched}
 
     def shape(band):
@@ -328,7 +335,7 @@ def measure_oscillator(corner):
     # the supply range's ends, VCTRL moved with VDD from the lock voltage
     table = corner.folder / "osc_mid.csv"
     table.write_text("band,f_ghz\n" + "".join(f"{band},{f / 1e9!r}\n" for band, f in sorted(at_mid.items())))
-    points = []
+    points, stops = [], []
     for target in sorted(targets):
         text = call([tool("measure"), "lock-bands", table, "--target", repr(target / 1e9)], "measure lock-bands")
         found = figures_of(text, "measure lock-bands", ["bands"])
@@ -340,8 +347,10 @@ def measure_oscillator(corner):
             curve.write_text("vctrl,f_ghz\n" + "".join(f"{v!r},{f / 1e9!r}\n" for v, f in oscillator.rows(band)))
             text = call([tool("measure"), "vctrl-for", curve, "--target", repr(target / 1e9)], "measure vctrl-for")
             vlock = figures_of(text, "measure vctrl-for", ["vctrl_v"])["vctrl_v"]
-            points += module.push_points(band, vlock, vdd, 0.75 * at_mid[band])
-    values = oscillator.settled(points, "pushing points")
+            new = module.push_points(band, vlock, vdd, 0.75 * at_mid[band])
+            points += new
+            stops += [STOP_MARGIN * target] * len(new)  # near the target at the lock voltage: sizes the stop time
+    values = oscillator.settled(points, "pushing points", stop_guesses=stops)
     push = [(band, vctrl, supply, f) for (band, vctrl, supply, _), f in zip(points, values)]
     return oscillator, at_mid, picks, holders, push
 
@@ -558,16 +567,19 @@ def model_stage(corner):
         missing = {}
         for r in RATIOS:
             if f"band_n{r}" in found and f"vctrl_n{r}" in found and int(found[f"band_n{r}"]) not in pushed:
-                missing.setdefault(int(found[f"band_n{r}"]), found[f"vctrl_n{r}"])
+                missing.setdefault(int(found[f"band_n{r}"]), (found[f"vctrl_n{r}"], r * FREF))
         if not missing:
             if done.returncode:
                 raise BenchError("pllmodel figures failed (exit 1)")
             text = done.stdout
             break
         import oscillator as module
-        points = [point for band, vlock in sorted(missing.items())
-                  for point in module.push_points(band, vlock, corner.vdd, 0.75 * at_mid[band])]
-        values = oscillator.settled(points, "pushing points in the model's lock bands")
+        points, stops = [], []
+        for band, (vlock, target) in sorted(missing.items()):
+            new = module.push_points(band, vlock, corner.vdd, 0.75 * at_mid[band])
+            points += new
+            stops += [STOP_MARGIN * target] * len(new)
+        values = oscillator.settled(points, "pushing points in the model's lock bands", stop_guesses=stops)
         kvdd += [(band, vctrl, supply, f) for (band, vctrl, supply, _), f in zip(points, values)]
         params.write_text(parameter_text(corner, oscillator, kvdd, timing, pump))
     required = ["bw_min_mhz", "bw_max_mhz", "pm_min_deg", "lock_us", "sij_pp_ps"]

@@ -265,8 +265,10 @@ class Staircase:
             ends.append(t)
         return ends
 
-    def deck(self, groups, max_step, hold):
-        """One transient a (band, volts, guess_hz) group; `max_step` None takes a period/80 of the guess."""
+    def deck(self, groups, max_step, hold, windows=None):
+        """One transient a (band, volts, guess_hz) group; `max_step` None takes a period/80 of the guess;
+        `windows` (see measure) sizes a band's read windows instead of its guess."""
+        windows = windows or {}
         width = max(len(volts) for _, volts, _ in groups)
         levels = [f"{{v{k}}}" for k in range(width)]
         points = [f"0 {levels[0]}"]
@@ -289,7 +291,8 @@ class Staircase:
             lines.append(".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in solved))
         lines += [f".ic {bank}", ".control", "set numdgt=12"]
         for g, (band, volts, guess) in enumerate(groups):
-            ends = self.times(len(volts), guess, hold)
+            window = windows.get(band, guess)
+            ends = self.times(len(volts), window, hold)
             padded = list(volts) + [volts[-1]] * (width - len(volts))
             switch = ends[:-1] + [ends[-1] + k * 1e-9 for k in range(1, width - len(volts) + 1)]
             step = max_step or time_step(guess)
@@ -298,7 +301,7 @@ class Staircase:
             lines += [f"alterparam t{k + 1}={t:.5e}" for k, t in enumerate(switch[:width - 1])]
             lines += ["reset", f"tran {step:.3g} {ends[-1]:.5e} 0 {step:.3g}", "let vdiff = v(outp) - v(outn)"]
             for k, end in enumerate(ends):
-                read = end - self.WINDOW_PERIODS / guess
+                read = end - self.WINDOW_PERIODS / window
                 lines += [f"let a{g}x{k} = -1", f"let b{g}x{k} = -2",
                           f"meas tran a{g}x{k} when vdiff=0 rise=1 td={read:.5e}",
                           f"meas tran b{g}x{k} when vdiff=0 rise={self.READ_PERIODS + 1} td={read:.5e}",
@@ -306,13 +309,16 @@ class Staircase:
                           f"print step{g}x{k}"]
             lines.append("destroy all")
         lines += ["echo bench_end", ".endc", ".end"]
-        return "\n".join(lines) + "\n", sum(self.times(len(volts), guess, hold)[-1] for _, volts, guess in groups)
+        return "\n".join(lines) + "\n", sum(self.times(len(volts), windows.get(band, guess), hold)[-1]
+                                          for band, volts, guess in groups)
 
-    def measure(self, groups, label, max_step=None, hold=None, replace=True, lead=True):
+    def measure(self, groups, label, max_step=None, hold=None, replace=True, lead=True, windows=None):
         """Frequencies (Hz) of (band, volts, guess_hz) groups into the table; a guess must not exceed the
         frequency, and each group's volts rise in equal steps. `replace` drops a band's earlier rows. A band
         whose transient stops on a too-small step runs again at half the step. `lead` False starts each
-        staircase at its first row, read after SETTLE_S, for rows that are not differentiated."""
+        staircase at its first row, read after SETTLE_S, for rows that are not differentiated. `windows`: by
+        band, a frequency in Hz at or below each of its rows' that sizes the read windows (WINDOW_PERIODS of it,
+        a READ_PERIODS read needing 3 real periods), the time step staying the guess's; default the guess."""
         hold = self.HOLD_S if hold is None else hold
         groups = [(band, list(volts), guess) for band, volts, guess in groups if volts]
         for band, volts, _ in groups:
@@ -328,7 +334,7 @@ class Staircase:
                      for band, volts, guess in groups]
         self.runs += 1
         name = f"osc{self.runs}"
-        text, stop = self.deck(simulated, max_step, hold)
+        text, stop = self.deck(simulated, max_step, hold, windows)
         count = sum(len(volts) for _, volts, _ in groups)
         note(f"{name}, {label}: {count} points in {len(groups)} bands, {stop * 1e9:.0f} ns")
         begun = time.time()
@@ -356,7 +362,7 @@ class Staircase:
             step = (max_step or 3.5e-12) / 2
             if step < 0.5e-12:
                 raise spicerun.RunError(f"{self.folder}/{name}.log: band {again[0][0]} has no oscillation")
-            self.measure(again, f"again at {step * 1e12:.2g} ps", step, hold, replace, lead)
+            self.measure(again, f"again at {step * 1e12:.2g} ps", step, hold, replace, lead, windows)
 
     def settled(self, points, label, stop_guesses=None, settle_s=SETTLE_S):
         """Separate settled runs (measure_points) at (band, vctrl, vdd, guess_hz) points, in Hz; stop_guesses and
