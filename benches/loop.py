@@ -37,8 +37,8 @@ FIT_ROWS = 5  # the model's local fit of Kvco: measure::local_slope's default ro
 WINDOW_MARGIN = 0.9  # a span's read windows: this share of its lowest row's estimated frequency (a read needs
                      # 3 real periods of the window's 3.2, so the estimate may lie up to 18% high)
 STOP_MARGIN = 0.9  # a pushing point's stop time: this share of its target (the oscillator bench's, vco.py)
-RETRY_DELAY = 0.1e-9  # a staircase that stopped on a too-small step runs again at its own step, its first row held
-                      # this much longer (about a third of a period), before it runs at half the step
+RETRY_RAMP = 60e-12  # a staircase that stopped on a too-small step (at a VCTRL ramp's end, each time seen) runs
+                     # again at its own step with ramps this long (the module's 50 ps), before it runs at half the step
 STEP_RATIO = 14
 PHASE_STEP = 100e-12
 LOCK_CYCLES = 20
@@ -252,7 +252,7 @@ def measure_oscillator(corner):
         windows = {band: max(steps[band], WINDOW_MARGIN * at_mid[band] * min(linear(shape(band), v) for v in volts))
                    for band, volts in spans.items()} if sized else None
         oscillator.measure([(band, volts, steps[band]) for band, volts in sorted(spans.items())], label,
-                           hold=GRID_HOLD, windows=windows, retry_delay=RETRY_DELAY)
+                           hold=GRID_HOLD, windows=windows, retry_ramp=RETRY_RAMP)
 
     # the search bands' whole grid, which gives the bands' tuning shape about VMID
     searched = set(picks.values())

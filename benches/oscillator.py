@@ -258,23 +258,23 @@ class Staircase:
                  f"{time.time() - begun:.0f} s")
         return self.bank_v
 
-    def times(self, count, guess, hold, delay=0.0):
+    def times(self, count, guess, hold):
         ends, t = [], 0.0
         for k in range(count):
-            t += (SETTLE_S + delay if k == 0 else hold) + self.WINDOW_PERIODS / guess
+            t += (SETTLE_S if k == 0 else hold) + self.WINDOW_PERIODS / guess
             ends.append(t)
         return ends
 
-    def deck(self, groups, max_step, hold, windows=None, delay=0.0):
+    def deck(self, groups, max_step, hold, windows=None, ramp=None):
         """One transient a (band, volts, guess_hz) group; `max_step` None takes a period/80 of the guess;
-        `windows` (see measure) sizes a band's read windows instead of its guess; `delay` holds each band's first
-        row that much longer, so that every later step falls at another point of the ring's cycle."""
+        `windows` (see measure) sizes a band's read windows instead of its guess; `ramp` (seconds) each step's
+        ramp instead of RAMP_S."""
         windows = windows or {}
         width = max(len(volts) for _, volts, _ in groups)
         levels = [f"{{v{k}}}" for k in range(width)]
         points = [f"0 {levels[0]}"]
         for k in range(1, width):
-            points += [f"{{t{k}}} {levels[k - 1]}", f"{{t{k} + {self.RAMP_S:g}}} {levels[k]}"]
+            points += [f"{{t{k}}} {levels[k - 1]}", f"{{t{k} + {ramp or self.RAMP_S:g}}} {levels[k]}"]
         defaults = " ".join([f"b{k}=0" for k in range(5)] + [f"v{k}=0" for k in range(width)] +
                             [f"t{k}={k}" for k in range(1, width)])
         bank = " ".join(f"v({node})={self.bank()[int(node[-1])]:.5f}" for node in BANK_NODES)
@@ -293,7 +293,7 @@ class Staircase:
         lines += [f".ic {bank}", ".control", "set numdgt=12"]
         for g, (band, volts, guess) in enumerate(groups):
             window = windows.get(band, guess)
-            ends = self.times(len(volts), window, hold, delay)
+            ends = self.times(len(volts), window, hold)
             padded = list(volts) + [volts[-1]] * (width - len(volts))
             switch = ends[:-1] + [ends[-1] + k * 1e-9 for k in range(1, width - len(volts) + 1)]
             step = max_step or time_step(guess)
@@ -310,20 +310,20 @@ class Staircase:
                           f"print step{g}x{k}"]
             lines.append("destroy all")
         lines += ["echo bench_end", ".endc", ".end"]
-        return "\n".join(lines) + "\n", sum(self.times(len(volts), windows.get(band, guess), hold, delay)[-1]
+        return "\n".join(lines) + "\n", sum(self.times(len(volts), windows.get(band, guess), hold)[-1]
                                           for band, volts, guess in groups)
 
     def measure(self, groups, label, max_step=None, hold=None, replace=True, lead=True, windows=None,
-                retry_delay=None, delay=0.0):
+                retry_ramp=None, ramp=None):
         """Frequencies (Hz) of (band, volts, guess_hz) groups into the table; a guess must not exceed the
         frequency, and each group's volts rise in equal steps. `replace` drops a band's earlier rows. A band
         whose transient stops on a too-small step runs again at half the step. `lead` False starts each
         staircase at its first row, read after SETTLE_S, for rows that are not differentiated. `windows`: by
         band, a frequency in Hz at or below each of its rows' that sizes the read windows (WINDOW_PERIODS of it,
         a READ_PERIODS read needing 3 real periods), the time step staying the guess's; default the guess.
-        `retry_delay` (seconds): a band that stops on a too-small step first runs again at its own step with its
-        first row held this much longer (`delay`; the ramps then meet the ring at another point of its cycle),
-        and only if it stops again at half the step; default None, straight to half the step."""
+        `retry_ramp` (seconds): a band that stops on a too-small step first runs again at its own step with each
+        step's ramp this long (`ramp`; the stops seen were at a ramp's end), and only if it stops again at half
+        the step; default None, straight to half the step."""
         hold = self.HOLD_S if hold is None else hold
         groups = [(band, list(volts), guess) for band, volts, guess in groups if volts]
         for band, volts, _ in groups:
@@ -339,7 +339,7 @@ class Staircase:
                      for band, volts, guess in groups]
         self.runs += 1
         name = f"osc{self.runs}"
-        text, stop = self.deck(simulated, max_step, hold, windows, delay)
+        text, stop = self.deck(simulated, max_step, hold, windows, ramp)
         count = sum(len(volts) for _, volts, _ in groups)
         note(f"{name}, {label}: {count} points in {len(groups)} bands, {stop * 1e9:.0f} ns")
         begun = time.time()
@@ -363,9 +363,9 @@ class Staircase:
                     self.table[band, round(vctrl, 5)] = f
             else:
                 again.append((band, volts, guess))
-        if again and retry_delay and not delay:
-            self.measure(again, "again at the same step, its first row held longer", max_step, hold, replace, lead,
-                         windows, retry_delay, delay=retry_delay)
+        if again and retry_ramp and not ramp:
+            self.measure(again, f"again at the same step, {retry_ramp * 1e12:.0f} ps ramps", max_step, hold, replace,
+                         lead, windows, retry_ramp, ramp=retry_ramp)
         elif again:
             step = (max_step or 3.5e-12) / 2
             if step < 0.5e-12:
