@@ -116,3 +116,94 @@ that hold a target 452 s, pushing points (separately settled, about 6.4 s each) 
   nearer each span's lowest row for the read window (3.2 periods of 0.75 of the VMID frequency is about 4.3 real
   periods) where the step stays at its 4 ps cap; the pushing points' supply ends, which only the oscillator
   bench's curvature and drift read; the held-ring rerun of a settled point, which reads 0.012% low.
+
+## Attempt 2: read windows and pushing runs sized from guesses nearer the frequency, the time step unchanged
+- change (commit 7f82d16; `benches/oscillator.py` gets an optional `windows` of `Staircase.measure`, default
+  off, with which the deck's text is the same as before): (b) every span, extended span and neighbour's span
+  (not the search bands' grid, whose shape is not known yet) reads its rows in windows of 3.2 periods of 0.9
+  of its lowest row's estimated frequency (VMID row times the nearest search band's shape, `WINDOW_MARGIN`),
+  never shorter than the old guess gives; its time step stays a period/80 of 0.75 of the VMID frequency, at most
+  4 ps. A read needs 3 real periods of the 3.2, so the estimate may lie up to 18% high. (c) pushing: the model
+  takes only the slope of the +-10 mV fit (`params.cpp`: `kvdd[band] = fit.slope`), but `measure::pushing_fit`,
+  which it calls, throws without a point at each supply end, so the ends stay and the figure's method is
+  unchanged; instead each pushing point's stop time is sized from 0.9 of its target (`STOP_MARGIN`, as the
+  oscillator bench does, `measure_points(..., stop_guesses=)`), its step still the old guess's.
+- runs (model bench, `signoff sim signoff/pll.toml model --corner C --at temp=T --schematic -j 1`, schematic,
+  two at a time beside the other helpers' runs, load 4 to 5 on 8 cores): before = commit 5bd7072 (main's head,
+  `solve=True`), after = commit 7f82d16, one run each. The machine ran slower than in attempt 1 (tt 25 C
+  before 827 s against 438 s for nearly the same code), and the same unchanged deck (the search bands' grid,
+  81 ns) took 56 to 88 s from run to run, so the simulated time, which the load does not change, is given
+  beside the seconds.
+
+| tt 25 C | before (5bd7072) | after (7f82d16) |
+|---|---|---|
+| bw_min_mhz / bw_max_mhz | 7.00073 / 9.87831 | 6.99746 / 9.85545 |
+| pm_min_deg / lock_us / sij_pp_ps | 58.6412 / 1.751 / 1.50857 | 58.6556 / 1.755 / 1.52851 |
+| bands holding / kvco_ghz_v | 17 / 1.58782 | 17 (the same) / 1.58782 |
+| bank, end bands, every band at VMID, grid | 29, 11, 89, 68 | 22, 12, 102, 85 |
+| spans, neighbours (ns) / reruns at 1.8 ps | 317, 16 (304, 15) / - | 279, 16 (286, 14) / - |
+| pushing, 18 points (ns) | 134 (113.2) | 90 (87.8) |
+| detector, capacitance, dividers, pump, model | 14, 20, 53, 72, 2 | 11, 20, 52, 79, 1 |
+| run_s | 826.6 | 769.4 |
+
+| tt -40 C | before (5bd7072) | after (7f82d16) |
+|---|---|---|
+| bw_min_mhz / bw_max_mhz | 5.42816 / 9.75399 | 5.39896 / 9.73283 |
+| pm_min_deg / lock_us / sij_pp_ps | 58.6584 / 1.819 / 0.08823 | 58.6714 / 1.819 / 0.08822 |
+| bands holding / kvco_ghz_v | 18 / 1.59967 | 18 (the same) / 1.59967 |
+| bank, end bands, every band at VMID, grid | 24, 13, 83, 72 | 28, 12, 78, 81 |
+| spans, neighbours (ns) / reruns at 1.8 ps | 297, 17 (321, 15) / 48 (band 11, 27 ns) | 280, 13 (303, 14) / - |
+| pushing, 24 points (ns) | 149 (151.0) | 104 (116.8) |
+| detector, capacitance, dividers, pump, model | 13, 31, 46, 65, 2 | 16, 38, 50, 68, 2 |
+| run_s | 860.6 | 771.4 |
+
+| ff -40 C | before (5bd7072) | after (7f82d16) |
+|---|---|---|
+| bw_min_mhz / bw_max_mhz | 7.74952 / 9.68773 | 7.7534 / 9.68917 |
+| pm_min_deg / lock_us / sij_pp_ps | 57.3534 / 1.787 / 0.2083 | 57.354 / 1.791 / 0.2083 |
+| bands holding / kvco_ghz_v | 21 / 1.78558 | 21 (the same) / 1.78558 |
+| bank, end bands, every band at VMID, grid | 27, 10, 83, 88 | 35, 20, 79, 56 |
+| spans, neighbours (ns) / reruns at 1.8 ps | 391, 12 (386, 15) / 113 (bands 15, 31 of the grid, 54 ns) | 323, 15 (374, 14) / 92 (the same) |
+| pushing, 24 points (ns) | 153 (150.0) | 96 (116.8) |
+| detector, capacitance, dividers, pump, model | 14, 29, 46, 62, 1 | 11, 21, 38, 60, 1 |
+| run_s | 1033.7 | 851.5 |
+
+| ss 125 C | before (5bd7072) | after (7f82d16) |
+|---|---|---|
+| bw_min_mhz / bw_max_mhz | 8.46817 / 9.69843 | 8.46559 / 9.70226 |
+| pm_min_deg / lock_us / sij_pp_ps | 58.5034 / 1.775 / 0.82243 | 58.4992 / 1.775 / 0.82249 |
+| bands holding / kvco_ghz_v | 9 / 1.32089 | 9 (the same) / 1.32089 |
+| bank, end bands, every band at VMID, grid | 30, 18, 95, 81 | 21, 10, 82, 66 |
+| spans, neighbours (ns) / reruns at 1.8 ps | 146, 42 (136, 33) / - | 138, 25 (126, 31) / - |
+| pushing, 18 points (ns) | 109 (113.0) | 73 (87.8) |
+| detector, capacitance, dividers, pump, model | 13, 18, 44, 75, 2 | 10, 15, 35, 55, 1 |
+| run_s | 675.5 | 532.0 |
+
+  (seconds, simulated ns in brackets; ff -40 C's grid stopped in the same two bands in both runs, its deck
+  unchanged.)
+- result: simulated time of the spans 3 to 7% less (the windows), of the pushing points 22 to 23% less (the
+  stops), with no pushing point run again long; run_s 0.93, 0.90, 0.82 and 0.79 of before at tt 25, tt -40,
+  ff -40 and ss 125 C, which the load's spread (up to 25% on an unchanged deck) blurs; tt -40 C's before run
+  also lost 48 s to a stopped span that the after run's shifted times did not meet. Figures: the holders are
+  the same bands at every point and kvco_ghz_v (search band's grid, unchanged deck) is the same to the last
+  digit. A pushing point at the same lock voltage reads the same to the last digit (6 of 24 at tt -40 C, 12 of
+  24 at ff -40 C, 12 of 18 at ss 125 C); the others moved with their lock voltage (tt 25 C band 12: 0.1 mV lower,
+  kvdd_n14 -28.90 to -29.29 MHz/V, sij_pp_ps +1.3%; a 5 mV step there is 1e-6 of the frequency). Of the rows,
+  52 of 136, 47 of 140, 54 of 168 and 52 of 96 are the same to the last digit, the median moved 1.5e-5 and the
+  largest 5e-4 to 7e-4 (tt 25 C band 8 at 0.55 V +5.1e-4, ff -40 C band 12 +6.9e-4): a row read over two periods
+  at another time after the start moves by the staircase's read spread (attempt 1: up to 0.06% with a band
+  started at another row). That moves bw_max by -0.23, -0.22, +0.015 and +0.04% and bw_min by -0.05, -0.54,
+  +0.05 and -0.03% (tt 25, tt -40, ff -40, ss 125 C), margin by 0.015 deg or less, lock_us by 4 ns or less.
+  The -0.54% at tt -40 C is band 11 (ratio 16, lock at 0.496 V): in the before run its span stopped and ran
+  again at 1.75 ps, whose rows read 0.11 to 0.12% above the 4 ps rows of every other band (the step's own
+  offset, loop notes: 4.5 against 3.5 ps reads 0.05% low); in the after run it did not stop, so its rows and
+  Kvco (1.869 to 1.858 GHz/V) are now read as the other bands' are. Every figure stays on the same side of its
+  limit (bw_min at tt -40 C still below 6 MHz).
+- against the budget: not met. Scaled to attempt 1's measure by the before runs (827 s here against 438 s at
+  tt 25 C) the after runs are about 410, 480, 450 and 250 s here and so still about 650 to 750 s in CI at the
+  -40 C points.
+- taken: yes (the method of every figure unchanged; the moves are the read spread and, at tt -40 C, a band no
+  longer read at another step).
+- next: the stops on a too-small step (ff -40 C: 92 to 113 s for two bands of the grid, in every run of that
+  deck); the every-band stage (73 to 89 ns, 78 to 102 s); the dividers' delay (35 to 53 s, shared with the loop
+  stage) and the pump at two trims (55 to 79 s).
