@@ -435,3 +435,12 @@ design notes keep the longer account and the figures of each run.
   VMID), so that Newton converges without gmin stepping and no point needs the held start; where both converge a
   point reads within 1.3e-6 of its value without the hints. Then (signoff sim, schematic) ss -40 C band 2 reads
   +11.2 MHz/V (curvature 2.6) and the model at tt -40 C 0.09 ps (attempt records for the benches' run times).
+- The model bench's oscillator staircases stopped on "Timestep too small" (timestep 5e-24, trouble with node
+  vbK#branch, a bank bit's source) in tt -40 C band 11 at 18.6432 ns and in ff -40 C bands 15 and 31 of the
+  search bands' grid at 20.4038 and 20.2677 ns (signoff sim, schematic, commits 5bd7072 and 7f82d16); each was
+  run again whole at 1.75 ps (48 to 113 s a point), whose rows read 0.06 to 0.17% above the 4 ps rows of the
+  other bands. Cause: not traced past where it stops, the end of a 50 ps VCTRL ramp high in the window at
+  -40 C; it is deterministic (the band alone stops at the same time), and holding the first row 0.1 ns longer
+  moved the stop by 0.1 ns at ff -40 C. Fix: the stopped band first runs again at its own step with 60 ps ramps
+  (commit e779e87), which ran through in all three bands (ff -40 C: 42 s; attempt record model_run_time,
+  attempt 3); the half step stays the last resort.

@@ -200,10 +200,59 @@ that hold a target 452 s, pushing points (separately settled, about 6.4 s each) 
   Kvco (1.869 to 1.858 GHz/V) are now read as the other bands' are. Every figure stays on the same side of its
   limit (bw_min at tt -40 C still below 6 MHz).
 - against the budget: not met. Scaled to attempt 1's measure by the before runs (827 s here against 438 s at
-  tt 25 C) the after runs are about 410, 480, 450 and 250 s here and so still about 650 to 750 s in CI at the
-  -40 C points.
+  tt 25 C) the after runs are about 410, 480, 450 and 250 s here, so about 630, 740, 700 and 390 s on CI's
+  measure (1.55 times): tt 25 C and the -40 C points stay over 500 s.
 - taken: yes (the method of every figure unchanged; the moves are the read spread and, at tt -40 C, a band no
   longer read at another step).
 - next: the stops on a too-small step (ff -40 C: 92 to 113 s for two bands of the grid, in every run of that
   deck); the every-band stage (73 to 89 ns, 78 to 102 s); the dividers' delay (35 to 53 s, shared with the loop
   stage) and the pump at two trims (55 to 79 s).
+
+## Attempt 3: a stopped staircase runs again at its own step with 60 ps ramps
+- why it stops (next (a)): every stop seen is at the end of a VCTRL ramp (the staircase's PWL corner 50 ps
+  after a step), high in the window at -40 C: tt -40 C band 11 of the spans at 18.6432 ns (the ramp to 0.45 V),
+  ff -40 C bands 15 and 31 of the search bands' grid at 20.4038 ns (to 0.53062 V) and 20.2677 ns (to
+  0.47625 V), each "Timestep too small ..., timestep = 5e-24: trouble with node vbK#branch" (a bank bit's
+  source, whose current is the bank gates' charge); the rows before the stop are read. Run alone, band 11's
+  transient stops at the same time (deterministic). The half-step rerun runs through but reads 0.06 to 0.17%
+  above the 4 ps rows of every other band (attempt 2, tt -40 C band 11), and costs 2.3 times the band.
+  Rerunning only the rows after the stop would join rows of two starts in one band's five-row fit (the read
+  spread of a restart is up to 0.06%, attempt 1), so the whole band runs again.
+- change: `Staircase.measure(..., retry_ramp=)` (optional, default off: the deck's text is as before): a band
+  whose transient stops first runs again whole at its own step with every ramp 60 ps long (`RETRY_RAMP`,
+  `measure_oscillator`'s staircases), and only if that stops too at half the step as before. First form
+  (commit ed05308): the rerun's first row held 0.1 ns longer, so that the ramps fall at another point of the
+  ring's cycle; on band 11 of tt -40 C alone (`Staircase.measure` on the before run's deck) it stopped and then
+  ran through at 4 ps, but at ff -40 C both bands stopped again at the same ramp's end, 0.1 ns later (20.5038 and
+  20.3677 ns); that run was stopped after its grid (not finished). One-band decks with 60 ps ramps ran through
+  at tt -40 C band 11 and ff -40 C bands 15 and 31, hence commit e779e87.
+- runs (as in attempt 2; before = attempt 2's after runs, commit 7f82d16; after = commit e779e87):
+
+| point | run_s before / after | reruns before / after | bw_min / bw_max after (before) | pm / lock_us / sij_pp_ps after (before) |
+|---|---|---|---|---|
+| ff -40 C | 851.5 / 747.5 | 92 s at 1.8 ps / 42 s at 4 ps, 60 ps ramps | 7.7478 / 9.6896 (7.7534 / 9.68917) | 57.3543 / 1.787 / 0.22410 (57.354 / 1.791 / 0.2083) |
+| tt -40 C | 771.4 / 648.2 | - / - | 5.39896 / 9.73283 (the same) | 58.6714 / 1.819 / 0.08822 (the same) |
+| tt 25 C | 769.4 / 650.0 | - / - | 6.99746 / 9.85545 (the same) | 58.6556 / 1.755 / 1.52851 (the same) |
+| ss 125 C | 532.0 / 489.1 | - / - | 8.46559 / 9.70226 (the same) | 58.4992 / 1.775 / 0.82249 (the same) |
+
+  (bands holding and kvco_ghz_v the same at every point: 21 / 1.78558, 18 / 1.59967, 17 / 1.58782, 9 / 1.32089.)
+- result: where no staircase stops (tt 25, tt -40 and ss 125 C in these runs) every row, pushing point and
+  figure is the same to the last digit, and run_s differs by the load alone (0.84, 0.84 and 0.92 of the same
+  decks' seconds before: the load's spread, not the change). At ff -40 C the two grid bands that stop ran again
+  at 4 ps with 60 ps ramps in 42 s (92 to 113 s at 1.75 ps before), and no band went on to the half step. Their
+  rows are now read at the step of every other band: band 15 0.15 to 0.17% and band 31 0.06 to 0.09% below the
+  1.75 ps rows. Band 31 is ratio 12's band: its lock voltage rose 1.6 mV (0.31253 to 0.31412 V), its Kvco fell
+  0.3% (1.432 to 1.427 GHz/V), bw_min moved -0.07% (7.7534 to 7.7478), bw_max +0.004%, margin +0.0003 deg,
+  lock_us 1.791 to 1.787 (the before run's value), and its pushing points, 1.6 mV higher, give
+  kvdd_n12 3.670 against 3.372 MHz/V (3 kHz on 10 mV, 1e-6 of the frequency), so sij_pp_ps 0.2241 against
+  0.2083 ps. Every figure stays on the same side of its limit.
+- against the budget: not met. The step's offset between the bands is gone and 50 to 70 s of reruns at
+  ff -40 C with it; on attempt 1's measure (as in attempt 2) ff -40 C would be about 400 s here, about 620 s
+  on CI's; tt 25 and tt -40 C are unchanged by it (about 630 and 740 s on CI's measure).
+- taken: yes (figures unmoved where nothing stops; where a band stops, its rows read at the common step).
+- next: what is left a point is the transient itself: the every-band stage (73 to 89 ns, 68 to 102 s), the
+  grid and spans (200 to 470 ns: hold 1.5 ns plus a 3.2-period window a row, plus one lead row a band),
+  pushing (88 to 117 ns of settled points, 69 to 104 s), the dividers' delay (30 to 53 s) and the pump at two
+  trims (53 to 79 s), both shared with the loop stage. Reaching about 320 s here needs fewer rows or a
+  shorter hold, which the five-row fit and the settling run (0.015% after 1.5 ns) do not allow without a
+  second method's check, or the cut of the slowest node (the oscillator bench's second route).
