@@ -247,11 +247,11 @@ that hold a target 452 s, pushing points (separately settled, about 6.4 s each) 
   kvdd_n12 3.670 against 3.372 MHz/V (3 kHz on 10 mV, 1e-6 of the frequency), so sij_pp_ps 0.2241 against
   0.2083 ps. Every figure stays on the same side of its limit.
 - against the budget: not met. The step's offset between the bands is gone and 50 to 70 s of reruns at
-  ff -40 C with it; on attempt 1's measure (as in attempt 2) ff -40 C would be about 400 s here, about 620 s
+  ff -40 C with it; on attempt 1's measure (as in attempt 2) ff -40 C would be about 390 s here, about 610 s
   on CI's; tt 25 and tt -40 C are unchanged by it (about 630 and 740 s on CI's measure).
 - taken: yes (figures unmoved where nothing stops; where a band stops, its rows read at the common step).
 - next: what is left a point is the transient itself: the every-band stage (73 to 89 ns, 68 to 102 s), the
-  grid and spans (200 to 470 ns: hold 1.5 ns plus a 3.2-period window a row, plus one lead row a band),
+  grid and spans (240 to 520 ns: hold 1.5 ns plus a 3.2-period window a row, plus one lead row a band),
   pushing (88 to 117 ns of settled points, 69 to 104 s), the dividers' delay (30 to 53 s) and the pump at two
   trims (53 to 79 s), both shared with the loop stage. Reaching about 320 s here needs fewer rows or a
   shorter hold, which the five-row fit and the settling run (0.015% after 1.5 ns) do not allow without a

@@ -37,7 +37,11 @@ read after the module's 1.5 ns of settling, every later one after the hold (1.5 
 points of the module take about four times as long. Against them (tt 25 C, band 12 at 0.20, 0.35 and 0.50 V,
 band 20 at VMID, same bank levels) the staircase reads 0.019% to 0.033% high, about 1% of a band step; a hold of
 0.4 ns read 0.1% low, and a time step of 4.5 ps instead of 3.5 ps 0.05% low. The step is a period/80 of the
-guess, at most 3.5 ps; a band whose transient stops on a too-small step runs again at half the step.
+guess, at most 3.5 ps; a band whose transient stops on a too-small step runs again at half the step. In the
+model stage the guess is 0.75 of the band's VMID frequency (step at most 4 ps), a span's read windows are
+3.2 periods of 0.9 of its lowest row's estimated frequency, and a band that stops (each stop seen was at the
+end of a 50 ps VCTRL ramp at -40 C) runs again at its own step with 60 ps ramps before the half step
+(attempt record model_run_time, attempts 2 and 3).
 
 The bands that hold a target are found from the three search bands' grids. Every band whose VMID frequency lies
 within 1.1 times their range (0.20 V ... VDD - 0.20 V) of a target is a candidate; its lock voltage for each such
