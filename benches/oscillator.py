@@ -275,15 +275,16 @@ class Staircase:
             ends.append(t)
         return ends
 
-    def deck(self, groups, max_step, hold, windows=None):
+    def deck(self, groups, max_step, hold, windows=None, ramp=None):
         """One transient a (band, volts, guess_hz) group; `max_step` None takes a period/80 of the guess;
-        windows: None, or for each group None or its rows' window frequencies (see measure)."""
+        windows: None, or for each group None or its rows' window frequencies (see measure); `ramp` (seconds)
+        each step's ramp instead of RAMP_S."""
         windows = windows or [None] * len(groups)
         width = max(len(volts) for _, volts, _ in groups)
         levels = [f"{{v{k}}}" for k in range(width)]
         points = [f"0 {levels[0]}"]
         for k in range(1, width):
-            points += [f"{{t{k}}} {levels[k - 1]}", f"{{t{k} + {self.RAMP_S:g}}} {levels[k]}"]
+            points += [f"{{t{k}}} {levels[k - 1]}", f"{{t{k} + {ramp or self.RAMP_S:g}}} {levels[k]}"]
         defaults = " ".join([f"b{k}=0" for k in range(5)] + [f"v{k}=0" for k in range(width)] +
                             [f"t{k}={k}" for k in range(1, width)])
         bank = " ".join(f"v({node})={self.bank()[int(node[-1])]:.5f}" for node in BANK_NODES)
@@ -321,14 +322,17 @@ class Staircase:
         return "\n".join(lines) + "\n", sum(self.times(len(volts), guess, hold, w)[-1]
                                              for (_, volts, guess), w in zip(groups, windows))
 
-    def measure(self, groups, label, max_step=None, hold=None, replace=True, lead=True, windows=None):
+    def measure(self, groups, label, max_step=None, hold=None, replace=True, lead=True, windows=None,
+                retry_ramp=None, ramp=None):
         """Frequencies (Hz) of (band, volts, guess_hz) groups into the table; a guess must not exceed the
         frequency, and each group's volts rise in equal steps. `replace` drops a band's earlier rows. A band
         whose transient stops on a too-small step runs again at half the step. `lead` False starts each
         staircase at its first row, read after SETTLE_S, for rows that are not differentiated. windows: by band,
         frequencies of its rows (one a row of volts) that size only the read windows (the step stays the
         guess's; a row's window never shrinks below the guess's periods); a band whose read fails with them runs
-        again with the guess's windows before any other rerun."""
+        again with the guess's windows before any other rerun. `retry_ramp` (seconds): a band whose read fails
+        first runs again at its own step (and its windows) with each step's ramp this long (`ramp`; the stops seen
+        were at a ramp's end), and only if it fails again at half the step; default None."""
         hold = self.HOLD_S if hold is None else hold
         groups = [(band, list(volts), guess) for band, volts, guess in groups if volts]
         for band, volts, _ in groups:
@@ -351,7 +355,7 @@ class Staircase:
             for (band, volts, _), w in zip(simulated, sized):
                 if w is not None and len(w) != len(volts):
                     raise ValueError(f"band {band}: {len(w)} window frequencies for {len(volts)} rows")
-        text, stop = self.deck(simulated, max_step, hold, sized)
+        text, stop = self.deck(simulated, max_step, hold, sized, ramp)
         count = sum(len(volts) for _, volts, _ in groups)
         note(f"{name}, {label}: {count} points in {len(groups)} bands, {stop * 1e9:.0f} ns")
         begun = time.time()
@@ -373,18 +377,22 @@ class Staircase:
                         del self.table[key]
                 for vctrl, f in zip(volts, values):
                     self.table[band, round(vctrl, 5)] = f
-            elif windows and band in windows:
+            elif windows and band in windows and not retry_ramp:
                 plain.append((band, volts, guess))
             else:
                 again.append((band, volts, guess))
         if plain:
             # a window frequency above the row's: the same run with the guess's windows
             self.measure(plain, "again with the guess's windows", max_step, hold, replace, lead)
-        if again:
+        if again and retry_ramp and not ramp:
+            self.measure(again, f"again at the same step, {retry_ramp * 1e12:.0f} ps ramps", max_step, hold, replace,
+                         lead, windows, retry_ramp, ramp=retry_ramp)
+        elif again:
             step = (max_step or 3.5e-12) / 2
             if step < 0.5e-12:
                 raise spicerun.RunError(f"{self.folder}/{name}.log: band {again[0][0]} has no oscillation")
-            self.measure(again, f"again at {step * 1e12:.2g} ps", step, hold, replace, lead)
+            self.measure(again, f"again at {step * 1e12:.2g} ps", step, hold, replace, lead,
+                         windows if retry_ramp else None)
 
     def settled(self, points, label, stop_guesses=None, settle_s=SETTLE_S, stop_periods=STOP_PERIODS):
         """Separate settled runs (measure_points) at (band, vctrl, vdd, guess_hz) points, in Hz; stop_guesses,

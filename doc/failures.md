@@ -443,3 +443,12 @@ design notes keep the longer account and the figures of each run.
   bench's 4 ps step, which moved its pushing by 1.1 MHz/V and the alternation by 0.35 points. Fix so far: a band
   whose windows were sized runs again with the guess's windows at the same step (41f1301), which another set of
   times clears; a stop after the last read loses nothing. Breakpoints kept off such slivers are not done.
+- The model bench's oscillator staircases stopped on "Timestep too small" (timestep 5e-24, trouble with node
+  vbK#branch, a bank bit's source) in tt -40 C band 11 at 18.6432 ns and in ff -40 C bands 15 and 31 of the
+  search bands' grid at 20.4038 and 20.2677 ns (signoff sim, schematic, commits 5bd7072 and 7f82d16); each was
+  run again whole at 1.75 ps (48 to 113 s a point), whose rows read 0.06 to 0.17% above the 4 ps rows of the
+  other bands. Cause: not traced past where it stops, the end of a 50 ps VCTRL ramp high in the window at
+  -40 C, a breakpoint as in the note above; it is deterministic (the band alone stops at the same time), and holding the first row 0.1 ns longer
+  moved the stop by 0.1 ns at ff -40 C. Fix: the stopped band first runs again at its own step with 60 ps ramps
+  (commit e779e87), which ran through in all three bands (ff -40 C: 42 s; attempt record model_run_time,
+  attempt 3); the half step stays the last resort.

@@ -116,3 +116,143 @@ that hold a target 452 s, pushing points (separately settled, about 6.4 s each) 
   nearer each span's lowest row for the read window (3.2 periods of 0.75 of the VMID frequency is about 4.3 real
   periods) where the step stays at its 4 ps cap; the pushing points' supply ends, which only the oscillator
   bench's curvature and drift read; the held-ring rerun of a settled point, which reads 0.012% low.
+
+## Attempt 2: read windows and pushing runs sized from guesses nearer the frequency, the time step unchanged
+- change (commit 7f82d16; `benches/oscillator.py` gets an optional `windows` of `Staircase.measure`, default
+  off, with which the deck's text is the same as before): (b) every span, extended span and neighbour's span
+  (not the search bands' grid, whose shape is not known yet) reads its rows in windows of 3.2 periods of 0.9
+  of its lowest row's estimated frequency (VMID row times the nearest search band's shape, `WINDOW_MARGIN`),
+  never shorter than the old guess gives; its time step stays a period/80 of 0.75 of the VMID frequency, at most
+  4 ps. A read needs 3 real periods of the 3.2, so the estimate may lie up to 18% high. (c) pushing: the model
+  takes only the slope of the +-10 mV fit (`params.cpp`: `kvdd[band] = fit.slope`), but `measure::pushing_fit`,
+  which it calls, throws without a point at each supply end, so the ends stay and the figure's method is
+  unchanged; instead each pushing point's stop time is sized from 0.9 of its target (`STOP_MARGIN`, as the
+  oscillator bench does, `measure_points(..., stop_guesses=)`), its step still the old guess's.
+- runs (model bench, `signoff sim signoff/pll.toml model --corner C --at temp=T --schematic -j 1`, schematic,
+  two at a time beside the other helpers' runs, load 4 to 5 on 8 cores): before = commit 5bd7072 (main's head,
+  `solve=True`), after = commit 7f82d16, one run each. The machine ran slower than in attempt 1 (tt 25 C
+  before 827 s against 438 s for nearly the same code), and the same unchanged deck (the search bands' grid,
+  81 ns) took 56 to 88 s from run to run, so the simulated time, which the load does not change, is given
+  beside the seconds.
+
+| tt 25 C | before (5bd7072) | after (7f82d16) |
+|---|---|---|
+| bw_min_mhz / bw_max_mhz | 7.00073 / 9.87831 | 6.99746 / 9.85545 |
+| pm_min_deg / lock_us / sij_pp_ps | 58.6412 / 1.751 / 1.50857 | 58.6556 / 1.755 / 1.52851 |
+| bands holding / kvco_ghz_v | 17 / 1.58782 | 17 (the same) / 1.58782 |
+| bank, end bands, every band at VMID, grid | 29, 11, 89, 68 | 22, 12, 102, 85 |
+| spans, neighbours (ns) / reruns at 1.8 ps | 317, 16 (304, 15) / - | 279, 16 (286, 14) / - |
+| pushing, 18 points (ns) | 134 (113.2) | 90 (87.8) |
+| detector, capacitance, dividers, pump, model | 14, 20, 53, 72, 2 | 11, 20, 52, 79, 1 |
+| run_s | 826.6 | 769.4 |
+
+| tt -40 C | before (5bd7072) | after (7f82d16) |
+|---|---|---|
+| bw_min_mhz / bw_max_mhz | 5.42816 / 9.75399 | 5.39896 / 9.73283 |
+| pm_min_deg / lock_us / sij_pp_ps | 58.6584 / 1.819 / 0.08823 | 58.6714 / 1.819 / 0.08822 |
+| bands holding / kvco_ghz_v | 18 / 1.59967 | 18 (the same) / 1.59967 |
+| bank, end bands, every band at VMID, grid | 24, 13, 83, 72 | 28, 12, 78, 81 |
+| spans, neighbours (ns) / reruns at 1.8 ps | 297, 17 (321, 15) / 48 (band 11, 27 ns) | 280, 13 (303, 14) / - |
+| pushing, 24 points (ns) | 149 (151.0) | 104 (116.8) |
+| detector, capacitance, dividers, pump, model | 13, 31, 46, 65, 2 | 16, 38, 50, 68, 2 |
+| run_s | 860.6 | 771.4 |
+
+| ff -40 C | before (5bd7072) | after (7f82d16) |
+|---|---|---|
+| bw_min_mhz / bw_max_mhz | 7.74952 / 9.68773 | 7.7534 / 9.68917 |
+| pm_min_deg / lock_us / sij_pp_ps | 57.3534 / 1.787 / 0.2083 | 57.354 / 1.791 / 0.2083 |
+| bands holding / kvco_ghz_v | 21 / 1.78558 | 21 (the same) / 1.78558 |
+| bank, end bands, every band at VMID, grid | 27, 10, 83, 88 | 35, 20, 79, 56 |
+| spans, neighbours (ns) / reruns at 1.8 ps | 391, 12 (386, 15) / 113 (bands 15, 31 of the grid, 54 ns) | 323, 15 (374, 14) / 92 (the same) |
+| pushing, 24 points (ns) | 153 (150.0) | 96 (116.8) |
+| detector, capacitance, dividers, pump, model | 14, 29, 46, 62, 1 | 11, 21, 38, 60, 1 |
+| run_s | 1033.7 | 851.5 |
+
+| ss 125 C | before (5bd7072) | after (7f82d16) |
+|---|---|---|
+| bw_min_mhz / bw_max_mhz | 8.46817 / 9.69843 | 8.46559 / 9.70226 |
+| pm_min_deg / lock_us / sij_pp_ps | 58.5034 / 1.775 / 0.82243 | 58.4992 / 1.775 / 0.82249 |
+| bands holding / kvco_ghz_v | 9 / 1.32089 | 9 (the same) / 1.32089 |
+| bank, end bands, every band at VMID, grid | 30, 18, 95, 81 | 21, 10, 82, 66 |
+| spans, neighbours (ns) / reruns at 1.8 ps | 146, 42 (136, 33) / - | 138, 25 (126, 31) / - |
+| pushing, 18 points (ns) | 109 (113.0) | 73 (87.8) |
+| detector, capacitance, dividers, pump, model | 13, 18, 44, 75, 2 | 10, 15, 35, 55, 1 |
+| run_s | 675.5 | 532.0 |
+
+  (seconds, simulated ns in brackets; ff -40 C's grid stopped in the same two bands in both runs, its deck
+  unchanged.)
+- result: simulated time of the spans 3 to 7% less (the windows), of the pushing points 22 to 23% less (the
+  stops), with no pushing point run again long; run_s 0.93, 0.90, 0.82 and 0.79 of before at tt 25, tt -40,
+  ff -40 and ss 125 C, which the load's spread (up to 25% on an unchanged deck) blurs; tt -40 C's before run
+  also lost 48 s to a stopped span that the after run's shifted times did not meet. Figures: the holders are
+  the same bands at every point and kvco_ghz_v (search band's grid, unchanged deck) is the same to the last
+  digit. A pushing point at the same lock voltage reads the same to the last digit (6 of 24 at tt -40 C, 12 of
+  24 at ff -40 C, 12 of 18 at ss 125 C); the others moved with their lock voltage (tt 25 C band 12: 0.1 mV lower,
+  kvdd_n14 -28.90 to -29.29 MHz/V, sij_pp_ps +1.3%; a 5 mV step there is 1e-6 of the frequency). Of the rows,
+  52 of 136, 47 of 140, 54 of 168 and 52 of 96 are the same to the last digit, the median moved 1.5e-5 and the
+  largest 5e-4 to 7e-4 (tt 25 C band 8 at 0.55 V +5.1e-4, ff -40 C band 12 +6.9e-4): a row read over two periods
+  at another time after the start moves by the staircase's read spread (attempt 1: up to 0.06% with a band
+  started at another row). That moves bw_max by -0.23, -0.22, +0.015 and +0.04% and bw_min by -0.05, -0.54,
+  +0.05 and -0.03% (tt 25, tt -40, ff -40, ss 125 C), margin by 0.015 deg or less, lock_us by 4 ns or less.
+  The -0.54% at tt -40 C is band 11 (ratio 16, lock at 0.496 V): in the before run its span stopped and ran
+  again at 1.75 ps, whose rows read 0.11 to 0.12% above the 4 ps rows of every other band (the step's own
+  offset, loop notes: 4.5 against 3.5 ps reads 0.05% low); in the after run it did not stop, so its rows and
+  Kvco (1.869 to 1.858 GHz/V) are now read as the other bands' are. Every figure stays on the same side of its
+  limit (bw_min at tt -40 C still below 6 MHz).
+- against the budget: not met. Scaled to attempt 1's measure by the before runs (827 s here against 438 s at
+  tt 25 C) the after runs are about 410, 480, 450 and 250 s here, so about 630, 740, 700 and 390 s on CI's
+  measure (1.55 times): tt 25 C and the -40 C points stay over 500 s.
+- taken: yes (the method of every figure unchanged; the moves are the read spread and, at tt -40 C, a band no
+  longer read at another step).
+- next: the stops on a too-small step (ff -40 C: 92 to 113 s for two bands of the grid, in every run of that
+  deck); the every-band stage (73 to 89 ns, 78 to 102 s); the dividers' delay (35 to 53 s, shared with the loop
+  stage) and the pump at two trims (55 to 79 s).
+
+## Attempt 3: a stopped staircase runs again at its own step with 60 ps ramps
+- why it stops (next (a)): every stop seen is at the end of a VCTRL ramp (the staircase's PWL corner 50 ps
+  after a step), high in the window at -40 C: tt -40 C band 11 of the spans at 18.6432 ns (the ramp to 0.45 V),
+  ff -40 C bands 15 and 31 of the search bands' grid at 20.4038 ns (to 0.53062 V) and 20.2677 ns (to
+  0.47625 V), each "Timestep too small ..., timestep = 5e-24: trouble with node vbK#branch" (a bank bit's
+  source, whose current is the bank gates' charge); the rows before the stop are read. Run alone, band 11's
+  transient stops at the same time (deterministic). The half-step rerun runs through but reads 0.06 to 0.17%
+  above the 4 ps rows of every other band (attempt 2, tt -40 C band 11), and costs 2.3 times the band.
+  Rerunning only the rows after the stop would join rows of two starts in one band's five-row fit (the read
+  spread of a restart is up to 0.06%, attempt 1), so the whole band runs again.
+- change: `Staircase.measure(..., retry_ramp=)` (optional, default off: the deck's text is as before): a band
+  whose transient stops first runs again whole at its own step with every ramp 60 ps long (`RETRY_RAMP`,
+  `measure_oscillator`'s staircases), and only if that stops too at half the step as before. First form
+  (commit ed05308): the rerun's first row held 0.1 ns longer, so that the ramps fall at another point of the
+  ring's cycle; on band 11 of tt -40 C alone (`Staircase.measure` on the before run's deck) it stopped and then
+  ran through at 4 ps, but at ff -40 C both bands stopped again at the same ramp's end, 0.1 ns later (20.5038 and
+  20.3677 ns); that run was stopped after its grid (not finished). One-band decks with 60 ps ramps ran through
+  at tt -40 C band 11 and ff -40 C bands 15 and 31, hence commit e779e87.
+- runs (as in attempt 2; before = attempt 2's after runs, commit 7f82d16; after = commit e779e87):
+
+| point | run_s before / after | reruns before / after | bw_min / bw_max after (before) | pm / lock_us / sij_pp_ps after (before) |
+|---|---|---|---|---|
+| ff -40 C | 851.5 / 747.5 | 92 s at 1.8 ps / 42 s at 4 ps, 60 ps ramps | 7.7478 / 9.6896 (7.7534 / 9.68917) | 57.3543 / 1.787 / 0.22410 (57.354 / 1.791 / 0.2083) |
+| tt -40 C | 771.4 / 648.2 | - / - | 5.39896 / 9.73283 (the same) | 58.6714 / 1.819 / 0.08822 (the same) |
+| tt 25 C | 769.4 / 650.0 | - / - | 6.99746 / 9.85545 (the same) | 58.6556 / 1.755 / 1.52851 (the same) |
+| ss 125 C | 532.0 / 489.1 | - / - | 8.46559 / 9.70226 (the same) | 58.4992 / 1.775 / 0.82249 (the same) |
+
+  (bands holding and kvco_ghz_v the same at every point: 21 / 1.78558, 18 / 1.59967, 17 / 1.58782, 9 / 1.32089.)
+- result: where no staircase stops (tt 25, tt -40 and ss 125 C in these runs) every row, pushing point and
+  figure is the same to the last digit, and run_s differs by the load alone (0.84, 0.84 and 0.92 of the same
+  decks' seconds before: the load's spread, not the change). At ff -40 C the two grid bands that stop ran again
+  at 4 ps with 60 ps ramps in 42 s (92 to 113 s at 1.75 ps before), and no band went on to the half step. Their
+  rows are now read at the step of every other band: band 15 0.15 to 0.17% and band 31 0.06 to 0.09% below the
+  1.75 ps rows. Band 31 is ratio 12's band: its lock voltage rose 1.6 mV (0.31253 to 0.31412 V), its Kvco fell
+  0.3% (1.432 to 1.427 GHz/V), bw_min moved -0.07% (7.7534 to 7.7478), bw_max +0.004%, margin +0.0003 deg,
+  lock_us 1.791 to 1.787 (the before run's value), and its pushing points, 1.6 mV higher, give
+  kvdd_n12 3.670 against 3.372 MHz/V (3 kHz on 10 mV, 1e-6 of the frequency), so sij_pp_ps 0.2241 against
+  0.2083 ps. Every figure stays on the same side of its limit.
+- against the budget: not met. The step's offset between the bands is gone and 50 to 70 s of reruns at
+  ff -40 C with it; on attempt 1's measure (as in attempt 2) ff -40 C would be about 390 s here, about 610 s
+  on CI's; tt 25 and tt -40 C are unchanged by it (about 630 and 740 s on CI's measure).
+- taken: yes (figures unmoved where nothing stops; where a band stops, its rows read at the common step).
+- next: what is left a point is the transient itself: the every-band stage (73 to 89 ns, 68 to 102 s), the
+  grid and spans (240 to 520 ns: hold 1.5 ns plus a 3.2-period window a row, plus one lead row a band),
+  pushing (88 to 117 ns of settled points, 69 to 104 s), the dividers' delay (30 to 53 s) and the pump at two
+  trims (53 to 79 s), both shared with the loop stage. Reaching about 320 s here needs fewer rows or a
+  shorter hold, which the five-row fit and the settling run (0.015% after 1.5 ns) do not allow without a
+  second method's check, or the cut of the slowest node (the oscillator bench's second route).
