@@ -40,8 +40,11 @@ LOCK_CYCLES = 20
 SETTLE_LIMIT = 5e-12
 MARGIN_CYCLES = 1
 MODEL_CYCLES = 200
-START = 30e-9
-PRERUN = 36e-9
+# VCTRL, released by the deck's clamp at 4 ns, dips about 0.6 mV and returns to the C1 node with about 8 ns:
+# in the ff -40 C pre-run at 2 ps it lies 0.06 mV below it at 16 ns, 0.02 mV at 24 ns, and the ring over
+# 15-18 ns reads 0.002% below 21-24 ns; the loop's HOLD ends about 2 ns before FB's first edge after START
+START = 16e-9
+PRERUN = 24e-9
 PRERUN_SKIP = 12e-9
 TMAX = 3e-12
 TMAX_FALLBACK = 2e-12
@@ -874,8 +877,9 @@ def loop_stage(corner, start, state):
     kvco = table_kvco(oscillator, band, vpre)
     target = STEP_RATIO * FREF
     deck = (HERE / "loop_tran.sp").read_text()
-    # at ff -40 C the pre-run stopped at 1.6 ns on a too-small step (node vctrl) with the 3 ps step; there the
-    # pre-run and the loop run take the 2 ps step, which ran every corner before
+    # at ff -40 C the 3 ps step stops on a too-small step (1.0 to 2.7 ns, the node named varies) at a falling
+    # edge of a converter's unloaded complementary output (clkoutb, ckb: 0.15 fF, 8 and 6 fins), whatever the
+    # start (attempt record for the loop's run time); there the pre-run and the loop run take the 2 ps step
     tmax = TMAX
     try:
         fb_edge, f_ring = prerun(corner, deck, band, trim, vpre, bank_v, "prerun", tmax)
