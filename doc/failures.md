@@ -435,3 +435,10 @@ design notes keep the longer account and the figures of each run.
   VMID), so that Newton converges without gmin stepping and no point needs the held start; where both converge a
   point reads within 1.3e-6 of its value without the hints. Then (signoff sim, schematic) ss -40 C band 2 reads
   +11.2 MHz/V (curvature 2.6) and the model at tt -40 C 0.09 ps (attempt records for the benches' run times).
+- The loop bench's pre-run at ff -40 C stopped on a too-small step at the 3 ps step (1.0 to 2.7 ns; the node
+  named was ref, vctrl or another), so ff runs at 2 ps, over its CI budget. Cause: the c2c converter's
+  complementary output OUTB carries only its 0.15 fF wire load (clkoutb and ckb are used nowhere); at ff -40 C
+  its falling edge after a Miller overshoot to about 0.77 V is too fast for a 3 ps step, and the step then
+  collapses without a converged point. The cell alone with ideal inputs stops the same way at 2.5 to 3 ps and
+  runs with 1 fF on OUTB. Open: a load on OUTB in `spice/c2c.sp` is for the lead (attempt record for the loop's
+  run time, attempt 4); until then the bench falls back to 2 ps at ff -40 C.

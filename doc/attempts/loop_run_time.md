@@ -68,3 +68,58 @@ the 1700 s. Its ff -40 C bench stopped in the model stage (failure notes). With 
 and the loop run take the 2 ps step there: model stage 344 s, loop run 1341 s for 74 cycles, run_s 1854 against
 1700. The row loop_run_time stays on the pending list with these times; the next cut at ff is a start that the
 3 ps step survives.
+
+## Attempt 4: why 3 ps stops at ff -40 C, and a shorter HOLD
+- (a) the stop, traced on the before run's own pre-run deck (ff -40 C, schematic, commit 5bd7072, copied from
+  run `loop_ffbefore` and run alone to its stop): every step up to the stop is 3 ps long, then the step falls
+  to 3.75e-24 s without a converged point. It stopped at 1.648 ns ("trouble with node ref" in this run; vctrl in
+  the record's), at a falling edge of the output converter's complementary output clkoutb, which overshoots to
+  0.765 V (VDD 0.735 V) and falls to 0.294 V in one step. That converter was not in the start's operating point;
+  its enable flop started at 0 V and enabled it at 1.27 ns. Mending the start there (the converter's nodes from
+  the start deck's operating point, enabled from 0 ns) moved the stop to 1.015 ns, again a clkoutb falling edge
+  after a 0.766 V overshoot. With 2 fF on clkoutb in the deck it stopped at 2.656 ns (node vctrl) at the same
+  kind of edge on the ÷2 converter's ckb (0.769 V to 0.215 V); with 1 fF on each of the two, the whole 36 ns
+  pre-run ran at 3 ps (125 s). The same c2c cell alone (schematic cell netlist, ff -40 C, ideal differential
+  sines of 95 mV at 3.5 GHz around 0.61 V, its bias at the loop's 0.414 V, 10 fF on OUT, OUTB with only its
+  0.15 fF wire load, started from its operating point) stops at 3, 2.8 and 2.5 ps at the first or second OUTB
+  falling edges after the sines begin (delays 0, 0.2, 0.5, 1, 2 and 5 ns), and runs 60 ns at 2.2 and 2 ps, at
+  tt 25 C at 3 ps, and at 3 ps with 1, 2, 5 or 10 fF on OUTB (four delays each). So the stop is the cell's
+  unloaded OUTB (8 and 6 fins into about its own drain capacitance) at the fast corner, not the start, the
+  filter's switch, a breakpoint or the kick, and no start keeps the loop run's thousand converter edges off it.
+  Not mended here: a load on OUTB is a change to the product cell `spice/c2c.sp`, for the lead. Trial, not
+  taken: the whole bench at ff -40 C with 1 fF on xpll.clkoutb and xpll.ckb in the loop deck (scratch copy, on
+  change (b)), run `loop_ffload`.
+- (b) change: FB's first compared edge after 16 ns instead of 30 ns (HOLD released about 2 ns before it), the
+  pre-run 24 ns instead of 36 ns, the ring still read after 12 ns (about 42 periods instead of 84). After the
+  clamp lets VCTRL go at 4 ns it dips about 0.6 mV and returns to the C1 node with about 8 ns; in the ff -40 C
+  pre-run at 2 ps (run `loop_ffhold`) it lies 0.06 mV below it at 16 ns and 0.02 mV at 24 ns, and the ring reads
+  3.501272, 3.501363, 3.501402 and 3.501431 GHz over 12-15, 15-18, 18-21 and 21-24 ns.
+- (c) not tried: the bank levels' run is now 24 ns (22 s in run `loop_ffbefore`) and the pump transfer at one
+  trim 28 s, both in the model stage's code, which another helper owns; little is left there.
+- runs (signoff sim, ff -40 C, schematic, one run each, two at a time beside the other helpers' runs):
+  `loop_ffbefore` main's head 5bd7072; `loop_ffhold` change (b) (commit b1c4da7); `loop_ffload` change (b)
+  with the trial loads.
+
+| figure | before (2 ps) | (b), 2 ps | (b) + 1 fF on clkoutb and ckb, 3 ps |
+|---|---|---|---|
+| lock_pe_ps | 1.92 | 1.96 | 2.87 |
+| agree_pct | 2.60 | 2.52 | 2.25 |
+| sign_err (judged above / below) | 0 (12 / 38) | 0 (12 / 38) | 0 (12 / 42) |
+| gain_ratio (fit rms ps) | 1.026 (1.63) | 1.028 (1.54) | 1.017 (1.07) |
+| static_offset_ps | +0.62 | +0.61 | +0.58 |
+| settle_cycles; first phase error (ps) | 9; 89.62 | 9; 89.51 | 9; 89.60 |
+| VCTRL in lock (V); preset correction (mV) | 0.363389; -0.828 | 0.363389; -0.804 | 0.364077; -0.051 |
+| spur_dbc, power_mw | -78.2, 2.097 | -78.1, 2.097 | -75.8, 2.100 |
+| REF cycles, simulated ns | 73, 321.7 | 73, 309.7 | 73, 309.7 |
+| model stage / pre-run / loop run / run_s (s) | 235 / 7 + 161 / 1685 / 2098 | 264 / 10 + 107 / 1565 / 1952 | 266 / 92 / 1043 / 1407 |
+
+- analysis: (b) leaves every judged figure where it was (lock_pe_ps +0.04 ps, agree_pct -0.08 points, the same
+  lock voltage, sign counts and settling; the first error 0.11 ps smaller) and cuts 12 ns from each run: the
+  pre-run by 54 s and the loop run by 5.2 and 5.1 s a ns beside these loads (1685 against 1565 s, 7% of it
+  from the 12 ns, the rest load). At CI's unit costs at ff -40 C (1341 s for 321.7 ns, 4.2 s a ns; pre-run about
+  160 s) it saves about 50 + 55 s: about 1750 s against 1700, still over. With the converters' complementary
+  outputs loaded, ff -40 C runs at 3 ps like the other corners, the loop run takes 0.67 of the 2 ps run's time
+  (3.4 against 5.1 s a ns), and the bench would take about 1300 s in CI; its figures stay inside their limits,
+  with lock_pe_ps 2.87 and the spur 2.3 dB higher at 3 ps, and the 3 ps ring read 0.037% slower at the preset,
+  so the loop locks 0.7 mV higher (as at tt, attempt 2). The two loads add 0.003 mW.
+- taken: (b). Not taken: the loads (a product cell's change, proposed to the lead with these runs).
