@@ -40,11 +40,8 @@ LOCK_CYCLES = 20
 SETTLE_LIMIT = 5e-12
 MARGIN_CYCLES = 1
 MODEL_CYCLES = 200
-# VCTRL, released by the deck's clamp at 4 ns, dips about 0.6 mV and returns to the C1 node with about 8 ns:
-# in the ff -40 C pre-run at 2 ps it lies 0.06 mV below it at 16 ns, 0.02 mV at 24 ns, and the ring over
-# 15-18 ns reads 0.002% below 21-24 ns; the loop's HOLD ends about 2 ns before FB's first edge after START
-START = 16e-9
-PRERUN = 24e-9
+START = 30e-9
+PRERUN = 36e-9
 PRERUN_SKIP = 12e-9
 TMAX = 3e-12
 TMAX_FALLBACK = 2e-12

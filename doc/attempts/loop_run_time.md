@@ -113,13 +113,29 @@ and the loop run take the 2 ps step there: model stage 344 s, loop run 1341 s fo
 | REF cycles, simulated ns | 73, 321.7 | 73, 309.7 | 73, 309.7 |
 | model stage / pre-run / loop run / run_s (s) | 235 / 7 + 161 / 1685 / 2098 | 264 / 10 + 107 / 1565 / 1952 | 266 / 92 / 1043 / 1407 |
 
-- analysis: (b) leaves every judged figure where it was (lock_pe_ps +0.04 ps, agree_pct -0.08 points, the same
-  lock voltage, sign counts and settling; the first error 0.11 ps smaller) and cuts 12 ns from each run: the
-  pre-run by 54 s and the loop run by 5.2 and 5.1 s a ns beside these loads (1685 against 1565 s, 7% of it
-  from the 12 ns, the rest load). At CI's unit costs at ff -40 C (1341 s for 321.7 ns, 4.2 s a ns; pre-run about
-  160 s) it saves about 50 + 55 s: about 1750 s against 1700, still over. With the converters' complementary
-  outputs loaded, ff -40 C runs at 3 ps like the other corners, the loop run takes 0.67 of the 2 ps run's time
-  (3.4 against 5.1 s a ns), and the bench would take about 1300 s in CI; its figures stay inside their limits,
-  with lock_pe_ps 2.87 and the spur 2.3 dB higher at 3 ps, and the 3 ps ring read 0.037% slower at the preset,
-  so the loop locks 0.7 mV higher (as at tt, attempt 2). The two loads add 0.003 mW.
-- taken: (b). Not taken: the loads (a product cell's change, proposed to the lead with these runs).
+- (b) at the other corners (commit b1c4da7, runs `loop_tthold`, `loop_sshold`, 3 ps, two at a time beside the
+  other helpers' runs; no run of main's head beside them, so the comparison is with the records' older runs):
+  tt 25 C lock_pe_ps 2.36, agree_pct 4.60, sign_err 0 (15 / 39), gain_ratio 0.963 (rms 2.25 ps),
+  static_offset_ps -0.45, settle_cycles 10, first error 89.95 ps, 80 cycles; model stage 244 s, pre-run 62 s,
+  loop run 1053 s, run_s 1363. ss 125 C lock_pe_ps 4.56, agree_pct 4.82, sign_err 0 (12 / 42), gain_ratio 1.055
+  (rms 1.88 ps), static_offset_ps -2.49, settle_cycles 9, first error 89.74 ps, 80 cycles; 189 / 70 / 1025 s,
+  run_s 1289. Every row is met at both. But their pre-runs show the ring still moving after 16 ns: at tt VCTRL
+  rises about 0.9 mV after the release and is 0.16 mV above the C1 node at 16 ns (0.06 mV at 24 ns), the ring
+  3.500148, 3.499959 and 3.499848 GHz over 12-15, 15-18 and 21-24 ns; at ss 125 C 3.498837, 3.499555 and
+  3.500036 GHz (0.034% over those windows with VCTRL within 0.04 mV of the C1 node, so the ring itself still
+  settles). Against the older records at tt (agree_pct 2.68 to 3.29, settle_cycles 9, gain_ratio 1.060) the tt
+  run is off by more than the ff pair differ.
+- analysis: at ff -40 C (b) leaves every judged figure where it was (lock_pe_ps +0.04 ps, agree_pct -0.08
+  points, the same lock voltage, sign counts and settling, the first error 0.11 ps smaller) and cuts 12 ns from
+  each run: the pre-run by 54 s, the loop run by 120 s (12 ns at about 5 s a ns, the rest the load). At CI's unit
+  costs at ff -40 C (4.2 s a ns in the loop run, 130 s a pre-run) that is about 50 + 45 s: about 1760 s against
+  1700, still over. At tt and ss the ring has not settled by 16 ns, which the brief's condition for (b) needs,
+  and the tt figures moved; a pair of runs of main's head and (b) at tt and ss beside the same load would
+  settle it (not run: no time left). With the converters' complementary outputs loaded, ff -40 C runs at 3 ps
+  like the other corners, the loop run takes 0.67 of the 2 ps run's time (3.4 against 5.1 s a ns) and the bench
+  would take about 1300 s in CI; its figures stay inside their limits, lock_pe_ps 2.87 and the spur 2.3 dB
+  higher at 3 ps, and the 3 ps ring reads 0.037% slower at the preset, so the loop locks 0.7 mV higher (as at
+  tt, attempt 2). The two loads add 0.003 mW.
+- taken: neither. (b) is reverted (START 30 ns, pre-run 36 ns again) until the tt and ss pairs show the ring
+  settled; the loads are a product cell's change, proposed to the lead with run `loop_ffload`. Kept: the
+  fallback's cause in the bench's comment and notes. loop_run_time stays pending: ff -40 C about 1850 s in CI.

@@ -112,10 +112,9 @@ stage prints no pushing figure of its own.
    the kit's devices start from charges that don't match their nodes' initial voltages, and at ss 125 C the
    first step pulled VCTRL 36 mV down and the C1 node 2.2 mV. Where the ring's operating point fails, it is found
    again with the ring held at the oscillator deck's hints.
-3. One pre-run of 24 ns, the loop deck with HOLD on at the model's preset, measures the ring's frequency with
-   `measure period` over the whole periods of v(outp) - v(outn) after 12 ns (about 42) and FB's first edge after
-   16 ns. VCTRL, released by the clamp at 4 ns, dips about 0.6 mV and returns to the C1 node with about 8 ns; at
-   16 ns it lies within 0.06 mV of it (ff -40 C). The preset moves by (N fref - f) / Kvco, with Kvco the
+3. One pre-run of 36 ns, the loop deck with HOLD on at the model's preset, measures the ring's frequency with
+   `measure period` over the whole periods of v(outp) - v(outn) after 12 ns (about 84) and FB's first edge after
+   30 ns. The preset moves by (N fref - f) / Kvco, with Kvco the
    table's slope in the start band between the grid rows around the preset, so that the transistor loop starts
    at the frequency it locks at. The bench prints
    `preset_correction_mv`, the loop's preset `loop_vpre_v`, the model's `model_vpre_v`, and
@@ -123,7 +122,7 @@ stage prints no pushing figure of its own.
    take a largest step of 3 ps; where the pre-run stops on a too-small step (ff -40 C, at a falling edge of a
    converter's unloaded complementary output, clkoutb or ckb), both run again at 2 ps, and the bench prints
    the step as `loop_step_ps`.
-4. With the dividers in the same start state, FB's first edge after 16 ns comes at the pre-run's edge times the
+4. With the dividers in the same start state, FB's first edge after 30 ns comes at the pre-run's edge times the
    ratio of the pre-run's ring frequency to N fref; REF is placed 100 ps ahead of it (FB lags), and HOLD is
    released on REF's falling edge before that first compared edge, as the sequencer does. A first phase error
    more than 0.3 ring periods from 100 ps stops the bench.
