@@ -888,8 +888,10 @@ def loop_stage(corner, start, state):
     kvco = table_kvco(oscillator, band, vpre)
     target = STEP_RATIO * FREF
     deck = (HERE / "loop_tran.sp").read_text()
-    # at ff -40 C the pre-run stopped at 1.6 ns on a too-small step (node vctrl) with the 3 ps step; there the
-    # pre-run and the loop run take the 2 ps step, which ran every corner before
+    # at ff -40 C the 3 ps step stopped on a too-small step (1.0 to 2.7 ns, the node named varies) at a falling
+    # edge of a converter's unloaded complementary output (clkoutb, ckb: 0.15 fF, 8 and 6 fins), whatever the
+    # start, until the top level loaded them with 1 fF (attempt record for the loop's run time); a pre-run that
+    # still stops takes the 2 ps step, with its loop run
     tmax = TMAX
     try:
         fb_edge, f_ring = prerun(corner, deck, band, trim, vpre, bank_v, "prerun", tmax)

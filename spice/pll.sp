@@ -14,4 +14,8 @@ Npre_p presetb PRESET VDD VDD pmos_lvt l=20n nfin=2
 Npre_n presetb PRESET VSS VSS nmos_lvt l=20n nfin=2
 * block outputs carry their own wire load
 Cw_presetb presetb VSS {cwire}
+* the converters' complements drive no gate: 1 fF each, the least that a route to them would add; unloaded (0.15 fF
+* against 8 and 6 fins) their falling edge overshoots to 0.77 V and stops ngspice's 3 ps step at ff -40 C
+Cd_ckb ckb VSS {1f*cscale}
+Cd_clkoutb clkoutb VSS {1f*cscale}
 .ends

@@ -448,7 +448,15 @@ design notes keep the longer account and the figures of each run.
   search bands' grid at 20.4038 and 20.2677 ns (signoff sim, schematic, commits 5bd7072 and 7f82d16); each was
   run again whole at 1.75 ps (48 to 113 s a point), whose rows read 0.06 to 0.17% above the 4 ps rows of the
   other bands. Cause: not traced past where it stops, the end of a 50 ps VCTRL ramp high in the window at
-  -40 C, a breakpoint as in the note above; it is deterministic (the band alone stops at the same time), and holding the first row 0.1 ns longer
-  moved the stop by 0.1 ns at ff -40 C. Fix: the stopped band first runs again at its own step with 60 ps ramps
+  -40 C, a breakpoint as in the note above; it is deterministic (the band alone stops at the same time), and
+  holding the first row 0.1 ns longer moved the stop by 0.1 ns at ff -40 C. Fix: the stopped band first runs again at its own step with 60 ps ramps
   (commit e779e87), which ran through in all three bands (ff -40 C: 42 s; attempt record model_run_time,
   attempt 3); the half step stays the last resort.
+- The loop bench's pre-run at ff -40 C stopped on a too-small step at the 3 ps step (1.0 to 2.7 ns; the node
+  named was ref, vctrl or another), so ff runs at 2 ps, over its CI budget. Cause: the c2c converter's
+  complementary output OUTB carries only its 0.15 fF wire load (clkoutb and ckb are used nowhere); at ff -40 C
+  its falling edge after a Miller overshoot to about 0.77 V is too fast for a 3 ps step, and the step then
+  collapses without a converged point. The cell alone with ideal inputs stops the same way at 2.5 to 3 ps and
+  runs with 1 fF on OUTB (attempt record for the loop's run time, attempt 4). Fix: the top level loads both
+  complementary outputs with 1 fF, as a real route would (`spice/pll.sp`); the bench's fallback to 2 ps stays
+  for a pre-run that still stops.
