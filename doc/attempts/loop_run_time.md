@@ -138,4 +138,8 @@ and the loop run take the 2 ps step there: model stage 344 s, loop run 1341 s fo
   tt, attempt 2). The two loads add 0.003 mW.
 - taken: neither. (b) is reverted (START 30 ns, pre-run 36 ns again) until the tt and ss pairs show the ring
   settled; the loads are a product cell's change, proposed to the lead with run `loop_ffload`. Kept: the
-  fallback's cause in the bench's comment and notes. loop_run_time stays pending: ff -40 C about 1850 s in CI.
+  fallback's cause in the bench's comment and notes.
+- then taken (commit 67e820f): the loads, 1 fF on each converter's complementary output (ckb, clkoutb), at the
+  top level (`spice/pll.sp`) rather than in the cell, so the block benches of the converter stay as they were;
+  the 2 ps fallback stays for a pre-run that still stops. Its figures at the three corners are those of the CI
+  run named in the pending list.
