@@ -123,9 +123,10 @@ stage prints no pushing figure of its own.
    at the frequency it locks at. The bench prints
    `preset_correction_mv`, the loop's preset `loop_vpre_v`, the model's `model_vpre_v`, and
    `preset_residual_mv`, the transistor loop's VCTRL in lock less the loop's preset. The pre-run and the loop run
-   take a largest step of 3 ps; where the pre-run stops on a too-small step (ff -40 C, at a falling edge of a
-   converter's unloaded complementary output, clkoutb or ckb), both run again at 2 ps, and the bench prints
-   the step as `loop_step_ps`.
+   take a largest step of 3 ps; where the pre-run stops on a too-small step, both run again at 2 ps, and the
+   bench prints the step as `loop_step_ps`. The converters' complementary outputs (clkoutb, ckb) drive no gate
+   and carry 1 fF each at the top level: with only their 0.15 fF wire load, the ff -40 C pre-run stopped at a
+   falling edge of one of them (attempt record for the loop's run time, attempt 4).
 4. With the dividers in the same start state, FB's first edge after 30 ns comes at the pre-run's edge times the
    ratio of the pre-run's ring frequency to N fref; REF is placed 100 ps ahead of it (FB lags), and HOLD is
    released on REF's falling edge before that first compared edge, as the sequencer does. A first phase error
