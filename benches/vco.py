@@ -22,10 +22,11 @@ EDGE = 0.20
 AGAINST_SETTLE_S = 12e-9  # the staircase check's reference read
 TABLE_HOLD_S = 1.0e-9  # the three rows of every band are not differentiated: no lead step, 1 ns holds
 # a run's read windows and stop times sized from frequencies known before it, at these fractions of them (the
-# time step stays the guess's): the three rows from the end bands' rows, the period linear in the band;
-# the grid's rows and the drift points from the band's table rows
+# time step stays the guess's): the three rows from the end bands' rows, the period linear in the band; the
+# drift points from the band's table rows. The grid's rows, which are differentiated, keep the guess's windows:
+# sized, they raised the alternation at every point run, to 9.03% at tt -40 C (attempt record for the bench's
+# run time, attempt 2)
 TABLE_WINDOW = 0.97
-GRID_WINDOW = 0.97
 DRIFT_STOP = 0.98
 # the pushing points' stop guesses, a fraction of the target (their lock voltage holds them within 0.21% of it),
 # and the settled runs' length after the read's start in periods of the stop guess: the read needs
@@ -153,8 +154,7 @@ def main():
     picks = {target: search_band(table_path, mid_v, target) for target in TARGETS}
     picked = sorted(set(picks.values()))
     grid = oscillator.equal_steps(low_v, high_v, args.grid)
-    bench.measure([(band, grid, 0.9 * guess[band]) for band in picked], "grid in the picked bands",
-                  windows={band: [GRID_WINDOW * interpolated(bench.rows(band), v) for v in grid] for band in picked})
+    bench.measure([(band, grid, 0.9 * guess[band]) for band in picked], "grid in the picked bands")
     write_table(table_path, bench.table)
 
     if args.against_points is not None:

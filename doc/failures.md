@@ -460,3 +460,8 @@ design notes keep the longer account and the figures of each run.
   runs with 1 fF on OUTB (attempt record for the loop's run time, attempt 4). Fix: the top level loads both
   complementary outputs with 1 fF, as a real route would (`spice/pll.sp`); the bench's fallback to 2 ps stays
   for a pre-run that still stops.
+- The oscillator bench read 9.03% of segment-slope alternation at tt -40 C against the row's 8% in the CI run of
+  commit 3bbbdb5 (band 7's grid, a dip of the slope at 0.2875 V). Cause: the grid's read windows sized from the
+  table's rows (run-time attempt 2) read each differentiated row over fewer periods, and the alternation rose at
+  every point run (by 0.07 to 0.35 points before, 7.2 points here). Fix: the grid keeps the guess's windows; the
+  same bench at tt -40 C then read 1.54% (signoff sim, schematic).

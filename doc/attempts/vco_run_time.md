@@ -240,3 +240,15 @@ in seven batches).
   supply current); keeping the staircase's breakpoints off the time step's slivers, so that no band runs twice
   (40 s at tt 125 C); then the plan's second route, the slowest node's time constant cut in the circuit, which
   the 1 ns and 2 ns holds and the 1.5 ns settle wait for.
+
+## In CI, and the grid's windows taken back
+The clean-clone CI run of commit 3bbbdb5 (attempts 2 and 3; stopped in its planted faults once this was seen)
+took 436 to 525 s a point in the oscillator bench (tt -40 C 477, tt 125 C 525, ss -40 C 468, ss 125 C 443, ff
+-40 C 462, ff 125 C 436), and read 9.03% of alternation at tt -40 C against the row's 8%: band 7's grid, slopes
+1.993, 1.828 and 2.033 GHz/V over 0.2625 to 0.3125 V, where the other picked bands (11, 20) read 1.15% and less.
+Attempt 2's sized windows had raised the alternation at every point it ran (ss -40 C 2.645 to 2.881%, ff -40 C
+1.639 to 1.704%, tt 125 C 1.636 to 1.990%). The grid's rows are differentiated, so their windows go back to the
+guess's (commit after 3bbbdb5); the three-row table and the drift stops keep theirs. The same bench at tt -40 C
+(signoff sim, schematic, run beside three loop-bench runs) then read alternation 1.54%, pushing 2.14 MHz/V (2.30
+with the sized grid: the lock voltage comes from the grid), fmin, fmax, overlap and drift margin as in CI, run_s
+474. The grids' share of the saving (7.8 to 9.7% of their time points, about 10 s a point) is given back.
