@@ -288,7 +288,7 @@ status with the run that made the figure. Figures are from the schematic unless 
      - the budget of the plan's section on budgets; dividers started in a known state; a reduced model stage in
        the loop bench; staircases; one pump transient a trim.
      - ``run_s`` of every bench in the CI run
-     - Built in part: the ÷2 and the TSPC start in one known state (first error 87.4 to 89.3 ps, against -186, 100 or 386 ps), the loop bench runs its own model stage for the N = 14 start and one pre-run at a 3 ps step, 2 ps where that stops (attempt record for the loop's run time), the pump bench runs one transient a trim. CI rehearsal of commit 23f51ab: 74 minutes; loop bench 1614 and 1533 s (tt, ss), 1854 s at ff in a run of the final version; pump 91 to 102 s; oscillator 1225 to 1631 s and model 619 to 1080 s a point, over the plan (pending).
+     - Built in part: the ÷2 and the TSPC start in one known state (first error 87.4 to 89.3 ps, against -186, 100 or 386 ps), the loop bench runs its own model stage for the N = 14 start and one pre-run at a 3 ps step, 2 ps where that stops (attempt record for the loop's run time), the pump bench runs one transient a trim. The converters' complementary outputs carry 1 fF at the top level, so ff -40 C runs at 3 ps too. The oscillator and model benches start every run from one solved operating point and size their read windows and stop times from known frequencies (three attempts each). CI of commit 6c05f3d: 49.5 minutes, 3.8 CPU-hours of benches; loop bench 1144 to 1245 s, pump 54 to 59 s, inside the plan; oscillator 415 to 507 s and model 443 to 666 s a point, over it (pending vco_run_time, model_run_time, ci_time).
    * - X12 the transistor loop rings more than the model at ss
      - ss 125 C: undershoot -16.2 ps against the model's -11.9 ps; 76 to 132 fF of varactor capacitance on VCTRL
        left out of the model.

@@ -36,8 +36,8 @@ every parameter from block simulations at the corner and temperature it is run a
 ## Results
 
 Every figure below is from the schematic (no block is drawn), or from the loop model on parameters simulated from
-it. The tables come from one run of CI on a clean clone of commit 2f2ecb4 (`.ci/run`, which ends with
-`signoff run signoff/pll.toml`; 93 minutes on 8 cores, spec check 2905 s, planted faults 2676 s). The
+it. The tables come from one run of CI on a clean clone of commit 6c05f3d (`.ci/run`, which ends with
+`signoff run signoff/pll.toml`; 49.5 minutes on 8 cores, spec check 1720 s, planted faults 1218 s). The
 oscillator's figures come from its bench, `benches/vco.py`; the pump's from `benches/pump.py` (trim 15); the
 model's from `benches/loop.py model`, which measures every block at the point and runs the loop model; the loop's
 from `benches/loop.py loop`, which measures what the model's N = 14 cold start needs and goes on to the whole
@@ -45,22 +45,24 @@ transistor loop from that start with about 90 ps of phase error.
 
 | row (limit) | tt -40 C | tt 125 C | ss -40 C | ss 125 C | ff -40 C | ff 125 C |
 |---|---|---|---|---|---|---|
-| lowest band frequency, GHz (<= 3.0) | 2.364 | 2.218 | 1.977 | 1.860 | 2.829 | 2.662 |
-| highest band frequency, GHz (>= 4.0) | 5.555 | 5.060 | 4.609 | 4.241 | 6.828 | 6.162 |
-| least band overlap, % (>= 10) | 82.7 | 80.1 | 70.6 | 66.9 | 90.3 | 88.6 |
+| lowest band frequency, GHz (<= 3.0) | 2.364 | 2.215 | 1.977 | 1.858 | 2.829 | 2.659 |
+| highest band frequency, GHz (>= 4.0) | 5.553 | 5.061 | 4.608 | 4.241 | 6.828 | 6.163 |
+| least band overlap, % (>= 10) | 82.8 | 80.5 | 71.1 | 67.3 | 90.4 | 88.8 |
 | lock voltage margin after a full supply drift, mV (>= 0, own row) | 48.8 | 42.2 | 36.9 | 37.8 | 43.4 | 76.5 |
-| worst pushing over the lock bands, MHz/V (<= 100, own row) | 2.1 | 57.4 | 40.9 | 17.6 | 4.5 | 14.7 |
-| alternation of segment slopes, % (<= 8, own row) | 1.79 | 1.64 | 2.63 | 0.79 | 1.64 | 0.92 |
-| Kvco at VMID in the 3.5 GHz band, GHz/V | 1.58 | 1.51 | 1.51 | 1.31 | 1.75 | 1.77 |
-| Kvco spread over VMID +- one band step, % (plan 20) | 19.3 | 4.5 | 18.0 | 12.5 | 6.4 | 2.7 |
-| reach from VMID, band steps (plan 1.5) | 2.50 | 2.75 | 1.79 | 1.63 | 4.03 | 4.25 |
-| oscillator bench run time, s (plan 400) | 805 | 837 | 868 | 665 | 760 | 745 |
+| worst pushing over the lock bands, MHz/V (<= 100, own row) | 2.1 | 57.4 | 11.0 | 17.3 | 3.7 | 15.3 |
+| alternation of segment slopes, % (<= 8, own row) | 1.54 | 1.81 | 1.85 | 0.75 | 2.10 | 1.14 |
+| Kvco at VMID in the 3.5 GHz band, GHz/V | 1.58 | 1.50 | 1.50 | 1.32 | 1.76 | 1.77 |
+| Kvco spread over VMID +- one band step, % (plan 20) | 18.5 | 4.5 | 18.0 | 11.9 | 6.1 | 2.7 |
+| reach from VMID, band steps (plan 1.5) | 2.50 | 2.72 | 1.83 | 1.65 | 3.96 | 4.18 |
+| oscillator bench run time, s (plan 400) | 459 | 475 | 433 | 415 | 507 | 464 |
 
 The oscillator's rows are met at all six points. The coupled varactor gates' resistors are 20 kOhm (time constant
 0.8 ns) and the ring's loads 670 Ohm against their conductance, so each band's rows come from one staircase of
 settled equal steps and Kvco from a local least-squares fit; pushing is fitted within +-10 mV in every band the
-search may lock in (attempt record for the oscillator tables). The staircase reads 0.014 to 0.026% above separately
-settled points at tt 25 C (0.02% asked), and the bench takes about twice its plan's time (pending).
+search may lock in (attempt record for the oscillator tables). The staircase lies -0.0051 to -0.0004% from separately
+settled points read from 12 ns at tt 25 C (band 11, five voltages, 0.02% asked; oscillator bench outside CI,
+tree of commit 9bcb810), and the bench takes 4 to 27% over its plan's time after three recorded attempts
+(pending).
 
 | row (limit) | tt -40 C | tt 125 C | ss -40 C | ss 125 C | ff -40 C | ff 125 C |
 |---|---|---|---|---|---|---|
@@ -70,53 +72,56 @@ settled points at tt 25 C (0.02% asked), and the bench takes about twice its pla
 | reset pulse, ps (plan 50 to 80) | 51.0 | 60.5 | 65.5 | 77.3 | 41.3 | 49.0 |
 | settling from power-up, ns (<= 128, own row) | 44.4 | 47.9 | 54.5 | 59.1 | 34.8 | 37.7 |
 | settling after a trim step, ns (<= 128, own row) | 4.9 | 9.4 | 6.8 | 13.0 | 3.4 | 6.7 |
-| pump bench run time, s (plan 100) | 74 | 70 | 71 | 69 | 66 | 66 |
+| pump bench run time, s (plan 100) | 57 | 58 | 59 | 56 | 56 | 54 |
 
 Every pump row is met, and the pump bench is inside its plan.
 
 | row (limit) | tt -40 C | tt 125 C | ss -40 C | ss 125 C | ff -40 C | ff 125 C |
 |---|---|---|---|---|---|---|
-| least closed-loop bandwidth, MHz (>= 6) | 5.42 | 8.33 | 6.30 | 8.45 | 7.74 | 8.13 |
-| greatest closed-loop bandwidth, MHz (<= 12) | 9.74 | 9.91 | 8.51 | 9.67 | 9.65 | 11.08 |
+| least closed-loop bandwidth, MHz (>= 6) | 5.40 | 8.31 | 6.30 | 8.47 | 7.75 | 8.13 |
+| greatest closed-loop bandwidth, MHz (<= 12) | 9.73 | 9.90 | 8.50 | 9.70 | 9.69 | 11.08 |
 | least phase margin, deg (>= 55) | 58.7 | 58.7 | 59.9 | 58.5 | 57.4 | 57.3 |
-| lock from cold start, us (<= 3) | 1.83 | 1.79 | 1.87 | 1.78 | 1.79 | 1.80 |
-| supply-induced jitter, ps pp (<= 15) | 0.40 | 2.95 | 0.51 | 0.82 | 0.23 | 0.74 |
-| model bench run time, s (plan 500) | 1279 | 1072 | 1223 | 781 | 1373 | 1355 |
+| lock from cold start, us (<= 3) | 1.82 | 1.81 | 1.86 | 1.78 | 1.79 | 1.80 |
+| supply-induced jitter, ps pp (<= 15) | 0.09 | 2.95 | 0.52 | 0.82 | 0.22 | 0.71 |
+| model bench run time, s (plan 500) | 575 | 540 | 642 | 443 | 666 | 620 |
 
 On the settled tables the phase margin is met at every point and the least bandwidth everywhere but tt -40 C
-(5.42 MHz, pending, six recorded attempts). The supply-induced jitter is the model's; one locked transistor run
+(5.40 MHz, pending, six recorded attempts); the model bench takes 443 to 666 s against its plan's
+500 s after three recorded attempts (pending). The supply-induced jitter is the model's; one locked transistor run
 with the same ripple (`make ripple`, tt 25 C, outside CI) reads 4.66 ps at the ring and 6.67 ps at the output
 against the model's 1.44 ps there: the model leaves out the ring's answer to the supply's rate of change and the
 dividers' and converter's delays (loop notes; pending ripple_model).
 
 | row (limit) | tt 25 C | ss 125 C | ff -40 C |
 |---|---|---|---|
-| phase error over the last 20 cycles, ps (<= 20) | 2.47 | 3.82 | 1.92 |
+| phase error over the last 20 cycles, ps (<= 20) | 2.47 | 3.82 | 2.85 |
 | oscillator cycles a reference cycle minus N (0) | 0 | 0 | 0 |
 | judged cycles with pump charge of the wrong sign (0) | 0 | 1 | 0 |
-| judged cycles above / below the resting point (>= 5 each) | 15 / 40 | 13 / 41 | 12 / 38 |
-| static phase offset, ps (+-5, own row) | -0.49 | -2.03 | +0.62 |
-| loop gain, transistors over model (0.9 to 1.1, own row) | 0.970 | 1.037 | 1.026 |
-| reference spur, dBc (<= -35) | -77.7 | -75.6 | -78.2 |
-| supply power in lock, mW (<= 12 at tt) | 1.75 | 1.49 | 2.10 |
-| model against transistors after the phase step, % of the step (<= 20) | 3.84 | 2.32 | 2.60 |
+| judged cycles above / below the resting point (>= 5 each) | 15 / 40 | 13 / 41 | 12 / 42 |
+| static phase offset, ps (+-5, own row) | -0.49 | -2.03 | +0.60 |
+| loop gain, transistors over model (0.9 to 1.1, own row) | 0.970 | 1.037 | 1.016 |
+| reference spur, dBc (<= -35) | -77.7 | -75.5 | -75.8 |
+| supply power in lock, mW (<= 12 at tt) | 1.75 | 1.50 | 2.10 |
+| model against transistors after the phase step, % of the step (<= 20) | 3.84 | 2.32 | 2.37 |
 | VCTRL's device capacitance at the preset, fF | 96.6 | 80.3 | 135.5 |
-| first phase error, ps; REF cycles run | 90.0; 80 | 89.6; 80 | 89.6; 73 |
-| time step of the transistor loop, ps | 3 | 3 | 2 |
-| model stage of the loop bench, s (plan 150) | 230 | 186 | 261 |
-| transistor loop run time, s | 1141 | 1094 | 1406 |
-| loop bench run time, s (plan 1700) | 1511 | 1397 | 1833 |
+| first phase error, ps; REF cycles run | 90.0; 80 | 89.6; 80 | 89.7; 73 |
+| time step of the transistor loop, ps | 3 | 3 | 3 |
+| model stage of the loop bench, s (plan 150) | 221 | 179 | 195 |
+| transistor loop run time, s | 929 | 920 | 859 |
+| loop bench run time, s (plan 1700) | 1245 | 1189 | 1144 |
 
 At ss 125 C one judged cycle carries charge of the wrong sign: it lies 3.49 ps above a resting point that is still
 on the loop's slow tail and carries -0.002 fC (pending lock_sign; failure notes). The dividers start in one known
 state, so the first phase error is the planned one, and the run lasts the model's settling to within 5 ps plus
 the 20 measured cycles. The loop model runs a 3 us cold start in 0.022 s of CPU; the transistor loop at tt took
-1141 s for about 350 ns here, so the model runs about 4 x 10^5 times faster.
+929 s for about 350 ns here, so the model runs about 4 x 10^5 times faster.
 
-The logic bench reports no failure and the reset test finds no unknown output. The run ended SIGNOFF FAIL on the
-planted faults: search_count was caught, but filter_return could not be judged, since under that fault the model
-bench's sweep of VCTRL's device capacitance found no operating point at ss -40 C with any of its three retries
-(pending). Random jitter, the mismatch spur and the stock-flow rows are not built yet.
+The logic bench reports no failure and the reset test finds no unknown output. Both planted faults are caught:
+search_count by the logic bench, filter_return by the supply-induced jitter (78 to 108 ps under the fault against
+15). The run ended SIGNOFF OPEN, every failure on the pending list. Random jitter, the mismatch spur and the
+stock-flow rows are not built yet. CI took 49.5 minutes against the plan's 40 (pending ci_time): the benches' CPU
+(3.8 hours) is inside the plan's 4.2, the spec phase took 29 minutes as planned, and the filter fault's six model
+runs, four at a time, took 20.
 
 ![tuning curves at typical](doc/plots/tuning_tt.png)
 ![lock transient at typical](doc/plots/lock_tt.png)

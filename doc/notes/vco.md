@@ -172,7 +172,8 @@ three-row staircase at 0.20 V, VMID and VDD-0.20 V (no lead step, the first row 
 period linear in the band, which lies within 0.7% of the rows at ss -40 C: these rows are not differentiated; against settled points at ss -40 and tt 125 C the 0.20 V row reads -0.05 to
 -0.14%, the VMID row -0.05 to +0.05%, the top row -0.11 to +0.01%); the bands that the search picks for
 3.0, 3.5 and 4.0 GHz again on a staircase of about 25 mV steps over the window, an even count so that VMID is a
-row (2 ns holds, windows from 0.97 of the band's three rows); in each band that the logic's search may lock in for a target (`measure lock-bands`: the
+row (2 ns holds, 3.2-period windows of the guess: windows sized from the band's three rows raised the
+alternation, to 9.03% at tt -40 C in one CI run); in each band that the logic's search may lock in for a target (`measure lock-bands`: the
 slowest band at or above 98.0% and 98.6% of it at VMID, the range of the search's threshold over the ring's phase
 at the divider's release), settled pushing points at its lock voltage, VDD at +-5 and +-10 mV and at the supply
 range's ends 0.665 and 0.735 V, VCTRL moved with VDD (each run ends 9.5 periods of 0.98 of the target after the
@@ -255,7 +256,9 @@ the trim table was generated again from the seven points above (`make trim-table
   vco_run_time). Read windows and drift stops sized from the frequencies known before each run (worktree
   commit 41f1301) took 591, 596 and 724 s at ss -40, ff -40 and tt 125 C beside runs of commit 5bd7072 that took
   626, 631 and 801 s on the machine, then about half as fast; the settled runs ended by their known frequency
-  (commit 5b88b3a) took 478 s at ss -40 C beside attempt 2's 498 s, every figure the same to the last digit. Pushing and drift stay separately settled points
+  (commit 5b88b3a) took 478 s at ss -40 C beside attempt 2's 498 s, every figure the same to the last digit; the
+  grid's windows back at the guess's, the CI run of commit 6c05f3d took 415 to 507 s a point. Pushing and drift stay
+  separately settled points
   (the bias block and bank after a VDD step, above).
 - Power: the deck's 1.41 to 2.01 mW is the ring's four tails, the bias block, the divider and the converter;
   the 670 ohm loads take 3% less tail current than 650 ohm did (1.668 against 1.706 mW at tt 25 C).

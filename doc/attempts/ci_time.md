@@ -1,0 +1,34 @@
+# ci_time (a clean-clone CI run inside 40 minutes on 8 cores)
+
+The architecture's budget (section 5) gives CI about 40 minutes on 8 cores and 4.2 CPU-hours: the spec phase near
+29 minutes, set by the loop bench, and the planted faults near 12, four at a time. The CI run of commit 2f2ecb4
+took 93 minutes and 7.0 CPU-hours (spec check 2905 s, planted faults 2676 s).
+
+## Where the time goes
+signoff runs the spec phase's points eight at a time, the oscillator and model points first and the loop bench's
+three corners as workers free up, then the planted faults. The filter fault reruns the model bench at its six
+points four at a time: two waves, each as long as the slowest model point beside three others. So the wall time
+is about the oscillator or model point that frees the third loop worker, plus the slowest loop corner, plus two
+model points.
+
+## The attempts
+This row's attempts are the benches' own, each recorded with its runs: the oscillator bench's three (attempt
+record for its run time), the model bench's three (attempt record for its run time) and the loop bench's four
+(attempt record for the loop's run time). Measured in CI:
+
+| CI run | vco s a point | model s a point | loop s a corner | spec check | faults | wall | CPU (benches) |
+|---|---|---|---|---|---|---|---|
+| 2f2ecb4 (before) | 665-868 | 781-1373 | 1397-1833 | 2905 s | 2676 s | 93 min | 7.0 h |
+| 3bbbdb5 (vco 1-3, model 1-3, loop 4; stopped in its faults, see below) | 436-525 | 451-692 | 1151-1279 | - | - | - | - |
+| 6c05f3d (the grid's windows taken back) | 415-507 | 443-666 | 1144-1245 | 1720 s | 1218 s | 49.5 min | 3.8 h |
+
+The run of commit 3bbbdb5 read 9.03% of alternation at tt -40 C (failure notes) and was stopped once the spec
+phase's loop benches had finished.
+
+## Where it stands
+The benches' CPU, 13,624 s in the run of commit 6c05f3d (spec 10,163 s, faults 3,461 s), is inside the plan's
+4.2 hours; the pump and loop benches are inside their budgets, the oscillator bench 4 to 27% over and the model
+bench over at five of six points (443 to 666 s against 500). The spec phase took 29 minutes, as the plan has it;
+the faults took 20 minutes against its 12, because each wave runs as long as its slowest model point (676 s at
+ss -40 C under the fault). Left: the model bench's time at the points of the fault (its oscillator transients, the
+pump at two trims), which the fault pays twice. Not met; ci_time stays on the pending list with this run.
