@@ -27,6 +27,9 @@ xc2cdiv d2p d2n vdd ck ckb vbn_c2c vdd 0 c2c
 xtspc ck m0 m1 rstb fb vdd 0 tspc_div
 xc2cout outp outn vdd clkout clkoutb vbn_c2c vdd 0 c2c
 cload clkout 0 {10f*cscale}
+* the top level's loads on the converters' complementary outputs
+cd_ckb ckb 0 {1f*cscale}
+cd_clkoutb clkoutb 0 {1f*cscale}
 vhold hold 0 {vdd}
 vref ref 0 0
 xpfd ref fb hold up upb dn dnb perr vdd 0 pfd

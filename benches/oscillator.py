@@ -329,10 +329,11 @@ class Staircase:
         whose transient stops on a too-small step runs again at half the step. `lead` False starts each
         staircase at its first row, read after SETTLE_S, for rows that are not differentiated. windows: by band,
         frequencies of its rows (one a row of volts) that size only the read windows (the step stays the
-        guess's; a row's window never shrinks below the guess's periods); a band whose read fails with them runs
-        again with the guess's windows before any other rerun. `retry_ramp` (seconds): a band whose read fails
-        first runs again at its own step (and its windows) with each step's ramp this long (`ramp`; the stops seen
-        were at a ramp's end), and only if it fails again at half the step; default None."""
+        guess's; a row's window never shrinks below the guess's periods); without retry_ramp, a band whose read
+        fails with them runs again with the guess's windows before it runs at half the step. `retry_ramp`
+        (seconds): a band whose read fails runs again at its own step (and its windows) with each step's ramp this
+        long (`ramp`; the stops seen were at a ramp's end), and only if it fails again at half the step (with its
+        windows); default None."""
         hold = self.HOLD_S if hold is None else hold
         groups = [(band, list(volts), guess) for band, volts, guess in groups if volts]
         for band, volts, _ in groups:

@@ -26,6 +26,10 @@ EN is sampled by a C2MOS flip-flop on the falling edge of the internal clock ckp
 only while ckp is low, when OUT = ckp AND ens is already low. The complement ensb changes while ckn is high, when
 OUTB = ckn OR ensb is already high. A pulse is thus either whole or absent. EN low holds OUT low and OUTB high.
 
+In the loop neither converter's OUTB drives a gate (ckb and clkoutb). The top level loads each with 1 fF, which the
+divider-delay deck repeats: with only its 0.15 fF of wire, OUTB's falling edge at ff -40 C overshoots to about
+0.77 V and stops ngspice's 3 ps step (failure notes).
+
 ## Benches
 
 - `benches/div_tb.sp`: a CML stage with 500 ohm loads and a 0.5 mA tail, driven by a sine, stands in for the
