@@ -1,5 +1,6 @@
 #include "ripple.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <string>
 
@@ -36,6 +37,87 @@ Spread peak_to_peak(const Vec& x) {
     }
     s.pp = s.high - s.low;
     return s;
+}
+
+double HarmonicFit::amplitude(std::size_t h) const {
+    if (h < 1 || h > in_phase.size()) throw Error("harmonic fit: no harmonic " + std::to_string(h));
+    return std::hypot(in_phase[h - 1], quadrature[h - 1]);
+}
+
+HarmonicFit fit_harmonics(const Vec& t, const Vec& y, double freq, double t0, std::size_t harmonics) {
+    if (t.size() != y.size()) throw Error("harmonic fit: times and values differ in length");
+    if (!(freq > 0) || !std::isfinite(freq) || !std::isfinite(t0)) throw Error("harmonic fit: bad frequency or origin");
+    if (harmonics < 1) throw Error("harmonic fit: at least one harmonic");
+    const std::size_t n = 2 + 2 * harmonics;
+    if (t.size() < 4 * n)
+        throw Error("harmonic fit: " + std::to_string(t.size()) + " samples for " + std::to_string(n) + " coefficients");
+    for (std::size_t i = 0; i < t.size(); ++i)
+        if (!std::isfinite(t[i]) || !std::isfinite(y[i])) throw Error("harmonic fit: a sample is not a number");
+    auto [lo, hi] = std::minmax_element(t.begin(), t.end());
+    double span = *hi - *lo;
+    if (!(span * freq >= 1.0 - 1e-9)) throw Error("harmonic fit: the samples span less than one period");
+
+    // basis at one sample, the slope's column scaled to +-1 over the span
+    const double pi = std::acos(-1.0), w = 2 * pi * freq, mid = 0.5 * (*lo + *hi);
+    auto basis = [&](double time, Vec& row) {
+        row[0] = 1;
+        row[1] = (time - mid) / (0.5 * span);
+        for (std::size_t h = 1; h <= harmonics; ++h) {
+            row[2 * h] = std::sin(h * w * (time - t0));
+            row[2 * h + 1] = std::cos(h * w * (time - t0));
+        }
+    };
+
+    // normal equations, solved by Cholesky
+    std::vector<Vec> a(n, Vec(n, 0.0));
+    Vec rhs(n, 0.0), row(n);
+    for (std::size_t i = 0; i < t.size(); ++i) {
+        basis(t[i], row);
+        for (std::size_t r = 0; r < n; ++r) {
+            rhs[r] += row[r] * y[i];
+            for (std::size_t c = 0; c <= r; ++c) a[r][c] += row[r] * row[c];
+        }
+    }
+    for (std::size_t j = 0; j < n; ++j) {
+        double d = a[j][j];
+        for (std::size_t k = 0; k < j; ++k) d -= a[j][k] * a[j][k];
+        if (!(d > 1e-9 * static_cast<double>(t.size()))) throw Error("harmonic fit: the system is singular");
+        a[j][j] = std::sqrt(d);
+        for (std::size_t r = j + 1; r < n; ++r) {
+            double s = a[r][j];
+            for (std::size_t k = 0; k < j; ++k) s -= a[r][k] * a[j][k];
+            a[r][j] = s / a[j][j];
+        }
+    }
+    Vec z(n);
+    for (std::size_t r = 0; r < n; ++r) {
+        double s = rhs[r];
+        for (std::size_t k = 0; k < r; ++k) s -= a[r][k] * z[k];
+        z[r] = s / a[r][r];
+    }
+    Vec x(n);
+    for (std::size_t r = n; r-- > 0;) {
+        double s = z[r];
+        for (std::size_t k = r + 1; k < n; ++k) s -= a[k][r] * x[k];
+        x[r] = s / a[r][r];
+    }
+
+    HarmonicFit fit;
+    fit.offset = x[0];
+    fit.slope = x[1] / (0.5 * span);
+    for (std::size_t h = 1; h <= harmonics; ++h) {
+        fit.in_phase.push_back(x[2 * h]);
+        fit.quadrature.push_back(x[2 * h + 1]);
+    }
+    double sum = 0;
+    for (std::size_t i = 0; i < t.size(); ++i) {
+        basis(t[i], row);
+        double model = 0;
+        for (std::size_t r = 0; r < n; ++r) model += row[r] * x[r];
+        sum += (y[i] - model) * (y[i] - model);
+    }
+    fit.residual = std::sqrt(sum / static_cast<double>(t.size()));
+    return fit;
 }
 
 }  // namespace measure

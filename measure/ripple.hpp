@@ -1,6 +1,7 @@
 #pragma once
 
 #include <cstddef>
+#include <vector>
 
 #include "measure.hpp"
 
@@ -17,5 +18,18 @@ struct Spread {
     std::size_t high_at = 0, low_at = 0;
 };
 Spread peak_to_peak(const Vec& x);
+
+// least squares y(t) = offset + slope (t - t_mid) + sum_h [a_h sin(h w (t - t0)) + b_h cos(h w (t - t0))],
+// w = 2 pi freq, h = 1 .. harmonics, t_mid the middle of the samples' span: a_h is the part in phase with a
+// supply v0 + A sin(w (t - t0)) and b_h the part in quadrature (leading it by 90 deg); residual is the rms of
+// y - fit. Fewer than 4 samples a coefficient, a span shorter than one period, a non-finite sample or a singular
+// system fails
+struct HarmonicFit {
+    double offset = 0, slope = 0;
+    Vec in_phase, quadrature;  // a_h, b_h for h = 1 .. harmonics (index h - 1)
+    double residual = 0;
+    double amplitude(std::size_t h) const;  // sqrt(a_h^2 + b_h^2), h from 1
+};
+HarmonicFit fit_harmonics(const Vec& t, const Vec& y, double freq, double t0, std::size_t harmonics = 1);
 
 }  // namespace measure

@@ -115,3 +115,81 @@ TEST(PeakToPeak, UnequalValuesInBothOrders) {
 }
 
 TEST(PeakToPeak, EmptyFails) { EXPECT_ERROR_WITH(peak_to_peak({}), "no values"); }
+
+// sine, cosine, offset and slope by least squares
+
+namespace {
+
+// y = 2e-3 + 5e3 (t - mid) + 3e-3 sin(w (t - t0)) - 1e-3 cos(w (t - t0)) + 0.5e-3 sin(2 w (t - t0)), one
+// lead-in of 7 ns before t0, two ripple periods sampled every 0.4 ns
+struct Known {
+    Vec t, y;
+    double t0 = 13e-9, mid = 0;
+};
+Known known_ripple(double in_phase, double quadrature, double second = 0.5e-3) {
+    Known k;
+    double w = 2 * pi * fm;
+    for (int i = 0; i <= 250; ++i) k.t.push_back(6e-9 + 0.4e-9 * i);
+    k.mid = 0.5 * (k.t.front() + k.t.back());
+    for (double t : k.t)
+        k.y.push_back(2e-3 + 5e3 * (t - k.mid) + in_phase * std::sin(w * (t - k.t0)) +
+                      quadrature * std::cos(w * (t - k.t0)) + second * std::sin(2 * w * (t - k.t0)));
+    return k;
+}
+
+}  // namespace
+
+TEST(HarmonicFit, KnownPhaseQuadratureOffsetAndSlope) {
+    Known k = known_ripple(3e-3, -1e-3);
+    HarmonicFit f = fit_harmonics(k.t, k.y, fm, k.t0, 2);
+    EXPECT_NEAR(f.offset, 2e-3, 1e-9);
+    EXPECT_NEAR(f.slope, 5e3, 1e-3);
+    ASSERT_EQ(f.in_phase.size(), 2u);
+    EXPECT_NEAR(f.in_phase[0], 3e-3, 1e-9);
+    EXPECT_NEAR(f.quadrature[0], -1e-3, 1e-9);
+    EXPECT_NEAR(f.in_phase[1], 0.5e-3, 1e-9);
+    EXPECT_NEAR(f.quadrature[1], 0, 1e-9);
+    EXPECT_NEAR(f.amplitude(1), std::sqrt(10.0) * 1e-3, 1e-9);
+    EXPECT_LT(f.residual, 1e-12);
+}
+
+TEST(HarmonicFit, PhaseAndQuadratureNotSwapped) {
+    // unequal in both orders: a swap of sine and cosine, or of their signs, moves every coefficient
+    for (auto [a, b] : {std::pair{4e-3, 1e-3}, std::pair{1e-3, 4e-3}, std::pair{-2e-3, 3e-3}}) {
+        Known k = known_ripple(a, b, 0);
+        HarmonicFit f = fit_harmonics(k.t, k.y, fm, k.t0, 1);
+        EXPECT_NEAR(f.in_phase[0], a, 1e-9);
+        EXPECT_NEAR(f.quadrature[0], b, 1e-9);
+    }
+}
+
+TEST(HarmonicFit, OriginSetsThePhase) {
+    // an origin a quarter period later turns the part in phase into quadrature
+    Known k = known_ripple(3e-3, 0, 0);
+    HarmonicFit f = fit_harmonics(k.t, k.y, fm, k.t0 + 0.25 / fm, 1);
+    EXPECT_NEAR(f.in_phase[0], 0, 1e-9);
+    EXPECT_NEAR(f.quadrature[0], 3e-3, 1e-9);
+}
+
+TEST(HarmonicFit, ResidualOfAnUnfittedHarmonic) {
+    // a second harmonic of 0.5e-3 left out of a one-harmonic fit leaves an rms of 0.5e-3 / sqrt 2
+    Known k = known_ripple(3e-3, -1e-3);
+    HarmonicFit f = fit_harmonics(k.t, k.y, fm, k.t0, 1);
+    EXPECT_NEAR(f.residual, 0.5e-3 / std::sqrt(2.0), 0.02e-3);
+    EXPECT_NEAR(f.in_phase[0], 3e-3, 0.02e-3);
+}
+
+TEST(HarmonicFit, GarbledInputsFail) {
+    Known k = known_ripple(3e-3, -1e-3);
+    EXPECT_THROW(fit_harmonics(k.t, Vec(k.y.begin(), k.y.end() - 1), fm, k.t0), Error);
+    EXPECT_THROW(fit_harmonics(Vec(k.t.begin(), k.t.begin() + 10), Vec(k.y.begin(), k.y.begin() + 10), fm, k.t0),
+                 Error);
+    EXPECT_THROW(fit_harmonics(k.t, k.y, 0, k.t0), Error);
+    EXPECT_THROW(fit_harmonics(k.t, k.y, fm, k.t0, 0), Error);
+    EXPECT_THROW(fit_harmonics(k.t, k.y, fm / 10, k.t0), Error);  // less than one period
+    Vec bad = k.y;
+    bad[40] = std::nan("");
+    EXPECT_THROW(fit_harmonics(k.t, bad, fm, k.t0), Error);
+    EXPECT_THROW(fit_harmonics(Vec(k.t.size(), 1e-9), k.y, fm, k.t0), Error);
+    EXPECT_THROW(HarmonicFit{}.amplitude(1), Error);
+}
