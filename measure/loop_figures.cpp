@@ -17,13 +17,57 @@ Vec part(const Vec& v, std::size_t from, std::size_t to) {
 
 }  // namespace
 
-double resting_point(const Vec& errors, std::size_t cycles) {
-    if (cycles == 0 || errors.size() < cycles)
-        throw Error("resting point: " + std::to_string(errors.size()) + " compared edges, " + std::to_string(cycles) +
-                    " needed");
-    double sum = 0;
-    for (std::size_t k = errors.size() - cycles; k < errors.size(); ++k) sum += errors[k];
-    return sum / static_cast<double>(cycles);
+ZeroCharge zero_charge_point(const Vec& errors, const Vec& charges, double window, std::size_t least, int max_fits) {
+    if (errors.size() != charges.size() || errors.empty())
+        throw Error("zero-charge point: phase errors and charges must be equal, non-empty arrays");
+    if (!(window > 0) || least < 2 || max_fits < 1)
+        throw Error("zero-charge point: the window must be positive, the least cycles at least 2");
+    for (std::size_t k = 0; k < errors.size(); ++k)
+        if (!std::isfinite(errors[k]) || !std::isfinite(charges[k]))
+            throw Error("zero-charge point: a phase error or charge is not finite");
+    std::vector<std::size_t> set(errors.size());
+    for (std::size_t k = 0; k < set.size(); ++k) set[k] = k;
+    ZeroCharge z;
+    while (true) {
+        if (set.size() < least)
+            throw Error("zero-charge point: " + std::to_string(set.size()) +
+                        (z.fits ? " cycles within " + std::to_string(window * 1e12) + " ps of " +
+                                      std::to_string(z.zero * 1e12) + " ps"
+                                : std::string(" compared cycles")) +
+                        ", at least " + std::to_string(least) + " needed");
+        if (z.fits == max_fits)
+            throw Error("zero-charge point: the cycles within the window still change after " +
+                        std::to_string(max_fits) + " fits");
+        // least squares about the set's means
+        double me = 0, mq = 0;
+        for (std::size_t k : set) me += errors[k], mq += charges[k];
+        me /= static_cast<double>(set.size()), mq /= static_cast<double>(set.size());
+        double see = 0, seq = 0;
+        for (std::size_t k : set) see += (errors[k] - me) * (errors[k] - me), seq += (errors[k] - me) * (charges[k] - mq);
+        double slope = seq / see;
+        if (!(see > 0) || !std::isfinite(slope) || slope == 0)
+            throw Error("zero-charge point: the charge has no slope against the phase error over " +
+                        std::to_string(set.size()) + " cycles");
+        z.slope = slope, z.zero = me - mq / slope, z.cycles = static_cast<int>(set.size()), ++z.fits;
+        std::vector<std::size_t> next;
+        for (std::size_t k = 0; k < errors.size(); ++k)
+            if (std::abs(errors[k] - z.zero) <= window) next.push_back(k);
+        if (next == set) return z;
+        set = next;
+    }
+}
+
+void check_zero_slope(double slope, double expected, double tolerance) {
+    if (!(expected > 0) || !std::isfinite(expected) || !(tolerance > 0) || !(tolerance < 1))
+        throw Error("zero-charge slope: the pump's slope must be positive, the tolerance between 0 and 1");
+    if (!(slope > 0))
+        throw Error("zero-charge slope: " + std::to_string(slope * 1e6) +
+                    " uA has the wrong sign: FB lagging must give positive charge (pump " +
+                    std::to_string(expected * 1e6) + " uA)");
+    if (std::abs(slope / expected - 1) > tolerance)
+        throw Error("zero-charge slope: " + std::to_string(slope * 1e6) + " uA lies " +
+                    std::to_string(100 * (slope / expected - 1)) + "% from the pump's " +
+                    std::to_string(expected * 1e6) + " uA, outside " + std::to_string(100 * tolerance) + "%");
 }
 
 SignJudgement judge_signs(const Vec& errors, const Vec& charges, double rest, double margin) {
@@ -76,11 +120,16 @@ LoopFigures loop_figures(const Wave& w, const LoopSettings& s) {
     if (first == n) throw Error(w.path + ": no REF edge after the settling run's start");
     Vec settling = part(f.errors, first, n);
     f.settle_cycles = settle_cycles(settling, s.lock_limit);
-    f.static_offset = resting_point(settling, s.rest_cycles);
     if (n - first < 2) throw Error(w.path + ": the settling run has no whole REF cycle");
     Vec judged_ref = part(f.ref, first, n - 1), judged_errors = part(f.errors, first, n - 1);
     Vec charges = net_charge(t, w["vctrl"], w["c1node"], s.c2 + s.c_device, s.c1,
                              centred_windows(judged_ref, 1 / s.fref));
+    try {
+        f.zero = zero_charge_point(judged_errors, charges, s.zero_window, s.zero_least);
+    } catch (const Error& e) {
+        throw Error(w.path + ": " + e.what());
+    }
+    f.static_offset = f.zero.zero;
     f.signs = judge_signs(judged_errors, charges, f.static_offset, s.judge_margin);
 
     double start = f.ref[n - s.lock_cycles - 1], stop = start + s.lock_cycles / s.fref;

@@ -9,11 +9,25 @@
 
 namespace measure {
 
-// the loop's resting point: the mean of the last `cycles` phase errors
-double resting_point(const Vec& errors, std::size_t cycles);
+// the loop's zero-charge point: q_k = a + b e_k by least squares over the cycles with |e_k - z| <= window,
+// z = -a / b; the first fit takes every cycle, each next one the cycles within the window of the last z, until
+// that set stops changing. Fails after max_fits fits, on a set of fewer than `least` cycles, and on a flat line.
+// b keeps its sign: a pump that pulls the wrong way gives b < 0 and still a zero
+struct ZeroCharge {
+    double zero = 0;   // s
+    double slope = 0;  // A, charge per second of phase error
+    int cycles = 0;    // in the last fit
+    int fits = 0;
+};
+ZeroCharge zero_charge_point(const Vec& errors, const Vec& charges, double window, std::size_t least,
+                             int max_fits = 20);
 
-// cycles judged against the resting point r: d_k = e_k - r, judged where |d_k| > margin;
-// wrong where sign(q_k) != sign(d_k) (FB lagging its resting point needs positive charge)
+// fails unless the fitted slope has the pump's sign (FB lagging needs positive charge, so expected > 0) and lies
+// within tolerance (a share) of the pump's expected slope
+void check_zero_slope(double slope, double expected, double tolerance);
+
+// cycles judged against the zero-charge point r: d_k = e_k - r, judged where |d_k| > margin;
+// wrong where sign(q_k) != sign(d_k) (FB lagging that point needs positive charge)
 struct SignJudgement {
     int positive = 0;  // judged cycles with d_k > margin
     int negative = 0;  // judged cycles with d_k < -margin
@@ -33,9 +47,10 @@ struct LoopSettings {
     double c_device = std::numeric_limits<double>::quiet_NaN();  // VCTRL's device capacitance, beside C2
     std::size_t lock_cycles = 20;   // lock_pe, spur, power, VCTRL in lock
     std::size_t count_cycles = 10;  // count_err
-    std::size_t rest_cycles = 10;   // the resting point
+    double zero_window = 15e-12;    // the zero-charge line's cycles, from its zero
+    std::size_t zero_least = 10;    // least cycles in that line
     double lock_limit = 20e-12;     // settle_cycles
-    double judge_margin = 3e-12;    // sign judgement, from the resting point
+    double judge_margin = 3e-12;    // sign judgement, from the zero-charge point
     double settle_from = -std::numeric_limits<double>::infinity();  // the settling run's first compared edge after
 };
 
@@ -43,7 +58,8 @@ struct LoopFigures {
     double lock_pe = 0;        // s, max |e| over the last lock_cycles REF edges
     int count_err = 0;         // max |round(n) - N| over the last count_cycles REF cycles
     SignJudgement signs;       // over every compared cycle of the settling run with a whole window
-    double static_offset = 0;  // s, the resting point
+    ZeroCharge zero;           // over the same cycles
+    double static_offset = 0;  // s, the zero-charge point
     double spur_dbc = 0;
     double power = 0;          // W, positive
     double vctrl_lock = 0;     // V

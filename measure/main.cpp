@@ -22,18 +22,23 @@ namespace {
 
 const char* usage = R"(usage: measure COMMAND ...   (figures print as `name = number`; any error exits 1 with a message)
 
-measure loop WAVE --vdd V --fref HZ --ratio N --c1 F --c2 F --c-device F [--lock-cycles 20] [--count-cycles 10]
-             [--rest-cycles 10] [--judge-margin 3e-12] [--least-judged 5] [--lock-limit 20e-12]
+measure loop WAVE --vdd V --fref HZ --ratio N --c1 F --c2 F --c-device F --pump-slope A [--lock-cycles 20]
+             [--count-cycles 10] [--zero-window 15e-12] [--zero-least 10] [--slope-tol 0.2]
+             [--judge-margin 3e-12] [--least-judged 5] [--lock-limit 20e-12]
              [--settle-from T] [--phase-out FILE] [--columns ref,fb,clkout,osc,vctrl,c1node,idd]
     the loop deck's wrdata file; REF and FB at VDD/2, the oscillator (outp - outn) at 0.
     prints lock_pe_ps (last lock-cycles REF edges), count_err (last count-cycles REF cycles), spur_dbc,
     power_mw and vctrl_lock_v (the last lock-cycles whole REF cycles); over the settling run (REF edges after
-    --settle-from): settle_cycles (up to the last outside --lock-limit), static_offset_ps (the resting point, the
-    mean of its last rest-cycles errors), and over its cycles with a whole window more than --judge-margin from
-    that point sign_judged_pos, sign_judged_neg and sign_err (net charge (C2 + C_device) dV(vctrl) +
-    C1 dV(c1node) of the wrong sign for the error from the resting point). Exits 1 after the figures when
-    fewer than --least-judged cycles of either sign were judged, and without figures when the power is
-    not positive. C1, C2 and the device capacitance with the corner's scale.
+    --settle-from) settle_cycles (up to the last outside --lock-limit), and over its cycles with a whole window,
+    with net charge (C2 + C_device) dV(vctrl) + C1 dV(c1node): static_offset_ps, the zero-charge point (zero of
+    a least-squares line of charge against phase error over the cycles within --zero-window of that zero, from a
+    fit over all of them until the set stops changing; at least --zero-least cycles), the line's zero_slope_ua,
+    zero_slope_ratio (against --pump-slope, the pump's slope at the loop's trim) and zero_cycles; then over the
+    cycles more than --judge-margin from that point sign_judged_pos, sign_judged_neg and sign_err (charge of the
+    wrong sign for the error from that point). Exits 1 after the figures when fewer than --least-judged cycles
+    of either sign were judged, or when the line's slope lacks the pump's sign or lies more than --slope-tol
+    (a share) from --pump-slope; without figures when the power is not positive or the zero-charge fit fails.
+    C1, C2 and the device capacitance with the corner's scale.
     --phase-out writes ref_edge_s,fb_minus_ref_s for every REF edge.
 
 measure vctrl-cap AC --vctrl V1,V2,... --r1 OHM --c1 F --c2 F [--vac 1]
@@ -66,7 +71,9 @@ measure pump-transfer WAVE --vdd V --fref HZ --from T --netlist CELLS --cscale X
     cscale and cwire) times the change of VCTRL and of the C1 node from `lead` before the cycle's REF edge to
     `lead` before the next; second method: the pump's output current over one period centred on the edge.
     Slopes through the mean charge at zero skew over the skews of at least --fit-from; Icp the mean of the
-    DC currents. prints up_slope_a, dn_slope_a, offset_c, offset_fc (magnitude), icp_dc_a, up_err_pct,
+    DC currents. prints up_slope_a, dn_slope_a, offset_c, offset_fc (magnitude), zero_skew_ps (the skew where
+    that transfer's charge crosses zero, on the side of the offset's opposite sign), offset_ps (|offset| / Icp),
+    icp_dc_a, up_err_pct,
     dn_err_pct, slope_err_pct (the larger magnitude), with --deadzone-at deadzone_pct (worst
     |1 - charge / (slope x skew)| at +-S, the charge from the zero-skew mean), reset_ps (least overlap of the two switches to VCTRL
     at zero skew), points, c_vctrl_f, c_c1node_f, and the second method's up_slope_i_a, dn_slope_i_a,
@@ -226,9 +233,9 @@ std::vector<Measured> known_points(const std::string& path) {
 
 int loop(int argc, char** argv) {
     Options o(argc, argv,
-              {"--vdd", "--fref", "--ratio", "--c1", "--c2", "--c-device", "--lock-cycles", "--count-cycles",
-               "--rest-cycles", "--judge-margin", "--least-judged", "--lock-limit", "--settle-from", "--phase-out",
-               "--columns"},
+              {"--vdd", "--fref", "--ratio", "--c1", "--c2", "--c-device", "--pump-slope", "--lock-cycles",
+               "--count-cycles", "--zero-window", "--zero-least", "--slope-tol", "--judge-margin", "--least-judged",
+               "--lock-limit", "--settle-from", "--phase-out", "--columns"},
               {});
     std::string path = o.file(0, "WAVE");
     o.files(1);
@@ -237,7 +244,10 @@ int loop(int argc, char** argv) {
     s.c_device = o.number("--c-device");
     s.ratio = o.count("--ratio");
     s.lock_cycles = o.count("--lock-cycles", 20, 1), s.count_cycles = o.count("--count-cycles", 10, 1);
-    s.rest_cycles = o.count("--rest-cycles", 10, 1);
+    s.zero_window = o.number("--zero-window", 15e-12), s.zero_least = o.count("--zero-least", 10, 2);
+    const double pump_slope = o.number("--pump-slope"), slope_tol = o.number("--slope-tol", 0.2);
+    if (!(pump_slope > 0)) throw Error("--pump-slope: the pump's slope must be positive (amperes)");
+    if (!(slope_tol > 0 && slope_tol < 1)) throw Error("--slope-tol: a share between 0 and 1");
     s.judge_margin = o.number("--judge-margin", 3e-12), s.lock_limit = o.number("--lock-limit", 20e-12);
     s.settle_from = o.number("--settle-from", -INFINITY);
     const int least = o.count("--least-judged", 5, 0);
@@ -250,16 +260,26 @@ int loop(int argc, char** argv) {
     print("sign_judged_pos", f.signs.positive);
     print("sign_judged_neg", f.signs.negative);
     print("static_offset_ps", f.static_offset * 1e12);
+    print("zero_slope_ua", f.zero.slope * 1e6);
+    print("zero_slope_ratio", f.zero.slope / pump_slope);
+    print("zero_cycles", f.zero.cycles);
     print("spur_dbc", f.spur_dbc);
     print("power_mw", f.power * 1e3);
     print("settle_cycles", f.settle_cycles);
     print("vctrl_lock_v", f.vctrl_lock);
+    int status = 0;
     if (f.signs.positive < least || f.signs.negative < least) {
         std::cerr << "measure loop: " << path << ": " << f.signs.positive << " cycles above and " << f.signs.negative
-                  << " below the resting point judged, at least " << least << " of each needed\n";
-        return 1;
+                  << " below the zero-charge point judged, at least " << least << " of each needed\n";
+        status = 1;
     }
-    return 0;
+    try {
+        check_zero_slope(f.zero.slope, pump_slope, slope_tol);
+    } catch (const Error& e) {
+        std::cerr << "measure loop: " << path << ": " << e.what() << "\n";
+        status = 1;
+    }
+    return status;
 }
 
 int vctrl_cap(int argc, char** argv) {
@@ -432,6 +452,8 @@ int pump_transfer_of(int argc, char** argv) {
     print("dn_slope_a", p.dn_slope);
     print("offset_c", p.offset);
     print("offset_fc", std::abs(p.offset) * 1e15);
+    print("zero_skew_ps", zero_charge_skew(p) * 1e12);
+    print("offset_ps", offset_skew(p, icp) * 1e12);
     print("icp_dc_a", icp);
     print("up_err_pct", up);
     print("dn_err_pct", dn);

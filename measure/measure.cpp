@@ -229,6 +229,22 @@ PumpTransfer pump_transfer(const Vec& skew, const Vec& charge, double zero, doub
     return {up_sq_q / up_sq, dn_sq_q / dn_sq, q0};
 }
 
+double zero_charge_skew(const PumpTransfer& p) {
+    if (!std::isfinite(p.offset)) throw Error("zero-charge skew: the charge at zero skew is not finite");
+    if (p.offset == 0) return 0;
+    const double k = p.offset < 0 ? p.up_slope : p.dn_slope;
+    if (!(k > 0) || !std::isfinite(k))
+        throw Error(std::string("zero-charge skew: the ") + (p.offset < 0 ? "lagging" : "leading") +
+                    " side's slope is not positive, so the charge does not cross zero there");
+    return -p.offset / k;
+}
+
+double offset_skew(const PumpTransfer& p, double icp) {
+    if (!(icp > 0) || !std::isfinite(icp) || !std::isfinite(p.offset))
+        throw Error("offset skew: Icp must be positive and the charge at zero skew finite");
+    return std::abs(p.offset) / icp;
+}
+
 double slope_error_pct(double slope, double idc) {
     if (!(idc > 0) || !std::isfinite(slope)) throw Error("slope error: the DC current must be positive");
     return 100 * (slope / idc - 1);

@@ -82,6 +82,13 @@ struct PumpTransfer {
 };
 PumpTransfer pump_transfer(const Vec& skew, const Vec& charge, double zero = 0.0, double fit_from = 0.0);
 
+// the skew where q(s) crosses zero: -q0 / k_up when q0 < 0 (FB must lag), -q0 / k_dn when q0 > 0, 0 when
+// q0 = 0; fails when that sign's slope is not positive
+double zero_charge_skew(const PumpTransfer& p);
+
+// |q0| / Icp: the charge at zero skew as an equivalent skew; Icp positive
+double offset_skew(const PumpTransfer& p, double icp);
+
 // 100 * (k / Idc - 1)
 double slope_error_pct(double slope, double idc);
 

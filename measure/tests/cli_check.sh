@@ -19,29 +19,49 @@ good_phase)
     passes phase "$cases/good_loop.txt" --vdd 0.7; prints "edges = 2"; prints "phase_error_last_ps = -2000" ;;
 garbled_loop)
     fails loop "$cases/garbled_loop.txt" --vdd 0.7 --fref 250e6 --ratio 14 --c1 13e-12 --c2 0.65e-12 \
-        --c-device 0.1e-12 --columns ref,fb
+        --c-device 0.1e-12 --pump-slope 20e-6 --columns ref,fb
     says "garbled_loop.txt:3: not a number" ;;
 missing_file)
     fails loop "$cases/no_such_file.txt" --vdd 0.7 --fref 250e6 --ratio 14 --c1 13e-12 --c2 0.65e-12 \
-        --c-device 0.1e-12
+        --c-device 0.1e-12 --pump-slope 20e-6
     says "no_such_file.txt: cannot open" ;;
 bad_option)
     fails loop "$cases/good_loop.txt" --vdd 0.7 --bogus 1; says "unknown option --bogus" ;;
 known_loop)
     # the figures that tests/cases/loop_known.txt states in its header
     passes loop "$cases/loop_known.txt" --vdd 0.7 --fref 250e6 --ratio 4 --c1 13e-12 --c2 0.65e-12 \
-        --c-device 0.2e-12 --lock-cycles 8 --count-cycles 10 --settle-from 1e-9 --phase-out "$work/phase.csv"
-    prints "lock_pe_ps = 3"; prints "count_err = 2"; prints "sign_err = 2"; prints "sign_judged_pos = 6"
-    prints "sign_judged_neg = 6"; prints "static_offset_ps = 2"; prints "power_mw = 1.75"; prints "settle_cycles = 4"
-    prints "vctrl_lock_v = 0.36"; grep -q "^spur_dbc = -39\.[7-9]" "$out" || fail "spur_dbc not -40 dB"
-    [ "$(wc -l <"$work/phase.csv")" = 27 ] || fail "phase-out lacks its 26 edges" ;;
+        --c-device 0.2e-12 --pump-slope 20e-6 --lock-cycles 8 --count-cycles 10 --settle-from 1e-9 \
+        --phase-out "$work/phase.csv"
+    prints "lock_pe_ps = 8.2"; prints "count_err = 2"; prints "sign_err = 2"; prints "sign_judged_pos = 18"
+    prints "sign_judged_neg = 6"; prints "static_offset_ps = 1"; prints "zero_slope_ua = 20"
+    prints "zero_slope_ratio = 1"; prints "zero_cycles = 19"; prints "power_mw = 1.75"; prints "settle_cycles = 4"
+    prints "vctrl_lock_v = 0.359971"; grep -q "^spur_dbc = -39\.[7-9]" "$out" || fail "spur_dbc not -40 dB"
+    [ "$(wc -l <"$work/phase.csv")" = 27 ] || fail "phase-out lacks its 26 edges"
+    # the pump's slope within 20% of the line's either way passes; just outside it fails after the figures
+    passes loop "$cases/loop_known.txt" --vdd 0.7 --fref 250e6 --ratio 4 --c1 13e-12 --c2 0.65e-12 \
+        --c-device 0.2e-12 --pump-slope 16.8e-6 --lock-cycles 8 --count-cycles 10
+    passes loop "$cases/loop_known.txt" --vdd 0.7 --fref 250e6 --ratio 4 --c1 13e-12 --c2 0.65e-12 \
+        --c-device 0.2e-12 --pump-slope 24.9e-6 --lock-cycles 8 --count-cycles 10
+    fails loop "$cases/loop_known.txt" --vdd 0.7 --fref 250e6 --ratio 4 --c1 13e-12 --c2 0.65e-12 \
+        --c-device 0.2e-12 --pump-slope 16.6e-6 --lock-cycles 8 --count-cycles 10
+    says "uA lies 20.48"; prints "static_offset_ps = 1"
+    fails loop "$cases/loop_known.txt" --vdd 0.7 --fref 250e6 --ratio 4 --c1 13e-12 --c2 0.65e-12 \
+        --c-device 0.2e-12 --pump-slope 25.1e-6 --lock-cycles 8 --count-cycles 10
+    says "lies -20.3"; says "outside 20" ;;
 few_judged)
     fails loop "$cases/loop_known.txt" --vdd 0.7 --fref 250e6 --ratio 4 --c1 13e-12 --c2 0.65e-12 \
-        --c-device 0.2e-12 --lock-cycles 8 --count-cycles 10 --least-judged 7
-    says "6 cycles above and 6 below the resting point judged, at least 7"; prints "sign_judged_pos = 6"
+        --c-device 0.2e-12 --pump-slope 20e-6 --lock-cycles 8 --count-cycles 10 --least-judged 7
+    says "18 cycles above and 6 below the zero-charge point judged, at least 7"; prints "sign_judged_pos = 18"
     fails loop "$cases/loop_known.txt" --vdd 0.7 --fref 250e6 --ratio 4 --c1 13e-12 --c2 0.65e-12 \
-        --lock-cycles 8 --count-cycles 10
-    says "c-device: required" ;;
+        --pump-slope 20e-6 --lock-cycles 8 --count-cycles 10
+    says "c-device: required"
+    fails loop "$cases/loop_known.txt" --vdd 0.7 --fref 250e6 --ratio 4 --c1 13e-12 --c2 0.65e-12 \
+        --c-device 0.2e-12 --lock-cycles 8 --count-cycles 10
+    says "pump-slope: required"
+    fails loop "$cases/loop_known.txt" --vdd 0.7 --fref 250e6 --ratio 4 --c1 13e-12 --c2 0.65e-12 \
+        --c-device 0.2e-12 --pump-slope 20e-6 --lock-cycles 8 --count-cycles 10 --zero-least 20
+    says "19 cycles within 15.000000 ps of 0.201088 ps, at least 20 needed"
+    if grep -q " = " "$out"; then fail "figures printed without a zero-charge point"; fi ;;
 vctrl_cap)
     # 10 kOhm, 13 pF and 0.65 pF at 1 GHz: the branch adds 0.0195 fF
     passes vctrl-cap "$cases/vctrl_ac.txt" --vctrl 0.2,0.35 --r1 10e3 --c1 13e-12 --c2 0.65e-12
@@ -89,6 +109,8 @@ good_pump_transfer)
     passes pump-transfer "$work/transfer.txt" --vdd 0.7 --fref 250e6 --from 0.5e-9 --netlist "$cases/../../spice/lpf.sp" \
         --cscale 1 --cwire 0 --iup-dc 39e-6 --idn-dc 41e-6 --deadzone-at 5e-12
     prints "up_slope_a = 4.2e-05"; prints "dn_slope_a = 3.6e-05"; prints "offset_c = -1e-16"; prints "offset_fc = 0.1"
+    # -0.1 fC crosses zero with FB lagging, on the 42 uA side: 2.381 ps; over Icp 40 uA, 2.5 ps
+    prints "zero_skew_ps = 2.38095"; prints "offset_ps = 2.5"
     prints "icp_dc_a = 4e-05"; prints "up_err_pct = 5"; prints "dn_err_pct = -10"; prints "slope_err_pct = 10"
     prints "deadzone_pct = 10"; prints "reset_ps = 55"; prints "points = 17"; prints "c_vctrl_f = 6.5e-13"
     prints "c_c1node_f = 1.3e-11"; prints "up_slope_i_a = 4.2e-05"; prints "dn_slope_i_a = 3.6e-05"

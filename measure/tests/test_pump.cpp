@@ -60,3 +60,25 @@ TEST(PumpTransfer, SlopeErrorAgainstDc) {
     EXPECT_NEAR(slope_error_pct(36e-6, 40e-6), -10.0, 1e-9);
     EXPECT_ERROR_WITH(slope_error_pct(40e-6, 0), "positive");
 }
+
+TEST(PumpTransfer, ZeroChargeSkewOnTheOffsetsOtherSide) {
+    // +0.1 fC at zero skew crosses zero with FB leading, on the 36 uA side: -2.778 ps; -0.1 fC with FB lagging,
+    // on the 40 uA side: +2.5 ps (slopes taken from the right side, and the sign of the skew kept)
+    PumpTransfer p = pump_transfer(skews, charges(skews, 40e-6, 36e-6, 0.1e-15));
+    EXPECT_NEAR(zero_charge_skew(p), -0.1e-15 / 36e-6, 1e-18);
+    PumpTransfer q = pump_transfer(skews, charges(skews, 40e-6, 36e-6, -0.1e-15));
+    EXPECT_NEAR(zero_charge_skew(q), 0.1e-15 / 40e-6, 1e-18);
+    EXPECT_EQ(zero_charge_skew(PumpTransfer{40e-6, 36e-6, 0.0}), 0.0);
+    // the charge on that side never crosses zero
+    EXPECT_ERROR_WITH(zero_charge_skew(PumpTransfer{-40e-6, 36e-6, -0.1e-15}), "lagging side's slope");
+    EXPECT_ERROR_WITH(zero_charge_skew(PumpTransfer{40e-6, 0.0, 0.1e-15}), "leading side's slope");
+    EXPECT_ERROR_WITH(zero_charge_skew(PumpTransfer{40e-6, 36e-6, std::nan("")}), "not finite");
+}
+
+TEST(PumpTransfer, OffsetAsAnEquivalentSkew) {
+    // |q0| / Icp: 0.05 fC at 20 uA is 2.5 ps, either sign
+    EXPECT_NEAR(offset_skew(PumpTransfer{40e-6, 36e-6, 0.05e-15}, 20e-6), 2.5e-12, 1e-20);
+    EXPECT_NEAR(offset_skew(PumpTransfer{40e-6, 36e-6, -0.05e-15}, 20e-6), 2.5e-12, 1e-20);
+    EXPECT_ERROR_WITH(offset_skew(PumpTransfer{40e-6, 36e-6, 0.05e-15}, 0), "positive");
+    EXPECT_ERROR_WITH(offset_skew(PumpTransfer{40e-6, 36e-6, 0.05e-15}, -20e-6), "positive");
+}

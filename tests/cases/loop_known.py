@@ -13,12 +13,15 @@ EDGE = 10e-12
 LOCK, COUNT = 8, 10
 MOD = 0.02  # AM index of clkout: sidebands of MOD/2, -40 dBc
 VCTRL_END = 0.36
-SLOPE = 0.02e-15 / 1e-12  # charge per second of error from the resting point: 20 uA
+SLOPE = 0.02e-15 / 1e-12  # charge per second of error from the zero-charge point: 20 uA
+FAR = 1.3  # the step's first three cycles (45 ps and more) pump 1.3 times the slope
 
-# phase errors (ps); the last ten average 2.0 ps, the resting point
-ERRORS = [100, 70, 45, 25, 12, 6, -4, -9, -10, -8, -5, -2, 0.5, 1.5, 2,
-          2.5, 1.5, 2, 2, 3, 1, 2, 2, 2.5, 1.5, 2.5]
-REST = 2.0
+# phase errors (ps): the step, then a slow tail from above whose last ten average 7.2 ps, 6.2 ps above the
+# zero-charge point at 1.0 ps; every cycle within 15 ps of it lies on the line SLOPE (e - ZERO), and the
+# planted cycles (3, 8 and 9) and the steeper first three lie outside that window
+ERRORS = [100, 70, 45, 25, 12, 6, -5, -9, -18, -16, -7, -5, 3, 5.5, 8, 9.2,
+          9, 8.6, 8.2, 7.8, 7.4, 7, 6.6, 6.2, 5.8, 5.4]
+ZERO = 1.0
 # oscillator edges a REF cycle (ratio 4): one cycle of 6 and a later one of 5 inside the last ten
 PER_CYCLE = {19: 6, 22: 5}
 ref = [FIRST + k * T for k in range(len(ERRORS))]
@@ -29,17 +32,15 @@ def steps():
     """(time, dv(vctrl), dv(c1node)) a cycle: the charge moves both nodes alike, except the planted cycles."""
     out = []
     for k, e in enumerate(ERRORS[:-1]):
-        d = e - REST
-        if abs(d) <= 3:
-            continue
+        d = e - ZERO
         if k == 3:  # wrong sign whatever the capacitance
             dv = dn = -0.1e-15 / (C1 + C2 + CDEV)
-        elif k == 8:  # right with C_device, wrong with twice it: (0.85 - 0.91) fC, (1.05 - 0.91) fC
+        elif k == 9:  # right with C_device, wrong with twice it: (0.85 - 0.91) fC, (1.05 - 0.91) fC
             dv, dn = 1e-3, -0.07e-3
-        elif k == 9:  # wrong with C_device, right without it: (0.85 - 0.78) fC, (0.65 - 0.78) fC
+        elif k == 8:  # wrong with C_device, right without it: (0.85 - 0.78) fC, (0.65 - 0.78) fC
             dv, dn = 1e-3, -0.06e-3
         else:
-            dv = dn = SLOPE * d * 1e-12 / (C1 + C2 + CDEV)
+            dv = dn = SLOPE * (FAR if k < 3 else 1) * d * 1e-12 / (C1 + C2 + CDEV)
         out.append((ref[k] + 0.3e-9, dv, dn))
     return out
 
@@ -92,6 +93,12 @@ def osc(t):
 
 
 LOCK_START = ref[len(ref) - LOCK - 1]
+# VCTRL's mean over the lock window: its end value less each step still to come, a step's 0.2 ns ramp
+# counted at its middle
+LOCK_STOP = LOCK_START + LOCK * T
+VCTRL_LOCK = VCTRL_END - sum(dv * (min(LOCK_STOP, when + RAMP / 2) - LOCK_START) / (LOCK * T)
+                             for when, dv, _ in STEPS if LOCK_START < when < LOCK_STOP)
+assert not any(LOCK_START - RAMP < when <= LOCK_START or when >= LOCK_STOP - RAMP for when, *_ in STEPS)
 
 
 def clkout(t):
@@ -120,18 +127,20 @@ for a, b in zip(OSC, OSC[1:]):
 for when, *_ in STEPS:
     times |= {when, when + RAMP}
 times |= {LOCK_START - 1e-9, LOCK_START - 0.5e-9}
-points = LOCK * RATIO * 12
+# 48 points an oscillator cycle: at 12, the steps' own points in each REF cycle read as a -39.4 dBc spur
+points = LOCK * RATIO * 48
 times |= {LOCK_START + i * LOCK * T / points for i in range(points + 1)}
 times = sorted({float(f'{t:.10e}') for t in times if 0 <= t <= end})
 
 fb = [r + e * 1e-12 for r, e in zip(ref, ERRORS)]
 head = ["# made by tests/cases/loop_known.py: ratio 4, fref 250 MHz, vdd 0.7 V, C1 13 pF, C2 0.65 pF,",
-        "# C_device 0.2 pF, lock-cycles 8, count-cycles 10; known figures: lock_pe_ps 3, count_err 2,",
-        "# sign_err 2, sign_judged_pos 6, sign_judged_neg 6, static_offset_ps 2, spur_dbc -40,",
-        "# power_mw 1.75, settle_cycles 4, vctrl_lock_v 0.36"]
+        "# C_device 0.2 pF, lock-cycles 8, count-cycles 10; known figures: lock_pe_ps 8.2, count_err 2,",
+        "# sign_err 2, sign_judged_pos 18, sign_judged_neg 6, static_offset_ps 1 (the zero-charge point;",
+        "# the last ten cycles average 7.2), zero_slope_ua 20, zero_cycles 19, spur_dbc -40, power_mw 1.75,",
+        f"# settle_cycles 4, vctrl_lock_v {VCTRL_LOCK:.10g}"]
 rows = []
 for t in times:
     values = [square(t, ref, T / 2), square(t, fb, T / 2), clkout(t), osc(t), level(t, VCTRL_END, 0),
               level(t, 0.35, 1), idd(t)]
-    rows.append(" ".join(f"{t:.10e} {v:.8g}" for v in values))
+    rows.append(" ".join(f"{t:.10e} {v:.10g}" for v in values))
 Path(__file__).with_name("loop_known.txt").write_text("\n".join(head + rows) + "\n")
