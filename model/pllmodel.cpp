@@ -30,6 +30,9 @@ const char* usage = R"(usage:
       the loop gain, as a multiple of the model's, whose step from the same start fits the transistors' phase
       errors (FILE: measure phase's ref_edge_s,fb_minus_ref_s) at their first K REF edges by least squares;
       prints gain_ratio, gain_fit_rms_ps and vctrl_cap_ff (the devices' capacitance on VCTRL at V)
+  pllmodel pump    --params P --trim T
+      the pump as the model takes it at trim T (its 'pump' rows, linear in trim between them): pump_up_a and
+      pump_dn_a (charge per second of skew, FB lagging and leading) and pump_slope_a, their mean
   pllmodel ripple  --params P --netlist N --ratio R --band B --trim T --vctrl V
       one ratio's share of sij_pp_ps: peak-to-peak output time error with 10 mV peak at 20 MHz on VDD after the
       cold start's lock (sij_pp_ps, as figures takes it), and the same from a preset lock at B, T and V without
@@ -377,6 +380,22 @@ int gain(const std::map<std::string, std::string>& options)
     return 0;
 }
 
+int pump(const std::map<std::string, std::string>& options)
+{
+    Params params = read_params(need(options, "params"), true);
+    for (const auto& [key, value] : options)
+        if (key != "params" && key != "trim")
+            throw InputError("option --" + key + " not known to pllmodel pump");
+    int trim = integer_of(options, "trim");
+    if (trim < 0 || trim > 31)
+        throw InputError("option --trim: " + std::to_string(trim) + " is not a 5-bit code");
+    PumpGain gain = pump_at(params, trim);
+    figure("pump_up_a", gain.up_slope);
+    figure("pump_dn_a", gain.dn_slope);
+    figure("pump_slope_a", gain.icp());
+    return 0;
+}
+
 int ripple(const std::map<std::string, std::string>& options)
 {
     Design design = design_of(options, true);
@@ -417,6 +436,8 @@ int main(int argc, char** argv)
             return step(options);
         if (command == "gain")
             return gain(options);
+        if (command == "pump")
+            return pump(options);
         if (command == "ripple")
             return ripple(options);
         std::cerr << "pllmodel: unknown command '" << command << "'\n" << usage;
