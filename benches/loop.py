@@ -136,8 +136,9 @@ def figures_of(text, what, required=(), rows=()):
     return (figures, kept) if rows else figures
 
 
-def call(command, what, environment=None, allowed=(0,), long=False):
-    """A tool's stdout; its stderr goes straight to ours, so that a long run's progress shows as it comes."""
+def call(command, what, environment=None, allowed=(0,), long=False, status=False):
+    """A tool's stdout (with `status`, and its exit status); its stderr goes straight to ours, so that a long run's
+    progress shows as it comes."""
     begun = time.time()
     if long:
         note(f"{what}: started")
@@ -147,7 +148,7 @@ def call(command, what, environment=None, allowed=(0,), long=False):
     if done.returncode not in allowed:
         raise BenchError(f"{what} failed (exit {done.returncode})")
     note(f"{what}: {time.time() - begun:.0f} s")
-    return done.stdout
+    return (done.stdout, done.returncode) if status else done.stdout
 
 
 def spice(corner, deck, name, files=None):
@@ -383,7 +384,9 @@ def pump_rows(corner, trims):
         environment["SIGNOFF_CWIRE"] = f"{spicerun.corners()[corner.name]['params']['cwire']:g}"
     text = call([sys.executable, HERE / "pump.py", "--model-rows", "--trims", ",".join(map(str, trims))],
                 f"pump bench at trims {','.join(map(str, trims))}", environment, long=True)
-    _, rows = figures_of(text, "pump bench", rows=("pump", "pump_dc"))
+    # each trim's zero-charge skew and offset over Icp, from measure pump-transfer, go to the record
+    zeros = [f"{name}_t{trim}" for trim in trims for name in ("zero_skew_ps", "offset_ps")]
+    figures, rows = figures_of(text, "pump bench", zeros, rows=("pump", "pump_dc"))
     found = {tuple(row.split()[:2]) for row in rows}
     for trim in trims:
         for record in ("pump", "pump_dc"):
@@ -394,7 +397,7 @@ def pump_rows(corner, trims):
             [float(field) for field in row.split()[1:]]
         except ValueError:
             raise BenchError(f"pump bench: garbled row {row!r}") from None
-    return rows
+    return rows, {name: figures[name] for name in zeros}
 
 
 def bits(name, code, width=5):
@@ -551,7 +554,7 @@ def model_stage(corner):
     # the trim DAC is linear (slopes at trims 6 to 10 at tt lie within 0.11% of the line through the ends), so the
     # pump is measured at the lowest and the highest trim that the table names and the model interpolates between
     trims = needs(corner, params)
-    pump = pump_rows(corner, sorted({trims[0], trims[-1]}))
+    pump, pump_zeros = pump_rows(corner, sorted({trims[0], trims[-1]}))
     params.write_text(parameter_text(corner, oscillator, kvdd, timing, pump))
 
     # the logic's search may end a band slower than the table's (it takes a band at 98 to 98.6% of the target):
@@ -598,7 +601,7 @@ def model_stage(corner):
     record = {"kvco_ghz_v": kvco / 1e9, "band_search_n14": band35,
               "bands_holding": len(holders), "pfd_reset_ps": timing["pfd_reset_s"] * 1e12,
               "perr_delay_ps": timing["perr_delay_s"] * 1e12, "div_delay_ps": timing["div_delay_s"] * 1e12}
-    record |= pump_record(pump)
+    record |= pump_record(pump) | pump_zeros
     record["model_stage_s"] = time.time() - begun
     state = {"oscillator": oscillator, "at_mid": at_mid, "kvdd": kvdd, "timing": timing, "pump": pump,
              "params": params}
@@ -657,7 +660,7 @@ def start_stage(corner):
     # tt 25 C) in the band that reaches the target at VMID, and the pump at the trim the table gives it; a start
     # that ends in another band the search may end on finds no grid there and fails, and that band is measured too
     # (a pump transfer costs about three grids, so the other band is not measured ahead)
-    gridded, trims, pump = set(), set(), []
+    gridded, trims, pump, pump_zeros = set(), set(), [], {}
     bands = [found]
     while True:
         if set(bands) <= gridded or len(gridded) > 4:
@@ -675,7 +678,9 @@ def start_stage(corner):
         needed = needs(corner, params, STEP_RATIO)
         fresh = {needed[0], needed[-1]} - trims
         if fresh:
-            pump += pump_rows(corner, sorted(fresh))
+            rows, zeros = pump_rows(corner, sorted(fresh))
+            pump += rows
+            pump_zeros |= zeros
             trims |= fresh
         params.write_text(parameter_text(corner, oscillator, push, timing, pump))
         try:
@@ -711,7 +716,7 @@ def start_stage(corner):
     record = {"kvco_ghz_v": kvco / 1e9, "band_search_n14": found,
               "pfd_reset_ps": timing["pfd_reset_s"] * 1e12, "perr_delay_ps": timing["perr_delay_s"] * 1e12,
               "div_delay_ps": timing["div_delay_s"] * 1e12}
-    record |= pump_record(pump)
+    record |= pump_record(pump) | pump_zeros
     record["model_stage_s"] = time.time() - begun
     state = {"oscillator": oscillator, "params": params}
     return start, record, state
@@ -938,15 +943,27 @@ def loop_stage(corner, start, state):
     agree = figures_of(text, "measure agree", ["agree_pct"])["agree_pct"]
     gain = gain_fit(corner, params, band, trim, vpre, start_error, transistor, edges)
 
-    text = call([measure, "loop", wave, "--vdd", f"{corner.vdd:g}", "--fref", f"{FREF:g}", "--ratio", STEP_RATIO,
-                 "--c1", f"{c1:.5e}", "--c2", f"{c2:.5e}", "--c-device", f"{gain['vctrl_cap_ff'] * 1e-15:.5e}",
-                 "--lock-cycles", LOCK_CYCLES, "--settle-from", f"{thold:.5e}", "--columns", WAVE_COLUMNS],
-                "measure loop")
+    # the zero-charge line's slope is checked against the pump's at the loop's trim, as the model takes it from
+    # the pump rows measured above
+    text = call([tool("pllmodel"), "pump", "--params", params, "--trim", trim], "pllmodel pump")
+    pump_slope = figures_of(text, "pllmodel pump", ["pump_up_a", "pump_dn_a", "pump_slope_a"])["pump_slope_a"]
     graded = ["lock_pe_ps", "count_err", "sign_err", "sign_judged_pos", "sign_judged_neg", "static_offset_ps",
-              "spur_dbc", "power_mw", "settle_cycles", "vctrl_lock_v"]
+              "zero_slope_ua", "zero_slope_ratio", "zero_cycles", "spur_dbc", "power_mw", "settle_cycles",
+              "vctrl_lock_v"]
+    # exit 1 (too few judged cycles, or the line's slope off the pump's) comes after the figures: they go to the
+    # progress log, then the bench fails
+    text, status = call([measure, "loop", wave, "--vdd", f"{corner.vdd:g}", "--fref", f"{FREF:g}",
+                         "--ratio", STEP_RATIO, "--c1", f"{c1:.5e}", "--c2", f"{c2:.5e}",
+                         "--c-device", f"{gain['vctrl_cap_ff'] * 1e-15:.5e}", "--pump-slope", f"{pump_slope:.6e}",
+                         "--lock-cycles", LOCK_CYCLES, "--settle-from", f"{thold:.5e}", "--columns", WAVE_COLUMNS],
+                        "measure loop", allowed=(0, 1), status=True)
     loop = figures_of(text, "measure loop", graded)
+    if status:
+        note("measure loop: " + " ".join(f"{name} {loop[name]:g}" for name in graded))
+        raise BenchError("measure loop failed (exit 1, its message above)")
 
     result = {name: loop[name] for name in graded}
+    result["pump_slope_ua"] = pump_slope * 1e6
     result |= {"agree_pct": agree} | gain
     result |= {"start_error_ps": start_error * 1e12, "model_settle_cycles": settle,
                "loop_cycles": cycles, "loop_band": band, "loop_trim": trim, "loop_vpre_v": vloop,

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 # Under signoff (command bench `pump`) the header and cells come from $SIGNOFF_HEADER and $SIGNOFF_NETLIST;
 # outside, `python3 benches/pump.py --corner ss --temp -40` builds both. `--model-rows --trims 3,7,15` prints the
-# loop model's `pump` and `pump_dc` records instead. Figures come from `measure pump-transfer` and `pump-settle`.
+# loop model's `pump` and `pump_dc` records instead, with each trim's zero-charge skew and offset in ps as figures.
+# Figures come from `measure pump-transfer` and `pump-settle`.
 
 import argparse
 import os
@@ -267,9 +268,9 @@ def measure(command, arguments, needed):
     return figures_of(done.stdout, needed)
 
 
-TRANSFER = ["up_slope_a", "dn_slope_a", "offset_c", "offset_fc", "icp_dc_a", "up_err_pct", "dn_err_pct",
-            "slope_err_pct", "reset_ps", "points", "c_vctrl_f", "c_c1node_f", "up_slope_i_a", "dn_slope_i_a",
-            "offset_i_c", "points_i"]
+TRANSFER = ["up_slope_a", "dn_slope_a", "offset_c", "offset_fc", "zero_skew_ps", "offset_ps", "icp_dc_a",
+            "up_err_pct", "dn_err_pct", "slope_err_pct", "reset_ps", "points", "c_vctrl_f", "c_c1node_f",
+            "up_slope_i_a", "dn_slope_i_a", "offset_i_c", "points_i"]
 
 
 def transfer(bench, trim, vdd, sequence):
@@ -351,6 +352,8 @@ def main():
                 result = transfer(bench, trim, vdd, MODEL_SEQUENCE)
                 print(f"pump {trim} {result['up_slope_a']:.6e} {result['dn_slope_a']:.6e} {result['offset_c']:.6e}")
                 print(f"pump_dc {trim} {result['icp_dc_a']:.6e}")
+                print(f"zero_skew_ps_t{trim} = {result['zero_skew_ps']:.6g}")
+                print(f"offset_ps_t{trim} = {result['offset_ps']:.6g}")
                 print(f"pump trim {trim}: {time.time() - begun:.1f} s", file=sys.stderr)
             return 0
         if not args.settle_only:
