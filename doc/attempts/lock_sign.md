@@ -111,3 +111,41 @@ design: the detector and the pump are as in attempt 4.
   mean of the last ten cycles is still on the slow tail (+0.12 ps a cycle at the end of 80), so the row's
   reference sits below the loop's zero-charge point by more than half its 3 ps margin. Open; the next step is
   the reference from that line's zero (a library change with its own tests), or a longer settling run.
+
+## Attempt 5: judged from the loop's zero-charge point (design review Z2, Z5)
+- change (a change of the measurement, not of the design): `measure loop` judges each cycle from the loop's
+  zero-charge point instead of the mean error of the last ten cycles. That point is the zero of a least-squares
+  line of net charge (VCTRL's device capacitance included) against phase error over the settling run's compared
+  cycles within 15 ps of it, iterated from a fit over all of them until the set stops changing (at most 20 fits,
+  at least 10 cycles); the 3 ps margin stays. `static_offset_ps` reports that point. The line's slope must have
+  the pump's sign and lie within 20% of the pump's slope at the loop's trim (`pllmodel pump` on the pump rows
+  that the bench measured), or the bench fails; it prints `zero_slope_ua`, `zero_slope_ratio`, `zero_cycles`
+  and `pump_slope_ua`. The detector, the pump and the filter are as in attempt 4.
+- run 1: the loop bench at ss 125 C as it stood (commit 92328c6, schematic, 3 ps step, 80 REF cycles from
+  89.6 ps, band 4, trim 14; loop run 1421 s, bench 1807 s, beside other helpers' benches): sign_err 1 (13 above
+  and 41 below the resting point), static offset -2.03 ps, as in the record above. The new `measure loop`
+  (commit bb24fa5) on that same waveform: sign_err 0, 12 cycles judged above and 66 below the zero-charge
+  point, zero-charge point +1.45 ps (3.48 ps above the mean of the last ten cycles), slope 35.13 uA against the
+  pump's 34.46 uA at trim 14 (ratio 1.020), 69 cycles in the line (the errors from +10.6 ps on; the step's
+  first ten cycles lie outside the window). With windows of 5, 8, 10 and 20 ps the zero reads +1.50, +1.52,
+  +1.48 and +1.45 ps (19 to 70 cycles), over every cycle +1.61 ps: the point does not lean on the window.
+- run 2: the loop bench with the change at tt 25 C (commit f65fd0e, schematic, band 12, trim 11, 80 REF cycles
+  from 90.0 ps; loop run 1510 s, bench 1997 s): sign_err 0, 14 cycles judged above and 56 below, zero-charge
+  point +2.17 ps, slope 31.34 uA against the pump's 29.59 uA at trim 11 (ratio 1.059), 68 cycles in the line;
+  the last ten cycles average -0.49 ps (2.66 ps below the zero), still ramping +0.1 ps a cycle.
+- run 3: the loop bench with the change at ss 125 C (commit f65fd0e; loop run 1486 s, bench 1902 s): the same
+  waveform as run 1 (every transistor figure alike) and the same figures as its new measurement in run 1:
+  sign_err 0, 12 and 66 judged, +1.45 ps, 35.13 against 34.46 uA, 69 cycles; the bench's own pump record at
+  trim 14 reads a zero-charge skew of +0.434 ps and 0.424 ps of offset over Icp.
+- against the pump bench (design review Z5): the pump bench's zero-charge skew at the loop's trim is +0.43 ps at
+  ss 125 C, trim 14 (`--model-rows --trims 14`, commit f65fd0e) and +0.81 ps at tt 25 C, trim 11 (the loop
+  bench's own pump record); the loop's zero lies 1.01 and 1.36 ps above them, outside the 1 ps that the review
+  asks for. The bench's FB rises 20-80% in 12.1 ps (20 ps ramps through 1 kOhm, as REF), the loop's FB from the
+  TSPC divider in 6.5 ps (ss 125 C waveform), and the detector's zero moves with FB's edge: the pump bench in a
+  scratch copy with FB's ramp shortened (its 50% crossing kept), trim 14, ss 125 C, reads +1.90 ps at 7.25 ps
+  and +2.30 ps at 6.04 ps of FB rise. At the loop's FB edge the bench would read about +2.1 ps, 0.7 ps above the
+  loop's zero; the rest (VCTRL at 0.317 V in the loop against VMID 0.3325 V in the bench, FB's edge shape) was
+  not separated. The pump bench's zero-charge skew therefore stands for the loop's only with FB driven as the
+  divider drives it.
+- kept: yes (`measure/loop_figures.cpp`, `benches/loop.py`); lock_sign reads 0 at ss 125 C on the waveform that
+  counted 1. ff -40 C was not run with the change.

@@ -111,6 +111,7 @@ measurement library (`measure pump-transfer`, `measure pump-settle`) on the runs
 | transfer | from the operating point with HOLD and PRESET on (the settled pump); both released in REF's low phase at 0.5 ns; REF and FB through 1 kOhm, 20 ps edges, 250 MHz, first REF edge at 2 ns. One cycle at zero skew that is not counted, then one cycle a skew: 0, 0, +2, -2, +5, -5, +10, -10, +20, -20, +100, -100, +300, -300 ps (FB - REF). A breakpoint every 2 ps from 10 ps before a cycle's first rising edge to 200 ps after its later one (steps of about 0.5 ps through the switching), every 10 ps on to 400 ps, to 500 ps after REF's falling edge (the error flag's delayed sample clock), to 60 ps after FB's and through the release; steps up to 10 ps between |
 | charge per cycle | the filter's capacitance on VCTRL and on the C1 node, read from `.subckt lpf` with the corner's cscale and cwire (C2 plus a wire load, C1 plus a wire load), times the change of each node's voltage from 1.2 ns before the cycle's REF edge to 1.2 ns before the next |
 | slopes, offset | the offset is the mean charge at zero skew; each sign's slope is the least-squares line through it over that sign's skews of at least 50 ps (+-100 and +-300 ps) |
+| zero-charge skew, offset over Icp | `zero_skew_ps`: the skew where that transfer's charge crosses zero, -q0 / k on the side where it does (FB lagging, k the up slope, when q0 < 0); `offset_ps`: \|q0\| / Icp with Icp the DC current (design review Z5: at most 2.5 ps at trim 15, row `pump_offset_icp`, so that the loop's static offset stays inside its 5 ps). The model rows (`--model-rows`) print both for each trim as `zero_skew_ps_tN` and `offset_ps_tN` |
 | dead zone | the worse of the two signs of \|1 - (q - q0)/(k s)\| at s = +-5 ps, k that sign's slope (`deadzone_pct`) |
 | reset pulse | the least time, over the zero-skew cycles, that both switches to VCTRL are on together (UPB below VDD/2 and DN above it) (`reset_ps`) |
 | second method | the pump's output current (a 0 V source between the pump and the filter) integrated over one period centred on each REF edge, against the skew at the PFD's pins; the same fits |
@@ -140,6 +141,17 @@ make-before-break output stage). Slope errors are slope/Icp - 1, signed; `slope_
 `signoff sim signoff/pll.toml pump --corner tt` (the bench as committed with this note) ran tt at -40 and 125 C:
 slope_err_pct 2.01 and 3.32, offset_fc 0.026 and 0.020, deadzone_pct 3.5 and 4.7, reset_ps 51.0 and 60.5,
 settle_ns 44.4 and 47.9, trim_settle_ns 4.9 and 9.4, run_s 99 and 97; all four rows met on the schematic.
+
+With the zero-charge skew and the offset over Icp (`python3 benches/pump.py --corner tt`, schematic, the
+uncommitted tree that became commit f65fd0e, 92 s): tt 25 C, trim 15, offset -0.0273 fC, `zero_skew_ps` +0.708, `offset_ps` 0.691 against the 2.5 ps
+row, every other figure as in the table above. The model rows at ss 125 C, trim 14 (`--model-rows --trims 14`,
+same tree, 39 s): up / dn slope 34.27 / 34.64 uA, offset -0.0149 fC, `zero_skew_ps_t14` +0.434,
+`offset_ps_t14` 0.424 (DC Icp 35.12 uA). ff -40 C and the -40 / 125 C points of the row were not run with the new
+figures; from the table's offsets and DC currents they would read about 0.69 ps (ff -40 C) and 0.40 ps (ss 125 C).
+The zero-charge skew is read at the pins' 50% crossings and moves with FB's edge: with FB's ramp shortened in a
+scratch copy of this bench (REF as it is, 12.1 ps 20-80%), ss 125 C, trim 14, it reads +1.90 ps at 7.25 ps and
++2.30 ps at 6.04 ps of FB rise, against +0.43 ps at 12.1 ps. The loop's FB, from the TSPC divider, rises in 6.5
+ps, and the loop's zero-charge point lies 1.0 ps above this bench's (loop notes).
 
 The two methods agree within 0.16% of Icp in slope and within 0.01 fC in offset; the capacitor method includes the
 charge that leaks between pulses, the current method only the pump's own. Both slopes fall below the DC current,

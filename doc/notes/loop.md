@@ -137,12 +137,22 @@ stage prints no pushing figure of its own.
    share of that first error. `pllmodel gain` fits the model's step at scaled loop gains to the same edges and
    prints `gain_ratio` (the transistors' loop gain over the model's), `gain_fit_rms_ps` and `vctrl_cap_ff`.
 6. `measure loop` reads `lock_pe_ps`, `count_err`, `spur_dbc`, `power_mw`, `settle_cycles` and `vctrl_lock_v`
-   from the run, and over the settling run (every REF edge after HOLD's release) the loop's resting point,
-   `static_offset_ps`, the mean error of its last ten cycles. Each cycle with a whole window that lies more than
-   3 ps from that point is judged: its net charge (C2 + Cdev) dV(VCTRL) + C1 dV(C1 node), with Cdev the model's
-   at the preset, must have the sign of its error counted from the resting point. It prints `sign_judged_pos`,
-   `sign_judged_neg` and `sign_err`, the judged cycles of the wrong sign, and exits non-zero, so that the bench
-   fails, when either sign has fewer than five judged cycles.
+   from the run. Over the settling run (every REF edge after HOLD's release), each cycle with a whole window has
+   a net charge (C2 + Cdev) dV(VCTRL) + C1 dV(C1 node), with Cdev the model's at the preset. The loop's
+   zero-charge point, `static_offset_ps`, is where a least-squares line of that charge against the phase error
+   crosses zero, fitted over the cycles within 15 ps of that zero: the first fit takes every cycle, each next
+   one the cycles within 15 ps of the last zero, until the set stops changing (at most 20 fits, at least 10
+   cycles, or the tool fails). The bench prints the line's slope `zero_slope_ua`, its ratio to the pump's slope
+   at the loop's trim `zero_slope_ratio` (`pump_slope_ua`: the mean of the model's up and down slopes at that
+   trim, `pllmodel pump`, from the pump rows the bench measured, linear in trim between them) and the cycles in
+   the fit `zero_cycles`; a slope of the wrong sign (FB lagging must give positive charge) or more than 20% from
+   the pump's fails the bench after the figures. The mean of the last ten cycles is not the reference: the run
+   ends on the slow tail of R1 C1 (130 ns, about 32 REF cycles), 0.1 to 0.2 ps a cycle, so that mean lay up to
+   3.45 ps from the zero (design review Z2). The window keeps the step's first cycles, where the pump's two
+   slopes part, out of the line (design review Z5). Each cycle that lies more than 3 ps from the zero-charge
+   point is judged: its charge must have the sign of its error counted from that point. It prints
+   `sign_judged_pos`, `sign_judged_neg` and `sign_err`, the judged cycles of the wrong sign, and exits non-zero,
+   so that the bench fails, when either sign has fewer than five judged cycles.
 
 ## Results
 
@@ -474,3 +484,26 @@ ring outside the project (76 fF at ss 125 C in band 4, 132 fF at ff -40 C in ban
 At 1 GHz the tt run reads 88.4 fF at 0.35 V instead of 97.6: there the top slices' gates sit on their 35 and 25 fF
 series capacitors rather than on their 100 kOhm bias, so the rows are taken at 10 MHz, near the loop's crossover
 (3.8 to 6.0 MHz at tt).
+
+### Runs with the zero-charge point
+
+Loop bench (`python3 benches/loop.py loop --corner C --temp T`), schematic, 3 ps step, 80 REF cycles from about
+90 ps; the ss 125 C waveform of the bench as it stood (commit 92328c6) measured again with the tool of commit
+bb24fa5, and the bench of commit f65fd0e at tt 25 C and ss 125 C (attempt record for lock_sign, attempt 5). The
+ss 125 C bench reproduced the earlier waveform: every figure alike. Loop runs 1421, 1510 and 1486 s, beside
+other benches:
+
+| figure | ss 125 C, commit 92328c6 waveform | tt 25 C | ss 125 C |
+|---|---|---|---|
+| band, trim | 4, 14 | 12, 11 | 4, 14 |
+| sign_err; judged above / below | 0; 12 / 66 | 0; 14 / 56 | 0; 12 / 66 |
+| static_offset_ps (zero-charge point); mean of the last ten cycles | +1.45; -2.03 | +2.17; -0.49 | +1.45; -2.03 |
+| zero_slope_ua / pump_slope_ua (ratio), zero_cycles | 35.13 / 34.46 (1.020), 69 | 31.34 / 29.59 (1.059), 68 | 35.13 / 34.46 (1.020), 69 |
+| pump bench's zero-charge skew at the loop's trim (ps) | +0.43 (`--model-rows --trims 14`) | +0.81 (its own pump record) | +0.43 (its own pump record) |
+
+The loop's zero lies 1.0 to 1.4 ps above the pump bench's zero-charge skew at the same trim. The pump bench
+drives FB like REF (20-80% rise 12.1 ps); the loop's FB comes from the TSPC divider (6.5 ps at ss 125 C), and
+the detector's zero moves with FB's edge: with FB's ramp shortened in a scratch copy of the pump bench (50%
+crossing kept), ss 125 C, trim 14, it reads +1.90 ps at 7.25 ps and +2.30 ps at 6.04 ps of rise, against +0.43
+ps at 12.1 ps. The part left (about -0.7 ps at the loop's edge) was not separated; the loop's VCTRL sits 15 mV
+below the bench's VMID. ff -40 C was not run.
