@@ -43,7 +43,10 @@ ZeroCharge zero_charge_point(const Vec& errors, const Vec& charges, double windo
         for (std::size_t k : set) me += errors[k], mq += charges[k];
         me /= static_cast<double>(set.size()), mq /= static_cast<double>(set.size());
         double see = 0, seq = 0;
-        for (std::size_t k : set) see += (errors[k] - me) * (errors[k] - me), seq += (errors[k] - me) * (charges[k] - mq);
+        for (std::size_t k : set) {
+            see += (errors[k] - me) * (errors[k] - me);
+            seq += (errors[k] - me) * (charges[k] - mq);
+        }
         double slope = seq / see;
         if (!(see > 0) || !std::isfinite(slope) || slope == 0)
             throw Error("zero-charge point: the charge has no slope against the phase error over " +

@@ -142,16 +142,27 @@ make-before-break output stage). Slope errors are slope/Icp - 1, signed; `slope_
 slope_err_pct 2.01 and 3.32, offset_fc 0.026 and 0.020, deadzone_pct 3.5 and 4.7, reset_ps 51.0 and 60.5,
 settle_ns 44.4 and 47.9, trim_settle_ns 4.9 and 9.4, run_s 99 and 97; all four rows met on the schematic.
 
-With the zero-charge skew and the offset over Icp (`python3 benches/pump.py --corner tt`, schematic, the
-uncommitted tree that became commit f65fd0e, 92 s): tt 25 C, trim 15, offset -0.0273 fC, `zero_skew_ps` +0.708, `offset_ps` 0.691 against the 2.5 ps
-row, every other figure as in the table above. The model rows at ss 125 C, trim 14 (`--model-rows --trims 14`,
-same tree, 39 s): up / dn slope 34.27 / 34.64 uA, offset -0.0149 fC, `zero_skew_ps_t14` +0.434,
-`offset_ps_t14` 0.424 (DC Icp 35.12 uA). ff -40 C and the -40 / 125 C points of the row were not run with the new
-figures; from the table's offsets and DC currents they would read about 0.69 ps (ff -40 C) and 0.40 ps (ss 125 C).
+With the zero-charge skew and the offset over Icp, `python3 benches/pump.py --corner C`, schematic, trim 15 (tt:
+the uncommitted tree that became commit f65fd0e; ss and ff: commit 51312bd, the same bench), every other figure
+as in the table above:
+
+| figure | tt 25 C | ff -40 C | ss 125 C |
+|---|---|---|---|
+| offset, fC | -0.0273 | -0.0311 | -0.0154 |
+| zero_skew_ps | +0.708 | +0.707 | +0.424 |
+| offset_ps (limit 2.5) | 0.691 | 0.688 | 0.413 |
+| run_s | 92 | 105 | 102 |
+
+The model rows at ss 125 C, trim 14 (`--model-rows --trims 14`, tree of commit f65fd0e, 39 s): up / dn slope
+34.27 / 34.64 uA, offset -0.0149 fC, `zero_skew_ps_t14` +0.434, `offset_ps_t14` 0.424 (DC Icp 35.12 uA). The row's
+-40 and 125 C points at tt (`signoff sim`) were not run with the new figures.
+
 The zero-charge skew is read at the pins' 50% crossings and moves with FB's edge: with FB's ramp shortened in a
-scratch copy of this bench (REF as it is, 12.1 ps 20-80%), ss 125 C, trim 14, it reads +1.90 ps at 7.25 ps and
-+2.30 ps at 6.04 ps of FB rise, against +0.43 ps at 12.1 ps. The loop's FB, from the TSPC divider, rises in 6.5
-ps, and the loop's zero-charge point lies 1.0 ps above this bench's (loop notes).
+scratch copy of this bench (commit f65fd0e's, model rows; REF as it is, 12.1 ps 20-80%), ss 125 C, trim 14, it
+reads +1.90 ps at 7.25 ps and +2.30 ps at 6.04 ps of FB rise, against +0.43 ps at 12.1 ps, and the offset over
+Icp with it 1.86 and 2.25 ps against 0.42 ps: near the 2.5 ps row. The loop's FB, from the TSPC divider, rises
+in 6.5 ps, and the loop's zero-charge point lies 1.0 ps above this bench's (loop notes). This bench's FB edge
+therefore sets how much of the loop's offset the row sees; driving FB as the divider does is open.
 
 The two methods agree within 0.16% of Icp in slope and within 0.01 fC in offset; the capacitor method includes the
 charge that leaks between pulses, the current method only the pump's own. Both slopes fall below the DC current,
