@@ -137,15 +137,20 @@ design: the detector and the pump are as in attempt 4.
   waveform as run 1 (every transistor figure alike) and the same figures as its new measurement in run 1:
   sign_err 0, 12 and 66 judged, +1.45 ps, 35.13 against 34.46 uA, 69 cycles; the bench's own pump record at
   trim 14 reads a zero-charge skew of +0.434 ps and 0.424 ps of offset over Icp.
+- run 4: the loop bench with the change at ff -40 C (commit 193cb87, the same bench, tools rebuilt at 83b9065;
+  band 23, trim 11, 73 REF cycles from 89.7 ps; loop run 1144 s, bench 1594 s): sign_err 0, 12 cycles judged
+  above and 49 below, zero-charge point +2.27 ps (the last ten cycles average +0.60 ps and still ramp +0.15 ps a
+  cycle), slope 33.06 uA against the pump's 33.69 uA at trim 11 (ratio 0.981), 54 cycles in the line; the
+  bench's pump record reads +0.81 ps of zero-charge skew at trim 11.
 - against the pump bench (design review Z5): the pump bench's zero-charge skew at the loop's trim is +0.43 ps at
   ss 125 C, trim 14 (`--model-rows --trims 14`, commit f65fd0e) and +0.81 ps at tt 25 C, trim 11 (the loop
-  bench's own pump record); the loop's zero lies 1.01 and 1.36 ps above them, outside the 1 ps that the review
-  asks for. The bench's FB rises 20-80% in 12.1 ps (20 ps ramps through 1 kOhm, as REF), the loop's FB from the
+  bench's own pump record) and at ff -40 C, trim 11; the loop's zero lies 1.01, 1.36 and 1.46 ps above them,
+  outside the 1 ps that the review asks for. The bench's FB rises 20-80% in 12.1 ps (20 ps ramps through 1 kOhm, as REF), the loop's FB from the
   TSPC divider in 6.5 ps (ss 125 C waveform), and the detector's zero moves with FB's edge: the pump bench in a
   scratch copy with FB's ramp shortened (its 50% crossing kept), trim 14, ss 125 C, reads +1.90 ps at 7.25 ps
   and +2.30 ps at 6.04 ps of FB rise. At the loop's FB edge the bench would read about +2.1 ps, 0.7 ps above the
   loop's zero; the rest (VCTRL at 0.317 V in the loop against VMID 0.3325 V in the bench, FB's edge shape) was
   not separated. The pump bench's zero-charge skew therefore stands for the loop's only with FB driven as the
   divider drives it.
-- kept: yes (`measure/loop_figures.cpp`, `benches/loop.py`); lock_sign reads 0 at ss 125 C on the waveform that
-  counted 1. ff -40 C was not run with the change.
+- kept: yes (`measure/loop_figures.cpp`, `benches/loop.py`); lock_sign reads 0 at tt 25, ss 125 and ff -40 C,
+  one run a corner outside CI, 0 at ss 125 C on the waveform that counted 1.

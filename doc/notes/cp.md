@@ -143,7 +143,7 @@ slope_err_pct 2.01 and 3.32, offset_fc 0.026 and 0.020, deadzone_pct 3.5 and 4.7
 settle_ns 44.4 and 47.9, trim_settle_ns 4.9 and 9.4, run_s 99 and 97; all four rows met on the schematic.
 
 With the zero-charge skew and the offset over Icp, `python3 benches/pump.py --corner C`, schematic, trim 15 (tt:
-the uncommitted tree that became commit f65fd0e; ss and ff: commit 51312bd, the same bench), every other figure
+the uncommitted tree that became commit f65fd0e; ss and ff: commit 193cb87, the same bench), every other figure
 as in the table above:
 
 | figure | tt 25 C | ff -40 C | ss 125 C |

@@ -487,23 +487,24 @@ series capacitors rather than on their 100 kOhm bias, so the rows are taken at 1
 
 ### Runs with the zero-charge point
 
-Loop bench (`python3 benches/loop.py loop --corner C --temp T`), schematic, 3 ps step, 80 REF cycles from about
-90 ps; the ss 125 C waveform of the bench as it stood (commit 92328c6) measured again with the tool of commit
-bb24fa5, and the bench of commit f65fd0e at tt 25 C and ss 125 C (attempt record for lock_sign, attempt 5). The
-ss 125 C bench reproduced the earlier waveform: every figure alike. Loop runs 1421, 1510 and 1486 s, beside
-other benches:
+Loop bench (`python3 benches/loop.py loop --corner C --temp T`), schematic, 3 ps step, 73 or 80 REF cycles from
+about 90 ps; the ss 125 C waveform of the bench as it stood (commit 92328c6) measured again with the tool of
+commit bb24fa5, the bench of commit f65fd0e at tt 25 C and ss 125 C, and of commit 193cb87 (the same bench; its
+tools rebuilt at 83b9065, which only splits the fit's sums over two lines) at ff -40 C (attempt record for
+lock_sign, attempt 5). The ss 125 C bench reproduced the earlier waveform: every figure alike. Loop runs 1421,
+1510, 1486 and 1144 s, beside other benches:
 
-| figure | ss 125 C, commit 92328c6 waveform | tt 25 C | ss 125 C |
-|---|---|---|---|
-| band, trim | 4, 14 | 12, 11 | 4, 14 |
-| sign_err; judged above / below | 0; 12 / 66 | 0; 14 / 56 | 0; 12 / 66 |
-| static_offset_ps (zero-charge point); mean of the last ten cycles | +1.45; -2.03 | +2.17; -0.49 | +1.45; -2.03 |
-| zero_slope_ua / pump_slope_ua (ratio), zero_cycles | 35.13 / 34.46 (1.020), 69 | 31.34 / 29.59 (1.059), 68 | 35.13 / 34.46 (1.020), 69 |
-| pump bench's zero-charge skew at the loop's trim (ps) | +0.43 (`--model-rows --trims 14`) | +0.81 (its own pump record) | +0.43 (its own pump record) |
+| figure | ss 125 C, commit 92328c6 waveform | tt 25 C | ss 125 C | ff -40 C |
+|---|---|---|---|---|
+| band, trim | 4, 14 | 12, 11 | 4, 14 | 23, 11 |
+| sign_err; judged above / below | 0; 12 / 66 | 0; 14 / 56 | 0; 12 / 66 | 0; 12 / 49 |
+| static_offset_ps (zero-charge point); mean of the last ten cycles | +1.45; -2.03 | +2.17; -0.49 | +1.45; -2.03 | +2.27; +0.60 |
+| zero_slope_ua / pump_slope_ua (ratio), zero_cycles | 35.13 / 34.46 (1.020), 69 | 31.34 / 29.59 (1.059), 68 | 35.13 / 34.46 (1.020), 69 | 33.06 / 33.69 (0.981), 54 |
+| pump bench's zero-charge skew at the loop's trim (ps) | +0.43 (`--model-rows --trims 14`) | +0.81 (its own pump record) | +0.43 (its own pump record) | +0.81 (its own pump record) |
 
-The loop's zero lies 1.0 to 1.4 ps above the pump bench's zero-charge skew at the same trim. The pump bench
+The loop's zero lies 1.0 to 1.5 ps above the pump bench's zero-charge skew at the same trim. The pump bench
 drives FB like REF (20-80% rise 12.1 ps); the loop's FB comes from the TSPC divider (6.5 ps at ss 125 C), and
 the detector's zero moves with FB's edge: with FB's ramp shortened in a scratch copy of the pump bench (50%
 crossing kept), ss 125 C, trim 14, it reads +1.90 ps at 7.25 ps and +2.30 ps at 6.04 ps of rise, against +0.43
-ps at 12.1 ps. The part left (about -0.7 ps at the loop's edge) was not separated; the loop's VCTRL sits 15 mV
-below the bench's VMID. ff -40 C was not run.
+ps at 12.1 ps. The part left (about -0.7 ps at the loop's edge at ss 125 C) was not separated; the loop's VCTRL
+sits 15 mV below the bench's VMID there. FB's edge at tt and ff was not measured.
