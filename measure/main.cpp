@@ -11,6 +11,7 @@
 
 #include "bands.hpp"
 #include "io.hpp"
+#include "isf.hpp"
 #include "loop_figures.hpp"
 #include "measure.hpp"
 #include "pump.hpp"
@@ -126,6 +127,24 @@ measure ripple WAVE --columns NAMES --signal NAME --level V --fref HZ --ratio N 
     first edge (positive when an edge comes early), over the ripple's window (on) and a window without it (off);
     prints edges_on, tie_on_pp_ps, tie_on_high_ps, tie_on_low_ps, edges_off, tie_off_pp_ps, and with --model-pp
     (the model's figure, seconds) model_pp_ps and on_over_model. --out writes edge_s,time_error_s of the on window.
+
+measure isf WAVE --columns vdiff,inp,inn,outp,outn --kicks KICKS [--lead 4] [--settle 3] [--levels 8]
+            [--linear-limit 10]
+    the ring's impulse sensitivity from one transient with charge kicks (KICKS: start_s,stop_s,charge_c) into
+    one output node: each kick's shift of the zero crossings of vdiff, read from `lead` periods before it and
+    from `settle` periods after it; prints a row `isf PHASE RAD_PER_C` for each kick of the smallest charge
+    (phase in cycles after a rising crossing), a row `level PHASE INP INN OUTP OUTN` of the stage's node
+    voltages at each of `levels` phases of the last whole period before the first kick, and isf_kicks,
+    isf_f0_hz, isf_rms_rad_per_fc, isf_dc_rad_per_fc, isf_linear_pct (each larger kick against the small kicks'
+    curve at its phase, rms over rms). A linearity over the limit fails after the figures.
+
+measure ring-noise FILE... --phases X1,X2,... --stage NAME [--f-flicker 1e5] [--f-white 1e8]
+    one .noise table a phase (wr_vecnames: frequency, onoise_spectrum, each device's density in A/sqrt(Hz)):
+    prints `ring_noise PHASE WHITE FLICKER BIAS_WHITE BIAS_FLICKER` for each, the devices of instance NAME
+    against every other device, S(f) = white + flicker / f through the two frequencies (A^2/Hz, A^2).
+
+measure on-noise FILE --trim T [--f-flicker 1e5] [--f-white 1e8]
+    the pump's output noise with both switches on: prints `cp_noise T WHITE FLICKER` from onoise_spectrum.
 )";
 
 struct Options {
@@ -640,6 +659,87 @@ int ripple(int argc, char** argv) {
     return 0;
 }
 
+
+int isf(int argc, char** argv) {
+    Options o(argc, argv, {"--columns", "--kicks", "--lead", "--settle", "--levels", "--linear-limit"}, {});
+    std::string path = o.file(0, "WAVE");
+    o.files(1);
+    std::vector<std::string> names = split(o.text("--columns"));
+    if (names.size() != 5) throw Error("--columns: five names (vdiff, inp, inn, outp, outn)");
+    Wave w = read_wrdata(path, names);
+    std::vector<Kick> kicks = read_kicks(o.text("--kicks"));
+    std::vector<KickAnswer> answers =
+        kick_answers(w.time, w[names[0]], kicks, o.number("--lead", 4), o.number("--settle", 3));
+    for (const auto& a : answers)
+        std::fprintf(stderr, "kick %.3f fC at phase %.4f: shift %.4f ps, %.5f rad/fC\n", a.charge * 1e15, a.phase,
+                     a.shift * 1e12, a.sensitivity * 1e-15);
+    Isf result = isf_of(answers);
+    for (std::size_t k = 0; k < result.phase.size(); ++k)
+        std::printf("isf %.6f %.6e\n", result.phase[k], result.sensitivity[k]);
+    // the stage's levels over the last whole period before the first kick
+    double first = kicks.front().start;
+    for (const auto& kick : kicks) first = std::min(first, kick.start);
+    Vec rising = crossings(w.time, w[names[0]], 0.0, Edge::rising);
+    double origin = -1;
+    for (double c : rising)
+        if (c + result.period < first) origin = c;
+    if (origin < 0) throw Error(path + ": no whole period before the first kick");
+    int levels = o.count("--levels", 8, 1);
+    for (int k = 0; k < levels; ++k) {
+        double x = static_cast<double>(k) / levels, at = origin + x * result.period;
+        std::printf("level %.6f", x);
+        for (std::size_t c = 1; c < names.size(); ++c) std::printf(" %.6f", interp(at, w.time, w[names[c]]));
+        std::printf("\n");
+    }
+    print("isf_kicks", static_cast<int>(answers.size()));
+    print("isf_f0_hz", 1 / result.period);
+    print("isf_rms_rad_per_fc", result.rms * 1e-15);
+    print("isf_dc_rad_per_fc", result.dc * 1e-15);
+    print("isf_linear_pct", result.linear_pct);
+    double limit = o.number("--linear-limit", 10);
+    if (result.linear_pct > limit) {
+        std::fprintf(stderr, "measure isf: the larger kicks differ by %.2f%% (limit %.2f%%): not linear\n",
+                     result.linear_pct, limit);
+        return 1;
+    }
+    return 0;
+}
+
+int ring_noise(int argc, char** argv) {
+    Options o(argc, argv, {"--phases", "--stage", "--f-flicker", "--f-white"}, {});
+    std::vector<std::string> phases = split(o.text("--phases"));
+    if (o.positional.size() != phases.size())
+        throw Error(std::to_string(o.positional.size()) + " noise files for " + std::to_string(phases.size()) +
+                    " phases");
+    double low = o.number("--f-flicker", 1e5), high = o.number("--f-white", 1e8);
+    for (std::size_t k = 0; k < phases.size(); ++k) {
+        char* end = nullptr;
+        double x = std::strtod(phases[k].c_str(), &end);
+        if (end != phases[k].c_str() + phases[k].size() || !(x >= 0 && x < 1))
+            throw Error("--phases: '" + phases[k] + "' is not a phase in cycles (0 <= x < 1)");
+        NoiseGroups g = noise_groups(read_table(o.positional[k]), o.text("--stage"));
+        WhiteFlicker stage = white_flicker(g.frequency, g.stage, low, high);
+        WhiteFlicker others = white_flicker(g.frequency, g.others, low, high);
+        std::printf("ring_noise %.6f %.6e %.6e %.6e %.6e\n", x, stage.white, stage.flicker, others.white,
+                    others.flicker);
+    }
+    return 0;
+}
+
+int on_noise(int argc, char** argv) {
+    Options o(argc, argv, {"--trim", "--f-flicker", "--f-white"}, {});
+    std::string path = o.file(0, "FILE");
+    o.files(1);
+    int trim = o.count("--trim", 0, 0);
+    if (!o.has("--trim") || trim > 31) throw Error("--trim: a 5-bit code is required");
+    Table t = read_table(path, {"frequency", "onoise_spectrum"});
+    Vec squares;
+    for (double d : t["onoise_spectrum"]) squares.push_back(d * d);
+    WhiteFlicker w = white_flicker(t["frequency"], squares, o.number("--f-flicker", 1e5), o.number("--f-white", 1e8));
+    std::printf("cp_noise %d %.6e %.6e\n", trim, w.white, w.flicker);
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -657,7 +757,8 @@ int main(int argc, char** argv) {
         {"pump-transfer", pump_transfer_of}, {"pump-settle", pump_settle},
         {"vco", vco},           {"drift-next", drift_next}, {"search-band", search}, {"lock-bands", search},
         {"search-paths", search_paths_of}, {"vctrl-for", vctrl},
-        {"edges", edges},       {"period", period_of}, {"vctrl-cap", vctrl_cap}, {"ripple", ripple}};
+        {"edges", edges},       {"period", period_of}, {"vctrl-cap", vctrl_cap}, {"ripple", ripple},
+        {"isf", isf},           {"ring-noise", ring_noise}, {"on-noise", on_noise}};
     for (int i = 2; i < argc; ++i)
         if (std::string(argv[i]) == "--help") {
             std::cout << usage;

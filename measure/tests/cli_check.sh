@@ -182,6 +182,16 @@ known_ripple)
     fails ripple "$work/ripple.txt" --columns osc --signal osc --level 0 --fref 250e6 --ratio 14 \
         --on-from 50.1e-9 --on-to 99.9e-9
     says "off-[a-z]*: required" ;;
+isf_missing)
+    fails isf "$cases/no_such_wave.txt" --columns vdiff,inp,inn,outp,outn --kicks "$cases/no_such_kicks.csv"
+    says "no_such_wave.txt: cannot open"
+    fails isf "$cases/good_loop.txt" --columns vdiff,inp,inn --kicks "$cases/no_such_kicks.csv"
+    says "five names" ;;
+noise_phases)
+    fails ring-noise "$cases/empty.txt" --phases 0,0.5 --stage xst; says "1 noise files for 2 phases"
+    fails ring-noise "$cases/empty.txt" --phases 1.5 --stage xst; says "not a phase"
+    fails ring-noise "$cases/empty.txt" --phases 0.5 --stage xst; says "empty"
+    fails on-noise "$cases/empty.txt" --trim 40; says "5-bit" ;;
 *)
     fail "unknown check" ;;
 esac
