@@ -518,6 +518,7 @@ def parameter_text(corner, oscillator, push, timing, pump):
     lines += [f"{name} {value:.4e}" for name, value in timing.items()]
     lines += pump
     lines += getattr(corner, "vctrl_cap", [])
+    lines += getattr(corner, "noise", [])
     return "\n".join(lines) + "\n"
 
 
@@ -533,6 +534,27 @@ def pump_record(pump):
         else:
             record[f"icp_dc_ua_t{fields[1]}"] = float(fields[2]) * 1e6
     return record
+
+
+def noise_rows(corner, oscillator, params):
+    """isf, ring_noise, cp_noise and ring_point records: the kicked ring and the .noise deck (benches/noise.py) at
+    the model's cold-start lock for N = 14 (band, VCTRL and trim), with the figures worth a record."""
+    import noise
+    text = call([tool("pllmodel"), "start", "--params", params, "--netlist", corner.netlist, "--ratio", STEP_RATIO],
+                "pllmodel start for the noise runs")
+    start = figures_of(text, "pllmodel start", [f"band_n{STEP_RATIO}", f"trim_n{STEP_RATIO}", f"vctrl_n{STEP_RATIO}"])
+    band, trim = int(start[f"band_n{STEP_RATIO}"]), int(start[f"trim_n{STEP_RATIO}"])
+    vctrl = start[f"vctrl_n{STEP_RATIO}"]
+    folder, header, netlist = (corner.folder / "noise").resolve(), corner.header.resolve(), corner.netlist.resolve()
+    rows, record = noise.ring_isf(tool("measure"), folder, header, netlist, band, vctrl, corner.vdd,
+                                  STEP_RATIO * FREF, oscillator.bank(), oscillator.solved())
+    levels = [row for row in rows if row.startswith("level ")]
+    found, timing = noise.device_noise(tool("measure"), folder, header, netlist, band, vctrl, corner.vdd, levels,
+                                       trim)
+    record |= timing
+    rows = [f"ring_point {band} {vctrl:.5f} {record['isf_f0_hz']:.6e}"] + \
+        [row for row in rows if row.startswith("isf ")] + found
+    return rows, record
 
 
 def model_stage(corner):
@@ -553,6 +575,8 @@ def model_stage(corner):
     trims = needs(corner, params)
     pump = pump_rows(corner, sorted({trims[0], trims[-1]}))
     params.write_text(parameter_text(corner, oscillator, kvdd, timing, pump))
+    corner.noise, noise_record = noise_rows(corner, oscillator, params)
+    params.write_text(parameter_text(corner, oscillator, kvdd, timing, pump))
 
     # the logic's search may end a band slower than the table's (it takes a band at 98 to 98.6% of the target):
     # a band that the model locks in without pushing points gets them at the model's lock voltage, then the model
@@ -560,7 +584,8 @@ def model_stage(corner):
     while True:
         begun_model = time.time()
         done = subprocess.run([str(tool("pllmodel")), "figures", "--params", str(params), "--netlist",
-                               str(corner.netlist)], stdout=subprocess.PIPE, text=True, cwd=ROOT)
+                               str(corner.netlist), "--noise-csv", str(corner.folder / "noise_by_source.csv")],
+                              stdout=subprocess.PIPE, text=True, cwd=ROOT)
         if done.returncode not in (0, 1):
             raise BenchError(f"pllmodel figures failed (exit {done.returncode})")
         note(f"pllmodel figures: {time.time() - begun_model:.0f} s")
@@ -584,7 +609,7 @@ def model_stage(corner):
         values = oscillator.settled(points, "pushing points in the model's lock bands", stop_guesses=stops)
         kvdd += [(band, vctrl, supply, f) for (band, vctrl, supply, _), f in zip(points, values)]
         params.write_text(parameter_text(corner, oscillator, kvdd, timing, pump))
-    required = ["bw_min_mhz", "bw_max_mhz", "pm_min_deg", "lock_us", "sij_pp_ps"]
+    required = ["bw_min_mhz", "bw_max_mhz", "pm_min_deg", "lock_us", "sij_pp_ps", "rj_ps", "l1mhz_dbc_hz"]
     for ratio in RATIOS:
         required += [f"band_n{ratio}", f"trim_n{ratio}", f"vctrl_n{ratio}", f"settle_cycles_n{ratio}"]
     figures = figures_of(text, "pllmodel figures", required)
@@ -599,6 +624,7 @@ def model_stage(corner):
               "bands_holding": len(holders), "pfd_reset_ps": timing["pfd_reset_s"] * 1e12,
               "perr_delay_ps": timing["perr_delay_s"] * 1e12, "div_delay_ps": timing["div_delay_s"] * 1e12}
     record |= pump_record(pump)
+    record |= noise_record
     record["model_stage_s"] = time.time() - begun
     state = {"oscillator": oscillator, "at_mid": at_mid, "kvdd": kvdd, "timing": timing, "pump": pump,
              "params": params}

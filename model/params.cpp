@@ -131,6 +131,8 @@ Params parse_params(const std::string& text, const std::string& source, bool nee
                 if (other.vctrl == row.vctrl)
                     fail(source, line, "record 'vctrl_cap': " + fields[1] + " V repeated");
             params.vctrl_cap.push_back(row);
+        } else if (is_noise_record(record)) {
+            read_noise_record(params.noise, fields, source, line);
         } else {
             fail(source, line, "unknown record '" + record + "'");
         }
@@ -147,6 +149,7 @@ Params parse_params(const std::string& text, const std::string& source, bool nee
         fail(source, line, "no 'pump' rows");
     if (params.vctrl_cap.empty())
         fail(source, line, "no 'vctrl_cap' rows (VCTRL's device capacitance)");
+    check_noise_records(params.noise, source, line);
     std::sort(params.vctrl_cap.begin(), params.vctrl_cap.end(),
               [](const CapRow& a, const CapRow& b) { return a.vctrl < b.vctrl; });
 

@@ -1,5 +1,7 @@
 #pragma once
 
+#include "noise_records.h"
+
 #include <map>
 #include <stdexcept>
 #include <string>
@@ -55,6 +57,7 @@ struct Params {
     std::vector<PumpRow> pump;
     std::map<int, double> pump_dc;
     std::vector<CapRow> vctrl_cap;
+    NoiseRecords noise;
     std::string source;
 };
 

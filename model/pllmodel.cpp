@@ -1,3 +1,4 @@
+#include "noise.h"
 #include "runs.h"
 #include "measure.hpp"
 
@@ -21,7 +22,7 @@ namespace {
 
 const char* usage = R"(usage:
   pllmodel needs   --params P --netlist N [--ratio R]
-  pllmodel figures --params P --netlist N
+  pllmodel figures --params P --netlist N [--noise-csv FILE]
   pllmodel start   --params P --netlist N --ratio R
   pllmodel step    --params P --netlist N --ratio R --band B --trim T --vctrl V --phase-error E --cycles K --out FILE
                    [--gain-scale G] [--lock-limit 20e-12]
@@ -34,6 +35,7 @@ const char* usage = R"(usage:
       one ratio's share of sij_pp_ps: peak-to-peak output time error with 10 mV peak at 20 MHz on VDD after the
       cold start's lock (sij_pp_ps, as figures takes it), and the same from a preset lock at B, T and V without
       the logic (sij_preset_pp_ps)
+figures --noise-csv: the worst ratio's output phase noise by source, L(f) in dBc/Hz from 100 kHz to 125 MHz.
 needs with --ratio: the trims of that ratio's pairs alone.
 start: one ratio's cold start from start phase 0 (the codes that figures prints for it) and the settling of a
 100 ps step from them, for a table that holds only the bands that cold start visits.
@@ -139,6 +141,53 @@ int needs(const std::map<std::string, std::string>& options)
     for (int trim : distinct)
         std::printf("needs_trim = %d\n", trim);
     return 0;
+}
+
+// random jitter from 100 kHz to 125 MHz at each ratio's cold-start lock, worst ratio, with each source's share
+void random_jitter(const Design& design, const std::map<int, ColdStart>& first,
+                   const std::map<std::string, std::string>& options, std::vector<std::string>& failures)
+{
+    try {
+        const NoiseRecords& records = design.params.noise;
+        if (!records.present())
+            throw InputError(design.params.source + ": no noise records ('ring_point', 'isf', 'ring_noise', "
+                                                    "'cp_noise')");
+        RingPhaseNoise ring = ring_phase_noise(records, 1e6);
+        std::fprintf(stderr,
+                     "free ring at band %d, %.4f V, %.4f GHz: L(1 MHz) %.2f dBc/Hz (white %.2f, flicker %.2f, bias "
+                     "%.2f)\n",
+                     records.band, records.vctrl, records.f0 * 1e-9, dbc_hz(ring.total()), dbc_hz(ring.white),
+                     dbc_hz(ring.flicker), dbc_hz(ring.bias));
+        double worst = -1;
+        int worst_ratio = 0;
+        Jitter worst_jitter;
+        for (int ratio : ratios) {
+            auto found = first.find(ratio);
+            if (found == first.end())
+                throw InputError("no cold-start lock at ratio " + std::to_string(ratio));
+            const ColdStart& lock = found->second;
+            Jitter jitter = jitter_budget(noise_setup(design, ratio, lock.band, lock.trim, lock.vctrl));
+            std::fprintf(stderr, "random jitter ratio %d: %.4f ps (", ratio, jitter.total * 1e12);
+            for (int source = 0; source < source_count; ++source)
+                std::fprintf(stderr, "%s%s %.4f", source ? ", " : "", source_names[source],
+                             jitter.share[source] * 1e12);
+            std::fprintf(stderr, " ps)\n");
+            if (jitter.total > worst)
+                worst = jitter.total, worst_ratio = ratio, worst_jitter = jitter;
+        }
+        figure("rj_ps", worst * 1e12);
+        for (int source = 0; source < source_count; ++source)
+            figure(std::string("rj_") + source_names[source] + "_ps", worst_jitter.share[source] * 1e12);
+        figure("rj_ratio", worst_ratio);
+        figure("l1mhz_dbc_hz", dbc_hz(ring.total()));
+        if (options.count("noise-csv")) {
+            const ColdStart& lock = first.at(worst_ratio);
+            write_noise_csv(noise_setup(design, worst_ratio, lock.band, lock.trim, lock.vctrl),
+                            options.at("noise-csv"));
+        }
+    } catch (const std::exception& error) {
+        failures.push_back(std::string("random jitter: ") + error.what());
+    }
 }
 
 int figures(const std::map<std::string, std::string>& options)
@@ -264,6 +313,8 @@ int figures(const std::map<std::string, std::string>& options)
             failures.push_back("step ratio " + n + ": " + error.what());
         }
     }
+
+    random_jitter(design, first, options, failures);
 
     // speed: a 3 us cold start alone
     {

@@ -27,7 +27,7 @@ std::string text_of(const std::string& path)
 struct ModelRun {
     int status = -1;
     std::map<std::string, double> figures;
-    std::vector<double> bandwidth_mhz, margin_deg, lock_us, ripple_ps;
+    std::vector<double> bandwidth_mhz, margin_deg, lock_us, ripple_ps, jitter_ps;
 };
 
 std::vector<double> numbers(const std::string& text, const std::string& pattern)
@@ -54,6 +54,7 @@ ModelRun run_figures(const std::string& name, const std::string& params, const s
     run.margin_deg = numbers(log, R"(ratio \d+ band +\d+: lock .* margin ([0-9.]+) deg)");
     run.lock_us = numbers(log, R"(cold start ratio \d+ phase \d+: .* lock time ([0-9.]+) us)");
     run.ripple_ps = numbers(log, R"(supply ripple ratio \d+: ([0-9.]+) ps peak to peak)");
+    run.jitter_ps = numbers(log, R"(random jitter ratio \d+: ([0-9.]+) ps)");
     return run;
 }
 
@@ -91,6 +92,10 @@ TEST(ModelFigures, EachFigureIsTheWorstItemNotTheFirstOrTheLast)
     for (const auto* items : {&run.bandwidth_mhz, &run.lock_us})
         EXPECT_GT(most(*items) - std::max(items->front(), items->back()), 0.0);
     EXPECT_GT(run.ripple_ps.front() - std::max(run.ripple_ps[1], run.ripple_ps.back()), 0.1);
+    // random jitter: the worst ratio, which lies clear of the first and the last (items to 0.0001 ps)
+    ASSERT_EQ(run.jitter_ps.size(), 3u);
+    EXPECT_NEAR(run.figures.at("rj_ps"), most(run.jitter_ps), 0.00051);
+    EXPECT_GT(most(run.jitter_ps) - std::max(run.jitter_ps.front(), run.jitter_ps.back()), 0.0);
 
     // with VCTRL's device capacitance the bench file's least margin is its first pair, and with Kvco from the
     // local parabola its least bandwidth is its last pair, so the case of those two is the oscillator-table
@@ -102,6 +107,10 @@ TEST(ModelFigures, EachFigureIsTheWorstItemNotTheFirstOrTheLast)
     EXPECT_GT(std::min(table.margin_deg.front(), table.margin_deg.back()) - least(table.margin_deg), 0.0);
     EXPECT_NEAR(table.figures.at("bw_min_mhz"), least(table.bandwidth_mhz), 0.0051);
     EXPECT_GT(std::min(table.bandwidth_mhz.front(), table.bandwidth_mhz.back()) - least(table.bandwidth_mhz), 0.0);
+    // and its worst random jitter is the last ratio's
+    ASSERT_EQ(table.jitter_ps.size(), 3u);
+    EXPECT_NEAR(table.figures.at("rj_ps"), most(table.jitter_ps), 0.00051);
+    EXPECT_GT(table.jitter_ps.back() - std::max(table.jitter_ps.front(), table.jitter_ps[1]), 0.1);
 }
 
 TEST(ModelFigures, SupplyJitterIsTheWorstRatioWhenItIsTheLast)

@@ -65,4 +65,35 @@ CAP = [
     (0.6500, 2.7316e-14),
 ]
 lines += [f"vctrl_cap {vctrl:.2f} {cap:.4e}" for vctrl, cap in CAP]
+# noise records: the model bench at tt 25 C (schematic, the kicked ring and the .noise deck at its N = 14 lock, band
+# 12); the ring's sensitivity and noise belong to the bench's oscillator, not to this file's fitted bank
+NOISE = """
+ring_point 12 0.35546 3.501530e+09
+isf 0.016886 3.015043e+13
+isf 0.053239 1.385278e+13
+isf 0.135048 -7.435740e+12
+isf 0.230477 -1.621405e+13
+isf 0.254453 -1.891567e+13
+isf 0.350255 -3.090232e+13
+isf 0.376843 -3.584802e+13
+isf 0.459992 -4.630137e+13
+isf 0.495129 -3.896668e+13
+isf 0.577048 -6.046880e+12
+isf 0.608582 3.499594e+12
+isf 0.693266 1.291166e+13
+isf 0.788080 2.134008e+13
+isf 0.811750 2.442140e+13
+isf 0.896618 4.073847e+13
+isf 0.932367 4.633186e+13
+ring_noise 0.000000 2.794540e-23 1.478859e-19 1.032600e-22 2.168981e-17
+ring_noise 0.125000 2.508957e-23 0.000000e+00 1.208484e-24 2.547390e-19
+ring_noise 0.250000 2.541037e-23 0.000000e+00 5.020836e-24 1.057274e-18
+ring_noise 0.375000 6.348916e-23 7.233569e-18 9.829557e-21 2.064193e-15
+ring_noise 0.500000 7.719713e-23 3.608256e-18 3.372988e-20 7.084986e-15
+ring_noise 0.625000 7.920785e-23 3.780815e-18 3.797853e-20 8.005584e-15
+ring_noise 0.750000 7.895216e-23 3.734400e-18 3.731133e-20 7.856909e-15
+ring_noise 0.875000 6.161928e-23 7.083585e-18 8.558435e-21 1.797260e-15
+cp_noise 11 1.029234e-22 1.016448e-17
+"""
+lines += NOISE.strip().splitlines()
 Path(__file__).with_suffix(".txt").write_text("\n".join(lines) + "\n")
