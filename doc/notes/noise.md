@@ -1,0 +1,158 @@
+# Random jitter and phase noise
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the random jitter of the
+loop is an estimate. The model bench simulates two things at each corner point: the ring's impulse sensitivity
+function (ISF) from one transient with small charge kicks, and the device noise of one ring stage and of the pump
+from `.noise` runs at their bias points. The model (`model/noise.cpp`) turns them into the free-running ring's phase
+noise with the relations of A. Hajimiri and T. H. Lee ("A general theory of phase noise in electrical oscillators"),
+adds the loop's other sources, shapes each through the linear loop and integrates the output phase noise from
+100 kHz to 125 MHz. The jitter of a noiseless transient is never taken as random jitter.
+
+## Method
+
+### Impulse sensitivity
+
+`benches/noise.py` writes the oscillator deck of `benches/oscillator.py` (its loads: bias block, ÷2 and output
+converter with 10 fF; its operating-point hints, solved nodes and bank-node levels; its start kick) at the band,
+control voltage and supply where the model's cold start for N = 14 locks, and adds a current source into OUTP. It
+carries 20 kicks, each a 10 ps pulse (3 ps edges):
+
+| quantity | value | reason |
+|---|---|---|
+| small kicks | 16, at phases k x 7/16 of a cycle | spread evenly, the guess of the period being the lock frequency |
+| large kicks | 4, twice the charge, one after every fourth small kick at its phase | linearity check |
+| charge | 0.5 fC (1 fC) | shifts of 0.1 to 1 ps, about 1.5% of a node's charge swing |
+| spacing | 7 periods | 3 periods to settle, 3.5 read before the next kick |
+| first kick | 9 ns | the start's period rings for some 8 ns (spread of the periods between kicks 0.06 ps at 5 ns, 0.008 ps from 9 ns, tt 25 C); a first kick read from 1.5 or 2.5 ns lay 0.01 to 0.03 rad/fC off its neighbours |
+| time step | a period / 100 | |
+
+`measure isf` finds the zero crossings of OUTP - OUTN (both edges) and fits each kick's crossings from 3.5 periods
+before it and from 3 periods after it to its successor by least squares,
+t = a + c [falling] + (T/2) h + d ((h - m)/2)^2 + dt [after], h the half-period index and m the kick's; the
+quadratic term takes a slow drift of the period, which would otherwise read as a shift. The kick's phase shift is dphi = -2 pi dt / T (positive when the crossings come early)
+and its sensitivity s = dphi / q in rad/C, which is Gamma / q_max: q_max need not be known, since only s enters
+the phase noise. The phase of a kick is that of its centroid after a rising crossing. From the small kicks the
+tool gives s_rms and s_dc over a cycle (samples joined by straight lines), and `isf_linear_pct`, the rms difference
+of the large kicks from the small kicks' curve at their phases over s_rms; above 10% the bench fails. A settle of
+2 periods instead of 3 moved s_dc by 5% of s_rms, 3 and 4 agreed within 1%.
+
+### Device noise
+
+The same run gives the stage's node voltages (inputs P3, N3 and outputs OUTP, OUTN of the fourth stage) at eight
+phases of the last whole period before the first kick. The `.noise` deck holds one `vco_cell` at each of those
+points: inputs from sources, outputs held through 0 V sources, VBN from the bias block loaded by the other three
+stages' tails, VCTRL and the bank as at the lock. A 1 V/A transresistance turns the current of OUTP's holding
+source into the output, so each device's density at that output is its short-circuit noise current into the node.
+`measure ring-noise` adds the squared densities of the stage's own devices (loads, pair, tail, varactor gate
+resistors, bank switches) and, apart, of every other device (the bias block through VBN), checks that both add to
+ngspice's total within 1%, and writes each as white + flicker / f through 100 kHz and 100 MHz.
+
+The pump's `.noise` has both switches on (UP and DN high), its IREF from the bias block, its output held at the lock
+voltage through a sense source; `measure on-noise` gives its white and flicker parts at the N = 14 trim.
+
+### Free-running ring
+
+With s(x) the sensitivity and W, F, BW, BF the noise rows at phase x (both linear in phase between their samples,
+averaged over 400 points a cycle), the one-sided phase noise at offset f, w = 2 pi f, is
+
+| part | S_phi(f) | why |
+|---|---|---|
+| stage, white | 8 mean(s^2 W) / w^2 | each output node's devices, uncorrelated from node to node |
+| stage, flicker | 8 mean(s sqrt(F))^2 / (f w^2) | a slow noise whose level follows the phase: only the dc part of s sqrt(F) converts |
+| bias | (8 mean(s sqrt(BW + BF/f)))^2 / w^2 | VBN is common to every tail, so the eight nodes add in amplitude |
+
+and L(f) = S_phi / 2. The eight nodes are the two outputs of four stages, each the same waveform shifted by an
+eighth of a period, so a mean over one node's cycle serves for all. The tail's own noise reaches both outputs of its
+stage and is treated as uncorrelated from node to node (a stated approximation). `l1mhz_dbc_hz` is L(1 MHz) of the
+free ring at the measured point.
+
+### Loop
+
+Each ratio runs at its cold start's band, trim and VCTRL; Kvco is the table's slope there and the loop is the
+linear loop of the bandwidth figures, L(f) with the sampling delay. Output phase noise by source:
+
+| source | input | to the output |
+|---|---|---|
+| ring | S_phi of the free ring, scaled by (f_out / f0)^2 from the measured point | \|1 / (1 + L)\|^2 |
+| filter R1 | 4 k T R1, T the corner's temperature, R1 with rscale | VCTRL = v / (1 + C2/C1 + j w R1 C2), then 2 pi Kvco / (j w), times \|1 / (1 + L)\|^2 |
+| pump | on-state noise x d (white), x d^2 (flicker), d = reset pulse x fref; scaled by Icp(trim) / Icp(measured trim) | \|2 pi Kvco Z / (j w) / (1 + L)\|^2 |
+| reference | L = -150 dBc/Hz, stated, not simulated | N^2 \|L / (1 + L)\|^2 |
+| dividers and PFD | 0.1 ps rms of white edge jitter on FB, stated, not simulated: S_phi = 2 (2 pi fref sigma)^2 / fref | N^2 \|L / (1 + L)\|^2 |
+
+The ring's scaling assumes that its frequency is set by node capacitance, so the sensitivity per coulomb rises with
+f0 while the noise currents stay. The pump's noise scales with its current because its trim adds slices of one
+current density. The pump conducts only in the reset pulse in lock, and its white noise is gated by that duty.
+
+Each source's output phase noise is integrated from 100 kHz to 125 MHz on a grid of 100 points a decade
+(trapezoids in ln f) and converted to rms time at the output frequency, sigma = sqrt(var) / (2 pi N fref). `rj_ps`
+is the worst ratio's sum of the variances; `rj_vco_ps`, `rj_r_ps`, `rj_cp_ps`, `rj_ref_ps` and `rj_div_ps` are that
+ratio's sources alone, and `rj_ratio` names it. `pllmodel figures --noise-csv FILE` writes the worst ratio's L(f) by
+source.
+
+## Records
+
+| record | fields | from |
+|---|---|---|
+| `ring_point` | band, VCTRL (V), f0 (Hz) | the N = 14 cold start and `isf_f0_hz` |
+| `isf` | phase (cycles), s (rad/C) | `measure isf`, one a small kick |
+| `ring_noise` | phase, W (A^2/Hz), F (A^2), BW, BF | `measure ring-noise`, one a phase |
+| `cp_noise` | trim, white (A^2/Hz), flicker (A^2) | `measure on-noise` |
+
+They come all or none; a partial set, a repeated `ring_point` or `cp_noise`, a repeated phase, a phase outside
+0 .. 1, a negative density or a garbled field fails the reader. Without them `pllmodel figures` prints no `rj_ps`
+and fails.
+
+## Results
+
+Model bench (`python3 benches/loop.py model --corner C --temp T`), schematic, the sources of commit 45befaa, one
+core each on a shared machine. Figures are the model's, from the ISF and `.noise` of the schematic:
+
+| figure | tt 25 C | ss 125 C |
+|---|---|---|
+| `rj_ps` (worst ratio) | 8.58 (N = 14) | 9.25 (N = 12) |
+| `rj_vco_ps` | 8.55 | 9.22 |
+| `rj_r_ps` | 0.52 | 0.46 |
+| `rj_cp_ps` | 0.54 | 0.55 |
+| `rj_ref_ps` (stated floor) | 0.094 | 0.094 |
+| `rj_div_ps` (stated jitter) | 0.030 | 0.030 |
+| `l1mhz_dbc_hz` | -73.3 | -72.2 |
+| of it: stage white, stage flicker, bias | -83.8, -130.7, -73.7 | -82.4, -127.6, -72.7 |
+| ring point (band, VCTRL, f0) | 12, 0.3555 V, 3.5015 GHz | 4, 0.3185 V, 3.5018 GHz |
+| `isf_rms_rad_per_fc`, `isf_dc_rad_per_fc` | 0.0276, -0.00014 | 0.0312, -0.00006 |
+| `isf_linear_pct` | 1.7 | 1.7 |
+| `isf_run_s`, `noise_run_s` | 63, 4 | 72, 3 |
+| `model_stage_s` (whole bench) | 1009 | 797 |
+
+The specification's 5 ps is missed at both points, and the plan's budget of 2.2 ps for the ring (L(1 MHz) at most
+-87 dBc/Hz) by four times. The ring's noise comes from the bias block: VBN_VCO, common to the four tails, carries
+the bias block's noise, and the stage's own devices alone would give -83.8 dBc/Hz. The pump's share (0.54 ps)
+exceeds its budget of 0.3 ps and R1's (0.52 ps at tt) its 0.5 ps. The ISF run takes 63 to 72 s against the
+60 s that the CI budget gives the noise runs.
+
+The bias term was checked by a second method at tt 25 C, band 11 at 0.36 V (a trial of the same decks, not the
+bench): the ring's frequency moved 7.84 GHz/V with a source in series with its VBN (two settled points of the
+oscillator deck, +-2 mV), and `.noise` of VBN with the four tails as its load gave 40.8 nV/sqrt(Hz) at 1 MHz
+(38 nV/sqrt(Hz) white). Kvbn^2 S_vbn / (2 f^2) gives -72.9 dBc/Hz at 1 MHz, where the ISF's bias term gave -73.7.
+
+![output phase noise by source at ss 125 C](../plots/phase_noise_ss125.png)
+
+The plot (`tools/noise_plot.py` on the ss 125 C run's `noise_by_source.csv`) shows the worst ratio: above the
+loop's bandwidth the output follows the free ring, which carries the integral; below it the loop holds the ring
+and the pump and R1 lie 20 to 25 dB under it.
+
+## Tests
+
+| test | known answer |
+|---|---|
+| `KickAnswers.KnownShiftPhaseAndSign` | a sine whose phase steps by s(x) q at 24 kicks: each phase within 2e-4 cycles, each s within 0.3%, an advance is a negative shift |
+| `Isf.KnownRmsAndDc` | s = S0 (0.3 + cos 2 pi x): dc 0.3 S0, rms S0 sqrt(0.59); linear kicks read under 1% |
+| `Isf.LargerKicksNotLinearFail` | large kicks with 1.5 times the shift read over 10% |
+| `Isf.FewKicksGapsAndNoLargerKickFail`, `KickAnswers.CloseKicksOutsideKicksAndEmptyFail`, `KickAnswers.LargeShiftIsNotSmall`, `ReadKicks.GoodMissingAndGarbled` | fewer than 8 kicks, a gap over 0.2 cycles, no large kick, kicks 4 periods apart, a kick outside the wave, zero charge, a shift of an eighth of a period, a missing or garbled kick table |
+| `NoiseGroups.StageAgainstTheRest`, `WhiteFlicker.KnownCornerAndBadOrder` | a table of devices and parts: the stage's and the rest's sums; a total they do not make, no stage device, no total; 1e-24 + 1e-19/f read back within 0.2%; frequencies swapped or missing; a rising density |
+| `NoiseIntegral.WhiteAndOneOverFSquaredKnownAnswers` | 1e-12 rad^2/Hz gives 0.5082 ps at 3.5 GHz; 1/f^2 integrates to 1/f1 - 1/f2 |
+| `NoisePaths.FirstOrderLoopShapesRingAndReference` | L = fc / (j f): the ring's A/f^2 gives A/fc (atan(f2/fc) - atan(f1/fc)), the reference N^2 S fc (atan ...); the ring through H fails it |
+| `NoisePaths.RingIsHighPassAndReferenceLowPass` | the plan's loop: ring suppressed at 100 kHz, passed at 125 MHz; reference N^2 at 100 kHz |
+| `NoisePaths.PumpAndResistorKnownAnswers` | in band the pump gives (2 pi N / Icp)^2 and R1 (2 pi N w C1 / Icp)^2; far above the loop R1 gives (2 pi Kvco / w)^2 over the R1, C2 divider |
+| `RingNoise.WhiteKnownAnswerOverEightNodes`, `RingNoise.FlickerAndBiasTakeTheDcPart` | constant s and W: 8 s^2 W / w^2; L = S_phi / 2; s = a + b cos: flicker 8 a^2 F, bias (8 a)^2 BW, white 8 (a^2 + b^2/2) W |
+| `NoiseRecordsRead.MissingPartialAndGarbledFail`, `NoiseSetup.ScalesPumpAndRingAndFailsWithoutRecords` | each missing record, repeats, bad phases, negative and garbled fields; the pump scaled by current and duty, the ring by (f_out / f0)^2, 4 k T R1, -150 dBc/Hz |
+| `ModelFigures.EachFigureIsTheWorstItemNotTheFirstOrTheLast` | `rj_ps` is the largest of the three ratios' lines, and that ratio is neither the first nor the last |
