@@ -29,7 +29,8 @@ line or a missing figure stops the bench with a non-zero exit.
 | dividers | `benches/div_delay.sp`: ring at VMID in the 3.5 GHz band, ÷2, converter, TSPC ÷7 and the PFD as FB's load | `div_delay_s`, from the last rising zero crossing of the ring before FB's first edge after RSTB rises |
 | trims | `pllmodel needs` on the file without pump rows | the trims the logic's table picks at this corner |
 | pump | `benches/pump.py --model-rows --trims ...` (PFD and pump transfer in pulses after settling) at the lowest and the highest of those trims; the model interpolates between them, since the trim DAC is linear (at tt 25 C the slopes at trims 6 to 10 lie within 0.11% of the line through trims 6 and 10) | `pump` and `pump_dc` rows |
-| model | `pllmodel figures` | bandwidth, margin, lock time, supply jitter, the cold start's codes for each ratio |
+| noise | `pllmodel start --ratio 14`, then `benches/noise.py`: one kicked transient of the ring at that lock and one deck of `.noise` runs (noise notes) | `ring_point`, `isf`, `ring_noise` and `cp_noise` rows |
+| model | `pllmodel figures` | bandwidth, margin, lock time, supply jitter, random jitter by source, the cold start's codes for each ratio |
 
 Each band is one transient that holds one VCTRL step after another. It starts as the oscillator module starts its
 points (balanced operating point, off bank nodes at their settled level, a differential kick); the first step is
@@ -59,7 +60,8 @@ within 0.015% of settled at tt 25 C, band 12.
 Besides the model's figures the stage prints the measured parameters worth a record: `kvco_ghz_v` (slope across
 VMID in the 3.5 GHz search band), `pfd_reset_ps`, `perr_delay_ps`, `div_delay_ps`, and for each
 measured trim the pulse slopes `icp_up_ua_tT` and `icp_dn_ua_tT`, the offset `q_offset_fc_tT` and the DC current
-`icp_dc_ua_tT`, then `model_stage_s` and `run_s`.
+`icp_dc_ua_tT`, the noise runs' `isf_kicks`, `isf_f0_hz`, `isf_rms_rad_per_fc`, `isf_dc_rad_per_fc`,
+`isf_linear_pct`, `isf_run_s` and `noise_run_s`, then `model_stage_s` and `run_s`.
 
 ## Loop stage
 

@@ -60,6 +60,7 @@ is entered with a falling rst_n, so that its asynchronous resets see an edge.
 | pm_min_deg | least phase margin over the same pairs, with the sampling delay |
 | lock_us | worst over N = 12, 14, 16 and eight start phases (oscillator phase 0, 1/4 ... 7/4 cycles, one ÷2 period) of: from reset release (N = 14) or EN rising after the ratio write (N = 12, 16) to the later of LOCK rising for good and the phase error staying within 20 ps |
 | sij_pp_ps | worst ratio: cold start with 10 mV peak at 20 MHz on VDD, peak-to-peak of phi/(N fref) - t over one microsecond starting one microsecond after LOCK |
+| rj_ps, rj_vco_ps, rj_r_ps, rj_cp_ps, rj_ref_ps, rj_div_ps, rj_ratio, l1mhz_dbc_hz | worst ratio: rms jitter from 100 kHz to 125 MHz at each ratio's cold-start lock, each source's share, and L(1 MHz) of the free ring (noise notes) |
 | band_nN, trim_nN, vctrl_nN | the cold start's codes and VCTRL at start phase 0 |
 | settle_cycles_nN | the last REF cycle outside 20 ps, plus one, after a 100 ps step from those codes (`step`) |
 | model_run_s | wall time of the command |
@@ -76,8 +77,8 @@ the loop gain, by G (the offset at zero skew stays). `pllmodel gain` runs that s
 (15 points, then a golden section between the best point's neighbours) and prints `gain_ratio`, the scale whose
 step fits a transistor run's phase errors at its first K REF edges by least squares, with `gain_fit_rms_ps` and
 `vctrl_cap_ff` (Cdev at the given VCTRL); a best point at an end of the range fails. A missing, repeated or garbled record stops every command
-with the file, line and record named and no figure printed. The random jitter and the mismatch spur
-(`rj_ps`, `spur_mm_dbc`) are not built.
+with the file, line and record named and no figure printed. The random jitter by source (`rj_ps` and its
+shares, `l1mhz_dbc_hz`) is described in the noise notes; the mismatch spur (`spur_mm_dbc`) is not built.
 
 ## Tests
 
