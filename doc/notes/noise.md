@@ -107,27 +107,29 @@ and fails.
 Model bench (`python3 benches/loop.py model --corner C --temp T`), schematic, the sources of commit 45befaa, one
 core each on a shared machine. Figures are the model's, from the ISF and `.noise` of the schematic:
 
-| figure | tt 25 C | ss 125 C |
-|---|---|---|
-| `rj_ps` (worst ratio) | 8.58 (N = 14) | 9.25 (N = 12) |
-| `rj_vco_ps` | 8.55 | 9.22 |
-| `rj_r_ps` | 0.52 | 0.46 |
-| `rj_cp_ps` | 0.54 | 0.55 |
-| `rj_ref_ps` (stated floor) | 0.094 | 0.094 |
-| `rj_div_ps` (stated jitter) | 0.030 | 0.030 |
-| `l1mhz_dbc_hz` | -73.3 | -72.2 |
-| of it: stage white, stage flicker, bias | -83.8, -130.7, -73.7 | -82.4, -127.6, -72.7 |
-| ring point (band, VCTRL, f0) | 12, 0.3555 V, 3.5015 GHz | 4, 0.3185 V, 3.5018 GHz |
-| `isf_rms_rad_per_fc`, `isf_dc_rad_per_fc` | 0.0276, -0.00014 | 0.0312, -0.00006 |
-| `isf_linear_pct` | 1.7 | 1.7 |
-| `isf_run_s`, `noise_run_s` | 63, 4 | 72, 3 |
-| `model_stage_s` (whole bench) | 1009 | 797 |
+| figure | tt 25 C | ss 125 C | ss -40 C | ff -40 C |
+|---|---|---|---|---|
+| `rj_ps` (worst ratio) | 8.58 (N = 14) | 9.25 (N = 12) | 6.86 (N = 14) | 7.38 (N = 16) |
+| `rj_vco_ps` | 8.55 | 9.22 | 6.82 | 7.34 |
+| `rj_r_ps` | 0.52 | 0.46 | 0.50 | 0.58 |
+| `rj_cp_ps` | 0.54 | 0.55 | 0.57 | 0.52 |
+| `rj_ref_ps` (stated floor) | 0.094 | 0.094 | 0.088 | 0.098 |
+| `rj_div_ps` (stated jitter) | 0.030 | 0.030 | 0.028 | 0.031 |
+| `l1mhz_dbc_hz` | -73.3 | -72.2 | -75.4 | -74.6 |
+| of it: stage white, stage flicker, bias | -83.8, -130.7, -73.7 | -82.4, -127.6, -72.7 | -84.5, -128.7, -76.0 | -84.9, -132.2, -75.0 |
+| ring point (band, VCTRL, f0) | 12, 0.3555 V, 3.5015 GHz | 4, 0.3185 V, 3.5018 GHz | 7, 0.3619 V, 3.5013 GHz | 23, 0.3653 V, 3.5020 GHz |
+| `isf_rms_rad_per_fc`, `isf_dc_rad_per_fc` | 0.0276, -0.00014 | 0.0312, -0.00006 | 0.0300, -0.00012 | 0.0245, -0.00039 |
+| `isf_linear_pct` | 1.7 | 1.7 | 1.6 | 2.8 |
+| `isf_run_s`, `noise_run_s` | 63, 4 | 72, 3 | 75, 4 | 66, 5 |
+| `model_stage_s` (whole bench) | 1009 | 797 | 1211 | 1242 |
 
-The specification's 5 ps is missed at both points, and the plan's budget of 2.2 ps for the ring (L(1 MHz) at most
--87 dBc/Hz) by four times. The ring's noise comes from the bias block: VBN_VCO, common to the four tails, carries
-the bias block's noise, and the stage's own devices alone would give -83.8 dBc/Hz. The pump's share (0.54 ps)
-exceeds its budget of 0.3 ps and R1's (0.52 ps at tt) its 0.5 ps. The ISF run takes 63 to 72 s against the
-60 s that the CI budget gives the noise runs.
+The specification's 5 ps is missed at every point run, and the plan's budget of 2.2 ps for the ring (L(1 MHz) at
+most -87 dBc/Hz) by three to four times. The ring's noise comes from the bias block: VBN_VCO, common to the four
+tails, carries the bias block's noise, and the stage's own devices alone would give -82.4 to -84.9 dBc/Hz, still
+over the budget. The pump's share (0.52 to 0.57 ps) exceeds its budget of 0.3 ps, and R1's (0.46 to 0.58 ps)
+exceeds its 0.5 ps at tt 25 and ff -40 C. The ISF run takes 63 to 75 s against the 60 s that the CI budget gives
+the noise runs. s_dc lies at the method's resolution: the tt 25 C point run again at a period/80 (a trial, not the
+bench) read s_rms 0.02757 and s_dc +0.00008 rad/fC, and the flicker term lies 45 dB under the white one.
 
 The bias term was checked by a second method at tt 25 C, band 11 at 0.36 V (a trial of the same decks, not the
 bench): the ring's frequency moved 7.84 GHz/V with a source in series with its VBN (two settled points of the
