@@ -1,11 +1,3 @@
-"""The ring's impulse sensitivity and the device noise of the ring stage and the pump, for the model's random
-jitter: one transient of the oscillator deck with charge kicks, and one deck of .noise runs.
-
-ring_isf() runs the transient and hands it to `measure isf`; device_noise() runs the .noise deck at the stage's
-levels that the transient gives and hands its tables to `measure ring-noise` and `measure on-noise`. Both return
-the parameter file's records.
-"""
-
 import re
 import subprocess
 import sys
@@ -21,7 +13,7 @@ KICKS = 16           # kicks of the small charge, at phases k * 7 / 16 of a cycl
 BIG_EVERY = 4        # every fourth phase kicked again with twice the charge, for the linearity check
 KICK_SPACING = 7     # periods from kick to kick: 3 to settle (2 moved the dc value by 5% of the rms), 3.5 read
 LEAD, SETTLE = 3.5, 3  # periods read before a kick, and skipped after it
-KICK_CHARGE = 0.5e-15  # about 1.5% of the node's charge swing (some 110 fF x 0.28 V): shifts of 0.1 ps
+KICK_CHARGE = 0.5e-15  # shifts of 0.1 to 1 ps; twice it reads within 3% (isf_linear_pct, four corners)
 KICK_EDGE = 3e-12
 KICK_FLAT = 4e-12    # a 10 ps pulse, 3% of a period at 3.5 GHz
 FIRST_KICK = 9e-9    # its read from 8 ns: the start's period rings for 8 ns (0.06 ps at 5 ns, 0.008 ps at 9 ns)

@@ -1,11 +1,4 @@
 #!/usr/bin/env python3
-"""Plot the output phase noise by source (generator of doc/plots/phase_noise_*.png).
-
-Reads the table that `pllmodel figures --noise-csv` writes in a model bench run (noise_by_source.csv: L(f) in
-dBc/Hz of each source at the output, the total and the free-running ring), for the worst ratio of that run.
-usage: tools/noise_plot.py CSV PNG "TITLE" (" | " breaks the title's line)
-"""
-
 import sys
 from pathlib import Path
 
@@ -15,13 +8,14 @@ import numpy as np
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+USAGE = 'usage: tools/noise_plot.py CSV PNG "TITLE" (CSV from pllmodel figures --noise-csv; " | " breaks the title)'
 LABELS = {"vco": "ring (1 - H)", "r": "filter R1", "cp": "pump", "ref": "reference (-150 dBc/Hz, stated)",
           "div": "dividers and PFD (0.1 ps, stated)", "total": "total", "free_ring": "free-running ring"}
 
 
 def main():
     if len(sys.argv) != 4:
-        print(__doc__.split("\n")[-2], file=sys.stderr)
+        print(USAGE, file=sys.stderr)
         return 2
     table, out, title = Path(sys.argv[1]), Path(sys.argv[2]), sys.argv[3]
     data = np.genfromtxt(table, delimiter=",", names=True)

@@ -21,7 +21,7 @@ carries 20 kicks, each a 10 ps pulse (3 ps edges):
 |---|---|---|
 | small kicks | 16, at phases k x 7/16 of a cycle | spread evenly, the guess of the period being the lock frequency |
 | large kicks | 4, twice the charge, one after every fourth small kick at its phase | linearity check |
-| charge | 0.5 fC (1 fC) | shifts of 0.1 to 1 ps, about 1.5% of a node's charge swing |
+| charge | 0.5 fC (1 fC) | shifts of 0.1 to 1 ps; the large kicks read within 1.6 to 2.8% of the small ones |
 | spacing | 7 periods | 3 periods to settle, 3.5 read before the next kick |
 | first kick | 9 ns | the start's period rings for some 8 ns (spread of the periods between kicks 0.06 ps at 5 ns, 0.008 ps from 9 ns, tt 25 C); a first kick read from 1.5 or 2.5 ns lay 0.01 to 0.03 rad/fC off its neighbours |
 | time step | a period / 100 | |
