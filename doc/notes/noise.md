@@ -131,6 +131,17 @@ exceeds its 0.5 ps at tt 25 and ff -40 C. The ISF run takes 63 to 75 s against t
 the noise runs. s_dc lies at the method's resolution: the tt 25 C point run again at a period/80 (a trial, not the
 bench) read s_rms 0.02757 and s_dc +0.00008 rad/fC, and the flicker term lies 45 dB under the white one.
 
+The noise tables of the tt 25 C run, summed by device, show where the stage's current noise into OUTP comes from
+(A^2/Hz at 100 MHz, white):
+
+| device | phase 0 (OUTP at mid swing, rising) | phase 0.5 (OUTP side carrying the tail) |
+|---|---|---|
+| bias block, through VBN | 1.0e-22 | 3.4e-20 |
+| tail `Ntail` | 1.5e-25 | 4.9e-23 |
+| load `R1` | 2.5e-23 | 2.5e-23 |
+| pair (`Nin2`, `Nin1`) | 2.8e-24, 2.2e-25 | 3.9e-25, 2.7e-24 |
+| varactor gate resistors | 2e-25 | 2e-25 |
+
 The bias term was checked by a second method at tt 25 C, band 11 at 0.36 V (a trial of the same decks, not the
 bench): the ring's frequency moved 7.84 GHz/V with a source in series with its VBN (two settled points of the
 oscillator deck, +-2 mV), and `.noise` of VBN with the four tails as its load gave 40.8 nV/sqrt(Hz) at 1 MHz
