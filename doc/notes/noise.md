@@ -21,7 +21,7 @@ carries 20 kicks, each a 10 ps pulse (3 ps edges):
 |---|---|---|
 | small kicks | 16, at phases k x 7/16 of a cycle | spread evenly, the guess of the period being the lock frequency |
 | large kicks | 4, twice the charge, one after every fourth small kick at its phase | linearity check |
-| charge | 0.5 fC (1 fC) | shifts of 0.1 to 1 ps; the large kicks read within 1.6 to 2.8% of the small ones |
+| charge | 0.5 fC (1 fC) | shifts of 0.1 to 1 ps; the large kicks read within 1.1 to 2.8% of the small ones |
 | spacing | 7 periods | 3 periods to settle, 3.5 read before the next kick |
 | first kick | 9 ns | the start's period rings for some 8 ns (spread of the periods between kicks 0.06 ps at 5 ns, 0.008 ps from 9 ns, tt 25 C); a first kick read from 1.5 or 2.5 ns lay 0.01 to 0.03 rad/fC off its neighbours |
 | time step | a period / 100 | |
@@ -105,29 +105,29 @@ and fails.
 ## Results
 
 Model bench (`python3 benches/loop.py model --corner C --temp T`), schematic, the sources of commit 45befaa, one
-core each on a shared machine. Figures are the model's, from the ISF and `.noise` of the schematic:
+core each, two at a time, on a shared machine (f0 3.5008 to 3.5021 GHz at every point). Figures are the model's, from the ISF and `.noise` of the schematic:
 
-| figure | tt 25 C | ss 125 C | ss -40 C | ff -40 C |
-|---|---|---|---|---|
-| `rj_ps` (worst ratio) | 8.58 (N = 14) | 9.25 (N = 12) | 6.86 (N = 14) | 7.38 (N = 16) |
-| `rj_vco_ps` | 8.55 | 9.22 | 6.82 | 7.34 |
-| `rj_r_ps` | 0.52 | 0.46 | 0.50 | 0.58 |
-| `rj_cp_ps` | 0.54 | 0.55 | 0.57 | 0.52 |
-| `rj_ref_ps` (stated floor) | 0.094 | 0.094 | 0.088 | 0.098 |
-| `rj_div_ps` (stated jitter) | 0.030 | 0.030 | 0.028 | 0.031 |
-| `l1mhz_dbc_hz` | -73.3 | -72.2 | -75.4 | -74.6 |
-| of it: stage white, stage flicker, bias | -83.8, -130.7, -73.7 | -82.4, -127.6, -72.7 | -84.5, -128.7, -76.0 | -84.9, -132.2, -75.0 |
-| ring point (band, VCTRL, f0) | 12, 0.3555 V, 3.5015 GHz | 4, 0.3185 V, 3.5018 GHz | 7, 0.3619 V, 3.5013 GHz | 23, 0.3653 V, 3.5020 GHz |
-| `isf_rms_rad_per_fc`, `isf_dc_rad_per_fc` | 0.0276, -0.00014 | 0.0312, -0.00006 | 0.0300, -0.00012 | 0.0245, -0.00039 |
-| `isf_linear_pct` | 1.7 | 1.7 | 1.6 | 2.8 |
-| `isf_run_s`, `noise_run_s` | 63, 4 | 72, 3 | 75, 4 | 66, 5 |
-| `model_stage_s` (whole bench) | 1009 | 797 | 1211 | 1242 |
+| figure | tt 25 C | tt 125 C | ss 125 C | ss -40 C | ff -40 C | ff 125 C | tt -40 C |
+|---|---|---|---|---|---|---|---|
+| `rj_ps` (worst ratio) | 8.58 (N = 14) | 10.18 (N = 14) | 9.25 (N = 12) | 6.86 (N = 14) | 7.38 (N = 16) | 9.54 (N = 12) | 8.01 (N = 16) |
+| `rj_vco_ps` | 8.55 | 10.15 | 9.22 | 6.82 | 7.34 | 9.51 | 7.96 |
+| `rj_r_ps` | 0.52 | 0.56 | 0.46 | 0.50 | 0.58 | 0.52 | 0.59 |
+| `rj_cp_ps` | 0.54 | 0.56 | 0.55 | 0.57 | 0.52 | 0.51 | 0.56 |
+| `rj_ref_ps` (stated floor) | 0.094 | 0.096 | 0.094 | 0.088 | 0.098 | 0.099 | 0.089 |
+| `rj_div_ps` (stated jitter) | 0.030 | 0.030 | 0.030 | 0.028 | 0.031 | 0.031 | 0.028 |
+| `l1mhz_dbc_hz` | -73.3 | -71.7 | -72.2 | -75.4 | -74.6 | -72.4 | -74.3 |
+| of it: stage white, stage flicker, bias | -83.8, -130.7, -73.7 | -82.3, -129.6, -72.1 | -82.4, -127.6, -72.7 | -84.5, -128.7, -76.0 | -84.9, -132.2, -75.0 | -82.5, -133.5, -72.9 | -84.4, -128.0, -74.7 |
+| ring point (band, VCTRL) | 12, 0.3555 V | 11, 0.3843 V | 4, 0.3185 V | 7, 0.3619 V | 23, 0.3653 V | 19, 0.3575 V | 14, 0.3856 V |
+| `isf_rms_rad_per_fc`, `isf_dc_rad_per_fc` | 0.0276, -0.00014 | 0.0295, -0.00018 | 0.0312, -0.00006 | 0.0300, -0.00012 | 0.0245, -0.00039 | 0.0265, -0.00017 | 0.0279, -0.00037 |
+| `isf_linear_pct` | 1.7 | 1.1 | 1.7 | 1.6 | 2.8 | 2.5 | 1.6 |
+| `isf_run_s`, `noise_run_s` | 63, 4 | 60, 3 | 72, 3 | 75, 4 | 66, 5 | 68, 6 | 58, 4 |
+| `model_stage_s` (whole bench) | 1009 | 930 | 797 | 1211 | 1242 | 1038 | 838 |
 
 The specification's 5 ps is missed at every point run, and the plan's budget of 2.2 ps for the ring (L(1 MHz) at
-most -87 dBc/Hz) by three to four times. The ring's noise comes from the bias block: VBN_VCO, common to the four
-tails, carries the bias block's noise, and the stage's own devices alone would give -82.4 to -84.9 dBc/Hz, still
-over the budget. The pump's share (0.52 to 0.57 ps) exceeds its budget of 0.3 ps, and R1's (0.46 to 0.58 ps)
-exceeds its 0.5 ps at tt 25 and ff -40 C. The ISF run takes 63 to 75 s against the 60 s that the CI budget gives
+most -87 dBc/Hz) by three to five times; the worst point is tt 125 C. The ring's noise comes from the bias block: VBN_VCO, common to the four
+tails, carries the bias block's noise, and the stage's own devices alone would give -82.3 to -84.9 dBc/Hz, still
+over the budget. The pump's share (0.51 to 0.57 ps) exceeds its budget of 0.3 ps, and R1's (0.46 to 0.58 ps)
+exceeds its 0.5 ps at five of the seven points. The ISF run takes 58 to 75 s against the 60 s that the CI budget gives
 the noise runs. s_dc lies at the method's resolution: the tt 25 C point run again at a period/80 (a trial, not the
 bench) read s_rms 0.02757 and s_dc +0.00008 rad/fC, and the flicker term lies 45 dB under the white one.
 
@@ -147,9 +147,9 @@ bench): the ring's frequency moved 7.84 GHz/V with a source in series with its V
 oscillator deck, +-2 mV), and `.noise` of VBN with the four tails as its load gave 40.8 nV/sqrt(Hz) at 1 MHz
 (38 nV/sqrt(Hz) white). Kvbn^2 S_vbn / (2 f^2) gives -72.9 dBc/Hz at 1 MHz, where the ISF's bias term gave -73.7.
 
-![output phase noise by source at ss 125 C](../plots/phase_noise_ss125.png)
+![output phase noise by source at tt 125 C](../plots/phase_noise_tt125.png)
 
-The plot (`tools/noise_plot.py` on the ss 125 C run's `noise_by_source.csv`) shows the worst ratio: above the
+The plot (`tools/noise_plot.py` on the tt 125 C run's `noise_by_source.csv`) shows the worst point's worst ratio: above the
 loop's bandwidth the output follows the free ring, which carries the integral; below it the loop holds the ring
 and the pump and R1 lie 20 to 25 dB under it.
 
