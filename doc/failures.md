@@ -465,12 +465,12 @@ design notes keep the longer account and the figures of each run.
   table's rows (run-time attempt 2) read each differentiated row over fewer periods, and the alternation rose at
   every point run (by 0.07 to 0.35 points before, 7.2 points here). Fix: the grid keeps the guess's windows; the
   same bench at tt -40 C then read 1.54% (signoff sim, schematic).
-- Random jitter from 100 kHz to 125 MHz reads 6.86 (ss -40 C) to 10.18 ps (tt 125 C) against the
-  specification's 5 ps at the six corner points and tt 25 C (model bench, model from the ISF and .noise of the schematic, sources
-  of commit 45befaa); the ring's share is 6.8 to 10.1 ps against the plan's 2.2 ps, L(1 MHz) of the free ring
-  -75.4 to -71.7 dBc/Hz against -87. Cause: VBN_VCO, the tails' common gate, carries the bias block's noise (38 nV/sqrt(Hz) white, 41 at
-  1 MHz, tt) and the ring moves 7.8 GHz/V with it (tt, band 11, two settled points): -73.7 dBc/Hz at 1 MHz, where
-  the stage's own devices give -83.8 (still 3 dB over the ring's budget). The pump (0.51 to 0.57 ps) and R1 (up to
-  0.58 ps) lie over their budgets of 0.3 and 0.5 ps. Fix: not done. VBN_VCO needs a filter or a quieter replica; a
-  capacitor on it slowed the replica's supply correction (review Z1), so a filter between the replica and the
-  tails' gates has to be weighed against the ring's answer to supply ripple at 20 MHz.
+- Random jitter from 100 kHz to 125 MHz reads 6.86 (ss -40 C) to 10.18 ps (tt 125 C) against the specification's 5
+  ps at the six corner points and tt 25 C (model bench, model from the ISF and .noise of the schematic, sources of
+  commit 45befaa); the ring's share is 6.8 to 10.1 ps against the plan's 2.2 ps, L(1 MHz) of the free ring -75.4 to
+  -71.7 dBc/Hz against -87. Cause: VBN_VCO, the tails' common gate, carries the bias block's noise (38 nV/sqrt(Hz)
+  white, 41 at 1 MHz, tt) and the ring moves 7.8 GHz/V with it (tt, band 11, two settled points): -73.7 dBc/Hz at 1
+  MHz, where the stage's own devices give -83.8 (still 3 dB over the ring's budget). The pump (0.51 to 0.57 ps) and
+  R1 (up to 0.58 ps) lie over their budgets of 0.3 and 0.5 ps. Fix: not done. VBN_VCO needs a filter or a quieter
+  replica; a capacitor on it slowed the replica's supply correction (review Z1), so a filter between the replica and
+  the tails' gates has to be weighed against the ring's answer to supply ripple at 20 MHz.

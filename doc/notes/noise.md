@@ -27,14 +27,14 @@ carries 20 kicks, each a 10 ps pulse (3 ps edges):
 | time step | a period / 100 | |
 
 `measure isf` finds the zero crossings of OUTP - OUTN (both edges) and fits each kick's crossings from 3.5 periods
-before it and from 3 periods after it to its successor by least squares,
-t = a + c [falling] + (T/2) h + d ((h - m)/2)^2 + dt [after], h the half-period index and m the kick's; the
-quadratic term takes a slow drift of the period, which would otherwise read as a shift. The kick's phase shift is dphi = -2 pi dt / T (positive when the crossings come early)
-and its sensitivity s = dphi / q in rad/C, which is Gamma / q_max: q_max need not be known, since only s enters
-the phase noise. The phase of a kick is that of its centroid after a rising crossing. From the small kicks the
-tool gives s_rms and s_dc over a cycle (samples joined by straight lines), and `isf_linear_pct`, the rms difference
-of the large kicks from the small kicks' curve at their phases over s_rms; above 10% the bench fails. A settle of
-2 periods instead of 3 moved s_dc by 5% of s_rms, 3 and 4 agreed within 1%.
+before it and from 3 periods after it to its successor by least squares, t = a + c [falling] + (T/2) h + d ((h -
+m)/2)^2 + dt [after], h the half-period index and m the kick's; the quadratic term takes a slow drift of the period,
+which would otherwise read as a shift. The kick's phase shift is dphi = -2 pi dt / T (positive when the crossings
+come early) and its sensitivity s = dphi / q in rad/C, which is Gamma / q_max: q_max need not be known, since only s
+enters the phase noise. The phase of a kick is that of its centroid after a rising crossing. From the small kicks
+the tool gives s_rms and s_dc over a cycle (samples joined by straight lines), and `isf_linear_pct`, the rms
+difference of the large kicks from the small kicks' curve at their phases over s_rms; above 10% the bench fails. In
+a trial at tt 25 C a settle of 2 periods instead of 3 moved s_dc by 5% of s_rms, 3 and 4 agreed within 1%.
 
 ### Device noise
 
@@ -124,12 +124,13 @@ core each, two at a time, on a shared machine (f0 3.5008 to 3.5021 GHz at every 
 | `model_stage_s` (whole bench) | 1009 | 930 | 797 | 1211 | 1242 | 1038 | 838 |
 
 The specification's 5 ps is missed at every point run, and the plan's budget of 2.2 ps for the ring (L(1 MHz) at
-most -87 dBc/Hz) by three to five times; the worst point is tt 125 C. The ring's noise comes from the bias block: VBN_VCO, common to the four
-tails, carries the bias block's noise, and the stage's own devices alone would give -82.3 to -84.9 dBc/Hz, still
-over the budget. The pump's share (0.51 to 0.57 ps) exceeds its budget of 0.3 ps, and R1's (0.46 to 0.58 ps)
-exceeds its 0.5 ps at five of the seven points. The ISF run takes 58 to 75 s against the 60 s that the CI budget gives
-the noise runs. s_dc lies at the method's resolution: the tt 25 C point run again at a period/80 (a trial, not the
-bench) read s_rms 0.02757 and s_dc +0.00008 rad/fC, and the flicker term lies 45 dB under the white one.
+most -87 dBc/Hz) by three to five times; the worst point is tt 125 C. The ring's noise comes from the bias block:
+VBN_VCO, common to the four tails, carries the bias block's noise, and the stage's own devices alone would give
+-82.3 to -84.9 dBc/Hz, still over the budget. The pump's share (0.51 to 0.57 ps) exceeds its budget of 0.3 ps, and
+R1's (0.46 to 0.58 ps) exceeds its 0.5 ps at five of the seven points. The ISF run takes 58 to 75 s against the 60 s
+that the CI budget gives the noise runs. s_dc lies at the method's resolution: the tt 25 C point run again at a
+period/80 (a trial, not the bench) read s_rms 0.02757 and s_dc +0.00008 rad/fC, and the flicker term lies 45 dB
+under the white one.
 
 The noise tables of the tt 25 C run, summed by device, show where the stage's current noise into OUTP comes from
 (A^2/Hz at 100 MHz, white):
