@@ -27,10 +27,10 @@ carries 20 kicks, each a 10 ps pulse (3 ps edges):
 | time step | a period / 100 | |
 
 `measure isf` finds the zero crossings of OUTP - OUTN (both edges) and fits each kick's crossings from 3.5 periods
-before it and from 3 periods after it to its successor by least squares, t = a + c [falling] + (T/2) h + d ((h -
-m)/2)^2 + dt [after], h the half-period index and m the kick's; the quadratic term takes a slow drift of the period,
-which would otherwise read as a shift. The kick's phase shift is dphi = -2 pi dt / T (positive when the crossings
-come early) and its sensitivity s = dphi / q in rad/C, which is Gamma / q_max: q_max need not be known, since only s
+before it and from 3 periods after it to its successor by least squares, `t = a + c[falling] + (T/2)h + d((h-m)/2)^2
++ dt[after]`, h the half-period index and m the kick's; the quadratic term takes a slow drift of the period, which
+would otherwise read as a shift. The kick's phase shift is dphi = -2 pi dt / T (positive when the crossings come
+early) and its sensitivity s = dphi / q in rad/C, which is Gamma / q_max: q_max need not be known, since only s
 enters the phase noise. The phase of a kick is that of its centroid after a rising crossing. From the small kicks
 the tool gives s_rms and s_dc over a cycle (samples joined by straight lines), and `isf_linear_pct`, the rms
 difference of the large kicks from the small kicks' curve at their phases over s_rms; above 10% the bench fails. In
