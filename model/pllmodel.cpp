@@ -431,7 +431,7 @@ int gain(const std::map<std::string, std::string>& options)
     return 0;
 }
 
-int pump(const std::map<std::string, std::string>& options)
+int pump_slopes(const std::map<std::string, std::string>& options)
 {
     Params params = read_params(need(options, "params"), true);
     for (const auto& [key, value] : options)
@@ -488,7 +488,7 @@ int main(int argc, char** argv)
         if (command == "gain")
             return gain(options);
         if (command == "pump")
-            return pump(options);
+            return pump_slopes(options);
         if (command == "ripple")
             return ripple(options);
         std::cerr << "pllmodel: unknown command '" << command << "'\n" << usage;
