@@ -126,6 +126,17 @@ measure ripple WAVE --columns NAMES --signal NAME --level V --fref HZ --ratio N 
     first edge (positive when an edge comes early), over the ripple's window (on) and a window without it (off);
     prints edges_on, tie_on_pp_ps, tie_on_high_ps, tie_on_low_ps, edges_off, tie_off_pp_ps, and with --model-pp
     (the model's figure, seconds) model_pp_ps and on_over_model. --out writes edge_s,time_error_s of the on window.
+
+measure supply-answer WAVE --columns NAMES --ripple-v A --ripple-hz F --ripple-at T0 --from T --to T --level V
+               --ratio N [--vdd vdd] [--ring osc] [--fb fb] [--out clkout]
+    the open-loop supply run (oscillator module's supply_deck): A peak at F on VDD from T0, VDD = v0 + A sin(w (t - T0))
+    at full amplitude. Over the window [T, T']: the ring's instantaneous frequency (rising crossings of --ring at 0,
+    at mid-period times), the dividers' delay (each rising FB crossing at V from the ring's rising crossing before
+    it, N ring edges a pair) and the output converter's (each rising CLKOUT crossing at V from the ring's before it),
+    each fitted as offset + slope + a sin(w (t - T0)) + b cos(w (t - T0)) (the delays at the ring edge that starts
+    them); in phase a / A, in quadrature b / A. prints ring_edges, kp_i_hz_v, kp_q_hz_v, kp_residual_hz, f_mean_hz,
+    div_pairs, div_i_s_v, div_q_s_v, div_residual_s, div_mean_s, out_pairs, out_i_s_v, out_q_s_v, out_residual_s,
+    out_mean_s, and the supply's own fit vdd_i_v, vdd_q_v, which must lie within 2% of A and 0 (else it fails).
 )";
 
 struct Options {
@@ -640,6 +651,59 @@ int ripple(int argc, char** argv) {
     return 0;
 }
 
+int supply_answer(int argc, char** argv) {
+    Options o(argc, argv,
+              {"--columns", "--ripple-v", "--ripple-hz", "--ripple-at", "--from", "--to", "--level", "--ratio", "--vdd",
+               "--ring", "--fb", "--out"},
+              {});
+    const std::string path = o.file(0, "WAVE");
+    o.files(1);
+    const std::string vdd = o.text("--vdd", "vdd"), ring = o.text("--ring", "osc"), fb = o.text("--fb", "fb"),
+                      out = o.text("--out", "clkout");
+    Wave w = read_wrdata(path, split(o.text("--columns")));
+    const double amplitude = o.number("--ripple-v"), hz = o.number("--ripple-hz"), t0 = o.number("--ripple-at");
+    const double from = o.number("--from"), to = o.number("--to"), level = o.number("--level");
+    const int ratio = o.count("--ratio");
+    if (!(amplitude > 0) || !(hz > 0)) throw Error("--ripple-v and --ripple-hz: must be positive");
+
+    // the supply over the window: its fit must give A in phase
+    Vec ts, vs;
+    for (std::size_t i = 0; i < w.time.size(); ++i)
+        if (w.time[i] >= from && w.time[i] <= to) ts.push_back(w.time[i]), vs.push_back(w[vdd][i]);
+    HarmonicFit supply = fit_harmonics(ts, vs, hz, t0);
+    if (std::abs(supply.in_phase[0] - amplitude) > 0.02 * amplitude || std::abs(supply.quadrature[0]) > 0.02 * amplitude)
+        throw Error(path + ": the supply's ripple fits " + std::to_string(supply.in_phase[0]) + " V in phase and " +
+                    std::to_string(supply.quadrature[0]) + " V in quadrature, not " + std::to_string(amplitude) +
+                    " V and 0 (origin or amplitude wrong)");
+
+    Vec edges = crossings(w.time, w[ring], 0.0);
+    Samples f = instantaneous_frequency(edges, from, to);
+    HarmonicFit kp = fit_harmonics(f.t, f.y, hz, t0);
+    Samples div = paired_delays(edges, crossings(w.time, w[fb], level), static_cast<std::size_t>(ratio), from, to);
+    HarmonicFit dd = fit_harmonics(div.t, div.y, hz, t0);
+    Samples conv = paired_delays(edges, crossings(w.time, w[out], level), 1, from, to);
+    HarmonicFit dc = fit_harmonics(conv.t, conv.y, hz, t0);
+
+    print("ring_edges", static_cast<int>(f.t.size() + 1));
+    print("kp_i_hz_v", kp.in_phase[0] / amplitude);
+    print("kp_q_hz_v", kp.quadrature[0] / amplitude);
+    print("kp_residual_hz", kp.residual);
+    print("f_mean_hz", kp.offset);
+    print("div_pairs", static_cast<int>(div.t.size()));
+    print("div_i_s_v", dd.in_phase[0] / amplitude);
+    print("div_q_s_v", dd.quadrature[0] / amplitude);
+    print("div_residual_s", dd.residual);
+    print("div_mean_s", dd.offset);
+    print("out_pairs", static_cast<int>(conv.t.size()));
+    print("out_i_s_v", dc.in_phase[0] / amplitude);
+    print("out_q_s_v", dc.quadrature[0] / amplitude);
+    print("out_residual_s", dc.residual);
+    print("out_mean_s", dc.offset);
+    print("vdd_i_v", supply.in_phase[0]);
+    print("vdd_q_v", supply.quadrature[0]);
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -657,7 +721,8 @@ int main(int argc, char** argv) {
         {"pump-transfer", pump_transfer_of}, {"pump-settle", pump_settle},
         {"vco", vco},           {"drift-next", drift_next}, {"search-band", search}, {"lock-bands", search},
         {"search-paths", search_paths_of}, {"vctrl-for", vctrl},
-        {"edges", edges},       {"period", period_of}, {"vctrl-cap", vctrl_cap}, {"ripple", ripple}};
+        {"edges", edges},       {"period", period_of}, {"vctrl-cap", vctrl_cap}, {"ripple", ripple},
+        {"supply-answer", supply_answer}};
     for (int i = 2; i < argc; ++i)
         if (std::string(argv[i]) == "--help") {
             std::cout << usage;

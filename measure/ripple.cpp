@@ -120,4 +120,49 @@ HarmonicFit fit_harmonics(const Vec& t, const Vec& y, double freq, double t0, st
     return fit;
 }
 
+Samples instantaneous_frequency(const Vec& edges, double start, double stop) {
+    if (!(stop > start)) throw Error("instantaneous frequency: the window's end must lie after its start");
+    Vec inside;
+    for (double e : edges)
+        if (e >= start && e <= stop) inside.push_back(e);
+    if (inside.size() < 3)
+        throw Error("instantaneous frequency: " + std::to_string(inside.size()) + " edges in the window, at least 3");
+    const double mean = (inside.back() - inside.front()) / static_cast<double>(inside.size() - 1);
+    Samples s;
+    for (std::size_t k = 0; k + 1 < inside.size(); ++k) {
+        double gap = inside[k + 1] - inside[k];
+        if (!(gap > 0.5 * mean && gap < 1.5 * mean))
+            throw Error("instantaneous frequency: edges " + std::to_string(k) + " and " + std::to_string(k + 1) +
+                        " of the window lie " + std::to_string(gap / mean) + " mean intervals apart (a lost or extra edge)");
+        s.t.push_back(0.5 * (inside[k] + inside[k + 1]));
+        s.y.push_back(1 / gap);
+    }
+    return s;
+}
+
+Samples paired_delays(const Vec& from, const Vec& to, std::size_t every, double start, double stop) {
+    if (every < 1) throw Error("paired delays: a pair every 0 edges");
+    if (!(stop > start)) throw Error("paired delays: the window's end must lie after its start");
+    for (std::size_t k = 1; k < from.size(); ++k)
+        if (!(from[k] > from[k - 1])) throw Error("paired delays: the starting edges do not rise in time");
+    Samples s;
+    std::size_t last = 0;
+    for (double b : to) {
+        if (b < start || b > stop) continue;
+        auto after = std::upper_bound(from.begin(), from.end(), b);
+        if (after == from.begin())
+            throw Error("paired delays: an edge at " + std::to_string(b * 1e9) + " ns has no starting edge before it");
+        std::size_t j = static_cast<std::size_t>(after - from.begin()) - 1;
+        if (!s.t.empty() && j != last + every)
+            throw Error("paired delays: pairs " + std::to_string(s.t.size() - 1) + " and " + std::to_string(s.t.size()) +
+                        " start " + std::to_string(static_cast<long>(j) - static_cast<long>(last)) + " edges apart, not " +
+                        std::to_string(every) + " (a lost or extra edge)");
+        last = j;
+        s.t.push_back(from[j]);
+        s.y.push_back(b - from[j]);
+    }
+    if (s.t.size() < 3) throw Error("paired delays: " + std::to_string(s.t.size()) + " pairs in the window, at least 3");
+    return s;
+}
+
 }  // namespace measure

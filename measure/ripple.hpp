@@ -32,4 +32,20 @@ struct HarmonicFit {
 };
 HarmonicFit fit_harmonics(const Vec& t, const Vec& y, double freq, double t0, std::size_t harmonics = 1);
 
+// samples of a quantity against time
+struct Samples {
+    Vec t, y;
+};
+
+// f_k = 1 / (e_{k+1} - e_k) at t_k = (e_k + e_{k+1}) / 2 over the edges in [start, stop]: the instantaneous
+// frequency from successive crossings; fewer than three edges, or an interval outside 0.5 .. 1.5 of the mean
+// interval (a lost or extra edge), fails
+Samples instantaneous_frequency(const Vec& edges, double start, double stop);
+
+// d_k = b_k - a_j(k) at t_k = a_j(k), for each edge b_k of `to` in [start, stop], a_j(k) the latest edge of `from`
+// at or before it: a path's delay at the edge that starts it. Successive pairs must start exactly `every` edges of
+// `from` apart (a lost or extra edge on either side fails), as must a `to` edge without a `from` edge before it
+// and fewer than three pairs
+Samples paired_delays(const Vec& from, const Vec& to, std::size_t every, double start, double stop);
+
 }  // namespace measure

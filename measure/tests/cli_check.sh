@@ -182,6 +182,23 @@ known_ripple)
     fails ripple "$work/ripple.txt" --columns osc --signal osc --level 0 --fref 250e6 --ratio 14 \
         --on-from 50.1e-9 --on-to 99.9e-9
     says "off-[a-z]*: required" ;;
+known_supply)
+    # tests/cases/supply_known.txt (its writer states the answers): 100 and 200 MHz/V, 0.1 and -0.05 ps/mV through
+    # the dividers, 0.2 and 0.1 ps/mV through the converter, each within 1%
+    args="--columns vdd,osc,fb,clkout --ripple-v 0.01 --ripple-hz 2e8 --level 0.35"
+    passes supply-answer "$cases/supply_known.txt" $args --ripple-at 1e-9 --from 3.7e-9 --to 12e-9 --ratio 2
+    near() { awk -v n="$1" -v x="$2" '$1 == n { found = 1; ok = ($3 - x) / x < 0.01 && ($3 - x) / x > -0.01 }
+                                    END { exit !(found && ok) }' "$out" || fail "$1 not within 1% of $2"; }
+    near kp_i_hz_v 1e8; near kp_q_hz_v 2e8; near div_i_s_v 1e-10; near div_q_s_v -5e-11
+    near out_i_s_v 2e-10; near out_q_s_v 1e-10; near div_mean_s 1.5e-10; near out_mean_s 4e-11; near vdd_i_v 0.01
+    prints "div_pairs = 16"; prints "out_pairs = 33"
+    # a wrong origin, a lost pair and a missing column fail
+    fails supply-answer "$cases/supply_known.txt" $args --ripple-at 1.5e-9 --from 3.7e-9 --to 12e-9 --ratio 2
+    says "origin or amplitude wrong"
+    fails supply-answer "$cases/supply_known.txt" $args --ripple-at 1e-9 --from 3.7e-9 --to 12e-9 --ratio 3
+    says "lost or extra edge"
+    fails supply-answer "$cases/supply_known.txt" --columns vdd,osc,fb --ripple-v 0.01 --ripple-hz 2e8 \
+        --level 0.35 --ripple-at 1e-9 --from 3.7e-9 --to 12e-9 --ratio 2 ;;
 *)
     fail "unknown check" ;;
 esac

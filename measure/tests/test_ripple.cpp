@@ -193,3 +193,104 @@ TEST(HarmonicFit, GarbledInputsFail) {
     EXPECT_THROW(fit_harmonics(Vec(k.t.size(), 1e-9), k.y, fm, k.t0), Error);
     EXPECT_THROW(HarmonicFit{}.amplitude(1), Error);
 }
+
+// instantaneous frequency and paired delays
+
+namespace {
+
+// rising edges of a clock whose frequency is f0 + a sin(w (t - t0)) + b cos(w (t - t0)) from t0 on: phi(t_k) = k
+Vec fm_edges(double f0, double a, double b, double t0, double stop) {
+    const double w = 2 * pi * fm;
+    auto phi = [&](double t) {
+        double u = t - t0;
+        return f0 * u + a * (1 - std::cos(w * u)) / w + b * std::sin(w * u) / w;
+    };
+    auto rate = [&](double t) { return f0 + a * std::sin(w * (t - t0)) + b * std::cos(w * (t - t0)); };
+    Vec e;
+    double t = t0;
+    for (int k = 1; t < stop; ++k) {
+        t += 1 / f0;
+        for (int i = 0; i < 30; ++i) t -= (phi(t) - k) / rate(t);
+        e.push_back(t);
+    }
+    return e;
+}
+
+}  // namespace
+
+TEST(InstantaneousFrequency, InPhaseAndQuadratureFitBack) {
+    // 1 MHz in phase, then in quadrature, on 3.5 GHz over one ripple period: the fit returns each within 0.3%
+    // and the other near zero (a sample placed at its period's start instead of its middle moves 1.8% across)
+    const double t0 = 1e-9;
+    for (int swap = 0; swap < 2; ++swap) {
+        double a = swap ? 0 : 1e6, b = swap ? 1e6 : 0;
+        Vec e = fm_edges(3.5e9, a, b, t0, t0 + 60e-9);
+        Samples s = instantaneous_frequency(e, t0 + 5e-9, t0 + 56e-9);
+        HarmonicFit fit = fit_harmonics(s.t, s.y, fm, t0);
+        EXPECT_NEAR(fit.in_phase[0], a, 3e3) << "swap " << swap;
+        EXPECT_NEAR(fit.quadrature[0], b, 3e3) << "swap " << swap;
+        EXPECT_NEAR(fit.offset, 3.5e9, 5e3);
+    }
+}
+
+TEST(InstantaneousFrequency, KnownSamples) {
+    // periods 300, 280 and 320 ps: 1 / T at the middles
+    Vec e{1e-9, 1.3e-9, 1.58e-9, 1.9e-9};
+    Samples s = instantaneous_frequency(e, 0, 1);
+    ASSERT_EQ(s.t.size(), 3u);
+    EXPECT_NEAR(s.t[0], 1.15e-9, 1e-18);
+    EXPECT_NEAR(s.y[0], 1 / 300e-12, 1);
+    EXPECT_NEAR(s.t[1], 1.44e-9, 1e-18);
+    EXPECT_NEAR(s.y[1], 1 / 280e-12, 1);
+    EXPECT_NEAR(s.y[2], 1 / 320e-12, 1);
+}
+
+TEST(InstantaneousFrequency, LostExtraOrTooFewEdgesFail) {
+    Vec e;
+    for (int k = 0; k < 40; ++k) e.push_back(1e-9 + k * T);
+    Vec lost = e;
+    lost.erase(lost.begin() + 20);
+    EXPECT_ERROR_WITH(instantaneous_frequency(lost, 0, 1), "lost or extra edge");
+    Vec extra = e;
+    extra.insert(extra.begin() + 20, e[19] + 0.3 * T);
+    EXPECT_ERROR_WITH(instantaneous_frequency(extra, 0, 1), "lost or extra edge");
+    EXPECT_ERROR_WITH(instantaneous_frequency(Vec{1e-9, 1.3e-9}, 0, 1), "at least 3");
+    EXPECT_ERROR_WITH(instantaneous_frequency(e, 1, 0), "window");
+}
+
+TEST(PairedDelays, KnownDelaysAtTheStartingEdge) {
+    // every 14th ring edge starts a divider edge 200 ps + 1 ps sin(w t) later
+    const double w = 2 * pi * fm;
+    Vec ring, fb;
+    for (int k = 0; k < 400; ++k) ring.push_back(1e-9 + k * T);
+    for (int k = 3; k < 400; k += 14) fb.push_back(ring[k] + 200e-12 + 1e-12 * std::sin(w * ring[k]));
+    Samples s = paired_delays(ring, fb, 14, 0, 1);
+    ASSERT_EQ(s.t.size(), fb.size());
+    for (std::size_t k = 0; k < s.t.size(); ++k) {
+        EXPECT_NEAR(s.t[k], ring[3 + 14 * k], 1e-18);
+        EXPECT_NEAR(s.y[k], 200e-12 + 1e-12 * std::sin(w * s.t[k]), 1e-18);
+    }
+    // one a ring edge: the converter
+    Vec out;
+    for (double r : ring) out.push_back(r + 40e-12);
+    Samples c = paired_delays(ring, out, 1, 5e-9, 20e-9);
+    EXPECT_NEAR(c.y.front(), 40e-12, 1e-18);
+    EXPECT_GE(c.t.front(), 5e-9 - 40e-12);
+}
+
+TEST(PairedDelays, LostOrExtraEdgeFails) {
+    Vec ring, fb;
+    for (int k = 0; k < 200; ++k) ring.push_back(1e-9 + k * T);
+    for (int k = 3; k < 200; k += 14) fb.push_back(ring[k] + 200e-12);
+    Vec lost_ring = ring;
+    lost_ring.erase(lost_ring.begin() + 50);
+    EXPECT_ERROR_WITH(paired_delays(lost_ring, fb, 14, 0, 1), "13 edges apart, not 14");
+    Vec lost_fb = fb;
+    lost_fb.erase(lost_fb.begin() + 4);
+    EXPECT_ERROR_WITH(paired_delays(ring, lost_fb, 14, 0, 1), "28 edges apart");
+    Vec extra_fb = fb;
+    extra_fb.insert(extra_fb.begin() + 4, fb[3] + 10e-12);
+    EXPECT_ERROR_WITH(paired_delays(ring, extra_fb, 14, 0, 1), "0 edges apart");
+    EXPECT_ERROR_WITH(paired_delays(ring, Vec{0.5e-9, 2e-9, 3e-9, 4e-9}, 1, 0, 1), "no starting edge");
+    EXPECT_ERROR_WITH(paired_delays(ring, fb, 14, 0, 2e-9), "at least 3");
+}
