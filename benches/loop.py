@@ -51,6 +51,10 @@ PRERUN_SKIP = 12e-9
 TMAX = 3e-12
 TMAX_FALLBACK = 2e-12
 RING_KICK_V = 0.14
+SUPPLY_V = 10e-3  # the ripple of the supply-jitter figure: 10 mV peak at 20 MHz
+SUPPLY_HZ = 20e6
+SUPPLY_AT = 1e-9  # the ripple's start: the ring reads within 0.015% of settled 1.5 ns after its kick
+SUPPLY_STEP = 3e-12  # the loop deck's step
 WAVE_COLUMNS = "ref,fb,clkout,osc,vctrl,c1node,idd"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
@@ -507,6 +511,55 @@ def vctrl_capacitance(corner, band, trim=15):
     return rows
 
 
+# the supply's path at the ripple's rate
+
+SUPPLY_FIGURES = ["ring_edges", "kp_i_hz_v", "kp_q_hz_v", "kp_residual_hz", "f_mean_hz", "div_pairs", "div_i_s_v",
+                  "div_q_s_v", "div_residual_s", "div_mean_s", "out_pairs", "out_i_s_v", "out_q_s_v",
+                  "out_residual_s", "out_mean_s", "vdd_i_v", "vdd_q_v"]
+
+
+def supply_answers(corner, oscillator, wanted):
+    """For each band of `wanted` (band: (vctrl, ratio)) one open-loop run of the oscillator module's supply deck
+    (ring, bias block, dividers and output converter on VDD; VCTRL held VDD - vctrl below VDD; the TSPC divider at
+    the ratio's mode) with SUPPLY_V at SUPPLY_HZ from SUPPLY_AT, the second half-amplitude source half a period
+    later: that half period is the lead-in, the next 1.5 periods (75 ns, 18 FB edges at lock) the fit's window.
+    `measure supply-answer` gives the ring's frequency answer and the dividers' and converter's delay answers in
+    phase and quadrature; each band's figures go into corner.supply and the record."""
+    import oscillator as module
+    period = 1 / SUPPLY_HZ
+    start, stop = SUPPLY_AT + 0.5 * period + 0.5e-9, SUPPLY_AT + 2 * period
+    record = {}
+    corner.supply = getattr(corner, "supply", {})
+    for band, (vctrl, ratio) in sorted(wanted.items()):
+        name = f"supply_b{band}"
+        deck = module.supply_deck(corner.header, corner.netlist, corner.vdd, band, vctrl, MODES[ratio],
+                                  oscillator.bank(), oscillator.solved(), SUPPLY_V, SUPPLY_HZ, SUPPLY_AT,
+                                  stop + 0.3e-9, SUPPLY_STEP, wave=f"{name}.txt")
+        begun = time.time()
+        run_watched(corner, deck, name, stop + 0.3e-9)
+        seconds = time.time() - begun
+        text = call([tool("measure"), "supply-answer", corner.folder / f"{name}.txt",
+                     "--columns", module.SUPPLY_COLUMNS, "--ripple-v", f"{SUPPLY_V:g}",
+                     "--ripple-hz", f"{SUPPLY_HZ:g}", "--ripple-at", f"{SUPPLY_AT:.4e}", "--from", f"{start:.5e}",
+                     "--to", f"{stop:.5e}", "--level", f"{corner.vdd / 2:.5f}", "--ratio", ratio],
+                    f"measure supply-answer band {band}")
+        found = figures_of(text, f"measure supply-answer band {band}", SUPPLY_FIGURES)
+        corner.supply[band] = found
+        note(f"supply answer band {band} at {vctrl:.4f} V: ring {found['kp_i_hz_v'] / 1e6:+.1f} MHz/V in phase, "
+             f"{found['kp_q_hz_v'] / 1e6:+.1f} in quadrature; dividers {found['div_i_s_v'] * 1e9:+.4f} / "
+             f"{found['div_q_s_v'] * 1e9:+.4f} ps/mV; converter {found['out_i_s_v'] * 1e9:+.4f} / "
+             f"{found['out_q_s_v'] * 1e9:+.4f} ps/mV; {seconds:.0f} s")
+        b = f"b{band}"
+        record |= {f"kp_i_{b}_mhz_v": found["kp_i_hz_v"] / 1e6, f"kp_q_{b}_mhz_v": found["kp_q_hz_v"] / 1e6,
+                   f"kp_residual_{b}_mhz": found["kp_residual_hz"] / 1e6,
+                   f"div_i_{b}_ps_mv": found["div_i_s_v"] * 1e9, f"div_q_{b}_ps_mv": found["div_q_s_v"] * 1e9,
+                   f"div_residual_{b}_ps": found["div_residual_s"] * 1e12,
+                   f"out_i_{b}_ps_mv": found["out_i_s_v"] * 1e9, f"out_q_{b}_ps_mv": found["out_q_s_v"] * 1e9,
+                   f"out_residual_{b}_ps": found["out_residual_s"] * 1e12, f"supply_vctrl_{b}_v": vctrl,
+                   f"supply_run_{b}_s": seconds}
+    return record
+
+
 # model stage
 
 def parameter_text(corner, oscillator, push, timing, pump):
@@ -518,6 +571,13 @@ def parameter_text(corner, oscillator, push, timing, pump):
     lines += [f"{name} {value:.4e}" for name, value in timing.items()]
     lines += pump
     lines += getattr(corner, "vctrl_cap", [])
+    supply = getattr(corner, "supply", {})
+    if supply:
+        lines.append(f"supply_hz {SUPPLY_HZ:g}")
+    for band, found in sorted(supply.items()):
+        lines += [f"supply_ring {band} {found['kp_i_hz_v']:.6e} {found['kp_q_hz_v']:.6e}",
+                  f"supply_div {band} {found['div_i_s_v']:.6e} {found['div_q_s_v']:.6e}",
+                  f"supply_out {band} {found['out_i_s_v']:.6e} {found['out_q_s_v']:.6e}"]
     return "\n".join(lines) + "\n"
 
 
@@ -555,8 +615,10 @@ def model_stage(corner):
     params.write_text(parameter_text(corner, oscillator, kvdd, timing, pump))
 
     # the logic's search may end a band slower than the table's (it takes a band at 98 to 98.6% of the target):
-    # a band that the model locks in without pushing points gets them at the model's lock voltage, then the model
-    # runs again; any other failure stops the bench
+    # a band that the model locks in without pushing points gets them at the model's lock voltage, and a band
+    # without its supply answer at the ripple's rate gets that run there (the model's lock bands are known only
+    # from its cold starts), then the model runs again; any other failure stops the bench
+    supply_record = {}
     while True:
         begun_model = time.time()
         done = subprocess.run([str(tool("pllmodel")), "figures", "--params", str(params), "--netlist",
@@ -566,15 +628,23 @@ def model_stage(corner):
         note(f"pllmodel figures: {time.time() - begun_model:.0f} s")
         found = figures_of(done.stdout, "pllmodel figures")
         pushed = {row[0] for row in kvdd}
-        missing = {}
+        missing, unrippled = {}, {}
         for r in RATIOS:
             if f"band_n{r}" in found and f"vctrl_n{r}" in found and int(found[f"band_n{r}"]) not in pushed:
                 missing.setdefault(int(found[f"band_n{r}"]), (found[f"vctrl_n{r}"], r * FREF))
-        if not missing:
+            if f"band_n{r}" in found and f"vctrl_n{r}" in found and \
+                    int(found[f"band_n{r}"]) not in getattr(corner, "supply", {}):
+                unrippled.setdefault(int(found[f"band_n{r}"]), (found[f"vctrl_n{r}"], r))
+        if unrippled:
+            supply_record |= supply_answers(corner, oscillator, unrippled)
+            params.write_text(parameter_text(corner, oscillator, kvdd, timing, pump))
+        if not missing and not unrippled:
             if done.returncode:
                 raise BenchError("pllmodel figures failed (exit 1)")
             text = done.stdout
             break
+        if not missing:
+            continue
         import oscillator as module
         points, stops = [], []
         for band, (vlock, target) in sorted(missing.items()):
@@ -584,7 +654,8 @@ def model_stage(corner):
         values = oscillator.settled(points, "pushing points in the model's lock bands", stop_guesses=stops)
         kvdd += [(band, vctrl, supply, f) for (band, vctrl, supply, _), f in zip(points, values)]
         params.write_text(parameter_text(corner, oscillator, kvdd, timing, pump))
-    required = ["bw_min_mhz", "bw_max_mhz", "pm_min_deg", "lock_us", "sij_pp_ps"]
+    required = ["bw_min_mhz", "bw_max_mhz", "pm_min_deg", "lock_us", "sij_pp_ps", "sij_ring_pp_ps",
+                "sij_div_pp_ps", "sij_out_pp_ps", "kp20_max_mhz_v"]
     for ratio in RATIOS:
         required += [f"band_n{ratio}", f"trim_n{ratio}", f"vctrl_n{ratio}", f"settle_cycles_n{ratio}"]
     figures = figures_of(text, "pllmodel figures", required)
@@ -599,6 +670,7 @@ def model_stage(corner):
               "bands_holding": len(holders), "pfd_reset_ps": timing["pfd_reset_s"] * 1e12,
               "perr_delay_ps": timing["perr_delay_s"] * 1e12, "div_delay_ps": timing["div_delay_s"] * 1e12}
     record |= pump_record(pump)
+    record |= supply_record
     record["model_stage_s"] = time.time() - begun
     state = {"oscillator": oscillator, "at_mid": at_mid, "kvdd": kvdd, "timing": timing, "pump": pump,
              "params": params}
@@ -622,10 +694,11 @@ def search_bands(corner, frequency, target):
     return counted, ends, int(figures["band_reach"])
 
 
-def start_stage(corner):
+def start_stage(corner, supply=False):
     """The bands the logic's search counts at VMID, the band it ends on (and another it may end on, if the model's
     start ends there) on the grid at the loop deck's step, the pump at the trims the table gives those bands, the
-    detector's and dividers' delays, pushing, and the model's cold start for N = 14 on them."""
+    detector's and dividers' delays, pushing, and the model's cold start for N = 14 on them; with `supply`, the
+    supply answer at the ripple's rate in the start's band at its lock voltage too (`pllmodel ripple` needs it)."""
     begun = time.time()
     oscillator = Oscillator(corner)
     vdd, mid = corner.vdd, round(corner.vdd / 2, 4)
@@ -703,14 +776,17 @@ def start_stage(corner):
     points = module.push_points(lock, start[f"vctrl_n{STEP_RATIO}"], vdd, 0.75 * at_mid[lock])
     values = oscillator.settled(points, "pushing points in the start's band")
     push = [(band, vctrl, supply, f) for (band, vctrl, supply, _), f in zip(points, values)]
+    record = {}
+    if supply:
+        record = supply_answers(corner, oscillator, {lock: (start[f"vctrl_n{STEP_RATIO}"], STEP_RATIO)})
     params.write_text(parameter_text(corner, oscillator, push, timing, pump))
     volts = sorted(v for (b, v) in oscillator.table if b == lock)
     below = max(v for v in volts if v < mid)
     above = min(v for v in volts if v > mid)
     kvco = (oscillator.at(lock, above) - oscillator.at(lock, below)) / (above - below)
-    record = {"kvco_ghz_v": kvco / 1e9, "band_search_n14": found,
-              "pfd_reset_ps": timing["pfd_reset_s"] * 1e12, "perr_delay_ps": timing["perr_delay_s"] * 1e12,
-              "div_delay_ps": timing["div_delay_s"] * 1e12}
+    record |= {"kvco_ghz_v": kvco / 1e9, "band_search_n14": found,
+               "pfd_reset_ps": timing["pfd_reset_s"] * 1e12, "perr_delay_ps": timing["perr_delay_s"] * 1e12,
+               "div_delay_ps": timing["div_delay_s"] * 1e12}
     record |= pump_record(pump)
     record["model_stage_s"] = time.time() - begun
     state = {"oscillator": oscillator, "params": params}

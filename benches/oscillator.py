@@ -425,3 +425,56 @@ def push_points(band, vlock, vdd, guess):
 
 SUPPLY_LOW, SUPPLY_HIGH = 0.665, 0.735  # the supply range (measure library: supply_low, supply_high)
 
+
+
+# the supply's path at the ripple's rate: the ring with its bias block, the dividers as the top level wires them
+# (÷2, its converter and the TSPC divider to FB, the detector as FB's load) and the output converter into
+# CLKOUT's 10 fF, every block on the rippled supply
+CHAIN = """Xbias vdd vbn vbn_div vbn_c2c iref vmid vdd 0 bias
+Riref vdd iref 30k
+xdiv2 outp outn d2p d2n vbn_div vdd 0 div2
+xc2cdiv d2p d2n vdd ck ckb vbn_c2c vdd 0 c2c
+Cd_ckb ckb 0 {1f*cscale}
+xtspc ck m0 m1 rstb fb vdd 0 tspc_div
+xpfd 0 fb vdd up upb dn dnb perr vdd 0 pfd
+xc2c outp outn vdd co cob vbn_c2c vdd 0 c2c
+Cco co 0 {10f*cscale}
+Ccob cob 0 {1f*cscale}
+ikick outn outp pulse(0 1m 10p 10p 10p 30p 1)
+.ic v(d2p)={vs} v(d2n)={vs-0.36}
+* the TSPC divider in its reset state, q0..q3 = 1000 (loop deck)
+.ic v(xtspc.o0)={vs} v(xtspc.o1)={vs} v(xtspc.o2)=0 v(xtspc.o3)={vs} v(xtspc.q3)=0 v(xtspc.rst)=0
+.ic v(xtspc.f0n2)=0 v(xtspc.xf1.n2)=0 v(xtspc.xf2.n2)={vs} v(xtspc.xf3.n2)=0
+.ic v(xtspc.fbb)=0 v(fb)={vs} v(xtspc.a)={vs} v(xtspc.bb)=0 v(xtspc.b)={vs}
+"""
+SUPPLY_COLUMNS = "vdd,osc,fb,clkout"
+
+
+def supply_deck(header_path, netlist_path, vdd, band, vctrl, mode, bank_v, nodeset, ripple_v, ripple_hz, ripple_at,
+                stop, step, release=0.5e-9, wave="supply.txt"):
+    """One open-loop run with `ripple_v` peak at `ripple_hz` on VDD as two half-amplitude sources, the second
+    started half a period after the first at `ripple_at` (the ring's phase then swings about its mean), VCTRL
+    held `vdd - vctrl` below VDD (the filter holds it so above its zero), the TSPC divider at `mode` (m0, m1)
+    released at `release`; writes `wave` (SUPPLY_COLUMNS)."""
+    lines = ["supply answer",
+             f".include {header_path}",
+             f".include {netlist_path}",
+             f".include {ROOT / 'spice' / 'vco.sp'}",
+             ".options method=trap rshunt=1e12",
+             f".param vs={vdd:.5f} vc={vctrl:.5f} vr={ripple_v:g} fr={ripple_hz:g} tr={ripple_at:.5e}",
+             "vdd vdd vr2 {vs}",
+             "vrip1 vr2 vr1 sin(0 {vr/2} {fr} {tr} 0 0)",
+             "vrip2 vr1 0 sin(0 {vr/2} {fr} {tr+0.5/fr} 0 180)",
+             "vctrl vdd vctrl {vs-vc}"]
+    lines += [f"vb{k} b{k} 0 {(band >> k & 1) * vdd:.5f}" for k in range(5)]
+    lines += [f"vm{k} m{k} 0 {mode[k] * vdd:.5f}" for k in range(2)]
+    lines += [f"vrstb rstbsrc 0 pwl(0 0 {release:.4e} 0 {release + 20e-12:.4e} {vdd:.5f})", "rrstb rstbsrc rstb 1k"]
+    ring = ["outp", "outn"] + [f"xvco.{half}{stage}" for half in "pn" for stage in (1, 2, 3)]
+    hints = [f"v({node})={{vs-0.14}}" for node in ring] + [f"v(xvco.x{k}.tail)={{vs-0.42}}" for k in range(1, 5)]
+    lines += ["Xvco vctrl vbn b0 b1 b2 b3 b4 outp outn vdd 0 vco", CHAIN, ".nodeset " + " ".join(hints)]
+    if nodeset:
+        lines.append(".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in sorted(nodeset.items())))
+    lines.append(".ic " + " ".join(f"v({node})={bank_v[int(node[-1])]:.5f}" for node in BANK_NODES))
+    lines += [f".tran {step:.3g} {stop:.5e} 0 {step:.3g}", ".control", "save v(vdd) v(outp) v(outn) v(fb) v(co)", "run",
+              f"wrdata {wave} v(vdd) v(outp)-v(outn) v(fb) v(co)", "echo bench_end", ".endc", ".end"]
+    return "\n".join(lines) + "\n"

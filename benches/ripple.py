@@ -123,7 +123,7 @@ def main():
         tool("measure")
         corner = loop.Corner(args, "ripple")
         note(f"ripple run at {corner.name} {corner.temp:g} C, {corner.vdd:g} V, in {corner.folder}")
-        start, record, state = loop.start_stage(corner)
+        start, record, state = loop.start_stage(corner, supply=True)
         show(start)
         show(record)
         band, trim = int(start[f"band_n{STEP_RATIO}"]), int(start[f"trim_n{STEP_RATIO}"])

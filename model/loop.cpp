@@ -25,6 +25,38 @@ int mdiv_of(int ratio)
     throw InputError("ratio " + std::to_string(ratio) + " is not 12, 14 or 16");
 }
 
+namespace {
+const double pi = 3.14159265358979323846;
+}
+
+double Ripple::level(double t) const
+{
+    if (!(amplitude != 0) || t < start)
+        return 0;
+    double u = t - start;
+    return (u < 0.5 / hz ? 0.5 : 1.0) * amplitude * std::sin(2 * pi * hz * u);
+}
+
+double Ripple::rate(double t) const
+{
+    if (!(amplitude != 0) || t < start)
+        return 0;
+    double u = t - start;
+    return (u < 0.5 / hz ? 0.5 : 1.0) * amplitude * std::cos(2 * pi * hz * u);
+}
+
+void Loop::set_ripple(const Ripple& ripple)
+{
+    if (ripple.amplitude != 0) {
+        if (!(params_.supply_hz > 0))
+            throw InputError(params_.source + ": no 'supply_hz': the supply answers at the ripple's rate are not known");
+        if (std::abs(ripple.hz - params_.supply_hz) > 1e-9 * params_.supply_hz)
+            throw InputError("a ripple at " + std::to_string(ripple.hz) + " Hz, the supply answers at " +
+                             std::to_string(params_.supply_hz) + " Hz");
+    }
+    stimulus_.ripple = ripple;
+}
+
 Loop::Loop(const Params& params, const FilterValues& values, const Stimulus& stimulus)
     : params_(params), values_(values), stimulus_(stimulus), osc_(params.osc),
       filter_{values.r1, values.c1, values.c2 + device_cap(params, params.vdd / 2)}
@@ -34,6 +66,9 @@ Loop::Loop(const Params& params, const FilterValues& values, const Stimulus& sti
     phase_ = stimulus_.osc_phase;
     next_ref_ = ref_edge_time(0);
     next_rise_phase_ = 2 * std::ceil(phase_ / 2);
+    Ripple ripple = stimulus_.ripple;
+    stimulus_.ripple = Ripple{};
+    set_ripple(ripple);
 }
 
 void Loop::attach(LogicPort* logic)
@@ -85,7 +120,12 @@ double Loop::freq_at(double t, const Filter& filter) const
     // the tuning element sees VDD - VCTRL; the table is taken at the corner's own supply
     double table_vctrl = control - (supply - params_.vdd);
     double scale = stimulus_.freq_scale ? stimulus_.freq_scale(t) : 1.0;
-    double pushed = supply == params_.vdd ? 0 : kvdd_of(params_, codes_.band) * (supply - params_.vdd);
+    // settled pushing for the slow supply; the ring's answer at the ripple's rate for the ripple
+    double slow = slow_vdd_at(t);
+    double pushed = slow == params_.vdd ? 0 : kvdd_of(params_, codes_.band) * (slow - params_.vdd);
+    const Ripple& ripple = stimulus_.ripple;
+    if (ripple.ring && ripple.amplitude != 0 && ripple.on(t))
+        pushed += ripple.answer(supply_answer(params_, SupplyPath::ring, codes_.band), t);
     return scale * osc_.frequency(codes_.band, table_vctrl) + pushed;
 }
 
@@ -295,7 +335,12 @@ void Loop::divider_release()
 
 void Loop::divider_edge(bool rising)
 {
-    fb_pending_.push_back({time_ + params_.div_delay, rising});
+    // the dividers' delay, and its answer to the ripple at the ring edge that starts it
+    const Ripple& ripple = stimulus_.ripple;
+    double delay = params_.div_delay;
+    if (ripple.div && ripple.amplitude != 0 && ripple.on(time_))
+        delay += ripple.answer(supply_answer(params_, SupplyPath::div, codes_.band), time_);
+    fb_pending_.push_back({time_ + delay, rising});
     fb_final_ = rising;
     if (!divider_running_) {
         next_rise_phase_ = never;

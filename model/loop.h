@@ -17,6 +17,21 @@ namespace pll {
 
 const double never = std::numeric_limits<double>::infinity();
 
+// a ripple on VDD as two half-amplitude sines from `start`, the second from half a period later, so that
+// r(t) = A/2 sin(w (t - start)) for the first half period and A sin(w (t - start)) after it (the transistor decks'
+// two sources); during it the ring's frequency moves by its supply answer, kp_i r + kp_q r' / w, in place of the
+// settled pushing, FB's edges by the dividers' answer and CLKOUT's by the converter's, each path only if it is on
+struct Ripple {
+    double amplitude = 0;
+    double hz = 0;
+    double start = std::numeric_limits<double>::infinity();
+    bool ring = true, div = true, out = true;
+    bool on(double t) const { return t >= start; }
+    double level(double t) const;  // r(t)
+    double rate(double t) const;   // r'(t) / w
+    double answer(const SupplyAnswer& a, double t) const { return a.in_phase * level(t) + a.quadrature * rate(t); }
+};
+
 struct Stimulus {
     double fref = 0;           // defaults to the parameter file's
     double ref_start = 0;      // first REF rising edge
@@ -26,6 +41,7 @@ struct Stimulus {
     double ref_step = 0;
     std::function<double(double)> vdd;         // supply against time; the corner's own when empty
     std::function<double(double)> freq_scale;  // oscillator frequency shift against time (drift cases)
+    Ripple ripple;                             // on top of vdd
 };
 
 struct RegOp {
@@ -52,11 +68,15 @@ public:
     // the filter and oscillator at a preset state, the first FB edge at the given time
     void preset_state(double vctrl, double first_fb);
     void at(double time, std::function<void(Loop&)> action);
+    // the ripple from now on (a run and its twin without ripple stay identical until it starts)
+    void set_ripple(const Ripple& ripple);
+    const Ripple& ripple() const { return stimulus_.ripple; }
     void reg(const RegOp& op) { reg_queue_.push_back(op); }
 
     void run_until(double end);
 
     double time() const { return time_; }
+    double phase() const { return phase_; }  // oscillator cycles
     double vdd() const { return vdd_at(time_); }
     double vctrl() const;
     int ratio() const { return ratio_of(codes_.mdiv); }
@@ -82,7 +102,8 @@ public:
     double max_step = 20e-12;
 
 private:
-    double vdd_at(double t) const { return stimulus_.vdd ? stimulus_.vdd(t) : params_.vdd; }
+    double slow_vdd_at(double t) const { return stimulus_.vdd ? stimulus_.vdd(t) : params_.vdd; }
+    double vdd_at(double t) const { return slow_vdd_at(t) + stimulus_.ripple.level(t); }
     double return_at(double t) const { return values_.ret == Return::vdd ? vdd_at(t) : 0.0; }
     double freq_at(double t, const Filter& filter) const;
     double current_now() const;

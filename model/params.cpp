@@ -122,6 +122,22 @@ Params parse_params(const std::string& text, const std::string& source, bool nee
             if (params.pump_dc.count(trim))
                 fail(source, line, "record 'pump_dc': trim " + fields[1] + " repeated");
             params.pump_dc[trim] = number(fields[2], record, source, line);
+        } else if (record == "supply_ring" || record == "supply_div" || record == "supply_out") {
+            want(3);
+            int band = code(fields[1], record, source, line);
+            auto& rows = record == "supply_ring" ? params.supply_ring
+                         : record == "supply_div" ? params.supply_div : params.supply_out;
+            if (rows.count(band))
+                fail(source, line, "record '" + record + "': band " + fields[1] + " repeated");
+            rows[band] = {number(fields[2], record, source, line), number(fields[3], record, source, line)};
+        } else if (record == "supply_hz") {
+            want(1);
+            if (seen.count(record))
+                fail(source, line, "record 'supply_hz' repeated (first on line " + std::to_string(seen[record]) + ")");
+            seen[record] = line;
+            params.supply_hz = number(fields[1], record, source, line);
+            if (!(params.supply_hz > 0))
+                fail(source, line, "record 'supply_hz' must be positive");
         } else if (record == "vctrl_cap") {
             want(2);
             CapRow row{number(fields[1], record, source, line), number(fields[2], record, source, line)};
@@ -147,6 +163,19 @@ Params parse_params(const std::string& text, const std::string& source, bool nee
         fail(source, line, "no 'pump' rows");
     if (params.vctrl_cap.empty())
         fail(source, line, "no 'vctrl_cap' rows (VCTRL's device capacitance)");
+    // a band's supply answer comes whole: the ring, the dividers and the converter from one run, at a stated rate
+    std::set<int> supplied;
+    for (const auto* rows : {&params.supply_ring, &params.supply_div, &params.supply_out})
+        for (const auto& row : *rows)
+            supplied.insert(row.first);
+    for (int band : supplied)
+        for (const auto& [name, rows] : {std::pair<const char*, const std::map<int, SupplyAnswer>*>{"supply_ring",
+                                                                                               &params.supply_ring},
+                                         {"supply_div", &params.supply_div}, {"supply_out", &params.supply_out}})
+            if (!rows->count(band))
+                fail(source, line, "band " + std::to_string(band) + " has supply records but no '" + name + "'");
+    if (!supplied.empty() && !seen.count("supply_hz"))
+        fail(source, line, "'supply_*' records without 'supply_hz' (the ripple's rate they were taken at)");
     std::sort(params.vctrl_cap.begin(), params.vctrl_cap.end(),
               [](const CapRow& a, const CapRow& b) { return a.vctrl < b.vctrl; });
 
@@ -174,6 +203,18 @@ double kvdd_of(const Params& params, int band)
     if (found == params.kvdd.end())
         throw InputError(params.source + ": no 'push' rows for band " + std::to_string(band) +
                          ": its pushing is not known");
+    return found->second;
+}
+
+const SupplyAnswer& supply_answer(const Params& params, SupplyPath path, int band)
+{
+    const auto& rows = path == SupplyPath::ring ? params.supply_ring
+                       : path == SupplyPath::div ? params.supply_div : params.supply_out;
+    auto found = rows.find(band);
+    if (found == rows.end())
+        throw InputError(params.source + ": no 'supply_" +
+                         (path == SupplyPath::ring ? "ring" : path == SupplyPath::div ? "div" : "out") +
+                         "' record for band " + std::to_string(band) + ": its answer to the supply ripple is not known");
     return found->second;
 }
 

@@ -39,6 +39,14 @@ struct CapRow {
     double cap;
 };
 
+// a block's answer to a supply ripple at the ripple's rate in one band, from an open-loop run at the band's lock
+// voltage with VDD - VCTRL held: the part in phase with the ripple and the part in quadrature (leading it by 90
+// deg, with its rate of change), per volt of ripple
+struct SupplyAnswer {
+    double in_phase = 0;
+    double quadrature = 0;
+};
+
 struct Params {
     std::string corner;
     double temp_c = 0;
@@ -55,8 +63,17 @@ struct Params {
     std::vector<PumpRow> pump;
     std::map<int, double> pump_dc;
     std::vector<CapRow> vctrl_cap;
+    double supply_hz = 0;                     // the ripple's rate of the supply answers; 0 without them
+    std::map<int, SupplyAnswer> supply_ring;  // Hz/V: the ring's frequency
+    std::map<int, SupplyAnswer> supply_div;   // s/V: the dividers' delay, ring edge to FB
+    std::map<int, SupplyAnswer> supply_out;   // s/V: the output converter's delay, ring edge to CLKOUT
     std::string source;
 };
+
+enum class SupplyPath { ring, div, out };
+
+// a band's answer on one path; a band without its 'supply_*' records is an InputError
+const SupplyAnswer& supply_answer(const Params& params, SupplyPath path, int band);
 
 // df/dVDD of `band` (Hz/V); a band without push rows is an InputError
 double kvdd_of(const Params& params, int band);

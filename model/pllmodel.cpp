@@ -31,9 +31,10 @@ const char* usage = R"(usage:
       errors (FILE: measure phase's ref_edge_s,fb_minus_ref_s) at their first K REF edges by least squares;
       prints gain_ratio, gain_fit_rms_ps and vctrl_cap_ff (the devices' capacitance on VCTRL at V)
   pllmodel ripple  --params P --netlist N --ratio R --band B --trim T --vctrl V
-      one ratio's share of sij_pp_ps: peak-to-peak output time error with 10 mV peak at 20 MHz on VDD after the
-      cold start's lock (sij_pp_ps, as figures takes it), and the same from a preset lock at B, T and V without
-      the logic (sij_preset_pp_ps)
+      one ratio's share of sij_pp_ps: CLKOUT's peak-to-peak time error with 10 mV peak at 20 MHz on VDD, the
+      difference of two runs from the cold start's lock with and without the ripple, over ten 100 ns windows
+      after 1 us (sij_pp_ps, as figures takes it), and the same from a preset lock at B, T and V without the
+      logic, the ripple from 1 us (sij_preset_pp_ps)
 needs with --ratio: the trims of that ratio's pairs alone.
 start: one ratio's cold start from start phase 0 (the codes that figures prints for it) and the settling of a
 100 ps step from them, for a table that holds only the bands that cold start visits.
@@ -224,26 +225,46 @@ int figures(const std::map<std::string, std::string>& options)
     if (lock_all)
         figure("lock_us", lock_worst);
 
-    // supply ripple, worst ratio
-    double sij = 0;
+    // supply ripple, worst ratio: every path, and each path alone
+    double sij = 0, sij_ring = 0, sij_div = 0, sij_out = 0;
     bool sij_all = true;
     for (int ratio : ratios) {
         try {
             SupplyJitter jitter = supply_jitter(design, ratio);
-            std::fprintf(stderr, "supply ripple ratio %d: %.2f ps peak to peak%s%s\n", ratio, jitter.pp * 1e12,
+            std::fprintf(stderr,
+                         "supply ripple ratio %d: %.2f ps peak to peak (ring alone %.2f, dividers alone %.2f, "
+                         "converter alone %.2f)%s%s\n",
+                         ratio, jitter.pp * 1e12, jitter.ring_pp * 1e12, jitter.div_pp * 1e12, jitter.out_pp * 1e12,
                          jitter.failure.empty() ? "" : ": ", jitter.failure.c_str());
             if (!jitter.failure.empty()) {
                 sij_all = false;
                 failures.push_back("supply ripple ratio " + std::to_string(ratio) + ": " + jitter.failure);
             }
             sij = std::max(sij, jitter.pp);
+            sij_ring = std::max(sij_ring, jitter.ring_pp);
+            sij_div = std::max(sij_div, jitter.div_pp);
+            sij_out = std::max(sij_out, jitter.out_pp);
         } catch (const std::exception& error) {
             sij_all = false;
             failures.push_back("supply ripple ratio " + std::to_string(ratio) + ": " + error.what());
         }
     }
-    if (sij_all)
+    if (sij_all) {
         figure("sij_pp_ps", sij * 1e12);
+        figure("sij_ring_pp_ps", sij_ring * 1e12);
+        figure("sij_div_pp_ps", sij_div * 1e12);
+        figure("sij_out_pp_ps", sij_out * 1e12);
+    }
+    // the ring's |Kp| at the ripple's rate in every band with a supply answer, and the worst
+    if (!design.params.supply_ring.empty()) {
+        double worst = 0;
+        for (const auto& [band, answer] : design.params.supply_ring) {
+            double kp = std::hypot(answer.in_phase, answer.quadrature);
+            figure("kp20_b" + std::to_string(band) + "_mhz_v", kp * 1e-6);
+            worst = std::max(worst, kp);
+        }
+        figure("kp20_max_mhz_v", worst * 1e-6);
+    }
 
     // the cold start's codes and the settling of a 100 ps step from them
     for (auto& [ratio, result] : first) {

@@ -4,6 +4,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <functional>
 #include <memory>
 
 namespace pll {
@@ -199,81 +200,159 @@ StepResult step_run(const Design& unscaled, int ratio, int band, int trim, doubl
     return result;
 }
 
+namespace {
+
+// phi at `times` from (t, phi) samples in rising time, linear between them
+std::vector<double> phase_at(const std::vector<std::pair<double, double>>& samples, const std::vector<double>& times)
+{
+    std::vector<double> phases;
+    size_t k = 1;
+    for (double t : times) {
+        if (samples.size() < 2 || t < samples.front().first || t > samples.back().first)
+            throw std::runtime_error("supply ripple: no phase sample around " + std::to_string(t * 1e9) + " ns");
+        while (k + 1 < samples.size() && samples[k].first < t)
+            ++k;
+        const auto& [ta, pa] = samples[k - 1];
+        const auto& [tb, pb] = samples[k];
+        phases.push_back(tb > ta ? pa + (pb - pa) * (t - ta) / (tb - ta) : pb);
+    }
+    return phases;
+}
+
+// `make` builds a fresh session and `reach` runs it to the ripple's start, which it returns; both runs are made
+// alike, so they stay identical until the ripple starts
+RippleRun ripple_difference(const Design& design, int ratio, const RippleOptions& options,
+                            const std::function<Session()>& make, const std::function<double(Session&)>& reach)
+{
+    double period = 1 / (ratio * design.params.fref);
+    RippleRun run;
+    std::vector<std::vector<double>> x;
+    for (double amplitude : {ripple_v, 0.0}) {
+        Session session = make();
+        Loop& loop = *session.loop;
+        double start = reach(session);
+        Ripple ripple;
+        ripple.amplitude = amplitude;
+        ripple.hz = ripple_hz;
+        ripple.start = start;
+        ripple.ring = options.ring;
+        ripple.div = options.div;
+        ripple.out = options.out;
+        loop.set_ripple(ripple);
+        double from = start + options.lead, to = from + options.windows * ripple_window;
+        if (run.t.empty()) {
+            for (int k = 0; from + k * period < to - period / 2; ++k)
+                run.t.push_back(from + k * period);
+        } else if (run.t.front() != from) {
+            throw std::runtime_error("supply ripple: the runs with and without the ripple reach it at different times");
+        }
+        std::vector<std::pair<double, double>> samples{{loop.time(), loop.phase()}};
+        loop.on_step = [&](double t, double phase) {
+            if (t >= from - 100e-12 && t <= to + 100e-12)
+                samples.push_back({t, phase});
+        };
+        loop.run_until(to + 50e-12);
+        loop.on_step = nullptr;
+        if (session.logic && amplitude != 0 && (!loop.codes().lock || loop.codes().lol))
+            run.failure = "lock lost during the supply ripple";
+        std::vector<double> phases = phase_at(samples, run.t), errors;
+        for (size_t k = 0; k < run.t.size(); ++k) {
+            double converter = ripple.out && amplitude != 0
+                                   ? ripple.answer(supply_answer(design.params, SupplyPath::out, loop.codes().band),
+                                                   run.t[k])
+                                   : 0.0;
+            errors.push_back(phases[k] * period - run.t[k] - converter);
+        }
+        x.push_back(errors);
+    }
+    double low = never, high = -never, single_low = never, single_high = -never;
+    for (size_t k = 0; k < run.t.size(); ++k) {
+        run.error.push_back(x[0][k] - x[1][k]);
+        low = std::min(low, run.error.back());
+        high = std::max(high, run.error.back());
+        single_low = std::min(single_low, x[0][k]);
+        single_high = std::max(single_high, x[0][k]);
+    }
+    run.pp = high - low;
+    run.single_pp = single_high - single_low;
+    return run;
+}
+
+}
+
+RippleRun ripple_run(const Design& design, int ratio, const RippleOptions& options)
+{
+    ColdStartOptions start;
+    start.ratio = ratio;
+    std::string failure;
+    auto make = [&]() { return start_session(design, start); };
+    auto reach = [&](Session& session) {
+        Loop& loop = *session.loop;
+        double limit = session.start + 8e-6;
+        while (!loop.codes().lock && loop.time() < limit)
+            loop.run_until(loop.time() + 50e-9);
+        if (!loop.codes().lock)
+            failure = "no lock within 8 us";
+        return loop.time();
+    };
+    RippleRun run = ripple_difference(design, ratio, options, make, reach);
+    if (!failure.empty())
+        run.failure = failure;
+    return run;
+}
+
 SupplyJitter supply_jitter(const Design& design, int ratio)
 {
-    const double ripple = 10e-3, ripple_hz = 20e6;
-    double vdd0 = design.params.vdd;
-    // the ripple starts at lock: the search passes through bands whose pushing is not measured
-    auto from_lock = std::make_shared<double>(never);
-    ColdStartOptions options;
-    options.ratio = ratio;
-    options.stimulus.vdd = [=](double t) {
-        return t < *from_lock ? vdd0 : vdd0 + ripple * std::sin(2 * pi * ripple_hz * (t - *from_lock));
-    };
-    Session session = start_session(design, options);
-    Loop& loop = *session.loop;
-
     SupplyJitter result;
-    double limit = session.start + 8e-6;
-    while (!loop.codes().lock && loop.time() < limit)
-        loop.run_until(loop.time() + 50e-9);
-    if (!loop.codes().lock) {
-        result.failure = "no lock within 8 us";
-        return result;
+    RippleOptions all, ring, div, out;
+    ring.div = ring.out = false;
+    div.ring = div.out = false;
+    out.ring = out.div = false;
+    for (auto [options, pp] : {std::pair{&all, &result.pp}, std::pair{&ring, &result.ring_pp},
+                               std::pair{&div, &result.div_pp}, std::pair{&out, &result.out_pp}}) {
+        RippleRun run = ripple_run(design, ratio, *options);
+        *pp = run.pp;
+        if (result.failure.empty())
+            result.failure = run.failure;
     }
-    *from_lock = loop.time();
-    // one microsecond for the loop's zero to settle, then twenty ripple periods
-    double from = loop.time() + 1e-6, to = from + 1e-6;
-    double scale = 1 / (ratio * design.params.fref);
-    double low = never, high = -never;
-    loop.on_step = [&](double t, double phase) {
-        if (t < from || t > to)
-            return;
-        double error = phase * scale - t;
-        low = std::min(low, error);
-        high = std::max(high, error);
-    };
-    loop.run_until(to);
-    loop.on_step = nullptr;
-    if (!loop.codes().lock || loop.codes().lol)
-        result.failure = "lock lost during the supply ripple";
-    result.pp = high - low;
     return result;
+}
+
+RippleRun ripple_run_preset(const Design& design, int ratio, int band, int trim, double vctrl,
+                            const RippleOptions& options, double ripple_start)
+{
+    auto make = [&]() {
+        Session session;
+        session.ratio = ratio;
+        session.loop = std::make_unique<Loop>(design.params, design.filter, Stimulus{});
+        Loop& loop = *session.loop;
+        double tref = loop.tref();
+        LogicOut codes;
+        codes.bias_en = true;
+        codes.hold = true;
+        codes.div_rstb = true;
+        codes.band = band;
+        codes.trim = trim;
+        codes.mdiv = mdiv_of(ratio);
+        loop.set_codes(codes);
+        loop.preset_state(vctrl, 2 * tref);
+        loop.at(1.5 * tref, [](Loop& l) {
+            LogicOut c = l.codes();
+            c.hold = false;
+            l.set_codes(c);
+        });
+        return session;
+    };
+    auto reach = [&](Session& session) {
+        session.loop->run_until(ripple_start);
+        return ripple_start;
+    };
+    return ripple_difference(design, ratio, options, make, reach);
 }
 
 double supply_jitter_preset(const Design& design, int ratio, int band, int trim, double vctrl)
 {
-    const double ripple = 10e-3, ripple_hz = 20e6;
-    double vdd0 = design.params.vdd;
-    Stimulus stimulus;
-    stimulus.vdd = [=](double t) { return vdd0 + ripple * std::sin(2 * pi * ripple_hz * t); };
-    Loop loop(design.params, design.filter, stimulus);
-    double tref = loop.tref();
-    LogicOut codes;
-    codes.bias_en = true;
-    codes.hold = true;
-    codes.div_rstb = true;
-    codes.band = band;
-    codes.trim = trim;
-    codes.mdiv = mdiv_of(ratio);
-    loop.set_codes(codes);
-    loop.preset_state(vctrl, 2 * tref);
-    loop.at(1.5 * tref, [](Loop& l) {
-        LogicOut c = l.codes();
-        c.hold = false;
-        l.set_codes(c);
-    });
-    double from = 2e-6, to = 3e-6;
-    double scale = 1 / (ratio * design.params.fref);
-    double low = never, high = -never;
-    loop.on_step = [&](double t, double phase) {
-        if (t < from)
-            return;
-        low = std::min(low, phase * scale - t);
-        high = std::max(high, phase * scale - t);
-    };
-    loop.run_until(to);
-    return high - low;
+    return ripple_run_preset(design, ratio, band, trim, vctrl, RippleOptions{}).pp;
 }
 
 LinearLoop linear_loop(const Design& design, int ratio, const Pair& pair, int trim)

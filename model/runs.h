@@ -93,14 +93,38 @@ Design scaled_gain(const Design& design, double gain_scale);
 StepResult step_run(const Design& design, int ratio, int band, int trim, double vctrl, double phase_error,
                     int cycles, double gain_scale = 1.0);
 
-// peak-to-peak time error of the output after lock with 10 mV peak at 20 MHz on VDD
-struct SupplyJitter {
+// CLKOUT's time error with 10 mV peak at 20 MHz on VDD (two half-amplitude sources, the second from half a
+// period later), as the difference between two runs from the same lock, one with the ripple and one without
+// (identical until it starts): x(t) = phi(t) / (N fref) - t - D_out(t) at the ideal CLKOUT edges t_k (positive
+// early; D_out the converter's answer), pp = max - min of x_ripple - x_none over whole 100 ns windows (25 REF
+// cycles, two ripple periods) after a lead-in from the ripple's start
+const double ripple_v = 10e-3;
+const double ripple_hz = 20e6;
+const double ripple_window = 100e-9;
+struct RippleOptions {
+    double lead = 1e-6;
+    int windows = 10;
+    bool ring = true, div = true, out = true;  // the paths of the ripple: ring frequency, FB's and CLKOUT's delays
+};
+struct RippleRun {
+    std::vector<double> t;      // the ideal CLKOUT edges of the windows
+    std::vector<double> error;  // x_ripple - x_none at each
     double pp = 0;
+    double single_pp = 0;       // max - min of x_ripple alone (what one run would read)
+    std::string failure;        // lock lost in the rippled run
+};
+struct SupplyJitter {
+    double pp = 0;                               // every path
+    double ring_pp = 0, div_pp = 0, out_pp = 0;  // each path alone
     std::string failure;
 };
+// after the cold start's lock (the ripple starts where LOCK is first seen, checked every 50 ns)
 SupplyJitter supply_jitter(const Design& design, int ratio);
-// the same from a preset lock with fixed codes, without the logic
+RippleRun ripple_run(const Design& design, int ratio, const RippleOptions& options);
+// from a preset lock with fixed codes, without the logic, the ripple from 1 us; every path
 double supply_jitter_preset(const Design& design, int ratio, int band, int trim, double vctrl);
+RippleRun ripple_run_preset(const Design& design, int ratio, int band, int trim, double vctrl,
+                            const RippleOptions& options, double ripple_start = 1e-6);
 
 LinearLoop linear_loop(const Design& design, int ratio, const Pair& pair, int trim);
 

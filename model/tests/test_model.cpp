@@ -7,6 +7,7 @@
 #include "pump.h"
 #include "runs.h"
 #include "params_message.h"
+#include "ripple.hpp"
 
 #include <gtest/gtest.h>
 
@@ -331,11 +332,13 @@ TEST(Loop, PhaseStepSettlesWithTheRightSign)
 
 TEST(Loop, SupplyRippleReachesTheOscillatorOnlyThroughAVssReturn)
 {
-    // no pushing: with the capacitors on VDD the control voltage follows the supply and the output stays clean;
-    // on VSS the tuning element sees the ripple through Kvco (2.2 GHz/V, 10 mV at 20 MHz: about 100 ps peak to
-    // peak above the loop's bandwidth)
+    // no answer on any path: with the capacitors on VDD the control voltage follows the supply and CLKOUT stays
+    // clean; on VSS the tuning element sees the ripple through Kvco (2.2 GHz/V, 10 mV at 20 MHz: about 100 ps peak
+    // to peak above the loop's bandwidth)
     Params params = read_params(root + "/tests/cases/model_tt.txt");
-    params.kvdd[12] = 0;
+    for (auto* rows : {&params.supply_ring, &params.supply_div, &params.supply_out})
+        for (auto& row : *rows)
+            row.second = {0, 0};
     std::string text = lpf_vdd;
     Design vdd{params, parse_filter(text, "lpf.sp", 1, 1)};
     text.replace(text.find("C1N VDD"), 7, "C1N VSS");
@@ -343,38 +346,29 @@ TEST(Loop, SupplyRippleReachesTheOscillatorOnlyThroughAVssReturn)
     Design vss{params, parse_filter(text, "lpf.sp", 1, 1)};
     OscTable osc(params.osc);
     double vctrl = *osc.lock_voltage(12, 3.5e9, 0.2, 0.5);
-    double clean = supply_jitter_preset(vdd, 14, 12, 7, vctrl);
+    EXPECT_LT(supply_jitter_preset(vdd, 14, 12, 7, vctrl), 1e-15);
     double rippled = supply_jitter_preset(vss, 14, 12, 7, vctrl);
-    EXPECT_LT(clean, 1e-12);
     EXPECT_GT(rippled, 60e-12);
     EXPECT_LT(rippled, 160e-12);
-
-    // pushing alone, with the VDD return: 1.464 GHz/V gives 14.6 MHz peak at 20 MHz, about 70 ps peak to peak
-    params.kvdd[12] = 1.464e9;
-    Design pushed{params, vdd.filter};
-    double pushing = supply_jitter_preset(pushed, 14, 12, 7, vctrl);
-    EXPECT_GT(pushing, 50e-12);
-    EXPECT_LT(pushing, 100e-12);
-    // the band's own pushing: twice the slope, twice the time error; the sign does not change the swing
-    params.kvdd[12] = 2 * 1.464e9;
-    Design twice{params, vdd.filter};
-    EXPECT_NEAR(supply_jitter_preset(twice, 14, 12, 7, vctrl), 2 * pushing, 0.1 * pushing);
-    params.kvdd[12] = -1.464e9;
-    Design negative{params, vdd.filter};
-    EXPECT_NEAR(supply_jitter_preset(negative, 14, 12, 7, vctrl), pushing, 0.1 * pushing);
-    // on a VSS return the tuning element sees the ripple (f falls as VDD rises) and pushing of the same sign
-    // as that fall adds to it, of the other sign takes from it
-    params.kvdd[12] = -1.0e9;
+    // on a VSS return the ring's own answer in phase adds to the tuning element's (f falls as VDD rises) when it
+    // has the same sign and takes from it when it has the other
+    params.supply_ring[12] = {-1.0e9, 0};
     Design adds{params, vss.filter};
-    params.kvdd[12] = 1.0e9;
+    params.supply_ring[12] = {1.0e9, 0};
     Design takes{params, vss.filter};
     EXPECT_GT(supply_jitter_preset(adds, 14, 12, 7, vctrl), 1.2 * rippled);
     EXPECT_LT(supply_jitter_preset(takes, 14, 12, 7, vctrl), 0.8 * rippled);
-    // another band's pushing does not serve band 12
-    params.kvdd.clear();
-    params.kvdd[13] = 1.464e9;
+    // another band's answer does not serve band 12; the settled pushing is not used for the ripple
+    params.supply_ring.erase(12);
+    params.kvdd[12] = 1e9;
     Design other{params, vdd.filter};
-    EXPECT_THROW(supply_jitter_preset(other, 14, 12, 7, vctrl), InputError);
+    try {
+        supply_jitter_preset(other, 14, 12, 7, vctrl);
+        ADD_FAILURE() << "no error for a band without its supply answer";
+    } catch (const InputError& error) {
+        EXPECT_NE(std::string(error.what()).find("no 'supply_ring' record for band 12"), std::string::npos)
+            << error.what();
+    }
 }
 
 TEST(Params, PushRowsGiveEachBandItsPushing)
@@ -411,34 +405,133 @@ TEST(Params, PushRowsThatDoNotFitFail)
     EXPECT_NE(message_of(header + "kvdd_hz_per_v 4e7\n").find("'push' rows"), std::string::npos);
 }
 
-TEST(Loop, SupplyJitterOfPushingAloneFollowsTheLinearLoop)
+namespace {
+
+// the tt bench file with every supply answer zero but `ring`, `div` and `out` in every band
+Design answered(const SupplyAnswer& ring, const SupplyAnswer& div, const SupplyAnswer& out)
 {
-    // 1 GHz/V of pushing, 10 mV at 20 MHz: 10 MHz peak, 10 / (2 pi 20) = 0.0796 cycle peak at 3.5 GHz,
-    // 45.5 ps peak to peak free running, times |1 / (1 + G)| at 20 MHz for the loop at the cold start's codes.
-    // a peak to peak taken from the last sample for either end, halved or doubled, lies outside 6%
-    const double pi = std::acos(-1.0);
     Params params = read_params(root + "/tests/cases/model_tt_bench.txt");
-    for (int band = 0; band < 32; ++band)
-        params.kvdd[band] = 1e9;
-    Design design{params, read_filter(root + "/spice/lpf.sp", params.rscale, params.cscale)};
+    for (int band = 0; band < 32; ++band) {
+        params.supply_ring[band] = ring;
+        params.supply_div[band] = div;
+        params.supply_out[band] = out;
+    }
+    return {params, read_filter(root + "/spice/lpf.sp", params.rscale, params.cscale)};
+}
+
+// the 20 MHz component of a run's time error: amplitude and phase (deg) against the ripple's sine
+std::pair<double, double> component(const RippleRun& run, double origin)
+{
+    measure::HarmonicFit fit = measure::fit_harmonics(run.t, run.error, ripple_hz, origin);
+    return {fit.amplitude(1), std::atan2(fit.quadrature[0], fit.in_phase[0]) * 180 / std::acos(-1.0)};
+}
+
+}
+
+TEST(Loop, SupplyJitterOfTheRingAloneFollowsTheLinearLoop)
+{
+    // 1 GHz/V at 20 MHz, in phase, then in quadrature: 10 MHz peak, 10 / (2 pi 20) = 0.0796 cycle peak at 3.5 GHz,
+    // 45.5 ps peak to peak free running, times |1 - H| = |1 / (1 + G)| at 20 MHz for the loop at the cold start's
+    // codes, within 6%; swapped, the error's phase moves by +90 deg (within 5 deg): a quadrature term of the
+    // wrong sign moves it by -90 deg, a pp taken from one end or halved or doubled lies outside 6%
+    const double pi = std::acos(-1.0);
+    Design in_phase = answered({1e9, 0}, {0, 0}, {0, 0});
+    Design quadrature = answered({0, 1e9}, {0, 0}, {0, 0});
     ColdStartOptions start;
     start.ratio = 14;
-    ColdStart lock = cold_start(design, start);
+    ColdStart lock = cold_start(in_phase, start);
     ASSERT_TRUE(lock.locked) << lock.failure;
+    const Params& params = in_phase.params;
     OscTable osc(params.osc);
-    LinearLoop loop{pump_at(params, lock.trim).icp(), osc.slope(lock.band, lock.vctrl), 14.0, design.filter.r1,
-                    design.filter.c1, design.filter.c2, 1 / params.fref};
+    LinearLoop loop{pump_at(params, lock.trim).icp(), osc.slope(lock.band, lock.vctrl), 14.0, in_phase.filter.r1,
+                    in_phase.filter.c1, in_phase.filter.c2, 1 / params.fref};
     double free_pp = 2 * 1e9 * 10e-3 / (2 * pi * 20e6) / 3.5e9;
     EXPECT_NEAR(free_pp, 45.47e-12, 0.01e-12);
     double expected = free_pp / std::abs(1.0 + loop.open(20e6));
-    SupplyJitter jitter = supply_jitter(design, 14);
+
+    SupplyJitter jitter = supply_jitter(in_phase, 14);
     EXPECT_EQ(jitter.failure, "");
     EXPECT_NEAR(jitter.pp, expected, 0.06 * expected);
-    EXPECT_NEAR(supply_jitter_preset(design, 14, lock.band, lock.trim, lock.vctrl), expected, 0.06 * expected);
-    // the pushing's sign moves the error's phase, not its size
-    for (auto& [band, slope] : design.params.kvdd)
-        slope = -1e9;
-    EXPECT_NEAR(supply_jitter(design, 14).pp, expected, 0.06 * expected);
+    EXPECT_NEAR(jitter.ring_pp, jitter.pp, 1e-15);
+    EXPECT_LT(jitter.div_pp + jitter.out_pp, 1e-15);
+    EXPECT_NEAR(supply_jitter(quadrature, 14).pp, expected, 0.06 * expected);
+    EXPECT_NEAR(supply_jitter_preset(in_phase, 14, lock.band, lock.trim, lock.vctrl), expected, 0.06 * expected);
+
+    // the phase, from a preset lock (the ripple's start known)
+    RippleRun a = ripple_run_preset(in_phase, 14, lock.band, lock.trim, lock.vctrl, RippleOptions{});
+    RippleRun b = ripple_run_preset(quadrature, 14, lock.band, lock.trim, lock.vctrl, RippleOptions{});
+    auto [amplitude_a, phase_a] = component(a, 1e-6);
+    auto [amplitude_b, phase_b] = component(b, 1e-6);
+    EXPECT_NEAR(2 * amplitude_a, expected, 0.06 * expected);
+    EXPECT_NEAR(2 * amplitude_b, expected, 0.06 * expected);
+    double turn = std::remainder(phase_b - phase_a, 360.0);
+    EXPECT_NEAR(turn, 90.0, 5.0) << phase_a << " " << phase_b;
+}
+
+TEST(Loop, ConverterDelayAlonePassesWholeToClkout)
+{
+    // 0.1 ps/mV on the converter alone, in phase or in quadrature: 1 ps peak, 2 ps peak to peak at CLKOUT,
+    // outside the loop (within 0.5%); a delay taken twice reads 4 ps
+    for (SupplyAnswer out : {SupplyAnswer{1e-10, 0}, SupplyAnswer{0, -1e-10}}) {
+        SupplyJitter jitter = supply_jitter(answered({0, 0}, {0, 0}, out), 14);
+        EXPECT_EQ(jitter.failure, "");
+        EXPECT_NEAR(jitter.pp, 2e-12, 0.01e-12);
+        EXPECT_NEAR(jitter.out_pp, 2e-12, 0.01e-12);
+        EXPECT_LT(jitter.ring_pp + jitter.div_pp, 1e-15);
+    }
+}
+
+TEST(Loop, DividersDelayReachesClkoutThroughTheLoop)
+{
+    // 0.1 ps/mV on the dividers alone: FB late by 1 ps peak, which the loop answers by moving the ring's phase
+    // through H at 20 MHz (0.16 to 0.40 of it over the bandwidth window): CLKOUT reads a fraction of 2 ps
+    SupplyJitter jitter = supply_jitter(answered({0, 0}, {1e-10, 0}, {0, 0}), 14);
+    EXPECT_EQ(jitter.failure, "");
+    EXPECT_GT(jitter.div_pp, 0.1e-12);
+    EXPECT_LT(jitter.div_pp, 1.2e-12);
+    EXPECT_NEAR(jitter.pp, jitter.div_pp, 1e-15);
+}
+
+TEST(Loop, TheDifferenceOfTwoRunsCancelsTheSettling)
+{
+    // from a preset 4 mV off the lock voltage with the ripple at once (no lead-in): one run reads the settling
+    // (1.3 times the settled figure or more), the difference of the two the ripple's answer alone, within 3% of
+    // the figure from a settled lock
+    Design design = answered({0, 1e9}, {0, 0}, {0, 0});
+    OscTable osc(design.params.osc);
+    double vctrl = *osc.lock_voltage(12, 3.5e9, 0.2, 0.5);
+    RippleRun settled = ripple_run_preset(design, 14, 12, 12, vctrl, RippleOptions{});
+    RippleOptions early;
+    early.lead = 0;
+    early.windows = 2;
+    RippleRun off = ripple_run_preset(design, 14, 12, 12, vctrl + 4e-3, early, 50e-9);
+    EXPECT_GT(off.single_pp, 1.3 * settled.pp);
+    EXPECT_NEAR(off.pp, settled.pp, 0.03 * settled.pp) << off.single_pp;
+}
+
+TEST(Params, SupplyRecordsMissingOrGarbledFail)
+{
+    std::string whole = header + "supply_hz 2e7\nsupply_ring 12 -2.77e7 7.9e7\nsupply_div 12 -5e-11 0\n"
+                                 "supply_out 12 -1e-10 0\n";
+    Params params = parse_params(whole, "case.txt");
+    EXPECT_NEAR(supply_answer(params, SupplyPath::ring, 12).quadrature, 7.9e7, 1);
+    EXPECT_NEAR(supply_answer(params, SupplyPath::out, 12).in_phase, -1e-10, 1e-20);
+    EXPECT_THROW(supply_answer(params, SupplyPath::div, 13), InputError);
+    std::string no_out = header + "supply_hz 2e7\nsupply_ring 12 -2.77e7 7.9e7\nsupply_div 12 -5e-11 0\n";
+    EXPECT_NE(message_of(no_out).find("no 'supply_out'"), std::string::npos) << message_of(no_out);
+    std::string no_rate = header + "supply_ring 12 1 2\nsupply_div 12 1 2\nsupply_out 12 1 2\n";
+    EXPECT_NE(message_of(no_rate).find("without 'supply_hz'"), std::string::npos) << message_of(no_rate);
+    EXPECT_NE(message_of(whole + "supply_ring 12 1 2\n").find("repeated"), std::string::npos);
+    EXPECT_NE(message_of(whole + "supply_div 13 abc 0\n").find("not a number"), std::string::npos);
+    EXPECT_NE(message_of(whole + "supply_out 13 1e-10\n").find("needs 3"), std::string::npos);
+    EXPECT_NE(message_of(whole + "supply_hz 2e7\n").find("repeated"), std::string::npos);
+    // a ripple at another rate than the answers' fails
+    Design design{params, parse_filter(lpf_vdd, "lpf.sp", 1, 1)};
+    Stimulus stimulus;
+    stimulus.ripple.amplitude = 0.01;
+    stimulus.ripple.hz = 10e6;
+    stimulus.ripple.start = 0;
+    EXPECT_THROW(Loop(design.params, design.filter, stimulus), InputError);
 }
 
 namespace {

@@ -65,4 +65,10 @@ CAP = [
     (0.6500, 2.7316e-14),
 ]
 lines += [f"vctrl_cap {vctrl:.2f} {cap:.4e}" for vctrl, cap in CAP]
+# supply answers at 20 MHz in every band: the ring's from the design review's open-loop tt 25 C run (-27.7 MHz/V
+# in phase, 79 MHz/V in quadrature), the dividers' and the converter's at the plan's budgets (0.05 and 0.1 ps/mV,
+# in phase, shorter as the supply rises); not from a bench run
+lines.append("supply_hz 2e7")
+for band in range(32):
+    lines += [f"supply_ring {band} -2.77e7 7.9e7", f"supply_div {band} -5e-11 0", f"supply_out {band} -1e-10 0"]
 Path(__file__).with_suffix(".txt").write_text("\n".join(lines) + "\n")
