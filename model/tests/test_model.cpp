@@ -13,6 +13,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <complex>
 #include <fstream>
 #include <sstream>
 #include <string>
@@ -484,11 +485,22 @@ TEST(Loop, ConverterDelayAlonePassesWholeToClkout)
 TEST(Loop, DividersDelayReachesClkoutThroughTheLoop)
 {
     // 0.1 ps/mV on the dividers alone: FB late by 1 ps peak, which the loop answers by moving the ring's phase
-    // through H at 20 MHz (0.16 to 0.40 of it over the bandwidth window): CLKOUT reads a fraction of 2 ps
-    SupplyJitter jitter = supply_jitter(answered({0, 0}, {1e-10, 0}, {0, 0}), 14);
+    // through H = G / (1 + G) at 20 MHz: 2 ps |H(20 MHz)| at CLKOUT, within 10%; the delay taken twice reads
+    // twice that
+    Design design = answered({0, 0}, {1e-10, 0}, {0, 0});
+    ColdStartOptions start;
+    start.ratio = 14;
+    ColdStart lock = cold_start(design, start);
+    ASSERT_TRUE(lock.locked) << lock.failure;
+    const Params& params = design.params;
+    OscTable osc(params.osc);
+    LinearLoop loop{pump_at(params, lock.trim).icp(), osc.slope(lock.band, lock.vctrl), 14.0, design.filter.r1,
+                    design.filter.c1, design.filter.c2 + device_cap(params, lock.vctrl), 1 / params.fref};
+    std::complex<double> g = loop.open(20e6);
+    double expected = 2e-12 * std::abs(g / (1.0 + g));
+    SupplyJitter jitter = supply_jitter(design, 14);
     EXPECT_EQ(jitter.failure, "");
-    EXPECT_GT(jitter.div_pp, 0.1e-12);
-    EXPECT_LT(jitter.div_pp, 1.2e-12);
+    EXPECT_NEAR(jitter.div_pp, expected, 0.1 * expected);
     EXPECT_NEAR(jitter.pp, jitter.div_pp, 1e-15);
 }
 

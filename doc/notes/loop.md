@@ -29,7 +29,32 @@ line or a missing figure stops the bench with a non-zero exit.
 | dividers | `benches/div_delay.sp`: ring at VMID in the 3.5 GHz band, ÷2, converter, TSPC ÷7 and the PFD as FB's load | `div_delay_s`, from the last rising zero crossing of the ring before FB's first edge after RSTB rises |
 | trims | `pllmodel needs` on the file without pump rows | the trims the logic's table picks at this corner |
 | pump | `benches/pump.py --model-rows --trims ...` (PFD and pump transfer in pulses after settling) at the lowest and the highest of those trims; the model interpolates between them, since the trim DAC is linear (at tt 25 C the slopes at trims 6 to 10 lie within 0.11% of the line through trims 6 and 10) | `pump` and `pump_dc` rows |
-| model | `pllmodel figures` | bandwidth, margin, lock time, supply jitter, the cold start's codes for each ratio |
+| supply answer | `supply_deck` of `benches/oscillator.py`, one open-loop run in each band that the model's cold starts lock in (N = 12, 14, 16), at the model's lock voltage; `measure supply-answer` | `supply_ring`, `supply_div` and `supply_out` records of the band, `supply_hz` |
+| model | `pllmodel figures` | bandwidth, margin, lock time, supply jitter and each path's share, \|Kp(20 MHz)\| per band, the cold start's codes for each ratio |
+
+The supply deck is the ring with its bias block, the dividers as the top level wires them (÷2, its converter with
+1 fF on its complementary output, the TSPC divider at the ratio's mode, released 0.5 ns in, the detector as FB's
+load with HOLD on) and the output converter into CLKOUT's 10 fF (1 fF on its complementary output), every block on
+VDD. It starts as the oscillator module's points start (the solved operating point's hints, the off bank nodes at
+their settled level, a differential kick; the TSPC divider held in its reset state for the operating point).
+VCTRL is a source from the VDD node, VDD0 - vlock below it, as the filter holds it above its zero. VDD carries
+10 mV peak at 20 MHz as two half-amplitude sources from 1 ns, the second started half a period later, so that the
+ring's phase swings about its mean; the band bits and the divider's mode and reset pins are not rippled (as in
+`make ripple`'s loop deck). The run lasts 101.3 ns at a largest step of 3 ps (the loop deck's): the first half
+period is the lead-in, and the fit's window runs from 0.5 ns after the second source's start to 101 ns, 1.5
+ripple periods, which hold 18 FB edges at lock (one period holds 12, fewer than the fit's 16 for its four
+coefficients). `measure supply-answer` fits over that window, with the origin at the ripple's start: the ring's
+instantaneous frequency (1 / the interval between successive rising zero crossings of v(outp) - v(outn), at the
+interval's middle), the dividers' delay (each rising FB crossing at VDD0/2 from the ring's rising crossing before
+it; N ring edges between pairs, or the run fails) and the converter's (each rising CLKOUT crossing at VDD0/2 from
+the ring's before it), each as offset + slope + in phase + quadrature; the answer is the fit's coefficient over
+10 mV. It also fits VDD itself and fails unless that gives 10 mV in phase and nothing in quadrature within 2%
+(a wrong origin or amplitude). FB and CLKOUT are read at the fixed VDD0/2, as `make ripple` reads them. The stage
+prints each band's answers (`kp_i_bB_mhz_v`, `kp_q_bB_mhz_v`, `div_i_bB_ps_mv`, `div_q_bB_ps_mv`, `out_i_bB_ps_mv`,
+`out_q_bB_ps_mv`), each fit's rms residual (`kp_residual_bB_mhz`, `div_residual_bB_ps`, `out_residual_bB_ps`), the
+control voltage and the run's time (`supply_run_bB_s`). The lock bands are known only from the model's cold starts,
+so the model runs once without the records (and fails its supply figure), the runs follow in its lock bands, and
+the model runs again.
 
 Each band is one transient that holds one VCTRL step after another. It starts as the oscillator module starts its
 points (balanced operating point, off bank nodes at their settled level, a differential kick); the first step is
@@ -341,8 +366,8 @@ model's figure on that stage's parameter file, then the transistor loop at the s
 
 | step | tool | gives |
 |---|---|---|
-| model stage | `start_stage` of `benches/loop.py` | the start's band, trim and VCTRL, the parameter file (pushing from two settled points in the slowest band that reaches 3.5 GHz at VMID) |
-| model | `pllmodel ripple --ratio 14` | `model_sij_pp_ps`: ratio 14's share of `sij_pp_ps` as `pllmodel figures` takes it (cold start with the ripple on, one microsecond after LOCK, twenty ripple periods, peak to peak of the oscillator's phase / (N fref) - t); `model_sij_preset_pp_ps`, the same from the preset codes without the logic |
+| model stage | `start_stage` of `benches/loop.py` | the start's band, trim and VCTRL, the parameter file (pushing from two settled points in the slowest band that reaches 3.5 GHz at VMID; the supply answer at 20 MHz in the start's band at its lock voltage, the model stage's supply deck) |
+| model | `pllmodel ripple --ratio 14` | `model_sij_pp_ps`: ratio 14's share of `sij_pp_ps` as `pllmodel figures` takes it (CLKOUT's time error, the difference of two cold starts with and without the ripple from LOCK, ten 100 ns windows after 1 us; model notes); `model_sij_preset_pp_ps`, the same from the preset codes without the logic |
 | settled stretch | `pllmodel step --lock-limit 1e-12` from 12 ps | REF cycles before the first measured window: the loop bench's first errors came within 11 ps of their plan, so a start planned at zero error is settled to within 1 ps after them |
 | transistor loop | `benches/loop_tran.sp` with the ripple in series with VDD | the wave; start as in the loop bench (operating point with HOLD on, the ring's kick, the dividers' known state, a pre-run that corrects the preset), REF placed on FB's predicted first edge |
 | figures | `measure ripple` on the ring (v(outp) - v(outn) at 0) and on CLKOUT (at VDD/2) | time error of the rising edges against an ideal clock of 1 / (N fref) through the window's first edge, positive early (the model's phase / (N fref) - t): peak to peak over the three ripple periods (`tie_on_pp_ps`) and over the three periods before the ripple (`tie_off_pp_ps`), and `on_over_model`, the first over `model_sij_pp_ps` |

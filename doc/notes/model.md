@@ -21,16 +21,26 @@ Filter voltages are taken across the capacitors, against their return node (VDD 
 | preset | v = v1 = VDD(t)/2 - Vret(t) while PRESET is on |
 | pump | I = k_up with UP alone, -k_dn with DN alone, q0/t_reset with both (the reset pulse), 0 otherwise; no current that would drive VCTRL past a rail |
 | pump rows | k_up, k_dn, q0 linear in trim between the measured rows; a trim outside them is an error |
-| oscillator | f = s(t) F_band(VCTRL - (VDD(t) - VDD0)) + Kvdd (VDD(t) - VDD0); F linear in VCTRL between the `osc` rows of the band, flat beyond them; s = 1 except in the drift cases |
+| oscillator | f = s(t) F_band(VCTRL - (VDD(t) - VDD0)) + Kvdd (Vslow(t) - VDD0) + kp_i r(t) + kp_q r'(t)/w; F linear in VCTRL between the `osc` rows of the band, flat beyond them; s = 1 except in the drift cases; Vslow the supply without the ripple, Kvdd the settled pushing of the band's `push` rows; kp_i, kp_q the band's `supply_ring` record, during the ripple only |
 | phase | phi(t) = integral of f dt in oscillator cycles, Simpson's rule over steps of at most 20 ps; a divider threshold is found on the parabola through the step's three frequencies |
-| ÷2 and TSPC | ÷2 rising edges at even phi; after RSTB rises at phi_r the first FB rise comes at 2 ceil(phi_r/2) + N - 2 (the M-th ÷2 edge), then every N cycles; FB falls 2 floor(M/2) cycles after each rise; with RSTB low FB rises at the next ÷2 edge; every FB edge lags its threshold by div_delay_s |
+| ÷2 and TSPC | ÷2 rising edges at even phi; after RSTB rises at phi_r the first FB rise comes at 2 ceil(phi_r/2) + N - 2 (the M-th ÷2 edge), then every N cycles; FB falls 2 floor(M/2) cycles after each rise; with RSTB low FB rises at the next ÷2 edge; every FB edge lags its threshold by div_delay_s + d_i r(t) + d_q r'(t)/w, t the threshold's time (the band's `supply_div` record, during the ripple only) |
 | PFD | UP sets on REF's rise, DN on FB's rise, both clear pfd_reset_s after the second; an edge on a set flop is lost; HOLD clears both and keeps them clear |
 | PERR | UP or DN at REF + perr_delay_s, or a DN that was set perr_delay_s or more before the REF edge |
-| supply | VDD0, or VDD0 + 10 mV sin(2 pi 20 MHz t) for the supply-jitter figure |
+| supply | VDD(t) = Vslow(t) + r(t); Vslow = VDD0 but in the drift cases; the ripple r(t) = A/2 sin(w (t - t0)) for the first half period and A sin(w (t - t0)) after it (two half-amplitude sources, the second started half a period later, as the transistor decks have it), A = 10 mV, w = 2 pi 20 MHz, t0 the ripple's start; r'(t)/w = A/2 cos(w (t - t0)), then A cos(w (t - t0)), exact for the sinusoid |
+| CLKOUT | a ring edge plus the converter's delay, outside the loop: time error x(t) = phi(t)/(N fref) - t - (o_i r(t) + o_q r'(t)/w), positive early (the band's `supply_out` record) |
 
 With the capacitors on VDD the voltage across them does not depend on the supply, so VDD - VCTRL carries no ripple
-and the oscillator sees the supply only through Kvdd. Returned to VSS, VDD - VCTRL carries the whole ripple and
-the oscillator sees it through Kvco as well.
+and the oscillator sees the supply only through its own answer (Kvdd for slow moves, kp_i and kp_q at the ripple's
+rate). Returned to VSS, VDD - VCTRL carries the whole ripple and the oscillator sees it through Kvco as well.
+
+The supply answers are taken at the ripple's rate because two settled points can't give them: a ring whose tails
+are held by a replica loop answers a 20 MHz ripple in quadrature as well (design review Z1: -27.7 MHz/V in phase,
+79 MHz/V in quadrature at tt 25 C, against a settled -27.7), and the dividers' and converter's delays follow the
+supply. A band's answer on a path is a = in phase, b = in quadrature, the least-squares fit of that path's
+quantity against the ripple, y = offset + slope t + a sin(w (t - t0)) + b cos(w (t - t0)), divided by A; for the
+sinusoid a r(t) + b r'(t)/w gives back that fit exactly. The three records of a band come from one open-loop run
+(loop notes, model stage). The answers hold at the rate they were taken at (`supply_hz`); a ripple at another
+rate, a band the ripple run locks in without its records, and a band with some of its three records fail.
 
 The linear loop for the bandwidth and margin figures is L(s) = Icp Kvco Z(s) exp(-s Tref/2)/(N s) with
 Z(s) = (1 + s R1 C1)/(s (C1+C2)(1 + s R1 C1 C2/(C1+C2))), C2 there being C2 + Cdev at the pair's lock voltage. Icp is the mean of the two transfer slopes at the table's
@@ -59,7 +69,9 @@ is entered with a falling rst_n, so that its asynchronous resets see an edge.
 | bw_min_mhz, bw_max_mhz | closed-loop -3 dB bandwidth of L/(1+L) over every (ratio, band) pair whose lock voltage for the ratio's target lies in 0.20 V ... VDD-0.20 V, trim from the logic's table (manual band through the registers, read back from the trim register) |
 | pm_min_deg | least phase margin over the same pairs, with the sampling delay |
 | lock_us | worst over N = 12, 14, 16 and eight start phases (oscillator phase 0, 1/4 ... 7/4 cycles, one ÷2 period) of: from reset release (N = 14) or EN rising after the ratio write (N = 12, 16) to the later of LOCK rising for good and the phase error staying within 20 ps |
-| sij_pp_ps | worst ratio: cold start with 10 mV peak at 20 MHz on VDD, peak-to-peak of phi/(N fref) - t over one microsecond starting one microsecond after LOCK |
+| sij_pp_ps | worst ratio: two runs of the cold start at start phase 0, identical until LOCK is first seen (checked every 50 ns), one with the ripple from there and one without; CLKOUT's time error x(t) (with the ripple, less without) at the ideal CLKOUT edges over ten whole 100 ns windows (25 REF cycles, two ripple periods each) after a lead-in of 1 us; peak to peak. The difference takes out the loop's settling, which one run would read (design review Z3) |
+| sij_ring_pp_ps, sij_div_pp_ps, sij_out_pp_ps | the same with the ripple on one path alone (the ring's frequency, FB's delay, CLKOUT's delay), worst ratio each; they do not add, their phases differ |
+| kp20_bB_mhz_v, kp20_max_mhz_v | \|kp_i + j kp_q\| of each band's `supply_ring` record, and the largest |
 | band_nN, trim_nN, vctrl_nN | the cold start's codes and VCTRL at start phase 0 |
 | settle_cycles_nN | the last REF cycle outside 20 ps, plus one, after a 100 ps step from those codes (`step`) |
 | model_run_s | wall time of the command |
@@ -67,6 +79,13 @@ is entered with a falling rst_n, so that its asynchronous resets see an edge.
 The parameter file's `vctrl_cap V F` rows hold the devices' own capacitance on VCTRL (varactor channels, the
 pump's switches and amplifier inputs, the preset gates off) at a control voltage; a file without them fails. The
 model bench measures them (loop notes, model stage).
+
+The parameter file's supply records: `supply_hz F` (the ripple's rate the answers were taken at), and for each band
+that the ripple runs lock in `supply_ring B kp_i kp_q` (Hz/V), `supply_div B d_i d_q` and `supply_out B o_i o_q`
+(s/V), in phase and in quadrature. The model bench measures them in the bands the model locks in (loop notes,
+model stage). `pllmodel ripple` prints ratio 14's share of `sij_pp_ps` as `figures` takes it (`sij_pp_ps`) and the
+same from a preset lock at the given band, trim and VCTRL without the logic, the ripple from 1 us, over the same
+ten windows after a 1 us lead-in (`sij_preset_pp_ps`).
 
 `pllmodel needs` prints `needs_trim = T` for every trim that the logic's table gives to a pair, with the pairs on
 stderr. `pllmodel step` runs the loop without the logic from the given codes and VCTRL, HOLD released on REF's
@@ -96,8 +115,12 @@ with the file, line and record named and no figure printed. The random jitter an
 | phase step | 100 ps at band 12: right sign, settles, within 2 ps after 150 cycles |
 | device capacitance | rows missing, negative, above 10 pF or repeated fail; interpolation and its integral at 0.1, 0.25, 0.35 and 0.6 V; C2 + Cdev at the pair's lock voltage in the linear loop, whose margin falls; the step from 90 ps undershoots more with it than with 1 aF |
 | gain fit | the model's own step at x1.2 and x0.85 fitted back within 0.01; the gain scale multiplies both slopes and not the offset |
-| supply ripple | no pushing: 0 ps with the capacitors on VDD, 60 to 160 ps on VSS; 1464 MHz/V on VDD: 50 to 100 ps |
-| supply jitter | 1 GHz/V of pushing alone, either sign, logic bench parameters: within 6% of 45.47 ps / \|1 + G(20 MHz)\| at the cold start's band and trim, with the logic and from a preset lock |
+| supply ripple | every answer zero: under 1 fs with the capacitors on VDD, 60 to 160 ps on VSS; on VSS a ring answer of -1 GHz/V in phase adds to it (over 1.2 times), +1 GHz/V takes from it (under 0.8 times); a band without its `supply_ring` record fails, whatever its settled pushing |
+| supply records | a band's three records parsed; one missing, a repeated, garbled or short record, records without `supply_hz`, a ripple at another rate fail |
+| ring alone | 1 GHz/V in phase, then in quadrature, logic bench parameters: within 6% of 45.47 ps / \|1 + G(20 MHz)\| at the cold start's band and trim, with the logic and from a preset lock; the 20 MHz component's phase turns by +90 deg (within 5 deg) from the in-phase case to the quadrature one; the ring's share equals the figure, the others are zero |
+| converter alone | 0.1 ps/mV in phase, or in quadrature: 2 ps at CLKOUT (2 \|D\| A) within 0.5% |
+| dividers alone | 0.1 ps/mV in phase: CLKOUT reads 2 ps \|H(20 MHz)\| = 2 ps \|G / (1 + G)\| within 10% (the loop at the cold start's codes, C2 with the devices' capacitance), the loop's answer to FB's delay |
+| two runs | from a preset 4 mV off its lock voltage with the ripple at once: one run reads 1.3 times the settled figure or more, the difference within 3% of it |
 | command line | a garbled record, a missing netlist and a bad ratio exit non-zero with no figure |
 | figures (`model_figures_tests`) | on the logic bench's parameters each figure is the least or greatest of the items printed for it (17 pairs, 24 cold starts, 3 ripple runs), whose worst lies clear of the first and the last item; with the filter returned to VSS the ripple's worst is the last ratio and exceeds 15 ps |
 
@@ -137,9 +160,9 @@ machine (`pllmodel figures`):
 | bw_min_mhz / bw_max_mhz | 4.15 (ratio 12, band 16 at 0.237 V, Kvco 0.79 GHz/V, trim 9) / 10.92 (ratio 16, band 9, trim 9) |
 | pm_min_deg | 58.0 |
 | lock_us | 1.823 (N = 12, start phase 3) |
-| sij_pp_ps | 89.7 (N = 12) |
+| sij_pp_ps | 7.49 (N = 12), on the file's stated supply answers (model of the commit that adds them; 89.7 before, from 1464 MHz/V of settled pushing); shares: ring alone 5.44 (N = 12), dividers alone 0.38 (N = 14), converter alone 2.00; kp20_max_mhz_v 83.7 |
 | band, trim, vctrl, settle_cycles at N = 12 / 14 / 16 | 17, 8, 0.3074 V, 11 / 12, 7, 0.3287 V, 10 / 8, 6, 0.3428 V, 10 |
-| model_run_s | 1.4 to 4.0 |
+| model_run_s | 1.4 to 4.0; 8.0 with the supply figure's eight ripple runs a ratio (same commit as its sij row) |
 | a 3 us cold start, N = 14 | 0.021 s of CPU |
 
 The bandwidth spread comes from the fitted bank, whose Kvco falls to 0.8 GHz/V near the window's edges. A 3 us
