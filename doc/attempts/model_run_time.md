@@ -256,3 +256,24 @@ that hold a target 452 s, pushing points (separately settled, about 6.4 s each) 
   trims (53 to 79 s), both shared with the loop stage. Reaching about 320 s here needs fewer rows or a
   shorter hold, which the five-row fit and the settling run (0.015% after 1.5 ns) do not allow without a
   second method's check, or the cut of the slowest node (the oscillator bench's second route).
+
+## Attempt 4: the supply answers at 20 MHz added (design review Z1), one run a lock band
+- change: the model stage runs the oscillator module's supply deck (ring, bias, dividers and output converter on
+  a rippled VDD, 101.3 ns at a 3 ps largest step) in each band the model locks in (loop notes, model stage). The
+  plan gives it 100 s a point (architecture, section 5).
+- analysis: one ripple period holds 12 FB edges at lock, fewer than the fit's 16 for four coefficients, so the
+  window is 1.5 periods after a half-period lead-in (101 ns). The deck runs at about 3.5 s a simulated ns beside
+  other runs; a trial at tt 25 C (band 12, 10 ns, one other run beside it) ran the ring with the oscillator
+  module's loads alone at 2.1 s a ns and the whole deck at 3.2 s a ns at 4 ps and 3.15 s at 3 ps: the step is set
+  by the edges, not by the largest step, and the divider chain with the detector adds half.
+- runs: model bench at ss 125 C (commit e01f3ae) and tt 25 C (69437bb), schematic, beside each other and other
+  helpers' runs (loop notes, runs with the supply answers at 20 MHz).
+- result: the supply runs took 318, 373 and 387 s (ss 125 C, 1078 s) and 433, 436 and 367 s (tt 25 C, 1236 s);
+  run_s 1776 and 2141 s against 489 and 650 s in attempt 3 and the budget of 800 s. Every other figure is as in
+  attempt 3 to the last digit.
+- against the budget: not met, by about tenfold on the supply part.
+- taken: yes (the figure needs the answers; the row's figure at ss 125 C moved from 0.82 to 14.83 ps).
+- next: one band's divider and converter answers for all three (they differ by under 7% between bands at each
+  point here), the other two bands with the ring's own loads only (about 2.1 s a ns); a window of 1.3 periods
+  (16 FB edges, 91 ns); FB's detector load as its input capacitance. Each needs a run that shows the answers
+  within a few percent of these.

@@ -57,3 +57,20 @@ the loop's peaking, so 15 ps asks for K below about 250 MHz/V with a well-damped
   (ff -40 C), 1.23 (ff 125 C); on the seven-table trim 0.12, 3.50, 0.025 and 1.24 at tt -40, tt 125, ff -40 and
   ff 125 C.
 - kept: yes. supply_jitter and vco_pushing are met at every point in these runs.
+
+## Attempt 5: the figure on the supply's whole path at 20 MHz (design review Z1, Z3)
+- change: the model moves the ring's frequency by its answer at 20 MHz in phase and quadrature, FB's edges by
+  the dividers' delay answer and CLKOUT's by the output converter's, each from one open-loop run of the supply
+  deck in the model's lock bands; the figure is CLKOUT's time error, the difference of two runs from one lock,
+  over ten 100 ns windows after 1 us (model and loop notes). Not a design change: the figure as the
+  specification means it.
+- analysis: the settled pushing left out the ring's quadrature answer (the tails' replica loop corrects slowly)
+  and the delays between the ring and the pins.
+- run: model bench at ss 125 C and tt 25 C, schematic (loop notes, runs with the supply answers at 20 MHz).
+- result: sij_pp_ps 14.83 ps at ss 125 C (0.82 before) and 6.68 ps at tt 25 C (1.53 before); ratio 14 at 14.54 and
+  6.57 ps against 14.5 and 6.67 ps at CLKOUT in the locked transistor loops (`make ripple`). The row's 15 ps is met
+  by 1% at ss 125 C, the stretch 8 ps there is not; |Kp(20 MHz)| 191 to 230 MHz/V at ss 125 C, 67 to 97 MHz/V at
+  tt 25 C, against the plan's 70. The four other points were not run.
+- kept: yes.
+- next: the bias block's replica carried to 20 MHz or the tail's own drain sensitivity cut (review Z1, Z4; the
+  bias is another branch's work), then this bench at six points.

@@ -358,6 +358,50 @@ transistors undershoot to -16.4 ps (model -11.8 ps, design-review finding X12) a
 -1.8 ps over the measured cycles, which sets `lock_pe_ps` 4.42 and `agree_pct` 7.28; the lock voltage lies
 0.88 mV below the loop's preset there.
 
+### Runs with the supply answers at 20 MHz
+
+Model bench (`python3 benches/loop.py model --corner C --temp T`), schematic, one run a point, ss 125 C begun at
+commit e01f3ae and tt 25 C at 69437bb (the same bench and model code; the commit between adds tests and notes),
+side by side with each other and other helpers' runs on 8 cores. The supply answers come from the supply deck in
+the model's lock bands at the model's lock voltages; the figures are the model's.
+
+| figure (specification's limit) | tt 25 C | ss 125 C |
+|---|---|---|
+| sij_pp_ps (<= 15, stretch 8), worst ratio | 6.68 (N = 16) | 14.83 (N = 12) |
+| ratio 12 / 14 / 16: all paths | 6.45 / 6.57 / 6.68 | 14.83 / 14.54 / 13.90 |
+| ratio 12 / 14 / 16: ring alone | 4.12 / 4.31 / 4.47 | 11.71 / 11.37 / 10.71 |
+| ratio 12 / 14 / 16: dividers alone | 0.31 / 0.30 / 0.34 | 0.45 / 0.50 / 0.51 |
+| ratio 12 / 14 / 16: converter alone | 2.13 / 2.07 / 2.02 | 3.17 / 3.07 / 3.00 |
+| sij_ring_pp_ps / sij_div_pp_ps / sij_out_pp_ps | 4.47 / 0.34 / 2.13 | 11.71 / 0.51 / 3.17 |
+| lock bands N = 12 / 14 / 16 (VCTRL, V) | 19 (0.3515) / 12 (0.3555) / 7 (0.3677) | 10 (0.3593) / 4 (0.3185) / 0 (0.3341) |
+| ring, in phase / quadrature (MHz/V), N = 12 band | -16.1 / +65.5 | +44.1 / +186.4 |
+| ring, N = 14 band | -27.5 / +77.8 | +36.7 / +211.6 |
+| ring, N = 16 band | -39.3 / +89.1 | +24.9 / +228.8 |
+| kp20_bB_mhz_v, N = 12 / 14 / 16 band; kp20_max_mhz_v | 67.5 / 82.5 / 97.4; 97.4 | 191.5 / 214.7 / 230.2; 230.2 |
+| dividers, in phase / quadrature (ps/mV), N = 12 / 14 / 16 band | -0.067 / -0.021, -0.068 / -0.017, -0.072 / -0.021 | -0.102 / -0.039, -0.106 / -0.038, -0.105 / -0.037 |
+| converter, in phase / quadrature (ps/mV), N = 12 / 14 / 16 band | -0.102 / -0.031, -0.100 / -0.028, -0.098 / -0.025 | -0.151 / -0.049, -0.147 / -0.043, -0.145 / -0.039 |
+| fit residuals (rms): ring (MHz), dividers, converter (ps) | 0.03 to 0.14, 0.08 to 0.11, 0.017 to 0.018 | 0.15 to 0.23, 0.04 to 0.05, 0.022 to 0.023 |
+| bw_min / bw_max (MHz), pm_min (deg), lock_us | 6.99746 / 9.85545, 58.6556, 1.755 | 8.46559 / 9.70226, 58.4992, 1.775 |
+| supply runs (s), N = 12 / 14 / 16 band | 433 / 436 / 367 | 318 / 373 / 387 |
+| model_run_s, model_stage_s / run_s | 8.1, 2141 / 2141 | 6.6, 1776 / 1776 |
+
+Bandwidth, margin and lock time are those of the same bench before the supply answers (attempt record for the
+model's run time, attempt 3, at both points, to the last digit). The ring's answer in band 12 at tt 25 C,
+-27.5 MHz/V in phase and +77.8 in quadrature, agrees with the design review's open-loop reading of the loop deck
+(-27.7 and 79 MHz/V, finding Z1), a second method. Against the locked transistor loop with the same ripple at
+N = 14 (`make ripple`): at ss 125 C the review's run (main 92328c6, band 4, trim 14) read 11.7 ps at the ring and
+14.5 ps at CLKOUT, the model here 11.37 (ring alone) and 14.54; at tt 25 C the second run above read 4.66 and
+6.67 ps (with 1.7 ps of drift in its window without ripple), the model 4.31 and 6.57. The ring and the
+converter add nearly in phase: the ring's quadrature answer, integrated, is a time error in phase with VDD
+(early as VDD rises), and the converter's delay falls as VDD rises. At ss 125 C the figure meets the
+specification's 15 ps by 1% and misses the plan's 8 ps; |Kp(20 MHz)| is 191 to 230 MHz/V against the plan's
+70 MHz/V (design review Z4), and the ring alone is 10.7 to 11.7 ps.
+
+The supply runs cost 318 to 436 s a band (101.3 ns each at about 3.5 s a simulated ns beside other runs; the
+ring with its bias and loads alone ran at about 2.1 s a ns in a trial), 1078 s at ss 125 C and 1236 s at tt
+25 C, against the 100 s the plan gives them; the bench took 1776 and 2141 s against its budget of 800 s
+(attempt record for the model's run time, attempt 4).
+
 ## Supply ripple on transistors
 
 `make ripple` (`benches/ripple.py`; not a signoff bench, not in CI) checks the model's `sij_pp_ps` against one

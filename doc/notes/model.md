@@ -132,7 +132,9 @@ line a case, names each failed case on stderr and ends with `failures = N`. The 
 present design at tt 25 C with a pump record at trim 3 added. The unit tests and the results below use
 `tests/cases/model_tt.txt`, made by `tests/cases/model_tt.py` from the tt 25 C figures of the previous block notes;
 its oscillator rows are a fitted bank (band 12 picked for 3.5 GHz, 2.40 GHz/V at VMID), not a bench table, and its
-pushing is the previous oscillator's 1464 MHz/V.
+pushing is the previous oscillator's 1464 MHz/V. Both files carry the same supply answers in every band, stated in
+them and not from a bench run: the ring's from the design review's tt 25 C open-loop run (-27.7 MHz/V in phase,
+79 MHz/V in quadrature), the dividers' and converter's at the plan's budgets (-0.05 and -0.1 ps/mV in phase).
 
 | case | what it checks |
 |---|---|
