@@ -397,6 +397,15 @@ converter add nearly in phase: the ring's quadrature answer, integrated, is a ti
 specification's 15 ps by 1% and misses the plan's 8 ps; |Kp(20 MHz)| is 191 to 230 MHz/V against the plan's
 70 MHz/V (design review Z4), and the ring alone is 10.7 to 11.7 ps.
 
+With the planted fault `filter_return` applied (the filter's capacitors returned to VSS; a scratch copy of the
+tt 25 C run's tree, the same tools) the bench at tt 25 C reads sij_pp_ps 94.85 ps (N = 12 / 14 / 16: 70.71 /
+82.79 / 94.85), against 6.68 ps without it, so the row's 15 ps catches it; the supply answers, bands, bandwidth,
+margin and lock time are those of the clean run (run_s 2127 s). Each path's share there carries the tuning
+element's own answer through Kvco, which no path switches off (92.5 to 94.2 ps). The model side of `make ripple`
+(`start_stage` with the supply answer in the start's band, then `pllmodel ripple`; the transistor loop not run) at
+tt 25 C, same tree: band 12, trim 11, 0.3544 V; ring -27.5 / +77.9 MHz/V; `model_sij_pp_ps` 6.58,
+`model_sij_preset_pp_ps` 6.58; stage 714 s, of which the supply run 362 s.
+
 The supply runs cost 318 to 436 s a band (101.3 ns each at about 3.5 s a simulated ns beside other runs; the
 ring with its bias and loads alone ran at about 2.1 s a ns in a trial), 1078 s at ss 125 C and 1236 s at tt
 25 C, against the 100 s the plan gives them; the bench took 1776 and 2141 s against its budget of 800 s
