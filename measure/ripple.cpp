@@ -49,7 +49,7 @@ HarmonicFit fit_harmonics(const Vec& t, const Vec& y, double freq, double t0, st
     if (!(freq > 0) || !std::isfinite(freq) || !std::isfinite(t0)) throw Error("harmonic fit: bad frequency or origin");
     if (harmonics < 1) throw Error("harmonic fit: at least one harmonic");
     const std::size_t n = 2 + 2 * harmonics;
-    if (t.size() < 4 * n)
+    if (t.size() < 3 * n)
         throw Error("harmonic fit: " + std::to_string(t.size()) + " samples for " + std::to_string(n) + " coefficients");
     for (std::size_t i = 0; i < t.size(); ++i)
         if (!std::isfinite(t[i]) || !std::isfinite(y[i])) throw Error("harmonic fit: a sample is not a number");

@@ -22,7 +22,8 @@ Spread peak_to_peak(const Vec& x);
 // least squares y(t) = offset + slope (t - t_mid) + sum_h [a_h sin(h w (t - t0)) + b_h cos(h w (t - t0))],
 // w = 2 pi freq, h = 1 .. harmonics, t_mid the middle of the samples' span: a_h is the part in phase with a
 // supply v0 + A sin(w (t - t0)) and b_h the part in quadrature (leading it by 90 deg); residual is the rms of
-// y - fit. Fewer than 4 samples a coefficient, a span shorter than one period, a non-finite sample or a singular
+// y - fit. Fewer than 3 samples a coefficient (one ripple period of FB's edges, 12 at 250 MHz and 20 MHz, for
+// four coefficients), a span shorter than one period, a non-finite sample or a singular
 // system fails
 struct HarmonicFit {
     double offset = 0, slope = 0;

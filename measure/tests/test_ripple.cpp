@@ -179,6 +179,29 @@ TEST(HarmonicFit, ResidualOfAnUnfittedHarmonic) {
     EXPECT_NEAR(f.in_phase[0], 3e-3, 0.02e-3);
 }
 
+TEST(HarmonicFit, OnePeriodOfDividerEdges) {
+    // FB's rising edges (250 MHz) over one 50 ns ripple period and two FB periods, 14 of them, and 12 samples
+    // spanning a period, 3 a coefficient, fit offset, slope, sine and cosine exactly; 11 samples fail
+    const double w = 2 * pi * fm, t0 = 1e-9;
+    auto samples = [&](int count, double spacing) {
+        Known k;
+        for (int i = 0; i < count; ++i) k.t.push_back(14.3e-9 + spacing * i + 0.11e-9 * std::sin(0.7 * i));
+        for (double s : k.t)
+            k.y.push_back(200e-12 + 2e-3 * (s - 40e-9) - 0.68e-12 * std::sin(w * (s - t0)) -
+                          0.17e-12 * std::cos(w * (s - t0)));
+        return k;
+    };
+    for (auto [count, spacing] : {std::pair{14, 4e-9}, std::pair{12, 4.6e-9}}) {
+        Known k = samples(count, spacing);
+        HarmonicFit f = fit_harmonics(k.t, k.y, fm, t0);
+        EXPECT_NEAR(f.in_phase[0], -0.68e-12, 1e-17);
+        EXPECT_NEAR(f.quadrature[0], -0.17e-12, 1e-17);
+        EXPECT_NEAR(f.slope, 2e-3, 1e-8);
+    }
+    Known few = samples(11, 5.1e-9);
+    EXPECT_ERROR_WITH(fit_harmonics(few.t, few.y, fm, t0), "11 samples for 4 coefficients");
+}
+
 TEST(HarmonicFit, GarbledInputsFail) {
     Known k = known_ripple(3e-3, -1e-3);
     EXPECT_THROW(fit_harmonics(k.t, Vec(k.y.begin(), k.y.end() - 1), fm, k.t0), Error);
