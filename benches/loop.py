@@ -54,7 +54,10 @@ RING_KICK_V = 0.14
 SUPPLY_V = 10e-3  # the ripple of the supply-jitter figure: 10 mV peak at 20 MHz
 SUPPLY_HZ = 20e6
 SUPPLY_AT = 1e-9  # the ripple's start: the ring reads within 0.015% of settled 1.5 ns after its kick
-SUPPLY_STEP = 3e-12  # the loop deck's step
+SUPPLY_LEAD = 12.5e-9  # a quarter ripple period of lead-in before the fit's window
+SUPPLY_STEP = 2e-12  # FB's crossings read 0.02 ps rms off the fit at 2 ps, 0.1 ps at 3 ps (the dividers' answer
+                     # then moves 15% in one period's fit); at 50 steps a cycle (5.7 ps) ngspice stops on a too-small step
+SUPPLY_JOBS = 3  # supply runs at once, one ngspice thread each
 WAVE_COLUMNS = "ref,fb,clkout,osc,vctrl,c1node,idd"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
@@ -521,34 +524,53 @@ SUPPLY_FIGURES = ["ring_edges", "kp_i_hz_v", "kp_q_hz_v", "kp_residual_hz", "f_m
 def supply_answers(corner, oscillator, wanted):
     """For each band of `wanted` (band: (vctrl, ratio)) one open-loop run of the oscillator module's supply deck
     (ring, bias block, dividers and output converter on VDD; VCTRL held VDD - vctrl below VDD; the TSPC divider at
-    the ratio's mode) with SUPPLY_V at SUPPLY_HZ from SUPPLY_AT, the second half-amplitude source half a period
-    later: that half period is the lead-in, the next 1.5 periods (75 ns, 18 FB edges at lock) the fit's window.
+    the ratio's mode) with SUPPLY_V at SUPPLY_HZ from SUPPLY_AT: a quarter period of lead-in, then one period and
+    two FB periods fitted (FB's 14 or 15 rising edges there span a whole period, as the fit needs), at a largest
+    step of SUPPLY_STEP. The bands run side by side, each in its own folder, at most SUPPLY_JOBS at once.
     `measure supply-answer` gives the ring's frequency answer and the dividers' and converter's delay answers in
     phase and quadrature; each band's figures go into corner.supply and the record."""
     import oscillator as module
-    period = 1 / SUPPLY_HZ
-    start, stop = SUPPLY_AT + 0.5 * period + 0.5e-9, SUPPLY_AT + 2 * period
-    record = {}
-    corner.supply = getattr(corner, "supply", {})
-    for band, (vctrl, ratio) in sorted(wanted.items()):
-        name = f"supply_b{band}"
+    from concurrent.futures import ThreadPoolExecutor
+    start = SUPPLY_AT + SUPPLY_LEAD
+    stop = start + 1 / SUPPLY_HZ + 2 / FREF
+
+    def one(band, vctrl, ratio):
+        name, folder = f"supply_b{band}", corner.folder / f"supply_b{band}"
         deck = module.supply_deck(corner.header, corner.netlist, corner.vdd, band, vctrl, MODES[ratio],
                                   oscillator.bank(), oscillator.solved(), SUPPLY_V, SUPPLY_HZ, SUPPLY_AT,
                                   stop + 0.3e-9, SUPPLY_STEP, wave=f"{name}.txt")
-        begun = time.time()
-        run_watched(corner, deck, name, stop + 0.3e-9)
+        begun, usage = time.time(), {}
+        log = run_watched(corner, deck, name, stop + 0.3e-9, folder=folder, usage=usage)
         seconds = time.time() - begun
-        text = call([tool("measure"), "supply-answer", corner.folder / f"{name}.txt",
+        # ngspice's own account (rusage all) beside the kernel's
+        times = {}
+        for key, pattern in (("total", r"^Total analysis time \(seconds\) = (\S+)"),
+                             ("tran", r"^Transient analysis time = (\S+)")):
+            match = re.search(pattern, log, re.M)
+            if not match:
+                raise BenchError(f"{folder}/{name}.log: no analysis time (rusage)")
+            times[key] = float(match[1])
+        cpu = {"kernel": usage["cpu_s"], **times}
+        text = call([tool("measure"), "supply-answer", folder / f"{name}.txt",
                      "--columns", module.SUPPLY_COLUMNS, "--ripple-v", f"{SUPPLY_V:g}",
                      "--ripple-hz", f"{SUPPLY_HZ:g}", "--ripple-at", f"{SUPPLY_AT:.4e}", "--from", f"{start:.5e}",
                      "--to", f"{stop:.5e}", "--level", f"{corner.vdd / 2:.5f}", "--ratio", ratio],
                     f"measure supply-answer band {band}")
-        found = figures_of(text, f"measure supply-answer band {band}", SUPPLY_FIGURES)
+        return figures_of(text, f"measure supply-answer band {band}", SUPPLY_FIGURES), seconds, cpu
+
+    with ThreadPoolExecutor(max_workers=min(SUPPLY_JOBS, len(wanted))) as pool:
+        runs = {band: pool.submit(one, band, vctrl, ratio) for band, (vctrl, ratio) in sorted(wanted.items())}
+        done = {band: run.result() for band, run in runs.items()}
+    record = {}
+    corner.supply = getattr(corner, "supply", {})
+    for band, (found, seconds, cpu) in sorted(done.items()):
+        vctrl = wanted[band][0]
         corner.supply[band] = found
         note(f"supply answer band {band} at {vctrl:.4f} V: ring {found['kp_i_hz_v'] / 1e6:+.1f} MHz/V in phase, "
              f"{found['kp_q_hz_v'] / 1e6:+.1f} in quadrature; dividers {found['div_i_s_v'] * 1e9:+.4f} / "
              f"{found['div_q_s_v'] * 1e9:+.4f} ps/mV; converter {found['out_i_s_v'] * 1e9:+.4f} / "
-             f"{found['out_q_s_v'] * 1e9:+.4f} ps/mV; {seconds:.0f} s")
+             f"{found['out_q_s_v'] * 1e9:+.4f} ps/mV; {seconds:.0f} s, {cpu['kernel']:.0f} s CPU; ngspice's analysis "
+             f"time {cpu['total']:.0f} s, its transient {cpu['tran']:.0f} s")
         b = f"b{band}"
         record |= {f"kp_i_{b}_mhz_v": found["kp_i_hz_v"] / 1e6, f"kp_q_{b}_mhz_v": found["kp_q_hz_v"] / 1e6,
                    f"kp_residual_{b}_mhz": found["kp_residual_hz"] / 1e6,
@@ -556,7 +578,8 @@ def supply_answers(corner, oscillator, wanted):
                    f"div_residual_{b}_ps": found["div_residual_s"] * 1e12,
                    f"out_i_{b}_ps_mv": found["out_i_s_v"] * 1e9, f"out_q_{b}_ps_mv": found["out_q_s_v"] * 1e9,
                    f"out_residual_{b}_ps": found["out_residual_s"] * 1e12, f"supply_vctrl_{b}_v": vctrl,
-                   f"supply_run_{b}_s": seconds}
+                   f"supply_run_{b}_s": seconds, f"supply_cpu_{b}_s": cpu["kernel"],
+                   f"supply_analysis_{b}_s": cpu["total"]}
     return record
 
 
@@ -618,7 +641,7 @@ def model_stage(corner):
     # a band that the model locks in without pushing points gets them at the model's lock voltage, and a band
     # without its supply answer at the ripple's rate gets that run there (the model's lock bands are known only
     # from its cold starts), then the model runs again; any other failure stops the bench
-    supply_record = {}
+    supply_record, supply_s = {}, 0.0
     while True:
         begun_model = time.time()
         done = subprocess.run([str(tool("pllmodel")), "figures", "--params", str(params), "--netlist",
@@ -636,7 +659,9 @@ def model_stage(corner):
                     int(found[f"band_n{r}"]) not in getattr(corner, "supply", {}):
                 unrippled.setdefault(int(found[f"band_n{r}"]), (found[f"vctrl_n{r}"], r))
         if unrippled:
+            begun_supply = time.time()
             supply_record |= supply_answers(corner, oscillator, unrippled)
+            supply_s += time.time() - begun_supply
             params.write_text(parameter_text(corner, oscillator, kvdd, timing, pump))
         if not missing and not unrippled:
             if done.returncode:
@@ -671,6 +696,8 @@ def model_stage(corner):
               "perr_delay_ps": timing["perr_delay_s"] * 1e12, "div_delay_ps": timing["div_delay_s"] * 1e12}
     record |= pump_record(pump)
     record |= supply_record
+    record["supply_stage_s"] = supply_s
+    record["supply_cpu_s"] = sum(value for name, value in supply_record.items() if name.startswith("supply_cpu_b"))
     record["model_stage_s"] = time.time() - begun
     state = {"oscillator": oscillator, "at_mid": at_mid, "kvdd": kvdd, "timing": timing, "pump": pump,
              "params": params}
@@ -824,9 +851,11 @@ def loop_start_ic(nodes, bank_v):
     return initial_conditions(nodes, "xpll.", keep) + "\n".join(lines) + "\n"
 
 
-def run_watched(corner, deck, name, simulated):
-    """A long ngspice run with its simulated time reported on stderr about every 30 s."""
-    folder = corner.folder
+def run_watched(corner, deck, name, simulated, folder=None, usage=None):
+    """A long ngspice run with its simulated time reported on stderr about every 30 s, in `folder` (the corner's
+    run folder unless given); `usage`, a dict, receives cpu_s, the run's user and system time from the kernel."""
+    folder = folder or corner.folder
+    folder.mkdir(parents=True, exist_ok=True)
     spicerun.spiceinit(folder)
     init = folder / ".spiceinit"
     init.write_text(init.read_text().replace("set norefvalue\n", ""))
@@ -858,7 +887,10 @@ def run_watched(corner, deck, name, simulated):
                 last = time.time()
                 note(f"{name}: {(before + latest) * 1e9:.1f} of {simulated * 1e9:.1f} ns simulated, "
                      f"{last - begun:.0f} s")
-    process.wait()
+    _, status, resources = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    if usage is not None:
+        usage["cpu_s"] = resources.ru_utime + resources.ru_stime
     if buffer.strip():
         log.append(buffer)
     text = "\n".join(log) + "\n"

@@ -452,19 +452,18 @@ SUPPLY_COLUMNS = "vdd,osc,fb,clkout"
 
 def supply_deck(header_path, netlist_path, vdd, band, vctrl, mode, bank_v, nodeset, ripple_v, ripple_hz, ripple_at,
                 stop, step, release=0.5e-9, wave="supply.txt"):
-    """One open-loop run with `ripple_v` peak at `ripple_hz` on VDD as two half-amplitude sources, the second
-    started half a period after the first at `ripple_at` (the ring's phase then swings about its mean), VCTRL
-    held `vdd - vctrl` below VDD (the filter holds it so above its zero), the TSPC divider at `mode` (m0, m1)
-    released at `release`; writes `wave` (SUPPLY_COLUMNS)."""
+    """One open-loop run with `ripple_v` peak at `ripple_hz` on VDD from `ripple_at`, switched on at a zero
+    crossing (an open-loop ring has no phase mean to keep, so one full-amplitude source), VCTRL held `vdd - vctrl`
+    below VDD (the filter holds it so above its zero), the TSPC divider at `mode` (m0, m1) released at `release`;
+    writes `wave` (SUPPLY_COLUMNS) and ngspice's own run-time account (rusage) into its log."""
     lines = ["supply answer",
              f".include {header_path}",
              f".include {netlist_path}",
              f".include {ROOT / 'spice' / 'vco.sp'}",
              ".options method=trap rshunt=1e12",
              f".param vs={vdd:.5f} vc={vctrl:.5f} vr={ripple_v:g} fr={ripple_hz:g} tr={ripple_at:.5e}",
-             "vdd vdd vr2 {vs}",
-             "vrip1 vr2 vr1 sin(0 {vr/2} {fr} {tr} 0 0)",
-             "vrip2 vr1 0 sin(0 {vr/2} {fr} {tr+0.5/fr} 0 180)",
+             "vdd vdd vr {vs}",
+             "vrip vr 0 sin(0 {vr} {fr} {tr} 0 0)",
              "vctrl vdd vctrl {vs-vc}"]
     lines += [f"vb{k} b{k} 0 {(band >> k & 1) * vdd:.5f}" for k in range(5)]
     lines += [f"vm{k} m{k} 0 {mode[k] * vdd:.5f}" for k in range(2)]
@@ -476,5 +475,6 @@ def supply_deck(header_path, netlist_path, vdd, band, vctrl, mode, bank_v, nodes
         lines.append(".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in sorted(nodeset.items())))
     lines.append(".ic " + " ".join(f"v({node})={bank_v[int(node[-1])]:.5f}" for node in BANK_NODES))
     lines += [f".tran {step:.3g} {stop:.5e} 0 {step:.3g}", ".control", "save v(vdd) v(outp) v(outn) v(fb) v(co)", "run",
-              f"wrdata {wave} v(vdd) v(outp)-v(outn) v(fb) v(co)", "echo bench_end", ".endc", ".end"]
+              f"wrdata {wave} v(vdd) v(outp)-v(outn) v(fb) v(co)", "rusage all", "echo bench_end", ".endc",
+              ".end"]
     return "\n".join(lines) + "\n"
