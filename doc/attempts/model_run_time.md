@@ -277,3 +277,106 @@ that hold a target 452 s, pushing points (separately settled, about 6.4 s each) 
   point here), the other two bands with the ring's own loads only (about 2.1 s a ns); a window of 1.3 periods
   (16 FB edges, 91 ns); FB's detector load as its input capacitance. Each needs a run that shows the answers
   within a few percent of these.
+
+## Attempt 5: the supply run shortened to a quarter period of lead-in and one period fitted, at 2 ps
+- change (commits d719f1c, 770200c): `measure::fit_harmonics` takes 3 samples a coefficient (was 4), so that
+  FB's rising edges over one ripple period fit offset, slope, in phase and quadrature; the samples must still
+  span a whole period, which 12 or 13 FB edges in 50 ns do not (44 to 48 ns), so the window is one period and
+  two FB periods (58 ns, 14 or 15 edges). The supply deck carries one full-amplitude source switched on at its
+  zero crossing instead of two half-amplitude sources (the open-loop ring has no phase mean to keep), the
+  window runs from a quarter period after the ripple's start (13.5 to 71.5 ns), the run lasts 71.8 ns instead
+  of 101.3 ns, and its largest step is 2 ps instead of 3 ps.
+- check: one band, tt 25 C, band 12 at 0.35546 V (ratio 14's lock band and voltage), the deck of the model
+  bench's tt 25 C run of attempt 4 (schematic, cells of commit 8e2722f) with only the named change, each run
+  alone in its folder beside 6 to 9 other helpers' runs on 8 cores. CPU is user plus system time of the
+  ngspice process from the kernel (`/usr/bin/time`, in the bench `os.wait4`); ngspice's own log (`rusage
+  all`) prints a "Total analysis time" that equals the run's wall time here (424.2 s against 424.3 s elapsed
+  and 322.8 s CPU in run P), so it is given as printed and not taken for CPU time.
+
+| run | deck, largest step, length | window (ns) | wall / CPU / ngspice analysis (s) | time points |
+|---|---|---|---|---|
+| P (present) | two half sources, 3 ps, 101.3 ns | 26.5 to 101 | 424 / 322.8 / 424.2 | 33793 |
+| - | the same, 5.714 ps (50 a cycle at 3.5 GHz) | - | stopped at 5.02 ns, "Timestep too small", node rstb | - |
+| - | the same, {cwire} on rstb | - | stopped at 5.02 ns, node rstb | - |
+| - | the same, rstb driven by its source | - | stopped at 0.45 ns, node xvco.p1 | - |
+| - | one source, 5.714 ps (with and without {cwire} on rstb) | - | stopped at 5.59 and 0.45 ns, node rstb | - |
+| S5 | two half sources, 5 ps, 101.3 ns | 26.5 to 101 | 283 / 221.2 / 282.9 | 20286 |
+| S4 | two half sources, 4 ps, 101.3 ns | 26.5 to 101 | 334 / 256.2 / 334.1 | 25351 |
+| O4 | one source, 4 ps, 101.3 ns | 13.5 to 71.5; 43 to 101 | 397 / 265.4 / 396.9 | 25347 |
+| N4 | the bench's new deck at 4 ps, 71.8 ns | 13.5 to 71.5 | 311 / 188.2 / 310.9 | 17972 |
+| N3 | the same at 3 ps | 13.5 to 71.5 | 228 / 216.8 / 228.1 | 23964 |
+| N2.5 | the same at 2.5 ps | 13.5 to 71.5 | 239 / 237.3 / 239.3 | 28746 |
+| N2 (taken) | the same at 2 ps | 13.5 to 71.5 | 304 / 291.9 / 303.8 | 35928 |
+
+| run, window | kp_i, kp_q (MHz/V) | div_i, div_q (ps/mV) | out_i, out_q (ps/mV) | residuals: ring (MHz), dividers, converter (ps) |
+|---|---|---|---|---|
+| P, 26.5 to 101 (present answer) | -27.503, 77.801 | -0.06769, -0.01673 | -0.09958, -0.02771 | 0.075, 0.082, 0.018 |
+| P, 26.5 to 84.5 | -26.785, 77.381 | -0.07045, -0.01698 | -0.09940, -0.02743 | 0.077, 0.057, 0.018 |
+| P, 43 to 101 | -27.056, 77.530 | -0.06415, -0.01547 | -0.09915, -0.02794 | 0.074, 0.082, 0.016 |
+| S5, 26.5 to 101 | -27.71, 77.37 | -0.0628, -0.0199 | -0.0991, -0.0277 | 0.177, 0.500, 0.082 |
+| S4, 26.5 to 101 | -27.54, 77.71 | -0.0608, -0.0137 | -0.0993, -0.0277 | 0.193, 0.076, 0.049 |
+| O4, 43 to 101 | -27.26, 77.37 | -0.0666, -0.0147 | -0.0989, -0.0280 | 0.19, 0.068, 0.047 |
+| N4 (= O4 over 13.5 to 71.5) | -27.254, 76.326 | -0.05862, -0.01536 | -0.09896, -0.02794 | 0.192, 0.092, 0.047 |
+| N3 | -27.378, 76.212 | -0.05752, -0.00949 | -0.09922, -0.02795 | 0.074, 0.098, 0.015 |
+| N2.5 | -27.280, 76.536 | -0.06411, -0.02116 | -0.09929, -0.02790 | 0.056, 0.102, 0.014 |
+| N2 (taken) | -27.343, 76.407 | -0.06459, -0.01702 | -0.09935, -0.02795 | 0.041, 0.018, 0.012 |
+
+- analysis: (a) the present run is pinned at its largest step (33793 points for 101.3 ns at 3 ps), so the step
+  sets its cost; at 5.714 ps, 50 steps a cycle, ngspice stops on a too-small step in every form tried, at 5 and
+  4 ps it runs. (b) The ring's and the converter's answers hold at every step and window (within 1.5% and 0.7%
+  of the present one, the ring's quadrature 1.3% lower over the first period after a quarter-period lead-in than
+  over the later one, O4). (c) The dividers' answer does not: FB's crossings are read by linear interpolation
+  between time points, and at 2.5 to 4 ps they lie 0.07 to 0.1 ps rms off the fit (0.5 ps at 5 ps), against an
+  answer of 0.68 ps in phase and 0.17 ps in quadrature; over the 14 or 15 FB edges of one period that moves the
+  answer by up to 15% in phase and 45% in quadrature (N3: -0.0575 and -0.0095), and even the present 3 ps run reads
+  -0.0642 to -0.0705 over three windows of its own waveform. At 2 ps the residual falls to 0.018 ps. (d) The
+  operating point: ngspice's total less its transient time is 3 to 8 s of the 228 to 424 s (1 to 3%); it
+  differs between the bands (band bits, VCTRL, divider mode), so nothing is shared between the runs.
+- result (N2 against P, band 12 at tt 25 C): kp_i -0.6%, kp_q -1.8%, div_i -4.6%, div_q +1.7%, out_i -0.2%,
+  out_q +0.9%. div_i lies outside 3% of the present answer but inside that answer's own spread between windows
+  (-5.2% to +4.1%), which comes from the 3 ps run's crossing error; at 2 ps the residual is a fifth of it, so the
+  new answer is the better measured one. CPU 291.9 s against 322.8 s (0.90); per time point 8.1 ms against 9.6 ms
+  (a smaller step needs fewer iterations a point); N3 would cost 0.67 of P's CPU and N4 0.58, but their dividers'
+  answers miss by 15% and 13% in phase.
+- against the budget: the run's CPU time falls by only 10%; the stage's wall time comes from running the bands
+  side by side (attempt 6).
+- taken: yes, at 2 ps.
+- next: read FB's crossing by a higher-order interpolation in the measurement library (not the ripple fit, so
+  not changed here), which would let the step go to 4 ps (0.58 of P's CPU) if the dividers' answer then holds;
+  the dividers' answer from one band for all three (attempt 4).
+
+## Attempt 6: the three supply runs side by side; the whole model bench at tt 25 and ss 125 C
+- change (commit 770200c): the supply stage runs its bands from a pool of at most three threads, each run in its
+  own folder (`supply_bB/`) with one ngspice thread; the stage prints its wall time (`supply_stage_s`), each
+  run's CPU time from the kernel (`supply_cpu_bB_s`, summed as `supply_cpu_s`) and ngspice's own analysis time
+  (`supply_analysis_bB_s`). Signoff runs the faults' model benches four at a time, so a supply stage there takes
+  three of the machine's eight cores for about four minutes.
+- runs: `python3 benches/loop.py model --corner tt --temp 25` and `--corner ss --temp 125`, schematic, cells of
+  commit 8e2722f, begun together at commit 770200c beside 3 to 6 other helpers' runs (load 6 to 7 on 8 cores).
+  To keep to three simulations at once, the tt bench was held (SIGSTOP) for 253 s while the ss bench ran its
+  supply stage, and a check run (below) was held while the tt bench ran its own.
+
+| point | supply stage wall / CPU (s) | runs wall (s) | run_s | run_s before (attempt 4) | supply stage before |
+|---|---|---|---|---|---|
+| tt 25 C | 256 / 725 | 227, 243, 255 | 1187 (934 without the hold) | 2141 | 1236 |
+| ss 125 C | 255 / 750 | 243, 252, 255 | 780 | 1776 | 1078 |
+
+- result: the supply stage takes 255 s of wall time against 1078 and 1236 s, and its CPU time 725 and 750 s
+  (0.67 and 0.59 of the wall time before, which beside other runs was about 1.3 times the CPU time); the bench
+  934 and 780 s. The figures (loop notes, runs with the shortened supply runs): sij_pp_ps 6.59 against 6.68 ps
+  (-1.2%) at tt 25 C and 14.98 against 14.83 ps (+1.0%) at ss 125 C; the ring's share -1.5% and +1.1%, the
+  converter's -0.2% and -0.2%, the dividers' -8.1% and +1.9%; kp20 per band -1.5 to -1.7% and +1.1 to +1.3%;
+  bandwidth, margin and lock time the same to the last digit. At ss 125 C the ring's answer turns by 1.3 to 2.0
+  degrees, which moves its in-phase part, small beside the quadrature, by 3.8 to 7.8 MHz/V (8 to 31% of it,
+  2.0 to 3.4% of the magnitude). A check run at ss 125 C, band 0 (the bench's deck for N = 16 run to 131.8 ns,
+  alone at 2 ps, 698 s of ngspice's analysis time) reads the same answer over later windows of one period and
+  two FB periods: in phase 17.10, 16.96, 16.91 and 19.65 MHz/V and in quadrature 232.2, 229.4, 231.6 and
+  225.5 MHz/V from 13.5, 26.5, 43 and 71.5 ns, against 24.9 and 228.8 before; the dividers' answer in phase
+  -0.107 and the converter's -0.144 to -0.145 ps/mV over all four. So the quarter-period lead-in does not move it;
+  the difference to attempt 4 comes from that deck (its window began 0.5 ns after its second half-amplitude
+  source switched on) or its 3 ps step, which were not separated.
+- against the budget: not met at tt 25 C (934 s against 800 s), met at ss 125 C (780 s); the rest of the
+  bench (about 680 and 525 s here) is attempt 3's. With four fault benches at once in signoff, each supply
+  stage's three runs share the cores with the other benches, so its wall time there is longer than here.
+- taken: yes.
+- next: the rest of the bench (attempt 3's next); a finer crossing read (attempt 5's next) for a 4 ps step.

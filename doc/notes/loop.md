@@ -29,7 +29,7 @@ line or a missing figure stops the bench with a non-zero exit.
 | dividers | `benches/div_delay.sp`: ring at VMID in the 3.5 GHz band, ÷2, converter, TSPC ÷7 and the PFD as FB's load | `div_delay_s`, from the last rising zero crossing of the ring before FB's first edge after RSTB rises |
 | trims | `pllmodel needs` on the file without pump rows | the trims the logic's table picks at this corner |
 | pump | `benches/pump.py --model-rows --trims ...` (PFD and pump transfer in pulses after settling) at the lowest and the highest of those trims; the model interpolates between them, since the trim DAC is linear (at tt 25 C the slopes at trims 6 to 10 lie within 0.11% of the line through trims 6 and 10) | `pump` and `pump_dc` rows |
-| supply answer | `supply_deck` of `benches/oscillator.py`, one open-loop run in each band that the model's cold starts lock in (N = 12, 14, 16), at the model's lock voltage; `measure supply-answer` | `supply_ring`, `supply_div` and `supply_out` records of the band, `supply_hz` |
+| supply answer | `supply_deck` of `benches/oscillator.py`, one open-loop run in each band that the model's cold starts lock in (N = 12, 14, 16), at the model's lock voltage, the bands side by side (at most three runs); `measure supply-answer` | `supply_ring`, `supply_div` and `supply_out` records of the band, `supply_hz` |
 | model | `pllmodel figures` | bandwidth, margin, lock time, supply jitter and each path's share, \|Kp(20 MHz)\| per band, the cold start's codes for each ratio |
 
 The supply deck is the ring with its bias block, the dividers as the top level wires them (÷2, its converter with
@@ -38,23 +38,29 @@ load with HOLD on) and the output converter into CLKOUT's 10 fF (1 fF on its com
 VDD. It starts as the oscillator module's points start (the solved operating point's hints, the off bank nodes at
 their settled level, a differential kick; the TSPC divider held in its reset state for the operating point).
 VCTRL is a source from the VDD node, VDD0 - vlock below it, as the filter holds it above its zero. VDD carries
-10 mV peak at 20 MHz as two half-amplitude sources from 1 ns, the second started half a period later, so that the
-ring's phase swings about its mean; the band bits and the divider's mode and reset pins are not rippled (as in
-`make ripple`'s loop deck). The run lasts 101.3 ns at a largest step of 3 ps (the loop deck's): the first half
-period is the lead-in, and the fit's window runs from 0.5 ns after the second source's start to 101 ns, 1.5
-ripple periods, which hold 18 FB edges at lock (one period holds 12, fewer than the fit's 16 for its four
-coefficients). `measure supply-answer` fits over that window, with the origin at the ripple's start: the ring's
+10 mV peak at 20 MHz from 1 ns, one full-amplitude source switched on at its zero crossing (an open-loop ring has
+no phase mean to keep; the loop decks use two half-amplitude sources for that); the band bits and the divider's
+mode and reset pins are not rippled (as in `make ripple`'s loop deck). The run lasts 71.8 ns at a largest step
+of 2 ps: a quarter period of lead-in, then the fit's window from 13.5 to 71.5 ns, one ripple period and two FB
+periods, so that FB's 14 or 15 rising edges span a whole period as the fit requires (`measure::fit_harmonics`
+takes 3 samples a coefficient). The step is set by FB's crossings, not by the ring's frequency: at 3 ps they lie
+0.1 ps rms off the dividers' fit, which in one period moves the dividers' answer by 15%, at 2 ps 0.02 ps; at
+50 steps a cycle (5.7 ps) ngspice stops on a too-small step (attempt record for the model's run time, attempt 5).
+`measure supply-answer` fits over that window, with the origin at the ripple's start: the ring's
 instantaneous frequency (1 / the interval between successive rising zero crossings of v(outp) - v(outn), at the
 interval's middle), the dividers' delay (each rising FB crossing at VDD0/2 from the ring's rising crossing before
 it; N ring edges between pairs, or the run fails) and the converter's (each rising CLKOUT crossing at VDD0/2 from
 the ring's before it), each as offset + slope + in phase + quadrature; the answer is the fit's coefficient over
 10 mV. It also fits VDD itself and fails unless that gives 10 mV in phase and nothing in quadrature within 2%
-(a wrong origin or amplitude). FB and CLKOUT are read at the fixed VDD0/2, as `make ripple` reads them. The stage
-prints each band's answers (`kp_i_bB_mhz_v`, `kp_q_bB_mhz_v`, `div_i_bB_ps_mv`, `div_q_bB_ps_mv`, `out_i_bB_ps_mv`,
-`out_q_bB_ps_mv`), each fit's rms residual (`kp_residual_bB_mhz`, `div_residual_bB_ps`, `out_residual_bB_ps`), the
-control voltage and the run's time (`supply_run_bB_s`). The lock bands are known only from the model's cold starts,
-so the model runs once without the records (and fails its supply figure), the runs follow in its lock bands, and
-the model runs again.
+(a wrong origin or amplitude). FB and CLKOUT are read at the fixed VDD0/2, as `make ripple` reads them. The bands'
+runs go side by side, each in its own folder (`supply_bB/`) with one ngspice thread, at most three at once. The
+stage prints each band's answers (`kp_i_bB_mhz_v`, `kp_q_bB_mhz_v`, `div_i_bB_ps_mv`, `div_q_bB_ps_mv`,
+`out_i_bB_ps_mv`, `out_q_bB_ps_mv`), each fit's rms residual (`kp_residual_bB_mhz`, `div_residual_bB_ps`,
+`out_residual_bB_ps`), the control voltage, the run's wall time (`supply_run_bB_s`), its CPU time from the kernel
+(`supply_cpu_bB_s`) and ngspice's own analysis time from its log (`supply_analysis_bB_s`, a wall time on this
+machine), then the stage's wall time (`supply_stage_s`) and its runs' CPU time (`supply_cpu_s`). The lock bands
+are known only from the model's cold starts, so the model runs once without the records (and fails its supply
+figure), the runs follow in its lock bands, and the model runs again.
 
 Each band is one transient that holds one VCTRL step after another. It starts as the oscillator module starts its
 points (balanced operating point, off bank nodes at their settled level, a differential kick); the first step is
@@ -410,6 +416,41 @@ The supply runs cost 318 to 436 s a band (101.3 ns each at about 3.5 s a simulat
 ring with its bias and loads alone ran at about 2.1 s a ns in a trial), 1078 s at ss 125 C and 1236 s at tt
 25 C, against the 100 s the plan gives them; the bench took 1776 and 2141 s against its budget of 800 s
 (attempt record for the model's run time, attempt 4).
+
+### Runs with the shortened supply runs
+
+The same bench after the supply runs were shortened (one source, a quarter period of lead-in, 58 ns fitted, 2 ps;
+attempt record for the model's run time, attempts 5 and 6), schematic, cells of commit 8e2722f (the same as the
+runs above), begun at commit 770200c, both points side by side beside other helpers' runs, the three bands of
+each point at once. The figures are the model's; "before" is the run above.
+
+| figure | tt 25 C | before | ss 125 C | before |
+|---|---|---|---|---|
+| sij_pp_ps (<= 15), worst ratio | 6.59 (N = 16) | 6.68 | 14.98 (N = 12) | 14.83 |
+| ratio 12 / 14 / 16: all paths | 6.36 / 6.48 / 6.59 | 6.45 / 6.57 / 6.68 | 14.98 / 14.71 / 14.06 | 14.83 / 14.54 / 13.90 |
+| sij_ring_pp_ps / sij_div_pp_ps / sij_out_pp_ps | 4.40 / 0.31 / 2.13 | 4.47 / 0.34 / 2.13 | 11.84 / 0.52 / 3.16 | 11.71 / 0.51 / 3.17 |
+| kp20_bB_mhz_v, N = 12 / 14 / 16 band | 66.4 / 81.2 / 95.9 | 67.5 / 82.5 / 97.4 | 193.7 / 217.4 / 232.8 | 191.5 / 214.7 / 230.2 |
+| ring, in phase / quadrature (MHz/V), N = 12 band | -15.9 / +64.4 | -16.1 / +65.5 | +40.3 / +189.4 | +44.1 / +186.4 |
+| ring, N = 14 band | -27.3 / +76.4 | -27.5 / +77.8 | +30.9 / +215.2 | +36.7 / +211.6 |
+| ring, N = 16 band | -39.0 / +87.7 | -39.3 / +89.1 | +17.1 / +232.2 | +24.9 / +228.8 |
+| dividers, in phase / quadrature (ps/mV), N = 12 / 14 / 16 band | -0.061 / -0.020, -0.065 / -0.017, -0.067 / -0.016 | -0.067 / -0.021, -0.068 / -0.017, -0.072 / -0.021 | -0.101 / -0.041, -0.104 / -0.039, -0.107 / -0.037 | -0.102 / -0.039, -0.106 / -0.038, -0.105 / -0.037 |
+| converter, in phase / quadrature (ps/mV), N = 12 / 14 / 16 band | -0.102 / -0.032, -0.099 / -0.028, -0.097 / -0.025 | -0.102 / -0.031, -0.100 / -0.028, -0.098 / -0.025 | -0.150 / -0.049, -0.147 / -0.044, -0.144 / -0.040 | -0.151 / -0.049, -0.147 / -0.043, -0.145 / -0.039 |
+| fit residuals (rms): ring (MHz), dividers, converter (ps) | 0.03 to 0.04, 0.018 to 0.029, 0.012 to 0.013 | 0.03 to 0.14, 0.08 to 0.11, 0.017 to 0.018 | 0.12 to 0.18, 0.016 to 0.024, 0.016 to 0.017 | 0.15 to 0.23, 0.04 to 0.05, 0.022 to 0.023 |
+| bw_min / bw_max (MHz), pm_min (deg), lock_us | 6.99746 / 9.85545, 58.6556, 1.755 | the same | 8.46559 / 9.70226, 58.4992, 1.775 | the same |
+| supply runs, wall (s), N = 12 / 14 / 16 band | 227 / 243 / 255 | 433 / 436 / 367 | 243 / 252 / 255 | 318 / 373 / 387 |
+| supply runs, CPU (s) | 227 / 243 / 255 | - | 243 / 252 / 255 | - |
+| supply stage, wall / CPU (s) | 256 / 725 | 1236 | 255 / 750 | 1078 |
+| run_s | 1187 (934 without a pause of 253 s) | 2141 | 780 | 1776 |
+
+The tt bench was held (SIGSTOP) for 253 s while the ss bench ran its three supply runs, so that no more than
+three simulations ran at once; its run_s counts the hold. The ring's and the converter's answers lie within 2%
+of the runs before at tt 25 C; at ss 125 C the ring's answer turns by 1.3 to 2.0 degrees (its magnitude 1.1 to
+1.3% higher), which moves its small in-phase part by 8 to 31% (3.8 to 7.8 MHz/V, 2.0 to 3.4% of the magnitude); a longer run
+of band 0 reads 16.9 to 19.7 MHz/V in phase over four one-period windows from 13.5 to 71.5 ns, so the shorter
+lead-in does not set it (attempt record, attempt 6).
+The dividers' answers at tt 25 C read 5 to 8% lower in phase, where the runs before read FB's crossings 0.08 to
+0.11 ps rms off their fit (attempt 5: the same 3 ps run reads the band-12 answer 5% apart over two windows of its
+own). The figure moves -1.2% at tt 25 C and +1.0% at ss 125 C; every figure stays on the same side of its limit.
 
 ## Supply ripple on transistors
 

@@ -26,7 +26,7 @@ Filter voltages are taken across the capacitors, against their return node (VDD 
 | ÷2 and TSPC | ÷2 rising edges at even phi; after RSTB rises at phi_r the first FB rise comes at 2 ceil(phi_r/2) + N - 2 (the M-th ÷2 edge), then every N cycles; FB falls 2 floor(M/2) cycles after each rise; with RSTB low FB rises at the next ÷2 edge; every FB edge lags its threshold by div_delay_s + d_i r(t) + d_q r'(t)/w, t the threshold's time (the band's `supply_div` record, during the ripple only) |
 | PFD | UP sets on REF's rise, DN on FB's rise, both clear pfd_reset_s after the second; an edge on a set flop is lost; HOLD clears both and keeps them clear |
 | PERR | UP or DN at REF + perr_delay_s, or a DN that was set perr_delay_s or more before the REF edge |
-| supply | VDD(t) = Vslow(t) + r(t); Vslow = VDD0 but in the drift cases; the ripple r(t) = A/2 sin(w (t - t0)) for the first half period and A sin(w (t - t0)) after it (two half-amplitude sources, the second started half a period later, as the transistor decks have it), A = 10 mV, w = 2 pi 20 MHz, t0 the ripple's start; r'(t)/w = A/2 cos(w (t - t0)), then A cos(w (t - t0)), exact for the sinusoid |
+| supply | VDD(t) = Vslow(t) + r(t); Vslow = VDD0 but in the drift cases; the ripple r(t) = A/2 sin(w (t - t0)) for the first half period and A sin(w (t - t0)) after it (two half-amplitude sources, the second started half a period later, as the transistor loop decks have it), A = 10 mV, w = 2 pi 20 MHz, t0 the ripple's start; r'(t)/w = A/2 cos(w (t - t0)), then A cos(w (t - t0)), exact for the sinusoid |
 | CLKOUT | a ring edge plus the converter's delay, outside the loop: time error x(t) = phi(t)/(N fref) - t - (o_i r(t) + o_q r'(t)/w), positive early (the band's `supply_out` record) |
 
 With the capacitors on VDD the voltage across them does not depend on the supply, so VDD - VCTRL carries no ripple
