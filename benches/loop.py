@@ -51,6 +51,13 @@ PRERUN_SKIP = 12e-9
 TMAX = 3e-12
 TMAX_FALLBACK = 2e-12
 RING_KICK_V = 0.14
+SUPPLY_V = 10e-3  # the ripple of the supply-jitter figure: 10 mV peak at 20 MHz
+SUPPLY_HZ = 20e6
+SUPPLY_AT = 1e-9  # the ripple's start: the ring reads within 0.015% of settled 1.5 ns after its kick
+SUPPLY_LEAD = 12.5e-9  # a quarter ripple period of lead-in before the fit's window
+SUPPLY_STEP = 2e-12  # FB's crossings read 0.02 ps rms off the fit at 2 ps, 0.1 ps at 3 ps (the dividers' answer
+                     # then moves 15% in one period's fit); at 50 steps a cycle (5.7 ps) ngspice stops on a too-small step
+SUPPLY_JOBS = 3  # supply runs at once, one ngspice thread each
 WAVE_COLUMNS = "ref,fb,clkout,osc,vctrl,c1node,idd"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
@@ -510,6 +517,75 @@ def vctrl_capacitance(corner, band, trim=15):
     return rows
 
 
+# the supply's path at the ripple's rate
+
+SUPPLY_FIGURES = ["ring_edges", "kp_i_hz_v", "kp_q_hz_v", "kp_residual_hz", "f_mean_hz", "div_pairs", "div_i_s_v",
+                  "div_q_s_v", "div_residual_s", "div_mean_s", "out_pairs", "out_i_s_v", "out_q_s_v",
+                  "out_residual_s", "out_mean_s", "vdd_i_v", "vdd_q_v"]
+
+
+def supply_answers(corner, oscillator, wanted):
+    """For each band of `wanted` (band: (vctrl, ratio)) one open-loop run of the oscillator module's supply deck
+    (ring, bias block, dividers and output converter on VDD; VCTRL held VDD - vctrl below VDD; the TSPC divider at
+    the ratio's mode) with SUPPLY_V at SUPPLY_HZ from SUPPLY_AT: a quarter period of lead-in, then one period and
+    two FB periods fitted (FB's 14 or 15 rising edges there span a whole period, as the fit needs), at a largest
+    step of SUPPLY_STEP. The bands run side by side, each in its own folder, at most SUPPLY_JOBS at once.
+    `measure supply-answer` gives the ring's frequency answer and the dividers' and converter's delay answers in
+    phase and quadrature; each band's figures go into corner.supply and the record."""
+    import oscillator as module
+    from concurrent.futures import ThreadPoolExecutor
+    start = SUPPLY_AT + SUPPLY_LEAD
+    stop = start + 1 / SUPPLY_HZ + 2 / FREF
+
+    def one(band, vctrl, ratio):
+        name, folder = f"supply_b{band}", corner.folder / f"supply_b{band}"
+        deck = module.supply_deck(corner.header, corner.netlist, corner.vdd, band, vctrl, MODES[ratio],
+                                  oscillator.bank(), oscillator.solved(), SUPPLY_V, SUPPLY_HZ, SUPPLY_AT,
+                                  stop + 0.3e-9, SUPPLY_STEP, wave=f"{name}.txt")
+        begun, usage = time.time(), {}
+        log = run_watched(corner, deck, name, stop + 0.3e-9, folder=folder, usage=usage)
+        seconds = time.time() - begun
+        # ngspice's own account (rusage all) beside the kernel's
+        times = {}
+        for key, pattern in (("total", r"^Total analysis time \(seconds\) = (\S+)"),
+                             ("tran", r"^Transient analysis time = (\S+)")):
+            match = re.search(pattern, log, re.M)
+            if not match:
+                raise BenchError(f"{folder}/{name}.log: no analysis time (rusage)")
+            times[key] = float(match[1])
+        cpu = {"kernel": usage["cpu_s"], **times}
+        text = call([tool("measure"), "supply-answer", folder / f"{name}.txt",
+                     "--columns", module.SUPPLY_COLUMNS, "--ripple-v", f"{SUPPLY_V:g}",
+                     "--ripple-hz", f"{SUPPLY_HZ:g}", "--ripple-at", f"{SUPPLY_AT:.4e}", "--from", f"{start:.5e}",
+                     "--to", f"{stop:.5e}", "--level", f"{corner.vdd / 2:.5f}", "--ratio", ratio],
+                    f"measure supply-answer band {band}")
+        return figures_of(text, f"measure supply-answer band {band}", SUPPLY_FIGURES), seconds, cpu
+
+    with ThreadPoolExecutor(max_workers=min(SUPPLY_JOBS, len(wanted))) as pool:
+        runs = {band: pool.submit(one, band, vctrl, ratio) for band, (vctrl, ratio) in sorted(wanted.items())}
+        done = {band: run.result() for band, run in runs.items()}
+    record = {}
+    corner.supply = getattr(corner, "supply", {})
+    for band, (found, seconds, cpu) in sorted(done.items()):
+        vctrl = wanted[band][0]
+        corner.supply[band] = found
+        note(f"supply answer band {band} at {vctrl:.4f} V: ring {found['kp_i_hz_v'] / 1e6:+.1f} MHz/V in phase, "
+             f"{found['kp_q_hz_v'] / 1e6:+.1f} in quadrature; dividers {found['div_i_s_v'] * 1e9:+.4f} / "
+             f"{found['div_q_s_v'] * 1e9:+.4f} ps/mV; converter {found['out_i_s_v'] * 1e9:+.4f} / "
+             f"{found['out_q_s_v'] * 1e9:+.4f} ps/mV; {seconds:.0f} s, {cpu['kernel']:.0f} s CPU; ngspice's analysis "
+             f"time {cpu['total']:.0f} s, its transient {cpu['tran']:.0f} s")
+        b = f"b{band}"
+        record |= {f"kp_i_{b}_mhz_v": found["kp_i_hz_v"] / 1e6, f"kp_q_{b}_mhz_v": found["kp_q_hz_v"] / 1e6,
+                   f"kp_residual_{b}_mhz": found["kp_residual_hz"] / 1e6,
+                   f"div_i_{b}_ps_mv": found["div_i_s_v"] * 1e9, f"div_q_{b}_ps_mv": found["div_q_s_v"] * 1e9,
+                   f"div_residual_{b}_ps": found["div_residual_s"] * 1e12,
+                   f"out_i_{b}_ps_mv": found["out_i_s_v"] * 1e9, f"out_q_{b}_ps_mv": found["out_q_s_v"] * 1e9,
+                   f"out_residual_{b}_ps": found["out_residual_s"] * 1e12, f"supply_vctrl_{b}_v": vctrl,
+                   f"supply_run_{b}_s": seconds, f"supply_cpu_{b}_s": cpu["kernel"],
+                   f"supply_analysis_{b}_s": cpu["total"]}
+    return record
+
+
 # model stage
 
 def parameter_text(corner, oscillator, push, timing, pump):
@@ -522,6 +598,13 @@ def parameter_text(corner, oscillator, push, timing, pump):
     lines += pump
     lines += getattr(corner, "vctrl_cap", [])
     lines += getattr(corner, "noise", [])
+    supply = getattr(corner, "supply", {})
+    if supply:
+        lines.append(f"supply_hz {SUPPLY_HZ:g}")
+    for band, found in sorted(supply.items()):
+        lines += [f"supply_ring {band} {found['kp_i_hz_v']:.6e} {found['kp_q_hz_v']:.6e}",
+                  f"supply_div {band} {found['div_i_s_v']:.6e} {found['div_q_s_v']:.6e}",
+                  f"supply_out {band} {found['out_i_s_v']:.6e} {found['out_q_s_v']:.6e}"]
     return "\n".join(lines) + "\n"
 
 
@@ -582,8 +665,10 @@ def model_stage(corner):
     params.write_text(parameter_text(corner, oscillator, kvdd, timing, pump))
 
     # the logic's search may end a band slower than the table's (it takes a band at 98 to 98.6% of the target):
-    # a band that the model locks in without pushing points gets them at the model's lock voltage, then the model
-    # runs again; any other failure stops the bench
+    # a band that the model locks in without pushing points gets them at the model's lock voltage, and a band
+    # without its supply answer at the ripple's rate gets that run there (the model's lock bands are known only
+    # from its cold starts), then the model runs again; any other failure stops the bench
+    supply_record, supply_s = {}, 0.0
     while True:
         begun_model = time.time()
         done = subprocess.run([str(tool("pllmodel")), "figures", "--params", str(params), "--netlist",
@@ -594,15 +679,25 @@ def model_stage(corner):
         note(f"pllmodel figures: {time.time() - begun_model:.0f} s")
         found = figures_of(done.stdout, "pllmodel figures")
         pushed = {row[0] for row in kvdd}
-        missing = {}
+        missing, unrippled = {}, {}
         for r in RATIOS:
             if f"band_n{r}" in found and f"vctrl_n{r}" in found and int(found[f"band_n{r}"]) not in pushed:
                 missing.setdefault(int(found[f"band_n{r}"]), (found[f"vctrl_n{r}"], r * FREF))
-        if not missing:
+            if f"band_n{r}" in found and f"vctrl_n{r}" in found and \
+                    int(found[f"band_n{r}"]) not in getattr(corner, "supply", {}):
+                unrippled.setdefault(int(found[f"band_n{r}"]), (found[f"vctrl_n{r}"], r))
+        if unrippled:
+            begun_supply = time.time()
+            supply_record |= supply_answers(corner, oscillator, unrippled)
+            supply_s += time.time() - begun_supply
+            params.write_text(parameter_text(corner, oscillator, kvdd, timing, pump))
+        if not missing and not unrippled:
             if done.returncode:
                 raise BenchError("pllmodel figures failed (exit 1)")
             text = done.stdout
             break
+        if not missing:
+            continue
         import oscillator as module
         points, stops = [], []
         for band, (vlock, target) in sorted(missing.items()):
@@ -612,7 +707,8 @@ def model_stage(corner):
         values = oscillator.settled(points, "pushing points in the model's lock bands", stop_guesses=stops)
         kvdd += [(band, vctrl, supply, f) for (band, vctrl, supply, _), f in zip(points, values)]
         params.write_text(parameter_text(corner, oscillator, kvdd, timing, pump))
-    required = ["bw_min_mhz", "bw_max_mhz", "pm_min_deg", "lock_us", "sij_pp_ps", "rj_ps", "l1mhz_dbc_hz"]
+    required = ["bw_min_mhz", "bw_max_mhz", "pm_min_deg", "lock_us", "sij_pp_ps", "sij_ring_pp_ps",
+                "sij_div_pp_ps", "sij_out_pp_ps", "kp20_max_mhz_v", "rj_ps", "l1mhz_dbc_hz"]
     for ratio in RATIOS:
         required += [f"band_n{ratio}", f"trim_n{ratio}", f"vctrl_n{ratio}", f"settle_cycles_n{ratio}"]
     figures = figures_of(text, "pllmodel figures", required)
@@ -628,6 +724,9 @@ def model_stage(corner):
               "perr_delay_ps": timing["perr_delay_s"] * 1e12, "div_delay_ps": timing["div_delay_s"] * 1e12}
     record |= pump_record(pump) | pump_zeros
     record |= noise_record
+    record |= supply_record
+    record["supply_stage_s"] = supply_s
+    record["supply_cpu_s"] = sum(value for name, value in supply_record.items() if name.startswith("supply_cpu_b"))
     record["model_stage_s"] = time.time() - begun
     state = {"oscillator": oscillator, "at_mid": at_mid, "kvdd": kvdd, "timing": timing, "pump": pump,
              "params": params}
@@ -651,10 +750,11 @@ def search_bands(corner, frequency, target):
     return counted, ends, int(figures["band_reach"])
 
 
-def start_stage(corner):
+def start_stage(corner, supply=False):
     """The bands the logic's search counts at VMID, the band it ends on (and another it may end on, if the model's
     start ends there) on the grid at the loop deck's step, the pump at the trims the table gives those bands, the
-    detector's and dividers' delays, pushing, and the model's cold start for N = 14 on them."""
+    detector's and dividers' delays, pushing, and the model's cold start for N = 14 on them; with `supply`, the
+    supply answer at the ripple's rate in the start's band at its lock voltage too (`pllmodel ripple` needs it)."""
     begun = time.time()
     oscillator = Oscillator(corner)
     vdd, mid = corner.vdd, round(corner.vdd / 2, 4)
@@ -734,14 +834,17 @@ def start_stage(corner):
     points = module.push_points(lock, start[f"vctrl_n{STEP_RATIO}"], vdd, 0.75 * at_mid[lock])
     values = oscillator.settled(points, "pushing points in the start's band")
     push = [(band, vctrl, supply, f) for (band, vctrl, supply, _), f in zip(points, values)]
+    record = {}
+    if supply:
+        record = supply_answers(corner, oscillator, {lock: (start[f"vctrl_n{STEP_RATIO}"], STEP_RATIO)})
     params.write_text(parameter_text(corner, oscillator, push, timing, pump))
     volts = sorted(v for (b, v) in oscillator.table if b == lock)
     below = max(v for v in volts if v < mid)
     above = min(v for v in volts if v > mid)
     kvco = (oscillator.at(lock, above) - oscillator.at(lock, below)) / (above - below)
-    record = {"kvco_ghz_v": kvco / 1e9, "band_search_n14": found,
-              "pfd_reset_ps": timing["pfd_reset_s"] * 1e12, "perr_delay_ps": timing["perr_delay_s"] * 1e12,
-              "div_delay_ps": timing["div_delay_s"] * 1e12}
+    record |= {"kvco_ghz_v": kvco / 1e9, "band_search_n14": found,
+               "pfd_reset_ps": timing["pfd_reset_s"] * 1e12, "perr_delay_ps": timing["perr_delay_s"] * 1e12,
+               "div_delay_ps": timing["div_delay_s"] * 1e12}
     record |= pump_record(pump) | pump_zeros
     record["model_stage_s"] = time.time() - begun
     state = {"oscillator": oscillator, "params": params}
@@ -779,9 +882,11 @@ def loop_start_ic(nodes, bank_v):
     return initial_conditions(nodes, "xpll.", keep) + "\n".join(lines) + "\n"
 
 
-def run_watched(corner, deck, name, simulated):
-    """A long ngspice run with its simulated time reported on stderr about every 30 s."""
-    folder = corner.folder
+def run_watched(corner, deck, name, simulated, folder=None, usage=None):
+    """A long ngspice run with its simulated time reported on stderr about every 30 s, in `folder` (the corner's
+    run folder unless given); `usage`, a dict, receives cpu_s, the run's user and system time from the kernel."""
+    folder = folder or corner.folder
+    folder.mkdir(parents=True, exist_ok=True)
     spicerun.spiceinit(folder)
     init = folder / ".spiceinit"
     init.write_text(init.read_text().replace("set norefvalue\n", ""))
@@ -813,7 +918,10 @@ def run_watched(corner, deck, name, simulated):
                 last = time.time()
                 note(f"{name}: {(before + latest) * 1e9:.1f} of {simulated * 1e9:.1f} ns simulated, "
                      f"{last - begun:.0f} s")
-    process.wait()
+    _, status, resources = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    if usage is not None:
+        usage["cpu_s"] = resources.ru_utime + resources.ru_stime
     if buffer.strip():
         log.append(buffer)
     text = "\n".join(log) + "\n"

@@ -22,7 +22,8 @@ Spread peak_to_peak(const Vec& x);
 // least squares y(t) = offset + slope (t - t_mid) + sum_h [a_h sin(h w (t - t0)) + b_h cos(h w (t - t0))],
 // w = 2 pi freq, h = 1 .. harmonics, t_mid the middle of the samples' span: a_h is the part in phase with a
 // supply v0 + A sin(w (t - t0)) and b_h the part in quadrature (leading it by 90 deg); residual is the rms of
-// y - fit. Fewer than 4 samples a coefficient, a span shorter than one period, a non-finite sample or a singular
+// y - fit. Fewer than 3 samples a coefficient (one ripple period of FB's edges, 12 at 250 MHz and 20 MHz, for
+// four coefficients), a span shorter than one period, a non-finite sample or a singular
 // system fails
 struct HarmonicFit {
     double offset = 0, slope = 0;
@@ -31,5 +32,21 @@ struct HarmonicFit {
     double amplitude(std::size_t h) const;  // sqrt(a_h^2 + b_h^2), h from 1
 };
 HarmonicFit fit_harmonics(const Vec& t, const Vec& y, double freq, double t0, std::size_t harmonics = 1);
+
+// samples of a quantity against time
+struct Samples {
+    Vec t, y;
+};
+
+// f_k = 1 / (e_{k+1} - e_k) at t_k = (e_k + e_{k+1}) / 2 over the edges in [start, stop]: the instantaneous
+// frequency from successive crossings; fewer than three edges, or an interval outside 0.5 .. 1.5 of the mean
+// interval (a lost or extra edge), fails
+Samples instantaneous_frequency(const Vec& edges, double start, double stop);
+
+// d_k = b_k - a_j(k) at t_k = a_j(k), for each edge b_k of `to` in [start, stop], a_j(k) the latest edge of `from`
+// at or before it: a path's delay at the edge that starts it. Successive pairs must start exactly `every` edges of
+// `from` apart (a lost or extra edge on either side fails), as must a `to` edge without a `from` edge before it
+// and fewer than three pairs
+Samples paired_delays(const Vec& from, const Vec& to, std::size_t every, double start, double stop);
 
 }  // namespace measure
