@@ -9,16 +9,34 @@ temp_flag = $(if $(TEMP),--temp $(TEMP),)
 
 BLOCK_BENCHES = pfd_tb pfd_window_tb cp_tb cp_start_tb div_tb c2c_tb tspc_tb bias_tb preset_tb
 
-.PHONY: all build model loop ripple vco test unit signoff benches tables plots clean $(BLOCK_BENCHES)
+.PHONY: all build model loop ripple ripple-corners vco test unit signoff benches tables plots clean $(BLOCK_BENCHES)
 
 all: model
 
 model loop: build
 	$(PYTHON) benches/loop.py $@ --corner $(CORNER) $(temp_flag)
 
-# the transistor loop locked with 10 mV at 20 MHz on VDD beside the model's figure (review X7; not in CI)
+# the transistor loop locked with 10 mV at 20 MHz on VDD beside the model's figure (review X7; not in CI);
+# AMPLITUDE=0 runs it without ripple, which must read under 0.3 ps (review Z3)
+AMPLITUDE ?=
+amplitude_flag = $(if $(AMPLITUDE),--amplitude $(AMPLITUDE),)
 ripple: build
-	$(PYTHON) benches/ripple.py --corner $(CORNER) $(temp_flag)
+	$(PYTHON) benches/ripple.py --corner $(CORNER) $(temp_flag) $(amplitude_flag)
+
+# the four corners side by side, each in its own run folder (figures.txt, bench.log, status), then one table
+RIPPLE_CORNERS = tt_25 ss_125 ss_-40 ff_-40
+RIPPLE_JOBS ?= 4
+RIPPLE_DIR = build/runs/ripple_corners$(if $(AMPLITUDE),_$(AMPLITUDE),)
+ripple-corners: build
+	$(MAKE) -j$(RIPPLE_JOBS) $(RIPPLE_CORNERS:%=ripple-at-%)
+	$(PYTHON) benches/ripple.py table --out build/ripple_corners$(if $(AMPLITUDE),_$(AMPLITUDE),).txt \
+	    $(RIPPLE_CORNERS:%=$(RIPPLE_DIR)/%)
+
+ripple-at-%:
+	rm -rf $(RIPPLE_DIR)/$* && mkdir -p $(RIPPLE_DIR)/$*
+	status=0; $(PYTHON) benches/ripple.py --corner $(word 1,$(subst _, ,$*)) --temp $(word 2,$(subst _, ,$*)) \
+	    $(amplitude_flag) --out $(RIPPLE_DIR)/$* >$(RIPPLE_DIR)/$*/figures.txt 2>$(RIPPLE_DIR)/$*/bench.log \
+	    || status=$$?; echo $$status >$(RIPPLE_DIR)/$*/status
 
 vco:
 	$(PYTHON) benches/vco.py --corner $(CORNER) $(temp_flag)

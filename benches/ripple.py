@@ -2,6 +2,7 @@
 # supply ripple on the transistor loop (review X7), beside the model's figure; `make ripple`, not a signoff bench
 import argparse
 import math
+import subprocess
 import sys
 import time
 from pathlib import Path
@@ -11,10 +12,16 @@ sys.path.insert(0, str(HERE))
 import loop  # noqa: E402
 from loop import FREF, STEP_RATIO, BenchError, call, figures_of, note, show, spicerun, tool  # noqa: E402
 
-RIPPLE_V = 10e-3
+RIPPLE_V = 10e-3  # the model's ripple (pllmodel ripple)
 RIPPLE_HZ = 20e6
-RIPPLE_PERIODS = 3
+# REF (250 MHz) and the ripple repeat together every 25 REF cycles: the windows are whole multiples of it
+WINDOW_CYCLES = 25
+OFF_WINDOWS = 1
+ON_WINDOWS = 2
 LEAD_PERIODS = 1
+HARMONICS = 3
+ZERO_LIMIT = 0.3e-12  # a run without ripple reads under this at the ring and CLKOUT (design review, finding Z3)
+TOLERANCE = 0.2  # the model within 20% of the transistors at CLKOUT
 # the first phase error came within 11 ps of its plan at tt and ss (89.7 and 89.8 ps for 100): the settled
 # stretch is the model's settling from 12 ps to within 1 ps
 START_RESIDUAL = 12e-12
@@ -45,24 +52,24 @@ def model_ripple(corner, params, band, trim, vctrl):
     return figures_of(text, "pllmodel ripple", ["sij_pp_ps", "sij_preset_pp_ps"])
 
 
-def ripple_stage(corner, start, state, model):
+def ripple_stage(corner, start, state, model, amplitude):
     oscillator, params = state["oscillator"], state["params"]
     band = int(start[f"band_n{STEP_RATIO}"])
     trim = int(start[f"trim_n{STEP_RATIO}"])
     vpre = start[f"vctrl_n{STEP_RATIO}"]
 
     # REF cycles from the first compared edge: the settled stretch, the window without ripple, the ripple's
-    # lead-in, the window with it
+    # lead-in, the windows with it
     settle = loop.model_step(corner, params, band, trim, vpre, START_RESIDUAL, loop.MODEL_CYCLES,
                              corner.folder / "model_step_residual.txt", limit=SETTLE_TO)
     per_ripple = FREF / RIPPLE_HZ
     off_from = settle
-    ripple_from = off_from + RIPPLE_PERIODS * per_ripple
+    ripple_from = off_from + OFF_WINDOWS * WINDOW_CYCLES
     on_from = ripple_from + LEAD_PERIODS * per_ripple
-    on_to = on_from + RIPPLE_PERIODS * per_ripple
+    on_to = on_from + ON_WINDOWS * WINDOW_CYCLES
     cycles = on_to + 0.5
-    note(f"ripple run: band {band}, trim {trim}, VCTRL {vpre:.4f} V; {cycles:g} REF cycles: settled after {settle}, "
-         f"without ripple to {ripple_from:g}, ripple from there, measured from {on_from:g}")
+    note(f"ripple run ({amplitude * 1e3:g} mV): band {band}, trim {trim}, VCTRL {vpre:.4f} V; {cycles:g} REF cycles: "
+         f"settled after {settle}, without ripple to {ripple_from:g}, ripple from there, measured from {on_from:g}")
 
     bank_v = oscillator.bank()
     kvco = loop.table_kvco(oscillator, band, vpre)
@@ -85,7 +92,7 @@ def ripple_stage(corner, start, state, model):
     at = lambda k: first + k / FREF
     (corner.folder / "preset.spice").write_text(
         loop.preset_text(band, trim, vloop, tref, thold, at(cycles), tmax) +
-        f".param vripple={RIPPLE_V:g} fripple={RIPPLE_HZ:g} tripple={at(ripple_from):.6e}\n")
+        f".param vripple={amplitude:g} fripple={RIPPLE_HZ:g} tripple={at(ripple_from):.6e}\n")
     begun = time.time()
     loop.run_watched(corner, ripple_deck(), "ripple", at(cycles))
     run_seconds = time.time() - begun
@@ -96,32 +103,107 @@ def ripple_stage(corner, start, state, model):
                  "--out", corner.folder / "ripple_phase.csv"], "measure phase")
     phase = figures_of(text, "measure phase", ["edges", "phase_error_last_ps"])
     result = {"ripple_band": band, "ripple_trim": trim, "ripple_vpre_v": vloop, "settle_cycles_before": settle,
-              "ripple_cycles": cycles, "phase_error_last_ps": phase["phase_error_last_ps"]}
+              "ripple_cycles": cycles, "ripple_mv": amplitude * 1e3, "phase_error_last_ps": phase["phase_error_last_ps"]}
+    names = ["edges_on", "fit_pp_ps", "fit_residual_ps", "fit_in_phase_ps", "fit_quadrature_ps", "fit_slope_ps_us",
+             "tie_on_pp_ps", "edges_off", "off_fit_pp_ps", "off_fit_residual_ps", "tie_off_pp_ps"]
+    failed = []
     for signal, level in (("osc", 0.0), ("clkout", corner.vdd / 2)):
-        text = call([measure, "ripple", wave, "--columns", COLUMNS, "--signal", signal, "--level", f"{level:g}",
-                     "--fref", f"{FREF:g}", "--ratio", STEP_RATIO, "--on-from", f"{at(on_from):.6e}",
-                     "--on-to", f"{at(on_to):.6e}", "--off-from", f"{at(off_from):.6e}",
-                     "--off-to", f"{at(ripple_from):.6e}", "--model-pp", f"{model['sij_pp_ps'] * 1e-12:.6e}",
-                     "--out", corner.folder / f"tie_{signal}.csv"], f"measure ripple {signal}")
-        figures = figures_of(text, f"measure ripple {signal}",
-                             ["edges_on", "tie_on_pp_ps", "edges_off", "tie_off_pp_ps", "on_over_model"])
+        command = [measure, "ripple", wave, "--columns", COLUMNS, "--signal", signal, "--level", f"{level:g}",
+                   "--fref", f"{FREF:g}", "--ratio", STEP_RATIO, "--ripple-hz", f"{RIPPLE_HZ:g}",
+                   "--t0", f"{at(ripple_from):.6e}", "--harmonics", HARMONICS,
+                   "--on-from", f"{at(on_from):.6e}", "--on-to", f"{at(on_to):.6e}",
+                   "--off-from", f"{at(off_from):.6e}", "--off-to", f"{at(ripple_from):.6e}",
+                   "--out", corner.folder / f"tie_{signal}.csv"]
+        required = list(names)
+        if amplitude == 0:
+            # the zero check: the tool exits 1 after its figures when a window reads ZERO_LIMIT or more
+            command += ["--at-most", f"{ZERO_LIMIT:g}"]
+            required += ["at_most_ps", "under_limit"]
+        elif amplitude == RIPPLE_V:
+            command += ["--model-pp", f"{model['sij_pp_ps'] * 1e-12:.6e}", "--tolerance", f"{TOLERANCE:g}"]
+            required += ["model_pp_ps", "model_over_fit", "model_within_pct", "model_within"]
+        text, status = run_tool(command, f"measure ripple {signal}", allowed=(0, 1) if amplitude == 0 else (0,))
+        figures = figures_of(text, f"measure ripple {signal}", required)
         result |= {f"{signal}_{name}": value for name, value in figures.items()}
+        if status:
+            failed.append(signal)
     result["ripple_step_ps"] = tmax * 1e12
     result["ripple_run_s"] = run_seconds
-    return result
+    return result, failed
+
+
+def run_tool(command, what, allowed):
+    """A tool's stdout and exit status, for a tool that prints its figures before it fails."""
+    begun = time.time()
+    done = subprocess.run([str(part) for part in command], stdout=subprocess.PIPE, text=True, cwd=loop.ROOT)
+    if done.returncode not in allowed:
+        raise BenchError(f"{what} failed (exit {done.returncode})")
+    note(f"{what}: {time.time() - begun:.0f} s")
+    return done.stdout, done.returncode
+
+
+TABLE = ["ripple_mv", "ripple_band", "ripple_trim", "osc_fit_pp_ps", "osc_fit_residual_ps", "osc_fit_in_phase_ps",
+         "osc_fit_quadrature_ps", "clkout_fit_pp_ps", "clkout_fit_residual_ps", "clkout_fit_in_phase_ps",
+         "clkout_fit_quadrature_ps", "osc_off_fit_pp_ps", "clkout_off_fit_pp_ps", "model_sij_pp_ps",
+         "clkout_model_over_fit", "clkout_model_within", "clkout_under_limit", "ripple_step_ps", "ripple_run_s",
+         "run_s"]
+
+
+def table(out, folders):
+    """One row a run folder from its figures (figures.txt, the bench's stdout) and status (its exit code), the
+    figures as the tools printed them; a run without both, or one that failed, is a failed row."""
+    rows, bad = [], 0
+    for folder in map(Path, folders):
+        try:
+            status = (folder / "status").read_text().strip()
+            figures = {}
+            for line in (folder / "figures.txt").read_text().splitlines():
+                name, equal, value = line.partition("=")
+                if not equal:
+                    raise BenchError(f"{folder}/figures.txt: unparsed line {line.strip()!r}")
+                figures[name.strip()] = value.strip()
+        except (OSError, BenchError) as error:
+            status, figures = "missing", {"error": str(error)}
+        if status != "0":
+            bad += 1
+        rows.append([folder.name, status] + [figures.get(name, "-") for name in TABLE])
+    # one column a run, one row a figure
+    columns = [["run", "status"] + TABLE] + rows
+    widths = [max(len(str(cell)) for cell in column) for column in columns]
+    lines = ["  ".join(str(column[k]).ljust(width) if j == 0 else str(column[k]).rjust(width)
+                       for j, (column, width) in enumerate(zip(columns, widths))).rstrip()
+             for k in range(len(columns[0]))]
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    Path(out).write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+    if bad:
+        print(f"ripple.py table: {bad} of {len(rows)} runs failed or are missing (status column)", file=sys.stderr)
+    return 1 if bad else 0
 
 
 def main():
+    if sys.argv[1:2] == ["table"]:
+        parser = argparse.ArgumentParser(description="one table of the runs' figures")
+        parser.add_argument("table")
+        parser.add_argument("--out", required=True)
+        parser.add_argument("folders", nargs="+")
+        args = parser.parse_args()
+        return table(args.out, args.folders)
     parser = argparse.ArgumentParser(description="the transistor loop locked with 10 mV at 20 MHz on VDD")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--temp", type=float)
+    parser.add_argument("--amplitude", type=float, default=RIPPLE_V,
+                        help="the ripple's amplitude in volts (default 0.01; 0 runs the zero check)")
     parser.add_argument("--out", help="run folder (default build/runs/loop/ripple_CORNER_TEMP)")
     args = parser.parse_args()
+    if not 0 <= args.amplitude <= 0.05:
+        print("ripple.py: FAILED: --amplitude must lie in 0 .. 0.05 V", file=sys.stderr)
+        return 1
     begun = time.time()
     try:
         tool("pllmodel")
         tool("measure")
-        corner = loop.Corner(args, "ripple")
+        corner = loop.Corner(args, "ripple" if args.amplitude else "ripple_zero")
         note(f"ripple run at {corner.name} {corner.temp:g} C, {corner.vdd:g} V, in {corner.folder}")
         start, record, state = loop.start_stage(corner)
         show(start)
@@ -129,7 +211,11 @@ def main():
         band, trim = int(start[f"band_n{STEP_RATIO}"]), int(start[f"trim_n{STEP_RATIO}"])
         model = model_ripple(corner, state["params"], band, trim, start[f"vctrl_n{STEP_RATIO}"])
         show({f"model_{name}": value for name, value in model.items()})
-        show(ripple_stage(corner, start, state, model))
+        result, failed = ripple_stage(corner, start, state, model, args.amplitude)
+        show(result)
+        if failed:
+            raise BenchError(f"without ripple, the fit reads {ZERO_LIMIT * 1e12:g} ps or more at "
+                             f"{' and '.join(failed)} (under_limit 0)")
     except (BenchError, spicerun.RunError, OSError, KeyError, ImportError) as error:
         print(f"ripple.py: FAILED: {error}", file=sys.stderr)
         return 1

@@ -120,12 +120,21 @@ measure edges WAVE --columns NAMES --signal NAME --level V [--falling] [--after 
 measure period WAVE --columns NAMES --signal NAME --level V --cycles C [--skip 0] [--falling]
     prints period_s and f_hz (to 17 digits) over C cycles after the first `skip` crossings.
 
-measure ripple WAVE --columns NAMES --signal NAME --level V --fref HZ --ratio N --on-from T --on-to T
-               --off-from T --off-to T [--model-pp S] [--out FILE]
+measure ripple WAVE --columns NAMES --signal NAME --level V --fref HZ --ratio N --ripple-hz HZ --t0 T
+               --on-from T --on-to T [--off-from T --off-to T] [--harmonics 3] [--model-pp S] [--tolerance 0.2]
+               [--at-most S] [--out FILE]
     time error of the signal's rising edges against an ideal clock of period 1 / (N fref) through the window's
-    first edge (positive when an edge comes early), over the ripple's window (on) and a window without it (off);
-    prints edges_on, tie_on_pp_ps, tie_on_high_ps, tie_on_low_ps, edges_off, tie_off_pp_ps, and with --model-pp
-    (the model's figure, seconds) model_pp_ps and on_over_model. --out writes edge_s,time_error_s of the on window.
+    first edge (positive when an edge comes early), over the ripple's window (on) and, if given, a window
+    without it (off); each window holds whole periods of REF and the ripple. Each is fitted by least squares
+    with the ripple's frequency and its next harmonics (--harmonics in all), an offset and a slope, the phase
+    origin at --t0 (where the ripple's sine starts). prints edges_on, fit_pp_ps (the fitted periodic part's
+    peak to peak over one ripple period), fit_residual_ps (rms of the time error less the fit),
+    fit_in_phase_ps and fit_quadrature_ps (the fundamental's parts in phase with the supply's sine and leading it
+    by 90 deg), fit_slope_ps_us, tie_on_pp_ps (the raw peak to peak, a record); with the off window edges_off,
+    off_fit_pp_ps, off_fit_residual_ps, tie_off_pp_ps; with --model-pp (the model's figure, seconds) model_pp_ps,
+    model_over_fit, model_within_pct and model_within (1 when the model lies within --tolerance of fit_pp_ps);
+    with --at-most (seconds) at_most_ps and under_limit, and exits 1 after the figures when fit_pp_ps or
+    off_fit_pp_ps is not under it. --out writes edge_s,time_error_s,fit_s of the on window.
 )";
 
 struct Options {
@@ -604,38 +613,99 @@ int period_of(int argc, char** argv) {
     return 0;
 }
 
+struct RippleWindow {
+    Vec times, errors;
+    HarmonicFit fit;
+    PeriodicSpread spread;
+    Spread raw;
+};
+
+RippleWindow ripple_window(const Vec& edges, double period, double from, double to, double fref, double fripple,
+                           double t0, std::size_t harmonics, const char* which) {
+    try {
+        whole_windows(to - from, {fref, fripple});
+    } catch (const Error& e) {
+        throw Error(std::string(which) + " window: " + e.what());
+    }
+    RippleWindow w;
+    w.errors = clock_time_errors(edges, period, from, to);
+    for (double e : edges)
+        if (e >= from && e <= to) w.times.push_back(e);
+    w.fit = fit_harmonics(w.times, w.errors, fripple, t0, harmonics);
+    w.spread = periodic_spread(w.fit);
+    w.raw = peak_to_peak(w.errors);
+    return w;
+}
+
 int ripple(int argc, char** argv) {
     Options o(argc, argv,
-              {"--columns", "--signal", "--level", "--fref", "--ratio", "--on-from", "--on-to", "--off-from",
-               "--off-to", "--model-pp", "--out"},
+              {"--columns", "--signal", "--level", "--fref", "--ratio", "--ripple-hz", "--t0", "--on-from", "--on-to",
+               "--off-from", "--off-to", "--harmonics", "--model-pp", "--tolerance", "--at-most", "--out"},
               {});
     std::string path;
     Vec all = signal_edges(o, path);
-    const double fref = o.number("--fref");
+    const double fref = o.number("--fref"), fripple = o.number("--ripple-hz"), t0 = o.number("--t0");
     const int ratio = o.count("--ratio");
+    const int harmonics = o.count("--harmonics", 3);
     if (!(fref > 0)) throw Error("--fref: must be positive");
+    if (harmonics < 1) throw Error("--harmonics: at least 1");
     const double period = 1 / (ratio * fref);
-    const double on_from = o.number("--on-from"), on_to = o.number("--on-to");
-    Vec on = clock_time_errors(all, period, on_from, on_to);
-    Vec off = clock_time_errors(all, period, o.number("--off-from"), o.number("--off-to"));
-    Spread s_on = peak_to_peak(on), s_off = peak_to_peak(off);
+    const bool off = o.has("--off-from") || o.has("--off-to");
+    RippleWindow on = ripple_window(all, period, o.number("--on-from"), o.number("--on-to"), fref, fripple, t0,
+                                    harmonics, "on");
     if (o.has("--out")) {
-        Vec times;
-        for (double e : all)
-            if (e >= on_from && e <= on_to) times.push_back(e);
-        write_csv(o.text("--out"), {"edge_s", "time_error_s"}, {times, on});
+        // the fit at each edge
+        Vec fitted(on.times.size());
+        const double pi = std::acos(-1.0), w = 2 * pi * fripple;
+        const double mid = 0.5 * (on.times.front() + on.times.back());
+        for (std::size_t i = 0; i < on.times.size(); ++i) {
+            double t = on.times[i], v = on.fit.offset + on.fit.slope * (t - mid);
+            for (int h = 1; h <= harmonics; ++h)
+                v += on.fit.in_phase[h - 1] * std::sin(h * w * (t - t0)) +
+                     on.fit.quadrature[h - 1] * std::cos(h * w * (t - t0));
+            fitted[i] = v;
+        }
+        write_csv(o.text("--out"), {"edge_s", "time_error_s", "fit_s"}, {on.times, on.errors, fitted});
     }
-    print("edges_on", static_cast<int>(on.size()));
-    print("tie_on_pp_ps", s_on.pp * 1e12);
-    print("tie_on_high_ps", s_on.high * 1e12);
-    print("tie_on_low_ps", s_on.low * 1e12);
-    print("edges_off", static_cast<int>(off.size()));
-    print("tie_off_pp_ps", s_off.pp * 1e12);
+    print("edges_on", static_cast<int>(on.errors.size()));
+    print("fit_pp_ps", on.spread.pp * 1e12);
+    print("fit_residual_ps", on.fit.residual * 1e12);
+    print("fit_in_phase_ps", on.fit.in_phase[0] * 1e12);
+    print("fit_quadrature_ps", on.fit.quadrature[0] * 1e12);
+    print("fit_slope_ps_us", on.fit.slope * 1e6);  // s/s as ps/us
+    print("tie_on_pp_ps", on.raw.pp * 1e12);
+    double worst = on.spread.pp;
+    if (off) {
+        RippleWindow w = ripple_window(all, period, o.number("--off-from"), o.number("--off-to"), fref, fripple, t0,
+                                       harmonics, "off");
+        print("edges_off", static_cast<int>(w.errors.size()));
+        print("off_fit_pp_ps", w.spread.pp * 1e12);
+        print("off_fit_residual_ps", w.fit.residual * 1e12);
+        print("tie_off_pp_ps", w.raw.pp * 1e12);
+        worst = std::max(worst, w.spread.pp);
+    }
     if (o.has("--model-pp")) {
         const double model = o.number("--model-pp");
         if (!(model > 0)) throw Error("--model-pp: must be positive");
+        const double tolerance = o.number("--tolerance", 0.2);
+        Agreement a = agreement(model, on.spread.pp, tolerance);
         print("model_pp_ps", model * 1e12);
-        print("on_over_model", s_on.pp / model);
+        print("model_over_fit", a.ratio);
+        print("model_within_pct", tolerance * 100);
+        print("model_within", a.within ? 1 : 0);
+    }
+    if (o.has("--at-most")) {
+        const double limit = o.number("--at-most");
+        if (!(limit > 0)) throw Error("--at-most: must be positive");
+        const bool under = worst < limit;
+        print("at_most_ps", limit * 1e12);
+        print("under_limit", under ? 1 : 0);
+        if (!under) {
+            std::fflush(stdout);
+            std::cerr << "measure ripple: a fitted peak to peak of " << worst * 1e12 << " ps is not under "
+                      << limit * 1e12 << " ps\n";
+            return 1;
+        }
     }
     return 0;
 }

@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <cmath>
 #include <string>
+#include <utility>
 
 namespace measure {
 
@@ -118,6 +119,85 @@ HarmonicFit fit_harmonics(const Vec& t, const Vec& y, double freq, double t0, st
     }
     fit.residual = std::sqrt(sum / static_cast<double>(t.size()));
     return fit;
+}
+
+PeriodicSpread periodic_spread(const HarmonicFit& fit) {
+    const std::size_t harmonics = fit.in_phase.size();
+    if (harmonics < 1 || fit.quadrature.size() != harmonics) throw Error("periodic spread: a fit without harmonics");
+    for (std::size_t h = 0; h < harmonics; ++h)
+        if (!std::isfinite(fit.in_phase[h]) || !std::isfinite(fit.quadrature[h]))
+            throw Error("periodic spread: a coefficient is not a number");
+    const double pi = std::acos(-1.0);
+    auto p = [&](double u) {
+        double s = 0;
+        for (std::size_t h = 1; h <= harmonics; ++h)
+            s += fit.in_phase[h - 1] * std::sin(h * u) + fit.quadrature[h - 1] * std::cos(h * u);
+        return s;
+    };
+    // a grid of 720 points a harmonic, then golden sections about the grid's extremes
+    const std::size_t m = 720 * harmonics;
+    const double du = 2 * pi / static_cast<double>(m);
+    std::size_t hi = 0, lo = 0;
+    double vhi = p(0), vlo = vhi;
+    for (std::size_t i = 1; i < m; ++i) {
+        double v = p(du * static_cast<double>(i));
+        if (v > vhi) vhi = v, hi = i;
+        if (v < vlo) vlo = v, lo = i;
+    }
+    auto refine = [&](std::size_t i, double sign) {
+        const double g = 0.5 * (std::sqrt(5.0) - 1);
+        double a = du * (static_cast<double>(i) - 1), b = du * (static_cast<double>(i) + 1);
+        double c = b - g * (b - a), d = a + g * (b - a);
+        double fc = sign * p(c), fd = sign * p(d);
+        for (int k = 0; k < 80; ++k) {
+            if (fc > fd) {
+                b = d, d = c, fd = fc;
+                c = b - g * (b - a), fc = sign * p(c);
+            } else {
+                a = c, c = d, fc = fd;
+                d = a + g * (b - a), fd = sign * p(d);
+            }
+        }
+        double u = 0.5 * (a + b);
+        return std::pair{u, p(u)};
+    };
+    PeriodicSpread s;
+    auto [uh, ph] = refine(hi, 1.0);
+    auto [ul, pl] = refine(lo, -1.0);
+    s.high = std::max(ph, vhi);
+    s.low = std::min(pl, vlo);
+    s.high_at = std::fmod(uh + 2 * pi, 2 * pi);
+    s.low_at = std::fmod(ul + 2 * pi, 2 * pi);
+    s.pp = s.high - s.low;
+    return s;
+}
+
+int whole_windows(double duration, const Vec& frequencies) {
+    if (!(duration > 0) || !std::isfinite(duration)) throw Error("whole windows: the window's length must be positive");
+    if (frequencies.empty()) throw Error("whole windows: no frequency");
+    long windows = 0;
+    for (double f : frequencies) {
+        if (!(f > 0) || !std::isfinite(f)) throw Error("whole windows: a frequency is not positive");
+        double periods = duration * f;
+        long whole = std::lround(periods);
+        if (whole < 1 || std::fabs(periods - static_cast<double>(whole)) > 0.01)
+            throw Error("whole windows: the window holds " + std::to_string(periods) + " periods of " +
+                        std::to_string(f) + " Hz, not a whole number");
+        if (windows == 0 || whole < windows) windows = whole;
+    }
+    return static_cast<int>(windows);
+}
+
+Agreement agreement(double model, double measured, double tolerance) {
+    if (!std::isfinite(model) || !std::isfinite(measured) || !std::isfinite(tolerance))
+        throw Error("agreement: a figure is not a number");
+    if (!(measured > 0)) throw Error("agreement: the measured figure must be positive");
+    if (model < 0) throw Error("agreement: the model's figure is negative");
+    if (!(tolerance >= 0)) throw Error("agreement: the tolerance is negative");
+    Agreement a;
+    a.ratio = model / measured;
+    a.within = std::fabs(a.ratio - 1) <= tolerance;
+    return a;
 }
 
 }  // namespace measure

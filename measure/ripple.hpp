@@ -32,4 +32,25 @@ struct HarmonicFit {
 };
 HarmonicFit fit_harmonics(const Vec& t, const Vec& y, double freq, double t0, std::size_t harmonics = 1);
 
+// the fitted periodic part p(u) = sum_h [a_h sin(h u) + b_h cos(h u)] over one period u in [0, 2 pi): pp = max p -
+// min p (twice the amplitude of a lone sine; with harmonics the true swing, not the sum of amplitudes), high and
+// low, and the phases u where they fall; a fit without harmonics or with a non-finite coefficient fails
+struct PeriodicSpread {
+    double pp = 0, high = 0, low = 0, high_at = 0, low_at = 0;
+};
+PeriodicSpread periodic_spread(const HarmonicFit& fit);
+
+// a window of `duration` that holds a whole number of periods of every frequency (each count within 0.01 of a
+// whole number of at least one, else it fails: REF and a 20 MHz ripple repeat together every 100 ns); returns the
+// periods of the lowest frequency
+int whole_windows(double duration, const Vec& frequencies);
+
+// a model's figure against a measured one: ratio = model / measured, within = |ratio - 1| <= tolerance; a
+// measured figure that is not positive, a model figure below zero or a non-finite value fails
+struct Agreement {
+    double ratio = 0;
+    bool within = false;
+};
+Agreement agreement(double model, double measured, double tolerance);
+
 }  // namespace measure

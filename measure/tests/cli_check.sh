@@ -163,25 +163,43 @@ bad_search_paths)
     fails search-paths "$cases/search_mid.csv"; says "target: required"
     fails search-paths "$cases/search_mid.csv" --target 3.6 --count-low 1.02; says "count window" ;;
 known_ripple)
-    # a 3.5 GHz sine, 0.5 ps samples over 100 ns: from 50 ns its edges come early by 2 ps sin(2 pi 20 MHz t);
-    # against a model figure of 8 ps, 4 ps on is half of it
-    awk 'BEGIN { pi = atan2(0, -1); for (i = 0; i <= 200000; i++) { x = i * 0.5e-12
-                     d = x > 50e-9 ? 2e-12 * sin(2 * pi * 20e6 * x) : 0
+    # a 3.5 GHz sine, 0.5 ps samples over 260 ns, its edges early by d: a drift of 2 ps/us throughout and, from
+    # t0 = 110 ns, 2 ps sin(u) - 1 ps cos(u) + 0.5 ps sin(2u), u = 2 pi 20 MHz (t - t0), whose swing is 4.6818 ps
+    # (twice the fundamental's amplitude 4.472, the sum of amplitudes 5.472)
+    awk 'BEGIN { pi = atan2(0, -1); for (i = 0; i <= 520000; i++) { x = i * 0.5e-12; u = 2 * pi * 20e6 * (x - 110e-9)
+                     d = 2e-6 * x + (x > 110e-9 ? 2e-12 * sin(u) - 1e-12 * cos(u) + 0.5e-12 * sin(2 * u) : 0)
                      printf "%.12e %.12e\n", x, sin(2 * pi * 3.5e9 * (x + d)) } }' >"$work/ripple.txt"
-    passes ripple "$work/ripple.txt" --columns osc --signal osc --level 0 --fref 250e6 --ratio 14 \
-        --on-from 50.1e-9 --on-to 99.9e-9 --off-from 1e-9 --off-to 49e-9 --model-pp 8e-12 --out "$work/tie.csv"
-    prints "edges_on = 174"; prints "edges_off = 168"; prints "model_pp_ps = 8"
-    grep -q "^tie_on_pp_ps = 3\.99[0-9]*$\|^tie_on_pp_ps = 4$\|^tie_on_pp_ps = 4\.00[0-9]*$" "$out" || fail "tie_on_pp_ps not 4"
-    grep -q "^tie_off_pp_ps = [0-9.e-]*$" "$out" || fail "no tie_off_pp_ps"
-    awk '$1 == "tie_off_pp_ps" { exit !($3 < 0.01) }' "$out" || fail "tie_off_pp_ps not 0"
-    awk '$1 == "on_over_model" { exit !($3 > 0.499 && $3 < 0.501) }' "$out" || fail "on_over_model not 0.5"
-    [ "$(wc -l <"$work/tie.csv")" = 175 ] || fail "--out lacks its 174 edges"
-    fails ripple "$work/ripple.txt" --columns osc --signal osc --level 0 --fref 250e6 --ratio 5 \
-        --on-from 50.1e-9 --on-to 99.9e-9 --off-from 1e-9 --off-to 49e-9
-    says "lost or extra edge"
-    fails ripple "$work/ripple.txt" --columns osc --signal osc --level 0 --fref 250e6 --ratio 14 \
-        --on-from 50.1e-9 --on-to 99.9e-9
-    says "off-[a-z]*: required" ;;
+    set -- ripple "$work/ripple.txt" --columns osc --signal osc --level 0 --fref 250e6 --ratio 14 --ripple-hz 20e6 \
+        --t0 110e-9
+    passes "$@" --on-from 150.1e-9 --on-to 250.1e-9 --off-from 5.1e-9 --off-to 105.1e-9 --model-pp 4e-12 \
+        --out "$work/tie.csv"
+    prints "edges_on = 350"; prints "edges_off = 350"; prints "model_pp_ps = 4"; prints "model_within_pct = 20"
+    near() { awk -v n="$1" -v v="$2" -v e="$3" '$1 == n { found = 1; ok = ($3 - v < e && v - $3 < e) }
+                                               END { exit !(found && ok) }' "$out" || fail "$1 not $2"; }
+    near fit_pp_ps 4.6818 0.01; near fit_in_phase_ps 2 0.01; near fit_quadrature_ps -1 0.01
+    near fit_slope_ps_us 2 0.05; near off_fit_pp_ps 0 0.01; near model_over_fit 0.8544 0.002
+    prints "model_within = 1"
+    awk '$1 == "fit_residual_ps" { exit !($3 < 0.01) }' "$out" || fail "fit_residual_ps not near 0"
+    awk '$1 == "tie_on_pp_ps" { exit !($3 > 4.7) }' "$out" || fail "tie_on_pp_ps lacks the drift"
+    [ "$(wc -l <"$work/tie.csv")" = 351 ] || fail "--out lacks its 350 edges"
+    passes "$@" --on-from 150.1e-9 --on-to 250.1e-9 --model-pp 3.6e-12; prints "model_within = 0"
+    # the zero check: a window without the ripple passes, one with it fails after its figures
+    passes "$@" --on-from 5.1e-9 --on-to 105.1e-9 --at-most 0.3e-12; prints "under_limit = 1"
+    fails "$@" --on-from 150.1e-9 --on-to 250.1e-9 --at-most 0.3e-12; says "not under 0.3 ps"
+    prints "under_limit = 0"
+    fails "$@" --on-from 5.1e-9 --on-to 105.1e-9 --off-from 150.1e-9 --off-to 250.1e-9 --at-most 0.3e-12
+    says "not under 0.3 ps"
+    # a window of 37.5 REF cycles, a lost edge, missing options
+    fails "$@" --on-from 100.1e-9 --on-to 250.1e-9; says "on window: whole windows"
+    fails "$@" --on-from 150.1e-9 --on-to 250.1e-9 --off-from 5.1e-9 --off-to 55.1e-9; says "off window: whole"
+    fails ripple "$work/ripple.txt" --columns osc --signal osc --level 0 --fref 250e6 --ratio 5 --ripple-hz 20e6 \
+        --t0 110e-9 --on-from 150.1e-9 --on-to 250.1e-9; says "lost or extra edge"
+    fails ripple "$work/ripple.txt" --columns osc --signal osc --level 0 --fref 250e6 --ratio 14 --t0 110e-9 \
+        --on-from 150.1e-9 --on-to 250.1e-9; says "ripple-hz: required"
+    fails "$@" --on-from 150.1e-9 --on-to 250.1e-9 --off-from 5.1e-9; says "off-to: required"
+    fails ripple "$cases/empty.txt" --columns osc --signal osc --level 0 --fref 250e6 --ratio 14 --ripple-hz 20e6 \
+        --t0 110e-9 --on-from 150.1e-9 --on-to 250.1e-9
+    [ -s "$err" ] || fail "no message for an empty wave" ;;
 *)
     fail "unknown check" ;;
 esac

@@ -1,6 +1,8 @@
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cmath>
+#include <utility>
 
 #include "common.hpp"
 #include "measure.hpp"
@@ -192,4 +194,112 @@ TEST(HarmonicFit, GarbledInputsFail) {
     EXPECT_THROW(fit_harmonics(k.t, bad, fm, k.t0), Error);
     EXPECT_THROW(fit_harmonics(Vec(k.t.size(), 1e-9), k.y, fm, k.t0), Error);
     EXPECT_THROW(HarmonicFit{}.amplitude(1), Error);
+}
+
+// the fitted periodic part's peak to peak
+
+namespace {
+
+HarmonicFit coefficients(Vec a, Vec b) {
+    HarmonicFit f;
+    f.in_phase = std::move(a);
+    f.quadrature = std::move(b);
+    return f;
+}
+
+}  // namespace
+
+TEST(PeriodicSpread, PureSineReadsTwiceItsAmplitude) {
+    // 1.5 ps in phase: pp 3 ps, the peak a quarter period in; the same amplitude in quadrature or split reads the same
+    PeriodicSpread s = periodic_spread(coefficients({1.5e-12}, {0}));
+    EXPECT_NEAR(s.pp, 3e-12, 1e-18);
+    EXPECT_NEAR(s.high, 1.5e-12, 1e-18);
+    EXPECT_NEAR(s.low, -1.5e-12, 1e-18);
+    EXPECT_NEAR(s.high_at, pi / 2, 1e-6);
+    EXPECT_NEAR(s.low_at, 3 * pi / 2, 1e-6);
+    EXPECT_NEAR(periodic_spread(coefficients({0}, {-1.5e-12})).pp, 3e-12, 1e-18);
+    EXPECT_NEAR(periodic_spread(coefficients({0.9e-12}, {1.2e-12})).pp, 3e-12, 1e-18);
+    // the third harmonic alone
+    EXPECT_NEAR(periodic_spread(coefficients({0, 0, 0.4e-12}, {0, 0, 0})).pp, 0.8e-12, 1e-18);
+    EXPECT_NEAR(periodic_spread(coefficients({0, 0}, {0, 0})).pp, 0, 1e-30);
+}
+
+TEST(PeriodicSpread, HarmonicsGiveTheTrueSwingNotTheSumOfAmplitudes) {
+    // sin u + 0.5 sin 2u peaks at u = pi/3 with 3 sqrt(3)/4: pp 3 sqrt(3)/2 = 2.598, not 2 (1 + 0.5) = 3
+    PeriodicSpread s = periodic_spread(coefficients({1, 0.5}, {0, 0}));
+    EXPECT_NEAR(s.pp, 1.5 * std::sqrt(3.0), 1e-12);
+    EXPECT_NEAR(s.high, 0.75 * std::sqrt(3.0), 1e-12);
+    EXPECT_NEAR(s.high_at, pi / 3, 1e-6);
+    EXPECT_NEAR(s.low_at, 5 * pi / 3, 1e-6);
+    // sin u + 0.5 cos 2u: high 0.75 at pi/6 and 5 pi/6, low -1.5 at 3 pi/2: pp 2.25, the extremes unequal
+    s = periodic_spread(coefficients({1, 0}, {0, 0.5}));
+    EXPECT_NEAR(s.pp, 2.25, 1e-12);
+    EXPECT_NEAR(s.high, 0.75, 1e-12);
+    EXPECT_NEAR(s.low, -1.5, 1e-12);
+    EXPECT_NEAR(s.low_at, 3 * pi / 2, 1e-6);
+    // its negative swaps the extremes' sizes, not the swing
+    s = periodic_spread(coefficients({-1, 0}, {0, -0.5}));
+    EXPECT_NEAR(s.pp, 2.25, 1e-12);
+    EXPECT_NEAR(s.high, 1.5, 1e-12);
+    EXPECT_NEAR(s.low, -0.75, 1e-12);
+}
+
+TEST(PeriodicSpread, FromAFitOfARippleWithItsSecondHarmonic) {
+    // 3e-3 in phase, -1e-3 in quadrature and 0.5e-3 of second harmonic, with offset and slope, fitted with three
+    // harmonics: the spread of the fitted part equals the spread of that waveform, not of its offset or slope
+    Known k = known_ripple(3e-3, -1e-3);
+    HarmonicFit f = fit_harmonics(k.t, k.y, fm, k.t0, 3);
+    double high = -1, low = 1;
+    for (int i = 0; i < 100000; ++i) {
+        double u = 2 * pi * i / 100000.0;
+        double v = 3e-3 * std::sin(u) - 1e-3 * std::cos(u) + 0.5e-3 * std::sin(2 * u);
+        high = std::max(high, v), low = std::min(low, v);
+    }
+    EXPECT_NEAR(periodic_spread(f).pp, high - low, 1e-9);
+    EXPECT_LT(periodic_spread(f).pp, 2 * (std::sqrt(10.0) * 1e-3 + 0.5e-3) - 0.1e-3);
+}
+
+TEST(PeriodicSpread, EmptyOrGarbledFitFails) {
+    EXPECT_ERROR_WITH(periodic_spread(HarmonicFit{}), "without harmonics");
+    EXPECT_ERROR_WITH(periodic_spread(coefficients({1, 2}, {1})), "without harmonics");
+    EXPECT_ERROR_WITH(periodic_spread(coefficients({1, std::nan("")}, {0, 0})), "not a number");
+}
+
+// whole windows of REF and the ripple
+
+TEST(WholeWindows, HundredNanosecondsHoldRefAndRipple) {
+    EXPECT_EQ(whole_windows(100e-9, {250e6, 20e6}), 2);
+    EXPECT_EQ(whole_windows(200e-9, {20e6, 250e6}), 4);
+    EXPECT_ERROR_WITH(whole_windows(150e-9, {250e6, 20e6}), "not a whole number");  // 37.5 REF cycles
+    EXPECT_ERROR_WITH(whole_windows(50e-9, {250e6, 20e6}), "not a whole number");   // 12.5 REF cycles
+    EXPECT_ERROR_WITH(whole_windows(104e-9, {250e6, 20e6}), "not a whole number");  // 26 REF, 2.08 ripple
+    EXPECT_ERROR_WITH(whole_windows(10e-9, {20e6}), "not a whole number");          // under one period
+    EXPECT_ERROR_WITH(whole_windows(0, {20e6}), "must be positive");
+    EXPECT_ERROR_WITH(whole_windows(100e-9, {}), "no frequency");
+    EXPECT_ERROR_WITH(whole_windows(100e-9, {20e6, -250e6}), "not positive");
+}
+
+// a model's figure against the transistors'
+
+TEST(Agreement, RatioIsModelOverMeasuredInBothOrders) {
+    Agreement a = agreement(5.6e-12, 7e-12, 0.2);
+    EXPECT_NEAR(a.ratio, 0.8, 1e-12);
+    EXPECT_TRUE(a.within);
+    a = agreement(7e-12, 5.6e-12, 0.2);
+    EXPECT_NEAR(a.ratio, 1.25, 1e-12);
+    EXPECT_FALSE(a.within);
+    a = agreement(1.443e-12, 6.67e-12, 0.2);
+    EXPECT_NEAR(a.ratio, 0.21634, 1e-5);
+    EXPECT_FALSE(a.within);
+    EXPECT_FALSE(agreement(5.5e-12, 7e-12, 0.2).within);
+    EXPECT_TRUE(agreement(8.3e-12, 7e-12, 0.2).within);
+    EXPECT_FALSE(agreement(8.5e-12, 7e-12, 0.2).within);
+}
+
+TEST(Agreement, BadFiguresFail) {
+    EXPECT_ERROR_WITH(agreement(1e-12, 0, 0.2), "must be positive");
+    EXPECT_ERROR_WITH(agreement(1e-12, -1e-12, 0.2), "must be positive");
+    EXPECT_ERROR_WITH(agreement(-1e-12, 1e-12, 0.2), "negative");
+    EXPECT_ERROR_WITH(agreement(std::nan(""), 1e-12, 0.2), "not a number");
+    EXPECT_ERROR_WITH(agreement(1e-12, 1e-12, -0.1), "tolerance is negative");
 }
