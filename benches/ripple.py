@@ -97,23 +97,37 @@ def ripple_stage(corner, start, state, model, amplitude):
     loop.run_watched(corner, ripple_deck(), "ripple", at(cycles))
     run_seconds = time.time() - begun
 
-    wave = corner.folder / "ripple.txt"
-    measure = tool("measure")
-    text = call([measure, "phase", wave, "--vdd", f"{corner.vdd:g}", "--columns", COLUMNS, "--from", f"{thold:.5e}",
-                 "--out", corner.folder / "ripple_phase.csv"], "measure phase")
-    phase = figures_of(text, "measure phase", ["edges", "phase_error_last_ps"])
     result = {"ripple_band": band, "ripple_trim": trim, "ripple_vpre_v": vloop, "settle_cycles_before": settle,
-              "ripple_cycles": cycles, "ripple_mv": amplitude * 1e3, "phase_error_last_ps": phase["phase_error_last_ps"]}
+              "ripple_cycles": cycles, "ripple_mv": amplitude * 1e3}
+    figures, failed = ripple_figures(corner.folder, corner.vdd, amplitude, model, thold,
+                                     [at(k) for k in (off_from, ripple_from, on_from, on_to)])
+    result |= figures
+    result["ripple_step_ps"] = tmax * 1e12
+    result["ripple_run_s"] = run_seconds
+    return result, failed
+
+
+def ripple_figures(folder, vdd, amplitude, model, thold, times):
+    """The tools' figures of the run's wave: the phase error at its last REF edge, and at the ring and CLKOUT the
+    fit of each window; `times`: the window without ripple's start, the ripple's start (the off window's end and
+    the fit's phase origin), the on window's start and end."""
+    off_from, ripple_from, on_from, on_to = times
+    wave = folder / "ripple.txt"
+    measure = tool("measure")
+    text = call([measure, "phase", wave, "--vdd", f"{vdd:g}", "--columns", COLUMNS, "--from", f"{thold:.5e}",
+                 "--out", folder / "ripple_phase.csv"], "measure phase")
+    result = {"phase_error_last_ps": figures_of(text, "measure phase", ["edges", "phase_error_last_ps"])[
+        "phase_error_last_ps"]}
     names = ["edges_on", "fit_pp_ps", "fit_residual_ps", "fit_in_phase_ps", "fit_quadrature_ps", "fit_slope_ps_us",
              "tie_on_pp_ps", "edges_off", "off_fit_pp_ps", "off_fit_residual_ps", "tie_off_pp_ps"]
     failed = []
-    for signal, level in (("osc", 0.0), ("clkout", corner.vdd / 2)):
+    for signal, level in (("osc", 0.0), ("clkout", vdd / 2)):
         command = [measure, "ripple", wave, "--columns", COLUMNS, "--signal", signal, "--level", f"{level:g}",
                    "--fref", f"{FREF:g}", "--ratio", STEP_RATIO, "--ripple-hz", f"{RIPPLE_HZ:g}",
-                   "--t0", f"{at(ripple_from):.6e}", "--harmonics", HARMONICS,
-                   "--on-from", f"{at(on_from):.6e}", "--on-to", f"{at(on_to):.6e}",
-                   "--off-from", f"{at(off_from):.6e}", "--off-to", f"{at(ripple_from):.6e}",
-                   "--out", corner.folder / f"tie_{signal}.csv"]
+                   "--t0", f"{ripple_from:.6e}", "--harmonics", HARMONICS,
+                   "--on-from", f"{on_from:.6e}", "--on-to", f"{on_to:.6e}",
+                   "--off-from", f"{off_from:.6e}", "--off-to", f"{ripple_from:.6e}",
+                   "--out", folder / f"tie_{signal}.csv"]
         required = list(names)
         if amplitude == 0:
             # the zero check: the tool exits 1 after its figures when a window reads ZERO_LIMIT or more
@@ -127,8 +141,6 @@ def ripple_stage(corner, start, state, model, amplitude):
         result |= {f"{signal}_{name}": value for name, value in figures.items()}
         if status:
             failed.append(signal)
-    result["ripple_step_ps"] = tmax * 1e12
-    result["ripple_run_s"] = run_seconds
     return result, failed
 
 
