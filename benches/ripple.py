@@ -89,7 +89,7 @@ SHUNTED = set()  # run folders whose ring start took the shunts
 loop.operating_point = operating_point
 
 
-def ripple_stage(corner, start, state, model, amplitude):
+def ripple_stage(corner, start, state, model, amplitude, step):
     oscillator, params = state["oscillator"], state["params"]
     band = int(start[f"band_n{STEP_RATIO}"])
     trim = int(start[f"trim_n{STEP_RATIO}"])
@@ -112,31 +112,41 @@ def ripple_stage(corner, start, state, model, amplitude):
     kvco = loop.table_kvco(oscillator, band, vpre)
     target = STEP_RATIO * FREF
     deck = (HERE / "loop_tran.sp").read_text()
-    tmax = loop.TMAX
+
+    def run_at(tmax, suffix):
+        # the pre-run at the run's own step (a larger step reads the ring slower), the preset corrected by it, the
+        # ripple run from the same start
+        fb_edge, f_ring = loop.prerun(corner, deck, band, trim, vpre, bank_v, "prerun" + suffix, tmax)
+        vloop = vpre + (target - f_ring) / kvco
+        first = fb_edge * f_ring / target
+        loop.start_state(corner, band, trim, vloop, bank_v)
+        tref = first - math.floor(first * FREF) / FREF
+        at = lambda k: first + k / FREF
+        (corner.folder / "preset.spice").write_text(
+            loop.preset_text(band, trim, vloop, tref, first - 0.5 / FREF, at(cycles), tmax) +
+            f".param vripple={amplitude:g} fripple={RIPPLE_HZ:g} tripple={at(ripple_from):.6e}\n")
+        begun = time.time()
+        loop.run_watched(corner, ripple_deck(), "ripple" + suffix, at(cycles))
+        return vloop, first, time.time() - begun
+
+    # a run that stops on a too-small step runs again, pre-run and all, at the loop bench's fallback step: at
+    # ff -40 C the 3 ps step stopped 36 ps after a REF edge (the detector's dummy inverters, failure notes)
+    tmax = step
     try:
-        fb_edge, f_ring = loop.prerun(corner, deck, band, trim, vpre, bank_v, "prerun", tmax)
+        vloop, first, run_seconds = run_at(tmax, "")
     except spicerun.RunError as error:
-        if "Timestep too small" not in str(error):
+        if "Timestep too small" not in str(error) or tmax <= loop.TMAX_FALLBACK:
             raise
+        note(f"{error}; pre-run and ripple run again at {loop.TMAX_FALLBACK * 1e12:g} ps")
         tmax = loop.TMAX_FALLBACK
-        note(f"pre-run stopped on a too-small step; pre-run and ripple run again at {tmax * 1e12:g} ps")
-        fb_edge, f_ring = loop.prerun(corner, deck, band, trim, vpre, bank_v, "prerun_fine", tmax)
-    vloop = vpre + (target - f_ring) / kvco
-    first = fb_edge * f_ring / target
-    loop.start_state(corner, band, trim, vloop, bank_v)
-    tref = first - math.floor(first * FREF) / FREF
-    thold = first - 0.5 / FREF
+        vloop, first, run_seconds = run_at(tmax, "_fine")
     at = lambda k: first + k / FREF
-    (corner.folder / "preset.spice").write_text(
-        loop.preset_text(band, trim, vloop, tref, thold, at(cycles), tmax) +
-        f".param vripple={amplitude:g} fripple={RIPPLE_HZ:g} tripple={at(ripple_from):.6e}\n")
-    begun = time.time()
-    loop.run_watched(corner, ripple_deck(), "ripple", at(cycles))
-    run_seconds = time.time() - begun
+    thold = first - 0.5 / FREF
+    wave = corner.folder / "ripple.txt"
 
     result = {"ripple_band": band, "ripple_trim": trim, "ripple_vpre_v": vloop, "settle_cycles_before": settle,
               "ripple_cycles": cycles, "ripple_mv": amplitude * 1e3}
-    figures, failed = ripple_figures(corner.folder, corner.vdd, amplitude, model, thold,
+    figures, failed = ripple_figures(wave, corner.vdd, amplitude, model, thold,
                                      [at(k) for k in (off_from, ripple_from, on_from, on_to)])
     result |= figures
     result["ripple_step_ps"] = tmax * 1e12
@@ -144,12 +154,12 @@ def ripple_stage(corner, start, state, model, amplitude):
     return result, failed
 
 
-def ripple_figures(folder, vdd, amplitude, model, thold, times):
+def ripple_figures(wave, vdd, amplitude, model, thold, times):
     """The tools' figures of the run's wave: the phase error at its last REF edge, and at the ring and CLKOUT the
     fit of each window; `times`: the window without ripple's start, the ripple's start (the off window's end and
     the fit's phase origin), the on window's start and end."""
     off_from, ripple_from, on_from, on_to = times
-    wave = folder / "ripple.txt"
+    folder = wave.parent
     measure = tool("measure")
     text = call([measure, "phase", wave, "--vdd", f"{vdd:g}", "--columns", COLUMNS, "--from", f"{thold:.5e}",
                  "--out", folder / "ripple_phase.csv"], "measure phase")
@@ -243,8 +253,13 @@ def main():
     parser.add_argument("--temp", type=float)
     parser.add_argument("--amplitude", type=float, default=RIPPLE_V,
                         help="the ripple's amplitude in volts (default 0.01; 0 runs the zero check)")
+    parser.add_argument("--step", type=float, default=loop.TMAX,
+                        help="the runs' largest time step in seconds (default the loop bench's 3e-12)")
     parser.add_argument("--out", help="run folder (default build/runs/loop/ripple_CORNER_TEMP)")
     args = parser.parse_args()
+    if not 0.5e-12 <= args.step <= loop.TMAX:
+        print(f"ripple.py: FAILED: --step must lie in 0.5e-12 .. {loop.TMAX:g} s", file=sys.stderr)
+        return 1
     if not 0 <= args.amplitude <= 0.05:
         print("ripple.py: FAILED: --amplitude must lie in 0 .. 0.05 V", file=sys.stderr)
         return 1
@@ -260,7 +275,7 @@ def main():
         band, trim = int(start[f"band_n{STEP_RATIO}"]), int(start[f"trim_n{STEP_RATIO}"])
         model = model_ripple(corner, state["params"], band, trim, start[f"vctrl_n{STEP_RATIO}"])
         show({f"model_{name}": value for name, value in model.items()})
-        result, failed = ripple_stage(corner, start, state, model, args.amplitude)
+        result, failed = ripple_stage(corner, start, state, model, args.amplitude, args.step)
         show(result)
         if failed:
             raise BenchError(f"without ripple, the fit reads {ZERO_LIMIT * 1e12:g} ps or more at "

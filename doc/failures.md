@@ -342,6 +342,16 @@ design notes keep the longer account and the figures of each run.
   start deck is tried again with a gmin of 1e-11 S, then with 1 TOhm from every node, as the device-capacitance
   sweep is; with the gmin the deck converged on the running state (VBN_VCO 0.404 V, VMID 0.325 V, the start-up
   released: VBI 0.374 V).
+- The supply-ripple bench stopped at ss -40 C before its pre-run (`make ripple`, schematic, main at 92328c6): the
+  loop start's operating point with the balanced ring failed all four tries (ring hinted, ring held, held with a
+  gmin of 1e-11 S, held with 1 TOhm from every node), each after gmin and source stepping with "Transient op
+  failed, timestep too small" (trouble at node xbias.enb). Cause: the ÷2's converter. The same deck at band 7,
+  trim 11, 0.3606 V converges directly without it (2 s) and fails with it and without the ÷2 (its inputs held by
+  the sources): its self-biased inverters sit at their trip point and drive the enable flop's c2mos stages with a
+  mid-rail clock at 0.665 V and -40 C. Fix: the ripple bench tries the ring hinted with 100 GOhm from every node
+  (`rshunt=1e11`, as VCTRL's capacitance bench does where 1 TOhm and the gmin did not), which converges in 2 s;
+  against the start without the converter it moves the detector's dynamic nodes by up to 1 mV and every other
+  node by under 1 uV. The loop bench's own start (`benches/loop.py`) still lacks that try; it runs at ss 125 C.
 
 ## Loop model
 

@@ -336,26 +336,54 @@ transistors undershoot to -16.4 ps (model -11.8 ps, design-review finding X12) a
 ## Supply ripple on transistors
 
 `make ripple` (`benches/ripple.py`; not a signoff bench, not in CI) checks the model's `sij_pp_ps` against one
-locked transistor loop (design-review finding X7). It runs the loop bench's own model stage at the corner, the
-model's figure on that stage's parameter file, then the transistor loop at the stage's N = 14 codes.
+locked transistor loop (design-review findings X7, Z3 and Z4). It runs the loop bench's own model stage at the
+corner, the model's figure on that stage's parameter file, then the transistor loop at the stage's N = 14 codes.
+
+| command | runs |
+|---|---|
+| `make ripple CORNER=ss TEMP=-40` | one corner, run folder `build/runs/loop/ripple_ss_-40` |
+| `make ripple AMPLITUDE=0` | the same run without ripple (folder `ripple_zero_tt_25`): the zero check |
+| `make ripple-corners` | tt 25, ss 125, ss -40 and ff -40 C side by side (`RIPPLE_JOBS`, 4 by default), each in `build/runs/ripple_corners/CORNER_TEMP` (`figures.txt`, `bench.log`, `status`), then one table of them, `build/ripple_corners.txt`; with `AMPLITUDE=0` the zero check at the four corners |
 
 | step | tool | gives |
 |---|---|---|
 | model stage | `start_stage` of `benches/loop.py` | the start's band, trim and VCTRL, the parameter file (pushing from two settled points in the slowest band that reaches 3.5 GHz at VMID) |
-| model | `pllmodel ripple --ratio 14` | `model_sij_pp_ps`: ratio 14's share of `sij_pp_ps` as `pllmodel figures` takes it (cold start with the ripple on, one microsecond after LOCK, twenty ripple periods, peak to peak of the oscillator's phase / (N fref) - t); `model_sij_preset_pp_ps`, the same from the preset codes without the logic |
-| settled stretch | `pllmodel step --lock-limit 1e-12` from 12 ps | REF cycles before the first measured window: the loop bench's first errors came within 11 ps of their plan, so a start planned at zero error is settled to within 1 ps after them |
+| model | `pllmodel ripple --ratio 14` | `model_sij_pp_ps`: ratio 14's share of `sij_pp_ps` as `pllmodel figures` takes it; `model_sij_preset_pp_ps`, the same from the preset codes without the logic |
+| settled stretch | `pllmodel step --lock-limit 1e-12` from 12 ps | REF cycles before the first window: the loop bench's first errors came within 11 ps of their plan, so a start planned at zero error is settled to within 1 ps after them |
 | transistor loop | `benches/loop_tran.sp` with the ripple in series with VDD | the wave; start as in the loop bench (operating point with HOLD on, the ring's kick, the dividers' known state, a pre-run that corrects the preset), REF placed on FB's predicted first edge |
-| figures | `measure ripple` on the ring (v(outp) - v(outn) at 0) and on CLKOUT (at VDD/2) | time error of the rising edges against an ideal clock of 1 / (N fref) through the window's first edge, positive early (the model's phase / (N fref) - t): peak to peak over the three ripple periods (`tie_on_pp_ps`) and over the three periods before the ripple (`tie_off_pp_ps`), and `on_over_model`, the first over `model_sij_pp_ps` |
+| figures | `measure ripple` on the ring (v(outp) - v(outn) at 0) and on CLKOUT (at VDD/2) | the fitted figure of each window (below), and with the model's figure the comparison |
 
-The run lasts a whole number of REF cycles from the first compared edge: the settled stretch, three ripple periods
-without ripple (37.5 cycles), one ripple period of lead-in, three measured ripple periods. The ripple is two sine
-sources in series with the deck's VDD source, 5 mV from the ripple's start and 5 mV more from half a period later:
-the phase that the ring integrates then swings about its old mean from the first half period on, instead of
-stepping by half its swing, which the loop would take some 60 REF cycles to remove. VDD feeds every block (bias,
-PFD, pump, the filter's return and VMID, the ring, the ÷2, both converters, the TSPC divider, the preset's
-inverter) and the pins EN, RSTB and OUTEN. REF's source (0 to the nominal VDD through 1 kOhm, an off-die
-reference), HOLD's source and the band, trim and mode code sources are not rippled. The PFD's threshold moves with
-VDD/2; 5 mV on REF's 20 ps edge is about 0.14 ps.
+The run lasts a whole number of REF cycles from the first compared edge: the settled stretch, one 100 ns window
+without ripple (25 REF cycles), one ripple period of lead-in (12.5 cycles), two 100 ns windows with it (50 cycles).
+REF (250 MHz) and the ripple (20 MHz) repeat together every 100 ns, so a window of whole 100 ns spans holds whole
+periods of both, and the tool refuses any other. The ripple is two sine sources in series with the deck's VDD
+source, half the amplitude from the ripple's start and half more from half a period later: the phase that the ring
+integrates then swings about its old mean from the first half period on, instead of stepping by half its swing,
+which the loop would take some 60 REF cycles to remove. VDD feeds every block (bias, PFD, pump, the filter's return
+and VMID, the ring, the ÷2, both converters, the TSPC divider, the preset's inverter) and the pins EN, RSTB and
+OUTEN. REF's source (0 to the nominal VDD through 1 kOhm, an off-die reference), HOLD's source and the band, trim
+and mode code sources are not rippled. The PFD's threshold moves with VDD/2; 5 mV on REF's 20 ps edge is about
+0.14 ps.
+
+The figure (`measure ripple`, `measure::fit_harmonics` and `measure::periodic_spread`): the time error of each
+rising edge against an ideal clock of 1 / (N fref) through the window's first edge, positive early (the model's
+phase / (N fref) - t), fitted by least squares with 20 MHz and its second and third harmonics, an offset and a
+slope, the phase origin where the ripple's sine starts; `fit_pp_ps` is the peak to peak of the fitted periodic
+part over one ripple period (twice the amplitude of a lone sine, the true swing with harmonics), printed with
+`fit_residual_ps` (rms of the time error less the fit), `fit_in_phase_ps` and `fit_quadrature_ps` (the
+fundamental's parts in phase with VDD's sine and leading it by 90 degrees), `fit_slope_ps_us` and the raw peak to
+peak `tie_on_pp_ps` as a record. The slope takes the loop's remaining drift, which a raw peak to peak read as
+ripple (design-review finding Z3); the window without ripple gets the same fit (`off_fit_pp_ps`). With the model's
+figure the tool prints `model_over_fit` (model over transistors) and `model_within` (1 when the model lies within
+20% of the transistors; `model_within_pct`), per signal; the comparison that counts is CLKOUT's.
+With `--amplitude 0` the run has no ripple and the tool checks that both windows read under 0.3 ps at the ring
+and at CLKOUT (`under_limit`); the bench fails otherwise.
+
+At ss -40 C the balanced ring's start fails the loop bench's four tries (the converter's self-biased inverters and
+its enable flop at a mid-rail clock); the bench then solves it with 100 GOhm from every node, as VCTRL's
+capacitance bench does (failure notes).
+
+### Runs before the fitted figure (raw peak to peak)
 
 Run (`make ripple`, tt 25 C, 0.70 V, schematic, commit 1d40be1; 3 ps step, beside one other ngspice run):
 
