@@ -352,6 +352,18 @@ design notes keep the longer account and the figures of each run.
   (`rshunt=1e11`, as VCTRL's capacitance bench does where 1 TOhm and the gmin did not), which converges in 2 s;
   against the start without the converter it moves the detector's dynamic nodes by up to 1 mV and every other
   node by under 1 uV. The loop bench's own start (`benches/loop.py`) still lacks that try; it runs at ss 125 C.
+- The supply-ripple bench's run at ff -40 C stopped at 443.84 of 512 ns ("Timestep too small", timestep 3.75e-24,
+  trouble with node ref; `make ripple`, schematic, main at 92328c6 with the fitted figure; 3 ps step, 10 mV at
+  20 MHz on VDD), 36 ps after a REF edge began, with FB's edge beside it and VDD 9 mV low. Cause: the detector's
+  dummy inverters (xub, and likewise xud and xdc in `spice/pfd.sp`) drive only their 0.15 fF wire load; xub rose
+  to 0.742 V (16 mV over VDD) and fell 0.5 V within one step, as the converters' unloaded complementary outputs
+  did before the top level loaded them. The node named is not the culprit. The detector and pump alone (ideal
+  REF and FB through 1 kOhm, VDD 0.726 V, FB 29.5 ps early, 3 ps step) stop at the same 36.5 ps after REF's
+  edge; the same deck runs 42 ns with 1 fF on xpfd.xub, and at a 2 ps step. Which skews and supplies stop it
+  depends on both (FB 20 ps early at 0.725 V stops, 10 ps early does not), which is why the ripple, moving VDD and
+  the edges, met it where the loop bench's run did not. Fix: the design change is 1 fF on each dummy's output, as
+  a routed wire would carry (not made here: `spice/` is another block's); the ripple bench meanwhile runs again
+  at the loop bench's 2 ps fallback step after such a stop, and runs at 2 ps at ff -40 C (`--step 2e-12`).
 
 ## Loop model
 
