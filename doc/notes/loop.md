@@ -15,6 +15,7 @@ line or a missing figure stops the bench with a non-zero exit.
 | `make model CORNER=ss TEMP=-40` | model stage at one point |
 | `make loop` | loop stage at tt 25 C |
 | `make ripple` | the transistor loop locked with 10 mV at 20 MHz on VDD beside the model's figure (tt 25 C; not in CI) |
+| `make ripple AMPLITUDE=0`, `make ripple-corners` | the same run without ripple (the zero check); the four corners side by side with one table (supply ripple on transistors) |
 
 ## Model stage
 
@@ -381,7 +382,48 @@ and at CLKOUT (`under_limit`); the bench fails otherwise.
 
 At ss -40 C the balanced ring's start fails the loop bench's four tries (the converter's self-biased inverters and
 its enable flop at a mid-rail clock); the bench then solves it with 100 GOhm from every node, as VCTRL's
-capacitance bench does (failure notes).
+capacitance bench does (failure notes). A run that stops on a too-small step runs again, pre-run and all, at the
+loop bench's 2 ps fallback; `--step 2e-12` starts there. At ff -40 C the 3 ps step stopped 36 ps after a REF edge
+on the detector's unloaded dummy inverters (failure notes), about 30 minutes into the run.
+
+### Runs of the fitted figure
+
+`benches/ripple.py` one corner a run, schematic, beside other helpers' ngspice runs; figures in ps (times) as the
+tools printed them, rounded. Each run is its own model stage, model and transistor loop.
+
+| figure | ss -40 C, 0.665 V | ff -40 C, 0.735 V | tt 25 C, 0.70 V, no ripple |
+|---|---|---|---|
+| tree, options | commit e1ae0a9 | commit a9815a7, `--step 2e-12` | commit 0463a64, `--amplitude 0` |
+| start: band, trim, loop's preset (V) | 7, 11, 0.3612 (model 0.3606) | 23, 11, 0.3635 (model 0.3643) | 12, 11, 0.3545 (model 0.3544) |
+| REF cycles: settled stretch, whole run; step | 15, 103; 3 ps | 32, 120; 2 ps | 30, 118; 3 ps |
+| `model_sij_pp_ps`, `model_sij_preset_pp_ps` | 0.280, 0.277 | 0.0598, 0.0597 | 1.445, 1.446 |
+| ring: `fit_pp_ps` | 4.15 | 1.50 | 0.017 |
+| ring: `fit_residual_ps` | 0.058 | 0.014 | 0.146 |
+| ring: `fit_in_phase_ps`, `fit_quadrature_ps` | 2.07, 0.20 | 0.754, -0.016 | 0.002, -0.007 |
+| ring: `fit_slope_ps_us` | 4.67 | 0.64 | 6.34 |
+| ring: `tie_on_pp_ps`; off window `off_fit_pp_ps`, `tie_off_pp_ps` | 4.75; 0.37, 1.55 | 1.59; 0.008, 1.05 | 1.25; 0.010, 1.18 |
+| CLKOUT: `fit_pp_ps` | 7.70 | 2.88 | 0.017 |
+| CLKOUT: `fit_residual_ps` | 0.059 | 0.016 | 0.147 |
+| CLKOUT: `fit_in_phase_ps`, `fit_quadrature_ps` | 3.82, 0.52 | 1.43, 0.16 | 0.002, -0.007 |
+| CLKOUT: `tie_on_pp_ps`; off window `off_fit_pp_ps`, `tie_off_pp_ps` | 8.32; 0.36, 1.56 | 2.97; 0.008, 1.07 | 1.27; 0.011, 1.19 |
+| CLKOUT: `model_over_fit`, `model_within` (20%) | 0.036, 0 | 0.021, 0 | not compared |
+| `under_limit` (0.3 ps), ring and CLKOUT | not run | not run | 1, 1 |
+| `ripple_run_s`, `run_s` | 1987, 3062 | 2921, 3470 | 1986, 2508 |
+
+- The zero check passes at tt 25 C: 0.017 ps at the ring and at CLKOUT in the ripple's windows, 0.010 and 0.011 ps
+  in the window before. The raw peak to peak of the same windows reads 1.25 and 1.18 ps: the loop's tail, still
+  falling 6.3 ps/us (the phase error goes from 4.9 ps at cycle 25 to 1.8 ps at the end), which the slope takes
+  and a raw figure reads as ripple. The residual of 0.15 ps is that tail's curvature.
+- The model is nowhere near the transistors at the cold corners: 0.28 against 7.70 ps at ss -40 C and 0.060
+  against 2.88 ps at ff -40 C at CLKOUT, so `model_within` is 0 at both (design-review finding Z4). At both the
+  ring's time error lies mostly in phase with VDD's sine (2.07 against 0.20 ps at ss -40 C), and CLKOUT adds the
+  converter's delay, 1.8 to 1.9 times the ring's figure.
+- At ss -40 C the window without ripple is not settled: the model's settled stretch (15 cycles) ends on the
+  transistor loop's overshoot (phase error 3.7 ps at cycle 15, 5.0 at 25, 4.5 at 40), and its fit reads 0.37 ps
+  with a residual of 0.29 ps. The ripple's windows lie on the slower tail (residual 0.06 ps), but a run there
+  without ripple would likely fail the 0.3 ps check in its first window. Not run.
+- ss 125 C and tt 25 C with the ripple were not run with the fitted figure by this account's deadline unless
+  listed below; `make ripple-corners` runs all four.
 
 ### Runs before the fitted figure (raw peak to peak)
 
