@@ -204,7 +204,7 @@ def run_tool(command, what, allowed):
 TABLE = ["ripple_mv", "ripple_band", "ripple_trim", "osc_fit_pp_ps", "osc_fit_residual_ps", "osc_fit_in_phase_ps",
          "osc_fit_quadrature_ps", "clkout_fit_pp_ps", "clkout_fit_residual_ps", "clkout_fit_in_phase_ps",
          "clkout_fit_quadrature_ps", "osc_off_fit_pp_ps", "clkout_off_fit_pp_ps", "model_sij_pp_ps",
-         "clkout_model_over_fit", "clkout_model_within", "clkout_under_limit", "ripple_step_ps", "ripple_run_s",
+         "clkout_model_over_fit", "clkout_model_within", "osc_under_limit", "clkout_under_limit", "ripple_step_ps", "ripple_run_s",
          "run_s"]
 
 
