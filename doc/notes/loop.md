@@ -422,8 +422,26 @@ tools printed them, rounded. Each run is its own model stage, model and transist
   transistor loop's overshoot (phase error 3.7 ps at cycle 15, 5.0 at 25, 4.5 at 40), and its fit reads 0.37 ps
   with a residual of 0.29 ps. The ripple's windows lie on the slower tail (residual 0.06 ps), but a run there
   without ripple would likely fail the 0.3 ps check in its first window. Not run.
-- ss 125 C and tt 25 C with the ripple were not run with the fitted figure by this account's deadline unless
-  listed below; `make ripple-corners` runs all four.
+
+With the ripple at tt 25 C and ss 125 C (commit 0463a64, 3 ps step, the two side by side):
+
+| figure | tt 25 C, 0.70 V | ss 125 C, 0.665 V |
+|---|---|---|
+| start: band, trim, loop's preset (V) | 12, 11, 0.3545 | 4, 14, 0.3175 |
+| REF cycles: settled stretch, whole run | 30, 118 | 33, 121 |
+| `model_sij_pp_ps`, `model_sij_preset_pp_ps` | 1.445, 1.446 | 0.151, 0.144 |
+| ring: `fit_pp_ps`, `fit_residual_ps` | 4.42, 0.017 | 11.51, 0.070 |
+| ring: `fit_in_phase_ps`, `fit_quadrature_ps`, `fit_slope_ps_us` | 1.88, 1.16, 0.48 | 5.73, 0.30, 1.63 |
+| ring: `tie_on_pp_ps`; `off_fit_pp_ps`, `tie_off_pp_ps` | 4.51; 0.010, 1.18 | 11.82; 0.013, 0.30 |
+| CLKOUT: `fit_pp_ps`, `fit_residual_ps` | 6.43, 0.019 | 14.38, 0.070 |
+| CLKOUT: `fit_in_phase_ps`, `fit_quadrature_ps` | 2.88, 1.42 | 7.15, 0.68 |
+| CLKOUT: `tie_on_pp_ps`; `off_fit_pp_ps`, `tie_off_pp_ps` | 6.53; 0.011, 1.19 | 14.66; 0.013, 0.30 |
+| CLKOUT: `model_over_fit`, `model_within` (20%) | 0.225, 0 | 0.0105, 0 |
+| `ripple_run_s`, `run_s` | 1588, 1966 | 1521, 1840 |
+
+The window without ripple at tt 25 C reads as in the zero run to the last digit (0.00990 and 0.01121 ps): the two
+runs start alike and part only at the ripple. At every corner the model's figure lies far under the transistors';
+at ss 125 C CLKOUT reads 14.4 ps against the specification's 15 ps.
 
 ### Runs before the fitted figure (raw peak to peak)
 
