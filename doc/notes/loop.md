@@ -15,6 +15,7 @@ line or a missing figure stops the bench with a non-zero exit.
 | `make model CORNER=ss TEMP=-40` | model stage at one point |
 | `make loop` | loop stage at tt 25 C |
 | `make ripple` | the transistor loop locked with 10 mV at 20 MHz on VDD beside the model's figure (tt 25 C; not in CI) |
+| `make ripple AMPLITUDE=0`, `make ripple-corners` | the same run without ripple (the zero check); the four corners side by side with one table (supply ripple on transistors) |
 
 ## Model stage
 
@@ -467,8 +468,14 @@ own). The figure moves -1.2% at tt 25 C and +1.0% at ss 125 C; every figure stay
 ## Supply ripple on transistors
 
 `make ripple` (`benches/ripple.py`; not a signoff bench, not in CI) checks the model's `sij_pp_ps` against one
-locked transistor loop (design-review finding X7). It runs the loop bench's own model stage at the corner, the
-model's figure on that stage's parameter file, then the transistor loop at the stage's N = 14 codes.
+locked transistor loop (design-review findings X7, Z3 and Z4). It runs the loop bench's own model stage at the
+corner, the model's figure on that stage's parameter file, then the transistor loop at the stage's N = 14 codes.
+
+| command | runs |
+|---|---|
+| `make ripple CORNER=ss TEMP=-40` | one corner, run folder `build/runs/loop/ripple_ss_-40` |
+| `make ripple AMPLITUDE=0` | the same run without ripple (folder `ripple_zero_tt_25`): the zero check |
+| `make ripple-corners` | tt 25, ss 125, ss -40 and ff -40 C side by side (`RIPPLE_JOBS`, 4 by default), each in `build/runs/ripple_corners/CORNER_TEMP` (`figures.txt`, `bench.log`, `status`), then one table of them, `build/ripple_corners.txt`; with `AMPLITUDE=0` the zero check at the four corners |
 
 | step | tool | gives |
 |---|---|---|
@@ -476,17 +483,98 @@ model's figure on that stage's parameter file, then the transistor loop at the s
 | model | `pllmodel ripple --ratio 14` | `model_sij_pp_ps`: ratio 14's share of `sij_pp_ps` as `pllmodel figures` takes it (CLKOUT's time error, the difference of two cold starts with and without the ripple from LOCK, ten 100 ns windows after 1 us; model notes); `model_sij_preset_pp_ps`, the same from the preset codes without the logic |
 | settled stretch | `pllmodel step --lock-limit 1e-12` from 12 ps | REF cycles before the first measured window: the loop bench's first errors came within 11 ps of their plan, so a start planned at zero error is settled to within 1 ps after them |
 | transistor loop | `benches/loop_tran.sp` with the ripple in series with VDD | the wave; start as in the loop bench (operating point with HOLD on, the ring's kick, the dividers' known state, a pre-run that corrects the preset), REF placed on FB's predicted first edge |
-| figures | `measure ripple` on the ring (v(outp) - v(outn) at 0) and on CLKOUT (at VDD/2) | time error of the rising edges against an ideal clock of 1 / (N fref) through the window's first edge, positive early (the model's phase / (N fref) - t): peak to peak over the three ripple periods (`tie_on_pp_ps`) and over the three periods before the ripple (`tie_off_pp_ps`), and `on_over_model`, the first over `model_sij_pp_ps` |
+| figures | `measure ripple` on the ring (v(outp) - v(outn) at 0) and on CLKOUT (at VDD/2) | the fitted figure of each window (below), and with the model's figure the comparison |
 
-The run lasts a whole number of REF cycles from the first compared edge: the settled stretch, three ripple periods
-without ripple (37.5 cycles), one ripple period of lead-in, three measured ripple periods. The ripple is two sine
-sources in series with the deck's VDD source, 5 mV from the ripple's start and 5 mV more from half a period later:
-the phase that the ring integrates then swings about its old mean from the first half period on, instead of
-stepping by half its swing, which the loop would take some 60 REF cycles to remove. VDD feeds every block (bias,
-PFD, pump, the filter's return and VMID, the ring, the ÷2, both converters, the TSPC divider, the preset's
-inverter) and the pins EN, RSTB and OUTEN. REF's source (0 to the nominal VDD through 1 kOhm, an off-die
-reference), HOLD's source and the band, trim and mode code sources are not rippled. The PFD's threshold moves with
-VDD/2; 5 mV on REF's 20 ps edge is about 0.14 ps.
+The run lasts a whole number of REF cycles from the first compared edge: the settled stretch, one 100 ns window
+without ripple (25 REF cycles), one ripple period of lead-in (12.5 cycles), two 100 ns windows with it (50 cycles).
+REF (250 MHz) and the ripple (20 MHz) repeat together every 100 ns, so a window of whole 100 ns spans holds whole
+periods of both, and the tool refuses any other. The ripple is two sine sources in series with the deck's VDD
+source, half the amplitude from the ripple's start and half more from half a period later: the phase that the ring
+integrates then swings about its old mean from the first half period on, instead of stepping by half its swing,
+which the loop would take some 60 REF cycles to remove. VDD feeds every block (bias, PFD, pump, the filter's return
+and VMID, the ring, the ÷2, both converters, the TSPC divider, the preset's inverter) and the pins EN, RSTB and
+OUTEN. REF's source (0 to the nominal VDD through 1 kOhm, an off-die reference), HOLD's source and the band, trim
+and mode code sources are not rippled. The PFD's threshold moves with VDD/2; 5 mV on REF's 20 ps edge is about
+0.14 ps.
+
+The figure (`measure ripple`, `measure::fit_harmonics` and `measure::periodic_spread`): the time error of each
+rising edge against an ideal clock of 1 / (N fref) through the window's first edge, positive early (the model's
+phase / (N fref) - t), fitted by least squares with 20 MHz and its second and third harmonics, an offset and a
+slope, the phase origin where the ripple's sine starts; `fit_pp_ps` is the peak to peak of the fitted periodic
+part over one ripple period (twice the amplitude of a lone sine, the true swing with harmonics), printed with
+`fit_residual_ps` (rms of the time error less the fit), `fit_in_phase_ps` and `fit_quadrature_ps` (the
+fundamental's parts in phase with VDD's sine and leading it by 90 degrees), `fit_slope_ps_us` and the raw peak to
+peak `tie_on_pp_ps` as a record. The slope takes the loop's remaining drift, which a raw peak to peak read as
+ripple (design-review finding Z3); the window without ripple gets the same fit (`off_fit_pp_ps`). With the model's
+figure the tool prints `model_over_fit` (model over transistors) and `model_within` (1 when the model lies within
+20% of the transistors; `model_within_pct`), per signal; the comparison that counts is CLKOUT's.
+With `--amplitude 0` the run has no ripple and the tool checks that both windows read under 0.3 ps at the ring
+and at CLKOUT (`under_limit`); the bench fails otherwise.
+
+At ss -40 C the balanced ring's start fails the loop bench's four tries (the converter's self-biased inverters and
+its enable flop at a mid-rail clock); the bench then solves it with 100 GOhm from every node, as VCTRL's
+capacitance bench does (failure notes). A run that stops on a too-small step runs again, pre-run and all, at the
+loop bench's 2 ps fallback; `--step 2e-12` starts there. At ff -40 C the 3 ps step stopped 36 ps after a REF edge
+on the detector's unloaded dummy inverters (failure notes), about 30 minutes into the run.
+
+### Runs of the fitted figure
+
+`benches/ripple.py` one corner a run, schematic, beside other helpers' ngspice runs; figures in ps (times) as the
+tools printed them, rounded. Each run is its own model stage, model and transistor loop.
+
+| figure | ss -40 C, 0.665 V | ff -40 C, 0.735 V | tt 25 C, 0.70 V, no ripple |
+|---|---|---|---|
+| tree, options | commit e1ae0a9 | commit a9815a7, `--step 2e-12` | commit 0463a64, `--amplitude 0` |
+| start: band, trim, loop's preset (V) | 7, 11, 0.3612 (model 0.3606) | 23, 11, 0.3635 (model 0.3643) | 12, 11, 0.3545 (model 0.3544) |
+| REF cycles: settled stretch, whole run; step | 15, 103; 3 ps | 32, 120; 2 ps | 30, 118; 3 ps |
+| `model_sij_pp_ps`, `model_sij_preset_pp_ps` | 0.280, 0.277 | 0.0598, 0.0597 | 1.445, 1.446 |
+| ring: `fit_pp_ps` | 4.15 | 1.50 | 0.017 |
+| ring: `fit_residual_ps` | 0.058 | 0.014 | 0.146 |
+| ring: `fit_in_phase_ps`, `fit_quadrature_ps` | 2.07, 0.20 | 0.754, -0.016 | 0.002, -0.007 |
+| ring: `fit_slope_ps_us` | 4.67 | 0.64 | 6.34 |
+| ring: `tie_on_pp_ps`; off window `off_fit_pp_ps`, `tie_off_pp_ps` | 4.75; 0.37, 1.55 | 1.59; 0.008, 1.05 | 1.25; 0.010, 1.18 |
+| CLKOUT: `fit_pp_ps` | 7.70 | 2.88 | 0.017 |
+| CLKOUT: `fit_residual_ps` | 0.059 | 0.016 | 0.147 |
+| CLKOUT: `fit_in_phase_ps`, `fit_quadrature_ps` | 3.82, 0.52 | 1.43, 0.16 | 0.002, -0.007 |
+| CLKOUT: `tie_on_pp_ps`; off window `off_fit_pp_ps`, `tie_off_pp_ps` | 8.32; 0.36, 1.56 | 2.97; 0.008, 1.07 | 1.27; 0.011, 1.19 |
+| CLKOUT: `model_over_fit`, `model_within` (20%) | 0.036, 0 | 0.021, 0 | not compared |
+| `under_limit` (0.3 ps), ring and CLKOUT | not run | not run | 1, 1 |
+| `ripple_run_s`, `run_s` | 1987, 3062 | 2921, 3470 | 1986, 2508 |
+
+- The zero check passes at tt 25 C: 0.017 ps at the ring and at CLKOUT in the ripple's windows, 0.010 and 0.011 ps
+  in the window before. The raw peak to peak of the same windows reads 1.25 and 1.18 ps: the loop's tail, still
+  falling 6.3 ps/us (the phase error goes from 4.9 ps at cycle 25 to 1.8 ps at the end), which the slope takes
+  and a raw figure reads as ripple. The residual of 0.15 ps is that tail's curvature.
+- The model is nowhere near the transistors at the cold corners: 0.28 against 7.70 ps at ss -40 C and 0.060
+  against 2.88 ps at ff -40 C at CLKOUT, so `model_within` is 0 at both (design-review finding Z4). At both the
+  ring's time error lies mostly in phase with VDD's sine (2.07 against 0.20 ps at ss -40 C), and CLKOUT adds the
+  converter's delay, 1.8 to 1.9 times the ring's figure.
+- At ss -40 C the window without ripple is not settled: the model's settled stretch (15 cycles) ends on the
+  transistor loop's overshoot (phase error 3.7 ps at cycle 15, 5.0 at 25, 4.5 at 40), and its fit reads 0.37 ps
+  with a residual of 0.29 ps. The ripple's windows lie on the slower tail (residual 0.06 ps), but a run there
+  without ripple would likely fail the 0.3 ps check in its first window. Not run.
+
+With the ripple at tt 25 C and ss 125 C (commit 0463a64, 3 ps step, the two side by side):
+
+| figure | tt 25 C, 0.70 V | ss 125 C, 0.665 V |
+|---|---|---|
+| start: band, trim, loop's preset (V) | 12, 11, 0.3545 | 4, 14, 0.3175 |
+| REF cycles: settled stretch, whole run | 30, 118 | 33, 121 |
+| `model_sij_pp_ps`, `model_sij_preset_pp_ps` | 1.445, 1.446 | 0.151, 0.144 |
+| ring: `fit_pp_ps`, `fit_residual_ps` | 4.42, 0.017 | 11.51, 0.070 |
+| ring: `fit_in_phase_ps`, `fit_quadrature_ps`, `fit_slope_ps_us` | 1.88, 1.16, 0.48 | 5.73, 0.30, 1.63 |
+| ring: `tie_on_pp_ps`; `off_fit_pp_ps`, `tie_off_pp_ps` | 4.51; 0.010, 1.18 | 11.82; 0.013, 0.30 |
+| CLKOUT: `fit_pp_ps`, `fit_residual_ps` | 6.43, 0.019 | 14.38, 0.070 |
+| CLKOUT: `fit_in_phase_ps`, `fit_quadrature_ps` | 2.88, 1.42 | 7.15, 0.68 |
+| CLKOUT: `tie_on_pp_ps`; `off_fit_pp_ps`, `tie_off_pp_ps` | 6.53; 0.011, 1.19 | 14.66; 0.013, 0.30 |
+| CLKOUT: `model_over_fit`, `model_within` (20%) | 0.225, 0 | 0.0105, 0 |
+| `ripple_run_s`, `run_s` | 1588, 1966 | 1521, 1840 |
+
+The window without ripple at tt 25 C reads as in the zero run to the last digit (0.00990 and 0.01121 ps): the two
+runs start alike and part only at the ripple. At every corner the model's figure lies far under the transistors';
+at ss 125 C CLKOUT reads 14.4 ps against the specification's 15 ps.
+
+### Runs before the fitted figure (raw peak to peak)
 
 Run (`make ripple`, tt 25 C, 0.70 V, schematic, commit 1d40be1; 3 ps step, beside one other ngspice run):
 
