@@ -422,6 +422,11 @@ def operating_point(corner, trim, vpre, band=None):
     # 7 pA at most on nodes that carry microamperes
     tries = [(0, "")] if band is None else [(1, ""), (2, "")]
     tries += [(tries[-1][0], " gmin=1e-11"), (tries[-1][0], " rshunt=1e12")]
+    # at ss -40 C the balanced ring's start fails all four on the converter's self-biased inverters and enable flop
+    # at a mid-rail clock; the ring's hints with 100 GOhm from every node find it, moving the detector's dynamic
+    # nodes by up to 1 mV and every other node by under 1 uV
+    if band is not None:
+        tries.append((1, " rshunt=1e11"))
     for attempt, (ring, option) in enumerate(tries):
         text = deck.replace(".options method=trap\n", f".options method=trap{option}\n", 1)
         try:

@@ -52,43 +52,6 @@ def model_ripple(corner, params, band, trim, vctrl):
     return figures_of(text, "pllmodel ripple", ["sij_pp_ps", "sij_preset_pp_ps"])
 
 
-def operating_point(corner, trim, vpre, band=None):
-    """The loop bench's start (loop.operating_point), with one more try for the balanced ring's: at ss -40 C its
-    four tries fail (each "Transient op failed, timestep too small"; without the converter it converges directly)
-    on the converter's self-biased inverters and enable flop at a mid-rail clock, and, as for VCTRL's
-    capacitance, the ring's hints with 100 GOhm from every node find it. Those shunts move the detector's
-    dynamic nodes by up to 1 mV and every other node by under 1 uV against the start without the converter."""
-    if band is None or corner.folder not in SHUNTED:
-        try:
-            return LOOP_OPERATING_POINT(corner, trim, vpre, band)
-        except spicerun.RunError as error:
-            if band is None:
-                raise
-            note(f"start: {error}; again with ring=1 rshunt=1e11 (and so the run's later starts)")
-            SHUNTED.add(corner.folder)
-    deck = (HERE / "loop_start.sp").read_text().replace(".options method=trap\n",
-                                                        ".options method=trap rshunt=1e11\n", 1)
-    loop.spice(corner, deck, "start", {"start.param": f".param {loop.bits('band', band)} {loop.bits('trim', trim)} "
-                                                      f"vpre={vpre:.5f} ring=1\n"})
-    nodes = {}
-    for line in (corner.folder / "start_op.txt").read_text().splitlines():
-        name, equal, value = line.partition("=")
-        name = name.strip()
-        if not equal or "#" in name or name.startswith("n.") or name.endswith("branch"):
-            continue
-        nodes[name] = float(value)
-    wanted = ("xcp.vbp", "vbn_vco", "outp", "outn", "xvco.p1", "d2p", "d2n", "xdiv2.mq", "ck")
-    if any(name not in nodes for name in wanted) or any(not math.isfinite(v) for v in nodes.values()):
-        raise BenchError("start: operating point lacks the pump's, the bias's or the ring's nodes")
-    return nodes
-
-
-# the loop bench's start states (loop.start_state, through its pre-run too) take the try above
-LOOP_OPERATING_POINT = loop.operating_point
-SHUNTED = set()  # run folders whose ring start took the shunts
-loop.operating_point = operating_point
-
-
 def ripple_stage(corner, start, state, model, amplitude, step):
     oscillator, params = state["oscillator"], state["params"]
     band = int(start[f"band_n{STEP_RATIO}"])
