@@ -12,7 +12,7 @@ Cw_x X VSS {cwire}
 Nrd VREF PG VDD VDD pmos_slvt l=80n nfin=2 $ 5 uA into the diode
 Nd VREF VREF VSS VSS nmos_lvt l=80n nfin=1 $ 5 uA a fin: near the zero-tc point, vgs 0.41 V from -40 to 125 c
 Cw_vref VREF VSS {cwire}
-Ccomp PG VDD {0.15p*cscale} $ dominant pole, rides vdd
+Ccomp PG VDD {0.02p*cscale} $ dominant pole, rides vdd; small: the copies' own vdd answer is corrected to 20 mhz
 Cw_pg PG VSS {cwire}
 Noff PG EN VDD VDD pmos_lvt l=40n nfin=1 $ en low: mirrors off
 
@@ -72,12 +72,16 @@ Na2d PK A2D VDD VDD pmos_lvt l=40n nfin=2
 Na2t A2T VBI VSS VSS nmos_lvt l=40n nfin=2 $ 10 uA
 Na2o A2D EN VDD VDD pmos_lvt l=40n nfin=1 $ en low: amplifier off
 Nko PK EN VDD VDD pmos_lvt l=40n nfin=1 $ en low: tails off
-Ck PK VDD {0.2p*cscale} $ dominant pole
+Ck PK KZ {0.05p*cscale} $ dominant pole: loop gain 21 at 20 mhz, ss 125 c
+Rkz KZ VDD {20k*rscale} $ zero near the vbn_vco pole: phase margin 67 to 86 deg
+Cw_kz KZ VSS {cwire}
 Cw_a2d A2D VSS {cwire}
 Cw_a2t A2T VSS {cwire}
 Cw_pk PK VSS {cwire}
 Nk VBN_VCO PK VDD VDD pmos_lvt l=40n nfin=8 $ 2.5 uA a fin as the mirror: pk sits near a2d, the pair stays saturated
-Nvd VBN_VCO VBN_VCO VSS VSS nmos_lvt l=160n nfin=8 $ 1/25 of a tail; low source impedance for the ring
+Nvc VBN_VCO RG VW VSS nmos_lvt l=20n nfin=5 $ 3 uA a fin on rg, as the replica's pair: vw follows vdd as the tails' drains
+Nvd VW VBN_VCO VSS VSS nmos_lvt l=160n nfin=8 $ 1/25 of a tail, drain on vw: vbn falls with vdd as the tails need
+Cw_vw VW VSS {cwire}
 Nvco3 VBN_VCO ENB VSS VSS nmos_lvt l=40n nfin=1 $ en low: tails off
 Cw_vbn_vco VBN_VCO VSS {cwire}
 
