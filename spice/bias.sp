@@ -65,20 +65,20 @@ Nxs XS VBI VSS VSS nmos_lvt l=40n nfin=1 $ 5 uA, copy of the vbi diode
 Cw_rb RB VSS {cwire}
 Cw_xs XS VSS {cwire}
 * amplifier, output on a pmos gate so that it rides vdd as its mirror does: no vdd-tracking offset
-Na2a A2D RB A2T VSS nmos_slvt l=40n nfin=4 $ 1.25 uA a fin
-Na2b PK RA A2T VSS nmos_slvt l=40n nfin=4 $ ra high: pk low, more tail current
-Na2c A2D A2D VDD VDD pmos_lvt l=40n nfin=2
-Na2d PK A2D VDD VDD pmos_lvt l=40n nfin=2
+Na2a A2D RB A2T VSS nmos_slvt l=40n nfin=12 $ 0.42 uA a fin: gm/id and gain at ss 125 c
+Na2b PK RA A2T VSS nmos_slvt l=40n nfin=12 $ ra high: pk low, more tail current
+Na2c A2D A2D VDD VDD pmos_lvt l=40n nfin=12 $ low density: a2d and pk 0.22 to 0.27 V below vdd, the offset's vdd answer small
+Na2d PK A2D VDD VDD pmos_lvt l=40n nfin=12
 Na2t A2T VBI VSS VSS nmos_lvt l=40n nfin=2 $ 10 uA
 Na2o A2D EN VDD VDD pmos_lvt l=40n nfin=1 $ en low: amplifier off
 Nko PK EN VDD VDD pmos_lvt l=40n nfin=1 $ en low: tails off
-Ck PK KZ {0.05p*cscale} $ dominant pole: loop gain 21 at 20 mhz, ss 125 c
-Rkz KZ VDD {20k*rscale} $ zero near the vbn_vco pole: phase margin 67 to 86 deg
+Ck PK KZ {0.1p*cscale} $ dominant pole: loop gain 31 at 20 mhz, ss 125 c
+Rkz KZ VDD {10k*rscale} $ zero near the vbn_vco pole: phase margin 54 to 78 deg
 Cw_kz KZ VSS {cwire}
 Cw_a2d A2D VSS {cwire}
 Cw_a2t A2T VSS {cwire}
 Cw_pk PK VSS {cwire}
-Nk VBN_VCO PK VDD VDD pmos_lvt l=40n nfin=8 $ 2.5 uA a fin as the mirror: pk sits near a2d, the pair stays saturated
+Nk VBN_VCO PK VDD VDD pmos_lvt l=40n nfin=32 $ 0.5 uA a fin, near the mirror's density: pk sits near a2d
 Nvc VBN_VCO RG VW VSS nmos_lvt l=20n nfin=5 $ 3 uA a fin on rg, as the replica's pair: vw follows vdd as the tails' drains
 Nvd VW VBN_VCO VSS VSS nmos_lvt l=160n nfin=8 $ 1/25 of a tail, drain on vw: vbn falls with vdd as the tails need
 Cw_vw VW VSS {cwire}
