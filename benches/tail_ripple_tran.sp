@@ -1,8 +1,8 @@
 * the running ring's answer to 10 mV at 20 MHz on vdd, open loop: ring, bias block, divider and converter on the
 * rippled supply, band 4, vctrl riding vdd at vdd/2 below it. the ripple is two half-amplitude sources, the second
 * started half a period later, so that the phase swings about its old mean. the deck writes the ring's
-* differential output from 55 ns; the frequency deviation in phase and in quadrature with vdd is fitted from its
-* zero crossings (sine, cosine, offset and slope).
+* differential output and the sum of the last stage's outputs (its load current) from 55 ns; the frequency's
+* answer in phase and in quadrature with vdd is fitted from the zero crossings (sine, cosine, offset, slope).
 .include header.spice
 .include spice/bias.sp
 .include spice/vco_cell.sp
@@ -35,7 +35,8 @@ ikick outn outp pulse(0 1m 10p 10p 10p 30p 1)
 .control
 tran 2p 160n 55n 2p
 let vd = v(outp) - v(outn)
-wrdata tail_ripple_tran.txt vd v(vdd)
+let vs = v(outp) + v(outn)
+wrdata tail_ripple_tran.txt vd v(vdd) vs
 meas tran t1 when vd=0 rise=1 td=55n
 meas tran t2 when vd=0 rise=301 td=55n
 let f_mean_ghz = 300 / (t2 - t1) / 1e9

@@ -465,3 +465,15 @@ design notes keep the longer account and the figures of each run.
   table's rows (run-time attempt 2) read each differentiated row over fewer periods, and the alternation rose at
   every point run (by 0.07 to 0.35 points before, 7.2 points here). Fix: the grid keeps the guess's windows; the
   same bench at tt -40 C then read 1.54% (signoff sim, schematic).
+- Design review Z1: at ss 125 C the ring tails moved 0.50% for 10 mV of VDD at 20 MHz (0.088% settled), and the
+  running ring answered the ripple with 211 MHz/V (12 in phase, 211 in quadrature) against the plan's 70
+  (`benches/tail_ripple.sp` and `benches/tail_ripple_tran.sp` on the bias block of commit 92328c6, schematic).
+  Cause: three VDD answers that only the bias block's two loops took out, both fading from a few MHz: the tails'
+  own drain (0.58% for 10 mV), the replica loop's PMOS `Nk` (0.67%), and the reference that the replica loop
+  copies, whose PMOS copies of PG follow their drain voltage until the core loop corrects them (0.32% at
+  20 MHz). Fix: the VBN_VCO diode's drain cascoded to follow VDD as the tails' drains do; Ccomp 0.15 -> 0.02 pF;
+  the replica amplifier at low density and Ck 0.2 -> 0.1 pF with a 10 kOhm zero (phase margins 54 to 78 and 69
+  to 93 deg at seven points). The tails then move 0.016 to 0.063% at 20 MHz at six points and 0.084% at ss 125 C
+  (missed by 0.004; attempt record supply_jitter). The running ring's remaining answer is mostly its own: with an
+  ideal tail source it answers 175 MHz/V at 20 MHz at ss 125 C, and 150 MHz/V with this block (bias notes);
+  that path is not yet traced.

@@ -57,3 +57,115 @@ the loop's peaking, so 15 ps asks for K below about 250 MHz/V with a well-damped
   (ff -40 C), 1.23 (ff 125 C); on the seven-table trim 0.12, 3.50, 0.025 and 1.24 at tt -40, tt 125, ff -40 and
   ff 125 C.
 - kept: yes. supply_jitter and vco_pushing are met at every point in these runs.
+
+## The tails' answer at 20 MHz (design review Z1, Z4): attempts 5 to 10
+
+Bench `benches/tail_ripple.sp` (bias block and the balanced ring, band 4, VCTRL and the band bit riding VDD, an
+.ac source on VDD, a 1/25 probe tail on VBN_VCO with its drain on stage 1's tail node), schematic, `python3
+tools/spicerun.py benches/tail_ripple.sp --corner C --temp T`, under 1 s a point. Figures: the tail current's
+answer in % for 10 mV at 20 MHz (target 0.08) and at DC; `ref` is the replica loop's reference drop (5 uA x
+65 kOhm) in % for 10 mV at 20 MHz. "Before" is the bias block of commit 92328c6. Variants were run on scratch
+copies of `spice/bias.sp`; loop gains by breaking the loop at the PMOS gates with 1 kH and 1 F (scratch decks, not
+committed).
+
+| bias block | ss 125 | tt 25 | ss -40 | ff -40 |
+|---|---|---|---|---|
+| before (92328c6): 20 MHz / DC / ref | 0.496 / 0.088 / 0.317 | 0.119 / 0.015 / 0.096 | 0.166 / 0.039 / 0.175 | 0.044 / 0.016 / 0.032 |
+| attempt 5, cascoded VBN_VCO diode | 0.424 / 0.076 | 0.098 / 0.019 | 0.136 / 0.042 | 0.036 / 0.015 |
+| attempt 9, and Ccomp 0.02 pF | 0.174 / 0.076 / 0.069 | 0.053 / 0.019 / 0.072 | 0.075 / 0.042 / 0.153 | 0.025 / 0.015 / 0.023 |
+| attempt 10, and Ck 0.05 pF with 20 kOhm | 0.117 / 0.076 / 0.069 | 0.033 / 0.019 / 0.072 | 0.053 / 0.042 / 0.153 | 0.019 / 0.015 / 0.023 |
+| attempt 11, replica amplifier at low density, Ck 0.1 pF with 10 kOhm | 0.084 / 0.038 / 0.069 | 0.039 / 0.030 / 0.072 | 0.063 / 0.056 / 0.153 | 0.016 / 0.010 / 0.023 |
+
+## Attempt 5: the VBN_VCO diode cascoded on the replica's gate tap
+- change: `Nvd` (l=160n nfin=8) takes its drain from a node VW held by `Nvc` (`nmos_lvt l=20n nfin=5`, gate on
+  the replica's tap RG), so VW follows VDD as the tails' drains do and VBN_VCO falls with VDD by the tails' own
+  gds/gm without the loop (bias notes).
+- analysis: the open loop (Ck made 1 uF in a scratch copy) moved the tail 1.25% for 10 mV at ss 125 C: 0.58%
+  from the tail's drain and 0.67% from `Nk`'s drain (PMOS l=40n, 0.67 /V at 15 uA in a DC sweep). The cascoded
+  diode takes the first out at every frequency.
+- run: tail_ripple at ss 125, tt 25, ss -40, ff -40 C (table above); ss 125 C with an ideal current into the
+  cascoded diode read 0.089% at DC and 0.197% at 20 MHz.
+- result: 0.496 -> 0.424% at ss 125 C, 0.119 -> 0.098% at tt 25 C. Missed: the replica loop still copies the
+  reference's answer and fights `Nk`'s.
+- kept: yes.
+
+## Attempt 6: `Nk` cascoded
+- change (scratch): `Nk` `pmos_slvt` nfin 32 with a `pmos_slvt` nfin 16 cascode, its gate from a 5 uA
+  `pmos_lvt` diode; also nfin 8 lvt with cascodes of 4, 6, 8 and 16 fins.
+- run: tail_ripple at ss 125 and tt 25 C.
+- result: 0.381% (ss 125 C) and 0.073% (tt 25 C) at 20 MHz, but 0.122% at DC at ss 125 C (was 0.076). At
+  0.665 V and VBN_VCO near 0.40 V the two PMOS share 0.26 V; with the cascode at 0.08 V its drain followed VDD
+  by 0.61 only, and with more room for it `Nk` left saturation.
+- kept: no.
+
+## Attempt 7: a faster or slower replica loop alone
+- change (scratch): Ck 0.1 and 0.05 pF (no zero); Ck 0.5, 1 and 2 pF.
+- run: tail_ripple at ss 125 and tt 25 C; loop gain at four corners.
+- result: 0.383 and 0.363% at ss 125 C for 0.1 and 0.05 pF, phase margin 41, 29, 28 and 20 deg (ss 125, tt 25,
+  ss -40, ff -40 C) at 0.1 pF; the slower loops read 0.42 to 0.55%. The loop at 0.2 pF had 55, 40, 40 and 30 deg.
+  A faster loop alone does not help: it copies the reference's own 0.32% at 20 MHz (attempt 8).
+- kept: no.
+
+## Attempt 8: the reference's answer, and a cascode on its copy
+- analysis: the replica's reference drop (5 uA from a copy of VBI through 65 kOhm) moves 0.317% for 10 mV at
+  20 MHz at ss 125 C (0.007% at DC): PG rides VDD through Ccomp, so every PMOS copy's current follows its drain
+  voltage at 0.5 to 0.9 /V (DC sweeps of pmos slvt, lvt, rvt and sram at l = 40, 80, 160 nm: no flavour or length
+  below 0.6 /V at ss 125 C) until the core amplifier corrects it, and the core loop's gain was 2.0 at 20 MHz at
+  ss 125 C. With the sink's gate held at its DC level (scratch) the tail read 0.24% at 20 MHz.
+- change (scratch): a `pmos_slvt` cascode (2, 4, 8 fins) on `Nbi` only.
+- result: the copy's ratio to `Nref` moved: tails 306 to 378 uA at ss 125 C (385 before), DC answer 0.03 to
+  0.27%. A self-cascode (same gate, two devices) cut the copy's 0.77 /V to 0.44 /V only.
+- kept: no.
+
+## Attempt 9: the core loop carried to 20 MHz
+- change: Ccomp 0.15 pF -> 0.02 pF.
+- run: loop gain of the core loop (break at the copies' gates) and tail_ripple, four corners and four more
+  points.
+- result: core loop gain at 20 MHz 2.0 -> 7.7 (ss 125 C; 20 to 97 elsewhere), phase margin 69 to 93 deg at six
+  points (at tt -40 C the broken-loop deck's operating point failed); the reference's answer at 20 MHz
+  0.317 -> 0.069% at ss 125 C; tail 0.174% at ss 125 C.
+- kept: yes.
+
+## Attempt 10: the replica loop carried to 20 MHz with a zero
+- change: Ck 0.2 pF -> 0.05 pF in series with 20 kOhm (`Rkz`), a zero near the VBN_VCO pole.
+- run: loop gain and tail_ripple at seven points; the step bench (`benches/tail_step.sp`); `benches/bias_tb.sp`
+  and the oscillator bench (bias notes, table of figures).
+- result: replica loop gain at 20 MHz 6.7 -> 21.4 at ss 125 C (27 to 88 elsewhere), phase margin 66 to 86 deg
+  (tt -40 69, tt 125 83, ff 125 80); tail at 20 MHz 0.117% (ss 125 C), 0.033 (tt 25), 0.053 (ss -40), 0.019
+  (ff -40), 0.017 (tt -40), 0.050 (tt 125), 0.032% (ff 125 C). With the amplifier replaced by an ideal 1 S
+  transconductance (scratch) ss 125 C reads 0.030% at DC against 0.076%: the rest at ss 125 C is the replica
+  amplifier's own finite gain and VDD-dependent offset there (DC loop gain 42 at ss 125 C, 88 to 144 elsewhere).
+  Other sizes of that amplifier tried (pair l=80n, mirror l=80n or 160n; Nk slvt 16 or 32 fins; the VBN_VCO diode at 1 to 4 fins, l = 20 to 80 nm)
+  moved ss 125 C between 0.11 and 0.41%, none below 0.106%.
+- kept: yes, and changed again by attempt 11 (commit 383cbfc).
+
+## Attempt 11: the replica amplifier at low density
+- change: the replica amplifier's pair (`nmos_slvt`) and mirror (`pmos_lvt`) 4 and 2 -> 12 and 12 fins, `Nk`
+  8 -> 32 fins (PK then sits 0.22 to 0.27 V below VDD, near A2D); Ck 0.1 pF with 10 kOhm to keep the phase
+  margin (commit cb06904).
+- analysis: a scan of pair 4 to 12, mirror 1 to 12 and `Nk` 8 to 32 fins (tail_ripple at ss 125, tt 25, ss -40
+  and ff -40 C, scratch copies) moved the DC answer at ss 125 C between 0.038 and 0.19%; the wide, low-density
+  amplifier has the smallest VDD-dependent offset and a loop gain three times higher (124 at DC at ss 125 C). At
+  Ck 0.05 pF it read 0.079% at ss 125 C but 30 deg of phase margin at ss -40, ff -40 and tt -40 C; 0.1, 0.15
+  and 0.2 pF (the zero kept) read 0.084, 0.089 and 0.095% at ss 125 C; 0.07 pF had 44 deg at ff -40 C (its tail
+  answer not run).
+- run: tail_ripple and loop gains at seven points; tail_step, bias_tb, the oscillator bench and the pump bench
+  (bias notes).
+- result: tail at 20 MHz 0.084% (ss 125 C), 0.039 (tt 25), 0.063 (ss -40), 0.016 (ff -40), 0.018 (tt -40),
+  0.061 (tt 125), 0.026% (ff 125 C); replica loop phase margin 54 to 78 deg, core loop 69 to 93 deg at all seven
+  points.
+- running ring (`benches/tail_ripple_tran.sp`, ss 125 C, band 4, open loop, scratch fit): |Kp(20 MHz)| 211 MHz/V
+  with the block of 92328c6, 118 with that of 383cbfc, 150 with that of cb06904 (-133.3 in phase, -67.8 in
+  quadrature). The tails of 383cbfc answered +0.076% at DC, which offset part of the ring's own negative answer;
+  held closer, they let the ring's own answer show (next section).
+- kept: yes. The row's 0.08% at 20 MHz is met at six of seven points and missed at ss 125 C (0.084%); the plan's
+  70 MHz/V for the ring is missed at ss 125 C and is out of the bias block's reach.
+
+## What the tails cannot reach
+- run: `benches/tail_ripple_tran.sp` at ss 125 C with a scratch `vco_cell` whose tail is an ideal 386.5 uA
+  source (the bias block of commit 383cbfc still feeding divider and converter), schematic, 429 s.
+- result: the ring alone answers the ripple with -123.6 MHz/V in phase and -124.1 MHz/V in quadrature
+  (175 MHz/V) at 3.50 GHz. With the tails held perfectly the ring's own answer at 20 MHz is still 2.5 times the
+  plan's 70 MHz/V at ss 125 C; removing the divider and converter (-97.5 / -51.7 MHz/V with the block of 383cbfc)
+  or putting the band bit on a clean supply (-85.5 / -56.8) moved it little. That path is in the ring, not in
+  the bias block, and was not traced here.

@@ -13,7 +13,7 @@ saturation at ss 125 C (with LVT the core moved 0.83%/10 mV there).
 | output | how | nominal at tt |
 |---|---|---|
 | VBN_DIV, VBN_C2C | PMOS nfin 8 (l=80n) into a diode `nmos_lvt l=40n nfin=2` | 20 uA each |
-| VBN_VCO | diode `nmos_lvt l=160n nfin=8` fed by a PMOS that the replica loop sets | ring tails 0.43 mA each |
+| VBN_VCO | diode `nmos_lvt l=160n nfin=8`, drain cascoded on VW, fed by a PMOS that the replica loop sets | ring tails 0.43 mA each |
 | IREF | `nmos_lvt l=40n nfin=2` drain, gate on the internal 5 uA diode VBI | 10 uA sunk |
 | VMID | 5-transistor follower of VDD/2 (200 kOhm divider), 150 uA tail, 1 pF | VDD/2, < 1 kOhm |
 
@@ -26,8 +26,18 @@ which rides VDD as its own mirror node does, so VDD puts no offset on it. The re
 5 uA x 65k / 33.5k = 9.7 uA at any VDD and the tails 50 times that, less what their lower drain voltage costs.
 Tail current x 670 Ohm and Icp x R hold over the resistor spread; the swing I R follows the diode's VGS.
 
+The VBN_VCO diode's drain is not its gate: `Nvc` (`nmos_lvt l=20n nfin=5`, 3 uA a fin as the replica's pair
+device, gate on the replica's tap RG) holds it at VW, which sits within 8 mV of the ring's tail node and follows
+VDD as that node does. The diode then carries its current at the tails' own drain voltage, so VBN_VCO falls with
+VDD by the tails' gds/gm (-0.053 V/V at ss 125 C) without the replica loop; the loop is left with the VDD answer
+of its own PMOS `Nk` (0.67 /V of drain voltage at ss 125 C) and of its reference.
+
 The start-up (weak PMOS pull-up, NMOS pull-down on VBI) pulls PG low until VBI passes about 0.3 V. Ccomp
-(0.15 pF, PG to VDD) and Ck (0.2 pF, PK to VDD) set the two loops' dominant poles. EN low pulls PG, the replica
+(0.02 pF, PG to VDD) and Ck (0.05 pF, PK to VDD through Rkz = 20 kOhm) set the two loops' dominant poles. Both
+loops are carried to the supply ripple's rate: every PMOS copy of PG follows its own drain voltage (0.5 to 0.9 /V
+for every flavour and length at ss 125 C) while PG rides VDD, and only the core loop takes that out, so the
+reference that the replica loop copies moved 0.32% for 10 mV at 20 MHz with Ccomp 0.15 pF. Rkz puts a zero
+near the VBN_VCO pole; without it the replica loop had 30 deg of phase margin at ff -40 C even at Ck 0.2 pF. EN low pulls PG, the replica
 amplifier's mirror and PK to VDD and clamps the diodes to VSS; VMID then floats. A small `nmos_rvt` (nfin 8)
 from VMID to VSS adds sink current for the C1 preset; it idles near 9 uA and sets VMID 6 to 8 mV below VDD/2.
 
@@ -60,10 +70,107 @@ A 0.3 pF capacitor from VCTRL to VDD stands in for the varactors. The filter sta
 pump held at full trim. Leakage is a DC operating point of two more filter copies, PRESET low, VCTRL forced
 0.2 V above and below VDD/2 (a bench divider).
 
+`benches/tail_ripple.sp`: the bias block and the balanced four-stage ring (band 4, not oscillating; VCTRL
+VDD/2 below VDD and the band bit on VDD, both riding it), an `.ac` source on VDD. A 1/25 probe tail
+(`nmos_lvt l=160n nfin=8`) on VBN_VCO with its drain on stage 1's tail node carries the tail's current.
+`tail_pct_F` is the tail current's answer in % for 10 mV at DC, 3, 20 and 100 MHz, `tail_deg_F` its phase ahead
+of VDD; `vbn_vv_F` and `vbn_deg_F` are VBN_VCO's; `ref_pct_F` is the replica's reference drop (5 uA x 65 kOhm).
+`benches/tail_step.sp`: the bias block with four stand-in tails (drains 0.42 V below VDD), VDD stepped by 10 mV
+in 20 ps at 300 ns: `step_pct` settled, `spike_pct` the first answer before the loop acts, `ring_pct_of_spike`
+the swing past the settled value after the spike, `settle_ns` to within 0.01% of the current.
+`benches/tail_ripple_tran.sp`: the running ring with bias, divider and converter on a supply rippled by 10 mV
+at 20 MHz (two half-amplitude sources), VCTRL riding VDD, band 4, open loop; it writes the ring's differential
+output from 55 ns. The frequency's answer in phase and in quadrature with VDD is fitted from its rising zero
+crossings over two ripple periods from 58 ns (sine, cosine, offset and slope, and the second harmonic); in this
+landing that fit was a scratch script, not the measurement library, and its figures are design exploration, not
+signoff figures.
+
 ## Results
 
 Schematic, with the files as committed; `python3 tools/spicerun.py BENCH --corner C` at each corner's own
 temperature and supply (tt 25 C 0.70 V, ss 125 C 0.665 V, ff -40 C 0.735 V).
+
+### Supply answer at the ripple's rate
+
+`benches/tail_ripple.sp`, schematic, the block of commit cb06904 ("before": the block of commit 92328c6),
+`--corner C --temp T`, under 1 s a point. Tail current in % for 10 mV of VDD (the plan's 0.08% at 20 MHz), its
+phase ahead of VDD, VBN_VCO in V/V and the replica's reference drop in % for 10 mV:
+
+| point | tail DC | 3 MHz | 20 MHz (deg) | 100 MHz | VBN_VCO DC / 20 MHz (deg) | reference 20 MHz |
+|---|---|---|---|---|---|---|
+| ss 125 C | 0.038 | 0.040 | **0.084** (62) | 0.39 | -0.058 / 0.058 (171) | 0.069 |
+| ss 125 C before | 0.088 | 0.119 | 0.496 (59) | 1.23 | -0.052 / 0.060 (122) | 0.317 |
+| tt 25 C | 0.030 | 0.030 | 0.039 (142) | 0.14 | -0.036 / 0.036 (176) | 0.072 |
+| tt 25 C before | 0.015 | 0.023 | 0.119 (93) | 0.56 | -0.035 / 0.036 (163) | 0.096 |
+| ss -40 C | 0.056 | 0.056 | 0.063 (153) | 0.16 | -0.051 / 0.051 (177) | 0.153 |
+| ss -40 C before | 0.039 | 0.046 | 0.166 (98) | 0.73 | -0.049 / 0.050 (163) | 0.175 |
+| ff -40 C | 0.010 | 0.011 | 0.016 (52) | 0.07 | -0.021 / 0.021 (178) | 0.023 |
+| ff -40 C before | 0.016 | 0.017 | 0.044 (70) | 0.22 | -0.021 / 0.021 (172) | 0.032 |
+| tt -40 C | 0.005 | 0.006 | 0.018 (109) | 0.09 | -0.030 / 0.030 (177) | 0.053 |
+| tt 125 C | 0.045 | 0.045 | 0.061 (138) | 0.23 | -0.041 / 0.042 (174) | 0.072 |
+| ff 125 C | 0.004 | 0.005 | 0.026 (83) | 0.15 | -0.026 / 0.026 (175) | 0.023 |
+
+The "before" rows read the design review's figures at ss 125 C within 10% (0.088% at DC, 0.55% at 20 MHz 59 deg
+ahead, -0.052 V/V turning through 122 deg, +0.096 V/V at 100 MHz; this bench 0.496% at 20 MHz, VBN_VCO 0.096 V/V
+at 100 MHz). The 0.08% row is met at six of the seven points and missed at ss 125 C by 0.004 points. What is left
+there is about half the replica amplifier's VDD-dependent offset (with the amplifier replaced by an ideal 1 S
+transconductance, a scratch copy of the block of commit 383cbfc read 0.030% at DC) and half the loop's limited
+gain at 20 MHz; a faster replica loop costs phase margin (attempt record supply_jitter, attempts 10 and 11).
+
+Loops (scratch decks that break a loop at the PMOS gates it drives with 1 kH and inject through 1 F against VDD;
+not committed), the block of commit cb06904: replica loop gain at DC / at 20 MHz / phase margin: ss 125 C
+124 / 31 / 78 deg, tt 25 C 240 / 66 / 65, ss -40 C 387 / 77 / 56, ff -40 C 327 / 121 / 54, tt -40 C 358 / 98 /
+54, tt 125 C 115 / 38 / 76, ff 125 C 106 / 46 / 74 deg (the block of 92328c6: 35 / 5.8 / 61 deg at ss 125 C and,
+with the cascoded diode, 30 deg at ff -40 C). Core loop: 9.0 / 7.7 / 93 deg at ss 125 C, 65 / 40 / 80 at
+tt 25 C, 56 / 37 / 80 at ss -40 C, 167 / 97 / 69 at ff -40 C, 118 / 67 / 74 at tt -40 C, 29 / 20 / 85 at
+tt 125 C, 48 / 33 / 82 at ff 125 C.
+
+`benches/tail_step.sp` (the block of commit cb06904, schematic): settled step / first spike / swing past the
+settled value after the spike / settling to 0.01%: ss 125 C +0.082% / 1.98% / 0.4% of the spike / 1.8 ns;
+tt 25 C -0.026% / 1.80% / 1.3% / 2.2 ns; ss -40 C -0.163% / 2.17% / 0.5% / 0.8 ns; ff -40 C +0.010% / 1.61% /
+11.5% / 1.6 ns. The spike is the tails' drain and `Nk` before the loop acts. At ff -40 C (phase margin 54 deg)
+the current swings past its settled value twice within 0.5 ns (-0.18% of the current at 0.25 ns) and is then
+settled; the other three corners show no swing. (The settled step differs from `itail_pct_10mv` of the bias
+bench: four tails and a 0.42 V drop here.)
+
+`benches/bias_tb.sp`, the block of commit cb06904, schematic (before: the table below, cells of fd6c5bb):
+
+| figure | tt 25 | ss 125 | ss -40 | ff -40 |
+|---|---|---|---|---|
+| up_ns (before) | 1.4 (13.6) | 4.1 (17.6) | 3.5 (18.8) | 0.3 (9.1) |
+| en_up_ns | 4.3 | 6.1 | 6.0 | 3.1 |
+| itail_ua | 424.3 | 385.8 | 391.0 | 476.8 |
+| itail_pct_10mv (before) | -0.068 (-0.055) | -0.002 (+0.048) | **-0.227** (-0.214) | -0.013 (-0.008) |
+| iref_ua / iref_pct_10mv | 9.97 / -0.110 | 9.09 / -0.142 | 8.90 / -0.202 | 11.29 / -0.040 |
+| vbn_vco (V) | 0.3908 | 0.4039 | 0.4127 | 0.3774 |
+| power_uw (before) | 163.9 (165) | 137.5 (138) | 126.9 (128) | 202.6 (204) |
+
+The loops' faster poles shorten the start (up_ns 0.3 to 4.1 ns after the ramp); power is unchanged (the cascode
+and the wider amplifier carry no new current). The settled supply figure still misses the 0.12% budget at
+ss -40 C only, as before.
+
+`benches/tail_ripple_tran.sp`, band 4, open loop, schematic, the fit of the ring's frequency over two ripple
+periods (a scratch least-squares fit, not the measurement library; design exploration only):
+
+| point | block | f | in phase with VDD | quadrature | \|Kp(20 MHz)\| | run_s |
+|---|---|---|---|---|---|---|
+| ss 125 C | 92328c6 | 3.521 GHz | +12.3 MHz/V | +210.7 MHz/V | 211 MHz/V | 481 |
+| ss 125 C | 383cbfc | 3.522 GHz | -103.5 MHz/V | -56.6 MHz/V | 118 MHz/V | 481 |
+| tt 25 C | 92328c6 | 4.297 GHz | -62.8 MHz/V | +98.6 MHz/V | 117 MHz/V | 447 |
+| tt 25 C | 383cbfc | 4.298 GHz | -71.2 MHz/V | +17.3 MHz/V | 73 MHz/V | 465 |
+| ss 125 C | cb06904 | 3.520 GHz | -133.3 MHz/V | -67.8 MHz/V | 150 MHz/V | 329 |
+TT25FINAL| ss 125 C | 383cbfc, ideal tails | 3.502 GHz | -123.6 MHz/V | -124.1 MHz/V | 175 MHz/V | 429 |
+
+The first row confirms the review's linear-loop estimate (near 210 MHz/V at ss 125 C) and that the answer then
+was the tails' (in quadrature, as the .ac bench's 59 deg lead gives). The last row has every tail an ideal
+386.5 uA source (a scratch `vco_cell`, not committed): held perfectly, the tails leave the ring's own answer,
+175 MHz/V at ss 125 C, 2.5 times the plan's 70. The block of 383cbfc read 118 MHz/V there because its tails'
+positive answer (0.076% at DC, 0.117% at 20 MHz) partly offset the ring's negative one; the block of cb06904
+holds the tails closer (0.038% and 0.084%) and the ring reads its own answer more nearly, 150 MHz/V. In the
+cb06904 run the last stage's load current, averaged over each ring period, moves -0.020% in phase and 0.158% in
+quadrature for 10 mV (the quadrature part carries the outputs' capacitive current). Removing the divider and
+converter (-97.5 / -51.7 MHz/V) or putting the band bit on a clean supply (-85.5 / -56.8 MHz/V; both with the
+block of 383cbfc, scratch decks) moved it little; the ring's own path was not traced further.
 
 `benches/bias_tb.sp`, present block (ring tail, replica and VBN_VCO diode at l=160n), schematic, cells of commit
 fd6c5bb, each corner's supply, `--temp` as given, one run a point; VBN_VCO carries one full tail and 130 fF for the
@@ -150,3 +257,9 @@ tt gave 93 ns and 27 pA; RVT 48/48 fins at ss gave 33 ns and 0.99 nA.
   rerun. The mismatch run was not done. The varactor
   load on VCTRL is a 0.3 pF stand-in: the MOS varactors put their gate-to-channel capacitance on VCTRL, 8 x 160
   fins (about 15 fF an output at VMID, 0.12 pF for the ring, from the varactor bench).
+- The tails' answer at 20 MHz is 0.084% for 10 mV at ss 125 C against the plan's 0.08% (block of commit
+  cb06904; met at the six other points run). The running ring's answer at 20 MHz is set mostly by the ring
+  itself once the tails are held: 175 MHz/V at ss 125 C with an ideal tail source (a scratch cell, not
+  committed). The replica's reference still moves 0.15% for 10 mV at ss -40 C at DC and at 20 MHz.
+- The fit of the ring's answer in `benches/tail_ripple_tran.sp` was a scratch least-squares script; the
+  measurement library's fit (with its tests) should read the deck's output before any figure of it is judged.
