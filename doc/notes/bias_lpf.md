@@ -27,17 +27,20 @@ which rides VDD as its own mirror node does, so VDD puts no offset on it. The re
 Tail current x 670 Ohm and Icp x R hold over the resistor spread; the swing I R follows the diode's VGS.
 
 The VBN_VCO diode's drain is not its gate: `Nvc` (`nmos_lvt l=20n nfin=5`, 3 uA a fin as the replica's pair
-device, gate on the replica's tap RG) holds it at VW, which sits within 8 mV of the ring's tail node and follows
+device, gate on the replica's tap RG) holds it at VW, which sits 2 to 19 mV above the ring's tail node and follows
 VDD as that node does. The diode then carries its current at the tails' own drain voltage, so VBN_VCO falls with
-VDD by the tails' gds/gm (-0.053 V/V at ss 125 C) without the replica loop; the loop is left with the VDD answer
+VDD by the tails' gds/gm (about -0.05 V/V at ss 125 C) without the replica loop; the loop is left with the VDD answer
 of its own PMOS `Nk` (0.67 /V of drain voltage at ss 125 C) and of its reference.
 
 The start-up (weak PMOS pull-up, NMOS pull-down on VBI) pulls PG low until VBI passes about 0.3 V. Ccomp
-(0.02 pF, PG to VDD) and Ck (0.05 pF, PK to VDD through Rkz = 20 kOhm) set the two loops' dominant poles. Both
+(0.02 pF, PG to VDD) and Ck (0.1 pF, PK to VDD through Rkz = 10 kOhm) set the two loops' dominant poles. Both
 loops are carried to the supply ripple's rate: every PMOS copy of PG follows its own drain voltage (0.5 to 0.9 /V
 for every flavour and length at ss 125 C) while PG rides VDD, and only the core loop takes that out, so the
 reference that the replica loop copies moved 0.32% for 10 mV at 20 MHz with Ccomp 0.15 pF. Rkz puts a zero
-near the VBN_VCO pole; without it the replica loop had 30 deg of phase margin at ff -40 C even at Ck 0.2 pF. EN low pulls PG, the replica
+near the VBN_VCO pole; without it the replica loop had 30 deg of phase margin at ff -40 C even at Ck 0.2 pF.
+The replica amplifier runs at low density (pair 12 fins, mirror 12 fins, 0.42 uA a fin) and `Nk` at 32 fins, so
+that PK sits near A2D, 0.22 to 0.27 V below VDD: its VDD-dependent offset was the largest part of the tails'
+answer at ss 125 C with 4, 2 and 8 fins. EN low pulls PG, the replica
 amplifier's mirror and PK to VDD and clamps the diodes to VSS; VMID then floats. A small `nmos_rvt` (nfin 8)
 from VMID to VSS adds sink current for the C1 preset; it idles near 9 uA and sets VMID 6 to 8 mV below VDD/2.
 
@@ -159,7 +162,8 @@ periods (a scratch least-squares fit, not the measurement library; design explor
 | tt 25 C | 92328c6 | 4.297 GHz | -62.8 MHz/V | +98.6 MHz/V | 117 MHz/V | 447 |
 | tt 25 C | 383cbfc | 4.298 GHz | -71.2 MHz/V | +17.3 MHz/V | 73 MHz/V | 465 |
 | ss 125 C | cb06904 | 3.520 GHz | -133.3 MHz/V | -67.8 MHz/V | 150 MHz/V | 329 |
-TT25FINAL| ss 125 C | 383cbfc, ideal tails | 3.502 GHz | -123.6 MHz/V | -124.1 MHz/V | 175 MHz/V | 429 |
+| tt 25 C | cb06904 | 4.296 GHz | -81.0 MHz/V | +15.6 MHz/V | 83 MHz/V | 358 |
+| ss 125 C | 383cbfc, ideal tails | 3.502 GHz | -123.6 MHz/V | -124.1 MHz/V | 175 MHz/V | 429 |
 
 The first row confirms the review's linear-loop estimate (near 210 MHz/V at ss 125 C) and that the answer then
 was the tails' (in quadrature, as the .ac bench's 59 deg lead gives). The last row has every tail an ideal
@@ -171,6 +175,8 @@ cb06904 run the last stage's load current, averaged over each ring period, moves
 quadrature for 10 mV (the quadrature part carries the outputs' capacitive current). Removing the divider and
 converter (-97.5 / -51.7 MHz/V) or putting the band bit on a clean supply (-85.5 / -56.8 MHz/V; both with the
 block of 383cbfc, scratch decks) moved it little; the ring's own path was not traced further.
+At tt 25 C band 4 runs at 4.30 GHz; the answer there fell from 117 to 83 MHz/V (the quadrature part from 98.6
+to 15.6 MHz/V), which at the same df/f would be about 58 MHz/V at 3.0 GHz (a scaling, not a run).
 
 `benches/bias_tb.sp`, present block (ring tail, replica and VBN_VCO diode at l=160n), schematic, cells of commit
 fd6c5bb, each corner's supply, `--temp` as given, one run a point; VBN_VCO carries one full tail and 130 fF for the
