@@ -58,7 +58,7 @@ the loop's peaking, so 15 ps asks for K below about 250 MHz/V with a well-damped
   ff 125 C.
 - kept: yes. supply_jitter and vco_pushing are met at every point in these runs.
 
-## The tails' answer at 20 MHz (design review Z1, Z4): attempts 5 to 10
+## The tails' answer at 20 MHz (design review Z1, Z4): attempts 5 to 11
 
 Bench `benches/tail_ripple.sp` (bias block and the balanced ring, band 4, VCTRL and the band bit riding VDD, an
 .ac source on VDD, a 1/25 probe tail on VBN_VCO with its drain on stage 1's tail node), schematic, `python3

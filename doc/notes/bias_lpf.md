@@ -152,6 +152,23 @@ The loops' faster poles shorten the start (up_ns 0.3 to 4.1 ns after the ramp); 
 and the wider amplifier carry no new current). The settled supply figure still misses the 0.12% budget at
 ss -40 C only, as before.
 
+Oscillator bench with the block of commit cb06904 (`make vco CORNER=C TEMP=T`, schematic, cells as committed,
+one run a point; "before" is the oscillator notes' table, cells of ff07772): fmin / fmax GHz, overlap %, pushing
+MHz/V (band), alternation %, drift margin mV, run_s:
+
+| point | present block | before |
+|---|---|---|
+| ss 125 C | 1.860 / 4.240 / 66.8 / -36.3 (10) / 0.57 / 36.0 / 955 | 1.860 / 4.241 / 66.9 / +17.6 (0) / 0.79 / 37.8 |
+| tt -40 C | 2.364 / 5.553 / 82.6 / -11.3 (8) / 1.12 / 49.7 / 660 | 2.364 / 5.555 / 82.7 / -2.1 (13) / 1.79 / 48.8 |
+| ss -40 C | 1.977 / 4.609 / 70.7 / -20.1 (7) / 1.95 / 36.9 / 601 | 1.977 / 4.609 / 70.6 / -40.9 (2) / 2.63 / 36.9 |
+| ff -40 C | 2.828 / 6.824 / 90.4 / -3.4 (16) / 2.15 / 44.4 / 650 | 2.829 / 6.828 / 90.3 / -4.5 (16) / 1.64 / 43.4 |
+
+Every oscillator row is met at these four points; Kvco spread 6.0 to 19.3%. The settled pushing at ss 125 C moved
+from +17.6 to -36.3 MHz/V: the tails' positive settled answer no longer offsets the ring's own. tt 25, tt 125
+and ff 125 C were not rerun. The pump bench at ss 125 C (`python3 benches/pump.py --corner ss`, 122 s) reads as
+before to the printed digits except settle_ns 64.0 (59.1 in the pump notes): slope error 2.43%, offset
+0.0154 fC, dead zone 3.77%, reset 77.3 ps, trim_settle_ns 13.0.
+
 `benches/tail_ripple_tran.sp`, band 4, open loop, schematic, the fit of the ring's frequency over two ripple
 periods (a scratch least-squares fit, not the measurement library; design exploration only):
 
