@@ -286,3 +286,7 @@ tt gave 93 ns and 27 pA; RVT 48/48 fins at ss gave 33 ns and 0.99 nA.
   committed). The replica's reference still moves 0.15% for 10 mV at ss -40 C at DC and at 20 MHz.
 - The fit of the ring's answer in `benches/tail_ripple_tran.sp` was a scratch least-squares script; the
   measurement library's fit (with its tests) should read the deck's output before any figure of it is judged.
+- The output converter's delay answer (ring edge to CLKOUT at VDD/2) with this block: 0.105 ps/mV against VDD
+  and 0.038 ps/mV in quadrature, 0.112 ps/mV together, at ss 125 C (mean delay 64.6 ps; `benches/tail_ripple_tran.sp`
+  with CLKOUT added to its output, scratch fit, schematic), against the plan's 0.1 ps/mV; `spice/c2c.sp` was
+  not changed.
