@@ -496,3 +496,15 @@ design notes keep the longer account and the figures of each run.
   R1 (up to 0.58 ps) lie over their budgets of 0.3 and 0.5 ps. Fix: not done. VBN_VCO needs a filter or a quieter
   replica; a capacitor on it slowed the replica's supply correction (review Z1), so a filter between the replica and
   the tails' gates has to be weighed against the ring's answer to supply ripple at 20 MHz.
+- Design review Z1: at ss 125 C the ring tails moved 0.50% for 10 mV of VDD at 20 MHz (0.088% settled), and the
+  running ring answered the ripple with 211 MHz/V (12 in phase, 211 in quadrature) against the plan's 70
+  (`benches/tail_ripple.sp` and `benches/tail_ripple_tran.sp` on the bias block of commit 92328c6, schematic).
+  Cause: three VDD answers that only the bias block's two loops took out, both fading from a few MHz: the tails'
+  own drain (0.58% for 10 mV), the replica loop's PMOS `Nk` (0.67%), and the reference that the replica loop
+  copies, whose PMOS copies of PG follow their drain voltage until the core loop corrects them (0.32% at
+  20 MHz). Fix: the VBN_VCO diode's drain cascoded to follow VDD as the tails' drains do; Ccomp 0.15 -> 0.02 pF;
+  the replica amplifier at low density and Ck 0.2 -> 0.1 pF with a 10 kOhm zero (phase margins 54 to 78 and 69
+  to 93 deg at seven points). The tails then move 0.016 to 0.063% at 20 MHz at six points and 0.084% at ss 125 C
+  (missed by 0.004; attempt record supply_jitter). The running ring's remaining answer is mostly its own: with an
+  ideal tail source it answers 175 MHz/V at 20 MHz at ss 125 C, and 150 MHz/V with this block (bias notes);
+  that path is not yet traced.
