@@ -5,29 +5,30 @@ Nenp ENB EN VDD VDD pmos_lvt l=20n nfin=1 $ logic only
 Nenn ENB EN VSS VSS nmos_lvt l=20n nfin=1 $ logic only
 Cw_enb ENB VSS {cwire}
 
-* v/r core, 5 uA = vgs/r: the reference is a diode's vgs, not vdd
-Nref X PG VDD VDD pmos_slvt l=80n nfin=2 $ slvt: pg high enough that the amplifier keeps gain at ss 125 c
-Rref X VSS {84k*rscale} $ 0.42 V / 5 uA
+* v/r core, 20 uA = vgs/r: the reference is a diode's vgs, not vdd
+* core, its copies and the rx sink at 4x, the replica at 2x: their white noise sets vbn_vco's, relative 1/sqrt(i)
+Nref X PG VDD VDD pmos_slvt l=80n nfin=8 $ slvt: pg high enough that the amplifier keeps gain at ss 125 c; 20 uA
+Rref X VSS {21k*rscale} $ 0.42 V / 20 uA
 Cw_x X VSS {cwire}
-Nrd VREF PG VDD VDD pmos_slvt l=80n nfin=2 $ 5 uA into the diode
-Nd VREF VREF VSS VSS nmos_lvt l=80n nfin=1 $ 5 uA a fin: near the zero-tc point, vgs 0.41 V from -40 to 125 c
+Nrd VREF PG VDD VDD pmos_slvt l=80n nfin=8 $ 20 uA into the diode
+Nd VREF VREF VSS VSS nmos_lvt l=80n nfin=4 $ 5 uA a fin: near the zero-tc point, vgs 0.41 V from -40 to 125 c
 Cw_vref VREF VSS {cwire}
 Ccomp PG VDD {0.02p*cscale} $ dominant pole, rides vdd; small: the copies' own vdd answer is corrected to 20 mhz
 Cw_pg PG VSS {cwire}
 Noff PG EN VDD VDD pmos_lvt l=40n nfin=1 $ en low: mirrors off
 
 * core amplifier, x on the diode side
-Na1a A1D X A1T VSS nmos_slvt l=40n nfin=2 $ 1.25 uA a fin, gm/id 24 from table
-Na1b PG VREF A1T VSS nmos_slvt l=40n nfin=2
-Na1c A1D A1D VDD VDD pmos_lvt l=40n nfin=1 $ vsg 0.35 V at 2.5 uA a fin
-Na1d PG A1D VDD VDD pmos_lvt l=40n nfin=1
-Na1t A1T VBI VSS VSS nmos_lvt l=40n nfin=1 $ 5 uA, copy of vbi
+Na1a A1D X A1T VSS nmos_slvt l=40n nfin=8 $ 1.25 uA a fin, gm/id 24 from table; 4x: input noise
+Na1b PG VREF A1T VSS nmos_slvt l=40n nfin=8
+Na1c A1D A1D VDD VDD pmos_lvt l=40n nfin=4 $ vsg 0.35 V at 2.5 uA a fin
+Na1d PG A1D VDD VDD pmos_lvt l=40n nfin=4
+Na1t A1T VBI VSS VSS nmos_lvt l=40n nfin=4 $ 20 uA, copy of vbi
 Cw_a1d A1D VSS {cwire}
 Cw_a1t A1T VSS {cwire}
 
-* internal nmos reference, 5 uA
-Nbi VBI PG VDD VDD pmos_slvt l=80n nfin=2 $ 1:1 with nref
-Nbid VBI VBI VSS VSS nmos_lvt l=40n nfin=1 $ 5 uA a fin, matches iref sink
+* internal nmos reference, 20 uA
+Nbi VBI PG VDD VDD pmos_slvt l=80n nfin=8 $ 1:1 with nref
+Nbid VBI VBI VSS VSS nmos_lvt l=40n nfin=4 $ 5 uA a fin, matches iref sink and the copies
 Nbio VBI ENB VSS VSS nmos_lvt l=40n nfin=1 $ en low: hold at zero
 Cw_vbi VBI VSS {cwire}
 
@@ -50,18 +51,18 @@ Nc2c2 VBN_C2C VBN_C2C VSS VSS nmos_lvt l=40n nfin=2 $ interface diode
 Nc2c3 VBN_C2C ENB VSS VSS nmos_lvt l=40n nfin=1 $ en low: tails off
 Cw_vbn_c2c VBN_C2C VSS {cwire}
 
-* oscillator tails: a 1/50 replica of a stage at full switch, held to a vdd-referenced drop
+* oscillator tails: a 1/25 replica of a stage at full switch, held to a vdd-referenced drop
 * the replica's tail drain follows vdd as the ring's does, so the tails' own drain sensitivity cancels
-Rrp1 VDD RG {10.31k*rscale} $ 50 x the ring's 670 ohm load in two
-Rrp2 RG RA {23.19k*rscale}
-Nrp RA RG RT VSS nmos_lvt l=20n nfin=3 $ pair device at the ring's 4 uA a fin; gate 0.1 V down as the ring's mean
+Rrp1 VDD RG {5.155k*rscale} $ 25 x the ring's 670 ohm load in two
+Rrp2 RG RA {11.595k*rscale}
+Nrp RA RG RT VSS nmos_lvt l=20n nfin=6 $ pair device at the ring's 4 uA a fin; gate 0.1 V down as the ring's mean
 Cw_rg RG VSS {cwire}
-Nrt RT VBN_VCO VSS VSS nmos_lvt l=160n nfin=4 $ 1/50 of a 200-fin tail, same length as the ring's
+Nrt RT VBN_VCO VSS VSS nmos_lvt l=160n nfin=8 $ 1/25 of a 200-fin tail, same length as the ring's
 Cw_ra RA VSS {cwire}
 Cw_rt RT VSS {cwire}
-Rx VDD RB {65k*rscale} $ 5 uA x 65k = 10 uA x 32.5k: tails 0.5 mA, 0.325 V full swing
-Nxc RB VREF XS VSS nmos_slvt l=40n nfin=2 $ cascode on the clean vref: xs near 0.2 V
-Nxs XS VBI VSS VSS nmos_lvt l=40n nfin=1 $ 5 uA, copy of the vbi diode
+Rx VDD RB {16.25k*rscale} $ 20 uA x 16.25k = 19.4 uA x 16.75k: tails 0.5 mA, 0.325 V full swing
+Nxc RB VREF XS VSS nmos_slvt l=40n nfin=8 $ cascode on the clean vref: xs near 0.2 V
+Nxs XS VBI VSS VSS nmos_lvt l=40n nfin=4 $ 20 uA, copy of the vbi diode
 Cw_rb RB VSS {cwire}
 Cw_xs XS VSS {cwire}
 * amplifier, output on a pmos gate so that it rides vdd as its mirror does: no vdd-tracking offset
