@@ -25,6 +25,8 @@ set numdgt=6
 op
 let itail_ua = -i(vtm) / 4 * 1e6
 let vbn_v = v(vbn_vco)
+let rbf_mv = (v(xbias.rbf) - v(xbias.rb)) * 1e3
+echo "rbf_minus_rb_mv = $&rbf_mv"
 let xs_v = v(xbias.xs)
 echo "xs_v = $&xs_v"
 echo "itail_ua = $&itail_ua"

@@ -5,30 +5,29 @@ Nenp ENB EN VDD VDD pmos_lvt l=20n nfin=1 $ logic only
 Nenn ENB EN VSS VSS nmos_lvt l=20n nfin=1 $ logic only
 Cw_enb ENB VSS {cwire}
 
-* v/r core, 20 uA = vgs/r: the reference is a diode's vgs, not vdd
-* core, its copies and the rx sink at 4x, the replica at 2x: their white noise sets vbn_vco's, relative 1/sqrt(i)
-Nref X PG VDD VDD pmos_slvt l=80n nfin=8 $ slvt: pg high enough that the amplifier keeps gain at ss 125 c; 20 uA
-Rref X VSS {21k*rscale} $ 0.42 V / 20 uA
+* v/r core, 5 uA = vgs/r: the reference is a diode's vgs, not vdd
+Nref X PG VDD VDD pmos_slvt l=80n nfin=2 $ slvt: pg high enough that the amplifier keeps gain at ss 125 c
+Rref X VSS {84k*rscale} $ 0.42 V / 5 uA
 Cw_x X VSS {cwire}
-Nrd VREF PG VDD VDD pmos_slvt l=80n nfin=8 $ 20 uA into the diode
-Nd VREF VREF VSS VSS nmos_lvt l=80n nfin=4 $ 5 uA a fin: near the zero-tc point, vgs 0.41 V from -40 to 125 c
+Nrd VREF PG VDD VDD pmos_slvt l=80n nfin=2 $ 5 uA into the diode
+Nd VREF VREF VSS VSS nmos_lvt l=80n nfin=1 $ 5 uA a fin: near the zero-tc point, vgs 0.41 V from -40 to 125 c
 Cw_vref VREF VSS {cwire}
 Ccomp PG VDD {0.02p*cscale} $ dominant pole, rides vdd; small: the copies' own vdd answer is corrected to 20 mhz
 Cw_pg PG VSS {cwire}
 Noff PG EN VDD VDD pmos_lvt l=40n nfin=1 $ en low: mirrors off
 
 * core amplifier, x on the diode side
-Na1a A1D X A1T VSS nmos_slvt l=40n nfin=8 $ 1.25 uA a fin, gm/id 24 from table; 4x: input noise
-Na1b PG VREF A1T VSS nmos_slvt l=40n nfin=8
-Na1c A1D A1D VDD VDD pmos_lvt l=40n nfin=4 $ vsg 0.35 V at 2.5 uA a fin
-Na1d PG A1D VDD VDD pmos_lvt l=40n nfin=4
-Na1t A1T VBI VSS VSS nmos_lvt l=40n nfin=4 $ 20 uA, copy of vbi
+Na1a A1D X A1T VSS nmos_slvt l=40n nfin=2 $ 1.25 uA a fin, gm/id 24 from table
+Na1b PG VREF A1T VSS nmos_slvt l=40n nfin=2
+Na1c A1D A1D VDD VDD pmos_lvt l=40n nfin=1 $ vsg 0.35 V at 2.5 uA a fin
+Na1d PG A1D VDD VDD pmos_lvt l=40n nfin=1
+Na1t A1T VBI VSS VSS nmos_lvt l=40n nfin=1 $ 5 uA, copy of vbi
 Cw_a1d A1D VSS {cwire}
 Cw_a1t A1T VSS {cwire}
 
-* internal nmos reference, 20 uA
-Nbi VBI PG VDD VDD pmos_slvt l=80n nfin=8 $ 1:1 with nref
-Nbid VBI VBI VSS VSS nmos_lvt l=40n nfin=4 $ 5 uA a fin, matches iref sink and the copies
+* internal nmos reference, 5 uA
+Nbi VBI PG VDD VDD pmos_slvt l=80n nfin=2 $ 1:1 with nref
+Nbid VBI VBI VSS VSS nmos_lvt l=40n nfin=1 $ 5 uA a fin, matches iref sink
 Nbio VBI ENB VSS VSS nmos_lvt l=40n nfin=1 $ en low: hold at zero
 Cw_vbi VBI VSS {cwire}
 
@@ -53,20 +52,37 @@ Cw_vbn_c2c VBN_C2C VSS {cwire}
 
 * oscillator tails: a 1/25 replica of a stage at full switch, held to a vdd-referenced drop
 * the replica's tail drain follows vdd as the ring's does, so the tails' own drain sensitivity cancels
-Rrp1 VDD RG {5.155k*rscale} $ 25 x the ring's 670 ohm load in two
-Rrp2 RG RA {11.595k*rscale}
-Nrp RA RG RT VSS nmos_lvt l=20n nfin=6 $ pair device at the ring's 4 uA a fin; gate 0.1 V down as the ring's mean
+Rrp1 VDD RG {6.155k*rscale} $ 25 x the ring's 670 ohm load in two; 1/25: its noise
+Rrp2 RG RA {10.595k*rscale}
+Nrp RA RG RT VSS nmos_lvt l=20n nfin=5 $ gate 0.12 V down, near the ring's mean; 5 fins and the tap at 6.155k: least 20 mhz answer with the filtered drop (3 to 12 fins, three taps swept)
 Cw_rg RG VSS {cwire}
 Nrt RT VBN_VCO VSS VSS nmos_lvt l=160n nfin=8 $ 1/25 of a 200-fin tail, same length as the ring's
 Cw_ra RA VSS {cwire}
 Cw_rt RT VSS {cwire}
-Rx VDD RB {16.25k*rscale} $ 20 uA x 16.25k = 19.4 uA x 16.75k: tails 0.5 mA, 0.325 V full swing
+Rx VDD RB {16.25k*rscale} $ 20 uA x 16.25k = 19.4 uA x 16.75k: tails 0.5 mA, 0.325 V full swing; 8 ns with cf
 Nxc RB VREF XS VSS nmos_slvt l=40n nfin=8 $ cascode on the clean vref: xs near 0.2 V
-Nxs XS VBI VSS VSS nmos_lvt l=40n nfin=4 $ 20 uA, copy of the vbi diode
+Nxs XS VBI VSS VSS nmos_lvt l=40n nfin=4 $ 20 uA, 4 x the vbi diode
 Cw_rb RB VSS {cwire}
+* reference filter: the drop's noise (core, copies, sink, rx) held off vbn_vco above 40 khz; cf rides vdd
+Rf RB RBF {8meg*rscale} $ 40 khz with cf: 28 dB at 1 mhz; its own noise 4 nV at vbn_vco
+Cf RBF VDD {0.5p*cscale} $ rbf follows vdd at the ripple's rate as rb does
+Cw_rbf RBF VSS {cwire}
+Nbp RB FAST RBF VSS nmos_lvt l=20n nfin=8 $ bypass while fast: rbf settles with rb; off, no drop across it
+Nbn RBF FASTB RB VDD pmos_lvt l=20n nfin=8
+* timer: fast for some 60 ns after en rises
+Rt EN TM {400k*rscale} $ 400k x 0.2p: some 60 ns to vdd/2, rb settled
+Ct TM VSS {0.2p*cscale}
+Ntr TM ENB VSS VSS nmos_lvt l=20n nfin=2 $ en low: reset
+Nf1 FAST TM VDD VDD pmos_lvt l=20n nfin=1 $ fast while tm low
+Nf2 FAST TM VSS VSS nmos_lvt l=20n nfin=1
+Nf3 FASTB FAST VDD VDD pmos_lvt l=20n nfin=1
+Nf4 FASTB FAST VSS VSS nmos_lvt l=20n nfin=1
+Cw_tm TM VSS {cwire}
+Cw_fast FAST VSS {cwire}
+Cw_fastb FASTB VSS {cwire}
 Cw_xs XS VSS {cwire}
 * amplifier, output on a pmos gate so that it rides vdd as its mirror does: no vdd-tracking offset
-Na2a A2D RB A2T VSS nmos_slvt l=40n nfin=4 $ 1.25 uA a fin
+Na2a A2D RBF A2T VSS nmos_slvt l=40n nfin=4 $ 1.25 uA a fin
 Na2b PK RA A2T VSS nmos_slvt l=40n nfin=4 $ ra high: pk low, more tail current
 Na2c A2D A2D VDD VDD pmos_lvt l=40n nfin=2
 Na2d PK A2D VDD VDD pmos_lvt l=40n nfin=2
