@@ -33,6 +33,8 @@ echo "itail_ua = $&itail_ua"
 echo "vbn_vco_v = $&vbn_v"
 noise v(vbn_vco) vdd lin 1 10k 10k 1
 print all > vbn_noise_10k.txt
+noise v(vbn_vco) vdd lin 1 100k 100k 1
+print all > vbn_noise_100k.txt
 noise v(vbn_vco) vdd lin 1 1meg 1meg 1
 print all > vbn_noise_1m.txt
 noise v(vbn_vco) vdd lin 1 10meg 10meg 1

@@ -50,21 +50,21 @@ Nc2c2 VBN_C2C VBN_C2C VSS VSS nmos_lvt l=40n nfin=2 $ interface diode
 Nc2c3 VBN_C2C ENB VSS VSS nmos_lvt l=40n nfin=1 $ en low: tails off
 Cw_vbn_c2c VBN_C2C VSS {cwire}
 
-* oscillator tails: a 1/25 replica of a stage at full switch, held to a vdd-referenced drop
+* oscillator tails: a 1/12.5 replica of a stage at full switch, held to a vdd-referenced drop
 * the replica's tail drain follows vdd as the ring's does, so the tails' own drain sensitivity cancels
-Rrp1 VDD RG {6.155k*rscale} $ 25 x the ring's 670 ohm load in two; 1/25: its noise
-Rrp2 RG RA {10.595k*rscale}
-Nrp RA RG RT VSS nmos_lvt l=20n nfin=5 $ gate 0.12 V down, near the ring's mean; 5 fins and the tap at 6.155k: least 20 mhz answer with the filtered drop (3 to 12 fins, three taps swept)
+Rrp1 VDD RG {2.9k*rscale} $ 12.5 x the ring's 670 ohm load in two; 1/12.5: its noise
+Rrp2 RG RA {5.475k*rscale}
+Nrp RA RG RT VSS nmos_lvt l=20n nfin=10 $ gate 0.11 V down, near the ring's mean; fins and tap (swept): the 20 mhz answer against the settled one
 Cw_rg RG VSS {cwire}
-Nrt RT VBN_VCO VSS VSS nmos_lvt l=160n nfin=8 $ 1/25 of a 200-fin tail, same length as the ring's
+Nrt RT VBN_VCO VSS VSS nmos_lvt l=160n nfin=16 $ 1/12.5 of a 200-fin tail, same length as the ring's
 Cw_ra RA VSS {cwire}
 Cw_rt RT VSS {cwire}
-Rx VDD RB {16.25k*rscale} $ 20 uA x 16.25k = 19.4 uA x 16.75k: tails 0.5 mA, 0.325 V full swing; 8 ns with cf
+Rx VDD RB {16.25k*rscale} $ 20 uA x 16.25k = 38.8 uA x 8.375k: tails 0.5 mA, 0.325 V full swing; 8 ns with cf
 Nxc RB VREF XS VSS nmos_slvt l=40n nfin=8 $ cascode on the clean vref: xs near 0.2 V
 Nxs XS VBI VSS VSS nmos_lvt l=40n nfin=4 $ 20 uA, 4 x the vbi diode
 Cw_rb RB VSS {cwire}
-* reference filter: the drop's noise (core, copies, sink, rx) held off vbn_vco above 40 khz; cf rides vdd
-Rf RB RBF {8meg*rscale} $ 40 khz with cf: 28 dB at 1 mhz; its own noise 4 nV at vbn_vco
+* reference filter: the drop's noise (core, copies, sink, rx) held off vbn_vco above 20 khz; cf rides vdd
+Rf RB RBF {16meg*rscale} $ 20 khz with cf: 34 dB at 1 mhz; its own noise 3 nV at vbn_vco
 Cf RBF VDD {0.5p*cscale} $ rbf follows vdd at the ripple's rate as rb does
 Cw_rbf RBF VSS {cwire}
 Nbp RB FAST RBF VSS nmos_lvt l=20n nfin=8 $ bypass while fast: rbf settles with rb; off, no drop across it
@@ -82,15 +82,15 @@ Cw_fast FAST VSS {cwire}
 Cw_fastb FASTB VSS {cwire}
 Cw_xs XS VSS {cwire}
 * amplifier, output on a pmos gate so that it rides vdd as its mirror does: no vdd-tracking offset
-Na2a A2D RBF A2T VSS nmos_slvt l=40n nfin=4 $ 1.25 uA a fin
-Na2b PK RA A2T VSS nmos_slvt l=40n nfin=4 $ ra high: pk low, more tail current
-Na2c A2D A2D VDD VDD pmos_lvt l=40n nfin=2
-Na2d PK A2D VDD VDD pmos_lvt l=40n nfin=2
-Na2t A2T VBI VSS VSS nmos_lvt l=40n nfin=2 $ 10 uA
+Na2a A2D RBF A2T VSS nmos_slvt l=40n nfin=8 $ 1.25 uA a fin; 20 uA: its input noise
+Na2b PK RA A2T VSS nmos_slvt l=40n nfin=8 $ ra high: pk low, more tail current
+Na2c A2D A2D VDD VDD pmos_lvt l=40n nfin=4
+Na2d PK A2D VDD VDD pmos_lvt l=40n nfin=4
+Na2t A2T VBI VSS VSS nmos_lvt l=40n nfin=4 $ 20 uA
 Na2o A2D EN VDD VDD pmos_lvt l=40n nfin=1 $ en low: amplifier off
 Nko PK EN VDD VDD pmos_lvt l=40n nfin=1 $ en low: tails off
-Ck PK KZ {0.05p*cscale} $ dominant pole: loop gain 21 at 20 mhz, ss 125 c
-Rkz KZ VDD {20k*rscale} $ zero near the vbn_vco pole: phase margin 67 to 86 deg
+Ck PK KZ {0.1p*cscale} $ dominant pole, twice the amplifier's gm: loop gain as with 0.05p at 10 uA
+Rkz KZ VDD {10k*rscale} $ zero near the vbn_vco pole, as 20k with 0.05p
 Cw_kz KZ VSS {cwire}
 Cw_a2d A2D VSS {cwire}
 Cw_a2t A2T VSS {cwire}
