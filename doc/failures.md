@@ -474,3 +474,10 @@ design notes keep the longer account and the figures of each run.
   tt) lie over their budgets of 0.3 and 0.5 ps. Fix: not done. VBN_VCO needs a filter or a quieter replica; a
   capacitor on it slowed the replica's supply correction (review Z1), so a filter between the replica and the
   tails' gates has to be weighed against the ring's answer to supply ripple at 20 MHz.
+- With the replica's reference drop filtered to 40 kHz in the bias block (commit f3b82d8) the oscillator bench read
+  pushing -105.7 MHz/V at ss 125 C against the row's 100 (schematic; -4.5 MHz/V with the block of commit
+  383cbfc). Cause: the drop's own answer to VDD (0.07 to 0.15% for 10 mV), which had offset part of the replica's
+  error, left the loop above the filter's corner, and the replica's pair, sized then for the least 20 MHz answer,
+  turned the tails' settled answer at ss 125 C from +0.076 to -0.049% for 10 mV. Fix: the pair and its tap set
+  between the settled and the 20 MHz answers (commit f2c6f10): settled -0.016% at ss 125 C, pushing -78.3 MHz/V,
+  every 20 MHz answer under the earlier block's (attempt record for random_jitter).

@@ -134,9 +134,36 @@ bench): the ring's frequency moved 7.84 GHz/V with a source in series with its V
 oscillator deck, +-2 mV), and `.noise` of VBN with the four tails as its load gave 40.8 nV/sqrt(Hz) at 1 MHz
 (38 nV/sqrt(Hz) white). Kvbn^2 S_vbn / (2 f^2) gives -72.9 dBc/Hz at 1 MHz, where the ISF's bias term gave -73.7.
 
+### With the bias block's reference filtered (commit f2c6f10)
+
+The bias block now reads the replica's reference drop through a 20 kHz filter and runs its replica at 1/12.5
+(bias notes). Same bench, schematic, commit f2c6f10, one core each:
+
+| figure | tt 25 C | ss 125 C |
+|---|---|---|
+| `rj_ps` (worst ratio) | 3.33 (N = 14) | 4.09 (N = 12) |
+| `rj_vco_ps` | 3.24 | 4.03 |
+| `rj_r_ps`, `rj_cp_ps` | 0.52, 0.54 | 0.46, 0.56 |
+| `l1mhz_dbc_hz` | -81.1 | -79.2 |
+| of it: stage white, stage flicker, bias | -84.0, -130.5, -84.2 | -82.6, -125.8, -81.9 |
+| ring point (band, VCTRL, f0) | 12, 0.3521 V, 3.5019 GHz | 4, 0.3113 V, 3.5018 GHz |
+| `isf_rms_rad_per_fc`, `isf_linear_pct` | 0.0272, 1.4 | 0.0304, 1.7 |
+| `isf_run_s`, `noise_run_s` | 56, 7 | 58, 4 |
+| `model_stage_s` | 858 | 589 |
+
+The specification's 5 ps is met at both points and the stretch 4 ps at tt. The ring (3.2 to 4.0 ps) still lies
+over the plan's 2.2 ps: its L(1 MHz) is now set by the stage's own devices (-84.0 and -82.6 dBc/Hz) as much as by
+the bias block, against the plan's -87 in all. The bias term is pessimistic here: the `.noise` tables of the bias
+block are read as white + flicker/f through 100 kHz and 100 MHz, and the filtered block falls faster than 1/f
+between them, so the fit puts 2.4 (tt) and 2.0 (ss 125 C) times the table's own 1 MHz density at 1 MHz. Fitted
+through 1 MHz instead (a diagnostic run of `measure ring-noise --f-flicker 1e6` and `pllmodel figures` on the
+same records, not the bench) the bias term reads -88.0 and -84.9 dBc/Hz and `rj_ps` 3.19 and 3.92 ps. With
+Kvbn = 7.84 GHz/V (above) and VBN_VCO's 8.2 nV/sqrt(Hz) at 1 MHz (`benches/vbn_noise.sp`, tt 25 C), Kvbn^2
+S_vbn / (2 f^2) gives -86.8 dBc/Hz, where the model's bias term reads -84.2 and the 1 MHz fit -88.0.
+
 ![output phase noise by source at ss 125 C](../plots/phase_noise_ss125.png)
 
-The plot (`tools/noise_plot.py` on the ss 125 C run's `noise_by_source.csv`) shows the worst ratio: above the
+The plot (`tools/noise_plot.py` on the `noise_by_source.csv` of the ss 125 C run of commit 45befaa, not redrawn for f2c6f10) shows the worst ratio: above the
 loop's bandwidth the output follows the free ring, which carries the integral; below it the loop holds the ring
 and the pump and R1 lie 20 to 25 dB under it.
 
