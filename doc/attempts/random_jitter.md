@@ -144,8 +144,11 @@ Oscillator bench at ss 125 C (`make vco CORNER=ss TEMP=125`, 524 s, schematic, c
 fmax_ghz 4.251, overlap_min_pct 66.5, pushing_mhz_v 78.3 (-78.3 in band 4; the block of commit 383cbfc: -4.5 in
 the oscillator notes), alternation_pct 0.42, drift_margin_mv 28.9, kvco_spread_pct 12.0, reach_steps 1.62.
 
+Oscillator bench at ss -40 C (`make vco CORNER=ss TEMP=-40`, 564 s, same commit): fmin_ghz 1.980, fmax_ghz 4.614,
+overlap_min_pct 70.5, pushing_mhz_v 42.9 (-42.9 in band 2; +6.0 in the oscillator notes' run of commit fd6c5bb),
+alternation_pct 1.93, drift_margin_mv 31.9, kvco_spread_pct 17.8, reach_steps 1.72.
+
 Replica loop step at ss 125 C (`benches/tail_step.sp`): step 0.059% after 300 ns and -0.039% back (the filtered drop still moving), first spike 1.96%, swing past the settled value 2.3% of the spike, within 0.01% in 6.1 ns (the block of commit 383cbfc: 0.121% and -0.121%, 1.92%, 0.08%, 2.1 ns; 89 s)
 
-Not run: the oscillator bench at the other five points (the settled answer moved at every point: pushing at
-ss -40 and tt 125 C is not known), the model bench at the other points, the preset bench, `make ripple`, the
+Not run: the oscillator bench at tt -40, tt 125, ff -40 and ff 125 C (the settled answer moved at every point), the model bench at the other points, the preset bench, `make ripple`, the
 loop bench.

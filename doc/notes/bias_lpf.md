@@ -216,8 +216,8 @@ tt gave 93 ns and 27 pA; RVT 48/48 fins at ss gave 33 ns and 0.99 nA.
 - With the drop filtered, the tails' settled answer to VDD and their 20 MHz answer differ by the drop's own
   answer (up to 0.15% for 10 mV at ss -40 C); the pair and tap share it, and the settled answer at ss -40 C reads
   -0.097% for 10 mV (tail_ripple) against -0.042% before, and the bias bench's itail_pct_10mv there -0.286 against
-  -0.212 (both over the 0.12% budget). Pushing was run at ss 125 C only (-78.3 MHz/V, was
-  -4.5). Taking the drop's answer to VDD out of the sink (VBI moves 9 to 15 mV/V) would let both answers meet.
+  -0.212 (both over the 0.12% budget). The oscillator bench read pushing -78.3 MHz/V at ss 125 C
+  (was -4.5) and -42.9 MHz/V at ss -40 C (was +6.0); the other four points were not run. Taking the drop's answer to VDD out of the sink (VBI moves 9 to 15 mV/V) would let both answers meet.
 - Rf is 16 MOhm (20 kHz with 0.5 pF): as an ideal resistor in the schematic; drawn, it is a long high-resistance
   strip, or a device whose leakage would offset RBF; not weighed.
 - Below 100 kHz VBN_VCO's noise is slightly higher than before (197 against 181 nV/sqrt(Hz) at 10 kHz, tt): Rf's
