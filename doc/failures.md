@@ -508,3 +508,19 @@ design notes keep the longer account and the figures of each run.
   (missed by 0.004; attempt record supply_jitter). The running ring's remaining answer is mostly its own: with an
   ideal tail source it answers 175 MHz/V at 20 MHz at ss 125 C, and 150 MHz/V with this block (bias notes);
   that path is not yet traced.
+- Random jitter from 100 kHz to 125 MHz reads 8.58 ps at tt 25 C and 9.25 ps at ss 125 C against the
+  specification's 5 ps (model bench, model from the ISF and .noise of the schematic, sources of commit 45befaa);
+  the ring's share is 8.5 to 9.2 ps against the plan's 2.2 ps, L(1 MHz) of the free ring -73.3 and -72.2 dBc/Hz
+  against -87. Cause: VBN_VCO, the tails' common gate, carries the bias block's noise (38 nV/sqrt(Hz) white, 41 at
+  1 MHz, tt) and the ring moves 7.8 GHz/V with it (tt, band 11, two settled points): -73.7 dBc/Hz at 1 MHz, where
+  the stage's own devices give -83.8 (still 3 dB over the ring's budget). The pump (0.54 ps) and R1 (0.52 ps at
+  tt) lie over their budgets of 0.3 and 0.5 ps. Fix: not done. VBN_VCO needs a filter or a quieter replica; a
+  capacitor on it slowed the replica's supply correction (review Z1), so a filter between the replica and the
+  tails' gates has to be weighed against the ring's answer to supply ripple at 20 MHz.
+- With the replica's reference drop filtered to 40 kHz in the bias block (commit f3b82d8) the oscillator bench read
+  pushing -105.7 MHz/V at ss 125 C against the row's 100 (schematic; -4.5 MHz/V with the block of commit
+  383cbfc). Cause: the drop's own answer to VDD (0.07 to 0.15% for 10 mV), which had offset part of the replica's
+  error, left the loop above the filter's corner, and the replica's pair, sized then for the least 20 MHz answer,
+  turned the tails' settled answer at ss 125 C from +0.076 to -0.049% for 10 mV. Fix: the pair and its tap set
+  between the settled and the 20 MHz answers (commit f2c6f10): settled -0.016% at ss 125 C, pushing -78.3 MHz/V,
+  every 20 MHz answer under the earlier block's (attempt record for random_jitter).

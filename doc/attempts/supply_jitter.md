@@ -186,3 +186,21 @@ committed).
 - kept: yes.
 - next: the bias block's replica carried to 20 MHz or the tail's own drain sensitivity cut (review Z1, Z4; the
   bias is another branch's work), then this bench at six points.
+
+## Attempt 13: the block of the random-jitter work
+- change: the bias block of the random-jitter attempt record (its attempt 3, commit f2c6f10) in place of that of
+  attempt 11: the replica amplifier reads the reference drop through a 20 kHz filter (16 MOhm, 0.5 pF to VDD, so
+  the filtered node still follows VDD at 20 MHz) bypassed for some 60 ns after EN rises, the reference sink at
+  20 uA into 16.25 kOhm, the replica at 1/12.5 (pair 10 fins, tap 2.9 kOhm), its amplifier at 20 uA with Ck 0.1 pF
+  and 10 kOhm; the cascoded VBN_VCO diode and Ccomp 0.02 pF of attempts 5 and 9 stay (bias notes).
+- analysis: the faster replica of attempt 11 passed the bias block's noise to the ring over the loop's whole band
+  (random jitter 8.6 to 10.2 ps against 5); the filtered reference takes that noise out without slowing the
+  supply path, and the replica's pair and tap were set between its 20 MHz and settled answers.
+- run: `benches/tail_ripple.sp` at tt 25, ss 125, ss -40 and ff -40 C; the model bench at tt 25 and ss 125 C;
+  the oscillator bench at ss 125 and ss -40 C (schematic, commit f2c6f10; random-jitter attempt record and bias
+  notes).
+- result: tails at 20 MHz 0.016% (tt 25), 0.029% (ss 125), 0.048% (ss -40), 0.015% (ff -40 C), the plan's 0.08%
+  met at all four; the model's sij_pp_ps 2.96 ps (tt 25 C) and 4.37 ps (ss 125 C), the stretch 8 ps met at both;
+  settled pushing -78.3 MHz/V at ss 125 C and -42.9 MHz/V at ss -40 C (limit 100); the bias bench's settled tail
+  answer -0.286% at ss -40 C against the 0.12% budget (was -0.214%).
+- kept: yes; attempt 11's replica amplifier is not in the design.

@@ -3,46 +3,71 @@
 ## Bias
 
 The reference is V/R with V the gate-source voltage of a diode, not a fraction of VDD. An amplifier (NMOS SLVT
-pair, PMOS mirror) forces the diode voltage VREF of `Nd` (`nmos_lvt l=80n nfin=1`, fed 5 uA by a PMOS copy)
+pair, PMOS mirror, 5 uA) forces the diode voltage VREF of `Nd` (`nmos_lvt l=80n nfin=1`, fed 5 uA by a PMOS copy)
 across Rref = 84 kOhm through `nref`, so I = VGS/R = 5 uA. At 5 uA a fin and l = 80 nm the diode sits near its
 zero-temperature-coefficient point: a DC sweep at tt read 0.374 / 0.369 / 0.355 V at 3 uA and 0.482 / 0.491 V at
 10 uA (-40 / 25 / 125 C). Every PMOS copy of PG (`pmos_slvt l=80n`) has its drain near 0.42 V, as `nref` does,
 so VDD cancels in the mirror ratios; SLVT keeps PG high enough that the core amplifier's output device stays in
-saturation at ss 125 C (with LVT the core moved 0.83%/10 mV there).
+saturation at ss 125 C (with LVT the core moved 0.83%/10 mV there). Ccomp (0.02 pF, PG to VDD) is the core loop's
+dominant pole.
 
 | output | how | nominal at tt |
 |---|---|---|
 | VBN_DIV, VBN_C2C | PMOS nfin 8 (l=80n) into a diode `nmos_lvt l=40n nfin=2` | 20 uA each |
-| VBN_VCO | diode `nmos_lvt l=160n nfin=8`, drain cascoded on VW, fed by a PMOS that the replica loop sets | ring tails 0.43 mA each |
+| VBN_VCO | diode `nmos_lvt l=160n nfin=8`, its drain on a cascode whose gate is the replica's tap, fed by a PMOS that the replica loop sets | ring tails 0.43 mA each |
 | IREF | `nmos_lvt l=40n nfin=2` drain, gate on the internal 5 uA diode VBI | 10 uA sunk |
 | VMID | 5-transistor follower of VDD/2 (200 kOhm divider), 150 uA tail, 1 pF | VDD/2, < 1 kOhm |
 
-The oscillator's tails are held by a replica of one stage at full switch, scaled 1/50: 33.5 kOhm (50 x the ring's 670 Ohm)
-from VDD, a pair device `nmos_lvt l=20n nfin=3` with its gate 0.1 V below VDD (a tap of the load resistor, as
-the ring's mean level), and a tail `nmos_lvt l=160n nfin=4` on VBN_VCO (the ring's tail is l=160n nfin=200). Its drain follows VDD as the ring's tail
-node does. A second amplifier compares the replica's drop with 5 uA through Rx = 65 kOhm from VDD (a cascoded
-copy of VBI, cascode gate on VREF) and drives the PMOS that feeds the VBN_VCO diode. Its output is a PMOS gate,
-which rides VDD as its own mirror node does, so VDD puts no offset on it. The replica then carries
-5 uA x 65k / 33.5k = 9.7 uA at any VDD and the tails 50 times that, less what their lower drain voltage costs.
-Tail current x 670 Ohm and Icp x R hold over the resistor spread; the swing I R follows the diode's VGS.
+### The ring's tails
 
-The VBN_VCO diode's drain is not its gate: `Nvc` (`nmos_lvt l=20n nfin=5`, 3 uA a fin as the replica's pair
-device, gate on the replica's tap RG) holds it at VW, which sits 2 to 19 mV above the ring's tail node and follows
-VDD as that node does. The diode then carries its current at the tails' own drain voltage, so VBN_VCO falls with
-VDD by the tails' gds/gm (about -0.05 V/V at ss 125 C) without the replica loop; the loop is left with the VDD answer
-of its own PMOS `Nk` (0.67 /V of drain voltage at ss 125 C) and of its reference.
+The oscillator's tails are held by a replica of one stage at full switch, scaled 1/12.5: 8.375 kOhm (12.5 x the
+ring's 670 Ohm) from VDD, a pair device `nmos_lvt l=20n nfin=10` with its gate on a tap 2.9 kOhm down the load
+(about 0.11 V below VDD, near the ring's mean level), and a tail `nmos_lvt l=160n nfin=16` on VBN_VCO (the ring's
+tail is l=160n nfin=200). Its drain follows VDD as the ring's tail node does. A second amplifier (NMOS SLVT pair,
+PMOS mirror, 20 uA) compares the replica's drop with a reference drop, 20 uA through Rx = 16.25 kOhm from VDD (a
+cascoded copy of VBI, 4 fins, cascode gate on VREF), and drives the PMOS that feeds the VBN_VCO diode. Its output
+is a PMOS gate, which rides VDD as its own mirror node does, so VDD puts no offset on it; Ck (0.1 pF with
+10 kOhm to VDD) is the loop's dominant pole and its zero. The replica then carries 20 uA x 16.25k / 8.375k =
+38.8 uA at any VDD and the tails 12.5 times that, less what their lower drain voltage costs. Tail current x
+670 Ohm and Icp x R hold over the resistor spread; the swing I R follows the diode's VGS. The pair's fins and the
+tap were swept on `benches/tail_ripple.sp` (6 to 10 fins, taps 2.58 to 3.33 kOhm, four points): more fins and a
+higher tap move the tails' settled answer to VDD toward in phase, and their 20 MHz answer apart from it (below).
 
-The start-up (weak PMOS pull-up, NMOS pull-down on VBI) pulls PG low until VBI passes about 0.3 V. Ccomp
-(0.02 pF, PG to VDD) and Ck (0.1 pF, PK to VDD through Rkz = 10 kOhm) set the two loops' dominant poles. Both
-loops are carried to the supply ripple's rate: every PMOS copy of PG follows its own drain voltage (0.5 to 0.9 /V
-for every flavour and length at ss 125 C) while PG rides VDD, and only the core loop takes that out, so the
-reference that the replica loop copies moved 0.32% for 10 mV at 20 MHz with Ccomp 0.15 pF. Rkz puts a zero
-near the VBN_VCO pole; without it the replica loop had 30 deg of phase margin at ff -40 C even at Ck 0.2 pF.
-The replica amplifier runs at low density (pair 12 fins, mirror 12 fins, 0.42 uA a fin) and `Nk` at 32 fins, so
-that PK sits near A2D, 0.22 to 0.27 V below VDD: its VDD-dependent offset was the largest part of the tails'
-answer at ss 125 C with 4, 2 and 8 fins. EN low pulls PG, the replica
-amplifier's mirror and PK to VDD and clamps the diodes to VSS; VMID then floats. A small `nmos_rvt` (nfin 8)
-from VMID to VSS adds sink current for the C1 preset; it idles near 9 uA and sets VMID 6 to 8 mV below VDD/2.
+The reference drop reaches the amplifier through a low-pass filter: Rf = 16 MOhm from RB to RBF and Cf = 0.5 pF
+from RBF to VDD, a corner of 20 kHz. Above it the noise of everything that makes the drop (the V/R core and its
+amplifier, the VBI copy, the sink, Rx) stays off VBN_VCO, while RBF follows VDD at the ripple's rate as RB does.
+Rf's own noise at 1 MHz is sqrt(4kT/Rf)/(2 pi f Cf) = 10.2 nV/sqrt(Hz) on RBF, 3.1 nV/sqrt(Hz) on VBN_VCO (0.30
+V/V from the drop to VBN_VCO, the tails' Id/gm over 0.325 V); `.noise` reads 3.1. A timer holds a transmission
+gate (`lvt`, 8 fins) across Rf for some 60 ns after EN rises (400 kOhm into 0.2 pF, two inverters; EN low resets
+it), so that RBF settles with RB (16.25k x 0.5 pF, 8 ns) at start; when the gate opens, RB and RBF are equal and
+no drop lies across it, so its leakage does not offset RBF. The opening's charge moved RBF by about 1 mV against
+RB (ss 125 C, transient of the bias bench), 0.3% of the drop, which then decays with Rf Cf (8 us).
+
+The filter also takes the drop's own answer to VDD off the loop above 20 kHz: the sink's gate VBI moves 9 to
+15 mV/V with VDD (tt, ss -40 C) and the drop 0.07 to 0.15% for 10 mV, which in the unfiltered block offset part of
+the replica's error at every frequency. Filtered, the tails' answer at 20 MHz and their settled answer differ by
+that much at tt and ss -40 C, and the pair and tap above share it between them.
+
+VBN_VCO's noise is set by the reference and the replica, not by the tails: each source is a relative error of
+the current that the replica loop forces, which the tails copy 12.5:1 whatever their gm, so a tail at a lower
+gm/ID would move VBN_VCO's noise voltage and the ring's gain from VBN_VCO in opposite ways and leave the ring's
+phase noise. What the filter cannot reach (the replica's tail and resistors, the replica amplifier, Rf) sets the
+floor:
+
+| device (`benches/vbn_noise.sp`, tt 25 C, 1 MHz) | the block of commit 383cbfc (nV/sqrt(Hz)) | commit f2c6f10 |
+|---|---|---|
+| core PMOS `Nref`, core resistor, VREF diode and its copy, core amplifier (four devices) | 19.0, 10.1, 7.1, 6.7, 8.7 | 0.4, 0.2, 0.2, 0.1, 0.2 |
+| VBI copy `Nbi`, VBI diode `Nbid` | 12.2, 15.7 | 0.3, 0.4 |
+| reference sink `Nxs`, Rx | 18.9, 9.8 | 0.2, 0.1 |
+| replica tail `Nrt`, replica resistors | 10.5, 6.8 | 5.3, 3.5 |
+| replica amplifier (four devices) | 5.7 | 4.0 |
+| Rf | - | 3.1 |
+| total at VBN_VCO | 40.8 | 8.2 |
+
+The start-up (weak PMOS pull-up, NMOS pull-down on VBI) pulls PG low until VBI passes about 0.3 V. EN low pulls PG,
+the replica amplifier's mirror and PK to VDD and clamps the diodes to VSS; VMID then floats. A small `nmos_rvt`
+(nfin 8) from VMID to VSS adds sink current for the C1 preset; it idles near 9 uA and sets VMID 6 to 8 mV below
+VDD/2.
 
 ## Loop filter
 
@@ -66,13 +91,6 @@ ring's tail node; a DC sweep of VDD by +-10 mV then gives `itail_pct_10mv` (its 
 design review's 0.12% budget), `iref_pct_10mv` and `ivbn_pct_10mv` (the VBN_VCO diode's own current, which the
 replica loop moves on purpose).
 
-`benches/preset_tb.sp`: bias, lpf, PFD and pump from a 10 ns supply ramp; HOLD high from the ramp, TRIM = 31,
-REF at 250 MHz and FB at 280 MHz (ignored while held); PRESET rises at 12 ns through 1 kOhm and two inverters.
-A 0.3 pF capacitor from VCTRL to VDD stands in for the varactors. The filter starts from what the ramp gives
-(VCTRL and C1N at VDD). `vctrl_err_fulltrim_mv` is the largest |VCTRL - VMID| from 130 to 300 ns with the
-pump held at full trim. Leakage is a DC operating point of two more filter copies, PRESET low, VCTRL forced
-0.2 V above and below VDD/2 (a bench divider).
-
 `benches/tail_ripple.sp`: the bias block and the balanced four-stage ring (band 4, not oscillating; VCTRL
 VDD/2 below VDD and the band bit on VDD, both riding it), an `.ac` source on VDD. A 1/25 probe tail
 (`nmos_lvt l=160n nfin=8`) on VBN_VCO with its drain on stage 1's tail node carries the tail's current.
@@ -88,112 +106,45 @@ crossings over two ripple periods from 58 ns (sine, cosine, offset and slope, an
 landing that fit was a scratch script, not the measurement library, and its figures are design exploration, not
 signoff figures.
 
+`benches/vbn_noise.sp`: the bias block with the ring's four tails on VBN_VCO (l=160n nfin=200, drains 0.42 V
+below VDD), IREF into the pump's stand-in diode; `.noise` with the output at VBN_VCO at 10 kHz, 100 kHz, 1 MHz,
+10 MHz and 100 MHz, one frequency an analysis, each written with every device's share (`vbn_noise_F.txt` in the
+run folder). It prints the operating point (tail current, VBN_VCO, RBF against RB); the densities are read from
+the tables.
+
+`benches/preset_tb.sp`: bias, lpf, PFD and pump from a 10 ns supply ramp; HOLD high from the ramp, TRIM = 31,
+REF at 250 MHz and FB at 280 MHz (ignored while held); PRESET rises at 12 ns through 1 kOhm and two inverters.
+A 0.3 pF capacitor from VCTRL to VDD stands in for the varactors. The filter starts from what the ramp gives
+(VCTRL and C1N at VDD). `vctrl_err_fulltrim_mv` is the largest |VCTRL - VMID| from 130 to 300 ns with the
+pump held at full trim. Leakage is a DC operating point of two more filter copies, PRESET low, VCTRL forced
+0.2 V above and below VDD/2 (a bench divider).
+
 ## Results
 
 Schematic, with the files as committed; `python3 tools/spicerun.py BENCH --corner C` at each corner's own
 temperature and supply (tt 25 C 0.70 V, ss 125 C 0.665 V, ff -40 C 0.735 V).
 
-### Supply answer at the ripple's rate
+The block of commit f2c6f10 (reference filter, replica at 1/12.5), schematic, one run a point; the block before
+it (commit 383cbfc) from the same benches on a scratch copy of its netlist, in the attempt record for
+random_jitter:
 
-`benches/tail_ripple.sp`, schematic, the block of commit cb06904 ("before": the block of commit 92328c6),
-`--corner C --temp T`, under 1 s a point. Tail current in % for 10 mV of VDD (the plan's 0.08% at 20 MHz), its
-phase ahead of VDD, VBN_VCO in V/V and the replica's reference drop in % for 10 mV:
-
-| point | tail DC | 3 MHz | 20 MHz (deg) | 100 MHz | VBN_VCO DC / 20 MHz (deg) | reference 20 MHz |
-|---|---|---|---|---|---|---|
-| ss 125 C | 0.038 | 0.040 | **0.084** (62) | 0.39 | -0.058 / 0.058 (171) | 0.069 |
-| ss 125 C before | 0.088 | 0.119 | 0.496 (59) | 1.23 | -0.052 / 0.060 (122) | 0.317 |
-| tt 25 C | 0.030 | 0.030 | 0.039 (142) | 0.14 | -0.036 / 0.036 (176) | 0.072 |
-| tt 25 C before | 0.015 | 0.023 | 0.119 (93) | 0.56 | -0.035 / 0.036 (163) | 0.096 |
-| ss -40 C | 0.056 | 0.056 | 0.063 (153) | 0.16 | -0.051 / 0.051 (177) | 0.153 |
-| ss -40 C before | 0.039 | 0.046 | 0.166 (98) | 0.73 | -0.049 / 0.050 (163) | 0.175 |
-| ff -40 C | 0.010 | 0.011 | 0.016 (52) | 0.07 | -0.021 / 0.021 (178) | 0.023 |
-| ff -40 C before | 0.016 | 0.017 | 0.044 (70) | 0.22 | -0.021 / 0.021 (172) | 0.032 |
-| tt -40 C | 0.005 | 0.006 | 0.018 (109) | 0.09 | -0.030 / 0.030 (177) | 0.053 |
-| tt 125 C | 0.045 | 0.045 | 0.061 (138) | 0.23 | -0.041 / 0.042 (174) | 0.072 |
-| ff 125 C | 0.004 | 0.005 | 0.026 (83) | 0.15 | -0.026 / 0.026 (175) | 0.023 |
-
-The "before" rows read the design review's figures at ss 125 C within 10% (0.088% at DC, 0.55% at 20 MHz 59 deg
-ahead, -0.052 V/V turning through 122 deg, +0.096 V/V at 100 MHz; this bench 0.496% at 20 MHz, VBN_VCO 0.096 V/V
-at 100 MHz). The 0.08% row is met at six of the seven points and missed at ss 125 C by 0.004 points. What is left
-there is about half the replica amplifier's VDD-dependent offset (with the amplifier replaced by an ideal 1 S
-transconductance, a scratch copy of the block of commit 383cbfc read 0.030% at DC) and half the loop's limited
-gain at 20 MHz; a faster replica loop costs phase margin (attempt record supply_jitter, attempts 10 and 11).
-
-Loops (scratch decks that break a loop at the PMOS gates it drives with 1 kH and inject through 1 F against VDD;
-not committed), the block of commit cb06904: replica loop gain at DC / at 20 MHz / phase margin: ss 125 C
-124 / 31 / 78 deg, tt 25 C 240 / 66 / 65, ss -40 C 387 / 77 / 56, ff -40 C 327 / 121 / 54, tt -40 C 358 / 98 /
-54, tt 125 C 115 / 38 / 76, ff 125 C 106 / 46 / 74 deg (the block of 92328c6: 35 / 5.8 / 61 deg at ss 125 C and,
-with the cascoded diode, 30 deg at ff -40 C). Core loop: 9.0 / 7.7 / 93 deg at ss 125 C, 65 / 40 / 80 at
-tt 25 C, 56 / 37 / 80 at ss -40 C, 167 / 97 / 69 at ff -40 C, 118 / 67 / 74 at tt -40 C, 29 / 20 / 85 at
-tt 125 C, 48 / 33 / 82 at ff 125 C.
-
-`benches/tail_step.sp` (the block of commit cb06904, schematic): settled step / first spike / swing past the
-settled value after the spike / settling to 0.01%: ss 125 C +0.082% / 1.98% / 0.4% of the spike / 1.8 ns;
-tt 25 C -0.026% / 1.80% / 1.3% / 2.2 ns; ss -40 C -0.163% / 2.17% / 0.5% / 0.8 ns; ff -40 C +0.010% / 1.61% /
-11.5% / 1.6 ns. The spike is the tails' drain and `Nk` before the loop acts. At ff -40 C (phase margin 54 deg)
-the current swings past its settled value twice within 0.5 ns (-0.18% of the current at 0.25 ns) and is then
-settled; the other three corners show no swing. (The settled step differs from `itail_pct_10mv` of the bias
-bench: four tails and a 0.42 V drop here.)
-
-`benches/bias_tb.sp`, the block of commit cb06904, schematic (before: the table below, cells of fd6c5bb):
-
-| figure | tt 25 | ss 125 | ss -40 | ff -40 |
+| figure | tt 25 C | ss 125 C | ss -40 C | ff -40 C |
 |---|---|---|---|---|
-| up_ns (before) | 1.4 (13.6) | 4.1 (17.6) | 3.5 (18.8) | 0.3 (9.1) |
-| en_up_ns | 4.3 | 6.1 | 6.0 | 3.1 |
-| itail_ua | 424.3 | 385.8 | 391.0 | 476.8 |
-| itail_pct_10mv (before) | -0.068 (-0.055) | -0.002 (+0.048) | **-0.227** (-0.214) | -0.013 (-0.008) |
-| iref_ua / iref_pct_10mv | 9.97 / -0.110 | 9.09 / -0.142 | 8.90 / -0.202 | 11.29 / -0.040 |
-| vbn_vco (V) | 0.3908 | 0.4039 | 0.4127 | 0.3774 |
-| power_uw (before) | 163.9 (165) | 137.5 (138) | 126.9 (128) | 202.6 (204) |
+| VBN_VCO noise at 100 kHz / 1 MHz / 100 MHz (nV/sqrt(Hz), `vbn_noise.sp`) | 33.9 / 8.21 / 7.32 | 44.8 / 12.70 / 11.56 | 26.0 / 7.27 / 6.50 | 28.7 / 5.87 / 5.03 |
+| before | 67.0 / 40.85 / 36.48 | 103.4 / 63.89 / 54.76 | 76.7 / 40.18 / 33.22 | 44.9 / 28.23 / 25.72 |
+| tails' answer to 10 mV at 20 MHz (%, `tail_ripple.sp`) | 0.016 | 0.029 | 0.048 | 0.015 |
+| before | 0.033 | 0.117 | 0.053 | 0.019 |
+| tails' settled answer (1 kHz, signed %) | -0.048 | -0.016 | -0.097 | +0.003 |
+| up_ns, en_up_ns (`bias_tb.sp`) | 23.2, 26.5 | 35.3, 37.1 | 30.6, 33.5 | 14.8, 18.5 |
+| itail_ua, itail_pct_10mv | 428.6, -0.092 | 391.5, -0.080 | 395.4, **-0.286** | 480.7, -0.022 |
+| vbn_vco (V), iref_ua | 0.3914, 9.97 | 0.4050, 9.09 | | |
+| VMID from VDD/2 (mV), at 1 MHz (Ohm) | -5.9, 585 | -7.7, 840 | | |
+| power_uw | 197.2 | 165.7 | 154.9 | 242.2 |
 
-The loops' faster poles shorten the start (up_ns 0.3 to 4.1 ns after the ramp); power is unchanged (the cascode
-and the wider amplifier carry no new current). The settled supply figure still misses the 0.12% budget at
-ss -40 C only, as before.
-
-Oscillator bench with the block of commit cb06904 (`make vco CORNER=C TEMP=T`, schematic, cells as committed,
-one run a point; "before" is the oscillator notes' table, cells of ff07772): fmin / fmax GHz, overlap %, pushing
-MHz/V (band), alternation %, drift margin mV, run_s:
-
-| point | present block | before |
-|---|---|---|
-| ss 125 C | 1.860 / 4.240 / 66.8 / -36.3 (10) / 0.57 / 36.0 / 955 | 1.860 / 4.241 / 66.9 / +17.6 (0) / 0.79 / 37.8 |
-| tt -40 C | 2.364 / 5.553 / 82.6 / -11.3 (8) / 1.12 / 49.7 / 660 | 2.364 / 5.555 / 82.7 / -2.1 (13) / 1.79 / 48.8 |
-| ss -40 C | 1.977 / 4.609 / 70.7 / -20.1 (7) / 1.95 / 36.9 / 601 | 1.977 / 4.609 / 70.6 / -40.9 (2) / 2.63 / 36.9 |
-| ff -40 C | 2.828 / 6.824 / 90.4 / -3.4 (16) / 2.15 / 44.4 / 650 | 2.829 / 6.828 / 90.3 / -4.5 (16) / 1.64 / 43.4 |
-
-Every oscillator row is met at these four points; Kvco spread 6.0 to 19.3%. The settled pushing at ss 125 C moved
-from +17.6 to -36.3 MHz/V: the tails' positive settled answer no longer offsets the ring's own. tt 25, tt 125
-and ff 125 C were not rerun. The pump bench at ss 125 C (`python3 benches/pump.py --corner ss`, 122 s) reads as
-before to the printed digits except settle_ns 64.0 (59.1 in the pump notes): slope error 2.43%, offset
-0.0154 fC, dead zone 3.77%, reset 77.3 ps, trim_settle_ns 13.0.
-
-`benches/tail_ripple_tran.sp`, band 4, open loop, schematic, the fit of the ring's frequency over two ripple
-periods (a scratch least-squares fit, not the measurement library; design exploration only):
-
-| point | block | f | in phase with VDD | quadrature | \|Kp(20 MHz)\| | run_s |
-|---|---|---|---|---|---|---|
-| ss 125 C | 92328c6 | 3.521 GHz | +12.3 MHz/V | +210.7 MHz/V | 211 MHz/V | 481 |
-| ss 125 C | 383cbfc | 3.522 GHz | -103.5 MHz/V | -56.6 MHz/V | 118 MHz/V | 481 |
-| tt 25 C | 92328c6 | 4.297 GHz | -62.8 MHz/V | +98.6 MHz/V | 117 MHz/V | 447 |
-| tt 25 C | 383cbfc | 4.298 GHz | -71.2 MHz/V | +17.3 MHz/V | 73 MHz/V | 465 |
-| ss 125 C | cb06904 | 3.520 GHz | -133.3 MHz/V | -67.8 MHz/V | 150 MHz/V | 329 |
-| tt 25 C | cb06904 | 4.296 GHz | -81.0 MHz/V | +15.6 MHz/V | 83 MHz/V | 358 |
-| ss 125 C | 383cbfc, ideal tails | 3.502 GHz | -123.6 MHz/V | -124.1 MHz/V | 175 MHz/V | 429 |
-
-The first row confirms the review's linear-loop estimate (near 210 MHz/V at ss 125 C) and that the answer then
-was the tails' (in quadrature, as the .ac bench's 59 deg lead gives). The last row has every tail an ideal
-386.5 uA source (a scratch `vco_cell`, not committed): held perfectly, the tails leave the ring's own answer,
-175 MHz/V at ss 125 C, 2.5 times the plan's 70. The block of 383cbfc read 118 MHz/V there because its tails'
-positive answer (0.076% at DC, 0.117% at 20 MHz) partly offset the ring's negative one; the block of cb06904
-holds the tails closer (0.038% and 0.084%) and the ring reads its own answer more nearly, 150 MHz/V. In the
-cb06904 run the last stage's load current, averaged over each ring period, moves -0.020% in phase and 0.158% in
-quadrature for 10 mV (the quadrature part carries the outputs' capacitive current). Removing the divider and
-converter (-97.5 / -51.7 MHz/V) or putting the band bit on a clean supply (-85.5 / -56.8 MHz/V; both with the
-block of 383cbfc, scratch decks) moved it little; the ring's own path was not traced further.
-At tt 25 C band 4 runs at 4.30 GHz; the answer there fell from 117 to 83 MHz/V (the quadrature part from 98.6
-to 15.6 MHz/V), which at the same df/f would be about 58 MHz/V at 3.0 GHz (a scaling, not a run).
+The replica loop's step (`benches/tail_step.sp`, ss 125 C, 10 mV in 20 ps): step 0.059% after 300 ns and -0.039% back (the filtered drop still moving), first spike 1.96%, swing past the settled value 2.3% of the spike, within 0.01% in 6.1 ns (the block of commit 383cbfc: 0.121% and -0.121%, 1.92%, 0.08%, 2.1 ns; 89 s). The bias bench at tt -40,
+tt 125 and ff 125 C, the preset bench and the step at other points were not rerun on this block. Before, the
+bias bench read itail_pct_10mv -0.057, +0.038, -0.212 and -0.008 at these four points (the same bench on a scratch
+copy of commit 383cbfc's netlist).
 
 `benches/bias_tb.sp`, present block (ring tail, replica and VBN_VCO diode at l=160n), schematic, cells of commit
 fd6c5bb, each corner's supply, `--temp` as given, one run a point; VBN_VCO carries one full tail and 130 fF for the
@@ -274,19 +225,21 @@ tt gave 93 ns and 27 pA; RVT 48/48 fins at ss gave 33 ns and 0.99 nA.
   points.
 - The oscillator tails move -0.214% for 10 mV of VDD at ss -40 C in this bench, against the 0.12% budget (above);
   the ring's pushing there is +6 MHz/V (oscillator notes).
-- Power is 128 to 227 uW against the plan's 150 uW.
+- Power is 128 to 227 uW against the plan's 150 uW (bench of commit fd6c5bb); the reference filter and the
+  1/12.5 replica (commit f2c6f10) add 28 to 40 uW (tt 25 C 197 uW, ss 125 C 166, ss -40 C 155, ff -40 C 242); the
+  other points were not rerun.
+- With the drop filtered, the tails' settled answer to VDD and their 20 MHz answer differ by the drop's own
+  answer (up to 0.15% for 10 mV at ss -40 C); the pair and tap share it, and the settled answer at ss -40 C reads
+  -0.097% for 10 mV (tail_ripple) against -0.042% before, and the bias bench's itail_pct_10mv there -0.286 against
+  -0.212 (both over the 0.12% budget). The oscillator bench read pushing -78.3 MHz/V at ss 125 C
+  (was -4.5) and -42.9 MHz/V at ss -40 C (was +6.0); the other four points were not run. Taking the drop's answer to VDD out of the sink (VBI moves 9 to 15 mV/V) would let both answers meet.
+- Rf is 16 MOhm (20 kHz with 0.5 pF): as an ideal resistor in the schematic; drawn, it is a long high-resistance
+  strip, or a device whose leakage would offset RBF; not weighed.
+- Below 100 kHz VBN_VCO's noise is slightly higher than before (197 against 181 nV/sqrt(Hz) at 10 kHz, tt): Rf's
+  and the drop's noise below the corner. The model's random jitter reads it through its 100 kHz point as flicker
+  (noise notes).
 - The preset bench was rerun on the present block at ss 125 C only (cells of commit fd6c5bb, 164 s): VCTRL
   settles in 40.5 ns against the plan's 40, the C1 node in 100.7 ns, 0.19 mV off at 130 ns; tt and ff were not
   rerun. The mismatch run was not done. The varactor
   load on VCTRL is a 0.3 pF stand-in: the MOS varactors put their gate-to-channel capacitance on VCTRL, 8 x 160
   fins (about 15 fF an output at VMID, 0.12 pF for the ring, from the varactor bench).
-- The tails' answer at 20 MHz is 0.084% for 10 mV at ss 125 C against the plan's 0.08% (block of commit
-  cb06904; met at the six other points run). The running ring's answer at 20 MHz is set mostly by the ring
-  itself once the tails are held: 175 MHz/V at ss 125 C with an ideal tail source (a scratch cell, not
-  committed). The replica's reference still moves 0.15% for 10 mV at ss -40 C at DC and at 20 MHz.
-- The fit of the ring's answer in `benches/tail_ripple_tran.sp` was a scratch least-squares script; the
-  measurement library's fit (with its tests) should read the deck's output before any figure of it is judged.
-- The output converter's delay answer (ring edge to CLKOUT at VDD/2) with this block: 0.105 ps/mV against VDD
-  and 0.038 ps/mV in quadrature, 0.112 ps/mV together, at ss 125 C (mean delay 64.6 ps; `benches/tail_ripple_tran.sp`
-  with CLKOUT added to its output, scratch fit, schematic), against the plan's 0.1 ps/mV; `spice/c2c.sp` was
-  not changed.
