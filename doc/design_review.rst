@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed three times: before any circuit existed (R1 to R10), in a second reading of the plan and the
-specification (S1 to S3), on the first transistor loop (V1 to V7), and on the revised plan (W1 to W5), and on the calibrated loop (X1 to X13, then Y1 to Y5); L1 is a
-finding of this project's own loop runs. Each row
+The plan was reviewed before any circuit existed (R1 to R10), in a second reading of the plan and the
+specification (S1 to S3), on the first transistor loop (V1 to V7), and on the revised plan (W1 to W5), on the calibrated loop (X1 to X13, then Y1 to Y5), and on the calibrated loop in budget (Z1 to Z6); L1 and L2
+are findings of this project's own runs. Each row
 gives the failing case, its severity, the fix or the reason for none, the test or run that guards the fix, and its
 status with the run that made the figure. Figures are from the schematic unless they say model.
 
@@ -338,3 +338,74 @@ status with the run that made the figure. Figures are from the schematic unless 
      - ratio, both enables and both values copied at BIAS entry.
      - logic bench, both writes
      - Open with X4.
+   * - Z1 the supply-jitter row met on a model without most of the ripple's path
+     - ss 125 C, 10 mV at 20 MHz on VDD: the model read 0.8 ps from settled pushing alone, the locked transistor
+       loop 14.5 ps at CLKOUT; the tails moved 0.50% for 10 mV at 20 MHz (0.088% settled), the replica's
+       correction fading from about 3 MHz.
+     - high
+     - the model bench measures the ring's frequency answer and the dividers' and converter's delay answers at
+       20 MHz, in phase and quadrature, in every band the figure uses (one open-loop supply deck a band); the model
+       moves the ring, FB and CLKOUT by them. The bias block: VBN_VCO diode cascoded on the replica's tap, core loop
+       carried to 20 MHz (Ccomp 0.02 pF), the replica at 1/12.5 reading its reference drop through a 20 kHz filter
+       that follows VDD (supply-jitter attempt record, attempts 5 to 13).
+     - model bench ``sij_pp_ps`` with ``sij_ring_pp_ps``, ``sij_div_pp_ps``, ``sij_out_pp_ps`` and
+       ``kp20_*_mhz_v``; model tests ``SupplyJitterOfTheRingAloneFollowsTheLinearLoop``,
+       ``ConverterDelayAlonePassesWholeToClkout``, ``DividersDelayReachesClkoutThroughTheLoop``; library
+       ``HarmonicFit.*``, ``InstantaneousFrequency.*``, ``PairedDelays.*``; ``benches/tail_ripple.sp`` at four
+       points; the filter_return fault
+     - STATUS_Z1
+   * - Z2 lock_sign and the static offset read on the loop's slow tail
+     - ss 125 C: the last twenty cycles still ramp 0.1 to 0.2 ps a cycle; the mean of the last ten lies 3.45 ps
+       below the zero of the charge line and one cycle counts wrong.
+     - medium
+     - the zero-charge point, the zero of a least-squares line of net charge against error over the compared
+       cycles within 15 ps of it; lock_sign judges from it and static_offset reports it; the line's slope must have
+       the pump's sign and lie within 20% of the pump's slope at the loop's trim (``pllmodel pump``).
+     - loop bench ``sign_err``, ``static_offset_ps``, ``zero_slope_ratio``; library ``ZeroCharge.*``,
+       ``ZeroSlope.*``, ``LoopKnown.*`` (a known loop with a slow tail, a swapped pump)
+     - STATUS_Z2
+   * - Z3 a raw peak to peak of the ripple run reads the loop's settling
+     - 0.1 to 0.2 ps a cycle of drift adds 2.5 to 5 ps to a 100 ns window's raw peak to peak, 36 to 71% of the
+       7.0 ps read at tt 25 C.
+     - high
+     - the model's figure is the difference of two runs from one lock, with and without the ripple, over whole
+       100 ns windows; on transistors the peak to peak of a least-squares fit of 20 MHz and two harmonics with an
+       offset and a slope, printed with the fit's residual.
+     - model test ``TheDifferenceOfTwoRunsCancelsTheSettling``; library ``PeriodicSpread.*``,
+       ``WholeWindows.*``, ``Agreement.*``; ``make ripple AMPLITUDE=0``
+     - STATUS_Z3
+   * - Z4 the ring's 20 MHz target missed at typical, and the bias row can't hold it
+     - tt 25 C: the ring answered 83.7 MHz/V at 20 MHz against the plan's 70; ss -40 C unknown.
+     - medium
+     - the bias row at 20 MHz is 0.08% (attempt 13 of the supply-jitter record); the model bench prints
+       \|Kp(20 MHz)\| in each band; ``make ripple`` at four corners.
+     - model bench ``kp20_*_mhz_v``; ``benches/tail_ripple.sp``; ``make ripple-corners``
+     - STATUS_Z4
+   * - Z5 the pump's offset budget allows twice the static-offset row
+     - 0.2 fC at zero skew puts the zero-charge point at 10 ps at 20 uA against the 5 ps row.
+     - medium
+     - the pump's charge at zero skew at most Icp x 2.5 ps; the pump bench prints its zero-charge skew at each
+       trim it runs; the zero-charge line fitted within 15 ps of its zero.
+     - pump bench ``offset_ps`` (own row pump_offset_icp, 2.5 ps) and ``zero_skew_ps``; model bench
+       ``offset_ps_tN``, ``zero_skew_ps_tN``; library ``PumpTransfer.ZeroChargeSkewOnTheOffsetsOtherSide``,
+       ``PumpTransfer.OffsetAsAnEquivalentSkew``
+     - STATUS_Z5
+   * - Z6 the CI budget table no longer holds the measured costs
+     - clean-clone CI took 52.9 minutes, the oscillator and model benches over their plans, the loop's corners
+       started after the oscillator's points.
+     - medium
+     - the loop bench listed first in the configuration, so its three corners start first; the model bench's new
+       runs timed in each run (``supply_stage_s``, ``supply_cpu_s``, ``isf_run_s``, ``noise_run_s``); the three
+       supply decks run side by side.
+     - ``run_s`` of every bench and each phase's time in the CI run
+     - STATUS_Z6
+   * - L2 random jitter twice the specification's (found on this version's noise estimate)
+     - every point: the model's estimate from the ISF and .noise read 6.9 to 10.2 ps against 5 ps; VBN_VCO, the
+       tails' common gate, carried 38 to 64 nV/sqrt(Hz) from the bias block's V/R core, reference sink and replica,
+       and the ring moves 7.8 GHz/V with it (two methods agree).
+     - high
+     - the replica amplifier reads its reference drop through a 20 kHz filter that follows VDD, the sink and the
+       replica at higher current (random-jitter attempt record, attempts 1 to 3).
+     - model bench ``rj_ps`` and its shares, ``l1mhz_dbc_hz``; ``benches/vbn_noise.sp``; model tests
+       ``RingNoise.*``, ``NoisePaths.*``, ``NoiseRecordsRead.*``; library ``KickAnswers.*``, ``Isf.*``
+     - STATUS_L2
