@@ -9,38 +9,19 @@ namespace pll {
 
 namespace {
 
-[[noreturn]] void fail(const std::string& source, int line, const std::string& message)
-{
-    throw InputError(source + ":" + std::to_string(line) + ": " + message);
-}
-
-double number(const std::string& field, const std::string& record, const std::string& source, int line)
-{
-    size_t used = 0;
-    double value = 0;
-    try {
-        value = std::stod(field, &used);
-    } catch (const std::exception&) {
-        used = 0;
-    }
-    if (used == 0 || used != field.size() || !std::isfinite(value))
-        fail(source, line, "record '" + record + "': '" + field + "' is not a number");
-    return value;
-}
-
 double phase_of(const std::string& field, const std::string& record, const std::string& source, int line)
 {
-    double phase = number(field, record, source, line);
+    double phase = record_number(field, record, source, line);
     if (!(phase >= 0 && phase < 1))
-        fail(source, line, "record '" + record + "': phase " + field + " is not in 0 .. 1 cycles");
+        fail_record(source, line, "record '" + record + "': phase " + field + " is not in 0 .. 1 cycles");
     return phase;
 }
 
 double density(const std::string& field, const std::string& record, const std::string& source, int line)
 {
-    double value = number(field, record, source, line);
+    double value = record_number(field, record, source, line);
     if (value < 0)
-        fail(source, line, "record '" + record + "': noise density " + field + " is negative");
+        fail_record(source, line, "record '" + record + "': noise density " + field + " is negative");
     return value;
 }
 
@@ -57,28 +38,28 @@ void read_noise_record(NoiseRecords& records, const std::vector<std::string>& fi
     const std::string& record = fields[0];
     auto want = [&](size_t count) {
         if (fields.size() != count + 1)
-            fail(source, line,
+            fail_record(source, line,
                  "record '" + record + "' needs " + std::to_string(count) + " field(s), has " +
                      std::to_string(fields.size() - 1));
     };
     if (record == "ring_point") {
         want(3);
         if (records.f0 > 0)
-            fail(source, line, "record 'ring_point' repeated");
-        double band = number(fields[1], record, source, line);
+            fail_record(source, line, "record 'ring_point' repeated");
+        double band = record_number(fields[1], record, source, line);
         if (band != std::floor(band) || band < 0 || band > 31)
-            fail(source, line, "record 'ring_point': '" + fields[1] + "' is not a 5-bit code");
+            fail_record(source, line, "record 'ring_point': '" + fields[1] + "' is not a 5-bit code");
         records.band = int(band);
-        records.vctrl = number(fields[2], record, source, line);
-        records.f0 = number(fields[3], record, source, line);
+        records.vctrl = record_number(fields[2], record, source, line);
+        records.f0 = record_number(fields[3], record, source, line);
         if (!(records.f0 > 0))
-            fail(source, line, "record 'ring_point': frequency must be positive");
+            fail_record(source, line, "record 'ring_point': frequency must be positive");
     } else if (record == "isf") {
         want(2);
-        IsfRow row{phase_of(fields[1], record, source, line), number(fields[2], record, source, line)};
+        IsfRow row{phase_of(fields[1], record, source, line), record_number(fields[2], record, source, line)};
         for (const auto& other : records.isf)
             if (other.phase == row.phase)
-                fail(source, line, "record 'isf': phase " + fields[1] + " repeated");
+                fail_record(source, line, "record 'isf': phase " + fields[1] + " repeated");
         records.isf.push_back(row);
     } else if (record == "ring_noise") {
         want(5);
@@ -87,15 +68,15 @@ void read_noise_record(NoiseRecords& records, const std::vector<std::string>& fi
                          density(fields[5], record, source, line)};
         for (const auto& other : records.ring)
             if (other.phase == row.phase)
-                fail(source, line, "record 'ring_noise': phase " + fields[1] + " repeated");
+                fail_record(source, line, "record 'ring_noise': phase " + fields[1] + " repeated");
         records.ring.push_back(row);
     } else if (record == "cp_noise") {
         want(3);
         if (records.cp_trim >= 0)
-            fail(source, line, "record 'cp_noise' repeated");
-        double trim = number(fields[1], record, source, line);
+            fail_record(source, line, "record 'cp_noise' repeated");
+        double trim = record_number(fields[1], record, source, line);
         if (trim != std::floor(trim) || trim < 0 || trim > 31)
-            fail(source, line, "record 'cp_noise': '" + fields[1] + "' is not a 5-bit code");
+            fail_record(source, line, "record 'cp_noise': '" + fields[1] + "' is not a 5-bit code");
         records.cp_trim = int(trim);
         records.cp_white = density(fields[2], record, source, line);
         records.cp_flicker = density(fields[3], record, source, line);
@@ -108,14 +89,14 @@ void check_noise_records(NoiseRecords& records, const std::string& source, int l
     if (!any)
         return;
     if (!(records.f0 > 0))
-        fail(source, line, "noise records without 'ring_point'");
+        fail_record(source, line, "noise records without 'ring_point'");
     if (records.isf.size() < 8)
-        fail(source, line, "noise records with " + std::to_string(records.isf.size()) + " 'isf' rows, 8 needed");
+        fail_record(source, line, "noise records with " + std::to_string(records.isf.size()) + " 'isf' rows, 8 needed");
     if (records.ring.size() < 4)
-        fail(source, line,
+        fail_record(source, line,
              "noise records with " + std::to_string(records.ring.size()) + " 'ring_noise' rows, 4 needed");
     if (records.cp_trim < 0)
-        fail(source, line, "noise records without 'cp_noise'");
+        fail_record(source, line, "noise records without 'cp_noise'");
     std::sort(records.isf.begin(), records.isf.end(), [](const IsfRow& a, const IsfRow& b) { return a.phase < b.phase; });
     std::sort(records.ring.begin(), records.ring.end(),
               [](const RingNoiseRow& a, const RingNoiseRow& b) { return a.phase < b.phase; });

@@ -10,14 +10,12 @@
 
 namespace pll {
 
-namespace {
-
-[[noreturn]] void fail(const std::string& source, int line, const std::string& message)
+[[noreturn]] void fail_record(const std::string& source, int line, const std::string& message)
 {
     throw InputError(source + ":" + std::to_string(line) + ": " + message);
 }
 
-double number(const std::string& field, const std::string& record, const std::string& source, int line)
+double record_number(const std::string& field, const std::string& record, const std::string& source, int line)
 {
     size_t used = 0;
     double value = 0;
@@ -27,15 +25,17 @@ double number(const std::string& field, const std::string& record, const std::st
         used = 0;
     }
     if (used == 0 || used != field.size() || !std::isfinite(value))
-        fail(source, line, "record '" + record + "': '" + field + "' is not a number");
+        fail_record(source, line, "record '" + record + "': '" + field + "' is not a number");
     return value;
 }
 
+namespace {
+
 int code(const std::string& field, const std::string& record, const std::string& source, int line)
 {
-    double value = number(field, record, source, line);
+    double value = record_number(field, record, source, line);
     if (value != std::floor(value) || value < 0 || value > 31)
-        fail(source, line, "record '" + record + "': '" + field + "' is not a 5-bit code");
+        fail_record(source, line, "record '" + record + "': '" + field + "' is not a 5-bit code");
     return static_cast<int>(value);
 }
 
@@ -73,7 +73,7 @@ Params parse_params(const std::string& text, const std::string& source, bool nee
         const std::string& record = fields[0];
         auto want = [&](size_t count) {
             if (fields.size() != count + 1)
-                fail(source, line,
+                fail_record(source, line,
                      "record '" + record + "' needs " + std::to_string(count) + " field(s), has " +
                          std::to_string(fields.size() - 1));
         };
@@ -81,90 +81,90 @@ Params parse_params(const std::string& text, const std::string& source, bool nee
         if (record == "corner" || scalars.count(record)) {
             want(1);
             if (seen.count(record))
-                fail(source, line,
+                fail_record(source, line,
                      "record '" + record + "' repeated (first on line " + std::to_string(seen[record]) + ")");
             seen[record] = line;
             if (record == "corner")
                 params.corner = fields[1];
             else
-                *scalars[record] = number(fields[1], record, source, line);
+                *scalars[record] = record_number(fields[1], record, source, line);
         } else if (record == "osc") {
             want(3);
-            OscRow row{code(fields[1], record, source, line), number(fields[2], record, source, line),
-                       number(fields[3], record, source, line)};
+            OscRow row{code(fields[1], record, source, line), record_number(fields[2], record, source, line),
+                       record_number(fields[3], record, source, line)};
             if (row.freq <= 0)
-                fail(source, line, "record 'osc': frequency must be positive");
+                fail_record(source, line, "record 'osc': frequency must be positive");
             if (!osc_points.insert({row.band, row.vctrl}).second)
-                fail(source, line, "record 'osc': band " + fields[1] + " at " + fields[2] + " V repeated");
+                fail_record(source, line, "record 'osc': band " + fields[1] + " at " + fields[2] + " V repeated");
             params.osc.push_back(row);
         } else if (record == "push") {
             want(4);
-            PushRow row{code(fields[1], record, source, line), number(fields[2], record, source, line),
-                        number(fields[3], record, source, line), number(fields[4], record, source, line)};
+            PushRow row{code(fields[1], record, source, line), record_number(fields[2], record, source, line),
+                        record_number(fields[3], record, source, line), record_number(fields[4], record, source, line)};
             if (row.freq <= 0 || row.vdd <= 0)
-                fail(source, line, "record 'push': supply and frequency must be positive");
+                fail_record(source, line, "record 'push': supply and frequency must be positive");
             params.push.push_back(row);
         } else if (record == "kvdd_hz_per_v") {
-            fail(source, line, "record 'kvdd_hz_per_v': one pushing for every band is not read; give each band "
+            fail_record(source, line, "record 'kvdd_hz_per_v': one pushing for every band is not read; give each band "
                                "its 'push' rows (band vctrl vdd freq)");
         } else if (record == "pump") {
             want(4);
-            PumpRow row{code(fields[1], record, source, line), number(fields[2], record, source, line),
-                        number(fields[3], record, source, line), number(fields[4], record, source, line)};
+            PumpRow row{code(fields[1], record, source, line), record_number(fields[2], record, source, line),
+                        record_number(fields[3], record, source, line), record_number(fields[4], record, source, line)};
             if (row.up_slope <= 0 || row.dn_slope <= 0)
-                fail(source, line, "record 'pump': slopes must be positive (amperes for each sign)");
+                fail_record(source, line, "record 'pump': slopes must be positive (amperes for each sign)");
             if (!pump_trims.insert(row.trim).second)
-                fail(source, line, "record 'pump': trim " + fields[1] + " repeated");
+                fail_record(source, line, "record 'pump': trim " + fields[1] + " repeated");
             params.pump.push_back(row);
         } else if (record == "pump_dc") {
             want(2);
             int trim = code(fields[1], record, source, line);
             if (params.pump_dc.count(trim))
-                fail(source, line, "record 'pump_dc': trim " + fields[1] + " repeated");
-            params.pump_dc[trim] = number(fields[2], record, source, line);
+                fail_record(source, line, "record 'pump_dc': trim " + fields[1] + " repeated");
+            params.pump_dc[trim] = record_number(fields[2], record, source, line);
         } else if (record == "supply_ring" || record == "supply_div" || record == "supply_out") {
             want(3);
             int band = code(fields[1], record, source, line);
             auto& rows = record == "supply_ring" ? params.supply_ring
                          : record == "supply_div" ? params.supply_div : params.supply_out;
             if (rows.count(band))
-                fail(source, line, "record '" + record + "': band " + fields[1] + " repeated");
-            rows[band] = {number(fields[2], record, source, line), number(fields[3], record, source, line)};
+                fail_record(source, line, "record '" + record + "': band " + fields[1] + " repeated");
+            rows[band] = {record_number(fields[2], record, source, line), record_number(fields[3], record, source, line)};
         } else if (record == "supply_hz") {
             want(1);
             if (seen.count(record))
-                fail(source, line, "record 'supply_hz' repeated (first on line " + std::to_string(seen[record]) + ")");
+                fail_record(source, line, "record 'supply_hz' repeated (first on line " + std::to_string(seen[record]) + ")");
             seen[record] = line;
-            params.supply_hz = number(fields[1], record, source, line);
+            params.supply_hz = record_number(fields[1], record, source, line);
             if (!(params.supply_hz > 0))
-                fail(source, line, "record 'supply_hz' must be positive");
+                fail_record(source, line, "record 'supply_hz' must be positive");
         } else if (record == "vctrl_cap") {
             want(2);
-            CapRow row{number(fields[1], record, source, line), number(fields[2], record, source, line)};
+            CapRow row{record_number(fields[1], record, source, line), record_number(fields[2], record, source, line)};
             if (!(row.cap > 0) || row.cap > 10e-12)
-                fail(source, line, "record 'vctrl_cap': capacitance must lie between 0 and 10 pF (farads)");
+                fail_record(source, line, "record 'vctrl_cap': capacitance must lie between 0 and 10 pF (farads)");
             for (const auto& other : params.vctrl_cap)
                 if (other.vctrl == row.vctrl)
-                    fail(source, line, "record 'vctrl_cap': " + fields[1] + " V repeated");
+                    fail_record(source, line, "record 'vctrl_cap': " + fields[1] + " V repeated");
             params.vctrl_cap.push_back(row);
         } else if (is_noise_record(record)) {
             read_noise_record(params.noise, fields, source, line);
         } else {
-            fail(source, line, "unknown record '" + record + "'");
+            fail_record(source, line, "unknown record '" + record + "'");
         }
     }
 
     for (const auto& [name, value] : scalars)
         if (!seen.count(name))
-            fail(source, line, "record '" + name + "' missing");
+            fail_record(source, line, "record '" + name + "' missing");
     if (!seen.count("corner"))
-        fail(source, line, "record 'corner' missing");
+        fail_record(source, line, "record 'corner' missing");
     if (params.osc.empty())
-        fail(source, line, "no 'osc' rows");
+        fail_record(source, line, "no 'osc' rows");
     if (need_pump && params.pump.empty())
-        fail(source, line, "no 'pump' rows");
+        fail_record(source, line, "no 'pump' rows");
     if (params.vctrl_cap.empty())
-        fail(source, line, "no 'vctrl_cap' rows (VCTRL's device capacitance)");
+        fail_record(source, line, "no 'vctrl_cap' rows (VCTRL's device capacitance)");
     check_noise_records(params.noise, source, line);
     // a band's supply answer comes whole: the ring, the dividers and the converter from one run, at a stated rate
     std::set<int> supplied;
@@ -176,15 +176,15 @@ Params parse_params(const std::string& text, const std::string& source, bool nee
                                                                                                &params.supply_ring},
                                          {"supply_div", &params.supply_div}, {"supply_out", &params.supply_out}})
             if (!rows->count(band))
-                fail(source, line, "band " + std::to_string(band) + " has supply records but no '" + name + "'");
+                fail_record(source, line, "band " + std::to_string(band) + " has supply records but no '" + name + "'");
     if (!supplied.empty() && !seen.count("supply_hz"))
-        fail(source, line, "'supply_*' records without 'supply_hz' (the ripple's rate they were taken at)");
+        fail_record(source, line, "'supply_*' records without 'supply_hz' (the ripple's rate they were taken at)");
     std::sort(params.vctrl_cap.begin(), params.vctrl_cap.end(),
               [](const CapRow& a, const CapRow& b) { return a.vctrl < b.vctrl; });
 
     for (const auto& [name, value] : scalars)
         if (name != "temp_c" && !(*value > 0))
-            fail(source, seen[name], "record '" + name + "' must be positive");
+            fail_record(source, seen[name], "record '" + name + "' must be positive");
 
     if (!params.push.empty()) {
         std::vector<measure::Measured> points;

@@ -13,6 +13,10 @@ struct InputError : std::runtime_error {
     using std::runtime_error::runtime_error;
 };
 
+// a parameter file's error at `line`, and a record's field read as a number (a field that is not one fails)
+[[noreturn]] void fail_record(const std::string& source, int line, const std::string& message);
+double record_number(const std::string& field, const std::string& record, const std::string& source, int line);
+
 struct OscRow {
     int band;
     double vctrl;
