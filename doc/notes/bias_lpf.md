@@ -141,6 +141,8 @@ random_jitter:
 | VMID from VDD/2 (mV), at 1 MHz (Ohm) | -5.9, 585 | -7.7, 840 | | |
 | power_uw | 197.2 | 165.7 | 154.9 | 242.2 |
 
+The same `tail_ripple.sp` on the block as committed (commit e5c1ed8, which holds f2c6f10's netlist) reads at 20 MHz 0.022% (tt -40 C), 0.013% (tt 125 C) and 0.011% (ff 125 C), and at DC 0.024, 0.055 and 0.005%; at the four points above it reads as the table does. The plan's 0.08% at 20 MHz holds at all seven points.
+
 The replica loop's step (`benches/tail_step.sp`, ss 125 C, 10 mV in 20 ps): step 0.059% after 300 ns and -0.039% back (the filtered drop still moving), first spike 1.96%, swing past the settled value 2.3% of the spike, within 0.01% in 6.1 ns (the block of commit 383cbfc: 0.121% and -0.121%, 1.92%, 0.08%, 2.1 ns; 89 s). The bias bench at tt -40,
 tt 125 and ff 125 C, the preset bench and the step at other points were not rerun on this block. Before, the
 bias bench read itail_pct_10mv -0.057, +0.038, -0.212 and -0.008 at these four points (the same bench on a scratch
