@@ -493,24 +493,44 @@ def vctrl_capacitance(corner, band, trim=15):
     if not listed or tuple(float(v) for v in listed[1].split()) != VCTRL_CAP_POINTS:
         raise BenchError("vctrl_cap.sp: its control voltages differ from VCTRL_CAP_POINTS")
     points = [v for v in VCTRL_CAP_POINTS if v <= corner.vdd - 0.15 + 1e-9]
-    deck = deck.replace(listed[0], listed[0].replace(listed[1], " ".join(f"{v:.2f}" for v in points)))
     # the balanced ring's operating point can fail at a single control voltage (ss -40 C at 0.55 V; ss -40 C at
-    # 0.35 V with the filter returned to VSS, where the transient op that rescues it unfaulted stops). 100 GOhm
-    # from every node finds it there (1 TOhm and a gmin of 1e-11 S did not): 1e-11 S, about 2e-7 of the 10 MHz
-    # admittance measured, which it moved by less than 1e-6 at the points that converge without it
-    options = ["", " rshunt=1e11", " gmin=1e-11"]
-    for attempt, option in enumerate(options):
-        for name in ("vctrl_cap_10meg.txt", "vctrl_cap_1g.txt"):
-            (corner.folder / name).unlink(missing_ok=True)
-        text = deck.replace(".options method=trap\n", f".options method=trap{option}\n", 1)
-        try:
-            spice(corner, text, "vctrl_cap" if not option else f"vctrl_cap{attempt}",
-                  {"vctrl_cap.param": f".param {bits('band', band)} {bits('trim', trim)}\n"})
-            break
-        except spicerun.RunError as error:
-            if attempt == len(options) - 1:
-                raise
-            note(f"vctrl_cap: {error}; again with{options[attempt + 1]}")
+    # 0.35 V with the filter returned to VSS, where the transient op that rescues it unfaulted stops; ff -40 C at
+    # 0.35 V with the bias block's filtered reference, where the whole sweep failed with each option below but
+    # that point alone converged with 100 GOhm shunts). 100 GOhm from every node finds it there (1 TOhm and a gmin
+    # of 1e-11 S did not): 1e-11 S, about 2e-7 of the 10 MHz admittance measured, which it moved by less than
+    # 1e-6 at the points that converge without it. The whole sweep runs first; if it fails, each control voltage
+    # runs alone through the same options and its rows are taken in the sweep's order
+    options = ["", " rshunt=1e11", " gmin=1e-11", " rshunt=1e10"]
+    outputs = ("vctrl_cap_10meg.txt", "vctrl_cap_1g.txt")
+
+    def sweep(volts, option, name):
+        for output in outputs:
+            (corner.folder / output).unlink(missing_ok=True)
+        text = deck.replace(listed[0], listed[0].replace(listed[1], " ".join(f"{v:.2f}" for v in volts)))
+        text = text.replace(".options method=trap\n", f".options method=trap{option}\n", 1)
+        spice(corner, text, name, {"vctrl_cap.param": f".param {bits('band', band)} {bits('trim', trim)}\n"})
+
+    try:
+        sweep(points, "", "vctrl_cap")
+    except spicerun.RunError as error:
+        note(f"vctrl_cap: {error}; each control voltage alone")
+        rows = {output: [] for output in outputs}
+        for v in points:
+            for attempt, option in enumerate(options):
+                try:
+                    sweep([v], option, f"vctrl_cap_{v:.2f}" + (f"_{attempt}" if option else ""))
+                    break
+                except spicerun.RunError as error:
+                    if attempt == len(options) - 1:
+                        raise
+                    note(f"vctrl_cap at {v:.2f} V: {error}; again with{options[attempt + 1]}")
+            for output in outputs:
+                found = (corner.folder / output).read_text().splitlines()
+                if len(found) != 1:
+                    raise BenchError(f"vctrl_cap at {v:.2f} V: {len(found)} rows in {output}, one expected")
+                rows[output] += found
+        for output in outputs:
+            (corner.folder / output).write_text("\n".join(rows[output]) + "\n")
     c1, c2 = filter_capacitors(corner)
     text = call([tool("measure"), "vctrl-cap", corner.folder / "vctrl_cap_10meg.txt",
                  "--vctrl", ",".join(f"{v:.2f}" for v in points), "--r1", f"{filter_resistor(corner):.6e}",
