@@ -524,3 +524,10 @@ design notes keep the longer account and the figures of each run.
   turned the tails' settled answer at ss 125 C from +0.076 to -0.049% for 10 mV. Fix: the pair and its tap set
   between the settled and the 20 MHz answers (commit f2c6f10): settled -0.016% at ss 125 C, pushing -78.3 MHz/V,
   every 20 MHz answer under the earlier block's (attempt record for random_jitter).
+- The bias block with its replica reference filtered to 20 kHz (16 MOhm and 0.5 pF, bypassed for 60 ns after EN
+  rises) met random jitter at tt 25 and ss 125 C but stopped benches at -40 C in the clean-clone CI run of commit
+  e5c1ed8: the pump bench's power-up deck at tt, ss and ff -40 C on a too-small time step, the model bench's start
+  operating point at ss -40 C, its supply deck at tt -40 C, and VCTRL's capacitance sweep at ff -40 C (at 0.35 V
+  only). Cause: not separated; the block adds a 16 MOhm node and a timer-driven transmission gate to every deck that
+  starts the bias from zero or solves its operating point. Fix: the block of commit 92328c6 restored; the
+  capacitance sweep now retries each control voltage alone through its options ladder.

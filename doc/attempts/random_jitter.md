@@ -152,3 +152,11 @@ Replica loop step at ss 125 C (`benches/tail_step.sp`): step 0.059% after 300 ns
 
 Not run: the oscillator bench at tt -40, tt 125, ff -40 and ff 125 C (the settled answer moved at every point), the model bench at the other points, the preset bench, `make ripple`, the
 loop bench.
+
+## Outcome in CI
+The block of attempt 3 (commit f2c6f10) ran in a clean-clone CI run of commit e5c1ed8: the pump bench's power-up
+run stopped at tt, ss and ff -40 C (time step too small), the model bench's start operating point failed at
+ss -40 C and its supply deck at tt -40 C. It was taken back to the block of commit 92328c6, which reads 6.86 to
+10.18 ps (model bench of the sources of commit 45befaa, six points). The random-jitter row stays on the pending
+list with that figure and three recorded attempts; the filtered reference needs its start (the 60 ns bypass timer
+and the 16 MOhm node) made to converge at -40 C before it can land.

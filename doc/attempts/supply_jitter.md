@@ -204,3 +204,8 @@ committed).
   settled pushing -78.3 MHz/V at ss 125 C and -42.9 MHz/V at ss -40 C (limit 100); the bias bench's settled tail
   answer -0.286% at ss -40 C against the 0.12% budget (was -0.214%).
 - kept: yes; attempt 11's replica amplifier is not in the design.
+- outcome in CI: not kept. The clean-clone CI run of commit e5c1ed8 (the block above) stopped the pump bench's
+  power-up run at tt, ss and ff -40 C ("Timestep too small" in the settle deck), the model bench's start operating
+  point at ss -40 C, its tt -40 C supply deck and, until a per-point retry was added, VCTRL's capacitance sweep at
+  ff -40 C. With under two hours of the session left the block of commit 92328c6 was restored (failure notes);
+  attempts 5 to 13 stay as records, and the design that answers 20 MHz is still open.

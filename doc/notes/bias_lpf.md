@@ -3,71 +3,33 @@
 ## Bias
 
 The reference is V/R with V the gate-source voltage of a diode, not a fraction of VDD. An amplifier (NMOS SLVT
-pair, PMOS mirror, 5 uA) forces the diode voltage VREF of `Nd` (`nmos_lvt l=80n nfin=1`, fed 5 uA by a PMOS copy)
+pair, PMOS mirror) forces the diode voltage VREF of `Nd` (`nmos_lvt l=80n nfin=1`, fed 5 uA by a PMOS copy)
 across Rref = 84 kOhm through `nref`, so I = VGS/R = 5 uA. At 5 uA a fin and l = 80 nm the diode sits near its
 zero-temperature-coefficient point: a DC sweep at tt read 0.374 / 0.369 / 0.355 V at 3 uA and 0.482 / 0.491 V at
 10 uA (-40 / 25 / 125 C). Every PMOS copy of PG (`pmos_slvt l=80n`) has its drain near 0.42 V, as `nref` does,
 so VDD cancels in the mirror ratios; SLVT keeps PG high enough that the core amplifier's output device stays in
-saturation at ss 125 C (with LVT the core moved 0.83%/10 mV there). Ccomp (0.02 pF, PG to VDD) is the core loop's
-dominant pole.
+saturation at ss 125 C (with LVT the core moved 0.83%/10 mV there).
 
 | output | how | nominal at tt |
 |---|---|---|
 | VBN_DIV, VBN_C2C | PMOS nfin 8 (l=80n) into a diode `nmos_lvt l=40n nfin=2` | 20 uA each |
-| VBN_VCO | diode `nmos_lvt l=160n nfin=8`, its drain on a cascode whose gate is the replica's tap, fed by a PMOS that the replica loop sets | ring tails 0.43 mA each |
+| VBN_VCO | diode `nmos_lvt l=160n nfin=8` fed by a PMOS that the replica loop sets | ring tails 0.43 mA each |
 | IREF | `nmos_lvt l=40n nfin=2` drain, gate on the internal 5 uA diode VBI | 10 uA sunk |
 | VMID | 5-transistor follower of VDD/2 (200 kOhm divider), 150 uA tail, 1 pF | VDD/2, < 1 kOhm |
 
-### The ring's tails
+The oscillator's tails are held by a replica of one stage at full switch, scaled 1/50: 33.5 kOhm (50 x the ring's 670 Ohm)
+from VDD, a pair device `nmos_lvt l=20n nfin=3` with its gate 0.1 V below VDD (a tap of the load resistor, as
+the ring's mean level), and a tail `nmos_lvt l=160n nfin=4` on VBN_VCO (the ring's tail is l=160n nfin=200). Its drain follows VDD as the ring's tail
+node does. A second amplifier compares the replica's drop with 5 uA through Rx = 65 kOhm from VDD (a cascoded
+copy of VBI, cascode gate on VREF) and drives the PMOS that feeds the VBN_VCO diode. Its output is a PMOS gate,
+which rides VDD as its own mirror node does, so VDD puts no offset on it. The replica then carries
+5 uA x 65k / 33.5k = 9.7 uA at any VDD and the tails 50 times that, less what their lower drain voltage costs.
+Tail current x 670 Ohm and Icp x R hold over the resistor spread; the swing I R follows the diode's VGS.
 
-The oscillator's tails are held by a replica of one stage at full switch, scaled 1/12.5: 8.375 kOhm (12.5 x the
-ring's 670 Ohm) from VDD, a pair device `nmos_lvt l=20n nfin=10` with its gate on a tap 2.9 kOhm down the load
-(about 0.11 V below VDD, near the ring's mean level), and a tail `nmos_lvt l=160n nfin=16` on VBN_VCO (the ring's
-tail is l=160n nfin=200). Its drain follows VDD as the ring's tail node does. A second amplifier (NMOS SLVT pair,
-PMOS mirror, 20 uA) compares the replica's drop with a reference drop, 20 uA through Rx = 16.25 kOhm from VDD (a
-cascoded copy of VBI, 4 fins, cascode gate on VREF), and drives the PMOS that feeds the VBN_VCO diode. Its output
-is a PMOS gate, which rides VDD as its own mirror node does, so VDD puts no offset on it; Ck (0.1 pF with
-10 kOhm to VDD) is the loop's dominant pole and its zero. The replica then carries 20 uA x 16.25k / 8.375k =
-38.8 uA at any VDD and the tails 12.5 times that, less what their lower drain voltage costs. Tail current x
-670 Ohm and Icp x R hold over the resistor spread; the swing I R follows the diode's VGS. The pair's fins and the
-tap were swept on `benches/tail_ripple.sp` (6 to 10 fins, taps 2.58 to 3.33 kOhm, four points): more fins and a
-higher tap move the tails' settled answer to VDD toward in phase, and their 20 MHz answer apart from it (below).
-
-The reference drop reaches the amplifier through a low-pass filter: Rf = 16 MOhm from RB to RBF and Cf = 0.5 pF
-from RBF to VDD, a corner of 20 kHz. Above it the noise of everything that makes the drop (the V/R core and its
-amplifier, the VBI copy, the sink, Rx) stays off VBN_VCO, while RBF follows VDD at the ripple's rate as RB does.
-Rf's own noise at 1 MHz is sqrt(4kT/Rf)/(2 pi f Cf) = 10.2 nV/sqrt(Hz) on RBF, 3.1 nV/sqrt(Hz) on VBN_VCO (0.30
-V/V from the drop to VBN_VCO, the tails' Id/gm over 0.325 V); `.noise` reads 3.1. A timer holds a transmission
-gate (`lvt`, 8 fins) across Rf for some 60 ns after EN rises (400 kOhm into 0.2 pF, two inverters; EN low resets
-it), so that RBF settles with RB (16.25k x 0.5 pF, 8 ns) at start; when the gate opens, RB and RBF are equal and
-no drop lies across it, so its leakage does not offset RBF. The opening's charge moved RBF by about 1 mV against
-RB (ss 125 C, transient of the bias bench), 0.3% of the drop, which then decays with Rf Cf (8 us).
-
-The filter also takes the drop's own answer to VDD off the loop above 20 kHz: the sink's gate VBI moves 9 to
-15 mV/V with VDD (tt, ss -40 C) and the drop 0.07 to 0.15% for 10 mV, which in the unfiltered block offset part of
-the replica's error at every frequency. Filtered, the tails' answer at 20 MHz and their settled answer differ by
-that much at tt and ss -40 C, and the pair and tap above share it between them.
-
-VBN_VCO's noise is set by the reference and the replica, not by the tails: each source is a relative error of
-the current that the replica loop forces, which the tails copy 12.5:1 whatever their gm, so a tail at a lower
-gm/ID would move VBN_VCO's noise voltage and the ring's gain from VBN_VCO in opposite ways and leave the ring's
-phase noise. What the filter cannot reach (the replica's tail and resistors, the replica amplifier, Rf) sets the
-floor:
-
-| device (`benches/vbn_noise.sp`, tt 25 C, 1 MHz) | the block of commit 383cbfc (nV/sqrt(Hz)) | commit f2c6f10 |
-|---|---|---|
-| core PMOS `Nref`, core resistor, VREF diode and its copy, core amplifier (four devices) | 19.0, 10.1, 7.1, 6.7, 8.7 | 0.4, 0.2, 0.2, 0.1, 0.2 |
-| VBI copy `Nbi`, VBI diode `Nbid` | 12.2, 15.7 | 0.3, 0.4 |
-| reference sink `Nxs`, Rx | 18.9, 9.8 | 0.2, 0.1 |
-| replica tail `Nrt`, replica resistors | 10.5, 6.8 | 5.3, 3.5 |
-| replica amplifier (four devices) | 5.7 | 4.0 |
-| Rf | - | 3.1 |
-| total at VBN_VCO | 40.8 | 8.2 |
-
-The start-up (weak PMOS pull-up, NMOS pull-down on VBI) pulls PG low until VBI passes about 0.3 V. EN low pulls PG,
-the replica amplifier's mirror and PK to VDD and clamps the diodes to VSS; VMID then floats. A small `nmos_rvt`
-(nfin 8) from VMID to VSS adds sink current for the C1 preset; it idles near 9 uA and sets VMID 6 to 8 mV below
-VDD/2.
+The start-up (weak PMOS pull-up, NMOS pull-down on VBI) pulls PG low until VBI passes about 0.3 V. Ccomp
+(0.15 pF, PG to VDD) and Ck (0.2 pF, PK to VDD) set the two loops' dominant poles. EN low pulls PG, the replica
+amplifier's mirror and PK to VDD and clamps the diodes to VSS; VMID then floats. A small `nmos_rvt` (nfin 8)
+from VMID to VSS adds sink current for the C1 preset; it idles near 9 uA and sets VMID 6 to 8 mV below VDD/2.
 
 ## Loop filter
 
@@ -91,27 +53,6 @@ ring's tail node; a DC sweep of VDD by +-10 mV then gives `itail_pct_10mv` (its 
 design review's 0.12% budget), `iref_pct_10mv` and `ivbn_pct_10mv` (the VBN_VCO diode's own current, which the
 replica loop moves on purpose).
 
-`benches/tail_ripple.sp`: the bias block and the balanced four-stage ring (band 4, not oscillating; VCTRL
-VDD/2 below VDD and the band bit on VDD, both riding it), an `.ac` source on VDD. A 1/25 probe tail
-(`nmos_lvt l=160n nfin=8`) on VBN_VCO with its drain on stage 1's tail node carries the tail's current.
-`tail_pct_F` is the tail current's answer in % for 10 mV at DC, 3, 20 and 100 MHz, `tail_deg_F` its phase ahead
-of VDD; `vbn_vv_F` and `vbn_deg_F` are VBN_VCO's; `ref_pct_F` is the replica's reference drop (5 uA x 65 kOhm).
-`benches/tail_step.sp`: the bias block with four stand-in tails (drains 0.42 V below VDD), VDD stepped by 10 mV
-in 20 ps at 300 ns: `step_pct` settled, `spike_pct` the first answer before the loop acts, `ring_pct_of_spike`
-the swing past the settled value after the spike, `settle_ns` to within 0.01% of the current.
-`benches/tail_ripple_tran.sp`: the running ring with bias, divider and converter on a supply rippled by 10 mV
-at 20 MHz (two half-amplitude sources), VCTRL riding VDD, band 4, open loop; it writes the ring's differential
-output from 55 ns. The frequency's answer in phase and in quadrature with VDD is fitted from its rising zero
-crossings over two ripple periods from 58 ns (sine, cosine, offset and slope, and the second harmonic); in this
-landing that fit was a scratch script, not the measurement library, and its figures are design exploration, not
-signoff figures.
-
-`benches/vbn_noise.sp`: the bias block with the ring's four tails on VBN_VCO (l=160n nfin=200, drains 0.42 V
-below VDD), IREF into the pump's stand-in diode; `.noise` with the output at VBN_VCO at 10 kHz, 100 kHz, 1 MHz,
-10 MHz and 100 MHz, one frequency an analysis, each written with every device's share (`vbn_noise_F.txt` in the
-run folder). It prints the operating point (tail current, VBN_VCO, RBF against RB); the densities are read from
-the tables.
-
 `benches/preset_tb.sp`: bias, lpf, PFD and pump from a 10 ns supply ramp; HOLD high from the ramp, TRIM = 31,
 REF at 250 MHz and FB at 280 MHz (ignored while held); PRESET rises at 12 ns through 1 kOhm and two inverters.
 A 0.3 pF capacitor from VCTRL to VDD stands in for the varactors. The filter starts from what the ramp gives
@@ -123,30 +64,6 @@ pump held at full trim. Leakage is a DC operating point of two more filter copie
 
 Schematic, with the files as committed; `python3 tools/spicerun.py BENCH --corner C` at each corner's own
 temperature and supply (tt 25 C 0.70 V, ss 125 C 0.665 V, ff -40 C 0.735 V).
-
-The block of commit f2c6f10 (reference filter, replica at 1/12.5), schematic, one run a point; the block before
-it (commit 383cbfc) from the same benches on a scratch copy of its netlist, in the attempt record for
-random_jitter:
-
-| figure | tt 25 C | ss 125 C | ss -40 C | ff -40 C |
-|---|---|---|---|---|
-| VBN_VCO noise at 100 kHz / 1 MHz / 100 MHz (nV/sqrt(Hz), `vbn_noise.sp`) | 33.9 / 8.21 / 7.32 | 44.8 / 12.70 / 11.56 | 26.0 / 7.27 / 6.50 | 28.7 / 5.87 / 5.03 |
-| before | 67.0 / 40.85 / 36.48 | 103.4 / 63.89 / 54.76 | 76.7 / 40.18 / 33.22 | 44.9 / 28.23 / 25.72 |
-| tails' answer to 10 mV at 20 MHz (%, `tail_ripple.sp`) | 0.016 | 0.029 | 0.048 | 0.015 |
-| before | 0.033 | 0.117 | 0.053 | 0.019 |
-| tails' settled answer (1 kHz, signed %) | -0.048 | -0.016 | -0.097 | +0.003 |
-| up_ns, en_up_ns (`bias_tb.sp`) | 23.2, 26.5 | 35.3, 37.1 | 30.6, 33.5 | 14.8, 18.5 |
-| itail_ua, itail_pct_10mv | 428.6, -0.092 | 391.5, -0.080 | 395.4, **-0.286** | 480.7, -0.022 |
-| vbn_vco (V), iref_ua | 0.3914, 9.97 | 0.4050, 9.09 | | |
-| VMID from VDD/2 (mV), at 1 MHz (Ohm) | -5.9, 585 | -7.7, 840 | | |
-| power_uw | 197.2 | 165.7 | 154.9 | 242.2 |
-
-The same `tail_ripple.sp` on the block as committed (commit e5c1ed8, which holds f2c6f10's netlist) reads at 20 MHz 0.022% (tt -40 C), 0.013% (tt 125 C) and 0.011% (ff 125 C), and at DC 0.024, 0.055 and 0.005%; at the four points above it reads as the table does. The plan's 0.08% at 20 MHz holds at all seven points.
-
-The replica loop's step (`benches/tail_step.sp`, ss 125 C, 10 mV in 20 ps): step 0.059% after 300 ns and -0.039% back (the filtered drop still moving), first spike 1.96%, swing past the settled value 2.3% of the spike, within 0.01% in 6.1 ns (the block of commit 383cbfc: 0.121% and -0.121%, 1.92%, 0.08%, 2.1 ns; 89 s). The bias bench at tt -40,
-tt 125 and ff 125 C, the preset bench and the step at other points were not rerun on this block. Before, the
-bias bench read itail_pct_10mv -0.057, +0.038, -0.212 and -0.008 at these four points (the same bench on a scratch
-copy of commit 383cbfc's netlist).
 
 `benches/bias_tb.sp`, present block (ring tail, replica and VBN_VCO diode at l=160n), schematic, cells of commit
 fd6c5bb, each corner's supply, `--temp` as given, one run a point; VBN_VCO carries one full tail and 130 fF for the
@@ -227,21 +144,27 @@ tt gave 93 ns and 27 pA; RVT 48/48 fins at ss gave 33 ns and 0.99 nA.
   points.
 - The oscillator tails move -0.214% for 10 mV of VDD at ss -40 C in this bench, against the 0.12% budget (above);
   the ring's pushing there is +6 MHz/V (oscillator notes).
-- Power is 128 to 227 uW against the plan's 150 uW (bench of commit fd6c5bb); the reference filter and the
-  1/12.5 replica (commit f2c6f10) add 28 to 40 uW (tt 25 C 197 uW, ss 125 C 166, ss -40 C 155, ff -40 C 242); the
-  other points were not rerun.
-- With the drop filtered, the tails' settled answer to VDD and their 20 MHz answer differ by the drop's own
-  answer (up to 0.15% for 10 mV at ss -40 C); the pair and tap share it, and the settled answer at ss -40 C reads
-  -0.097% for 10 mV (tail_ripple) against -0.042% before, and the bias bench's itail_pct_10mv there -0.286 against
-  -0.212 (both over the 0.12% budget). The oscillator bench read pushing -78.3 MHz/V at ss 125 C
-  (was -4.5) and -42.9 MHz/V at ss -40 C (was +6.0); the other four points were not run. Taking the drop's answer to VDD out of the sink (VBI moves 9 to 15 mV/V) would let both answers meet.
-- Rf is 16 MOhm (20 kHz with 0.5 pF): as an ideal resistor in the schematic; drawn, it is a long high-resistance
-  strip, or a device whose leakage would offset RBF; not weighed.
-- Below 100 kHz VBN_VCO's noise is slightly higher than before (197 against 181 nV/sqrt(Hz) at 10 kHz, tt): Rf's
-  and the drop's noise below the corner. The model's random jitter reads it through its 100 kHz point as flicker
-  (noise notes).
+- Power is 128 to 227 uW against the plan's 150 uW.
 - The preset bench was rerun on the present block at ss 125 C only (cells of commit fd6c5bb, 164 s): VCTRL
   settles in 40.5 ns against the plan's 40, the C1 node in 100.7 ns, 0.19 mV off at 130 ns; tt and ff were not
   rerun. The mismatch run was not done. The varactor
   load on VCTRL is a 0.3 pF stand-in: the MOS varactors put their gate-to-channel capacitance on VCTRL, 8 x 160
   fins (about 15 fF an output at VMID, 0.12 pF for the ring, from the varactor bench).
+
+## Supply answer at the ripple's rate and noise on VBN_VCO
+
+The block above is the one in the design. Two reworked blocks were built and measured but did not land: a faster
+replica loop (supply-jitter attempt record, attempts 5 to 11) and a replica that reads its reference drop through a
+20 kHz filter (random-jitter attempt record, attempts 1 to 3, and supply-jitter attempt 13). The second met the
+random-jitter row and the tails' 20 MHz target at the points run, but in a clean-clone CI run of commit e5c1ed8 it
+stopped the pump bench's power-up run at tt, ss and ff -40 C (time step too small), the model bench's start at
+ss -40 C and its tt -40 C supply deck (failure notes), so the block was taken back.
+
+`benches/tail_ripple.sp`: the bias block and the balanced four-stage ring (band 4, not oscillating; VCTRL VDD/2
+below VDD and the band bit on VDD, both riding it), an `.ac` source on VDD. A 1/25 probe tail (`nmos_lvt l=160n
+nfin=8`) on VBN_VCO with its drain on stage 1's tail node carries the tail's current. `tail_pct_F` is the tail
+current's answer in % for 10 mV at DC, 3, 20 and 100 MHz. On this block it reads, at ss 125 C, 0.088% at DC and
+0.496% at 20 MHz, 59 deg ahead of VDD (supply-jitter attempt record). `benches/tail_step.sp` steps VDD by 10 mV
+under the block with four stand-in tails; `benches/tail_ripple_tran.sp` runs the open-loop ring on a rippled supply
+(its fit was a scratch script, a design exploration). `benches/vbn_noise.sp` prints VBN_VCO's noise by device and
+reads the filtered block's nodes, so it runs only on that block's netlist.
