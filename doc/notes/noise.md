@@ -150,6 +150,9 @@ oscillator deck, +-2 mV), and `.noise` of VBN with the four tails as its load ga
 
 ### With the bias block's reference filtered (commit f2c6f10)
 
+This block is not in the design: it stopped benches at -40 C in a clean-clone CI run and the block of
+commit 92328c6 was restored (random-jitter attempt record), so the results above without it are the design's.
+
 The bias block now reads the replica's reference drop through a 20 kHz filter and runs its replica at 1/12.5
 (bias notes). Same bench, schematic, commit f2c6f10, one core each:
 
