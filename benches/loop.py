@@ -567,8 +567,21 @@ def supply_answers(corner, oscillator, wanted):
         deck = module.supply_deck(corner.header, corner.netlist, corner.vdd, band, vctrl, MODES[ratio],
                                   oscillator.bank(), oscillator.solved(), SUPPLY_V, SUPPLY_HZ, SUPPLY_AT,
                                   stop + 0.3e-9, SUPPLY_STEP, wave=f"{name}.txt")
-        begun, usage = time.time(), {}
-        log = run_watched(corner, deck, name, stop + 0.3e-9, folder=folder, usage=usage)
+        # the operating point failed at tt -40 C in band 8 (trouble with node rstb) with the deck's 1 TOhm shunts
+        # and converged with 100 GOhm; 10 GOhm as the last try
+        shunts = ["rshunt=1e12", "rshunt=1e11", "rshunt=1e10"]
+        if deck.count(".options method=trap rshunt=1e12\n") != 1:
+            raise BenchError("supply deck: no single '.options method=trap rshunt=1e12' line to retry from")
+        for attempt, shunt in enumerate(shunts):
+            begun, usage = time.time(), {}
+            try:
+                log = run_watched(corner, deck.replace("rshunt=1e12\n", shunt + "\n", 1), name, stop + 0.3e-9,
+                                  folder=folder, usage=usage)
+                break
+            except spicerun.RunError as error:
+                if attempt == len(shunts) - 1:
+                    raise
+                note(f"{name}: {error}; again with {shunts[attempt + 1]}")
         seconds = time.time() - begun
         # ngspice's own account (rusage all) beside the kernel's
         times = {}

@@ -147,6 +147,9 @@ the pending list (`signoff/pending`), which the run prints.
 | `make cp_tb CORNER=ff` | one block bench (also `pfd_tb`, `pfd_window_tb`, `cp_start_tb`, `div_tb`, `c2c_tb`, `tspc_tb`, `bias_tb`, `preset_tb`); `python3 benches/pump.py --corner ss --temp -40` runs the pump transfer bench |
 | `make rtl-synth`, `make logic-reset`, `make logic-search` | the logic's synthesis with Yosys (fails on any latch), its reset test and its search self-check in Icarus (the logic bench counts its failures) |
 | `make trim-table` | the pump trim table from oscillator bench runs at tt 25 C and at the six points of the rows (about 15 minutes each; seven runs) |
+| `make ripple CORNER=ss TEMP=125` | the locked transistor loop with 10 mV at 20 MHz on VDD beside the model's figure (outside CI); `AMPLITUDE=0` runs it without ripple, which must read under 0.3 ps; `make ripple-corners` runs tt 25, ss 125, ss -40 and ff -40 C side by side into `build/ripple_corners.txt` |
+| `python3 tools/spicerun.py benches/tail_ripple.sp --corner ss --temp 125` | the oscillator tails' answer to VDD at DC, 3, 20 and 100 MHz (also `tail_step.sp`, `tail_ripple_tran.sp`) |
+| `python3 tools/noise_plot.py CSV PNG TITLE` | the output phase noise by source from the model's `pllmodel figures --noise-csv` table (needs matplotlib) |
 | `make tables` | regenerates the gm/ID and delay tables in `tools/tables` |
 | `make plots` | regenerates the plots in `doc/plots` from the runs in `build/runs` (needs matplotlib) |
 
@@ -155,7 +158,7 @@ the pending list (`signoff/pending`), which the run prints.
 | folder | contents |
 |---|---|
 | `spice/` | one block a file: `pfd`, `cp`, `lpf`, `vco_cell`, `vco` (the ring), `div2`, `c2c`, `tspc_div`, `bias`, and the top `pll` |
-| `benches/` | plain ngspice decks for each block; the oscillator bench `vco.py` and its shared deck writer `oscillator.py`; the pump transfer bench `pump.py`; the model and loop benches `loop.py` with the loop deck `loop_tran.sp`; the logic bench `logic.sh`; behavioural blocks for bring-up in `benches/behavioural` (never in the product) |
+| `benches/` | plain ngspice decks for each block; the oscillator bench `vco.py` and its shared deck writer `oscillator.py`; the pump transfer bench `pump.py`; the model and loop benches `loop.py` with the loop deck `loop_tran.sp`; the ring's kicked transient and the noise decks `noise.py`; the supply-ripple bench `ripple.py`; the logic bench `logic.sh`; behavioural blocks for bring-up in `benches/behavioural` (never in the product) |
 | `rtl/` | the logic in SystemVerilog, its trim-table generator and input tables, synthesis script and Icarus benches |
 | `model/` | the event-driven loop model around the Verilated logic (`pllmodel`), the logic bench (`logic_bench`), their tests |
 | `measure/` | the measurement library (C++17) and its tool `measure`, which the bench scripts call for every figure; its tests |
