@@ -35,6 +35,8 @@ every parameter from block simulations at the corner and temperature it is run a
 
 ## Results
 
+The tables below are from the CI run of commit 6c05f3d. Since then the model bench also measures, in each band the supply-jitter figure uses, the ring's frequency answer and the dividers' and output converter's delay answers to 10 mV at 20 MHz (in phase and quadrature), and `sij_pp_ps` is CLKOUT's time error from two model runs from one lock; it lies within 1.1% (ss 125 C) and 2.2% (tt 25 C) of the locked transistor loop's fitted figure (`make ripple`, loop notes). Random jitter is built: an estimate from the ring's impulse sensitivity function and `.noise`, 6.86 to 10.18 ps at the six points against 5 (model, noise notes; pending). lock_sign and the static offset are judged from the loop's zero-charge point. In the clean-clone CI run of commit 01f2a6e (SIGNOFF FAIL) every row at tt, ss and ff 125 C, the pump, oscillator and loop benches passed or stood on the pending list, and the model bench stopped at the three -40 C points on the supply deck's operating point; the deck now retries with 100 and 10 GOhm shunts, which converge there (operating point only, not yet through a whole run).
+
 Every figure below is from the schematic (no block is drawn), or from the loop model on parameters simulated from
 it. The tables come from one run of CI on a clean clone of commit 6c05f3d (`.ci/run`, which ends with
 `signoff run signoff/pll.toml`; 49.5 minutes on 8 cores, spec check 1720 s, planted faults 1218 s). The
