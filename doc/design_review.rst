@@ -353,7 +353,7 @@ status with the run that made the figure. Figures are from the schematic unless 
        ``ConverterDelayAlonePassesWholeToClkout``, ``DividersDelayReachesClkoutThroughTheLoop``; library
        ``HarmonicFit.*``, ``InstantaneousFrequency.*``, ``PairedDelays.*``; ``benches/tail_ripple.sp`` at four
        points; the filter_return fault
-     - STATUS_Z1
+     - Built in part. The model side: sij_pp_ps 14.98 ps (ss 125 C) and 6.59 ps (tt 25 C) on the design's bias block (model bench, schematic), within 1.1% and 2.2% of the locked transistor loop's fitted figure; the planted filter fault reads 94.85 ps at tt 25 C. The design side did not land: blocks that held the tails to 0.084% and 0.029% at 20 MHz were built; the second stopped benches at -40 C in CI and the block of commit 92328c6 stands (0.50% at ss 125 C; pending supply_20mhz).
    * - Z2 lock_sign and the static offset read on the loop's slow tail
      - ss 125 C: the last twenty cycles still ramp 0.1 to 0.2 ps a cycle; the mean of the last ten lies 3.45 ps
        below the zero of the charge line and one cycle counts wrong.
@@ -363,7 +363,7 @@ status with the run that made the figure. Figures are from the schematic unless 
        the pump's sign and lie within 20% of the pump's slope at the loop's trim (``pllmodel pump``).
      - loop bench ``sign_err``, ``static_offset_ps``, ``zero_slope_ratio``; library ``ZeroCharge.*``,
        ``ZeroSlope.*``, ``LoopKnown.*`` (a known loop with a slow tail, a swapped pump)
-     - STATUS_Z2
+     - Built. sign_err 0 at tt 25, ss 125 and ff -40 C (loop bench outside CI, commits f65fd0e and 193cb87; and in the CI run of commit 01f2a6e); zero-charge point +2.17, +1.45 and +2.27 ps, slope ratio 1.059, 1.020 and 0.981.
    * - Z3 a raw peak to peak of the ripple run reads the loop's settling
      - 0.1 to 0.2 ps a cycle of drift adds 2.5 to 5 ps to a 100 ns window's raw peak to peak, 36 to 71% of the
        7.0 ps read at tt 25 C.
@@ -373,14 +373,14 @@ status with the run that made the figure. Figures are from the schematic unless 
        offset and a slope, printed with the fit's residual.
      - model test ``TheDifferenceOfTwoRunsCancelsTheSettling``; library ``PeriodicSpread.*``,
        ``WholeWindows.*``, ``Agreement.*``; ``make ripple AMPLITUDE=0``
-     - STATUS_Z3
+     - Built. Zero check at tt 25 C: 0.017 ps at the ring and at CLKOUT (raw peak to peak 1.25 ps), commit 0463a64.
    * - Z4 the ring's 20 MHz target missed at typical, and the bias row can't hold it
      - tt 25 C: the ring answered 83.7 MHz/V at 20 MHz against the plan's 70; ss -40 C unknown.
      - medium
      - the bias row at 20 MHz is 0.08% (attempt 13 of the supply-jitter record); the model bench prints
        \|Kp(20 MHz)\| in each band; ``make ripple`` at four corners.
      - model bench ``kp20_*_mhz_v``; ``benches/tail_ripple.sp``; ``make ripple-corners``
-     - STATUS_Z4
+     - Built in part. Transistor loop fitted at CLKOUT: 6.43 (tt 25), 14.38 (ss 125), 7.70 (ss -40), 2.88 ps (ff -40 C); the model with the supply answers compared at tt 25 and ss 125 C only; |Kp(20 MHz)| 66 to 96 MHz/V at tt 25 C and 191 to 233 at ss 125 C against 70 (pending supply_20mhz, ripple_model).
    * - Z5 the pump's offset budget allows twice the static-offset row
      - 0.2 fC at zero skew puts the zero-charge point at 10 ps at 20 uA against the 5 ps row.
      - medium
@@ -389,7 +389,7 @@ status with the run that made the figure. Figures are from the schematic unless 
      - pump bench ``offset_ps`` (own row pump_offset_icp, 2.5 ps) and ``zero_skew_ps``; model bench
        ``offset_ps_tN``, ``zero_skew_ps_tN``; library ``PumpTransfer.ZeroChargeSkewOnTheOffsetsOtherSide``,
        ``PumpTransfer.OffsetAsAnEquivalentSkew``
-     - STATUS_Z5
+     - Built. offset_ps 0.69, 0.41 and 0.69 ps at trim 15 (tt 25, ss 125, ff -40 C); the loop's zero lies 1.0 to 1.5 ps above the pump bench's zero-charge skew, explained by FB's edge rate in the loop notes (pending pump_zero_edge).
    * - Z6 the CI budget table no longer holds the measured costs
      - clean-clone CI took 52.9 minutes, the oscillator and model benches over their plans, the loop's corners
        started after the oscillator's points.
@@ -398,7 +398,7 @@ status with the run that made the figure. Figures are from the schematic unless 
        runs timed in each run (``supply_stage_s``, ``supply_cpu_s``, ``isf_run_s``, ``noise_run_s``); the three
        supply decks run side by side.
      - ``run_s`` of every bench and each phase's time in the CI run
-     - STATUS_Z6
+     - Built in part. signoff starts runs in the order of the specification's rows, so the loop bench can't be started first by the configuration; the three supply decks run side by side (supply stage 255 s wall against 1078 to 1236 s). Model bench 866 to 1069 s at the 125 C points in CI against 800 (pending model_run_time).
    * - L2 random jitter twice the specification's (found on this version's noise estimate)
      - every point: the model's estimate from the ISF and .noise read 6.9 to 10.2 ps against 5 ps; VBN_VCO, the
        tails' common gate, carried 38 to 64 nV/sqrt(Hz) from the bias block's V/R core, reference sink and replica,
@@ -408,4 +408,4 @@ status with the run that made the figure. Figures are from the schematic unless 
        replica at higher current (random-jitter attempt record, attempts 1 to 3).
      - model bench ``rj_ps`` and its shares, ``l1mhz_dbc_hz``; ``benches/vbn_noise.sp``; model tests
        ``RingNoise.*``, ``NoisePaths.*``, ``NoiseRecordsRead.*``; library ``KickAnswers.*``, ``Isf.*``
-     - STATUS_L2
+     - Open. A filtered replica reference read 3.33 and 4.09 ps (tt 25, ss 125 C) but stopped benches at -40 C in CI and was taken back; three attempts recorded; random_jitter pending at 6.86 to 10.18 ps.
