@@ -36,12 +36,7 @@ void read_noise_record(NoiseRecords& records, const std::vector<std::string>& fi
                        int line)
 {
     const std::string& record = fields[0];
-    auto want = [&](size_t count) {
-        if (fields.size() != count + 1)
-            fail_record(source, line,
-                 "record '" + record + "' needs " + std::to_string(count) + " field(s), has " +
-                     std::to_string(fields.size() - 1));
-    };
+    auto want = [&](size_t count) { want_fields(fields, count, source, line); };
     if (record == "ring_point") {
         want(3);
         if (records.f0 > 0)

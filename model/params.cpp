@@ -29,6 +29,14 @@ double record_number(const std::string& field, const std::string& record, const 
     return value;
 }
 
+void want_fields(const std::vector<std::string>& fields, size_t count, const std::string& source, int line)
+{
+    if (fields.size() != count + 1)
+        fail_record(source, line,
+                    "record '" + fields[0] + "' needs " + std::to_string(count) + " field(s), has " +
+                        std::to_string(fields.size() - 1));
+}
+
 namespace {
 
 int code(const std::string& field, const std::string& record, const std::string& source, int line)
@@ -71,12 +79,7 @@ Params parse_params(const std::string& text, const std::string& source, bool nee
         if (fields.empty())
             continue;
         const std::string& record = fields[0];
-        auto want = [&](size_t count) {
-            if (fields.size() != count + 1)
-                fail_record(source, line,
-                     "record '" + record + "' needs " + std::to_string(count) + " field(s), has " +
-                         std::to_string(fields.size() - 1));
-        };
+        auto want = [&](size_t count) { want_fields(fields, count, source, line); };
 
         if (record == "corner" || scalars.count(record)) {
             want(1);

@@ -16,6 +16,8 @@ struct InputError : std::runtime_error {
 // a parameter file's error at `line`, and a record's field read as a number (a field that is not one fails)
 [[noreturn]] void fail_record(const std::string& source, int line, const std::string& message);
 double record_number(const std::string& field, const std::string& record, const std::string& source, int line);
+// a record (its name first) with exactly `count` fields after its name, or it fails
+void want_fields(const std::vector<std::string>& fields, size_t count, const std::string& source, int line);
 
 struct OscRow {
     int band;
