@@ -380,7 +380,7 @@ status with the run that made the figure. Figures are from the schematic unless 
      - the bias row at 20 MHz is 0.08% (attempt 13 of the supply-jitter record); the model bench prints
        \|Kp(20 MHz)\| in each band; ``make ripple`` at four corners.
      - model bench ``kp20_*_mhz_v``; ``benches/tail_ripple.sp``; ``make ripple-corners``
-     - Built in part. Transistor loop fitted at CLKOUT: 6.43 (tt 25), 14.38 (ss 125), 7.70 (ss -40), 2.88 ps (ff -40 C); the model with the supply answers compared at tt 25 and ss 125 C only; |Kp(20 MHz)| 66 to 96 MHz/V at tt 25 C and 191 to 233 at ss 125 C against 70 (pending supply_20mhz, ripple_model).
+     - Built in part. Transistor loop fitted at CLKOUT: 6.43 (tt 25), 14.38 (ss 125), 7.70 (ss -40), 2.88 ps (ff -40 C); the model with the supply answers 6.57, 14.54, 7.85 and 2.96 ps, within 3% at each; |Kp(20 MHz)| 29 to 233 MHz/V over the six points in the CI run of commit 10bc4d6, over 70 at tt 125, ss -40 and ss 125 C (pending supply_20mhz; zero-amplitude check at three corners pending in ripple_model).
    * - Z5 the pump's offset budget allows twice the static-offset row
      - 0.2 fC at zero skew puts the zero-charge point at 10 ps at 20 uA against the 5 ps row.
      - medium
@@ -398,7 +398,7 @@ status with the run that made the figure. Figures are from the schematic unless 
        runs timed in each run (``supply_stage_s``, ``supply_cpu_s``, ``isf_run_s``, ``noise_run_s``); the three
        supply decks run side by side.
      - ``run_s`` of every bench and each phase's time in the CI run
-     - Built in part. signoff starts runs in the order of the specification's rows, so the loop bench can't be started first by the configuration; the three supply decks run side by side (supply stage 255 s wall against 1078 to 1236 s). Model bench 866 to 1069 s at the 125 C points in CI against 800 (pending model_run_time).
+     - Built in part. signoff starts runs in the order of the specification's rows, so the loop bench can't be started first by the configuration; the three supply decks run side by side. CI run of commit 10bc4d6: 80.6 minutes, model bench 1081 to 1619 s a point against 800, loop bench 1597 to 1802 s against 1350; signoff shares the cores equally among the planted faults, so the filter fault's model runs slow with each fault added (pending ci_time, model_run_time).
    * - L2 random jitter twice the specification's (found on this version's noise estimate)
      - every point: the model's estimate from the ISF and .noise read 6.9 to 10.2 ps against 5 ps; VBN_VCO, the
        tails' common gate, carried 38 to 64 nV/sqrt(Hz) from the bias block's V/R core, reference sink and replica,

@@ -21,6 +21,8 @@ record for its run time), the model bench's three (attempt record for its run ti
 | 2f2ecb4 (before) | 665-868 | 781-1373 | 1397-1833 | 2905 s | 2676 s | 93 min | 7.0 h |
 | 3bbbdb5 (vco 1-3, model 1-3, loop 4; stopped in its faults, see below) | 436-525 | 451-692 | 1151-1279 | - | - | - | - |
 | 6c05f3d (the grid's windows taken back) | 415-507 | 443-666 | 1144-1245 | 1720 s | 1218 s | 49.5 min | 3.8 h |
+| 01f2a6e (supply answers, noise, zero-charge point; model stopped at -40 C) | 436-517 | 866-1069 at 125 C | 1296-1412 | 1986 s | 1686 s | 62 min | - |
+| 10bc4d6 (the same, model bench at all six points) | 480-611 | 1081-1619 | 1597-1802 | 2711 s | 2083 s | 80.6 min | 7.6 h (user time of .ci/run) |
 
 The run of commit 3bbbdb5 read 9.03% of alternation at tt -40 C (failure notes) and was stopped once the spec
 phase's loop benches had finished.
@@ -32,3 +34,16 @@ bench over at five of six points (443 to 666 s against 500). The spec phase took
 the faults took 20 minutes against its 12, because each wave runs as long as its slowest model point (676 s at
 ss -40 C under the fault). Left: the model bench's time at the points of the fault (its oscillator transients, the
 pump at two trims), which the fault pays twice. Not met; ci_time stays on the pending list with this run.
+
+## The run of commit 10bc4d6
+The supply answers at 20 MHz, the ISF and noise runs and the zero-charge point made the model bench 1081 to 1619 s
+a point (supply stage 324 to 466 s wall, 715 to 869 s CPU, three ngspice runs at once), and it runs twelve times
+in CI. With its three supply decks beside the other seven benches the loop corners took 1597 to 1802 s against
+1144 to 1245 s before, and the spec phase 2711 s. The filter fault's six model runs took 833 to 1348 s each, four
+at a time, and the faults phase 2083 s.
+
+signoff gives each planted fault an equal share of the cores (eight cores over two faults: four model runs at
+once): each fault's own signoff run in this CI run was started with `-j 4`. With the bank and the
+flow faults still to come, four faults would leave the filter fault two cores, so its six model runs would go in
+three waves; at this run's model times the faults phase alone would take about 55 minutes. The model bench's time
+is therefore what CI's time hangs on. Not met; ci_time stays on the pending list with this run.

@@ -465,6 +465,35 @@ The dividers' answers at tt 25 C read 5 to 8% lower in phase, where the runs bef
 0.11 ps rms off their fit (attempt 5: the same 3 ps run reads the band-12 answer 5% apart over two windows of its
 own). The figure moves -1.2% at tt 25 C and +1.0% at ss 125 C; every figure stays on the same side of its limit.
 
+### CI run of commit 10bc4d6
+
+The model bench at the six points in the clean-clone CI run of commit 10bc4d6 (`.ci/run`, schematic, eight
+runs at once). The figures are the model's, on that run's own block simulations; the supply answers are measured
+open loop in the lock band of each ratio. sij_pp_ps is the worst ratio; the three shares are each path alone at
+that ratio.
+
+| figure | tt -40 C | tt 125 C | ss -40 C | ss 125 C | ff -40 C | ff 125 C |
+|---|---|---|---|---|---|---|
+| sij_pp_ps (<= 15) | 4.37 | 7.27 | 8.24 | 14.98 | 3.12 | 5.07 |
+| ring / dividers / converter alone (ps) | 2.11 / 0.31 / 2.29 | 5.09 / 0.30 / 2.03 | 4.39 / 0.46 / 3.79 | 11.84 / 0.52 / 3.16 | 1.78 / 0.20 / 1.41 | 3.66 / 0.20 / 1.34 |
+| \|Kp(20 MHz)\| (MHz/V), N = 12 / 14 / 16 band | 34.5 / 39.1 / 46.9 | 83.1 / 87.3 / 105.6 | 70.7 / 77.1 / 97.1 | 193.7 / 217.4 / 232.8 | 29.2 / 30.7 / 34.0 | 60.2 / 36.7 / 28.5 |
+| lock bands, N = 12 / 14 / 16 | 21 / 14 / 8 | 18 / 11 / 5 | 12 / 7 / 2 | 10 / 4 / 0 | 31 / 23 / 16 | 29 / 19 / 13 |
+| rj_ps (<= 5), estimate | 8.01 | 10.18 | 6.86 | 9.25 | 7.38 | 9.54 |
+| VCO / filter R / pump / reference / dividers (ps) | 7.96 / 0.59 / 0.56 / 0.09 / 0.03 | 10.15 / 0.56 / 0.56 / 0.10 / 0.03 | 6.82 / 0.50 / 0.57 / 0.09 / 0.03 | 9.22 / 0.46 / 0.55 / 0.09 / 0.03 | 7.34 / 0.58 / 0.52 / 0.10 / 0.03 | 9.51 / 0.52 / 0.51 / 0.10 / 0.03 |
+| ratio of rj_ps, L(1 MHz) of the ring (dBc/Hz) | 16, -74.3 | 14, -71.7 | 14, -75.4 | 12, -72.2 | 16, -74.6 | 12, -72.4 |
+| bw_min / bw_max (MHz), pm_min (deg), lock_us | 5.40 / 9.73, 58.67, 1.819 | 8.31 / 9.90, 58.68, 1.807 | 6.30 / 8.50, 59.91, 1.863 | 8.47 / 9.70, 58.50, 1.775 | 7.75 / 9.69, 57.35, 1.787 | 8.13 / 11.08, 57.33, 1.799 |
+| supply stage, wall / CPU (s) | 454 / 858 | 391 / 760 | 440 / 869 | 324 / 715 | 466 / 863 | 406 / 792 |
+| run_s | 1204 | 1114 | 1619 | 1081 | 1546 | 1411 |
+| sij_pp_ps under the filter fault, run_s | 97.6, 1030 | 95.5, 934 | 81.2, 1348 | 79.9, 833 | 107.8, 1125 | 103.3, 1024 |
+
+The supply row is met at every point, by 0.1% at ss 125 C, where the ring's answer is largest; the plan's 8 ps
+is met at four points. The ring's share follows |Kp(20 MHz)|, and the converter adds 1.3 to 3.8 ps nearly in
+phase with it. The random-jitter estimate is set by the VCO's share at every point (98.8 to 99.4% of the power sum).
+Against the budgets of the architecture's section 5 the filter resistor (0.46 to 0.59 ps against 0.5) and the
+pump (0.51 to 0.57 ps against 0.3) lie over theirs, the reference and the dividers inside. At tt -40, ss -40 and ff -40 C the supply decks' operating point failed with 1 TOhm shunts and
+converged with 100 GOhm (every band) or 10 GOhm; at ss -40 C the whole capacitance sweep failed and each control
+voltage ran alone (0.25 and 0.45 V with 100 GOhm shunts).
+
 ## Supply ripple on transistors
 
 `make ripple` (`benches/ripple.py`; not a signoff bench, not in CI) checks the model's `sij_pp_ps` against one
@@ -538,6 +567,8 @@ tools printed them, rounded. Each run is its own model stage, model and transist
 | CLKOUT: `fit_in_phase_ps`, `fit_quadrature_ps` | 3.82, 0.52 | 1.43, 0.16 | 0.002, -0.007 |
 | CLKOUT: `tie_on_pp_ps`; off window `off_fit_pp_ps`, `tie_off_pp_ps` | 8.32; 0.36, 1.56 | 2.97; 0.008, 1.07 | 1.27; 0.011, 1.19 |
 | CLKOUT: `model_over_fit`, `model_within` (20%) | 0.036, 0 | 0.021, 0 | not compared |
+| model with the supply answers, N = 14 (`pllmodel ripple` on the CI run of commit 10bc4d6's parameters) | 7.85 | 2.96 | not compared |
+| CLKOUT: that model over the fit | 1.019 | 1.028 | not compared |
 | `under_limit` (0.3 ps), ring and CLKOUT | not run | not run | 1, 1 |
 | `ripple_run_s`, `run_s` | 1987, 3062 | 2921, 3470 | 1986, 2508 |
 
@@ -545,7 +576,12 @@ tools printed them, rounded. Each run is its own model stage, model and transist
   in the window before. The raw peak to peak of the same windows reads 1.25 and 1.18 ps: the loop's tail, still
   falling 6.3 ps/us (the phase error goes from 4.9 ps at cycle 25 to 1.8 ps at the end), which the slope takes
   and a raw figure reads as ripple. The residual of 0.15 ps is that tail's curvature.
-- The model is nowhere near the transistors at the cold corners: 0.28 against 7.70 ps at ss -40 C and 0.060
+- With the supply answers at 20 MHz the model reads 7.85 ps at ss -40 C and 2.96 ps at ff -40 C at CLKOUT
+  (`pllmodel ripple --ratio 14` at the transistor run's start, band 7, trim 11, 0.3606 V and band 23, trim 11,
+  0.3643 V, on the parameters of the CI run of commit 10bc4d6's model bench at those points), 1.9% and 2.8% above
+  the transistors. With tt 25 C (2.2% above) and ss 125 C (1.1% above) the model lies within 3% of the transistor
+  loop at CLKOUT at all four corners. The settled model of the row below it did not.
+- The settled model, before the supply answers, was nowhere near the transistors at the cold corners: 0.28 against 7.70 ps at ss -40 C and 0.060
   against 2.88 ps at ff -40 C at CLKOUT, so `model_within` is 0 at both (design-review finding Z4). At both the
   ring's time error lies mostly in phase with VDD's sine (2.07 against 0.20 ps at ss -40 C), and CLKOUT adds the
   converter's delay, 1.8 to 1.9 times the ring's figure.
