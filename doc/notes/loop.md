@@ -580,9 +580,9 @@ tools printed them, rounded. Each run is its own model stage, model and transist
   (`pllmodel ripple --ratio 14` at the transistor run's start, band 7, trim 11, 0.3606 V and band 23, trim 11,
   0.3643 V, on the parameters of the CI run of commit 10bc4d6's model bench at those points), 1.9% and 2.8% above
   the transistors. With tt 25 C (2.2% above) and ss 125 C (1.1% above) the model lies within 3% of the transistor
-  loop at CLKOUT at all four corners. The settled model of the row below it did not.
-- The settled model, before the supply answers, was nowhere near the transistors at the cold corners: 0.28 against 7.70 ps at ss -40 C and 0.060
-  against 2.88 ps at ff -40 C at CLKOUT, so `model_within` is 0 at both (design-review finding Z4). At both the
+  loop at CLKOUT at all four corners.
+- The settled model, before the supply answers, was nowhere near the transistors at the cold corners: 0.28
+  against 7.70 ps at ss -40 C and 0.060 against 2.88 ps at ff -40 C at CLKOUT, so `model_within` is 0 at both (design-review finding Z4). At both the
   ring's time error lies mostly in phase with VDD's sine (2.07 against 0.20 ps at ss -40 C), and CLKOUT adds the
   converter's delay, 1.8 to 1.9 times the ring's figure.
 - At ss -40 C the window without ripple is not settled: the model's settled stretch (15 cycles) ends on the
