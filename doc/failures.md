@@ -365,6 +365,13 @@ design notes keep the longer account and the figures of each run.
   a routed wire would carry (not made here: `spice/` is another block's); the ripple bench meanwhile runs again
   at the loop bench's 2 ps fallback step after such a stop, and runs at 2 ps at ff -40 C (`--step 2e-12`).
 
+- `make ripple-at-ss_-40 AMPLITUDE=0` (the zero check of the ripple run, tree of commit 10bc4d6, schematic) read
+  0.37 ps in the window before the ripple's place at the ring and at CLKOUT (fit residual 0.29 ps) against 0.3 ps;
+  the two windows of the ripple's place read 0.012 ps, and ss 125 and ff -40 C passed. Cause: the run places its
+  windows after the model's settled stretch (15 REF cycles at ss -40 C), and the transistor loop is still on its
+  overshoot there (phase error 3.7 ps at cycle 15, 5.0 at 25). Fix: not made. The stretch should come from the
+  transistors' own phase error, or the first window start later at this corner (pending ripple_model).
+
 ## Loop model
 
 - With the device capacitance on VCTRL the pump-charge test read 7% low (0.186 against 0.200 fC at zero skew).

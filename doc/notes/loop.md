@@ -587,8 +587,26 @@ tools printed them, rounded. Each run is its own model stage, model and transist
   converter's delay, 1.8 to 1.9 times the ring's figure.
 - At ss -40 C the window without ripple is not settled: the model's settled stretch (15 cycles) ends on the
   transistor loop's overshoot (phase error 3.7 ps at cycle 15, 5.0 at 25, 4.5 at 40), and its fit reads 0.37 ps
-  with a residual of 0.29 ps. The ripple's windows lie on the slower tail (residual 0.06 ps), but a run there
-  without ripple would likely fail the 0.3 ps check in its first window. Not run.
+  with a residual of 0.29 ps. The ripple's windows lie on the slower tail (residual 0.06 ps).
+
+The zero check (`make ripple-at-C AMPLITUDE=0`, `benches/ripple.py --amplitude 0`) at the three other corners,
+schematic, tree of commit 10bc4d6, three runs side by side, 3 ps step at each:
+
+| figure | ss 125 C | ss -40 C | ff -40 C |
+|---|---|---|---|
+| start: band, trim; settled stretch, whole run (REF cycles) | 4, 14; 33, 121 | 7, 11; 15, 103 | 23, 11; 32, 120 |
+| ring: `fit_pp_ps`, `fit_residual_ps` (the two 100 ns windows) | 0.0014, 0.008 | 0.012, 0.084 | 0.0008, 0.006 |
+| ring: `off_fit_pp_ps`, `off_fit_residual_ps` (the window before) | 0.013, 0.014 | 0.366, 0.292 | 0.105, 0.060 |
+| CLKOUT: `fit_pp_ps`, `fit_residual_ps` | 0.0014, 0.008 | 0.012, 0.084 | 0.0007, 0.024 |
+| CLKOUT: `off_fit_pp_ps`, `off_fit_residual_ps` | 0.013, 0.015 | 0.365, 0.291 | 0.103, 0.064 |
+| `under_limit` (0.3 ps), ring and CLKOUT | 1, 1 | 0, 0 | 1, 1 |
+| `ripple_run_s`, `run_s` | 1258, 1720 | 1106, not printed (the bench failed) | 1236, 1757 |
+
+The check passes at ss 125 and ff -40 C and fails at ss -40 C, as the run with ripple foretold: the two windows
+of the ripple's place read 0.012 ps, but the window before them, which starts after the model's settled stretch
+of 15 cycles, lies on the transistor loop's overshoot and reads 0.37 ps with a residual of 0.29 ps. The
+settled stretch that places the windows is the model's; at ss -40 C the transistors settle later than it says.
+Listed (pending ripple_model; failure notes).
 
 With the ripple at tt 25 C and ss 125 C (commit 0463a64, 3 ps step, the two side by side):
 
