@@ -373,14 +373,14 @@ status with the run that made the figure. Figures are from the schematic unless 
        offset and a slope, printed with the fit's residual.
      - model test ``TheDifferenceOfTwoRunsCancelsTheSettling``; library ``PeriodicSpread.*``,
        ``WholeWindows.*``, ``Agreement.*``; ``make ripple AMPLITUDE=0``
-     - Built. Zero check at tt 25 C: 0.017 ps at the ring and at CLKOUT (raw peak to peak 1.25 ps), commit 0463a64.
+     - Built. Zero check at tt 25 C: 0.017 ps at the ring and at CLKOUT (raw peak to peak 1.25 ps), commit 0463a64; at ss 125 and ff -40 C 0.013 and 0.105 ps at most (commit 10bc4d6); at ss -40 C 0.37 ps in the window before the ripple's place, still on the loop's overshoot (pending ripple_model).
    * - Z4 the ring's 20 MHz target missed at typical, and the bias row can't hold it
      - tt 25 C: the ring answered 83.7 MHz/V at 20 MHz against the plan's 70; ss -40 C unknown.
      - medium
      - the bias row at 20 MHz is 0.08% (attempt 13 of the supply-jitter record); the model bench prints
        \|Kp(20 MHz)\| in each band; ``make ripple`` at four corners.
      - model bench ``kp20_*_mhz_v``; ``benches/tail_ripple.sp``; ``make ripple-corners``
-     - Built in part. Transistor loop fitted at CLKOUT: 6.43 (tt 25), 14.38 (ss 125), 7.70 (ss -40), 2.88 ps (ff -40 C); the model with the supply answers 6.57, 14.54, 7.85 and 2.96 ps, within 3% at each; |Kp(20 MHz)| 29 to 233 MHz/V over the six points in the CI run of commit 10bc4d6, over 70 at tt 125, ss -40 and ss 125 C (pending supply_20mhz; zero-amplitude check at three corners pending in ripple_model).
+     - Built in part. Transistor loop fitted at CLKOUT: 6.43 (tt 25), 14.38 (ss 125), 7.70 (ss -40), 2.88 ps (ff -40 C); the model with the supply answers 6.57, 14.54, 7.85 and 2.96 ps, within 3% at each; |Kp(20 MHz)| 29 to 233 MHz/V over the six points in the CI run of commit 10bc4d6, over 70 at tt 125, ss -40 and ss 125 C (pending supply_20mhz).
    * - Z5 the pump's offset budget allows twice the static-offset row
      - 0.2 fC at zero skew puts the zero-charge point at 10 ps at 20 uA against the 5 ps row.
      - medium
