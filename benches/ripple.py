@@ -26,6 +26,9 @@ TOLERANCE = 0.2  # the model within 20% of the transistors at CLKOUT
 # stretch is the model's settling from 12 ps to within 1 ps
 START_RESIDUAL = 12e-12
 SETTLE_TO = 1e-12
+# at ss -40 C the model settles in 15 cycles while the transistor loop still overshoots by 5 ps at cycle 25, so the
+# window without ripple starts no earlier than the other corners' stretches (30 to 33 cycles)
+MIN_SETTLE_CYCLES = 30
 COLUMNS = loop.WAVE_COLUMNS + ",vdd"
 
 
@@ -63,6 +66,7 @@ def ripple_stage(corner, start, state, model, amplitude, step):
     settle = loop.model_step(corner, params, band, trim, vpre, START_RESIDUAL, loop.MODEL_CYCLES,
                              corner.folder / "model_step_residual.txt", limit=SETTLE_TO)
     per_ripple = FREF / RIPPLE_HZ
+    settle = max(settle, MIN_SETTLE_CYCLES)
     off_from = settle
     ripple_from = off_from + OFF_WINDOWS * WINDOW_CYCLES
     on_from = ripple_from + LEAD_PERIODS * per_ripple

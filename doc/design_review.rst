@@ -373,7 +373,7 @@ status with the run that made the figure. Figures are from the schematic unless 
        offset and a slope, printed with the fit's residual.
      - model test ``TheDifferenceOfTwoRunsCancelsTheSettling``; library ``PeriodicSpread.*``,
        ``WholeWindows.*``, ``Agreement.*``; ``make ripple AMPLITUDE=0``
-     - Built. Zero check at tt 25 C: 0.017 ps at the ring and at CLKOUT (raw peak to peak 1.25 ps), commit 0463a64; at ss 125 and ff -40 C 0.013 and 0.105 ps at most (commit 10bc4d6); at ss -40 C 0.37 ps in the window before the ripple's place, still on the loop's overshoot (pending ripple_model).
+     - Built. Zero check at tt 25 C: 0.017 ps at the ring and at CLKOUT (raw peak to peak 1.25 ps), commit 0463a64; at ss 125 and ff -40 C 0.013 and 0.105 ps at most (commit 10bc4d6); at ss -40 C 0.37 ps in the window before the ripple's place with the model's 15-cycle stretch, 0.016 ps with at least 30 cycles.
    * - Z4 the ring's 20 MHz target missed at typical, and the bias row can't hold it
      - tt 25 C: the ring answered 83.7 MHz/V at 20 MHz against the plan's 70; ss -40 C unknown.
      - medium

@@ -369,8 +369,8 @@ design notes keep the longer account and the figures of each run.
   0.37 ps in the window before the ripple's place at the ring and at CLKOUT (fit residual 0.29 ps) against 0.3 ps;
   the two windows of the ripple's place read 0.012 ps, and ss 125 and ff -40 C passed. Cause: the run places its
   windows after the model's settled stretch (15 REF cycles at ss -40 C), and the transistor loop is still on its
-  overshoot there (phase error 3.7 ps at cycle 15, 5.0 at 25). Fix: not made. The stretch should come from the
-  transistors' own phase error, or the first window start later at this corner (pending ripple_model).
+  overshoot there (phase error 3.7 ps at cycle 15, 5.0 at 25). Fix: the settled stretch held to at least 30
+  cycles, as at the other corners; the zero check then reads 0.016 ps at ss -40 C.
 
 ## Loop model
 
