@@ -262,7 +262,7 @@ status with the run that made the figure. Figures are from the schematic unless 
      - medium
      - pushing in every band the supply-jitter figure uses, at its lock voltage; a missing band fails the model.
      - model bench ``sij_pp_ps``; model tests
-     - Built in part: the model bench measures pushing in every band the search may lock in for ratios 12, 14 and 16 (fit within +-10 mV, ``measure/tuning``) and the model takes each band's own slope; a band without one fails the model. Open (pending ripple_model): one locked transistor run with 10 mV at 20 MHz on VDD (``make ripple``, tt 25 C, schematic) reads 4.66 ps at the ring and 6.67 ps at CLKOUT against the model's 1.44 ps; the ring answers VDD's rate of change (about 80 MHz/V in quadrature) and the dividers' and converter's delays follow VDD, none of which the model carries (loop notes, supply ripple on transistors).
+     - Built in part: the model bench measures pushing in every band the search may lock in for ratios 12, 14 and 16 (fit within +-10 mV, ``measure/tuning``) and the model takes each band's own slope; a band without one fails the model. Then: one locked transistor run with 10 mV at 20 MHz on VDD (``make ripple``, tt 25 C, schematic) reads 4.66 ps at the ring and 6.67 ps at CLKOUT against the model's 1.44 ps; the ring answers VDD's rate of change (about 80 MHz/V in quadrature) and the dividers' and converter's delays follow VDD, none of which the model carried then (loop notes, supply ripple on transistors). Since finding Z1's supply answers the model lies within 3% of the transistors at CLKOUT at four corners (Z4).
    * - X8 the agreement row passes a wrong loop gain
      - the model against itself with the pump scaled by 0.7 and 1.4 reads 17.3% and 17.0%.
      - medium
