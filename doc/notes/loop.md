@@ -606,9 +606,10 @@ The check passes at ss 125 and ff -40 C and fails at ss -40 C, as the run with r
 of the ripple's place read 0.012 ps, but the window before them, which starts after the model's settled stretch
 of 15 cycles, lies on the transistor loop's overshoot and reads 0.37 ps with a residual of 0.29 ps. The
 settled stretch that places the windows is the model's; at ss -40 C the transistors settle later than it says.
-With the settled stretch held to at least 30 cycles (`MIN_SETTLE_CYCLES`, commit after 985852a) the same run at
+With the settled stretch held to at least 30 cycles (`MIN_SETTLE_CYCLES`, commit c90d140) the same run at
 ss -40 C passes: 0.016 ps in the ripple's windows and 0.007 ps in the window before (residual 0.007 ps), at the
-ring and at CLKOUT (`ripple_run_s` 1393, `run_s` 2720, alone on the machine).
+ring and at CLKOUT (`ripple_run_s` 1393, `run_s` 2720, alone on the machine). The run with ripple at ss -40 C above
+(7.70 ps) used the 15-cycle stretch and was not run again with it.
 
 With the ripple at tt 25 C and ss 125 C (commit 0463a64, 3 ps step, the two side by side):
 
