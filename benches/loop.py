@@ -407,6 +407,31 @@ def pump_rows(corner, trims):
     return rows, {name: figures[name] for name in zeros}
 
 
+def seed_rows(corner, params):
+    """The ten mismatch seeds' `pump_seed` records (benches/pump.py --seeds) at the trim of the model's cold start
+    for N = 14, where the model runs its spur; a seed that fails stops the bench."""
+    text = call([tool("pllmodel"), "start", "--params", params, "--netlist", corner.netlist, "--ratio", STEP_RATIO],
+                "pllmodel start for the mismatch seeds")
+    trim = int(figures_of(text, "pllmodel start", [f"trim_n{STEP_RATIO}"])[f"trim_n{STEP_RATIO}"])
+    folder = corner.folder / "pump_seeds"
+    environment = corner.environment(folder)
+    if "SIGNOFF_CWIRE" not in environment:
+        environment["SIGNOFF_CWIRE"] = f"{spicerun.corners()[corner.name]['params']['cwire']:g}"
+    text = call([sys.executable, HERE / "pump.py", "--model-rows", "--trims", str(trim), "--seeds"],
+                f"pump bench, ten mismatch seeds at trim {trim}", environment, long=True)
+    _, rows = figures_of(text, "pump bench seeds", rows=("pump_seed",))
+    seeds = sorted(int(row.split()[1]) for row in rows)
+    if seeds != list(range(1, 11)) or any(int(row.split()[2]) != trim for row in rows):
+        raise BenchError(f"pump bench seeds: seeds {seeds} at trims {sorted({row.split()[2] for row in rows})}, "
+                         f"not seeds 1 to 10 at trim {trim}")
+    for row in rows:
+        try:
+            [float(field) for field in row.split()[1:]]
+        except ValueError:
+            raise BenchError(f"pump bench seeds: garbled row {row!r}") from None
+    return rows
+
+
 def bits(name, code, width=5):
     return " ".join(f"{name}{k}={(code >> k) & 1}" for k in range(width))
 
@@ -636,6 +661,7 @@ def parameter_text(corner, oscillator, push, timing, pump):
     lines += pump
     lines += getattr(corner, "vctrl_cap", [])
     lines += getattr(corner, "noise", [])
+    lines += getattr(corner, "seeds", [])
     supply = getattr(corner, "supply", {})
     if supply:
         lines.append(f"supply_hz {SUPPLY_HZ:g}")
@@ -701,6 +727,10 @@ def model_stage(corner):
     params.write_text(parameter_text(corner, oscillator, kvdd, timing, pump))
     corner.noise, noise_record = noise_rows(corner, oscillator, params)
     params.write_text(parameter_text(corner, oscillator, kvdd, timing, pump))
+    begun_seeds = time.time()
+    corner.seeds = seed_rows(corner, params)
+    seeds_s = time.time() - begun_seeds
+    params.write_text(parameter_text(corner, oscillator, kvdd, timing, pump))
 
     # the logic's search may end a band slower than the table's (it takes a band at 98 to 98.6% of the target):
     # a band that the model locks in without pushing points gets them at the model's lock voltage, and a band
@@ -746,7 +776,8 @@ def model_stage(corner):
         kvdd += [(band, vctrl, supply, f) for (band, vctrl, supply, _), f in zip(points, values)]
         params.write_text(parameter_text(corner, oscillator, kvdd, timing, pump))
     required = ["bw_min_mhz", "bw_max_mhz", "pm_min_deg", "lock_us", "sij_pp_ps", "sij_ring_pp_ps",
-                "sij_div_pp_ps", "sij_out_pp_ps", "kp20_max_mhz_v", "rj_ps", "l1mhz_dbc_hz"]
+                "sij_div_pp_ps", "sij_out_pp_ps", "kp20_max_mhz_v", "rj_ps", "l1mhz_dbc_hz", "spur_mm_dbc",
+                "spur_mm_seed", "spe_mm_ps", "spe_mm_seed", "spur_mm_seeds", "spur_nominal_dbc", "spe_nominal_ps"]
     for ratio in RATIOS:
         required += [f"band_n{ratio}", f"trim_n{ratio}", f"vctrl_n{ratio}", f"settle_cycles_n{ratio}"]
     figures = figures_of(text, "pllmodel figures", required)
@@ -764,6 +795,7 @@ def model_stage(corner):
     record |= noise_record
     record |= supply_record
     record["supply_stage_s"] = supply_s
+    record["seeds_stage_s"] = seeds_s
     record["supply_cpu_s"] = sum(value for name, value in supply_record.items() if name.startswith("supply_cpu_b"))
     record["model_stage_s"] = time.time() - begun
     state = {"oscillator": oscillator, "at_mid": at_mid, "kvdd": kvdd, "timing": timing, "pump": pump,

@@ -1,11 +1,14 @@
 #!/usr/bin/env python3
 # Under signoff (command bench `pump`) the header and cells come from $SIGNOFF_HEADER and $SIGNOFF_NETLIST;
 # outside, `python3 benches/pump.py --corner ss --temp -40` builds both. `--model-rows --trims 3,7,15` prints the
-# loop model's `pump` and `pump_dc` records instead, with each trim's zero-charge skew and offset in ps as figures.
+# loop model's `pump` and `pump_dc` records instead, with each trim's zero-charge skew and offset in ps as figures;
+# `--model-rows --trims 11 --seeds` prints the ten mismatch seeds' `pump_seed` records at that trim.
 # Figures come from `measure pump-transfer` and `pump-settle`.
 
 import argparse
+import math
 import os
+import random
 import re
 import resource
 import subprocess
@@ -34,6 +37,16 @@ COUNT_FROM = RELEASE + 1.5e-9 + TREF / 2
 SEQUENCE = [0, 0, 2, -2, 5, -5, 10, -10, 20, -20, 100, -100, 300, -300]
 # the loop model's records need the slopes and the offset only
 MODEL_SEQUENCE = [0, 0, 100, -100, 300, -300]
+# mismatch (architecture, section Corners, spread, mismatch): each device of the detector and the pump gets a
+# threshold offset `delvtrand` from N(0, sigma), sigma = 1.0 mV um / sqrt(NFIN * 0.0705 um * L), over ten fixed
+# seeds; each seed's transfer gives the slopes and the offset only, at the loop's trim. On this kit's BSIM-CMG a
+# positive delvtrand acts as |VGS| raised by as much, for either type (both read so at an operating point and
+# against a gate moved by the same amount; pump notes)
+SEEDS = range(1, 11)
+SEED_SEQUENCE = [0, 0, 100, -100]
+SEED_JOBS = 2
+SIGMA_V_UM = 1.0e-3
+FIN_UM = 0.0705
 # breakpoints every STEP_PS from 10 ps before a cycle's first rising edge to SWITCH_PS after its later one, then
 # every TAIL_STEP_PS to TAIL_PS after it and through the falling edges and the release. The dead-zone figure
 # follows the step through the switching (4.5% at 2 ps against 7.6% at 5 ps, tt), and steps of up to 10 ps without
@@ -78,7 +91,7 @@ def ps(n):
     return f"{n * 1e-12:.6e}"
 
 
-def transfer_deck(trim, tmax, skews=None):
+def transfer_deck(trim, tmax, skews=None, alters=""):
     """REF and FB through 1 kOhm with 20 ps edges; HOLD and PRESET released together in REF's low phase, 1.5 ns
     before the first REF edge.
 
@@ -120,7 +133,7 @@ vpreb preb 0 pwl(0 0 {ps(release)} 0 {ps(release + 20)} {{vdd}})
 vsteps steps 0 pwl(0 0 {steps})
 rsteps steps 0 1k
 .control
-save v(ref) v(fb) v(vctrl) v(xlpf.c1n) i(vam) v(upb) v(dn)
+{alters}save v(ref) v(fb) v(vctrl) v(xlpf.c1n) i(vam) v(upb) v(dn)
 tran 1p {ps(stop)} 0 {tmax:.3e}
 wrdata transfer.txt v(ref) v(fb) v(vctrl) v(xlpf.c1n) i(vam) v(upb) v(dn)
 echo bench_end
@@ -129,7 +142,7 @@ echo bench_end
 """
 
 
-def dc_deck(trim):
+def dc_deck(trim, alters=""):
     """Icp at VMID: UP steered to VCTRL, then DN, VCTRL at a source."""
     return f"""pump dc current, trim {trim}
 .include header.spice
@@ -144,7 +157,7 @@ vdn dn 0 0
 vdnb dnb 0 {{vdd}}
 vct vctrl 0 {{vdd/2}}
 .control
-op
+{alters}op
 let iup = i(vct)
 set iups = "$&iup"
 let vv = v(vdd)
@@ -227,6 +240,59 @@ echo bench_end
 """
 
 
+def subcircuits(cells):
+    """Each subcircuit's devices (name, nfin, l in metres) and instances (name, subcircuit), in netlist order."""
+    found, current = {}, None
+    for raw in cells.splitlines():
+        words = raw.split("$")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        key = words[0].lower()
+        if key == ".subckt":
+            current = found.setdefault(words[1].lower(), {"devices": [], "instances": []})
+        elif key == ".ends":
+            current = None
+        elif current is not None and key.startswith("n"):
+            sizes = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+            if "nfin" not in sizes or "l" not in sizes:
+                raise spicerun.RunError(f"mismatch: device {words[0]} has no nfin or l")
+            length = sizes["l"]
+            scale = {"n": 1e-9, "u": 1e-6}.get(length[-1], 1.0)
+            current["devices"].append((key, int(sizes["nfin"]), float(length.rstrip("nu")) * scale))
+        elif current is not None and key.startswith("x"):
+            current["instances"].append((key, [w for w in words[1:] if "=" not in w][-1].lower()))
+    return found
+
+
+def mismatch(cells, seed):
+    """One seed's delvtrand for every device of the detector (xpfd) and the pump (xcp), in netlist order, drawn
+    for both even where a deck holds one: {ngspice path: (nfin, l, sigma, value)}."""
+    found = subcircuits(cells)
+    draw = random.Random(seed)
+    offsets = {}
+
+    def walk(subckt, path):
+        if subckt not in found:
+            raise spicerun.RunError(f"mismatch: no subcircuit {subckt} in the netlist")
+        for name, nfin, length in found[subckt]["devices"]:
+            sigma = SIGMA_V_UM / math.sqrt(nfin * FIN_UM * length * 1e6)
+            offsets[f"n.{path}.{name}"] = (nfin, length, sigma, draw.gauss(0.0, sigma))
+        for name, inner in found[subckt]["instances"]:
+            walk(inner, f"{path}.{name}")
+
+    walk("pfd", "xpfd")
+    walk("cp", "xcp")
+    return offsets
+
+
+def alter_lines(offsets, instances):
+    lines = [f"alter @{path}[delvtrand]={value:.6e}" for path, (_, _, _, value) in offsets.items()
+             if path.split(".")[1] in instances]
+    if not lines:
+        raise spicerun.RunError(f"mismatch: no device under {', '.join(instances)}")
+    return "\n".join(lines) + "\n"
+
+
 class Bench:
     def __init__(self, folder, header_path, netlist_path, tmax, cscale, cwire):
         self.folder = Path(folder)
@@ -273,10 +339,20 @@ TRANSFER = ["up_slope_a", "dn_slope_a", "offset_c", "offset_fc", "zero_skew_ps",
             "up_slope_i_a", "dn_slope_i_a", "offset_i_c", "points_i"]
 
 
-def transfer(bench, trim, vdd, sequence):
-    """One transient at the trim, the DC currents, then every figure from `measure pump-transfer`."""
-    folder, _ = bench.run(f"transfer_t{trim}", transfer_deck(trim, bench.tmax, sequence))
-    _, log_dc = bench.run(f"dc_t{trim}", dc_deck(trim))
+def transfer(bench, trim, vdd, sequence, seed=None):
+    """One transient at the trim, the DC currents, then every figure from `measure pump-transfer`; with a seed,
+    each device of the detector and the pump carries that seed's threshold offset."""
+    suffix, transfer_alters, dc_alters = "", "", ""
+    if seed is not None:
+        suffix = f"_s{seed}"
+        offsets = mismatch(bench.cells, seed)
+        (bench.folder / f"delvtrand_s{seed}.csv").write_text(
+            "device,nfin,l_m,sigma_v,delvtrand_v\n" + "".join(f"{path},{nfin},{l!r},{sigma!r},{value!r}\n"
+                                                        for path, (nfin, l, sigma, value) in offsets.items()))
+        transfer_alters = alter_lines(offsets, ("xpfd", "xcp"))
+        dc_alters = alter_lines(offsets, ("xcp",))
+    folder, _ = bench.run(f"transfer_t{trim}{suffix}", transfer_deck(trim, bench.tmax, sequence, transfer_alters))
+    _, log_dc = bench.run(f"dc_t{trim}{suffix}", dc_deck(trim, dc_alters))
     dc = figures_of(log_dc, ["iup_dc_a", "idn_dc_a"])
     arguments = [str(folder / "transfer.txt"), "--vdd", repr(vdd), "--fref", repr(1 / TREF),
                  "--from", repr(COUNT_FROM), "--netlist", str(bench.netlist), "--cscale", repr(bench.cscale),
@@ -301,6 +377,8 @@ def main():
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--model-rows", action="store_true", help="print the model's pump records only")
     parser.add_argument("--trims", default="3,7,15", help="trims of the model rows")
+    parser.add_argument("--seeds", action="store_true",
+                        help="with --model-rows and one trim: the 'pump_seed' records of the ten mismatch seeds")
     parser.add_argument("--tmax", type=float, default=10e-12, help="largest time step of the transfer run (s)")
     parser.add_argument("--step-ps", type=int, default=STEP_PS, help="breakpoint spacing through the switching (ps)")
     parser.add_argument("--tail-step-ps", type=int, default=TAIL_STEP_PS,
@@ -347,6 +425,24 @@ def main():
             trims = [int(t) for t in args.trims.split(",")]
             if not trims or any(not 0 <= t <= 31 for t in trims):
                 raise SystemExit("pump: trims must be 0..31")
+            if args.seeds:
+                if len(trims) != 1:
+                    raise SystemExit("pump: --seeds runs at one trim")
+                from concurrent.futures import ThreadPoolExecutor
+
+                def one(seed):
+                    begun = time.time()
+                    result = transfer(bench, trims[0], vdd, SEED_SEQUENCE, seed)
+                    print(f"pump seed {seed} trim {trims[0]}: {time.time() - begun:.1f} s", file=sys.stderr)
+                    return result
+
+                with ThreadPoolExecutor(max_workers=SEED_JOBS) as pool:
+                    runs = {seed: pool.submit(one, seed) for seed in SEEDS}
+                    results = {seed: run.result() for seed, run in runs.items()}
+                for seed, result in results.items():
+                    print(f"pump_seed {seed} {trims[0]} {result['up_slope_a']:.6e} {result['dn_slope_a']:.6e} "
+                          f"{result['offset_c']:.6e}")
+                return 0
             for trim in trims:
                 begun = time.time()
                 result = transfer(bench, trim, vdd, MODEL_SEQUENCE)

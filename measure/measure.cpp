@@ -179,6 +179,52 @@ double spur_dbc(const Vec& t, const Vec& v, double start, double fref, int ratio
     return 20 * std::log10(std::max(side, 1e-300) / carrier);
 }
 
+double phase_spur_dbc(const Vec& t, const Vec& phase, double fm, double start, double stop) {
+    need_pairs(t, phase, "phase spur");
+    if (!(fm > 0) || !std::isfinite(fm) || !(stop > start)) throw Error("phase spur: fm must be positive and the window not empty");
+    need_inside(t, start, stop, "phase spur");
+    const double span = stop - start, periods = span * fm;
+    if (periods < 2 - 1e-6 || std::abs(periods - std::round(periods)) > 1e-6)
+        throw Error("phase spur: the window holds " + std::to_string(periods) +
+                    " periods of fm, not a whole number of at least two");
+    // the window's ends and every sample inside it, each weighted as the trapezoid rule weights it
+    Vec x{start};
+    for (double s : t)
+        if (s > start && s < stop) x.push_back(s);
+    x.push_back(stop);
+    // the carrier's line through the window's ends first, so that the fit sees only what is left
+    const double p0 = interp(start, t, phase), rate = (interp(stop, t, phase) - p0) / span;
+    const double w = 2 * std::acos(-1.0) * fm;
+    double a[4][5] = {};
+    for (std::size_t k = 0; k < x.size(); ++k) {
+        double weight = 0.5 * ((k + 1 < x.size() ? x[k + 1] : x[k]) - (k > 0 ? x[k - 1] : x[k]));
+        double u = x[k] - start, y = interp(x[k], t, phase) - p0 - rate * u;
+        if (!std::isfinite(y)) throw Error("phase spur: a phase is not finite");
+        const double b[4] = {1, u / span, std::cos(w * u), std::sin(w * u)};
+        for (int i = 0; i < 4; ++i) {
+            for (int j = 0; j < 4; ++j) a[i][j] += weight * b[i] * b[j];
+            a[i][4] += weight * b[i] * y;
+        }
+    }
+    // Gaussian elimination with partial pivoting
+    for (int c = 0; c < 4; ++c) {
+        int pivot = c;
+        for (int r = c + 1; r < 4; ++r)
+            if (std::abs(a[r][c]) > std::abs(a[pivot][c])) pivot = r;
+        if (!(std::abs(a[pivot][c]) > 0)) throw Error("phase spur: the fit is singular");
+        for (int j = 0; j < 5; ++j) std::swap(a[c][j], a[pivot][j]);
+        for (int r = 0; r < 4; ++r) {
+            if (r == c) continue;
+            double f = a[r][c] / a[c][c];
+            for (int j = c; j < 5; ++j) a[r][j] -= f * a[c][j];
+        }
+    }
+    const double amplitude = std::hypot(a[2][4] / a[2][2], a[3][4] / a[3][3]);  // cycles
+    if (!std::isfinite(amplitude)) throw Error("phase spur: the fit is not finite");
+    const double beta = 2 * std::acos(-1.0) * amplitude;
+    return 20 * std::log10(std::max(beta / 2, 1e-300));
+}
+
 double mean_value(const Vec& t, const Vec& v, double start, double stop) {
     need_pairs(t, v, "mean");
     need_inside(t, start, stop, "mean");

@@ -67,6 +67,12 @@ Vec resample(const Vec& t, const Vec& v, double start, double span, std::size_t 
 // mean removed: 20 log10(max(|X|(c (N-1)), |X|(c (N+1))) / |X|(c N)), c = cycles
 double spur_dbc(const Vec& t, const Vec& v, double start, double fref, int ratio, int cycles);
 
+// the spur of a phase-modulated carrier from its phase phi(t) in cycles (samples in rising time, linear between
+// them): phi = a + b t + c cos(w t) + s sin(w t) + rest, fitted by least squares over [start, stop], which must
+// hold whole periods of fm (w = 2 pi fm); the sideband at f0 +- fm of phi's sine, beta = 2 pi sqrt(c^2 + s^2)
+// radians, lies 20 log10(beta / 2) below the carrier
+double phase_spur_dbc(const Vec& t, const Vec& phase, double fm, double start, double stop);
+
 // (1 / (stop - start)) * integral of v dt, v linear between samples
 double mean_value(const Vec& t, const Vec& v, double start, double stop);
 

@@ -119,6 +119,20 @@ Params parse_params(const std::string& text, const std::string& source, bool nee
             if (!pump_trims.insert(row.trim).second)
                 fail_record(source, line, "record 'pump': trim " + fields[1] + " repeated");
             params.pump.push_back(row);
+        } else if (record == "pump_seed") {
+            want(5);
+            double seed = record_number(fields[1], record, source, line);
+            if (seed != std::floor(seed) || seed < 0 || seed > 1e9)
+                fail_record(source, line, "record 'pump_seed': seed '" + fields[1] + "' is not a whole number");
+            PumpSeedRow row{static_cast<int>(seed),
+                            {code(fields[2], record, source, line), record_number(fields[3], record, source, line),
+                             record_number(fields[4], record, source, line), record_number(fields[5], record, source, line)}};
+            if (row.pump.up_slope <= 0 || row.pump.dn_slope <= 0)
+                fail_record(source, line, "record 'pump_seed': slopes must be positive (amperes for each sign)");
+            for (const auto& other : params.pump_seed)
+                if (other.seed == row.seed)
+                    fail_record(source, line, "record 'pump_seed': seed " + fields[1] + " repeated");
+            params.pump_seed.push_back(row);
         } else if (record == "pump_dc") {
             want(2);
             int trim = code(fields[1], record, source, line);

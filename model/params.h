@@ -40,6 +40,13 @@ struct PumpRow {
     double offset;
 };
 
+// the pump in pulses at one trim with one seed's device mismatch (a threshold offset drawn for each device of the
+// detector and the pump)
+struct PumpSeedRow {
+    int seed;
+    PumpRow pump;
+};
+
 // the devices' own capacitance on VCTRL (varactor channels, pump switches and inputs, preset gates off) at a
 // control voltage, from an .ac run of those blocks at their bias point; it adds to C2
 struct CapRow {
@@ -70,6 +77,7 @@ struct Params {
     std::map<int, double> kvdd;  // Hz/V by band: the measure library's fit of the band's push rows
     std::vector<PumpRow> pump;
     std::map<int, double> pump_dc;
+    std::vector<PumpSeedRow> pump_seed;
     std::vector<CapRow> vctrl_cap;
     NoiseRecords noise;
     double supply_hz = 0;                     // the ripple's rate of the supply answers; 0 without them

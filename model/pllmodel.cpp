@@ -194,6 +194,60 @@ void random_jitter(const Design& design, const std::map<int, ColdStart>& first,
     }
 }
 
+// the reference spur with each seed's pump (its 'pump_seed' record) at ratio 14's cold-start codes, and the
+// static phase error with it: the worst seed's spur, the largest static error, and the nominal pump's beside them
+void mismatch_spur(const Design& design, const std::map<int, ColdStart>& first, std::vector<std::string>& failures)
+{
+    if (design.params.pump_seed.empty())
+        return;
+    auto lock = first.find(14);
+    if (lock == first.end()) {
+        failures.push_back("mismatch spur: no ratio 14 lock to run the seeds at");
+        return;
+    }
+    const ColdStart& at = lock->second;
+    try {
+        SpurRun nominal = spur_run(design, 14, at.band, at.trim, at.vctrl);
+        std::fprintf(stderr, "spur, measured pump at trim %d: %.1f dBc, static phase error %+.3f ps\n", at.trim,
+                     nominal.spur_dbc, nominal.static_error * 1e12);
+        figure("spur_nominal_dbc", nominal.spur_dbc);
+        figure("spe_nominal_ps", nominal.static_error * 1e12);
+    } catch (const std::exception& error) {
+        failures.push_back(std::string("spur with the measured pump: ") + error.what());
+    }
+    double worst_spur = -never, worst_error = 0;
+    int spur_seed = -1, error_seed = -1;
+    bool all = true;
+    for (const auto& seed : design.params.pump_seed) {
+        try {
+            SpurRun run = seed_spur_run(design, seed, 14, at.band, at.trim, at.vctrl);
+            std::fprintf(stderr,
+                         "mismatch seed %2d: up %.3f uA, dn %.3f uA, offset %+.4f fC a cycle: spur %.1f dBc, static "
+                         "phase error %+.3f ps\n",
+                         seed.seed, seed.pump.up_slope * 1e6, seed.pump.dn_slope * 1e6, seed.pump.offset * 1e15,
+                         run.spur_dbc, run.static_error * 1e12);
+            if (run.spur_dbc > worst_spur) {
+                worst_spur = run.spur_dbc;
+                spur_seed = seed.seed;
+            }
+            if (std::abs(run.static_error) > std::abs(worst_error) || error_seed < 0) {
+                worst_error = run.static_error;
+                error_seed = seed.seed;
+            }
+        } catch (const std::exception& error) {
+            all = false;
+            failures.push_back("mismatch seed " + std::to_string(seed.seed) + ": " + error.what());
+        }
+    }
+    if (!all)
+        return;
+    figure("spur_mm_dbc", worst_spur);
+    figure("spur_mm_seed", spur_seed);
+    figure("spe_mm_ps", worst_error * 1e12);
+    figure("spe_mm_seed", error_seed);
+    figure("spur_mm_seeds", double(design.params.pump_seed.size()));
+}
+
 int figures(const std::map<std::string, std::string>& options)
 {
     auto wall = std::chrono::steady_clock::now();
@@ -338,6 +392,7 @@ int figures(const std::map<std::string, std::string>& options)
         }
     }
 
+    mismatch_spur(design, first, failures);
     random_jitter(design, first, options, failures);
 
     // speed: a 3 us cold start alone

@@ -355,6 +355,63 @@ double supply_jitter_preset(const Design& design, int ratio, int band, int trim,
     return ripple_run_preset(design, ratio, band, trim, vctrl, RippleOptions{}).pp;
 }
 
+SpurRun spur_run(const Design& design, int ratio, int band, int trim, double vctrl, double settle, int cycles)
+{
+    if (!(settle > 0) || cycles < 2)
+        throw InputError("spur run: the settling must be positive and the window at least two cycles");
+    Loop loop(design.params, design.filter, Stimulus{});
+    double tref = loop.tref();
+    LogicOut codes;
+    codes.bias_en = true;
+    codes.hold = true;
+    codes.div_rstb = true;
+    codes.band = band;
+    codes.trim = trim;
+    codes.mdiv = mdiv_of(ratio);
+    loop.set_codes(codes);
+    loop.preset_state(vctrl, 2 * tref);
+    loop.at(1.5 * tref, [](Loop& l) {
+        LogicOut c = l.codes();
+        c.hold = false;
+        l.set_codes(c);
+    });
+    // the window from a REF edge: REF rises at whole periods
+    double start = std::ceil(settle / tref) * tref, stop = start + cycles * tref;
+    std::vector<double> t, phase;
+    loop.on_step = [&](double time, double cycles_now) {
+        if (time >= start - tref) {
+            t.push_back(time);
+            phase.push_back(cycles_now);
+        }
+    };
+    loop.run_until(stop + tref);
+
+    SpurRun run;
+    run.spur_dbc = measure::phase_spur_dbc(t, phase, 1 / tref, start, stop);
+    Phases phases = phase_errors_of(loop, start - tref / 4);
+    int counted = 0;
+    for (size_t k = 0; k < phases.errors.size(); ++k)
+        if (phases.ref[k] < stop - tref / 4) {
+            run.static_error += phases.errors[k];
+            ++counted;
+        }
+    if (counted != cycles)
+        throw std::runtime_error("spur run: " + std::to_string(counted) + " REF edges compared in a window of " +
+                                 std::to_string(cycles) + " cycles");
+    run.static_error /= counted;
+    return run;
+}
+
+SpurRun seed_spur_run(const Design& design, const PumpSeedRow& seed, int ratio, int band, int trim, double vctrl)
+{
+    if (seed.pump.trim != trim)
+        throw InputError("mismatch seed " + std::to_string(seed.seed) + " was run at trim " +
+                         std::to_string(seed.pump.trim) + ", the loop locks at trim " + std::to_string(trim));
+    Design seeded = design;
+    seeded.params.pump.assign(1, seed.pump);
+    return spur_run(seeded, ratio, band, trim, vctrl);
+}
+
 LinearLoop linear_loop(const Design& design, int ratio, const Pair& pair, int trim)
 {
     return {pump_at(design.params, trim).icp(), pair.kvco, double(ratio), design.filter.r1, design.filter.c1,

@@ -126,6 +126,18 @@ double supply_jitter_preset(const Design& design, int ratio, int band, int trim,
 RippleRun ripple_run_preset(const Design& design, int ratio, int band, int trim, double vctrl,
                             const RippleOptions& options, double ripple_start = 1e-6);
 
+// the reference spur and the static phase error in lock, from a preset at `vctrl` with fixed codes and the design's
+// pump, without the logic: after `settle`, the oscillator's phase over `cycles` whole REF cycles
+// (measure::phase_spur_dbc at fref) and the mean of FB - REF at those cycles' REF edges
+struct SpurRun {
+    double spur_dbc = 0;
+    double static_error = 0;  // s, FB - REF
+};
+SpurRun spur_run(const Design& design, int ratio, int band, int trim, double vctrl, double settle = 12e-6,
+                 int cycles = 200);
+// the same with one seed's pump in place of the measured rows: the seed's trim must be `trim`
+SpurRun seed_spur_run(const Design& design, const PumpSeedRow& seed, int ratio, int band, int trim, double vctrl);
+
 LinearLoop linear_loop(const Design& design, int ratio, const Pair& pair, int trim);
 
 }

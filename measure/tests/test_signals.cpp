@@ -240,6 +240,57 @@ TEST(Spur, WindowOutsideFails) {
     EXPECT_ERROR_WITH(spur_dbc(t, v, 0.0, fref, 14, 20), "outside");
 }
 
+// the phase of a 3.5 GHz carrier, in cycles, sampled at uneven steps of 3 to 17 ps, with a tone of `amplitude`
+// cycles at fm and phase theta, another at 2 fm and a slow drift
+Vec modulated_phase(const Vec& t, double amplitude, double theta, double second = 0, double drift = 0) {
+    Vec phase;
+    for (double s : t)
+        phase.push_back(3.5e9 * s + amplitude * std::sin(2 * pi * fref * s + theta) +
+                        second * std::cos(4 * pi * fref * s) + drift * s * s * 1e12);
+    return phase;
+}
+
+Vec uneven_times(double stop) {
+    Vec t{0};
+    for (int k = 0; t.back() < stop; ++k) t.push_back(t.back() + (3 + (k * 7) % 15) * 1e-12);
+    return t;
+}
+
+TEST(PhaseSpur, KnownToneGivesPiTimesItsAmplitude) {
+    // a tone of a cycles is beta = 2 pi a radians, sidebands of beta / 2: 20 log10(pi a)
+    Vec t = uneven_times(90e-9);
+    for (double a : {1e-4, 2e-4, 1e-6})
+        for (double theta : {0.0, 1.0, -2.5})
+            EXPECT_NEAR(phase_spur_dbc(t, modulated_phase(t, a, theta), fref, 4e-9, 84e-9), 20 * std::log10(pi * a), 0.01)
+                << a << " " << theta;
+    // 1e-4 cycles: -70.06 dBc; twice the tone reads 6.02 dB more
+    EXPECT_NEAR(phase_spur_dbc(t, modulated_phase(t, 1e-4, 0), fref, 4e-9, 84e-9), -70.06, 0.01);
+    EXPECT_NEAR(phase_spur_dbc(t, modulated_phase(t, 2e-4, 0), fref, 4e-9, 84e-9), -64.04, 0.01);
+}
+
+TEST(PhaseSpur, SecondHarmonicAndDriftStayOut) {
+    // the line is fitted with the tone; a tone at 2 fm ten times larger and a slow quadratic drift move it little
+    Vec t = uneven_times(170e-9);
+    double alone = phase_spur_dbc(t, modulated_phase(t, 1e-5, 0.4), fref, 4e-9, 164e-9);
+    EXPECT_NEAR(phase_spur_dbc(t, modulated_phase(t, 1e-5, 0.4, 1e-4), fref, 4e-9, 164e-9), alone, 0.3);
+    EXPECT_NEAR(phase_spur_dbc(t, modulated_phase(t, 1e-5, 0.4, 0, 1e-9), fref, 4e-9, 164e-9), alone, 0.3);
+    // a carrier without a tone reads far below
+    EXPECT_LT(phase_spur_dbc(t, modulated_phase(t, 0, 0), fref, 4e-9, 164e-9), -200);
+}
+
+TEST(PhaseSpur, BadWindowOrInputFails) {
+    Vec t = uneven_times(90e-9), phase = modulated_phase(t, 1e-4, 0);
+    EXPECT_ERROR_WITH(phase_spur_dbc(t, phase, fref, 4e-9, 82e-9), "whole number");
+    EXPECT_ERROR_WITH(phase_spur_dbc(t, phase, fref, 4e-9, 8e-9), "whole number");
+    EXPECT_ERROR_WITH(phase_spur_dbc(t, phase, fref, 4e-9, 124e-9), "outside");
+    EXPECT_ERROR_WITH(phase_spur_dbc(t, phase, 0, 4e-9, 84e-9), "positive");
+    Vec shorter(phase.begin(), phase.end() - 1);
+    EXPECT_ANY_THROW(phase_spur_dbc(t, shorter, fref, 4e-9, 84e-9));
+    EXPECT_ANY_THROW(phase_spur_dbc(Vec{}, Vec{}, fref, 4e-9, 84e-9));
+    phase[2000] = std::nan("");  // inside the window
+    EXPECT_ANY_THROW(phase_spur_dbc(t, phase, fref, 4e-9, 84e-9));
+}
+
 TEST(Power, KnownCurrent) {
     Vec t = linspace(0, 100e-9, 1001), i;
     for (double s : t) i.push_back(-1e-3 * (1 + 0.5 * std::sin(2 * pi * fref * s)));

@@ -124,3 +124,47 @@ TEST(ModelFigures, SupplyJitterIsTheWorstRatioWhenItIsTheLast)
     // and it fails the specification's 15 ps, where the filter returned to VDD passes it
     EXPECT_GT(run.figures.at("sij_pp_ps"), 15.0);
 }
+
+TEST(ModelFigures, MismatchSpurIsTheWorstSeedInEitherOrder)
+{
+    // three seeds at ratio 14's cold-start trim: the largest offset (B, +0.30 fC) gives the worst spur and the
+    // largest static phase error; it stands in the middle, then last
+    ModelRun base = run_figures("tt_seedless", root + "/tests/cases/model_tt_bench.txt", root + "/spice/lpf.sp");
+    ASSERT_EQ(base.status, 0);
+    EXPECT_EQ(base.figures.count("spur_mm_dbc"), 0u);
+    std::string trim = std::to_string(int(base.figures.at("trim_n14")));
+    std::string a = "pump_seed 11 " + trim + " 2.8e-05 2.9e-05 -0.02e-15\n";
+    std::string b = "pump_seed 12 " + trim + " 2.8e-05 2.9e-05 0.30e-15\n";
+    std::string c = "pump_seed 13 " + trim + " 2.8e-05 2.9e-05 -0.25e-15\n";
+    std::string text = text_of(root + "/tests/cases/model_tt_bench.txt");
+    for (const auto& [name, rows] : {std::pair<std::string, std::string>{"tt_seeds_abc", a + b + c},
+                                     std::pair<std::string, std::string>{"tt_seeds_cab", c + a + b}}) {
+        std::string path = out + "/" + name + ".txt";
+        std::ofstream(path) << text << rows;
+        ModelRun run = run_figures(name, path, root + "/spice/lpf.sp");
+        ASSERT_EQ(run.status, 0) << name;
+        std::vector<double> spurs = numbers(text_of(out + "/" + name + ".err"),
+                                            R"(mismatch seed +\d+: .* spur (-[0-9.]+) dBc)");
+        std::vector<double> errors = numbers(text_of(out + "/" + name + ".err"),
+                                             R"(mismatch seed +\d+: .* static phase error ([-+][0-9.]+) ps)");
+        ASSERT_EQ(spurs.size(), 3u) << name;
+        ASSERT_EQ(errors.size(), 3u) << name;
+        EXPECT_NEAR(run.figures.at("spur_mm_dbc"), most(spurs), 0.051) << name;
+        EXPECT_EQ(run.figures.at("spur_mm_seed"), 12) << name;
+        EXPECT_NEAR(run.figures.at("spe_mm_ps"), least(errors), 0.0011) << name;
+        EXPECT_LT(run.figures.at("spe_mm_ps"), -5) << name;
+        EXPECT_EQ(run.figures.at("spe_mm_seed"), 12) << name;
+        EXPECT_EQ(run.figures.at("spur_mm_seeds"), 3) << name;
+        // the case can tell: the worst lies clear of the others (in the middle of abc, last of cab)
+        std::vector<double> others = spurs;
+        others.erase(std::max_element(others.begin(), others.end()));
+        EXPECT_GT(most(spurs) - most(others), 1.0) << name;
+    }
+    // a seed run at another trim is a failure, and no spur is printed
+    std::string other = std::to_string(int(base.figures.at("trim_n14")) + 1);
+    std::string path = out + "/tt_seed_trim.txt";
+    std::ofstream(path) << text << a << "pump_seed 14 " + other + " 2.8e-05 2.9e-05 0\n";
+    ModelRun wrong = run_figures("tt_seed_trim", path, root + "/spice/lpf.sp");
+    EXPECT_NE(wrong.status, 0);
+    EXPECT_EQ(wrong.figures.count("spur_mm_dbc"), 0u);
+}

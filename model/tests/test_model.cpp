@@ -617,3 +617,45 @@ TEST(Loop, PerrFlagsBothSignsOutsideItsWindow)
         EXPECT_NEAR(loop.perr_samples.back().first, 8e-9 + 150e-12, 1e-15);
     }
 }
+
+// the spur of a pump whose charge at zero skew is q: in lock UP (or DN) alone for s = |q| / I, then both for the
+// reset pulse t_r carrying -q; C2 (with the devices' own) takes each pulse, so VCTRL moves by Q(t) / C2 for the
+// pulses' length and the ring gains A = Kvco |q| (s + t_r) / (2 C2) cycles a REF period: a phase sawtooth whose
+// first harmonic is 2 A / (2 pi) cycles, sidebands 20 log10(A) below the carrier
+TEST(Spur, SeedOffsetGivesTheSawtoothsSideband)
+{
+    Design design{read_params(root + "/tests/cases/model_tt.txt"), read_filter(root + "/spice/lpf.sp", 1, 1)};
+    OscTable osc(design.params.osc);
+    double vctrl = *osc.lock_voltage(12, 3.5e9, 0.2, 0.5);
+    double kvco = (osc.frequency(12, vctrl + 1e-3) - osc.frequency(12, vctrl - 1e-3)) / 2e-3;
+    double c2 = design.filter.c2 + device_cap(design.params, vctrl);
+    const double up = 20e-6, dn = 22e-6, reset = design.params.pfd_reset;
+    for (double q : {-0.2e-15, 0.3e-15, -0.05e-15}) {
+        PumpSeedRow seed{3, {7, up, dn, q}};
+        SpurRun run = seed_spur_run(design, seed, 14, 12, 7, vctrl);
+        double side = q < 0 ? up : dn;
+        double s = std::abs(q) / side;
+        double a = kvco * std::abs(q) * (s + reset) / (2 * c2);
+        EXPECT_NEAR(run.spur_dbc, 20 * std::log10(a), 0.5) << q;
+        // FB lags (positive) where the offset pumps down: UP makes up for it
+        EXPECT_NEAR(run.static_error, -q / side, 0.02e-12) << q;
+    }
+    // a pump without offset: far below
+    EXPECT_LT(seed_spur_run(design, PumpSeedRow{4, {7, up, dn, 0}}, 14, 12, 7, vctrl).spur_dbc, -150);
+    // a seed run at another trim than the loop's fails
+    EXPECT_THROW(seed_spur_run(design, PumpSeedRow{5, {9, up, dn, 0}}, 14, 12, 7, vctrl), InputError);
+}
+
+TEST(Params, PumpSeedRecords)
+{
+    Params params = parse_params(header + "pump_seed 1 7 2.0e-05 2.2e-05 -1e-16\npump_seed 2 7 2.1e-05 2.2e-05 1e-16\n",
+                                 "case.txt");
+    ASSERT_EQ(params.pump_seed.size(), 2u);
+    EXPECT_EQ(params.pump_seed[1].seed, 2);
+    EXPECT_EQ(params.pump_seed[1].pump.trim, 7);
+    EXPECT_DOUBLE_EQ(params.pump_seed[1].pump.offset, 1e-16);
+    EXPECT_THROW(parse_params(header + "pump_seed 1 7 2e-5 2e-5 0\npump_seed 1 7 2e-5 2e-5 0\n", "case.txt"), InputError);
+    EXPECT_THROW(parse_params(header + "pump_seed 1 7 -2e-5 2e-5 0\n", "case.txt"), InputError);
+    EXPECT_THROW(parse_params(header + "pump_seed 1.5 7 2e-5 2e-5 0\n", "case.txt"), InputError);
+    EXPECT_THROW(parse_params(header + "pump_seed 1 7 2e-5 2e-5\n", "case.txt"), InputError);
+}
