@@ -165,6 +165,15 @@ design notes keep the longer account and the figures of each run.
   Cause: the first pulses meet a pump settled in DC, not in the loop's periodic state. Fix: that cycle is run but
   not counted. A zero-skew cycle right after a 300 ps pulse likewise read 0.02 fC off, so no zero follows one.
 
+- Ten mismatch seeds on the detector and the pump at tt 25 C, trim 11 (each device's `delvtrand` from the
+  architecture's sigma; `benches/pump.py --seeds`, outside signoff, tree of commit 527ed27): Icp from 8.6 to 86 uA
+  against a nominal 32 uA, Iup and Idn up to 80% apart, charge at zero skew up to 4.1 fC a cycle; the DC currents
+  of the same seeds agree. With the model at tt 125 C the static phase error reaches -148 ps against the plan's
+  10 ps; the spur, -62.0 dBc, meets the specification's -35. Cause: the reference and DAC mirrors and the replica's
+  copies are 1 to 4 fins at 40 nm near gm/ID 14, so each pair carries 20 to 30% of current for one sigma of
+  threshold, and four pairs lie between IREF and the sources. Fix: not made; mirrors of about ten times the area
+  at a lower gm/ID, then the pump's rows again (pending list).
+
 ## Phase-frequency detector
 
 - UP never rose. Cause: the first flop's keeper fought the precharge devices, so the precharge node reached 0.45 V.

@@ -243,6 +243,53 @@ trim 15 (78.5 ns at trim 0) to settle. Either of these starts it settled:
 - A pre-run with HOLD and PRESET on of at least 80 ns after the start from zero, 128 ns (the BIAS state) for margin,
   before HOLD is released on REF's falling edge.
 
+## Mismatch
+
+`benches/pump.py --model-rows --trims T --seeds` runs the transfer at one trim (the loop's: the model bench gives
+it the trim of ratio 14's cold start) with each device of the detector (`xpfd`, its flops and samplers included)
+and of the pump (`xcp`) given a threshold offset `delvtrand` drawn from N(0, sigma), sigma = 1.0 mV um /
+sqrt(NFIN x 0.0705 um x L) (architecture, section Corners, spread, mismatch): 18.8 mV for a 1-fin or 2-fin device
+at 40 or 20 nm, 9.4 mV for 4 fins at 40 nm, 3.3 mV for 32 fins at 40 nm. Seeds 1 to 10, each from Python's
+`random.Random(seed)` over every device of both blocks in netlist order, so a seed draws the same offsets in the
+transfer deck and in the DC deck (which holds the pump alone); each run writes its table `delvtrand_sN.csv`. The
+offsets go in as `alter @n.xpfd....[delvtrand]` lines before the analysis; a device name that is not in the deck
+stops the run. Each seed's transfer is four counted cycles (0, 0, +100, -100 ps), which give the slopes and the
+charge at zero skew that the model takes; two seeds run at once.
+
+On this kit's BSIM-CMG a positive `delvtrand` acts as |VGS| raised by as much, for either type: an nfet (2 fins,
+20 nm, VDS 0.35 V) with `delvtrand=0.02` gives 15.19 uA at VGS 0.35 V, exactly what the plain device gives at
+0.37 V (12.00 uA at 0.35 V); a pfet gives 10.90 uA, exactly what the plain one gives at |VGS| 0.37 V (one-off
+operating points, `ngspice` on the TT card; and `alter` on an instance reaches the same value as the instance
+parameter). Its sign does not matter for a zero-mean draw.
+
+Ten seeds at tt 25 C, trim 11 (outside signoff, schematic, tree of commit 527ed27; nominal: 32.3 / 32.6 uA,
+-0.017 fC), with the DC currents of the same seeds as the second method:
+
+| seed | up (uA) | dn (uA) | offset (fC) | DC up / dn (uA) |
+|---|---|---|---|---|
+| 1 | 29.92 | 53.90 | -4.109 | 34.30 / 56.38 |
+| 2 | 46.31 | 45.05 | +0.072 | 47.32 / 45.31 |
+| 3 | 40.15 | 40.84 | -0.127 | 40.97 / 41.33 |
+| 4 | 12.37 | 8.60 | +0.442 | 12.62 / 8.81 |
+| 5 | 35.41 | 52.21 | -2.994 | 38.72 / 53.58 |
+| 6 | 12.40 | 15.89 | -0.305 | 12.58 / 16.04 |
+| 7 | 59.16 | 44.49 | +1.228 | 60.02 / 45.47 |
+| 8 | 30.38 | 53.63 | -4.017 | 34.66 / 55.72 |
+| 9 | 86.44 | 65.59 | +2.527 | 87.68 / 68.83 |
+| 10 | 37.55 | 22.20 | +3.291 | 38.43 / 24.12 |
+
+The pump's current follows its devices' offsets far more than the plan assumed (2% mismatch in the design review's
+first-cut check): Icp spans 8.6 to 86 uA where the nominal is 32 uA, and Iup differs from Idn by up to 80%. Both
+methods agree seed by seed. The cause is the sizing: the reference and DAC mirrors are 1 to 16 fins at 40 nm near
+gm/ID 14 (`Npref` 4 fins against `Npu1` 1 fin alone is sqrt(9.4^2 + 18.8^2) x 14 = 29% of current, one sigma),
+and four such mirror pairs lie between IREF and the sources; the replica's 3 to 4-fin copies of the 24 to 32-fin
+sources add the Iup/Idn error. With the model (same tt 125 C parameters as the CI run of commit 10bc4d6, these
+seeds' rows, a one-off run) the worst spur is -62.0 dBc (seed 1) and the largest static phase error -148 ps
+(seed 10), against the nominal pump's -119.7 dBc and +0.54 ps. The spur meets the specification's -35 dBc; the
+static phase error misses the plan's 10 ps (limit 20 ps in its budget) by far, and a spread of Icp of that size
+would move the bandwidth out of its window. Failure notes and the pending list hold it; the fix (mirrors of some
+ten times the area at a lower gm/ID) is not made yet.
+
 ## Failures
 
 - Replica opamp as two five-transistor OTAs sharing one output. Failed: at tt, TRIM 0, VCTRL = 0.20 V, x sat 70 mV
@@ -278,7 +325,8 @@ trim 15 (78.5 ns at trim 0) to settle. Either of these starts it settled:
 
 - Icp at TRIM 0 is 18% above 2.5 uA at tt; the trim table has to use the measured Icp.
 - The DC mismatch figures use one-sided states, where the dump node is off VCTRL by tens to hundreds of millivolts; in
-  lock it is within 2 mV. No mismatch run with seeds has been made.
+  lock it is within 2 mV. The seeded runs (section Mismatch) show the devices' offsets, not the replica loop, set
+  the spread.
 - Icp/IREF moves about +-9% with temperature. An op check of the chain at TRIM 15 (one-off deck) puts most of it in
   the DAC: its slices drain into vbpf (0.33-0.40 V) while `Nnd1` sits at 0.19-0.27 V, and in weak inversion the
   sum came out 2.5% (ss -40 C), 8% (tt) and 14.5% (ff 125 C, 0.665 V) above 16/9 of the reference. The trim table is

@@ -73,6 +73,10 @@ is entered with a falling rst_n, so that its asynchronous resets see an edge.
 | sij_ring_pp_ps, sij_div_pp_ps, sij_out_pp_ps | the same with the ripple on one path alone (the ring's frequency, FB's delay, CLKOUT's delay), worst ratio each; they do not add, their phases differ |
 | kp20_bB_mhz_v, kp20_max_mhz_v | \|kp_i + j kp_q\| of each band's `supply_ring` record, and the largest |
 | rj_ps, rj_vco_ps, rj_r_ps, rj_cp_ps, rj_ref_ps, rj_div_ps, rj_ratio, l1mhz_dbc_hz | worst ratio: rms jitter from 100 kHz to 125 MHz at each ratio's cold-start lock, each source's share, and L(1 MHz) of the free ring (noise notes) |
+| spur_mm_dbc, spur_mm_seed | the reference spur with each mismatch seed's pump (`pump_seed` records), the worst seed's and its number: from a preset lock at ratio 14's cold-start codes (band, trim, VCTRL) without the logic, the oscillator's phase over 200 whole REF cycles after 12 us, fitted by least squares with a line and a sine at fref (`measure::phase_spur_dbc`); a tone of a cycles is beta = 2 pi a rad, sidebands 20 log10(beta / 2) |
+| spe_mm_ps, spe_mm_seed | the static phase error (mean FB - REF at those 200 REF edges) of largest magnitude over the seeds, signed, and its seed |
+| spur_mm_seeds | the number of seeds run |
+| spur_nominal_dbc, spe_nominal_ps | the same with the measured pump rows (no mismatch) |
 | band_nN, trim_nN, vctrl_nN | the cold start's codes and VCTRL at start phase 0 |
 | settle_cycles_nN | the last REF cycle outside 20 ps, plus one, after a 100 ps step from those codes (`step`) |
 | model_run_s | wall time of the command |
@@ -97,7 +101,18 @@ the loop gain, by G (the offset at zero skew stays). `pllmodel gain` runs that s
 step fits a transistor run's phase errors at its first K REF edges by least squares, with `gain_fit_rms_ps` and
 `vctrl_cap_ff` (Cdev at the given VCTRL); a best point at an end of the range fails. A missing, repeated or garbled record stops every command
 with the file, line and record named and no figure printed. The random jitter by source (`rj_ps` and its
-shares, `l1mhz_dbc_hz`) is described in the noise notes; the mismatch spur (`spur_mm_dbc`) is not built.
+shares, `l1mhz_dbc_hz`) is described in the noise notes.
+
+The mismatch records `pump_seed SEED TRIM up_A dn_A offset_C` are one seed's pump in pulses at one trim (pump
+notes, mismatch); each seed's run puts that row in place of the pump rows, so the loop's pulses carry the seed's
+slopes and its charge at zero skew. A seed at another trim than ratio 14's cold start is a failure, and so is a
+seed whose run fails: then no `spur_mm_*` figure is printed. Without `pump_seed` records none is printed either,
+and the model bench, which requires them, fails.
+
+In lock the net charge a cycle is zero: UP (or DN) alone for s = |q| / I, then both for the reset pulse t_r
+carrying -q. C2 (with the devices' own capacitance) takes the two pulses, so VCTRL moves by Q(t) / C2 for about
+s + t_r and the ring gains A = Kvco |q| (s + t_r) / (2 C2) cycles in each REF period: a phase sawtooth whose
+sidebands lie 20 log10(A) below the carrier. A test holds the model to that within 0.5 dB.
 
 ## Tests
 
@@ -123,7 +138,15 @@ shares, `l1mhz_dbc_hz`) is described in the noise notes; the mismatch spur (`spu
 | dividers alone | 0.1 ps/mV in phase: CLKOUT reads 2 ps \|H(20 MHz)\| = 2 ps \|G / (1 + G)\| within 10% (the loop at the cold start's codes, C2 with the devices' capacitance), the loop's answer to FB's delay |
 | two runs | from a preset 4 mV off its lock voltage with the ripple at once: one run reads 1.3 times the settled figure or more, the difference within 3% of it |
 | command line | a garbled record, a missing netlist and a bad ratio exit non-zero with no figure |
+| mismatch spur | offsets of -0.2, +0.3 and -0.05 fC with 20 and 22 uA slopes at band 12, trim 7: the spur within 0.5 dB of 20 log10(Kvco \|q\| (s + t_r) / (2 C2)) and the static phase error within 0.02 ps of -q / I of the side that makes up for it; no offset reads below -150 dBc; a seed at another trim fails; `pump_seed` records parsed, a repeated seed, a negative slope, a fractional seed and a short record fail |
+| phase spur (`measure_tests`) | a tone of 1e-4, 2e-4 and 1e-6 cycles at three phases on a 3.5 GHz carrier sampled at uneven steps reads 20 log10(pi a) within 0.01 dB (-70.06 and -64.04 dBc for the first two); a tone at 2 fm ten times larger and a slow quadratic drift move it under 0.3 dB; a bare carrier reads below -200 dBc; a window of not whole periods, outside the samples, fm 0, unequal or empty arrays and a NaN inside the window fail |
+| worst seed (`model_figures_tests`) | three seeds at ratio 14's trim, the largest offset (+0.30 fC) in the middle and then last: `spur_mm_dbc` and `spe_mm_ps` are its items and `spur_mm_seed`, `spe_mm_seed` its number; without seeds no spur is printed; a seed at another trim exits non-zero without one |
 | figures (`model_figures_tests`) | on the logic bench's parameters each figure is the least or greatest of the items printed for it (17 pairs, 24 cold starts, 3 ripple runs), whose worst lies clear of the first and the last item; with the filter returned to VSS the ripple's worst is the last ratio and exceeds 15 ps |
+
+Slips planted once in a scratch copy of commit 527ed27 (not kept): beta in place of beta / 2 in
+`phase_spur_dbc` failed `PhaseSpur.KnownToneGivesPiTimesItsAmplitude` and `Spur.SeedOffsetGivesTheSawtoothsSideband`;
+the last seed taken as the worst failed `ModelFigures.MismatchSpurIsTheWorstSeedInEitherOrder`; the static phase
+error's sign swapped failed `Spur.SeedOffsetGivesTheSawtoothsSideband` and that figures test.
 
 ## Logic bench (`logic_bench`)
 
