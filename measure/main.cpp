@@ -10,6 +10,7 @@
 #include <vector>
 
 #include "bands.hpp"
+#include "bank.hpp"
 #include "io.hpp"
 #include "isf.hpp"
 #include "loop_figures.hpp"
@@ -102,6 +103,12 @@ measure drift-next TABLE --vdd V --known KNOWN --out NEXT
     the drift search's next batch from the points measured so far (KNOWN: band,vctrl,vdd,f_ghz, may hold
     no rows); writes band,vctrl,vdd,guess_ghz to NEXT and prints points (0 when done) and, when done,
     drift_margin_mv.
+
+measure bank-steps TABLE [--bits 5]
+    the bank bench's table (band,f_ghz: band 0 and each single-bit band 1, 2, 4, ... once, no other band). Bit k's
+    period step dT_k = T(2^k) - T(0), the least-squares unit u over the bits (dT_k = 2^k u through zero) and
+    its share dT_k / (2^k u). prints bit_err_pct (largest |share - 1| in %), worst_bit, unit_ps, and step_bK_ps
+    and share_bK of each bit K. Fails when u is not positive.
 
 measure lock-bands TABLE --target GHZ [--vctrl V]
     the bands the logic's search may end on (search-band at 98.0% and 98.6% of the target); prints bands
@@ -575,6 +582,29 @@ int drift_next(int argc, char** argv) {
     return 0;
 }
 
+int bank_steps_of(int argc, char** argv) {
+    Options o(argc, argv, {"--bits"}, {});
+    std::string path = o.file(0, "TABLE");
+    o.files(1);
+    const int bits = o.count("--bits", 5, 2);
+    Table t = read_table(path, {"band", "f_ghz"});
+    BankSteps b;
+    try {
+        b = bank_steps(bank_periods(t["band"], t["f_ghz"], bits));
+    } catch (const Error& e) {
+        throw Error(path + ": " + e.what());
+    }
+    print("bit_err_pct", b.err_pct);
+    print("worst_bit", b.worst_bit);
+    print("unit_ps", b.unit * 1e3);  // periods in ns from GHz
+    for (std::size_t k = 0; k < b.steps.size(); ++k) {
+        const std::string step = "step_b" + std::to_string(k) + "_ps", share = "share_b" + std::to_string(k);
+        print(step.c_str(), b.steps[k] * 1e3);
+        print(share.c_str(), b.shares[k]);
+    }
+    return 0;
+}
+
 int search(int argc, char** argv) {
     Options o(argc, argv, {"--target", "--vctrl"}, {});
     std::string path = o.file(0, "TABLE");
@@ -911,7 +941,7 @@ int main(int argc, char** argv) {
         {"loop", loop},         {"phase", phase},     {"agree", agree},         {"pump", pump},
         {"pump-transfer", pump_transfer_of}, {"pump-settle", pump_settle},
         {"vco", vco},           {"drift-next", drift_next}, {"search-band", search}, {"lock-bands", search},
-        {"search-paths", search_paths_of}, {"vctrl-for", vctrl},
+        {"search-paths", search_paths_of}, {"bank-steps", bank_steps_of}, {"vctrl-for", vctrl},
         {"edges", edges},       {"period", period_of}, {"vctrl-cap", vctrl_cap}, {"ripple", ripple},
         {"isf", isf},           {"ring-noise", ring_noise}, {"on-noise", on_noise},
         {"supply-answer", supply_answer}};

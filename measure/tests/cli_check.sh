@@ -133,6 +133,22 @@ good_pump_settle)
     prints "trim_settle_ns = 9.06"
     awk '$1 > 200.01e-9 && $1 <= 206.01e-9 { $8 = "3.5000000000e-01" } { print }' "$work/settle.txt" >"$work/still.txt"
     fails pump-settle "$work/still.txt" --window 200e-9; says "never left its band after the step at 200" ;;
+good_bank)
+    # periods 200 ps + 10 ps x code, rows out of order: every bit on its binary share
+    passes bank-steps "$cases/bank_binary.csv"
+    small bit_err_pct; prints "unit_ps = 10"; prints "step_b0_ps = 10"; prints "step_b4_ps = 160"
+    prints "share_b0 = 1"; prints "share_b4 = 1"
+    # bits 3 and 4 exchanged: u = 277/341 of 10 ps, bit 3 at 2 x 341/277
+    passes bank-steps "$cases/bank_swap.csv"
+    prints "bit_err_pct = 146.209"; prints "worst_bit = 3"; prints "unit_ps = 8.12317"; prints "step_b3_ps = 160"
+    prints "share_b4 = 0.615523" ;;
+bad_bank)
+    fails bank-steps "$cases/bank_missing.csv"; says "bank_missing.csv: bank table: band 8 missing"
+    fails bank-steps "$cases/bank_garbled.csv"; says "bank_garbled.csv:4: not a number"
+    fails bank-steps "$cases/vco_mid_header_only.csv"; says "vco_mid_header_only.csv: empty"
+    fails bank-steps "$cases/no_such_file.csv"; says "no_such_file.csv: cannot open"
+    fails bank-steps "$cases/bank_binary.csv" --bits 4; says "band 16.000000 is not 0 or a single bit's code"
+    fails bank-steps; says "missing TABLE" ;;
 garbled_vco)
     fails search-band "$cases/vco_mid_text.csv" --target 3.5; says "vco_mid_text.csv:3: not a number" ;;
 good_vco)
