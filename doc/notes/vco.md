@@ -263,6 +263,64 @@ the trim table was generated again from the seven points above (`make trim-table
 - Power: the deck's 1.41 to 2.01 mW is the ring's four tails, the bias block, the divider and the converter;
   the 670 ohm loads take 3% less tail current than 650 ohm did (1.668 against 1.706 mW at tt 25 C).
 
+## Bank bit steps
+
+The bank's codes must step in binary: bit k switches 2^k Cu. `band_overlap` orders the bands by frequency, so a
+bank whose bits are exchanged still overlaps everywhere; the bank bench checks the bits themselves.
+
+`benches/bank.py` (bench `bank`, cells `vco_cell`, `bias`, `div2`, `c2c`) runs the oscillator module's deck (the
+ring with its bias block and real loads, the bank nodes started at their calibrated level, the solved operating
+point as `.nodeset`) at VCTRL = VMID in band 0 and in each single-bit band 1, 2, 4, 8 and 16, one settled point
+each:
+
+- bands 0 and 16 first, read from 1.5 ns with low guesses: they size the six points;
+- the six points, each on a step of a period/80 of 0.97 of its frequency estimated with the period linear in the
+  code, so that the step's own error is about one share of every period; each read over 8 periods from 6 ns,
+  the run 14 periods of the guess past that (9 real periods with the estimate 1.3 times slow, as under an
+  exchange of bits 3 and 4).
+
+`measure bank-steps` takes the six frequencies: T = 1/f, bit k's step dT_k = T(2^k) - T(0), the least-squares
+unit u over the five bits (dT_k = 2^k u through zero, u = sum 2^k dT_k / sum 4^k) and bit k's share
+dT_k / (2^k u). It prints `bit_err_pct`, the largest |share - 1| in %, the bit where it lies, u, and each bit's
+step and share; it fails on a missing, repeated or unknown band and on u not positive.
+
+Read start: at tt 25 C (cells of commit 944aa18, `python3 benches/bank.py --corner tt --read-from 1.5`, 6
+and 12, schematic, one run each) the figure read 7.309%
+from 1.5 ns, 7.046% from 6 ns and 7.021% from 12 ns; bit 0's step 6.201, 6.220 and 6.223 ps. The 6 ns read stands
+within 0.03 points of the 12 ns read at 119 s against 140 s.
+
+Row `bank_binary` (project row): `bank.bit_err_pct` at most 20% at each corner at -40 and 125 C. A good bank
+reads 6.7 to 7.6% (below), every point with the same shape: bit 0 at 0.92 to 0.93 of its share, rising
+to 1.004 at bit 4, so the small bits carry a little less than their binary part (not traced; each bit's switch
+node carries the same 0.15 fF wire load, which is a larger part of a small bit's). 20% is 2.6 times the widest
+good reading. Any exchange of two adjacent bits puts a share near 2 or 0.5 (an error of 50% or more), and a
+dead bit reads 100%, so the limit is not tuned to the planted exchange alone; that exchange (bits 3 and 4, the
+planted fault `bank_swap`) reads 146.2% on an ideal bank (tests) and 148.7% on the ring.
+
+Bench `bank`, schematic, `signoff sim signoff/pll.toml bank -j 1` on the tree of commit ddd8491, beside
+other workers' runs:
+
+| corner | temp | bit_err_pct | share bit 0 | share bit 1 | share bit 2 | share bit 3 | share bit 4 | u ps | run_s |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 6.947 | 0.9305 | 0.9631 | 0.9817 | 0.9938 | 1.0035 | 6.525 | 109 |
+| tt | 125 | 7.209 | 0.9279 | 0.9609 | 0.9799 | 0.9929 | 1.0039 | 6.892 | 92 |
+| ss | -40 | 6.742 | 0.9326 | 0.9634 | 0.9816 | 0.9938 | 1.0035 | 8.268 | 96 |
+| ss | 125 | 6.922 | 0.9308 | 0.9616 | 0.9800 | 0.9927 | 1.0039 | 8.705 | 95 |
+| ff | -40 | 7.363 | 0.9264 | 0.9621 | 0.9819 | 0.9942 | 1.0035 | 4.981 | 122 |
+| ff | 125 | 7.635 | 0.9237 | 0.9594 | 0.9797 | 0.9929 | 1.0040 | 5.276 | 97 |
+
+The planted fault (`tests/faults/bank_swap.patch` on a copy of the same tree, `signoff sim signoff/pll.toml bank
+--corner ss --at temp=125`): 148.67% at bit 3 (shares 1.165, 1.204, 1.227, 2.487, 0.610; u 6.949 ps), 101 s.
+
+The oscillator bench under the same fault, once, outside CI (tt -40 C, `make vco CORNER=tt TEMP=-40` on a patched
+copy of the tree of commit ddd8491, schematic): as it stands it stops in its every-band table run, whose read
+windows are sized with the period linear in the band, on a failed measure in bands 12 and 13 (20 and 21 units
+of Cu where the estimate has 12 and 13); a measure error raises in the runner, so the staircase's fallback to
+the guess's windows is not reached. With those windows at 0.75 of the estimate in that copy only, it ran to its
+end in 601 s and every oscillator row passes: overlap_min_pct 78.65 (limit at least 10), fmin 2.371 GHz,
+fmax 5.562 GHz, pushing 16.8 MHz/V, alternation 1.53%, drift margin 65.8 mV; the search picks band 21 for
+3.5 GHz (13 on the good bank). `band_overlap` does not see the exchange; the bank row does.
+
 ## Failures
 
 - What failed: the first bench with the real loads stopped on "Timestep too small" (at 4 ps, tt 25 C; at 3 ps,
