@@ -275,7 +275,10 @@ each:
 
 - bands 0 and 16 first, read from 1.5 ns with low guesses: they size the six points;
 - the six points, each on a step of a period/80 of 0.97 of its frequency estimated with the period linear in the
-  code, so that the step's own error is about one share of every period; each read over 8 periods from 6 ns,
+  code, so that the step's own error is about one share of every period; the module's cap of 4 ps binds band 16
+  at ss -40, ss 125 and tt 125 C and band 8 at ss 125 C (steps in the runs below: 2.2 to 3.2 ps at ff -40 C,
+  3.2 to 4.0 ps at ss 125 C), which by the step check above (a period/50 against a period/80) moves a share by
+  about 0.1% (an estimate, not run); each read over 8 periods from 6 ns,
   the run 14 periods of the guess past that (9 real periods with the estimate 1.3 times slow, as under an
   exchange of bits 3 and 4).
 
