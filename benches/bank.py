@@ -68,7 +68,8 @@ def main():
     ends = bench.settled([(0, mid_v, vdd, 2.0e9), (BANDS[-1], mid_v, vdd, 1.5e9)], "ends at VMID")
 
     # the six points, each on a step of the same share of its period (estimated linear in the code), so that
-    # the step's own error is one share of every period and leaves the bits' shares alone
+    # the step's own error is one share of every period and leaves the bits' shares alone (the module's 4 ps cap
+    # binds the slowest bands at ss, oscillator notes)
     period = [1 / ends[0] + (1 / ends[1] - 1 / ends[0]) * band / BANDS[-1] for band in BANDS]
     guesses = [GUESS_SHARE / p for p in period]
     points = [(band, mid_v, vdd, guess) for band, guess in zip(BANDS, guesses)]
