@@ -294,9 +294,13 @@ within 0.03 points of the 12 ns read at 119 s against 140 s.
 
 Row `bank_binary` (project row): `bank.bit_err_pct` at most 20% at each corner at -40 and 125 C. A good bank
 reads 6.7 to 7.6% (below), every point with the same shape: bit 0 at 0.92 to 0.93 of its share, rising
-to 1.004 at bit 4, so the small bits carry a little less than their binary part (not traced; each bit's switch
-node carries the same 0.15 fF wire load, which is a larger part of a small bit's). 20% is 2.6 times the widest
-good reading. Any exchange of two adjacent bits puts a share near 2 or 0.5 (an error of 50% or more), and a
+to 1.004 at bit 4, so the small bits carry a little less than their binary part. The cause is the switch
+node's wire load, the same 0.15 fF on every bit, in series with the bank capacitor when the switch is off: a
+copy of the cells without the five `Cw_s` capacitors reads 1.08% at tt 25 C (shares 0.989 to 1.002; tree of
+commit ddd8491 so changed, `python3 benches/bank.py --corner tt`, 100 s), and with the wire load doubled
+(`signoff sim signoff/pll.toml bank --corner ff --at cwire=0.30e-15`, same tree) ff reads 12.95% at -40 C and
+13.27% at 125 C (bit 0 at 0.870 and 0.867). 20% is 2.6 times the widest good reading, and 1.5 times the
+doubled wire load's. Any exchange of two adjacent bits puts a share near 2 or 0.5 (an error of 50% or more), and a
 dead bit reads 100%, so the limit is not tuned to the planted exchange alone; that exchange (bits 3 and 4, the
 planted fault `bank_swap`) reads 146.2% on an ideal bank (tests) and 148.7% on the ring.
 
