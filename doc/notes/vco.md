@@ -296,8 +296,8 @@ Row `bank_binary` (project row): `bank.bit_err_pct` at most 20% at each corner a
 reads 6.7 to 7.6% (below), every point with the same shape: bit 0 at 0.92 to 0.93 of its share, rising
 to 1.004 at bit 4, so the small bits carry a little less than their binary part. The cause is the switch
 node's wire load, the same 0.15 fF on every bit, in series with the bank capacitor when the switch is off: a
-copy of the cells without the five `Cw_s` capacitors reads 1.08% at tt 25 C (shares 0.989 to 1.002; tree of
-commit ddd8491 so changed, `python3 benches/bank.py --corner tt`, 100 s), and with the wire load doubled
+copy of the cells without the five `Cw_s` capacitors reads 1.08% at tt 25 C (shares 0.989 to 1.002; cells of
+commit 944aa18 so changed, bench of commit d94a3f0, `python3 benches/bank.py --corner tt`, 100 s), and with the wire load doubled
 (`signoff sim signoff/pll.toml bank --corner ff --at cwire=0.30e-15`, same tree) ff reads 12.95% at -40 C and
 13.27% at 125 C (bit 0 at 0.870 and 0.867). 20% is 2.6 times the widest good reading, and 1.5 times the
 doubled wire load's. Any exchange of two adjacent bits puts a share near 2 or 0.5 (an error of 50% or more), and a
@@ -320,7 +320,7 @@ The planted fault (`tests/faults/bank_swap.patch` on a copy of the same tree, `s
 --corner ss --at temp=125`): 148.67% at bit 3 (shares 1.165, 1.204, 1.227, 2.487, 0.610; u 6.949 ps), 101 s.
 
 The oscillator bench under the same fault, once, outside CI (tt -40 C, `make vco CORNER=tt TEMP=-40` on a patched
-copy of the tree of commit ddd8491, schematic): as it stands it stops in its every-band table run, whose read
+copy of the cells of commit 944aa18, which the bank's commits leave as they are; schematic): as it stands it stops in its every-band table run, whose read
 windows are sized with the period linear in the band, on a failed measure in bands 12 and 13 (20 and 21 units
 of Cu where the estimate has 12 and 13); a measure error raises in the runner, so the staircase's fallback to
 the guess's windows is not reached. With those windows at 0.75 of the estimate in that copy only, it ran to its
