@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed before any circuit existed (R1 to R10), in a second reading of the plan and the
-specification (S1 to S3), on the first transistor loop (V1 to V7), and on the revised plan (W1 to W5), on the calibrated loop (X1 to X13, then Y1 to Y5), and on the calibrated loop in budget (Z1 to Z6); L1 and L2
+specification (S1 to S3), on the first transistor loop (V1 to V7), and on the revised plan (W1 to W5), on the calibrated loop (X1 to X13, then Y1 to Y5), and on the calibrated loop in budget (Z1 to Z6); L1 to L4
 are findings of this project's own runs. Each row
 gives the failing case, its severity, the fix or the reason for none, the test or run that guards the fix, and its
 status with the run that made the figure. Figures are from the schematic unless they say model.
@@ -409,3 +409,24 @@ status with the run that made the figure. Figures are from the schematic unless 
      - model bench ``rj_ps`` and its shares, ``l1mhz_dbc_hz``; ``benches/vbn_noise.sp``; model tests
        ``RingNoise.*``, ``NoisePaths.*``, ``NoiseRecordsRead.*``; library ``KickAnswers.*``, ``Isf.*``
      - Open. A filtered replica reference read 3.33 and 4.09 ps (tt 25, ss 125 C) but stopped benches at -40 C in CI and was taken back; three attempts recorded; random_jitter pending at 6.86 to 10.18 ps.
+   * - L3 the pump's current follows its devices' mismatch (found on the first seeded runs)
+     - ten seeds of the architecture's threshold sigma on the detector and the pump, tt 25 C, trim 11: Icp 8.6 to
+       86 uA against 32 uA, Iup and Idn up to 80% apart, up to 4.1 fC a cycle at zero skew (DC currents of the same
+       seeds agree); the model's static phase error reaches -148 ps against the plan's 10 ps.
+     - high
+     - not made: the reference and DAC mirrors and the replica's copies (1 to 4 fins at 40 nm near gm/ID 14) at
+       about ten times the area and a lower gm/ID.
+     - model bench ``spur_mm_dbc``, ``spe_mm_ps`` and each seed's line; ``benches/pump.py --seeds``; model tests
+       ``Spur.SeedOffsetGivesTheSawtoothsSideband``, ``ModelFigures.MismatchSpurIsTheWorstSeedInEitherOrder``;
+       library ``PhaseSpur.*``
+     - Open (pending pump_matching). The spur with the worst seed, -62.0 dBc (model, one-off run on the tt 125 C parameters of the CI run of commit 10bc4d6 with the tt 25 C seeds), meets the specification's -35 dBc.
+   * - L4 an exchange of two bank bits passes every oscillator row (the planted bank fault)
+     - bits 3 and 4 (8 Cu and 16 Cu) exchanged: band_overlap orders the bands by frequency and reads 78.65% at
+       tt -40 C (once, outside CI, with the every-band run's read windows widened in that copy: as it stands the
+       oscillator bench stops on a failed measure in bands 12 and 13); the search picks band 21 for 3.5 GHz, not 13.
+     - medium
+     - a bank bench: band 0 and each single-bit band at VMID, each bit's period step against its binary share
+       (``measure bank-steps``), row ``bank_binary`` at most 20%.
+     - bench ``bank`` at six points; planted fault ``bank_swap``; library ``BankSteps.*``; command-line checks
+       ``good_bank``, ``bad_bank``
+     - Built. 6.74 to 7.63% at six points (schematic, ``signoff sim`` on the tree of commit ddd8491); 148.67% under the fault at ss 125 C. The oscillator bench's stop under the fault is not mended (failure notes).

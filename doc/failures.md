@@ -107,6 +107,13 @@ design notes keep the longer account and the figures of each run.
   the target at VMID, while the logic's search takes a band at 98.0 to 98.6% of it. Fix: `lock-bands` in the
   library gives the bands at both shares, and the model bench measures any band that the model still names.
 
+- The oscillator bench under the planted bank fault (bits 3 and 4 exchanged; tt -40 C, once, outside CI, cells of
+  commit 944aa18 patched): it stopped in its every-band table run on a failed measure in bands 12 and 13. Cause: that
+  run sizes its read windows with the period linear in the band code, which an exchanged bank breaks (20 and 21 Cu
+  where the estimate has 12 and 13), and a measure error raises in the runner before the staircase's fallback to the
+  guess's windows. Fix: not made; the bank bench (row bank_binary) catches the fault, and with the windows at 0.75
+  of the estimate in that copy the bench ran and band_overlap read 78.65%, met (oscillator notes, bank bit steps).
+
 ## Charge pump
 
 - Replica opamp built from two five-transistor amplifiers: 5.0% current mismatch at TRIM 0, VCTRL 0.20 V. Cause: the
