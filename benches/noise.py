@@ -158,7 +158,18 @@ def device_noise(measure, folder, header, netlist, band, vctrl, vdd, level_rows,
     for path in folder.glob(f"{stem}*.txt"):
         path.unlink()
     begun = time.time()
-    spicerun.run(noise_deck(header, netlist, band, vctrl, vdd, levels, trim, stem), folder, "noise")
+    deck = noise_deck(header, netlist, band, vctrl, vdd, levels, trim, stem)
+    try:
+        spicerun.run(deck, folder, "noise")
+    except spicerun.RunError as error:
+        # the stage's operating point failed at tt -40 C with the wire loads doubled (gmin and source stepping and
+        # the transient op all failed); 1 TOhm from every node, as the ISF deck has, as the one retry
+        note(f"noise: {error}; again with rshunt=1e12")
+        if deck.count(".options method=trap\n") != 1:
+            raise
+        for path in folder.glob(f"{stem}*.txt"):
+            path.unlink()
+        spicerun.run(deck.replace(".options method=trap\n", ".options method=trap rshunt=1e12\n", 1), folder, "noise")
     seconds = time.time() - begun
     note(f"noise: {len(levels)} stage points and the pump, {seconds:.0f} s")
     text = tool_output([measure, "ring-noise", *[folder / f"{stem}{k}.txt" for k in range(len(levels))],

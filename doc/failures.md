@@ -114,6 +114,12 @@ design notes keep the longer account and the figures of each run.
   guess's windows. Fix: not made; the bank bench (row bank_binary) catches the fault, and with the windows at 0.75
   of the estimate in that copy the bench ran and band_overlap read 78.65%, met (oscillator notes, bank bit steps).
 
+- With every wire load doubled (0.30 fF; `signoff sim ... model --at cwire=0.30e-15`, commit 527ed27) the model
+  bench stopped at tt -40 C: the noise deck's first operating point (a ring stage held at its levels, the bias
+  block, the pump) failed through gmin stepping, source stepping and the transient op. Cause: not separated; the
+  deck had no shunt on nodes that only capacitors and off switches reach. Fix: the deck runs once as before, and
+  on a failure again with 1 TOhm from every node, as the ISF deck has (the rerun converged at that point in 6 s).
+
 ## Charge pump
 
 - Replica opamp built from two five-transistor amplifiers: 5.0% current mismatch at TRIM 0, VCTRL 0.20 V. Cause: the
