@@ -9,7 +9,7 @@ temp_flag = $(if $(TEMP),--temp $(TEMP),)
 
 BLOCK_BENCHES = pfd_tb pfd_window_tb cp_tb cp_start_tb div_tb c2c_tb tspc_tb bias_tb preset_tb
 
-.PHONY: all build model loop ripple ripple-corners vco test unit signoff benches tables plots clean $(BLOCK_BENCHES)
+.PHONY: all build model loop ripple ripple-corners vco wire2 wire2-table test unit signoff benches tables plots clean $(BLOCK_BENCHES)
 
 all: model
 
@@ -40,6 +40,22 @@ ripple-at-%:
 
 vco:
 	$(PYTHON) benches/vco.py --corner $(CORNER) $(temp_flag)
+
+# every row's benches with each wire load doubled, then the table of margins against a signoff run at 0.15 fF
+WIRE2_BENCHES ?= vco model loop pump
+WIRE2_JOBS ?= 8
+WIRE2_DIR ?= build/wire2
+WIRE2_BASE ?= build/signoff/pll/spec/values.csv
+WIRE2_VALUES ?= $(WIRE2_DIR)/spec/values.csv
+WIRE2_TABLE_FLAGS ?=
+wire2: build
+	signoff sim signoff/pll.toml $(WIRE2_BENCHES) -j $(WIRE2_JOBS) --at cwire=0.30e-15 --out $(WIRE2_DIR)
+	$(MAKE) wire2-table
+
+# the table alone; WIRE2_VALUES may list several doubled runs, e.g. one with the model bench added later
+wire2-table:
+	mkdir -p $(WIRE2_DIR)
+	$(PYTHON) tools/wire_table.py $(WIRE2_BASE) $(WIRE2_VALUES) $(WIRE2_TABLE_FLAGS) --out $(WIRE2_DIR)/wire_table.md
 
 test: unit signoff
 
