@@ -9,7 +9,7 @@ temp_flag = $(if $(TEMP),--temp $(TEMP),)
 
 BLOCK_BENCHES = pfd_tb pfd_window_tb cp_tb cp_start_tb div_tb c2c_tb tspc_tb bias_tb preset_tb
 
-.PHONY: all build model loop ripple ripple-corners vco wire2 wire2-table test unit signoff benches tables plots clean $(BLOCK_BENCHES)
+.PHONY: all build model loop ripple ripple-corners vco wire2 wire2-table test unit signoff benches tables plots datasheet-plots clean $(BLOCK_BENCHES)
 
 all: model
 
@@ -80,6 +80,11 @@ tables:
 
 plots:
 	$(PYTHON) tools/plots.py
+
+# the datasheet's plots (tuning curves and lock at every corner, phase noise at the worst point) from a signoff run
+DATASHEET_SPEC ?= build/signoff/pll/spec
+datasheet-plots:
+	$(PYTHON) tools/plots.py corners $(DATASHEET_SPEC)
 
 clean:
 	rm -rf build

@@ -13,11 +13,7 @@ LABELS = {"vco": "ring (1 - H)", "r": "filter R1", "cp": "pump", "ref": "referen
           "div": "dividers and PFD (0.1 ps, stated)", "total": "total", "free_ring": "free-running ring"}
 
 
-def main():
-    if len(sys.argv) != 4:
-        print(USAGE, file=sys.stderr)
-        return 2
-    table, out, title = Path(sys.argv[1]), Path(sys.argv[2]), sys.argv[3]
+def draw(table, out, title):
     data = np.genfromtxt(table, delimiter=",", names=True)
     if data.size < 10 or any(name not in data.dtype.names for name in LABELS):
         print(f"{table}: not a noise table by source", file=sys.stderr)
@@ -36,7 +32,15 @@ def main():
     axes.set_title(title.replace(" | ", "\n"), fontsize=8)
     figure.tight_layout()
     figure.savefig(out)
+    plt.close(figure)
     return 0
+
+
+def main():
+    if len(sys.argv) != 4:
+        print(USAGE, file=sys.stderr)
+        return 2
+    return draw(Path(sys.argv[1]), Path(sys.argv[2]), sys.argv[3])
 
 
 if __name__ == "__main__":

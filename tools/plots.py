@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""Plot the tuning curves and the lock transient from the latest runs (generator of doc/plots/*.png).
-
-Reads build/runs/vco/tt_25/vco_table.csv (python3 benches/vco.py --corner tt) and
-build/runs/loop/loop_tt_25/ (python3 benches/loop.py loop --corner tt), or the folders given; each plot names its run.
-"""
-
+import subprocess
 import sys
 from pathlib import Path
 
@@ -13,6 +8,8 @@ import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+
+import noise_plot  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "doc" / "plots"
@@ -32,6 +29,130 @@ def tuning(table, name):
     axes.set_title(f"tuning curves, 32 bands: schematic, {name}", fontsize=9)
     figure.tight_layout()
     figure.savefig(OUT / "tuning_tt.png")
+
+
+def run_of(folder):
+    root = Path(folder).resolve()
+    while root != root.parent and not (root / ".git").exists():
+        root = root.parent
+    found = subprocess.run(["git", "-C", str(root), "log", "-1", "--format=%h"], capture_output=True, text=True)
+    if found.returncode != 0 or not found.stdout.strip():
+        raise SystemExit(f"plots: {folder}: no commit found for the run")
+    dirty = subprocess.run(["git", "-C", str(root), "status", "--porcelain", "--untracked-files=no"],
+                           capture_output=True, text=True)
+    return ("uncommitted tree of commit " if dirty.stdout.strip() else "commit ") + found.stdout.strip()
+
+
+def params_of(path):
+    scalars, osc = {}, []
+    for line in Path(path).read_text().split("\n"):
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        if words[0] == "osc":
+            osc.append((int(words[1]), float(words[2]), float(words[3])))
+        elif len(words) == 2:
+            scalars[words[0]] = words[1]
+    if not osc or "vdd_v" not in scalars:
+        raise SystemExit(f"plots: {path}: no 'osc' rows or no 'vdd_v'")
+    return scalars, np.array(osc)
+
+
+def tuning_corners(spec, run):
+    figure, axes = plt.subplots(2, 3, figsize=(9, 5.5), dpi=100, sharex=True, sharey=True)
+    for column, corner in enumerate(CORNERS):
+        for row, temp in enumerate(TEMPS):
+            scalars, osc = params_of(spec / "model" / f"{corner}_temp_{temp}" / "model.params")
+            vdd = float(scalars["vdd_v"])
+            panel = axes[row, column]
+            panel.axvspan(0, 0.20, color="0.92")
+            panel.axvspan(vdd - 0.20, vdd, color="0.92")
+            for band in np.unique(osc[:, 0]):
+                rows = osc[osc[:, 0] == band]
+                rows = rows[np.argsort(rows[:, 1])]
+                color = "0.6" if len(rows) == 1 else "C0" if band % 2 else "C1"
+                panel.plot(rows[:, 1], rows[:, 2] / 1e9, ".-", ms=2, lw=0.7, color=color)
+            for target in (3.0, 3.5, 4.0):
+                panel.axhline(target, color="grey", lw=0.5, ls="--")
+            panel.set_title(f"{corner} {temp} C, {vdd:g} V", fontsize=8)
+            panel.set_xlim(0.1, vdd - 0.1)
+            panel.tick_params(labelsize=7)
+        axes[1, column].set_xlabel("VCTRL (V)", fontsize=8)
+    for row in range(2):
+        axes[row, 0].set_ylabel("frequency (GHz)", fontsize=8)
+    figure.suptitle(f"tuning curves by band as the model bench measured them (schematic), CI run of {run}\n"
+                    "shaded: outside the pump's window; grey dots: bands read at VMID alone", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(OUT / "tuning_corners.png")
+    plt.close(figure)
+
+
+def figures_of(log):
+    figures = {}
+    for line in Path(log).read_text().split("\n"):
+        words = line.split()
+        if len(words) == 3 and words[1] == "=":
+            figures[words[0]] = float(words[2])
+    return figures
+
+
+def noise_worst(spec, run):
+    points = []
+    for corner in CORNERS:
+        for temp in TEMPS:
+            folder = spec / "model" / f"{corner}_temp_{temp}"
+            figures = figures_of(folder / "command.log")
+            if "rj_ps" not in figures or "rj_ratio" not in figures:
+                raise SystemExit(f"plots: {folder}/command.log: no rj_ps or rj_ratio")
+            points.append((figures["rj_ps"], corner, temp, int(figures["rj_ratio"]), folder))
+    rj, corner, temp, ratio, folder = max(points)
+    title = (f"output phase noise by source at {corner} {temp} C, N = {ratio} (the worst point and ratio): "
+             f"rj {rj:.2f} ps | estimate from the ISF and .noise of the schematic (model bench, CI run of {run})")
+    if noise_plot.draw(folder / "noise_by_source.csv", OUT / "phase_noise_worst.png", title) != 0:
+        raise SystemExit("plots: the phase noise plot failed")
+
+
+def lock_corners(spec, run):
+    figure, axes = plt.subplots(2, 3, figsize=(9, 5), dpi=100, sharex=True, sharey="row")
+    for column, corner in enumerate(CORNERS):
+        folder = spec / "loop" / corner
+        top, bottom = axes[0, column], axes[1, column]
+        lock_panels(folder, top, bottom)
+        top.set_title(f"{corner} {TEMP_OF[corner]} C", fontsize=8)
+        top.tick_params(labelsize=7)
+        bottom.tick_params(labelsize=7)
+        bottom.set_xlabel("time (ns)", fontsize=8)
+    axes[0, 0].set_ylabel("FB - REF (ps)", fontsize=8)
+    axes[1, 0].set_ylabel("VCTRL (mV)", fontsize=8)
+    axes[0, 0].legend(fontsize=7)
+    figure.suptitle(f"lock from preset codes with about 90 ps of phase error, N = 14: transistor loop (schematic) "
+                    f"and model, CI run of {run}", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(OUT / "lock_corners.png")
+    plt.close(figure)
+
+
+def lock_panels(folder, top, bottom):
+    for name in ("transistor_phase.csv", "model_step.txt", "loop.txt", "preset.spice"):
+        if not (folder / name).is_file():
+            raise SystemExit(f"plots: {folder / name} is missing")
+    transistors = np.genfromtxt(folder / "transistor_phase.csv", delimiter=",", names=True)
+    model = np.loadtxt(folder / "model_step.txt", ndmin=2)
+    wave = np.loadtxt(folder / "loop.txt", usecols=(8, 9))
+    preset = {}
+    for line in (folder / "preset.spice").read_text().split("\n"):
+        preset |= dict(item.split("=") for item in line.split()[1:])
+    release = float(preset["thold"]) * 1e9
+    first = transistors["ref_edge_s"][0]
+    for axes in (top, bottom):
+        axes.axvspan(0, release, color="0.9")
+    top.plot(transistors["ref_edge_s"] * 1e9, transistors["fb_minus_ref_s"] * 1e12, ".-", ms=2, lw=0.7,
+             label="transistors")
+    top.plot((model[:, 1] - model[0, 1] + first) * 1e9, model[:, 2] * 1e12, "x", ms=2.5, label="model")
+    top.axhline(20, color="grey", lw=0.5, ls="--")
+    top.axhline(-20, color="grey", lw=0.5, ls="--")
+    top.set_ylim(-40, 110)
+    bottom.plot(wave[::20, 0] * 1e9, wave[::20, 1] * 1e3, lw=0.6)
 
 
 def lock(folder, name):
@@ -63,8 +184,21 @@ def lock(folder, name):
     figure.savefig(OUT / "lock_tt.png")
 
 
+CORNERS = ("tt", "ss", "ff")
+TEMPS = (-40, 125)
+TEMP_OF = {"tt": 25, "ss": 125, "ff": -40}
+
+
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
+    # the datasheet's plots from a signoff run's spec folder
+    if len(sys.argv) > 1 and sys.argv[1] == "corners":
+        spec = Path(sys.argv[2]) if len(sys.argv) > 2 else ROOT / "build" / "signoff" / "pll" / "spec"
+        run = run_of(spec)
+        tuning_corners(spec, run)
+        lock_corners(spec, run)
+        noise_worst(spec, run)
+        return 0
     runs = ROOT / "build" / "runs"
     table = Path(sys.argv[1]) if len(sys.argv) > 1 else runs / "vco" / "tt_25" / "vco_table.csv"
     loop = Path(sys.argv[2]) if len(sys.argv) > 2 else runs / "loop" / "loop_tt_25"
