@@ -23,7 +23,7 @@ namespace {
 const char* usage = R"(usage:
   pllmodel needs   --params P --netlist N [--ratio R]
   pllmodel figures --params P --netlist N [--noise-csv FILE]
-  pllmodel start   --params P --netlist N --ratio R
+  pllmodel start   --params P --netlist N --ratio R [--trace FILE]
   pllmodel step    --params P --netlist N --ratio R --band B --trim T --vctrl V --phase-error E --cycles K --out FILE
                    [--gain-scale G] [--lock-limit 20e-12]
   pllmodel gain    --params P --netlist N --ratio R --band B --trim T --vctrl V --phase-error E
@@ -43,6 +43,7 @@ figures --noise-csv: the worst ratio's output phase noise by source, L(f) in dBc
 needs with --ratio: the trims of that ratio's pairs alone.
 start: one ratio's cold start from start phase 0 (the codes that figures prints for it) and the settling of a
 100 ps step from them, for a table that holds only the bands that cold start visits.
+start --trace: the loop at each REF rising edge of that cold start (VCTRL, the codes, FB - REF from HOLD's release).
 step: settle_cycles counts the REF edges up to the last one outside --lock-limit.
 )";
 
@@ -356,6 +357,23 @@ int figures(const std::map<std::string, std::string>& options)
     return failures.empty() ? 0 : 1;
 }
 
+void write_trace(const std::string& out, const ColdStartTrace& trace)
+{
+    std::ofstream file(out);
+    if (!file)
+        throw InputError(out + ": cannot write");
+    file << "ref_edge_s,vctrl_v,band,trim,hold,outen,lock,fb_minus_ref_s\n";
+    char line[160];
+    for (const auto& row : trace.rows) {
+        std::snprintf(line, sizeof line, "%.12e,%.6f,%d,%d,%d,%d,%d,%.6e\n", row.ref_edge, row.vctrl,
+                      row.codes.band, row.codes.trim, int(row.codes.hold), int(row.codes.outen), int(row.codes.lock),
+                      row.phase_error);
+        file << line;
+    }
+    if (!file)
+        throw InputError(out + ": write failed");
+}
+
 int start(const std::map<std::string, std::string>& options)
 {
     Design design = design_of(options, true);
@@ -364,7 +382,10 @@ int start(const std::map<std::string, std::string>& options)
         throw InputError("option --ratio: " + std::to_string(ratio) + " is not one of 12, 14, 16");
     ColdStartOptions cold;
     cold.ratio = ratio;
-    ColdStart result = cold_start(design, cold);
+    ColdStartTrace trace = cold_start_trace(design, cold);
+    ColdStart result = trace.result;
+    if (options.count("trace"))
+        write_trace(options.at("trace"), trace);
     std::fprintf(stderr, "cold start ratio %d phase 0: band %d trim %d vctrl %.4f V, lock time %.3f us%s%s\n", ratio,
                  result.band, result.trim, result.vctrl, result.lock_us(), result.locked ? "" : ": ",
                  result.failure.c_str());

@@ -135,6 +135,43 @@ ColdStart cold_start(const Design& design, const ColdStartOptions& options)
     return evaluate(session);
 }
 
+ColdStartTrace cold_start_trace(const Design& design, const ColdStartOptions& options)
+{
+    Session session = start_session(design, options);
+    Loop& loop = *session.loop;
+    std::vector<double> vctrl_at(loop.ref_rises.size(), std::nan(""));
+    loop.on_step = [&](double, double) {
+        while (vctrl_at.size() < loop.ref_rises.size())
+            vctrl_at.push_back(loop.vctrl());
+    };
+    loop.run_until(session.start + options.run);
+    loop.on_step = nullptr;
+
+    ColdStartTrace trace;
+    trace.result = evaluate(session);
+    double release = never;
+    for (const auto& change : loop.changes)
+        if (change.time >= session.start && !change.codes.hold) {
+            release = change.time;
+            break;
+        }
+    Phases phases = release < never ? phase_errors_of(loop, release) : Phases{};
+
+    size_t change = 0, phase = 0;
+    LogicOut codes;
+    for (size_t k = 0; k < vctrl_at.size(); ++k) {
+        double edge = loop.ref_rises[k];
+        while (change < loop.changes.size() && loop.changes[change].time <= edge)
+            codes = loop.changes[change++].codes;
+        TraceRow row{edge, vctrl_at[k], codes, std::nan("")};
+        if (phase < phases.ref.size() && phases.ref[phase] == edge)
+            row.phase_error = phases.errors[phase++];
+        if (edge >= session.start)
+            trace.rows.push_back(row);
+    }
+    return trace;
+}
+
 int table_trim(const Design& design, int ratio, int band)
 {
     ColdStartOptions options;

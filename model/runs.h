@@ -84,6 +84,20 @@ Session start_session(const Design& design, const ColdStartOptions& options);
 ColdStart evaluate(const Session& session);
 ColdStart cold_start(const Design& design, const ColdStartOptions& options);
 
+// the same cold start with the loop at each REF rising edge from the start: VCTRL at the first step after the
+// edge, the logic's codes, and FB - REF from HOLD's release on (NaN before it)
+struct TraceRow {
+    double ref_edge = 0;
+    double vctrl = 0;
+    LogicOut codes;
+    double phase_error = 0;
+};
+struct ColdStartTrace {
+    ColdStart result;
+    std::vector<TraceRow> rows;
+};
+ColdStartTrace cold_start_trace(const Design& design, const ColdStartOptions& options);
+
 struct StepResult {
     Phases phases;
     int settle_cycles = 0;

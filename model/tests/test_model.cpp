@@ -331,6 +331,47 @@ TEST(Loop, PhaseStepSettlesWithTheRightSign)
     EXPECT_LT(step.settle_cycles, 40);
 }
 
+TEST(Loop, ColdStartTraceIsTheColdStartEdgeByEdge)
+{
+    // the traced run is cold_start's (same lock time, codes and VCTRL), one row a REF period from the start, FB - REF
+    // only from HOLD's release on and within 20 ps at the end, VCTRL at VMID under PRESET, OUTEN only with LOCK
+    Design design{read_params(root + "/tests/cases/model_tt.txt"), read_filter(root + "/spice/lpf.sp", 1, 1)};
+    ColdStartOptions options;
+    options.ratio = 14;
+    ColdStart plain = cold_start(design, options);
+    ColdStartTrace trace = cold_start_trace(design, options);
+    ASSERT_TRUE(plain.locked) << plain.failure;
+    EXPECT_DOUBLE_EQ(trace.result.lock_us(), plain.lock_us());
+    EXPECT_EQ(trace.result.band, plain.band);
+    EXPECT_EQ(trace.result.trim, plain.trim);
+    EXPECT_DOUBLE_EQ(trace.result.vctrl, plain.vctrl);
+
+    const auto& rows = trace.rows;
+    double tref = 1 / design.params.fref;
+    ASSERT_GT(rows.size(), size_t(options.run / tref) - 2);
+    EXPECT_GE(rows.front().ref_edge, plain.start);
+    EXPECT_LT(rows.front().ref_edge, plain.start + tref);
+    size_t release = 0;
+    while (release < rows.size() && rows[release].codes.hold)
+        ++release;
+    ASSERT_LT(release, rows.size());
+    for (size_t k = 1; k < rows.size(); ++k)
+        EXPECT_NEAR(rows[k].ref_edge - rows[k - 1].ref_edge, tref, 1e-12);
+    for (size_t k = 0; k < rows.size(); ++k) {
+        EXPECT_EQ(std::isnan(rows[k].phase_error), k < release || k + 1 == rows.size()) << k;
+        EXPECT_TRUE(!rows[k].codes.outen || rows[k].codes.lock) << k;
+    }
+    EXPECT_NEAR(rows[release - 1].vctrl, design.params.vdd / 2, 5e-3);
+    EXPECT_LT(std::abs(rows[rows.size() - 2].phase_error), 20e-12);
+    EXPECT_NEAR(rows.back().vctrl, plain.vctrl, 1e-3);
+    EXPECT_EQ(rows.back().codes.band, plain.band);
+    EXPECT_TRUE(rows.back().codes.lock && rows.back().codes.outen);
+    size_t lock = 0;
+    while (!rows[lock].codes.lock)
+        ++lock;
+    EXPECT_NEAR(rows[lock].ref_edge, plain.lock_rise, tref);
+}
+
 TEST(Loop, SupplyRippleReachesTheOscillatorOnlyThroughAVssReturn)
 {
     // no answer on any path: with the capacitors on VDD the control voltage follows the supply and CLKOUT stays
