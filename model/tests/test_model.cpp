@@ -334,7 +334,8 @@ TEST(Loop, PhaseStepSettlesWithTheRightSign)
 TEST(Loop, ColdStartTraceIsTheColdStartEdgeByEdge)
 {
     // the traced run is cold_start's (same lock time, codes and VCTRL), one row a REF period from the start, FB - REF
-    // only from HOLD's release on and within 20 ps at the end, VCTRL at VMID under PRESET, OUTEN only with LOCK
+    // only from HOLD's release on and within 20 ps at the end, VCTRL at VMID under PRESET, OUTEN only with LOCK;
+    // a swapped sign of FB - REF, or codes from before the edge, fail
     Design design{read_params(root + "/tests/cases/model_tt.txt"), read_filter(root + "/spice/lpf.sp", 1, 1)};
     ColdStartOptions options;
     options.ratio = 14;
@@ -366,10 +367,21 @@ TEST(Loop, ColdStartTraceIsTheColdStartEdgeByEdge)
     EXPECT_NEAR(rows.back().vctrl, plain.vctrl, 1e-3);
     EXPECT_EQ(rows.back().codes.band, plain.band);
     EXPECT_TRUE(rows.back().codes.lock && rows.back().codes.outen);
+    // the codes after the edge's own update
     size_t lock = 0;
     while (!rows[lock].codes.lock)
         ++lock;
-    EXPECT_NEAR(rows[lock].ref_edge, plain.lock_rise, tref);
+    EXPECT_GE(rows[lock].ref_edge, plain.lock_rise);
+    EXPECT_LT(rows[lock].ref_edge, plain.lock_rise + tref / 2);
+
+    // FB lagging pumps up: far from lock VCTRL moves the error's way by the next edge
+    int judged = 0;
+    for (size_t k = release; k + 2 < rows.size(); ++k)
+        if (std::abs(rows[k].phase_error) > 100e-12) {
+            EXPECT_GT((rows[k + 1].vctrl - rows[k].vctrl) * rows[k].phase_error, 0) << k;
+            ++judged;
+        }
+    EXPECT_GT(judged, 5);
 }
 
 TEST(Loop, SupplyRippleReachesTheOscillatorOnlyThroughAVssReturn)
