@@ -81,10 +81,18 @@ tables:
 plots:
 	$(PYTHON) tools/plots.py
 
-# the datasheet's plots (tuning curves and lock at every corner, phase noise at the worst point) from a signoff run
+# the datasheet's plots from a signoff run: tuning curves, lock from preset and the model's cold start at every
+# corner, phase noise at the worst point
 DATASHEET_SPEC ?= build/signoff/pll/spec
-datasheet-plots:
-	$(PYTHON) tools/plots.py corners $(DATASHEET_SPEC)
+MODEL_POINTS = tt_temp_-40 tt_temp_125 ss_temp_-40 ss_temp_125 ff_temp_-40 ff_temp_125
+datasheet-plots: build
+	rm -rf build/coldstart && mkdir -p build/coldstart
+	for point in $(MODEL_POINTS); do \
+	    $(CMAKE_DIR)/bin/pllmodel start --params $(DATASHEET_SPEC)/model/$$point/model.params \
+	        --netlist $(DATASHEET_SPEC)/model/$$point/cells.spice --ratio 14 --trace build/coldstart/$$point.csv \
+	        >build/coldstart/$$point.log 2>&1; \
+	done
+	$(PYTHON) tools/plots.py corners $(DATASHEET_SPEC) build/coldstart
 
 clean:
 	rm -rf build

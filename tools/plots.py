@@ -112,6 +112,41 @@ def noise_worst(spec, run):
         raise SystemExit("plots: the phase noise plot failed")
 
 
+def cold_start(traces, run):
+    figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(7, 6.5), dpi=100, sharex=True)
+    for index, (corner, temp) in enumerate((c, t) for c in CORNERS for t in TEMPS):
+        path = traces / f"{corner}_temp_{temp}.csv"
+        if not path.is_file():
+            raise SystemExit(f"plots: {path} is missing")
+        data = np.genfromtxt(path, delimiter=",", names=True)
+        if data.size < 100 or not np.any(data["outen"] == 1):
+            raise SystemExit(f"plots: {path}: no lock in the trace")
+        time = (data["ref_edge_s"] - data["ref_edge_s"][0]) * 1e6
+        lock = time[np.argmax(data["outen"] == 1)]
+        style = dict(color=f"C{index}", lw=0.8, label=f"{corner} {temp} C, OUTEN at {lock:.2f} us")
+        top.step(time, data["band"], where="post", **style)
+        middle.plot(time, data["vctrl_v"] * 1e3, **style)
+        bottom.plot(time, data["fb_minus_ref_s"] * 1e12, **style)
+        for axes in (top, middle, bottom):
+            axes.axvline(lock, color=f"C{index}", lw=0.5, ls=":")
+    bottom.axhline(20, color="grey", lw=0.5, ls="--")
+    bottom.axhline(-20, color="grey", lw=0.5, ls="--")
+    top.set_ylabel("BAND", fontsize=8)
+    middle.set_ylabel("VCTRL (mV)", fontsize=8)
+    bottom.set_ylabel("FB - REF (ps)", fontsize=8)
+    bottom.set_xlabel("time from the first REF edge after the start (us)", fontsize=8)
+    middle.set_ylim(250, 450)
+    bottom.set_xlim(0, 2.5)
+    for axes in (top, middle, bottom):
+        axes.tick_params(labelsize=7)
+    top.legend(fontsize=7, ncol=2)
+    top.set_title(f"cold start, N = 14, start phase 0, in the model on each point's parameters from the model bench "
+                  f"(schematic)\nCI run of {run}; pllmodel start --trace", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(OUT / "cold_start_corners.png")
+    plt.close(figure)
+
+
 def lock_corners(spec, run):
     figure, axes = plt.subplots(2, 3, figsize=(9, 5), dpi=100, sharex=True, sharey="row")
     for column, corner in enumerate(CORNERS):
@@ -194,10 +229,12 @@ def main():
     # the datasheet's plots from a signoff run's spec folder
     if len(sys.argv) > 1 and sys.argv[1] == "corners":
         spec = Path(sys.argv[2]) if len(sys.argv) > 2 else ROOT / "build" / "signoff" / "pll" / "spec"
+        traces = Path(sys.argv[3]) if len(sys.argv) > 3 else ROOT / "build" / "coldstart"
         run = run_of(spec)
         tuning_corners(spec, run)
         lock_corners(spec, run)
         noise_worst(spec, run)
+        cold_start(traces, run)
         return 0
     runs = ROOT / "build" / "runs"
     table = Path(sys.argv[1]) if len(sys.argv) > 1 else runs / "vco" / "tt_25" / "vco_table.csv"
