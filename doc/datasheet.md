@@ -45,7 +45,7 @@ The analog top is the subcircuit `pll` (`spice/pll.sp`), the logic is `pll_logic
 | BAND0..4 | band[4:0] | logic to analog | capacitor bank code, 0 is the fastest band |
 | TRIM0..4 | trim[4:0] | logic to analog | pump current, Icp = 2.5 uA x (TRIM + 1) |
 | M0, M1 | mdiv[1:0] | logic to analog | TSPC ratio: 00 for 6, 01 for 7, 10 for 8 (N = 12, 14, 16 after the ÷2) |
-| PERR | perr | analog to logic | UP or DN sampled 123 to 322 ps after the REF edge (perr_delay_ps of the model bench at the six points); the logic samples it on the falling REF edge |
+| PERR | perr | analog to logic | phase error seen: the PFD samples its flops 123 to 322 ps after each REF edge (perr_delay_ps of the model bench at the six points) and holds the flag to the next edge; the logic reads it on the falling REF edge |
 | FB | fb_clk | analog to logic | divided clock; counted by the logic and watched against REF |
 
 ### Blocks
@@ -110,7 +110,8 @@ Times are in REF cycles of 4 ns. The sequencer (`rtl/sequencer.sv`) changes stat
 
 LOCK is set after 64 REF cycles without PERR and a window that counts exactly 32 FB edges. The search, trim and
 first lock take 1.78 to 1.86 us at the six corner points (lock_time, below). The search ends on the slowest band
-whose count reaches the target, so the loop locks near VMID.
+whose count reaches the target, so the loop locks near VMID. The model's cold start at the six points is plotted
+under Plots.
 
 ### Failure and supervision
 
@@ -129,7 +130,8 @@ holds the lock voltage inside the pump's window after a full supply drift since 
 The limits are the specification's. Margin is the distance to the limit in the row's unit, positive when met, and
 the least margin over the points is given with its point. Rows measured on transistors are schematic figures. Model
 rows are the loop model on the schematic's block benches. The oscillator, model and pump rows run each corner at -40 and
-125 C, and the loop rows run tt 25, ss 125 and ff -40 C.
+125 C, and the loop rows run tt 25, ss 125 and ff -40 C. The figures are those of the run's `spec/values.csv`,
+rounded.
 
 ### Oscillator, pump and model rows
 
