@@ -1,0 +1,465 @@
+# EbeFabricClock datasheet
+
+EbeFabricClock is an integer-N charge-pump PLL that clocks the network-on-chip fabric of a switch die. From a
+250 MHz reference it makes 3.0, 3.5 or 4.0 GHz (N = 12, 14, 16) with a ring of four current-mode-logic stages,
+tuned by MOS varactors and a 5-bit capacitor bank. It is designed at transistor level on the ASAP7 predictive
+FinFET models for 0.70 V +-5% and -40 to 125 C. The loop filter returns to VDD, so the control voltage follows the
+supply as the ring's outputs do, and the tails are held by a replica against a supply-independent reference. Its
+logic runs on REF and calibrates it from a cold start: the band is found by counting, the pump current is trimmed
+for the band and ratio, and lock is detected and watched. The design is pre-layout. Resistors and capacitors are
+ideal with the corner's spread, and every local net carries 0.15 fF of wire load.
+
+Unless a figure names another run, every figure here comes from one CI run on a clean clone of commit 10bc4d6
+(`signoff run signoff/pll.toml`, 2026-12-24, verdict SIGNOFF OPEN). No block is drawn, so every transistor figure
+is from the schematic. Model figures come from the event-driven loop model on parameters that the model bench
+simulated on the schematic at the same corner and temperature.
+
+## Ports
+
+### IP pins
+
+| pin | direction | function |
+|---|---|---|
+| REF | in | reference, 250 MHz, CMOS; clocks the PFD and the logic |
+| CLKOUT | out | output clock, 3.0, 3.5 or 4.0 GHz, CMOS; held low until LOCKED (OUTEN), gated without a runt pulse |
+| VDD, VSS | supply | 0.665 to 0.735 V |
+| rst_n | in | asynchronous reset of the logic, active low, released through two flops on REF |
+| en | in | enable, through a two-flop synchroniser; low returns to OFF |
+| sel, we, addr[2:0], wdata[7:0] | in | register port, sampled on the rising REF edge |
+| rdata[7:0] | out | register read data, valid after the rising REF edge that follows a read |
+| lock | out | lock detected (REF-side flag, cleared by the FB watchdog) |
+| lol | out | loss of lock seen since the last calibration started, or REF missing |
+| cal_fail | out | calibration failed (state FAIL) |
+
+### Between the logic and the analog top
+
+The analog top is the subcircuit `pll` (`spice/pll.sp`), the logic is `pll_logic` (`rtl/pll_logic.sv`).
+
+| `pll` pin | `pll_logic` port | direction | function |
+|---|---|---|---|
+| EN | bias_en | logic to analog | bias block on |
+| HOLD | hold | logic to analog | both PFD flops held in reset |
+| PRESET | preset | logic to analog | VCTRL and the R1-C1 node tied to VMID |
+| RSTB | div_rstb | logic to analog | TSPC divider released (low holds the count at 0 with FB high) |
+| OUTEN | outen | logic to analog | output converter enabled |
+| BAND0..4 | band[4:0] | logic to analog | capacitor bank code, 0 is the fastest band |
+| TRIM0..4 | trim[4:0] | logic to analog | pump current, Icp = 2.5 uA x (TRIM + 1) |
+| M0, M1 | mdiv[1:0] | logic to analog | TSPC ratio: 00 for 6, 01 for 7, 10 for 8 (N = 12, 14, 16 after the ÷2) |
+| PERR | perr | analog to logic | phase error seen: the PFD samples its flops 123 to 322 ps after each REF edge (perr_delay_ps of the model bench at the six points) and holds the flag to the next edge; the logic reads it on the falling REF edge |
+| FB | fb_clk | analog to logic | divided clock; counted by the logic and watched against REF |
+
+### Blocks
+
+| block | file | ports |
+|---|---|---|
+| PFD | `spice/pfd.sp` | REF FB HOLD UP UPB DN DNB PERR VDD VSS |
+| charge pump | `spice/cp.sp` | UP UPB DN DNB VCTRL IREF TRIM0..4 VDD VSS |
+| loop filter | `spice/lpf.sp` | VCTRL VMID PRESET PRESETB VDD VSS |
+| ring stage | `spice/vco_cell.sp` | INP INN OUTP OUTN VCTRL VBN B0..4 VDD VSS |
+| ring | `spice/vco.sp` | VCTRL VBN B0..4 OUTP OUTN VDD VSS |
+| CML ÷2 | `spice/div2.sp` | INP INN OUTP OUTN VBN VDD VSS |
+| CML to CMOS | `spice/c2c.sp` | INP INN EN OUT OUTB VBN VDD VSS |
+| TSPC ÷6, 7, 8 | `spice/tspc_div.sp` | CK M0 M1 RSTB FB VDD VSS |
+| bias | `spice/bias.sp` | EN VBN_VCO VBN_DIV VBN_C2C IREF VMID VDD VSS |
+| top | `spice/pll.sp` | REF CLKOUT FB EN HOLD PRESET RSTB OUTEN BAND0..4 TRIM0..4 M0 M1 PERR VDD VSS |
+
+## Registers
+
+Eight 8-bit registers on the synchronous port (`rtl/regs.sv`). A write takes effect on the rising REF edge with
+SEL and WE high. Bits 7:6 of every register are reserved and read 0.
+
+| address | name | bits | reset | access |
+|---|---|---|---|---|
+| 0 | control | 0 enable; 2:1 ratio (0 for N 12, 1 for N 14, 2 for N 16, 3 is stored as 2); 3 manual band; 4 manual trim; 5 relock, reads 0 | 0x03 (enabled, N 14) | read/write |
+| 1 | manual band | 4:0 band code | 16 | read/write |
+| 2 | manual trim | 4:0 trim code | 7 | read/write |
+| 3 | status | 0 LOCK; 1 LOL; 2 CAL_FAIL; 5:3 state (0 OFF, 1 BIAS, 2 SEARCH, 3 TRIM, 4 ACQUIRE, 5 LOCKED, 6 FAIL) | 0 | read only |
+| 4 | band | 4:0 band applied (search result or manual band) | 0 | read only |
+| 5 | trim | 4:0 trim applied | 7 | read only |
+| 6 | lock time | 7:0 REF cycles from BIAS entry to LOCKED, in units of 8, saturating at 255 | 0 | read only |
+| 7 | last count | 7:0 FB count of the last completed 32-cycle window (search step or lock window) | 0 | read only |
+
+The status bits LOCK and LOL are the REF-side flags, and the pins also carry the FB watchdog. The ratio and the
+manual enables and codes reach the loop at once in the present logic, so MDIV follows the ratio field directly.
+The plan applies them only on entry to BIAS (design review findings X4 and Y5), which is not built yet.
+
+## Operation
+
+### Modes
+
+| mode | set by | behaviour |
+|---|---|---|
+| off | `en` low or control bit 0 low | state OFF: bias off, HOLD on, divider held, CLKOUT low |
+| automatic calibration | `en` high with control bit 0 (the reset value) | BIAS, SEARCH, TRIM, ACQUIRE, LOCKED |
+| manual band | control bit 3, band in register 1 | the search is skipped (BIAS goes to TRIM) |
+| manual trim | control bit 4, trim in register 2 | TRIM follows register 2 in place of the table |
+| relock | write control bit 5 | back to BIAS from any state but OFF; OUTEN off until LOCKED |
+
+### Start-up sequence
+
+Times are in REF cycles of 4 ns. The sequencer (`rtl/sequencer.sv`) changes state on the rising REF edge.
+
+| step | state | length | what happens |
+|---|---|---|---|
+| reset released with `en` high | OFF | 5 REF edges | reset and enable synchronisers; HOLD is on |
+| bias | BIAS | 32 cycles (128 ns) | bias and pump start; PRESET holds VCTRL and the R1-C1 node at VMID |
+| band search | SEARCH | 267 cycles (1.068 us) | five successive-approximation trials from band 16, then the found band and its slower neighbour are measured; each step is 38 cycles with a 32-cycle window of exact FB counting |
+| trim | TRIM | 32 cycles (128 ns) | TRIM loaded from the table indexed by ratio and band; the pump settles in it |
+| acquisition | ACQUIRE | until LOCK, at most 512 cycles | HOLD and PRESET released on REF's falling edge, half a period before the first compared edge |
+| locked | LOCKED | | OUTEN on, CLKOUT runs |
+
+LOCK is set after 64 REF cycles without PERR and a window that counts exactly 32 FB edges. The search, trim and
+first lock take 1.78 to 1.86 us at the six corner points (lock_time, below). The search ends on the slowest band
+whose count reaches the target, so the loop locks near VMID. The model's cold start at the six points is plotted
+under Plots.
+
+### Failure and supervision
+
+| event | condition | result |
+|---|---|---|
+| CAL_FAIL | the final check's counts are out of order, or ACQUIRE reaches 512 cycles (target outside the bank) | state FAIL: band kept, loop closed, CLKOUT low, `cal_fail` high |
+| LOL | in the closed loop, PERR in 4 of the last 16 cycles, or two windows in a row counting other than 32 | `lol` set until the next calibration; LOCK cleared; loop stays closed and CLKOUT keeps running |
+| REF lost | 16 FB edges without a REF edge (watchdog on FB) | `lock` cleared and `lol` set at the pins |
+| LOCK after LOL | the LOCK rule met again | LOCK returns; LOL stays set |
+
+A full search runs again only on `en`, reset or the relock command, never on a drift. The drift_reach row below
+holds the lock voltage inside the pump's window after a full supply drift since the search.
+
+## Performance
+
+The limits are the specification's. Margin is the distance to the limit in the row's unit, positive when met, and
+the least margin over the points is given with its point. Rows measured on transistors are schematic figures. Model
+rows are the loop model on the schematic's block benches. The oscillator, model and pump rows run each corner at -40 and
+125 C, and the loop rows run tt 25, ss 125 and ff -40 C. The figures are those of the run's `spec/values.csv`,
+rounded.
+
+### Oscillator, pump and model rows
+
+| row | limit | tt -40 C | tt 125 C | ss -40 C | ss 125 C | ff -40 C | ff 125 C | least margin | source |
+|---|---|---|---|---|---|---|---|---|---|
+| band_low, GHz | <= 3.0 | 2.364 | 2.215 | 1.977 | 1.858 | 2.829 | 2.659 | 0.171 (ff -40 C) | oscillator bench, schematic |
+| band_high, GHz | >= 4.0 | 5.553 | 5.061 | 4.608 | 4.241 | 6.828 | 6.163 | 0.241 (ss 125 C) | oscillator bench, schematic |
+| band_overlap, % | >= 10 | 82.8 | 80.5 | 71.1 | 67.3 | 90.4 | 88.8 | 57.3 (ss 125 C) | oscillator bench, schematic |
+| drift_reach, mV | >= 0 | 48.8 | 42.2 | 36.9 | 37.8 | 43.4 | 76.5 | 36.9 (ss -40 C) | oscillator bench, schematic |
+| vco_pushing, MHz/V | <= 100 | 2.1 | 57.4 | 11.0 | 17.3 | 3.7 | 15.3 | 42.6 (tt 125 C) | oscillator bench, schematic |
+| vco_alternation, % | <= 8 | 1.54 | 1.81 | 1.85 | 0.75 | 2.10 | 1.14 | 5.90 (ff -40 C) | oscillator bench, schematic |
+| bandwidth_low, MHz | >= 6 | **5.40** | 8.31 | 6.30 | 8.47 | 7.75 | 8.13 | **-0.60 (tt -40 C), missed** | model |
+| bandwidth_high, MHz | <= 12 | 9.73 | 9.90 | 8.50 | 9.70 | 9.69 | 11.08 | 0.92 (ff 125 C) | model |
+| phase_margin, deg | >= 55 | 58.7 | 58.7 | 59.9 | 58.5 | 57.4 | 57.3 | 2.3 (ff 125 C) | model |
+| lock_time, us | <= 3 | 1.82 | 1.81 | 1.86 | 1.78 | 1.79 | 1.80 | 1.14 (ss -40 C) | model |
+| random_jitter, ps rms | <= 5 | **8.01** | **10.18** | **6.86** | **9.25** | **7.38** | **9.54** | **-5.18 (tt 125 C), missed** | model, estimate from .noise and the ISF |
+| random_jitter_stretch, ps rms | <= 4 (stretch) | 8.01 | 10.18 | 6.86 | 9.25 | 7.38 | 9.54 | -6.18 (tt 125 C), missed | model, estimate |
+| supply_jitter, ps pp | <= 15 | 4.37 | 7.27 | 8.24 | 14.98 | 3.12 | 5.07 | 0.02 (ss 125 C) | model, supply answers from transistor runs |
+| supply_jitter_stretch, ps pp | <= 8 (stretch) | 4.37 | 7.27 | 8.24 | 14.98 | 3.12 | 5.07 | -6.98 (ss 125 C), missed | model |
+| spur_mismatch, dBc | <= -35 | not yet measured | | | | | | | see below |
+| pump_slope, % | <= 10 | 2.01 | 3.32 | 1.45 | 2.43 | 2.73 | 4.62 | 5.38 (ff 125 C) | pump bench, schematic |
+| pump_offset, fC | <= 0.2 | 0.026 | 0.020 | 0.023 | 0.015 | 0.031 | 0.026 | 0.169 (ff -40 C) | pump bench, schematic |
+| pump_offset_icp, ps | <= 2.5 | 0.69 | 0.45 | 0.71 | 0.41 | 0.69 | 0.49 | 1.79 (ss -40 C) | pump bench, schematic |
+| pump_settle, ns | <= 128 | 44.4 | 47.9 | 54.5 | 59.1 | 34.8 | 37.7 | 68.9 (ss 125 C) | pump bench, schematic |
+| pump_trim_settle, ns | <= 128 | 4.9 | 9.4 | 6.8 | 13.0 | 3.4 | 6.7 | 115.0 (ss 125 C) | pump bench, schematic |
+| pump_deadzone, % | <= 20 | 3.4 | 4.7 | 4.1 | 3.8 | 4.5 | 4.9 | 15.1 (ff 125 C) | pump bench, schematic |
+
+### Loop rows
+
+| row | limit | tt 25 C | ss 125 C | ff -40 C | least margin | source |
+|---|---|---|---|---|---|---|
+| lock_typical, ps | <= 20 | 2.47 | | | 17.53 (tt) | loop bench, transistor loop, schematic |
+| lock_corners, ps | <= 20 | 2.47 | 3.82 | 2.85 | 16.18 (ss) | loop bench, transistor loop, schematic |
+| lock_count | 0 | 0 | 0 | 0 | met at every corner | loop bench, transistor loop, schematic |
+| lock_sign | 0 | 0 | 0 | 0 | met at every corner | loop bench, transistor loop, schematic |
+| static_offset, ps | -5 to 5 | +2.17 | +1.45 | +2.27 | 2.73 (ff) | loop bench, transistor loop, schematic |
+| loop_gain_ratio | 0.9 to 1.1 | 0.970 | 1.037 | 1.016 | 0.063 (ss) | loop bench, transistor loop against the model |
+| reference_spur, dBc | <= -35 | -77.7 | -75.5 | -75.8 | 40.5 (ss) | loop bench, transistor loop, schematic |
+| power, mW | <= 12 at tt | 1.75 | | | 10.25 (tt) | loop bench, transistor loop, schematic |
+| model_agreement, % | <= 20 | 3.84 | 2.32 | 2.37 | 16.16 (tt) | loop bench, transistor loop against the model |
+
+The loop bench starts the transistor loop from the preset codes that the model's N = 14 cold start finds, with
+about 90 ps of phase error, and runs 73 to 80 REF cycles at a 3 ps step.
+
+### Logic rows
+
+| row | limit | figure | source |
+|---|---|---|---|
+| logic_bench, failed checks | 0 | 0 | logic bench, the Verilated logic in the loop model, the impossible calibration included |
+| logic_reset, unknown outputs | 0 | 0 | reset test in Icarus |
+| flow_setup, ns | >= 0 | not yet measured | see below |
+| flow_hold, ns | >= 0 | not yet measured | see below |
+| flow_route, violations | 0 | not yet measured | see below |
+
+### Rows not yet measured
+
+| row | reason |
+|---|---|
+| spur_mismatch | not built: the seeded pump mismatch runs are not written, so the model prints no spur_mm_dbc |
+| flow_setup, flow_hold, flow_route | the stock-flow script that routes the logic is not written |
+| the bank bench's row (planted fault fault_bank_swap) | the short bench of the bank's bit steps and its fault are not built |
+
+### Rows missed
+
+bandwidth_low misses at tt -40 C by 0.60 MHz. Single (ratio, band) pairs lock near the top of the control window,
+where the fine tune's slope falls, and one trim per (ratio, band) can't hold a band whose lock slope over the
+corners spans more than 2 to 1 (six recorded attempts). random_jitter misses at every point, by 1.86 to 5.18 ps.
+The ring carries almost all of it (jitter budget, below) because the bias block's noise on the tails' common gate
+sets the ring's L(1 MHz) near -73 dBc/Hz (three recorded attempts). supply_jitter is met at every point, with
+0.02 ps to spare at ss 125 C. Both missed rows stand on the pending list with these figures.
+
+## Jitter budget
+
+### Random jitter
+
+Random jitter is an estimate, not a simulated noisy waveform. ngspice has no periodic noise analysis and its
+devices are silent in transient, so the model bench takes the ring's impulse sensitivity function from 20 charge
+kicks in one transient and each source's density from `.noise`, and the model shapes each source by the loop and
+integrates from 100 kHz to 125 MHz. The sources add as root sum of squares. Each point shows its worst ratio, from
+the line "random jitter ratio N" of the model bench's log (CI run of commit 10bc4d6).
+
+| point | worst N | total, ps rms | ring | filter R1 | pump | reference | dividers and PFD | free ring L(1 MHz), dBc/Hz |
+|---|---|---|---|---|---|---|---|---|
+| tt -40 C | 16 | 8.01 | 7.96 | 0.59 | 0.56 | 0.089 | 0.028 | -74.3 |
+| tt 125 C | 14 | **10.18** | **10.15** | 0.56 | 0.56 | 0.096 | 0.030 | -71.7 |
+| ss -40 C | 14 | 6.86 | 6.82 | 0.50 | 0.57 | 0.088 | 0.028 | -75.4 |
+| ss 125 C | 12 | 9.25 | 9.22 | 0.46 | 0.55 | 0.094 | 0.030 | -72.2 |
+| ff -40 C | 16 | 7.38 | 7.34 | 0.58 | 0.52 | 0.098 | 0.031 | -74.6 |
+| ff 125 C | 12 | 9.54 | 9.51 | 0.52 | 0.51 | 0.099 | 0.031 | -72.4 |
+| plan | | 2.5 | 2.2 | 0.5 | 0.3 | 0.2 | 0.2 | -87 |
+
+The reference is a stated -150 dBc/Hz input floor and the dividers and PFD a stated 0.1 ps, not simulated sources.
+At the worst point (tt 125 C, ring at band 11, 0.384 V, 3.502 GHz) the free ring's L(1 MHz) of -71.7 dBc/Hz
+splits into the stage devices' white noise (-82.3), their flicker noise (-129.6) and the bias block's noise on
+the tails (-72.1). The bias term alone is 15 dB over the plan's whole ring.
+
+### Supply-induced jitter
+
+The figure is CLKOUT's peak-to-peak time error for 10 mV peak at 20 MHz on VDD, the difference of two model runs
+from the same lock, with and without the ripple. The model moves the ring's frequency, FB's edges and CLKOUT's
+edges by their answers at 20 MHz, each measured open loop on transistors in the lock bands. Each point shows its
+worst ratio, from the line "supply ripple ratio N" of the model bench's log, with each path alone.
+
+| point | worst N | total, ps pp | ring alone | dividers alone | converter alone | ring's answer at 20 MHz, MHz/V |
+|---|---|---|---|---|---|---|
+| tt -40 C | 16 | 4.37 | 2.11 | 0.27 | 2.14 | 46.9 |
+| tt 125 C | 12 | 7.27 | 5.09 | 0.28 | 2.03 | 105.6 |
+| ss -40 C | 16 | 8.24 | 4.39 | 0.46 | 3.56 | 97.1 |
+| ss 125 C | 12 | **14.98** | **11.84** | 0.44 | 3.16 | **232.8** |
+| ff -40 C | 12 | 3.12 | 1.78 | 0.20 | 1.41 | 34.0 |
+| ff 125 C | 12 | 5.07 | 3.66 | 0.19 | 1.34 | 60.2 |
+| plan | | 8 | 5 | 1 | 2 | 70 |
+
+The ring's answer is the largest over the lock bands, in phase and quadrature together (kp20_max_mhz_v). The paths
+add nearly in phase. The bench's own figures sij_ring_pp_ps, sij_div_pp_ps and sij_out_pp_ps take each path's
+worst over the three ratios, so they can come from another ratio than the total (at tt -40 C the converter's
+2.29 ps is N = 12's). At ss 125 C the ring alone takes 11.84 of 14.98 ps. Its answer of 233 MHz/V is over three
+times the plan's 70, and the tails' replica does not hold them at 20 MHz (pending item supply_20mhz).
+
+With the same ripple on the locked transistor loop at N = 14 (`make ripple`, outside CI, loop notes), the model
+lies within 3% of the transistors at CLKOUT at tt 25, ss 125, ss -40 and ff -40 C.
+
+## Wire loads doubled
+
+Every local net carries one `{cwire}` capacitor, 0.15 fF. `make wire2` runs the oscillator, model, loop and pump
+benches with every wire load doubled (`signoff sim signoff/pll.toml vco model loop pump -j 8 --at
+cwire=0.30e-15`) and `tools/wire_table.py` writes the table below against a signoff run at 0.15 fF
+(`make wire2-table` writes it alone). The doubled run below is `signoff sim` of the oscillator, loop and pump
+benches on a clean clone of commit 944aa18, whose cells, benches, measurement library and model are those of
+commit 10bc4d6. The 0.15 fF run is the CI run of commit 10bc4d6. The model bench's doubled run is still to come,
+so its rows read "run pending". The logic rows read "missing from the 0.30 fF run" because no wire load reaches the
+logic bench and it was not run again.
+
+Every row measured with doubled wire loads is met at every point. The bands' top falls by 1.9 to 2.0% (80 to
+137 MHz), and the least margin of band_high, at ss 125 C, falls from 0.241 to 0.161 GHz. The bottom falls by 0.3
+to 0.4%, which widens band_low's margin. The least band overlap falls from 67.3 to 62.2% (ss 125 C). The pump's
+charge at zero skew falls by 31 to 73% and the loop's static offset moves towards zero (0.37 to 2.07 ps). Pushing
+moves by at most 5.3 MHz/V, and the loop rows by less than 0.6 ps, 0.6 dB and 1.6 points of agreement. The rows
+with the least margin at 0.15 fF are model rows (supply_jitter, 0.02 ps at ss 125 C, and bandwidth_low, missed at
+tt -40 C), and their doubled figures wait for the model bench's run.
+
+Generated by `python3 tools/wire_table.py /tmp/ci/main/build/signoff/pll/spec/values.csv /tmp/w2/main/build/wire2a/spec/values.csv --pending-bench model --out build/wire2/wire_table.md`; not edited by hand.
+
+- 0.15 fF of wire load: `/tmp/ci/main/build/signoff/pll/spec/values.csv` (commit 10bc4d6, values of 2026-12-24 11:29 UTC)
+- 0.30 fF of wire load: `/tmp/w2/main/build/wire2a/spec/values.csv` (commit 944aa18, values of 2026-12-24 17:49 UTC)
+
+Margin is the distance to the limit in the row's unit, positive when met (in % of the limit where the
+unit allows); its change is the margin at 0.30 fF less the margin at 0.15 fF.
+
+| row | point | at 0.15 fF | at 0.30 fF | limit | margin at 0.15 fF | margin at 0.30 fF | margin change |
+|---|---|---|---|---|---|---|---|
+| band_low | tt -40 C | 2.364 GHz | 2.356 GHz | <= 3 GHz | +0.6361 (+21.2%) | +0.6441 (+21.5%) | +0.00805 |
+| band_low | tt 125 C | 2.215 GHz | 2.207 GHz | <= 3 GHz | +0.7849 (+26.2%) | +0.7927 (+26.4%) | +0.00782 |
+| band_low | ss -40 C | 1.977 GHz | 1.97 GHz | <= 3 GHz | +1.023 (+34.1%) | +1.03 (+34.3%) | +0.00689 |
+| band_low | ss 125 C | 1.858 GHz | 1.851 GHz | <= 3 GHz | +1.142 (+38.1%) | +1.149 (+38.3%) | +0.00668 |
+| band_low | ff -40 C | 2.829 GHz | 2.82 GHz | <= 3 GHz | +0.1708 (+5.69%) | +0.1797 (+5.99%) | +0.00895 |
+| band_low | ff 125 C | 2.659 GHz | 2.65 GHz | <= 3 GHz | +0.3415 (+11.4%) | +0.3505 (+11.7%) | +0.00896 |
+| band_high | tt -40 C | 5.553 GHz | 5.444 GHz | >= 4 GHz | +1.553 (+38.8%) | +1.444 (+36.1%) | -0.109 |
+| band_high | tt 125 C | 5.061 GHz | 4.964 GHz | >= 4 GHz | +1.061 (+26.5%) | +0.964 (+24.1%) | -0.0967 |
+| band_high | ss -40 C | 4.608 GHz | 4.519 GHz | >= 4 GHz | +0.608 (+15.2%) | +0.5191 (+13%) | -0.0889 |
+| band_high | ss 125 C | 4.241 GHz | 4.161 GHz | >= 4 GHz | +0.2406 (+6.02%) | +0.1606 (+4.01%) | -0.08 |
+| band_high | ff -40 C | 6.828 GHz | 6.691 GHz | >= 4 GHz | +2.828 (+70.7%) | +2.691 (+67.3%) | -0.137 |
+| band_high | ff 125 C | 6.163 GHz | 6.04 GHz | >= 4 GHz | +2.163 (+54.1%) | +2.04 (+51%) | -0.122 |
+| band_overlap | tt -40 C | 82.83 % | 79.94 % | >= 10 % | +72.83 | +69.94 | -2.89 |
+| band_overlap | tt 125 C | 80.48 % | 78.39 % | >= 10 % | +70.48 | +68.39 | -2.1 |
+| band_overlap | ss -40 C | 71.05 % | 66.5 % | >= 10 % | +61.05 | +56.5 | -4.55 |
+| band_overlap | ss 125 C | 67.28 % | 62.18 % | >= 10 % | +57.28 | +52.18 | -5.1 |
+| band_overlap | ff -40 C | 90.42 % | 88.82 % | >= 10 % | +80.42 | +78.82 | -1.61 |
+| band_overlap | ff 125 C | 88.82 % | 86.84 % | >= 10 % | +78.82 | +76.84 | -1.98 |
+| bandwidth_low | tt -40 C | 5.399 MHz | run pending | >= 6 MHz | -0.601 (-10%) | - | - |
+| bandwidth_low | tt 125 C | 8.313 MHz | run pending | >= 6 MHz | +2.313 (+38.6%) | - | - |
+| bandwidth_low | ss -40 C | 6.299 MHz | run pending | >= 6 MHz | +0.2992 (+4.99%) | - | - |
+| bandwidth_low | ss 125 C | 8.466 MHz | run pending | >= 6 MHz | +2.466 (+41.1%) | - | - |
+| bandwidth_low | ff -40 C | 7.748 MHz | run pending | >= 6 MHz | +1.748 (+29.1%) | - | - |
+| bandwidth_low | ff 125 C | 8.129 MHz | run pending | >= 6 MHz | +2.129 (+35.5%) | - | - |
+| bandwidth_high | tt -40 C | 9.733 MHz | run pending | <= 12 MHz | +2.267 (+18.9%) | - | - |
+| bandwidth_high | tt 125 C | 9.897 MHz | run pending | <= 12 MHz | +2.103 (+17.5%) | - | - |
+| bandwidth_high | ss -40 C | 8.498 MHz | run pending | <= 12 MHz | +3.502 (+29.2%) | - | - |
+| bandwidth_high | ss 125 C | 9.702 MHz | run pending | <= 12 MHz | +2.298 (+19.1%) | - | - |
+| bandwidth_high | ff -40 C | 9.69 MHz | run pending | <= 12 MHz | +2.31 (+19.3%) | - | - |
+| bandwidth_high | ff 125 C | 11.08 MHz | run pending | <= 12 MHz | +0.9189 (+7.66%) | - | - |
+| phase_margin | tt -40 C | 58.67 deg | run pending | >= 55 deg | +3.671 (+6.68%) | - | - |
+| phase_margin | tt 125 C | 58.68 deg | run pending | >= 55 deg | +3.676 (+6.68%) | - | - |
+| phase_margin | ss -40 C | 59.91 deg | run pending | >= 55 deg | +4.905 (+8.92%) | - | - |
+| phase_margin | ss 125 C | 58.5 deg | run pending | >= 55 deg | +3.499 (+6.36%) | - | - |
+| phase_margin | ff -40 C | 57.35 deg | run pending | >= 55 deg | +2.354 (+4.28%) | - | - |
+| phase_margin | ff 125 C | 57.33 deg | run pending | >= 55 deg | +2.335 (+4.24%) | - | - |
+| lock_time | tt -40 C | 1.819 us | run pending | <= 3 us | +1.181 (+39.4%) | - | - |
+| lock_time | tt 125 C | 1.807 us | run pending | <= 3 us | +1.193 (+39.8%) | - | - |
+| lock_time | ss -40 C | 1.863 us | run pending | <= 3 us | +1.137 (+37.9%) | - | - |
+| lock_time | ss 125 C | 1.775 us | run pending | <= 3 us | +1.225 (+40.8%) | - | - |
+| lock_time | ff -40 C | 1.787 us | run pending | <= 3 us | +1.213 (+40.4%) | - | - |
+| lock_time | ff 125 C | 1.799 us | run pending | <= 3 us | +1.201 (+40%) | - | - |
+| random_jitter | tt -40 C | 8.006 ps | run pending | <= 5 ps | -3.006 (-60.1%) | - | - |
+| random_jitter | tt 125 C | 10.18 ps | run pending | <= 5 ps | -5.181 (-104%) | - | - |
+| random_jitter | ss -40 C | 6.864 ps | run pending | <= 5 ps | -1.864 (-37.3%) | - | - |
+| random_jitter | ss 125 C | 9.249 ps | run pending | <= 5 ps | -4.249 (-85%) | - | - |
+| random_jitter | ff -40 C | 7.381 ps | run pending | <= 5 ps | -2.381 (-47.6%) | - | - |
+| random_jitter | ff 125 C | 9.541 ps | run pending | <= 5 ps | -4.541 (-90.8%) | - | - |
+| random_jitter_stretch | tt -40 C | 8.006 ps | run pending | <= 4 ps (stretch) | -4.006 (-100%) | - | - |
+| random_jitter_stretch | tt 125 C | 10.18 ps | run pending | <= 4 ps (stretch) | -6.181 (-155%) | - | - |
+| random_jitter_stretch | ss -40 C | 6.864 ps | run pending | <= 4 ps (stretch) | -2.864 (-71.6%) | - | - |
+| random_jitter_stretch | ss 125 C | 9.249 ps | run pending | <= 4 ps (stretch) | -5.249 (-131%) | - | - |
+| random_jitter_stretch | ff -40 C | 7.381 ps | run pending | <= 4 ps (stretch) | -3.381 (-84.5%) | - | - |
+| random_jitter_stretch | ff 125 C | 9.541 ps | run pending | <= 4 ps (stretch) | -5.541 (-139%) | - | - |
+| supply_jitter | tt -40 C | 4.37 ps | run pending | <= 15 ps | +10.63 (+70.9%) | - | - |
+| supply_jitter | tt 125 C | 7.272 ps | run pending | <= 15 ps | +7.728 (+51.5%) | - | - |
+| supply_jitter | ss -40 C | 8.24 ps | run pending | <= 15 ps | +6.76 (+45.1%) | - | - |
+| supply_jitter | ss 125 C | 14.98 ps | run pending | <= 15 ps | +0.0214 (+0.143%) | - | - |
+| supply_jitter | ff -40 C | 3.116 ps | run pending | <= 15 ps | +11.88 (+79.2%) | - | - |
+| supply_jitter | ff 125 C | 5.068 ps | run pending | <= 15 ps | +9.932 (+66.2%) | - | - |
+| supply_jitter_stretch | tt -40 C | 4.37 ps | run pending | <= 8 ps (stretch) | +3.63 (+45.4%) | - | - |
+| supply_jitter_stretch | tt 125 C | 7.272 ps | run pending | <= 8 ps (stretch) | +0.7277 (+9.1%) | - | - |
+| supply_jitter_stretch | ss -40 C | 8.24 ps | run pending | <= 8 ps (stretch) | -0.2398 (-3%) | - | - |
+| supply_jitter_stretch | ss 125 C | 14.98 ps | run pending | <= 8 ps (stretch) | -6.979 (-87.2%) | - | - |
+| supply_jitter_stretch | ff -40 C | 3.116 ps | run pending | <= 8 ps (stretch) | +4.884 (+61.1%) | - | - |
+| supply_jitter_stretch | ff 125 C | 5.068 ps | run pending | <= 8 ps (stretch) | +2.932 (+36.7%) | - | - |
+| lock_typical | tt 25 C | 2.468 ps | 2.678 ps | <= 20 ps | +17.53 (+87.7%) | +17.32 (+86.6%) | -0.21 |
+| lock_corners | tt 25 C | 2.468 ps | 2.678 ps | <= 20 ps | +17.53 (+87.7%) | +17.32 (+86.6%) | -0.21 |
+| lock_corners | ss 125 C | 3.817 ps | 4.334 ps | <= 20 ps | +16.18 (+80.9%) | +15.67 (+78.3%) | -0.517 |
+| lock_corners | ff -40 C | 2.852 ps | 2.437 ps | <= 20 ps | +17.15 (+85.7%) | +17.56 (+87.8%) | +0.414 |
+| lock_count | tt 25 C | 0 | 0 | <= 0 | +0 | +0 | +0 |
+| lock_count | ss 125 C | 0 | 0 | <= 0 | +0 | +0 | +0 |
+| lock_count | ff -40 C | 0 | 0 | <= 0 | +0 | +0 | +0 |
+| lock_sign | tt 25 C | 0 | 0 | <= 0 | +0 | +0 | +0 |
+| lock_sign | ss 125 C | 0 | 0 | <= 0 | +0 | +0 | +0 |
+| lock_sign | ff -40 C | 0 | 0 | <= 0 | +0 | +0 | +0 |
+| reference_spur | tt 25 C | -77.69 dBc | -77.38 dBc | <= -35 dBc | +42.69 | +42.38 | -0.305 |
+| reference_spur | ss 125 C | -75.54 dBc | -75.24 dBc | <= -35 dBc | +40.54 | +40.24 | -0.302 |
+| reference_spur | ff -40 C | -75.84 dBc | -76.35 dBc | <= -35 dBc | +40.84 | +41.35 | +0.503 |
+| power | tt 25 C | 1.752 mW | 1.757 mW | <= 12 mW | +10.25 (+85.4%) | +10.24 (+85.4%) | -0.00476 |
+| model_agreement | tt 25 C | 3.842 % | 2.29 % | <= 20 % | +16.16 | +17.71 | +1.55 |
+| model_agreement | ss 125 C | 2.316 % | 2.962 % | <= 20 % | +17.68 | +17.04 | -0.646 |
+| model_agreement | ff -40 C | 2.37 % | 2.862 % | <= 20 % | +17.63 | +17.14 | -0.492 |
+| logic_bench | tt 25 C | 0 | missing from the 0.30 fF run | <= 0 | +0 | - | - |
+| logic_reset | tt 25 C | 0 | missing from the 0.30 fF run | <= 0 | +0 | - | - |
+| drift_reach | tt -40 C | 48.83 mV | 54.64 mV | >= 0 mV | +48.83 | +54.64 | +5.81 |
+| drift_reach | tt 125 C | 42.19 mV | 64.18 mV | >= 0 mV | +42.19 | +64.18 | +22 |
+| drift_reach | ss -40 C | 36.91 mV | 48.71 mV | >= 0 mV | +36.91 | +48.71 | +11.8 |
+| drift_reach | ss 125 C | 37.81 mV | 43.21 mV | >= 0 mV | +37.81 | +43.21 | +5.4 |
+| drift_reach | ff -40 C | 43.37 mV | 51.17 mV | >= 0 mV | +43.37 | +51.17 | +7.8 |
+| drift_reach | ff 125 C | 76.48 mV | 66 mV | >= 0 mV | +76.48 | +66 | -10.5 |
+| vco_pushing | tt -40 C | 2.145 MHz/V | 1.073 MHz/V | <= 100 MHz/V | +97.86 (+97.9%) | +98.93 (+98.9%) | +1.07 |
+| vco_pushing | tt 125 C | 57.36 MHz/V | 59.4 MHz/V | <= 100 MHz/V | +42.64 (+42.6%) | +40.6 (+40.6%) | -2.04 |
+| vco_pushing | ss -40 C | 10.96 MHz/V | 16.22 MHz/V | <= 100 MHz/V | +89.04 (+89%) | +83.78 (+83.8%) | -5.26 |
+| vco_pushing | ss 125 C | 17.28 MHz/V | 19.08 MHz/V | <= 100 MHz/V | +82.72 (+82.7%) | +80.92 (+80.9%) | -1.79 |
+| vco_pushing | ff -40 C | 3.67 MHz/V | 3.873 MHz/V | <= 100 MHz/V | +96.33 (+96.3%) | +96.13 (+96.1%) | -0.203 |
+| vco_pushing | ff 125 C | 15.3 MHz/V | 14.33 MHz/V | <= 100 MHz/V | +84.7 (+84.7%) | +85.67 (+85.7%) | +0.971 |
+| vco_alternation | tt -40 C | 1.542 % | 1.514 % | <= 8 % | +6.458 | +6.486 | +0.0278 |
+| vco_alternation | tt 125 C | 1.807 % | 1.87 % | <= 8 % | +6.193 | +6.13 | -0.0628 |
+| vco_alternation | ss -40 C | 1.851 % | 2.739 % | <= 8 % | +6.149 | +5.261 | -0.889 |
+| vco_alternation | ss 125 C | 0.7463 % | 1.504 % | <= 8 % | +7.254 | +6.496 | -0.758 |
+| vco_alternation | ff -40 C | 2.098 % | 1.316 % | <= 8 % | +5.902 | +6.684 | +0.782 |
+| vco_alternation | ff 125 C | 1.14 % | 0.9342 % | <= 8 % | +6.86 | +7.066 | +0.206 |
+| loop_gain_ratio | tt 25 C | 0.9695 | 1.014 | 0.9 to 1.1 | +0.06951 | +0.08629 | +0.0168 |
+| loop_gain_ratio | ss 125 C | 1.037 | 1.038 | 0.9 to 1.1 | +0.06303 | +0.06223 | -0.0008 |
+| loop_gain_ratio | ff -40 C | 1.016 | 0.9817 | 0.9 to 1.1 | +0.08431 | +0.08167 | -0.00264 |
+| static_offset | tt 25 C | 2.171 ps | 1.764 ps | -5 to 5 ps | +2.829 (+56.6%) | +3.236 (+64.7%) | +0.408 |
+| static_offset | ss 125 C | 1.447 ps | 0.3656 ps | -5 to 5 ps | +3.553 (+71.1%) | +4.634 (+92.7%) | +1.08 |
+| static_offset | ff -40 C | 2.272 ps | 2.07 ps | -5 to 5 ps | +2.728 (+54.6%) | +2.93 (+58.6%) | +0.202 |
+| pump_slope | tt -40 C | 2.007 % | 1.801 % | <= 10 % | +7.993 | +8.199 | +0.206 |
+| pump_slope | tt 125 C | 3.321 % | 3.284 % | <= 10 % | +6.679 | +6.716 | +0.0366 |
+| pump_slope | ss -40 C | 1.446 % | 1.265 % | <= 10 % | +8.554 | +8.735 | +0.181 |
+| pump_slope | ss 125 C | 2.435 % | 2.475 % | <= 10 % | +7.565 | +7.525 | -0.0407 |
+| pump_slope | ff -40 C | 2.729 % | 2.431 % | <= 10 % | +7.271 | +7.569 | +0.298 |
+| pump_slope | ff 125 C | 4.619 % | 4.543 % | <= 10 % | +5.381 | +5.457 | +0.0758 |
+| pump_offset | tt -40 C | 0.02611 fC | 0.01413 fC | <= 0.2 fC | +0.1739 (+86.9%) | +0.1859 (+92.9%) | +0.012 |
+| pump_offset | tt 125 C | 0.01955 fC | 0.006974 fC | <= 0.2 fC | +0.1805 (+90.2%) | +0.193 (+96.5%) | +0.0126 |
+| pump_offset | ss -40 C | 0.0227 fC | 0.008634 fC | <= 0.2 fC | +0.1773 (+88.7%) | +0.1914 (+95.7%) | +0.0141 |
+| pump_offset | ss 125 C | 0.01539 fC | 0.004194 fC | <= 0.2 fC | +0.1846 (+92.3%) | +0.1958 (+97.9%) | +0.0112 |
+| pump_offset | ff -40 C | 0.03109 fC | 0.02162 fC | <= 0.2 fC | +0.1689 (+84.5%) | +0.1784 (+89.2%) | +0.00948 |
+| pump_offset | ff 125 C | 0.02557 fC | 0.01316 fC | <= 0.2 fC | +0.1744 (+87.2%) | +0.1868 (+93.4%) | +0.0124 |
+| pump_offset_icp | tt -40 C | 0.6937 ps | 0.3755 ps | <= 2.5 ps | +1.806 (+72.3%) | +2.124 (+85%) | +0.318 |
+| pump_offset_icp | tt 125 C | 0.45 ps | 0.1605 ps | <= 2.5 ps | +2.05 (+82%) | +2.339 (+93.6%) | +0.289 |
+| pump_offset_icp | ss -40 C | 0.7054 ps | 0.2683 ps | <= 2.5 ps | +1.795 (+71.8%) | +2.232 (+89.3%) | +0.437 |
+| pump_offset_icp | ss 125 C | 0.4132 ps | 0.1126 ps | <= 2.5 ps | +2.087 (+83.5%) | +2.387 (+95.5%) | +0.301 |
+| pump_offset_icp | ff -40 C | 0.6879 ps | 0.4782 ps | <= 2.5 ps | +1.812 (+72.5%) | +2.022 (+80.9%) | +0.21 |
+| pump_offset_icp | ff 125 C | 0.4929 ps | 0.2536 ps | <= 2.5 ps | +2.007 (+80.3%) | +2.246 (+89.9%) | +0.239 |
+| pump_settle | tt -40 C | 44.36 ns | 44.35 ns | <= 128 ns | +83.64 (+65.3%) | +83.65 (+65.3%) | +0.0061 |
+| pump_settle | tt 125 C | 47.9 ns | 47.82 ns | <= 128 ns | +80.1 (+62.6%) | +80.18 (+62.6%) | +0.0733 |
+| pump_settle | ss -40 C | 54.47 ns | 54.46 ns | <= 128 ns | +73.53 (+57.4%) | +73.54 (+57.5%) | +0.0036 |
+| pump_settle | ss 125 C | 59.13 ns | 59.04 ns | <= 128 ns | +68.87 (+53.8%) | +68.96 (+53.9%) | +0.0884 |
+| pump_settle | ff -40 C | 34.84 ns | 34.84 ns | <= 128 ns | +93.16 (+72.8%) | +93.16 (+72.8%) | +0.0062 |
+| pump_settle | ff 125 C | 37.68 ns | 37.62 ns | <= 128 ns | +90.32 (+70.6%) | +90.38 (+70.6%) | +0.0574 |
+| pump_trim_settle | tt -40 C | 4.856 ns | 4.704 ns | <= 128 ns | +123.1 (+96.2%) | +123.3 (+96.3%) | +0.152 |
+| pump_trim_settle | tt 125 C | 9.423 ns | 9.225 ns | <= 128 ns | +118.6 (+92.6%) | +118.8 (+92.8%) | +0.198 |
+| pump_trim_settle | ss -40 C | 6.798 ns | 6.646 ns | <= 128 ns | +121.2 (+94.7%) | +121.4 (+94.8%) | +0.153 |
+| pump_trim_settle | ss 125 C | 13.01 ns | 12.81 ns | <= 128 ns | +115 (+89.8%) | +115.2 (+90%) | +0.202 |
+| pump_trim_settle | ff -40 C | 3.429 ns | 3.264 ns | <= 128 ns | +124.6 (+97.3%) | +124.7 (+97.4%) | +0.165 |
+| pump_trim_settle | ff 125 C | 6.703 ns | 6.513 ns | <= 128 ns | +121.3 (+94.8%) | +121.5 (+94.9%) | +0.19 |
+| pump_deadzone | tt -40 C | 3.448 % | 2.423 % | <= 20 % | +16.55 | +17.58 | +1.03 |
+| pump_deadzone | tt 125 C | 4.653 % | 2.626 % | <= 20 % | +15.35 | +17.37 | +2.03 |
+| pump_deadzone | ss -40 C | 4.124 % | 1.865 % | <= 20 % | +15.88 | +18.13 | +2.26 |
+| pump_deadzone | ss 125 C | 3.774 % | 3.457 % | <= 20 % | +16.23 | +16.54 | +0.317 |
+| pump_deadzone | ff -40 C | 4.453 % | 2.698 % | <= 20 % | +15.55 | +17.3 | +1.76 |
+| pump_deadzone | ff 125 C | 4.884 % | 3.557 % | <= 20 % | +15.12 | +16.44 | +1.33 |
+
+## Plots
+
+Each plot is made from a recorded run by the generator named, with matplotlib (on this machine the system's
+`/usr/bin/python3` has it). `make datasheet-plots DATASHEET_SPEC=SPEC PYTHON=/usr/bin/python3` runs
+`pllmodel start --trace` at N = 14 on each model point's recorded parameters and netlist, then
+`tools/plots.py corners SPEC build/coldstart`. The plots below are from the CI run of commit 10bc4d6.
+
+![tuning curves at the six corner points](plots/tuning_corners.png)
+
+The tuning curves are the model bench's `osc` rows (`model.params`) at each point. Bands with several voltages are
+the ones the trim and the lock use. The grey dots at VMID are the other bands, read only there for the search.
+
+![the model's cold start at the six corner points](plots/cold_start_corners.png)
+
+The cold start is the loop model with the Verilated logic, N = 14, start phase 0, on each point's parameters from
+the CI run's model bench. The trace comes from `pllmodel start --trace` of a later tree, whose loop model is that of
+commit 10bc4d6 with the trace added. Its band, trim and lock voltage at each point are those of the CI run's log.
+BAND shows the five trials and the final check, VCTRL the preset at VMID and the acquisition, and FB - REF the
+phase error from HOLD's release.
+
+![lock from preset at tt 25, ss 125 and ff -40 C](plots/lock_corners.png)
+
+The lock from preset is the loop bench's transistor loop (FB - REF at each REF edge, and VCTRL) beside the model's
+step from the same start. The shaded stretch is HOLD before the release.
+
+![output phase noise by source at the worst point](plots/phase_noise_worst.png)
+
+The phase noise by source is the model's table (`noise_by_source.csv`) at the point with the largest random jitter,
+drawn by `tools/noise_plot.py`. It is an estimate from the ISF and `.noise`. Above the loop's bandwidth the output
+follows the free ring, which carries the integral.
+
+The supply ripple's time error at CLKOUT is not plotted beside the model's. The only recorded transistor waveforms
+(`make ripple-corners`, tt 25 and ss 125 C) were made with a bias block whose reference was filtered. That block
+was taken back before the CI run. The model prints only its peak-to-peak figure, not its time error.
