@@ -414,8 +414,8 @@ status with the run that made the figure. Figures are from the schematic unless 
        86 uA against 32 uA, Iup and Idn up to 80% apart, up to 4.1 fC a cycle at zero skew (DC currents of the same
        seeds agree); the model's static phase error reaches -148 ps against the plan's 10 ps.
      - high
-     - not made: the reference and DAC mirrors and the replica's copies (1 to 4 fins at 40 nm near gm/ID 14) at
-       about ten times the area and a lower gm/ID.
+     - the reference and DAC mirrors and the replica's copies (1 to 4 fins at 40 nm near gm/ID 14) at about thirty
+       times the area and gm/ID 10-13 (attempt record for pump_matching, attempt 1, not yet on the main line).
      - model bench ``spur_mm_dbc``, ``spe_mm_ps`` and each seed's line; ``benches/pump.py --seeds``; model tests
        ``Spur.SeedOffsetGivesTheSawtoothsSideband``, ``ModelFigures.MismatchSpurIsTheWorstSeedInEitherOrder``;
        library ``PhaseSpur.*``

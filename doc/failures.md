@@ -184,8 +184,19 @@ design notes keep the longer account and the figures of each run.
   of the same seeds agree. With the model at tt 125 C the static phase error reaches -148 ps against the plan's
   10 ps; the spur, -62.0 dBc, meets the specification's -35. Cause: the reference and DAC mirrors and the replica's
   copies are 1 to 4 fins at 40 nm near gm/ID 14, so each pair carries 20 to 30% of current for one sigma of
-  threshold, and four pairs lie between IREF and the sources. Fix: not made; mirrors of about ten times the area
-  at a lower gm/ID, then the pump's rows again (pending list).
+  threshold, and four pairs lie between IREF and the sources. Fix: mirrors and the replica's copies of about
+  thirty times the area at gm/ID 10-13 (attempt record for pump_matching, attempt 1: Icp within -7.1/+7.7% and
+  |q|/Icp at most 8.9 ps over the seeds; not yet on the main line).
+
+- Mirrors at 640 and 1280 nm in lvt, fins for gm/ID 10-13 at trim 11 (first matching cut, scratch decks; attempt
+  record for pump_matching): Icp at ss 125 C, trim 31 fell from 69.3 to 48.3 uA (66.0 against 75.6 uA at tt), and
+  at trim 11 it sat 9% under 2.5 uA (TRIM+1). Cause: at trim 31 the vbn diode and the PMOS copy feeding it (and the
+  DAC under the vbpf diode) need more than VDD at gm/ID 6-8, and the long devices lack the drain-induced lowering
+  that the 9-fin diode had been set against. Fix: those diodes, their copies and the sources in slvt, the diodes
+  wider (gm/ID 10 at trim 31), `Npref` trimmed for Icp at trim 15; 63.0 uA at ss 125 C, trim 31, VMID (`cp_tb`).
+- The resized pump at ss 125 C (`cp_tb`, same attempt): mismatch 3.3% (limit 2) at trim 31, VCTRL = VDD-0.20 V,
+  Iup 62.0 against Idn 64.1 uA. Cause: the 64-fin UP source at 640 nm ran out of drop, with vbp near 0 V. Fix:
+  `Npv` 96 fins (and `Nrpv` 24); 0.78%.
 
 ## Phase-frequency detector
 
