@@ -215,6 +215,8 @@ try:
     base, doubled = values_of(args.base), {}
     for path in args.doubled + args.sim_dir:
         more = values_of(path) if path in args.doubled else values_of_runs(path, rows, corners)
+        # a sim run with --at temp=T judges every row there; a row counts only at its own points
+        more = {key: pair for key, pair in more.items() if key[0] not in rows or applies(rows[key[0]], key[1], corners)}
         if set(more) & set(doubled):
             raise Garbled(f"{path}: a row and point already in another doubled run")
         doubled |= more
