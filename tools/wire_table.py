@@ -35,7 +35,7 @@ def limits_of(config):
     return rows, corners
 
 
-def values_of(path):
+def values_of(path, corners):
     with open(path, newline="") as file:
         reader = csv.reader(file)
         header = next(reader, None)
@@ -46,7 +46,7 @@ def values_of(path):
             if len(line) != len(header):
                 raise Garbled(f"{path}:{number}: {len(line)} fields, {len(header)} expected")
             # the doubled run names its point with the cwire word; the pair is found without it
-            where = normal_where(" ".join(word for word in line[1].split() if not word.startswith(DOUBLED)))
+            where = normal_where(" ".join(word for word in line[1].split() if not word.startswith(DOUBLED)), corners)
             try:
                 value = float(line[2]) if line[2] else None
             except ValueError:
@@ -61,15 +61,18 @@ def values_of(path):
     return values
 
 
-def normal_where(where):
-    """temp=-40.0 and temp=-40 name one point."""
-    words = []
-    for word in where.split():
+def normal_where(where, corners):
+    """temp=-40.0 and temp=-40 name one point, and a corner at its own temperature names it or not."""
+    words = where.split()
+    out = words[:1]
+    for word in words[1:]:
         key, _, value = word.partition("=")
         if key == "temp" and value:
+            if words and float(value) == corners.get(words[0]):
+                continue
             word = f"temp={float(value):g}"
-        words.append(word)
-    return " ".join(words)
+        out.append(word)
+    return " ".join(out)
 
 
 def applies(spec, where, corners):
@@ -94,7 +97,7 @@ def values_of_runs(folder, rows, corners):
         if len(parts) % 2 != 1:
             raise Garbled(f"{log}: point folder '{log.parent.name}' is not CORNER_KEY_VALUE...")
         words = [parts[0]] + [f"{parts[k]}={parts[k + 1]}" for k in range(1, len(parts), 2)]
-        where = normal_where(" ".join(w for w in words if not w.startswith(DOUBLED)))
+        where = normal_where(" ".join(w for w in words if not w.startswith(DOUBLED)), corners)
         for line in log.read_text(errors="replace").splitlines():
             match = re.match(r"^(\w+) = (\S+)$", line)
             if not match:
@@ -212,9 +215,9 @@ args = parser.parse_args()
 
 try:
     rows, corners = limits_of(ROOT / args.config)
-    base, doubled = values_of(args.base), {}
+    base, doubled = values_of(args.base, corners), {}
     for path in args.doubled + args.sim_dir:
-        more = values_of(path) if path in args.doubled else values_of_runs(path, rows, corners)
+        more = values_of(path, corners) if path in args.doubled else values_of_runs(path, rows, corners)
         # a sim run with --at temp=T judges every row there; a row counts only at its own points
         more = {key: pair for key, pair in more.items() if key[0] not in rows or applies(rows[key[0]], key[1], corners)}
         if set(more) & set(doubled):

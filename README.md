@@ -33,12 +33,17 @@ releases the loop on REF's falling edge and enables the output once lock is seen
 `doc/notes/logic.md`. The loop model (`model/`) is an event-driven simulator around the Verilated logic; it takes
 every parameter from block simulations at the corner and temperature it is run at.
 
+The datasheet, `doc/datasheet.md`, gives the ports, registers, operating modes and start-up sequence, every row of
+the specification at each corner with its margin and run, the jitter budget by source, the mismatch figures and
+each margin with every wire load doubled.
+
 ## Results
 
 Every figure below is from the schematic (no block is drawn), or from the loop model on parameters simulated from
-it. The tables come from one run of CI on a clean clone of commit 10bc4d6 (`.ci/run`, which ends with
-`signoff run signoff/pll.toml`; 80.6 minutes on 8 cores, spec check 2711 s, planted faults 2083 s; it ended
-SIGNOFF OPEN). The oscillator's figures come from its bench, `benches/vco.py`; the pump's from `benches/pump.py`
+it. The tables come from one run of CI on a clean clone of commit 185dda8 (`.ci/run`, which ends with
+`signoff run signoff/pll.toml`; 76.8 minutes on 8 cores and 7.0 CPU-hours, spec check 3254 s, planted faults 1283 s; it ended SIGNOFF OPEN). Every figure of a row that the earlier CI run of
+commit 10bc4d6 measured is the same to the last printed digit; the run times are this run's, on a machine that
+other runs shared for its first quarter hour (two model benches with doubled wire loads and a pump study). The oscillator's figures come from its bench, `benches/vco.py`; the pump's from `benches/pump.py`
 (trim 15); the model's from `benches/loop.py model`, which measures every block at the point, the supply's path at
 20 MHz and the noise sources among them, and runs the loop model; the loop's from `benches/loop.py loop`, which
 measures what the model's N = 14 cold start needs and goes on to the whole transistor loop from that start with
@@ -55,15 +60,15 @@ about 90 ps of phase error.
 | Kvco at VMID in the 3.5 GHz band, GHz/V | 1.58 | 1.50 | 1.50 | 1.32 | 1.76 | 1.77 |
 | Kvco spread over VMID +- one band step, % (plan 20) | 18.5 | 4.5 | 18.0 | 11.9 | 6.1 | 2.7 |
 | reach from VMID, band steps (plan 1.5) | 2.50 | 2.72 | 1.83 | 1.65 | 3.96 | 4.18 |
-| oscillator bench run time, s (plan 500) | 536 | 551 | 514 | 480 | 611 | 556 |
+| oscillator bench run time, s (plan 500) | 815 | 830 | 787 | 742 | 906 | 810 |
 
 The oscillator's rows are met at all six points. The coupled varactor gates' resistors are 20 kOhm (time constant
 0.8 ns) and the ring's loads 670 Ohm against their conductance, so each band's rows come from one staircase of
 settled equal steps and Kvco from a local least-squares fit; pushing is fitted within +-10 mV in every band the
 search may lock in (attempt record for the oscillator tables). The staircase lies -0.0051 to -0.0004% from separately
 settled points read from 12 ns at tt 25 C (band 11, five voltages, 0.02% asked; oscillator bench outside CI,
-tree of commit 9bcb810). The bench takes up to 22% over its plan's time in this run, eight benches at once
-(pending vco_run_time).
+tree of commit 9bcb810). The bench takes up to 81% over its plan's time in this run, on the shared machine; it
+took 480 to 611 s in the CI run of commit 10bc4d6 (pending vco_run_time).
 
 | row (limit) | tt -40 C | tt 125 C | ss -40 C | ss 125 C | ff -40 C | ff 125 C |
 |---|---|---|---|---|---|---|
@@ -75,9 +80,13 @@ tree of commit 9bcb810). The bench takes up to 22% over its plan's time in this 
 | reset pulse, ps (plan 50 to 80) | 51.0 | 60.5 | 65.5 | 77.3 | 41.3 | 49.0 |
 | settling from power-up, ns (<= 128, own row) | 44.4 | 47.9 | 54.5 | 59.1 | 34.8 | 37.7 |
 | settling after a trim step, ns (<= 128, own row) | 4.9 | 9.4 | 6.8 | 13.0 | 3.4 | 6.7 |
-| pump bench run time, s (plan 100) | 86 | 94 | 81 | 91 | 96 | 89 |
+| pump bench run time, s (plan 100) | 69 | 69 | 66 | 68 | 66 | 64 |
+| coarse bank's worst bit against its binary share, % (<= 20, own row) | 6.95 | 7.21 | 6.74 | 6.92 | 7.36 | 7.63 |
+| bank bench run time, s | 184 | 167 | 141 | 122 | 152 | 124 |
 
-Every pump row is met, and the pump bench is inside its plan.
+Every pump row is met, and the pump bench is inside its plan. The bank bench (`benches/bank.py`) runs band 0 and
+each single-bit band at VMID and compares each bit's period step with its binary share; it catches the planted
+exchange of bits 3 and 4 (148.7% at ss 125 C), which band_overlap can't see.
 
 | row (limit) | tt -40 C | tt 125 C | ss -40 C | ss 125 C | ff -40 C | ff 125 C |
 |---|---|---|---|---|---|---|
@@ -88,7 +97,9 @@ Every pump row is met, and the pump bench is inside its plan.
 | supply-induced jitter at CLKOUT, ps pp (<= 15; stretch 8) | 4.37 | 7.27 | 8.24 | 14.98 | 3.12 | 5.07 |
 | ring's answer at 20 MHz, largest over the lock bands, MHz/V (plan 70) | 46.9 | 105.6 | 97.1 | 232.8 | 34.0 | 60.2 |
 | random jitter, ps rms, estimate (<= 5) | 8.01 | 10.18 | 6.86 | 9.25 | 7.38 | 9.54 |
-| model bench run time, s (plan 800) | 1204 | 1114 | 1619 | 1081 | 1546 | 1411 |
+| reference spur with the worst of ten mismatch seeds, dBc (<= -35) | -58.7 | -65.4 | -61.6 | -68.2 | -55.6 | -61.9 |
+| largest static phase error over the seeds, ps (plan 10) | -200.0 | +103.3 | -182.5 | +85.9 | -220.6 | +122.1 |
+| model bench run time, s (plan 800) | 1644 | 1501 | 1974 | 1307 | 1915 | 1692 |
 
 The supply-induced jitter is the model's CLKOUT time error for 10 mV at 20 MHz, from the ring's frequency answer
 and the dividers' and output converter's delay answers measured open loop on transistors in each lock band. It
@@ -98,7 +109,13 @@ transistor loop with the same ripple at tt 25, ss 125, ss -40 and ff -40 C (`mak
 notes). Random jitter is an estimate from the ring's impulse sensitivity function and `.noise` of every source
 (noise notes); the VCO's share, set by the bias block's noise on the tails' common gate, holds 6.82 to 10.15 ps of
 it, and the row is pending after three recorded attempts. The least bandwidth misses at tt -40 C (5.40 MHz,
-pending, six recorded attempts). The model bench takes 1081 to 1619 s against its plan's 800 s (pending).
+pending, six recorded attempts). The mismatch spur meets its row by 20.6 dB or more, but the static phase error
+with mismatch is 86 to 221 ps against the plan's 10: the pump's current follows its devices' threshold offsets
+(Icp 8.6 to 86 uA over the seeds at tt 25 C against 32 uA). A resized pump that holds Icp within 8% and the
+offset within 8.9 ps of Icp over the seeds is recorded but not yet in this version (pending pump_matching). At the
+typical point the model reads 6.59 ps of supply-induced jitter (own row) and a worst-seed spur of -61.6 dBc. The
+model bench, ten mismatch seeds now included (110 to 181 s of it), takes 1307 to 1974 s against its plan's 800 s
+on the shared machine (pending).
 
 | row (limit) | tt 25 C | ss 125 C | ff -40 C |
 |---|---|---|---|
@@ -115,9 +132,9 @@ pending, six recorded attempts). The model bench takes 1081 to 1619 s against it
 | VCTRL's device capacitance at the preset, fF | 96.6 | 80.3 | 135.5 |
 | first phase error, ps; REF cycles run | 90.0; 80 | 89.6; 80 | 89.8; 73 |
 | time step of the transistor loop, ps | 3 | 3 | 3 |
-| model stage of the loop bench, s | 292 | 253 | 262 |
-| transistor loop run time, s | 1335 | 1302 | 1198 |
-| loop bench run time, s (plan 1350) | 1802 | 1713 | 1597 |
+| model stage of the loop bench, s | 304 | 269 | 263 |
+| transistor loop run time, s | 1599 | 1513 | 1343 |
+| loop bench run time, s (plan 1350) | 2071 | 1949 | 1753 |
 
 lock_sign judges each cycle from the loop's zero-charge point, where a least-squares line of net pump charge
 against phase error crosses zero, and the static offset reports that point; the line's slope lies within 20% of
@@ -125,12 +142,14 @@ the pump bench's at the loop's trim. The loop's zero lies 1.0 to 1.5 ps above th
 which drives FB with REF's slower edge (pending pump_zero_edge). The loop model runs a 3 us cold start in 0.022 s
 of CPU, about 4 x 10^5 times faster than the transistor loop.
 
-The logic bench reports no failure and the reset test finds no unknown output. Both planted faults are caught:
-search_count by the logic bench, filter_return by the supply-induced jitter (80 to 108 ps under the fault against
-15). The run ended SIGNOFF OPEN, every failure on the pending list. The mismatch spur and the stock-flow rows are
-not built yet. CI took 80.6 minutes and 7.6 CPU-hours against the plan's 55 minutes (pending ci_time): the spec
-phase took 45 minutes with the model bench's supply decks beside the loop corners, and the filter fault's six
-model runs, four at a time, took 35.
+The logic bench reports no failure and the reset test finds no unknown output. All three planted faults are
+caught: search_count by the logic bench (17 failed checks), bank_swap by the bank bench (148.7 to 153.2%
+against 20), filter_return by the supply-induced jitter at the typical point (94.8 ps against 15; own row
+supply_jitter_typical). The run ended SIGNOFF OPEN, every failure on the pending list; the stock-flow rows are not
+built yet. CI took 76.8 minutes against the plan's 55 (pending ci_time): the spec phase took 54 minutes, on a
+machine that other runs shared for its first quarter hour, and the faults 21. signoff gives each planted fault an
+equal share of the cores, so the filter fault is caught at the typical point alone: six model runs at two cores
+would take about 70 minutes.
 
 ![tuning curves at typical](doc/plots/tuning_tt.png)
 ![lock transient at typical](doc/plots/lock_tt.png)
@@ -159,6 +178,10 @@ the pending list (`signoff/pending`), which the run prints.
 | `make ripple CORNER=ss TEMP=125` | the locked transistor loop with 10 mV at 20 MHz on VDD beside the model's figure (outside CI); `AMPLITUDE=0` runs it without ripple, which must read under 0.3 ps; `make ripple-corners` runs tt 25, ss 125, ss -40 and ff -40 C side by side into `build/ripple_corners.txt` |
 | `python3 tools/spicerun.py benches/tail_ripple.sp --corner ss --temp 125` | the oscillator tails' answer to VDD at DC, 3, 20 and 100 MHz (also `tail_step.sp`, `tail_ripple_tran.sp`) |
 | `python3 tools/noise_plot.py CSV PNG TITLE` | the output phase noise by source from the model's `pllmodel figures --noise-csv` table (needs matplotlib) |
+| `python3 benches/pump.py --corner tt --model-rows --trims 11 --seeds` | the pump transfer at one trim with each of ten mismatch seeds (the model bench runs it at its cold start's trim) |
+| `python3 benches/bank.py --corner tt` | the bank bench at one point: each bank bit's period step against its binary share |
+| `make wire2`, `make wire2-table` | every row's bench with each wire load doubled (`signoff sim ... --at cwire=0.30e-15`, about an hour on 8 cores, outside CI), then the table of margins at 0.15 and 0.30 fF against a signoff run |
+| `make datasheet-plots DATASHEET_SPEC=build/signoff/pll/spec PYTHON=/usr/bin/python3` | the datasheet's plots from a signoff run's folders (needs matplotlib) |
 | `make tables` | regenerates the gm/ID and delay tables in `tools/tables` |
 | `make plots` | regenerates the plots in `doc/plots` from the runs in `build/runs` (needs matplotlib) |
 
@@ -173,5 +196,5 @@ the pending list (`signoff/pending`), which the run prints.
 | `measure/` | the measurement library (C++17) and its tool `measure`, which the bench scripts call for every figure; its tests |
 | `tools/` | the ngspice runner, the table generator and its tables, the plot script |
 | `signoff/` | the configuration, the specification's locked limits, and the pending list |
-| `doc/` | design notes for each block, the design failures, the review table, run attempts |
+| `doc/` | the datasheet (`datasheet.md`), design notes for each block, the design failures, the review table, run attempts |
 | `tests/` | test inputs in `tests/cases`, planted faults in `tests/faults` |

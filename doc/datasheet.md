@@ -9,8 +9,10 @@ logic runs on REF and calibrates it from a cold start: the band is found by coun
 for the band and ratio, and lock is detected and watched. The design is pre-layout. Resistors and capacitors are
 ideal with the corner's spread, and every local net carries 0.15 fF of wire load.
 
-Unless a figure names another run, every figure here comes from one CI run on a clean clone of commit 10bc4d6
-(`signoff run signoff/pll.toml`, 2026-12-24, verdict SIGNOFF OPEN). No block is drawn, so every transistor figure
+Unless a figure names another run, every figure here comes from one CI run on a clean clone of commit 185dda8
+(`.ci/run`, ending in `signoff run signoff/pll.toml`, 2026-12-24, verdict SIGNOFF OPEN). Its figures for every
+row that the earlier CI run of commit 10bc4d6 measured are equal to the last printed digit (the two runs' values
+tables compared row by row); the rows spur_mismatch, bank_binary and supply_jitter_typical are new in it. No block is drawn, so every transistor figure
 is from the schematic. Model figures come from the event-driven loop model on parameters that the model bench
 simulated on the schematic at the same corner and temperature.
 
@@ -151,13 +153,17 @@ rounded.
 | random_jitter_stretch, ps rms | <= 4 (stretch) | 8.01 | 10.18 | 6.86 | 9.25 | 7.38 | 9.54 | -6.18 (tt 125 C), missed | model, estimate |
 | supply_jitter, ps pp | <= 15 | 4.37 | 7.27 | 8.24 | 14.98 | 3.12 | 5.07 | 0.02 (ss 125 C) | model, supply answers from transistor runs |
 | supply_jitter_stretch, ps pp | <= 8 (stretch) | 4.37 | 7.27 | 8.24 | 14.98 | 3.12 | 5.07 | -6.98 (ss 125 C), missed | model |
-| spur_mismatch, dBc | <= -35 | not yet measured | | | | | | | see below |
+| spur_mismatch, dBc | <= -35 | -58.7 | -65.4 | -61.6 | -68.2 | -55.6 | -61.9 | 20.6 (ff -40 C) | model, ten seeded pump and detector transfers on the schematic |
+| bank_binary, % (own row) | <= 20 | 6.95 | 7.21 | 6.74 | 6.92 | 7.36 | 7.63 | 12.37 (ff 125 C) | bank bench, schematic |
 | pump_slope, % | <= 10 | 2.01 | 3.32 | 1.45 | 2.43 | 2.73 | 4.62 | 5.38 (ff 125 C) | pump bench, schematic |
 | pump_offset, fC | <= 0.2 | 0.026 | 0.020 | 0.023 | 0.015 | 0.031 | 0.026 | 0.169 (ff -40 C) | pump bench, schematic |
 | pump_offset_icp, ps | <= 2.5 | 0.69 | 0.45 | 0.71 | 0.41 | 0.69 | 0.49 | 1.79 (ss -40 C) | pump bench, schematic |
 | pump_settle, ns | <= 128 | 44.4 | 47.9 | 54.5 | 59.1 | 34.8 | 37.7 | 68.9 (ss 125 C) | pump bench, schematic |
 | pump_trim_settle, ns | <= 128 | 4.9 | 9.4 | 6.8 | 13.0 | 3.4 | 6.7 | 115.0 (ss 125 C) | pump bench, schematic |
 | pump_deadzone, % | <= 20 | 3.4 | 4.7 | 4.1 | 3.8 | 4.5 | 4.9 | 15.1 (ff 125 C) | pump bench, schematic |
+
+At the typical point (tt 25 C) the model bench reads a supply-induced jitter of 6.59 ps against 15 (own row
+supply_jitter_typical, model), and the worst mismatch seed's spur -61.6 dBc.
 
 ### Loop rows
 
@@ -190,9 +196,7 @@ about 90 ps of phase error, and runs 73 to 80 REF cycles at a 3 ps step.
 
 | row | reason |
 |---|---|
-| spur_mismatch | not built: the seeded pump mismatch runs are not written, so the model prints no spur_mm_dbc |
 | flow_setup, flow_hold, flow_route | the stock-flow script that routes the logic is not written |
-| the bank bench's row (planted fault fault_bank_swap) | the short bench of the bank's bit steps and its fault are not built |
 
 ### Rows missed
 
@@ -203,6 +207,27 @@ The ring carries almost all of it (jitter budget, below) because the bias block'
 sets the ring's L(1 MHz) near -73 dBc/Hz (three recorded attempts). supply_jitter is met at every point, with
 0.02 ps to spare at ss 125 C. Both missed rows stand on the pending list with these figures.
 
+### Mismatch
+
+Each device of the detector and the pump gets a threshold offset drawn from N(0, sigma), sigma = 1.0 mV um /
+sqrt(NFIN x 0.0705 um x L), over ten fixed seeds. The model bench runs each seed's transfer at the trim of its
+N = 14 cold start and the model locks with each seed's pump (spur_mismatch: the worst seed's spur; spe_mm_ps: the
+largest static phase error, FB - REF in lock).
+
+| point | tt -40 C | tt 125 C | ss -40 C | ss 125 C | ff -40 C | ff 125 C | tt 25 C |
+|---|---|---|---|---|---|---|---|
+| worst seed's spur, dBc (<= -35) | -58.7 | -65.4 | -61.6 | -68.2 | -55.6 | -61.9 | -61.6 |
+| largest static phase error, ps (plan 10) | -200.0 | +103.3 | -182.5 | +85.9 | **-220.6** | +122.1 | -148.2 |
+| the seeds' stage of the model bench, s | 146 | 139 | 180 | 128 | 181 | 155 | 110 |
+
+The spur meets the specification with 20.6 dB to spare. The static phase error is over the plan's 10 ps by far
+(the architecture's budget puts its limit at 20 ps), because the pump's current follows its devices' offsets:
+at tt 25 C, trim 11, Icp spans 8.6 to 86 uA over the seeds against a nominal 32 uA, and Iup and Idn differ by up
+to 80% (pump bench `--seeds`, outside CI). An Icp spread of that size would also move the loop's bandwidth out of
+its window. A resized pump (mirrors and replica copies of about thirty times the gate area at gm/ID 10 to 13)
+holds Icp within -7.1/+7.7% and the charge at zero skew within 8.9 ps of Icp over the same seeds, with every pump
+row met at seven points (attempt record for pump_matching); it is not yet in this version (pending pump_matching).
+
 ## Jitter budget
 
 ### Random jitter
@@ -211,7 +236,7 @@ Random jitter is an estimate, not a simulated noisy waveform. ngspice has no per
 devices are silent in transient, so the model bench takes the ring's impulse sensitivity function from 20 charge
 kicks in one transient and each source's density from `.noise`, and the model shapes each source by the loop and
 integrates from 100 kHz to 125 MHz. The sources add as root sum of squares. Each point shows its worst ratio, from
-the line "random jitter ratio N" of the model bench's log (CI run of commit 10bc4d6).
+the line "random jitter ratio N" of the model bench's log (CI run of commit 185dda8).
 
 | point | worst N | total, ps rms | ring | filter R1 | pump | reference | dividers and PFD | free ring L(1 MHz), dBc/Hz |
 |---|---|---|---|---|---|---|---|---|
@@ -256,27 +281,43 @@ lies within 3% of the transistors at CLKOUT at tt 25, ss 125, ss -40 and ff -40 
 
 ## Wire loads doubled
 
-Every local net carries one `{cwire}` capacitor, 0.15 fF. `make wire2` runs the oscillator, model, loop and pump
-benches with every wire load doubled (`signoff sim signoff/pll.toml vco model loop pump -j 8 --at
-cwire=0.30e-15`) and `tools/wire_table.py` writes the table below against a signoff run at 0.15 fF
-(`make wire2-table` writes it alone). The doubled run below is `signoff sim` of the oscillator, loop and pump
-benches on a clean clone of commit 944aa18, whose cells, benches, measurement library and model are those of
-commit 10bc4d6. The 0.15 fF run is the CI run of commit 10bc4d6. The model bench's doubled run is still to come,
-so its rows read "run pending". The logic rows read "missing from the 0.30 fF run" because no wire load reaches the
-logic bench and it was not run again.
+Every local net carries one `{cwire}` capacitor, 0.15 fF. `make wire2` runs the oscillator, model, loop, pump and
+bank benches with every wire load doubled (`signoff sim signoff/pll.toml BENCHES -j 8 --at cwire=0.30e-15`) and
+`tools/wire_table.py` writes the table below against a signoff run at 0.15 fF (`make wire2-table` writes it
+alone). The doubled runs below are `signoff sim` on clean clones, every one with the cells of this version:
 
-Every row measured with doubled wire loads is met at every point. The bands' top falls by 1.9 to 2.0% (80 to
-137 MHz), and the least margin of band_high, at ss 125 C, falls from 0.241 to 0.161 GHz. The bottom falls by 0.3
-to 0.4%, which widens band_low's margin. The least band overlap falls from 67.3 to 62.2% (ss 125 C). The pump's
-charge at zero skew falls by 31 to 73% and the loop's static offset moves towards zero (0.37 to 2.07 ps). Pushing
-moves by at most 5.3 MHz/V, and the loop rows by less than 0.6 ps, 0.6 dB and 1.6 points of agreement. The rows
-with the least margin at 0.15 fF are model rows (supply_jitter, 0.02 ps at ss 125 C, and bandwidth_low, missed at
-tt -40 C), and their doubled figures wait for the model bench's run.
+- the oscillator, loop and pump benches, commit 944aa18 (its cells, benches and model are this version's);
+- the model bench at five points, commit 527ed27; its tt -40 C point stopped on the noise deck's operating point
+  (failure notes) and was run again alone on commit 0b253cd, which adds the deck's retry (`--corner tt --at
+  temp=-40`), and the typical point alone on commit b5ff258 (`--at temp=25`), whose benches and model are those of
+  the CI run;
+- the bank bench, commit ed478ba.
 
-Generated by `python3 tools/wire_table.py /tmp/ci/main/build/signoff/pll/spec/values.csv /tmp/w2/main/build/wire2a/spec/values.csv --pending-bench model --out build/wire2/wire_table.md`; not edited by hand.
+The five-point model run's values table is empty (one point gave no value), so the table reads its points'
+`command.log` (`--sim-dir`). The 0.15 fF run is the CI run of commit 185dda8. The logic rows read "missing from the
+0.30 fF run": no wire load reaches the logic bench, and it was not run again.
 
-- 0.15 fF of wire load: `/tmp/ci/main/build/signoff/pll/spec/values.csv` (commit 10bc4d6, values of 2026-12-24 11:29 UTC)
+With every wire load doubled one row that is met at 0.15 fF fails: supply_jitter at ss 125 C reads 16.18 ps
+against 15 (14.98 ps at 0.15 fF), the largest margin lost in the specification's rows (1.21 ps), and its stretch
+row misses at ss -40 C too (9.05 ps against 8). random_jitter misses at every point as it does at 0.15 fF (7.01 to
+10.29 ps); the ring's answer to the supply at
+20 MHz sets it, and it stands on the pending list (wire_loads_doubled, supply_20mhz). Every other binding row is
+met at every point. The largest moves besides: bank_binary loses 4.8 to 5.6 points (the switch nodes' wire load, oscillator
+notes), bandwidth_high gains up to 1.79 MHz (11.48 MHz at ff -40 C, 0.52 MHz to spare) and phase_margin loses up
+to 1.28 deg (56.68 deg at ff -40 C), both with lock bands that move; bandwidth_low at tt -40 C reads 6.71 MHz, met
+there, where 0.15 fF misses. The mismatch spur loses 0.6 to 3.1 dB and stays 18.6 dB under its limit. The bands'
+top falls by 1.9 to 2.0%, and band_high's least margin (ss 125 C) falls from 0.241 to 0.161 GHz; the least band
+overlap falls from 67.3 to 62.2%. The pump's charge at zero skew falls by 31 to 73% and the loop rows move by less
+than 0.6 ps, 0.6 dB and 1.6 points of agreement.
+
+Generated by `python3 tools/wire_table.py /tmp/ci/main/build/signoff/pll/spec/values.csv /tmp/w2/main/build/wire2a/spec/values.csv /tmp/w2c/main/build/wire2c/spec/values.csv /tmp/w2f/main/build/wire2d/spec/values.csv /tmp/w2d/main/build/wire2e/spec/values.csv --sim-dir /tmp/w2b/main/build/wire2b --out /tmp/wt.md`; not edited by hand.
+
+- 0.15 fF of wire load: `/tmp/ci/main/build/signoff/pll/spec/values.csv` (commit 185dda8, values of 2026-12-24 19:04 UTC)
 - 0.30 fF of wire load: `/tmp/w2/main/build/wire2a/spec/values.csv` (commit 944aa18, values of 2026-12-24 17:49 UTC)
+- 0.30 fF of wire load: `/tmp/w2c/main/build/wire2c/spec/values.csv` (commit ed478ba, values of 2026-12-24 17:41 UTC)
+- 0.30 fF of wire load: `/tmp/w2f/main/build/wire2d/spec/values.csv` (commit 0b253cd, values of 2026-12-24 18:22 UTC)
+- 0.30 fF of wire load: `/tmp/w2d/main/build/wire2e/spec/values.csv` (commit b5ff258, values of 2026-12-24 19:24 UTC)
+- 0.30 fF of wire load: `/tmp/w2b/main/build/wire2b` (commit 527ed27, values of 2026-12-24 17:09 UTC)
 
 Margin is the distance to the limit in the row's unit, positive when met (in % of the limit where the
 unit allows); its change is the margin at 0.30 fF less the margin at 0.15 fF.
@@ -301,54 +342,60 @@ unit allows); its change is the margin at 0.30 fF less the margin at 0.15 fF.
 | band_overlap | ss 125 C | 67.28 % | 62.18 % | >= 10 % | +57.28 | +52.18 | -5.1 |
 | band_overlap | ff -40 C | 90.42 % | 88.82 % | >= 10 % | +80.42 | +78.82 | -1.61 |
 | band_overlap | ff 125 C | 88.82 % | 86.84 % | >= 10 % | +78.82 | +76.84 | -1.98 |
-| bandwidth_low | tt -40 C | 5.399 MHz | run pending | >= 6 MHz | -0.601 (-10%) | - | - |
-| bandwidth_low | tt 125 C | 8.313 MHz | run pending | >= 6 MHz | +2.313 (+38.6%) | - | - |
-| bandwidth_low | ss -40 C | 6.299 MHz | run pending | >= 6 MHz | +0.2992 (+4.99%) | - | - |
-| bandwidth_low | ss 125 C | 8.466 MHz | run pending | >= 6 MHz | +2.466 (+41.1%) | - | - |
-| bandwidth_low | ff -40 C | 7.748 MHz | run pending | >= 6 MHz | +1.748 (+29.1%) | - | - |
-| bandwidth_low | ff 125 C | 8.129 MHz | run pending | >= 6 MHz | +2.129 (+35.5%) | - | - |
-| bandwidth_high | tt -40 C | 9.733 MHz | run pending | <= 12 MHz | +2.267 (+18.9%) | - | - |
-| bandwidth_high | tt 125 C | 9.897 MHz | run pending | <= 12 MHz | +2.103 (+17.5%) | - | - |
-| bandwidth_high | ss -40 C | 8.498 MHz | run pending | <= 12 MHz | +3.502 (+29.2%) | - | - |
-| bandwidth_high | ss 125 C | 9.702 MHz | run pending | <= 12 MHz | +2.298 (+19.1%) | - | - |
-| bandwidth_high | ff -40 C | 9.69 MHz | run pending | <= 12 MHz | +2.31 (+19.3%) | - | - |
-| bandwidth_high | ff 125 C | 11.08 MHz | run pending | <= 12 MHz | +0.9189 (+7.66%) | - | - |
-| phase_margin | tt -40 C | 58.67 deg | run pending | >= 55 deg | +3.671 (+6.68%) | - | - |
-| phase_margin | tt 125 C | 58.68 deg | run pending | >= 55 deg | +3.676 (+6.68%) | - | - |
-| phase_margin | ss -40 C | 59.91 deg | run pending | >= 55 deg | +4.905 (+8.92%) | - | - |
-| phase_margin | ss 125 C | 58.5 deg | run pending | >= 55 deg | +3.499 (+6.36%) | - | - |
-| phase_margin | ff -40 C | 57.35 deg | run pending | >= 55 deg | +2.354 (+4.28%) | - | - |
-| phase_margin | ff 125 C | 57.33 deg | run pending | >= 55 deg | +2.335 (+4.24%) | - | - |
-| lock_time | tt -40 C | 1.819 us | run pending | <= 3 us | +1.181 (+39.4%) | - | - |
-| lock_time | tt 125 C | 1.807 us | run pending | <= 3 us | +1.193 (+39.8%) | - | - |
-| lock_time | ss -40 C | 1.863 us | run pending | <= 3 us | +1.137 (+37.9%) | - | - |
-| lock_time | ss 125 C | 1.775 us | run pending | <= 3 us | +1.225 (+40.8%) | - | - |
-| lock_time | ff -40 C | 1.787 us | run pending | <= 3 us | +1.213 (+40.4%) | - | - |
-| lock_time | ff 125 C | 1.799 us | run pending | <= 3 us | +1.201 (+40%) | - | - |
-| random_jitter | tt -40 C | 8.006 ps | run pending | <= 5 ps | -3.006 (-60.1%) | - | - |
-| random_jitter | tt 125 C | 10.18 ps | run pending | <= 5 ps | -5.181 (-104%) | - | - |
-| random_jitter | ss -40 C | 6.864 ps | run pending | <= 5 ps | -1.864 (-37.3%) | - | - |
-| random_jitter | ss 125 C | 9.249 ps | run pending | <= 5 ps | -4.249 (-85%) | - | - |
-| random_jitter | ff -40 C | 7.381 ps | run pending | <= 5 ps | -2.381 (-47.6%) | - | - |
-| random_jitter | ff 125 C | 9.541 ps | run pending | <= 5 ps | -4.541 (-90.8%) | - | - |
-| random_jitter_stretch | tt -40 C | 8.006 ps | run pending | <= 4 ps (stretch) | -4.006 (-100%) | - | - |
-| random_jitter_stretch | tt 125 C | 10.18 ps | run pending | <= 4 ps (stretch) | -6.181 (-155%) | - | - |
-| random_jitter_stretch | ss -40 C | 6.864 ps | run pending | <= 4 ps (stretch) | -2.864 (-71.6%) | - | - |
-| random_jitter_stretch | ss 125 C | 9.249 ps | run pending | <= 4 ps (stretch) | -5.249 (-131%) | - | - |
-| random_jitter_stretch | ff -40 C | 7.381 ps | run pending | <= 4 ps (stretch) | -3.381 (-84.5%) | - | - |
-| random_jitter_stretch | ff 125 C | 9.541 ps | run pending | <= 4 ps (stretch) | -5.541 (-139%) | - | - |
-| supply_jitter | tt -40 C | 4.37 ps | run pending | <= 15 ps | +10.63 (+70.9%) | - | - |
-| supply_jitter | tt 125 C | 7.272 ps | run pending | <= 15 ps | +7.728 (+51.5%) | - | - |
-| supply_jitter | ss -40 C | 8.24 ps | run pending | <= 15 ps | +6.76 (+45.1%) | - | - |
-| supply_jitter | ss 125 C | 14.98 ps | run pending | <= 15 ps | +0.0214 (+0.143%) | - | - |
-| supply_jitter | ff -40 C | 3.116 ps | run pending | <= 15 ps | +11.88 (+79.2%) | - | - |
-| supply_jitter | ff 125 C | 5.068 ps | run pending | <= 15 ps | +9.932 (+66.2%) | - | - |
-| supply_jitter_stretch | tt -40 C | 4.37 ps | run pending | <= 8 ps (stretch) | +3.63 (+45.4%) | - | - |
-| supply_jitter_stretch | tt 125 C | 7.272 ps | run pending | <= 8 ps (stretch) | +0.7277 (+9.1%) | - | - |
-| supply_jitter_stretch | ss -40 C | 8.24 ps | run pending | <= 8 ps (stretch) | -0.2398 (-3%) | - | - |
-| supply_jitter_stretch | ss 125 C | 14.98 ps | run pending | <= 8 ps (stretch) | -6.979 (-87.2%) | - | - |
-| supply_jitter_stretch | ff -40 C | 3.116 ps | run pending | <= 8 ps (stretch) | +4.884 (+61.1%) | - | - |
-| supply_jitter_stretch | ff 125 C | 5.068 ps | run pending | <= 8 ps (stretch) | +2.932 (+36.7%) | - | - |
+| bandwidth_low | tt -40 C | 5.399 MHz | 6.707 MHz | >= 6 MHz | -0.601 (-10%) | +0.7066 (+11.8%) | +1.31 |
+| bandwidth_low | tt 125 C | 8.313 MHz | 8.169 MHz | >= 6 MHz | +2.313 (+38.6%) | +2.169 (+36.2%) | -0.144 |
+| bandwidth_low | ss -40 C | 6.299 MHz | 6.624 MHz | >= 6 MHz | +0.2992 (+4.99%) | +0.6241 (+10.4%) | +0.325 |
+| bandwidth_low | ss 125 C | 8.466 MHz | 8.464 MHz | >= 6 MHz | +2.466 (+41.1%) | +2.464 (+41.1%) | -0.00133 |
+| bandwidth_low | ff -40 C | 7.748 MHz | 7.675 MHz | >= 6 MHz | +1.748 (+29.1%) | +1.675 (+27.9%) | -0.0732 |
+| bandwidth_low | ff 125 C | 8.129 MHz | 7.947 MHz | >= 6 MHz | +2.129 (+35.5%) | +1.947 (+32.4%) | -0.182 |
+| bandwidth_high | tt -40 C | 9.733 MHz | 9.482 MHz | <= 12 MHz | +2.267 (+18.9%) | +2.518 (+21%) | +0.251 |
+| bandwidth_high | tt 125 C | 9.897 MHz | 11.46 MHz | <= 12 MHz | +2.103 (+17.5%) | +0.5427 (+4.52%) | -1.56 |
+| bandwidth_high | ss -40 C | 8.498 MHz | 8.767 MHz | <= 12 MHz | +3.502 (+29.2%) | +3.233 (+26.9%) | -0.268 |
+| bandwidth_high | ss 125 C | 9.702 MHz | 9.2 MHz | <= 12 MHz | +2.298 (+19.1%) | +2.8 (+23.3%) | +0.502 |
+| bandwidth_high | ff -40 C | 9.69 MHz | 11.48 MHz | <= 12 MHz | +2.31 (+19.3%) | +0.5233 (+4.36%) | -1.79 |
+| bandwidth_high | ff 125 C | 11.08 MHz | 11.2 MHz | <= 12 MHz | +0.9189 (+7.66%) | +0.8018 (+6.68%) | -0.117 |
+| phase_margin | tt -40 C | 58.67 deg | 58.77 deg | >= 55 deg | +3.671 (+6.68%) | +3.767 (+6.85%) | +0.0958 |
+| phase_margin | tt 125 C | 58.68 deg | 57.39 deg | >= 55 deg | +3.676 (+6.68%) | +2.395 (+4.35%) | -1.28 |
+| phase_margin | ss -40 C | 59.91 deg | 59.56 deg | >= 55 deg | +4.905 (+8.92%) | +4.559 (+8.29%) | -0.346 |
+| phase_margin | ss 125 C | 58.5 deg | 59.14 deg | >= 55 deg | +3.499 (+6.36%) | +4.145 (+7.54%) | +0.645 |
+| phase_margin | ff -40 C | 57.35 deg | 56.68 deg | >= 55 deg | +2.354 (+4.28%) | +1.678 (+3.05%) | -0.676 |
+| phase_margin | ff 125 C | 57.33 deg | 56.92 deg | >= 55 deg | +2.335 (+4.24%) | +1.917 (+3.49%) | -0.417 |
+| lock_time | tt -40 C | 1.819 us | 1.819 us | <= 3 us | +1.181 (+39.4%) | +1.181 (+39.4%) | +0 |
+| lock_time | tt 125 C | 1.807 us | 1.731 us | <= 3 us | +1.193 (+39.8%) | +1.269 (+42.3%) | +0.076 |
+| lock_time | ss -40 C | 1.863 us | 1.787 us | <= 3 us | +1.137 (+37.9%) | +1.213 (+40.4%) | +0.076 |
+| lock_time | ss 125 C | 1.775 us | 1.839 us | <= 3 us | +1.225 (+40.8%) | +1.161 (+38.7%) | -0.064 |
+| lock_time | ff -40 C | 1.787 us | 1.803 us | <= 3 us | +1.213 (+40.4%) | +1.197 (+39.9%) | -0.016 |
+| lock_time | ff 125 C | 1.799 us | 1.791 us | <= 3 us | +1.201 (+40%) | +1.209 (+40.3%) | +0.008 |
+| random_jitter | tt -40 C | 8.006 ps | 7.011 ps | <= 5 ps | -3.006 (-60.1%) | -2.011 (-40.2%) | +0.995 |
+| random_jitter | tt 125 C | 10.18 ps | 10.29 ps | <= 5 ps | -5.181 (-104%) | -5.291 (-106%) | -0.11 |
+| random_jitter | ss -40 C | 6.864 ps | 7.538 ps | <= 5 ps | -1.864 (-37.3%) | -2.538 (-50.8%) | -0.673 |
+| random_jitter | ss 125 C | 9.249 ps | 8.788 ps | <= 5 ps | -4.249 (-85%) | -3.788 (-75.8%) | +0.461 |
+| random_jitter | ff -40 C | 7.381 ps | 7.957 ps | <= 5 ps | -2.381 (-47.6%) | -2.957 (-59.1%) | -0.576 |
+| random_jitter | ff 125 C | 9.541 ps | 9.514 ps | <= 5 ps | -4.541 (-90.8%) | -4.514 (-90.3%) | +0.0264 |
+| random_jitter_stretch | tt -40 C | 8.006 ps | 7.011 ps | <= 4 ps (stretch) | -4.006 (-100%) | -3.011 (-75.3%) | +0.995 |
+| random_jitter_stretch | tt 125 C | 10.18 ps | 10.29 ps | <= 4 ps (stretch) | -6.181 (-155%) | -6.291 (-157%) | -0.11 |
+| random_jitter_stretch | ss -40 C | 6.864 ps | 7.538 ps | <= 4 ps (stretch) | -2.864 (-71.6%) | -3.538 (-88.4%) | -0.673 |
+| random_jitter_stretch | ss 125 C | 9.249 ps | 8.788 ps | <= 4 ps (stretch) | -5.249 (-131%) | -4.788 (-120%) | +0.461 |
+| random_jitter_stretch | ff -40 C | 7.381 ps | 7.957 ps | <= 4 ps (stretch) | -3.381 (-84.5%) | -3.957 (-98.9%) | -0.576 |
+| random_jitter_stretch | ff 125 C | 9.541 ps | 9.514 ps | <= 4 ps (stretch) | -5.541 (-139%) | -5.514 (-138%) | +0.0264 |
+| supply_jitter | tt -40 C | 4.37 ps | 5.019 ps | <= 15 ps | +10.63 (+70.9%) | +9.981 (+66.5%) | -0.649 |
+| supply_jitter | tt 125 C | 7.272 ps | 7.71 ps | <= 15 ps | +7.728 (+51.5%) | +7.29 (+48.6%) | -0.437 |
+| supply_jitter | ss -40 C | 8.24 ps | 9.048 ps | <= 15 ps | +6.76 (+45.1%) | +5.952 (+39.7%) | -0.808 |
+| supply_jitter | ss 125 C | 14.98 ps | 16.18 ps | <= 15 ps | +0.0214 (+0.143%) | -1.185 (-7.9%) | -1.21 |
+| supply_jitter | ff -40 C | 3.116 ps | 3.356 ps | <= 15 ps | +11.88 (+79.2%) | +11.64 (+77.6%) | -0.241 |
+| supply_jitter | ff 125 C | 5.068 ps | 5.266 ps | <= 15 ps | +9.932 (+66.2%) | +9.734 (+64.9%) | -0.198 |
+| supply_jitter_stretch | tt -40 C | 4.37 ps | 5.019 ps | <= 8 ps (stretch) | +3.63 (+45.4%) | +2.981 (+37.3%) | -0.649 |
+| supply_jitter_stretch | tt 125 C | 7.272 ps | 7.71 ps | <= 8 ps (stretch) | +0.7277 (+9.1%) | +0.2903 (+3.63%) | -0.437 |
+| supply_jitter_stretch | ss -40 C | 8.24 ps | 9.048 ps | <= 8 ps (stretch) | -0.2398 (-3%) | -1.048 (-13.1%) | -0.808 |
+| supply_jitter_stretch | ss 125 C | 14.98 ps | 16.18 ps | <= 8 ps (stretch) | -6.979 (-87.2%) | -8.185 (-102%) | -1.21 |
+| supply_jitter_stretch | ff -40 C | 3.116 ps | 3.356 ps | <= 8 ps (stretch) | +4.884 (+61.1%) | +4.644 (+58%) | -0.241 |
+| supply_jitter_stretch | ff 125 C | 5.068 ps | 5.266 ps | <= 8 ps (stretch) | +2.932 (+36.7%) | +2.734 (+34.2%) | -0.198 |
+| spur_mismatch | tt -40 C | -58.75 dBc | -56.49 dBc | <= -35 dBc | +23.75 | +21.49 | -2.26 |
+| spur_mismatch | tt 125 C | -65.41 dBc | -62.94 dBc | <= -35 dBc | +30.41 | +27.94 | -2.47 |
+| spur_mismatch | ss -40 C | -61.56 dBc | -60.96 dBc | <= -35 dBc | +26.56 | +25.96 | -0.599 |
+| spur_mismatch | ss 125 C | -68.23 dBc | -65.14 dBc | <= -35 dBc | +33.23 | +30.14 | -3.09 |
+| spur_mismatch | ff -40 C | -55.56 dBc | -53.56 dBc | <= -35 dBc | +20.56 | +18.56 | -2 |
+| spur_mismatch | ff 125 C | -61.93 dBc | -60.46 dBc | <= -35 dBc | +26.93 | +25.46 | -1.47 |
 | lock_typical | tt 25 C | 2.468 ps | 2.678 ps | <= 20 ps | +17.53 (+87.7%) | +17.32 (+86.6%) | -0.21 |
 | lock_corners | tt 25 C | 2.468 ps | 2.678 ps | <= 20 ps | +17.53 (+87.7%) | +17.32 (+86.6%) | -0.21 |
 | lock_corners | ss 125 C | 3.817 ps | 4.334 ps | <= 20 ps | +16.18 (+80.9%) | +15.67 (+78.3%) | -0.517 |
@@ -392,6 +439,13 @@ unit allows); its change is the margin at 0.30 fF less the margin at 0.15 fF.
 | static_offset | tt 25 C | 2.171 ps | 1.764 ps | -5 to 5 ps | +2.829 (+56.6%) | +3.236 (+64.7%) | +0.408 |
 | static_offset | ss 125 C | 1.447 ps | 0.3656 ps | -5 to 5 ps | +3.553 (+71.1%) | +4.634 (+92.7%) | +1.08 |
 | static_offset | ff -40 C | 2.272 ps | 2.07 ps | -5 to 5 ps | +2.728 (+54.6%) | +2.93 (+58.6%) | +0.202 |
+| supply_jitter_typical | tt 25 C | 6.593 ps | 7.105 ps | <= 15 ps | +8.407 (+56%) | +7.895 (+52.6%) | -0.512 |
+| bank_binary | tt -40 C | 6.947 % | 12.18 % | <= 20 % | +13.05 | +7.822 | -5.23 |
+| bank_binary | tt 125 C | 7.209 % | 12.48 % | <= 20 % | +12.79 | +7.518 | -5.27 |
+| bank_binary | ss -40 C | 6.742 % | 11.54 % | <= 20 % | +13.26 | +8.46 | -4.8 |
+| bank_binary | ss 125 C | 6.922 % | 11.81 % | <= 20 % | +13.08 | +8.187 | -4.89 |
+| bank_binary | ff -40 C | 7.363 % | 12.95 % | <= 20 % | +12.64 | +7.051 | -5.59 |
+| bank_binary | ff 125 C | 7.635 % | 13.27 % | <= 20 % | +12.37 | +6.728 | -5.64 |
 | pump_slope | tt -40 C | 2.007 % | 1.801 % | <= 10 % | +7.993 | +8.199 | +0.206 |
 | pump_slope | tt 125 C | 3.321 % | 3.284 % | <= 10 % | +6.679 | +6.716 | +0.0366 |
 | pump_slope | ss -40 C | 1.446 % | 1.265 % | <= 10 % | +8.554 | +8.735 | +0.181 |
@@ -428,7 +482,6 @@ unit allows); its change is the margin at 0.30 fF less the margin at 0.15 fF.
 | pump_deadzone | ss 125 C | 3.774 % | 3.457 % | <= 20 % | +16.23 | +16.54 | +0.317 |
 | pump_deadzone | ff -40 C | 4.453 % | 2.698 % | <= 20 % | +15.55 | +17.3 | +1.76 |
 | pump_deadzone | ff 125 C | 4.884 % | 3.557 % | <= 20 % | +15.12 | +16.44 | +1.33 |
-
 ## Plots
 
 Each plot is made from a recorded run by the generator named, with matplotlib (on this machine the system's

@@ -23,6 +23,7 @@ record for its run time), the model bench's three (attempt record for its run ti
 | 6c05f3d (the grid's windows taken back) | 415-507 | 443-666 | 1144-1245 | 1720 s | 1218 s | 49.5 min | 3.8 h |
 | 01f2a6e (supply answers, noise, zero-charge point; model stopped at -40 C) | 436-517 | 866-1069 at 125 C | 1296-1412 | 1986 s | 1686 s | 62 min | - |
 | 10bc4d6 (the same, model bench at all six points) | 480-611 | 1081-1619 | 1597-1802 | 2711 s | 2083 s | 80.6 min | 7.6 h (user time of .ci/run) |
+| 185dda8 (ten mismatch seeds, bank bench and its fault, the filter fault at the typical point; machine shared for the first quarter hour) | 742-906 | 1307-1974 | 1753-2071 | 3254 s | 1283 s | 76.8 min | 7.0 h (user time of .ci/run) |
 
 The run of commit 3bbbdb5 read 9.03% of alternation at tt -40 C (failure notes) and was stopped once the spec
 phase's loop benches had finished.
@@ -47,3 +48,15 @@ once): each fault's own signoff run in this CI run was started with `-j 4`. With
 flow faults still to come, four faults would leave the filter fault two cores, so its six model runs would go in
 three waves; at this run's model times the faults phase alone would take about 55 minutes. The model bench's time
 is therefore what CI's time hangs on. Not met; ci_time stays on the pending list with this run.
+
+## The run of commit 185dda8
+The bank fault made three planted faults, so signoff's share of the cores for each fault's run fell to two
+(`-j 2`): the filter fault's six model runs would have gone in three waves of 1300 to 1600 s, about 70 minutes,
+past CI's 120-minute stop with the spec phase. The filter fault is now caught on an own row, supply_jitter at the
+typical point (tt 25 C, model), which the spec phase runs as a seventh model point; under the fault that point
+read 94.8 ps (1150 s), and the faults phase took 1283 s against 2083 before. The specification's supply_jitter
+row still runs at every corner at both temperature ends. The spec phase grew to 3254 s: the seventh model point,
+the ten mismatch seeds in each model run (110 to 181 s, two at once), the bank bench (122 to 184 s a point), and
+a machine that two model benches with doubled wire loads and a pump study shared for the first quarter hour (the
+oscillator bench took 742 to 906 s a point against 480 to 611 before, with nothing changed in it). Not met;
+ci_time stays on the pending list with this run.
