@@ -51,7 +51,8 @@ def ripple_deck():
 
 def model_ripple(corner, params, band, trim, vctrl):
     text = call([tool("pllmodel"), "ripple", "--params", params, "--netlist", corner.netlist, "--ratio", STEP_RATIO,
-                 "--band", band, "--trim", trim, "--vctrl", f"{vctrl:.5f}"], "pllmodel ripple")
+                 "--band", band, "--trim", trim, "--vctrl", f"{vctrl:.5f}",
+                 "--trace", corner.folder / "model_ripple.csv"], "pllmodel ripple")
     return figures_of(text, "pllmodel ripple", ["sij_pp_ps", "sij_preset_pp_ps"])
 
 

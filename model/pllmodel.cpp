@@ -34,7 +34,7 @@ const char* usage = R"(usage:
   pllmodel pump    --params P --trim T
       the pump as the model takes it at trim T (its 'pump' rows, linear in trim between them): pump_up_a and
       pump_dn_a (charge per second of skew, FB lagging and leading) and pump_slope_a, their mean
-  pllmodel ripple  --params P --netlist N --ratio R --band B --trim T --vctrl V
+  pllmodel ripple  --params P --netlist N --ratio R --band B --trim T --vctrl V [--trace FILE]
       one ratio's share of sij_pp_ps: CLKOUT's peak-to-peak time error with 10 mV peak at 20 MHz on VDD, the
       difference of two runs from the cold start's lock with and without the ripple, over ten 100 ns windows
       after 1 us (sij_pp_ps, as figures takes it), and the same from a preset lock at B, T and V without the
@@ -44,6 +44,8 @@ needs with --ratio: the trims of that ratio's pairs alone.
 start: one ratio's cold start from start phase 0 (the codes that figures prints for it) and the settling of a
 100 ps step from them, for a table that holds only the bands that cold start visits.
 start --trace: the loop at each REF rising edge of that cold start (VCTRL, the codes, FB - REF from HOLD's release).
+ripple --trace: the preset run's time error at each ideal CLKOUT edge of its windows (t_s, error_s, as
+sij_preset_pp_ps takes them) and the ripple's start (ripple_start_s).
 step: settle_cycles counts the REF edges up to the last one outside --lock-limit.
 )";
 
@@ -544,6 +546,22 @@ int pump_slopes(const std::map<std::string, std::string>& options)
     return 0;
 }
 
+// the preset run's ripple start (supply_jitter_preset's)
+const double ripple_start = 1e-6;
+
+void write_ripple_trace(std::ofstream& file, const std::string& out, const RippleRun& run, double start)
+{
+    file << "t_s,error_s,ripple_start_s\n";
+    char line[120];
+    for (size_t k = 0; k < run.t.size(); ++k) {
+        std::snprintf(line, sizeof line, "%.12e,%.9e,%.12e\n", run.t[k], run.error[k], start);
+        file << line;
+    }
+    file.close();
+    if (!file)
+        throw InputError(out + ": write failed");
+}
+
 int ripple(const std::map<std::string, std::string>& options)
 {
     Design design = design_of(options, true);
@@ -554,12 +572,22 @@ int ripple(const std::map<std::string, std::string>& options)
         throw InputError("option --ratio: " + std::to_string(ratio) + " is not one of 12, 14, 16");
     if (band < 0 || band > 31 || trim < 0 || trim > 31)
         throw InputError("band and trim must be 5-bit codes");
+    // opened before the runs, so that a bad path fails at once
+    std::ofstream trace;
+    if (options.count("trace")) {
+        trace.open(options.at("trace"));
+        if (!trace)
+            throw InputError(options.at("trace") + ": cannot write");
+    }
     SupplyJitter jitter = supply_jitter(design, ratio);
     if (!jitter.failure.empty())
         throw InputError("supply ripple ratio " + std::to_string(ratio) + ": " + jitter.failure);
-    double preset = supply_jitter_preset(design, ratio, band, trim, number_of(options, "vctrl"));
+    RippleRun preset = ripple_run_preset(design, ratio, band, trim, number_of(options, "vctrl"), RippleOptions{},
+                                         ripple_start);
+    if (trace.is_open())
+        write_ripple_trace(trace, options.at("trace"), preset, ripple_start);
     figure("sij_pp_ps", jitter.pp * 1e12);
-    figure("sij_preset_pp_ps", preset * 1e12);
+    figure("sij_preset_pp_ps", preset.pp * 1e12);
     return 0;
 }
 
