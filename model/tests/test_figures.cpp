@@ -3,6 +3,8 @@
 #include <gtest/gtest.h>
 
 #include <algorithm>
+#include <cmath>
+#include <cstdio>
 #include <cstdlib>
 #include <fstream>
 #include <map>
@@ -167,4 +169,88 @@ TEST(ModelFigures, MismatchSpurIsTheWorstSeedInEitherOrder)
     ModelRun wrong = run_figures("tt_seed_trim", path, root + "/spice/lpf.sp");
     EXPECT_NE(wrong.status, 0);
     EXPECT_EQ(wrong.figures.count("spur_mm_dbc"), 0u);
+}
+
+namespace {
+
+struct RippleCall {
+    int status = -1;
+    std::map<std::string, double> figures;
+    std::string log;
+};
+
+RippleCall run_ripple(const std::string& name, const std::string& trace)
+{
+    std::string stdout_path = out + "/" + name + ".out", stderr_path = out + "/" + name + ".err";
+    std::string command = std::string(PLLMODEL) + " ripple --params " + root + "/tests/cases/model_tt.txt" +
+                          " --netlist " + root + "/spice/lpf.sp --ratio 14 --band 13 --trim 12 --vctrl 0.374245" +
+                          " --trace " + trace + " >" + stdout_path + " 2>" + stderr_path;
+    RippleCall call;
+    call.status = std::system(command.c_str());
+    std::string text = text_of(stdout_path);
+    call.log = text_of(stderr_path);
+    std::regex figure(R"(^(\w+) = (\S+)$)", std::regex::multiline);
+    for (auto it = std::sregex_iterator(text.begin(), text.end(), figure); it != std::sregex_iterator(); ++it)
+        call.figures[(*it)[1]] = std::stod((*it)[2]);
+    return call;
+}
+
+}
+
+TEST(ModelFigures, RippleTraceIsThePresetRunItsFigureTakes)
+{
+    // the tt 25 C table at ratio 14's lock (as the known-answer check `ripple`): the trace's max - min is the
+    // printed sij_preset_pp_ps (6.77703 ps), over ten 100 ns windows of CLKOUT edges (3500 at 3.5 GHz) from 1 us
+    // after the ripple's start at 1 us; its 20 MHz part against the ripple's sine reads 3.02 ps in phase and 1.49 ps
+    // in quadrature (within 2%): a swapped sign, a factor of 2 or a shifted time axis fails
+    std::string path = out + "/ripple_trace.csv";
+    std::remove(path.c_str());
+    RippleCall call = run_ripple("ripple_trace", path);
+    ASSERT_EQ(call.status, 0) << call.log;
+    ASSERT_EQ(call.figures.count("sij_preset_pp_ps"), 1u);
+    EXPECT_NEAR(call.figures.at("sij_preset_pp_ps"), 6.77703, 1e-5);
+    EXPECT_NEAR(call.figures.at("sij_pp_ps"), 6.77249, 1e-5);
+
+    std::ifstream file(path);
+    std::string line;
+    ASSERT_TRUE(std::getline(file, line));
+    EXPECT_EQ(line, "t_s,error_s,ripple_start_s");
+    std::vector<double> t, error;
+    double start = -1;
+    while (std::getline(file, line)) {
+        double a = 0, b = 0, c = 0;
+        char tail = 0;
+        ASSERT_EQ(std::sscanf(line.c_str(), "%lf,%lf,%lf%c", &a, &b, &c, &tail), 3) << line;
+        t.push_back(a);
+        error.push_back(b);
+        if (start < 0)
+            start = c;
+        ASSERT_EQ(c, start) << line;
+    }
+    ASSERT_EQ(t.size(), 3500u);
+    EXPECT_NEAR(start, 1e-6, 1e-15);
+    EXPECT_NEAR(t.front(), 2e-6, 1e-15);
+    for (size_t k = 1; k < t.size(); ++k)
+        ASSERT_NEAR(t[k] - t[k - 1], 1 / 3.5e9, 1e-16) << k;
+
+    double low = *std::min_element(error.begin(), error.end()), high = *std::max_element(error.begin(), error.end());
+    EXPECT_NEAR((high - low) * 1e12, call.figures.at("sij_preset_pp_ps"), 2e-5);
+
+    // whole periods: the projection on the ripple's sine and cosine is the fundamental's part
+    const double w = 2 * std::acos(-1.0) * 20e6;
+    double in_phase = 0, quadrature = 0;
+    for (size_t k = 0; k < t.size(); ++k) {
+        in_phase += 2 * error[k] * std::sin(w * (t[k] - start)) / t.size();
+        quadrature += 2 * error[k] * std::cos(w * (t[k] - start)) / t.size();
+    }
+    EXPECT_NEAR(in_phase * 1e12, 3.02, 0.06);
+    EXPECT_NEAR(quadrature * 1e12, 1.49, 0.03);
+}
+
+TEST(ModelFigures, RippleTraceToABadPathFailsWithoutAFigure)
+{
+    RippleCall call = run_ripple("ripple_bad_trace", out + "/no_such_folder/ripple_trace.csv");
+    EXPECT_NE(call.status, 0);
+    EXPECT_TRUE(call.figures.empty());
+    EXPECT_NE(call.log.find("cannot write"), std::string::npos) << call.log;
 }
