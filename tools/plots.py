@@ -219,6 +219,60 @@ def lock(folder, name):
     figure.savefig(OUT / "lock_tt.png")
 
 
+def ripple(folder, figures_path, run):
+    """CLKOUT's time error under 10 mV at 20 MHz on VDD: the transistor loop's (measure ripple --out) and the
+    model's preset run (pllmodel ripple --trace), each less its mean, against time since the ripple's start; the
+    model's first two windows moved by whole ripple periods onto the transistors' two."""
+    for name in ("tie_clkout.csv", "model_ripple.csv", "preset.spice"):
+        if not (folder / name).is_file():
+            raise SystemExit(f"plots: {folder / name} is missing")
+    figures = figures_of(figures_path)
+    for name in ("clkout_fit_pp_ps", "model_sij_preset_pp_ps", "ripple_band", "ripple_trim"):
+        if name not in figures:
+            raise SystemExit(f"plots: {figures_path}: no {name}")
+    preset = {}
+    for line in (folder / "preset.spice").read_text().split("\n"):
+        preset |= dict(item.split("=") for item in line.split()[1:])
+    if "tripple" not in preset or "fripple" not in preset:
+        raise SystemExit(f"plots: {folder}/preset.spice: no tripple or fripple")
+    period = 1 / float(preset["fripple"])
+    transistors = np.genfromtxt(folder / "tie_clkout.csv", delimiter=",", names=True)
+    model = np.genfromtxt(folder / "model_ripple.csv", delimiter=",", names=True)
+    if transistors.size < 100 or model.size < 100:
+        raise SystemExit(f"plots: {folder}: a time error series with under 100 edges")
+    t_tr = transistors["edge_s"] - float(preset["tripple"])
+    span = t_tr[-1] - t_tr[0]
+    t_model = model["t_s"] - model["ripple_start_s"]
+    shift = round((t_model[0] - t_tr[0]) / period) * period
+    keep = t_model - shift <= t_tr[-1] + 0.5 * (t_model[1] - t_model[0])
+    t_model, error_model = t_model[keep] - shift, model["error_s"][keep]
+    if t_model[-1] - t_model[0] < 0.99 * span:
+        raise SystemExit(f"plots: {folder}/model_ripple.csv: shorter than the transistors' windows")
+    mean = transistors["time_error_s"].mean()
+
+    figure, axes = plt.subplots(figsize=(7, 3.6), dpi=100)
+    axes.plot(t_tr * 1e9, (transistors["time_error_s"] - mean) * 1e12, ".", ms=1.5, color="C0",
+              label=f"transistors, each edge (fit {figures['clkout_fit_pp_ps']:.2f} ps pp)")
+    axes.plot(t_tr * 1e9, (transistors["fit_s"] - mean) * 1e12, lw=1.0, color="C0", alpha=0.7,
+              label="transistors, the fit (20, 40, 60 MHz, offset, slope)")
+    axes.plot(t_model * 1e9, (error_model - error_model.mean()) * 1e12, lw=1.0, color="C1",
+              label=f"model, preset run ({figures['model_sij_preset_pp_ps']:.2f} ps pp over ten windows), "
+                    f"moved by {shift * 1e9:.0f} ns")
+    axes.set_xlabel("time since the ripple's start (ns)", fontsize=8)
+    axes.set_ylabel("CLKOUT time error, less its mean (ps)\npositive early", fontsize=8)
+    axes.tick_params(labelsize=7)
+    axes.legend(fontsize=7, loc="upper right")
+    low, high = axes.get_ylim()
+    axes.set_ylim(low, high + 0.45 * (high - low))
+    axes.set_title(f"CLKOUT under 10 mV at 20 MHz on VDD, N = 14, band {figures['ripple_band']:.0f}, trim "
+                   f"{figures['ripple_trim']:.0f}: locked transistor loop (schematic)\nand model, make ripple at "
+                   f"{folder.name.removeprefix('ripple_').replace('_', ' ')} C, {run}", fontsize=8)
+    figure.tight_layout()
+    corner = folder.name.removeprefix("ripple_").split("_")[0]
+    figure.savefig(OUT / f"ripple_{corner}.png")
+    plt.close(figure)
+
+
 CORNERS = ("tt", "ss", "ff")
 TEMPS = (-40, 125)
 TEMP_OF = {"tt": 25, "ss": 125, "ff": -40}
@@ -235,6 +289,15 @@ def main():
         lock_corners(spec, run)
         noise_worst(spec, run)
         cold_start(traces, run)
+        return 0
+    # the ripple plot from one `make ripple` run folder: its figures (the bench's stdout) and the run's name
+    if len(sys.argv) > 1 and sys.argv[1] == "ripple":
+        if len(sys.argv) not in (3, 4, 5):
+            raise SystemExit("usage: plots.py ripple RUN_FOLDER [FIGURES] [RUN]")
+        folder = Path(sys.argv[2])
+        figures = Path(sys.argv[3]) if len(sys.argv) > 3 else folder / "figures.txt"
+        run = sys.argv[4] if len(sys.argv) > 4 else run_of(folder)
+        ripple(folder, figures, run)
         return 0
     runs = ROOT / "build" / "runs"
     table = Path(sys.argv[1]) if len(sys.argv) > 1 else runs / "vco" / "tt_25" / "vco_table.csv"
