@@ -509,7 +509,7 @@ corner, the model's figure on that stage's parameter file, then the transistor l
 | step | tool | gives |
 |---|---|---|
 | model stage | `start_stage` of `benches/loop.py` | the start's band, trim and VCTRL, the parameter file (pushing from two settled points in the slowest band that reaches 3.5 GHz at VMID; the supply answer at 20 MHz in the start's band at its lock voltage, the model stage's supply deck) |
-| model | `pllmodel ripple --ratio 14` | `model_sij_pp_ps`: ratio 14's share of `sij_pp_ps` as `pllmodel figures` takes it (CLKOUT's time error, the difference of two cold starts with and without the ripple from LOCK, ten 100 ns windows after 1 us; model notes); `model_sij_preset_pp_ps`, the same from the preset codes without the logic |
+| model | `pllmodel ripple --ratio 14` | `model_sij_pp_ps`: ratio 14's share of `sij_pp_ps` as `pllmodel figures` takes it (CLKOUT's time error, the difference of two cold starts with and without the ripple from LOCK, ten 100 ns windows after 1 us; model notes); `model_sij_preset_pp_ps`, the same from the preset codes without the logic, whose series `--trace` writes to `model_ripple.csv` in the run folder |
 | settled stretch | `pllmodel step --lock-limit 1e-12` from 12 ps | REF cycles before the first measured window: the loop bench's first errors came within 11 ps of their plan, so a start planned at zero error is settled to within 1 ps after them |
 | transistor loop | `benches/loop_tran.sp` with the ripple in series with VDD | the wave; start as in the loop bench (operating point with HOLD on, the ring's kick, the dividers' known state, a pre-run that corrects the preset), REF placed on FB's predicted first edge |
 | figures | `measure ripple` on the ring (v(outp) - v(outn) at 0) and on CLKOUT (at VDD/2) | the fitted figure of each window (below), and with the model's figure the comparison |

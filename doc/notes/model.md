@@ -90,7 +90,10 @@ that the ripple runs lock in `supply_ring B kp_i kp_q` (Hz/V), `supply_div B d_i
 (s/V), in phase and in quadrature. The model bench measures them in the bands the model locks in (loop notes,
 model stage). `pllmodel ripple` prints ratio 14's share of `sij_pp_ps` as `figures` takes it (`sij_pp_ps`) and the
 same from a preset lock at the given band, trim and VCTRL without the logic, the ripple from 1 us, over the same
-ten windows after a 1 us lead-in (`sij_preset_pp_ps`).
+ten windows after a 1 us lead-in (`sij_preset_pp_ps`). `--trace FILE` writes that preset run's series,
+`t_s,error_s,ripple_start_s`: each ideal CLKOUT edge of the windows, x_ripple - x_none there (positive early), and the
+ripple's start; its max - min is `sij_preset_pp_ps`. The file is opened before the runs, so a path that can't be
+written fails at once, without a figure.
 
 `pllmodel needs` prints `needs_trim = T` for every trim that the logic's table gives to a pair, with the pairs on
 stderr. `pllmodel step` runs the loop without the logic from the given codes and VCTRL, HOLD released on REF's
