@@ -434,7 +434,7 @@ unit allows); its change is the margin at 0.30 fF less the margin at 0.15 fF.
 Each plot is made from a recorded run by the generator named, with matplotlib (on this machine the system's
 `/usr/bin/python3` has it). `make datasheet-plots DATASHEET_SPEC=SPEC PYTHON=/usr/bin/python3` runs
 `pllmodel start --trace` at N = 14 on each model point's recorded parameters and netlist, then
-`tools/plots.py corners SPEC build/coldstart`. The plots below are from the CI run of commit 10bc4d6.
+`tools/plots.py corners SPEC build/coldstart`. The next four plots are from the CI run of commit 10bc4d6.
 
 ![tuning curves at the six corner points](plots/tuning_corners.png)
 
@@ -460,6 +460,13 @@ The phase noise by source is the model's table (`noise_by_source.csv`) at the po
 drawn by `tools/noise_plot.py`. It is an estimate from the ISF and `.noise`. Above the loop's bandwidth the output
 follows the free ring, which carries the integral.
 
-The supply ripple's time error at CLKOUT is not plotted beside the model's. The only recorded transistor waveforms
-(`make ripple-corners`, tt 25 and ss 125 C) were made with a bias block whose reference was filtered. That block
-was taken back before the CI run. The model prints only its peak-to-peak figure, not its time error.
+![CLKOUT's time error under supply ripple at tt 25 C, transistors and model](plots/ripple_tt.png)
+
+CLKOUT's time error under 10 mV at 20 MHz on VDD comes from one run of `make ripple CORNER=tt` (tt 25 C, 0.70 V,
+N = 14, band 12, trim 11) on the tree of commit 47c34b5. It shows the locked transistor loop (schematic, each edge
+from `measure ripple --out` and its fit) beside the model's preset run from the same run folder
+(`pllmodel ripple --trace`). The plot is drawn by `tools/plots.py ripple RUN_FOLDER FIGURES RUN`. CLKOUT's fitted
+peak to peak reads 6.43 ps on transistors (`clkout_fit_pp_ps`). The model reads 6.50 ps from the cold start's lock
+(`model_sij_pp_ps`, 1.011 times the transistors) and 6.50 ps from the preset (`model_sij_preset_pp_ps`). The model
+is shifted by 19 ripple periods (950 ns) to lie on the transistors' two 100 ns windows, and each series is drawn
+less its mean.
