@@ -182,6 +182,7 @@ the pending list (`signoff/pending`), which the run prints.
 | `python3 benches/bank.py --corner tt` | the bank bench at one point: each bank bit's period step against its binary share |
 | `make wire2`, `make wire2-table` | every row's bench with each wire load doubled (`signoff sim ... --at cwire=0.30e-15`, about an hour on 8 cores, outside CI), then the table of margins at 0.15 and 0.30 fF against a signoff run |
 | `make datasheet-plots DATASHEET_SPEC=build/signoff/pll/spec PYTHON=/usr/bin/python3` | the datasheet's plots from a signoff run's folders (needs matplotlib) |
+| `/usr/bin/python3 tools/plots.py ripple RUN_FOLDER FIGURES LABEL` | the datasheet's plot of CLKOUT's time error under supply ripple from a `make ripple` run folder and its figures, the model's series beside the transistors' (needs matplotlib) |
 | `make tables` | regenerates the gm/ID and delay tables in `tools/tables` |
 | `make plots` | regenerates the plots in `doc/plots` from the runs in `build/runs` (needs matplotlib) |
 
