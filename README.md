@@ -115,7 +115,9 @@ with mismatch is 86 to 221 ps against the plan's 10: the pump's current follows 
 offset within 8.9 ps of Icp over the seeds is recorded but not yet in this version (pending pump_matching). At the
 typical point the model reads 6.59 ps of supply-induced jitter (own row) and a worst-seed spur of -61.6 dBc. The
 model bench, ten mismatch seeds now included (110 to 181 s of it), takes 1307 to 1974 s against its plan's 800 s
-on the shared machine (pending).
+on the shared machine (pending). With every wire load doubled (0.30 fF; `make wire2`, outside CI; datasheet, section
+Wire loads doubled) supply_jitter at ss 125 C reads 16.18 ps against 15 and fails (pending wire_loads_doubled);
+every other binding row met at 0.15 fF stays met.
 
 | row (limit) | tt 25 C | ss 125 C | ff -40 C |
 |---|---|---|---|
