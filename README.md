@@ -40,10 +40,10 @@ each margin with every wire load doubled.
 ## Results
 
 Every figure below is from the schematic (no block is drawn), or from the loop model on parameters simulated from
-it. The tables come from one run of CI on a clean clone of commit 185dda8 (`.ci/run`, which ends with
-`signoff run signoff/pll.toml`; 76.8 minutes on 8 cores and 7.0 CPU-hours, spec check 3254 s, planted faults 1283 s; it ended SIGNOFF OPEN). Every figure of a row that the earlier CI run of
-commit 10bc4d6 measured is the same to the last printed digit; the run times are this run's, on a machine that
-other runs shared for its first quarter hour (two model benches with doubled wire loads and a pump study). The oscillator's figures come from its bench, `benches/vco.py`; the pump's from `benches/pump.py`
+it. The tables come from one run of CI on a clean clone of commit 8d40f89 (`.ci/run`, which ends with
+`signoff run signoff/pll.toml`; 70.1 minutes on 8 cores and 6.6 CPU-hours, spec check 2948 s, planted faults
+1196 s; it ended SIGNOFF OPEN). Its figures equal those of the CI run of commit 185dda8, which the datasheet
+cites, to the last printed digit, and those of the earlier run of commit 10bc4d6 for every row that run had. The oscillator's figures come from its bench, `benches/vco.py`; the pump's from `benches/pump.py`
 (trim 15); the model's from `benches/loop.py model`, which measures every block at the point, the supply's path at
 20 MHz and the noise sources among them, and runs the loop model; the loop's from `benches/loop.py loop`, which
 measures what the model's N = 14 cold start needs and goes on to the whole transistor loop from that start with
@@ -60,15 +60,15 @@ about 90 ps of phase error.
 | Kvco at VMID in the 3.5 GHz band, GHz/V | 1.58 | 1.50 | 1.50 | 1.32 | 1.76 | 1.77 |
 | Kvco spread over VMID +- one band step, % (plan 20) | 18.5 | 4.5 | 18.0 | 11.9 | 6.1 | 2.7 |
 | reach from VMID, band steps (plan 1.5) | 2.50 | 2.72 | 1.83 | 1.65 | 3.96 | 4.18 |
-| oscillator bench run time, s (plan 500) | 815 | 830 | 787 | 742 | 906 | 810 |
+| oscillator bench run time, s (plan 500) | 546 | 567 | 515 | 497 | 591 | 541 |
 
 The oscillator's rows are met at all six points. The coupled varactor gates' resistors are 20 kOhm (time constant
 0.8 ns) and the ring's loads 670 Ohm against their conductance, so each band's rows come from one staircase of
 settled equal steps and Kvco from a local least-squares fit; pushing is fitted within +-10 mV in every band the
 search may lock in (attempt record for the oscillator tables). The staircase lies -0.0051 to -0.0004% from separately
 settled points read from 12 ns at tt 25 C (band 11, five voltages, 0.02% asked; oscillator bench outside CI,
-tree of commit 9bcb810). The bench takes up to 81% over its plan's time in this run, on the shared machine; it
-took 480 to 611 s in the CI run of commit 10bc4d6 (pending vco_run_time).
+tree of commit 9bcb810). The bench takes up to 18% over its plan's time in this run, eight benches at once (pending
+vco_run_time).
 
 | row (limit) | tt -40 C | tt 125 C | ss -40 C | ss 125 C | ff -40 C | ff 125 C |
 |---|---|---|---|---|---|---|
@@ -80,9 +80,9 @@ took 480 to 611 s in the CI run of commit 10bc4d6 (pending vco_run_time).
 | reset pulse, ps (plan 50 to 80) | 51.0 | 60.5 | 65.5 | 77.3 | 41.3 | 49.0 |
 | settling from power-up, ns (<= 128, own row) | 44.4 | 47.9 | 54.5 | 59.1 | 34.8 | 37.7 |
 | settling after a trim step, ns (<= 128, own row) | 4.9 | 9.4 | 6.8 | 13.0 | 3.4 | 6.7 |
-| pump bench run time, s (plan 100) | 69 | 69 | 66 | 68 | 66 | 64 |
+| pump bench run time, s (plan 100) | 65 | 64 | 66 | 63 | 67 | 60 |
 | coarse bank's worst bit against its binary share, % (<= 20, own row) | 6.95 | 7.21 | 6.74 | 6.92 | 7.36 | 7.63 |
-| bank bench run time, s | 184 | 167 | 141 | 122 | 152 | 124 |
+| bank bench run time, s | 154 | 162 | 165 | 123 | 129 | 95 |
 
 Every pump row is met, and the pump bench is inside its plan. The bank bench (`benches/bank.py`) runs band 0 and
 each single-bit band at VMID and compares each bit's period step with its binary share; it catches the planted
@@ -99,7 +99,7 @@ exchange of bits 3 and 4 (148.7% at ss 125 C), which band_overlap can't see.
 | random jitter, ps rms, estimate (<= 5) | 8.01 | 10.18 | 6.86 | 9.25 | 7.38 | 9.54 |
 | reference spur with the worst of ten mismatch seeds, dBc (<= -35) | -58.7 | -65.4 | -61.6 | -68.2 | -55.6 | -61.9 |
 | largest static phase error over the seeds, ps (plan 10) | -200.0 | +103.3 | -182.5 | +85.9 | -220.6 | +122.1 |
-| model bench run time, s (plan 800) | 1644 | 1501 | 1974 | 1307 | 1915 | 1692 |
+| model bench run time, s (plan 800) | 1389 | 1261 | 1891 | 1267 | 1809 | 1648 |
 
 The supply-induced jitter is the model's CLKOUT time error for 10 mV at 20 MHz, from the ring's frequency answer
 and the dividers' and output converter's delay answers measured open loop on transistors in each lock band. It
@@ -114,8 +114,8 @@ with mismatch is 86 to 221 ps against the plan's 10: the pump's current follows 
 (Icp 8.6 to 86 uA over the seeds at tt 25 C against 32 uA). A resized pump that holds Icp within 8% and the
 offset within 8.9 ps of Icp over the seeds is recorded but not yet in this version (pending pump_matching). At the
 typical point the model reads 6.59 ps of supply-induced jitter (own row) and a worst-seed spur of -61.6 dBc. The
-model bench, ten mismatch seeds now included (110 to 181 s of it), takes 1307 to 1974 s against its plan's 800 s
-on the shared machine (pending). With every wire load doubled (0.30 fF; `make wire2`, outside CI; datasheet, section
+model bench, ten mismatch seeds now included (105 to 198 s of it), takes 1261 to 1891 s against its plan's 800 s
+(pending). With every wire load doubled (0.30 fF; `make wire2`, outside CI; datasheet, section
 Wire loads doubled) supply_jitter at ss 125 C reads 16.18 ps against 15 and fails (pending wire_loads_doubled);
 every other binding row met at 0.15 fF stays met.
 
@@ -134,9 +134,9 @@ every other binding row met at 0.15 fF stays met.
 | VCTRL's device capacitance at the preset, fF | 96.6 | 80.3 | 135.5 |
 | first phase error, ps; REF cycles run | 90.0; 80 | 89.6; 80 | 89.8; 73 |
 | time step of the transistor loop, ps | 3 | 3 | 3 |
-| model stage of the loop bench, s | 304 | 269 | 263 |
-| transistor loop run time, s | 1599 | 1513 | 1343 |
-| loop bench run time, s (plan 1350) | 2071 | 1949 | 1753 |
+| model stage of the loop bench, s | 293 | 233 | 285 |
+| transistor loop run time, s | 1524 | 1521 | 1258 |
+| loop bench run time, s (plan 1350) | 1995 | 1911 | 1686 |
 
 lock_sign judges each cycle from the loop's zero-charge point, where a least-squares line of net pump charge
 against phase error crosses zero, and the static offset reports that point; the line's slope lies within 20% of
@@ -148,8 +148,8 @@ The logic bench reports no failure and the reset test finds no unknown output. A
 caught: search_count by the logic bench (17 failed checks), bank_swap by the bank bench (148.7 to 153.2%
 against 20), filter_return by the supply-induced jitter at the typical point (94.8 ps against 15; own row
 supply_jitter_typical). The run ended SIGNOFF OPEN, every failure on the pending list; the stock-flow rows are not
-built yet. CI took 76.8 minutes against the plan's 55 (pending ci_time): the spec phase took 54 minutes, on a
-machine that other runs shared for its first quarter hour, and the faults 21. signoff gives each planted fault an
+built yet. CI took 70.1 minutes against the plan's 55 (pending ci_time): the spec phase took 49 minutes and the
+faults 20. signoff gives each planted fault an
 equal share of the cores, so the filter fault is caught at the typical point alone: six model runs at two cores
 would take about 70 minutes.
 

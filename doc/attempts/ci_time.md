@@ -24,6 +24,7 @@ record for its run time), the model bench's three (attempt record for its run ti
 | 01f2a6e (supply answers, noise, zero-charge point; model stopped at -40 C) | 436-517 | 866-1069 at 125 C | 1296-1412 | 1986 s | 1686 s | 62 min | - |
 | 10bc4d6 (the same, model bench at all six points) | 480-611 | 1081-1619 | 1597-1802 | 2711 s | 2083 s | 80.6 min | 7.6 h (user time of .ci/run) |
 | 185dda8 (ten mismatch seeds, bank bench and its fault, the filter fault at the typical point; machine shared for the first quarter hour) | 742-906 | 1307-1974 | 1753-2071 | 3254 s | 1283 s | 76.8 min | 7.0 h (user time of .ci/run) |
+| 8d40f89 (the same benches, the machine unshared) | 497-591 | 1261-1891 | 1686-1995 | 2948 s | 1196 s | 70.1 min | 6.6 h (user time of .ci/run) |
 
 The run of commit 3bbbdb5 read 9.03% of alternation at tt -40 C (failure notes) and was stopped once the spec
 phase's loop benches had finished.
@@ -60,3 +61,6 @@ the ten mismatch seeds in each model run (110 to 181 s, two at once), the bank b
 a machine that two model benches with doubled wire loads and a pump study shared for the first quarter hour (the
 oscillator bench took 742 to 906 s a point against 480 to 611 before, with nothing changed in it). Not met;
 ci_time stays on the pending list with this run.
+
+The run of commit 8d40f89 (the same benches, a model trace option and documentation added, the machine unshared)
+took 70.1 minutes: spec phase 2948 s, faults 1196 s (the filter fault's one model run 1081 s). Not met.
