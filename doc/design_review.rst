@@ -398,7 +398,7 @@ status with the run that made the figure. Figures are from the schematic unless 
        runs timed in each run (``supply_stage_s``, ``supply_cpu_s``, ``isf_run_s``, ``noise_run_s``); the three
        supply decks run side by side.
      - ``run_s`` of every bench and each phase's time in the CI run
-     - Built in part. signoff starts runs in the order of the specification's rows, so the loop bench can't be started first by the configuration; the three supply decks run side by side. CI run of commit 10bc4d6: 80.6 minutes, model bench 1081 to 1619 s a point against 800, loop bench 1597 to 1802 s against 1350; signoff shares the cores equally among the planted faults, so the filter fault's model runs slow with each fault added (pending ci_time, model_run_time). CI run of commit 185dda8 with three faults: 76.8 minutes (spec 3254 s on a partly shared machine, faults 1283 s); the filter fault is caught at the typical point alone (own row supply_jitter_typical, 94.8 ps under it), since at two cores its six model runs would take about 70 minutes.
+     - Built in part. signoff starts runs in the order of the specification's rows, so the loop bench can't be started first by the configuration; the three supply decks run side by side. CI run of commit 10bc4d6: 80.6 minutes, model bench 1081 to 1619 s a point against 800, loop bench 1597 to 1802 s against 1350; signoff shares the cores equally among the planted faults, so the filter fault's model runs slow with each fault added (pending ci_time, model_run_time). CI run of commit 185dda8 with three faults: 76.8 minutes (spec 3254 s on a partly shared machine, faults 1283 s); the filter fault is caught at the typical point alone (own row supply_jitter_typical, 94.8 ps under it), since at two cores its six model runs would take about 70 minutes. CI run of commit 8d40f89, the machine unshared: 70.1 minutes (spec 2948 s, faults 1196 s).
    * - L2 random jitter twice the specification's (found on this version's noise estimate)
      - every point: the model's estimate from the ISF and .noise read 6.9 to 10.2 ps against 5 ps; VBN_VCO, the
        tails' common gate, carried 38 to 64 nV/sqrt(Hz) from the bias block's V/R core, reference sink and replica,
