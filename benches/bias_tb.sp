@@ -10,7 +10,11 @@ ven ensrc 0 dc {vdd} pwl(0 0 10n {vdd} 300n {vdd} 300.02n 0 400n 0 400.02n {vdd}
 Ren ensrc en 1k
 Cen en 0 1f
 
-Xb en vbn_vco vbn_div vbn_c2c iref vmid vdd 0 bias
+* the logic's bias state, 128 ns of filter bypass after each enable
+vfast fastsrc 0 dc 0 pwl(0 {vdd} 128n {vdd} 128.02n 0 400n 0 400.02n {vdd} 528n {vdd} 528.02n 0)
+Rfast fastsrc fast 1k
+Cfast fast 0 1f
+Xb en fast vbn_vco vbn_div vbn_c2c iref vmid vdd 0 bias
 
 * pump stand-in diode at iref
 Npd pd pd vddcp vddcp pmos_lvt l=40n nfin=8 $ about vdd-0.3 at 10 uA

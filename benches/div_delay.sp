@@ -19,7 +19,7 @@ vrstb rstbsrc 0 pwl(0 0 1n 0 1.02n {vdd})
 rrstb rstbsrc rstb 1k
 
 * the loop's dividers and loads
-xbias vdd vbn_vco vbn_div vbn_c2c iref vmid vdd 0 bias
+xbias vdd 0 vbn_vco vbn_div vbn_c2c iref vmid vdd 0 bias
 riref iref vdd 30k
 xvco vctrl vbn_vco b0 b1 b2 b3 b4 outp outn vdd 0 vco
 xdiv2 outp outn d2p d2n vbn_div vdd 0 div2

@@ -23,7 +23,7 @@ vb2 b2 0 {vdd*band2}
 vb3 b3 0 {vdd*band3}
 vb4 b4 0 {vdd*band4}
 
-xbias vdd vbn_vco vbn_div vbn_c2c iref vmid vdd 0 bias
+xbias vdd 0 vbn_vco vbn_div vbn_c2c iref vmid vdd 0 bias
 xpfd ref fb hold up upb dn dnb perr vdd 0 pfd
 xcp up upb dn dnb vctrl iref t0 t1 t2 t3 t4 vdd 0 cp
 xlpf vctrl vmid preset presetb vdd 0 lpf

@@ -39,7 +39,7 @@ vhold holdsrc 0 pwl(0 {vdd} {thold} {vdd} {thold+20p} 0)
 rhold holdsrc hold 1k
 
 * enabled, preset off, divider running, output on
-xpll ref clkout fb vdd hold 0 vdd vdd b0 b1 b2 b3 b4 t0 t1 t2 t3 t4 m0 m1 perr vdd 0 pll
+xpll ref clkout fb vdd 0 hold 0 vdd vdd b0 b1 b2 b3 b4 t0 t1 t2 t3 t4 m0 m1 perr vdd 0 pll
 cload clkout 0 10f
 
 * no operating point: the TSPC divider's dynamic nodes have no DC path. Bias, detector, pump, the

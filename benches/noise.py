@@ -119,7 +119,7 @@ def noise_deck(header, netlist, band, vctrl, vdd, levels, trim, stem):
              ".options method=trap",
              f".param vs={vdd:.5f} vip={vdd:.4f} vin={vdd:.4f} vop={vdd:.4f} von={vdd:.4f}",
              "vdd vdd 0 {vs}", f"vctrl vctrl 0 {vctrl:.5f}",
-             "Xbias vdd vbn vbn_div vbn_c2c iref vmid vdd 0 bias"]
+             "Xbias vdd 0 vbn vbn_div vbn_c2c iref vmid vdd 0 bias"]
     lines += [f"vb{k} b{k} 0 {vdd if (band >> k) & 1 else 0}" for k in range(5)]
     lines += ["vinp inp 0 dc {vip} ac 1", "vinn inn 0 {vin}",
               f"{STAGE} inp inn sp sn vctrl vbn b0 b1 b2 b3 b4 vdd 0 vco_cell",

@@ -17,7 +17,7 @@ CELLS = ["vco_cell", "bias", "div2", "c2c"]
 
 # the ring's supply-independent tails, the divider and the converter with the 10 fF of its specification;
 # without that load the converter's edges stop the transient
-LOADS = """Xbias vdd vbn vbn_div vbn_c2c iref vmid vdd 0 bias
+LOADS = """Xbias vdd 0 vbn vbn_div vbn_c2c iref vmid vdd 0 bias
 Riref vdd iref 30k
 xdiv2 outp outn d2p d2n vbn_div vdd 0 div2
 xc2c outp outn vdd co cob vbn_c2c vdd 0 c2c
@@ -430,7 +430,7 @@ SUPPLY_LOW, SUPPLY_HIGH = 0.665, 0.735  # the supply range (measure library: sup
 # the supply's path at the ripple's rate: the ring with its bias block, the dividers as the top level wires them
 # (÷2, its converter and the TSPC divider to FB, the detector as FB's load) and the output converter into
 # CLKOUT's 10 fF, every block on the rippled supply
-CHAIN = """Xbias vdd vbn vbn_div vbn_c2c iref vmid vdd 0 bias
+CHAIN = """Xbias vdd 0 vbn vbn_div vbn_c2c iref vmid vdd 0 bias
 Riref vdd iref 30k
 xdiv2 outp outn d2p d2n vbn_div vdd 0 div2
 xc2cdiv d2p d2n vdd ck ckb vbn_c2c vdd 0 c2c

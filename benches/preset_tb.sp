@@ -10,7 +10,11 @@ loop filter preset from power-up, pump held at full trim, preset gate leakage
 vdd vdd 0 dc {vdd} pwl(0 0 10n {vdd})
 Ren vdd en 1k
 Cen en 0 1f
-Xb en vbn_vco vbn_div vbn_c2c iref vmid vdd 0 bias
+* the logic's bias state: the bias block's filter bypassed for 128 ns
+vfast fastsrc 0 dc 0 pwl(0 {vdd} 128n {vdd} 128.02n 0)
+Rfast fastsrc fast 1k
+Cfast fast 0 1f
+Xb en fast vbn_vco vbn_div vbn_c2c iref vmid vdd 0 bias
 
 * sequencer stand-ins: 20 ps edges behind 1 kohm into inverters
 vpre pres 0 dc {vdd} pwl(0 0 12n 0 12.02n {vdd})

@@ -68,7 +68,7 @@ DUMP_MV = 5.0
 IC_NODES = re.compile(r"^(x(?:cp|bias)\.\w+) = (\S+)\s*$", re.M)
 
 BLOCKS = """vdd vdd 0 {vdd}
-xbias ven vbn_vco vbn_div vbn_c2c iref vmid_bias vdd 0 bias
+xbias ven fast vbn_vco vbn_div vbn_c2c iref vmid_bias vdd 0 bias
 xpfd ref fb hold up upb dn dnb perr vdd 0 pfd
 Cperr perr 0 0.5f
 xcp up upb dn dnb vcp iref t0 t1 t2 t3 t4 vdd 0 cp
@@ -121,7 +121,8 @@ def transfer_deck(trim, tmax, skews=None, alters=""):
 .include cells.spice
 .options method=trap rshunt=1e9
 ven ven 0 {{vdd}}
-{BLOCKS}{trim_sources(trim)}
+{BLOCKS}vfast fast 0 0
+{trim_sources(trim)}
 vrefs refs 0 pwl({" ".join(ref)})
 rref refs ref 1k
 vfbs fbs 0 pwl({" ".join(fb)})
@@ -149,7 +150,8 @@ def dc_deck(trim, alters=""):
 .include cells.spice
 vdd vdd 0 {{vdd}}
 ven ven 0 {{vdd}}
-xbias ven vbn_vco vbn_div vbn_c2c iref vmid_bias vdd 0 bias
+xbias ven fast vbn_vco vbn_div vbn_c2c iref vmid_bias vdd 0 bias
+vfast fast 0 0
 xcp up upb dn dnb vctrl iref t0 t1 t2 t3 t4 vdd 0 cp
 {trim_sources(trim)}vup up 0 {{vdd}}
 vupb upb 0 0
@@ -195,13 +197,15 @@ def settle_deck(ics=None):
     node_ics += "".join(f" v({node})={value:.6f}" for node, value in (ics or {}).items())
     steps = " ".join(f"{k * 10}p {(k % 2) * 1e-3:g}" for k in range(201))
     length = w if ics else 3 * w
+    # the logic's bias state: 32 REF cycles with the bias block's filter bypassed
+    fast = "vfast fast 0 0\n" if ics else "vfast fast 0 pwl(0 {vdd} 128n {vdd} 128.02n 0)\n"
     title = "start from initial conditions" if ics else f"power-up from zero, trim {TRIM} -> {TRIM_STEP} -> {TRIM}"
     return f"""pump settling: {title}
 .include header.spice
 .include cells.spice
 .options method=trap rshunt=1e9
 ven ven 0 {{vdd}}
-{BLOCKS}{sources}vref ref 0 0
+{BLOCKS}{fast}{sources}vref ref 0 0
 vfb fb 0 0
 vhold hold 0 {{vdd}}
 vpre pre 0 {{vdd}}
@@ -226,7 +230,8 @@ def op_deck():
 .include header.spice
 .include cells.spice
 ven ven 0 {{vdd}}
-{BLOCKS}{trim_sources(TRIM)}vref ref 0 0
+{BLOCKS}vfast fast 0 0
+{trim_sources(TRIM)}vref ref 0 0
 vfb fb 0 0
 vhold hold 0 {{vdd}}
 vpre pre 0 {{vdd}}

@@ -14,7 +14,7 @@ vvc vdd vctrl dc {vdd/2}
 vcp vddcp 0 dc {vdd}
 vlo blo 0 0
 
-xbias vdd vbn_vco vbn_div vbn_c2c iref vmid vdd 0 bias
+xbias vdd 0 vbn_vco vbn_div vbn_c2c iref vmid vdd 0 bias
 Npd pd pd vddcp vddcp pmos_lvt l=40n nfin=8 $ pump stand-in diode at iref
 vim pd iref 0
 Cl2 vbn_div 0 20f

@@ -20,7 +20,7 @@ vlo blo 0 0
 
 * band 4: b2 high, on the rippled supply as the band logic
 xvco vctrl vbn blo blo vdd blo blo outp outn vdd 0 vco
-Xbias vdd vbn vbn_div vbn_c2c iref vmid vdd 0 bias
+Xbias vdd 0 vbn vbn_div vbn_c2c iref vmid vdd 0 bias
 Riref vdd iref {30k*rscale}
 xdiv2 outp outn d2p d2n vbn_div vdd 0 div2
 xc2c outp outn vdd co cob vbn_c2c vdd 0 c2c

@@ -7,7 +7,7 @@
 
 vdd vdd 0 dc {vdd} ac 1
 vcp vddcp 0 dc {vdd}
-xbias vdd vbn_vco vbn_div vbn_c2c iref vmid vdd 0 bias
+xbias vdd 0 vbn_vco vbn_div vbn_c2c iref vmid vdd 0 bias
 Npd pd pd vddcp vddcp pmos_lvt l=40n nfin=8 $ pump stand-in diode at iref
 vim pd iref 0
 Cl2 vbn_div 0 20f

@@ -1,4 +1,4 @@
-.subckt bias EN VBN_VCO VBN_DIV VBN_C2C IREF VMID VDD VSS
+.subckt bias EN FAST VBN_VCO VBN_DIV VBN_C2C IREF VMID VDD VSS
 
 * enable
 Nenp ENB EN VDD VDD pmos_lvt l=20n nfin=1 $ logic only
@@ -12,7 +12,7 @@ Cw_x X VSS {cwire}
 Nrd VREF PG VDD VDD pmos_slvt l=80n nfin=2 $ 5 uA into the diode
 Nd VREF VREF VSS VSS nmos_lvt l=80n nfin=1 $ 5 uA a fin: near the zero-tc point, vgs 0.41 V from -40 to 125 c
 Cw_vref VREF VSS {cwire}
-Ccomp PG VDD {0.15p*cscale} $ dominant pole, rides vdd
+Ccomp PG VDD {0.02p*cscale} $ dominant pole, rides vdd; small: the copies' own vdd answer is corrected to 20 mhz
 Cw_pg PG VSS {cwire}
 Noff PG EN VDD VDD pmos_lvt l=40n nfin=1 $ en low: mirrors off
 
@@ -50,34 +50,48 @@ Nc2c2 VBN_C2C VBN_C2C VSS VSS nmos_lvt l=40n nfin=2 $ interface diode
 Nc2c3 VBN_C2C ENB VSS VSS nmos_lvt l=40n nfin=1 $ en low: tails off
 Cw_vbn_c2c VBN_C2C VSS {cwire}
 
-* oscillator tails: a 1/50 replica of a stage at full switch, held to a vdd-referenced drop
+* oscillator tails: a 1/12.5 replica of a stage at full switch, held to a vdd-referenced drop
 * the replica's tail drain follows vdd as the ring's does, so the tails' own drain sensitivity cancels
-Rrp1 VDD RG {10.31k*rscale} $ 50 x the ring's 670 ohm load in two
-Rrp2 RG RA {23.19k*rscale}
-Nrp RA RG RT VSS nmos_lvt l=20n nfin=3 $ pair device at the ring's 4 uA a fin; gate 0.1 V down as the ring's mean
+Rrp1 VDD RG {2.9k*rscale} $ 12.5 x the ring's 670 ohm load in two; 1/12.5: its noise
+Rrp2 RG RA {5.475k*rscale}
+Nrp RA RG RT VSS nmos_lvt l=20n nfin=10 $ gate 0.11 V down, near the ring's mean; fins and tap (swept): the 20 mhz answer against the settled one
 Cw_rg RG VSS {cwire}
-Nrt RT VBN_VCO VSS VSS nmos_lvt l=160n nfin=4 $ 1/50 of a 200-fin tail, same length as the ring's
+Nrt RT VBN_VCO VSS VSS nmos_lvt l=160n nfin=16 $ 1/12.5 of a 200-fin tail, same length as the ring's
 Cw_ra RA VSS {cwire}
 Cw_rt RT VSS {cwire}
-Rx VDD RB {65k*rscale} $ 5 uA x 65k = 10 uA x 32.5k: tails 0.5 mA, 0.325 V full swing
-Nxc RB VREF XS VSS nmos_slvt l=40n nfin=2 $ cascode on the clean vref: xs near 0.2 V
-Nxs XS VBI VSS VSS nmos_lvt l=40n nfin=1 $ 5 uA, copy of the vbi diode
+Rx VDD RB {16.25k*rscale} $ 20 uA x 16.25k = 38.8 uA x 8.375k: tails 0.5 mA, 0.325 V full swing; 8 ns with cf
+Nxc RB VREF XS VSS nmos_slvt l=40n nfin=8 $ cascode on the clean vref: xs near 0.2 V
+Nxs XS VBI VSS VSS nmos_lvt l=40n nfin=4 $ 20 uA, 4 x the vbi diode
 Cw_rb RB VSS {cwire}
+* reference filter: the drop's noise (core, copies, sink, rx) held off vbn_vco above 20 khz; cf rides vdd
+Rf RB RBF {16meg*rscale} $ 20 khz with cf: 34 dB at 1 mhz; its own noise 3 nV at vbn_vco
+Cf RBF VDD {0.5p*cscale} $ rbf follows vdd at the ripple's rate as rb does
+Cw_rbf RBF VSS {cwire}
+Nbp RB FAST RBF VSS nmos_lvt l=20n nfin=8 $ bypass while fast: rbf settles with rb; off, no drop across it
+Nbn RBF FASTB RB VDD pmos_lvt l=20n nfin=8
+* bypass drive: fast comes from the logic, high through the bias state
+Nf3 FASTB FAST VDD VDD pmos_lvt l=20n nfin=1
+Nf4 FASTB FAST VSS VSS nmos_lvt l=20n nfin=1
+Cw_fastb FASTB VSS {cwire}
 Cw_xs XS VSS {cwire}
 * amplifier, output on a pmos gate so that it rides vdd as its mirror does: no vdd-tracking offset
-Na2a A2D RB A2T VSS nmos_slvt l=40n nfin=4 $ 1.25 uA a fin
-Na2b PK RA A2T VSS nmos_slvt l=40n nfin=4 $ ra high: pk low, more tail current
-Na2c A2D A2D VDD VDD pmos_lvt l=40n nfin=2
-Na2d PK A2D VDD VDD pmos_lvt l=40n nfin=2
-Na2t A2T VBI VSS VSS nmos_lvt l=40n nfin=2 $ 10 uA
+Na2a A2D RBF A2T VSS nmos_slvt l=40n nfin=8 $ 1.25 uA a fin; 20 uA: its input noise
+Na2b PK RA A2T VSS nmos_slvt l=40n nfin=8 $ ra high: pk low, more tail current
+Na2c A2D A2D VDD VDD pmos_lvt l=40n nfin=4
+Na2d PK A2D VDD VDD pmos_lvt l=40n nfin=4
+Na2t A2T VBI VSS VSS nmos_lvt l=40n nfin=4 $ 20 uA
 Na2o A2D EN VDD VDD pmos_lvt l=40n nfin=1 $ en low: amplifier off
 Nko PK EN VDD VDD pmos_lvt l=40n nfin=1 $ en low: tails off
-Ck PK VDD {0.2p*cscale} $ dominant pole
+Ck PK KZ {0.1p*cscale} $ dominant pole, twice the amplifier's gm: loop gain as with 0.05p at 10 uA
+Rkz KZ VDD {10k*rscale} $ zero near the vbn_vco pole, as 20k with 0.05p
+Cw_kz KZ VSS {cwire}
 Cw_a2d A2D VSS {cwire}
 Cw_a2t A2T VSS {cwire}
 Cw_pk PK VSS {cwire}
 Nk VBN_VCO PK VDD VDD pmos_lvt l=40n nfin=8 $ 2.5 uA a fin as the mirror: pk sits near a2d, the pair stays saturated
-Nvd VBN_VCO VBN_VCO VSS VSS nmos_lvt l=160n nfin=8 $ 1/25 of a tail; low source impedance for the ring
+Nvc VBN_VCO RG VW VSS nmos_lvt l=20n nfin=5 $ 3 uA a fin on rg, as the replica's pair: vw follows vdd as the tails' drains
+Nvd VW VBN_VCO VSS VSS nmos_lvt l=160n nfin=8 $ 1/25 of a tail, drain on vw: vbn falls with vdd as the tails need
+Cw_vw VW VSS {cwire}
 Nvco3 VBN_VCO ENB VSS VSS nmos_lvt l=40n nfin=1 $ en low: tails off
 Cw_vbn_vco VBN_VCO VSS {cwire}
 

@@ -1,5 +1,5 @@
-.subckt pll REF CLKOUT FB EN HOLD PRESET RSTB OUTEN BAND0 BAND1 BAND2 BAND3 BAND4 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 M0 M1 PERR VDD VSS
-xbias EN vbn_vco vbn_div vbn_c2c iref vmid VDD VSS bias
+.subckt pll REF CLKOUT FB EN FAST HOLD PRESET RSTB OUTEN BAND0 BAND1 BAND2 BAND3 BAND4 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 M0 M1 PERR VDD VSS
+xbias EN FAST vbn_vco vbn_div vbn_c2c iref vmid VDD VSS bias
 xpfd REF FB HOLD up upb dn dnb PERR VDD VSS pfd
 xcp up upb dn dnb vctrl iref TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDD VSS cp
 xlpf vctrl vmid PRESET presetb VDD VSS lpf

@@ -1,4 +1,4 @@
-.subckt bias EN VBN_VCO VBN_DIV VBN_C2C IREF VMID VDD VSS
+.subckt bias EN FAST VBN_VCO VBN_DIV VBN_C2C IREF VMID VDD VSS
 * ideal references into real diodes
 ivco VDD VBN_VCO {20u/rscale}
 Nd1 VBN_VCO VBN_VCO VSS VSS nmos_lvt l=40n nfin=2
