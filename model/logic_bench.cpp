@@ -1,8 +1,10 @@
 #include "runs.h"
 
+#include <algorithm>
 #include <chrono>
 #include <cmath>
 #include <cstdio>
+#include <deque>
 #include <functional>
 #include <iostream>
 #include <map>
@@ -74,6 +76,158 @@ double max_abs_error(const Loop& loop, double from, double to)
     return worst;
 }
 
+// FAST against the state, cycle by cycle. A status read queued a quarter period after rising REF edge k is
+// presented on the falling edge and returns on edge k + 1 the state held through cycle k (edge k to edge k + 1);
+// FAST, a flop on the rising edge, is taken at the same quarter period, so both describe cycle k. A register
+// command takes the place of one cycle's read.
+class FastWatch {
+public:
+    static constexpr int unread = -1;    // a read that never returned
+    static constexpr int command = -2;   // the cycle carried a register command
+    static constexpr int bias_state = 1;
+    static constexpr int off_state = 0;
+
+    struct Cycle {
+        long edge = 0;  // the rising REF edge that opens the cycle
+        bool fast = false;
+        int status = unread;
+        int state() const { return status < 0 ? status : (status >> 3) & 7; }
+    };
+
+    explicit FastWatch(Loop& loop) : tref_(loop.tref()), first_(long(std::floor(loop.time() / tref_)) + 1)
+    {
+        schedule(loop, first_);
+    }
+
+    double start() const { return (first_ + 0.25) * tref_; }
+    void send(const RegOp& op) { commands_.push_back(op); }
+
+    std::deque<Cycle> cycles;
+
+private:
+    void schedule(Loop& loop, long edge)
+    {
+        loop.at((edge + 0.25) * tref_, [this, edge](Loop& l) {
+            cycles.push_back({edge, l.codes().fast, unread});
+            if (!commands_.empty()) {
+                l.reg(commands_.front());
+                commands_.pop_front();
+                cycles.back().status = command;
+            } else {
+                l.reg({false, Registers::status, 0, &cycles.back().status});
+            }
+            schedule(l, edge + 1);
+        });
+    }
+
+    double tref_;
+    long first_;
+    std::deque<RegOp> commands_;
+};
+
+// a run of cycles with FAST high, and the state read in the cycle after it
+struct FastPulse {
+    long edge = 0;
+    int cycles = 0;
+    int state_after = FastWatch::unread;
+};
+
+std::vector<FastPulse> fast_pulses(const FastWatch& watch)
+{
+    std::vector<FastPulse> pulses;
+    bool high = false;
+    for (const auto& cycle : watch.cycles) {
+        if (cycle.fast && !high)
+            pulses.push_back({cycle.edge, 0, FastWatch::unread});
+        if (cycle.fast)
+            ++pulses.back().cycles;
+        else if (high)
+            pulses.back().state_after = cycle.state();
+        high = cycle.fast;
+    }
+    return pulses;
+}
+
+// the time of the next REF rising edge after `after`, plus a share of the period
+double in_next_cycle(const Loop& loop, double after, double share)
+{
+    return (std::floor(after / loop.tref()) + 1 + share) * loop.tref();
+}
+
+// run until an output has a level, in steps of one REF period; false at the limit
+bool run_until_level(Loop& loop, bool LogicOut::*field, bool level, double limit)
+{
+    while (loop.codes().*field != level && loop.time() < limit)
+        loop.run_until(loop.time() + loop.tref());
+    return loop.codes().*field == level;
+}
+
+// the checks that hold in every FAST case: FAST high exactly in the cycles whose state is BIAS; FAST low before
+// the watch (reset and OFF); FAST changes only on a rising REF edge, or falls at once where rst_n fell (`resets`);
+// a pulse that ends in a state other than OFF (the sequencer left BIAS, not cut by EN or reset) lasts 32 cycles;
+// FAST low at the end; `pulses_expected` pulses in all
+std::vector<FastPulse> fast_checks(const Loop& loop, const FastWatch& watch, const std::vector<double>& resets,
+                                   size_t pulses_expected, Outcome& out)
+{
+    const double tref = loop.tref();
+    int compared = 0, wrong = 0, unread = 0;
+    std::string first_wrong;
+    for (size_t k = 0; k < watch.cycles.size(); ++k) {
+        const auto& cycle = watch.cycles[k];
+        if (cycle.status == FastWatch::command)
+            continue;
+        if (cycle.status == FastWatch::unread) {
+            // the last read may still be under way when the run stops
+            unread += k + 1 < watch.cycles.size();
+            continue;
+        }
+        ++compared;
+        if (cycle.fast != (cycle.state() == FastWatch::bias_state)) {
+            if (wrong++ == 0)
+                first_wrong = "edge " + std::to_string(cycle.edge) + ": state " + std::to_string(cycle.state()) +
+                              ", FAST " + std::to_string(cycle.fast);
+        }
+    }
+
+    bool low_before = true;
+    int off_edge = 0;
+    bool level = false;
+    for (const auto& change : loop.changes) {
+        if (change.time < watch.start() && change.codes.fast)
+            low_before = false;
+        if (change.codes.fast == level)
+            continue;
+        double cycles = change.time / tref;
+        bool on_rise = std::abs(cycles - std::round(cycles)) < 1e-6;
+        auto at_change = [&](double t) { return std::abs(t - change.time) < 1e-15; };
+        bool on_reset = !change.codes.fast && std::any_of(resets.begin(), resets.end(), at_change);
+        off_edge += !on_rise && !on_reset;
+        level = change.codes.fast;
+    }
+
+    std::vector<FastPulse> pulses = fast_pulses(watch);
+    bool whole = true;
+    out.detail << " FAST high for";
+    for (const auto& pulse : pulses) {
+        out.detail << " " << pulse.cycles << " cycles from edge " << pulse.edge << " (then state " << pulse.state_after
+                   << ");";
+        if (pulse.state_after != FastWatch::off_state && pulse.cycles != 32)
+            whole = false;
+    }
+    out.detail << " " << compared << " cycles compared with the status register, " << wrong << " wrong";
+    if (wrong > 0)
+        out.detail << " (first at " << first_wrong << ")";
+
+    out.expect(compared > 0 && unread == 0, "every cycle's status read returned");
+    out.expect(wrong == 0, "FAST high exactly in the cycles whose state is BIAS");
+    out.expect(low_before, "FAST low through reset and OFF");
+    out.expect(off_edge == 0, "FAST changes only on a rising REF edge, or falls at once with rst_n");
+    out.expect(whole, "FAST high for the 32 cycles of each whole BIAS");
+    out.expect(!loop.codes().fast && !watch.cycles.empty() && !watch.cycles.back().fast, "FAST low at the end");
+    out.expect(pulses.size() == pulses_expected, std::to_string(pulses_expected) + " FAST pulses");
+    return pulses;
+}
+
 class Bench {
 public:
     explicit Bench(Design design) : design_(std::move(design)), osc_(design_.params.osc) {}
@@ -98,6 +252,10 @@ public:
             {"manual_codes", [this] { return manual_codes(); }},
             {"drift_cold_to_hot", [this] { return drift(true); }},
             {"drift_hot_to_cold", [this] { return drift(false); }},
+            {"fast_cold_start", [this] { return fast_cold_start(); }},
+            {"fast_enable_toggle", [this] { return fast_enable_toggle(); }},
+            {"fast_relock", [this] { return fast_relock(); }},
+            {"fast_reset", [this] { return fast_reset(); }},
         };
         int failures = 0;
         for (const auto& [name, body] : cases_) {
@@ -542,6 +700,118 @@ private:
         out.expect(loop.codes().band == band, "no new search");
         out.expect(margin >= 0, "VCTRL inside the window");
         out.expect(error <= lock_limit, "phase error within 20 ps");
+        return out;
+    }
+
+    // FAST through a cold start: low in reset and OFF, high for the 32 cycles of BIAS from the 5th rising REF
+    // edge after the release, low from SEARCH to LOCKED
+    Outcome fast_cold_start()
+    {
+        Outcome out;
+        Session session = start_session(design_, ColdStartOptions{});
+        Loop& loop = *session.loop;
+        FastWatch watch(loop);
+        bool locked = run_to_lock(loop, session.start + 4e-6);
+        loop.run_until(loop.time() + 50 * loop.tref());
+        out.expect(locked, "lock");
+        auto pulses = fast_checks(loop, watch, {}, 1, out);
+        long fifth = long(std::floor(session.start / loop.tref())) + 5;
+        out.expect(!pulses.empty() && pulses.front().edge == fifth, "FAST rises on the 5th REF edge after the release");
+        return out;
+    }
+
+    // EN low 12 cycles into the cold start's BIAS, which cuts FAST with the state, and on EN's return a whole BIAS;
+    // after lock EN low for 8 cycles in LOCKED, and on its return a whole BIAS again
+    Outcome fast_enable_toggle()
+    {
+        Outcome out;
+        Session session = start_session(design_, ColdStartOptions{});
+        Loop& loop = *session.loop;
+        FastWatch watch(loop);
+        const double tref = loop.tref();
+        auto set_en = [&loop](bool level) {
+            loop.pins().en = level;
+            loop.eval_logic();
+        };
+        out.expect(run_until_level(loop, &LogicOut::fast, true, session.start + 12 * tref), "FAST on the cold start");
+        loop.run_until(in_next_cycle(loop, loop.time() + 11 * tref, 0.6));
+        set_en(false);
+        loop.run_until(loop.time() + 6 * tref);
+        out.expect(!loop.codes().bias_en && !loop.codes().fast, "OFF with EN low in BIAS");
+        set_en(true);
+        out.expect(run_to_lock(loop, loop.time() + 4e-6), "lock after EN's return in BIAS");
+        loop.run_until(in_next_cycle(loop, loop.time() + 20 * tref, 0.6));
+        set_en(false);
+        loop.run_until(loop.time() + 8 * tref);
+        out.expect(!loop.codes().bias_en && !loop.codes().fast, "OFF with EN low in LOCKED");
+        set_en(true);
+        out.expect(run_to_lock(loop, loop.time() + 4e-6), "lock after EN's return in LOCKED");
+        loop.run_until(loop.time() + 50 * tref);
+        auto pulses = fast_checks(loop, watch, {}, 3, out);
+        out.expect(pulses.size() == 3 && pulses[0].state_after == FastWatch::off_state && pulses[0].cycles < 32,
+                   "the BIAS cut by EN ends FAST with the state");
+        return out;
+    }
+
+    // the relock command from LOCKED: a whole BIAS with FAST, a new search and lock
+    Outcome fast_relock()
+    {
+        Outcome out;
+        Session session = start_session(design_, ColdStartOptions{});
+        Loop& loop = *session.loop;
+        FastWatch watch(loop);
+        out.expect(run_to_lock(loop, session.start + 4e-6), "first lock");
+        loop.run_until(loop.time() + 20 * loop.tref());
+        watch.send({true, Registers::control, Registers::control_word(14, true, false, false, true), nullptr});
+        loop.run_until(loop.time() + 8 * loop.tref());
+        out.expect(run_to_lock(loop, loop.time() + 4e-6), "lock after the relock command");
+        loop.run_until(loop.time() + 50 * loop.tref());
+        auto pulses = fast_checks(loop, watch, {}, 2, out);
+        out.expect(pulses.size() == 2 && pulses[1].state_after != FastWatch::off_state,
+                   "the relock's BIAS runs whole");
+        return out;
+    }
+
+    // rst_n low 15 cycles into BIAS (FAST falls at once), then a cold start; rst_n low again in LOCKED, then a
+    // cold start once more
+    Outcome fast_reset()
+    {
+        Outcome out;
+        Session session = start_session(design_, ColdStartOptions{});
+        Loop& loop = *session.loop;
+        FastWatch watch(loop);
+        const double tref = loop.tref();
+        std::vector<double> resets, releases;
+        auto pulse_reset = [&](int cycles) {
+            // asserted a tenth of a period after a rising edge, released in the middle of a later cycle
+            loop.run_until(in_next_cycle(loop, loop.time(), 0.1));
+            resets.push_back(loop.time());
+            loop.pins().rst_n = false;
+            loop.eval_logic();
+            bool fast_at_once = loop.codes().fast;
+            loop.run_until(loop.time() + (cycles + 0.5) * tref);
+            releases.push_back(loop.time());
+            loop.pins().rst_n = true;
+            loop.eval_logic();
+            return !fast_at_once;
+        };
+        out.expect(run_until_level(loop, &LogicOut::fast, true, session.start + 12 * tref), "FAST on the cold start");
+        loop.run_until(loop.time() + 14.5 * tref);
+        out.expect(loop.codes().fast, "FAST high 15 cycles into BIAS");
+        out.expect(pulse_reset(3), "FAST low as rst_n falls in BIAS");
+        out.expect(run_to_lock(loop, loop.time() + 4e-6), "lock after the reset in BIAS");
+        loop.run_until(loop.time() + 20 * tref);
+        out.expect(pulse_reset(3), "FAST low as rst_n falls in LOCKED");
+        out.expect(run_to_lock(loop, loop.time() + 4e-6), "lock after the reset in LOCKED");
+        loop.run_until(loop.time() + 50 * tref);
+        auto pulses = fast_checks(loop, watch, resets, 3, out);
+        out.expect(pulses.size() == 3 && pulses[0].state_after == FastWatch::off_state && pulses[0].cycles == 15,
+                   "the BIAS cut by rst_n ends FAST after 15 cycles");
+        // each release as the cold start's: the 5th rising REF edge after it
+        bool fifth = pulses.size() == 3;
+        for (size_t k = 0; fifth && k < releases.size(); ++k)
+            fifth = pulses[k + 1].edge == long(std::floor(releases[k] / tref)) + 5;
+        out.expect(fifth, "FAST rises on the 5th REF edge after each release");
         return out;
     }
 

@@ -19,6 +19,7 @@ struct LogicPins {
 struct LogicOut {
     int rdata = 0;
     bool bias_en = false;
+    bool fast = false;  // the bias block's filter bypass, high through BIAS
     bool hold = true;
     bool preset = false;
     bool div_rstb = false;

@@ -31,6 +31,7 @@ public:
         LogicOut out;
         out.rdata = top_->rdata;
         out.bias_en = top_->bias_en;
+        out.fast = top_->fast;
         out.hold = top_->hold;
         out.preset = top_->preset;
         out.div_rstb = top_->div_rstb;

@@ -10,6 +10,7 @@ module pll_logic (
   input  logic [7:0] wdata,
   output logic [7:0] rdata,
   output logic       bias_en,
+  output logic       fast,
   output logic       hold,
   output logic       preset,
   output logic       div_rstb,
@@ -69,7 +70,7 @@ module pll_logic (
     .clk(ref_clk), .rst_n(rst_sync_n),
     .enabled(en_sync && enable), .relock, .manual_band(manual_band_en),
     .search_done, .search_fail, .lock(lock_ref),
-    .state, .search_run, .trim_load, .bias_en, .hold, .preset, .closed, .outen, .cal_fail,
+    .state, .search_run, .trim_load, .bias_en, .fast, .hold, .preset, .closed, .outen, .cal_fail,
     .lock_time
   );
 

@@ -11,6 +11,7 @@ module sequencer (
   output logic       search_run,
   output logic       trim_load,
   output logic       bias_en,
+  output logic       fast,
   output logic       hold,
   output logic       preset,
   output logic       closed,
@@ -68,6 +69,7 @@ module sequencer (
       search_failed <= 1'b0;
       lock_cycles   <= '0;
       bias_en       <= 1'b0;
+      fast          <= 1'b0;
       closed        <= 1'b0;
       outen         <= 1'b0;
       cal_fail      <= 1'b0;
@@ -83,6 +85,8 @@ module sequencer (
       else if (state != LOCKED && lock_cycles != '1) lock_cycles <= lock_cycles + 11'd1;
 
       bias_en  <= next != OFF;
+      // the bias block's filter bypass: high exactly in BIAS, however it is entered (from OFF or on a relock)
+      fast     <= next == BIAS;
       closed   <= loop_closed(next);
       outen    <= next == LOCKED;
       cal_fail <= next == FAIL;

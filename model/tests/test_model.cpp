@@ -671,6 +671,39 @@ TEST(Loop, PerrFlagsBothSignsOutsideItsWindow)
     }
 }
 
+// the Verilated logic's FAST pin, driven edge by edge without the loop: low in reset and OFF, high from the 5th
+// rising REF edge after the release for the 32 cycles of BIAS, low after; and a change of FAST alone is a change of
+// the outputs, which the loop records
+TEST(LogicPort, FastRisesWithBiasAndFallsAfterIt)
+{
+    auto logic = make_logic();
+    LogicPins pins;
+    pins.rst_n = true;
+    logic->eval(pins);
+    pins.rst_n = false;
+    EXPECT_FALSE(logic->eval(pins).fast);
+    std::vector<int> high;  // rising edges after the release with FAST high after them
+    for (int edge = 1; edge <= 60; ++edge) {
+        pins.ref_clk = true;
+        LogicOut out = logic->eval(pins);
+        if (out.fast)
+            high.push_back(edge);
+        pins.ref_clk = false;
+        EXPECT_EQ(logic->eval(pins).fast, out.fast) << "FAST moved on the falling edge after edge " << edge;
+        if (edge == 1) {
+            pins.rst_n = true;  // released between the 1st and the 2nd edge
+            EXPECT_FALSE(logic->eval(pins).fast);
+        }
+    }
+    ASSERT_EQ(high.size(), 32u);
+    EXPECT_EQ(high.front(), 6);
+    EXPECT_EQ(high.back(), 37);
+
+    LogicOut a, b;
+    b.fast = true;
+    EXPECT_NE(a, b);
+}
+
 // the spur of a pump whose charge at zero skew is q: in lock UP (or DN) alone for s = |q| / I, then both for the
 // reset pulse t_r carrying -q; C2 (with the devices' own) takes each pulse, so VCTRL moves by Q(t) / C2 for the
 // pulses' length and the ring gains A = Kvco |q| (s + t_r) / (2 C2) cycles a REF period: a phase sawtooth whose

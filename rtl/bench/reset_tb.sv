@@ -7,7 +7,7 @@ module reset_tb;
   logic [2:0] addr = '0;
   logic [7:0] wdata = '0;
   logic [7:0] rdata;
-  logic       bias_en, hold, preset, div_rstb, outen, lock, lol, cal_fail;
+  logic       bias_en, fast, hold, preset, div_rstb, outen, lock, lol, cal_fail;
   logic [4:0] band, trim;
   logic [1:0] mdiv;
 
@@ -17,12 +17,12 @@ module reset_tb;
   // FB asynchronous to REF and running through reset, the harder case
   always #1.7 fb_clk = !fb_clk;
 
-  localparam int PORTS = 12;
+  localparam int PORTS = 13;
   logic [PORTS-1:0] unknown = '0;
 
   task automatic check();
     logic [PORTS-1:0] now;
-    now = {^rdata === 1'bx, ^bias_en === 1'bx, ^hold === 1'bx, ^preset === 1'bx, ^div_rstb === 1'bx,
+    now = {^rdata === 1'bx, ^bias_en === 1'bx, ^fast === 1'bx, ^hold === 1'bx, ^preset === 1'bx, ^div_rstb === 1'bx,
            ^outen === 1'bx, ^band === 1'bx, ^trim === 1'bx, ^mdiv === 1'bx, ^lock === 1'bx,
            ^lol === 1'bx, ^cal_fail === 1'bx};
     unknown = unknown | now;

@@ -7,7 +7,7 @@ module search_tb;
   logic [2:0] addr = '0;
   logic [7:0] wdata = '0;
   logic [7:0] rdata;
-  logic       bias_en, hold, preset, div_rstb, outen, lock, lol, cal_fail;
+  logic       bias_en, fast, hold, preset, div_rstb, outen, lock, lol, cal_fail;
   logic [4:0] band, trim;
   logic [1:0] mdiv;
 

@@ -40,6 +40,7 @@ The analog top is the subcircuit `pll` (`spice/pll.sp`), the logic is `pll_logic
 | `pll` pin | `pll_logic` port | direction | function |
 |---|---|---|---|
 | EN | bias_en | logic to analog | bias block on |
+| FAST | fast | logic to analog | bias block's reference filter bypassed; high exactly in the BIAS state, from a flop on REF |
 | HOLD | hold | logic to analog | both PFD flops held in reset |
 | PRESET | preset | logic to analog | VCTRL and the R1-C1 node tied to VMID |
 | RSTB | div_rstb | logic to analog | TSPC divider released (low holds the count at 0 with FB high) |
@@ -62,8 +63,8 @@ The analog top is the subcircuit `pll` (`spice/pll.sp`), the logic is `pll_logic
 | CML ÷2 | `spice/div2.sp` | INP INN OUTP OUTN VBN VDD VSS |
 | CML to CMOS | `spice/c2c.sp` | INP INN EN OUT OUTB VBN VDD VSS |
 | TSPC ÷6, 7, 8 | `spice/tspc_div.sp` | CK M0 M1 RSTB FB VDD VSS |
-| bias | `spice/bias.sp` | EN VBN_VCO VBN_DIV VBN_C2C IREF VMID VDD VSS |
-| top | `spice/pll.sp` | REF CLKOUT FB EN HOLD PRESET RSTB OUTEN BAND0..4 TRIM0..4 M0 M1 PERR VDD VSS |
+| bias | `spice/bias.sp` | EN FAST VBN_VCO VBN_DIV VBN_C2C IREF VMID VDD VSS |
+| top | `spice/pll.sp` | REF CLKOUT FB EN FAST HOLD PRESET RSTB OUTEN BAND0..4 TRIM0..4 M0 M1 PERR VDD VSS |
 
 ## Registers
 
@@ -91,11 +92,11 @@ The plan applies them only on entry to BIAS (design review findings X4 and Y5), 
 
 | mode | set by | behaviour |
 |---|---|---|
-| off | `en` low or control bit 0 low | state OFF: bias off, HOLD on, divider held, CLKOUT low |
+| off | `en` low or control bit 0 low | state OFF: bias off, FAST low, HOLD on, divider held, CLKOUT low |
 | automatic calibration | `en` high with control bit 0 (the reset value) | BIAS, SEARCH, TRIM, ACQUIRE, LOCKED |
 | manual band | control bit 3, band in register 1 | the search is skipped (BIAS goes to TRIM) |
 | manual trim | control bit 4, trim in register 2 | TRIM follows register 2 in place of the table |
-| relock | write control bit 5 | back to BIAS from any state but OFF; OUTEN off until LOCKED |
+| relock | write control bit 5 | back to BIAS from any state but OFF, with FAST high through it; OUTEN off until LOCKED |
 
 ### Start-up sequence
 
@@ -103,12 +104,15 @@ Times are in REF cycles of 4 ns. The sequencer (`rtl/sequencer.sv`) changes stat
 
 | step | state | length | what happens |
 |---|---|---|---|
-| reset released with `en` high | OFF | 5 REF edges | reset and enable synchronisers; HOLD is on |
-| bias | BIAS | 32 cycles (128 ns) | bias and pump start; PRESET holds VCTRL and the R1-C1 node at VMID |
+| reset released with `en` high | OFF | 5 REF edges | reset and enable synchronisers; HOLD is on, FAST is low |
+| bias | BIAS | 32 cycles (128 ns) | bias and pump start; FAST high bypasses the bias block's reference filter and falls on the edge that leaves BIAS; PRESET holds VCTRL and the R1-C1 node at VMID |
 | band search | SEARCH | 267 cycles (1.068 us) | five successive-approximation trials from band 16, then the found band and its slower neighbour are measured; each step is 38 cycles with a 32-cycle window of exact FB counting |
 | trim | TRIM | 32 cycles (128 ns) | TRIM loaded from the table indexed by ratio and band; the pump settles in it |
 | acquisition | ACQUIRE | until LOCK, at most 512 cycles | HOLD and PRESET released on REF's falling edge, half a period before the first compared edge |
 | locked | LOCKED | | OUTEN on, CLKOUT runs |
+
+Every entry into BIAS (a cold start, EN's return, a relock command) raises FAST for its 32 cycles; a reset or
+EN low ends it with the state.
 
 LOCK is set after 64 REF cycles without PERR and a window that counts exactly 32 FB edges. The search, trim and
 first lock take 1.78 to 1.86 us at the six corner points (lock_time, below). The search ends on the slowest band

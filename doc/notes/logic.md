@@ -10,7 +10,7 @@ flags combined with the FB-side watchdog).
 | module | file | function |
 |---|---|---|
 | `pll_logic` | `pll_logic.sv` | top, reset and EN synchronisers, `div_rstb` and last-count multiplexing |
-| `sequencer` | `sequencer.sv` | state machine, BIAS_EN, HOLD, PRESET, OUTEN, CAL_FAIL, lock time |
+| `sequencer` | `sequencer.sv` | state machine, BIAS_EN, FAST, HOLD, PRESET, OUTEN, CAL_FAIL, lock time |
 | `band_search` | `band_search.sv` | successive approximation on BAND<4:0> with counting windows, final check |
 | `fb_counter` | `fb_counter.sv` | free-running 8-bit count of FB rising edges, Gray-coded output |
 | `cp_trim` | `cp_trim.sv` | TRIM<4:0> from the generated table `trim_table.svh`, or the manual code |
@@ -19,18 +19,22 @@ flags combined with the FB-side watchdog).
 
 ## States
 
-| state | code | BIAS_EN | HOLD | PRESET | DIV_RSTB | OUTEN | leaves |
-|---|---|---|---|---|---|---|---|
-| OFF | 0 | 0 | 1 | 0 | 0 | 0 | to BIAS on the first cycle with EN and the enable bit both high |
-| BIAS | 1 | 1 | 1 | 1 | 0 | 0 | after 32 cycles, to SEARCH (to TRIM with a manual band) |
-| SEARCH | 2 | 1 | 1 | 1 | windows | 0 | one cycle after the search and its final check end, 267 cycles |
-| TRIM | 3 | 1 | 1 | 1 | 0 | 0 | after 32 cycles from loading the trim code, to ACQUIRE |
-| ACQUIRE | 4 | 1 | 0 | 0 | 1 | 0 | to LOCKED on LOCK; to FAIL after 512 cycles, or one cycle after entry if the search failed |
-| LOCKED | 5 | 1 | 0 | 0 | 1 | 1 | only on EN, reset or the relock command |
-| FAIL | 6 | 1 | 0 | 0 | 1 | 0 | only on EN, reset or the relock command |
+| state | code | BIAS_EN | FAST | HOLD | PRESET | DIV_RSTB | OUTEN | leaves |
+|---|---|---|---|---|---|---|---|---|
+| OFF | 0 | 0 | 0 | 1 | 0 | 0 | 0 | to BIAS on the first cycle with EN and the enable bit both high |
+| BIAS | 1 | 1 | 1 | 1 | 1 | 0 | 0 | after 32 cycles, to SEARCH (to TRIM with a manual band) |
+| SEARCH | 2 | 1 | 0 | 1 | 1 | windows | 0 | one cycle after the search and its final check end, 267 cycles |
+| TRIM | 3 | 1 | 0 | 1 | 1 | 0 | 0 | after 32 cycles from loading the trim code, to ACQUIRE |
+| ACQUIRE | 4 | 1 | 0 | 0 | 0 | 1 | 0 | to LOCKED on LOCK; to FAIL after 512 cycles, or one cycle after entry if the search failed |
+| LOCKED | 5 | 1 | 0 | 0 | 0 | 1 | 1 | only on EN, reset or the relock command |
+| FAIL | 6 | 1 | 0 | 0 | 0 | 1 | 0 | only on EN, reset or the relock command |
 
 HOLD is already on in OFF, so the PFD stays idle. PRESET comes on with BIAS, because VMID is not driven while the
-bias block is off. In FAIL the loop stays closed on the kept band with CAL_FAIL high and the output gated, and the
+bias block is off. FAST is the bias block's start-up input: while it is high the block bypasses the ~20 kHz
+low-pass through which its replica reads the reference, so that the block is up within BIAS. FAST is high exactly
+in BIAS, whichever way BIAS is entered (from OFF on a cold start or when EN returns, or on a relock command), and
+falls on the edge that leaves BIAS. It is one flop on REF's rising edge, loaded with `next == BIAS` and reset
+asynchronously to 0, so it never glitches, is low in OFF and falls at once with `rst_n`. In FAIL the loop stays closed on the kept band with CAL_FAIL high and the output gated, and the
 lock detector keeps running. LOL in LOCKED leaves the loop closed and the output on. EN low (pin or enable bit)
 returns to OFF from any state, and the relock command returns to BIAS from any state except OFF, with OUTEN off
 from that edge until LOCKED. A search under way is abandoned on either.
@@ -45,7 +49,7 @@ their edge.
 
 | event | edge |
 |---|---|
-| state change, BIAS_EN, OUTEN, CAL_FAIL, BAND, TRIM, MDIV | rising edge |
+| state change, BIAS_EN, FAST, OUTEN, CAL_FAIL, BAND, TRIM, MDIV | rising edge |
 | HOLD and PRESET released (entering ACQUIRE at rising edge k) | falling edge k + 0.5, both from one negedge flop pair |
 | DIV_RSTB high for the closed loop | rising edge k, with the entry into ACQUIRE |
 | first compared REF edge | k + 1; the divider's first FB rise comes M CK periods after k, near k + 1 |
@@ -237,5 +241,5 @@ and every path between them passes through the crossings above.
 - Toggle `ref_clk` and `fb_clk` at their edge times and evaluate after each change. Both edges of REF are used.
   Only the rising edge of FB is used, but FB must still fall between its rises.
 - Set PERR before the falling REF edge that follows the comparison. The logic samples it there.
-- Read BAND, TRIM, MDIV, DIV_RSTB, BIAS_EN, OUTEN and CAL_FAIL after a rising REF edge, and HOLD and PRESET
+- Read BAND, TRIM, MDIV, DIV_RSTB, BIAS_EN, FAST, OUTEN and CAL_FAIL after a rising REF edge, and HOLD and PRESET
   after a falling one. LOCK and LOL can also change on an FB edge, through the watchdog.
