@@ -202,13 +202,17 @@ secant over 0.13 to 0.17 V, so their entries are coarser than those of the picke
 |---|---|---|
 | oscillator bench, schematic, cells of commit 4979d09 | `python3 benches/vco.py --corner tt --temp 25` (and `ss --temp 125`, `ff --temp -40`), one at a time | run 775 s, 739 s, 787 s; band_n14 12, 4, 23 (the bench's rule: slowest band at or above the target); Kvco at VMID 2.288, 1.844, 2.952 GHz/V; fmin 2.304, 1.860, 2.857 GHz |
 | Verilator lint | `verilate` in `rtl/CMakeLists.txt`, `-Wall` | clean; one waiver, WDATA bits 7:6 unused (reserved) |
-| synthesis, Yosys 0.69 with read_slang, generic gates | `make rtl-synth` | cells = 982, latches = 0, no logic loop (`check -assert`) |
-| reset test, Icarus 13 | `make logic-reset` | unknown_outputs = 0 (12 output ports, during reset and 400 cycles after, twice) |
+| synthesis, Yosys 0.69 with read_slang, generic gates, commit e959593 | `make rtl-synth` | cells = 976, latches = 0, no logic loop (`check -assert`); FAST driven by one flop clocked by REF's rising edge (two `select -assert-count` lines in `rtl/synth.ys`) |
+| reset test, Icarus 13, commit e959593 | `make logic-reset` | unknown_outputs = 0 (13 output ports, FAST included, during reset and 400 cycles after, twice) |
 | search and lock self-check, Icarus 13, ideal ring and divider | `make logic-search` | search_failures = 0 (12 search cases) |
 | logic bench of the loop model (model, test parameters `tests/cases/model_tt.txt`, tt 25 C), trim table of commit 4979d09 | `logic_bench --params tests/cases/model_tt.txt --netlist spice/lpf.sp` | failures = 1 in 2.1 s: drift_hot_to_cold (VCTRL leaves the window after the drift, the second review's case S1); exact_count passes (band 12 at all eight phases); cold starts band 18, 13, 8 with trims 6, 7, 6 |
-| logic bench as signoff runs it (`bash benches/logic.sh`), end bands left to the acquisition, parameters `tests/cases/model_tt_bench.txt` (a model bench run at tt 25 C, cells of commit fd6c5bb, with pump rows at trims 7 and 17 from the pump bench), trim table from the seven oscillator tables | `logic_bench --params tests/cases/model_tt_bench.txt --netlist spice/lpf.sp` | failures = 0 of 17 cases in 2.5 s; cold starts band 19, 12, 7 with trims 14, 12, 11, VCTRL 127 to 147 mV inside the window; drift_cold_to_hot and drift_hot_to_cold 10.3 and 75.9 mV inside the window |
+| logic bench as signoff runs it (`bash benches/logic.sh`, and `signoff sim signoff/pll.toml logic`), commit e959593, model, parameters `tests/cases/model_tt_bench.txt` (a model bench run at tt 25 C, cells of commit fd6c5bb, with pump rows at trims 7 and 17 from the pump bench), trim table from the seven oscillator tables | `logic_bench --params tests/cases/model_tt_bench.txt --netlist spice/lpf.sp` | failures = 0 of 21 cases in 3.0 s (run_s 4.2 s under signoff); cold starts band 19, 12, 7 with trims 13, 11, 10, VCTRL 126.5 to 146.9 mV inside the window; drift_cold_to_hot and drift_hot_to_cold 10.3 and 75.9 mV inside the window; FAST against the status register's state in 454 to 916 cycles a case, 0 wrong: 32 cycles from the 5th REF edge after each release, 32 after EN's return and after the relock command, 15 where EN or `rst_n` cut BIAS |
 | the same with `tests/faults/search_count.patch` applied, `tests/cases/model_tt_bench.txt` | a copy of the work tree (`git worktree`), built there | failures = 4: the three cold starts one band fast and exact_count (band 11 at all eight phases) |
 | the same with `tests/faults/search_count.patch` applied | `patch -p1` on a copy of the work tree, built there | logic_bench failures = 4: exact_count (band 11 at all eight phases), cold_start_n14 (band 11), cold_start_n16 (band 7), drift_hot_to_cold; `make logic-search` search_failures = 10 |
+| the same with FAST held one cycle into SEARCH (`fast <= next == BIAS \|\| state == BIAS`), commit e959593 | a copy of the work tree, built there | failures = 4: every FAST case (each whole BIAS gives 33 cycles of FAST, high in the first cycle after BIAS) |
+| the same with FAST from `next` without a flop (`assign fast = next == BIAS`) | a copy of the work tree, built there | failures = 4: every FAST case (FAST a cycle early, in OFF's last cycle); `make rtl-synth` fails its FAST flop assertion |
+| the same with FAST raised only from OFF (never on a relock) | a copy of the work tree, built there | failures = 1: fast_relock (one pulse, 32 cycles of BIAS with FAST low) |
+| the same with FAST left out of the asynchronous reset | a copy of the work tree, built there | failures = 1: fast_reset (FAST high through `rst_n` low); `make logic-reset` unknown_outputs = 1 |
 
 On the test parameters the search takes band 18 at N = 12 (0.42% below the target at VMID) and band 13 at
 N = 14 (1.57% below, inside the threshold range of 1.5 to 1.9%, so band 12 or 13 by phase). Both lock: 1.775 us
