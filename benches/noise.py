@@ -19,7 +19,7 @@ KICK_FLAT = 4e-12    # a 10 ps pulse, 3% of a period at 3.5 GHz
 FIRST_KICK = 9e-9    # its read from 8 ns: the start's period rings for 8 ns (0.06 ps at 5 ns, 0.008 ps at 9 ns)
 STEPS_A_PERIOD = 100
 LEVELS = 8           # stage bias points for .noise, equally spaced over a cycle
-NOISE_POINTS = "dec 1 1e5 1e8 1"  # 1e5 (flicker) and 1e8 (white) are read; the last 1: every device's share
+NOISE_POINTS = "dec 1 1e4 1e8 1"  # 10 kHz .. 100 MHz, the decades the model joins; the last 1: every device's share
 STAGE = "xst"
 ISF_COLUMNS = "vdiff,inp,inn,outp,outn"
 
@@ -179,4 +179,7 @@ def device_noise(measure, folder, header, netlist, band, vctrl, vdd, level_rows,
     rows = [line.strip() for line in text.splitlines() if line.strip()]
     if any(row.split()[0] not in ("ring_noise", "cp_noise") for row in rows):
         raise spicerun.RunError("measure ring-noise: unparsed output")
+    if sum(row.startswith("ring_noise ") for row in rows) != len(levels) or \
+            sum(row.startswith("cp_noise ") for row in rows) != 1:
+        raise spicerun.RunError(f"measure ring-noise and on-noise: {len(rows)} rows, {len(levels)} + 1 expected")
     return rows, {"noise_run_s": seconds}

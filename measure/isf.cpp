@@ -210,11 +210,15 @@ NoiseGroups noise_groups(const Table& table, const std::string& stage) {
         bool in_stage = second != std::string::npos && path.substr(first + 1, second - first - 1) == stage;
         any_stage = any_stage || in_stage;
         const Vec& density = table[name];
-        for (std::size_t k = 0; k < n; ++k) (in_stage ? groups.stage : groups.others)[k] += density[k] * density[k];
+        for (std::size_t k = 0; k < n; ++k) {
+            if (density[k] < 0) throw Error(table.path + ": " + name + " is negative, not a density");
+            (in_stage ? groups.stage : groups.others)[k] += density[k] * density[k];
+        }
     }
     if (!any_stage) throw Error(table.path + ": no device of instance '" + stage + "'");
     for (std::size_t k = 0; k < n; ++k) {
         double total = table["onoise_spectrum"][k];
+        if (total < 0) throw Error(table.path + ": onoise_spectrum is negative, not a density");
         groups.total.push_back(total * total);
         double sum = groups.stage[k] + groups.others[k];
         if (std::abs(sum - total * total) > 0.01 * total * total)
@@ -224,18 +228,27 @@ NoiseGroups noise_groups(const Table& table, const std::string& stage) {
     return groups;
 }
 
-WhiteFlicker white_flicker(const Vec& frequency, const Vec& density, double f_flicker, double f_white) {
-    auto at = [&](double f) {
+DecadeDensity decade_density(const Vec& frequency, const Vec& density, const std::string& what) {
+    if (frequency.size() != density.size()) throw Error(what + ": frequency and density differ in length");
+    for (std::size_t k = 0; k < frequency.size(); ++k) {
+        if (!std::isfinite(frequency[k]) || !std::isfinite(density[k]))
+            throw Error(what + ": a frequency or density is not finite (row " + std::to_string(k + 1) + ")");
+        if (k > 0 && !(frequency[k] > frequency[k - 1]))
+            throw Error(what + ": frequency " + std::to_string(frequency[k]) + " Hz repeated or out of order");
+    }
+    DecadeDensity out{};
+    for (std::size_t d = 0; d < noise_decades.size(); ++d) {
+        double f = noise_decades[d];
+        std::size_t found = frequency.size();
         for (std::size_t k = 0; k < frequency.size(); ++k)
-            if (std::abs(frequency[k] - f) <= 1e-6 * f) return density.at(k);
-        throw Error("white and flicker: no point at " + std::to_string(f) + " Hz");
-    };
-    if (!(f_flicker > 0 && f_white > f_flicker)) throw Error("white and flicker: need 0 < f_flicker < f_white");
-    double white = at(f_white), low = at(f_flicker);
-    if (!(white >= 0) || low < 0.5 * white)
-        throw Error("white and flicker: the density at " + std::to_string(f_flicker) +
-                    " Hz lies below half its value at " + std::to_string(f_white) + " Hz");
-    return {white, std::max(0.0, low - white) * f_flicker};
+            if (std::abs(frequency[k] - f) <= 1e-6 * f) found = k;
+        if (found == frequency.size()) throw Error(what + ": no point at the decade " + std::to_string(f) + " Hz");
+        if (!(density[found] > 0))
+            throw Error(what + ": density " + std::to_string(density[found]) + " at " + std::to_string(f) +
+                        " Hz is not positive (a log-log join needs it)");
+        out[d] = density[found];
+    }
+    return out;
 }
 
 }  // namespace measure

@@ -1,5 +1,6 @@
 #pragma once
 
+#include <array>
 #include <string>
 #include <vector>
 
@@ -47,17 +48,20 @@ std::vector<Kick> read_kicks(const std::string& path);
 
 // a .noise run's table (frequency, then onoise_<device> densities in V/sqrt(Hz) or A/sqrt(Hz), components
 // <device>_<part> beside them, onoise_spectrum the total): the squared densities of the devices of instance
-// `stage` (a device path's second segment) and of every other device; the two must add to the total within 1%
+// `stage` (a device path's second segment) and of every other device; the two must add to the total within 1%,
+// and a negative density fails
 struct NoiseGroups {
     Vec frequency, stage, others, total;  // A^2/Hz
 };
 NoiseGroups noise_groups(const Table& table, const std::string& stage);
 
-// S(f) = white + flicker / f from two points: white = S(f_white), flicker = (S(f_flicker) - white) f_flicker;
-// either frequency not in the table, or S(f_flicker) below half S(f_white), fails
-struct WhiteFlicker {
-    double white, flicker;
-};
-WhiteFlicker white_flicker(const Vec& frequency, const Vec& density, double f_flicker, double f_white);
+// the frequencies at which each noise source is read, a decade apart (a .noise sweep 'dec 1 1e4 1e8'); the model
+// joins a source's densities there log-log
+constexpr std::array<double, 5> noise_decades = {1e4, 1e5, 1e6, 1e7, 1e8};
+using DecadeDensity = std::array<double, noise_decades.size()>;
+
+// a source's density at each of noise_decades from a table's rows (`what` names the source in a message): the
+// frequencies rising, each decade there once (within 1e-6 of it), each density finite and positive; else fails
+DecadeDensity decade_density(const Vec& frequency, const Vec& density, const std::string& what);
 
 }  // namespace measure

@@ -161,13 +161,15 @@ measure isf WAVE --columns vdiff,inp,inn,outp,outn --kicks KICKS [--lead 4] [--s
     isf_f0_hz, isf_rms_rad_per_fc, isf_dc_rad_per_fc, isf_linear_pct (each larger kick against the small kicks'
     curve at its phase, rms over rms). A linearity over the limit fails after the figures.
 
-measure ring-noise FILE... --phases X1,X2,... --stage NAME [--f-flicker 1e5] [--f-white 1e8]
+measure ring-noise FILE... --phases X1,X2,... --stage NAME
     one .noise table a phase (wr_vecnames: frequency, onoise_spectrum, each device's density in A/sqrt(Hz)):
-    prints `ring_noise PHASE WHITE FLICKER BIAS_WHITE BIAS_FLICKER` for each, the devices of instance NAME
-    against every other device, S(f) = white + flicker / f through the two frequencies (A^2/Hz, A^2).
+    prints `ring_noise PHASE S1 S2 S3 S4 S5 B1 B2 B3 B4 B5` for each, the squared densities (A^2/Hz) of the
+    devices of instance NAME (S) and of every other device (B) at 10 kHz, 100 kHz, 1 MHz, 10 MHz and 100 MHz.
+    A missing decade, a repeated or out-of-order frequency, a negative or non-finite density fails.
 
-measure on-noise FILE --trim T [--f-flicker 1e5] [--f-white 1e8]
-    the pump's output noise with both switches on: prints `cp_noise T WHITE FLICKER` from onoise_spectrum.
+measure on-noise FILE --trim T
+    the pump's output noise with both switches on: prints `cp_noise T S1 S2 S3 S4 S5`, onoise_spectrum squared
+    (A^2/Hz) at the same five decades.
 
 measure supply-answer WAVE --columns NAMES --ripple-v A --ripple-hz F --ripple-at T0 --from T --to T --level V
                --ratio N [--vdd vdd] [--ring osc] [--fb fb] [--out clkout]
@@ -838,37 +840,44 @@ int isf(int argc, char** argv) {
 }
 
 int ring_noise(int argc, char** argv) {
-    Options o(argc, argv, {"--phases", "--stage", "--f-flicker", "--f-white"}, {});
+    Options o(argc, argv, {"--phases", "--stage"}, {});
     std::vector<std::string> phases = split(o.text("--phases"));
     if (o.positional.size() != phases.size())
         throw Error(std::to_string(o.positional.size()) + " noise files for " + std::to_string(phases.size()) +
                     " phases");
-    double low = o.number("--f-flicker", 1e5), high = o.number("--f-white", 1e8);
     for (std::size_t k = 0; k < phases.size(); ++k) {
         char* end = nullptr;
         double x = std::strtod(phases[k].c_str(), &end);
         if (end != phases[k].c_str() + phases[k].size() || !(x >= 0 && x < 1))
             throw Error("--phases: '" + phases[k] + "' is not a phase in cycles (0 <= x < 1)");
-        NoiseGroups g = noise_groups(read_table(o.positional[k]), o.text("--stage"));
-        WhiteFlicker stage = white_flicker(g.frequency, g.stage, low, high);
-        WhiteFlicker others = white_flicker(g.frequency, g.others, low, high);
-        std::printf("ring_noise %.6f %.6e %.6e %.6e %.6e\n", x, stage.white, stage.flicker, others.white,
-                    others.flicker);
+        const std::string& path = o.positional[k];
+        NoiseGroups g = noise_groups(read_table(path), o.text("--stage"));
+        DecadeDensity stage = decade_density(g.frequency, g.stage, path + ": the stage's devices");
+        DecadeDensity others = decade_density(g.frequency, g.others, path + ": the other devices");
+        std::printf("ring_noise %.6f", x);
+        for (double s : stage) std::printf(" %.6e", s);
+        for (double s : others) std::printf(" %.6e", s);
+        std::printf("\n");
     }
     return 0;
 }
 
 int on_noise(int argc, char** argv) {
-    Options o(argc, argv, {"--trim", "--f-flicker", "--f-white"}, {});
+    Options o(argc, argv, {"--trim"}, {});
     std::string path = o.file(0, "FILE");
     o.files(1);
     int trim = o.count("--trim", 0, 0);
     if (!o.has("--trim") || trim > 31) throw Error("--trim: a 5-bit code is required");
     Table t = read_table(path, {"frequency", "onoise_spectrum"});
     Vec squares;
-    for (double d : t["onoise_spectrum"]) squares.push_back(d * d);
-    WhiteFlicker w = white_flicker(t["frequency"], squares, o.number("--f-flicker", 1e5), o.number("--f-white", 1e8));
-    std::printf("cp_noise %d %.6e %.6e\n", trim, w.white, w.flicker);
+    for (double d : t["onoise_spectrum"]) {
+        if (d < 0) throw Error(path + ": onoise_spectrum is negative, not a density");
+        squares.push_back(d * d);
+    }
+    DecadeDensity pump = decade_density(t["frequency"], squares, path + ": the pump");
+    std::printf("cp_noise %d", trim);
+    for (double s : pump) std::printf(" %.6e", s);
+    std::printf("\n");
     return 0;
 }
 

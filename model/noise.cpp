@@ -6,6 +6,7 @@
 
 #include "isf.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <fstream>
@@ -27,31 +28,55 @@ std::complex<double> filter_impedance(const LinearLoop& loop, double freq)
 
 }
 
+double joined_density(const DecadeTable& table, double freq)
+{
+    const auto& decade = measure::noise_decades;
+    const size_t last = decade.size() - 1;
+    if (!(freq >= decade[0] * (1 - 1e-9) && freq <= jitter_high_hz * (1 + 1e-9)))
+        throw InputError("noise table: " + std::to_string(freq) + " Hz lies outside 10 kHz .. 125 MHz");
+    for (double value : table)
+        if (!(value > 0))
+            throw InputError("noise table: a density that is not positive cannot be joined log-log");
+    // the segment from decade k to k + 1; above the top decade the last one, carried on
+    size_t k = 0;
+    while (k + 1 < last && freq >= decade[k + 1])
+        ++k;
+    double slope = std::log10(table[k + 1] / table[k]);
+    return table[k] * std::pow(freq / decade[k], slope);
+}
+
+FloorAndSlow floor_and_slow(const DecadeTable& table, double freq)
+{
+    double floor = table.back();
+    return {floor, std::max(0.0, joined_density(table, freq) - floor)};
+}
+
 RingPhaseNoise ring_phase_noise(const NoiseRecords& records, double offset)
 {
     if (!records.present() || records.isf.empty() || records.ring.empty())
         throw InputError("random jitter: no noise records ('ring_point', 'isf', 'ring_noise', 'cp_noise')");
     if (!(offset > 0))
         throw InputError("random jitter: offset must be positive");
-    measure::Vec isf_phase, isf_value, phase, white, flicker, bias;
+    measure::Vec isf_phase, isf_value, phase, white, slow, bias;
     for (const auto& row : records.isf)
         isf_phase.push_back(row.phase), isf_value.push_back(row.sensitivity);
     for (const auto& row : records.ring) {
+        FloorAndSlow stage = floor_and_slow(row.stage, offset);
         phase.push_back(row.phase);
-        white.push_back(row.white);
-        flicker.push_back(row.flicker);
-        bias.push_back(row.bias_white + row.bias_flicker / offset);
+        white.push_back(stage.floor);
+        slow.push_back(stage.slow);
+        bias.push_back(joined_density(row.bias, offset));
     }
     double white_mean = 0, flicker_mean = 0, bias_mean = 0;
     for (int k = 0; k < phase_points; ++k) {
         double x = (k + 0.5) / phase_points;
         double s = measure::cycle_interp(x, isf_phase, isf_value);
         white_mean += s * s * measure::cycle_interp(x, phase, white) / phase_points;
-        flicker_mean += s * std::sqrt(measure::cycle_interp(x, phase, flicker)) / phase_points;
+        flicker_mean += s * std::sqrt(measure::cycle_interp(x, phase, slow)) / phase_points;
         bias_mean += s * std::sqrt(measure::cycle_interp(x, phase, bias)) / phase_points;
     }
     double w2 = std::pow(2 * pi * offset, 2);
-    return {ring_nodes * white_mean / w2, ring_nodes * flicker_mean * flicker_mean / offset / w2,
+    return {ring_nodes * white_mean / w2, ring_nodes * flicker_mean * flicker_mean / w2,
             std::pow(ring_nodes * bias_mean, 2) / w2};
 }
 
@@ -106,13 +131,19 @@ double jitter_of(double variance, double f_out)
     return std::sqrt(variance) / (2 * pi * f_out);
 }
 
+double pump_density(const NoiseSetup& setup, double freq)
+{
+    FloorAndSlow pump = floor_and_slow(setup.cp, freq);
+    return pump.floor * setup.cp_duty + pump.slow * setup.cp_duty * setup.cp_duty;
+}
+
 std::array<double, source_count> output_noise(const NoiseSetup& setup, double freq)
 {
     OpenLoop open = [&](double f) { return setup.loop.open(f); };
     std::array<double, source_count> out{};
     out[vco] = setup.ring_scale * ring_phase_noise(setup.ring, freq).total() * vco_path(open, freq);
     out[resistor] = setup.r_density * resistor_path(setup.loop, freq);
-    out[pump] = (setup.cp_white + setup.cp_flicker / freq) * pump_path(setup.loop, freq);
+    out[pump] = pump_density(setup, freq) * pump_path(setup.loop, freq);
     out[reference] = setup.ref_density * ref_path(open, setup.loop.ratio, freq);
     out[divider] = setup.div_density * ref_path(open, setup.loop.ratio, freq);
     return out;
@@ -149,9 +180,9 @@ NoiseSetup noise_setup(const Design& design, int ratio, int band, int trim, doub
     double duty = params.pfd_reset * params.fref;
     if (!(duty > 0 && duty < 1))
         throw InputError(params.source + ": the reset pulse is not a share of the REF period");
-    double scale = icp / icp_measured;
-    setup.cp_white = records.cp_white * scale * duty;
-    setup.cp_flicker = records.cp_flicker * scale * duty * duty;
+    for (size_t k = 0; k < setup.cp.size(); ++k)
+        setup.cp[k] = records.cp[k] * icp / icp_measured;
+    setup.cp_duty = duty;
 
     setup.r_density = 4 * boltzmann * (params.temp_c + 273.15) * design.filter.r1;
     setup.ref_density = 2 * std::pow(10.0, ref_floor_dbc_hz / 10);

@@ -15,14 +15,32 @@ struct Design;
 const int ring_nodes = 8;                  // four stages, two outputs each
 const double ref_floor_dbc_hz = -150;      // the reference's input floor, stated
 const double edge_jitter_s = 0.1e-12;      // dividers, converter and PFD on FB's edge, rms white, stated
-const double jitter_low_hz = 100e3, jitter_high_hz = 125e6;
+const double jitter_low_hz = 100e3, jitter_high_hz = 125e6;  // the specification's band for random jitter
 const int points_per_decade = 100;
 
-// free-running ring, one-sided phase noise S_phi (rad^2/Hz) at `offset` at the measured point's frequency:
-//   white  ring_nodes mean(s^2 W) / w^2
-//   flicker  ring_nodes mean(s sqrt(F))^2 / f / w^2   (one device's slow noise, its level following the phase)
-//   bias  (ring_nodes mean(s sqrt(BW + BF / f)))^2 / w^2   (VBN common to every tail)
-// with w = 2 pi offset, s the sensitivity and W, F, BW, BF the noise rows, both linear in phase between rows
+// a source's density at `freq` from its decade table (10 kHz to 100 MHz), joined log-log: between the decades
+// f_k and f_k+1 = 10 f_k it is the power law through both,
+//   S(f) = S_k (f / f_k)^a_k,   a_k = log10(S_k+1 / S_k)
+// and above 100 MHz the last segment's power law carries on to the band's top, jitter_high_hz (125 MHz); below
+// 10 kHz or above the band's top fails
+double joined_density(const DecadeTable& table, double freq);
+
+// a source split for its conversion: the floor is its density at the top decade, 100 MHz, where flicker has died
+// away, and stands for its white noise (also near the harmonics of the ring's frequency and of REF, above the
+// table); the slow part is the joined density at `freq` less that floor, not below zero
+struct FloorAndSlow {
+    double floor, slow;  // A^2/Hz
+};
+FloorAndSlow floor_and_slow(const DecadeTable& table, double freq);
+
+// free-running ring, one-sided phase noise S_phi (rad^2/Hz) at `offset` at the measured point's frequency, with
+// w = 2 pi offset, s the sensitivity, the stage's table split into W (floor) and E (slow part at the offset), and
+// B the bias table joined at the offset:
+//   white  ring_nodes mean(s^2 W) / w^2   (each node's own devices, through the whole ISF)
+//   flicker  ring_nodes mean(s sqrt(E))^2 / w^2   (one device's slow noise, its level following the phase: the
+//            ISF's dc part)
+//   bias  (ring_nodes mean(s sqrt(B)))^2 / w^2   (VBN common to every tail)
+// s, W, E and B each linear in phase between their rows
 struct RingPhaseNoise {
     double white, flicker, bias;
     double total() const { return white + flicker + bias; }
@@ -59,11 +77,16 @@ struct NoiseSetup {
     double f_out = 0;
     double ring_scale = 1;           // (f_out / f0)^2 on the measured ring
     NoiseRecords ring;
-    double cp_white = 0, cp_flicker = 0;  // the pump's effective noise current: on-state noise x duty (white), x duty^2
+    DecadeTable cp{};                // the pump's on-state noise at its current (A^2/Hz), scaled from the measured trim
+    double cp_duty = 0;              // the share of a REF period in which it conducts: the reset pulse x fref
     double r_density = 0;            // 4 k T R1, V^2/Hz
     double ref_density = 0;          // S_phi at REF, rad^2/Hz
     double div_density = 0;          // S_phi of FB's edge jitter, rad^2/Hz
 };
+
+// the pump's effective noise current into the filter at f (A^2/Hz): its floor gated by the duty d, so x d, and its
+// slow part, which the gating samples as a whole, x d^2
+double pump_density(const NoiseSetup& setup, double freq);
 
 // output phase noise by source at f, rad^2/Hz one-sided
 std::array<double, source_count> output_noise(const NoiseSetup& setup, double freq);

@@ -9,6 +9,8 @@ namespace pll {
 
 namespace {
 
+const size_t noise_decade_count = measure::noise_decades.size();
+
 double phase_of(const std::string& field, const std::string& record, const std::string& source, int line)
 {
     double phase = record_number(field, record, source, line);
@@ -17,12 +19,33 @@ double phase_of(const std::string& field, const std::string& record, const std::
     return phase;
 }
 
-double density(const std::string& field, const std::string& record, const std::string& source, int line)
+// the five densities from fields[first]: finite (record_number) and positive, since they are joined log-log
+DecadeTable decades(const std::vector<std::string>& fields, size_t first, const std::string& source, int line)
 {
-    double value = record_number(field, record, source, line);
-    if (value < 0)
-        fail_record(source, line, "record '" + record + "': noise density " + field + " is negative");
-    return value;
+    const std::string& record = fields[0];
+    DecadeTable table{};
+    for (size_t k = 0; k < table.size(); ++k) {
+        const std::string& field = fields[first + k];
+        double value = record_number(field, record, source, line);
+        if (value < 0)
+            fail_record(source, line, "record '" + record + "': noise density " + field + " is negative");
+        if (!(value > 0))
+            fail_record(source, line, "record '" + record + "': noise density " + field +
+                                          " is zero (joined log-log, a density must be positive)");
+        table[k] = value;
+    }
+    return table;
+}
+
+// a record of the old white + flicker form names the new one
+void want_decades(const std::vector<std::string>& fields, size_t count, size_t old_count, const std::string& source,
+                  int line)
+{
+    if (fields.size() == old_count + 1)
+        fail_record(source, line, "record '" + fields[0] + "' has " + std::to_string(old_count) +
+                                      " fields, the old white + flicker form; it needs " + std::to_string(count) +
+                                      ": densities at 10 kHz, 100 kHz, 1 MHz, 10 MHz and 100 MHz");
+    want_fields(fields, count, source, line);
 }
 
 }
@@ -57,24 +80,22 @@ void read_noise_record(NoiseRecords& records, const std::vector<std::string>& fi
                 fail_record(source, line, "record 'isf': phase " + fields[1] + " repeated");
         records.isf.push_back(row);
     } else if (record == "ring_noise") {
-        want(5);
-        RingNoiseRow row{phase_of(fields[1], record, source, line), density(fields[2], record, source, line),
-                         density(fields[3], record, source, line), density(fields[4], record, source, line),
-                         density(fields[5], record, source, line)};
+        want_decades(fields, 1 + 2 * noise_decade_count, 5, source, line);
+        RingNoiseRow row{phase_of(fields[1], record, source, line), decades(fields, 2, source, line),
+                         decades(fields, 2 + noise_decade_count, source, line)};
         for (const auto& other : records.ring)
             if (other.phase == row.phase)
                 fail_record(source, line, "record 'ring_noise': phase " + fields[1] + " repeated");
         records.ring.push_back(row);
     } else if (record == "cp_noise") {
-        want(3);
+        want_decades(fields, 1 + noise_decade_count, 3, source, line);
         if (records.cp_trim >= 0)
             fail_record(source, line, "record 'cp_noise' repeated");
         double trim = record_number(fields[1], record, source, line);
         if (trim != std::floor(trim) || trim < 0 || trim > 31)
             fail_record(source, line, "record 'cp_noise': '" + fields[1] + "' is not a 5-bit code");
         records.cp_trim = int(trim);
-        records.cp_white = density(fields[2], record, source, line);
-        records.cp_flicker = density(fields[3], record, source, line);
+        records.cp = decades(fields, 2, source, line);
     }
 }
 

@@ -1,5 +1,7 @@
 #pragma once
 
+#include "isf.hpp"
+
 #include <string>
 #include <vector>
 
@@ -11,23 +13,26 @@ struct IsfRow {
     double sensitivity;  // rad/C
 };
 
+// a noise source's density (A^2/Hz) at 10 kHz, 100 kHz, 1 MHz, 10 MHz and 100 MHz (measure::noise_decades),
+// each positive
+using DecadeTable = measure::DecadeDensity;
+
 // one stage's short-circuit noise current into that node with its devices held at the oscillation's levels at a
-// phase: the stage's own devices and the rest (the bias block, through VBN), each as white + flicker / f
+// phase: the stage's own devices and the rest (the bias block, through VBN), each at the decades
 struct RingNoiseRow {
     double phase;
-    double white, flicker;            // A^2/Hz, A^2
-    double bias_white, bias_flicker;  // A^2/Hz, A^2
+    DecadeTable stage, bias;
 };
 
-// records 'ring_point BAND VCTRL F0', 'isf PHASE S', 'ring_noise PHASE W F BW BF' and 'cp_noise TRIM W F' (the
-// pump's output noise with both switches on); all or none of them
+// records 'ring_point BAND VCTRL F0', 'isf PHASE S', 'ring_noise PHASE S1..S5 B1..B5' and 'cp_noise TRIM C1..C5'
+// (the pump's output noise with both switches on); all or none of them
 struct NoiseRecords {
     int band = -1;
     double vctrl = 0, f0 = 0;
     std::vector<IsfRow> isf;
     std::vector<RingNoiseRow> ring;
     int cp_trim = -1;
-    double cp_white = 0, cp_flicker = 0;
+    DecadeTable cp{};
     bool present() const { return f0 > 0; }
 };
 

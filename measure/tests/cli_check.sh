@@ -248,6 +248,29 @@ noise_phases)
     fails ring-noise "$cases/empty.txt" --phases 1.5 --stage xst; says "not a phase"
     fails ring-noise "$cases/empty.txt" --phases 0.5 --stage xst; says "empty"
     fails on-noise "$cases/empty.txt" --trim 40; says "5-bit" ;;
+noise_decades)
+    # a .noise table as wrdata writes it (wr_vecnames, wr_singlescale): a stage device at 1e-24 A^2/Hz, a bias
+    # device at 4e-22 falling 10 dB a decade from 1 MHz; the old two-point options are gone
+    table=$work/noise0.txt
+    printf '%s\n' " frequency onoise_spectrum onoise_r.xst.r1 onoise_n.xbias.nd" \
+        " 1e4 2.002498439e-11 1e-12 2e-11" " 1e5 2.002498439e-11 1e-12 2e-11" " 1e6 2.002498439e-11 1e-12 2e-11" \
+        " 1e7 6.403124237e-12 1e-12 6.324555320e-12" " 1e8 2.236067977e-12 1e-12 2e-12" >"$table"
+    passes ring-noise "$table" --phases 0.25 --stage xst
+    prints "ring_noise 0.250000 1.000000e-24 1.000000e-24 1.000000e-24 1.000000e-24 1.000000e-24\
+ 4.000000e-22 4.000000e-22 4.000000e-22 4.000000e-23 4.000000e-24"
+    passes on-noise "$table" --trim 11
+    prints "cp_noise 11 4.010000e-22 4.010000e-22 4.010000e-22 4.100000e-23 5.000000e-24"
+    fails ring-noise "$table" --phases 0.25 --stage xst --f-flicker 1e6; says "unknown option --f-flicker"
+    # a missing decade, a repeated or out-of-order frequency, a garbled, non-finite or negative value
+    bad() { sed "$1" "$table" >"$work/bad.txt"
+            fails ring-noise "$work/bad.txt" --phases 0.25 --stage xst; says "$2"
+            fails on-noise "$work/bad.txt" --trim 11; says "$2"; }
+    bad '4d' "no point at the decade 1000000"
+    bad '4s/^ 1e6/ 1e5/' "repeated or out of order"
+    bad '3{h;d};4G' "repeated or out of order"
+    bad '5s/6.403124237e-12/x/' "not a number"
+    bad '5s/6.403124237e-12/nan/' "nan or inf"
+    bad '5s/6.403124237e-12/-6.403124237e-12/' "negative" ;;
 known_supply)
     # tests/cases/supply_known.txt (its writer states the answers): 100 and 200 MHz/V, 0.1 and -0.05 ps/mV through
     # the dividers, 0.2 and 0.1 ps/mV through the converter, each within 1%

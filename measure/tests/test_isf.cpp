@@ -155,19 +155,21 @@ TEST(ReadKicks, GoodMissingAndGarbled) {
 
 namespace {
 
-// a .noise table: a stage load (thermal), a stage pair (its part beside it) and a bias device
+// a .noise table at the decades: a stage load (thermal), a stage pair (its part beside it, white + flicker) and two
+// devices of the rest, one of them behind a first-order filter at 20 kHz
 Table noise_table(double bias_scale = 1.0) {
     Table t{"memory", {"frequency", "onoise_spectrum", "onoise_r.xst.r1", "onoise_r.xst.r1_thermal",
                        "onoise_n.xst.nin2", "onoise_n.xst.nin2_1overf", "onoise_n.xbias.nd", "onoise_riref"},
             {}};
-    Vec f{1e5, 1e6, 1e8};
-    Vec r1{5e-12, 5e-12, 5e-12}, pair{std::sqrt(1e-24 + 1e-19 / 1e5), std::sqrt(1e-24 + 1e-19 / 1e6), 1e-12};
-    Vec bias{3e-11, 2e-11, 2e-11}, iref{1e-12, 1e-12, 1e-12};
-    Vec total;
-    for (int k = 0; k < 3; ++k)
+    Vec f{1e4, 1e5, 1e6, 1e7, 1e8}, r1(5, 5e-12), pair, bias, iref(5, 1e-12), total;
+    for (double x : f) {
+        pair.push_back(std::sqrt(1e-24 + 1e-19 / x));
+        bias.push_back(std::sqrt(9e-22 / (1 + std::pow(x / 2e4, 2))));
+    }
+    for (int k = 0; k < 5; ++k)
         total.push_back(std::sqrt(r1[k] * r1[k] + pair[k] * pair[k] + bias[k] * bias[k] / bias_scale / bias_scale +
                                   iref[k] * iref[k]));
-    t.columns = {f, total, r1, r1, pair, Vec{0, 0, 0}, bias, iref};
+    t.columns = {f, total, r1, r1, pair, Vec(5, 0.0), bias, iref};
     return t;
 }
 
@@ -175,26 +177,60 @@ Table noise_table(double bias_scale = 1.0) {
 
 TEST(NoiseGroups, StageAgainstTheRest) {
     NoiseGroups g = noise_groups(noise_table(), "xst");
-    ASSERT_EQ(g.frequency.size(), 3u);
-    EXPECT_NEAR(g.stage[2], 25e-24 + 1e-24, 1e-30);
-    EXPECT_NEAR(g.others[2], 4e-22 + 1e-24, 1e-30);
-    EXPECT_NEAR(g.stage[0], 25e-24 + 1e-24 + 1e-24, 1e-30);
+    ASSERT_EQ(g.frequency.size(), 5u);
+    EXPECT_NEAR(g.stage[4], 25e-24 + 1e-24 + 1e-27, 1e-30);
+    EXPECT_NEAR(g.others[4], 9e-22 / (1 + 25e6) + 1e-24, 1e-30);
+    EXPECT_NEAR(g.stage[1], 25e-24 + 1e-24 + 1e-24, 1e-30);
+    EXPECT_NEAR(g.others[0], 9e-22 / 1.25 + 1e-24, 1e-30);
     EXPECT_ERROR_WITH(noise_groups(noise_table(), "xnone"), "no device of instance");
     // a total the devices do not add to: a device missing from the table
     EXPECT_ERROR_WITH(noise_groups(noise_table(2.0), "xst"), "does not add");
     Table bare = noise_table();
     bare.names[1] = "inoise_spectrum";
     EXPECT_ERROR_WITH(noise_groups(bare, "xst"), "onoise_spectrum");
+    // a negative density is garbled, though its square would pass
+    Table negative = noise_table();
+    negative.columns[4][2] = -negative.columns[4][2];
+    EXPECT_ERROR_WITH(noise_groups(negative, "xst"), "negative");
 }
 
-TEST(WhiteFlicker, KnownCornerAndBadOrder) {
-    Vec f{1e5, 1e6, 1e8}, s;
-    for (double x : f) s.push_back(1e-24 + 1e-19 / x);
-    WhiteFlicker w = white_flicker(f, s, 1e5, 1e8);
-    EXPECT_NEAR(w.white, 1e-24, 0.002e-24);
-    EXPECT_NEAR(w.flicker, 1e-19, 0.002e-19);
-    EXPECT_ERROR_WITH(white_flicker(f, s, 1e8, 1e5), "f_flicker < f_white");
-    EXPECT_ERROR_WITH(white_flicker(f, s, 2e5, 1e8), "no point");
-    Vec rising{1e-25, 1e-24, 1e-23};
-    EXPECT_ERROR_WITH(white_flicker(f, rising, 1e5, 1e8), "below half");
+TEST(DecadeDensity, EachDecadeReadAndBadTablesFail) {
+    // a sweep of two points a decade: each decade's own value, the points between left out
+    Vec f, s;
+    for (int k = 0; k <= 8; ++k) {
+        f.push_back(1e4 * std::pow(10.0, k / 2.0));
+        s.push_back(1e-20 / (1 + std::pow(f.back() / 2e4, 2)));
+    }
+    DecadeDensity d = decade_density(f, s, "filtered");
+    for (int k = 0; k < 5; ++k) EXPECT_DOUBLE_EQ(d[k], s[2 * k]) << "decade " << k;
+    // the five decades of the noise deck's sweep, and the table of its groups
+    NoiseGroups g = noise_groups(noise_table(), "xst");
+    DecadeDensity stage = decade_density(g.frequency, g.stage, "stage");
+    EXPECT_DOUBLE_EQ(stage[2], g.stage[2]);
+    EXPECT_NEAR(stage[0], 26e-24 + 1e-23, 1e-30);
+
+    Vec missing = f, missing_s = s;  // no 1 MHz
+    missing.erase(missing.begin() + 4), missing_s.erase(missing_s.begin() + 4);
+    EXPECT_ERROR_WITH(decade_density(missing, missing_s, "filtered"), "no point at the decade 1000000");
+    Vec repeated = f;
+    repeated[5] = repeated[4];
+    EXPECT_ERROR_WITH(decade_density(repeated, s, "filtered"), "repeated or out of order");
+    Vec swapped = f;
+    std::swap(swapped[3], swapped[4]);
+    EXPECT_ERROR_WITH(decade_density(swapped, s, "filtered"), "repeated or out of order");
+    for (double bad : {std::nan(""), HUGE_VAL}) {
+        Vec garbled = s;
+        garbled[6] = bad;
+        EXPECT_ERROR_WITH(decade_density(f, garbled, "filtered"), "not finite");
+    }
+    for (double bad : {-1e-22, 0.0}) {
+        Vec wrong = s;
+        wrong[6] = bad;
+        EXPECT_ERROR_WITH(decade_density(f, wrong, "filtered"), "not positive");
+    }
+    EXPECT_ERROR_WITH(decade_density(f, Vec(3, 1e-22), "filtered"), "differ in length");
+    // a frequency off its decade by more than 1e-6 is not that decade
+    Vec off = f;
+    off[8] = 1.00001e8;
+    EXPECT_ERROR_WITH(decade_density(off, s, "filtered"), "no point at the decade 100000000");
 }

@@ -254,3 +254,46 @@ TEST(ModelFigures, RippleTraceToABadPathFailsWithoutAFigure)
     EXPECT_TRUE(call.figures.empty());
     EXPECT_NE(call.log.find("cannot write"), std::string::npos) << call.log;
 }
+
+TEST(ModelFigures, RandomJitterIsTheNoiseTableIntegratedOver100kHzTo125MHz)
+{
+    // the worst ratio's output phase noise by source (--noise-csv) spans exactly 100 kHz to 125 MHz, and rj_ps is
+    // its total integrated there (trapezoids in ln f on its 10 rows a decade) at that ratio's output frequency: a
+    // band that pllmodel integrates from 1 MHz reads 1.3% low on this file, its upper edge at 100 MHz 0.2% low
+    const std::string csv = out + "/noise_by_source.csv", log = out + "/noise_band";
+    std::remove(csv.c_str());
+    std::string command = std::string(PLLMODEL) + " figures --params " + root + "/tests/cases/model_tt_bench.txt" +
+                          " --netlist " + root + "/spice/lpf.sp --noise-csv " + csv + " >" + log + ".out 2>" + log +
+                          ".err";
+    ASSERT_EQ(std::system(command.c_str()), 0);
+    std::map<std::string, double> figures;
+    std::string text = text_of(log + ".out");
+    std::regex figure(R"(^(\w+) = (\S+)$)", std::regex::multiline);
+    for (auto it = std::sregex_iterator(text.begin(), text.end(), figure); it != std::sregex_iterator(); ++it)
+        figures[(*it)[1]] = std::stod((*it)[2]);
+    ASSERT_TRUE(figures.count("rj_ps") && figures.count("rj_ratio"));
+
+    std::ifstream table(csv);
+    std::string line;
+    ASSERT_TRUE(std::getline(table, line));
+    ASSERT_EQ(line, "f_hz,vco,r,cp,ref,div,total,free_ring");
+    std::vector<double> freq, total;
+    while (std::getline(table, line)) {
+        std::vector<double> row;
+        std::stringstream fields(line);
+        for (std::string field; std::getline(fields, field, ',');)
+            row.push_back(std::stod(field));
+        ASSERT_EQ(row.size(), 8u) << line;
+        freq.push_back(row[0]);
+        total.push_back(2 * std::pow(10.0, row[6] / 10));  // S_phi = 2 L
+    }
+    ASSERT_GE(freq.size(), 30u);
+    EXPECT_NEAR(freq.front(), 100e3, 1e-6 * 100e3);
+    EXPECT_NEAR(freq.back(), 125e6, 1e-6 * 125e6);
+    double variance = 0;
+    for (size_t k = 1; k < freq.size(); ++k)
+        variance += 0.5 * (total[k - 1] * freq[k - 1] + total[k] * freq[k]) * std::log(freq[k] / freq[k - 1]);
+    double f_out = figures.at("rj_ratio") * 250e6;  // the case's fref_hz
+    EXPECT_NEAR(figures.at("rj_ps"), std::sqrt(variance) / (2 * std::acos(-1.0) * f_out) * 1e12,
+                0.004 * figures.at("rj_ps"));
+}

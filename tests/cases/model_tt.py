@@ -4,6 +4,8 @@
 import math
 from pathlib import Path
 
+import noise_decades
+
 # oscillator: f = 1 / (C0 + Cbank(band) + Cslices(VCTRL)), in 1/GHz, fitted to the oscillator bench at tt 25 C:
 # band 12 picked for 3.5 GHz, Kvco 2.40 GHz/V at VMID, fmax 5.93 GHz, fmin 2.07 GHz, overlap near 80%
 VDD = 0.70
@@ -66,7 +68,8 @@ CAP = [
 ]
 lines += [f"vctrl_cap {vctrl:.2f} {cap:.4e}" for vctrl, cap in CAP]
 # noise records: the model bench at tt 25 C (schematic, the kicked ring and the .noise deck at its N = 14 lock, band
-# 12); the ring's sensitivity and noise belong to the bench's oscillator, not to this file's fitted bank
+# 12); the ring's sensitivity and noise belong to the bench's oscillator, not to this file's fitted bank. The run
+# gave its noise as white + flicker / f (the old form, below); noise_decades.py writes them at the decades
 NOISE = """
 ring_point 12 0.35546 3.501530e+09
 isf 0.016886 3.015043e+13
@@ -95,7 +98,7 @@ ring_noise 0.750000 7.895216e-23 3.734400e-18 3.731133e-20 7.856909e-15
 ring_noise 0.875000 6.161928e-23 7.083585e-18 8.558435e-21 1.797260e-15
 cp_noise 11 1.029234e-22 1.016448e-17
 """
-lines += NOISE.strip().splitlines()
+lines += noise_decades.convert_lines(NOISE.strip().splitlines())
 # supply answers at 20 MHz in every band: the ring's from the design review's open-loop tt 25 C run (-27.7 MHz/V
 # in phase, 79 MHz/V in quadrature), the dividers' and the converter's at the plan's budgets (0.05 and 0.1 ps/mV,
 # in phase, shorter as the supply rises); not from a bench run
