@@ -255,45 +255,96 @@ TEST(ModelFigures, RippleTraceToABadPathFailsWithoutAFigure)
     EXPECT_NE(call.log.find("cannot write"), std::string::npos) << call.log;
 }
 
-TEST(ModelFigures, RandomJitterIsTheNoiseTableIntegratedOver100kHzTo125MHz)
-{
-    // the worst ratio's output phase noise by source (--noise-csv) spans exactly 100 kHz to 125 MHz, and rj_ps is
-    // its total integrated there (trapezoids in ln f on its 10 rows a decade) at that ratio's output frequency: a
-    // band that pllmodel integrates from 1 MHz reads 1.3% low on this file, its upper edge at 100 MHz 0.2% low
-    const std::string csv = out + "/noise_by_source.csv", log = out + "/noise_band";
-    std::remove(csv.c_str());
-    std::string command = std::string(PLLMODEL) + " figures --params " + root + "/tests/cases/model_tt_bench.txt" +
-                          " --netlist " + root + "/spice/lpf.sp --noise-csv " + csv + " >" + log + ".out 2>" + log +
-                          ".err";
-    ASSERT_EQ(std::system(command.c_str()), 0);
+namespace {
+
+struct NoiseBand {
+    int status = -1;
     std::map<std::string, double> figures;
+    std::vector<double> freq, total;  // Hz, S_phi (rad^2/Hz) of the worst ratio
+};
+
+NoiseBand run_noise_band(const std::string& name, const std::string& params)
+{
+    NoiseBand run;
+    const std::string csv = out + "/" + name + ".csv", log = out + "/" + name;
+    std::remove(csv.c_str());
+    std::string command = std::string(PLLMODEL) + " figures --params " + params + " --netlist " + root +
+                          "/spice/lpf.sp --noise-csv " + csv + " >" + log + ".out 2>" + log + ".err";
+    run.status = std::system(command.c_str());
     std::string text = text_of(log + ".out");
     std::regex figure(R"(^(\w+) = (\S+)$)", std::regex::multiline);
     for (auto it = std::sregex_iterator(text.begin(), text.end(), figure); it != std::sregex_iterator(); ++it)
-        figures[(*it)[1]] = std::stod((*it)[2]);
-    ASSERT_TRUE(figures.count("rj_ps") && figures.count("rj_ratio"));
-
+        run.figures[(*it)[1]] = std::stod((*it)[2]);
     std::ifstream table(csv);
     std::string line;
-    ASSERT_TRUE(std::getline(table, line));
-    ASSERT_EQ(line, "f_hz,vco,r,cp,ref,div,total,free_ring");
-    std::vector<double> freq, total;
+    if (!std::getline(table, line) || line != "f_hz,vco,r,cp,ref,div,total,free_ring")
+        return run;
     while (std::getline(table, line)) {
         std::vector<double> row;
         std::stringstream fields(line);
         for (std::string field; std::getline(fields, field, ',');)
             row.push_back(std::stod(field));
-        ASSERT_EQ(row.size(), 8u) << line;
-        freq.push_back(row[0]);
-        total.push_back(2 * std::pow(10.0, row[6] / 10));  // S_phi = 2 L
+        if (row.size() != 8)
+            return run;
+        run.freq.push_back(row[0]);
+        run.total.push_back(2 * std::pow(10.0, row[6] / 10));  // S_phi = 2 L
     }
-    ASSERT_GE(freq.size(), 30u);
-    EXPECT_NEAR(freq.front(), 100e3, 1e-6 * 100e3);
-    EXPECT_NEAR(freq.back(), 125e6, 1e-6 * 125e6);
+    return run;
+}
+
+// trapezoids in ln f over the table's rows, as rms time at the worst ratio's output frequency, ps
+double table_jitter_ps(const NoiseBand& run)
+{
     double variance = 0;
-    for (size_t k = 1; k < freq.size(); ++k)
-        variance += 0.5 * (total[k - 1] * freq[k - 1] + total[k] * freq[k]) * std::log(freq[k] / freq[k - 1]);
-    double f_out = figures.at("rj_ratio") * 250e6;  // the case's fref_hz
-    EXPECT_NEAR(figures.at("rj_ps"), std::sqrt(variance) / (2 * std::acos(-1.0) * f_out) * 1e12,
-                0.004 * figures.at("rj_ps"));
+    for (size_t k = 1; k < run.freq.size(); ++k)
+        variance += 0.5 * (run.total[k - 1] * run.freq[k - 1] + run.total[k] * run.freq[k]) *
+                    std::log(run.freq[k] / run.freq[k - 1]);
+    double f_out = run.figures.at("rj_ratio") * 250e6;  // the case's fref_hz
+    return std::sqrt(variance) / (2 * std::acos(-1.0) * f_out) * 1e12;
+}
+
+}
+
+TEST(ModelFigures, RandomJitterIsTheNoiseTableIntegratedOver100kHzTo125MHz)
+{
+    // the worst ratio's output phase noise by source (--noise-csv) spans exactly 100 kHz to 125 MHz, and rj_ps is
+    // its total integrated there (trapezoids in ln f on its 10 rows a decade) at that ratio's output frequency.
+    // On the bench file a band that pllmodel integrates from 1 MHz reads 1.3% low; on the same file with a ring
+    // whose bias noise rises as f^2 (a flat S_phi above the loop, the band's top holding the variance) a band that
+    // ends at 100 MHz reads 10% low
+    std::string text = text_of(root + "/tests/cases/model_tt_bench.txt"), rising;
+    std::stringstream lines(text);
+    for (std::string line; std::getline(lines, line);) {
+        if (line.rfind("ring_noise ", 0) == 0) {
+            // the stage's five densities kept; the bias's 100 MHz density times 400, falling as f^2 below it
+            std::stringstream fields(line);
+            std::vector<std::string> field;
+            for (std::string f; fields >> f;)
+                field.push_back(f);
+            ASSERT_EQ(field.size(), 12u) << line;
+            double top = 400 * std::stod(field[11]);
+            line = field[0];
+            for (size_t k = 1; k < 7; ++k)
+                line += " " + field[k];
+            for (double f : {1e4, 1e5, 1e6, 1e7, 1e8}) {
+                char value[32];
+                std::snprintf(value, sizeof value, " %.6e", top * f * f / 1e16);
+                line += value;
+            }
+        }
+        rising += line + "\n";
+    }
+    const std::string rising_path = out + "/noise_band_rising.txt";
+    std::ofstream(rising_path) << rising;
+    for (const auto& [name, params] :
+         {std::pair<std::string, std::string>{"noise_band_bench", root + "/tests/cases/model_tt_bench.txt"},
+          std::pair<std::string, std::string>{"noise_band_rising", rising_path}}) {
+        NoiseBand run = run_noise_band(name, params);
+        ASSERT_EQ(run.status, 0) << name;
+        ASSERT_TRUE(run.figures.count("rj_ps") && run.figures.count("rj_ratio")) << name;
+        ASSERT_GE(run.freq.size(), 30u) << name;
+        EXPECT_NEAR(run.freq.front(), 100e3, 1e-6 * 100e3) << name;
+        EXPECT_NEAR(run.freq.back(), 125e6, 1e-6 * 125e6) << name;
+        EXPECT_NEAR(run.figures.at("rj_ps"), table_jitter_ps(run), 0.004 * run.figures.at("rj_ps")) << name;
+    }
 }
