@@ -426,6 +426,10 @@ design notes keep the longer account and the figures of each run.
   frequency also answers the supply's rate of change (79 MHz/V in quadrature, open-loop run of the loop deck), and
   the output converter's and dividers' delays follow VDD, which the model does not carry. Fix: open; pushing
   measured at the ripple's frequency, and the converter's delay against VDD, as model inputs.
+- With the bias block's reference filtered to 20 kHz the model read the bias block's density at 1 MHz 2.4 (tt)
+  and 2.0 (ss 125 C) times its `.noise` table's own value (design review, P2). Cause: each source was taken as
+  white + flicker / f through 100 kHz and 100 MHz, and a source that falls faster than 1/f between them reads as
+  flicker. Fix: each source read at the five decades 10 kHz to 100 MHz and joined log-log (noise notes).
 
 ## Logic
 

@@ -45,21 +45,47 @@ stages' tails, VCTRL and the bank as at the lock. A 1 V/A transresistance turns 
 source into the output, so each device's density at that output is its short-circuit noise current into the node.
 `measure ring-noise` adds the squared densities of the stage's own devices (loads, pair, tail, varactor gate
 resistors, bank switches) and, apart, of every other device (the bias block through VBN), checks that both add to
-ngspice's total within 1%, and writes each as white + flicker / f through 100 kHz and 100 MHz.
+ngspice's total within 1%, and writes each at the five decades below.
 
 The pump's `.noise` has both switches on (UP and DN high), its IREF from the bias block, its output held at the lock
-voltage through a sense source; `measure on-noise` gives its white and flicker parts at the N = 14 trim.
+voltage through a sense source; `measure on-noise` gives its density at the five decades at the N = 14 trim.
+
+### The decade table
+
+Each source (the stage's devices and the rest at each phase, the pump) is read at one frequency a decade from
+10 kHz to 100 MHz: 10 kHz, 100 kHz, 1 MHz, 10 MHz and 100 MHz, the points of the deck's sweep `dec 1 1e4 1e8`
+(ngspice writes exactly those five). The model joins a table log-log, a power law between adjacent decades,
+
+S(f) = S_k (f / f_k)^a_k,  a_k = log10(S_k+1 / S_k),  f_k <= f <= f_k+1 = 10 f_k,
+
+and above 100 MHz carries the last segment's power law on to the band's top, 125 MHz; it reads no table below
+10 kHz or above 125 MHz. A table holds no shape of its own: a source behind the bias block's 20 kHz reference
+filter falls faster than 1/f, one with a peak between two decades rises and falls, and each decade reads its own
+density. Where a source is white + flicker / f the join lies above it between the decades (the sum is convex in
+log-log), by at most 17% mid-decade when the corner lies there: the white + flicker records of the unfiltered
+design's tt 25 C run (the test parameter files) give 0.8 to 1.1% more `rj_ps` through the join than through the
+sum, and L(1 MHz) within 0.001 dB.
+
+The conversions below need a source's white part apart from its slow part. The floor is a table's density at 100
+MHz, where the stage's and the pump's tables have flattened (within 1% and 7% of their 10 MHz values at tt 25 C),
+and stands for the white noise near the harmonics of the ring's frequency and of REF, above the table; the slow part
+at f is the joined density less the floor, not below zero.
+
+`measure` fails on a table without one of the decades (within 1e-6 of it), with a repeated or out-of-order
+frequency, or with a garbled, non-finite, negative or zero density (a power law can't pass through zero); the
+model's reader fails on the same fields in a record, and names the old white + flicker form when it meets it.
 
 ### Free-running ring
 
-With s(x) the sensitivity and W, F, BW, BF the noise rows at phase x (both linear in phase between their samples,
-averaged over 400 points a cycle), the one-sided phase noise at offset f, w = 2 pi f, is
+With s(x) the sensitivity, W(x) the stage's floor, E(x, f) its slow part and B(x, f) the rest's joined density at
+phase x (each linear in phase between its samples, averaged over 400 points a cycle), the one-sided phase noise at
+offset f, w = 2 pi f, is
 
 | part | S_phi(f) | why |
 |---|---|---|
 | stage, white | 8 mean(s^2 W) / w^2 | each output node's devices, uncorrelated from node to node |
-| stage, flicker | 8 mean(s sqrt(F))^2 / (f w^2) | a slow noise whose level follows the phase: only the dc part of s sqrt(F) converts |
-| bias | (8 mean(s sqrt(BW + BF/f)))^2 / w^2 | VBN is common to every tail, so the eight nodes add in amplitude |
+| stage, flicker | 8 mean(s sqrt(E(f)))^2 / w^2 | a slow noise whose level follows the phase: only the dc part of s sqrt(E) converts |
+| bias | (8 mean(s sqrt(B(f))))^2 / w^2 | VBN is common to every tail, so the eight nodes add in amplitude |
 
 and L(f) = S_phi / 2. The eight nodes are the two outputs of four stages, each the same waveform shifted by an
 eighth of a period, so a mean over one node's cycle serves for all. The tail's own noise reaches both outputs of its
@@ -75,13 +101,14 @@ linear loop of the bandwidth figures, L(f) with the sampling delay. Output phase
 |---|---|---|
 | ring | S_phi of the free ring, scaled by (f_out / f0)^2 from the measured point | \|1 / (1 + L)\|^2 |
 | filter R1 | 4 k T R1, T the corner's temperature, R1 with rscale | VCTRL = v / (1 + C2/C1 + j w R1 C2), then 2 pi Kvco / (j w), times \|1 / (1 + L)\|^2 |
-| pump | on-state noise x d (white), x d^2 (flicker), d = reset pulse x fref; scaled by Icp(trim) / Icp(measured trim) | \|2 pi Kvco Z / (j w) / (1 + L)\|^2 |
+| pump | on-state table: floor x d, slow part x d^2, d = reset pulse x fref; scaled by Icp(trim) / Icp(measured trim) | \|2 pi Kvco Z / (j w) / (1 + L)\|^2 |
 | reference | L = -150 dBc/Hz, stated, not simulated | N^2 \|L / (1 + L)\|^2 |
 | dividers and PFD | 0.1 ps rms of white edge jitter on FB, stated, not simulated: S_phi = 2 (2 pi fref sigma)^2 / fref | N^2 \|L / (1 + L)\|^2 |
 
 The ring's scaling assumes that its frequency is set by node capacitance, so the sensitivity per coulomb rises with
 f0 while the noise currents stay. The pump's noise scales with its current because its trim adds slices of one
-current density. The pump conducts only in the reset pulse in lock, and its white noise is gated by that duty.
+current density. The pump conducts only in the reset pulse in lock: its white noise is gated by that duty, and its
+slow noise is sampled whole in each pulse, so its power goes with the duty squared.
 
 Each source's output phase noise is integrated from 100 kHz to 125 MHz on a grid of 100 points a decade
 (trapezoids in ln f) and converted to rms time at the output frequency, sigma = sqrt(var) / (2 pi N fref). `rj_ps`
@@ -95,17 +122,51 @@ source.
 |---|---|---|
 | `ring_point` | band, VCTRL (V), f0 (Hz) | the N = 14 cold start and `isf_f0_hz` |
 | `isf` | phase (cycles), s (rad/C) | `measure isf`, one a small kick |
-| `ring_noise` | phase, W (A^2/Hz), F (A^2), BW, BF | `measure ring-noise`, one a phase |
-| `cp_noise` | trim, white (A^2/Hz), flicker (A^2) | `measure on-noise` |
+| `ring_noise` | phase, the stage's five densities, the rest's five (A^2/Hz, 10 kHz to 100 MHz) | `measure ring-noise`, one a phase |
+| `cp_noise` | trim, five densities (A^2/Hz, 10 kHz to 100 MHz) | `measure on-noise` |
 
 They come all or none; a partial set, a repeated `ring_point` or `cp_noise`, a repeated phase, a phase outside
-0 .. 1, a negative density or a garbled field fails the reader. Without them `pllmodel figures` prints no `rj_ps`
-and fails.
+0 .. 1, a missing or extra decade, a negative or zero density, a non-finite or garbled field fails the reader.
+Without them `pllmodel figures` prints no `rj_ps` and fails.
 
 ## Results
 
+### The decade table, the bias block of commit fc41de6
+
+Model bench (`python3 benches/loop.py model --corner tt --temp 25`), schematic, commit 7b3ba86 (the design of
+commit fc41de6: the bias block reads its reference through a 20 kHz filter), the whole bench on one core, 2413 s.
+Figures are the model's, an estimate from the ISF and `.noise` of the schematic. The right column reads the same
+run's records with the former two-point form (each table's white + flicker / f through 100 kHz and 100 MHz, the
+model of commit fc41de6), a diagnostic, not the bench:
+
+| figure | tt 25 C, decade table | same records, two-point form |
+|---|---|---|
+| `rj_ps` (worst ratio) | 3.17 (N = 14) | 3.31 (N = 14) |
+| `rj_vco_ps` | 3.08 | 3.22 |
+| `rj_r_ps`, `rj_cp_ps` | 0.52, 0.54 | 0.52, 0.54 |
+| `rj_ref_ps`, `rj_div_ps` (stated) | 0.094, 0.030 | 0.094, 0.030 |
+| `l1mhz_dbc_hz` | -82.6 | -81.2 |
+| of it: stage white, stage flicker, bias | -84.0, -126.6, -88.2 | -84.0, -131.1, -84.4 |
+| ring point (band, VCTRL, f0) | 12, 0.3521 V, 3.5019 GHz | |
+| `isf_rms_rad_per_fc`, `isf_dc_rad_per_fc`, `isf_linear_pct` | 0.0272, -0.00021, 1.1 | |
+| `isf_run_s`, `noise_run_s` | 58, 6 | |
+
+The bias block's table at phase 0.5 (the side carrying the tail) reads 9.1e-19, 2.7e-20, 1.6e-21, 1.26e-21 and
+1.27e-21 A^2/Hz from 10 kHz to 100 MHz: it falls 15 dB in the first decade and 12 dB in the second, and is flat
+above 1 MHz. The two-point form put 3.8e-21 at 1 MHz, 2.4 times the table. With the join the bias term lies 4 dB
+under the stage's own devices, which now set L(1 MHz); the ring's 3.08 ps still lies over the plan's 2.2 ps (L(1
+MHz) at most -87 dBc/Hz), and the specification's 5 ps is met at this point. The stage's tables change by under 1%
+from 10 to 100 MHz and the pump's by 7% (1.11e-22 to 1.03e-22 A^2/Hz; 1.05e-21 at 10 kHz), so their floors are their
+white noise. Other corners were not run with the decade table.
+
+### Earlier runs, two-point form
+
+The runs below read each table as white + flicker / f through 100 kHz and 100 MHz, the form the decade table
+replaced (design review, P2); their bias terms err high where the block's density falls faster than 1/f.
+
 Model bench (`python3 benches/loop.py model --corner C --temp T`), schematic, the sources of commit 45befaa, one
-core each, two at a time, on a shared machine (f0 3.5008 to 3.5021 GHz at every point). Figures are the model's, from the ISF and `.noise` of the schematic:
+core each, two at a time, on a shared machine (f0 3.5008 to 3.5021 GHz at every point). Figures are the model's,
+from the ISF and `.noise` of the schematic:
 
 | figure | tt 25 C | tt 125 C | ss 125 C | ss -40 C | ff -40 C | ff 125 C | tt -40 C |
 |---|---|---|---|---|---|---|---|
@@ -148,7 +209,7 @@ bench): the ring's frequency moved 7.84 GHz/V with a source in series with its V
 oscillator deck, +-2 mV), and `.noise` of VBN with the four tails as its load gave 40.8 nV/sqrt(Hz) at 1 MHz
 (38 nV/sqrt(Hz) white). Kvbn^2 S_vbn / (2 f^2) gives -72.9 dBc/Hz at 1 MHz, where the ISF's bias term gave -73.7.
 
-### With the bias block's reference filtered (commit f2c6f10)
+#### With the bias block's reference filtered (commit f2c6f10)
 
 This block is not in the design: it stopped benches at -40 C in a clean-clone CI run and the block of
 commit 92328c6 was restored (random-jitter attempt record), so the results above without it are the design's.
@@ -168,15 +229,13 @@ The bias block now reads the replica's reference drop through a 20 kHz filter an
 | `isf_run_s`, `noise_run_s` | 56, 7 | 58, 4 |
 | `model_stage_s` | 858 | 589 |
 
-The specification's 5 ps is met at both points and the stretch 4 ps at tt. The ring (3.2 to 4.0 ps) still lies
-over the plan's 2.2 ps: its L(1 MHz) is now set by the stage's own devices (-84.0 and -82.6 dBc/Hz) as much as by
-the bias block, against the plan's -87 in all. The bias term is pessimistic here: the `.noise` tables of the bias
-block are read as white + flicker/f through 100 kHz and 100 MHz, and the filtered block falls faster than 1/f
-between them, so the fit puts 2.4 (tt) and 2.0 (ss 125 C) times the table's own 1 MHz density at 1 MHz. Fitted
-through 1 MHz instead (a diagnostic run of `measure ring-noise --f-flicker 1e6` and `pllmodel figures` on the
-same records, not the bench) the bias term reads -88.0 and -84.9 dBc/Hz and `rj_ps` 3.19 and 3.92 ps. With
-Kvbn = 7.84 GHz/V (above) and VBN_VCO's 8.2 nV/sqrt(Hz) at 1 MHz (`benches/vbn_noise.sp`, tt 25 C), Kvbn^2
-S_vbn / (2 f^2) gives -86.8 dBc/Hz, where the model's bias term reads -84.2 and the 1 MHz fit -88.0.
+The specification's 5 ps is met at both points and the stretch 4 ps at tt. The ring (3.2 to 4.0 ps) still lies over
+the plan's 2.2 ps: its L(1 MHz) is now set by the stage's own devices (-84.0 and -82.6 dBc/Hz) as much as by the
+bias block, against the plan's -87 in all. The bias term is pessimistic here: the filtered block falls faster than
+1/f between 100 kHz and 100 MHz, so the two-point form put 2.4 (tt) and 2.0 (ss 125 C) times the table's own 1 MHz
+density at 1 MHz. With Kvbn = 7.84 GHz/V (above) and VBN_VCO's 8.2 nV/sqrt(Hz) at 1 MHz (`benches/vbn_noise.sp`, tt
+25 C), Kvbn^2 S_vbn / (2 f^2) gives -86.8 dBc/Hz, where the two-point form's bias term read -84.2; the decade table
+reads -88.2 on the block of commit fc41de6 (above), whose second-method check was not rerun.
 
 ![output phase noise by source at tt 125 C](../plots/phase_noise_tt125.png)
 
@@ -192,11 +251,17 @@ and the pump and R1 lie 20 to 25 dB under it.
 | `Isf.KnownRmsAndDc` | s = S0 (0.3 + cos 2 pi x): dc 0.3 S0, rms S0 sqrt(0.59); linear kicks read under 1% |
 | `Isf.LargerKicksNotLinearFail` | large kicks with 1.5 times the shift read over 10% |
 | `Isf.FewKicksGapsAndNoLargerKickFail`, `KickAnswers.CloseKicksOutsideKicksAndEmptyFail`, `KickAnswers.LargeShiftIsNotSmall`, `ReadKicks.GoodMissingAndGarbled` | fewer than 8 kicks, a gap over 0.2 cycles, no large kick, kicks 4 periods apart, a kick outside the wave, zero charge, a shift of an eighth of a period, a missing or garbled kick table |
-| `NoiseGroups.StageAgainstTheRest`, `WhiteFlicker.KnownCornerAndBadOrder` | a table of devices and parts: the stage's and the rest's sums; a total they do not make, no stage device, no total; 1e-24 + 1e-19/f read back within 0.2%; frequencies swapped or missing; a rising density |
+| `NoiseGroups.StageAgainstTheRest` | a table of devices and parts at the decades: the stage's and the rest's sums; a total they do not make, no stage device, no total, a negative density |
+| `DecadeDensity.EachDecadeReadAndBadTablesFail`, `measure_cli_noise_decades` | a sweep of two points a decade gives each decade's own value; `ring-noise` and `on-noise` print the known squares of a wrdata table; a missing decade, a repeated or out-of-order frequency, a garbled, nan, negative or zero value, a frequency 1e-5 off its decade, the old `--f-flicker` option fail with a message |
+| `DecadeJoin.PowerLawsBetweenDecadesAndItsEnds` | a table of power laws (-20 dB, 0, +10 dB a decade) read back between decades within 1e-9; the last slope carried to 125 MHz, nothing read below 10 kHz or above 125 MHz, a zero density fails; floor and slow part |
+| `DecadeJoin.FilteredSourceIntegratesToItsClosedForm` | S0 / (1 + (f/20 kHz)^2) at the decades integrates over 100 kHz .. 125 MHz to S0 fc (atan(f2/fc) - atan(f1/fc)) within 2%, and as the ring's bias term to (8 a / 2 pi)^2 S0 (1/f1 - 1/f2 - (atan ...)/fc) within 2%; at 1 MHz the join reads the table, where a two-point fit reads over 2.4 times it |
+| `RingNoise.WhiteFlickerTableReadsAsTheTwoPointForm` | white + flicker / f tables (stage, bias varying with phase, pump) at the decades against the two-point form written out in the test: L(1 MHz) within 0.01 dB, the ring's share 0 to +2% (1.2% here), the pump's within 0.5% |
+| `JitterBand.KnownOutputPhaseNoiseOver100kHzTo125MHz` | a loop without gain, a ring whose white falls as 1/f^2 and whose bias gives a flat S_phi: `jitter_budget`'s default band gives 8 (a/2 pi)^2 W (1/100 kHz - 1/125 MHz) + (8 a/2 pi)^2 B0 / (10 kHz)^2 (125 MHz - 100 kHz) within 5e-4; each part over 30% of the sum, so either edge moved shows |
+| `ModelFigures.RandomJitterIsTheNoiseTableIntegratedOver100kHzTo125MHz` | `pllmodel figures --noise-csv` spans exactly 100 kHz .. 125 MHz and `rj_ps` is its total integrated there within 0.4%, on the bench file (a band from 1 MHz reads 1.3% low) and on it with a bias rising as f^2 (a band to 100 MHz reads 10% low) |
 | `NoiseIntegral.WhiteAndOneOverFSquaredKnownAnswers` | 1e-12 rad^2/Hz gives 0.5082 ps at 3.5 GHz; 1/f^2 integrates to 1/f1 - 1/f2 |
 | `NoisePaths.FirstOrderLoopShapesRingAndReference` | L = fc / (j f): the ring's A/f^2 gives A/fc (atan(f2/fc) - atan(f1/fc)), the reference N^2 S fc (atan ...); the ring through H fails it |
 | `NoisePaths.RingIsHighPassAndReferenceLowPass` | the plan's loop: ring suppressed at 100 kHz, passed at 125 MHz; reference N^2 at 100 kHz |
 | `NoisePaths.PumpAndResistorKnownAnswers` | in band the pump gives (2 pi N / Icp)^2 and R1 (2 pi N w C1 / Icp)^2; far above the loop R1 gives (2 pi Kvco / w)^2 over the R1, C2 divider |
-| `RingNoise.WhiteKnownAnswerOverEightNodes`, `RingNoise.FlickerAndBiasTakeTheDcPart` | constant s and W: 8 s^2 W / w^2; L = S_phi / 2; s = a + b cos: flicker 8 a^2 F, bias (8 a)^2 BW, white 8 (a^2 + b^2/2) W |
-| `NoiseRecordsRead.MissingPartialAndGarbledFail`, `NoiseSetup.ScalesPumpAndRingAndFailsWithoutRecords` | each missing record, repeats, bad phases, negative and garbled fields; the pump scaled by current and duty, the ring by (f_out / f0)^2, 4 k T R1, -150 dBc/Hz |
+| `RingNoise.WhiteKnownAnswerOverEightNodes`, `RingNoise.FlickerAndBiasTakeTheDcPart` | constant s and W: 8 s^2 W / w^2; L = S_phi / 2; s = a + b cos: flicker 8 a^2 (F/f - F/100 MHz), bias (8 a)^2 (BW + BF/f) at a decade, white 8 (a^2 + b^2/2) W |
+| `NoiseRecordsRead.MissingPartialAndGarbledFail`, `NoiseSetup.ScalesPumpAndRingAndFailsWithoutRecords` | each missing record, repeats, bad phases, the old two-point form, a missing or extra decade, garbled, nan, inf, negative and zero densities; the pump scaled by current, its floor by the duty and its slow part by the duty squared, the ring by (f_out / f0)^2, 4 k T R1, -150 dBc/Hz |
 | `ModelFigures.EachFigureIsTheWorstItemNotTheFirstOrTheLast` | `rj_ps` is the largest of the three ratios' lines, and that ratio is neither the first nor the last |
