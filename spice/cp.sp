@@ -34,12 +34,14 @@ Npf ps vbpf VDD VDD pmos_lvt l=40n nfin=8 $ fixed quarter from the dac
 Nswu VCTRL UPB ps VDD pmos_lvt l=20n nfin=24 $ lvt: slvt leaked at 125 c
 Nswub dump UP ps VDD pmos_lvt l=20n nfin=24
 
-* replica, one eighth of the pump
-Nrn rn vbn VSS VSS nmos_lvt l=40n nfin=4 $ same current density as the pump
-Nrsn x VDD rn VSS nmos_lvt l=20n nfin=3 $ same switch drop as the pump
-Nrsp x VSS rp VDD pmos_lvt l=20n nfin=3
-Nrpv rp vbp VDD VDD pmos_lvt l=40n nfin=3
-Nrpf rp vbpf VDD VDD pmos_lvt l=40n nfin=1
+* replica, a full copy of the pump: the loop copies the replica's noise into the up source times the pump's size
+* over the replica's, so the pump's on-state noise is (1 + that ratio) times the sources' own: 9 at one eighth,
+* 2 here (pump notes, noise)
+Nrn rn vbn VSS VSS nmos_lvt l=40n nfin=32 $ same current density as the pump
+Nrsn x VDD rn VSS nmos_lvt l=20n nfin=24 $ same switch drop as the pump
+Nrsp x VSS rp VDD pmos_lvt l=20n nfin=24
+Nrpv rp vbp VDD VDD pmos_lvt l=40n nfin=24
+Nrpf rp vbpf VDD VDD pmos_lvt l=40n nfin=8
 
 * replica opamp, vbp follows x - vctrl
 * both pairs sum into mirrors, so vbp is free of the input common mode
