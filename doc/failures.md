@@ -198,6 +198,19 @@ design notes keep the longer account and the figures of each run.
   Iup 62.0 against Idn 64.1 uA. Cause: the 64-fin UP source at 640 nm ran out of drop, with vbp near 0 V. Fix:
   `Npv` 96 fins (and `Nrpv` 24); 0.78%.
 
+- The pump's share of the random jitter read 0.54 ps at tt 25 C (model, N = 14) against the plan's 0.3 ps. Cause:
+  the replica at one eighth of the pump: the replica loop copies the replica's current noise into the UP source
+  eight times over, so the replica's devices gave 89% of the on-state noise and the sources 11% (`.noise` by
+  device; the mirrors and IREF move both sides and cancel). Fix, in part: the replica a full copy of the pump
+  (attempt record for noise_shares, attempt 3): 0.28 ps at tt 25 C, but 0.33 ps at tt 125 C, where less of the
+  mirrors' noise cancels at 100 MHz (open); a half copy (attempt 1) left 0.33 ps at tt 25 C.
+- RC filters on the pump's source gates (8 kOhm and 1 pF each on vbn, vbpf and vbp) cut the pump's noise floor to
+  0.18 of the cell's, but the pump then settled 133 to 195 ns after power-up at the three 125 C points (BIAS state
+  128 ns), and its trim steps never left the settling band (1.1 to 1.3% against 2%), which the bench fails as
+  unmeasured. A filter on `Npv`'s gate alone raised the floor threefold: `Npv` no longer followed the mirrors' noise
+  that the replica loop had cancelled. Cause: the filters' time constant includes the diodes' 1/gm, which grows as
+  the current falls at start. Not kept (same attempt record, attempt 2).
+
 ## Phase-frequency detector
 
 - UP never rose. Cause: the first flop's keeper fought the precharge devices, so the precharge node reached 0.45 V.
@@ -245,6 +258,12 @@ design notes keep the longer account and the figures of each run.
   Cause: the pair's drains then sat 74 mV above its tail. Reverted to the 0.325 V drop.
 - Open: at ss -40 C the tail moves -0.32% for 10 mV (budget 0.12%). Cause: headroom at 0.665 V and cold: the
   reference sink's cascode leaves 0.15 V, the replica amplifier's tail 0.12 V.
+- R1's share of the random jitter reads 0.52 ps at tt 25 C (N = 14) and up to 0.58 ps (N = 16) against the plan's
+  0.5 ps (model). At a fixed loop shape it goes as R1, and a filter at two thirds of the impedance (6.67 kOhm,
+  19.5 pF, 0.975 pF, Icp 30 uA in the trim table) gives 0.43 ps, but its preset settles VCTRL in 57 ns at ss 125 C
+  (plan 40 ns) with the C1 node's gate 1.5 times wider, or leaks 1.19 nA (plan 1 nA) with every gate 1.5 times
+  wider. Cause: the preset gates' settling time and leakage trade as C1. Open; not adopted (attempt record for
+  noise_shares, R1 attempt 1).
 
 ## Closed loop
 

@@ -41,6 +41,17 @@ still settling through R1. The PMOS of the C1N gate is l = 80n (32 fins) because
 the off current; a DC check at ss showed 0.41 nA for a `pmos_rvt l=40n nfin=48` at 0.2 V and 0.22 nA at l=80n,
 and 0.11 nA for the NMOS at either length.
 
+R1's thermal noise is the filter's share of the random jitter (noise notes): 4kTR1 through the filter, 83% of it
+integrated from 1 to 10 MHz, where the loop's bandwidth lies. The loop's shape fixes R1 C1, R1 C2 and Icp Kvco R1 / N,
+so the one free choice is the impedance level: with R1 / a, C1 a, C2 a and Icp a the share goes as a^-1/2 (the model
+on the tt 25 C records: 0.52, 0.47, 0.43, 0.39 and 0.37 ps at N = 14 for a = 1 to 2 in steps of 0.25). The preset
+sets the other end. The VCTRL gate settles VCTRL only as fast as the C1 node comes to VMID, since R1 pulls VCTRL
+towards the C1 node, and each gate's leakage grows with the width that lowers its resistance, so at a fixed
+leakage the preset's time grows with C1. At a = 1.5 (6.67 kOhm, 19.5 pF, 0.975 pF, Icp 30 uA in the table) R1 reads
+0.43 ps, and at ss 125 C the preset settles VCTRL in 56.6 ns and the C1 node in 117 ns with the C1 node's gate 1.5
+times wider (0.93 nA), or in 46.2 and 118 ns with every gate 1.5 times wider (1.19 nA), against the plan's 40 ns and
+1 nA. The filter therefore stays at a = 1, over R1's 0.5 ps at some points (attempt record for noise_shares).
+
 ## Benches
 
 `benches/bias_tb.sp`: VDD ramp 0 to VDD in 10 ns with EN following, EN low from 300 to 400 ns. `up_ns` is the

@@ -12,8 +12,9 @@ pulses (acquisition) the dump node moves towards a rail.
 The trim acts on the bias. IREF feeds a diode (`Npref`), which sets a 2.5 uA reference into `Nnd1`. A binary DAC of
 NMOS slices (0.3125 uA a fin, enables in series, TRIM0 the LSB, one slice always on) sums Icp/8 into the PMOS diode
 `Npd2` (node vbpf). A second mirror makes the NMOS gate voltage vbn at the same Icp/8. The sources therefore keep a
-fixed size and their current density follows the trim, and the replica can be a plain one-eighth copy of the pump
-(sources and switches). Its switch drop equals the pump's at every trim.
+fixed size and their current density follows the trim, and the replica can be a plain copy of the pump (sources and
+switches, the switches always on). It is a full copy, for its noise (below). Its switch drop equals the pump's at
+every trim.
 
 The replica branch has its midpoint x held at VCTRL by the replica opamp, which drives the gate of the UP source's
 variable three quarters (`Npv`, vbp). Iup then equals Idn at the present VCTRL. The opamp is a single-stage OTA with
@@ -21,6 +22,40 @@ slvt NMOS and PMOS input pairs whose currents are summed in mirrors, so its outp
 input common mode (0.2 V to VDD-0.2 V). Its pole is set by 500 fF on vbp, with 4 kOhm in series for a zero, and 50 fF
 directly on vbp holds it against the kicks of the UP switches. The dump follower is two five-transistor followers
 (NMOS and PMOS pairs) sharing one output.
+
+### Noise
+
+In lock both switches conduct together for the reset pulse, about 55 ps a cycle, and the model takes the pump's
+on-state `.noise` (both switches on, output held at the lock voltage) with its floor weighed by that duty (noise
+notes). Three kinds of device reach the output:
+
+- the sources' own channel noise (`Nsn`, `Npv`, `Npf`), white to beyond the pulse's bandwidth;
+- the replica's: the opamp holds x at VCTRL, so a noise current of `Nrn` must come from `Nrpv`; vbp moves by it over
+  gm of `Nrpv`, and `Npv` copies it into the UP source by the pump's size over the replica's. A replica at 1/m of
+  the pump has 1/m of the gm and noise power, copied m^2 times: m times its twin's, so the on-state noise is
+  (1 + m) times the sources' own: 9 at one eighth, 2 for a full copy;
+- the reference, the DAC, the vbpf and vbn mirrors and IREF from the bias block: they move Iup and Idn together, and
+  the replica loop makes the UP side follow, so they cancel while both switches conduct. They show only near 100 MHz,
+  where the replica loop's gain falls, and grow there as the replica's own part shrinks.
+
+The switches and the dump follower add under 0.01%, the replica opamp 0.2 to 2%. Filtering the pump's reference
+(IREF) therefore does nothing for the share, and filtering the sources' gates (attempt record for noise_shares,
+attempt 2) slows the start past the BIAS state. `.noise` of the pump deck of `benches/noise.py` (tt 25 C, VCTRL
+0.352 V), summed by device:
+
+| cell, trim | 10 kHz | 100 kHz | 1 MHz | 10 MHz | 100 MHz (floor) | replica / sources / mirrors and IREF at 100 MHz |
+|---|---|---|---|---|---|---|
+| replica at 1/8, trim 11 | 1.051e-21 | 2.044e-22 | 1.197e-22 | 1.110e-22 | 1.030e-22 | 83% / 12% / 4.6% |
+| full replica, trim 11 | 2.354e-22 | 4.579e-23 | 2.683e-23 | 2.500e-23 | 2.742e-23 | 38% / 45% / 16% |
+| full replica, trim 17 | 4.721e-22 | 7.709e-23 | 3.758e-23 | 3.383e-23 | 3.995e-23 | 34% / 41% / 24% |
+| replica at 1/8, trim 11, tt 125 C (VCTRL 0.380 V) | 1.079e-21 | 2.262e-22 | 1.409e-22 | 1.320e-22 | 1.215e-22 | 73% / 12% / 14% |
+| full replica, trim 11, tt 125 C | 2.437e-22 | 5.117e-23 | 3.192e-23 | 3.038e-23 | 4.208e-23 | 25% / 35% / 38% |
+
+(A^2/Hz.) The flicker below 1 MHz weighs by the duty squared and adds 0.1% to the share; the floor sets it. Hot,
+the replica loop cancels less of the mirrors' noise at 100 MHz, which then sets more of the floor. The pump's share
+with the full replica is 0.28 ps at tt 25 C and 0.33 ps at tt 125 C (model bench, noise notes), against the plan's
+0.3 ps. A sweep to 100 GHz shows the replica loop's part peaking near 1 GHz and gone by 3 GHz, so across a 55 ps
+pulse it is not quite white, and the model's floor x duty weighs it somewhat high.
 
 ### Minimum UP current (start-up fault)
 
@@ -32,6 +67,9 @@ At VCTRL = 0 V both input pairs of the replica opamp lack headroom (the PMOS pai
 output is not set by its offset there. The bench therefore also holds vbp at VDD, the worst case.
 
 ## Figures
+
+The tables of this section and the next were run with the replica at one eighth of the pump unless they say
+otherwise; the full replica's runs close each section.
 
 Runs with `python3 tools/spicerun.py benches/X.sp --corner C`, schematic `spice/cp.sp` as it stands in the work tree. Currents in uA
 at VCTRL = 0.20 V, VMID and VDD-0.20 V. Mismatch is the worst |Iup-Idn|/mean over seven points from 0.20 V to VDD-0.20 V
@@ -98,6 +136,20 @@ Crossings of the ranges, `cp_tb` only (`--corner ss --temp -40`; `--corner ff --
 
 Normalised to IREF (10 uA/rscale), Icp at TRIM 15 is 0.92 (ss -40 C), 1.00 (tt), 1.05 (ss 125 C), 1.01 (ff -40 C) and
 1.09 (ff 125 C) of 40 uA: the ratio moves with temperature by about +-9%.
+
+With the replica a full copy (commit 8e68f93, `make cp_tb CORNER=C`, schematic; the one-eighth cell beside it at tt
+from the same day's run of main 4224869):
+
+| figure | tt 25 C (1/8) | tt 25 C | ss 125 C | ff -40 C |
+|---|---|---|---|---|
+| mismatch_pct (limit 2) | 0.26 | 0.26 | 0.71 | 0.20 |
+| icp_ua_trim15 | 40.06 | 40.06 | 36.39 | 47.33 |
+| power_uw (TRIM 15) / power_uw_trim31 | 59.3 / 94.6 | 83.8 / 141.5 | 71.8 / 119.0 | 104.0 / 176.4 |
+| qnet_fc / dump_swing_mv | -0.048 / 1.71 | -0.037 / 1.71 | -0.021 / 1.57 | -0.030 / 2.00 |
+| ileak_off_na | -0.010 | -0.010 | 0.006 | -0.017 |
+
+The DC currents are those of the one-eighth cell to 0.01 uA; the replica's own Icp costs 24.5 uW at trim 15 and
+47 uW at trim 31 (tt), against the plan's 0.15 mW for the pump at typical.
 
 ## Transfer and settling
 
@@ -228,6 +280,30 @@ uncounted cycle then 0, 0, +100, -100, +300, -300 ps.
 The model bench's pump share is the two trims' sum: 96 s (tt) and 103 s (ss 125 C) against its 120 s budget;
 the previous bench took 115-127 s a trim.
 
+With the replica a full copy (commit 8e68f93's cell on main 4224869's filter and bias block, schematic), the bench at
+seven points; at tt 25 C and at -40 C its settling run stops on a too-small time step at the bias block's enable node
+(`xbias.enb`) on main as well, so those points give the transfer's figures from a scratch copy of the bench that
+prints them when the settling run fails:
+
+| figure | tt 25 C | tt -40 C | tt 125 C | ss -40 C | ss 125 C | ff -40 C | ff 125 C |
+|---|---|---|---|---|---|---|---|
+| slope_err_pct (limit 10) | 2.12 | 1.72 | 3.00 | 1.26 | 2.20 | 2.36 | 4.22 |
+| offset_fc (limit 0.2) | 0.030 | 0.028 | 0.023 | 0.024 | 0.018 | 0.034 | 0.030 |
+| offset_ps (limit 2.5) | 0.77 | 0.76 | 0.54 | 0.75 | 0.49 | 0.76 | 0.58 |
+| deadzone_pct (limit 20) | 4.73 | 3.12 | 4.75 | 4.14 | 3.76 | 4.72 | 5.13 |
+| reset_ps | 55.4 | 51.0 | 60.5 | 65.5 | 77.3 | 41.3 | 49.0 |
+| settle_ns (limit 128) | stops | stops | 53.7 | stops | 63.9 | stops | 43.5 |
+| trim_settle_ns (limit 128) | stops | stops | 9.5 | stops | 13.0 | stops | 6.8 |
+| run_s | 112 | 106 | 149 | 182 | 123 | 198 | 142 |
+
+Against the one-eighth cell at the same points (attempt record for noise_shares, attempt 1) the offset rises by
+0.0015 to 0.0045 fC and the settling moves by 0.1 ns at most; the run times are from a machine shared with two model
+benches on the same two cores. The settling at the four points where it stops was run with the bias block of commit
+43e71ee instead (the block before the filtered reference, with an unused FAST port; `--settle-only`, scratch copies
+of the tree): settle_ns 45.69, 44.32, 54.39 and 34.83 and trim_settle_ns 6.88, 5.14, 7.15 and 3.65 at tt 25 C,
+tt -40 C, ss -40 C and ff -40 C, against 45.72, 44.36, 54.47, 34.84 and 6.59, 4.86, 6.80, 3.43 ns for the one-eighth
+cell there: the full replica moves the power-up by under 0.1 ns and a trim step by 0.2 to 0.35 ns.
+
 ### Starting a loop deck with the pump settled
 
 A deck without an operating point starts the replica opamp from vbp near 0 V, and the pump needs up to 59 ns at
@@ -323,6 +399,9 @@ ten times the area at a lower gm/ID) is not made yet.
 
 ## Open
 
+- The pump's share of the random jitter is 0.33 ps at tt 125 C against the plan's 0.3 ps (0.28 ps at tt 25 C; model
+  bench, noise notes): hot, the mirrors' and IREF's noise that the replica loop leaves at 100 MHz is 38% of the
+  on-state floor. Other points were not run with the model bench.
 - Icp at TRIM 0 is 18% above 2.5 uA at tt; the trim table has to use the measured Icp.
 - The DC mismatch figures use one-sided states, where the dump node is off VCTRL by tens to hundreds of millivolts; in
   lock it is within 2 mV. The seeded runs (section Mismatch) show the devices' offsets, not the replica loop, set

@@ -159,6 +159,40 @@ MHz) at most -87 dBc/Hz), and the specification's 5 ps is met at this point. The
 from 10 to 100 MHz and the pump's by 7% (1.11e-22 to 1.03e-22 A^2/Hz; 1.05e-21 at 10 kHz), so their floors are their
 white noise. Other corners were not run with the decade table.
 
+### The pump's and R1's shares
+
+Model bench (`python3 benches/loop.py model --corner tt --temp T`), schematic, commit 8e68f93 (the pump's replica a
+full copy of the pump, pump notes; every other cell as in commit 7b3ba86), the two points side by side on two cores,
+2874 s (25 C) and 2832 s (125 C). Figures are the model's, an estimate from the ISF and `.noise` of the schematic.
+The pump's on-state table at the run's bias with the one-eighth replica gives the earlier cell's share at 125 C (the
+same run's records with that table, `pllmodel figures`; a diagnostic, not the bench):
+
+| figure | tt 25 C, replica 1/8 (above) | tt 25 C | tt 125 C, replica 1/8 (diagnostic) | tt 125 C |
+|---|---|---|---|---|
+| `rj_ps` (worst ratio, N = 14) | 3.17 | 3.14 | 3.91 | 3.88 |
+| `rj_vco_ps` | 3.08 | 3.08 | 3.82 | 3.82 |
+| `rj_cp_ps`; N = 12 / 16 | 0.54; 0.50 / 0.57 | 0.28; 0.26 / 0.29 | 0.56; 0.53 / 0.61 | 0.33; 0.31 / 0.36 |
+| `rj_r_ps`; N = 12 / 16 | 0.52; 0.45 / 0.58 | 0.52; 0.45 / 0.58 | 0.56; 0.49 / 0.63 | 0.56; 0.49 / 0.63 |
+| `l1mhz_dbc_hz` (stage white, stage flicker, bias) | -82.6 (-84.0, -126.6, -88.2) | -82.6 | | -80.5 (-82.4, -126.1, -85.0) |
+| ring point (band, VCTRL, f0) | 12, 0.3521 V, 3.5019 GHz | same | | 11, 0.3802 V, 3.5016 GHz |
+| pump floor (`cp_noise`, 100 MHz, trim 11) | 1.03e-22 A^2/Hz | 2.74e-23 | 1.22e-22 | 4.21e-23 |
+
+Where the shares come from:
+
+- The pump's share is its on-state floor times the reset pulse's duty (0.0139 at tt 25 C); with its table set flat
+  at the floor it moves by 0.1%, so its flicker, weighed by the duty squared, does not count. Of the floor the
+  replica's devices gave 83% with the replica at one eighth (the loop copies the replica's noise into the UP source
+  eight times over) and 25 to 38% with a full copy; the sources' own channel noise is 35 to 45%, and the mirrors and IREF,
+  which the replica loop cancels below some 10 MHz, the rest (16% at 25 C, 38% at 125 C). A filter on IREF does
+  nothing for it (pump notes, noise).
+- R1's share is 4kTR1 through the filter, 83% of it from 1 to 10 MHz. At a fixed loop shape it goes as R1 (as 1/C1
+  and as 1/Icp); the filter at two thirds of the impedance with Icp at 3/2 gives 0.43 ps at tt 25 C and 0.46 ps at
+  tt 125 C (N = 14), but the preset then misses its 40 ns or its 1 nA (bias and filter notes, loop filter), so the
+  filter is unchanged.
+
+Both budgets (pump 0.3 ps, R1 0.5 ps) stay unmet at tt 125 C, and R1's at tt 25 C (attempt record for noise_shares).
+Other points were not run with this cell.
+
 ### Earlier runs, two-point form
 
 The runs below read each table as white + flicker / f through 100 kHz and 100 MHz, the form the decade table

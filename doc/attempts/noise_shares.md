@@ -1,0 +1,211 @@
+# noise_shares (the pump's and the filter resistor's shares of the random jitter)
+
+The plan gives the pump 0.3 ps and the filter resistor R1 0.5 ps of the random jitter (architecture, section
+Budgets). The model takes each source through the linear loop and integrates it from 100 kHz to 125 MHz; a share
+is the worst ratio's source alone, an estimate from `.noise` and the ring's impulse sensitivity (noise notes). R1
+enters as 4kTR1 through the filter; the pump as its on-state `.noise` table at the N = 14 trim, the floor (100 MHz)
+times the reset pulse's duty d and the slow part times d^2, scaled by Icp.
+
+## Before (main 4224869: decade noise tables, the filtered bias block)
+- run: `python3 benches/loop.py model --corner tt --temp 25`, schematic, commit 7b3ba86 (the cells of 4224869), 2413 s
+  (noise notes, results); `pllmodel figures` again on that run's parameter file for the ratios the bench does not
+  print (8.6 s).
+- result: `rj_ps` 3.17, `rj_r_ps` 0.52, `rj_cp_ps` 0.54 (N = 14, the worst ratio); N = 12 reads R1 0.45 and the pump
+  0.50, N = 16 0.58 and 0.57. The last CI run (older blocks, two-point noise form) read the pump 0.51 to 0.57 and R1
+  0.46 to 0.59 ps over six points. Both shares lie over their budgets.
+
+## Where the pump's share comes from
+- deck: a scratch `.noise` deck outside the project with the bias of the pump deck of `benches/noise.py` (both
+  switches on, IREF from the bias block, the output held at the lock voltage through a 0 V source read by a 1 V/A
+  transresistance, trim 11, VCTRL 0.3521 V, tt 25 C, `dec 1 1e4 1e8`), run with `tools/spicerun.py`, under 1 s. It
+  gives the model bench's `cp_noise` record to four digits: 1.051e-21, 2.044e-22, 1.197e-22, 1.110e-22 and
+  1.030e-22 A^2/Hz from 10 kHz to 100 MHz. Each device's squared density, summed by group (they add to ngspice's
+  total within 0.1%):
+
+| group (devices) | 10 kHz | 100 kHz | 1 MHz | 10 MHz | 100 MHz |
+|---|---|---|---|---|---|
+| replica branch (`Nrn` 47%, `Nrpv` 31%, `Nrpf` 10%, its switches) | 88.7% | 88.7% | 88.7% | 88.5% | 83.1% |
+| sources (`Nsn` 5.9%, `Npv` 3.9%, `Npf` 1.2%) | 11.1% | 11.1% | 11.1% | 11.1% | 11.9% |
+| reference, DAC slices, vbpf and vbn mirrors | 0.00% | 0.00% | 0.00% | 0.09% | 3.7% |
+| the bias block through IREF | 0.00% | 0.00% | 0.00% | 0.02% | 0.89% |
+| replica opamp and its zero resistor | 0.2% | 0.2% | 0.2% | 0.3% | 0.4% |
+| switches, dump follower | < 0.01% | < 0.01% | < 0.01% | < 0.01% | < 0.01% |
+
+- analysis: the replica opamp holds x at VCTRL, so the current noise of `Nrn` must come from `Nrpv`; vbp moves by
+  it over gm of `Nrpv`, and `Npv` (24 fins against 3) copies it eight times into the UP source. A replica device's
+  current noise is an eighth of its twin's in the pump (same density, an eighth of the gm), so at the output it
+  weighs 64/8 = 8 times its twin: `Nrn` 47.3% against `Nsn` 5.9%, `Nrpv` + `Nrpf` 41.4% against `Npv` + `Npf` 5.1%
+  at 1 MHz. With the replica at 1/m of the pump the on-state noise is (1 + m) times the sources' own. The IREF path
+  from the bias block, the reference and the mirrors move Iup and Idn together, and the replica loop cancels them
+  (both switches are on together in the reset pulse, as in lock); they show only at 100 MHz, where the replica
+  loop's gain has fallen. A filter on the pump's reference (IREF) therefore cannot lower the share.
+- white against slow: the model weighs the floor by d = 0.0139 (55.6 ps at 250 MHz) and the slow part by d^2. With
+  the table set flat at its floor (a scratch copy of the parameter file) `pllmodel figures` reads the pump's share at
+  N = 14 as 0.5365 ps against 0.5370: the share is the white floor's, and the flicker below 1 MHz does not count.
+- second method: the (1 + m) rule against the deck with the replica at 1/4, 1/2 and 1/1 of the pump (every replica
+  device scaled; scratch copies of the cell): the total at 1 MHz is 0.557, 0.335 and 0.224 of the cell's, against
+  5/9, 3/9 and 2/9; at 100 MHz 0.576, 0.368 and 0.266, where the uncancelled mirror part grows as the replica weighs
+  less. The pump's share with those tables in place of the run's (`pllmodel figures`, tt 25 C records): 0.407, 0.326
+  and 0.277 ps at N = 14 (0.433, 0.346, 0.294 at N = 16), against 0.537.
+- a sweep to 100 GHz (same deck) shows the replica loop's part peaking near 1 GHz and gone by 3 GHz: it is not white
+  over a 55 ps pulse, so the model's floor x d weighs it high; the model's gating was left as it is.
+
+## Where R1's share comes from
+- analysis: at a fixed loop shape (R1 C1, R1 C2 and Icp Kvco R1 / N held) R1's output phase noise is
+  (2 pi N w C1 / Icp)^2 4kTR1 in band and (2 pi Kvco / w)^2 4kTR1 (C1 / (C1 + C2))^2 above the loop (noise notes, the
+  known answers of `NoisePaths.PumpAndResistorKnownAnswers`); with the filter's impedance scaled by 1/a (R1 / a,
+  C1 a, C2 a) and Icp a, both fall as 1/a, so the share goes as a^-1/2: as R1, as 1/C1 and as 1/Icp. Of its integral
+  at tt 25 C (N = 14), 2% lies from 100 kHz to 1 MHz, 83% from 1 to 10 MHz and 14% above (the run's noise table by
+  source): it is set at the loop's bandwidth.
+- run: `pllmodel figures` on the tt 25 C parameter file above with the filter netlist scaled by a and the pump's
+  `pump`, `pump_dc`, `pump_seed` rows and its `cp_noise` table times a at the same codes (scratch copies; the model
+  scales the pump's noise with Icp), 8.6 s each:
+
+| a (R1, C1, C2) | R1 share N = 14 / 16 (ps) | pump share N = 14 / 16 (ps) | bw_min / bw_max (MHz) | pm_min (deg) | lock_us | sij_pp_ps |
+|---|---|---|---|---|---|---|
+| 1 (10k, 13 pF, 0.65 pF) | 0.521 / 0.580 | 0.537 / 0.571 | 6.23 / 9.93 | 58.6 | 1.739 | 2.48 |
+| 1.25 | 0.466 / 0.518 | 0.480 / 0.511 | 6.22 / 9.93 | 59.1 | 1.739 | 2.48 |
+| 1.5 (6.67k, 19.5 pF, 0.975 pF) | 0.425 / 0.473 | 0.438 / 0.466 | 6.22 / 9.92 | 59.4 | 1.739 | 2.48 |
+| 1.75 | 0.394 / 0.438 | 0.406 / 0.431 | 6.22 / 9.91 | 59.6 | 1.739 | 2.48 |
+| 2 | 0.368 / 0.410 | 0.380 / 0.404 | 6.21 / 9.91 | 59.8 | 1.739 | 2.48 |
+
+- result: the share follows a^-1/2 within 0.3%; the loop rows move by under 0.3% (VCTRL's device capacitance is a
+  smaller part of C2). To hold the largest reading, 0.59 ps, under 0.5 ps asks a >= 1.39, and Icp at least 1.39
+  times the table's 20 uA at 2.45 GHz/V.
+
+## Attempt 1 (pump): the replica at half the pump
+- change: `Nrn` 16, `Nrsn` and `Nrsp` 12, `Nrpv` 12, `Nrpf` 4 fins (from 4, 3, 3, 3, 1); the sources, the mirrors
+  and the replica opamp unchanged. Cost: Icp/2 in the replica instead of Icp/8, 10.5 uW more at trim 15.
+- run: the deck above (floor 3.795e-23 A^2/Hz, 0.368 of the cell's); `pllmodel figures` with that table on the tt
+  25 C records; `python3 benches/pump.py --corner C --temp T` at the six points and tt 25 C in a scratch copy of the
+  tree, schematic, main 4224869 with this cell, one run a core, 100 to 130 s each. At -40 C and at tt 25 C the
+  bench's settling run (power-up from zero) stops on a too-small time step at the bias block's enable inverter
+  (`xbias.enb`, at 49 ns at tt -40 C and 127 ns at tt 25 C) on main as well (below), so those points were run with a
+  scratch copy of the bench that prints the transfer's figures when the settling run fails.
+- result: the pump's share 0.326 ps at N = 14 and 0.346 ps at N = 16 (model, tt 25 C records with this table): over
+  0.3 ps. Pump rows (the transfer at seven points, the settling at the three hot points):
+
+| point | slope_err_pct | offset_fc | offset_ps | deadzone_pct | reset_ps | settle_ns | trim_settle_ns |
+|---|---|---|---|---|---|---|---|
+| main 4224869, tt 25 C | 2.42 | 0.027 | 0.69 | 4.59 | 55.4 | stops | stops |
+| attempt 1, tt 25 C | 2.38 | 0.030 | 0.76 | 4.63 | 55.4 | stops | stops |
+| main, tt -40 / 125 C | 2.01 / 3.32 | 0.026 / 0.020 | 0.69 / 0.45 | 3.39 / 4.65 | 51.0 / 60.5 | stops / 53.7 | stops / 9.4 |
+| attempt 1, tt -40 / 125 C | 2.00 / 3.24 | 0.028 / 0.023 | 0.75 / 0.52 | 3.31 / 4.71 | 51.0 / 60.5 | stops / 53.7 | stops / 9.5 |
+| main, ss -40 / 125 C | 1.44 / 2.43 | 0.023 / 0.015 | 0.71 / 0.41 | 4.16 / 3.77 | 65.5 / 77.3 | stops / 64.0 | stops / 13.0 |
+| attempt 1, ss -40 / 125 C | 1.46 / 2.38 | 0.025 / 0.018 | 0.77 / 0.49 | 4.08 / 3.78 | 65.5 / 77.3 | stops / 63.9 | stops / 13.0 |
+| main, ff -40 / 125 C | 2.73 / 4.62 | 0.031 / 0.026 | 0.69 / 0.49 | 4.28 / 4.88 | 41.3 / 49.0 | stops / 43.5 | stops / 6.7 |
+| attempt 1, ff -40 / 125 C | 2.69 / 4.52 | 0.033 / 0.029 | 0.74 / 0.56 | 4.62 / 5.04 | 41.3 / 49.0 | stops / 43.5 | stops / 6.8 |
+
+- kept: no; the rows hold, the share does not reach 0.3 ps.
+
+## Attempt 2 (pump): RC filters on the three sources' gates
+- analysis: all of the share is the floor at 100 MHz, and noise that the sources see only below some 20 MHz is slow
+  against a 55 ps pulse (gated by d^2). A filter on `Npv`'s gate alone (vbp through 16 kOhm, 0.5 pF to VDD) made it
+  worse, 3.06e-22 A^2/Hz at 100 MHz: `Npv` no longer follows the mirrors' noise, which the replica loop had
+  cancelled, and 76% of the floor came from the reference, DAC and mirrors and 18% from the bias block through IREF.
+  So the gates of all three sources take the same filter: `Nsn` from vbn, `Npf` from vbpf and `Npv` from vbp, each
+  through a resistor into a capacitor (to VSS for the NMOS, to VDD for the PMOS), the replica on the unfiltered
+  nodes.
+- change (scratch copies of the cell, replica at one eighth): 8 kOhm and 1 pF, 16 kOhm and 0.5 pF, 32 kOhm and
+  0.5 pF on each gate; and the 8 kOhm, 1 pF form with the replica behind the same vbn and vbpf filters.
+- run: the deck above; `pllmodel figures` with each table (tt 25 C records); the pump bench at ss, tt and ff 125 C
+  (the points where its settling run runs on main), 8 kOhm and 1 pF; tt 125 C with the replica behind the filters.
+- result: floors 1.86e-23, 2.26e-23 and 1.69e-23 A^2/Hz (0.18, 0.22 and 0.16 of the cell's), the pump's share 0.242,
+  0.270 and 0.245 ps at N = 14 (0.257, 0.287, 0.260 at N = 16); below the filters' corner the resistors' own noise
+  raises the table (1.7e-22 to 2.6e-22 A^2/Hz at 10 MHz, the filter resistors a third to a half of it), which the
+  model weighs by d^2. But the filters' time constant, 8 ns plus the diodes' 1/gm times 1 pF (the vbn diode's 1/gm
+  rises as the current falls), slows the power-up: with 8 kOhm and 1 pF the error last left its band 164 ns (tt
+  125 C), 195 ns (ss 125 C) and 133 ns (ff 125 C) after power-up, over the BIAS state's 128 ns. On the trim steps
+  Iup and Idn now move together: the largest |Iup - Idn|/Idn after a step is 1.1 to 1.3% (57 to 60% on main), so
+  the window never leaves its 2% band and the bench fails the step as unmeasured. With the replica behind the same filters the steps show again, but the bench read settle_ns 166 and
+  trim_settle_ns 105 ns at tt 125 C.
+- kept: no; the power-up settling row fails.
+
+## Attempt 3 (pump): the replica a full copy of the pump
+- change: `Nrn` 32, `Nrsn` and `Nrsp` 24, `Nrpv` 24, `Nrpf` 8 fins: the replica is the pump's twin with its
+  switches always on (commit 8e68f93). Cost: Icp more in the replica, 24.5 uW at trim 15 and 47 uW at trim 31 at tt
+  (`cp_tb`). The replica's larger devices also match the pump better (design review, P3; the model bench's ten
+  seeds below).
+- run: the deck above at trims 11 and 17; the pump bench at seven points as in attempt 1 (the cell of commit 8e68f93,
+  filter of main); `make cp_tb` at three corners; the model bench at tt 25 C and tt 125 C
+  (`python3 benches/loop.py model --corner tt --temp T`, commit 8e68f93, schematic, two runs side by side on two
+  cores).
+- result: floor 2.742e-23 A^2/Hz at trim 11 (0.266 of the cell's), 3.995e-23 at trim 17; mirrors and IREF now 16% of
+  the floor at 100 MHz (the replica loop's gain falls there), the sources 45% and the replica 38%.
+- result, model bench, schematic, commit 8e68f93 (2874 and 2832 s): figures are the model's, an estimate from the ISF
+  and `.noise`. The tt 125 C "before" column reads that run's records with the one-eighth cell's on-state table in
+  place of its own (the deck above at the run's bias, trim 11, VCTRL 0.3802 V, which gives the run's own record for
+  the full replica to four digits; `pllmodel figures`), a diagnostic, not a bench:
+
+| figure | tt 25 C before (main) | tt 25 C | tt 125 C before (diagnostic) | tt 125 C |
+|---|---|---|---|---|
+| `rj_cp_ps` (N = 14, the worst ratio) | 0.537 | 0.277 | 0.564 | 0.332 |
+| pump at N = 12 / 16 | 0.499 / 0.571 | 0.257 / 0.294 | 0.532 / 0.608 | 0.313 / 0.358 |
+| `rj_r_ps` (N = 14); N = 12 / 16 | 0.521; 0.450 / 0.580 | 0.521; 0.450 / 0.579 | 0.561; 0.494 / 0.634 | 0.561; 0.494 / 0.634 |
+| `rj_ps`, `rj_vco_ps` | 3.174, 3.083 | 3.140, 3.082 | 3.908, 3.825 | 3.881, 3.825 |
+| `l1mhz_dbc_hz` | -82.59 | -82.59 | -80.50 | -80.50 |
+| `bw_min_mhz`, `bw_max_mhz`, `pm_min_deg` | 6.228, 9.932, 58.59 | 6.231, 9.938, 58.59 | | 8.316, 9.927, 58.64 |
+| `lock_us`, `sij_pp_ps` | 1.739, 2.48 | 1.739, 2.48 | | 1.795, 6.68 |
+| `spur_mm_dbc`, `spe_mm_ps` (ten seeds, trim 11) | -61.6, -148.2 | -71.7, +59.0 | | -75.4, -49.9 |
+| floor of the on-state table (A^2/Hz, 100 MHz) | 1.030e-22 | 2.742e-23 | 1.215e-22 | 4.208e-23 |
+
+  At tt 125 C the mirrors and IREF give 38% of the full replica's floor (16% at tt 25 C, 14% of the one-eighth
+  cell's at tt 125 C): the replica loop's gain at 100 MHz is lower hot, so less of them cancels, and the 100 MHz
+  density lies 38% above the 10 MHz one (3.04e-23). The loop rows move by under 0.1%; the mismatch seeds' static
+  phase error falls from 148 to 59 ps (the replica's devices are eight times larger), still over the plan's 10 ps
+  (design review, P3).
+  Pump rows (pump notes, transfer and settling): every row met at the three 125 C points; at tt 25 C and -40 C the
+  transfer rows are met and the settling run stops as on main (above); with the bias block of commit 43e71ee the
+  settling there reads 34.8 to 54.4 ns from power-up and 3.7 to 7.1 ns after a trim step, within 0.35 ns of the
+  one-eighth cell's. `cp_tb`: mismatch 0.26, 0.71 and 0.20% (tt, ss, ff; limit 2), power 83.8 uW at trim 15 and
+  141.5 uW at trim 31 at tt (59.3 and 94.6 before).
+- kept: yes (commit 8e68f93). The pump's budget is met at tt 25 C (0.277 ps) and missed at tt 125 C (0.332 ps at
+  N = 14, 0.358 at N = 16).
+
+## Attempt 1 (R1): the filter's impedance at 2/3 and Icp at 3/2
+- change (a scratch copy, not committed): R1 6.667k, C1 19.5 pF, C2 0.975 pF (a = 1.5); the trim table's
+  Icp Kvco / N at 30 uA x 2.45 GHz/V / 14 (`rtl/gen/trim_table.cpp`), whose codes then run 12 to 24 instead of 7 to
+  16 (the DAC's 2.5 to 80 uA holds them); the C1 node's preset gate at 96 and 48 fins (from 64 and 32), the VCTRL
+  gate as it is.
+- run: the scaled model above; `benches/preset_tb.sp` at ss 125 C (the corner where the preset is slowest) with the
+  filter of main and four gate sizings (`python3 tools/spicerun.py`, schematic, a scratch copy of the deck including
+  the scratch filter; the a = 1.5 rows ran with the pump of attempt 1, main's with main's, 229 to 306 s each); the
+  unit tests (`ctest`) with the filter and the table (the planted fault `filter_return` needs its patch's context
+  rewritten as well); the model bench at tt 25 and 125 C was started and stopped after 8 minutes when the preset
+  result below was in.
+
+| filter, preset gates (VCTRL; C1 node) | preset_settle_ns | c1node_settle_ns | c1node_err_130ns_mv | leak_na |
+|---|---|---|---|---|
+| main: 10k, 13 pF; 64 + 48; 64 + 32 | 40.2 | 100.4 | 2.29 | 0.794 |
+| a = 1.5; gates of main | 69.2 | 146.4 | 11.90 | 0.794 |
+| a = 1.5; every gate x 1.5 | 46.2 | 118.4 | 5.08 | 1.191 |
+| a = 1.5; every gate x 1.25 | 55.6 | 130.0 | 7.47 | 0.993 |
+| a = 1.5; the C1 node's gate x 1.5 | 56.6 | 117.4 | 4.89 | 0.933 |
+
+- result: the model gives R1 0.425 and 0.473 ps (N = 14 and 16, tt 25 C records) and the pump with it 0.438 and 0.466
+  ps. The preset cannot hold the plan's two lines at 19.5 pF: the VCTRL gate settles VCTRL within 5 mV of VMID in
+  < 40 ns only while the C1 node lies close to VMID (R1 now pulls VCTRL 1.5 times as hard), and the gates' leakage
+  (< 1 nA) grows with their width as their resistance falls, so the time and the leakage trade as C1. The best form
+  that keeps the leakage (the C1 node's gate x 1.5) settles VCTRL in 56.6 ns against 40 (main 40.2) and the C1 node
+  in 117 ns, inside the BIAS state's 128 ns. With the new table 19 unit tests fail: they hold the project's filter
+  values (`FilterCaps.TheProjectsFilter`, `Netlist.ProjectFilterReturnsToVdd`, `DeviceCap.AddsToC2InTheLinearLoop`,
+  `measure_cli_good_pump_transfer`), the fixture `tests/cases/model_tt_bench.txt` has pump rows at trims 7 to 17
+  only (the `ModelFigures` and `Loop` cases, the logic bench), and the model's known answers name the old codes.
+- kept: no. It meets R1's budget at the cost of the preset's 40 ns line (by 17 ns) or its 1 nA line; that trade is
+  the plan's to make, and taking it asks for new pump rows in the test fixture and new known answers.
+
+## Left open
+- The pump's budget stays unmet at tt 125 C after three attempts: 0.332 ps (N = 14) with the full replica (model
+  bench, commit 8e68f93), best figure; attempt 2's filters would give about 0.24 ps at tt 25 C but fail the
+  power-up settling. With the filter of R1 attempt 1 as well (the scaled model on the tt 125 C records of commit
+  8e68f93) it would read 0.271 ps (N = 14) and 0.292 ps (N = 16). The other -40 C and ss, ff points were not run
+  with the model bench.
+- R1's budget stays unmet: 0.521 ps at tt 25 C and 0.561 ps at tt 125 C (N = 14; 0.579 and 0.634 at N = 16), model
+  bench, commit 8e68f93. Its best figure is R1 attempt 1's 0.425 ps at tt 25 C and 0.458 ps at tt 125 C (N = 14;
+  0.473 and 0.517 at N = 16), the scaled model on those runs' records, not adopted: at tt 125 C even a = 1.5 leaves
+  N = 16 over 0.5 ps.
+- The pump bench's settling run (power-up from zero, also the start from the operating point) stops on a too-small
+  time step at `xbias.enb` at tt 25 C and at -40 C on every corner on main 4224869, with or without these cells; the
+  settling rows there were not run for any attempt.
+- The model's pump gating takes the on-state floor as white over the pulse; the replica loop's part is band-limited
+  near 1 GHz and weighs less in a 55 ps pulse than the model says.
