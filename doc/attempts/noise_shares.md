@@ -158,7 +158,7 @@ times the reset pulse's duty d and the slow part times d^2, scaled by Icp.
   transfer rows are met and the settling run stops as on main (above); with the bias block of commit 43e71ee the
   settling there reads 34.8 to 54.4 ns from power-up and 3.7 to 7.1 ns after a trim step, within 0.35 ns of the
   one-eighth cell's. `cp_tb`: mismatch 0.26, 0.71 and 0.20% (tt, ss, ff; limit 2), power 83.8 uW at trim 15 and
-  141.5 uW at trim 31 at tt (59.3 and 94.6 before).
+  141.5 uW at trim 31 at tt (59.3 and 94.6 before); `cp_start_tb` at the three corners as before to three digits.
 - kept: yes (commit 8e68f93). The pump's budget is met at tt 25 C (0.277 ps) and missed at tt 125 C (0.332 ps at
   N = 14, 0.358 at N = 16).
 

@@ -150,6 +150,9 @@ from the same day's run of main 4224869):
 
 The DC currents are those of the one-eighth cell to 0.01 uA; the replica's own Icp costs 24.5 uW at trim 15 and
 47 uW at trim 31 (tt), against the plan's 0.15 mW for the pump at typical.
+`benches/cp_start_tb.sp` with the full replica (same commit, tt, ss, ff) reads the table above to three digits
+(tt: 10.37 / 257 / 665, 11.55 / 439 / 671, 10.00 / 127 / 236, the fault 0.0016 / 0.02 / 0.04, trim 0 0.71 / 9.0 /
+16.8): VCTRL rises in every case, and the fault holds it near 0 V.
 
 ## Transfer and settling
 
