@@ -6,7 +6,8 @@
 .include spice/bias.sp
 .options method=trap
 
-vdd vdd 0 dc {vdd} pwl(0 0 10n {vdd} 300n {vdd} 300.02n {vdd+0.01} 600n {vdd+0.01} 600.02n {vdd})
+* vdd starts at its level: the run begins at the operating point, the reference filter's node solved
+vdd vdd 0 dc {vdd} pwl(0 {vdd} 300n {vdd} 300.02n {vdd+0.01} 600n {vdd+0.01} 600.02n {vdd})
 vcp vddcp 0 dc {vdd}
 Xb vdd 0 vbn vbn_div vbn_c2c iref vmid vdd 0 bias
 Npd pd pd vddcp vddcp pmos_lvt l=40n nfin=8 $ pump stand-in diode at iref

@@ -6,11 +6,14 @@ Nenn ENB EN VSS VSS nmos_lvt l=20n nfin=1 $ logic only
 Cw_enb ENB VSS {cwire}
 
 * v/r core, 5 uA = vgs/r: the reference is a diode's vgs, not vdd
-Nref X PG VDD VDD pmos_slvt l=80n nfin=2 $ slvt: pg high enough that the amplifier keeps gain at ss 125 c
+* every pg copy at l=240n: gds/id 0.3 to 0.6 /V, so a copy whose drain sits 20 mV off nref's moves 0.01% for 10 mV
+* of vdd (0.2% at l=80n); six fins keep l=80n's vsg
+Nref X PG VDD VDD pmos_slvt l=240n nfin=6 $ slvt: pg high enough that the amplifier keeps gain at ss 125 c
 Rref X VSS {84k*rscale} $ 0.42 V / 5 uA
 Cw_x X VSS {cwire}
-Nrd VREF PG VDD VDD pmos_slvt l=80n nfin=2 $ 5 uA into the diode
+Nrd VREF PG VDD VDD pmos_slvt l=240n nfin=6 $ 5 uA into the diode
 Nd VREF VREF VSS VSS nmos_lvt l=80n nfin=1 $ 5 uA a fin: near the zero-tc point, vgs 0.41 V from -40 to 125 c
+Ndz VREF ENB VSS VSS nmos_rvt l=80n nfin=1 $ en low: held; rvt l=80n: its leak on when enabled stays under 0.01%
 Cw_vref VREF VSS {cwire}
 Ccomp PG VDD {0.02p*cscale} $ dominant pole, rides vdd; small: the copies' own vdd answer is corrected to 20 mhz
 Cw_pg PG VSS {cwire}
@@ -22,11 +25,15 @@ Na1b PG VREF A1T VSS nmos_slvt l=40n nfin=2
 Na1c A1D A1D VDD VDD pmos_lvt l=40n nfin=1 $ vsg 0.35 V at 2.5 uA a fin
 Na1d PG A1D VDD VDD pmos_lvt l=40n nfin=1
 Na1t A1T VBI VSS VSS nmos_lvt l=40n nfin=1 $ 5 uA, copy of vbi
+Na1o A1D EN VDD VDD pmos_rvt l=80n nfin=1 $ en low: every node of the disabled block held, so its operating point
+Na1z A1T ENB VSS VSS nmos_rvt l=80n nfin=1 $ is solved at every point (a free node failed it at ss -40 c)
 Cw_a1d A1D VSS {cwire}
 Cw_a1t A1T VSS {cwire}
 
 * internal nmos reference, 5 uA
-Nbi VBI PG VDD VDD pmos_slvt l=80n nfin=2 $ 1:1 with nref
+Nbi VBX PG VDD VDD pmos_slvt l=240n nfin=6 $ 1:1 with nref
+Rbx VBX VBI {8k*rscale} $ 8/84 of vref (39 mV at any rscale): nbi's drain at x, as nref's, so that vdd cancels
+Cw_vbx VBX VSS {cwire}
 Nbid VBI VBI VSS VSS nmos_lvt l=40n nfin=1 $ 5 uA a fin, matches iref sink
 Nbio VBI ENB VSS VSS nmos_lvt l=40n nfin=1 $ en low: hold at zero
 Cw_vbi VBI VSS {cwire}
@@ -37,29 +44,30 @@ Nsu2 S VBI SM VDD pmos_rvt l=40n nfin=1 $ weak pull-up
 Nsu3 S VBI VSS VSS nmos_lvt l=40n nfin=1 $ trips near vbi 0.3 V
 Nsu4 S ENB VSS VSS nmos_lvt l=40n nfin=1 $ en low: start-up off
 Nsu5 PG S VSS VSS nmos_lvt l=40n nfin=1 $ kick, released by vbi
+Nsmz SM ENB VSS VSS nmos_rvt l=80n nfin=1 $ en low: held (the stack's middle was free)
 Cw_sm SM VSS {cwire}
 Cw_s S VSS {cwire}
 
 * divider and converter diodes, 20 uA; drains near the core's, so vdd cancels
-Ndiv1 VBN_DIV PG VDD VDD pmos_slvt l=80n nfin=8 $ 20 uA
+Ndiv1 VBN_DIV PG VDD VDD pmos_slvt l=240n nfin=24 $ 20 uA
 Ndiv2 VBN_DIV VBN_DIV VSS VSS nmos_lvt l=40n nfin=2 $ interface diode
 Ndiv3 VBN_DIV ENB VSS VSS nmos_lvt l=40n nfin=1 $ en low: tails off
 Cw_vbn_div VBN_DIV VSS {cwire}
-Nc2c1 VBN_C2C PG VDD VDD pmos_slvt l=80n nfin=8 $ 20 uA
+Nc2c1 VBN_C2C PG VDD VDD pmos_slvt l=240n nfin=24 $ 20 uA
 Nc2c2 VBN_C2C VBN_C2C VSS VSS nmos_lvt l=40n nfin=2 $ interface diode
 Nc2c3 VBN_C2C ENB VSS VSS nmos_lvt l=40n nfin=1 $ en low: tails off
 Cw_vbn_c2c VBN_C2C VSS {cwire}
 
-* oscillator tails: a 1/12.5 replica of a stage at full switch, held to a vdd-referenced drop
+* oscillator tails: a 1/6.25 replica of a stage at full switch, held to a vdd-referenced drop
 * the replica's tail drain follows vdd as the ring's does, so the tails' own drain sensitivity cancels
-Rrp1 VDD RG {2.9k*rscale} $ 12.5 x the ring's 670 ohm load in two; 1/12.5: its noise
-Rrp2 RG RA {5.475k*rscale}
-Nrp RA RG RT VSS nmos_lvt l=20n nfin=10 $ gate 0.11 V down, near the ring's mean; fins and tap (swept): the 20 mhz answer against the settled one
+Rrp1 VDD RG {1.45k*rscale} $ 6.25 x the ring's 670 ohm load in two; 1/6.25 (77.6 uA): its relative noise and that of
+Rrp2 RG RA {2.7375k*rscale} $ nrt, which the loop copies onto the tails, half what 1/12.5 gave
+Nrp RA RG RT VSS nmos_lvt l=20n nfin=20 $ gate 0.11 V down, near the ring's mean; fins and tap (swept): the 20 mhz answer against the settled one
 Cw_rg RG VSS {cwire}
-Nrt RT VBN_VCO VSS VSS nmos_lvt l=160n nfin=16 $ 1/12.5 of a 200-fin tail, same length as the ring's
+Nrt RT VBN_VCO VSS VSS nmos_lvt l=160n nfin=32 $ 1/6.25 of a 200-fin tail, same length as the ring's
 Cw_ra RA VSS {cwire}
 Cw_rt RT VSS {cwire}
-Rx VDD RB {16.25k*rscale} $ 20 uA x 16.25k = 38.8 uA x 8.375k: tails 0.5 mA, 0.325 V full swing; 8 ns with cf
+Rx VDD RB {16.25k*rscale} $ 20 uA x 16.25k = 77.6 uA x 4.19k: tails 0.5 mA, 0.325 V full swing; 8 ns with cf
 Nxc RB VREF XS VSS nmos_slvt l=40n nfin=8 $ cascode on the clean vref: xs near 0.2 V
 Nxs XS VBI VSS VSS nmos_lvt l=40n nfin=4 $ 20 uA, 4 x the vbi diode
 Cw_rb RB VSS {cwire}
@@ -67,12 +75,13 @@ Cw_rb RB VSS {cwire}
 Rf RB RBF {16meg*rscale} $ 20 khz with cf: 34 dB at 1 mhz; its own noise 3 nV at vbn_vco
 Cf RBF VDD {0.5p*cscale} $ rbf follows vdd at the ripple's rate as rb does
 Cw_rbf RBF VSS {cwire}
-Nbp RB FAST RBF VSS nmos_lvt l=20n nfin=8 $ bypass while fast: rbf settles with rb; off, no drop across it
-Nbn RBF FASTB RB VDD pmos_lvt l=20n nfin=8
+Nbp RB FAST RBF VSS nmos_lvt l=20n nfin=4 $ bypass while fast: rbf settles with rb (1% of the tails by 57 ns at ss);
+Nbn RBF FASTB RB VDD pmos_lvt l=20n nfin=4 $ 4 fins: the charge left on cf when fast falls is 50 uV (0.02%) at most
 * bypass drive: fast comes from the logic, high through the bias state
 Nf3 FASTB FAST VDD VDD pmos_lvt l=20n nfin=1
 Nf4 FASTB FAST VSS VSS nmos_lvt l=20n nfin=1
 Cw_fastb FASTB VSS {cwire}
+Nxz XS ENB VSS VSS nmos_rvt l=80n nfin=1 $ en low: held
 Cw_xs XS VSS {cwire}
 * amplifier, output on a pmos gate so that it rides vdd as its mirror does: no vdd-tracking offset
 Na2a A2D RBF A2T VSS nmos_slvt l=40n nfin=8 $ 1.25 uA a fin; 20 uA: its input noise
@@ -94,6 +103,9 @@ Nvd VW VBN_VCO VSS VSS nmos_lvt l=160n nfin=8 $ 1/25 of a tail, drain on vw: vbn
 Cw_vw VW VSS {cwire}
 Nvco3 VBN_VCO ENB VSS VSS nmos_lvt l=40n nfin=1 $ en low: tails off
 Cw_vbn_vco VBN_VCO VSS {cwire}
+* the replica loop's second pole inside the block: 71 deg or more with or without the ring's four tails (160 fF) on
+* vbn_vco; without cv, unloaded, it rang at 17 ghz and stopped the pump bench at -40 c
+Cv VBN_VCO VSS {0.15p*cscale} $ 0.15 pF: 71 deg unloaded at ff -40 c; 0.05 pF left 38 deg there
 
 * pump reference sink, 10 uA
 Niref IREF VBI VSS VSS nmos_lvt l=40n nfin=2 $ same density as vbi diode
@@ -108,6 +120,7 @@ Nm2b VMID VMID M2T VSS nmos_slvt l=40n nfin=64
 Nm2c M2D M2D VDD VDD pmos_lvt l=40n nfin=30 $ vsg near 0.35 V keeps drains matched
 Nm2d VMID M2D VDD VDD pmos_lvt l=40n nfin=30
 Nm2t M2T VBI VSS VSS nmos_lvt l=40n nfin=30 $ 30 x vbi
+Nm2o M2D EN VDD VDD pmos_rvt l=80n nfin=1 $ en low: follower off, nm2s holds vmid low
 Nm2s VMID M2D VSS VSS nmos_rvt l=40n nfin=8 $ sink boost for the c1 preset; idles near 9 uA, vmid 6 mV low
 Cvm VMID VSS {1p*cscale} $ load-compensated follower
 Cw_m2d M2D VSS {cwire}
