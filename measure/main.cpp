@@ -11,6 +11,7 @@
 
 #include "bands.hpp"
 #include "bank.hpp"
+#include "bias.hpp"
 #include "io.hpp"
 #include "isf.hpp"
 #include "loop_figures.hpp"
@@ -929,12 +930,12 @@ int supply_answer(int argc, char** argv) {
 
 int main(int argc, char** argv) {
     if (argc < 2) {
-        std::cerr << usage;
+        std::cerr << usage << bias_usage;
         return 1;
     }
     const std::string command = argv[1];
     if (command == "--help" || command == "-h" || command == "help") {
-        std::cout << usage;
+        std::cout << usage << bias_usage;
         return 0;
     }
     const std::map<std::string, int (*)(int, char**)> commands{
@@ -944,10 +945,11 @@ int main(int argc, char** argv) {
         {"search-paths", search_paths_of}, {"bank-steps", bank_steps_of}, {"vctrl-for", vctrl},
         {"edges", edges},       {"period", period_of}, {"vctrl-cap", vctrl_cap}, {"ripple", ripple},
         {"isf", isf},           {"ring-noise", ring_noise}, {"on-noise", on_noise},
-        {"supply-answer", supply_answer}};
+        {"supply-answer", supply_answer},
+        {"bias-start", bias_start_command}, {"bias-supply", bias_supply_command}, {"bias-noise", bias_noise_command}};
     for (int i = 2; i < argc; ++i)
         if (std::string(argv[i]) == "--help") {
-            std::cout << usage;
+            std::cout << usage << bias_usage;
             return 0;
         }
     auto it = commands.find(command);
