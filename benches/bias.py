@@ -185,7 +185,11 @@ def run(folder, name, deck, header, cells):
     (folder / "cells.spice").write_text(cells)
     for old in folder.glob("*.txt"):
         old.unlink()
-    spicerun.run(deck, folder, name)
+    log = spicerun.run(deck, folder, name)
+    # an operating point that needed ngspice's last fallback is not taken: in the preset bench at ss -40 C its
+    # transient op reported success with VDD at 0
+    if "Transient op started" in log or "source stepping failed" in log:
+        raise spicerun.RunError(f"{folder}/{name}.log: the operating point needed the transient op")
     return folder
 
 

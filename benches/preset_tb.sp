@@ -1,4 +1,4 @@
-loop filter preset from power-up, pump held at full trim, preset gate leakage
+loop filter preset from power-up, pump held at full trim (the preset gates' leakage: benches/preset_leak.sp)
 .include header.spice
 .include spice/bias.sp
 .include spice/lpf.sp
@@ -47,15 +47,6 @@ Xc up upb dn dnb vctrl iref vdd vdd vdd vdd vdd vdd 0 cp
 Xl vctrl vmid preset presetb vdd 0 lpf
 Cvar vctrl vdd 0.3p $ varactor stand-in
 
-* leakage: preset off, vctrl held 0.2 V either side of vdd/2
-* a bench divider, not vmid: vmid is pulled during the preset transient
-Rlk1 vdd vhalf 1meg
-Rlk2 vhalf 0 1meg
-Elk vlk 0 vhalf 0 1
-Vlk1 vlkp vlk 0.2
-Vlk2 vlk vlkm 0.2
-Xl1 vlkp vmid 0 vdd vdd 0 lpf
-Xl2 vlkm vmid 0 vdd vdd 0 lpf
 
 .tran 5p 300n
 .control
@@ -85,16 +76,6 @@ echo "preset_settle_ns = $&preset_settle_ns"
 echo "c1node_settle_ns = $&c1node_settle_ns"
 echo "vctrl_err_fulltrim_mv = $&vctrl_err_fulltrim_mv"
 
-op
-let lp = abs(i(vlk1)) * 1e9
-let lm = abs(i(vlk2)) * 1e9
-let leak_na = vecmax(lp) 
-if lm > lp
-  let leak_na = lm
-end
-echo "leak_hi_na = $&lp"
-echo "leak_lo_na = $&lm"
-echo "leak_na = $&leak_na"
 echo bench_end
 .endc
 .end
