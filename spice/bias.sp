@@ -13,7 +13,7 @@ Rref X VSS {84k*rscale} $ 0.42 V / 5 uA
 Cw_x X VSS {cwire}
 Nrd VREF PG VDD VDD pmos_slvt l=240n nfin=6 $ 5 uA into the diode
 Nd VREF VREF VSS VSS nmos_lvt l=80n nfin=1 $ 5 uA a fin: near the zero-tc point, vgs 0.41 V from -40 to 125 c
-Ndz VREF ENB VSS VSS nmos_rvt l=80n nfin=1 $ en low: held; rvt l=80n: its leak on when enabled stays under 0.01%
+Ndz VREF ENB VSS VSS nmos_rvt l=80n nfin=1 $ en low: held; rvt l=80n: the enabled tails move under 0.02%
 Cw_vref VREF VSS {cwire}
 Ccomp PG VDD {0.02p*cscale} $ dominant pole, rides vdd; small: the copies' own vdd answer is corrected to 20 mhz
 Cw_pg PG VSS {cwire}
@@ -61,7 +61,7 @@ Cw_vbn_c2c VBN_C2C VSS {cwire}
 * oscillator tails: a 1/6.25 replica of a stage at full switch, held to a vdd-referenced drop
 * the replica's tail drain follows vdd as the ring's does, so the tails' own drain sensitivity cancels
 Rrp1 VDD RG {1.45k*rscale} $ 6.25 x the ring's 670 ohm load in two; 1/6.25 (77.6 uA): its relative noise and that of
-Rrp2 RG RA {2.7375k*rscale} $ nrt, which the loop copies onto the tails, half what 1/12.5 gave
+Rrp2 RG RA {2.7375k*rscale} $ nrt, which the loop copies onto the tails: half the noise power of 1/12.5
 Nrp RA RG RT VSS nmos_lvt l=20n nfin=20 $ gate 0.11 V down, near the ring's mean; fins and tap (swept): the 20 mhz answer against the settled one
 Cw_rg RG VSS {cwire}
 Nrt RT VBN_VCO VSS VSS nmos_lvt l=160n nfin=32 $ 1/6.25 of a 200-fin tail, same length as the ring's
@@ -72,7 +72,8 @@ Nxc RB VREF XS VSS nmos_slvt l=40n nfin=8 $ cascode on the clean vref: xs near 0
 Nxs XS VBI VSS VSS nmos_lvt l=40n nfin=4 $ 20 uA, 4 x the vbi diode
 Cw_rb RB VSS {cwire}
 * reference filter: the drop's noise (core, copies, sink, rx) held off vbn_vco above 20 khz; cf rides vdd
-Rf RB RBF {16meg*rscale} $ 20 khz with cf: 34 dB at 1 mhz; its own noise 3 nV at vbn_vco
+Rf RB RBF {16meg*rscale} $ 20 khz with cf: 34 dB at 1 mhz; its own noise 3.1 to 4.9 nV at vbn_vco; 8 meg with
+* 1 pF would be quieter but settles through rx in 99 ns at ss, 0.27% off when fast falls
 Cf RBF VDD {0.5p*cscale} $ rbf follows vdd at the ripple's rate as rb does
 Cw_rbf RBF VSS {cwire}
 Nbp RB FAST RBF VSS nmos_lvt l=20n nfin=4 $ bypass while fast: rbf settles with rb (1% of the tails by 57 ns at ss);

@@ -243,8 +243,37 @@ design notes keep the longer account and the figures of each run.
   device ran in triode. Fix: SLVT mirrors. The same at the replica amplifier's output (PMOS nfin 4): nfin 8.
 - A 0.2 V replica drop with SLVT amplifier loads (to lift the amplifier's tail) read 0.56% for 10 mV at ss 125 C.
   Cause: the pair's drains then sat 74 mV above its tail. Reverted to the 0.325 V drop.
-- Open: at ss -40 C the tail moves -0.32% for 10 mV (budget 0.12%). Cause: headroom at 0.665 V and cold: the
-  reference sink's cascode leaves 0.15 V, the replica amplifier's tail 0.12 V.
+- At ss -40 C the tail moved -0.32% for 10 mV (budget 0.12%). Cause given then: headroom at 0.665 V and cold (the
+  reference sink's cascode leaves 0.15 V, the replica amplifier's tail 0.12 V); the traced cause and its fix are
+  below (the tails moved -0.286%).
+- The pump bench's power-up deck stopped at tt, ss and ff -40 C with the filtered-reference block of commit fc41de6
+  ("Timestep too small ... trouble with node xbias.enb", 49 ns in at tt -40 C). Cause: the replica loop oscillated.
+  The pump bench has no ring tails on VBN_VCO; past the Ck-Rkz zero the loop's gain stays near 10 into the GHz, and
+  without the tails' 160 fF its second pole left with them: Tian's double injection at `Nk`'s gate read unity gain
+  at 25 GHz with -39 degrees (tt -40 C), and a transient at a 2 ps step rang at 17 GHz. Fix: Cv = 0.15 pF on
+  VBN_VCO inside the block (phase margin 71 to 88 degrees without the tails, 78 to 82 with them): all six points of
+  the pump bench run (commit 730b284).
+- "trouble with node xbias.enb" named no cause: ngspice names the first node of its order that has not converged,
+  and ENB is the bias block's first internal node. With the enable inverter's lines moved to the block's end, the
+  same failing operating point (the loop's start with the balanced ring, ss -40 C) named xbias.x.
+- The disabled block's operating point (EN low, VDD up) failed at ss -40 C by every method once Rbx was added. Cause:
+  A1T, A1D, XS and the start-up stack's middle node had no conducting device when disabled, only leakage; a
+  1 GOhm test resistor on any of A1T, A1D or SM made it converge. Fix: EN-gated holds on A1D, A1T, VREF, XS, SM and
+  M2D (rvt, l=80n); the operating point converges at tt, ss and ff from -40 to 125 C. Moving the start-up's
+  ENB-gated PMOS below the VBI-gated one also held SM, but raised the tails' answer to VDD at ff 125 C from 0.10
+  to 0.19% for 10 mV (the pull-up then sat on VDD and lifted S, and with it `Nsu5`'s leak from PG); not kept.
+- The tails moved -0.286% for 10 mV of VDD at ss -40 C in the bias bench (drain 0.4 V below VDD). Cause: the
+  reference drop moved -0.15% (VBI's copy `Nbi` lost 0.21% for 10 mV: its drain sat 38 mV below X, and
+  at its drain `Nbi`'s gds/ID is 0.47 /V against `Nref`'s 0.64, whose loss the core's loop corrects for both), and the replica's drain, 0.22 V there, sat 45 mV below the probe's.
+  Fix: Rbx (8/84 of VREF) puts `Nbi`'s drain at X; every PG copy at l=240n (0.01 to 0.04%). At l=240n alone, without
+  Rbx, the copies still moved 0.19%; with Rbx alone the core's own loop gain of 3 at ss 125 C let the drop move
+  +0.24%. The probe at a fixed 0.4 V drop still reads -0.116% at ss -40 C; at the ring's own tail node 0.037%.
+- The preset bench's leakage operating point at ss -40 C returned nonsense after every method failed: ngspice's
+  transient op reported success with VDD at 0, and the deck printed 43 nA. Cause: the operating point of bias,
+  detector, pump and filter with HOLD and PRESET on fails there for some blocks and not others (the block of commit
+  fc41de6 too, once the copies were moved off VMID); the leakage copies alone converge everywhere. Fix: the leakage
+  in its own deck (`benches/preset_leak.sp`); the bias bench refuses a run whose operating point needed the
+  transient op.
 
 ## Closed loop
 

@@ -2,34 +2,93 @@
 
 ## Bias
 
-The reference is V/R with V the gate-source voltage of a diode, not a fraction of VDD. An amplifier (NMOS SLVT
-pair, PMOS mirror) forces the diode voltage VREF of `Nd` (`nmos_lvt l=80n nfin=1`, fed 5 uA by a PMOS copy)
-across Rref = 84 kOhm through `nref`, so I = VGS/R = 5 uA. At 5 uA a fin and l = 80 nm the diode sits near its
-zero-temperature-coefficient point: a DC sweep at tt read 0.374 / 0.369 / 0.355 V at 3 uA and 0.482 / 0.491 V at
-10 uA (-40 / 25 / 125 C). Every PMOS copy of PG (`pmos_slvt l=80n`) has its drain near 0.42 V, as `nref` does,
-so VDD cancels in the mirror ratios; SLVT keeps PG high enough that the core amplifier's output device stays in
-saturation at ss 125 C (with LVT the core moved 0.83%/10 mV there).
+The block makes every current of the PLL from one reference, V/R with V the gate-source voltage of a diode, not a
+fraction of VDD, and holds the ring's tails with a replica of one stage. Its ports: EN, FAST (from the logic, high
+through the BIAS state), VBN_VCO (the ring's four tails), VBN_DIV and VBN_C2C (the divider's and the converters'
+tails), IREF (the pump's reference, sunk), VMID (VDD/2, buffered).
 
-| output | how | nominal at tt |
+**V/R core.** An amplifier (NMOS SLVT pair `Na1a/b` at 1.25 uA a fin, PMOS mirror) forces the diode voltage VREF
+of `Nd` (`nmos_lvt l=80n nfin=1`, fed 5 uA by `Nrd`) across Rref = 84 kOhm through `Nref`: I = VGS / R = 5 uA. At
+5 uA a fin and l = 80 nm the diode sits near its zero-temperature-coefficient point (0.41 V from -40 to 125 C).
+Every PMOS copy of PG is `pmos_slvt l=240n` at the core's density (6 fins for 5 uA, 24 for 20 uA): SLVT keeps PG
+high enough that the core amplifier's output device stays saturated at ss 125 C, and the length holds a copy's
+gds/ID at 0.3 to 0.6 /V, so that a copy whose drain sits 20 to 40 mV from `Nref`'s moves 0.01 to 0.04% for 10 mV
+of VDD where l = 80 nm moved it 0.2% (below). Ccomp = 0.02 pF from PG to VDD; the core loop's gain is 3.1 to 4.9
+at DC and its phase margin 62 to 65 degrees (Tian's double injection at `Nref`'s gate, seven points).
+
+**VBI.** `Nbi` feeds the NMOS diode `Nbid` (`nmos_lvt l=40n nfin=1`, 5 uA) through Rbx = 8 kOhm, so its drain sits
+8/84 of VREF (39 mV at any resistor corner) above VBI, at X's level as `Nref`'s does. VBI drives the reference
+sink, the amplifiers' tails, IREF (`Niref`, 2 fins, 10 uA) and the VMID follower's tail. The start-up
+(`Nsu1`-`Nsu5`) pulls PG low until VBI passes about 0.3 V.
+
+**Divider and converter diodes.** `Ndiv1`, `Nc2c1` (l=240n, 24 fins, 20 uA) into `nmos_lvt l=40n nfin=2` diodes;
+their drains sit near the core's, so VDD cancels.
+
+**Ring tails: the replica loop.** A replica of one stage at full switch, scaled 1/6.25: Rrp1 + Rrp2 = 4.19 kOhm
+(6.25 x the ring's 670 Ohm) from VDD, a pair device `Nrp` (`nmos_lvt l=20n nfin=20`) with its gate on the tap 0.11 V
+below VDD (the ring's mean level), and a tail `Nrt` (`nmos_lvt l=160n nfin=32`, the ring's length and density) on
+VBN_VCO. Its drain follows VDD as the ring's tail node does, so the tail's own drain sensitivity cancels. The
+replica carries 77.6 uA. Its reference drop is 20 uA through Rx = 16.25 kOhm from VDD: the sink `Nxs` (4 x VBI)
+under a cascode `Nxc` on VREF. The replica amplifier (pair `nmos_slvt` 8 fins at 1.25 uA a fin, mirror 4 fins,
+tail 20 uA) compares the replica's drain RA with that drop and drives the gate of `Nk` (8 fins), which feeds the
+VBN_VCO diode `Nvd` (`l=160n nfin=8`, 1/25 of a tail) under the cascode `Nvc` on the replica's tap. Its output is
+a PMOS gate that rides VDD as its own mirror does, so VDD puts no offset on it. Ck = 0.1 pF with Rkz = 10 kOhm
+from PK to VDD is the dominant pole and a zero near the loaded VBN_VCO pole. Cv = 0.15 pF from VBN_VCO to VSS puts
+the loop's second pole in the block: without it, with no tails on VBN_VCO (the pump bench), the loop crossed
+unity at 25 GHz with -39 degrees (tt -40 C) and rang at 17 GHz. With it the loop's gain is 40 to 137 at DC and its
+phase margin 71 to 88 degrees without the tails and 78 to 82 with the ring's four (seven points).
+
+**Reference filter.** The noise of everything that makes the drop (core, copies, sink, Rx) reaches the replica
+amplifier through Rf = 16 MOhm and Cf = 0.5 pF to VDD (20 kHz): RBF follows VDD at the ripple's rate as RB does.
+A transmission gate of 4 + 4 fins (`Nbp`, `Nbn`) bypasses Rf while FAST is high, so that RBF settles with RB
+(Rx Cf = 8 ns). When FAST falls the gate's charge moves RBF by -1 to +49 uV (a scratch copy of the bias bench's start deck,
+RBF - RB over 40 ns from 22 ns after the fall), and the tails move by -0.013 to +0.045% (the bias bench's
+`fast_step_pct`, which also holds the off gates' leakage starting to build across Rf: 0.03 to 0.12 mV at the
+operating point). The remainder, at most 0.06% of the tails from their operating point, decays with Rf Cf (8 us);
+it moves the ring by about 0.013% of its frequency, which the loop follows. With 8-fin gates the charge moved RBF
+by up to 108 uV (ff 125 C); with 2 fins the tails took 66 ns to 1% at ss. A lower Rf with a larger Cf is quieter (Rf's density above the corner goes as
+sqrt(4kT/Rf) / (2 pi f Cf)) but settles slower through Rx: 8 MOhm with 1 pF took the tails to 1% in 99 ns and left
+them 0.27% off when FAST fell at ss (0.38 nV/sqrt(Hz) less at 1 MHz, ss 125 C); 4 MOhm with 2 pF left 2.6%. A
+faster RB needs more sink current; not taken.
+
+**Disabled.** EN low pulls PG, A1D, A2D, PK and M2D to VDD and holds VREF, A1T, XS, SM, VBI and every output at
+VSS (`Ndz`, `Na1o`, `Na1z`, `Nxz`, `Nsmz`, `Nm2o` besides the earlier clamps; `nmos_rvt`/`pmos_rvt l=80n`; with them on the
+enabled block the tails' current moved under 0.02% at every point). Every node of the disabled block is then held by a conducting device,
+and its operating point is solved at every point (with A1T, XS and SM free it failed at ss -40 C after one change
+elsewhere in the block). VMID is held low.
+
+**VMID.** A five-transistor follower of VDD/2 (200 kOhm divider), 150 uA tail, 1 pF, and a small `nmos_rvt` (nfin 8)
+sink boost for the C1 preset that idles near 9 uA and sets VMID 1 to 28 mV below VDD/2.
+
+| output | how | nominal at tt 25 C |
 |---|---|---|
-| VBN_DIV, VBN_C2C | PMOS nfin 8 (l=80n) into a diode `nmos_lvt l=40n nfin=2` | 20 uA each |
-| VBN_VCO | diode `nmos_lvt l=160n nfin=8` fed by a PMOS that the replica loop sets | ring tails 0.43 mA each |
-| IREF | `nmos_lvt l=40n nfin=2` drain, gate on the internal 5 uA diode VBI | 10 uA sunk |
-| VMID | 5-transistor follower of VDD/2 (200 kOhm divider), 150 uA tail, 1 pF | VDD/2, < 1 kOhm |
+| VBN_VCO | cascoded diode fed by the replica loop's PMOS | ring tails 420 uA each (drain at the ring's tail node) |
+| VBN_DIV, VBN_C2C | PMOS l=240n nfin 24 into `nmos_lvt l=40n nfin=2` | 20 uA each |
+| IREF | `nmos_lvt l=40n nfin=2` on VBI | 9.8 uA sunk |
+| VMID | follower of VDD/2 | VDD/2 - 6 mV, 590 Ohm at 1 MHz |
 
-The oscillator's tails are held by a replica of one stage at full switch, scaled 1/50: 33.5 kOhm (50 x the ring's 670 Ohm)
-from VDD, a pair device `nmos_lvt l=20n nfin=3` with its gate 0.1 V below VDD (a tap of the load resistor, as
-the ring's mean level), and a tail `nmos_lvt l=160n nfin=4` on VBN_VCO (the ring's tail is l=160n nfin=200). Its drain follows VDD as the ring's tail
-node does. A second amplifier compares the replica's drop with 5 uA through Rx = 65 kOhm from VDD (a cascoded
-copy of VBI, cascode gate on VREF) and drives the PMOS that feeds the VBN_VCO diode. Its output is a PMOS gate,
-which rides VDD as its own mirror node does, so VDD puts no offset on it. The replica then carries
-5 uA x 65k / 33.5k = 9.7 uA at any VDD and the tails 50 times that, less what their lower drain voltage costs.
-Tail current x 670 Ohm and Icp x R hold over the resistor spread; the swing I R follows the diode's VGS.
+### Noise on VBN_VCO
 
-The start-up (weak PMOS pull-up, NMOS pull-down on VBI) pulls PG low until VBI passes about 0.3 V. Ccomp
-(0.15 pF, PG to VDD) and Ck (0.2 pF, PK to VDD) set the two loops' dominant poles. EN low pulls PG, the replica
-amplifier's mirror and PK to VDD and clamps the diodes to VSS; VMID then floats. A small `nmos_rvt` (nfin 8)
-from VMID to VSS adds sink current for the C1 preset; it idles near 9 uA and sets VMID 6 to 8 mV below VDD/2.
+The ring's tails copy the replica's relative current error: a relative error e of the replica's current puts
+e x 0.098 V on VBN_VCO (the tail's Id/gm). What makes the drop is filtered; what is left above 20 kHz is the
+replica itself (its tail `Nrt` and its resistors, relative density sqrt(4kT gamma gm)/I and sqrt(4kT/(V I))), the
+replica amplifier's input noise against the 0.325 V drop, and Rf. VBN_VCO's density at 1 MHz by device (bias
+bench's noise deck, `shares.csv` in its run folder; nV/sqrt(Hz), share of the power):
+
+| device | tt 25 C | ss 125 C |
+|---|---|---|
+| replica tail `Nrt` | 3.76 (29.7%) | 5.40 (24.9%) |
+| Rf | 3.12 (20.5%) | 3.97 (13.5%) |
+| replica amplifier pair `Na2a`, `Na2b` | 2.25 + 2.25 (21.2%) | 4.05 + 4.09 (28.3%) |
+| its mirror `Na2c`, `Na2d` | 1.80 + 1.94 (14.7%) | 3.14 + 3.52 (19.1%) |
+| replica resistors Rrp2, Rrp1 | 2.05 + 1.34 (12.6%) | 3.24 + 2.03 (12.5%) |
+| every other device | under 0.41 each (1.3%) | under 0.66 each (1.7%) |
+| total | 6.90 | 10.82 |
+
+A hand check of the resistors' share: sqrt(4kT/(V I)) at 0.325 V and 77.6 uA is 2.56e-8 /sqrt(Hz) at 300 K, 2.5
+nV/sqrt(Hz) on VBN_VCO; the two read 2.45 at tt 25 C. Halving the replica's relative noise took the replica from
+1/12.5 to 1/6.25 (38.8 to 77.6 uA): 12.70 to 10.82 nV/sqrt(Hz) at ss 125 C. A mirror at lower gm/ID (l=80n, 2
+fins) left the replica amplifier's pair in triode at 125 C (tails 7% low); not taken.
 
 ## Loop filter
 
@@ -43,72 +102,109 @@ and 0.11 nA for the NMOS at either length.
 
 ## Benches
 
-`benches/bias_tb.sp`: VDD ramp 0 to VDD in 10 ns with EN following, EN low from 300 to 400 ns. `up_ns` is the
-last time after the ramp's end that any of VBN_*, VMID or the IREF current is outside 1% of its mean over
-200-290 ns; `en_up_ns` is the same after EN rises at 400 ns. IREF feeds a stand-in diode PMOS (nfin 8) on its
-own supply, so `power_uw` is the block alone. `ivbn_ua` is a copy of VBN_VCO at the diode's own drain voltage
-(the diode current); `ivbn_035_ua` is a copy at 0.35 V. `vmid_rout_ohm` is |V/I| of VMID for an AC current at
-1 MHz and 10 MHz. A full ring tail (`nmos_lvt l=160n nfin=200`) on VBN_VCO has its drain 0.4 V below VDD, as the
-ring's tail node; a DC sweep of VDD by +-10 mV then gives `itail_pct_10mv` (its current change for 10 mV, the
-design review's 0.12% budget), `iref_pct_10mv` and `ivbn_pct_10mv` (the VBN_VCO diode's own current, which the
-replica loop moves on purpose).
+`benches/bias.py` (signoff command bench `bias`, cells bias and vco_cell; `python3 benches/bias.py --corner ss
+--temp -40` outside signoff; about 5 to 9 s a point) runs three decks from $SIGNOFF_HEADER and $SIGNOFF_NETLIST
+and hands each one's output to `measure`:
+
+- start: VDD steady, EN and FAST rise at 10 ns, FAST falls at 138 ns (the BIAS state's 32 REF cycles); a full
+  ring tail on VBN_VCO (drain 0.42 V below VDD) and 121 fF for the other three tails' gates, 20 uA copies of the
+  divider's and the converter's diodes at 0.35 V, IREF into a PMOS diode on its own supply. The run starts from
+  the disabled block's operating point; the operating point with EN high and FAST low (the sources' DC values)
+  is the solved state. `measure bias-start` gives `up_ns` (from EN to the last time any of the tail current, the
+  two copies, IREF or VMID lies more than 1% from its solved value), `fast_settled_pct`, `fast_after_pct`,
+  `fast_step_pct` (the tail's mean over 50 ns before FAST falls and over 50 ns from 20 ns after it, against the
+  solved value), `itail_ua`, `power_uw` (the block alone) and `vmid_err_mv` (VMID less VDD/2).
+- supply: the bias block and the balanced ring (band 4, not oscillating, VCTRL VDD/2 below VDD and the bits
+  riding VDD), a 1/25 probe tail on VBN_VCO with its drain on stage 1's tail node; a DC sweep of VDD by +-10 mV in
+  5 mV steps and `.ac` at 1 kHz and 20 MHz. `measure bias-supply` gives `itail_sweep_pct` (least-squares slope),
+  `itail_ac_pct` (1 kHz), `itail_settled_pct` (the worse magnitude of the two, the row), `itail_20mhz_pct` and
+  `itail_20mhz_deg`, and `itail_fixed_drain_pct`, a record: a second probe with its drain 0.4 V below VDD, as
+  the block bench had it.
+- noise: the ring's four tails on VBN_VCO (drains 0.42 V below VDD), `.noise` at VBN_VCO from 10 kHz to 100 MHz.
+  `measure bias-noise` gives `vbn_noise_nv` at 1 MHz (the row) and at 10 kHz, 100 kHz, 10 and 100 MHz, and
+  writes each device's share.
+
+A run whose operating point needed ngspice's transient op fails (in the preset bench that fallback once reported
+success with VDD at 0).
+
+Rows (signoff configuration): `bias_noise` (at most 12 nV/sqrt(Hz)), `bias_up` (128 ns), `bias_tail_settled`
+(0.12%), `bias_tail_20mhz` (0.08%), each at six points.
+
+The tail's settled answer depends on where its drain sits: with a probe's drain at a fixed drop below VDD the
+answer moves by about 0.1% for 20 mV of that drop (0.36 to 0.46 V, every point), because the replica's drain (0.22
+V at ss -40 C) and the tail's then differ. The ring puts its tail node at 0.21 V there (VDD - 0.455 V), near the
+replica's; the row takes the ring's own node.
+
+Block decks, outside signoff (`python3 tools/spicerun.py BENCH --corner C [--temp T]`): `benches/bias_tb.sp`
+(power-up with EN following the supply ramp, EN toggled at 300 and 400 ns, FAST high 128 ns after each rise;
+VMID's source resistance at 1 and 10 MHz), `benches/vbn_noise.sp` (every device's share at five offsets),
+`benches/tail_ripple.sp` (the tails' answer from 1 kHz to 1 GHz), `benches/tail_step.sp` (10 mV steps of VDD,
+started from the operating point), `benches/tail_ripple_tran.sp` (the open-loop ring on a rippled supply).
 
 `benches/preset_tb.sp`: bias, lpf, PFD and pump from a 10 ns supply ramp; HOLD high from the ramp, TRIM = 31,
 REF at 250 MHz and FB at 280 MHz (ignored while held); PRESET rises at 12 ns through 1 kOhm and two inverters.
 A 0.3 pF capacitor from VCTRL to VDD stands in for the varactors. The filter starts from what the ramp gives
 (VCTRL and C1N at VDD). `vctrl_err_fulltrim_mv` is the largest |VCTRL - VMID| from 130 to 300 ns with the
-pump held at full trim. Leakage is a DC operating point of two more filter copies, PRESET low, VCTRL forced
-0.2 V above and below VDD/2 (a bench divider).
+pump held at full trim. `benches/preset_leak.sp`: two filter copies, PRESET low,
+VCTRL held 0.2 V above and below VDD/2, both sides of the gates on a bench divider: their leakage from one
+operating point. (It was part of the preset bench, whose whole circuit's operating point failed at -40 C.)
 
 ## Results
 
-Schematic, with the files as committed; `python3 tools/spicerun.py BENCH --corner C` at each corner's own
-temperature and supply (tt 25 C 0.70 V, ss 125 C 0.665 V, ff -40 C 0.735 V).
+Bias bench, schematic, the block of commit 730b284 (bench of commit 6a725d4), each corner's supply:
 
-`benches/bias_tb.sp`, present block (ring tail, replica and VBN_VCO diode at l=160n), schematic, cells of commit
-fd6c5bb, each corner's supply, `--temp` as given, one run a point; VBN_VCO carries one full tail and 130 fF for the
-other three tails' gates (40.3 fF each, `.ac` of one tail at tt 25 C):
+| figure | tt 25 | tt -40 | tt 125 | ss -40 | ss 125 | ff -40 | ff 125 |
+|---|---|---|---|---|---|---|---|
+| vbn_noise_nv (1 MHz, row 12) | 6.90 | 5.32 | 9.63 | 5.95 | 10.82 | 4.95 | 9.08 |
+| at 10 kHz / 100 kHz | 182 / 33.1 | 151 / 26.0 | 231 / 44.8 | 179 / 24.9 | 274 / 43.4 | 126 / 28.2 | 199 / 49.4 |
+| at 10 / 100 MHz | 5.89 / 6.09 | 4.51 / 4.58 | 8.34 / 8.88 | 5.19 / 5.31 | 9.62 / 10.40 | 3.97 / 4.02 | 7.47 / 7.85 |
+| up_ns (row 128) | 43.5 | 43.3 | 43.5 | 57.0 | 57.0 | 32.3 | 32.5 |
+| fast_settled_pct | -0.027 | -0.026 | -0.030 | -0.052 | -0.054 | -0.040 | -0.047 |
+| fast_step_pct | +0.005 | +0.007 | +0.001 | +0.045 | +0.039 | -0.003 | -0.013 |
+| itail_settled_pct (row 0.12) | 0.026 | 0.036 | 0.021 | 0.037 | 0.067 | 0.032 | 0.049 |
+| itail_sweep_pct | +0.026 | +0.035 | +0.021 | +0.037 | +0.067 | +0.032 | +0.049 |
+| itail_fixed_drain_pct (record) | -0.006 | -0.022 | +0.056 | -0.116 | +0.042 | +0.010 | +0.094 |
+| itail_20mhz_pct (row 0.08) | 0.016 | 0.021 | 0.016 | 0.043 | 0.031 | 0.015 | 0.013 |
+| itail_20mhz_deg | 25 | 9 | 74 | 8 | 106 | 10 | 53 |
+| itail_ua (drain 0.42 V below VDD) | 419.6 | 419.8 | 410.4 | 384.6 | 378.2 | 473.9 | 463.4 |
+| power_uw | 219.1 | 213.3 | 228.1 | 173.5 | 183.9 | 269.0 | 291.4 |
+| vmid_err_mv | -6.0 | -2.3 | -16.3 | -1.0 | -8.0 | -6.8 | -28.0 |
 
-| figure | tt -40 | tt 125 | ss -40 | ss 125 | ff -40 | ff 125 |
-|---|---|---|---|---|---|---|
-| up_ns (after the ramp) | 13.5 | 13.2 | 18.8 | 17.6 | 9.1 | 9.4 |
-| en_up_ns | 14.1 | 15.2 | 18.7 | 18.8 | 10.8 | 11.5 |
-| itail_ua (200-fin tail, drain VDD - 0.4 V) | 437.5 | 429.1 | 403.3 | 398.0 | 492.3 | 482.3 |
-| itail_pct_10mv | -0.059 | +0.004 | **-0.214** | +0.048 | -0.008 | +0.056 |
-| iref_ua / iref_pct_10mv | 9.86 / -0.080 | 9.93 / -0.132 | 8.90 / -0.202 | 9.09 / -0.142 | 11.29 / -0.040 | 11.28 / -0.054 |
-| vbn_div = vbn_c2c (V) | 0.4298 | 0.4230 | 0.4499 | 0.4458 | 0.4138 | 0.4061 |
-| vbn_vco (V) | 0.3953 | 0.3820 | 0.4152 | 0.4072 | 0.3795 | 0.3641 |
-| vmid_err_mv from VDD/2 | -2.2 | -15.9 | -1.0 | -7.7 | -6.7 | **-27.6** |
-| vmid_rout_ohm (1 MHz) | 523 | 678 | 670 | 840 | 407 | 568 |
-| power_uw | 159 | 174 | 128 | 138 | 204 | 227 |
+The same bench converged at its first try at tt, ss and ff at -40, -20, 0, 25, 50, 85 and 125 C.
 
-At tt 25 C (same bench): up_ns 13.6, itail 438.1 uA, itail_pct_10mv -0.055, iref 9.97 uA (-0.110%), VBN_DIV
-0.4307 V, VMID -5.9 mV from VDD/2 at 585 Ohm, 165 uW. With the l=40n tails (50 fins, 40 fF stand-in load) the
-same bench read up_ns 4.5 to 17.7 and itail_pct_10mv -0.325% at ss -40 C; the longer tails' gates slow the
-start by up to 4.9 ns, inside the BIAS state.
+`benches/bias_tb.sp`, same block: up_ns after the supply ramp 25.9 (tt 25), 24.2 (tt -40), 29.0 (tt 125), 34.1
+(ss -40), 40.1 (ss 125), 16.5 (ff -40), 20.3 (ff 125); en_up_ns 3.2 to 7.0; itail_pct_10mv (drain 0.4 V below
+VDD) -0.006, -0.021, +0.049, -0.116, +0.034, +0.010, +0.087; iref_pct_10mv -0.037 to +0.004 (-0.20 at ss -40 C
+with the PG copies at l=80n); vmid_rout_ohm at 1 MHz 408 (ff -40) to 849 (ss 125).
 
-The tail current holds within -7.5% and +12% of 440 uA over process and temperature (the diode's VGS and the
-cascoded sink's density set it); times 650 ohm x rscale the full swing is 0.26 to 0.33 V. With the ring's loads
-and the replica at 670 ohm and 33.5 kOhm (cells of commit ff07772) the same bench reads itail 425.0 uA at tt 25 C
-and 391.0 uA at ss -40 C (3% less, as 650/670), itail_pct_10mv -0.053 and -0.208%, up_ns 13.6 and 18.9, power
-164 and 127 uW. The supply figure
-misses the 0.12% budget at ss -40 C only (-0.214%; -0.325% with the l=40n tails): there the reference sink's cascode leaves its lower device
-0.15 V and the replica amplifier's tail 0.12 V, and both lose gain. VMID falls 16 to 28 mV below VDD/2 at 125 C:
-the follower's sink boost (`nmos_rvt`, nfin 8) leaks more when hot (not changed in this landing). Power is 128 to
-227 uW against the plan's 150 uW, the VMID follower's 150 uA being most of it.
+`benches/tail_step.sp` (10 mV step of VDD, four tail stand-ins), same block: first spike 1.09 to 1.41%, ring 3.8 to
+7.1% of the spike, within 0.01% in 1.9 to 4.8 ns; the step 300 ns later -0.055 (ss -40) to +0.092% (tt 125), the
+filtered drop still moving.
 
-`benches/preset_tb.sp` (bias, lpf, pfd, cp; HOLD high, TRIM 31):
+Pump bench (`python3 benches/pump.py`, all decks, six points), same block: settle_ns 41.7 (ff -40) to 65.6 (ss 125),
+trim_settle_ns 3.4 to 13.1, slope_err_pct 1.5 to 4.6, offset_ps 0.42 to 0.71.
 
-| figure | tt | ss | ff |
-|---|---|---|---|
-| VCTRL / C1N when PRESET rises (V) | 0.637 / 0.638 | 0.736 / 0.745 | 0.602 / 0.603 |
-| vctrl_err_130ns_mv | 0.008 | 0.20 | 0.00002 |
-| c1node_err_130ns_mv | 0.105 | 2.48 | 0.0003 |
-| preset_settle_ns (VCTRL to 5 mV) | 18.5 | 40.8 | 7.6 |
-| c1node_settle_ns | 60.7 | 101.9 | 34.0 |
-| vctrl_err_fulltrim_mv (130-300 ns) | 0.008 | 0.20 | 0.0001 |
-| leak_na (worst side) | 0.385 | 0.794 | 0.582 |
-| run_s | 221 | 225 | 216 |
+Oscillator bench (`make vco`), same block: pushing_mhz_v 17.5 at ss 125 C (-17.5 in band; -78.3 with the block of
+commit f2c6f10) and 39.8 at ss -40 C (+39.8; -42.9 before); drift_margin_mv 40.1 and 22.7, alternation_pct 0.82
+and 2.33, overlap_min_pct 67.0 and 70.8.
+
+The tail current holds within -9.9% and +12.9% of 420 uA over process and temperature (the diode's VGS and the
+cascoded sink's density set it).
+
+`benches/preset_tb.sp` (bias, lpf, pfd, cp; HOLD high, TRIM 31), the bias block of commit 730b284, each
+corner's supply; leakage from `benches/preset_leak.sp`:
+
+| figure | tt 25 | tt -40 | tt 125 | ss -40 | ss 125 | ff -40 | ff 125 |
+|---|---|---|---|---|---|---|---|
+| VCTRL when PRESET rises (V) | 0.637 | 0.574 | 0.752 | 0.557 | 0.736 | 0.601 | 0.759 |
+| vctrl_err_130ns_mv | 0.009 | 0.015 | 0.008 | 0.86 | 0.19 | 0.00003 | 0.0001 |
+| c1node_err_130ns_mv | 0.11 | 0.18 | 0.11 | 7.0 | 2.3 | 0.0005 | 0.002 |
+| preset_settle_ns (VCTRL to 5 mV) | 19.0 | 19.8 | 21.1 | **54.7** | **40.3** | 7.8 | 10.9 |
+| c1node_settle_ns | 61.4 | 64.9 | 61.3 | 129.2 | 100.7 | 34.6 | 37.8 |
+| leak_na (worst side) | 0.385 | 0.365 | 0.795 | 0.242 | 0.792 | 0.582 | 0.919 |
+
+At ss -40 C the block of commit fc41de6 gives the same 54.7 ns: the preset's time there is the filter's and the
+follower's, not the bias's change.
 
 Earlier sizings, same bench with a 10 ps step and VMID-referred leakage copies: LVT gates (2 and 8 fins) at
 tt gave 93 ns and 27 pA; RVT 48/48 fins at ss gave 33 ns and 0.99 nA.
@@ -133,38 +229,18 @@ tt gave 93 ns and 27 pA; RVT 48/48 fins at ss gave 33 ns and 0.99 nA.
 
 ## Open
 
-- ss misses the 40 ns preset budget by 0.8 ns (40.8 ns). In this run VCTRL started at 0.736 V, above the
-  0.665 V supply, before PRESET rose; an earlier ss run started at 0.659 V and settled in 38.7 ns. What lifts
-  VCTRL during the ramp (the pump's start-up with HOLD rising through two inverters is the likely path) was
-  not traced.
+- The preset takes 54.7 ns at ss -40 C and 40.3 ns at ss 125 C against the plan's 40 (C1's node 129 ns at ss
+  -40 C). VCTRL starts near or above the supply before PRESET rises (0.736 V at ss 125 C); what lifts it during
+  the ramp was not traced.
 - The follower cannot sink the C1 preset charge at its tail current: VMID is pulled toward C1N for tens of ns
-  after PRESET rises (0.63 V at ff, 13 ns in). R1's figures are taken against the VMID node and pass at 130 ns,
-  but VMID itself must be back at VDD/2 by the first count window; that is not printed yet.
-- The sink boost offsets VMID 1 to 28 mV below VDD/2 (27.6 mV at ff 125 C). A class-AB output would remove both
-  points.
-- The oscillator tails move -0.214% for 10 mV of VDD at ss -40 C in this bench, against the 0.12% budget (above);
-  the ring's pushing there is +6 MHz/V (oscillator notes).
-- Power is 128 to 227 uW against the plan's 150 uW.
-- The preset bench was rerun on the present block at ss 125 C only (cells of commit fd6c5bb, 164 s): VCTRL
-  settles in 40.5 ns against the plan's 40, the C1 node in 100.7 ns, 0.19 mV off at 130 ns; tt and ff were not
-  rerun. The mismatch run was not done. The varactor
-  load on VCTRL is a 0.3 pF stand-in: the MOS varactors put their gate-to-channel capacitance on VCTRL, 8 x 160
-  fins (about 15 fF an output at VMID, 0.12 pF for the ring, from the varactor bench).
-
-## Supply answer at the ripple's rate and noise on VBN_VCO
-
-The block above is the one in the design. Two reworked blocks were built and measured but did not land: a faster
-replica loop (supply-jitter attempt record, attempts 5 to 11) and a replica that reads its reference drop through a
-20 kHz filter (random-jitter attempt record, attempts 1 to 3, and supply-jitter attempt 13). The second met the
-random-jitter row and the tails' 20 MHz target at the points run, but in a clean-clone CI run of commit e5c1ed8 it
-stopped the pump bench's power-up run at tt, ss and ff -40 C (time step too small), the model bench's start at
-ss -40 C and its tt -40 C supply deck (failure notes), so the block was taken back.
-
-`benches/tail_ripple.sp`: the bias block and the balanced four-stage ring (band 4, not oscillating; VCTRL VDD/2
-below VDD and the band bit on VDD, both riding it), an `.ac` source on VDD. A 1/25 probe tail (`nmos_lvt l=160n
-nfin=8`) on VBN_VCO with its drain on stage 1's tail node carries the tail's current. `tail_pct_F` is the tail
-current's answer in % for 10 mV at DC, 3, 20 and 100 MHz. On this block it reads, at ss 125 C, 0.088% at DC and
-0.496% at 20 MHz, 59 deg ahead of VDD (supply-jitter attempt record). `benches/tail_step.sp` steps VDD by 10 mV
-under the block with four stand-in tails; `benches/tail_ripple_tran.sp` runs the open-loop ring on a rippled supply
-(its fit was a scratch script, a design exploration). `benches/vbn_noise.sp` prints VBN_VCO's noise by device and
-reads the filtered block's nodes, so it runs only on that block's netlist.
+  after PRESET rises. R1's figures are taken against the VMID node and pass at 130 ns, but VMID itself must be back
+  at VDD/2 by the first count window; that is not printed yet.
+- The sink boost offsets VMID 1 to 28 mV below VDD/2 (28.0 mV at ff 125 C). A class-AB output would remove this and
+  the point above, and most of the power: the block takes 173 to 291 uW against the plan's 150 uW, of it the
+  follower's 150 uA (about 105 uW at tt) and, since the random-jitter work, the replica's 77.6 uA and the sink's and
+  the replica amplifier's 20 uA each.
+- The mismatch run was not done. The varactor load on VCTRL is a 0.3 pF stand-in: the MOS varactors put their
+  gate-to-channel capacitance on VCTRL, 8 x 160 fins (about 15 fF an output at VMID, 0.12 pF for the ring, from the
+  varactor bench).
+- The ring's answer to VDD at 20 MHz beyond the tails (design review P5) is the ring's, not this block's: with the
+  tails held ideal the ring alone answered 175 MHz/V at ss 125 C (supply-jitter attempt record).
