@@ -9,7 +9,7 @@
 .include spice/div2.sp
 .include spice/c2c.sp
 .include spice/vco.sp
-.options method=trap rshunt=1e12
+.options method=trap
 .param vripple=10m fripple=20meg tripple=10n
 
 vdd vdd vr2 {vdd}
