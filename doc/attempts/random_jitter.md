@@ -160,3 +160,48 @@ ss -40 C and its supply deck at tt -40 C. It was taken back to the block of comm
 10.18 ps (model bench of the sources of commit 45befaa, six points). The random-jitter row stays on the pending
 list with that figure and three recorded attempts; the filtered reference needs its start (the 60 ns bypass timer
 and the 16 MOhm node) made to converge at -40 C before it can land.
+
+## Attempt 4: the filtered block started by FAST, stable without its load, its replica at 1/6.25
+- change (commits 730b284 to the present; the block of commit fc41de6, which is attempt 3's with FAST from the logic
+  in place of its timer, as the base): Cv = 0.15 pF from VBN_VCO to VSS; every node of the disabled block held (EN-gated
+  devices on A1D, A1T, VREF, XS, the start-up stack's middle node and M2D); the PG copies at l=240n (6 and 24 fins);
+  Rbx = 8 kOhm between `Nbi` and the VBI diode; the replica at 1/6.25 (1.45k + 2.7375k, pair 20 fins, tail 32
+  fins, 77.6 uA); the bypass at 4 + 4 fins. Rf = 16 MOhm and Cf = 0.5 pF stay.
+- analysis: the CI failures at -40 C had two causes in the block. The pump bench's power-up deck has no ring tails on
+  VBN_VCO, and there the replica loop oscillated (unity gain at 25 GHz with -39 degrees at tt -40 C, Tian's double
+  injection at `Nk`'s gate; 17 GHz in a transient at a 2 ps step); Cv keeps its second pole inside the block. The
+  disabled block's operating point rested on leakage at A1T, A1D, XS and SM. The name ngspice gave, xbias.enb, is
+  only the first node of its order (failure notes). Of VBN_VCO's 12.70 nV/sqrt(Hz) at ss 125 C, the replica's tail
+  and resistors gave 55% and the replica amplifier 34%, Rf 10%; a replica at twice the current halves the first part.
+  A lower Rf with a larger Cf would cut Rf's share but settles through Rx too slowly for BIAS (bias notes). The
+  tails' settled answer at ss -40 C (-0.286% in the block bench) came from `Nbi`'s drain 38 mV below X (VBI's copy
+  lost 0.21% for 10 mV) and from the bench's fixed drain; Rbx and l=240n fix the first, and the new bias bench puts
+  the probe's drain on the ring's own tail node.
+- run: the bias bench (`python3 benches/bias.py`, seven points and 21 points from -40 to 125 C; `signoff sim
+  signoff/pll.toml bias`, also with cwire = 0.30 fF), the pump bench at six points, `bias_tb`, `preset_tb`,
+  `tail_ripple`, `tail_step`, `vbn_noise`, `tail_ripple_tran` at seven points, the oscillator bench at six points,
+  the model bench at tt 25, ss 125 and tt 125 C (`python3 benches/loop.py model`, one core each, 1400 to 2300 s
+  with other helpers' runs beside them); schematic, block of commit 730b284.
+- result: VBN_VCO 6.90 nV/sqrt(Hz) at 1 MHz at tt 25 C (8.21 before), 10.82 at ss 125 C (12.70), 9.63 at tt 125 C,
+  4.95 to 9.08 at the other points; up 32 to 57 ns from EN; the tails' settled answer 0.021 to 0.067%, their 20 MHz
+  answer 0.013 to 0.043%; pushing 5.9 to 39.8 MHz/V at six points (ss 125 C 17.5, was 78.3). Model bench:
+
+  | figure | tt 25 C | ss 125 C | tt 125 C |
+  |---|---|---|---|
+  | rj_ps | 3.28 (N = 14) | 4.05 | 3.94 |
+  | rj_vco_ps | 3.19 | 3.99 | 3.87 |
+  | rj_r_ps, rj_cp_ps | 0.53, 0.54 | 0.47, 0.56 | - |
+  | l1mhz_dbc_hz | -81.15 | -79.41 | -79.10 |
+  | of it: stage white, stage flicker, bias | -83.83, -129.98, -84.51 | -82.37, -127.00, -82.47 | -82.32, -129.08, -81.91 |
+  | sij_pp_ps | 2.53 | 10.15 | 6.60 |
+  | kp20_max_mhz_v | 18.6 | 236.6 | 166.2 |
+
+  The same sources with the block of commit fc41de6 at ss 125 C (a scratch copy of the tree): rj_ps 4.13, l1mhz
+  -79.14 (bias -81.70), sij_pp_ps 10.38, kp20 241.8 MHz/V; the 4.37 ps of attempt 3's run came from the tree of
+  commit f2c6f10, before the supply decks changed. At ss 125 C, same tree, the model's bias term fell by 0.8 dB where
+  VBN_VCO's density at 1 MHz fell by 1.4 dB: its two-point fit reads the filtered source from 100 kHz, which moved little (33.9 to 33.1
+  nV/sqrt(Hz) at tt; design review P2). The plan's bias term of -88 dBc/Hz is not reached through that fit.
+- kept: yes. The random-jitter row reads 3.28 to 4.05 ps at the three points run against 5 (model, from the ring's ISF
+  and .noise: an estimate); four of the row's six points (tt -40, ss -40, ff -40 and ff 125 C) were not run with this
+  block.
+
