@@ -191,20 +191,22 @@ and 2.33, overlap_min_pct 67.0 and 70.8.
 The tail current holds within -9.9% and +12.9% of 420 uA over process and temperature (the diode's VGS and the
 cascoded sink's density set it).
 
-`benches/preset_tb.sp` (bias, lpf, pfd, cp; HOLD high, TRIM 31), the bias block of commit 730b284, each
-corner's supply; leakage from `benches/preset_leak.sp`:
+`benches/preset_tb.sp` (bias, lpf, pfd, cp; HOLD high, TRIM 31), the bias block of commit 730b284, the bench of
+commit 6a725d4 (without the leakage copies), each corner's supply; leakage from `benches/preset_leak.sp`:
 
 | figure | tt 25 | tt -40 | tt 125 | ss -40 | ss 125 | ff -40 | ff 125 |
 |---|---|---|---|---|---|---|---|
-| VCTRL when PRESET rises (V) | 0.637 | 0.574 | 0.752 | 0.557 | 0.736 | 0.601 | 0.759 |
-| vctrl_err_130ns_mv | 0.009 | 0.015 | 0.008 | 0.86 | 0.19 | 0.00003 | 0.0001 |
-| c1node_err_130ns_mv | 0.11 | 0.18 | 0.11 | 7.0 | 2.3 | 0.0005 | 0.002 |
-| preset_settle_ns (VCTRL to 5 mV) | 19.0 | 19.8 | 21.1 | **54.7** | **40.3** | 7.8 | 10.9 |
-| c1node_settle_ns | 61.4 | 64.9 | 61.3 | 129.2 | 100.7 | 34.6 | 37.8 |
+| VCTRL when PRESET rises (V) | 0.699 | 0.699 | 0.698 | 0.664 | 0.663 | 0.734 | 0.732 |
+| vctrl_err_130ns_mv | 0.011 | 0.025 | 0.006 | 1.19 | 0.14 | 0.00005 | 0.0001 |
+| c1node_err_130ns_mv | 0.14 | 0.30 | 0.09 | **9.7** | 1.8 | 0.0008 | 0.002 |
+| preset_settle_ns (VCTRL to 5 mV) | 22.7 | 27.8 | 18.0 | **65.7** | 33.9 | 13.0 | 9.9 |
+| c1node_settle_ns | 65.0 | 73.0 | 58.2 | 140.2 | 94.3 | 39.8 | 36.9 |
 | leak_na (worst side) | 0.385 | 0.365 | 0.795 | 0.242 | 0.792 | 0.582 | 0.919 |
 
-At ss -40 C the block of commit fc41de6 gives the same 54.7 ns: the preset's time there is the filter's and the
-follower's, not the bias's change.
+With the leakage copies in the deck (their gates on VMID, VCTRL on a divider) VCTRL stood 0.07 V above the supply
+when PRESET rose at ss 125 C and the preset read 40.3 ns there and 54.7 ns at ss -40 C: the copies loaded VMID.
+The block of commit fc41de6 reads the same as this one without them (65.5 ns and 33.9 ns at ss -40 and 125 C): the
+preset's time is the filter's and the follower's, not the bias's change.
 
 Earlier sizings, same bench with a 10 ps step and VMID-referred leakage copies: LVT gates (2 and 8 fins) at
 tt gave 93 ns and 27 pA; RVT 48/48 fins at ss gave 33 ns and 0.99 nA.
@@ -229,9 +231,8 @@ tt gave 93 ns and 27 pA; RVT 48/48 fins at ss gave 33 ns and 0.99 nA.
 
 ## Open
 
-- The preset takes 54.7 ns at ss -40 C and 40.3 ns at ss 125 C against the plan's 40 (C1's node 129 ns at ss
-  -40 C). VCTRL starts near or above the supply before PRESET rises (0.736 V at ss 125 C); what lifts it during
-  the ramp was not traced.
+- The preset takes 65.7 ns at ss -40 C against the plan's 40 (33.9 ns at ss 125 C), and C1's node is still 9.7 mV
+  from VMID at 130 ns there (140 ns to 5 mV): the follower and the filter's gates at 0.665 V and cold; not traced.
 - The follower cannot sink the C1 preset charge at its tail current: VMID is pulled toward C1N for tens of ns
   after PRESET rises. R1's figures are taken against the VMID node and pass at 130 ns, but VMID itself must be back
   at VDD/2 by the first count window; that is not printed yet.
