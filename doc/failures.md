@@ -274,6 +274,10 @@ design notes keep the longer account and the figures of each run.
   fc41de6 too, once the copies were moved off VMID); the leakage copies alone converge everywhere. Fix: the leakage
   in its own deck (`benches/preset_leak.sp`); the bias bench refuses a run whose operating point needed the
   transient op.
+- The preset bench's VCTRL stood above the supply when PRESET rose (0.736 V at ss 125 C, open since the first
+  landing). Cause: the leakage copies' gates hung on VMID and loaded it through the ramp. Without them VCTRL starts
+  at the supply (0.663 V there) and the preset reads 33.9 ns at ss 125 C, but 65.7 ns at ss -40 C (54.7 ns with the
+  copies), which was not run before; open (pending preset_settle).
 
 ## Closed loop
 
