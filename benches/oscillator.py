@@ -449,13 +449,70 @@ ikick outn outp pulse(0 1m 10p 10p 10p 30p 1)
 """
 SUPPLY_COLUMNS = "vdd,osc,fb,clkout"
 
+# the paths by which the supply reaches the ring, each of which a supply deck can hold at its DC level (the
+# breakdown of the ring's answer, oscillator notes): the band and mode bits on a clean supply; the tails' gate
+# VBN_VCO held at its operating point through a 1 ms low-pass copy; the coupled varactors' gate resistors on a clean
+# supply; the bank switches' nodes held at their settled level through L and R (a short at the ripple's rate, open
+# at the ring's); VCTRL ground-referred; the load resistors on a clean supply; the dividers, detector and output
+# converter on a clean supply; the bias block on a clean supply
+HOLDS = ("bits", "tails", "gates", "switches", "vctrl", "loads", "chain", "bias")
+HOLD_RING = {"loads": ("vco_cell", ("R1", "R2"), "vdd_load"), "gates": ("vco_cell_tune", ("Rg1", "Rg2"), "vdd_gate")}
+SWITCH_HOLD_HZ = 300e6  # the switch node's hold resonates here with the bank capacitor, damped to Q = 1
+UNIT_CB = 2.1e-15  # the bank's unit capacitor (vco_cell_bank), before the corner's cscale
+
+
+def held_ring(netlist_text, hold):
+    """The ring's subcircuits again, renamed (suffix _h), with the paths of `hold` cut inside them: the load
+    resistors' and the gate resistors' supply pins on global nodes vdd_load and vdd_gate, and each bank switch node
+    S<k> tied through L and R to global node vs_hold<k>. Raises ValueError when a subcircuit or a device that a
+    hold names is not in the netlist."""
+    import math
+    names = ("vco_cell", "vco_cell_tune", "vco_cell_bank")
+    blocks = {}
+    for name in names:
+        match = re.search(rf"^\.subckt {name} .*?^\.ends\b[^\n]*$", netlist_text, re.M | re.S | re.I)
+        if not match:
+            raise ValueError(f"held ring: no subcircuit {name} in the cell netlist")
+        blocks[name] = match.group(0).splitlines()
+    for path, (block, devices, node) in HOLD_RING.items():
+        if path not in hold:
+            continue
+        for device in devices:
+            rows = [k for k, line in enumerate(blocks[block]) if line.split()[:1] == [device]]
+            fields = blocks[block][rows[0]].split() if len(rows) == 1 else []
+            if len(rows) != 1 or "VDD" not in fields[1:3]:
+                raise ValueError(f"held ring: no single {device} on VDD in {block}")
+            fields[fields.index("VDD", 1)] = node
+            blocks[block][rows[0]] = " ".join(fields)
+    if "switches" in hold:
+        for k in range(5):
+            if not any(line.split()[:1] == [f"Cb{k}"] for line in blocks["vco_cell_bank"]):
+                raise ValueError(f"held ring: no Cb{k} in vco_cell_bank")
+            cap = UNIT_CB * 2 ** k
+            w = 2 * math.pi * SWITCH_HOLD_HZ
+            blocks["vco_cell_bank"][-1:-1] = [f"Lhold{k} S{k} SH{k} {1 / (w * w * cap):.4g}",
+                                              f"Rhold{k} SH{k} vs_hold{k} {1 / (w * cap):.4g}"]
+    text = "\n".join("\n".join(blocks[name]) for name in names) + "\n"
+    text += (ROOT / "spice" / "vco.sp").read_text()
+    for name in ("vco_cell_tune", "vco_cell_bank", "vco_cell"):
+        text = re.sub(rf"(?<![\w.]){name}(?![\w.])", f"{name}_h", text, flags=re.I)
+    text = re.sub(r"^(\.subckt|\.ends)\s+vco(?=\s|$)", r"\1 vco_h", text, flags=re.M | re.I)
+    if not re.search(r"^\.subckt vco_h ", text, re.M):
+        raise ValueError("held ring: no subcircuit vco in spice/vco.sp")
+    return text
+
 
 def supply_deck(header_path, netlist_path, vdd, band, vctrl, mode, bank_v, nodeset, ripple_v, ripple_hz, ripple_at,
-                stop, step, release=0.5e-9, wave="supply.txt"):
+                stop, step, release=0.5e-9, wave="supply.txt", hold=()):
     """One open-loop run with `ripple_v` peak at `ripple_hz` on VDD from `ripple_at`, switched on at a zero
     crossing (an open-loop ring has no phase mean to keep, so one full-amplitude source), VCTRL held `vdd - vctrl`
-    below VDD (the filter holds it so above its zero), the TSPC divider at `mode` (m0, m1) released at `release`;
-    writes `wave` (SUPPLY_COLUMNS) and ngspice's own run-time account (rusage) into its log."""
+    below VDD (the filter holds it so above its zero), the band and mode bits driven from VDD as the logic's flops
+    drive them (a bit at 1 is VDD, ripple included), the TSPC divider at `mode` (m0, m1) released at `release`;
+    writes `wave` (SUPPLY_COLUMNS) and ngspice's own run-time account (rusage) into its log. `hold`: paths of HOLDS
+    held at their DC level (the breakdown of the ring's answer; the model bench holds none)."""
+    unknown = set(hold) - set(HOLDS)
+    if unknown:
+        raise ValueError(f"supply deck: unknown hold {sorted(unknown)}")
     lines = ["supply answer",
              f".include {header_path}",
              f".include {netlist_path}",
@@ -464,13 +521,38 @@ def supply_deck(header_path, netlist_path, vdd, band, vctrl, mode, bank_v, nodes
              f".param vs={vdd:.5f} vc={vctrl:.5f} vr={ripple_v:g} fr={ripple_hz:g} tr={ripple_at:.5e}",
              "vdd vdd vr {vs}",
              "vrip vr 0 sin(0 {vr} {fr} {tr} 0 0)",
-             "vctrl vdd vctrl {vs-vc}"]
-    lines += [f"vb{k} b{k} 0 {(band >> k & 1) * vdd:.5f}" for k in range(5)]
-    lines += [f"vm{k} m{k} 0 {mode[k] * vdd:.5f}" for k in range(2)]
+             "vctrl vctrl 0 {vc}" if "vctrl" in hold else "vctrl vdd vctrl {vs-vc}"]
+    if hold:
+        lines.append("vclean vdd_clean 0 {vs}")
+    # a bit at 1 on the flop's supply: the rippled VDD, or the clean one when the bits are held
+    high = "vdd_clean" if "bits" in hold else "vdd"
+    lines += [f"vb{k} b{k} {high if band >> k & 1 else 0} 0" for k in range(5)]
+    lines += [f"vm{k} m{k} {high if mode[k] else 0} 0" for k in range(2)]
     lines += [f"vrstb rstbsrc 0 pwl(0 0 {release:.4e} 0 {release + 20e-12:.4e} {vdd:.5f})", "rrstb rstbsrc rstb 1k"]
     ring = ["outp", "outn"] + [f"xvco.{half}{stage}" for half in "pn" for stage in (1, 2, 3)]
     hints = [f"v({node})={{vs-0.14}}" for node in ring] + [f"v(xvco.x{k}.tail)={{vs-0.42}}" for k in range(1, 5)]
-    lines += ["Xvco vctrl vbn b0 b1 b2 b3 b4 outp outn vdd 0 vco", CHAIN, ".nodeset " + " ".join(hints)]
+    chain = CHAIN
+    inside = {"loads", "gates", "switches"} & set(hold)
+    if inside:
+        lines += [".global vdd_load vdd_gate " + " ".join(f"vs_hold{k}" for k in range(5)),
+                  held_ring(Path(netlist_path).read_text(), hold)]
+        lines += [f"vtie_{path} vdd_{path[:-1]} {'vdd_clean' if path in hold else 'vdd'} 0"
+                  for path in ("loads", "gates")]
+        # a switch node's settled level: an off switch's floating node, an on switch's drain at VSS
+        lines += [f"vsh{k} vs_hold{k} 0 {0.0 if band >> k & 1 else bank_v[k]:.5f}" for k in range(5)]
+    if "tails" in hold:
+        lines += ["* the tails' gate held at VBN_VCO's operating point: a 1 ms low-pass copy",
+                  "ehold_vbn vbn_copy 0 vbn 0 1", "rhold_vbn vbn_copy vbn_slow 1meg", "chold_vbn vbn_slow 0 1n",
+                  "ehold_vbnh vbnh 0 vbn_slow 0 1"]
+    if "chain" in hold:
+        chain = "\n".join(re.sub(r"(?<=\s)vdd(?=\s)", "vdd_clean", line) if line.split()[0].lower() in
+                          ("xdiv2", "xc2cdiv", "xtspc", "xpfd", "xc2c") else line for line in chain.splitlines()) + "\n"
+    if "bias" in hold:
+        chain = "\n".join(re.sub(r"(?<=\s)vdd(?=\s)", "vdd_clean", line) if line.split()[0].lower() in
+                          ("xbias", "riref") else line for line in chain.splitlines()) + "\n"
+    vbn = "vbnh" if "tails" in hold else "vbn"
+    lines += [f"Xvco vctrl {vbn} b0 b1 b2 b3 b4 outp outn vdd 0 {'vco_h' if inside else 'vco'}", chain,
+              ".nodeset " + " ".join(hints)]
     if nodeset:
         lines.append(".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in sorted(nodeset.items())))
     lines.append(".ic " + " ".join(f"v({node})={bank_v[int(node[-1])]:.5f}" for node in BANK_NODES))

@@ -42,9 +42,15 @@ def ripple_deck():
               "vrip2 vr1 0 sin(0 {vripple/2} {fripple} {tripple+0.5/fripple} 0 180)\n")
     wrdata = "wrdata loop.txt v(ref) v(fb) v(clkout) v(xpll.outp)-v(xpll.outn) v(xpll.vctrl) v(xpll.xlpf.c1n) vdd#branch\n"
     save = "save v(ref) v(fb) v(clkout) v(xpll.outp) v(xpll.outn) v(xpll.vctrl) v(xpll.xlpf.c1n) vdd#branch\n"
-    for old in (source, wrdata, save):
+    # the band, trim and mode bits come from the logic's flops, so a bit at 1 is VDD with its ripple (design
+    # review P5): each bit's source follows node vdd
+    bits = {f"v{kind[0]}{k} {kind[0]}{k} 0 {{vdd*{kind}{k}}}\n": f"e{kind[0]}{k} {kind[0]}{k} 0 vdd 0 {{{kind}{k}}}\n"
+            for kind, width in (("band", 5), ("trim", 5), ("mode", 2)) for k in range(width)}
+    for old in (source, wrdata, save, *bits):
         if deck.count(old) != 1:
             raise BenchError(f"benches/loop_tran.sp: no single line {old.strip()!r} to put the ripple on")
+    for old, new in bits.items():
+        deck = deck.replace(old, new)
     return (deck.replace(source, ripple).replace(save, save.rstrip("\n") + " v(vdd)\n")
             .replace(wrdata, wrdata.replace("loop.txt", "ripple.txt").rstrip("\n") + " v(vdd)\n"))
 
