@@ -9,7 +9,7 @@ temp_flag = $(if $(TEMP),--temp $(TEMP),)
 
 BLOCK_BENCHES = pfd_tb pfd_window_tb cp_tb cp_start_tb div_tb c2c_tb tspc_tb bias_tb preset_tb
 
-.PHONY: all build model loop ripple ripple-corners vco wire2 wire2-table test unit signoff benches tables plots datasheet-plots clean $(BLOCK_BENCHES)
+.PHONY: all build model loop ripple ripple-corners supply-paths vco wire2 wire2-table test unit signoff benches tables plots datasheet-plots clean $(BLOCK_BENCHES)
 
 all: model
 
@@ -37,6 +37,14 @@ ripple-at-%:
 	status=0; $(PYTHON) benches/ripple.py --corner $(word 1,$(subst _, ,$*)) --temp $(word 2,$(subst _, ,$*)) \
 	    $(amplitude_flag) --out $(RIPPLE_DIR)/$* >$(RIPPLE_DIR)/$*/figures.txt 2>$(RIPPLE_DIR)/$*/bench.log \
 	    || status=$$?; echo $$status >$(RIPPLE_DIR)/$*/status
+
+# the ring's answer to 10 mV at 20 MHz broken down by path, each held at its DC level in turn (review P5; not in
+# CI): BAND, VCTRL and RATIO of a band that the model bench's supply runs name (supply_vctrl_bB_v, band_nN)
+BAND ?=
+VCTRL ?=
+RATIO ?= 12
+supply-paths: build
+	$(PYTHON) benches/supply_paths.py --corner $(CORNER) $(temp_flag) --band $(BAND) --vctrl $(VCTRL) --ratio $(RATIO)
 
 vco:
 	$(PYTHON) benches/vco.py --corner $(CORNER) $(temp_flag)

@@ -49,11 +49,11 @@ Nb1 S1 B1 VSS VSS nmos_lvt l=20n nfin=18
 Nb2 S2 B2 VSS VSS nmos_lvt l=20n nfin=36
 Nb3 S3 B3 VSS VSS nmos_lvt l=20n nfin=72
 Nb4 S4 B4 VSS VSS nmos_lvt l=20n nfin=144
-Rs0 OUT S0 {1meg*rscale} $ an off switch's node follows its output: the floating node answered vdd's ripple through an 8 ns leak (design review p5)
-Rs1 OUT S1 {500k*rscale} $ 1/2^k of rs0: the same 3 ns with cb, the same leak drop
-Rs2 OUT S2 {250k*rscale}
-Rs3 OUT S3 {125k*rscale}
-Rs4 OUT S4 {62.5k*rscale}
+Rs0 OUT S0 {4meg*rscale} $ an off switch's node follows its output: floating, it took vdd's ripple through cb and leaked it back in some 8 ns (design review p5)
+Rs1 OUT S1 {2meg*rscale} $ 1/2^k of rs0: each bit's node 13 ns with its cb; an on bit draws out/rs (1meg/2^k: 15 uA, band 31 1.6% fast, drift margin lost at ff -40 c)
+Rs2 OUT S2 {1meg*rscale}
+Rs3 OUT S3 {500k*rscale}
+Rs4 OUT S4 {250k*rscale}
 Cw_s0 S0 VSS {cwire}
 Cw_s1 S1 VSS {cwire}
 Cw_s2 S2 VSS {cwire}
