@@ -119,6 +119,15 @@ design notes keep the longer account and the figures of each run.
   block, the pump) failed through gmin stepping, source stepping and the transient op. Cause: not separated; the
   deck had no shunt on nodes that only capacitors and off switches reach. Fix: the deck runs once as before, and
   on a failure again with 1 TOhm from every node, as the ISF deck has (the rerun converged at that point in 6 s).
+- The ring answered 10 mV at 20 MHz on VDD with 241.8 MHz/V at ss 125 C (band 0, -198.8 in phase and -137.7 in
+  quadrature; the model's supply figure 10.38 ps, 16.18 ps with the wire loads doubled on the earlier bias block).
+  Cause: an off bank switch's node floated behind its capacitor and settled through the switch's own leakage, some
+  8 ns at ss 125 C, so it took the outputs' common-mode ripple through Cb and leaked it back: held at its DC level
+  the answer fell to 75.7 MHz/V with no quadrature (breakdown by path, oscillator notes). Fix: each switch node
+  tied to its output through 4 MOhm/2^k (attempt record supply_jitter, attempt 14).
+- With those resistors at 1 MOhm/2^k the oscillator bench read drift_margin_mv -0.91 at ff -40 C (40.89 on the
+  cells before). Cause: with a bit on, the resistor draws the output's mean through the switch, 15 uA an output
+  with every bit on, and band 31 ran 1.6% fast. Fix: 4 MOhm/2^k (30.35 mV).
 
 ## Charge pump
 

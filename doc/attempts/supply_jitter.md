@@ -209,3 +209,39 @@ committed).
   point at ss -40 C, its tt -40 C supply deck and, until a per-point retry was added, VCTRL's capacitance sweep at
   ff -40 C. With under two hours of the session left the block of commit 92328c6 was restored (failure notes);
   attempts 5 to 13 stay as records, and the design that answers 20 MHz is still open.
+
+## The ring's answer at 20 MHz by path (design review P5)
+- run: `make supply-paths` (`benches/supply_paths.py`: the model bench's supply deck with each path held at its DC
+  level in turn, oscillator notes) on the cells of commit fc41de6 at ss 125 C (band 0, 0.3277 V, N = 16 mode)
+  and ss -40 C (band 12, 0.3135 V, N = 12 mode), the bands and voltages that set the model bench's supply figure at
+  those points in its own run on the same commit (sij_pp_ps 10.38 ps at ss 125 C, ring alone 11.18 ps,
+  |Kp(20 MHz)| 241.8 MHz/V in band 0; 4.67 ps at ss -40 C, ring alone 3.30 ps, 54.6 MHz/V in band 12; schematic,
+  `python3 benches/loop.py model`, bits held at DC as main's deck had them).
+- result (table in the oscillator notes): with every path held 0.0 to 0.1 MHz/V, so the eight paths are all. The
+  paths that follow VDD by design (VCTRL +1664, the coupled gates -805, the loads -561, the tails -491 MHz/V in
+  phase at ss 125 C) cancel; the bank switch nodes add -123.1 - j135.4 of the whole -198.8 - j137.7 MHz/V at
+  ss 125 C (held: 75.7 MHz/V, no quadrature), and -1.8 of +29.6 MHz/V at ss -40 C. The band bits from VDD add
+  -24.9 MHz/V at ss -40 C (band 12), nothing in band 0.
+- analysis: an off switch's node floats behind its Cb and settles through the switch's own leakage, about 8 ns at
+  ss 125 C and far longer when cold; the outputs' common mode follows VDD, so the node took the ripple through Cb
+  and leaked it back: a high-pass near 20 MHz, half of it in quadrature, the "node that follows VDD through a time
+  constant near 8 ns" of the review.
+
+## Attempt 14: each bank switch node tied to its output (design review P5)
+- change: `Rs_k` from each output to its switch node S_k in `vco_cell_bank`, 1 MOhm/2^k first (commit 87c186c),
+  then 4 MOhm/2^k (commit 8df7709); the supply decks drive the band, trim and mode bits from VDD.
+- analysis: the node then sits at the output's mean (0.49 V at ss 125 C) and follows the output's common mode at
+  every rate, through Rs below its corner and through Cb above; the off switch's junction stays reverse biased.
+  With the bit on, Rs draws the output's mean over Rs through the switch and lowers the common mode.
+- run, 1 MOhm/2^k: the supply deck at ss 125 C, band 4, 0.3185 V: -70.9 + j15.8 MHz/V (was -175.2 - j105.6 with
+  the bits from VDD); the model bench at ss 125 C with every wire load doubled (0.30 fF, SIGNOFF environment
+  outside signoff): sij_pp_ps 6.36 ps (ring 3.72, converter 3.42, dividers 0.66 ps), |Kp(20 MHz)| at most
+  68.7 MHz/V, rj_ps 4.04 ps (estimate from .noise and the ISF); the oscillator bench met at ss 125 and ss -40 C but
+  read drift_margin_mv -0.91 at ff -40 C (main fc41de6: 40.89 mV, fmin 2.832 GHz; this cut 2.894 GHz): with every
+  bit on, 15 uA an output through the switch made band 31 1.6% fast (settled points at ss 125 C, VMID: 1.9206 GHz
+  on fc41de6, 1.9506 with 1 MOhm/2^k, 1.9279 with 4 MOhm/2^k; band 0 3.9967 and 3.9965 against 4.0076 GHz).
+- run, 4 MOhm/2^k: the supply deck at ss 125 C, band 0, 0.3277 V: -70.7 + j17.7 MHz/V (72.9, was 241.8); the
+  oscillator bench (schematic, commit 8df7709, one run a point beside other workers' runs): every row met at
+  ss 125, ss -40 and ff -40 C (oscillator notes, figures); the bank bench (`python3 benches/bank.py --corner C
+  --temp T`) bit_err_pct 7.24% (ss 125 C), 6.56% (ss -40 C) and 6.71% (ff -40 C) against 20%.
+RESULTS_MODEL

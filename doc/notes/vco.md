@@ -4,8 +4,9 @@
 
 The ring (`spice/vco.sp`) has four `vco_cell` stages with one crossed pair of wires. Each stage is an
 `nmos_lvt` pair (nfin 128) with 670 ohm loads and an `nmos_lvt` l=160n nfin 200 tail on VBN_VCO. Every output
-carries a fixed 39 fF, a MOS-varactor fine tune and a five-bit bank (Cu = 2.1 fF, switches nfin 9*2^k). A bank
-bit at 1 adds capacitance (lower frequency); a higher VCTRL gives a higher frequency. An on switch has its gate
+carries a fixed 39 fF, a MOS-varactor fine tune and a five-bit bank (Cu = 2.1 fF, switches nfin 9*2^k, each switch
+node tied to its output through 1 MOhm/2^k). A bank bit at 1 adds capacitance (lower frequency); a higher VCTRL
+gives a higher frequency. An on switch has its gate
 on the band bit, at VDD, so its resistance follows VDD; with 3*2^k fins that alone pushed the ring by about
 -95 MHz/V at tt 125 C (band 9: -133 MHz/V, against -67 and -42 MHz/V with two and four times the fins and
 -38 MHz/V with every bit off, one run each, pushing bench below).
@@ -95,6 +96,23 @@ estimate from the measured sensitivities and the resistors' noise, not a noise s
 gate's voltage noise below the node's pole (4kTR scales with R, the pole rises as 1/R), so the 20 kOhm gates
 do not hurt the noise budget.
 
+### Bank switch nodes
+
+A bank bit is a capacitor Cb = 2^k Cu from the output to the switch node S_k and an `nmos_lvt` switch (9*2^k fins)
+from S_k to VSS, its gate on the bit. With the bit at 1 the switch holds S_k at VSS and Cb loads the output. With
+the bit at 0 S_k would float: alone it settles where the switch's leakage on the positive swing balances its
+reverse conduction on the negative swing, about 50 mV at every corner, and it gets there through that leakage,
+tens of ns at -40 C and about 8 ns at ss 125 C. The output's common mode follows VDD through the loads, so at the
+ripple's rate a floating S_k took the ripple through Cb and leaked it back out: a high-pass of VDD with a time
+constant near the ripple's period, which moved the switch's charge on each negative swing and so the frequency,
+half in quadrature (design review P5; the breakdown below). `Rs_k` (1 MOhm/2^k, each bit's the same 3 ns with
+its Cb) ties S_k to its own output, so an off node sits at the output's mean (0.49 V at ss 125 C, the switch
+firmly off, its junction reverse biased) and follows the output's common mode, and so VDD, at every rate: through
+Rs below its corner and through Cb above it. Across Cb its loss is that of Rs in series with the node's own
+capacitance, (1/Rs) (Cp/(Cb+Cp))^2 with the bit off, and 1/Rs beside Cb with the bit on: at most 31 uS an output
+with every bit on, 2% of the load's 1.5 mS. With the bit on Rs draws the output's mean over Rs through the switch:
+with every bit on 15 uA an output, 10 mV off its common mode through the 670 ohm load (band 31, the slowest).
+
 ## Bench
 
 `benches/oscillator.py` is the one oscillator deck writer. The deck holds the ring, the bias block (EN on VDD,
@@ -116,8 +134,11 @@ bench both use both:
 Both share the time step, a period/80 of the guess and at most 4 ps: at tt 25 C band 12, a period/50 step read
 0.15% lower than a period/80 step. Figures print to 12 digits (`print` under `numdgt`; `echo` gives 6).
 
-What settles slowly at the start is the bank: an off switch leaves its node floating behind the bank capacitor,
-and that node charges through the switch on each negative swing. With an early start (`.ic` on a stage's
+What settled slowly at the start, before the switch nodes were tied to their outputs (cells of commit fc41de6
+and earlier), was the bank: an off switch left its node floating behind the bank capacitor, and that node charged
+through the switch on each negative swing. The paragraph keeps that account, which sized the start; an off node
+now settles through Rs in about 3 ns, at the output's mean (0.49 V at ss 125 C), where the same calibration run
+finds it. With an early start (`.ic` on a stage's
 outputs at VDD and VDD - 0.25 V) the nodes began near -0.08 V and rose for 50 to 80 ns (to +0.04 V at tt 25 C,
 +0.06 V at ss 125 C), and the frequency fell with them: a read 4 to 8 ns in was 0.08% fast at tt and 0.14% fast
 at ss 125 C. The deck starts from the balanced operating point (no `.ic` on the ring; the outputs then sit at the
@@ -263,6 +284,22 @@ the trim table was generated again from the seven points above (`make trim-table
 - Power: the deck's 1.41 to 2.01 mW is the ring's four tails, the bias block, the divider and the converter;
   the 670 ohm loads take 3% less tail current than 650 ohm did (1.668 against 1.706 mW at tt 25 C).
 
+With each bank switch node tied to its output through 4 MOhm/2^k (cells of commit 8df7709, design review P5; the
+bias block of commit fc41de6), bench `benches/vco.py`, schematic, one run a point beside other workers' runs on a
+loaded machine (hence the run times); the ff -40 C row of commit fc41de6 (before the resistors) from the same bench:
+
+| corner | temp | cells | fmin GHz | fmax GHz | overlap % | Kvco GHz/V | spread % | ratio | alt. % | reach steps | pushing MHz/V | drift margin mV | band (3.5) | power mW | run_s |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss | 125 | 8df7709 | 1.873 | 4.238 | 66.8 | 1.31 | 12.0 | 1.17 | 1.13 | 1.63 | -74.1 (band 4) | 33.9 | 4 | 1.46 | 908 |
+| ss | -40 | 8df7709 | 1.989 | 4.614 | 70.5 | 1.50 | 18.0 | 1.48 | 4.58 | 1.79 | -42.2 (band 2) | 27.2 | 6 | 1.45 | 958 |
+| ff | -40 | 8df7709 | 2.848 | 6.832 | 90.4 | 1.74 | 6.8 | 1.40 | 1.14 | 3.99 | -5.5 (band 17) | 30.4 | 23 | 2.05 | 981 |
+| ff | -40 | fc41de6 | 2.832 | 6.832 | 90.4 | 1.75 | 6.6 | 1.40 | 1.48 | 3.99 | -8.0 (band 16) | 40.9 | 23 | 2.05 | 773 |
+
+Every oscillator row is met at the three points. The resistors draw the output's mean through an on switch (at
+most 3.8 uA an output with every bit on), which makes band 31 0.4% fast at ss 125 C (settled points at VMID,
+1.9279 against 1.9206 GHz) and takes 10.5 mV of the drift margin at ff -40 C; at 1 MOhm/2^k it was 1.6% and the
+margin -0.9 mV (failure notes). An off node's level moves band 0 -0.28% (3.9965 against 4.0076 GHz).
+
 ## Bank bit steps
 
 The bank's codes must step in binary: bit k switches 2^k Cu. `band_overlap` orders the bands by frequency, so a
@@ -316,6 +353,10 @@ other workers' runs:
 | ff | -40 | 7.363 | 0.9264 | 0.9621 | 0.9819 | 0.9942 | 1.0035 | 4.981 | 122 |
 | ff | 125 | 7.635 | 0.9237 | 0.9594 | 0.9797 | 0.9929 | 1.0040 | 5.276 | 97 |
 
+With each switch node tied to its output through 4 MOhm/2^k (cells of commit 8df7709, `python3 benches/bank.py
+--corner C --temp T`, schematic, one run each): 7.244% at ss 125 C (shares 0.9276 to 1.0032), 6.562% at ss -40 C
+and 6.709% at ff -40 C, 125 to 166 s.
+
 The planted fault (`tests/faults/bank_swap.patch` on a copy of the same tree, `signoff sim signoff/pll.toml bank
 --corner ss --at temp=125`): 148.67% at bit 3 (shares 1.165, 1.204, 1.227, 2.487, 0.610; u 6.949 ps), 101 s.
 
@@ -327,6 +368,74 @@ the guess's windows is not reached. With those windows at 0.75 of the estimate i
 end in 601 s and every oscillator row passes: overlap_min_pct 78.65 (limit at least 10), fmin 2.371 GHz,
 fmax 5.562 GHz, pushing 16.8 MHz/V, alternation 1.53%, drift margin 65.8 mV; the search picks band 21 for
 3.5 GHz (13 on the good bank). `band_overlap` does not see the exchange; the bank row does.
+
+## Supply answer at 20 MHz, by path
+
+The loop sees the ring's frequency answer to 10 mV at 20 MHz on VDD in phase and in quadrature (loop notes, supply
+answer). VDD reaches the ring by eight paths, and `benches/oscillator.py`'s `supply_deck(..., hold=...)` holds each
+at its DC level (`oscillator.HOLDS`):
+
+| path | held by |
+|---|---|
+| bits | the band and mode bits on a clean supply (the model bench drives them from VDD, as the logic's flops do) |
+| tails | VBN_VCO to the tails through a 1 ms low-pass copy of itself (its operating point) |
+| bias | the bias block on a clean supply (the tails' path by its source) |
+| gates | the coupled varactors' gate resistors Rg1, Rg2 on a clean supply |
+| switches | each bank switch node S_k through L and R to its settled level (an off node's level from the bank calibration, an on node's 0 V): the L resonates with Cb at 300 MHz, damped to Q = 1, so it holds the node at 20 MHz and leaves it free at 3 to 4 GHz |
+| vctrl | VCTRL ground-referred instead of held VDD - VCTRL below VDD |
+| loads | the load resistors R1, R2 on a clean supply |
+| chain | the ÷2, its converter, the TSPC divider, the detector and the output converter on a clean supply |
+
+`make supply-paths CORNER=C TEMP=T BAND=B VCTRL=V RATIO=N` (`benches/supply_paths.py`, not in CI) runs the deck
+once as the model bench runs it (`none`), once with each path held, and once with all held, three at a time, each
+about 250 to 500 s; `--netlist` runs another commit's cells. `measure supply-answer` reads each wave. A path's share
+is the whole answer less the answer with it held; shares of paths that feed one another (the loads feed the switch
+nodes and the tails' drains; the bias block is the tails' source) overlap, so they do not add up to the whole.
+With every path held the answer is 0.0 to 0.1 MHz/V at both points below: the eight paths are all the ways in.
+The switch hold moves the mean frequency by +0.5% (an L in parallel with Cb and the held level); the others by at
+most 0.1%.
+
+The ring is built so that the paths cancel: VCTRL (the filter returns to VDD), the coupled gates and the outputs'
+common mode all follow VDD, so the varactors see no ripple, and the tails' replica (bias notes) takes out the tails'
+own drain sensitivity. Each of those paths held alone therefore raises the answer; the shares below are large and of
+opposite signs. The path that adds to the answer rather than cancelling is the bank's switch nodes: before the
+cut, an off switch's node floated and leaked back to its level in some 8 ns at ss 125 C, a high-pass of the
+outputs' common mode with its corner near 20 MHz, and so half in quadrature. Held, the answer at ss 125 C fell from
+242 to 76 MHz/V and lost all its quadrature; at ss -40 C, where the leak takes far longer than a ripple period, the
+node follows the output and that share is 1.8 MHz/V. The cut (bank switch nodes, above) ties each node to its output
+through Rs, so that it follows VDD at every rate.
+
+Runs on the cells of commit fc41de6 (before the cut), schematic, in the band that sets the model's supply figure at
+the point (the model bench at the point, same commit: ss 125 C worst at N = 16, band 0; ss -40 C at N = 12, band 12),
+at its lock voltage, one run a case beside other workers' runs; MHz/V, share = whole less held:
+
+| point | case | in phase | quadrature | \|Kp\| | share in phase | share quadrature | mean f GHz | run s |
+|---|---|---|---|---|---|---|---|---|
+| ss 125 C, band 0, 0.3277 V | none (bits from VDD) | -198.8 | -137.7 | 241.8 | | | 4.0040 | 276 |
+| | bits | -198.8 | -137.7 | 241.8 | -0.0 | -0.0 | 4.0040 | 257 |
+| | tails | +292.5 | -123.6 | 317.5 | -491.3 | -14.1 | 4.0039 | 288 |
+| | bias | +292.8 | -121.1 | 316.9 | -491.6 | -16.6 | 4.0039 | 260 |
+| | gates | +606.5 | -223.1 | 646.2 | -805.3 | +85.4 | 4.0042 | 278 |
+| | switches | -75.7 | -2.2 | 75.7 | -123.1 | -135.4 | 4.0257 | 343 |
+| | vctrl | -1863.0 | -122.9 | 1867.0 | +1664.2 | -14.8 | 4.0041 | 304 |
+| | loads | +362.2 | +53.2 | 366.1 | -561.0 | -190.9 | 4.0040 | 261 |
+| | chain | -198.6 | -139.7 | 242.8 | -0.2 | +2.0 | 4.0040 | 249 |
+| | all | +0.0 | +0.1 | 0.1 | -198.8 | -137.8 | 4.0257 | 323 |
+| ss -40 C, band 12, 0.3135 V | none (bits from VDD) | +29.6 | -2.8 | 29.8 | | | 3.0017 | 297 |
+| | bits | +54.5 | -2.9 | 54.6 | -24.9 | +0.1 | 3.0017 | 422 |
+| | tails | +256.6 | +9.2 | 256.7 | -226.9 | -12.0 | 3.0042 | 293 |
+| | bias | +257.0 | +9.5 | 257.2 | -227.3 | -12.4 | 3.0044 | 411 |
+| | gates | +625.4 | -68.2 | 629.1 | -595.8 | +65.4 | 3.0046 | 351 |
+| | switches | +31.5 | -2.4 | 31.5 | -1.8 | -0.4 | 3.0168 | 376 |
+| | vctrl | -991.8 | +8.6 | 991.8 | +1021.4 | -11.4 | 3.0045 | 363 |
+| | loads | +183.1 | +40.4 | 187.5 | -153.4 | -43.2 | 3.0044 | 403 |
+| | chain | +27.3 | -3.9 | 27.6 | +2.3 | +1.1 | 3.0017 | 342 |
+| | all | +0.0 | +0.0 | 0.0 | +29.6 | -2.8 | 3.0167 | 516 |
+
+Band 0 has every bank bit at 0, so its bits path carries only the mode bits; in band 12 (bits 2 and 3 on) an on
+switch's gate at VDD lowers its resistance as VDD rises, -24.9 MHz/V. In band 4 at 0.3185 V at ss 125 C (the
+design review's case, N = 14 mode) the same cells read -175.2 / -105.6 MHz/V, and -79.4 / -0.1 with the switch
+nodes held.
 
 ## Failures
 
