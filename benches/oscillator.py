@@ -37,8 +37,7 @@ MAX_STEP_S = 4e-12   # slow bands stopped on a too-small step at 9.6 ps
 
 
 BANK_NODES = [f"xvco.x{stage}.xb{side}.s{bit}" for stage in range(1, 5) for side in "pn" for bit in range(5)]
-CALIBRATE_S = 24e-9  # band 0 (every bank switch off) run this long to find where the floating bank nodes settle
-CALIBRATE_START_V = 0.05  # near their level at every corner (45 to 55 mV), so that 24 ns serve where 80 ns did
+CALIBRATE_S = 24e-9  # band 0 (every bank switch off) run this long to find where the bank nodes settle
 
 
 def time_step(guess):
@@ -136,14 +135,16 @@ def measure_points(folder, header_path, netlist_path, points, guesses=None, name
 
 
 def bank_levels(folder, header_path, netlist_path, vdd, name="bank", figures=None):
-    """Where the off bank switches' floating nodes settle (volts, bit 0 to 4): band 0 at VMID for CALIBRATE_S.
+    """Where the off bank switches' nodes settle (volts, bit 0 to 4): band 0 at VMID for CALIBRATE_S.
 
-    They charge through the off switch on each negative swing and settle over tens of nanoseconds (at ss 125 C
-    from 0 to about 55 mV); started there, a point reads its settled frequency after SETTLE_S. figures, when a
-    dict, receives power_uw: the deck's supply power (ring, bias block, divider and converter) in that run.
+    Each node hangs from its output through Rs and leaks through its off switch, so it settles near the
+    oscillation's mean less the leak's drop (0.43 V at ss 125 C, 0.51 V at ss -40 C) through Rs with its Cb, some
+    17 ns; the run starts it at its operating point (the balanced ring's output, within a few mV of the settled
+    level: 24 and 60 ns read alike, where a start at 50 mV was still 50 mV low after 24 ns). Started there, a point
+    reads its settled frequency after SETTLE_S. figures, when a dict, receives power_uw: the deck's supply power
+    (ring, bias block, divider and converter) in that run.
     """
-    text = deck(header_path, netlist_path, [(0, vdd / 2, vdd)], [3e9], bank_v=[CALIBRATE_START_V] * 5,
-                probe=True)
+    text = deck(header_path, netlist_path, [(0, vdd / 2, vdd)], [3e9], probe=True)
     log = spicerun.run(text, Path(folder), name)
     values = spicerun.figures(log)
     levels = [values.get(f"bank{bit}") for bit in range(5)]
