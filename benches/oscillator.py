@@ -539,7 +539,7 @@ def supply_deck(header_path, netlist_path, vdd, band, vctrl, mode, bank_v, nodes
                   held_ring(Path(netlist_path).read_text(), hold)]
         lines += [f"vtie_{path} vdd_{path[:-1]} {'vdd_clean' if path in hold else 'vdd'} 0"
                   for path in ("loads", "gates")]
-        # a switch node's settled level: an off switch's floating node, an on switch's drain at VSS
+        # a switch node's settled level: an off switch's node at its calibrated level, an on switch's drain at VSS
         lines += [f"vsh{k} vs_hold{k} 0 {0.0 if band >> k & 1 else bank_v[k]:.5f}" for k in range(5)]
     if "tails" in hold:
         lines += ["* the tails' gate held at VBN_VCO's operating point: a 1 ms low-pass copy",

@@ -5,7 +5,7 @@
 The ring (`spice/vco.sp`) has four `vco_cell` stages with one crossed pair of wires. Each stage is an
 `nmos_lvt` pair (nfin 128) with 670 ohm loads and an `nmos_lvt` l=160n nfin 200 tail on VBN_VCO. Every output
 carries a fixed 39 fF, a MOS-varactor fine tune and a five-bit bank (Cu = 2.1 fF, switches nfin 9*2^k, each switch
-node tied to its output through 1 MOhm/2^k). A bank bit at 1 adds capacitance (lower frequency); a higher VCTRL
+node tied to its output through 4 MOhm/2^k). A bank bit at 1 adds capacitance (lower frequency); a higher VCTRL
 gives a higher frequency. An on switch has its gate
 on the band bit, at VDD, so its resistance follows VDD; with 3*2^k fins that alone pushed the ring by about
 -95 MHz/V at tt 125 C (band 9: -133 MHz/V, against -67 and -42 MHz/V with two and four times the fins and
@@ -105,13 +105,17 @@ reverse conduction on the negative swing, about 50 mV at every corner, and it ge
 tens of ns at -40 C and about 8 ns at ss 125 C. The output's common mode follows VDD through the loads, so at the
 ripple's rate a floating S_k took the ripple through Cb and leaked it back out: a high-pass of VDD with a time
 constant near the ripple's period, which moved the switch's charge on each negative swing and so the frequency,
-half in quadrature (design review P5; the breakdown below). `Rs_k` (1 MOhm/2^k, each bit's the same 3 ns with
-its Cb) ties S_k to its own output, so an off node sits at the output's mean (0.49 V at ss 125 C, the switch
-firmly off, its junction reverse biased) and follows the output's common mode, and so VDD, at every rate: through
-Rs below its corner and through Cb above it. Across Cb its loss is that of Rs in series with the node's own
-capacitance, (1/Rs) (Cp/(Cb+Cp))^2 with the bit off, and 1/Rs beside Cb with the bit on: at most 31 uS an output
-with every bit on, 2% of the load's 1.5 mS. With the bit on Rs draws the output's mean over Rs through the switch:
-with every bit on 15 uA an output, 10 mV off its common mode through the 670 ohm load (band 31, the slowest).
+half in quadrature (design review P5; the breakdown below). `Rs_k` (4 MOhm/2^k, so that every bit's node has
+the same time constant with its Cb, about 17 ns at ss 125 C, and the same drop from its switch's leakage, which
+scales with its fins) ties S_k to its own output, so an off node sits near the output's mean less that drop
+(0.43 V at ss 125 C, 0.51 V at ss -40 C, 0.46 V at ff 125 C, 0.60 V at ff -40 C: the switch firmly off, its
+junction reverse biased) and follows the output's common mode, and so VDD, at every rate: through Rs below its
+corner and through Cb above it. Across Cb its loss is that of Rs in series with the node's own capacitance,
+(1/Rs) (Cp/(Cb+Cp))^2 with the bit off, and 1/Rs beside Cb with the bit on: at most 7.8 uS an output with every
+bit on, 0.5% of the load's 1.5 mS. With the bit on Rs draws the output's mean over Rs through the switch: with
+every bit on 3.8 uA an output, 2.6 mV off its common mode through the 670 ohm load (band 31, the slowest, runs
+0.4% fast at ss 125 C; 1 MOhm/2^k drew 15 uA, ran it 1.6% fast and lost the drift margin at ff -40 C, failure
+notes).
 
 ## Bench
 
@@ -136,9 +140,10 @@ Both share the time step, a period/80 of the guess and at most 4 ps: at tt 25 C 
 
 What settled slowly at the start, before the switch nodes were tied to their outputs (cells of commit fc41de6
 and earlier), was the bank: an off switch left its node floating behind the bank capacitor, and that node charged
-through the switch on each negative swing. The paragraph keeps that account, which sized the start; an off node
-now settles through Rs in about 3 ns, at the output's mean (0.49 V at ss 125 C), where the same calibration run
-finds it. With an early start (`.ic` on a stage's
+through the switch on each negative swing. The paragraph keeps that account, which sized the start. An off node
+now settles through Rs in some 17 ns near the output's mean; the calibration run starts it at its operating point
+(the balanced ring's output level), from which 24 and 60 ns read the same level to 0.1 mV at ss 125 C (0.4318 V),
+where a start at 50 mV still read 0.3798 V after 24 ns. With an early start (`.ic` on a stage's
 outputs at VDD and VDD - 0.25 V) the nodes began near -0.08 V and rose for 50 to 80 ns (to +0.04 V at tt 25 C,
 +0.06 V at ss 125 C), and the frequency fell with them: a read 4 to 8 ns in was 0.08% fast at tt and 0.14% fast
 at ss 125 C. The deck starts from the balanced operating point (no `.ic` on the ring; the outputs then sit at the
