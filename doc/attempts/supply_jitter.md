@@ -240,8 +240,25 @@ committed).
   read drift_margin_mv -0.91 at ff -40 C (main fc41de6: 40.89 mV, fmin 2.832 GHz; this cut 2.894 GHz): with every
   bit on, 15 uA an output through the switch made band 31 1.6% fast (settled points at ss 125 C, VMID: 1.9206 GHz
   on fc41de6, 1.9506 with 1 MOhm/2^k, 1.9279 with 4 MOhm/2^k; band 0 3.9967 and 3.9965 against 4.0076 GHz).
-- run, 4 MOhm/2^k: the supply deck at ss 125 C, band 0, 0.3277 V: -70.7 + j17.7 MHz/V (72.9, was 241.8); the
-  oscillator bench (schematic, commit 8df7709, one run a point beside other workers' runs): every row met at
-  ss 125, ss -40 and ff -40 C (oscillator notes, figures); the bank bench (`python3 benches/bank.py --corner C
-  --temp T`) bit_err_pct 7.24% (ss 125 C), 6.56% (ss -40 C) and 6.71% (ff -40 C) against 20%.
-RESULTS_MODEL
+- run, 4 MOhm/2^k: the supply deck at ss 125 C, band 0, 0.3277 V: -70.7 + j17.7 MHz/V (72.9, was 241.8). With
+  Rs the nodes settle through some 17 ns, and the bank calibration's 24 ns from 50 mV read them 50 to 80 mV low
+  (oscillator bench runs of commit 8df7709, not kept: every row met, alternation 4.58% at ss -40 C); the
+  calibration now starts them at their operating point (commit 1fd8827), which reads the settled level at 24 ns.
+  On commit 1fd8827, schematic, one run a point beside other workers' runs on a loaded machine:
+  - oscillator bench (`make vco`): every row met at ss 125, ss -40 and ff -40 C: fmin 1.873 / 1.989 / 2.848 GHz,
+    fmax 4.238 / 4.614 / 6.832 GHz, overlap 66.8 / 70.6 / 90.3%, pushing 74.3 / 42.4 / 3.4 MHz/V, alternation
+    1.32 / 3.55 / 1.60%, drift margin 33.9 / 27.2 / 30.4 mV (ff -40 C on fc41de6: 40.9 mV, fmin 2.832 GHz);
+  - the bank bench (`python3 benches/bank.py --corner C --temp T`): bit_err_pct 6.71% (ss 125 C), 6.56% (ss -40 C)
+    and 7.24% (ff -40 C) against 20%;
+  - the model bench at ss 125 C with every wire load doubled (cwire 0.30 fF; `benches/loop.py model` under a
+    SIGNOFF-style environment with that header, the cheapest way to one point): sij_pp_ps 6.80 ps (N = 12,
+    band 9; ring alone 4.18, converter 3.42, dividers 0.66 ps), the ring -64.7 to -70.4 MHz/V in phase and +13.1 to
+    +14.5 in quadrature, |Kp(20 MHz)| at most 71.7 MHz/V (band 4); rj_ps 4.03 ps (estimate from .noise and the ISF); BW 8.39
+    to 9.15 MHz, PM 59.2 deg; 1995 s. Against 16.18 ps at 0.30 fF in the last CI run (earlier bias block) and
+    10.38 ps at 0.15 fF on fc41de6 (above);
+  - `make ripple CORNER=ss TEMP=125` (N = 14, band 4, trim 14, 3 ps step, 2552 s of loop run): CLKOUT 6.38 ps peak
+    to peak on transistors (fit, residual 0.05 ps; 0.016 ps without ripple) against the model's 6.19 ps (0.97,
+    within 20%); the ring alone 4.79 ps (the model's CLKOUT figure over it 1.29, a comparison the bench prints
+    but does not judge); the open-loop answer in that band -74.4 + j15.8 MHz/V;
+RESULTS_015
+- kept: yes.

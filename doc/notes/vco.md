@@ -289,15 +289,16 @@ the trim table was generated again from the seven points above (`make trim-table
 - Power: the deck's 1.41 to 2.01 mW is the ring's four tails, the bias block, the divider and the converter;
   the 670 ohm loads take 3% less tail current than 650 ohm did (1.668 against 1.706 mW at tt 25 C).
 
-With each bank switch node tied to its output through 4 MOhm/2^k (cells of commit 8df7709, design review P5; the
-bias block of commit fc41de6), bench `benches/vco.py`, schematic, one run a point beside other workers' runs on a
-loaded machine (hence the run times); the ff -40 C row of commit fc41de6 (before the resistors) from the same bench:
+With each bank switch node tied to its output through 4 MOhm/2^k (commit 1fd8827: cells of commit 8df7709, the
+bank calibration started at the nodes' operating point; design review P5; the bias block of commit fc41de6), bench
+`benches/vco.py`, schematic, one run a point beside other workers' runs on a loaded machine (hence the run times);
+the ff -40 C row of commit fc41de6 (before the resistors) from the same bench:
 
 | corner | temp | cells | fmin GHz | fmax GHz | overlap % | Kvco GHz/V | spread % | ratio | alt. % | reach steps | pushing MHz/V | drift margin mV | band (3.5) | power mW | run_s |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss | 125 | 8df7709 | 1.873 | 4.238 | 66.8 | 1.31 | 12.0 | 1.17 | 1.13 | 1.63 | -74.1 (band 4) | 33.9 | 4 | 1.46 | 908 |
-| ss | -40 | 8df7709 | 1.989 | 4.614 | 70.5 | 1.50 | 18.0 | 1.48 | 4.58 | 1.79 | -42.2 (band 2) | 27.2 | 6 | 1.45 | 958 |
-| ff | -40 | 8df7709 | 2.848 | 6.832 | 90.4 | 1.74 | 6.8 | 1.40 | 1.14 | 3.99 | -5.5 (band 17) | 30.4 | 23 | 2.05 | 981 |
+| ss | 125 | 1fd8827 | 1.873 | 4.238 | 66.8 | 1.31 | 12.1 | 1.17 | 1.32 | 1.63 | -74.3 (band 4) | 33.9 | 4 | 1.46 | 870 |
+| ss | -40 | 1fd8827 | 1.989 | 4.614 | 70.6 | 1.50 | 18.1 | 1.44 | 3.55 | 1.79 | -42.4 (band 2) | 27.2 | 6 | 1.45 | 895 |
+| ff | -40 | 1fd8827 | 2.848 | 6.832 | 90.3 | 1.75 | 6.7 | 1.40 | 1.60 | 3.99 | +3.4 (band 31) | 30.4 | 23 | 2.05 | 914 |
 | ff | -40 | fc41de6 | 2.832 | 6.832 | 90.4 | 1.75 | 6.6 | 1.40 | 1.48 | 3.99 | -8.0 (band 16) | 40.9 | 23 | 2.05 | 773 |
 
 Every oscillator row is met at the three points. The resistors draw the output's mean through an on switch (at
@@ -358,9 +359,9 @@ other workers' runs:
 | ff | -40 | 7.363 | 0.9264 | 0.9621 | 0.9819 | 0.9942 | 1.0035 | 4.981 | 122 |
 | ff | 125 | 7.635 | 0.9237 | 0.9594 | 0.9797 | 0.9929 | 1.0040 | 5.276 | 97 |
 
-With each switch node tied to its output through 4 MOhm/2^k (cells of commit 8df7709, `python3 benches/bank.py
---corner C --temp T`, schematic, one run each): 7.244% at ss 125 C (shares 0.9276 to 1.0032), 6.562% at ss -40 C
-and 6.709% at ff -40 C, 125 to 166 s.
+With each switch node tied to its output through 4 MOhm/2^k (commit 1fd8827, `python3 benches/bank.py --corner C
+--temp T`, schematic, one run each beside other workers' runs): 6.709% at ss 125 C (shares 0.9329 to 1.0035),
+6.564% at ss -40 C and 7.243% at ff -40 C, 185 to 236 s.
 
 The planted fault (`tests/faults/bank_swap.patch` on a copy of the same tree, `signoff sim signoff/pll.toml bank
 --corner ss --at temp=125`): 148.67% at bit 3 (shares 1.165, 1.204, 1.227, 2.487, 0.610; u 6.949 ps), 101 s.
@@ -436,6 +437,19 @@ at its lock voltage, one run a case beside other workers' runs; MHz/V, share = w
 | | loads | +183.1 | +40.4 | 187.5 | -153.4 | -43.2 | 3.0044 | 403 |
 | | chain | +27.3 | -3.9 | 27.6 | +2.3 | +1.1 | 3.0017 | 342 |
 | | all | +0.0 | +0.0 | 0.0 | +29.6 | -2.8 | 3.0167 | 516 |
+
+After the cut (each switch node tied to its output through 4 MOhm/2^k, commit 1fd8827), same points and deck:
+
+| point | case | in phase | quadrature | \|Kp\| | share in phase | share quadrature | mean f GHz | run s |
+|---|---|---|---|---|---|---|---|---|
+| ss 125 C, band 0, 0.3277 V | none (bits from VDD) | -70.7 | +17.8 | 72.9 | | | 3.9924 | 368 |
+| | switches | -68.9 | +20.4 | 71.9 | -1.8 | -2.6 | 4.0140 | 439 |
+| | all | -0.0 | -0.1 | 0.1 | -70.7 | +17.8 | 4.0139 | 606 |
+| ss -40 C, band 12, 0.3135 V | none (bits from VDD) | +32.9 | -2.7 | 33.0 | | | 3.0067 | 304 |
+| | switches | +34.4 | -2.2 | 34.5 | -1.6 | -0.5 | 3.0219 | 428 |
+The switch nodes' share falls from 182 to 3.2 MHz/V, and the ring's answer at ss 125 C from 241.8 to 72.9 MHz/V,
+near its settled pushing there (-67.6 MHz/V in band 0, oscillator bench above); what remains is the in-phase
+balance of the paths that follow VDD by design.
 
 Band 0 has every bank bit at 0, so its bits path carries only the mode bits; in band 12 (bits 2 and 3 on) an on
 switch's gate at VDD lowers its resistance as VDD rises, -24.9 MHz/V. In band 4 at 0.3185 V at ss 125 C (the
