@@ -125,9 +125,12 @@ design notes keep the longer account and the figures of each run.
   8 ns at ss 125 C, so it took the outputs' common-mode ripple through Cb and leaked it back: held at its DC level
   the answer fell to 75.7 MHz/V with no quadrature (breakdown by path, oscillator notes). Fix: each switch node
   tied to its output through 4 MOhm/2^k (attempt record supply_jitter, attempt 14).
+- With the switch nodes tied to their outputs, the bank calibration (24 ns of band 0 from 50 mV) read them 50 to
+  80 mV low. Cause: through 4 MOhm/2^k they settle in some 17 ns, where the floating nodes had settled near 50 mV.
+  Fix: the calibration starts them at their operating point, which reads the settled level at 24 ns.
 - With those resistors at 1 MOhm/2^k the oscillator bench read drift_margin_mv -0.91 at ff -40 C (40.89 on the
   cells before). Cause: with a bit on, the resistor draws the output's mean through the switch, 15 uA an output
-  with every bit on, and band 31 ran 1.6% fast. Fix: 4 MOhm/2^k (30.35 mV).
+  with every bit on, and band 31 ran 1.6% fast. Fix: 4 MOhm/2^k (30.36 mV, commit 1fd8827).
 
 ## Charge pump
 

@@ -230,14 +230,14 @@ committed).
 ## Attempt 14: each bank switch node tied to its output (design review P5)
 - change: `Rs_k` from each output to its switch node S_k in `vco_cell_bank`, 1 MOhm/2^k first (commit 87c186c),
   then 4 MOhm/2^k (commit 8df7709); the supply decks drive the band, trim and mode bits from VDD.
-- analysis: the node then sits at the output's mean (0.49 V at ss 125 C) and follows the output's common mode at
-  every rate, through Rs below its corner and through Cb above; the off switch's junction stays reverse biased.
+- analysis: the node then sits near the output's mean less its switch's leakage drop (0.49 V at ss 125 C with
+  1 MOhm/2^k, 0.43 V with 4 MOhm/2^k) and follows the output's common mode at every rate, through Rs below its corner and through Cb above; the off switch's junction stays reverse biased.
   With the bit on, Rs draws the output's mean over Rs through the switch and lowers the common mode.
-- run, 1 MOhm/2^k: the supply deck at ss 125 C, band 4, 0.3185 V: -70.9 + j15.8 MHz/V (was -175.2 - j105.6 with
+- run, 1 MOhm/2^k (commit 87c186c, schematic): the supply deck at ss 125 C, band 4, 0.3185 V: -70.9 + j15.8 MHz/V (was -175.2 - j105.6 with
   the bits from VDD); the model bench at ss 125 C with every wire load doubled (0.30 fF, SIGNOFF environment
   outside signoff): sij_pp_ps 6.36 ps (ring 3.72, converter 3.42, dividers 0.66 ps), |Kp(20 MHz)| at most
   68.7 MHz/V, rj_ps 4.04 ps (estimate from .noise and the ISF); the oscillator bench met at ss 125 and ss -40 C but
-  read drift_margin_mv -0.91 at ff -40 C (main fc41de6: 40.89 mV, fmin 2.832 GHz; this cut 2.894 GHz): with every
+  read drift_margin_mv -0.91 at ff -40 C (fc41de6 in the same bench: 40.89 mV, fmin 2.832 GHz; this cut 2.894 GHz): with every
   bit on, 15 uA an output through the switch made band 31 1.6% fast (settled points at ss 125 C, VMID: 1.9206 GHz
   on fc41de6, 1.9506 with 1 MOhm/2^k, 1.9279 with 4 MOhm/2^k; band 0 3.9967 and 3.9965 against 4.0076 GHz).
 - run, 4 MOhm/2^k: the supply deck at ss 125 C, band 0, 0.3277 V: -70.7 + j17.7 MHz/V (72.9, was 241.8). With
@@ -260,5 +260,11 @@ committed).
     to peak on transistors (fit, residual 0.05 ps; 0.016 ps without ripple) against the model's 6.19 ps (0.97,
     within 20%); the ring alone 4.79 ps (the model's CLKOUT figure over it 1.29, a comparison the bench prints
     but does not judge); the open-loop answer in that band -74.4 + j15.8 MHz/V;
-RESULTS_015
+  - the model bench at 0.15 fF (`benches/loop.py model` under the same environment, the corner's own wire load):
+    ss 125 C sij_pp_ps 6.40 ps (N = 12, band 10; ring alone 4.26, converter 3.05, dividers 0.48 ps; was 10.38 on
+    fc41de6), |Kp(20 MHz)| at most 76.0 MHz/V (band 4: -74.4 + j15.8), rj_ps 4.02 ps (4.13 on fc41de6), 1859 s;
+    ss -40 C sij_pp_ps 4.15 ps (N = 12, band 12; ring alone 2.12, converter 3.78 ps; was 4.67 and 3.30), |Kp| at most
+    53.2 MHz/V, rj_ps 3.08 ps (3.04), 3113 s (its three supply decks converged only with 10 GOhm shunts, after two
+    failed operating points each; on fc41de6 each failed once). The other four points were not run;
+RESULTS_030M40
 - kept: yes.
