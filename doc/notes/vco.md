@@ -361,7 +361,8 @@ other workers' runs:
 
 With each switch node tied to its output through 4 MOhm/2^k (commit 1fd8827, `python3 benches/bank.py --corner C
 --temp T`, schematic, one run each beside other workers' runs): 6.709% at ss 125 C (shares 0.9329 to 1.0035),
-6.564% at ss -40 C and 7.243% at ff -40 C, 185 to 236 s.
+6.564% at ss -40 C and 7.243% at ff -40 C, 185 to 236 s; the planted fault on a copy of that tree reads 149.96% at
+ss 125 C (shares 1.169, 1.208, 1.230, 2.500, 0.607).
 
 The planted fault (`tests/faults/bank_swap.patch` on a copy of the same tree, `signoff sim signoff/pll.toml bank
 --corner ss --at temp=125`): 148.67% at bit 3 (shares 1.165, 1.204, 1.227, 2.487, 0.610; u 6.949 ps), 101 s.
