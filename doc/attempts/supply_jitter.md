@@ -266,5 +266,6 @@ committed).
     ss -40 C sij_pp_ps 4.15 ps (N = 12, band 12; ring alone 2.12, converter 3.78 ps; was 4.67 and 3.30), |Kp| at most
     53.2 MHz/V, rj_ps 3.08 ps (3.04), 3113 s (its three supply decks converged only with 10 GOhm shunts, after two
     failed operating points each; on fc41de6 each failed once). The other four points were not run;
-RESULTS_030M40
+  - the model bench at ss -40 C with every wire load doubled (0.30 fF, same environment): sij_pp_ps 4.88 ps (N = 12;
+    ring alone 2.28, at most 2.63 at N = 16; converter 4.39, dividers 0.75 ps), |Kp(20 MHz)| at most 57.3 MHz/V, rj_ps 2.98 ps, 2067 s;
 - kept: yes.
