@@ -265,7 +265,8 @@ committed).
     fc41de6), |Kp(20 MHz)| at most 76.0 MHz/V (band 4: -74.4 + j15.8), rj_ps 4.02 ps (4.13 on fc41de6), 1859 s;
     ss -40 C sij_pp_ps 4.15 ps (N = 12, band 12; ring alone 2.12, converter 3.78 ps; was 4.67 and 3.30), |Kp| at most
     53.2 MHz/V, rj_ps 3.08 ps (3.04), 3113 s (its three supply decks converged only with 10 GOhm shunts, after two
-    failed operating points each; on fc41de6 each failed once). The other four points were not run;
+    failed operating points each; on fc41de6 each failed once); ff -40 C sij_pp_ps 1.81 ps (ring alone 0.67,
+    converter 1.41 ps), |Kp| at most 11.0 MHz/V, rj_ps 2.85 ps, 2067 s. The other three points were not run;
   - the model bench at ss -40 C with every wire load doubled (0.30 fF, same environment): sij_pp_ps 4.88 ps (N = 12;
     ring alone 2.28, at most 2.63 at N = 16; converter 4.39, dividers 0.75 ps), |Kp(20 MHz)| at most 57.3 MHz/V, rj_ps 2.98 ps, 2067 s;
 - kept: yes.
