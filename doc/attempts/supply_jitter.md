@@ -209,3 +209,64 @@ committed).
   point at ss -40 C, its tt -40 C supply deck and, until a per-point retry was added, VCTRL's capacitance sweep at
   ff -40 C. With under two hours of the session left the block of commit 92328c6 was restored (failure notes);
   attempts 5 to 13 stay as records, and the design that answers 20 MHz is still open.
+
+## The ring's answer at 20 MHz by path (design review P5)
+- run: `make supply-paths` (`benches/supply_paths.py`: the model bench's supply deck with each path held at its DC
+  level in turn, oscillator notes) on the cells of commit fc41de6 at ss 125 C (band 0, 0.3277 V, N = 16 mode)
+  and ss -40 C (band 12, 0.3135 V, N = 12 mode), the bands and voltages that set the model bench's supply figure at
+  those points in its own run on the same commit (sij_pp_ps 10.38 ps at ss 125 C, ring alone 11.18 ps,
+  |Kp(20 MHz)| 241.8 MHz/V in band 0; 4.67 ps at ss -40 C, ring alone 3.30 ps, 54.6 MHz/V in band 12; schematic,
+  `python3 benches/loop.py model`, bits held at DC as main's deck had them).
+- result (table in the oscillator notes): with every path held 0.0 to 0.1 MHz/V, so the eight paths are all. The
+  paths that follow VDD by design (VCTRL +1664, the coupled gates -805, the loads -561, the tails -491 MHz/V in
+  phase at ss 125 C) cancel; the bank switch nodes add -123.1 - j135.4 of the whole -198.8 - j137.7 MHz/V at
+  ss 125 C (held: 75.7 MHz/V, no quadrature), and -1.8 of +29.6 MHz/V at ss -40 C. The band bits from VDD add
+  -24.9 MHz/V at ss -40 C (band 12), nothing in band 0.
+- analysis: an off switch's node floats behind its Cb and settles through the switch's own leakage, about 8 ns at
+  ss 125 C and far longer when cold; the outputs' common mode follows VDD, so the node took the ripple through Cb
+  and leaked it back: a high-pass near 20 MHz, half of it in quadrature, the "node that follows VDD through a time
+  constant near 8 ns" of the review.
+
+## Attempt 14: each bank switch node tied to its output (design review P5)
+- change: `Rs_k` from each output to its switch node S_k in `vco_cell_bank`, 1 MOhm/2^k first (commit 87c186c),
+  then 4 MOhm/2^k (commit 8df7709); the supply decks drive the band, trim and mode bits from VDD.
+- analysis: the node then sits near the output's mean less its switch's leakage drop (0.49 V at ss 125 C with
+  1 MOhm/2^k, 0.43 V with 4 MOhm/2^k) and follows the output's common mode at every rate, through Rs below its corner and through Cb above; the off switch's junction stays reverse biased.
+  With the bit on, Rs draws the output's mean over Rs through the switch and lowers the common mode.
+- run, 1 MOhm/2^k (commit 87c186c, schematic): the supply deck at ss 125 C, band 4, 0.3185 V: -70.9 + j15.8 MHz/V (was -175.2 - j105.6 with
+  the bits from VDD); the model bench at ss 125 C with every wire load doubled (0.30 fF, SIGNOFF environment
+  outside signoff): sij_pp_ps 6.36 ps (ring 3.72, converter 3.42, dividers 0.66 ps), |Kp(20 MHz)| at most
+  68.7 MHz/V, rj_ps 4.04 ps (estimate from .noise and the ISF); the oscillator bench met at ss 125 and ss -40 C but
+  read drift_margin_mv -0.91 at ff -40 C (fc41de6 in the same bench: 40.89 mV, fmin 2.832 GHz; this cut 2.894 GHz): with every
+  bit on, 15 uA an output through the switch made band 31 1.6% fast (settled points at ss 125 C, VMID: 1.9206 GHz
+  on fc41de6, 1.9506 with 1 MOhm/2^k, 1.9279 with 4 MOhm/2^k; band 0 3.9967 and 3.9965 against 4.0076 GHz).
+- run, 4 MOhm/2^k: the supply deck at ss 125 C, band 0, 0.3277 V: -70.7 + j17.7 MHz/V (72.9, was 241.8). With
+  Rs the nodes settle through some 17 ns, and the bank calibration's 24 ns from 50 mV read them 50 to 80 mV low
+  (oscillator bench runs of commit 8df7709, not kept: every row met, alternation 4.58% at ss -40 C); the
+  calibration now starts them at their operating point (commit 1fd8827), which reads the settled level at 24 ns.
+  On commit 1fd8827, schematic, one run a point beside other workers' runs on a loaded machine:
+  - oscillator bench (`make vco`): every row met at ss 125, ss -40 and ff -40 C: fmin 1.873 / 1.989 / 2.848 GHz,
+    fmax 4.238 / 4.614 / 6.832 GHz, overlap 66.8 / 70.6 / 90.3%, pushing 74.3 / 42.4 / 3.4 MHz/V, alternation
+    1.32 / 3.55 / 1.60%, drift margin 33.9 / 27.2 / 30.4 mV (ff -40 C on fc41de6: 40.9 mV, fmin 2.832 GHz);
+  - the bank bench (`python3 benches/bank.py --corner C --temp T`): bit_err_pct 6.71% (ss 125 C), 6.56% (ss -40 C)
+    and 7.24% (ff -40 C) against 20%;
+  - the model bench at ss 125 C with every wire load doubled (cwire 0.30 fF; `benches/loop.py model` under a
+    SIGNOFF-style environment with that header, the cheapest way to one point): sij_pp_ps 6.80 ps (N = 12,
+    band 9; ring alone 4.18, converter 3.42, dividers 0.66 ps), the ring -64.7 to -70.4 MHz/V in phase and +13.1 to
+    +14.5 in quadrature, |Kp(20 MHz)| at most 71.7 MHz/V (band 4); rj_ps 4.03 ps (estimate from .noise and the ISF); BW 8.39
+    to 9.15 MHz, PM 59.2 deg; 1995 s. Against 16.18 ps at 0.30 fF in the last CI run (earlier bias block) and
+    10.38 ps at 0.15 fF on fc41de6 (above);
+  - `make ripple CORNER=ss TEMP=125` (N = 14, band 4, trim 14, 3 ps step, 2552 s of loop run): CLKOUT 6.38 ps peak
+    to peak on transistors (fit, residual 0.05 ps; 0.016 ps without ripple) against the model's 6.19 ps (0.97,
+    within 20%); the ring alone 4.79 ps (the model's CLKOUT figure over it 1.29, a comparison the bench prints
+    but does not judge); the open-loop answer in that band -74.4 + j15.8 MHz/V;
+  - the model bench at 0.15 fF (`benches/loop.py model` under the same environment, the corner's own wire load):
+    ss 125 C sij_pp_ps 6.40 ps (N = 12, band 10; ring alone 4.26, converter 3.05, dividers 0.48 ps; was 10.38 on
+    fc41de6), |Kp(20 MHz)| at most 76.0 MHz/V (band 4: -74.4 + j15.8), rj_ps 4.02 ps (4.13 on fc41de6), 1859 s;
+    ss -40 C sij_pp_ps 4.15 ps (N = 12, band 12; ring alone 2.12, converter 3.78 ps; was 4.67 and 3.30), |Kp| at most
+    53.2 MHz/V, rj_ps 3.08 ps (3.04), 3113 s (its three supply decks converged only with 10 GOhm shunts, after two
+    failed operating points each; on fc41de6 each failed once); ff -40 C sij_pp_ps 1.81 ps (ring alone 0.67,
+    converter 1.41 ps), |Kp| at most 11.0 MHz/V, rj_ps 2.85 ps, 2067 s. The other three points were not run;
+  - the model bench at ss -40 C with every wire load doubled (0.30 fF, same environment): sij_pp_ps 4.88 ps (N = 12;
+    ring alone 2.28, at most 2.63 at N = 16; converter 4.39, dividers 0.75 ps), |Kp(20 MHz)| at most 57.3 MHz/V, rj_ps 2.98 ps, 2067 s;
+- kept: yes.
