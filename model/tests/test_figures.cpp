@@ -99,16 +99,18 @@ TEST(ModelFigures, EachFigureIsTheWorstItemNotTheFirstOrTheLast)
     EXPECT_NEAR(run.figures.at("rj_ps"), most(run.jitter_ps), 0.00051);
     EXPECT_GT(most(run.jitter_ps) - std::max(run.jitter_ps.front(), run.jitter_ps.back()), 0.0);
 
-    // with VCTRL's device capacitance the bench file's least margin is its first pair, and with Kvco from the
-    // local parabola its least bandwidth is its last pair, so the case of those two is the oscillator-table
-    // file, whose least margin and least bandwidth lie inside
+    // the least margin and least bandwidth: with the pump trims of the product's trim table (make trim-table,
+    // cells of commit 05e269e) the oscillator-table file's least margin lies inside, and its least bandwidth is
+    // its first pair where the bench file's is its last, so a figure that took the first or the last item fails
+    // one of the two files
     ModelRun table = run_figures("tt_table", root + "/tests/cases/model_tt.txt", root + "/spice/lpf.sp");
     ASSERT_EQ(table.status, 0);
     ASSERT_GE(table.margin_deg.size(), 3u);
     EXPECT_NEAR(table.figures.at("pm_min_deg"), least(table.margin_deg), 0.051);
     EXPECT_GT(std::min(table.margin_deg.front(), table.margin_deg.back()) - least(table.margin_deg), 0.0);
     EXPECT_NEAR(table.figures.at("bw_min_mhz"), least(table.bandwidth_mhz), 0.0051);
-    EXPECT_GT(std::min(table.bandwidth_mhz.front(), table.bandwidth_mhz.back()) - least(table.bandwidth_mhz), 0.0);
+    EXPECT_GT(table.bandwidth_mhz.back() - least(table.bandwidth_mhz), 0.0);
+    EXPECT_GT(run.bandwidth_mhz.front() - least(run.bandwidth_mhz), 0.0);
     // and its worst random jitter is the last ratio's
     ASSERT_EQ(table.jitter_ps.size(), 3u);
     EXPECT_NEAR(table.figures.at("rj_ps"), most(table.jitter_ps), 0.00051);
@@ -209,7 +211,7 @@ TEST(ModelFigures, RippleTraceIsThePresetRunItsFigureTakes)
     ASSERT_EQ(call.status, 0) << call.log;
     ASSERT_EQ(call.figures.count("sij_preset_pp_ps"), 1u);
     EXPECT_NEAR(call.figures.at("sij_preset_pp_ps"), 6.77703, 1e-5);
-    EXPECT_NEAR(call.figures.at("sij_pp_ps"), 6.77249, 1e-5);
+    EXPECT_NEAR(call.figures.at("sij_pp_ps"), 6.69118, 1e-5);
 
     std::ifstream file(path);
     std::string line;

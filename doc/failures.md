@@ -639,3 +639,12 @@ design notes keep the longer account and the figures of each run.
   only). Cause: not separated; the block adds a 16 MOhm node and a timer-driven transmission gate to every deck that
   starts the bias from zero or solves its operating point. Fix: the block of commit 92328c6 restored; the
   capacitance sweep now retries each control voltage alone through its options ladder.
+- The clean-clone CI run of commit 2b2ce53 stopped in its unit tests: five model tests (the known answers of
+  `start`, `needs` and `ripple` at ratio 14, the ripple trace's sij_pp_ps, and the case that each figure is the worst
+  item) failed after the trim table was generated again. Cause: the sequencer's pump trims are compiled from the
+  product's trim table, so the tests' answers on the tt 25 C oscillator-table file follow the table (ratio 14's
+  bands now at trim 11, sij_pp_ps 6.69 ps where 6.77 was written, and that file's least bandwidth its first pair);
+  ctest was not run after the table's commit. Fix: the answers of the table from the cells of commit 05e269e, each
+  test saying that its trims come from that table; the worst-item case now needs the least bandwidth clear of the
+  last item in the oscillator-table file and clear of the first in the bench file, so a first- or last-taken
+  figure still fails one of them.
