@@ -11,9 +11,12 @@ Under signoff the corner, header and cell netlist come from the SIGNOFF_* enviro
 """
 
 import argparse
+import copy
 import math
 import os
 import re
+import resource
+import shutil
 import subprocess
 import sys
 import time
@@ -233,10 +236,12 @@ def span(grid, mid, volts):
     return grid[min(wanted):max(wanted) + 1]
 
 
-def measure_oscillator(corner):
+def measure_oscillator(corner, beside=None):
     """Every band at VMID; in every band that may hold a ratio's target inside the window, the grid rows that the
     model reads (from VMID to the lock voltage and the local fit's rows about it), one staircase a band; the
-    search bands' whole grid; pushing in the band that the search picks for each ratio, at its lock voltage."""
+    search bands' whole grid; pushing in the band that the search picks for each ratio, at its lock voltage.
+    beside(oscillator, picks), when given, runs in a thread beside the pushing points; its result is returned
+    last."""
     import oscillator as module
     oscillator = Oscillator(corner)
     oscillator.bank()
@@ -360,9 +365,15 @@ def measure_oscillator(corner):
             new = module.push_points(band, vlock, vdd, 0.75 * at_mid[band])
             points += new
             stops += [STOP_MARGIN * target] * len(new)  # near the target at the lock voltage: sizes the stop time
-    values = oscillator.settled(points, "pushing points", stop_guesses=stops)
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        job = pool.submit(beside, oscillator, picks) if beside else None
+        try:
+            values = oscillator.settled(points, "pushing points", stop_guesses=stops)
+        finally:
+            aside = job.result() if job else None
     push = [(band, vctrl, supply, f) for (band, vctrl, supply, _), f in zip(points, values)]
-    return oscillator, at_mid, picks, holders, push
+    return oscillator, at_mid, picks, holders, push, aside
 
 
 # pump, detector and dividers
@@ -384,13 +395,20 @@ def needs(corner, params, ratio=None):
 
 
 def pump_rows(corner, trims):
-    folder = corner.folder / "pump"
-    environment = corner.environment(folder)
-    # the pump bench reads the filter's wire loads with the corner's cwire
-    if "SIGNOFF_CWIRE" not in environment:
-        environment["SIGNOFF_CWIRE"] = f"{spicerun.corners()[corner.name]['params']['cwire']:g}"
-    text = call([sys.executable, HERE / "pump.py", "--model-rows", "--trims", ",".join(map(str, trims))],
-                f"pump bench at trims {','.join(map(str, trims))}", environment, long=True)
+    """The pump bench's model rows at each trim, one bench a trim side by side, each in its own folder (its runs
+    at one trim do not depend on another's)."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    def one(trim):
+        environment = corner.environment(corner.folder / f"pump_t{trim}")
+        # the pump bench reads the filter's wire loads with the corner's cwire
+        if "SIGNOFF_CWIRE" not in environment:
+            environment["SIGNOFF_CWIRE"] = f"{spicerun.corners()[corner.name]['params']['cwire']:g}"
+        return call([sys.executable, HERE / "pump.py", "--model-rows", "--trims", str(trim)],
+                    f"pump bench at trim {trim}", environment, long=True)
+
+    with ThreadPoolExecutor(max_workers=len(trims)) as pool:
+        text = "".join(pool.map(one, trims))
     # each trim's zero-charge skew and offset over Icp, from measure pump-transfer, go to the record
     zeros = [f"{name}_t{trim}" for trim in trims for name in ("zero_skew_ps", "offset_ps")]
     figures, rows = figures_of(text, "pump bench", zeros, rows=("pump", "pump_dc"))
@@ -438,18 +456,20 @@ def bits(name, code, width=5):
 
 def operating_point(corner, trim, vpre, band=None):
     """Node voltages of bias, detector, pump and filter with HOLD on, VCTRL at vpre; with a band, of the balanced
-    ring too (its operating point fails at ss -40 C, where only the loop stage's corners need it)."""
+    ring, the ÷2 and its converter too. The deck holds the detector's and the converter's leakage-only nodes at
+    mid-rail (the oscillator module's dynamic nodes), with which it converged at its first try at every point run;
+    the old ladder stays as a safety net, and each use of it is a RETRY in the log and the record."""
     deck = (HERE / "loop_start.sp").read_text()
+    held = set(re.findall(r"^vdyn\d+ (\S+) 0 ", deck, re.M))
+    import oscillator
+    if held != set(oscillator.dynamic_nodes(("xc2cdiv",), "xpfd")):
+        raise BenchError("loop_start.sp: its held nodes differ from the oscillator module's dynamic nodes")
     param = lambda ring: {"start.param": f".param {bits('band', band or 0)} {bits('trim', trim)} "
                                          f"vpre={vpre:.5f} ring={ring}\n"}
-    # the ring held at the hints where it fails free; then, as for VCTRL's capacitance, a gmin of 1e-11 S (bias,
-    # detector, pump and filter alone at ss -40 C on the 670 ohm ring's replica), then 1 TOhm from every node:
-    # 7 pA at most on nodes that carry microamperes
+    # safety net: the ring held at the hints where it fails free; then a gmin of 1e-11 S, then 1 TOhm from every
+    # node; with the ring, its hints with 100 GOhm from every node (the ladder before the held nodes, failure notes)
     tries = [(0, "")] if band is None else [(1, ""), (2, "")]
     tries += [(tries[-1][0], " gmin=1e-11"), (tries[-1][0], " rshunt=1e12")]
-    # at ss -40 C the balanced ring's start fails all four on the converter's self-biased inverters and enable flop
-    # at a mid-rail clock; the ring's hints with 100 GOhm from every node find it, moving the detector's dynamic
-    # nodes by up to 1 mV and every other node by under 1 uV
     if band is not None:
         tries.append((1, " rshunt=1e11"))
     for attempt, (ring, option) in enumerate(tries):
@@ -461,17 +481,24 @@ def operating_point(corner, trim, vpre, band=None):
             if attempt == len(tries) - 1:
                 raise
             after = tries[attempt + 1]
-            note(f"start: {error}; again with ring={after[0]}{after[1]}")
+            oscillator.retried(f"start: {error}; again with ring={after[0]}{after[1]}")
+    nodes = op_nodes(corner.folder / "start_op.txt")
+    wanted = ("xcp.vbp", "vbn_vco") + (("outp", "outn", "xvco.p1", "d2p", "d2n", "xdiv2.mq", "ck") if ring else ())
+    if any(name not in nodes for name in wanted):
+        raise BenchError("start: operating point lacks the pump's, the bias's or the ring's nodes")
+    return nodes
+
+
+def op_nodes(path):
+    """Node voltages from ngspice's `print all` of an operating point, devices' internal nodes and branch currents
+    left out."""
     nodes = {}
-    for line in (corner.folder / "start_op.txt").read_text().splitlines():
+    for line in Path(path).read_text().splitlines():
         name, equal, value = line.partition("=")
         name = name.strip()
         if not equal or "#" in name or name.startswith("n.") or name.endswith("branch"):
             continue
         nodes[name] = float(value)
-    wanted = ("xcp.vbp", "vbn_vco") + (("outp", "outn", "xvco.p1", "d2p", "d2n", "xdiv2.mq", "ck") if ring else ())
-    if any(name not in nodes for name in wanted):
-        raise BenchError("start: operating point lacks the pump's, the bias's or the ring's nodes")
     return nodes
 
 
@@ -507,55 +534,63 @@ def filter_resistor(corner):
     return float(match[1]) * 1e3 * corner.rscale
 
 
-def vctrl_capacitance(corner, band, trim=15):
+def vctrl_capacitance(corner, band, start, ring, trim=15):
     """`vctrl_cap` rows for the model: benches/vctrl_cap.sp (bias, detector held, pump, filter with the preset
     gates off, the balanced ring in `band`) at 10 MHz at each of VCTRL_CAP_POINTS up to VDD - 0.15 V, less the
     filter's own R1, C1 and C2 (measure vctrl-cap). The band sets no node at the operating point; it is the N = 14
-    search band. The model holds the last row above it: every lock point lies below VDD - 0.20 V, and at ss
-    -40 C the ring's operating point failed at 0.55 V."""
+    search band. The model holds the last row above it: every lock point lies below VDD - 0.20 V.
+    One run a control voltage, each started from a solved operating point: the first, nearest VMID, from `start`
+    (operating_point at trim 15 and VMID: bias, detector, pump, filter) and `ring` (the oscillator module's
+    operating point: the balanced ring), each later one from the run before it, 50 mV away, up and down from the
+    first. The ring's operating point at -40 C is found or missed by Newton depending on the matrix's order (failure
+    notes); from a neighbour's every node it converged at the first try at every point run. The old options ladder
+    stays as a safety net, each use of it a RETRY."""
+    import oscillator
     deck = (HERE / "vctrl_cap.sp").read_text()
-    listed = re.search(r"^\s*foreach v ([0-9. ]+)$", deck, re.M)
-    if not listed or tuple(float(v) for v in listed[1].split()) != VCTRL_CAP_POINTS:
-        raise BenchError("vctrl_cap.sp: its control voltages differ from VCTRL_CAP_POINTS")
+    held = set(re.findall(r"^vdyn\d+ (\S+) 0 ", deck, re.M))
+    if held != set(oscillator.dynamic_nodes(pfd="xpfd")):
+        raise BenchError("vctrl_cap.sp: its held nodes differ from the oscillator module's dynamic nodes")
     points = [v for v in VCTRL_CAP_POINTS if v <= corner.vdd - 0.15 + 1e-9]
-    # the balanced ring's operating point can fail at a single control voltage (ss -40 C at 0.55 V; ss -40 C at
-    # 0.35 V with the filter returned to VSS, where the transient op that rescues it unfaulted stops; ff -40 C at
-    # 0.35 V with the bias block's filtered reference, where the whole sweep failed with each option below but
-    # that point alone converged with 100 GOhm shunts). 100 GOhm from every node finds it there (1 TOhm and a gmin
-    # of 1e-11 S did not): 1e-11 S, about 2e-7 of the 10 MHz admittance measured, which it moved by less than
-    # 1e-6 at the points that converge without it. The whole sweep runs first; if it fails, each control voltage
-    # runs alone through the same options and its rows are taken in the sweep's order
-    options = ["", " rshunt=1e11", " gmin=1e-11", " rshunt=1e10"]
+    first = min(points, key=lambda v: abs(v - corner.vdd / 2))
+    order = [first] + [v for v in points if v > first] + [v for v in reversed(points) if v < first]
+    fixed = held | {"vdd", "ref", "fb", "hold", "preset", "presetb", "vctrl"} | {f"t{k}" for k in range(5)} \
+        | {f"b{k}" for k in range(5)}
+    names = {"vbn": "vbn_vco"}  # the oscillator deck's name for the tails' bias
+    initial = {names.get(node, node): value for node, value in ring.items()
+               if node.startswith("xvco.") or node in ("outp", "outn")}
+    initial |= {node: value for node, value in start.items() if not node.startswith(("xvco.", "xdiv2.", "xc2cdiv."))}
+    # safety net, as before: 100 GOhm from every node found the ring where 1 TOhm and a gmin of 1e-11 S did not
+    # (1e-11 S, about 2e-7 of the 10 MHz admittance, moved it by under 1e-6 where both converge)
+    options = ["rshunt=1e12", "rshunt=1e11", "rshunt=1e12 gmin=1e-11", "rshunt=1e10"]
+    if deck.count(".options method=trap rshunt=1e12\n") != 1:
+        raise BenchError("vctrl_cap.sp: no single '.options method=trap rshunt=1e12' line")
     outputs = ("vctrl_cap_10meg.txt", "vctrl_cap_1g.txt")
-
-    def sweep(volts, option, name):
+    rows, solved = {output: {} for output in outputs}, {}
+    for v in order:
+        near = initial if v == first else solved[min(solved, key=lambda u: abs(u - v))]
+        hints = ".nodeset " + " ".join(f"v({node})={value:.8g}" for node, value in sorted(near.items())
+                                       if node not in fixed) + "\n"
+        for attempt, option in enumerate(options):
+            for output in outputs + ("vctrl_cap_op.txt",):
+                (corner.folder / output).unlink(missing_ok=True)
+            text = deck.replace("rshunt=1e12\n", option + "\n", 1)
+            name = f"vctrl_cap_{v:.2f}" + (f"_{attempt}" if attempt else "")
+            try:
+                spice(corner, text, name, {"vctrl_cap.param": f".param {bits('band', band)} {bits('trim', trim)} "
+                                                              f"vc={v:.2f}\n", "vctrl_cap.start": hints})
+                break
+            except spicerun.RunError as error:
+                if attempt == len(options) - 1:
+                    raise
+                oscillator.retried(f"vctrl_cap at {v:.2f} V: {error}; again with {options[attempt + 1]}")
+        solved[v] = op_nodes(corner.folder / "vctrl_cap_op.txt")
         for output in outputs:
-            (corner.folder / output).unlink(missing_ok=True)
-        text = deck.replace(listed[0], listed[0].replace(listed[1], " ".join(f"{v:.2f}" for v in volts)))
-        text = text.replace(".options method=trap\n", f".options method=trap{option}\n", 1)
-        spice(corner, text, name, {"vctrl_cap.param": f".param {bits('band', band)} {bits('trim', trim)}\n"})
-
-    try:
-        sweep(points, "", "vctrl_cap")
-    except spicerun.RunError as error:
-        note(f"vctrl_cap: {error}; each control voltage alone")
-        rows = {output: [] for output in outputs}
-        for v in points:
-            for attempt, option in enumerate(options):
-                try:
-                    sweep([v], option, f"vctrl_cap_{v:.2f}" + (f"_{attempt}" if option else ""))
-                    break
-                except spicerun.RunError as error:
-                    if attempt == len(options) - 1:
-                        raise
-                    note(f"vctrl_cap at {v:.2f} V: {error}; again with{options[attempt + 1]}")
-            for output in outputs:
-                found = (corner.folder / output).read_text().splitlines()
-                if len(found) != 1:
-                    raise BenchError(f"vctrl_cap at {v:.2f} V: {len(found)} rows in {output}, one expected")
-                rows[output] += found
-        for output in outputs:
-            (corner.folder / output).write_text("\n".join(rows[output]) + "\n")
+            found = (corner.folder / output).read_text().splitlines()
+            if len(found) != 1:
+                raise BenchError(f"vctrl_cap at {v:.2f} V: {len(found)} rows in {output}, one expected")
+            rows[output][v] = found[0]
+    for output in outputs:
+        (corner.folder / output).write_text("".join(rows[output][v] + "\n" for v in points))
     c1, c2 = filter_capacitors(corner)
     text = call([tool("measure"), "vctrl-cap", corner.folder / "vctrl_cap_10meg.txt",
                  "--vctrl", ",".join(f"{v:.2f}" for v in points), "--r1", f"{filter_resistor(corner):.6e}",
@@ -587,13 +622,31 @@ def supply_answers(corner, oscillator, wanted):
     start = SUPPLY_AT + SUPPLY_LEAD
     stop = start + 1 / SUPPLY_HZ + 2 / FREF
 
+    # every band's run starts from one solved operating point of the deck (the first band's, two time steps): the
+    # decks' leakage-only nodes held (the oscillator module's dynamic nodes), it converged at its first try at every
+    # point run, and each band's run from its every node at once (no gmin stepping). Free, those nodes stopped the
+    # operating point at tt, ss and ff -40 C with 1 TOhm shunts, and 100 GOhm or 10 GOhm shunts moved the bias
+    # block's 16 MOhm node by 0.2 to 2 mV
+    first = min(wanted)
+    vctrl, ratio = wanted[first]
+    begun = time.time()
+    text = module.supply_deck(corner.header, corner.netlist, corner.vdd, first, vctrl, MODES[ratio], oscillator.bank(),
+                              oscillator.solved(), SUPPLY_V, SUPPLY_HZ, SUPPLY_AT, stop + 0.3e-9, SUPPLY_STEP,
+                              op_only=True)
+    try:
+        solved = module.initial_solution(spicerun.run(text, corner.folder, "supply_op"))
+        note(f"supply_op: operating point of band {first}, {len(solved)} nodes, {time.time() - begun:.0f} s")
+    except spicerun.RunError as error:
+        # safety net: each band's run finds its own operating point
+        solved = None
+        module.retried(f"supply_op: {error}; each band's run from its own operating point")
+
     def one(band, vctrl, ratio):
         name, folder = f"supply_b{band}", corner.folder / f"supply_b{band}"
         deck = module.supply_deck(corner.header, corner.netlist, corner.vdd, band, vctrl, MODES[ratio],
                                   oscillator.bank(), oscillator.solved(), SUPPLY_V, SUPPLY_HZ, SUPPLY_AT,
-                                  stop + 0.3e-9, SUPPLY_STEP, wave=f"{name}.txt")
-        # the operating point failed at tt -40 C in band 8 (trouble with node rstb) with the deck's 1 TOhm shunts
-        # and converged with 100 GOhm; 10 GOhm as the last try
+                                  stop + 0.3e-9, SUPPLY_STEP, wave=f"{name}.txt", start=solved)
+        # safety net, as before: 100 GOhm, then 10 GOhm from every node
         shunts = ["rshunt=1e12", "rshunt=1e11", "rshunt=1e10"]
         if deck.count(".options method=trap rshunt=1e12\n") != 1:
             raise BenchError("supply deck: no single '.options method=trap rshunt=1e12' line to retry from")
@@ -606,7 +659,7 @@ def supply_answers(corner, oscillator, wanted):
             except spicerun.RunError as error:
                 if attempt == len(shunts) - 1:
                     raise
-                note(f"{name}: {error}; again with {shunts[attempt + 1]}")
+                module.retried(f"{name}: {error}; again with {shunts[attempt + 1]}")
         seconds = time.time() - begun
         # ngspice's own account (rusage all) beside the kernel's
         times = {}
@@ -707,37 +760,77 @@ def noise_rows(corner, oscillator, params):
     return rows, record
 
 
+class Stages:
+    """Each stage's wall time, noted as it ends and kept as the record's `NAME_stage_s`."""
+
+    def __init__(self):
+        self.last, self.seconds = time.time(), {}
+
+    def __call__(self, name):
+        now = time.time()
+        lap, self.last = now - self.last, now
+        self.seconds[name] = self.seconds.get(name, 0.0) + lap
+        note(f"stage {name}: {lap:.0f} s")
+
+    def record(self):
+        return {f"{name}_stage_s": seconds for name, seconds in self.seconds.items()}
+
+
 def model_stage(corner):
     begun = time.time()
+    stage = Stages()
+
+    def blocks(oscillator, picks):
+        # the detector, the loop start's operating point, VCTRL's capacitance, the dividers and the pump at its two
+        # trims, in folders of their own (blocks/, pump_tT/) beside the oscillator's pushing points, which need
+        # nothing of them; the logic's trim table (`pllmodel needs`) reads the oscillator's rows, not its pushing
+        side = copy.copy(corner)
+        side.folder = corner.folder / "blocks"
+        side.folder.mkdir(parents=True, exist_ok=True)
+        for path in (corner.header, corner.netlist):
+            shutil.copy(path, side.folder / path.name)
+        band, seconds = picks[STEP_RATIO * FREF], {}
+        begun_side = time.time()
+        timing = pfd_timing(side)
+        seconds["detector"], begun_side = time.time() - begun_side, time.time()
+        nodes = operating_point(side, 15, corner.vdd / 2)
+        seconds["start_op"], begun_side = time.time() - begun_side, time.time()
+        rows = vctrl_capacitance(side, band, nodes, oscillator.every)
+        seconds["vctrl_cap"], begun_side = time.time() - begun_side, time.time()
+        timing["div_delay_s"] = divider_delay(side, band, nodes)
+        seconds["dividers"], begun_side = time.time() - begun_side, time.time()
+        side.vctrl_cap = rows
+        table = side.folder / "needs.params"
+        table.write_text(parameter_text(side, oscillator, [], timing, []))
+        # the trim DAC is linear (slopes at trims 6 to 10 at tt lie within 0.11% of the line through the ends), so
+        # the pump is measured at the lowest and the highest trim that the table names and the model interpolates
+        # between
+        trims = needs(side, table)
+        trims = sorted({trims[0], trims[-1]})
+        pump, zeros = pump_rows(corner, trims)
+        seconds["pump"] = time.time() - begun_side
+        return timing, rows, trims, pump, zeros, seconds
+
     # kvdd: the push rows (band, vctrl, vdd, f) from which the model fits each band's pushing
-    oscillator, at_mid, picks, holders, kvdd = measure_oscillator(corner)
+    oscillator, at_mid, picks, holders, kvdd, (timing, corner.vctrl_cap, pumped, pump, pump_zeros, seconds) = \
+        measure_oscillator(corner, blocks)
     note(f"bands holding a target: {' '.join(map(str, holders))}")
-    timing = pfd_timing(corner)
+    stage("oscillator")
+    stage.seconds |= seconds
     band35 = picks[STEP_RATIO * FREF]
-    corner.vctrl_cap = vctrl_capacitance(corner, band35)
-    nodes = operating_point(corner, 15, corner.vdd / 2)
-    timing["div_delay_s"] = divider_delay(corner, band35, nodes)
 
     params = corner.folder / "model.params"
     params.write_text(parameter_text(corner, oscillator, kvdd, timing, []))
-    # the trim DAC is linear (slopes at trims 6 to 10 at tt lie within 0.11% of the line through the ends), so the
-    # pump is measured at the lowest and the highest trim that the table names and the model interpolates between
+    # the trims again with the pushing rows in the file: a trim the pump was not measured at is measured now
     trims = needs(corner, params)
-    pump, pump_zeros = pump_rows(corner, sorted({trims[0], trims[-1]}))
+    fresh = sorted({trims[0], trims[-1]} - set(pumped))
+    if fresh:
+        rows, zeros = pump_rows(corner, fresh)
+        pump, pump_zeros = pump + rows, pump_zeros | zeros
     params.write_text(parameter_text(corner, oscillator, kvdd, timing, pump))
-    corner.noise, noise_record = noise_rows(corner, oscillator, params)
-    params.write_text(parameter_text(corner, oscillator, kvdd, timing, pump))
-    begun_seeds = time.time()
-    corner.seeds = seed_rows(corner, params)
-    seeds_s = time.time() - begun_seeds
-    params.write_text(parameter_text(corner, oscillator, kvdd, timing, pump))
+    stage("pump")
 
-    # the logic's search may end a band slower than the table's (it takes a band at 98 to 98.6% of the target):
-    # a band that the model locks in without pushing points gets them at the model's lock voltage, and a band
-    # without its supply answer at the ripple's rate gets that run there (the model's lock bands are known only
-    # from its cold starts), then the model runs again; any other failure stops the bench
-    supply_record, supply_s = {}, 0.0
-    while True:
+    def model_figures():
         begun_model = time.time()
         done = subprocess.run([str(tool("pllmodel")), "figures", "--params", str(params), "--netlist",
                                str(corner.netlist), "--noise-csv", str(corner.folder / "noise_by_source.csv")],
@@ -754,18 +847,10 @@ def model_stage(corner):
             if f"band_n{r}" in found and f"vctrl_n{r}" in found and \
                     int(found[f"band_n{r}"]) not in getattr(corner, "supply", {}):
                 unrippled.setdefault(int(found[f"band_n{r}"]), (found[f"vctrl_n{r}"], r))
-        if unrippled:
-            begun_supply = time.time()
-            supply_record |= supply_answers(corner, oscillator, unrippled)
-            supply_s += time.time() - begun_supply
-            params.write_text(parameter_text(corner, oscillator, kvdd, timing, pump))
-        if not missing and not unrippled:
-            if done.returncode:
-                raise BenchError("pllmodel figures failed (exit 1)")
-            text = done.stdout
-            break
-        if not missing:
-            continue
+        return done, missing, unrippled
+
+    def push_missing(missing):
+        # a band that the model locks in without pushing points gets them at the model's lock voltage
         import oscillator as module
         points, stops = [], []
         for band, (vlock, target) in sorted(missing.items()):
@@ -773,8 +858,54 @@ def model_stage(corner):
             points += new
             stops += [STOP_MARGIN * target] * len(new)
         values = oscillator.settled(points, "pushing points in the model's lock bands", stop_guesses=stops)
-        kvdd += [(band, vctrl, supply, f) for (band, vctrl, supply, _), f in zip(points, values)]
+        kvdd.extend((band, vctrl, supply, f) for (band, vctrl, supply, _), f in zip(points, values))
+
+    def noise_and_seeds():
+        begun_side = time.time()
+        rows, found = noise_rows(corner, oscillator, params)
+        noise_s = time.time() - begun_side
+        return rows, found, seed_rows(corner, params), noise_s, time.time() - begun_side - noise_s
+
+    # the model's lock bands come from its cold starts, which the noise records, the mismatch seeds and the supply
+    # answers do not move: a first model run without them names the bands (and fails for want of them); then the
+    # supply runs in those bands (three ngspice runs) go side by side with the noise runs and the seeds (one, then
+    # two), which only read the parameter file as it stands here. The logic's search may end a band slower than the
+    # table's (it takes a band at 98 to 98.6% of the target): a band without pushing points gets them at the
+    # model's lock voltage. Then the model runs again, until it names no band without its records; any other
+    # failure stops the bench
+    from concurrent.futures import ThreadPoolExecutor
+    supply_record = {}
+    _, missing, unrippled = model_figures()
+    stage("figures")
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        side = pool.submit(noise_and_seeds)
+        try:
+            if unrippled:
+                supply_record |= supply_answers(corner, oscillator, unrippled)
+                stage("supply")
+            if missing:
+                push_missing(missing)
+                stage("pushing")
+        finally:
+            corner.noise, noise_record, corner.seeds, noise_s, seeds_s = side.result()
+    stage("side_by_side")
+    stage.seconds |= {"noise": noise_s, "seeds": seeds_s}
+    params.write_text(parameter_text(corner, oscillator, kvdd, timing, pump))
+    while True:
+        done, missing, unrippled = model_figures()
+        stage("figures")
+        if unrippled:
+            supply_record |= supply_answers(corner, oscillator, unrippled)
+            stage("supply")
+        if missing:
+            push_missing(missing)
+            stage("pushing")
         params.write_text(parameter_text(corner, oscillator, kvdd, timing, pump))
+        if not missing and not unrippled:
+            if done.returncode:
+                raise BenchError("pllmodel figures failed (exit 1)")
+            text = done.stdout
+            break
     required = ["bw_min_mhz", "bw_max_mhz", "pm_min_deg", "lock_us", "sij_pp_ps", "sij_ring_pp_ps",
                 "sij_div_pp_ps", "sij_out_pp_ps", "kp20_max_mhz_v", "rj_ps", "l1mhz_dbc_hz", "spur_mm_dbc",
                 "spur_mm_seed", "spe_mm_ps", "spe_mm_seed", "spur_mm_seeds", "spur_nominal_dbc", "spe_nominal_ps"]
@@ -794,8 +925,7 @@ def model_stage(corner):
     record |= pump_record(pump) | pump_zeros
     record |= noise_record
     record |= supply_record
-    record["supply_stage_s"] = supply_s
-    record["seeds_stage_s"] = seeds_s
+    record |= stage.record()
     record["supply_cpu_s"] = sum(value for name, value in supply_record.items() if name.startswith("supply_cpu_b"))
     record["model_stage_s"] = time.time() - begun
     state = {"oscillator": oscillator, "at_mid": at_mid, "kvdd": kvdd, "timing": timing, "pump": pump,
@@ -848,8 +978,9 @@ def start_stage(corner, supply=False):
 
     push = []
     timing = pfd_timing(corner)
-    corner.vctrl_cap = vctrl_capacitance(corner, found)
     nodes = operating_point(corner, 15, vdd / 2)
+    oscillator.solved()
+    corner.vctrl_cap = vctrl_capacitance(corner, found, nodes, oscillator.every)
     timing["div_delay_s"] = divider_delay(corner, found, nodes)
 
     # the grid at the loop deck's time step (a larger step reads the ring slower: 0.033% at 3 ps against 2 ps at
@@ -1108,7 +1239,8 @@ def loop_stage(corner, start, state):
         if "Timestep too small" not in str(error):
             raise
         tmax = TMAX_FALLBACK
-        note(f"pre-run stopped on a too-small step; pre-run and loop run again at {tmax * 1e12:g} ps")
+        import oscillator as module
+        module.retried(f"pre-run stopped on a too-small step; pre-run and loop run again at {tmax * 1e12:g} ps")
         fb_edge, f_ring = prerun(corner, deck, band, trim, vpre, bank_v, "prerun_fine", tmax)
     correction = (target - f_ring) / kvco
     vloop = vpre + correction
@@ -1221,7 +1353,11 @@ def main():
     except (BenchError, spicerun.RunError, OSError, KeyError, ImportError) as error:
         print(f"loop.py {args.stage}: FAILED: {error}", file=sys.stderr)
         return 1
-    show({"run_s": time.time() - begun})
+    # every run made again after its first try failed (the decks' safety nets), RETRY lines in the progress log;
+    # the CPU time of every tool and ngspice run the bench waited for, beside its wall time
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    show({"deck_retries": len(oscillator.RETRIES), "cpu_s": used.ru_utime + used.ru_stime,
+          "run_s": time.time() - begun})
     return 0
 
 

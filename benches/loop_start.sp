@@ -29,6 +29,17 @@ xcp up upb dn dnb vctrl iref t0 t1 t2 t3 t4 vdd 0 cp
 xlpf vctrl vmid preset presetb vdd 0 lpf
 * the detector's outputs as hold sets them: without these the operating point failed at ss -40 c
 .nodeset v(up)=0 v(upb)={vdd} v(dn)=0 v(dnb)={vdd}
+* the detector's series nodes that only leakage reaches with hold on, held at mid-rail (the oscillator module's
+* dynamic nodes): free, they stopped the operating point with the ring at ss -40 c
+vdyn1 xpfd.and1 0 {vdd/2}
+vdyn2 xpfd.db1 0 {vdd/2}
+vdyn3 xpfd.npe 0 {vdd/2}
+vdyn4 xpfd.nrst 0 {vdd/2}
+vdyn5 xpfd.ua1 0 {vdd/2}
+vdyn6 xpfd.xup.xa 0 {vdd/2}
+vdyn7 xpfd.xup.ya 0 {vdd/2}
+vdyn8 xpfd.xdn.xa 0 {vdd/2}
+vdyn9 xpfd.xdn.ya 0 {vdd/2}
 * the balanced ring for the loop's start, its output level the oscillation's mean: ring=1 with the oscillator
 * deck's hints, ring=2 held at them (the rerun of a failed operating point)
 .if (ring > 0)
@@ -42,6 +53,9 @@ vd2p d2p 0 {vdd}
 vd2n d2n 0 {vdd-0.36}
 vmq xdiv2.mq 0 {vdd-0.36}
 vmqb xdiv2.mqb 0 {vdd}
+* the converter's enable flop at the mid-rail clock of the op: its series nodes, held as the detector's are
+vdyn10 xc2cdiv.m1 0 {vdd/2}
+vdyn11 xc2cdiv.s2 0 {vdd/2}
 .endif
 .if (ring == 1)
 .nodeset v(outp)={vdd-0.14} v(outn)={vdd-0.14} v(xvco.p1)={vdd-0.14} v(xvco.n1)={vdd-0.14} v(xvco.p2)={vdd-0.14}

@@ -110,7 +110,7 @@ def ring_isf(measure, folder, header, netlist, band, vctrl, vdd, f0, bank_v, nod
     return rows, figures
 
 
-def noise_deck(header, netlist, band, vctrl, vdd, levels, trim, stem):
+def noise_deck(header, netlist, band, vctrl, vdd, levels, trim, stem, nodeset=None):
     """.noise of one ring stage (instance xst) with its inputs and outputs held at the oscillation's levels at
     each phase, VBN from the bias block loaded by four tails, the sense current of OUTP through a 1 V/A
     transresistance; then of the
@@ -130,8 +130,10 @@ def noise_deck(header, netlist, band, vctrl, vdd, levels, trim, stem):
     lines += ["vup up 0 dc {vs} ac 1", "vupb upb 0 0", "vdn dn 0 {vs}", "vdnb dnb 0 0"]
     lines += [f"vt{k} trim{k} 0 {vdd if (trim >> k) & 1 else 0}" for k in range(5)]
     lines += ["xcp up upb dn dnb cpo iref trim0 trim1 trim2 trim3 trim4 vdd 0 cp",
-              "vcpo cpo cph 0", f"vcph cph 0 {vctrl:.5f}", "hcp cpsense 0 vcpo 1",
-              ".control", "set wr_vecnames", "set wr_singlescale", "set numdgt=10"]
+              "vcpo cpo cph 0", f"vcph cph 0 {vctrl:.5f}", "hcp cpsense 0 vcpo 1"]
+    if nodeset:
+        lines.append(".nodeset " + " ".join(f"v({node})={value:.8g}" for node, value in sorted(nodeset.items())))
+    lines += [".control", "set wr_vecnames", "set wr_singlescale", "set numdgt=10"]
     plot = 0
     for k, (phase, vip, vin, vop, von) in enumerate(levels):
         lines += [f"alterparam vip={vip:.6f}", f"alterparam vin={vin:.6f}", f"alterparam vop={vop:.6f}",
@@ -158,13 +160,24 @@ def device_noise(measure, folder, header, netlist, band, vctrl, vdd, level_rows,
     for path in folder.glob(f"{stem}*.txt"):
         path.unlink()
     begun = time.time()
+    # every level's operating point hinted by the bias block's and the pump's nodes (which the stage's levels do not
+    # move) from one solved operating point of the deck: with them each converged at once at ss -40 C, where free
+    # the eighth level's failed (gmin and source stepping and the transient op), and the other levels' too with
+    # the wire loads doubled at tt -40 C
     deck = noise_deck(header, netlist, band, vctrl, vdd, levels, trim, stem)
+    spicerun.run(deck[:deck.index(".control")] + ".control\nop\nprint all\necho bench_end\n.endc\n.end\n", folder,
+                 "noise_op")
+    solved = {name: float(value) for name, value in
+              re.findall(r"^([a-z][\w.]*) = ([-+0-9.e]+)$", (folder / "noise_op.log").read_text(), re.M)
+              if name.startswith(("xbias.", "xcp.")) or name in ("vbn", "vbn_div", "vbn_c2c", "iref", "vmid")}
+    if len(solved) < 20:
+        raise spicerun.RunError(f"{folder}/noise_op.log: the operating point's nodes not printed")
+    deck = noise_deck(header, netlist, band, vctrl, vdd, levels, trim, stem, solved)
     try:
         spicerun.run(deck, folder, "noise")
     except spicerun.RunError as error:
-        # the stage's operating point failed at tt -40 C with the wire loads doubled (gmin and source stepping and
-        # the transient op all failed); 1 TOhm from every node, as the ISF deck has, as the one retry
-        note(f"noise: {error}; again with rshunt=1e12")
+        # safety net: 1 TOhm from every node, as the ISF deck has (the wire loads doubled at tt -40 C)
+        oscillator.retried(f"noise: {error}; again with rshunt=1e12")
         if deck.count(".options method=trap\n") != 1:
             raise
         for path in folder.glob(f"{stem}*.txt"):

@@ -34,6 +34,7 @@ MEASURE_PERIODS = 8  # periods averaged after the settle
 STEP_DIV = 80        # time steps a period
 STOP_PERIODS = MEASURE_PERIODS + 2.5  # a settled run's length after SETTLE_S, in periods of its guess
 MAX_STEP_S = 4e-12   # slow bands stopped on a too-small step at 9.6 ps
+RETRIES = []  # every run made again after its first try failed, as a bench's record counts them
 
 
 BANK_NODES = [f"xvco.x{stage}.xb{side}.s{bit}" for stage in range(1, 5) for side in "pn" for bit in range(5)]
@@ -154,18 +155,21 @@ def bank_levels(folder, header_path, netlist_path, vdd, name="bank", figures=Non
     return levels
 
 
-def solved_nodes(folder, header_path, netlist_path, vdd, bank_v, name="op"):
+def solved_nodes(folder, header_path, netlist_path, vdd, bank_v, name="op", every=None):
     """Every node's level at the balanced operating point of band 0 at VMID (volts by node), but the sources, the
     nodes that a deck hints or starts itself (ring, tails, bank nodes, divider outputs) and the devices' internal
     nodes. As a deck's .nodeset they let Newton converge directly (10 to 25 iterations) where the hints alone
     need dynamic gmin stepping (about 2300 iterations, 1.7 s a point at ss -40 C); a point reads within 1.3e-6 of
-    its value without them where both converge (eight points at ss -40 C, the oscillator notes)."""
+    its value without them where both converge (eight points at ss -40 C, the oscillator notes). every, when a
+    dict, receives every node of the operating point, the skipped ones too (the balanced ring for other decks)."""
     text = deck(header_path, netlist_path, [(0, vdd / 2, vdd)], [3e9], bank_v=bank_v, dump=True)
     log = spicerun.run(text, Path(folder), name)
     ring = {"outp", "outn"} | {f"xvco.{half}{stage}" for half in "pn" for stage in (1, 2, 3)}
     skip = ring | {f"xvco.x{stage}.tail" for stage in range(1, 5)} | {"vdd", "vctrl", "d2p", "d2n"} \
         | {f"b{k}" for k in range(5)} | {node for node in BANK_NODES}
     nodes = {name: float(value) for name, value in re.findall(r"^([a-z][\w.]*) = ([-+0-9.e]+)$", log, re.M)}
+    if every is not None:
+        every.update(nodes)
     nodes = {node: value for node, value in nodes.items() if node not in skip}
     if len(nodes) < 40:
         raise spicerun.RunError(f"{folder}/{name}.log: the operating point's nodes not printed")
@@ -190,6 +194,8 @@ def _run(folder, header_path, netlist_path, points, guesses, level, name, bank_v
     values = spicerun.figures(log)
     result = [values.get(f"point{index}") for index in range(len(points))]
     failed = [index for index, value in enumerate(result) if value is None or not 1e8 < value < 5e10]
+    if failed:
+        retried(f"{run_name}: {len(failed)} of {len(points)} points run again")
     if failed and stops is not None:
         # a stop guess above the frequency ends the run before its periods: the same start, sized by the guess
         again = _run(folder, header_path, netlist_path, [points[k] for k in failed], [guesses[k] for k in failed],
@@ -212,6 +218,12 @@ def _run(folder, header_path, netlist_path, points, guesses, level, name, bank_v
 
 def note(text):
     print(f"[{time.strftime('%H:%M:%S')}] {text}", file=sys.stderr, flush=True)
+
+
+def retried(what):
+    """A run made again after its first try failed: kept in RETRIES and logged as RETRY."""
+    RETRIES.append(what)
+    note(f"RETRY: {what}")
 
 
 def equal_steps(low, high, step):
@@ -246,11 +258,13 @@ class Staircase:
         self.runner = runner or (lambda text, name, simulated: spicerun.run(text, self.folder, name))
         self.table, self.runs, self.bank_v, self.power = {}, 0, bank_v, {}
         self.solve, self.nodeset = solve, None  # solve: every run's .nodeset from one solved operating point
+        self.every = {}  # that operating point's every node, the balanced ring's too
 
     def solved(self):
         if self.solve and self.nodeset is None:
             begun = time.time()
-            self.nodeset = solved_nodes(self.folder, self.header_path, self.netlist_path, self.vdd, self.bank())
+            self.nodeset = solved_nodes(self.folder, self.header_path, self.netlist_path, self.vdd, self.bank(),
+                                        every=self.every)
             note(f"oscillator: operating point of band 0 at VMID, {len(self.nodeset)} nodes, "
                  f"{time.time() - begun:.0f} s")
         return self.nodeset
@@ -382,6 +396,8 @@ class Staircase:
                 plain.append((band, volts, guess))
             else:
                 again.append((band, volts, guess))
+        if plain or again:
+            retried(f"{name}: bands {' '.join(str(band) for band, _, _ in plain + again)} run again")
         if plain:
             # a window frequency above the row's: the same run with the guess's windows
             self.measure(plain, "again with the guess's windows", max_step, hold, replace, lead)
@@ -449,13 +465,56 @@ ikick outn outp pulse(0 1m 10p 10p 10p 30p 1)
 """
 SUPPLY_COLUMNS = "vdd,osc,fb,clkout"
 
+# Nodes that only leakage reaches in a deck's start state: series nodes between two devices that are off, and the
+# converter's enable flop at the mid-rail clock of an operating point (its self-biased inverters sit at their trip
+# point whatever the input). At -40 C each carries a few pA against 1e-12 S of shunt, so Newton cannot settle them:
+# an operating point with them free failed at ss -40 C (supply decks, the loop start with the ring, VCTRL's
+# capacitance) and, with a full .nodeset of a solution, still failed; held, the rest converges (failure notes). Their
+# level is arbitrary, as a dynamic node's is, so they start at mid-rail: the first clock edges set the converters'
+# and the TSPC divider's, and the detector's (HOLD on) drive nothing that a deck reads. Found by solving each deck
+# with 10 and 100 GOhm from every node: every other node moved by under 2 mV (the bias block's 16 MOhm node), these
+# by 5 to 250 mV.
+C2C_DYNAMIC = ("m1", "s2")  # the enable flop with EN high: c2mos master and slave series nodes
+PFD_HELD = ("and1", "db1", "npe", "nrst", "ua1", "xup.xa", "xup.ya", "xdn.xa", "xdn.ya")  # HOLD high, REF low
+TSPC_RESET = ("f0n1", "f0c", "xf1.s", "xf1.c", "xf2.s", "xf3.n1", "xf3.c")  # the reset state, CK high at the op
+
+
+def dynamic_nodes(c2c=(), pfd=None, tspc=None):
+    """The leakage-only nodes of the converters `c2c`, the detector `pfd` with HOLD on and the TSPC divider `tspc`
+    in its reset state, by instance name."""
+    nodes = [f"{x}.{node}" for x in c2c for node in C2C_DYNAMIC]
+    nodes += [f"{pfd}.{node}" for node in PFD_HELD] if pfd else []
+    nodes += [f"{tspc}.{node}" for node in TSPC_RESET] if tspc else []
+    return nodes
+
+
+def initial_solution(log):
+    """Every node's level (volts by node) from the 'Initial Transient Solution' that ngspice prints in batch mode;
+    devices' internal nodes and branch currents left out."""
+    at = log.find("Initial Transient Solution")
+    if at < 0:
+        raise spicerun.RunError("no initial transient solution in the log")
+    nodes = {}
+    for line in log[at:].splitlines()[1:]:
+        match = re.match(r"^([a-z][\w.]*)\s+([-+0-9.e]+)\s*$", line)
+        if match:
+            nodes[match[1]] = float(match[2])
+        elif nodes and line.strip() and "#" not in line.split()[0]:
+            break
+    if len(nodes) < 40:
+        raise spicerun.RunError("the initial transient solution lists too few nodes")
+    return nodes
+
 
 def supply_deck(header_path, netlist_path, vdd, band, vctrl, mode, bank_v, nodeset, ripple_v, ripple_hz, ripple_at,
-                stop, step, release=0.5e-9, wave="supply.txt"):
+                stop, step, release=0.5e-9, wave="supply.txt", start=None, op_only=False):
     """One open-loop run with `ripple_v` peak at `ripple_hz` on VDD from `ripple_at`, switched on at a zero
     crossing (an open-loop ring has no phase mean to keep, so one full-amplitude source), VCTRL held `vdd - vctrl`
     below VDD (the filter holds it so above its zero), the TSPC divider at `mode` (m0, m1) released at `release`;
-    writes `wave` (SUPPLY_COLUMNS) and ngspice's own run-time account (rusage) into its log."""
+    writes `wave` (SUPPLY_COLUMNS) and ngspice's own run-time account (rusage) into its log. The start: the ÷2's
+    master held as the loop start holds it, the leakage-only nodes at mid-rail (dynamic_nodes), every other node
+    hinted by `start` (a solved operating point of this deck, initial_solution) where given; op_only: two time
+    steps, for that solution."""
     lines = ["supply answer",
              f".include {header_path}",
              f".include {netlist_path}",
@@ -474,6 +533,24 @@ def supply_deck(header_path, netlist_path, vdd, band, vctrl, mode, bank_v, nodes
     if nodeset:
         lines.append(".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in sorted(nodeset.items())))
     lines.append(".ic " + " ".join(f"v({node})={bank_v[int(node[-1])]:.5f}" for node in BANK_NODES))
+    # the ÷2's master at a balanced clock sits at its latches' metastable point (0.2 V apart between 10 and
+    # 100 GOhm shunts at ff -40 C): held in the state the loop start holds it, slave out high, master tracking low
+    held = dynamic_nodes(("xc2c", "xc2cdiv"), "xpfd", "xtspc")
+    lines.append(".ic v(xdiv2.mq)={vs-0.36} v(xdiv2.mqb)={vs}")
+    lines.append(".ic " + " ".join(f"v({node})={{vs/2}}" for node in held))
+    if start:
+        started = set(re.findall(r"v\(([\w.]+)\)", "".join(line for line in CHAIN.splitlines(True)
+                                                          if line.startswith(".ic"))))
+        # the select stack's bbp is set by the mode (at ratio 14 a PMOS passes it low), which another band's
+        # run may differ in
+        fixed = set(held) | set(BANK_NODES) | started | {"xdiv2.mq", "xdiv2.mqb", "vdd", "vr", "vctrl", "rstbsrc",
+                                                          "m0", "m1", "xtspc.bbp"} | {f"b{k}" for k in range(5)}
+        lines.append(".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in sorted(start.items())
+                                             if node not in fixed))
+    if op_only:
+        lines += [f".tran {step:.3g} {2 * step:.3g} 0 {step:.3g}", ".control", "run", "echo bench_end", ".endc",
+                  ".end"]
+        return "\n".join(lines) + "\n"
     lines += [f".tran {step:.3g} {stop:.5e} 0 {step:.3g}", ".control", "save v(vdd) v(outp) v(outn) v(fb) v(co)", "run",
               f"wrdata {wave} v(vdd) v(outp)-v(outn) v(fb) v(co)", "rusage all", "echo bench_end", ".endc",
               ".end"]

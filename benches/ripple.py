@@ -105,7 +105,8 @@ def ripple_stage(corner, start, state, model, amplitude, step):
     except spicerun.RunError as error:
         if "Timestep too small" not in str(error) or tmax <= loop.TMAX_FALLBACK:
             raise
-        note(f"{error}; pre-run and ripple run again at {loop.TMAX_FALLBACK * 1e12:g} ps")
+        import oscillator as module
+        module.retried(f"{error}; pre-run and ripple run again at {loop.TMAX_FALLBACK * 1e12:g} ps")
         tmax = loop.TMAX_FALLBACK
         vloop, first, run_seconds = run_at(tmax, "_fine")
     at = lambda k: first + k / FREF

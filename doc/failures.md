@@ -405,6 +405,38 @@ design notes keep the longer account and the figures of each run.
   overshoot there (phase error 3.7 ps at cycle 15, 5.0 at 25). Fix: the settled stretch held to at least 30
   cycles, as at the other corners; the zero check then reads 0.016 ps at ss -40 C.
 
+- The model bench ran its retry ladders at every -40 C point (design review P8; the clean-clone CI run of main
+  62d6739, and again on the bias block of commit fc41de6, `benches/loop.py model`, schematic): at ss -40 C
+  VCTRL's capacitance sweep failed whole and ran voltage by voltage (422 s, 0.15 and 0.45 V again with 100 GOhm
+  shunts), the noise deck's eighth level failed, and the three supply decks failed with 1 TOhm shunts and ran with
+  100 GOhm; at ff and tt -40 C the supply decks failed twice and ran with 10 GOhm; the loop start with the ring
+  failed at ss -40 C. Cause: nodes that only leakage reaches in a deck's start state: the series nodes that two off
+  devices bound (nine of the detector with HOLD on, seven of the TSPC divider in its reset state) and the c2mos
+  nodes of the converters' enable flops at the mid-rail clock of an operating point (the self-biased inverters sit
+  at their trip point whatever the input). At -40 C they carry a few pA against 1e-12 S, so Newton cannot settle
+  them: a supply deck with a full `.nodeset` of its own solution (solved with 100 GOhm) still failed with 1 TOhm,
+  and with those nodes held it converged. Between 10 and 100 GOhm shunts they moved by 5 to 250 mV, every other
+  node by under 2 mV, the bias block's 16 MOhm node the most (0.18 mV between 100 GOhm and 1 TOhm at ss -40 C,
+  the ring's tails 0.1 mV), so the retried supply decks' ring answer read 0.44% high in phase (band 7 at ss -40 C,
+  one run at each shunt from the same start). The ÷2's master sits at its metastable point at a balanced clock
+  (0.2 V apart between shunts at ff -40 C). Fix: those nodes start at mid-rail, by `.ic` in the supply decks and by
+  sources in the loop start and VCTRL's capacitance (a dynamic node's level is arbitrary; the first clock edges
+  set the converters' and the divider's), the ÷2's master as the loop start holds it, and every deck's other
+  nodes hinted by a solved operating point (loop notes, model stage): the supply decks by one operating point of
+  the first band's deck, VCTRL's capacitance one control voltage a run, each from the one 50 mV before it, the
+  noise deck's levels by its own operating point's bias and pump nodes. VCTRL's capacitance deck also takes the
+  oscillator decks' 1 TOhm: high in the window the varactors' internal nodes (source, drain and body on VCTRL,
+  channel off) have no conductance, a singular matrix at tt 25 C, 0.55 V, even from its own solution. Then every
+  operating point converged at its first try at the seven points (attempt record for the model's run time,
+  attempt 7), and VCTRL's capacitance took 3 s at ss -40 C. The ladders stay as safety nets, each use a `RETRY`
+  line and a count in `deck_retries`.
+- The oscillator staircases still stop on "Timestep too small" (timestep 5e-24, trouble with node vb3#branch or
+  vb4#branch) at a 50 ps VCTRL ramp's end, in a band or two at tt 25, tt -40 and ss -40 C (model bench on commit
+  fc41de6 and after the fix above), and each such band runs again with 60 ps ramps (`deck_retries` 1 to 2). Cause:
+  not traced past where it stops; it is the transient's step at a breakpoint, not an operating point. A ramp
+  without breakpoints (a B source, ss -40 C's stopped deck) ran through, but its last read in every band failed
+  and the other rows moved by up to 8e-5, more than a differentiated table allows, so it was not taken. Open.
+
 ## Loop model
 
 - With the device capacitance on VCTRL the pump-charge test read 7% low (0.186 against 0.200 fC at zero skew).

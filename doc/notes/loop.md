@@ -25,7 +25,7 @@ line or a missing figure stops the bench with a non-zero exit.
 | oscillator, every band at VMID | one transient a band, started as the oscillator module starts its points | `osc` rows at VDD/2 |
 | oscillator grid | the grid 0.15 V, 0.20 V ... VDD - 0.20 V, VDD - 0.15 V in about 50 mV steps: all of it in the three search bands; in every other band that may hold 3.0, 3.5 or 4.0 GHz inside 0.20 V ... VDD - 0.20 V only its rows from VMID to the lock voltage and the five rows nearest to it that the model's local fit takes, one staircase a band | `osc` rows |
 | pushing | two settled points of `benches/oscillator.py` in the 3.5 GHz search band, VDD and VCTRL both moved by 50 mV | `kvdd_hz_per_v` |
-| VCTRL's device capacitance | `benches/vctrl_cap.sp`: bias, PFD with HOLD on, pump (trim 15), filter with the preset gates off and the ring in the N = 14 search band at their operating point (balanced ring, not running), an ac source on VCTRL at 10 MHz, VCTRL from 0.10 V to VDD - 0.15 V in 50 mV steps (a sweep whose operating point fails runs again with a gmin of 1e-11 S, then with 1 TOhm from every node); `measure vctrl-cap` takes the filter's own R1-C1 branch and C2 off the source's admittance | `vctrl_cap` rows |
+| VCTRL's device capacitance | `benches/vctrl_cap.sp`: bias, PFD with HOLD on, pump (trim 15), filter with the preset gates off and the ring in the N = 14 search band at their operating point (balanced ring, not running), an ac source on VCTRL at 10 MHz, VCTRL from 0.10 V to VDD - 0.15 V in 50 mV steps, one run a control voltage, each started from a solved operating point (below); `measure vctrl-cap` takes the filter's own R1-C1 branch and C2 off the source's admittance | `vctrl_cap` rows |
 | detector | `benches/pfd_timing.sp`: PFD driving the pump's switches, REF and FB together through 1 kOhm with 20 ps edges | `pfd_reset_s` (UP and DN both high), `perr_delay_s` (REF pin to the clock of the error sample) |
 | dividers | `benches/div_delay.sp`: ring at VMID in the 3.5 GHz band, ÷2, converter, TSPC ÷7 and the PFD as FB's load | `div_delay_s`, from the last rising zero crossing of the ring before FB's first edge after RSTB rises |
 | trims | `pllmodel needs` on the file without pump rows | the trims the logic's table picks at this corner |
@@ -34,11 +34,44 @@ line or a missing figure stops the bench with a non-zero exit.
 | noise | `pllmodel start --ratio 14`, then `benches/noise.py`: one kicked transient of the ring at that lock and one deck of `.noise` runs (noise notes) | `ring_point`, `isf`, `ring_noise` and `cp_noise` rows |
 | model | `pllmodel figures` | bandwidth, margin, lock time, supply jitter and each path's share, random jitter by source, \|Kp(20 MHz)\| per band, the cold start's codes for each ratio |
 
+The stage runs in this order. The oscillator's staircases; then its pushing points, and beside them, in a folder of
+their own (`blocks/`), the detector, the loop start's operating point, VCTRL's capacitance, the dividers and the
+pump at its two trims side by side (one pump bench a trim, `pump_tT/`; the logic's trim table reads the
+oscillator's rows, not its pushing, and is read again once the pushing rows are in); a first model run, without
+noise records, seeds or supply answers (they do not move its cold starts), which names the lock bands; then the
+supply runs in those bands (three ngspice runs) beside the noise runs and the ten seeds (one run, then two); then
+the model again. At most five ngspice runs go at once, for about four minutes. The record gives each stage's wall time
+(`oscillator_stage_s`, `detector_stage_s`, `start_op_stage_s`, `vctrl_cap_stage_s`, `dividers_stage_s`,
+`pump_stage_s`, `figures_stage_s`, `supply_stage_s`, `noise_stage_s`, `seeds_stage_s`; the four block stages and the
+noise and seeds stages ran beside others) and the progress log the same as `stage NAME: S s` lines.
+
+Every deck starts from a solved operating point, so that each converges at its first try (design review P8):
+
+| deck | its start |
+|---|---|
+| oscillator runs, ISF | the oscillator module's operating point of band 0 at VMID as `.nodeset` (`solve=True`) |
+| loop start (`benches/loop_start.sp`) | its own operating point, the detector's and the ÷2 converter's leakage-only nodes held at mid-rail by sources |
+| VCTRL's capacitance | at the control voltage nearest VMID every node of the loop start's operating point (trim 15, VMID) and of the oscillator module's balanced ring; at each later one every node of the run 50 mV before it, up and then down from the first; the detector's leakage-only nodes held; 1 TOhm from every node, as the oscillator decks have it (high in the window the varactors' internal nodes have no conductance: a singular matrix at tt 25 C, 0.55 V) |
+| supply runs | one solved operating point of the first band's deck (two time steps, `supply_op`) as every band's `.nodeset`; the leakage-only nodes of the detector, the TSPC divider and both converters at mid-rail by `.ic`, the ÷2's master as the loop start holds it |
+| noise runs | each level's operating point hinted by the bias block's and the pump's nodes from one operating point of the deck (`noise_op`) |
+
+Leakage-only nodes are the series nodes that two off devices bound in a deck's start state (nine of the detector
+with HOLD on, seven of the TSPC divider in its reset state) and the converters' enable-flop nodes at the mid-rail
+clock of an operating point (`m1`, `s2`; the self-biased inverters sit at their trip point whatever the input). At
+-40 C they carry a few pA, and Newton cannot settle them against 1e-12 S: free, they stopped the operating points
+of the supply decks, the loop start with the ring and VCTRL's capacitance (failure notes). A dynamic node's level is
+arbitrary; the first clock edges set the converters' and the divider's, and the detector's drive nothing a deck
+reads. The lists are `dynamic_nodes` of `benches/oscillator.py`; the decks that hold them by sources are checked
+against it. The earlier retry ladders stay as safety nets: each use of one is logged as `RETRY: ...` and counted in
+the figure `deck_retries` (0 when every deck converged at its first try); `cpu_s` is the CPU time of every tool
+and ngspice run the bench waited for.
+
 The supply deck is the ring with its bias block, the dividers as the top level wires them (÷2, its converter with
 1 fF on its complementary output, the TSPC divider at the ratio's mode, released 0.5 ns in, the detector as FB's
 load with HOLD on) and the output converter into CLKOUT's 10 fF (1 fF on its complementary output), every block on
 VDD. It starts as the oscillator module's points start (the solved operating point's hints, the off bank nodes at
-their settled level, a differential kick; the TSPC divider held in its reset state for the operating point).
+their settled level, a differential kick; the TSPC divider held in its reset state for the operating point), from
+the supply deck's own solved operating point (above).
 VCTRL is a source from the VDD node, VDD0 - vlock below it, as the filter holds it above its zero. VDD carries
 10 mV peak at 20 MHz from 1 ns, one full-amplitude source switched on at its zero crossing (an open-loop ring has
 no phase mean to keep; the loop decks use two half-amplitude sources for that); the band bits and the divider's
@@ -148,8 +181,8 @@ stage prints no pushing figure of its own.
    in its reset state (q0..q3 = 1000) from initial conditions on its outputs and precharge nodes
    (`benches/loop_tran.sp`). A switch holds VCTRL and the C1 node at the preset for the first 4 ns: with `uic`
    the kit's devices start from charges that don't match their nodes' initial voltages, and at ss 125 C the
-   first step pulled VCTRL 36 mV down and the C1 node 2.2 mV. Where the ring's operating point fails, it is found
-   again with the ring held at the oscillator deck's hints.
+   first step pulled VCTRL 36 mV down and the C1 node 2.2 mV. The detector's and the ÷2 converter's
+   leakage-only nodes are held at mid-rail in the op (model stage, starts), and start there.
 3. One pre-run of 36 ns, the loop deck with HOLD on at the model's preset, measures the ring's frequency with
    `measure period` over the whole periods of v(outp) - v(outn) after 12 ns (about 84) and FB's first edge after
    30 ns. The preset moves by (N fref - f) / Kvco, with Kvco the
