@@ -61,6 +61,7 @@ SUPPLY_LEAD = 12.5e-9  # a quarter ripple period of lead-in before the fit's win
 SUPPLY_STEP = 2e-12  # FB's crossings read 0.02 ps rms off the fit at 2 ps, 0.1 ps at 3 ps (the dividers' answer
                      # then moves 15% in one period's fit); at 50 steps a cycle (5.7 ps) ngspice stops on a too-small step
 SUPPLY_JOBS = 3  # supply runs at once, one ngspice thread each
+STAIRCASE_JOBS = 3  # parts of an oscillator staircase deck run at once
 WAVE_COLUMNS = "ref,fb,clkout,osc,vctrl,c1node,idd"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
@@ -82,7 +83,7 @@ class Corner:
             self.name, self.temp, self.vdd = signoff
             self.rscale = float(os.environ["SIGNOFF_RSCALE"])
             self.cscale = float(os.environ["SIGNOFF_CSCALE"])
-            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
             header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
             cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
         else:
@@ -92,7 +93,7 @@ class Corner:
             self.vdd = entry["vdd"]
             self.rscale, self.cscale = entry["params"]["rscale"], entry["params"]["cscale"]
             default = ROOT / "build" / "runs" / "loop" / f"{stage}_{self.name}_{self.temp:g}"
-            self.folder = Path(args.out) if args.out else default
+            self.folder = (Path(args.out) if args.out else default).resolve()
             header = spicerun.header(self.name, self.temp)
             cells = spicerun.cells_netlist()
         if not header.strip() or not cells.strip():
@@ -182,12 +183,52 @@ def deck_figures(log, what, names):
 # oscillator: the shared module's staircases (one a band, equal settled steps) and settled points
 
 def Oscillator(corner):
-    """The module's staircase bench in the corner's folder, its long runs reported as they go; every run's operating
-    point hinted by one solved operating point's nodes, as in the oscillator bench (no gmin stepping, and no point
-    rerun with the ring held, which reads about 0.012% low and bent the pushing fit at tt -40 C)."""
+    """The module's staircase bench in the corner's folder, its long runs reported as they go and split side by side
+    (run_split); every run's operating point hinted by one solved operating point's nodes, as in the oscillator
+    bench (no gmin stepping, and no point rerun with the ring held, which reads about 0.012% low and bent the
+    pushing fit at tt -40 C)."""
     import oscillator
     return oscillator.Staircase(corner.folder, corner.header, corner.netlist, corner.vdd, solve=True,
-                                runner=lambda text, name, simulated: run_watched(corner, text, name, simulated))
+                                runner=lambda text, name, simulated: run_split(corner, text, name))
+
+
+def run_split(corner, deck, name, jobs=STAIRCASE_JOBS):
+    """A staircase deck of several bands run as up to `jobs` decks side by side, each in its own folder
+    (NAME_partK/) with a share of the bands, the longest first; the parts' logs joined into NAME.log, as one deck's.
+    Each band's transient follows a `reset`, which starts it from the deck afresh, so a band reads the same to the
+    last digit alone or among others (tt 25 C, band 18: 2.813952703083 GHz both). A part that stops raises once
+    every part has ended, with the joined log written; it holds bench_end only when every part reached its end."""
+    head, _, rest = deck.partition("set numdgt=12\n")
+    body, end, tail = rest.rpartition("echo bench_end\n")
+    groups = [group + "destroy all\n" for group in body.split("destroy all\n")[:-1]]
+    length = lambda group: float(re.search(r"^tran \S+ (\S+)", group, re.M)[1])
+    if not end or len(groups) < 2 or jobs < 2:
+        return run_watched(corner, deck, name, sum(map(length, groups)))
+    parts = [[] for _ in range(min(jobs, len(groups)))]
+    for group in sorted(groups, key=length, reverse=True):
+        min(parts, key=lambda part: sum(map(length, part))).append(group)
+    order = {group: k for k, group in enumerate(groups)}
+    texts = [head + "set numdgt=12\n" + "".join(sorted(part, key=order.get)) + end + tail for part in parts]
+    from concurrent.futures import ThreadPoolExecutor
+
+    def one(k):
+        folder = corner.folder / f"{name}_part{k}"
+        try:
+            return run_watched(corner, texts[k], name, sum(map(length, parts[k])), folder=folder), None
+        except spicerun.RunError as error:
+            return (folder / f"{name}.log").read_text(), error
+
+    with ThreadPoolExecutor(max_workers=len(parts)) as pool:
+        done = list(pool.map(one, range(len(parts))))
+    logs = [log for log, _ in done]
+    ended = all(re.search(r"^bench_end\s*$", log, re.M) for log in logs)
+    joined = "".join(re.sub(r"^bench_end\s*$", "", log, flags=re.M) for log in logs) + ("bench_end\n" if ended else "")
+    (corner.folder / f"{name}.sp").write_text(deck)
+    (corner.folder / f"{name}.log").write_text(joined)
+    errors = [error for _, error in done if error]
+    if errors:
+        raise errors[0]
+    return joined
 
 
 def window_grid(vdd):

@@ -34,7 +34,9 @@ line or a missing figure stops the bench with a non-zero exit.
 | noise | `pllmodel start --ratio 14`, then `benches/noise.py`: one kicked transient of the ring at that lock and one deck of `.noise` runs (noise notes) | `ring_point`, `isf`, `ring_noise` and `cp_noise` rows |
 | model | `pllmodel figures` | bandwidth, margin, lock time, supply jitter and each path's share, random jitter by source, \|Kp(20 MHz)\| per band, the cold start's codes for each ratio |
 
-The stage runs in this order. The oscillator's staircases; then its pushing points, and beside them, in a folder of
+The stage runs in this order. The oscillator's staircases, each deck of several bands split into up to three
+decks side by side (`oscN_partK/`, the longest bands first; a band's transient follows a `reset`, so it reads the
+same to the last digit alone or among others); then its pushing points, and beside them, in a folder of
 their own (`blocks/`), the detector, the loop start's operating point, VCTRL's capacitance, the dividers and the
 pump at its two trims side by side (one pump bench a trim, `pump_tT/`; the logic's trim table reads the
 oscillator's rows, not its pushing, and is read again once the pushing rows are in); a first model run, without
