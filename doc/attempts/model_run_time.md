@@ -380,3 +380,81 @@ that hold a target 452 s, pushing points (separately settled, about 6.4 s each) 
   stage's three runs share the cores with the other benches, so its wall time there is longer than here.
 - taken: yes.
 - next: the rest of the bench (attempt 3's next); a finer crossing read (attempt 5's next) for a 4 ps step.
+
+## Where the time went before attempt 7 (design review P8)
+The clean-clone CI run of main 62d6739 ran the model bench past its 40 minutes at ss -40 and ff -40 C; on an idle
+machine ss -40 C took 1891 s, most of the excess in retries. The same bench on the bias block of commit fc41de6
+(`python3 benches/loop.py model --corner C --temp T`, schematic, this machine, two benches at a time beside the
+other helpers' runs; load average 4 to 9 for ss and ff -40 C and ff 125 C, 11 to 16 for the others), from the
+progress log's time stamps:
+
+| point | oscillator | detector | VCTRL cap | start, dividers | pump (2 trims) | ISF, noise | seeds | supply | run_s | retries in the log |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss -40 C | 483 | 12 | 422 | 41 | 107 | 147 | 160 | 393 | 1779 | sweep voltage by voltage (0.15, 0.45 V again at 100 GOhm), noise again at 1 TOhm, 3 supply decks again at 100 GOhm, 1 staircase band |
+| ff -40 C | 638 | 10 | 35 | 44 | 82 | 69 | 175 | 421 | 1489 | 3 supply decks again at 100 GOhm, then at 10 GOhm |
+| tt -40 C | 768 | 14 | 65 | 53 | 115 | 88 | 295 | 1339 | 2763 | 3 supply decks again at 100 GOhm, 2 at 10 GOhm, 2 staircase bands |
+| tt 25 C | 810 | 12 | 24 | 53 | 107 | 89 | 300 | 1241 | 2658 | 1 staircase band |
+| ss 125 C | 551 | 17 | 31 | 63 | 121 | 141 | 334 | 844 | 2128 | - |
+| tt 125 C | 773 | 10 | 24 | 38 | 94 | 164 | 344 | 465 | 1935 | - |
+| ff 125 C | 616 | 9 | 17 | 31 | 68 | 75 | 149 | 313 | 1294 | - |
+
+(seconds; the supply stage of three runs side by side, the seeds two at a time, everything else one ngspice run at
+a time.) Beside the retries the time is the oscillator's staircases (one deck a stage, 73 to 400 ns of ring, 480
+to 810 s), then the supply runs (three runs of 71.8 ns at 2 ps; their work is fixed: 123 600 to 126 000
+iterations over 35 930 time points a run at every shunt), the seeds and the pump. The load sets the seconds as
+much as the work: the same supply deck (band 7 at ss -40 C, the same iterations) took 358 s beside 8 other runs
+and 1013 s beside 15.
+
+## Attempt 7: every deck from a solved operating point, no retry; the block decks, the pump's trims, the noise runs and the seeds side by side
+- change (commit 0dbc31c; failure notes, the model bench's retries at -40 C; loop notes, model stage): the
+  leakage-only nodes of the detector, the TSPC divider and the converters start at mid-rail (`.ic` in the supply
+  decks, sources in the loop start and VCTRL's capacitance), the ÷2's master as the loop start holds it; the
+  supply decks from one solved operating point of the first band's deck; VCTRL's capacitance one control voltage
+  a run, each from the one before it, with the oscillator decks' 1 TOhm; the noise deck's levels from its own
+  operating point's bias and pump nodes. The ladders stay as safety nets (`RETRY` lines, `deck_retries`). Then the
+  order: the detector, loop start, VCTRL's capacitance, dividers and the pump (two pump benches side by side) run
+  beside the oscillator's pushing points; a first model run names the lock bands; the noise runs and the seeds
+  (one, then two ngspice runs) run beside the three supply runs. At most five ngspice runs at once.
+- check before the runs: every operating point of the changed decks at the seven points (a scratch script calling
+  the bench's own functions, band and VCTRL near each point's lock): the loop start with and without the ring,
+  the supply operating point and, from it, two other bands' decks, the noise deck's operating point and the ten
+  or nine control voltages of VCTRL's capacitance converged at the first try at every point; from a solved
+  operating point every one at once, without gmin stepping (VCTRL's capacitance at tt 25 C, 0.55 V, only with the
+  1 TOhm shunts).
+- runs (the model bench on commit 0dbc31c, schematic; load 11 to 15 for tt 25 C, 2 to 7 for the others):
+
+| point | oscillator | pump | VCTRL cap | supply (noise, seeds beside) | run_s | cpu_s | deck_retries |
+|---|---|---|---|---|---|---|---|
+| ss -40 C | 520 | 52 (beside) | 1 | 344 (67, 193) | 870 | 1932 | 1 (a staircase band) |
+| ff -40 C | 691 | 56 (beside) | 2 | 315 (98, 147) | 1012 | 1995 | 0 |
+| tt -40 C | 626 | 47 (beside) | 2 | 340 (55, 179) | 972 | 1986 | 1 (two staircase bands, one run) |
+| tt 25 C | 908 | 53 (beside) | 2 | 809 (156, 426) | 1728 | 2363 | 1 (a staircase band) |
+
+- figures (each run against the point's run before the change): every figure but the supply answers and what the
+  model takes from them is the same to 1e-5: the margin moved 2e-6, the random jitter 1e-5 at ss -40 C (its noise
+  deck retried before), `div_delay_ps` 3.6e-5 at tt 25 C; the capacitance rows read 119.2 against 119.1 fF at
+  0.15 V at ss -40 C, which the old run had from its 100 GOhm retry, and moved no figure by 1e-7. The supply
+  answers moved where the old runs had retried with larger shunts: the ring's in-phase answer -0.4% at ss -40 C
+  (100 GOhm), -2.3 to -2.6% at ff and tt -40 C (10 GOhm), so `kp20_max_mhz_v` 59.50 to 59.18, 15.45 to 15.09 and
+  25.30 to 24.63 MHz/V and `sij_pp_ps` 4.668 to 4.676, 1.873 to 1.861 and 2.550 to 2.536 ps. Cause, one supply run
+  each from the new start at the old run's shunt: at ff -40 C, band 24, 10 GOhm, every answer is the old run's
+  to 4 or 5 digits (ring 15.1138 against 15.1138 MHz/V in phase, dividers -0.04617 against -0.04617 ps/mV), so the
+  start moved nothing and the whole difference is the shunt, which drains the bias block's 16 MOhm node (0.2 to
+  2 mV) and so the ring's tails; at ss -40 C, band 7, 100 GOhm, the new start moved the ring's answer by -0.1% and
+  the shunt by -0.44%. The dividers' answers moved by up to 10% in phase and more in quadrature (0.001 to
+  0.01 ps/mV, their fit's residual 0.03 to 0.07 ps); the converter's by under 0.5%. At tt 25 C, where nothing
+  retried, the answers moved by 0.1% in phase (the ÷2's master and the dynamic nodes' start; the fit's residual
+  is 0.2% of the answer). Every figure stays on its side of its limit.
+- result: no operating point retried at any of the four points; VCTRL's capacitance 1 to 2 s against 17 to 422 s,
+  the noise runs 1 to 4 s against 5 to 58 s; with the block decks and the pump beside the pushing points and the
+  seeds and noise beside the supply runs, ss -40 C 870 s against 1779 s, ff -40 C 1012 s against 1489 s, at
+  similar loads. Left: the oscillator's staircases (520 to 908 s), and the staircase bands that stop on a
+  too-small step (failure notes, open), whose rerun keeps `deck_retries` at 1.
+- taken: yes.
+
+## Attempt 8: an oscillator staircase deck run as up to three decks side by side
+- change (commit 14fc010; loop notes, model stage): the staircase runner splits a deck of several bands into up to
+  three decks (the longest bands first, each part in its own folder) and joins their logs. Each band's
+  transient follows a `reset`, which starts it from the deck afresh: band 18 of tt 25 C's spans read
+  2.813952703083 and 2.877784796375 GHz alone and among 16 other bands, and the search bands' grid split in
+  three gave all 90 of its figures equal. The loop bench's staircases run the same way.
