@@ -307,7 +307,9 @@ class Staircase:
                  f".include {ROOT / 'spice' / 'vco.sp'}", ".options method=trap rshunt=1e12",
                  f".param vs={self.vdd:g} {defaults}",
                  "vdd vdd 0 {vs}", "vctrl vctrl 0 pwl(" + " ".join(points) + ")"]
-        lines += [f"vb{k} b{k} 0 {{b{k}*vs}}" for k in range(5)]
+        # each bank bit through 2 kOhm, as a flop's output stage drives the switches' gates: with an ideal source on
+        # the gates a staircase stopped on a too-small step (trouble with node vbK#branch; failure notes)
+        lines += [f"vb{k} b{k}s 0 {{b{k}*vs}}" for k in range(5)] + [f"rb{k} b{k}s b{k} 2k" for k in range(5)]
         # measure_points' operating-point hints, without which the cold corners' op fails
         ring = ["outp", "outn"] + [f"xvco.{half}{stage}" for half in "pn" for stage in (1, 2, 3)]
         hints = [f"v({node})={{vs-0.14}}" for node in ring] + [f"v(xvco.x{k}.tail)={{vs-0.42}}" for k in range(1, 5)]
