@@ -684,5 +684,5 @@ design notes keep the longer account and the figures of each run.
   trouble with node vb4#branch, in a hold 0.52 ns after a ramp's end; commit 05b7704), and ran again with 60 ps
   ramps (`deck_retries` 1), the only retry of that run. Cause: the unknown that collapsed is the branch current
   of an ideal source tied straight to the bank switches' gates, not a breakpoint. Fix: each bit drives the gates
-  through 2 kOhm, as a flop's output stage does: the stopped deck, alone, ran through with it (band 10 rows within
-  7.5e-5 of the 60 ps-ramp rerun's, the spread that rerun itself had against the first run's other bands).
+  through 2 kOhm, as a flop's output stage does: the stopped deck, alone, ran through with it (band 10's six rows
+  within 7.5e-5 of the 60 ps-ramp rerun's).
