@@ -76,8 +76,9 @@ their settled level, a differential kick; the TSPC divider held in its reset sta
 the supply deck's own solved operating point (above).
 VCTRL is a source from the VDD node, VDD0 - vlock below it, as the filter holds it above its zero. VDD carries
 10 mV peak at 20 MHz from 1 ns, one full-amplitude source switched on at its zero crossing (an open-loop ring has
-no phase mean to keep; the loop decks use two half-amplitude sources for that); the band bits and the divider's
-mode and reset pins are not rippled (as in `make ripple`'s loop deck). The run lasts 71.8 ns at a largest step
+no phase mean to keep; the loop decks use two half-amplitude sources for that); the band and mode bits at 1 are
+driven from the rippled VDD, as the logic's flops drive them (design review, P5), and the divider's reset pin is
+not rippled. The run lasts 71.8 ns at a largest step
 of 2 ps: a quarter period of lead-in, then the fit's window from 13.5 to 71.5 ns, one ripple period and two FB
 periods, so that FB's 14 or 15 rising edges span a whole period as the fit requires (`measure::fit_harmonics`
 takes 3 samples a coefficient). The step is set by FB's crossings, not by the ring's frequency: at 3 ps they lie
