@@ -794,7 +794,7 @@ def noise_rows(corner, oscillator, params):
                                   STEP_RATIO * FREF, oscillator.bank(), oscillator.solved())
     levels = [row for row in rows if row.startswith("level ")]
     found, timing = noise.device_noise(tool("measure"), folder, header, netlist, band, vctrl, corner.vdd, levels,
-                                       trim)
+                                       trim, oscillator.solved())
     record |= timing
     rows = [f"ring_point {band} {vctrl:.5f} {record['isf_f0_hz']:.6e}"] + \
         [row for row in rows if row.startswith("isf ")] + found

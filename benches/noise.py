@@ -145,8 +145,13 @@ def noise_deck(header, netlist, band, vctrl, vdd, levels, trim, stem, nodeset=No
     return "\n".join(lines) + "\n"
 
 
-def device_noise(measure, folder, header, netlist, band, vctrl, vdd, level_rows, trim):
-    """ring_noise rows (a phase each) and the cp_noise row, from one ngspice run of .noise analyses."""
+BIAS_NODES = ("vbn", "vbn_div", "vbn_c2c", "iref", "vmid")
+
+
+def device_noise(measure, folder, header, netlist, band, vctrl, vdd, level_rows, trim, solved_bias=None):
+    """ring_noise rows (a phase each) and the cp_noise row, from one ngspice run of .noise analyses. solved_bias:
+    a solved operating point of the same bias block (volts by node, oscillator.solved_nodes), whose bias nodes
+    hint the deck's own operating point."""
     folder = Path(folder)
     levels = []
     for row in level_rows:
@@ -164,12 +169,16 @@ def device_noise(measure, folder, header, netlist, band, vctrl, vdd, level_rows,
     # move) from one solved operating point of the deck: with them each converged at once at ss -40 C, where free
     # the eighth level's failed (gmin and source stepping and the transient op), and the other levels' too with
     # the wire loads doubled at tt -40 C
-    deck = noise_deck(header, netlist, band, vctrl, vdd, levels, trim, stem)
+    # that operating point itself from the bias block's levels in the oscillator's solved one: free, it failed at
+    # tt -40 C (gmin and source stepping, then a too-small step at xbias.enb; failure notes)
+    hint = {node: value for node, value in (solved_bias or {}).items()
+            if node.startswith("xbias.") or node in BIAS_NODES}
+    deck = noise_deck(header, netlist, band, vctrl, vdd, levels, trim, stem, hint or None)
     spicerun.run(deck[:deck.index(".control")] + ".control\nop\nprint all\necho bench_end\n.endc\n.end\n", folder,
                  "noise_op")
     solved = {name: float(value) for name, value in
               re.findall(r"^([a-z][\w.]*) = ([-+0-9.e]+)$", (folder / "noise_op.log").read_text(), re.M)
-              if name.startswith(("xbias.", "xcp.")) or name in ("vbn", "vbn_div", "vbn_c2c", "iref", "vmid")}
+              if name.startswith(("xbias.", "xcp.")) or name in BIAS_NODES}
     if len(solved) < 20:
         raise spicerun.RunError(f"{folder}/noise_op.log: the operating point's nodes not printed")
     deck = noise_deck(header, netlist, band, vctrl, vdd, levels, trim, stem, solved)

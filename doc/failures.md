@@ -686,3 +686,10 @@ design notes keep the longer account and the figures of each run.
   of an ideal source tied straight to the bank switches' gates, not a breakpoint. Fix: each bit drives the gates
   through 2 kOhm, as a flop's output stage does: the stopped deck, alone, ran through with it (band 10's six rows
   within 7.5e-5 of the 60 ps-ramp rerun's).
+- The model bench at tt -40 C (commit dccc2b0, wire loads 0.15 fF) stopped: the noise deck's own operating point,
+  solved free, failed (dynamic gmin, true gmin and source stepping, then the transient op on a too-small step at
+  node xbias.enb, the bias block's enable inverter); with the wire loads doubled the same point converged. Cause:
+  the bias block's operating point from no hint at -40 C, as in its start before FAST (design review, P1); the
+  noise deck was the only one left that solved it free. Fix: that operating point is hinted by the bias block's
+  levels in the oscillator's solved operating point (the same block at the same supply): the stopped deck, alone,
+  converged at once with them.
