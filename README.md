@@ -182,6 +182,9 @@ the pending list (`signoff/pending`), which the run prints.
 | `python3 tools/noise_plot.py CSV PNG TITLE` | the output phase noise by source from the model's `pllmodel figures --noise-csv` table (needs matplotlib) |
 | `python3 benches/pump.py --corner tt --model-rows --trims 11 --seeds` | the pump transfer at one trim with each of ten mismatch seeds (the model bench runs it at its cold start's trim) |
 | `python3 benches/bank.py --corner tt` | the bank bench at one point: each bank bit's period step against its binary share |
+| `python3 benches/bias.py --corner ss --temp 125` | the bias bench at one point: VBN_VCO's noise at 1 MHz with the four tails on it, the block's start with FAST high, the tails' settled and 20 MHz answers to VDD, VMID and the block's power |
+| `make supply-paths CORNER=ss TEMP=125 BAND=0 VCTRL=0.3277 RATIO=16` | the ring's answer to VDD at 20 MHz whole and with each path held at its DC level in turn (bits, tails, varactor gates, bank switch nodes, VCTRL, loads, dividers, bias block): the breakdown of the oscillator notes |
+| `python3 tools/spicerun.py benches/preset_leak.sp --corner ff --temp 125` | the filter's leakage with the preset gates off, beside the preset bench |
 | `make wire2`, `make wire2-table` | every row's bench with each wire load doubled (`signoff sim ... --at cwire=0.30e-15`, about an hour on 8 cores, outside CI), then the table of margins at 0.15 and 0.30 fF against a signoff run |
 | `make datasheet-plots DATASHEET_SPEC=build/signoff/pll/spec PYTHON=/usr/bin/python3` | the datasheet's plots from a signoff run's folders (needs matplotlib) |
 | `/usr/bin/python3 tools/plots.py ripple RUN_FOLDER FIGURES LABEL` | the datasheet's plot of CLKOUT's time error under supply ripple from a `make ripple` run folder and its figures, the model's series beside the transistors' (needs matplotlib) |
