@@ -116,7 +116,9 @@ def noise_deck(header, netlist, band, vctrl, vdd, levels, trim, stem, nodeset=No
     transresistance; then of the
     pump with both switches on, VCTRL held at the lock voltage, its IREF from the bias block."""
     lines = ["ring stage and pump noise", f".include {header}", f".include {netlist}",
-             ".options method=trap",
+             # 1 TOhm from every node, as the ISF deck has: without it a level's operating point failed at tt -40 C
+             # (failure notes); its current noise lies some 48 dB under the filter resistor's on the 16 MOhm node
+             ".options method=trap rshunt=1e12",
              f".param vs={vdd:.5f} vip={vdd:.4f} vin={vdd:.4f} vop={vdd:.4f} von={vdd:.4f}",
              "vdd vdd 0 {vs}", f"vctrl vctrl 0 {vctrl:.5f}",
              "Xbias vdd 0 vbn vbn_div vbn_c2c iref vmid vdd 0 bias"]
@@ -185,13 +187,14 @@ def device_noise(measure, folder, header, netlist, band, vctrl, vdd, level_rows,
     try:
         spicerun.run(deck, folder, "noise")
     except spicerun.RunError as error:
-        # safety net: 1 TOhm from every node, as the ISF deck has (the wire loads doubled at tt -40 C)
-        oscillator.retried(f"noise: {error}; again with rshunt=1e12")
-        if deck.count(".options method=trap\n") != 1:
+        # safety net: 100 GOhm from every node
+        oscillator.retried(f"noise: {error}; again with rshunt=1e11")
+        if deck.count(".options method=trap rshunt=1e12\n") != 1:
             raise
         for path in folder.glob(f"{stem}*.txt"):
             path.unlink()
-        spicerun.run(deck.replace(".options method=trap\n", ".options method=trap rshunt=1e12\n", 1), folder, "noise")
+        spicerun.run(deck.replace(".options method=trap rshunt=1e12\n", ".options method=trap rshunt=1e11\n", 1),
+                     folder, "noise")
     seconds = time.time() - begun
     note(f"noise: {len(levels)} stage points and the pump, {seconds:.0f} s")
     text = tool_output([measure, "ring-noise", *[folder / f"{stem}{k}.txt" for k in range(len(levels))],

@@ -693,3 +693,8 @@ design notes keep the longer account and the figures of each run.
   noise deck was the only one left that solved it free. Fix: that operating point is hinted by the bias block's
   levels in the oscillator's solved operating point (the same block at the same supply): the stopped deck, alone,
   converged at once with them.
+- With its operating point hinted, the model bench's noise deck at tt -40 C (0.15 fF) still failed once and ran
+  again with 1 TOhm from every node (the RETRY line of the bench's log), which the wire-load run at tt -40 C had
+  also needed before. Cause: a level's operating point in the .noise runs, not traced further (the failed log was
+  overwritten by the retry). Fix: the noise deck carries 1 TOhm from every node from its first try, as the ISF
+  and oscillator decks do; the safety net is 100 GOhm.

@@ -458,3 +458,18 @@ and 1013 s beside 15.
   transient follows a `reset`, which starts it from the deck afresh: band 18 of tt 25 C's spans read
   2.813952703083 and 2.877784796375 GHz alone and among 16 other bands, and the search bands' grid split in
   three gave all 90 of its figures equal. The loop bench's staircases run the same way.
+- result (the model bench on the merge of this attempt into main, commit 05b7704, schematic, two points at once
+  beside one helper's runs, load 2 to 6): ss -40 C 513 s (`deck_retries` 1: band 10 of the candidate bands'
+  spans stopped on a too-small step and ran again with 60 ps ramps), tt 25 C 534 s (`deck_retries` 0).
+- taken: yes.
+
+## Attempt 9: the bank bits through 2 kOhm, the noise deck's operating point hinted (design review P8)
+- change (commits dccc2b0 and the noise deck's after it; failure notes): the staircases' bank bits drive the
+  switches' gates through 2 kOhm, as a flop's output stage does, since the one retry left was a staircase stopped
+  on the ideal bit source's branch current; the noise deck's own operating point starts from the bias block's
+  levels in the oscillator's solved operating point, since at tt -40 C it failed free and stopped the bench.
+- runs: `signoff sim signoff/pll.toml model -j 3 --at cwire=0.30e-15` (the wire loads doubled; commit dccc2b0,
+  schematic, three points at once beside one helper's runs, load 8 to 15): ss -40 C 822 s, tt -40 C 884 s,
+  tt 125 C 803 s, ff -40 C 774 s, ff 125 C 766 s, ss 125 C 639 s, tt 25 C 634 s; `deck_retries` 0 and no RETRY
+  line at all seven points. At 0.15 fF the bench at tt -40 C stopped in the noise deck's operating point (the
+  failure above); with the hint, the model bench at 0.15 fF at five points at once (load 10 to 14):
