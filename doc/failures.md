@@ -680,3 +680,8 @@ design notes keep the longer account and the figures of each run.
   test saying that its trims come from that table; the worst-item case now needs the least bandwidth clear of the
   last item in the oscillator-table file and clear of the first in the bench file, so a first- or last-taken
   figure still fails one of them.
+- The filter at 1/1.7 of its impedance (5.88 kOhm, 22.1 pF, 1.105 pF; R1's share 0.486 ps at worst in the model)
+  with preset gates of `nmos_lvt` 26 and `pmos_sram l=20n` 76 fins on each node settled VCTRL in 50.9 ns at ss -40 C
+  against the plan's 40 (19.0 ns at ss 125 C, 0.878 nA; preset bench, schematic). Cause: VMID's follower cannot
+  sink C1's charge: VMID is dragged to 0.615 V and falls at about 176 uA; with VMID held ideal the same gates settle
+  in 32.7 ns. Fix: not done here (the follower is the bias block's); attempt record for noise_shares, R1 attempt 2.

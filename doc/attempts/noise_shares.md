@@ -194,6 +194,80 @@ times the reset pulse's duty d and the slow part times d^2, scaled by Icp.
 - kept: no. It meets R1's budget at the cost of the preset's 40 ns line (by 17 ns) or its 1 nA line; that trade is
   the plan's to make, and taking it asks for new pump rows in the test fixture and new known answers.
 
+## Attempt 2 (R1): the filter at 1/1.7 of its impedance, the preset gates chosen by on-conductance per leakage
+- analysis, noise: the share goes as a^-1/2 (above); the largest reading, 0.634 ps (N = 16, tt 125 C), asks
+  a >= 1.61. Taken a = 1.7: R1 5.88 kOhm, C1 22.1 pF, C2 1.105 pF (R1 C1 129.9 ns, R1 C2 6.50 ns), C1 9.1 pF larger.
+  The table's Icp Kvco / N then held at 34 uA x 2.45 GHz/V / 14: the codes of the table of commit 8e68f93 run 13 to
+  28 (36.3 to 72.5 uA) instead of 7 to 16, inside the DAC's 2.5 to 80 uA, and each entry's Icp lies -8.5% to +5.9%
+  from 1.7 times its old code's (the 2.5 uA step is a smaller part of the larger currents).
+- analysis, preset: what the preset bench shows at ss -40 C (the a = 1.7 runs below, waveforms of VCTRL, the C1
+  node and VMID). When PRESET rises the gates share C1's charge with VMID, whose follower cannot sink it: VMID jumps
+  from 0.285 V (the bias block still coming up) to 0.615 V within 1 ns and then falls at 6.5 mV/ns (20 to 40 ns),
+  about 176 uA out of the 27 pF it now carries; it is back within 25 mV of its final 0.336 V only at 70 ns. The
+  bench's error is taken against VMID, so while VMID is high the gates' PMOS halves (Vsg = VMID) carry the charge
+  and VCTRL follows VMID within 3 to 4 mV; the error peaks (6.1 mV at 50 ns) where VMID lies some 60 mV above its
+  final value and neither half conducts well, and it leaves 5 mV only when the NMOS halves take over. VCTRL's error
+  is about I Rc Rv / (R1 + Rc + Rv) for a current I out of C1 through the C1 node's gate (Rc) and through R1 and
+  the VCTRL gate (Rv): equal conductance on the two nodes, and as much as the leakage allows at VMID + 60 mV and at
+  VDD/2.
+- device data (scratch `.op` decks outside the project, `tools/spicerun.py`, one fin each, under 1 s a point): the
+  on-conductance with 10 mV across, source at VDD/2 (ideal divider) and raised above it, ss -40 C; the off leakage
+  with the far node 0.2 V above (hi) or below (lo) VDD/2, gate off, as the leakage deck biases the gates. In uS and
+  pA a fin:
+
+| device | g, VDD/2 | g, +30 mV | g, +60 mV | g, +90 mV | leak hi ss / ff / tt 125 C | leak lo ss 125 C |
+|---|---|---|---|---|---|---|
+| `nmos_lvt l=40n` | 35.0 | 21.9 | 10.8 | 3.9 | 2.05 / 4.43 / 2.84 | 16.1 |
+| `nmos_rvt l=40n` (main) | 8.4 | 2.8 | 0.74 | 0.17 | 2.39 / 5.12 / 3.18 | 2.2 |
+| `pmos_rvt l=40n` (main, VCTRL) | 5.5 | 10.8 | 17.4 | 24.6 | 7.62 / 4.09 / 5.68 | 0.03 |
+| `pmos_rvt l=80n` (main, C1 node) | 3.0 | 6.1 | 10.0 | 14.3 | 4.21 / 2.27 / 2.84 | 0.03 |
+| `pmos_sram l=20n` | 3.0 | 7.9 | 15.4 | 24.5 | 5.23 / 2.73 / 3.75 | 0.03 |
+| `pmos_sram l=40n` | 1.8 | 5.0 | 9.9 | 16.0 | 2.84 / 1.48 / 2.16 | 0.03 |
+| `pmos_lvt l=40n` | 18.1 | 25.8 | 33.7 | 41.7 | 44.8 / 24.0 / 33.1 | 0.17 |
+
+  The two sides of the leakage deck are two budgets: the NMOS halves leak to the low side (subthreshold, the far
+  node their source) and little to the high side, the PMOS halves to the high side. Per pA on its own side,
+  `nmos_lvt` gives 2.2 uS cold at VDD/2 against 3.8 for `nmos_rvt`, but `nmos_rvt`'s high-side leakage (5.1 pA a fin
+  at ff 125 C) is the PMOS halves' budget, and its 8.4 uS at -40 C is a quarter of LVT's: LVT for the NMOS halves.
+  For the PMOS halves at VMID + 60 mV, SRAM l = 20n gives 2.95 uS per pA (ss 125 C) against 2.28 for RVT l = 40n and
+  0.75 for LVT (SRAM l = 40n: 3.49, attempt 3). Second method: the sums of these per-fin leakages give the leakage deck's figures within 3% (the 76-fin
+  cell below: 0.844 and 0.902 nA against 0.845 and 0.878); and the C1 node's decay with VMID held ideal (below), 18.8 to 20.5 ns,
+  against C1 (Rc || (R1 + Rv)) = 19.7 ns from the VDD/2 column.
+- change (scratch copies of `spice/lpf.sp` and of the preset decks, not committed): the filter at a = 1.7, each node
+  `nmos_lvt l=40n` 26 fins and `pmos_sram l=20n` 64 fins, then 76 fins.
+- run: `benches/preset_tb.sp` (a copy including the scratch filter and writing the waveforms) at ss -40 and ss 125 C,
+  `benches/preset_leak.sp` (copy) at the seven points, `python3 tools/spicerun.py`, schematic, tree of main 05b7704
+  (pump of commit 8e68f93), 150 to 220 s a preset run; a diagnostic copy of the preset deck with the filter's VMID
+  port on an ideal VDD/2 (its errors taken against it), ss -40 C. The model: `pllmodel figures` (built from commit
+  8e68f93) on the parameter files of the model bench runs of commit 8e68f93 at tt 25 and tt 125 C with the filter
+  cell replaced by the 76-fin one and the pump's `pump`, `pump_dc`, `pump_seed` and `cp_noise` records times 1.7 at
+  the same codes (as above), 5.4 to 5.7 s each.
+
+| filter, gates on each node | ss -40 C: preset_settle_ns / c1node_settle_ns / c1node_err_130ns_mv | ss 125 C: the same | leak_na, worst point |
+|---|---|---|---|
+| main (10k, 13 pF): RVT NMOS 64, PMOS 48 (VCTRL) and 32 at l=80n (C1 node) | 65.7 / 140.2 / 9.7 | 33.9 / 94.3 / 1.8 | 0.919 (ff 125 C) |
+| a = 1.7: LVT NMOS 26, SRAM PMOS 64 | 57.5 / 127.3 / 6.41 | 29.7 / 103.8 / 3.28 | 0.844 (ss 125 C, low side) |
+| a = 1.7: LVT NMOS 26, SRAM PMOS 76 | **50.9** / 121.9 / 5.56 | 19.0 / 98.2 / 2.75 | 0.878 (ss 125 C, high side) |
+| a = 1.7, 64 fins, VMID an ideal VDD/2 (diagnostic) | 32.7 / 74.5 / 0.58 | | |
+
+  (main's row: the bias notes' preset results and the pending row `preset_settle`, bias block of commit 730b284;
+  not run again here.) The 76-fin cell's leakage, high / low side (nA): tt 25 C 0.136 / 0.005, tt -40 C 0.128 /
+  0.000, tt 125 C 0.738 / 0.797, ss -40 C 0.084 / 0.000, ss 125 C 0.878 / 0.845, ff -40 C 0.206 / 0.001, ff 125 C
+  0.667 / 0.694.
+- result, model (an estimate from `.noise` and the ISF), R1's share at N = 12 / 14 / 16: tt 25 C 0.345 / 0.399 /
+  0.444 ps (0.450 / 0.521 / 0.579 before), tt 125 C 0.379 / 0.430 / 0.486 ps (0.494 / 0.561 / 0.634 before); the
+  pump's share with it 0.212 and 0.254 ps (N = 14). `bw_min_mhz` / `bw_max_mhz` / `pm_min_deg` 6.217 / 9.916 /
+  59.56 at tt 25 C (6.231 / 9.938 / 58.59 before) and 8.291 / 9.903 / 59.60 at tt 125 C (8.316 / 9.927 / 58.64);
+  `lock_us` 1.739 and 1.795, `sij_pp_ps` 2.48 and 6.66, as before. The files' `vctrl_cap` rows are the old cell's
+  (its gates' own capacitance), which the new gates change by a few fF against C2's 1.1 pF.
+- result, preset: met at ss 125 C (19.0 ns against 40; main 33.9) and the leakage held (0.878 nA against 1; main
+  0.919); at ss -40 C VCTRL settles in 50.9 ns against the plan's 40 (main 65.7). With VMID held ideal the same gates
+  settle in 32.7 ns: the remaining time is VMID's, the follower sinking C1's charge (bias block), not the gates'.
+  The other five points of the preset bench were not run.
+- kept: no. R1's budget is met at both points with margin, and every preset figure run is better than main's, but
+  the preset misses its 40 ns at ss -40 C, so the rule for adopting it does not hold; `spice/lpf.sp` and the trim
+  table stay as they are.
+
 ## Left open
 - The pump's budget stays unmet at tt 125 C after three attempts: 0.332 ps (N = 14) with the full replica (model
   bench, commit 8e68f93), best figure; attempt 2's filters would give about 0.24 ps at tt 25 C but fail the
