@@ -268,6 +268,53 @@ times the reset pulse's duty d and the slow part times d^2, scaled by Icp.
   the preset misses its 40 ns at ss -40 C, so the rule for adopting it does not hold; `spice/lpf.sp` and the trim
   table stay as they are.
 
+## Attempt 3 (R1): the same filter with SRAM PMOS halves at l = 40 nm, the larger share on VCTRL
+- analysis: in attempt 2 the error stays under 5 mV while VMID is high and peaks as it comes down, so the preset
+  is decided by the drag phase, where the PMOS halves carry and the NMOS halves (10.8 uS a fin at VMID + 60 mV)
+  hardly count. The leakage deck's high side is the binding budget (0.878 nA, the PMOS halves about 0.80 of it), and per
+  pA there `pmos_sram l=40n` gives 1.74 / 3.48 / 5.6 uS at VMID + 30 / 60 / 90 mV (ss -40 C) against 1.51 / 2.95 /
+  4.7 for l = 20n (table above): the same leakage buys about 18% more conductance where the error peaks. Second,
+  the waveforms show the varactor stand-in and C2 (1.52 pF at ss) discharging through the VCTRL gate as fast as
+  VMID falls (6.5 mV/ns, about 10 uA), against about 4 uA through R1 from the C1 node: VCTRL's error is about
+  Rv dV/dt (C2 + Cvar + C1 Rc / R1), whose least for a given Gv + Gc lies near Gv = 0.6 of the sum, not half.
+- change (scratch copies as in attempt 2, filter a = 1.7): `nmos_lvt l=40n` 26 fins on each node as in attempt 2;
+  `pmos_sram l=40n` 140 fins on each node, then 170 on VCTRL and 115 on the C1 node, then 190 and 100.
+- run: as in attempt 2 (`benches/preset_tb.sp` and `benches/preset_leak.sp` copies, `tools/spicerun.py`, schematic,
+  tree of main 05b7704, 149 to 220 s a preset run); the 170 / 115 cell at the seven points; `pllmodel figures` (built
+  from commit 8e68f93) on the tt 25 and tt 125 C records with that cell and the pump x 1.7, as in attempt 2.
+
+| PMOS halves, `pmos_sram l=40n` (VCTRL / C1 node) | ss -40 C: preset_settle_ns / c1node_settle_ns / c1node_err_130ns_mv / peak error after 14 ns (mV) | ss 125 C: the same | leak_na (ss 125 C, high side) |
+|---|---|---|---|
+| 140 / 140 | 40.26 / 117.2 / 4.89 / 5.02 | 1.01 / 92.8 / 2.29 / 3.92 | 0.903 |
+| 170 / 115 | **0.89** / 122.9 / 5.71 / 4.59 | 1.00 / 98.8 / 2.81 / | 0.918 |
+| 190 / 100 | 0.89 / 127.0 / 6.37 / 4.40 | | 0.932 |
+
+  A preset_settle_ns near 1 ns means VCTRL never left 5 mV of VMID after the first nanosecond, when VMID jumps
+  (the bench takes the last time outside 5 mV): the figure is a cliff, decided by the peak error of the drag phase
+  against 5 mV, so the peak is the margin (8% for the 170 / 115 cell). VMID itself is dragged to 0.619 V at ss -40
+  C and reads 0.3365 V at 130 ns (0.3354 V on main's filter, bias notes' bench run of an earlier session; its
+  settled value 0.3315 V), which the bench does not judge (bias notes, Open).
+- result, the 170 / 115 cell at the seven points (preset_settle_ns / c1node_settle_ns / c1node_err_130ns_mv; leak_na
+  high / low side):
+
+| figure | tt 25 | tt -40 | tt 125 | ss -40 | ss 125 | ff -40 | ff 125 |
+|---|---|---|---|---|---|---|---|
+| preset_settle_ns (plan 40) | 0.64 | 0.59 | 0.69 | 0.89 | 1.00 | 0.43 | 0.52 |
+| main, same row (bias notes) | 22.7 | 27.8 | 18.0 | 65.7 | 33.9 | 13.0 | 9.9 |
+| c1node_settle_ns | 69.8 | 74.7 | 68.0 | 122.9 | 98.8 | 46.8 | 47.2 |
+| c1node_err_130ns_mv | 0.58 | 0.73 | 0.58 | 5.71 | 2.81 | 0.03 | 0.07 |
+| vctrl_err_130ns_mv | 0.052 | 0.076 | 0.048 | 0.776 | 0.254 | 0.003 | 0.006 |
+| leak_na, high / low side (plan 1) | 0.136 / 0.006 | 0.128 / 0.000 | 0.756 / 0.798 | 0.084 / 0.001 | 0.918 / 0.846 | 0.206 / 0.000 | 0.673 / 0.695 |
+| main, leak_na (bias notes) | 0.385 | 0.365 | 0.795 | 0.242 | 0.792 | 0.582 | 0.919 |
+
+- result, model: the filter's values are attempt 2's, so R1's share is attempt 2's: tt 25 C 0.345 / 0.399 / 0.444
+  ps and tt 125 C 0.379 / 0.430 / 0.486 ps at N = 12 / 14 / 16 (model, an estimate from `.noise` and the ISF; the
+  new cell's gates pass the netlist reader). The trim DAC holds the new codes (13 to 28, 36.3 to 72.5 uA).
+- kept: it meets the rule for adopting it: R1's share under 0.5 ps at every ratio at tt 25 and tt 125 C (model),
+  the preset under 40 ns and the leakage under 1 nA at the seven points (preset bench, schematic), the codes inside
+  the DAC. Adopted in the next commits: the filter cell, the trim table, the benches' typed filter values, the
+  tests that hold the filter and the table, and the fault's patch.
+
 ## Left open
 - The pump's budget stays unmet at tt 125 C after three attempts: 0.332 ps (N = 14) with the full replica (model
   bench, commit 8e68f93), best figure; attempt 2's filters would give about 0.24 ps at tt 25 C but fail the
