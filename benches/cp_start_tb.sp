@@ -33,9 +33,9 @@ xcp up upb dn dnb vcp iref trim0 trim1 trim2 trim3 trim4 vdd 0 cp
 
 * loop filter to vdd, both nodes discharged to 0 v
 vam vcp vctrl 0
-r1 vctrl nc1 {10k*rscale}
-c1 nc1 vdd {13p*cscale}
-c2 vctrl vdd {0.65p*cscale}
+r1 vctrl nc1 {5.88k*rscale}
+c1 nc1 vdd {22.1p*cscale}
+c2 vctrl vdd {1.105p*cscale}
 cvar vctrl 0 {40f*cscale}
 .ic v(vctrl)=0 v(nc1)=0
 

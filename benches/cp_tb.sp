@@ -38,9 +38,9 @@ xcp up upb dn dnb vcp iref trim0 trim1 trim2 trim3 trim4 vdd 0 cp
 vam vcp vctrl 0
 rct vs vctrl 1
 vct vs 0 0.35
-r1 vctrl nc1 {10k*rscale}
-c1 nc1 vdd {13p*cscale}
-c2 vctrl vdd {0.65p*cscale}
+r1 vctrl nc1 {5.88k*rscale}
+c1 nc1 vdd {22.1p*cscale}
+c2 vctrl vdd {1.105p*cscale}
 cvar vctrl 0 {40f*cscale}
 
 .control

@@ -90,7 +90,7 @@ worse_pump_slope)
     passes pump --table "$cases/pump_up_worse.csv" --idc 40e-6
     prints "up_err_pct = -5"; prints "dn_err_pct = 2.5"; prints "slope_err_pct = -5" ;;
 good_pump_transfer)
-    # 17 cycles at 250 MHz from 2 ns, 5 ps samples, 20 ps edges; charge q0 + k s on 0.65 pF (VCTRL) and in a
+    # 17 cycles at 250 MHz from 2 ns, 5 ps samples, 20 ps edges; charge q0 + k s on 1.105 pF (VCTRL, the project's C2) and in a
     # current pulse; k 42 uA up, 36 uA down, q0 -0.1 fC; +5 ps gives 0.9 of its charge; both switches on 55 ps
     awk 'function clamp(x) { return x < 0 ? 0 : x > 1 ? 1 : x }
          function pulse(x, a, w) { return 0.7 * (clamp((x - a) / 20e-12) - clamp((x - a - w) / 20e-12)) }
@@ -102,7 +102,7 @@ good_pump_transfer)
                      for (k = 1; k <= n + 1; k++) { e = 2e-9 + (k - 1) * 4e-9
                          ref += pulse(x, e, 2e-9); fb += pulse(x, e + s[k], 1.5e-9)
                          upb += pulse(x, e + 30e-12, 60e-12); dn += pulse(x, e + 35e-12, 60e-12)
-                         if (x >= e + 100e-12) v += q[k] / 0.65e-12
+                         if (x >= e + 100e-12) v += q[k] / 1.105e-12
                          if (x > e + 17.5e-12 && x < e + 72.5e-12) iout += q[k] / 55e-12 }
                      printf "%.10e %.10e %.10e %.10e %.10e %.10e %.10e %.10e %.10e %.10e %.10e %.10e %.10e %.10e\n",
                             x, ref, x, fb, x, v, x, 0.35, x, iout, x, 0.7 - upb, x, dn } }' >"$work/transfer.txt"
@@ -112,8 +112,8 @@ good_pump_transfer)
     # -0.1 fC crosses zero with FB lagging, on the 42 uA side: 2.381 ps; over Icp 40 uA, 2.5 ps
     prints "zero_skew_ps = 2.38095"; prints "offset_ps = 2.5"
     prints "icp_dc_a = 4e-05"; prints "up_err_pct = 5"; prints "dn_err_pct = -10"; prints "slope_err_pct = 10"
-    prints "deadzone_pct = 10"; prints "reset_ps = 55"; prints "points = 17"; prints "c_vctrl_f = 6.5e-13"
-    prints "c_c1node_f = 1.3e-11"; prints "up_slope_i_a = 4.2e-05"; prints "dn_slope_i_a = 3.6e-05"
+    prints "deadzone_pct = 10"; prints "reset_ps = 55"; prints "points = 17"; prints "c_vctrl_f = 1.105e-12"
+    prints "c_c1node_f = 2.21e-11"; prints "up_slope_i_a = 4.2e-05"; prints "dn_slope_i_a = 3.6e-05"
     prints "offset_i_c = -1e-16"; prints "deadzone_i_pct = 10"; prints "points_i = 17"
     passes pump-transfer "$work/transfer.txt" --vdd 0.7 --fref 250e6 --from 0.5e-9 --netlist "$cases/../../spice/lpf.sp" \
         --cscale 1 --cwire 0 --iup-dc 39e-6 --idn-dc 41e-6

@@ -78,8 +78,8 @@ TEST(FilterCaps, EachNodesCapacitanceWithTheCornersScale) {
 
 TEST(FilterCaps, TheProjectsFilter) {
     FilterCaps c = read_filter_caps(std::string(PLL_SOURCE_DIR) + "/spice/lpf.sp", 1.0, 0.15e-15);
-    EXPECT_NEAR(c.vctrl, 0.65e-12 + 0.15e-15, 1e-20);
-    EXPECT_NEAR(c.c1node, 13e-12 + 0.15e-15, 1e-20);
+    EXPECT_NEAR(c.vctrl, 1.105e-12 + 0.15e-15, 1e-20);
+    EXPECT_NEAR(c.c1node, 22.1e-12 + 0.15e-15, 1e-20);
 }
 
 TEST(FilterCaps, ACapacitorAddedToEitherSupplyCounts) {

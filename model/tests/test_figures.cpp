@@ -185,7 +185,7 @@ RippleCall run_ripple(const std::string& name, const std::string& trace)
 {
     std::string stdout_path = out + "/" + name + ".out", stderr_path = out + "/" + name + ".err";
     std::string command = std::string(PLLMODEL) + " ripple --params " + root + "/tests/cases/model_tt.txt" +
-                          " --netlist " + root + "/spice/lpf.sp --ratio 14 --band 13 --trim 12 --vctrl 0.374245" +
+                          " --netlist " + root + "/spice/lpf.sp --ratio 14 --band 13 --trim 21 --vctrl 0.374245" +
                           " --trace " + trace + " >" + stdout_path + " 2>" + stderr_path;
     RippleCall call;
     call.status = std::system(command.c_str());
@@ -202,16 +202,16 @@ RippleCall run_ripple(const std::string& name, const std::string& trace)
 TEST(ModelFigures, RippleTraceIsThePresetRunItsFigureTakes)
 {
     // the tt 25 C table at ratio 14's lock (as the known-answer check `ripple`): the trace's max - min is the
-    // printed sij_preset_pp_ps (6.77703 ps), over ten 100 ns windows of CLKOUT edges (3500 at 3.5 GHz) from 1 us
-    // after the ripple's start at 1 us; its 20 MHz part against the ripple's sine reads 3.02 ps in phase and 1.49 ps
+    // printed sij_preset_pp_ps (6.72295 ps), over ten 100 ns windows of CLKOUT edges (3500 at 3.5 GHz) from 1 us
+    // after the ripple's start at 1 us; its 20 MHz part against the ripple's sine reads 3.00 ps in phase and 1.48 ps
     // in quadrature (within 2%): a swapped sign, a factor of 2 or a shifted time axis fails
     std::string path = out + "/ripple_trace.csv";
     std::remove(path.c_str());
     RippleCall call = run_ripple("ripple_trace", path);
     ASSERT_EQ(call.status, 0) << call.log;
     ASSERT_EQ(call.figures.count("sij_preset_pp_ps"), 1u);
-    EXPECT_NEAR(call.figures.at("sij_preset_pp_ps"), 6.77703, 1e-5);
-    EXPECT_NEAR(call.figures.at("sij_pp_ps"), 6.69118, 1e-5);
+    EXPECT_NEAR(call.figures.at("sij_preset_pp_ps"), 6.72295, 1e-5);
+    EXPECT_NEAR(call.figures.at("sij_pp_ps"), 6.67405, 1e-5);
 
     std::ifstream file(path);
     std::string line;
@@ -245,8 +245,8 @@ TEST(ModelFigures, RippleTraceIsThePresetRunItsFigureTakes)
         in_phase += 2 * error[k] * std::sin(w * (t[k] - start)) / t.size();
         quadrature += 2 * error[k] * std::cos(w * (t[k] - start)) / t.size();
     }
-    EXPECT_NEAR(in_phase * 1e12, 3.02, 0.06);
-    EXPECT_NEAR(quadrature * 1e12, 1.49, 0.03);
+    EXPECT_NEAR(in_phase * 1e12, 3.00, 0.06);
+    EXPECT_NEAR(quadrature * 1e12, 1.48, 0.03);
 }
 
 TEST(ModelFigures, RippleTraceToABadPathFailsWithoutAFigure)

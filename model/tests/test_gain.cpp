@@ -64,9 +64,9 @@ TEST(DeviceCap, AddsToC2InTheLinearLoop)
     Design design = tt_design();
     Pair pair{14, 12, 0.35, 2e9};
     LinearLoop loop = linear_loop(design, 14, pair, 15);
-    EXPECT_NEAR(loop.c2, 0.65e-12 + 97.58e-15, 0.01e-15);
+    EXPECT_NEAR(loop.c2, 1.105e-12 + 97.58e-15, 0.01e-15);
     LinearLoop bare = loop;
-    bare.c2 = 0.65e-12;
+    bare.c2 = 1.105e-12;
     // more capacitance on VCTRL: the pole falls, the margin too
     EXPECT_LT(loop.phase_margin_deg(), bare.phase_margin_deg() - 0.5);
 }

@@ -168,9 +168,9 @@ TEST(Netlist, ProjectFilterReturnsToVdd)
 {
     FilterValues filter = read_filter(root + "/spice/lpf.sp", 1.15, 1.10);
     EXPECT_EQ(filter.ret, Return::vdd);
-    EXPECT_NEAR(filter.r1, 11.5e3, 1e-6);
-    EXPECT_NEAR(filter.c1, 14.3e-12, 1e-18);
-    EXPECT_NEAR(filter.c2, 0.715e-12, 1e-18);
+    EXPECT_NEAR(filter.r1, 6.762e3, 1e-6);
+    EXPECT_NEAR(filter.c1, 24.31e-12, 1e-18);
+    EXPECT_NEAR(filter.c2, 1.2155e-12, 1e-18);
 }
 
 TEST(Netlist, BothReturnNodes)
@@ -236,8 +236,8 @@ TEST(Netlist, ProjectFilterReturnedToVssIsReadSo)
     text.replace(text.find("C2 VCTRL VDD"), 12, "C2 VCTRL VSS");
     FilterValues vss = parse_filter(text, "lpf.sp", 1, 1);
     EXPECT_EQ(vss.ret, Return::vss);
-    EXPECT_NEAR(vss.c1, 13e-12, 1e-20);
-    EXPECT_NEAR(vss.c2, 0.65e-12, 1e-20);
+    EXPECT_NEAR(vss.c1, 22.1e-12, 1e-20);
+    EXPECT_NEAR(vss.c2, 1.105e-12, 1e-20);
 }
 
 TEST(Netlist, ElementsTheModelLeavesOutFail)
@@ -319,7 +319,9 @@ TEST(Loop, PhaseStepSettlesWithTheRightSign)
     Design design{read_params(root + "/tests/cases/model_tt.txt"), read_filter(root + "/spice/lpf.sp", 1, 1)};
     OscTable osc(design.params.osc);
     double vctrl = *osc.lock_voltage(12, 3.5e9, 0.2, 0.5);
-    StepResult step = step_run(design, 14, 12, 7, vctrl, 100e-12, 150);
+    // trim 13 (35 uA): about the table's Icp Kvco / N, 34 uA x 2.45 GHz/V / 14, for the filter at 1/1.7 of the first
+    // cut's impedance
+    StepResult step = step_run(design, 14, 12, 13, vctrl, 100e-12, 150);
     ASSERT_GE(step.phases.errors.size(), 149u);
     EXPECT_NEAR(step.phases.errors[0], 100e-12, 1e-12);
     // FB lagging pumps up: the next error is smaller and of the same sign

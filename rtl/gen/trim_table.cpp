@@ -14,8 +14,9 @@ namespace {
 
 constexpr double kRefGhz = 0.25;
 constexpr double kWindowEdge = 0.20;
-// the second design review's trimmed loop: 20 uA at 2.45 GHz/V, N 14 (crossover 5.3 MHz, bandwidth 8.5 MHz)
-constexpr double kIcpKvco = 20e-6 * 2.45;
+// the second design review's trimmed loop: 20 uA at 2.45 GHz/V, N 14 (crossover 5.3 MHz, bandwidth 8.5 MHz), with
+// the filter's impedance at 1/1.7 (spice/lpf.sp) and Icp 1.7 times higher for the same loop: 34 uA
+constexpr double kIcpKvco = 34e-6 * 2.45;
 constexpr double kIcpLsb = 2.5e-6;
 constexpr int kTypicalRatio = 14;
 constexpr int kBands = 32;
@@ -224,7 +225,7 @@ int main(int argc, char** argv) {
     out << "; do not edit\n";
     char line[160];
     std::snprintf(line, sizeof line,
-                  "// Icp * Kvco / N held at 20 uA * 2.45 GHz/V / 14; Kvco the geometric centre of a band's lock slopes"
+                  "// Icp * Kvco / N held at 34 uA * 2.45 GHz/V / 14; Kvco the geometric centre of a band's lock slopes"
                   " over the tables (* where the search picks it)\n");
     out << line;
     out << "function automatic logic [4:0] trim_lookup(input logic [1:0] ratio_code, input logic [4:0] band_code);\n";

@@ -685,3 +685,7 @@ design notes keep the longer account and the figures of each run.
   against the plan's 40 (19.0 ns at ss 125 C, 0.878 nA; preset bench, schematic). Cause: VMID's follower cannot
   sink C1's charge: VMID is dragged to 0.615 V and falls at about 176 uA; with VMID held ideal the same gates settle
   in 32.7 ns. Fix: not done here (the follower is the bias block's); attempt record for noise_shares, R1 attempt 2.
+- The same filter with `pmos_sram l=40n` PMOS halves of 140 fins on each node read preset_settle_ns 40.26 at ss -40 C
+  against 40 (0.903 nA). Cause: VCTRL's error peaked at 5.02 mV as VMID came down, and C2 with the varactors
+  discharges through the VCTRL gate alone, so equal gates on both nodes were not the least error. Fix: 170 fins on
+  VCTRL and 115 on the C1 node: peak 4.59 mV, under 1 ns at every point, 0.918 nA (R1 attempt 3, adopted).

@@ -310,10 +310,27 @@ times the reset pulse's duty d and the slow part times d^2, scaled by Icp.
 - result, model: the filter's values are attempt 2's, so R1's share is attempt 2's: tt 25 C 0.345 / 0.399 / 0.444
   ps and tt 125 C 0.379 / 0.430 / 0.486 ps at N = 12 / 14 / 16 (model, an estimate from `.noise` and the ISF; the
   new cell's gates pass the netlist reader). The trim DAC holds the new codes (13 to 28, 36.3 to 72.5 uA).
-- kept: it meets the rule for adopting it: R1's share under 0.5 ps at every ratio at tt 25 and tt 125 C (model),
-  the preset under 40 ns and the leakage under 1 nA at the seven points (preset bench, schematic), the codes inside
-  the DAC. Adopted in the next commits: the filter cell, the trim table, the benches' typed filter values, the
-  tests that hold the filter and the table, and the fault's patch.
+- kept: yes, adopted (the commit after this record's): it meets R1's share under 0.5 ps at every ratio at tt 25 and
+  tt 125 C (model), the preset under 40 ns and the leakage under 1 nA at the seven points (preset bench, schematic),
+  the codes inside the DAC. `spice/lpf.sp` holds the 170 / 115 cell; `rtl/gen/trim_table.cpp` holds Icp Kvco / N at
+  34 uA x 2.45 GHz/V / 14 and `rtl/trim_table.svh` is generated again from the seven tables of the tree (codes 14
+  to 28, 37.5 to 72.5 uA); `benches/cp_tb.sp` and `benches/cp_start_tb.sp` type the new values. Tests: the 19 that
+  failed with the new cell and table (as in R1 attempt 1) now hold the new filter (the ss-scaled values 6.762 kOhm,
+  24.31 pF, 1.2155 pF; C2 1.105 pF under the device capacitance; the pump-transfer check's synthetic VCTRL on
+  1.105 pF), a step at trim 13 (35 uA) instead of 7, and the one-ratio known answers at the new table's trims
+  (ratio 14's cold start at trim 20, the step and ripple presets at trim 21: settle_cycles 48 and 7, sij_pp_ps
+  6.67405, sij_preset_pp_ps 6.72295, the trace's 20 MHz part 3.00 and 1.48 ps); the fixture
+  `tests/cases/model_tt_bench.txt` gains the pump rows of trims 21 and 28 from `python3 benches/pump.py --corner tt
+  --temp 25 --model-rows --trims 21,28` (schematic, tree of 05b7704, 63 s), since the table now reaches trim 28.
+  `ctest` passes all 321 (with the table's constant halved in a scratch build six fail, with C1 doubled in the cell
+  three); the logic bench (`benches/logic.sh`) reads failures 0. The fault's patch `tests/faults/filter_return.patch`
+  is rebased on the new cell (C1 and C2 to VSS): `pllmodel figures` on the tt 25 C records (pump x 1.7) reads
+  sij_pp_ps 93.4 ps with it against 2.48 without, over the row's 15. `benches/cp_start_tb.sp` at tt: the start
+  current at VCTRL = 0 unchanged (10.37 uA against 10.37), VCTRL's rise over the deck 454.5 mV against 665.2 mV with
+  the first cut's filter (1.7 times the capacitance at the deck's fixed trim); `benches/cp_tb.sp` at tt runs (its
+  VCTRL held by a source).
+- not run: the model and loop benches with the new cell and table (the lead's; the model bench measures the pump at
+  the new trims itself), the preset bench's release of PRESET, the faults under signoff.
 
 ## Left open
 - The pump's budget stays unmet at tt 125 C after three attempts: 0.332 ps (N = 14) with the full replica (model
@@ -321,10 +338,10 @@ times the reset pulse's duty d and the slow part times d^2, scaled by Icp.
   power-up settling. With the filter of R1 attempt 1 as well (the scaled model on the tt 125 C records of commit
   8e68f93) it would read 0.271 ps (N = 14) and 0.292 ps (N = 16). The other -40 C and ss, ff points were not run
   with the model bench.
-- R1's budget stays unmet: 0.521 ps at tt 25 C and 0.561 ps at tt 125 C (N = 14; 0.579 and 0.634 at N = 16), model
-  bench, commit 8e68f93. Its best figure is R1 attempt 1's 0.425 ps at tt 25 C and 0.458 ps at tt 125 C (N = 14;
-  0.473 and 0.517 at N = 16), the scaled model on those runs' records, not adopted: at tt 125 C even a = 1.5 leaves
-  N = 16 over 0.5 ps.
+- R1's budget is met by the filter of R1 attempt 3 (adopted): 0.345 / 0.399 / 0.444 ps at tt 25 C and 0.379 /
+  0.430 / 0.486 ps at tt 125 C (N = 12 / 14 / 16), the scaled model on the records of the model bench runs of commit
+  8e68f93, not yet a model bench run of its own (0.521 and 0.561 ps at N = 14 before). The other points (-40 C, ss,
+  ff) were not run with the model.
 - The pump bench's settling run (power-up from zero, also the start from the operating point) stops on a too-small
   time step at `xbias.enb` at tt 25 C and at -40 C on every corner on main 4224869, with or without these cells; the
   settling rows there were not run for any attempt.

@@ -92,24 +92,50 @@ fins) left the replica amplifier's pair in triode at 125 C (tails 7% low); not t
 
 ## Loop filter
 
-R1 = 10 kOhm in series with C1 = 13 pF, and C2 = 0.65 pF, all from VCTRL to VDD, with the corner's scales.
-Two transmission gates connect VMID to VCTRL and to the R1-C1 node (C1N). They are RVT: at mid-rail and
-125 C the RVT on/off current ratio is about three times that of LVT (gm/ID tables, l = 40n, 0.33 V against
-0.01 V). The VCTRL gate is large (NMOS 64, PMOS 48 fins) so that VCTRL is held within 5 mV of VMID while C1N is
-still settling through R1. The PMOS of the C1N gate is l = 80n (32 fins) because the PMOS half carries most of
-the off current; a DC check at ss showed 0.41 nA for a `pmos_rvt l=40n nfin=48` at 0.2 V and 0.22 nA at l=80n,
-and 0.11 nA for the NMOS at either length.
+R1 = 5.88 kOhm in series with C1 = 22.1 pF, and C2 = 1.105 pF, all from VCTRL to VDD, with the corner's scales:
+the first cut's 10 kOhm, 13 pF and 0.65 pF at 1/1.7 of their impedance, with Icp 1.7 times higher in the trim table
+(Icp Kvco / N held at 34 uA x 2.45 GHz/V / 14), so that R1 C1 (130 ns), R1 C2 (6.5 ns) and Icp Kvco R1 / N, the loop's
+shape, are the first cut's. The table's codes run 14 to 28 (37.5 to 72.5 uA), inside the DAC's 2.5 to 80 uA.
 
 R1's thermal noise is the filter's share of the random jitter (noise notes): 4kTR1 through the filter, 83% of it
-integrated from 1 to 10 MHz, where the loop's bandwidth lies. The loop's shape fixes R1 C1, R1 C2 and Icp Kvco R1 / N,
-so the one free choice is the impedance level: with R1 / a, C1 a, C2 a and Icp a the share goes as a^-1/2 (the model
-on the tt 25 C records: 0.52, 0.47, 0.43, 0.39 and 0.37 ps at N = 14 for a = 1 to 2 in steps of 0.25). The preset
-sets the other end. The VCTRL gate settles VCTRL only as fast as the C1 node comes to VMID, since R1 pulls VCTRL
-towards the C1 node, and each gate's leakage grows with the width that lowers its resistance, so at a fixed
-leakage the preset's time grows with C1. At a = 1.5 (6.67 kOhm, 19.5 pF, 0.975 pF, Icp 30 uA in the table) R1 reads
-0.43 ps, and at ss 125 C the preset settles VCTRL in 56.6 ns and the C1 node in 117 ns with the C1 node's gate 1.5
-times wider (0.93 nA), or in 46.2 and 118 ns with every gate 1.5 times wider (1.19 nA), against the plan's 40 ns and
-1 nA. The filter therefore stays at a = 1, over R1's 0.5 ps at some points (attempt record for noise_shares).
+integrated from 1 to 10 MHz, where the loop's bandwidth lies. At a fixed loop shape the one free choice is the
+impedance level: with R1 / a, C1 a, C2 a and Icp a the share goes as a^-1/2 (the model on the tt 25 C records: 0.52,
+0.47, 0.43, 0.39 and 0.37 ps at N = 14 for a = 1 to 2 in steps of 0.25). Its largest reading at a = 1, 0.634 ps
+(N = 16, tt 125 C), asks a >= 1.61; at a = 1.7 the model reads 0.345 to 0.444 ps at tt 25 C and 0.379 to 0.486 ps at
+tt 125 C over N = 12 to 16 (attempt record for noise_shares).
+
+Two transmission gates connect VMID to VCTRL and to the R1-C1 node (C1N). The cost of a larger C1 is the preset's:
+at power-up C1 holds no charge and C1N sits at VDD, and when PRESET rises the gates pour C1's charge into VMID,
+whose follower sinks it at some 180 uA (ss -40 C): VMID is dragged to about 0.62 V within a nanosecond and comes
+back over some 50 ns. The bench takes VCTRL's error against VMID, so what matters is VCTRL's error while VMID is
+high, about Rv dV/dt (C2 + Cvar + C1 Rc / R1), Rv and Rc the two gates' resistances and dV/dt VMID's fall: C2 and
+the varactors discharge through the VCTRL gate as fast as VMID falls, and C1's current crosses R1 in the ratio Rc /
+R1. While VMID is high the PMOS halves carry (their Vsg is VMID) and the NMOS halves hardly conduct; the error
+peaks as VMID nears its level, some 60 mV above it at ss -40 C, where neither half conducts well. With VMID held
+ideal, gates of the same kinds with SRAM l = 20n PMOS halves of 64 fins settle in 32.7 ns at ss -40 C, where
+the follower makes it 57.5 ns: the time is the follower's, not the gates'.
+
+Each gate's leakage is counted on the side of VMID that leaks (the leakage deck holds VCTRL 0.2 V above and below):
+an NMOS half leaks to the low side (subthreshold, its source the far node) and some 2 to 4.4 pA a fin to the high
+side, a PMOS half to the high side. The devices (gm/ID tables: one fin, 10 mV across, source at VDD/2 or above it,
+ss -40 C; leakage at 125 C):
+
+| device | on at VDD/2 / +60 mV (uS a fin) | leakage, high side ss / ff 125 C (pA a fin) | low side ss 125 C |
+|---|---|---|---|
+| `nmos_lvt l=40n` | 35.0 / 10.8 | 2.05 / 4.43 | 16.1 |
+| `nmos_rvt l=40n` | 8.4 / 0.74 | 2.39 / 5.12 | 2.2 |
+| `pmos_rvt l=40n` | 5.5 / 17.4 | 7.62 / 4.09 | 0.03 |
+| `pmos_sram l=20n` | 3.0 / 15.4 | 5.23 / 2.73 | 0.03 |
+| `pmos_sram l=40n` | 1.8 / 9.9 | 2.84 / 1.48 | 0.03 |
+
+The NMOS halves are LVT: four times RVT's conductance at VDD/2 and -40 C, where the preset ends, their leakage on
+the low side, which no PMOS half shares; 26 fins each take 0.85 nA of that side at ss 125 C. The PMOS halves are
+SRAM l = 40n, the most conductance per pA of the high side at VMID + 30 to + 90 mV (3.5 uS per pA at + 60 mV,
+against 2.9 for SRAM l = 20n and 2.3 for RVT l = 40n), where the error peaks: 170 fins on VCTRL and 115 on C1N, the
+larger share on VCTRL because C2 and the varactors discharge through it (the error's least for a given sum lies near
+0.6 of it on VCTRL). The high side then reads 0.918 nA at ss 125 C, the worst point. The sums of the per-fin
+leakages give the leakage deck's figures within 3%, and the C1 node's decay in that ideal-VMID run, 18.8 to 20.5 ns,
+the 19.7 ns of C1 (Rc || (R1 + Rv)) from the on-conductance column.
 
 ## Benches
 
@@ -202,17 +228,25 @@ and 2.33, overlap_min_pct 67.0 and 70.8.
 The tail current holds within -9.9% and +12.9% of 420 uA over process and temperature (the diode's VGS and the
 cascoded sink's density set it).
 
-`benches/preset_tb.sp` (bias, lpf, pfd, cp; HOLD high, TRIM 31), the bias block of commit 730b284, the bench of
-commit 6a725d4 (without the leakage copies), each corner's supply; leakage from `benches/preset_leak.sp`:
+`benches/preset_tb.sp` (bias, lpf, pfd, cp; HOLD high, TRIM 31), the filter of this section (R1 attempt 3 of the
+noise_shares record), the tree of main 05b7704 (bias block of commit 730b284, pump of commit 8e68f93), each corner's
+supply, schematic; leakage from `benches/preset_leak.sp`. VCTRL's error is taken against VMID, which the preset drags
+up (its highest below), so a preset_settle_ns under 1 ns means VCTRL never left 5 mV of VMID after the first
+nanosecond; the largest error after 14 ns is 4.59 mV at ss -40 C, the margin of that row:
 
 | figure | tt 25 | tt -40 | tt 125 | ss -40 | ss 125 | ff -40 | ff 125 |
 |---|---|---|---|---|---|---|---|
-| VCTRL when PRESET rises (V) | 0.699 | 0.699 | 0.698 | 0.664 | 0.663 | 0.734 | 0.732 |
-| vctrl_err_130ns_mv | 0.011 | 0.025 | 0.006 | 1.19 | 0.14 | 0.00005 | 0.0001 |
-| c1node_err_130ns_mv | 0.14 | 0.30 | 0.09 | **9.7** | 1.8 | 0.0008 | 0.002 |
-| preset_settle_ns (VCTRL to 5 mV) | 22.7 | 27.8 | 18.0 | **65.7** | 33.9 | 13.0 | 9.9 |
-| c1node_settle_ns | 65.0 | 73.0 | 58.2 | 140.2 | 94.3 | 39.8 | 36.9 |
-| leak_na (worst side) | 0.385 | 0.365 | 0.795 | 0.242 | 0.792 | 0.582 | 0.919 |
+| VCTRL when PRESET rises (V) | 0.700 | 0.700 | 0.699 | 0.665 | 0.664 | 0.735 | 0.733 |
+| VMID's highest after PRESET rises (V) | 0.647 | 0.657 | 0.634 | 0.619 | 0.594 | 0.691 | 0.670 |
+| vctrl_err_130ns_mv | 0.052 | 0.076 | 0.048 | 0.776 | 0.254 | 0.003 | 0.006 |
+| c1node_err_130ns_mv | 0.58 | 0.73 | 0.58 | 5.71 | 2.81 | 0.03 | 0.07 |
+| preset_settle_ns (VCTRL to 5 mV) | 0.64 | 0.59 | 0.69 | 0.89 | 1.00 | 0.43 | 0.52 |
+| c1node_settle_ns | 69.8 | 74.7 | 68.0 | 122.9 | 98.8 | 46.8 | 47.2 |
+| vctrl_err_fulltrim_mv | 0.052 | 0.076 | 0.048 | 0.776 | 0.254 | 0.003 | 0.006 |
+| leak_na, high / low side | 0.136 / 0.006 | 0.128 / 0.000 | 0.756 / 0.798 | 0.084 / 0.001 | 0.918 / 0.846 | 0.206 / 0.000 | 0.673 / 0.695 |
+
+VMID reads 0.3365 V at 130 ns at ss -40 C (0.3354 V with the first cut's filter and gates, 65.7 ns there), against
+its settled 0.3315 V.
 
 With the leakage copies in the deck (their gates on VMID, VCTRL on a divider) VCTRL stood 0.07 V above the supply
 when PRESET rose at ss 125 C and the preset read 40.3 ns there and 54.7 ns at ss -40 C: the copies loaded VMID.
@@ -242,8 +276,9 @@ tt gave 93 ns and 27 pA; RVT 48/48 fins at ss gave 33 ns and 0.99 nA.
 
 ## Open
 
-- The preset takes 65.7 ns at ss -40 C against the plan's 40 (33.9 ns at ss 125 C), and C1's node is still 9.7 mV
-  from VMID at 130 ns there (140 ns to 5 mV): the follower and the filter's gates at 0.665 V and cold; not traced.
+- C1's node is still 5.7 mV from VMID at 130 ns at ss -40 C (123 ns to 5 mV); PRESET stays on through SEARCH and
+  TRIM, so it goes on settling, but VCTRL's release at ACQUIRE was not simulated with these gates (their channel
+  charge, 196 fins on VCTRL against 112 before).
 - The follower cannot sink the C1 preset charge at its tail current: VMID is pulled toward C1N for tens of ns
   after PRESET rises. R1's figures are taken against the VMID node and pass at 130 ns, but VMID itself must be back
   at VDD/2 by the first count window; that is not printed yet.
