@@ -329,8 +329,13 @@ times the reset pulse's duty d and the slow part times d^2, scaled by Icp.
   current at VCTRL = 0 unchanged (10.37 uA against 10.37), VCTRL's rise over the deck 454.5 mV against 665.2 mV with
   the first cut's filter (1.7 times the capacitance at the deck's fixed trim); `benches/cp_tb.sp` at tt runs (its
   VCTRL held by a source).
+- run again on the adopted tree (commit f87c72e, the project's own decks): `benches/preset_tb.sp` at ss -40 and ss
+  125 C reads 0.89 and 1.00 ns (c1node_err_130ns_mv 5.71 and 2.81), `benches/preset_leak.sp` at the seven points
+  the same leakage to four digits (0.9177 nA at ss 125 C). The release, a scratch copy of the preset deck with PRESET
+  falling at 200 ns and HOLD kept high: VCTRL moves by +0.72 mV from 199 to 240 ns at ss -40 C (+0.87 mV with the
+  first cut's cell) and by +0.09 mV at ff -40 C, at most +0.89 mV on the way (main -0.04 mV, +0.36 mV at most).
 - not run: the model and loop benches with the new cell and table (the lead's; the model bench measures the pump at
-  the new trims itself), the preset bench's release of PRESET, the faults under signoff.
+  the new trims itself), the faults under signoff.
 
 ## Left open
 - The pump's budget stays unmet at tt 125 C after three attempts: 0.332 ps (N = 14) with the full replica (model

@@ -129,13 +129,13 @@ ss -40 C; leakage at 125 C):
 | `pmos_sram l=40n` | 1.8 / 9.9 | 2.84 / 1.48 | 0.03 |
 
 The NMOS halves are LVT: four times RVT's conductance at VDD/2 and -40 C, where the preset ends, their leakage on
-the low side, which no PMOS half shares; 26 fins each take 0.85 nA of that side at ss 125 C. The PMOS halves are
+the low side, which no PMOS half shares; 26 fins on each node take 0.85 nA of that side together at ss 125 C. The PMOS halves are
 SRAM l = 40n, the most conductance per pA of the high side at VMID + 30 to + 90 mV (3.5 uS per pA at + 60 mV,
 against 2.9 for SRAM l = 20n and 2.3 for RVT l = 40n), where the error peaks: 170 fins on VCTRL and 115 on C1N, the
 larger share on VCTRL because C2 and the varactors discharge through it (the error's least for a given sum lies near
 0.6 of it on VCTRL). The high side then reads 0.918 nA at ss 125 C, the worst point. The sums of the per-fin
 leakages give the leakage deck's figures within 3%, and the C1 node's decay in that ideal-VMID run, 18.8 to 20.5 ns,
-the 19.7 ns of C1 (Rc || (R1 + Rv)) from the on-conductance column.
+matches the 19.7 ns of C1 (Rc || (R1 + Rv)) from the on-conductance column.
 
 ## Benches
 
@@ -277,8 +277,9 @@ tt gave 93 ns and 27 pA; RVT 48/48 fins at ss gave 33 ns and 0.99 nA.
 ## Open
 
 - C1's node is still 5.7 mV from VMID at 130 ns at ss -40 C (123 ns to 5 mV); PRESET stays on through SEARCH and
-  TRIM, so it goes on settling, but VCTRL's release at ACQUIRE was not simulated with these gates (their channel
-  charge, 196 fins on VCTRL against 112 before).
+  TRIM, so it goes on settling. The release was run only in a scratch copy of the preset deck (PRESET falling at
+  200 ns, HOLD high) at ss -40 and ff -40 C: VCTRL moved by +0.72 and +0.09 mV in the 40 ns after it, at most
+  +0.89 mV; the loop benches start from the model's preset instead.
 - The follower cannot sink the C1 preset charge at its tail current: VMID is pulled toward C1N for tens of ns
   after PRESET rises. R1's figures are taken against the VMID node and pass at 130 ns, but VMID itself must be back
   at VDD/2 by the first count window; that is not printed yet.
