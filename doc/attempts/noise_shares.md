@@ -334,6 +334,12 @@ times the reset pulse's duty d and the slow part times d^2, scaled by Icp.
   the same leakage to four digits (0.9177 nA at ss 125 C). The release, a scratch copy of the preset deck with PRESET
   falling at 200 ns and HOLD kept high: VCTRL moves by +0.72 mV from 199 to 240 ns at ss -40 C (+0.87 mV with the
   first cut's cell) and by +0.09 mV at ff -40 C, at most +0.89 mV on the way (main -0.04 mV, +0.36 mV at most).
+- the generated table itself (its 2.5 uA steps, not the pump x 1.7 at the old codes): `pllmodel figures` on the
+  fixture `tests/cases/model_tt_bench.txt` (older cells, tt 25 C, with the pump rows above) reads `bw_min_mhz` /
+  `bw_max_mhz` / `pm_min_deg` 6.117 / 9.180 / 59.93 with the adopted cell and table (this tree's build) against
+  6.056 / 9.874 / 58.65 with the first cut's (built from 05b7704), rows 6 / 12 / 55; `lock_us` 1.795 and 1.791,
+  `sij_pp_ps` 7.00 and 7.05, R1's share 0.383 against 0.498 ps (N = 14) on that file. The highest bandwidth falls
+  by 7% as the finer steps bring the top pairs nearer the target.
 - not run: the model and loop benches with the new cell and table (the lead's; the model bench measures the pump at
   the new trims itself), the faults under signoff.
 
