@@ -194,16 +194,165 @@ times the reset pulse's duty d and the slow part times d^2, scaled by Icp.
 - kept: no. It meets R1's budget at the cost of the preset's 40 ns line (by 17 ns) or its 1 nA line; that trade is
   the plan's to make, and taking it asks for new pump rows in the test fixture and new known answers.
 
+## Attempt 2 (R1): the filter at 1/1.7 of its impedance, the preset gates chosen by on-conductance per leakage
+- analysis, noise: the share goes as a^-1/2 (above); the largest reading, 0.634 ps (N = 16, tt 125 C), asks
+  a >= 1.61. Taken a = 1.7: R1 5.88 kOhm, C1 22.1 pF, C2 1.105 pF (R1 C1 129.9 ns, R1 C2 6.50 ns), C1 9.1 pF larger.
+  The table's Icp Kvco / N then held at 34 uA x 2.45 GHz/V / 14: the codes of the table of commit 8e68f93 run 13 to
+  28 (36.3 to 72.5 uA) instead of 7 to 16, inside the DAC's 2.5 to 80 uA, and each entry's Icp lies -8.5% to +5.9%
+  from 1.7 times its old code's (the 2.5 uA step is a smaller part of the larger currents).
+- analysis, preset: what the preset bench shows at ss -40 C (the a = 1.7 runs below, waveforms of VCTRL, the C1
+  node and VMID). When PRESET rises the gates share C1's charge with VMID, whose follower cannot sink it: VMID jumps
+  from 0.285 V (the bias block still coming up) to 0.615 V within 1 ns and then falls at 6.5 mV/ns (20 to 40 ns),
+  about 176 uA out of the 27 pF it now carries; it is back within 25 mV of its final 0.336 V only at 70 ns. The
+  bench's error is taken against VMID, so while VMID is high the gates' PMOS halves (Vsg = VMID) carry the charge
+  and VCTRL follows VMID within 3 to 4 mV; the error peaks (6.1 mV at 50 ns) where VMID lies some 60 mV above its
+  final value and neither half conducts well, and it leaves 5 mV only when the NMOS halves take over. VCTRL's error
+  is about I Rc Rv / (R1 + Rc + Rv) for a current I out of C1 through the C1 node's gate (Rc) and through R1 and
+  the VCTRL gate (Rv): equal conductance on the two nodes, and as much as the leakage allows at VMID + 60 mV and at
+  VDD/2.
+- device data (scratch `.op` decks outside the project, `tools/spicerun.py`, one fin each, under 1 s a point): the
+  on-conductance with 10 mV across, source at VDD/2 (ideal divider) and raised above it, ss -40 C; the off leakage
+  with the far node 0.2 V above (hi) or below (lo) VDD/2, gate off, as the leakage deck biases the gates. In uS and
+  pA a fin:
+
+| device | g, VDD/2 | g, +30 mV | g, +60 mV | g, +90 mV | leak hi ss / ff / tt 125 C | leak lo ss 125 C |
+|---|---|---|---|---|---|---|
+| `nmos_lvt l=40n` | 35.0 | 21.9 | 10.8 | 3.9 | 2.05 / 4.43 / 2.84 | 16.1 |
+| `nmos_rvt l=40n` (main) | 8.4 | 2.8 | 0.74 | 0.17 | 2.39 / 5.12 / 3.18 | 2.2 |
+| `pmos_rvt l=40n` (main, VCTRL) | 5.5 | 10.8 | 17.4 | 24.6 | 7.62 / 4.09 / 5.68 | 0.03 |
+| `pmos_rvt l=80n` (main, C1 node) | 3.0 | 6.1 | 10.0 | 14.3 | 4.21 / 2.27 / 2.84 | 0.03 |
+| `pmos_sram l=20n` | 3.0 | 7.9 | 15.4 | 24.5 | 5.23 / 2.73 / 3.75 | 0.03 |
+| `pmos_sram l=40n` | 1.8 | 5.0 | 9.9 | 16.0 | 2.84 / 1.48 / 2.16 | 0.03 |
+| `pmos_lvt l=40n` | 18.1 | 25.8 | 33.7 | 41.7 | 44.8 / 24.0 / 33.1 | 0.17 |
+
+  The two sides of the leakage deck are two budgets: the NMOS halves leak to the low side (subthreshold, the far
+  node their source) and little to the high side, the PMOS halves to the high side. Per pA on its own side,
+  `nmos_lvt` gives 2.2 uS cold at VDD/2 against 3.8 for `nmos_rvt`, but `nmos_rvt`'s high-side leakage (5.1 pA a fin
+  at ff 125 C) is the PMOS halves' budget, and its 8.4 uS at -40 C is a quarter of LVT's: LVT for the NMOS halves.
+  For the PMOS halves at VMID + 60 mV, SRAM l = 20n gives 2.95 uS per pA (ss 125 C) against 2.28 for RVT l = 40n and
+  0.75 for LVT (SRAM l = 40n: 3.49, attempt 3). Second method: the sums of these per-fin leakages give the leakage deck's figures within 3% (the 76-fin
+  cell below: 0.844 and 0.902 nA against 0.845 and 0.878); and the C1 node's decay with VMID held ideal (below), 18.8 to 20.5 ns,
+  against C1 (Rc || (R1 + Rv)) = 19.7 ns from the VDD/2 column.
+- change (scratch copies of `spice/lpf.sp` and of the preset decks, not committed): the filter at a = 1.7, each node
+  `nmos_lvt l=40n` 26 fins and `pmos_sram l=20n` 64 fins, then 76 fins.
+- run: `benches/preset_tb.sp` (a copy including the scratch filter and writing the waveforms) at ss -40 and ss 125 C,
+  `benches/preset_leak.sp` (copy) at the seven points, `python3 tools/spicerun.py`, schematic, tree of main 05b7704
+  (pump of commit 8e68f93), 150 to 220 s a preset run; a diagnostic copy of the preset deck with the filter's VMID
+  port on an ideal VDD/2 (its errors taken against it), ss -40 C. The model: `pllmodel figures` (built from commit
+  8e68f93) on the parameter files of the model bench runs of commit 8e68f93 at tt 25 and tt 125 C with the filter
+  cell replaced by the 76-fin one and the pump's `pump`, `pump_dc`, `pump_seed` and `cp_noise` records times 1.7 at
+  the same codes (as above), 5.4 to 5.7 s each.
+
+| filter, gates on each node | ss -40 C: preset_settle_ns / c1node_settle_ns / c1node_err_130ns_mv | ss 125 C: the same | leak_na, worst point |
+|---|---|---|---|
+| main (10k, 13 pF): RVT NMOS 64, PMOS 48 (VCTRL) and 32 at l=80n (C1 node) | 65.7 / 140.2 / 9.7 | 33.9 / 94.3 / 1.8 | 0.919 (ff 125 C) |
+| a = 1.7: LVT NMOS 26, SRAM PMOS 64 | 57.5 / 127.3 / 6.41 | 29.7 / 103.8 / 3.28 | 0.844 (ss 125 C, low side) |
+| a = 1.7: LVT NMOS 26, SRAM PMOS 76 | **50.9** / 121.9 / 5.56 | 19.0 / 98.2 / 2.75 | 0.878 (ss 125 C, high side) |
+| a = 1.7, 64 fins, VMID an ideal VDD/2 (diagnostic) | 32.7 / 74.5 / 0.58 | | |
+
+  (main's row: the bias notes' preset results and the pending row `preset_settle`, bias block of commit 730b284;
+  not run again here.) The 76-fin cell's leakage, high / low side (nA): tt 25 C 0.136 / 0.005, tt -40 C 0.128 /
+  0.000, tt 125 C 0.738 / 0.797, ss -40 C 0.084 / 0.000, ss 125 C 0.878 / 0.845, ff -40 C 0.206 / 0.001, ff 125 C
+  0.667 / 0.694.
+- result, model (an estimate from `.noise` and the ISF), R1's share at N = 12 / 14 / 16: tt 25 C 0.345 / 0.399 /
+  0.444 ps (0.450 / 0.521 / 0.579 before), tt 125 C 0.379 / 0.430 / 0.486 ps (0.494 / 0.561 / 0.634 before); the
+  pump's share with it 0.212 and 0.254 ps (N = 14). `bw_min_mhz` / `bw_max_mhz` / `pm_min_deg` 6.217 / 9.916 /
+  59.56 at tt 25 C (6.231 / 9.938 / 58.59 before) and 8.291 / 9.903 / 59.60 at tt 125 C (8.316 / 9.927 / 58.64);
+  `lock_us` 1.739 and 1.795, `sij_pp_ps` 2.48 and 6.66, as before. The files' `vctrl_cap` rows are the old cell's
+  (its gates' own capacitance), which the new gates change by a few fF against C2's 1.1 pF.
+- result, preset: met at ss 125 C (19.0 ns against 40; main 33.9) and the leakage held (0.878 nA against 1; main
+  0.919); at ss -40 C VCTRL settles in 50.9 ns against the plan's 40 (main 65.7). With VMID held ideal the same gates
+  settle in 32.7 ns: the remaining time is VMID's, the follower sinking C1's charge (bias block), not the gates'.
+  The other five points of the preset bench were not run.
+- kept: no. R1's budget is met at both points with margin, and every preset figure run is better than main's, but
+  the preset misses its 40 ns at ss -40 C, so the rule for adopting it does not hold; `spice/lpf.sp` and the trim
+  table stay as they are.
+
+## Attempt 3 (R1): the same filter with SRAM PMOS halves at l = 40 nm, the larger share on VCTRL
+- analysis: in attempt 2 the error stays under 5 mV while VMID is high and peaks as it comes down, so the preset
+  is decided by the drag phase, where the PMOS halves carry and the NMOS halves (10.8 uS a fin at VMID + 60 mV)
+  hardly count. The leakage deck's high side is the binding budget (0.878 nA, the PMOS halves about 0.80 of it), and per
+  pA there `pmos_sram l=40n` gives 1.74 / 3.48 / 5.6 uS at VMID + 30 / 60 / 90 mV (ss -40 C) against 1.51 / 2.95 /
+  4.7 for l = 20n (table above): the same leakage buys about 18% more conductance where the error peaks. Second,
+  the waveforms show the varactor stand-in and C2 (1.52 pF at ss) discharging through the VCTRL gate as fast as
+  VMID falls (6.5 mV/ns, about 10 uA), against about 4 uA through R1 from the C1 node: VCTRL's error is about
+  Rv dV/dt (C2 + Cvar + C1 Rc / R1), whose least for a given Gv + Gc lies near Gv = 0.6 of the sum, not half.
+- change (scratch copies as in attempt 2, filter a = 1.7): `nmos_lvt l=40n` 26 fins on each node as in attempt 2;
+  `pmos_sram l=40n` 140 fins on each node, then 170 on VCTRL and 115 on the C1 node, then 190 and 100.
+- run: as in attempt 2 (`benches/preset_tb.sp` and `benches/preset_leak.sp` copies, `tools/spicerun.py`, schematic,
+  tree of main 05b7704, 149 to 220 s a preset run); the 170 / 115 cell at the seven points; `pllmodel figures` (built
+  from commit 8e68f93) on the tt 25 and tt 125 C records with that cell and the pump x 1.7, as in attempt 2.
+
+| PMOS halves, `pmos_sram l=40n` (VCTRL / C1 node) | ss -40 C: preset_settle_ns / c1node_settle_ns / c1node_err_130ns_mv / peak error after 14 ns (mV) | ss 125 C: the same | leak_na (ss 125 C, high side) |
+|---|---|---|---|
+| 140 / 140 | 40.26 / 117.2 / 4.89 / 5.02 | 1.01 / 92.8 / 2.29 / 3.92 | 0.903 |
+| 170 / 115 | **0.89** / 122.9 / 5.71 / 4.59 | 1.00 / 98.8 / 2.81 / | 0.918 |
+| 190 / 100 | 0.89 / 127.0 / 6.37 / 4.40 | | 0.932 |
+
+  A preset_settle_ns near 1 ns means VCTRL never left 5 mV of VMID after the first nanosecond, when VMID jumps
+  (the bench takes the last time outside 5 mV): the figure is a cliff, decided by the peak error of the drag phase
+  against 5 mV, so the peak is the margin (8% for the 170 / 115 cell). VMID itself is dragged to 0.619 V at ss -40
+  C and reads 0.3365 V at 130 ns (0.3354 V on main's filter, bias notes' bench run of an earlier session; its
+  settled value 0.3315 V), which the bench does not judge (bias notes, Open).
+- result, the 170 / 115 cell at the seven points (preset_settle_ns / c1node_settle_ns / c1node_err_130ns_mv; leak_na
+  high / low side):
+
+| figure | tt 25 | tt -40 | tt 125 | ss -40 | ss 125 | ff -40 | ff 125 |
+|---|---|---|---|---|---|---|---|
+| preset_settle_ns (plan 40) | 0.64 | 0.59 | 0.69 | 0.89 | 1.00 | 0.43 | 0.52 |
+| main, same row (bias notes) | 22.7 | 27.8 | 18.0 | 65.7 | 33.9 | 13.0 | 9.9 |
+| c1node_settle_ns | 69.8 | 74.7 | 68.0 | 122.9 | 98.8 | 46.8 | 47.2 |
+| c1node_err_130ns_mv | 0.58 | 0.73 | 0.58 | 5.71 | 2.81 | 0.03 | 0.07 |
+| vctrl_err_130ns_mv | 0.052 | 0.076 | 0.048 | 0.776 | 0.254 | 0.003 | 0.006 |
+| leak_na, high / low side (plan 1) | 0.136 / 0.006 | 0.128 / 0.000 | 0.756 / 0.798 | 0.084 / 0.001 | 0.918 / 0.846 | 0.206 / 0.000 | 0.673 / 0.695 |
+| main, leak_na (bias notes) | 0.385 | 0.365 | 0.795 | 0.242 | 0.792 | 0.582 | 0.919 |
+
+- result, model: the filter's values are attempt 2's, so R1's share is attempt 2's: tt 25 C 0.345 / 0.399 / 0.444
+  ps and tt 125 C 0.379 / 0.430 / 0.486 ps at N = 12 / 14 / 16 (model, an estimate from `.noise` and the ISF; the
+  new cell's gates pass the netlist reader). The trim DAC holds the new codes (13 to 28, 36.3 to 72.5 uA).
+- kept: yes, adopted (the commit after this record's): it meets R1's share under 0.5 ps at every ratio at tt 25 and
+  tt 125 C (model), the preset under 40 ns and the leakage under 1 nA at the seven points (preset bench, schematic),
+  the codes inside the DAC. `spice/lpf.sp` holds the 170 / 115 cell; `rtl/gen/trim_table.cpp` holds Icp Kvco / N at
+  34 uA x 2.45 GHz/V / 14 and `rtl/trim_table.svh` is generated again from the seven tables of the tree (codes 14
+  to 28, 37.5 to 72.5 uA); `benches/cp_tb.sp` and `benches/cp_start_tb.sp` type the new values. Tests: the 19 that
+  failed with the new cell and table (as in R1 attempt 1) now hold the new filter (the ss-scaled values 6.762 kOhm,
+  24.31 pF, 1.2155 pF; C2 1.105 pF under the device capacitance; the pump-transfer check's synthetic VCTRL on
+  1.105 pF), a step at trim 13 (35 uA) instead of 7, and the one-ratio known answers at the new table's trims
+  (ratio 14's cold start at trim 20, the step and ripple presets at trim 21: settle_cycles 48 and 7, sij_pp_ps
+  6.67405, sij_preset_pp_ps 6.72295, the trace's 20 MHz part 3.00 and 1.48 ps); the fixture
+  `tests/cases/model_tt_bench.txt` gains the pump rows of trims 21 and 28 from `python3 benches/pump.py --corner tt
+  --temp 25 --model-rows --trims 21,28` (schematic, tree of 05b7704, 63 s), since the table now reaches trim 28.
+  `ctest` passes all 321 (with the table's constant halved in a scratch build six fail, with C1 doubled in the cell
+  three); the logic bench (`benches/logic.sh`) reads failures 0. The fault's patch `tests/faults/filter_return.patch`
+  is rebased on the new cell (C1 and C2 to VSS): `pllmodel figures` on the tt 25 C records (pump x 1.7) reads
+  sij_pp_ps 93.4 ps with it against 2.48 without, over the row's 15. `benches/cp_start_tb.sp` at tt: the start
+  current at VCTRL = 0 unchanged (10.37 uA against 10.37), VCTRL's rise over the deck 454.5 mV against 665.2 mV with
+  the first cut's filter (1.7 times the capacitance at the deck's fixed trim); `benches/cp_tb.sp` at tt runs (its
+  VCTRL held by a source).
+- run again on the adopted tree (commit f87c72e, the project's own decks): `benches/preset_tb.sp` at ss -40 and ss
+  125 C reads 0.89 and 1.00 ns (c1node_err_130ns_mv 5.71 and 2.81), `benches/preset_leak.sp` at the seven points
+  the same leakage to four digits (0.9177 nA at ss 125 C). The release, a scratch copy of the preset deck with PRESET
+  falling at 200 ns and HOLD kept high: VCTRL moves by +0.72 mV from 199 to 240 ns at ss -40 C (+0.87 mV with the
+  first cut's cell) and by +0.09 mV at ff -40 C, at most +0.89 mV on the way (main -0.04 mV, +0.36 mV at most).
+- the generated table itself (its 2.5 uA steps, not the pump x 1.7 at the old codes): `pllmodel figures` on the
+  fixture `tests/cases/model_tt_bench.txt` (older cells, tt 25 C, with the pump rows above) reads `bw_min_mhz` /
+  `bw_max_mhz` / `pm_min_deg` 6.117 / 9.180 / 59.93 with the adopted cell and table (this tree's build) against
+  6.056 / 9.874 / 58.65 with the first cut's (built from 05b7704), rows 6 / 12 / 55; `lock_us` 1.795 and 1.791,
+  `sij_pp_ps` 7.00 and 7.05, R1's share 0.383 against 0.498 ps (N = 14) on that file. The highest bandwidth falls
+  by 7% as the finer steps bring the top pairs nearer the target.
+- not run: the model and loop benches with the new cell and table (the lead's; the model bench measures the pump at
+  the new trims itself), the faults under signoff.
+
 ## Left open
 - The pump's budget stays unmet at tt 125 C after three attempts: 0.332 ps (N = 14) with the full replica (model
   bench, commit 8e68f93), best figure; attempt 2's filters would give about 0.24 ps at tt 25 C but fail the
   power-up settling. With the filter of R1 attempt 1 as well (the scaled model on the tt 125 C records of commit
   8e68f93) it would read 0.271 ps (N = 14) and 0.292 ps (N = 16). The other -40 C and ss, ff points were not run
   with the model bench.
-- R1's budget stays unmet: 0.521 ps at tt 25 C and 0.561 ps at tt 125 C (N = 14; 0.579 and 0.634 at N = 16), model
-  bench, commit 8e68f93. Its best figure is R1 attempt 1's 0.425 ps at tt 25 C and 0.458 ps at tt 125 C (N = 14;
-  0.473 and 0.517 at N = 16), the scaled model on those runs' records, not adopted: at tt 125 C even a = 1.5 leaves
-  N = 16 over 0.5 ps.
+- R1's budget is met by the filter of R1 attempt 3 (adopted): 0.345 / 0.399 / 0.444 ps at tt 25 C and 0.379 /
+  0.430 / 0.486 ps at tt 125 C (N = 12 / 14 / 16), the scaled model on the records of the model bench runs of commit
+  8e68f93, not yet a model bench run of its own (0.521 and 0.561 ps at N = 14 before). The other points (-40 C, ss,
+  ff) were not run with the model.
 - The pump bench's settling run (power-up from zero, also the start from the operating point) stops on a too-small
   time step at `xbias.enb` at tt 25 C and at -40 C on every corner on main 4224869, with or without these cells; the
   settling rows there were not run for any attempt.
