@@ -473,3 +473,11 @@ and 1013 s beside 15.
   tt 125 C 803 s, ff -40 C 774 s, ff 125 C 766 s, ss 125 C 639 s, tt 25 C 634 s; `deck_retries` 0 and no RETRY
   line at all seven points. At 0.15 fF the bench at tt -40 C stopped in the noise deck's operating point (the
   failure above); with the hint, the model bench at 0.15 fF at five points at once (load 10 to 14):
+  ss 125 C 992 s, tt 125 C 1053 s, ff -40 C 1095 s, ff 125 C 1063 s with `deck_retries` 0, and tt -40 C 1094 s
+  with one RETRY: its noise deck failed once and ran again with 1 TOhm from every node. With the noise deck at
+  1 TOhm from its first try and the filter of R1 attempt 3 (commit a744c85, three points at once, load 5 to 9):
+  tt -40 C 597 s, ss -40 C 570 s, ss 125 C 517 s, `deck_retries` 0 and no RETRY line.
+- result: no deck retried at any point run after the last fix (three points on a744c85, seven at 0.30 fF on
+  dccc2b0); the slowest point 1095 s with five benches at once, 884 s with three, 597 s with three after the fix.
+  The plan's 800 s a point holds at three at once, not at five.
+- taken: yes. The CI run of the final tree gives the figures of record (pending row model_run_time).
