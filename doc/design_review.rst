@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before any circuit existed (R1 to R10), in a second reading of the plan and the
-specification (S1 to S3), on the first transistor loop (V1 to V7), and on the revised plan (W1 to W5), on the calibrated loop (X1 to X13, then Y1 to Y5), and on the calibrated loop in budget (Z1 to Z6); L1 to L4
+specification (S1 to S3), on the first transistor loop (V1 to V7), and on the revised plan (W1 to W5), on the calibrated loop (X1 to X13, then Y1 to Y5), on the calibrated loop in budget (Z1 to Z6), and on the loop with its jitter by source (P1, P2, P5 and P8 here; P3, P4, P6 and P7 are
+open for later issues); L1 to L4
 are findings of this project's own runs. Each row
 gives the failing case, its severity, the fix or the reason for none, the test or run that guards the fix, and its
 status with the run that made the figure. Figures are from the schematic unless they say model.
@@ -430,3 +431,52 @@ status with the run that made the figure. Figures are from the schematic unless 
      - bench ``bank`` at six points; planted fault ``bank_swap``; library ``BankSteps.*``; command-line checks
        ``good_bank``, ``bad_bank``
      - Built. 6.74 to 7.63% at six points (schematic, ``signoff sim`` on the tree of commit ddd8491); 148.67% under the fault at ss 125 C. The oscillator bench's stop under the fault is not mended (failure notes).
+   * - P1 the bias block's noise sets the ring's phase noise, and random jitter misses twice over
+     - tt 125 C, N = 14: 10.18 ps against 5 (6.86 to 10.18 ps at six points, CI run of commit 10bc4d6, model); the
+       ring's L(1 MHz) -71.7 dBc/Hz, of it the bias term -72.1, from 40.8 nV/sqrt(Hz) on VBN_VCO (tt 25 C); the filtered
+       block of the third attempt stopped three benches at -40 C (the analog bypass timer and the 16 MOhm node).
+     - high
+     - the replica amplifier reads its reference through Rf 16 MOhm and Cf 0.5 pF (20 kHz), bypassed while the
+       logic's FAST is high (the BIAS state, from a flop on REF; cold start, EN toggled, relock); the replica at
+       1/6.25 with Cv 0.15 pF on VBN_VCO (the replica loop oscillated without the ring's tails), EN-gated holds; every
+       deck starts the block from its solved operating point (attempt record for random_jitter, attempt 4; failure
+       notes).
+     - model bench ``rj_ps`` and its shares, ``l1mhz_dbc_hz`` at six points and tt 25 C; bias bench rows
+       ``bias_noise``, ``bias_up``, ``bias_tail_settled``, ``bias_tail_20mhz`` (``measure bias-noise``,
+       ``bias-start``, ``bias-supply``; library ``BiasNoise.*``, ``BiasStart.*``, ``BiasSupply.*``); logic bench FAST
+       cases and ``LogicPort.FastRisesWithBiasAndFallsAfterIt``
+     - Built. @P1@
+   * - P2 the noise model's two-point fit misreads a filtered source
+     - with the filtered reference the bias block's density at 1 MHz is 0.41 (tt) and 0.50 (ss 125 C) of what a
+       white-plus-flicker fit through 100 kHz and 100 MHz puts there.
+     - medium
+     - ``measure ring-noise`` and ``on-noise`` take each source's density at 10 kHz, 100 kHz, 1, 10 and 100 MHz; the
+       model joins them log-log and integrates output phase noise over exactly 100 kHz to 125 MHz.
+     - library ``DecadeDensity.EachDecadeReadAndBadTablesFail``; model tests
+       ``DecadeJoin.PowerLawsBetweenDecadesAndItsEnds``, ``DecadeJoin.FilteredSourceIntegratesToItsClosedForm``
+       (within 2%), ``RingNoise.WhiteFlickerTableReadsAsTheTwoPointForm``,
+       ``JitterBand.KnownOutputPhaseNoiseOver100kHzTo125MHz``, ``NoiseRecordsRead.MissingPartialAndGarbledFail``
+     - Built. The integration's lower edge moved to 1 MHz in a scratch copy of commit ee30cef fails
+       ``JitterBand.KnownOutputPhaseNoiseOver100kHzTo125MHz`` and ``RingNoise.WhiteFlickerTableReadsAsTheTwoPointForm``; at tt 25 C the join puts the bias term at -88.98 dBc/Hz
+       where the two-point form had read -84.2 (noise notes; model bench, schematic, commit 05b7704).
+   * - P5 the supply row stands 0.1% inside its limit, and the ring's answer at 20 MHz is three times the plan's
+     - ss 125 C, N = 12: 14.98 ps against 15, the ring 232.8 MHz/V against the plan's 70; 16.18 ps with every wire
+       load doubled; in the open-loop supply deck the answer lags VDD by a quarter period.
+     - high
+     - the answer broken down by path (``supply_deck(hold=...)``, ``make supply-paths``; oscillator notes, supply
+       answer by path): the off bank switch nodes, floating and leaking back in some 8 ns, were the path that adds
+       (-123 - j135 MHz/V of -199 - j138 at ss 125 C, band 0); each is tied to its output through 4 MOhm/2^k
+       (``vco_cell_bank``); the supply decks and ``make ripple`` drive the band, trim and mode bits from VDD.
+     - model bench ``sij_pp_ps`` and ``kp20_*_mhz_v`` at six points, at 0.15 fF (CI) and 0.30 fF (``make wire2``);
+       ``make ripple CORNER=ss TEMP=125``; ``make supply-paths``
+     - Built. @P5@
+   * - P8 the model bench at -40 C runs within a quarter of its time-out, most of the margin spent on retries
+     - the clean-clone CI run of main 62d6739 on a shared machine: the model bench at ss -40 and ff -40 C past its
+       40 minutes (1891 s idle at ss -40 C), VCTRL's capacitance sweep, the start and every supply deck retried.
+     - high
+     - every deck from a solved operating point: leakage-only nodes at mid-rail, the supply decks from one solved
+       deck, VCTRL's capacitance one voltage a run from the one before, the noise deck hinted by the bias block's
+       solved levels and at 1 TOhm from its first try, the staircases' bank bits through 2 kOhm; block decks, pump,
+       noise and seeds side by side with the long stages (attempt record for the model's run time, attempts 7 to 9).
+     - each point's stage times, ``deck_retries`` and RETRY lines in the bench's log; ``run_s``; the CI run
+     - Built. @P8@

@@ -126,7 +126,7 @@ sidebands lie 20 log10(A) below the carrier. A test holds the model to that with
 | filter | charge sharing of 1 V on C2 settles to 0.65/13.65 V with tau = 6.19 ns; 20 uA for 50 ns from rest gives 73.26 mV plus 0.952 x 190.5 mV, and twice that at 40 uA; the exact step against a 1 fs Euler integration |
 | linear loop | the plan's first cut (40 uA, 1.2 GHz/V, N 14: crossover 5.5 MHz, margin 61 deg) and the review's trimmed and untrimmed loops (20 uA: 5.3 MHz, 8.5 MHz, 61 deg; 40 uA at 2.45 GHz/V: 10 MHz, 18 MHz, 55 deg) |
 | parameter reader | a good file; a missing, a repeated and a garbled record each fail naming the file, line and record |
-| netlist reader | `spice/lpf.sp` with the ss scales (11.5 kOhm, 14.3 pF, 0.715 pF, VDD); the same cell returned to VSS, with its gates and wire loads; mixed returns, a bad value, a missing C2 and a return to another node fail; a third capacitor (0.65 pF, VCTRL to VSS), a resistor, a wire load of another value or on another node, a gate to VSS or not driven by PRESET, a diode, a subcircuit, a source and a `.param` inside the cell fail |
+| netlist reader | `spice/lpf.sp` with the ss scales (6.762 kOhm, 24.31 pF, 1.2155 pF, VDD); the same cell returned to VSS, with its gates and wire loads; mixed returns, a bad value, a missing C2 and a return to another node fail; a third capacitor (0.65 pF, VCTRL to VSS), a resistor, a wire load of another value or on another node, a gate to VSS or not driven by PRESET, a diode, a subcircuit, a source and a `.param` inside the cell fail |
 | tables | oscillator interpolation, flat ends and lock voltage; pump rows interpolated in trim, a trim outside them fails |
 | pump charge | one cycle at +100, -100 and 0 ps of skew gives each sign's slope times the skew plus the offset |
 | divider | FB high in reset on the next ÷2 edge; first rise after release on the M-th ÷2 edge, then every N cycles |
