@@ -205,3 +205,20 @@ and the 16 MOhm node) made to converge at -40 C before it can land.
   and .noise: an estimate); four of the row's six points (tt -40, ss -40, ff -40 and ff 125 C) were not run with this
   block.
 
+
+## Outcome of attempt 4 in CI
+The clean-clone CI run of commit 0e7e810 (bias block of attempt 4 with FAST, the bank switch nodes tied to their
+outputs, the loop filter of the noise shares' R1 attempt 3; schematic blocks, model figures, an estimate from the
+ring's ISF and .noise) reads random_jitter at 2.72 to 3.75 ps at six points against 5, and under the stretch 4 ps:
+
+| point | worst N | rj_ps | ring | R1 | pump | L(1 MHz), dBc/Hz | of it: stage white, bias |
+|---|---|---|---|---|---|---|---|
+| tt -40 C | 16 | 2.87 | 2.82 | 0.45 | 0.20 | -83.75 | -84.62, -91.18 |
+| tt 125 C | 12 | 3.70 | 3.67 | 0.38 | 0.28 | -81.02 | -82.26, -87.06 |
+| ss -40 C | 14 | 2.90 | 2.86 | 0.39 | 0.21 | -83.73 | -84.48, -91.75 |
+| ss 125 C | 12 | 3.75 | 3.71 | 0.37 | 0.34 | -81.08 | -82.35, -87.03 |
+| ff -40 C | 14 | 2.72 | 2.68 | 0.41 | 0.18 | -84.07 | -84.80, -92.16 |
+| ff 125 C | 12 | 3.62 | 3.58 | 0.41 | 0.23 | -81.07 | -82.42, -86.79 |
+
+The row is met. The plan's ring share (3.6 ps, its bias term at most -88 dBc/Hz) is not met at 125 C, where the
+bias term reads -86.8 to -87.1 dBc/Hz and the stage's own white noise -82.3 to -82.4 (pending ring_share).
