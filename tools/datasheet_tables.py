@@ -6,8 +6,10 @@ from pathlib import Path
 
 USAGE = "usage: tools/datasheet_tables.py VALUES_CSV [COMMIT] (a signoff run's spec/values.csv; prints markdown tables)"
 ROOT = Path(__file__).resolve().parent.parent
+TEMPS = {corner["name"]: corner["temp"]
+         for corner in tomllib.loads((ROOT / "signoff" / "pll.limits.toml").read_text())["corner"]}
 POINTS = ["tt temp=-40", "tt temp=125", "ss temp=-40", "ss temp=125", "ff temp=-40", "ff temp=125"]
-LOOP_POINTS = ["tt", "ss temp=125", "ff temp=-40"]
+LOOP_POINTS = ["tt", "ss", "ff"]
 
 
 def limits():
@@ -20,9 +22,10 @@ def limits():
 
 
 def label(where):
+    """'ss temp=-40' as 'ss -40 C'; a corner without temp= at the corner's own temperature."""
     corner, *rest = where.split()
-    temp = next((part.split("=")[1] for part in rest if part.startswith("temp=")), "25")
-    return f"{corner} {temp} C"
+    temp = next((part.split("=")[1] for part in rest if part.startswith("temp=")), None)
+    return f"{corner} {float(temp) if temp else TEMPS[corner]:g} C"
 
 
 def margin(value, low, high):
@@ -52,7 +55,8 @@ def table(values, rows, names, points):
             if worst is None or m < worst[0]:
                 worst = (m, point)
         least = "" if worst is None else f"{worst[0]:.3g} ({label(worst[1])}){', missed' if worst[0] < 0 else ''}"
-        lines.append(f"| {name}, {units[name]} | {limit} | " + " | ".join(cells) + f" | {least} |")
+        unit = f", {units[name]}" if units[name] else ""
+        lines.append(f"| {name}{unit} | {limit} | " + " | ".join(cells) + f" | {least} |")
     return "\n".join(lines)
 
 
