@@ -527,8 +527,8 @@ step from the same start. The shaded stretch is HOLD before the release.
 
 ![output phase noise by source at the worst point](plots/phase_noise_worst.png)
 
-The phase noise by source is the model's table (`noise_by_source.csv`) at the point with the largest random jitter,
-drawn by `tools/noise_plot.py`. It is an estimate from the ISF and `.noise`. Above the loop's bandwidth the output
+The phase noise by source is the model's table (`noise_by_source.csv`) at the point with the largest random jitter
+(ss 125 C, N = 12, CI run of commit 0e7e810), drawn by `tools/noise_plot.py`. It is an estimate from the ISF and `.noise`. Above the loop's bandwidth the output
 follows the free ring, which carries the integral.
 
 ![CLKOUT's time error under supply ripple at tt 25 C, transistors and model](plots/ripple_tt.png)
