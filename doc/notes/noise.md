@@ -275,7 +275,7 @@ reads -88.2 on the block of commit fc41de6 (above), whose second-method check wa
 
 The plot (`tools/noise_plot.py` on the tt 125 C `noise_by_source.csv` of the CI run of commit 0e7e810, N = 12)
 shows that point's worst ratio: above the loop's bandwidth the output follows the free ring, which carries the
-integral; below it the loop holds the ring and the pump and R1 lie some 20 dB under it. VBN_VCO carries 4.95 to
+integral; below it the loop holds the ring and the pump and R1 lie 9 to 25 dB under it. VBN_VCO carries 4.95 to
 10.82 nV/sqrt(Hz) at 1 MHz over the six points (bias bench, same run), and the ring's bias term reads -86.8 to
 -92.2 dBc/Hz there (model bench, same run).
 
