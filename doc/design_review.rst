@@ -445,7 +445,7 @@ status with the run that made the figure. Figures are from the schematic unless 
        ``bias_noise``, ``bias_up``, ``bias_tail_settled``, ``bias_tail_20mhz`` (``measure bias-noise``,
        ``bias-start``, ``bias-supply``; library ``BiasNoise.*``, ``BiasStart.*``, ``BiasSupply.*``); logic bench FAST
        cases and ``LogicPort.FastRisesWithBiasAndFallsAfterIt``
-     - Built. @P1@
+     - Built. random_jitter 2.72 to 3.75 ps at six points and 3.11 ps at tt 25 C, under the stretch 4 ps (CI run of commit 0e7e810, model, an estimate from .noise and the ISF); L(1 MHz) -81.0 to -84.1 dBc/Hz, bias term -86.8 to -92.2; VBN_VCO 4.95 to 10.82 nV/sqrt(Hz), up 32 to 57 ns, settled 0.022 to 0.069%, 20 MHz 0.015 to 0.044% (bias bench, schematic, same run); every bench of that run converged at every point, -40 C included. The ring's share is over the plan's 3.6 ps at 125 C (pending ring_share).
    * - P2 the noise model's two-point fit misreads a filtered source
      - with the filtered reference the bias block's density at 1 MHz is 0.41 (tt) and 0.50 (ss 125 C) of what a
        white-plus-flicker fit through 100 kHz and 100 MHz puts there.
@@ -469,7 +469,7 @@ status with the run that made the figure. Figures are from the schematic unless 
        (``vco_cell_bank``); the supply decks and ``make ripple`` drive the band, trim and mode bits from VDD.
      - model bench ``sij_pp_ps`` and ``kp20_*_mhz_v`` at six points, at 0.15 fF (CI) and 0.30 fF (``make wire2``);
        ``make ripple CORNER=ss TEMP=125``; ``make supply-paths``
-     - Built. @P5@
+     - Built. supply_jitter 1.82 to 6.20 ps at six points, the ring 8.1 to 69.1 MHz/V (CI run of commit 0e7e810, model on transistor answers); @W2@
    * - P8 the model bench at -40 C runs within a quarter of its time-out, most of the margin spent on retries
      - the clean-clone CI run of main 62d6739 on a shared machine: the model bench at ss -40 and ff -40 C past its
        40 minutes (1891 s idle at ss -40 C), VCTRL's capacitance sweep, the start and every supply deck retried.
@@ -479,4 +479,4 @@ status with the run that made the figure. Figures are from the schematic unless 
        solved levels and at 1 TOhm from its first try, the staircases' bank bits through 2 kOhm; block decks, pump,
        noise and seeds side by side with the long stages (attempt record for the model's run time, attempts 7 to 9).
      - each point's stage times, ``deck_retries`` and RETRY lines in the bench's log; ``run_s``; the CI run
-     - Built. @P8@
+     - Built in part. The CI run of commit 0e7e810 retried no deck at any point (``deck_retries`` 0, no RETRY line), but the model bench took 821 to 1415 s a point beside the loop bench's three points, over the 1200 s (pending model_run_time); three model points alone took 517 to 597 s.

@@ -707,3 +707,9 @@ design notes keep the longer account and the figures of each run.
   against 40 (0.903 nA). Cause: VCTRL's error peaked at 5.02 mV as VMID came down, and C2 with the varactors
   discharges through the VCTRL gate alone, so equal gates on both nodes were not the least error. Fix: 170 fins on
   VCTRL and 115 on the C1 node: peak 4.59 mV, under 1 ns at every point, 0.918 nA (R1 attempt 3, adopted).
+- With the filter of the noise shares' R1 attempt 3 (Icp x 1.7 in the trim table) the least bandwidth moved from
+  5.97 MHz at tt -40 C (one-off model bench run, commit 60ae7f9) to 5.81 MHz at ss -40 C in the CI run of commit
+  0e7e810 (tt -40 C now 6.08): ratio 16 band 4 locks there at 0.457 V, near the window's top where Kvco falls to
+  1.64 GHz/V, at trim 17 (35.1 uA at ss -40 C). Cause: the trim table holds Icp Kvco / N at one Kvco per (ratio,
+  band), the geometric centre over the seven tables, and that pair's lock slope spans more than 2 to 1 over the
+  corners (design review P4); the new table's codes round differently. Fix: not done; the row stays pending.
