@@ -712,4 +712,5 @@ design notes keep the longer account and the figures of each run.
   0e7e810 (tt -40 C now 6.08): ratio 16 band 4 locks there at 0.457 V, near the window's top where Kvco falls to
   1.64 GHz/V, at trim 17 (35.1 uA at ss -40 C). Cause: the trim table holds Icp Kvco / N at one Kvco per (ratio,
   band), the geometric centre over the seven tables, and that pair's lock slope spans more than 2 to 1 over the
-  corners (design review P4); the new table's codes round differently. Fix: not done; the row stays pending.
+  corners (design review P4); why the worst pair moved from tt -40 C to ss -40 C with the new table was not traced
+  further. Fix: not done; the row stays pending.
