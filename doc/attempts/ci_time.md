@@ -64,3 +64,12 @@ ci_time stays on the pending list with this run.
 
 The run of commit 8d40f89 (the same benches, a model trace option and documentation added, the machine unshared)
 took 70.1 minutes: spec phase 2948 s, faults 1196 s (the filter fault's one model run 1081 s). Not met.
+
+## The run of commit 0e7e810
+The filtered bias block with FAST, the bank switch nodes tied to their outputs, every model-bench deck from a
+solved operating point (design review P8) and the filter at 1/1.7 of its impedance. The clean-clone run took 68.8
+minutes on 8 cores, 6.7 CPU-hours: spec phase 3195 s, faults 871 s (the filter fault's one model run 728 s). Per
+point: the oscillator bench 748 to 882 s, the model bench 821 to 1415 s (1691 to 1934 s of CPU; no deck retried),
+the loop bench 2244 to 2312 s, the bank bench 102 to 198 s, the pump bench 60 to 74 s, the bias bench 3 to 4 s. The
+machine ran one `make ripple` (one ngspice run) and two model benches with doubled wire loads beside the last 15
+minutes of the spec phase and the faults. Not met; ci_time stays on the pending list with this run.

@@ -481,3 +481,12 @@ and 1013 s beside 15.
   dccc2b0); the slowest point 1095 s with five benches at once, 884 s with three, 597 s with three after the fix.
   The plan's 800 s a point holds at three at once, not at five.
 - taken: yes. The CI run of the final tree gives the figures of record (pending row model_run_time).
+
+## In the CI run of commit 0e7e810
+The model bench at seven points: tt -40 C 998 s, tt 125 C 821 s, ss -40 C 1355 s, ss 125 C 1270 s, ff -40 C 1415 s,
+ff 125 C 1364 s, tt 25 C 1294 s; CPU 1691 to 1934 s a point; `deck_retries` 0 and no RETRY line at every point.
+The first two points ran beside the oscillator bench's six, the other five beside the loop bench's three, with load
+averages of 14 to 22 on 8 cores; the seeds stage alone took 195 to 415 s. No retry is left, but the slowest point is
+over half the time-out (1200 s, design review P8) and over the plan's 800 s; the time is the work of the stages
+shared with the other benches, and what is left to cut is CPU (the staircases, the supply decks, the seeds).
+Pending model_run_time.
