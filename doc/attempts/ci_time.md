@@ -70,6 +70,6 @@ The filtered bias block with FAST, the bank switch nodes tied to their outputs, 
 solved operating point (design review P8) and the filter at 1/1.7 of its impedance. The clean-clone run took 68.8
 minutes on 8 cores, 6.7 CPU-hours: spec phase 3195 s, faults 871 s (the filter fault's one model run 728 s). Per
 point: the oscillator bench 748 to 882 s, the model bench 821 to 1415 s (1691 to 1934 s of CPU; no deck retried),
-the loop bench 2244 to 2312 s, the bank bench 102 to 198 s, the pump bench 60 to 74 s, the bias bench 3 to 4 s. The
-machine ran one `make ripple` (one ngspice run) and two model benches with doubled wire loads beside the last 15
-minutes of the spec phase and the faults. Not met; ci_time stays on the pending list with this run.
+the loop bench 2244 to 2312 s, the bank bench 102 to 198 s, the pump bench 60 to 74 s, the bias bench 3 to 4 s. Beside the
+last 9 minutes of the spec phase the machine ran one model bench with doubled wire loads and `make ripple`, and
+beside the faults three more model benches with doubled wire loads. Not met; ci_time stays on the pending list with this run.
