@@ -99,7 +99,8 @@ decade from 10 kHz to 100 MHz (noise notes): 2.72 to 3.75 ps, inside the specifi
 The bias block reads its replica's reference through a 20 kHz filter that the logic bypasses while FAST is high
 (the BIAS state), so VBN_VCO, the tails' common gate, carries 4.95 to 10.82 nV/sqrt(Hz) at 1 MHz and the ring's
 bias term lies at -86.8 to -92.2 dBc/Hz. The ring's share is over the plan's 3.6 ps at tt and ss 125 C (3.67 and
-3.71 ps) and the pump's over its 0.3 ps at ss 125 C (0.34 ps), both pending with their attempt records. The
+3.71 ps), the pump's over its 0.3 ps at ss 125 C (0.39 ps at N = 16) and R1's over its 0.5 ps at N = 16 at ff and
+tt 125 C (0.54 and 0.51 ps), each pending with its attempt record. The
 supply-induced jitter reads 1.82 to 6.20 ps, inside the stretch 8 ps: the bank's switch nodes are tied to their
 outputs, and the ring answers 8.1 to 69.1 MHz/V at 20 MHz against the plan's 70 (design review P5). The least
 bandwidth misses at ss -40 C (5.81 MHz, pending, six recorded attempts). The mismatch spur meets its row by 33.6 dB

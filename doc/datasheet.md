@@ -270,8 +270,9 @@ flicker noise (flicker -125.6 to -135.8 dBc/Hz) and the bias block's noise on th
 10 kHz to 100 MHz and joined log-log (design review P2). The bias block reads its replica's reference through a
 20 kHz filter, bypassed while FAST is high (bias notes): VBN_VCO carries 4.95 to 10.82 nV/sqrt(Hz) at 1 MHz
 (bias bench, six points). The row and its stretch goal are met at every point; the ring's share is over the plan's
-3.6 ps at tt and ss 125 C, where its bias term reads -87.0 against the plan's -88 (pending ring_share), and the
-pump's share over the plan's 0.3 ps at ss 125 C (pending pump_share).
+3.6 ps at tt and ss 125 C, where its bias term reads -87.0 against the plan's -88 (pending ring_share), the
+pump's share over the plan's 0.3 ps at ss 125 C (0.39 ps at N = 16; pending pump_share), and R1's over its 0.5 ps at
+N = 16 at ff and tt 125 C (0.54 and 0.51 ps; pending r1_share); the table gives each point's worst ratio.
 
 ### Supply-induced jitter
 

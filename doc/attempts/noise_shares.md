@@ -358,3 +358,11 @@ times the reset pulse's duty d and the slow part times d^2, scaled by Icp.
   settling rows there were not run for any attempt.
 - The model's pump gating takes the on-state floor as white over the pulse; the replica loop's part is band-limited
   near 1 GHz and weighs less in a 55 ps pulse than the model says.
+
+## In the CI run of commit 0e7e810 (R1 attempt 3 adopted)
+Model, an estimate from .noise and the ISF, each ratio's line of the model bench's log, six points and tt 25 C:
+R1's share is at most 0.47 ps at every point and ratio but N = 16 at ff 125 C (0.54 ps) and tt 125 C (0.51 ps),
+over the plan's 0.5; the pump's share at most 0.39 ps (ss 125 C, N = 16), over its 0.3 at ss 125 C (N = 12, 14 and
+16) and tt 125 C (N = 16, 0.32). Both stay on the pending list (r1_share, pump_share) after three recorded
+attempts each. The model's estimate for R1 at N = 16 from the tt 125 C records of commit 8e68f93 (0.486 ps) read
+low against the bench's own run on the adopted cells (0.51 ps).
