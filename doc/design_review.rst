@@ -469,7 +469,7 @@ status with the run that made the figure. Figures are from the schematic unless 
        (``vco_cell_bank``); the supply decks and ``make ripple`` drive the band, trim and mode bits from VDD.
      - model bench ``sij_pp_ps`` and ``kp20_*_mhz_v`` at six points, at 0.15 fF (CI) and 0.30 fF (``make wire2``);
        ``make ripple CORNER=ss TEMP=125``; ``make supply-paths``
-     - Built. supply_jitter 1.82 to 6.20 ps at six points, the ring 8.1 to 69.1 MHz/V (CI run of commit 0e7e810, model on transistor answers); @W2@
+     - Built. supply_jitter 1.82 to 6.20 ps at six points, the ring 8.1 to 69.1 MHz/V (CI run of commit 0e7e810, model on transistor answers); with every wire load doubled 2.08 to 6.61 ps, the ring at most 65.2 MHz/V (``make wire2``'s model bench, commit 2a2f40e, same cells); ``make ripple CORNER=ss TEMP=125`` 6.06 ps at CLKOUT on transistors against the model's 5.94 ps (0.98, within 20%). The breakdown (cells of commit fc41de6, ss 125 C, band 0) put -123.1 - j135.4 MHz/V of -198.8 - j137.7 on the switch nodes; tied, 72.9 MHz/V remained there (oscillator notes).
    * - P8 the model bench at -40 C runs within a quarter of its time-out, most of the margin spent on retries
      - the clean-clone CI run of main 62d6739 on a shared machine: the model bench at ss -40 and ff -40 C past its
        40 minutes (1891 s idle at ss -40 C), VCTRL's capacitance sweep, the start and every supply deck retried.

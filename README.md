@@ -106,7 +106,9 @@ outputs, and the ring answers 8.1 to 69.1 MHz/V at 20 MHz against the plan's 70 
 bandwidth misses at ss -40 C (5.81 MHz, pending, six recorded attempts). The mismatch spur meets its row by 33.6 dB
 or more; the static phase error with mismatch is 36 to 91 ps against the plan's 10 (pending pump_matching).
 With every wire load doubled (0.30 fF; `make wire2`, outside CI; datasheet, section Wire loads doubled)
-supply_jitter reads @W2SIJ@.
+supply_jitter reads 2.08 to 6.61 ps and every model row stays met (model bench only, six points and tt 25 C, on
+the cells of this run). `make ripple CORNER=ss TEMP=125` (N = 14, band 4, trim 25, the locked transistor loop with
+10 mV at 20 MHz on VDD, outside CI, commit 2a2f40e) reads 6.06 ps at CLKOUT against the model's 5.94 ps (0.98).
 
 Run time of each bench in this CI run, seconds a point (plans in the architecture, section Budgets):
 
