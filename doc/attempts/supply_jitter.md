@@ -270,3 +270,12 @@ committed).
   - the model bench at ss -40 C with every wire load doubled (0.30 fF, same environment): sij_pp_ps 4.88 ps (N = 12;
     ring alone 2.28, at most 2.63 at N = 16; converter 4.39, dividers 0.75 ps), |Kp(20 MHz)| at most 57.3 MHz/V, rj_ps 2.98 ps, 2067 s;
 - kept: yes.
+
+## On the cells of the CI run of commit 0e7e810
+supply_jitter 1.82 to 6.20 ps at six points (CI run, model on the transistors' answers), the ring at most
+69.1 MHz/V; with every wire load doubled 2.08 to 6.61 ps, the ring at most 65.2 MHz/V (the model bench at seven
+points, `signoff sim ... --at cwire=0.30e-15`, commit 2a2f40e, the same cells). `make ripple CORNER=ss TEMP=125`
+on commit 2a2f40e (N = 14, band 4, trim 25, 3 ps step, 1995 s of loop run): CLKOUT 6.06 ps peak to peak on
+transistors (fit residual 0.04 ps; 0.015 ps for the ring without ripple) against the model's 5.94 ps (0.98,
+within 20%); the open-loop answer in that band -66.8 + j17.9 MHz/V. The plan's 70 MHz/V for the ring is met;
+the converter's and the dividers' answers are not (pending supply_20mhz).
