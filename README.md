@@ -152,6 +152,7 @@ the pending list (`signoff/pending`), which the run prints.
 | `make trim-table` | the pump trim table from oscillator bench runs at tt 25 C and at the six points of the rows (about 15 minutes each; seven runs) |
 | `make ripple CORNER=ss TEMP=125` | the locked transistor loop with 10 mV at 20 MHz on VDD beside the model's figure (outside CI); `AMPLITUDE=0` runs it without ripple, which must read under 0.3 ps; `make ripple-corners` runs tt 25, ss 125, ss -40 and ff -40 C side by side into `build/ripple_corners.txt` |
 | `python3 tools/spicerun.py benches/tail_ripple.sp --corner ss --temp 125` | the oscillator tails' answer to VDD at DC, 3, 20 and 100 MHz (also `tail_step.sp`, `tail_ripple_tran.sp`) |
+| `python3 tools/datasheet_tables.py SPEC/values.csv COMMIT` | the README's and the datasheet's tables of every row at each point from a signoff run's values, with the least margin |
 | `python3 tools/noise_plot.py CSV PNG TITLE` | the output phase noise by source from the model's `pllmodel figures --noise-csv` table (needs matplotlib) |
 | `python3 benches/pump.py --corner tt --model-rows --trims 11 --seeds` | the pump transfer at one trim with each of ten mismatch seeds (the model bench runs it at its cold start's trim) |
 | `python3 benches/bank.py --corner tt` | the bank bench at one point: each bank bit's period step against its binary share |
@@ -173,7 +174,7 @@ the pending list (`signoff/pending`), which the run prints.
 | `rtl/` | the logic in SystemVerilog, its trim-table generator and input tables, synthesis script and Icarus benches |
 | `model/` | the event-driven loop model around the Verilated logic (`pllmodel`), the logic bench (`logic_bench`), their tests |
 | `measure/` | the measurement library (C++17) and its tool `measure`, which the bench scripts call for every figure; its tests |
-| `tools/` | the ngspice runner, the table generator and its tables, the plot script |
+| `tools/` | the ngspice runner, the gm/ID table generator and its tables, the plot scripts, the wire-load and datasheet table generators |
 | `signoff/` | the configuration, the specification's locked limits, and the pending list |
 | `doc/` | the datasheet (`datasheet.md`), design notes for each block, the design failures, the review table, run attempts |
 | `tests/` | test inputs in `tests/cases`, planted faults in `tests/faults` |
