@@ -167,12 +167,11 @@ def device_noise(measure, folder, header, netlist, band, vctrl, vdd, level_rows,
     for path in folder.glob(f"{stem}*.txt"):
         path.unlink()
     begun = time.time()
-    # every level's operating point hinted by the bias block's and the pump's nodes (which the stage's levels do not
-    # move) from one solved operating point of the deck: with them each converged at once at ss -40 C, where free
-    # the eighth level's failed (gmin and source stepping and the transient op), and the other levels' too with
-    # the wire loads doubled at tt -40 C
-    # that operating point itself from the bias block's levels in the oscillator's solved one: free, it failed at
-    # tt -40 C (gmin and source stepping, then a too-small step at xbias.enb; failure notes)
+    # two steps. First the deck's own operating point, hinted by the bias block's levels in the oscillator's solved
+    # one (free, it failed at tt -40 C: gmin and source stepping, then a too-small step at xbias.enb). Then every
+    # level's operating point hinted by that solution's bias and pump nodes, which the stage's levels do not move
+    # (free, the eighth level's failed at ss -40 C, and the others with the wire loads doubled at tt -40 C); failure
+    # notes
     hint = {node: value for node, value in (solved_bias or {}).items()
             if node.startswith("xbias.") or node in BIAS_NODES}
     deck = noise_deck(header, netlist, band, vctrl, vdd, levels, trim, stem, hint or None)
