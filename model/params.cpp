@@ -49,7 +49,7 @@ int code(const std::string& field, const std::string& record, const std::string&
 
 }
 
-Params parse_params(const std::string& text, const std::string& source, bool need_pump)
+Params parse_params(const std::string& text, const std::string& source, bool need_pump, bool need_timing)
 {
     Params params;
     params.source = source;
@@ -171,8 +171,9 @@ Params parse_params(const std::string& text, const std::string& source, bool nee
         }
     }
 
+    const std::set<std::string> timing = {"pfd_reset_s", "perr_delay_s", "div_delay_s"};
     for (const auto& [name, value] : scalars)
-        if (!seen.count(name))
+        if (!seen.count(name) && (need_timing || !timing.count(name)))
             fail_record(source, line, "record '" + name + "' missing");
     if (!seen.count("corner"))
         fail_record(source, line, "record 'corner' missing");
@@ -200,7 +201,7 @@ Params parse_params(const std::string& text, const std::string& source, bool nee
               [](const CapRow& a, const CapRow& b) { return a.vctrl < b.vctrl; });
 
     for (const auto& [name, value] : scalars)
-        if (name != "temp_c" && !(*value > 0))
+        if (name != "temp_c" && seen.count(name) && !(*value > 0))
             fail_record(source, seen[name], "record '" + name + "' must be positive");
 
     if (!params.push.empty()) {
@@ -271,14 +272,14 @@ double device_charge(const Params& params, double vctrl)
     return charge + rows.back().cap * (vctrl - rows.back().vctrl);
 }
 
-Params read_params(const std::string& path, bool need_pump)
+Params read_params(const std::string& path, bool need_pump, bool need_timing)
 {
     std::ifstream file(path);
     if (!file)
         throw InputError(path + ": cannot open parameter file");
     std::stringstream text;
     text << file.rdbuf();
-    return parse_params(text.str(), path, need_pump);
+    return parse_params(text.str(), path, need_pump, need_timing);
 }
 
 }

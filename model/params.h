@@ -101,8 +101,11 @@ double device_cap(const Params& params, double vctrl);
 // Q_device(VCTRL) = integral of C_device from the first row's voltage
 double device_charge(const Params& params, double vctrl);
 
-// pump rows are optional only for `pllmodel needs`, which runs before the pump is measured
-Params read_params(const std::string& path, bool need_pump = true);
-Params parse_params(const std::string& text, const std::string& source, bool need_pump = true);
+// pump rows are optional only for `pllmodel needs`, which runs before the pump is measured; the detector's and
+// dividers' delays (pfd_reset_s, perr_delay_s, div_delay_s) only for the temperature move's far file, which
+// holds the ring, the pump and VCTRL's device capacitance alone (a delay given there is still read)
+Params read_params(const std::string& path, bool need_pump = true, bool need_timing = true);
+Params parse_params(const std::string& text, const std::string& source, bool need_pump = true,
+                    bool need_timing = true);
 
 }
