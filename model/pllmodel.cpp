@@ -1,3 +1,4 @@
+#include "move.h"
 #include "noise.h"
 #include "runs.h"
 #include "measure.hpp"
@@ -39,6 +40,14 @@ const char* usage = R"(usage:
       difference of two runs from the cold start's lock with and without the ripple, over ten 100 ns windows
       after 1 us (sij_pp_ps, as figures takes it), and the same from a preset lock at B, T and V without the
       logic, the ripple from 1 us (sij_preset_pp_ps)
+  pllmodel held    --params P --netlist N
+      the pairs the temperature move holds: 'held RATIO BAND TRIM' for every band the search may end on at P's
+      temperature (measure's lock_bands on the VMID rows) and each ratio's cold-start band, with the table's trim
+  pllmodel move    --params P --far F --netlist N
+      a die calibrated at P's temperature (-40 or 125 C) moved to the other end, F (its 'osc' rows of every held
+      band over the window, 'pump' rows at every held trim, 'vctrl_cap' rows; no delays needed), band and trim
+      held: each held pair's lock at F's temperature, its bandwidth and margin, and its reach after a full supply
+      drift (tmove_bw_min_mhz, tmove_bw_max_mhz, tmove_pm_min_deg, tmove_reach_mv, tmove_lost, tmove_pairs)
 figures --noise-csv: the worst ratio's output phase noise by source, L(f) in dBc/Hz from 100 kHz to 125 MHz.
 needs with --ratio: the trims of that ratio's pairs alone.
 start: one ratio's cold start from start phase 0 (the codes that figures prints for it) and the settling of a
@@ -546,6 +555,69 @@ int pump_slopes(const std::map<std::string, std::string>& options)
     return 0;
 }
 
+std::string volts(const std::optional<double>& vctrl)
+{
+    char text[32];
+    if (!vctrl)
+        return "none in the rows";
+    std::snprintf(text, sizeof text, "%.4f V", *vctrl);
+    return text;
+}
+
+int held(const std::map<std::string, std::string>& options)
+{
+    for (const auto& [key, value] : options)
+        if (key != "params" && key != "netlist")
+            throw InputError("option --" + key + " not known to pllmodel held");
+    Design near = design_of(options, true);
+    other_end(near.params.temp_c);
+    auto pairs = held_pairs(near);
+    for (const auto& pair : pairs)
+        std::printf("held %d %d %d\n", pair.ratio, pair.band, pair.trim);
+    figure("held_pairs", double(pairs.size()));
+    return 0;
+}
+
+// the temperature move: the held pairs of P at the other end of the range, F
+int temperature_move(const std::map<std::string, std::string>& options)
+{
+    for (const auto& [key, value] : options)
+        if (key != "params" && key != "far" && key != "netlist")
+            throw InputError("option --" + key + " not known to pllmodel move");
+    Design near = design_of(options, true);
+    Design far{read_params(need(options, "far"), true, false), near.filter};
+    check_far(near.params, far.params);
+    auto pairs = held_pairs(near);
+    std::vector<MovedPair> moved;
+    for (const auto& pair : pairs)
+        moved.push_back(move_pair(near, far, pair));
+    for (const auto& pair : moved) {
+        std::fprintf(stderr, "move ratio %d band %2d trim %2d: lock at %g C %s, at %g C %.4f V%s, Kvco %.3f GHz/V, "
+                             "Kvdd at %g C %+.1f MHz/V, Icp %.2f uA, ",
+                     pair.held.ratio, pair.held.band, pair.held.trim, near.params.temp_c, volts(pair.lock_near).c_str(),
+                     far.params.temp_c, pair.lock.vctrl, pair.lock.inside ? "" : " (beyond the rows, end segment)",
+                     pair.lock.kvco * 1e-9, near.params.temp_c, pair.kvdd * 1e-6, pair.icp * 1e6);
+        if (pair.bandwidth)
+            std::fprintf(stderr, "bandwidth %.3f MHz, margin %.2f deg, ", *pair.bandwidth * 1e-6, *pair.margin);
+        else
+            std::fprintf(stderr, "no bandwidth, ");
+        std::fprintf(stderr, "reach %.2f mV%s\n", pair.reach * 1e3, pair.lost() ? ", lost" : "");
+    }
+    MoveFigures figures = move_figures(moved);
+    if (figures.bw_min) {
+        figure("tmove_bw_min_mhz", *figures.bw_min * 1e-6);
+        figure("tmove_bw_max_mhz", *figures.bw_max * 1e-6);
+        figure("tmove_pm_min_deg", *figures.pm_min);
+    } else {
+        std::fprintf(stderr, "pllmodel move: no held pair locks within its rows at %g C: no bandwidth\n",
+                     far.params.temp_c);
+    }
+    figure("tmove_reach_mv", figures.reach_min * 1e3);
+    figure("tmove_lost", figures.lost);
+    figure("tmove_pairs", figures.pairs);
+    return 0;
+}
+
 // the preset run's ripple start (supply_jitter_preset's)
 const double ripple_start = 1e-6;
 
@@ -616,6 +688,10 @@ int main(int argc, char** argv)
             return pump_slopes(options);
         if (command == "ripple")
             return ripple(options);
+        if (command == "held")
+            return held(options);
+        if (command == "move")
+            return temperature_move(options);
         std::cerr << "pllmodel: unknown command '" << command << "'\n" << usage;
         return 2;
     } catch (const std::exception& error) {
