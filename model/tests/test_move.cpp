@@ -178,10 +178,10 @@ TEST(Move, LostPairsCountAndGiveNoBandwidth)
     EXPECT_DOUBLE_EQ(figures.reach_min, -0.080);
     EXPECT_DOUBLE_EQ(*figures.bw_min, 7e6);
     EXPECT_DOUBLE_EQ(*figures.bw_max, 8e6);
-    // no pair inside its rows: no bandwidth at all
-    MoveFigures none = move_figures({pair_of(0, 0, -0.080, false)});
+    // no pair inside its rows: no bandwidth at all, and a pair beyond them is lost whatever its reach reads
+    MoveFigures none = move_figures({pair_of(0, 0, -0.080, false), pair_of(0, 0, 0.010, false)});
     EXPECT_FALSE(none.bw_min || none.bw_max || none.pm_min);
-    EXPECT_EQ(none.lost, 1);
+    EXPECT_EQ(none.lost, 2);
 }
 
 TEST(Move, OnlyTheOtherEndIsAMove)
