@@ -11,6 +11,7 @@ Under signoff the corner, header and cell netlist come from the SIGNOFF_* enviro
 """
 
 import argparse
+import contextlib
 import copy
 import math
 import os
@@ -19,6 +20,7 @@ import resource
 import shutil
 import subprocess
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -182,28 +184,31 @@ def deck_figures(log, what, names):
 
 # oscillator: the shared module's staircases (one a band, equal settled steps) and settled points
 
-def Oscillator(corner):
+def Oscillator(corner, slots=None):
     """The module's staircase bench in the corner's folder, its long runs reported as they go and split side by side
     (run_split); every run's operating point hinted by one solved operating point's nodes, as in the oscillator
     bench (no gmin stepping, and no point rerun with the ring held, which reads about 0.012% low and bent the
-    pushing fit at tt -40 C)."""
+    pushing fit at tt -40 C). slots: see run_split."""
     import oscillator
     return oscillator.Staircase(corner.folder, corner.header, corner.netlist, corner.vdd, solve=True,
-                                runner=lambda text, name, simulated: run_split(corner, text, name))
+                                runner=lambda text, name, simulated: run_split(corner, text, name, slots=slots))
 
 
-def run_split(corner, deck, name, jobs=STAIRCASE_JOBS):
+def run_split(corner, deck, name, jobs=STAIRCASE_JOBS, slots=None):
     """A staircase deck of several bands run as up to `jobs` decks side by side, each in its own folder
     (NAME_partK/) with a share of the bands, the longest first; the parts' logs joined into NAME.log, as one deck's.
     Each band's transient follows a `reset`, which starts it from the deck afresh, so a band reads the same to the
     last digit alone or among others (tt 25 C, band 18: 2.813952703083 GHz both). A part that stops raises once
-    every part has ended, with the joined log written; it holds bench_end only when every part reached its end."""
+    every part has ended, with the joined log written; it holds bench_end only when every part reached its end.
+    slots, a semaphore, is held by each run while it runs (the temperature move's share of ngspice runs)."""
+    held = slots if slots is not None else contextlib.nullcontext()
     head, _, rest = deck.partition("set numdgt=12\n")
     body, end, tail = rest.rpartition("echo bench_end\n")
     groups = [group + "destroy all\n" for group in body.split("destroy all\n")[:-1]]
     length = lambda group: float(re.search(r"^tran \S+ (\S+)", group, re.M)[1])
     if not end or len(groups) < 2 or jobs < 2:
-        return run_watched(corner, deck, name, sum(map(length, groups)))
+        with held:
+            return run_watched(corner, deck, name, sum(map(length, groups)))
     parts = [[] for _ in range(min(jobs, len(groups)))]
     for group in sorted(groups, key=length, reverse=True):
         min(parts, key=lambda part: sum(map(length, part))).append(group)
@@ -214,7 +219,8 @@ def run_split(corner, deck, name, jobs=STAIRCASE_JOBS):
     def one(k):
         folder = corner.folder / f"{name}_part{k}"
         try:
-            return run_watched(corner, texts[k], name, sum(map(length, parts[k])), folder=folder), None
+            with held:
+                return run_watched(corner, texts[k], name, sum(map(length, parts[k])), folder=folder), None
         except spicerun.RunError as error:
             return (folder / f"{name}.log").read_text(), error
 
@@ -743,6 +749,185 @@ def supply_answers(corner, oscillator, wanted):
     return record
 
 
+# the temperature move: the die calibrated at the point's temperature and moved to the other end, band and trim held
+
+MOVE_ENDS = {-40.0: 125.0, 125.0: -40.0}
+MOVE_JOBS = 3  # the move's ngspice runs at once, beside the model stage's own
+MOVE_GUESS = 0.70  # a far staircase's guess: the grids' 0.75 of the band's VMID frequency at T, less the bank's
+                   # move on heating (6.6 to 7.9% from -40 to 125 C); cooling only raises the frequency
+
+
+def moved_header(text, temp):
+    """The point's header with its one `.temp` line set to `temp`; any other count of them, or a temperature
+    option, fails."""
+    lines = text.splitlines(keepends=True)
+    found = [k for k, line in enumerate(lines) if re.match(r"\s*\.temp\b", line, re.I)]
+    if len(found) != 1:
+        raise BenchError(f"header: {len(found)} '.temp' lines, one expected")
+    if re.search(r"^\s*\.options?\b.*\btemp\s*=", text, re.I | re.M):
+        raise BenchError("header: a temperature option beside its '.temp' line")
+    lines[found[0]] = f".temp {temp:g}\n"
+    return "".join(lines)
+
+
+class TemperatureMove:
+    """The die calibrated at the point's temperature T (-40 or 125 C) and moved to the other end T', same corner,
+    supply and params. At T': the ring, with its own bank levels and operating point, on one staircase a band over
+    the window grid in every held band; the pump in pulses at every held trim; VCTRL's device capacitance, measured
+    at T' since it is short (9 s in the move of tt -40 C). Then `pllmodel move` on T's parameter file and this far
+    file. Its runs go beside the model stage's own, at most MOVE_JOBS ngspice runs at once, each in a folder of its
+    own under move/: the ring's operating point from the start, the search bands' staircases and the capacitance
+    beside the pushing points, the pump and a cold-start band that is not a search band once the first model run
+    has named the held pairs (`pllmodel held`)."""
+
+    def __init__(self, corner):
+        from concurrent.futures import ThreadPoolExecutor
+        self.begun = time.time()
+        self.temp = MOVE_ENDS[corner.temp]
+        far = copy.copy(corner)
+        far.temp = self.temp
+        far.folder = corner.folder / "move"
+        far.folder.mkdir(parents=True, exist_ok=True)
+        far.header = far.folder / "header.spice"
+        far.header.write_text(moved_header(corner.header.read_text(), self.temp))
+        far.netlist = far.folder / "cells.spice"
+        shutil.copy(corner.netlist, far.netlist)
+        self.corner, self.far = corner, far
+        self.slots = threading.BoundedSemaphore(MOVE_JOBS)
+        self.ring_lock, self.at_mid, self.measured, self.jobs, self.seconds = threading.Lock(), {}, set(), [], {}
+        self.oscillator = Oscillator(far, self.slots)
+        self.pool, self.failure, self.ended = ThreadPoolExecutor(max_workers=8), None, self.begun
+        self.prepared = self.pool.submit(self.prepare)
+        TemperatureMove.started.append(self)
+        note(f"temperature move to {self.temp:g} C in {far.folder}")
+
+    started = []  # every move begun, whose waiting runs a failed bench cancels
+
+    def guarded(self, step, *arguments):
+        """step's result; its failure (or an earlier one) stops the move alone, whose figures are then missing, so
+        that its rows fail and the bench's others stand."""
+        if self.failure:
+            return None
+        try:
+            return step(*arguments)
+        except Exception as error:  # noqa: BLE001 (any failure of the move is the move's)
+            self.failure = f"{type(error).__name__}: {error}"
+            note(f"temperature move: FAILED: {self.failure}")
+            self.abandon()
+            return None
+
+    def prepare(self):
+        begun = time.time()
+        with self.slots:
+            self.oscillator.bank()
+        with self.slots:
+            self.oscillator.solved()
+        self.seconds["tmove_ring_op_s"] = time.time() - begun
+        self.ended = max(self.ended, time.time())
+
+    def start(self, at_mid, band14):
+        """Beside the pushing points: the ring at T' in every band the search may end on at T (measure lock-bands on
+        the VMID table, as the pushing points take them), and VCTRL's capacitance at T'."""
+        self.at_mid = dict(at_mid)
+        table, bands = self.corner.folder / "osc_mid.csv", set()
+        for ratio in RATIOS:
+            text = call([tool("measure"), "lock-bands", table, "--target", repr(ratio * FREF / 1e9)],
+                        "measure lock-bands (temperature move)")
+            found = figures_of(text, "measure lock-bands", ["bands"])
+            bands |= {int(found[f"band_{k}"]) for k in range(1, int(found["bands"]) + 1)}
+        self.jobs.append(self.pool.submit(self.ring, sorted(bands)))
+        self.jobs.append(self.pool.submit(self.capacitance, band14))
+
+    def ring(self, bands):
+        self.prepared.result()
+        with self.ring_lock:
+            todo = [band for band in bands if band not in self.measured]
+            if not todo:
+                return
+            begun = time.time()
+            grid = window_grid(self.far.vdd)
+            self.oscillator.measure([(band, grid, MOVE_GUESS * self.at_mid[band]) for band in todo],
+                                    f"the held bands at {self.temp:g} C", hold=GRID_HOLD, retry_ramp=RETRY_RAMP)
+            self.measured |= set(todo)
+            self.seconds["tmove_ring_s"] = self.seconds.get("tmove_ring_s", 0.0) + time.time() - begun
+            self.ended = max(self.ended, time.time())
+
+    def capacitance(self, band):
+        """VCTRL's device capacitance at T' (vctrl_capacitance, its operating point from the start deck at T' and
+        the ring's at T'), in blocks/ of the move's folder."""
+        self.prepared.result()
+        with self.slots:
+            begun = time.time()
+            side = copy.copy(self.far)
+            side.folder = self.far.folder / "blocks"
+            side.folder.mkdir(parents=True, exist_ok=True)
+            for path in (self.far.header, self.far.netlist):
+                shutil.copy(path, side.folder / path.name)
+            rows = vctrl_capacitance(side, band, operating_point(side, 15, self.far.vdd / 2), self.oscillator.every)
+            self.seconds["tmove_cap_s"] = time.time() - begun
+            self.ended = max(self.ended, time.time())
+            return "cap", rows
+
+    def held(self, params):
+        """After the first model run: the held pairs (`pllmodel held` on T's parameter file), the pump at every held
+        trim, and the ring in a held band the search bands left out."""
+        text = call([tool("pllmodel"), "held", "--params", params, "--netlist", self.corner.netlist],
+                    "pllmodel held")
+        found, rows = figures_of(text, "pllmodel held", ["held_pairs"], rows=("held",))
+        try:
+            pairs = [tuple(int(field) for field in row.split()[1:]) for row in rows]
+        except ValueError:
+            raise BenchError(f"pllmodel held: garbled rows {rows}") from None
+        if not pairs or len(pairs) != found["held_pairs"] or any(len(pair) != 3 for pair in pairs):
+            raise BenchError(f"pllmodel held: {len(pairs)} rows against held_pairs = {found['held_pairs']:g}")
+        note("temperature move: held pairs (ratio, band, trim) " + " ".join(f"{r},{b},{t}" for r, b, t in pairs))
+        self.pairs = pairs
+        self.jobs.append(self.pool.submit(self.ring, sorted({band for _, band, _ in pairs})))
+        self.jobs += [self.pool.submit(self.pump, trim) for trim in sorted({trim for _, _, trim in pairs})]
+
+    def pump(self, trim):
+        with self.slots:
+            begun = time.time()
+            rows, zeros = pump_rows(self.far, [trim])
+            self.ended = max(self.ended, time.time())
+            return "pump", rows, zeros, time.time() - begun
+
+    def finish(self, params):
+        """Every run's end, the far file (the ring's rows, the pump's and the capacitance at T'), and `pllmodel move`
+        on T's final parameter file: the figures and the stage's record."""
+        waited = time.time()
+        done = [job.result() for job in self.jobs]
+        cap = [result[1] for result in done if result and result[0] == "cap"]
+        pumps = [result for result in done if result and result[0] == "pump"]
+        if len(cap) != 1 or not pumps:
+            raise BenchError("temperature move: no capacitance or no pump rows at the far end")
+        pump = [row for _, rows, _, _ in pumps for row in rows]
+        c = self.far
+        lines = [f"# the temperature move's far file, written by benches/loop.py: the ring, the pump and VCTRL's "
+                 f"device capacitance at {self.temp:g} C, the point's header with its .temp line replaced",
+                 f"corner {c.name}", f"temp_c {self.temp:g}", f"vdd_v {c.vdd:g}", f"rscale {c.rscale:g}",
+                 f"cscale {c.cscale:g}", f"fref_hz {FREF:g}"]
+        lines += [f"osc {band} {vctrl:.5f} {f:.9e}" for (band, vctrl), f in sorted(self.oscillator.table.items())]
+        lines += pump + cap[0]
+        far = c.folder / "far.params"
+        far.write_text("\n".join(lines) + "\n")
+        text = call([tool("pllmodel"), "move", "--params", params, "--far", far, "--netlist", self.corner.netlist],
+                    "pllmodel move")
+        figures = figures_of(text, "pllmodel move", ["tmove_reach_mv", "tmove_lost", "tmove_pairs"])
+        if figures["tmove_pairs"] != len(self.pairs):
+            raise BenchError(f"pllmodel move: {figures['tmove_pairs']:g} pairs, pllmodel held named {len(self.pairs)}")
+        record = dict(self.seconds)
+        record |= {"tmove_pump_s": sum(seconds for *_, seconds in pumps), "tmove_bands": len(self.measured),
+                   "tmove_trims": len(pumps), "tmove_wait_s": time.time() - waited,
+                   "tmove_s": self.ended - self.begun}
+        record |= {f"tmove_icp_ua_t{fields[1]}": 0.5 * (float(fields[2]) + float(fields[3])) * 1e6
+                   for fields in (row.split() for row in pump) if fields[0] == "pump"}
+        return figures, record
+
+    def abandon(self):
+        self.pool.shutdown(wait=False, cancel_futures=True)
+
+
 # model stage
 
 def parameter_text(corner, oscillator, push, timing, pump):
@@ -817,9 +1002,16 @@ class Stages:
         return {f"{name}_stage_s": seconds for name, seconds in self.seconds.items()}
 
 
-def model_stage(corner):
+def model_stage(corner, moving=True):
     begun = time.time()
     stage = Stages()
+    # the temperature move, at -40 and 125 C only, its runs beside the stage's own
+    move = None
+    if moving and corner.temp in MOVE_ENDS:
+        try:
+            move = TemperatureMove(corner)
+        except (BenchError, OSError) as error:
+            note(f"temperature move: FAILED: {error}")
 
     def blocks(oscillator, picks):
         # the detector, the loop start's operating point, VCTRL's capacitance, the dividers and the pump at its two
@@ -852,9 +1044,16 @@ def model_stage(corner):
         seconds["pump"] = time.time() - begun_side
         return timing, rows, trims, pump, zeros, seconds
 
+    def beside(oscillator, picks):
+        if move:
+            mid = round(corner.vdd / 2, 5)
+            move.guarded(move.start, {band: oscillator.at(band, mid) for band in range(BANDS)},
+                         picks[STEP_RATIO * FREF])
+        return blocks(oscillator, picks)
+
     # kvdd: the push rows (band, vctrl, vdd, f) from which the model fits each band's pushing
     oscillator, at_mid, picks, holders, kvdd, (timing, corner.vctrl_cap, pumped, pump, pump_zeros, seconds) = \
-        measure_oscillator(corner, blocks)
+        measure_oscillator(corner, beside)
     note(f"bands holding a target: {' '.join(map(str, holders))}")
     stage("oscillator")
     stage.seconds |= seconds
@@ -918,6 +1117,8 @@ def model_stage(corner):
     supply_record = {}
     _, missing, unrippled = model_figures()
     stage("figures")
+    if move:
+        move.guarded(move.held, params)
     with ThreadPoolExecutor(max_workers=1) as pool:
         side = pool.submit(noise_and_seeds)
         try:
@@ -953,6 +1154,10 @@ def model_stage(corner):
     for ratio in RATIOS:
         required += [f"band_n{ratio}", f"trim_n{ratio}", f"vctrl_n{ratio}", f"settle_cycles_n{ratio}"]
     figures = figures_of(text, "pllmodel figures", required)
+    moved = move.guarded(move.finish, params) if move else None
+    if move:
+        stage("move")
+    figures |= moved[0] if moved else {}
 
     # measured parameters worth a record
     mid = round(corner.vdd / 2, 4)
@@ -966,6 +1171,7 @@ def model_stage(corner):
     record |= pump_record(pump) | pump_zeros
     record |= noise_record
     record |= supply_record
+    record |= moved[1] if moved else {}
     record |= stage.record()
     record["supply_cpu_s"] = sum(value for name, value in supply_record.items() if name.startswith("supply_cpu_b"))
     record["model_stage_s"] = time.time() - begun
@@ -1373,6 +1579,8 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--temp", type=float)
     parser.add_argument("--out", help="run folder (default build/runs/loop/STAGE_CORNER_TEMP)")
+    parser.add_argument("--no-move", action="store_true",
+                        help="model stage without the temperature move (its run-time record)")
     args = parser.parse_args()
     begun = time.time()
     try:
@@ -1383,7 +1591,7 @@ def main():
         corner = Corner(args, args.stage)
         note(f"{args.stage} stage at {corner.name} {corner.temp:g} C, {corner.vdd:g} V, in {corner.folder}")
         if args.stage == "model":
-            figures, record, _ = model_stage(corner)
+            figures, record, _ = model_stage(corner, not args.no_move)
             show(figures)
             show(record)
         else:
@@ -1394,6 +1602,9 @@ def main():
     except (BenchError, spicerun.RunError, OSError, KeyError, ImportError) as error:
         print(f"loop.py {args.stage}: FAILED: {error}", file=sys.stderr)
         return 1
+    finally:
+        for move in TemperatureMove.started:
+            move.abandon()
     # every run made again after its first try failed (the decks' safety nets), RETRY lines in the progress log;
     # the CPU time of every tool and ngspice run the bench waited for, beside its wall time
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
