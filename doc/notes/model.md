@@ -117,6 +117,63 @@ carrying -q. C2 (with the devices' own capacitance) takes the two pulses, so VCT
 s + t_r and the ring gains A = Kvco |q| (s + t_r) / (2 C2) cycles in each REF period: a phase sawtooth whose
 sidebands lie 20 log10(A) below the carrier. A test holds the model to that within 0.5 dB.
 
+## Temperature move (`pllmodel held`, `pllmodel move`)
+
+The logic searches the band and loads the pump's trim once, at power-up, and never searches again on a drift. A
+die that calibrates at one end of the temperature range (T, -40 or 125 C) and then heats or cools to the other
+(T') keeps that band and trim while the ring and the pump move with temperature. The move judges each pair the
+logic may hold at T, with the ring, the pump and VCTRL's device capacitance of T' and the pushing of T.
+
+`pllmodel held --params P --netlist N` prints `held RATIO BAND TRIM` for every held pair of P and `held_pairs`;
+`pllmodel move --params P --far F --netlist N` judges them at F. P is the model bench's parameter file at T; F,
+the far file, holds the same `corner`, `vdd_v`, `rscale`, `cscale` and `fref_hz`, `temp_c` of the other end, the
+`osc` rows of every held band over the pump's window at least, `pump` rows that cover every held trim and
+`vctrl_cap` rows. F needs no delays (`pfd_reset_s`, `perr_delay_s`, `div_delay_s`): the move reads none. A near
+temperature that is not an end, a far file that differs in corner, supply, scales or REF or is not at the other
+end, a held band without rows over the window, a held trim outside the far pump rows, a held band without `push`
+rows at T, a garbled record and a missing `--far` each fail with no figure.
+
+| quantity | as the code has it (`model/move.cpp`) |
+|---|---|
+| held pairs | for each ratio, every band that `measure::lock_bands` names on the VMID rows of the 32 bands at T (the slowest band at or above 0.980 and 0.986 of the target), and the band of the ratio's cold start at start phase 0 (`band_nN` of `figures`) if not among them; a cold start that does not lock fails |
+| trim | the logic's table (`table_trim`: the register read after TRIM with the band set by hand), never recomputed |
+| lock at T' | the lowest crossing of the target on the band's T' rows, linear between them, anywhere within the rows (`OscTable::lock_voltage`); Kvco the local fit there (`OscTable::slope`) |
+| beyond the rows | the end segment's line from the end row nearer the target in frequency; Kvco that segment's slope; the pair has no bandwidth and is lost; a flat end segment, or one that leads away from the target, fails |
+| loop at T' | `linear_loop`: Icp the mean of the T' pump's two slopes at the held trim, Kvco at the lock, R1, C1 and C2 + Cdev(T') at the lock from the netlist with the corner's scales |
+| held lock after a supply move | the filter returns to VDD, so VDD - VCTRL is what the loop holds; at VDD_s the ring's settled pushing Kvdd (the band's `push` rows at T, the only pushing measured) moves it by Kvdd (VDD_s - VDD0) / Kvco: VCTRL_s = V + (VDD_s - VDD0)(1 - Kvdd / Kvco) |
+| reach | least over VDD_s = 0.665 and 0.735 V of min(VCTRL_s - 0.20, VDD_s - 0.20 - VCTRL_s) (`measure::window_margin`); negative outside the window |
+| lost | the lock beyond the rows, or a reach below zero |
+
+| figure | definition |
+|---|---|
+| tmove_bw_min_mhz, tmove_bw_max_mhz | closed-loop -3 dB bandwidth at T', least and greatest over the pairs whose lock lies within their T' rows; not printed when no pair's does (the rows that read them then fail) |
+| tmove_pm_min_deg | least phase margin over the same pairs, with the sampling delay |
+| tmove_reach_mv | least reach over every held pair |
+| tmove_lost | the held pairs that are lost |
+| tmove_pairs | the held pairs |
+
+One stderr line a pair gives its ratio, band and trim, the lock at T (the lowest crossing on T's rows, or none)
+and at T', Kvco, Kvdd at T, Icp, the bandwidth and margin or none, the reach, and `lost`.
+
+The model bench (`benches/loop.py model`, `TemperatureMove`) runs the move at -40 and 125 C and at no other
+temperature. Its header is the point's with its one `.temp` line set to T' (any other count, or a `temp=`
+option, fails); corner, supply and params stay. At T' it measures the ring through the bench's oscillator
+(its own bank levels and solved operating point) on one staircase a held band over the window grid (0.15 V to
+VDD - 0.15 V in steps near 50 mV, VMID a row, 1.5 ns holds, the guess 0.70 of the band's VMID frequency at T), the
+pump in pulses at every held trim (`pump_rows`), and VCTRL's device capacitance (`vctrl_capacitance` from the
+start deck's and the ring's operating points at T'), measured at T' rather than carried from T because the sweep
+is short (9 s in the move of tt -40 C, `tmove_cap_s`). It writes `move/far.params` and runs `pllmodel move` on it and the stage's final
+parameter file. Its runs go beside the stage's own, at most three ngspice runs at once, each in a folder of its
+own under `move/`: the ring's bank levels and operating point from the stage's start; the search bands' staircases
+(`measure lock-bands` on `osc_mid.csv`) and the capacitance beside the pushing points; the pump at every held trim
+and the staircase of a cold-start band that is not a search band once the first model run has named the pairs
+(`pllmodel held`). A failure of the move stops the move alone: its figures are then missing, so its rows fail, and
+the bench's other figures stand. The record gives `tmove_s` (from the move's start to the end of its last run,
+beside the other stages),
+`tmove_wait_s` (the wait for it after the last model run, the wall time it adds), `tmove_ring_op_s`,
+`tmove_ring_s`, `tmove_cap_s`, `tmove_pump_s` (its trims' runs added), `tmove_bands`, `tmove_trims` and each far
+trim's `tmove_icp_ua_tT`; `move_stage_s` is the same wait among the stage times.
+
 ## Tests
 
 `model_tests` (GoogleTest, through ctest) and three command-line checks:
@@ -145,6 +202,8 @@ sidebands lie 20 log10(A) below the carrier. A test holds the model to that with
 | phase spur (`measure_tests`) | a tone of 1e-4, 2e-4 and 1e-6 cycles at three phases on a 3.5 GHz carrier sampled at uneven steps reads 20 log10(pi a) within 0.01 dB (-70.06 and -64.04 dBc for the first two); a tone at 2 fm ten times larger and a slow quadratic drift move it under 0.3 dB; a bare carrier reads below -200 dBc; a window of not whole periods, outside the samples, fm 0, unequal or empty arrays and a NaN inside the window fail |
 | worst seed (`model_figures_tests`) | three seeds at ratio 14's trim, the largest offset (+0.30 fC) in the middle and then last: `spur_mm_dbc` and `spe_mm_ps` are its items and `spur_mm_seed`, `spe_mm_seed` its number; without seeds no spur is printed; a seed at another trim exits non-zero without one |
 | figures (`model_figures_tests`) | on the logic bench's parameters each figure is the least or greatest of the items printed for it (17 pairs, 24 cold starts, 3 ripple runs), whose worst lies clear of the first and the last item; with the filter returned to VSS the ripple's worst is the last ratio and exceeds 15 ps |
+| temperature move (`Move.*`) | the held lock from 0.30 V at 0.70 V: 0.265 V at 0.665 V without pushing, 0.2825 and 0.3175 V at 0.665 and 0.735 V with 0.5 GHz/V of pushing against 1 GHz/V of Kvco, 0.2475 V on a band falling at 1 GHz/V; reach 65 mV (worst at the low supply end), 82.5 mV, 15 mV (0.415 V at 0.665 V, -0.5 GHz/V: worst at the high end) and -55 mV outside; on rows of 4, 2 and 1 GHz/V segments the lock at 3.05 GHz is 0.375 V at 2 GHz/V, 3.45 GHz lies at 0.65 V (1 GHz/V) above the rows and 2.40 GHz at 0.125 V (4 GHz/V) below them; a band without rows, rows from 0.25 V, a flat end and a garbled row fail; a far file reads without delays, a model file does not; the figures the same in all six orders of three pairs; lost pairs counted (a pair beyond its rows whatever its reach), no bandwidth without a pair inside its rows; only -40 and 125 C are ends, a far file at the same end or another supply fails; the held pairs of `move_cold.txt` are ratio 12 band 18, ratio 14 bands 12 and 13, ratio 16 band 8, each the slowest at or above a share of its target, with the table's trims, and with band 20 raised to 3.10 GHz at VMID the cold start's band 20 beside the search's 18 |
+| temperature move (`MoveFigures.*`) | `pllmodel move` on `move_cold.txt` and `move_hot.txt` (`tests/cases/move_cases.py`): each figure the worst of the four pairs printed, every worst clear of the first and the last; with band 18 at 0.93 (`move_hot_lost.txt`) that pair lost beyond its rows, its reach the least, the bandwidths the other three pairs'; every band at 0.8: no bandwidth figure, four lost; a missing `--far`, a held band's rows missing or short of the window, a garbled row, the same temperature, another supply, no pump rows, a near file at 25 C and a near band without `push` rows exit non-zero with no figure |
 
 Slips planted once in a scratch copy of commit 527ed27 (not kept): beta in place of beta / 2 in
 `phase_spur_dbc` failed `PhaseSpur.KnownToneGivesPiTimesItsAmplitude` and `Spur.SeedOffsetGivesTheSawtoothsSideband`;
