@@ -2,6 +2,7 @@
 // lock on the far rows, the held pairs and the figures over them
 #include "move.h"
 #include "netlist.h"
+#include "pump.h"
 
 #include <gtest/gtest.h>
 
@@ -250,4 +251,28 @@ TEST(Move, HeldPairsAreTheSearchsBandsAndTheColdStarts)
                                  [](const OscRow& row) { return row.band == 20 && std::abs(row.vctrl - 0.35) < 1e-6; }),
                   gap.osc.end());
     EXPECT_THROW(vmid_frequencies(gap), InputError);
+}
+
+TEST(Move, APairTakesTheRingPumpAndCapacitanceOfTheFarEndAndThePushingOfTheNear)
+{
+    // move_hot.txt: band 13 at 0.965 of its near rows, the pump at 0.92 and the capacitance at 1.05 of the near
+    // ones; the near file's pushing is 1464 MHz/V in every band
+    Design near{parse_params(text_of(root + "/tests/cases/move_cold.txt"), "move_cold.txt"),
+                read_filter(root + "/spice/lpf.sp", 1.0, 1.0)};
+    Design far{read_params(root + "/tests/cases/move_hot.txt", true, false), near.filter};
+    MovedPair moved = move_pair(near, far, {14, 13, 20});
+    OscTable rows(far.params.osc);
+    ASSERT_TRUE(moved.lock.inside);
+    EXPECT_NEAR(moved.lock.vctrl, *rows.lock_voltage(13, 3.5e9, 0, 1), 1e-12);
+    EXPECT_NEAR(moved.lock.kvco, rows.slope(13, moved.lock.vctrl), 1.0);
+    ASSERT_TRUE(moved.lock_near.has_value());
+    EXPECT_GT(moved.lock.vctrl - *moved.lock_near, 0.05);
+    EXPECT_NEAR(moved.icp, 0.92 * pump_at(near.params, 20).icp(), 1e-4 * moved.icp);
+    EXPECT_NEAR(moved.kvdd, 1.464e9, 1e3);
+    LinearLoop loop{0.92 * pump_at(near.params, 20).icp(), moved.lock.kvco, 14, near.filter.r1, near.filter.c1,
+                    near.filter.c2 + 1.05 * device_cap(near.params, moved.lock.vctrl), 4e-9};
+    ASSERT_TRUE(moved.bandwidth && moved.margin);
+    EXPECT_NEAR(*moved.bandwidth, loop.bandwidth_hz(), 1e-3 * loop.bandwidth_hz());
+    EXPECT_NEAR(*moved.margin, loop.phase_margin_deg(), 0.01);
+    EXPECT_NEAR(moved.reach, reach_margin(moved.lock.vctrl, 0.7, moved.lock.kvco, 1.464e9), 1e-12);
 }
