@@ -210,6 +210,30 @@ Slips planted once in a scratch copy of commit 527ed27 (not kept): beta in place
 the last seed taken as the worst failed `ModelFigures.MismatchSpurIsTheWorstSeedInEitherOrder`; the static phase
 error's sign swapped failed `Spur.SeedOffsetGivesTheSawtoothsSideband` and that figures test.
 
+Slips planted once each in a scratch copy of commit d5d7b97 (not kept), the `Move.*` and `MoveFigures.*` tests
+run on each:
+
+| slip | failed |
+|---|---|
+| the supply shift's sign swapped, VCTRL_s = V + dv (1 + Kvdd / Kvco) | `Move.HeldLockKeepsVddLessVctrlAndPushesOverKvco`, `Move.ReachIsTheLeastOverBothSupplyEnds` |
+| the pushing doubled, 1 - 2 Kvdd / Kvco | those two, `MoveFigures.EachFigureIsTheWorstPairAndTheWorstLiesInside`, `MoveFigures.APairBeyondItsRowsIsLostWithoutABandwidth` |
+| VCTRL held in place of VDD - VCTRL, VCTRL_s = V - dv Kvdd / Kvco | the same four |
+| the window's top at the nominal supply, not at VDD_s | `Move.ReachIsTheLeastOverBothSupplyEnds` |
+| the reach at the last supply end, not the least | `Move.ReachIsTheLeastOverBothSupplyEnds`, `MoveFigures.APairBeyondItsRowsIsLostWithoutABandwidth` |
+| tmove_reach_mv from the last pair | `Move.FiguresAreTheWorstPairInEveryOrder`, `Move.LostPairsCountAndGiveNoBandwidth` and both figure tests above |
+| tmove_bw_min_mhz from the last pair | the same four |
+| tmove_pm_min_deg from the first pair | `Move.FiguresAreTheWorstPairInEveryOrder`, `MoveFigures.EachFigureIsTheWorstPairAndTheWorstLiesInside` |
+| the cold start's band left out of the held pairs | `Move.HeldPairsAreTheSearchsBandsAndTheColdStarts` |
+| the lock beyond the rows at half the end slope | `Move.FarLockBeyondTheRowsTakesTheEndSegment`, `MoveFigures.APairBeyondItsRowsIsLostWithoutABandwidth` |
+| a bandwidth for a pair beyond its rows | `MoveFigures.APairBeyondItsRowsIsLostWithoutABandwidth`, `MoveFigures.NoPairWithinItsRowsGivesNoBandwidth` |
+| a pair beyond its rows lost only by its reach | `Move.LostPairsCountAndGiveNoBandwidth` |
+| tmove_reach_mv printed x2 | `MoveFigures.EachFigureIsTheWorstPairAndTheWorstLiesInside`, `MoveFigures.APairBeyondItsRowsIsLostWithoutABandwidth` |
+| the near pump in place of the far one | `Move.APairTakesTheRingPumpAndCapacitanceOfTheFarEndAndThePushingOfTheNear` |
+| the far end's pushing (none measured, so 0) in place of the near's | that test and `MoveFigures.AMissingOrGarbledInputFails` |
+| the far file not checked against the near | `MoveFigures.AMissingOrGarbledInputFails` |
+| a band's rows short of the window taken | `Move.FarLockFailsWithoutTheBandsRowsOverTheWindow`, `MoveFigures.AMissingOrGarbledInputFails` |
+| without `--far`, the near file read as the far one | `MoveFigures.AMissingOrGarbledInputFails` |
+
 ## Logic bench (`logic_bench`)
 
 `logic_bench --params FILE --netlist FILE` runs each case below on the model with the Verilated logic, prints a
