@@ -157,22 +157,23 @@ and at T', Kvco, Kvdd at T, Icp, the bandwidth and margin or none, the reach, an
 
 The model bench (`benches/loop.py model`, `TemperatureMove`) runs the move at -40 and 125 C and at no other
 temperature. Its header is the point's with its one `.temp` line set to T' (any other count, or a `temp=`
-option, fails); corner, supply and params stay. At T' it measures the ring through the bench's oscillator
-(its own bank levels and solved operating point) on one staircase a held band over the window grid (0.15 V to
+option, fails); corner, supply and params stay. At T' it measures the ring through the bench's oscillator (its
+own bank levels and solved operating point) on one staircase a held band over the window grid (0.15 V to
 VDD - 0.15 V in steps near 50 mV, VMID a row, 1.5 ns holds, the guess 0.70 of the band's VMID frequency at T), the
 pump in pulses at every held trim (`pump_rows`), and VCTRL's device capacitance (`vctrl_capacitance` from the
 start deck's and the ring's operating points at T'), measured at T' rather than carried from T because the sweep
-is short (9 s in the move of tt -40 C, `tmove_cap_s`). It writes `move/far.params` and runs `pllmodel move` on it and the stage's final
-parameter file. Its runs go beside the stage's own, at most three ngspice runs at once, each in a folder of its
-own under `move/`: the ring's bank levels and operating point from the stage's start; the search bands' staircases
-(`measure lock-bands` on `osc_mid.csv`) and the capacitance beside the pushing points; the pump at every held trim
-and the staircase of a cold-start band that is not a search band once the first model run has named the pairs
-(`pllmodel held`). A failure of the move stops the move alone: its figures are then missing, so its rows fail, and
-the bench's other figures stand. The record gives `tmove_s` (from the move's start to the end of its last run,
-beside the other stages),
-`tmove_wait_s` (the wait for it after the last model run, the wall time it adds), `tmove_ring_op_s`,
-`tmove_ring_s`, `tmove_cap_s`, `tmove_pump_s` (its trims' runs added), `tmove_bands`, `tmove_trims` and each far
-trim's `tmove_icp_ua_tT`; `move_stage_s` is the same wait among the stage times.
+is short (9 s in the move of tt -40 C, `tmove_cap_s`). It writes `move/far.params` and runs `pllmodel move` on it
+and the stage's final parameter file. Its runs go beside the stage's own, at most three ngspice runs at once, each
+in a folder of its own under `move/`: the ring's bank levels and operating point from the stage's start; the
+search bands' staircases (`measure lock-bands` on `osc_mid.csv`) and the capacitance beside the pushing points;
+the pump at every held trim and the staircase of a cold-start band that is not a search band once the first model
+run has named the pairs (`pllmodel held`). A failure of the move stops the move alone: its figures are then
+missing, so its rows fail, and the bench's other figures stand. The record gives `tmove_s` (from the move's start
+to the end of its last run, beside the other stages), `tmove_wait_s` (the wait for it after the last model run;
+its runs also share the cores with the stage's own), `tmove_ring_op_s`, `tmove_ring_s`, `tmove_cap_s`,
+`tmove_pump_s` (its trims' runs added), `tmove_bands`, `tmove_trims` and each far trim's `tmove_icp_ua_tT`;
+`move_stage_s` is the same wait among the stage times. `--no-move` runs the stage without it, for a run-time
+comparison.
 
 ## Tests
 
