@@ -29,7 +29,8 @@ count_of() {
 # the self-checking bench around the loop model
 bench_log=build/logic/bench.log
 bench_status=0
-"$dir/bin/logic_bench" --params tests/cases/model_tt_bench.txt --netlist spice/lpf.sp >"$bench_log" || bench_status=$?
+"$dir/bin/logic_bench" --params tests/cases/model_tt_bench.txt --netlist spice/lpf.sp --tables rtl/trim \
+  >"$bench_log" || bench_status=$?
 [ "$bench_status" = 0 ] || { cat "$bench_log" >&2; fail "logic_bench exited $bench_status"; }
 bench_failures=$(count_of failures "$bench_log")
 

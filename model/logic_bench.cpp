@@ -1,4 +1,5 @@
 #include "runs.h"
+#include "temp_tables.h"
 
 #include <algorithm>
 #include <chrono>
@@ -230,7 +231,13 @@ std::vector<FastPulse> fast_checks(const Loop& loop, const FastWatch& watch, con
 
 class Bench {
 public:
-    explicit Bench(Design design) : design_(std::move(design)), osc_(design_.params.osc) {}
+    // every band of the oscillator needs its VMID row in the three tables
+    Bench(Design design, TempTables tables)
+        : design_(std::move(design)), osc_(design_.params.osc), tables_(std::move(tables))
+    {
+        for (int band : osc_.bands())
+            scales_[band] = temp_scale(tables_, band);
+    }
 
     int run()
     {
@@ -662,27 +669,35 @@ private:
         return out;
     }
 
-    // supply and a frequency shift within one parameter file: the supply ends at 0.735 and 0.665 V, and the
-    // oscillator table scaled as the oscillator bench's band edges move from 25 C to -40 C and to 125 C
+    // the supply and the ring's temperature together: the search at one supply end with the ring at one end of
+    // the range, then 100 us of ramp to the other supply end and the other end of the range. Each band's ring is
+    // scaled by its own f(VMID) in the end's oscillator bench table over its f(VMID) at 25 C (temp_scale), so the
+    // search sees the end's bank and the held band moves as the tables move it
     Outcome drift(bool cold_first)
     {
         Outcome out;
-        const double cold_scale = 0.5 * (2.125 / 2.070 + 6.075 / 5.929);
-        const double hot_scale = 0.5 * (2.014 / 2.070 + 5.751 / 5.929);
         double v0 = cold_first ? 0.735 : 0.665, v1 = cold_first ? 0.665 : 0.735;
-        double s0 = cold_first ? cold_scale : hot_scale, s1 = cold_first ? hot_scale : cold_scale;
+        const BandMid& from = cold_first ? tables_.cold : tables_.hot;
+        const BandMid& to = cold_first ? tables_.hot : tables_.cold;
         // 100 us of ramp keeps the pump's tracking current, and so the phase error, small
         const double ramp_start = 4e-6, ramp_end = 104e-6, stop = 106e-6;
         auto ramp = [=](double t, double a, double b) {
             double share = std::clamp((t - ramp_start) / (ramp_end - ramp_start), 0.0, 1.0);
             return a + share * (b - a);
         };
+        auto ends = [cold_first](const TempScale& scale) {
+            return cold_first ? std::make_pair(scale.cold, scale.hot) : std::make_pair(scale.hot, scale.cold);
+        };
         Stimulus stimulus;
         stimulus.vdd = [=](double t) { return ramp(t, v0, v1); };
-        stimulus.freq_scale = [=](double t) { return ramp(t, s0, s1); };
+        stimulus.freq_scale = [=, scales = scales_](double t, int band) {
+            auto [s0, s1] = ends(scales.at(band));
+            return ramp(t, s0, s1);
+        };
         Session session = locked(14, stimulus, out);
         Loop& loop = *session.loop;
         int band = loop.codes().band;
+        auto [s0, s1] = ends(scales_.at(band));
         double vctrl_start = loop.vctrl();
         loop.run_until(stop);
         double vctrl = loop.vctrl(), vdd = loop.vdd();
@@ -692,9 +707,10 @@ private:
         if (!lols.empty())
             out.detail << " LOL at " << fixed(lols.front() * 1e6) << " us (VDD " << fixed(stimulus.vdd(lols.front()), 3)
                        << " V);";
-        out.detail << " band " << band << " found at " << v0 << " V x" << fixed(s0, 4) << ", VCTRL "
-                   << fixed(vctrl_start, 3) << " -> " << fixed(vctrl, 3) << " V at " << v1 << " V x" << fixed(s1, 4)
-                   << ", window margin " << fixed(margin * 1e3, 1) << " mV, phase error " << fixed(error * 1e12, 1)
+        out.detail << " band " << band << " found at " << v0 << " V x" << fixed(s0, 4) << " (" << from.path
+                   << " over " << tables_.room.path << "), VCTRL " << fixed(vctrl_start, 3) << " -> " << fixed(vctrl, 3)
+                   << " V at " << v1 << " V x" << fixed(s1, 4) << " (" << to.path << " over " << tables_.room.path
+                   << "), window margin " << fixed(margin * 1e3, 1) << " mV, phase error " << fixed(error * 1e12, 1)
                    << " ps";
         out.expect(loop.codes().lock && rises_of(loop, &LogicOut::lol).empty(), "lock held without LOL");
         out.expect(loop.codes().band == band, "no new search");
@@ -817,6 +833,8 @@ private:
 
     Design design_;
     OscTable osc_;
+    TempTables tables_;
+    std::map<int, TempScale> scales_;
     std::vector<std::pair<std::string, std::function<Outcome()>>> cases_;
 };
 
@@ -827,19 +845,27 @@ int main(int argc, char** argv)
     auto wall = std::chrono::steady_clock::now();
     std::string params = std::string(PLL_SOURCE_DIR) + "/tests/cases/model_tt.txt";
     std::string netlist = std::string(PLL_SOURCE_DIR) + "/spice/lpf.sp";
+    std::string tables;
+    const char* usage = "usage: logic_bench [--params FILE] [--netlist FILE] --tables DIR\n";
     for (int k = 1; k < argc; k += 2) {
         std::string key = argv[k];
-        if (k + 1 >= argc || (key != "--params" && key != "--netlist")) {
-            std::cerr << "usage: logic_bench [--params FILE] [--netlist FILE]\n";
+        if (k + 1 >= argc || (key != "--params" && key != "--netlist" && key != "--tables")) {
+            std::cerr << usage;
             return 2;
         }
-        (key == "--params" ? params : netlist) = argv[k + 1];
+        (key == "--params" ? params : key == "--netlist" ? netlist : tables) = argv[k + 1];
+    }
+    if (tables.empty()) {
+        std::cerr << "logic_bench: --tables DIR is required (the oscillator bench's tt tables at -40, 25 and 125 C)\n"
+                  << usage;
+        return 2;
     }
     try {
         Params parsed = read_params(params);
         FilterValues filter = read_filter(netlist, parsed.rscale, parsed.cscale);
-        std::cerr << "logic_bench: " << params << ", filter from " << netlist << "\n";
-        Bench bench({parsed, filter});
+        Bench bench({parsed, filter}, read_temp_tables(tables));
+        std::cerr << "logic_bench: " << params << ", filter from " << netlist << ", ring temperature from "
+                  << tables << "\n";
         int failures = bench.run();
         std::printf("failures = %d\n", failures);
         std::printf("run_s = %.3f\n", std::chrono::duration<double>(std::chrono::steady_clock::now() - wall).count());

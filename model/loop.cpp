@@ -119,7 +119,7 @@ double Loop::freq_at(double t, const Filter& filter) const
     double control = codes_.preset ? supply / 2 : return_at(t) + filter.vctrl;
     // the tuning element sees VDD - VCTRL; the table is taken at the corner's own supply
     double table_vctrl = control - (supply - params_.vdd);
-    double scale = stimulus_.freq_scale ? stimulus_.freq_scale(t) : 1.0;
+    double scale = stimulus_.freq_scale ? stimulus_.freq_scale(t, codes_.band) : 1.0;
     // settled pushing for the slow supply; the ring's answer at the ripple's rate for the ripple
     double slow = slow_vdd_at(t);
     double pushed = slow == params_.vdd ? 0 : kvdd_of(params_, codes_.band) * (slow - params_.vdd);

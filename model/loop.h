@@ -39,9 +39,9 @@ struct Stimulus {
     double osc_phase = 0;      // oscillator phase at t = 0, cycles
     double ref_step_time = never;  // REF edges from here on moved by ref_step
     double ref_step = 0;
-    std::function<double(double)> vdd;         // supply against time; the corner's own when empty
-    std::function<double(double)> freq_scale;  // oscillator frequency shift against time (drift cases)
-    Ripple ripple;                             // on top of vdd
+    std::function<double(double)> vdd;              // supply against time; the corner's own when empty
+    std::function<double(double, int)> freq_scale;  // oscillator frequency shift by time and band (drift cases)
+    Ripple ripple;                                  // on top of vdd
 };
 
 struct RegOp {
