@@ -21,7 +21,7 @@ Filter voltages are taken across the capacitors, against their return node (VDD 
 | preset | v = v1 = VDD(t)/2 - Vret(t) while PRESET is on |
 | pump | I = k_up with UP alone, -k_dn with DN alone, q0/t_reset with both (the reset pulse), 0 otherwise; no current that would drive VCTRL past a rail |
 | pump rows | k_up, k_dn, q0 linear in trim between the measured rows; a trim outside them is an error |
-| oscillator | f = s(t) F_band(VCTRL - (VDD(t) - VDD0)) + Kvdd (Vslow(t) - VDD0) + kp_i r(t) + kp_q r'(t)/w; F linear in VCTRL between the `osc` rows of the band, flat beyond them; s = 1 except in the drift cases; Vslow the supply without the ripple, Kvdd the settled pushing of the band's `push` rows; kp_i, kp_q the band's `supply_ring` record, during the ripple only |
+| oscillator | f = s_band(t) F_band(VCTRL - (VDD(t) - VDD0)) + Kvdd (Vslow(t) - VDD0) + kp_i r(t) + kp_q r'(t)/w; F linear in VCTRL between the `osc` rows of the band, flat beyond them; s_band = 1 except in the drift cases, where it is the band's temperature scale; Vslow the supply without the ripple, Kvdd the settled pushing of the band's `push` rows; kp_i, kp_q the band's `supply_ring` record, during the ripple only |
 | phase | phi(t) = integral of f dt in oscillator cycles, Simpson's rule over steps of at most 20 ps; a divider threshold is found on the parabola through the step's three frequencies |
 | ÷2 and TSPC | ÷2 rising edges at even phi; after RSTB rises at phi_r the first FB rise comes at 2 ceil(phi_r/2) + N - 2 (the M-th ÷2 edge), then every N cycles; FB falls 2 floor(M/2) cycles after each rise; with RSTB low FB rises at the next ÷2 edge; every FB edge lags its threshold by div_delay_s + d_i r(t) + d_q r'(t)/w, t the threshold's time (the band's `supply_div` record, during the ripple only) |
 | PFD | UP sets on REF's rise, DN on FB's rise, both clear pfd_reset_s after the second; an edge on a set flop is lost; HOLD clears both and keeps them clear |
@@ -205,6 +205,8 @@ comparison.
 | figures (`model_figures_tests`) | on the logic bench's parameters each figure is the least or greatest of the items printed for it (17 pairs, 24 cold starts, 3 ripple runs), whose worst lies clear of the first and the last item; with the filter returned to VSS the ripple's worst is the last ratio and exceeds 15 ps |
 | temperature move (`Move.*`) | the held lock from 0.30 V at 0.70 V: 0.265 V at 0.665 V without pushing, 0.2825 and 0.3175 V at 0.665 and 0.735 V with 0.5 GHz/V of pushing against 1 GHz/V of Kvco, 0.2475 V on a band falling at 1 GHz/V; reach 65 mV (worst at the low supply end), 82.5 mV, 15 mV (0.415 V at 0.665 V, -0.5 GHz/V: worst at the high end) and -55 mV outside; on rows of 4, 2 and 1 GHz/V segments the lock at 3.05 GHz is 0.375 V at 2 GHz/V, 3.45 GHz lies at 0.65 V (1 GHz/V) above the rows and 2.40 GHz at 0.125 V (4 GHz/V) below them; a band without rows, rows from 0.25 V, a flat end and a garbled row fail; a far file reads without delays, a model file does not; the figures the same in all six orders of three pairs; lost pairs counted (a pair beyond its rows whatever its reach), no bandwidth without a pair inside its rows; only -40 and 125 C are ends, a far file at the same end or another supply fails; the held pairs of `move_cold.txt` are ratio 12 band 18, ratio 14 bands 12 and 13, ratio 16 band 8, each the slowest at or above a share of its target, with the table's trims, and with band 20 raised to 3.10 GHz at VMID the cold start's band 20 beside the search's 18 |
 | temperature move (`MoveFigures.*`) | `pllmodel move` on `move_cold.txt` and `move_hot.txt` (`tests/cases/move_cases.py`): each figure the worst of the four pairs printed, every worst clear of the first and the last; with band 18 at 0.93 (`move_hot_lost.txt`) that pair lost beyond its rows, its reach the least, the bandwidths the other three pairs'; every band at 0.8: no bandwidth figure, four lost; a missing `--far`, a held band's rows missing or short of the window, a garbled row, the same temperature, another supply, no pump rows, a near file at 25 C and a near band without `push` rows exit non-zero with no figure |
+| drift scales (`TempTables.*`) | on three tables of four bands (`tests/cases/temp_tables`; the -40 C table's bands in reverse order, its window-edge rows moved otherwise than its VMID rows) band b's scale is 1 + (b + 2.5) / 100 at -40 C and 1 - (b + 2.5) / 100 at 125 C, and a fifth band fails; at `vdd_v` 0.8 the 0.40 V row is VMID, not the 0.35 V one; a missing folder, a frequency that is not a number (`tests/cases/temp_garbled`), a short row, no header, no, two or a garbled `vdd_v`, a band twice at VMID, a fractional band, a negative frequency and a table without a VMID row fail; a band without its VMID row fails where it is asked for |
+| logic bench command line | without `--tables`, with a missing folder, a garbled table, or the four-band tables (band 4 of the test file's bank without a VMID row): a non-zero exit naming the fault, no case run |
 
 Slips planted once in a scratch copy of commit 527ed27 (not kept): beta in place of beta / 2 in
 `phase_spur_dbc` failed `PhaseSpur.KnownToneGivesPiTimesItsAmplitude` and `Spur.SeedOffsetGivesTheSawtoothsSideband`;
@@ -235,12 +237,37 @@ run on each:
 | a band's rows short of the window taken | `Move.FarLockFailsWithoutTheBandsRowsOverTheWindow`, `MoveFigures.AMissingOrGarbledInputFails` |
 | without `--far`, the near file read as the far one | `MoveFigures.AMissingOrGarbledInputFails` |
 
+Slips planted once each in a scratch copy of commit 6bbf072 (not kept), the `TempTables.*` tests and the logic
+bench's command-line checks (`logic_bench_cli_*`) run on each:
+
+| slip | failed |
+|---|---|
+| the ratio the wrong way up, f_25 / f_end | `TempTables.ScaleIsEachEndOverRoomAtVmidPerBand` |
+| VMID at `vdd_v`, or at `vdd_v` / 4 | every `TempTables.*` test, `logic_bench_cli_short_tables` |
+| the move from 25 C doubled, 2 f_end / f_25 - 1 | `TempTables.ScaleIsEachEndOverRoomAtVmidPerBand` |
+| the next band's rows | `TempTables.ScaleIsEachEndOverRoomAtVmidPerBand` |
+| rows keyed by their order, not by the band column | `TempTables.ScaleIsEachEndOverRoomAtVmidPerBand`, `TempTables.MissingOrGarbledTablesFail` |
+| band 0's scale for every band | `TempTables.ScaleIsEachEndOverRoomAtVmidPerBand`, `logic_bench_cli_short_tables` |
+| the 25 C table read for the -40 C end | `TempTables.ScaleIsEachEndOverRoomAtVmidPerBand`, `logic_bench_cli_missing_tables`, `logic_bench_cli_garbled_table` |
+| the 25 C table read for the 125 C end | `TempTables.ScaleIsEachEndOverRoomAtVmidPerBand` |
+| the -40 C and 125 C tables swapped | `TempTables.ScaleIsEachEndOverRoomAtVmidPerBand`, `logic_bench_cli_missing_tables`, `logic_bench_cli_garbled_table` |
+| a garbled table read as empty | `TempTables.MissingOrGarbledTablesFail`, `logic_bench_cli_garbled_table` |
+| no `vdd_v` taken as 0.7 V | `TempTables.MissingOrGarbledTablesFail` |
+| a band twice at VMID, the first kept | `TempTables.MissingOrGarbledTablesFail` |
+| a band without its VMID row read as scale 1 | `TempTables.ScaleIsEachEndOverRoomAtVmidPerBand`, `TempTables.MissingOrGarbledTablesFail`, `logic_bench_cli_short_tables` |
+| the bank's bands looked up only in the drift cases | `logic_bench_cli_short_tables` |
+| no `--tables` let through | `logic_bench_cli_no_tables` |
+
 ## Logic bench (`logic_bench`)
 
-`logic_bench --params FILE --netlist FILE` runs each case below on the model with the Verilated logic, prints a
-line a case, names each failed case on stderr and ends with `failures = N`. The logic bench of signoff
-(`benches/logic.sh`) gives it `tests/cases/model_tt_bench.txt`, the parameter file of one model bench run of the
-present design at tt 25 C with a pump record at trim 3 added. The unit tests and the results below use
+`logic_bench --params FILE --netlist FILE --tables DIR` runs each case below on the model with the Verilated logic,
+prints a line a case, names each failed case on stderr and ends with `failures = N`. DIR holds the oscillator
+bench's tt band tables at -40, 25 and 125 C (`tt_-40.csv`, `tt_25.csv`, `tt_125.csv`), from which the drift cases
+take each band's temperature scale; without `--tables`, with a table that is missing or does not read, or with a
+band of the parameter file's oscillator that has no VMID row in one of them, the bench names the fault and exits
+non-zero before any case. The logic bench of signoff (`benches/logic.sh`) gives it `tests/cases/model_tt_bench.txt`,
+the parameter file of one model bench run of the present design at tt 25 C with a pump record at trim 3 added, and
+`rtl/trim`, the tables the pump trim table is generated from. The unit tests and the results below use
 `tests/cases/model_tt.txt`, made by `tests/cases/model_tt.py` from the tt 25 C figures of the previous block notes;
 its oscillator rows are a fitted bank (band 12 picked for 3.5 GHz, 2.40 GHz/V at VMID), not a bench table, and its
 pushing is the previous oscillator's 1464 MHz/V. Both files carry the same supply answers in every band, stated in
@@ -260,7 +287,7 @@ them and not from a bench run: the ring's from the design review's tt 25 C open-
 | exact_count | REF set so that band 12 at VMID is exactly on target: band 12 found at each of eight start phases |
 | registers | status, band, trim, lock time and last count read after a lock; manual codes written and read back; read-only registers unchanged by writes |
 | manual_codes | manual band and a measured trim other than the table's, applied and locked |
-| drift_cold_to_hot, drift_hot_to_cold | one parameter file with the supply and a frequency shift: search at 0.735 V with the bank 2.56% fast (the oscillator bench's band edges at -40 C against 25 C), then 100 us of ramp to 0.665 V and 2.85% slow (125 C), and the reverse; lock held without LOL or a new search, VCTRL inside the window, phase error within 20 ps |
+| drift_cold_to_hot, drift_hot_to_cold | the supply and the temperature together: every band's ring scaled by its f(VMID) in the -40 C table over its f(VMID) in the 25 C table (VMID half the table's `vdd_v`), the search at 0.735 V, then 100 us of ramp to 0.665 V and each band's 125 C scale; the hot case the reverse, from 0.665 V and 125 C to 0.735 V and -40 C; the line names the held band, its scale at each end and the tables it came from; lock held without LOL or a new search, VCTRL inside the window, phase error within 20 ps |
 
 ## Results
 
