@@ -515,6 +515,11 @@ design notes keep the longer account and the figures of each run.
 - The first drift case (supply and frequency shift over 4 us) set LOL 0.26 us into the ramp. Cause: tracking 8% of
   frequency in 4 us needs about 0.45 uA of mean pump current, 90 ps of phase error at 20 uA, past PERR's lag edge.
   Fix: a 100 us ramp, slow against the loop, as a drift in temperature or supply is.
+- With the drift cases' scales taken from the oscillator bench's tt tables in `rtl/trim` (a band's f(VMID) at -40
+  and 125 C over 25 C) in place of the typed-in x1.0256 and x0.9715, drift_cold_to_hot fails (logic bench, commit
+  6bbf072): band 13 found at 0.735 V and x1.0319 ends at 0.665 V and x0.9612 with VCTRL 0.480 V, 15.4 mV above
+  the window. Cause: those tables are the previous oscillator's (cells of commit 05e269e), whose band 13 moves 7.1%
+  from -40 to 125 C; the typed-in factors moved it 5.4%. Fix: open, the tables to be regenerated for the present ring.
 
 - The model's supply-induced jitter read 1.55 ps (ratio 14, tt 25 C) where the locked transistor loop with 10 mV
   at 20 MHz on VDD read 5.02 ps at the ring and 7.00 ps at CLKOUT (`make ripple`, loop notes). Cause: the model
