@@ -62,12 +62,14 @@ Cw_vbn_c2c VBN_C2C VSS {cwire}
 * the replica's tail drain follows vdd as the ring's does, so the tails' own drain sensitivity cancels
 Rrp1 VDD RG {1.45k*rscale} $ 6.25 x the ring's 670 ohm load in two; 1/6.25 (77.6 uA): its relative noise and that of
 Rrp2 RG RA {2.7375k*rscale} $ nrt, which the loop copies onto the tails: half the noise power of 1/12.5
-Nrp RA RG RT VSS nmos_lvt l=20n nfin=20 $ gate 0.11 V down, near the ring's mean; fins and tap (swept): the 20 mhz answer against the settled one
+Nrp RA RG RT VSS nmos_slvt l=20n nfin=61 $ the ring's pair over 6.25: rt sits where the tails' drains do, so their vdd answers cancel
+* (lvt, 20 fins: -254 mhz/v of pushing at ss 125 c with the slvt ring pair)
 Cw_rg RG VSS {cwire}
 Nrt RT VBN_VCO VSS VSS nmos_lvt l=160n nfin=32 $ 1/6.25 of a 200-fin tail, same length as the ring's
 Cw_ra RA VSS {cwire}
 Cw_rt RT VSS {cwire}
-Rx VDD RB {16.25k*rscale} $ 20 uA x 16.25k = 77.6 uA x 4.19k: tails 0.5 mA, 0.325 V full swing; 8 ns with cf
+Rx VDD RB {17.875k*rscale} $ 20 uA x 17.875k = 77.6 uA x 4.61k: 0.358 V full swing, 10% above 0.325 V, which slowed the ring
+* 1.1% more hot than cold; 8.9 ns with cf
 Nxc RB VREF XS VSS nmos_slvt l=40n nfin=8 $ cascode on the clean vref: xs near 0.2 V
 Nxs XS VBI VSS VSS nmos_lvt l=40n nfin=4 $ 20 uA, 4 x the vbi diode
 Cw_rb RB VSS {cwire}

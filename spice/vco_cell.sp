@@ -4,10 +4,10 @@ R1 VDD OUTP {670*rscale} $ 0.42 mA x 670 = 280 mV full switch; the gates' 20k lo
 R2 VDD OUTN {670*rscale}
 Nin1 OUTN INP TAIL VSS nmos_slvt l=20n nfin=384 $ 1.1 uA/fin at full switch; an lvt pair of 128 fins let the ring slow 7% from -40 to 125 c
 Nin2 OUTP INN TAIL VSS nmos_slvt l=20n nfin=384 $ this one 3.6% (fastest band) to -0.9% (slowest): a band keeps its lock voltage over a temperature move
-Ntail TAIL VBN VSS VSS nmos_lvt l=160n nfin=200 $ 50x the bias block's replica tail: 0.43 mA at tt, set by a drop; l=160n: the replica follows it, pushing +244 -> +6 MHz/V at ss -40 c
+Ntail TAIL VBN VSS VSS nmos_lvt l=160n nfin=200 $ 6.25x the bias block's replica tail: 0.53 mA at tt, 0.358 V over 670 ohm; l=160n: the replica follows it, pushing +244 -> +6 MHz/V at ss -40 c
 * fixed load
-C0p OUTP VSS {36f*cscale} $ balances the top band at ss 125 c against the bottom band at ff 125 c, with the pair's gates
-C0n OUTN VSS {36f*cscale}
+C0p OUTP VSS {38f*cscale} $ balances the top band at ss 125 c against the bottom band at ff 125 c, with the pair's gates
+C0n OUTN VSS {38f*cscale}
 * fine tune
 Xtp OUTP VCTRL VDD VSS vco_cell_tune
 Xtn OUTN VCTRL VDD VSS vco_cell_tune
