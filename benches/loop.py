@@ -561,7 +561,9 @@ def pfd_timing(corner):
 
 def divider_delay(corner, band, nodes):
     mode0, mode1 = MODES[STEP_RATIO]
-    files = {"div_delay.param": f".param {bits('band', band)} mode0={mode0} mode1={mode1} tstop=5.6n\n",
+    # the ring starts from its .ic and the first FB edge comes 3.7 to 4.8 ns in at five points; at ss 125 C its
+    # eighth rise came at 3.3 ns and FB after the old 5.6 ns stop
+    files = {"div_delay.param": f".param {bits('band', band)} mode0={mode0} mode1={mode1} tstop=8n\n",
              "bias.ic": initial_conditions(nodes, "", lambda name: name.startswith("xbias."))}
     log = spice(corner, (HERE / "div_delay.sp").read_text(), "div_delay", files)
     return deck_figures(log, "div_delay", ["div_delay_s"])["div_delay_s"]

@@ -62,8 +62,9 @@ Cw_vbn_c2c VBN_C2C VSS {cwire}
 * the replica's tail drain follows vdd as the ring's does, so the tails' own drain sensitivity cancels
 Rrp1 VDD RG {1.45k*rscale} $ 6.25 x the ring's 670 ohm load in two; 1/6.25 (77.6 uA): its relative noise and that of
 Rrp2 RG RA {2.7375k*rscale} $ nrt, which the loop copies onto the tails: half the noise power of 1/12.5
-Nrp RA RG RT VSS nmos_slvt l=20n nfin=61 $ the ring's pair over 6.25: rt sits where the tails' drains do, so their vdd answers cancel
-* (lvt, 20 fins: -254 mhz/v of pushing at ss 125 c with the slvt ring pair)
+Nrp RA RG RT VSS nmos_slvt l=20n nfin=90 $ slvt as the ring's pair: rt sits near the tails' drains, so their vdd answers cancel
+* (lvt, 20 fins: -254 mhz/v settled at ss 125 c); fins swept: 30, 61, 90, 128 answer -164, -102, -85, -74 mhz/v at
+* 20 mhz (ss 125 c, band 4), settled within +-50; 128 stopped an operating point at ff -40 c
 Cw_rg RG VSS {cwire}
 Nrt RT VBN_VCO VSS VSS nmos_lvt l=160n nfin=32 $ 1/6.25 of a 200-fin tail, same length as the ring's
 Cw_ra RA VSS {cwire}
