@@ -35,10 +35,11 @@ NOISE_HZ = 1e6
 NOISE_ALSO = (10e3, 100e3, 10e6, 100e6)
 
 # loads of the start and noise decks: the pump's input as a diode on its own supply, a full ring tail with its drain
-# 0.42 V below VDD as the running ring's tail node, and (start) the other three tails' gates, 40.3 fF each
+# 0.29 V below VDD as the running ring's tail node (its mean 0.25 to 0.32 V below at the six points), and (start)
+# the other three tails' gates, 40.3 fF each
 LOADS = """Npd pd pd vddcp vddcp pmos_lvt l=40n nfin=8
 vim pd iref 0
-Btd td 0 v = v(vdd) - 0.42
+Btd td 0 v = v(vdd) - 0.29
 vtm td tdm 0
 Ntail tdm vbn_vco 0 0 nmos_lvt l=160n nfin=200
 """
@@ -108,8 +109,8 @@ Cl3 vbn_c2c 0 20f
 * band 4: b2 high
 xvco vctrl vbn_vco blo blo vdd blo blo outp outn vdd 0 vco
 .nodeset v(outp)={{vdd-0.14}} v(outn)={{vdd-0.14}} v(xvco.p1)={{vdd-0.14}} v(xvco.n1)={{vdd-0.14}} v(xvco.p2)={{vdd-0.14}}
-+ v(xvco.n2)={{vdd-0.14}} v(xvco.p3)={{vdd-0.14}} v(xvco.n3)={{vdd-0.14}} v(xvco.x1.tail)={{vdd-0.42}}
-+ v(xvco.x2.tail)={{vdd-0.42}} v(xvco.x3.tail)={{vdd-0.42}} v(xvco.x4.tail)={{vdd-0.42}}
++ v(xvco.n2)={{vdd-0.14}} v(xvco.p3)={{vdd-0.14}} v(xvco.n3)={{vdd-0.14}} v(xvco.x1.tail)={{vdd-0.29}}
++ v(xvco.x2.tail)={{vdd-0.29}} v(xvco.x3.tail)={{vdd-0.29}} v(xvco.x4.tail)={{vdd-0.29}}
 * the judged probe: 1/25 of a tail with its drain on stage 1's tail node, where the ring puts it
 Etp tp 0 xvco.x1.tail 0 1
 vtp tp tpm 0
@@ -135,7 +136,7 @@ echo bench_end
 
 
 def noise_deck():
-    return f"""noise on vbn_vco with the ring's four tails on it (drains 0.42 V below vdd)
+    return f"""noise on vbn_vco with the ring's four tails on it (drains 0.29 V below vdd)
 .include header.spice
 .include cells.spice
 .options method=trap

@@ -54,7 +54,7 @@ def isf_deck(header, netlist, band, vctrl, vdd, f0, bank_v, nodeset, kicks, wave
         points += [f"{start:.6e} 0", f"{start + KICK_EDGE:.6e} {current:.6e}",
                    f"{end - KICK_EDGE:.6e} {current:.6e}", f"{end:.6e} 0"]
     ring = ["outp", "outn"] + [f"xvco.{half}{stage}" for half in "pn" for stage in (1, 2, 3)]
-    hints = [f"v({node})={{vs-0.14}}" for node in ring] + [f"v(xvco.x{k}.tail)={{vs-0.42}}" for k in range(1, 5)]
+    hints = [f"v({node})={{vs-0.14}}" for node in ring] + [f"v(xvco.x{k}.tail)={{vs-0.29}}" for k in range(1, 5)]
     lines = ["ring impulse sensitivity", f".include {header}", f".include {netlist}",
              f".include {ROOT / 'spice' / 'vco.sp'}", ".options method=trap rshunt=1e12",
              f".param vs={vdd:.5f}", "vdd vdd 0 {vs}", f"vctrl vctrl 0 {vctrl:.5f}"]

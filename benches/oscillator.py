@@ -75,7 +75,7 @@ def deck(header_path, netlist_path, points, guesses, fine=False, bank_v=None, pr
     # the rerun of a failed point holds the ring there instead
     ring = ["outp", "outn"] + [f"xvco.{half}{stage}" for half in "pn" for stage in (1, 2, 3)]
     lines.append((".ic " if hold else ".nodeset ") + " ".join(f"v({node})={{vs-0.14}}" for node in ring) + " "
-                 + " ".join(f"v(xvco.x{stage}.tail)={{vs-0.42}}" for stage in range(1, 5)))
+                 + " ".join(f"v(xvco.x{stage}.tail)={{vs-0.29}}" for stage in range(1, 5)))
     if nodeset:
         lines.append(".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in sorted(nodeset.items())))
     if bank_v is not None:
@@ -312,7 +312,7 @@ class Staircase:
         lines += [f"vb{k} b{k}s 0 {{b{k}*vs}}" for k in range(5)] + [f"rb{k} b{k}s b{k} 2k" for k in range(5)]
         # measure_points' operating-point hints, without which the cold corners' op fails
         ring = ["outp", "outn"] + [f"xvco.{half}{stage}" for half in "pn" for stage in (1, 2, 3)]
-        hints = [f"v({node})={{vs-0.14}}" for node in ring] + [f"v(xvco.x{k}.tail)={{vs-0.42}}" for k in range(1, 5)]
+        hints = [f"v({node})={{vs-0.14}}" for node in ring] + [f"v(xvco.x{k}.tail)={{vs-0.29}}" for k in range(1, 5)]
         lines += ["Xvco vctrl vbn b0 b1 b2 b3 b4 outp outn vdd 0 vco", LOADS, ".nodeset " + " ".join(hints)]
         if self.solved():
             solved = sorted(self.nodeset.items())
@@ -593,7 +593,7 @@ def supply_deck(header_path, netlist_path, vdd, band, vctrl, mode, bank_v, nodes
     lines += [f"vm{k} m{k} {high if mode[k] else 0} 0" for k in range(2)]
     lines += [f"vrstb rstbsrc 0 pwl(0 0 {release:.4e} 0 {release + 20e-12:.4e} {vdd:.5f})", "rrstb rstbsrc rstb 1k"]
     ring = ["outp", "outn"] + [f"xvco.{half}{stage}" for half in "pn" for stage in (1, 2, 3)]
-    hints = [f"v({node})={{vs-0.14}}" for node in ring] + [f"v(xvco.x{k}.tail)={{vs-0.42}}" for k in range(1, 5)]
+    hints = [f"v({node})={{vs-0.14}}" for node in ring] + [f"v(xvco.x{k}.tail)={{vs-0.29}}" for k in range(1, 5)]
     chain = CHAIN
     inside = {"loads", "gates", "switches"} & set(hold)
     if inside:

@@ -22,8 +22,8 @@ Cl3 vbn_c2c 0 20f
 * band 4: b2 high
 xvco vctrl vbn_vco blo blo vdd blo blo outp outn vdd 0 vco
 .nodeset v(outp)={vdd-0.14} v(outn)={vdd-0.14} v(xvco.p1)={vdd-0.14} v(xvco.n1)={vdd-0.14} v(xvco.p2)={vdd-0.14}
-+ v(xvco.n2)={vdd-0.14} v(xvco.p3)={vdd-0.14} v(xvco.n3)={vdd-0.14} v(xvco.x1.tail)={vdd-0.42}
-+ v(xvco.x2.tail)={vdd-0.42} v(xvco.x3.tail)={vdd-0.42} v(xvco.x4.tail)={vdd-0.42}
++ v(xvco.n2)={vdd-0.14} v(xvco.p3)={vdd-0.14} v(xvco.n3)={vdd-0.14} v(xvco.x1.tail)={vdd-0.29}
++ v(xvco.x2.tail)={vdd-0.29} v(xvco.x3.tail)={vdd-0.29} v(xvco.x4.tail)={vdd-0.29}
 
 * probe: 1/25 of a tail, drain on stage 1's tail node
 Etp tp 0 xvco.x1.tail 0 1

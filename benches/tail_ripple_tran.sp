@@ -29,8 +29,8 @@ Ccob cob 0 {10f*cscale}
 ikick outn outp pulse(0 1m 10p 10p 10p 30p 1)
 .ic v(d2p)={vdd} v(d2n)={vdd-0.36}
 .nodeset v(outp)={vdd-0.14} v(outn)={vdd-0.14} v(xvco.p1)={vdd-0.14} v(xvco.n1)={vdd-0.14} v(xvco.p2)={vdd-0.14}
-+ v(xvco.n2)={vdd-0.14} v(xvco.p3)={vdd-0.14} v(xvco.n3)={vdd-0.14} v(xvco.x1.tail)={vdd-0.42}
-+ v(xvco.x2.tail)={vdd-0.42} v(xvco.x3.tail)={vdd-0.42} v(xvco.x4.tail)={vdd-0.42}
++ v(xvco.n2)={vdd-0.14} v(xvco.p3)={vdd-0.14} v(xvco.n3)={vdd-0.14} v(xvco.x1.tail)={vdd-0.29}
++ v(xvco.x2.tail)={vdd-0.29} v(xvco.x3.tail)={vdd-0.29} v(xvco.x4.tail)={vdd-0.29}
 
 .control
 tran 2p 160n 55n 2p

@@ -1,5 +1,5 @@
 * the replica loop's step answer: bias block with the ring's four tails as stand-ins (l=160n nfin=200, drains
-* 0.42 V below vdd as the running ring's tail nodes), vdd stepped by 10 mV in 20 ps at 300 ns and back at 600 ns.
+* 0.29 V below vdd as the running ring's tail nodes), vdd stepped by 10 mV in 20 ps at 300 ns and back at 600 ns.
 * figures: the settled step in %, the first spike in % (the answer the loop has not yet corrected), the swing past
 * the settled value after it in % of the spike (ringing), and the time to settle within 0.01% of the current.
 .include header.spice
@@ -12,10 +12,10 @@ vcp vddcp 0 dc {vdd}
 Xb vdd 0 vbn vbn_div vbn_c2c iref vmid vdd 0 bias
 Npd pd pd vddcp vddcp pmos_lvt l=40n nfin=8 $ pump stand-in diode at iref
 vim pd iref 0
-Btd td 0 v = v(vdd) - 0.42
+Btd td 0 v = v(vdd) - 0.29
 vtm td tdm 0
 Ntail tdm vbn 0 0 nmos_lvt l=160n nfin=200
-Btd2 td2 0 v = v(vdd) - 0.42
+Btd2 td2 0 v = v(vdd) - 0.29
 Nt2 td2 vbn 0 0 nmos_lvt l=160n nfin=200
 Nt3 td2 vbn 0 0 nmos_lvt l=160n nfin=200
 Nt4 td2 vbn 0 0 nmos_lvt l=160n nfin=200

@@ -1,5 +1,5 @@
 * noise on vbn_vco, the ring tails' common gate: the bias block loaded by the four ring tails (l=160n nfin=200,
-* drains 0.42 V below vdd as the ring's tail nodes); output vbn_vco, each device's share at four offsets.
+* drains 0.29 V below vdd as the ring's tail nodes); output vbn_vco, each device's share at four offsets.
 * then the tails' answer to a small source in series with their gate (gm of the four tails) for the hand figure.
 .include header.spice
 .include spice/bias.sp
@@ -13,7 +13,7 @@ vim pd iref 0
 Cl2 vbn_div 0 20f
 Cl3 vbn_c2c 0 20f
 * the four ring tails
-Btd td 0 v = v(vdd) - 0.42
+Btd td 0 v = v(vdd) - 0.29
 vtm td tdm 0
 Nt1 tdm vbn_vco 0 0 nmos_lvt l=160n nfin=200
 Nt2 tdm vbn_vco 0 0 nmos_lvt l=160n nfin=200

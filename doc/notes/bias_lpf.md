@@ -144,7 +144,7 @@ matches the 19.7 ns of C1 (Rc || (R1 + Rv)) from the on-conductance column.
 and hands each one's output to `measure`:
 
 - start: VDD steady, EN and FAST rise at 10 ns, FAST falls at 138 ns (the BIAS state's 32 REF cycles); a full
-  ring tail on VBN_VCO (drain 0.42 V below VDD) and 121 fF for the other three tails' gates, 20 uA copies of the
+  ring tail on VBN_VCO (drain 0.29 V below VDD) and 121 fF for the other three tails' gates, 20 uA copies of the
   divider's and the converter's diodes at 0.35 V, IREF into a PMOS diode on its own supply. The run starts from
   the disabled block's operating point; the operating point with EN high and FAST low (the sources' DC values)
   is the solved state. `measure bias-start` gives `up_ns` (from EN to the last time any of the tail current, the
@@ -157,7 +157,7 @@ and hands each one's output to `measure`:
   `itail_ac_pct` (1 kHz), `itail_settled_pct` (the worse magnitude of the two, the row), `itail_20mhz_pct` and
   `itail_20mhz_deg`, and `itail_fixed_drain_pct`, a record: a second probe with its drain 0.4 V below VDD, as
   the block bench had it.
-- noise: the ring's four tails on VBN_VCO (drains 0.42 V below VDD), `.noise` at VBN_VCO from 10 kHz to 100 MHz.
+- noise: the ring's four tails on VBN_VCO (drains 0.29 V below VDD), `.noise` at VBN_VCO from 10 kHz to 100 MHz.
   `measure bias-noise` gives `vbn_noise_nv` at 1 MHz (the row) and at 10 kHz, 100 kHz, 10 and 100 MHz, and
   writes each device's share.
 
