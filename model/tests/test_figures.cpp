@@ -211,7 +211,7 @@ TEST(ModelFigures, RippleTraceIsThePresetRunItsFigureTakes)
     ASSERT_EQ(call.status, 0) << call.log;
     ASSERT_EQ(call.figures.count("sij_preset_pp_ps"), 1u);
     EXPECT_NEAR(call.figures.at("sij_preset_pp_ps"), 6.72295, 1e-5);
-    EXPECT_NEAR(call.figures.at("sij_pp_ps"), 6.67405, 1e-5);
+    EXPECT_NEAR(call.figures.at("sij_pp_ps"), 6.80184, 1e-5);  // the cold start at the product table's trim (23)
 
     std::ifstream file(path);
     std::string line;

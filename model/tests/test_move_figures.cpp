@@ -131,7 +131,7 @@ TEST(MoveFigures, APairBeyondItsRowsIsLostWithoutABandwidth)
     EXPECT_EQ(run.pairs, 4);
     EXPECT_EQ(run.lost, 1);
     EXPECT_EQ(run.figures.at("tmove_lost"), 1);
-    EXPECT_NE(run.log.find("band 18 trim 23: lock at -40 C 0.3574 V, at 125 C 0.64"), std::string::npos) << run.log;
+    EXPECT_NE(run.log.find("band 18 trim 27: lock at -40 C 0.3574 V, at 125 C 0.64"), std::string::npos) << run.log;
     EXPECT_NE(run.log.find("beyond the rows"), std::string::npos);
     // its reach is the least and negative; the bandwidths are the other three pairs'
     ASSERT_EQ(run.bandwidth_mhz.size(), 3u);
