@@ -3,23 +3,45 @@
 ## Design
 
 The ring (`spice/vco.sp`) has four `vco_cell` stages with one crossed pair of wires. Each stage is an
-`nmos_lvt` pair (nfin 128) with 670 ohm loads and an `nmos_lvt` l=160n nfin 200 tail on VBN_VCO. Every output
-carries a fixed 39 fF, a MOS-varactor fine tune and a five-bit bank (Cu = 2.1 fF, switches nfin 9*2^k, each switch
+`nmos_slvt` pair (nfin 384) with 670 ohm loads and an `nmos_lvt` l=160n nfin 200 tail on VBN_VCO. Every output
+carries a fixed 38 fF, a MOS-varactor fine tune and a five-bit bank (Cu = 2.1 fF, switches nfin 9*2^k, each switch
 node tied to its output through 4 MOhm/2^k). A bank bit at 1 adds capacitance (lower frequency); a higher VCTRL
 gives a higher frequency. An on switch has its gate
 on the band bit, at VDD, so its resistance follows VDD; with 3*2^k fins that alone pushed the ring by about
 -95 MHz/V at tt 125 C (band 9: -133 MHz/V, against -67 and -42 MHz/V with two and four times the fins and
 -38 MHz/V with every bit off, one run each, pushing bench below).
 
-The tails come from the bias block (`doc/notes/bias_lpf.md`): a 1/50 replica of a stage at full switch is held
-to a drop of 5 uA x 65 kOhm below VDD, so the tail current does not follow VDD and its own drain sensitivity
+The tails come from the bias block (`doc/notes/bias_lpf.md`): a 1/6.25 replica of a stage at full switch is held
+to a drop of 20 uA x 17.875 kOhm below VDD, so the tail current does not follow VDD and its own drain sensitivity
 (0.36% for 10 mV at l = 40 to 320 nm: a longer tail's own output conductance is no lower in these cards) cancels
 against the replica's, whose drain follows VDD as the ring's does. With l=40n tails (nfin 50, replica nfin 1)
 that cancellation left +244.5 MHz/V at ss -40 C; with the tail, the replica and the VBN_VCO diode all at l=160n
-(nfin 200, 4 and 8) the same deck reads +6 MHz/V there (diagnosis runs in the failure notes; the replica's
-closer tracking is measured, its mechanism not traced). The replica's load is 50 times the ring's (33.5 kOhm),
-so the tail current is 0.325 V over 670 ohm, about 0.43 mA at tt (bias bench), and the full-switch drop
-I x 670 ohm does not depend on the load's value.
+the same deck reads +6 MHz/V there (diagnosis runs in the failure notes; the replica's closer tracking is
+measured, its mechanism not traced). The cancellation also needs the replica's pair of the ring pair's flavour,
+so that the replica's tail drain sits where the ring's tail node does: beside the slvt ring pair an lvt replica
+pair left -254 MHz/V of settled pushing at ss 125 C. The tail current is 0.358 V over 670 ohm, about 0.53 mA,
+and the full-switch drop I x 670 ohm does not depend on the load's value.
+
+### Temperature
+
+The logic searches the band once, at power-up, and the die then moves anywhere in -40 to 125 C with the band
+held. A band reaches 4 to 7% either side of its VMID frequency over the pump's window, and the search leaves
+its VMID frequency up to 2% from the target, so the ring's frequency at fixed VCTRL must move little over
+temperature. With an `nmos_lvt` pair of 128 fins it fell 6.5 to 8.2% from -40 to 125 C in every band at every
+corner. Heating one group of devices at a time through its DTEMP at -40 C (tt, bands 0, 12 and 31, VMID) put
+6.0 to 6.6% of it in the pair, which sits near weak inversion; the varactors gave 0.3 to 0.6%, the tails and the
+bias block together under 2%, the bank, divider and converter nothing. Heating every device reads the 125 C run
+to the last digit.
+
+The pair sets it by its flavour and fins (tt, band 12, VMID, -40 against 125 C): lvt 128 fins 7.4%, lvt 256 fins
+7.3%, slvt 128 fins 4.2%, slvt 256 fins 2.4%, slvt 384 fins 0.9%. What the slvt pair leaves grows with its
+share of a band's capacitance, so the fastest bands keep the most (2 to 3.5% in band 0) and the slowest go
+below zero. The swing moves every band alike, and a larger one lowers the drift: 10% less drop raised it by
+1.1 to 1.2%, 10% more lowered it by 1.3 to 1.4% (ss and tt, bands 0, 6 and 31). With the slvt pair of 384 fins
+and a 0.358 V drop the oscillator bench's tables move +2.1% (ss, band 0) to -2.0% (ff, band 31) from -40 to
+125 C. The pair's gates load the outputs, so the fixed load is 38 fF, which balances the top band at ss 125 C
+against the slowest band's reach at ff. The model bench's temperature move (model notes) holds a band and trim
+from one end at the other.
 
 ### Varactor
 
@@ -76,7 +98,7 @@ against 4.8327, 3.5822 and 2.4152 GHz with 100 kOhm). The load makes it up: 1 / 
 the conductance alone; in the ring, with the replica at 50 times the load (so the tail current falls as the load
 rises), 670 ohm reads 4.8333, 3.5808 and 2.4115 GHz (+0.01, -0.04 and -0.15%), and 675 ohm -0.63 to -0.82%.
 The fixed load C0 would also slow the ring, but it compresses the top band (43 fF cut band 0's top by 6.5%), so
-it stays at 39 fF. The full-switch drop stays 0.325 V (the replica holds I x R), the effective load at the
+it was kept (39 fF then, 38 fF with the slvt pair). The full-switch drop stayed 0.325 V then (the replica holds I x R), the effective load at the
 oscillation 644 ohm as before, the tail current 3% lower (power 1.668 against 1.706 mW in the same deck), and
 with it the pair's gm and gain about 3% lower. With Cs + Cv of about
 40 fF its time constant is 0.8 ns (1.0 ns at ss 125 C with the passive spread), so a VCTRL step settles within
