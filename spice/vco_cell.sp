@@ -3,7 +3,7 @@
 R1 VDD OUTP {670*rscale} $ 0.42 mA x 670 = 280 mV full switch; the gates' 20k load an output with 76 uS at 3.5 GHz (100k: 15 uS): 670 runs the ring as 650 did with 100k
 R2 VDD OUTN {670*rscale}
 Nin1 OUTN INP TAIL VSS nmos_slvt l=20n nfin=384 $ 1.1 uA/fin at full switch; an lvt pair of 128 fins let the ring slow 7% from -40 to 125 c
-Nin2 OUTP INN TAIL VSS nmos_slvt l=20n nfin=384 $ this one 3.6% (fastest band) to -0.9% (slowest): a band keeps its lock voltage over a temperature move
+Nin2 OUTP INN TAIL VSS nmos_slvt l=20n nfin=384 $ this one +2.1% (ss, band 0) to -2.0% (ff, band 31), oscillator bench: a band keeps its lock voltage over a temperature move
 Ntail TAIL VBN VSS VSS nmos_lvt l=160n nfin=200 $ 6.25x the bias block's replica tail: 0.53 mA at tt, 0.358 V over 670 ohm; l=160n: the replica follows it, pushing +244 -> +6 MHz/V at ss -40 c
 * fixed load
 C0p OUTP VSS {38f*cscale} $ balances the top band at ss 125 c against the bottom band at ff 125 c, with the pair's gates

@@ -131,6 +131,24 @@ design notes keep the longer account and the figures of each run.
 - With those resistors at 1 MOhm/2^k the oscillator bench read drift_margin_mv -0.91 at ff -40 C (40.89 on the
   cells before). Cause: with a bit on, the resistor draws the output's mean through the switch, 15 uA an output
   with every bit on, and band 31 ran 1.6% fast. Fix: 4 MOhm/2^k (30.36 mV, commit 1fd8827).
+- A band found at one end of -40 to 125 C lost its target at the other (model bench's temperature move, tree of
+  commit d5d7b97 on the cells of commit 1a3b61f: tmove_reach_mv -73.3 mV at tt -40 C and -152.4 mV at ss -40 C,
+  every held pair lost; at tt 125 C band 21 reached 2.628 to 2.929 GHz over the window against 3.0 GHz). Cause: the
+  ring slowed 6.5 to 8.2% from -40 to 125 C in every band, most of it (6.0 to 6.6%, the pair heated alone through
+  its DTEMP) in the lvt pair of 128 fins near weak inversion, while a band reaches 4 to 7% either side of VMID.
+  Fix: an slvt pair of 384 fins, the bias block's replica pair slvt too, a 10% larger swing and a 38 fF fixed
+  load: +2.1 to -2.0% over the range (attempt record temp_move).
+- With the slvt ring pair beside the lvt replica pair, the settled pushing read 176 MHz/V at tt 125 C and 270 at
+  ss 125 C (oscillator bench, cells of commit 31a00fa). Cause: the replica's tail drain sat some 50 mV below the
+  ring's tail nodes, so their drain answers to VDD no longer cancelled. Fix: the replica pair slvt (90 fins):
+  9.9 to 53.6 MHz/V at the seven points (oscillator bench, cells of commit abaad84).
+- With the replica pair at 90 fins the oscillator bench's operating point failed at ff -40 C (source stepping,
+  then the transient op). Cause: every deck hinted the ring's tail nodes at VDD - 0.42 V, the lvt pair's level;
+  the slvt pair holds them 0.25 to 0.32 V below VDD. Fix: the hints, and the bias bench's probe of a ring tail,
+  at VDD - 0.29 V.
+- The model bench stopped at ss 125 C on its divider-delay deck ("measure t_fb out of interval"). Cause: the ring
+  started from its `.ic` more slowly (its eighth rise at 3.3 ns) and FB's first edge came after the deck's 5.6 ns
+  stop. Fix: an 8 ns stop.
 
 ## Charge pump
 
@@ -516,10 +534,11 @@ design notes keep the longer account and the figures of each run.
   frequency in 4 us needs about 0.45 uA of mean pump current, 90 ps of phase error at 20 uA, past PERR's lag edge.
   Fix: a 100 us ramp, slow against the loop, as a drift in temperature or supply is.
 - With the drift cases' scales taken from the oscillator bench's tt tables in `rtl/trim` (a band's f(VMID) at -40
-  and 125 C over 25 C) in place of the typed-in x1.0256 and x0.9715, drift_cold_to_hot fails (logic bench, commit
-  6bbf072): band 13 found at 0.735 V and x1.0319 ends at 0.665 V and x0.9612 with VCTRL 0.480 V, 15.4 mV above
-  the window. Cause: those tables are the previous oscillator's (cells of commit 05e269e), whose band 13 moves 7.1%
-  from -40 to 125 C; the typed-in factors moved it 5.4%. Fix: open, the tables to be regenerated for the present ring.
+  and 125 C over 25 C) in place of the typed-in x1.0256 and x0.9715, drift_cold_to_hot failed (logic bench, commit
+  6bbf072): band 13 found at 0.735 V and x1.0319 ended at 0.665 V and x0.9612 with VCTRL 0.480 V, 15.4 mV above the
+  window. Cause: the tables' ring (cells of commit 05e269e) moved band 13 7.1% from -40 to 125 C; the typed-in
+  factors moved it 5.4%. Fix: the ring above; on the tables of the cells of commit abaad84 band 13 moves
+  x1.0193 and x1.0214 against 25 C and both cases hold 124.5 and 133.5 mV inside the window.
 
 - The model's supply-induced jitter read 1.55 ps (ratio 14, tt 25 C) where the locked transistor loop with 10 mV
   at 20 MHz on VDD read 5.02 ps at the ring and 7.00 ps at CLKOUT (`make ripple`, loop notes). Cause: the model

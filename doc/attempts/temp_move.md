@@ -42,7 +42,8 @@ pushing term; that estimate is not a project figure, and the rows are judged onl
   (ss -40 to 125 C, N = 14, band 6); with 448 fins and a 72-fin replica +3.4 mV. A 20-fin slvt replica
   reaches +18.8 mV with its pushing near the limit. Replicas of 30 and 45 fins stopped the bank calibration's
   operating point at tt -40 and ff -40 C.
-- kept: the 61-fin replica; the margin is not enough.
+- kept: a matched replica (61 fins here; 90 fins in the end, for the ring's answer at 20 MHz: -102 against
+  -85 MHz/V in phase at ss 125 C, band 4, the drift 0.05% apart); the margin is not enough.
 
 ## Attempt 3: the full swing 10% larger (Rx 16.25 -> 17.875 kOhm), the fixed load 38 fF (commit 0215794)
 - analysis: the swing moves the drift in every band alike: 10% less swing raised it by 1.1 to 1.2% (ss and tt, bands 0,

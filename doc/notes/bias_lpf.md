@@ -25,10 +25,13 @@ sink, the amplifiers' tails, IREF (`Niref`, 2 fins, 10 uA) and the VMID follower
 their drains sit near the core's, so VDD cancels.
 
 **Ring tails: the replica loop.** A replica of one stage at full switch, scaled 1/6.25: Rrp1 + Rrp2 = 4.19 kOhm
-(6.25 x the ring's 670 Ohm) from VDD, a pair device `Nrp` (`nmos_lvt l=20n nfin=20`) with its gate on the tap 0.11 V
-below VDD (the ring's mean level), and a tail `Nrt` (`nmos_lvt l=160n nfin=32`, the ring's length and density) on
-VBN_VCO. Its drain follows VDD as the ring's tail node does, so the tail's own drain sensitivity cancels. The
-replica carries 77.6 uA. Its reference drop is 20 uA through Rx = 16.25 kOhm from VDD: the sink `Nxs` (4 x VBI)
+(6.25 x the ring's 670 Ohm) from VDD, a pair device `Nrp` (`nmos_slvt l=20n nfin=90`, the ring pair's flavour) with
+its gate on the tap 0.11 V below VDD (the ring's mean level), and a tail `Nrt` (`nmos_lvt l=160n nfin=32`, the ring's
+length and density) on VBN_VCO. Its drain follows VDD as the ring's tail node does, so the tail's own drain
+sensitivity cancels; an lvt replica pair beside the slvt ring pair sat some 50 mV lower and left -254 MHz/V of
+settled pushing at ss 125 C. Its fins set the ring's answer at 20 MHz: 30, 61, 90 and 128 read -164, -102, -85 and
+-74 MHz/V in phase at ss 125 C, band 4 (`make supply-paths`, whole answer), and 128 stopped an operating point at
+ff -40 C. The replica carries the 0.358 V drop over 4.19 kOhm, 85.4 uA. Its reference drop is 20 uA through Rx = 17.875 kOhm from VDD: the sink `Nxs` (4 x VBI)
 under a cascode `Nxc` on VREF. The replica amplifier (pair `nmos_slvt` 8 fins at 1.25 uA a fin, mirror 4 fins,
 tail 20 uA) compares the replica's drain RA with that drop and drives the gate of `Nk` (8 fins), which feeds the
 VBN_VCO diode `Nvd` (`l=160n nfin=8`, 1/25 of a tail) under the cascode `Nvc` on the replica's tap. Its output is
@@ -73,7 +76,9 @@ The ring's tails copy the replica's relative current error: a relative error e o
 e x 0.098 V on VBN_VCO (the tail's Id/gm). What makes the drop is filtered; what is left above 20 kHz is the
 replica itself (its tail `Nrt` and its resistors, relative density sqrt(4kT gamma gm)/I and sqrt(4kT/(V I))), the
 replica amplifier's input noise against the 0.325 V drop, and Rf. VBN_VCO's density at 1 MHz by device (bias
-bench's noise deck, `shares.csv` in its run folder; nV/sqrt(Hz), share of the power):
+bench's noise deck, `shares.csv` in its run folder; nV/sqrt(Hz), share of the power), run on the block before the
+replica pair and Rx took their present sizes (an lvt replica pair of 20 fins, a 0.325 V drop); the present block's
+figure at each point is the datasheet's bias_noise row:
 
 | device | tt 25 C | ss 125 C |
 |---|---|---|
@@ -95,7 +100,8 @@ fins) left the replica amplifier's pair in triode at 125 C (tails 7% low); not t
 R1 = 5.88 kOhm in series with C1 = 22.1 pF, and C2 = 1.105 pF, all from VCTRL to VDD, with the corner's scales:
 the first cut's 10 kOhm, 13 pF and 0.65 pF at 1/1.7 of their impedance, with Icp 1.7 times higher in the trim table
 (Icp Kvco / N held at 34 uA x 2.45 GHz/V / 14), so that R1 C1 (130 ns), R1 C2 (6.5 ns) and Icp Kvco R1 / N, the loop's
-shape, are the first cut's. The table's codes run 14 to 28 (37.5 to 72.5 uA), inside the DAC's 2.5 to 80 uA.
+shape, are the first cut's. The table's codes run 14 to 31 (37.5 to 80 uA); bands 9 and 10 at N = 12, which hold 3.0 GHz at ss but which the
+search does not take there, ask for 82 and 84 uA and get the DAC's top, 80 uA.
 
 R1's thermal noise is the filter's share of the random jitter (noise notes): 4kTR1 through the filter, 83% of it
 integrated from 1 to 10 MHz, where the loop's bandwidth lies. At a fixed loop shape the one free choice is the

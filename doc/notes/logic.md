@@ -154,9 +154,10 @@ counter that the watchdog samples has 8 states, so no FB period shorter than 32 
 
 `cp_trim` loads TRIM on entering the TRIM state from `trim_table.svh`, which is indexed by ratio and band. The
 table holds Icp x Kvco / N at the second review's trimmed loop, 20 uA x 2.45 GHz/V at N = 14 (crossover about
-5.3 MHz, bandwidth about 8.5 MHz):
+5.3 MHz, bandwidth about 8.5 MHz), with Icp 1.7 times higher because the filter runs at 1/1.7 of the first cut's
+impedance (bias and filter notes):
 
-    Icp(N, band) = 20 uA x (2.45 GHz/V / Kvco(N, band)) x (N / 14),   trim = round(Icp / 2.5 uA) - 1, within 0..31
+    Icp(N, band) = 34 uA x (2.45 GHz/V / Kvco(N, band)) x (N / 14),   trim = round(Icp / 2.5 uA) - 1, within 0..31
 
 For each ratio and band, Kvco is the geometric centre of the least and the greatest slope at which that band
 holds the target (N x 250 MHz) inside the pump's window (0.20 V to VDD - 0.20 V) over all the input tables, so
@@ -169,7 +170,7 @@ folder), copied to `rtl/trim/` with a line naming the run and one giving its sup
 `rtl/gen/trim_table.cpp`, built by CMake as `trim_table`. `make trim-table` runs the oscillator bench at the six
 points of the specification's rows and at tt 25 C (the first table, typical) where the cells are newer than the
 run's table, then copies the tables and writes the include. The committed tables come from the oscillator of
-commit fd6c5bb (schematic); the entries run from trim 7 to trim 17.
+commit abaad84 (schematic); the entries run from trim 14 to trim 31.
 
 The table below is from the first generator and the tables of commit 4979d09, kept as the record of what the
 search picks; its trims are not those of the present table.
