@@ -1,6 +1,6 @@
 .subckt vco_cell INP INN OUTP OUTN VCTRL VBN B0 B1 B2 B3 B4 VDD VSS
 * loads and pair
-R1 VDD OUTP {670*rscale} $ 0.42 mA x 670 = 280 mV full switch; the gates' 20k load an output with 76 uS at 3.5 GHz (100k: 15 uS): 670 runs the ring as 650 did with 100k
+R1 VDD OUTP {670*rscale} $ 0.53 mA x 670 = 0.358 V full switch; the gates' 20k load an output with 76 uS at 3.5 GHz (100k: 15 uS): 670 runs the ring as 650 did with 100k
 R2 VDD OUTN {670*rscale}
 Nin1 OUTN INP TAIL VSS nmos_slvt l=20n nfin=384 $ 1.1 uA/fin at full switch; an lvt pair of 128 fins let the ring slow 7% from -40 to 125 c
 Nin2 OUTP INN TAIL VSS nmos_slvt l=20n nfin=384 $ this one +2.1% (ss, band 0) to -2.0% (ff, band 31), oscillator bench: a band keeps its lock voltage over a temperature move
