@@ -39,6 +39,7 @@ RETRIES = []  # every run made again after its first try failed, as a bench's re
 
 BANK_NODES = [f"xvco.x{stage}.xb{side}.s{bit}" for stage in range(1, 5) for side in "pn" for bit in range(5)]
 CALIBRATE_S = 24e-9  # band 0 (every bank switch off) run this long to find where the bank nodes settle
+TAIL_DROP = 0.29  # the slvt pair's tails below VDD, the operating point's hint (0.28 to 0.37 V balanced at the six points)
 
 
 def time_step(guess):
@@ -48,7 +49,8 @@ def time_step(guess):
 
 
 def deck(header_path, netlist_path, points, guesses, fine=False, bank_v=None, probe=False, hold=False,
-         nodeset=None, dump=False, stop_guesses=None, settle_s=SETTLE_S, stop_periods=STOP_PERIODS):
+         nodeset=None, dump=False, stop_guesses=None, settle_s=SETTLE_S, stop_periods=STOP_PERIODS,
+         tail_drop=TAIL_DROP):
     """One ngspice run; each point reports `pointK = f_hz` from MEASURE_PERIODS periods after SETTLE_S.
 
     bank_v: the settled level of the off bank switches' floating nodes (volts, bit k at index k), set as their
@@ -59,7 +61,8 @@ def deck(header_path, netlist_path, points, guesses, fine=False, bank_v=None, pr
     frequencies at or below the real ones that size only the stop time (the step stays the guess's); settle_s:
     the read's start (a reference read later than SETTLE_S, for the staircase check of the oscillator notes);
     stop_periods: the run's length after the read's start in periods of the stop guess (with stop_guesses only;
-    the read needs MEASURE_PERIODS + 1 of the real ones at most).
+    the read needs MEASURE_PERIODS + 1 of the real ones at most); tail_drop: the tails' hint (or held level) below
+    VDD, in volts.
     """
     lines = ["oscillator points",
              f".include {header_path}",
@@ -75,7 +78,7 @@ def deck(header_path, netlist_path, points, guesses, fine=False, bank_v=None, pr
     # the rerun of a failed point holds the ring there instead
     ring = ["outp", "outn"] + [f"xvco.{half}{stage}" for half in "pn" for stage in (1, 2, 3)]
     lines.append((".ic " if hold else ".nodeset ") + " ".join(f"v({node})={{vs-0.14}}" for node in ring) + " "
-                 + " ".join(f"v(xvco.x{stage}.tail)={{vs-0.29}}" for stage in range(1, 5)))
+                 + " ".join(f"v(xvco.x{stage}.tail)={{vs-{tail_drop:.4g}}}" for stage in range(1, 5)))
     if nodeset:
         lines.append(".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in sorted(nodeset.items())))
     if bank_v is not None:
@@ -111,7 +114,7 @@ def deck(header_path, netlist_path, points, guesses, fine=False, bank_v=None, pr
 
 
 def measure_points(folder, header_path, netlist_path, points, guesses=None, name="points", bank_v=None,
-                   nodeset=None, stop_guesses=None, settle_s=SETTLE_S, stop_periods=STOP_PERIODS):
+                   nodeset=None, stop_guesses=None, settle_s=SETTLE_S, stop_periods=STOP_PERIODS, solved_drop=None):
     """Settled frequencies in Hz of the ring with its bias and real loads at (band, vctrl_v, vdd_v) points.
 
     folder: run folder (one a worker); header_path: the corner's header (models, .temp, params rscale, cscale,
@@ -121,7 +124,9 @@ def measure_points(folder, header_path, netlist_path, points, guesses=None, name
     calibration run at the first point's supply finds them (about a minute). The frequency is the mean of
     MEASURE_PERIODS periods of v(outp)-v(outn) after SETTLE_S. A point whose transient stops (too small a step, or
     no operating point) is run again with the ring held at its balanced level for the operating point, and if it
-    stops again, also with a step of 2 ps or less (which reads up to about 0.1% apart from the planned step).
+    stops again, also with a step of 2 ps or less (which reads up to about 0.1% apart from the planned step); the
+    first rerun, where solved_drop is given, hints the tails at that level below VDD (a solved operating point's;
+    a hint moves no solution, only Newton's path to it) before the ring is held.
     Raises spicerun.RunError when a point does not oscillate or the last rerun fails. nodeset (solved_nodes) and
     stop_guesses (frequencies at or below the real ones, sizing only the stop time), settle_s and stop_periods:
     see deck().
@@ -132,7 +137,7 @@ def measure_points(folder, header_path, netlist_path, points, guesses=None, name
     if points and bank_v is None:
         bank_v = bank_levels(folder, header_path, netlist_path, points[0][2], name=f"{name}_bank")
     return _run(Path(folder), header_path, netlist_path, points, guesses, 0, name, bank_v, nodeset, stops, settle_s,
-                stop_periods)
+                stop_periods, solved_drop)
 
 
 def bank_levels(folder, header_path, netlist_path, vdd, name="bank", figures=None):
@@ -178,13 +183,16 @@ def solved_nodes(folder, header_path, netlist_path, vdd, bank_v, name="op", ever
 
 
 def _run(folder, header_path, netlist_path, points, guesses, level, name, bank_v, nodeset=None, stops=None,
-         settle_s=SETTLE_S, stop_periods=STOP_PERIODS):
-    """level 0: as planned; 1: the ring held for the operating point; 2: that and a step of 2 ps or less."""
+         settle_s=SETTLE_S, stop_periods=STOP_PERIODS, solved_drop=None, tail_drop=TAIL_DROP):
+    """level 0: as planned, the tails hinted tail_drop below VDD; 1: the ring held for the operating point; 2: that
+    and a step of 2 ps or less. A level-0 point that stops is first run again at level 0 with the tails hinted
+    solved_drop below VDD, where that is given and differs."""
     if not points:
         return []
     run_name = f"{name}_retry{level}" if level else name
     text = deck(header_path, netlist_path, points, guesses, level == 2, bank_v, hold=level > 0, nodeset=nodeset,
-                stop_guesses=stops if level == 0 else None, settle_s=settle_s, stop_periods=stop_periods)
+                stop_guesses=stops if level == 0 else None, settle_s=settle_s, stop_periods=stop_periods,
+                tail_drop=tail_drop)
     try:
         log = spicerun.run(text, folder, run_name)
     except spicerun.RunError:
@@ -200,13 +208,21 @@ def _run(folder, header_path, netlist_path, points, guesses, level, name, bank_v
     if failed and stops is not None:
         # a stop guess above the frequency ends the run before its periods: the same start, sized by the guess
         again = _run(folder, header_path, netlist_path, [points[k] for k in failed], [guesses[k] for k in failed],
-                     level, f"{name}_long", bank_v, nodeset, settle_s=settle_s)
+                     level, f"{name}_long", bank_v, nodeset, settle_s=settle_s, solved_drop=solved_drop)
+        for index, value in zip(failed, again):
+            result[index] = value
+        failed = []
+    if failed and level == 0 and solved_drop is not None and f"{solved_drop:.4g}" != f"{tail_drop:.4g}":
+        # at tt -40 C a pushing point (band 19, 0.346 V, VDD 0.705 V) failed its operating point with the tails
+        # hinted 0.29 or 0.33 V below VDD, and held; hinted at 0.356 V (balanced) it reads the 0.29 V run's neighbours
+        again = _run(folder, header_path, netlist_path, [points[k] for k in failed], [guesses[k] for k in failed],
+                     0, f"{name}_hint", bank_v, nodeset, settle_s=settle_s, tail_drop=solved_drop)
         for index, value in zip(failed, again):
             result[index] = value
         failed = []
     if failed and level < 2:
         again = _run(folder, header_path, netlist_path, [points[k] for k in failed], [guesses[k] for k in failed],
-                     level + 1, name, bank_v, nodeset, settle_s=settle_s)
+                     level + 1, name, bank_v, nodeset, settle_s=settle_s, solved_drop=solved_drop)
         for index, value in zip(failed, again):
             result[index] = value
         failed = []
@@ -269,6 +285,13 @@ class Staircase:
             note(f"oscillator: operating point of band 0 at VMID, {len(self.nodeset)} nodes, "
                  f"{time.time() - begun:.0f} s")
         return self.nodeset
+
+    def tail_drop(self):
+        """The ring's tails below VDD at the solved balanced operating point (volts), or None unsolved."""
+        tails = [self.every.get(f"xvco.x{stage}.tail") for stage in range(1, 5)]
+        if not self.solved() or any(tail is None for tail in tails):
+            return None
+        return self.vdd - sum(tails) / 4
 
     def bank(self):
         if self.bank_v is None:
@@ -422,7 +445,7 @@ class Staircase:
         values = measure_points(self.folder, self.header_path, self.netlist_path, [point[:3] for point in points],
                                 [point[3] for point in points], name=label.split()[0], bank_v=self.bank(),
                                 nodeset=self.solved(), stop_guesses=stop_guesses, settle_s=settle_s,
-                                stop_periods=stop_periods)
+                                stop_periods=stop_periods, solved_drop=self.tail_drop())
         note(f"oscillator, {label}: {time.time() - begun:.0f} s")
         return values
 
