@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit existed (R1 to R10), in a second reading of the plan and the
 specification (S1 to S3), on the first transistor loop (V1 to V7), and on the revised plan (W1 to W5), on the calibrated loop (X1 to X13, then Y1 to Y5), on the calibrated loop in budget (Z1 to Z6), and on the loop with its jitter by source (P1, P2, P5 and P8 here; P3, P4, P6 and P7 are
-open for later issues); L1 to L4
+open for later issues); L1 to L5
 are findings of this project's own runs. Each row
 gives the failing case, its severity, the fix or the reason for none, the test or run that guards the fix, and its
 status with the run that made the figure. Figures are from the schematic unless they say model.
@@ -97,7 +97,7 @@ status with the run that made the figure. Figures are from the schematic unless 
      - reach sized for one band step plus the full supply drift; temperature drift in the model.
      - oscillator bench ``drift_margin_mv`` (row drift_reach); logic bench ``drift_cold_to_hot`` and
        ``drift_hot_to_cold``
-     - Built. ``drift_margin_mv`` 32.0 to 81.3 mV at the six points (oscillator bench, CI run); logic bench ``drift_cold_to_hot`` and ``drift_hot_to_cold`` pass on tt 25 C parameters from a model bench run (VCTRL 78 and 123 mV inside the window after the move); on the earlier fitted parameters, which carried the previous oscillator's 1.46 GHz/V of pushing, ``drift_hot_to_cold`` railed VCTRL.
+     - Built. drift_reach 22.5 (ss 125 C) to 81.8 mV at the six points (oscillator bench, CI run of commit 0cb2eff, tt -40 C from ``signoff sim`` on commit 5862d8b); the temperature move is L5; logic bench drift cases 124.5 and 133.5 mV inside the window, on each band's bank move from the seven oscillator tables.
    * - S2 PERR blind to a leading FB
      - FB leading REF by 1 ns: UP and DN both reset before the sample at REF + 150 ps.
      - high
@@ -431,6 +431,12 @@ status with the run that made the figure. Figures are from the schematic unless 
      - bench ``bank`` at six points; planted fault ``bank_swap``; library ``BankSteps.*``; command-line checks
        ``good_bank``, ``bad_bank``
      - Built. 6.74 to 7.63% at six points (schematic, ``signoff sim`` on the tree of commit ddd8491); 148.67% under the fault at ss 125 C. The oscillator bench's stop under the fault is not mended (failure notes).
+   * - L5 a temperature move after the search loses lock
+     - tt -40 C search, N = 12, band 21; at 125 C reach -73 mV.
+     - high
+     - slvt 384-fin pair, matched replica, swing +10%.
+     - rows ``temp_move_*``
+     - Built: reach >= 28.5 mV (model, CI).
    * - P1 the bias block's noise sets the ring's phase noise, and random jitter misses twice over
      - tt 125 C, N = 14: 10.18 ps against 5 (6.86 to 10.18 ps at six points, CI run of commit 10bc4d6, model); the
        ring's L(1 MHz) -71.7 dBc/Hz, of it the bias term -72.1, from 40.8 nV/sqrt(Hz) on VBN_VCO (tt 25 C); the filtered

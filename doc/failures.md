@@ -146,6 +146,15 @@ design notes keep the longer account and the figures of each run.
   then the transient op). Cause: every deck hinted the ring's tail nodes at VDD - 0.42 V, the lvt pair's level;
   the slvt pair holds them 0.25 to 0.32 V below VDD. Fix: the hints, and the bias bench's probe of a ring tail,
   at VDD - 0.29 V.
+- With the hints at VDD - 0.29 V the oscillator bench stopped at tt -40 C in the CI run of commit 0cb2eff: one
+  pushing point (band 19, VCTRL 0.346 V, VDD 0.705 V) failed its transient operating point (a singular matrix at
+  a varactor's internal node, then gmin and source stepping) as planned, held, and held at a 2 ps step. Cause:
+  Newton's path from that hint; hinted at 0.25, 0.356, 0.37 or 0.42 V below VDD the deck solves and reads the same
+  frequency to 1e-6, at 0.29 or 0.33 V it fails, and the held reruns fix the tails at a level the ring does not
+  sit at (the balanced tails are 0.28 to 0.37 V below VDD over the six points). Fix: a point that stops is first
+  run again with the tails hinted at the solved balanced operating point's level (0.356 V at tt -40 C), before
+  the ring is held; decks that solve at their first try are unchanged (`signoff sim ... vco --corner tt --at
+  temp=-40`, tree of commit 5862d8b).
 - The model bench stopped at ss 125 C on its divider-delay deck ("measure t_fb out of interval"). Cause: the ring
   started from its `.ic` more slowly (its eighth rise at 3.3 ns) and FB's first edge came after the deck's 5.6 ns
   stop. Fix: an 8 ns stop.

@@ -56,3 +56,8 @@ pushing term; that estimate is not a project figure, and the rows are judged onl
   tmove_reach_mv 26.9 mV (ff -40 C, N = 12, band 31, the supply's drift from 0.735 V) to 104.1 mV; every move
   bandwidth 7.1 to 8.8 MHz and margin 59.1 deg or more.
 - kept: yes.
+
+## In CI (cells of commit abaad84, the replica at 90 fins)
+- run: the clean-clone CI run of commit 0cb2eff (model bench at the six points and tt 25 C, schematic).
+- result: tmove_reach_mv 28.5 mV (ff -40 C, N = 12, band 31) to 84.2 mV; move bandwidth 6.75 to 8.82 MHz, margin
+  59.1 deg or more, no pair lost; bandwidth_low 6.11 MHz at its least (ss -40 C).

@@ -175,7 +175,9 @@ reads 50.4 to 51.9 mV where an 80 ns run from 30 mV read 45.4 to 49.9 mV; 0.12 V
 so these 2 to 5 mV cost a few thousandths of a percent and drift slowly over a staircase. `.nodeset` hints at
 the balanced levels and `rshunt=1e12` let the operating point converge at -40 C with VCTRL high, but through
 dynamic gmin stepping (about 2300 Newton iterations, 1.7 s of a 4.7 s settled point at ss -40 C), and some
-points not at all (they are rerun with the ring held, which reads about 0.03% apart). `benches/vco.py`
+points not at all. Such a point is run again first with the ring's tails hinted at the solved operating point's
+balanced level below VDD (a hint moves no solution, so it reads as a first try would), then with the ring held,
+which reads about 0.03% apart. `benches/vco.py`
 (`Staircase(..., solve=True)`) solves one operating point, band 0 at VMID, and gives its other 79 nodes to
 every deck as a second `.nodeset` (`solved_nodes`); Newton then converges directly in 10 to 25 iterations.
 At eight settled points of ss -40 C (bands 2 to 31, VDD 0.655 to 0.735 V) the two starts read within 1.3 ppm
