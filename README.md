@@ -134,7 +134,9 @@ Run time of each bench in this CI run, seconds a point (plans in the architectur
 The model bench retried no deck at any point (`deck_retries` 0); at -40 and 125 C it also runs the temperature
 move's ring, pump and capacitance at the other end beside its own runs (555 to 1311 s of wall time). Its slowest
 point took 2155 s of its 40-minute time-out (design review P8 asks for half), with the loop and model benches of
-other points beside it (pending model_run_time). The logic bench reports no failure and the reset test finds no
+other points beside it; in the clean-clone CI run of commit 98158b6 (the same benches and cells, every figure equal
+to the tables') the run took 99.5 minutes and the model bench's ff -40 C point 2368 s, 31 s inside its time-out
+(pending model_run_time). The logic bench reports no failure and the reset test finds no
 unknown output. All three planted faults are caught: search_count by the logic bench (17 failed checks),
 bank_swap by the bank bench (149.8 to 154.4% against 20), filter_return by the supply-induced jitter at the
 typical point (83.2 ps against 15; own row supply_jitter_typical). CI took 90.0 minutes against the plan's 55
