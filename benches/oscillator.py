@@ -213,8 +213,8 @@ def _run(folder, header_path, netlist_path, points, guesses, level, name, bank_v
             result[index] = value
         failed = []
     if failed and level == 0 and solved_drop is not None and f"{solved_drop:.4g}" != f"{tail_drop:.4g}":
-        # at tt -40 C a pushing point (band 19, 0.346 V, VDD 0.705 V) failed its operating point with the tails
-        # hinted 0.29 or 0.33 V below VDD, and held; hinted at 0.356 V (balanced) it reads the 0.29 V run's neighbours
+        # a hint moves no solution, only Newton's path to it: a point that fails hinted at TAIL_DROP may solve
+        # hinted at the ring's own balanced level, and then reads as a first try would (failure notes)
         again = _run(folder, header_path, netlist_path, [points[k] for k in failed], [guesses[k] for k in failed],
                      0, f"{name}_hint", bank_v, nodeset, settle_s=settle_s, tail_drop=solved_drop)
         for index, value in zip(failed, again):
@@ -335,7 +335,7 @@ class Staircase:
         lines += [f"vb{k} b{k}s 0 {{b{k}*vs}}" for k in range(5)] + [f"rb{k} b{k}s b{k} 2k" for k in range(5)]
         # measure_points' operating-point hints, without which the cold corners' op fails
         ring = ["outp", "outn"] + [f"xvco.{half}{stage}" for half in "pn" for stage in (1, 2, 3)]
-        hints = [f"v({node})={{vs-0.14}}" for node in ring] + [f"v(xvco.x{k}.tail)={{vs-0.29}}" for k in range(1, 5)]
+        hints = [f"v({node})={{vs-0.14}}" for node in ring] + [f"v(xvco.x{k}.tail)={{vs-{TAIL_DROP:g}}}" for k in range(1, 5)]
         lines += ["Xvco vctrl vbn b0 b1 b2 b3 b4 outp outn vdd 0 vco", LOADS, ".nodeset " + " ".join(hints)]
         if self.solved():
             solved = sorted(self.nodeset.items())
@@ -616,7 +616,7 @@ def supply_deck(header_path, netlist_path, vdd, band, vctrl, mode, bank_v, nodes
     lines += [f"vm{k} m{k} {high if mode[k] else 0} 0" for k in range(2)]
     lines += [f"vrstb rstbsrc 0 pwl(0 0 {release:.4e} 0 {release + 20e-12:.4e} {vdd:.5f})", "rrstb rstbsrc rstb 1k"]
     ring = ["outp", "outn"] + [f"xvco.{half}{stage}" for half in "pn" for stage in (1, 2, 3)]
-    hints = [f"v({node})={{vs-0.14}}" for node in ring] + [f"v(xvco.x{k}.tail)={{vs-0.29}}" for k in range(1, 5)]
+    hints = [f"v({node})={{vs-0.14}}" for node in ring] + [f"v(xvco.x{k}.tail)={{vs-{TAIL_DROP:g}}}" for k in range(1, 5)]
     chain = CHAIN
     inside = {"loads", "gates", "switches"} & set(hold)
     if inside:
