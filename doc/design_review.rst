@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit existed (R1 to R10), in a second reading of the plan and the
 specification (S1 to S3), on the first transistor loop (V1 to V7), and on the revised plan (W1 to W5), on the calibrated loop (X1 to X13, then Y1 to Y5), on the calibrated loop in budget (Z1 to Z6), and on the loop with its jitter by source (P1, P2, P5 and P8 here; P3, P4, P6 and P7 are
-open for later issues); L1 to L5
+open for later issues); L1 to L6
 are findings of this project's own runs. Each row
 gives the failing case, its severity, the fix or the reason for none, the test or run that guards the fix, and its
 status with the run that made the figure. Figures are from the schematic unless they say model.
@@ -437,6 +437,12 @@ status with the run that made the figure. Figures are from the schematic unless 
      - slvt 384-fin pair, matched replica, swing +10%.
      - rows ``temp_move_*``
      - Built: reach >= 28.5 mV (model, CI).
+   * - L6 the bands miss 3.0 GHz at a crossing
+     - ss, 0.665 V, -40 C, low passives: an N = 12 cold start ends in CAL_FAIL.
+     - medium
+     - none yet
+     - pending ``crossings``
+     - Open.
    * - P1 the bias block's noise sets the ring's phase noise, and random jitter misses twice over
      - tt 125 C, N = 14: 10.18 ps against 5 (6.86 to 10.18 ps at six points, CI run of commit 10bc4d6, model); the
        ring's L(1 MHz) -71.7 dBc/Hz, of it the bias term -72.1, from 40.8 nV/sqrt(Hz) on VBN_VCO (tt 25 C); the filtered
