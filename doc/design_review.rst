@@ -438,9 +438,9 @@ status with the run that made the figure. Figures are from the schematic unless 
      - rows ``temp_move_*``
      - Built: reach >= 28.5 mV (model, CI).
    * - L6 the bands miss 3.0 GHz at a crossing
-     - ss, 0.665 V, -40 C, low passives: an N = 12 cold start ends in CAL_FAIL.
+     - ss, 0.665 V, -40 C, low passives: N = 12 cold start ends in CAL_FAIL.
      - medium
-     - none yet
+     - none: no row binds at crossed passives; listed.
      - pending ``crossings``
      - Open.
    * - P1 the bias block's noise sets the ring's phase noise, and random jitter misses twice over
