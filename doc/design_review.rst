@@ -437,8 +437,8 @@ status with the run that made the figure. Figures are from the schematic unless 
      - slvt 384-fin pair, matched replica, swing +10%.
      - rows ``temp_move_*``
      - Built: reach >= 28.5 mV (model, CI).
-   * - L6 the bands miss 3.0 GHz at a crossing
-     - ss, 0.665 V, -40 C, low passives: N = 12 cold start ends in CAL_FAIL.
+   * - L6 bands miss 3.0 GHz at crossings
+     - ss, 0.665 V, -40 and 125 C, low passives: an N = 12 cold start does not lock inside the window.
      - medium
      - none: no row binds at crossed passives; listed.
      - pending ``crossings``

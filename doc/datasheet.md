@@ -233,8 +233,9 @@ about 90 ps of phase error, and runs 75 to 88 REF cycles at a 3 ps step; at tt 2
 No row that was run is missed at any point; the flow rows are not yet measured (above). bandwidth_low reads
 6.11 MHz at its least (ss -40 C, 0.11 MHz to spare). random_jitter (worst 3.59 ps at ss 125 C) and its stretch
 row, and supply_jitter (worst 7.06 ps at ss 125 C) and its stretch row (0.94 ps to spare) are met at every point.
-At ss devices, 0.665 V and -40 C with resistors and capacitors at the low ends of their spread, the bands do not
-reach 3.0 GHz and an N = 12 cold start ends in CAL_FAIL (pending crossings).
+At ss devices and 0.665 V, at -40 C and at 125 C, with resistors and capacitors at the low ends of their spread,
+the bands do not reach 3.0 GHz inside the pump's window and an N = 12 cold start does not lock there (pending
+crossings).
 
 ### Mismatch
 
