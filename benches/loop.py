@@ -63,7 +63,6 @@ SUPPLY_LEAD = 12.5e-9  # a quarter ripple period of lead-in before the fit's win
 SUPPLY_STEP = 2e-12  # FB's crossings read 0.02 ps rms off the fit at 2 ps, 0.1 ps at 3 ps (the dividers' answer
                      # then moves 15% in one period's fit); at 50 steps a cycle (5.7 ps) ngspice stops on a too-small step
 SUPPLY_JOBS = 3  # supply runs at once, one ngspice thread each
-STAIRCASE_JOBS = 3  # parts of an oscillator staircase deck run at once
 WAVE_COLUMNS = "ref,fb,clkout,osc,vctrl,c1node,idd"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
@@ -194,47 +193,18 @@ def Oscillator(corner, slots=None):
                                 runner=lambda text, name, simulated: run_split(corner, text, name, slots=slots))
 
 
-def run_split(corner, deck, name, jobs=STAIRCASE_JOBS, slots=None):
-    """A staircase deck of several bands run as up to `jobs` decks side by side, each in its own folder
-    (NAME_partK/) with a share of the bands, the longest first; the parts' logs joined into NAME.log, as one deck's.
-    Each band's transient follows a `reset`, which starts it from the deck afresh, so a band reads the same to the
-    last digit alone or among others (tt 25 C, band 18: 2.813952703083 GHz both). A part that stops raises once
-    every part has ended, with the joined log written; it holds bench_end only when every part reached its end.
-    slots, a semaphore, is held by each run while it runs (the temperature move's share of ngspice runs)."""
+def run_split(corner, deck, name, slots=None):
+    """A deck of several bands or points run in parts side by side (oscillator.run_parts), each part a watched run
+    (run_watched) in its own folder. slots, a semaphore, is held by each run while it runs (the temperature move's
+    share of ngspice runs)."""
+    import oscillator
     held = slots if slots is not None else contextlib.nullcontext()
-    head, _, rest = deck.partition("set numdgt=12\n")
-    body, end, tail = rest.rpartition("echo bench_end\n")
-    groups = [group + "destroy all\n" for group in body.split("destroy all\n")[:-1]]
-    length = lambda group: float(re.search(r"^tran \S+ (\S+)", group, re.M)[1])
-    if not end or len(groups) < 2 or jobs < 2:
+
+    def run(text, folder, simulated):
         with held:
-            return run_watched(corner, deck, name, sum(map(length, groups)))
-    parts = [[] for _ in range(min(jobs, len(groups)))]
-    for group in sorted(groups, key=length, reverse=True):
-        min(parts, key=lambda part: sum(map(length, part))).append(group)
-    order = {group: k for k, group in enumerate(groups)}
-    texts = [head + "set numdgt=12\n" + "".join(sorted(part, key=order.get)) + end + tail for part in parts]
-    from concurrent.futures import ThreadPoolExecutor
+            return run_watched(corner, text, name, simulated, folder=folder)
 
-    def one(k):
-        folder = corner.folder / f"{name}_part{k}"
-        try:
-            with held:
-                return run_watched(corner, texts[k], name, sum(map(length, parts[k])), folder=folder), None
-        except spicerun.RunError as error:
-            return (folder / f"{name}.log").read_text(), error
-
-    with ThreadPoolExecutor(max_workers=len(parts)) as pool:
-        done = list(pool.map(one, range(len(parts))))
-    logs = [log for log, _ in done]
-    ended = all(re.search(r"^bench_end\s*$", log, re.M) for log in logs)
-    joined = "".join(re.sub(r"^bench_end\s*$", "", log, flags=re.M) for log in logs) + ("bench_end\n" if ended else "")
-    (corner.folder / f"{name}.sp").write_text(deck)
-    (corner.folder / f"{name}.log").write_text(joined)
-    errors = [error for _, error in done if error]
-    if errors:
-        raise errors[0]
-    return joined
+    return oscillator.run_parts(deck, name, corner.folder, run)
 
 
 def window_grid(vdd):

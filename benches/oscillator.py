@@ -114,7 +114,8 @@ def deck(header_path, netlist_path, points, guesses, fine=False, bank_v=None, pr
 
 
 def measure_points(folder, header_path, netlist_path, points, guesses=None, name="points", bank_v=None,
-                   nodeset=None, stop_guesses=None, settle_s=SETTLE_S, stop_periods=STOP_PERIODS, solved_drop=None):
+                   nodeset=None, stop_guesses=None, settle_s=SETTLE_S, stop_periods=STOP_PERIODS, solved_drop=None,
+                   runner=None):
     """Settled frequencies in Hz of the ring with its bias and real loads at (band, vctrl_v, vdd_v) points.
 
     folder: run folder (one a worker); header_path: the corner's header (models, .temp, params rscale, cscale,
@@ -129,7 +130,8 @@ def measure_points(folder, header_path, netlist_path, points, guesses=None, name
     a hint moves no solution, only Newton's path to it) before the ring is held.
     Raises spicerun.RunError when a point does not oscillate or the last rerun fails. nodeset (solved_nodes) and
     stop_guesses (frequencies at or below the real ones, sizing only the stop time), settle_s and stop_periods:
-    see deck().
+    see deck(). runner(text, name): runs a deck in `folder` and returns its log (a Staircase's runner, in parts);
+    default one ngspice run.
     """
     points = [(int(band), float(vctrl), float(vdd)) for band, vctrl, vdd in points]
     guesses = [2e9] * len(points) if guesses is None else [float(g) for g in guesses]
@@ -137,7 +139,7 @@ def measure_points(folder, header_path, netlist_path, points, guesses=None, name
     if points and bank_v is None:
         bank_v = bank_levels(folder, header_path, netlist_path, points[0][2], name=f"{name}_bank")
     return _run(Path(folder), header_path, netlist_path, points, guesses, 0, name, bank_v, nodeset, stops, settle_s,
-                stop_periods, solved_drop)
+                stop_periods, solved_drop, runner=runner)
 
 
 def bank_levels(folder, header_path, netlist_path, vdd, name="bank", figures=None):
@@ -183,7 +185,7 @@ def solved_nodes(folder, header_path, netlist_path, vdd, bank_v, name="op", ever
 
 
 def _run(folder, header_path, netlist_path, points, guesses, level, name, bank_v, nodeset=None, stops=None,
-         settle_s=SETTLE_S, stop_periods=STOP_PERIODS, solved_drop=None, tail_drop=TAIL_DROP):
+         settle_s=SETTLE_S, stop_periods=STOP_PERIODS, solved_drop=None, tail_drop=TAIL_DROP, runner=None):
     """level 0: as planned, the tails hinted tail_drop below VDD; 1: the ring held for the operating point; 2: that
     and a step of 2 ps or less. A level-0 point that stops is first run again at level 0 with the tails hinted
     solved_drop below VDD, where that is given and differs."""
@@ -194,7 +196,7 @@ def _run(folder, header_path, netlist_path, points, guesses, level, name, bank_v
                 stop_guesses=stops if level == 0 else None, settle_s=settle_s, stop_periods=stop_periods,
                 tail_drop=tail_drop)
     try:
-        log = spicerun.run(text, folder, run_name)
+        log = runner(text, run_name) if runner else spicerun.run(text, folder, run_name)
     except spicerun.RunError:
         log = (folder / f"{run_name}.log").read_text()
         # a point that stopped (too small a step, or no operating point) is run again below
@@ -208,7 +210,7 @@ def _run(folder, header_path, netlist_path, points, guesses, level, name, bank_v
     if failed and stops is not None:
         # a stop guess above the frequency ends the run before its periods: the same start, sized by the guess
         again = _run(folder, header_path, netlist_path, [points[k] for k in failed], [guesses[k] for k in failed],
-                     level, f"{name}_long", bank_v, nodeset, settle_s=settle_s, solved_drop=solved_drop)
+                     level, f"{name}_long", bank_v, nodeset, settle_s=settle_s, solved_drop=solved_drop, runner=runner)
         for index, value in zip(failed, again):
             result[index] = value
         failed = []
@@ -216,13 +218,13 @@ def _run(folder, header_path, netlist_path, points, guesses, level, name, bank_v
         # a hint moves no solution, only Newton's path to it: a point that fails hinted at TAIL_DROP may solve
         # hinted at the ring's own balanced level, and then reads as a first try would (failure notes)
         again = _run(folder, header_path, netlist_path, [points[k] for k in failed], [guesses[k] for k in failed],
-                     0, f"{name}_hint", bank_v, nodeset, settle_s=settle_s, tail_drop=solved_drop)
+                     0, f"{name}_hint", bank_v, nodeset, settle_s=settle_s, tail_drop=solved_drop, runner=runner)
         for index, value in zip(failed, again):
             result[index] = value
         failed = []
     if failed and level < 2:
         again = _run(folder, header_path, netlist_path, [points[k] for k in failed], [guesses[k] for k in failed],
-                     level + 1, name, bank_v, nodeset, settle_s=settle_s, solved_drop=solved_drop)
+                     level + 1, name, bank_v, nodeset, settle_s=settle_s, solved_drop=solved_drop, runner=runner)
         for index, value in zip(failed, again):
             result[index] = value
         failed = []
@@ -241,6 +243,65 @@ def retried(what):
     """A run made again after its first try failed: kept in RETRIES and logged as RETRY."""
     RETRIES.append(what)
     note(f"RETRY: {what}")
+
+
+PART_JOBS = 3  # parts of a deck of several transients run at once, one ngspice thread each
+
+
+def transient_lengths(deck):
+    """The simulated length (seconds) of each `reset` ... `destroy all` group of a deck's control block, or None
+    when a group runs no transient (an operating point's dump)."""
+    body = deck.partition("set numdgt=12\n")[2].rpartition("echo bench_end\n")[0]
+    lengths = []
+    for group in body.split("destroy all\n")[:-1]:
+        found = re.search(r"^tran \S+ (\S+)", group, re.M)
+        if not found:
+            return None
+        lengths.append(float(found[1]))
+    return lengths
+
+
+def run_parts(deck, name, folder, run, jobs=PART_JOBS):
+    """A deck of several bands or points run as up to `jobs` decks side by side, each in its own folder
+    (NAME_partK/ of `folder`) with a share of them, the longest first; the parts' logs joined into NAME.log, as one
+    deck's. Each band's or point's transient follows a `reset`, which starts it from the deck afresh, so it reads
+    the same to the last digit alone or among others (tt 25 C, band 18: 2.813952703083 GHz both). run(text,
+    part_folder, simulated) runs one deck and returns its log; part_folder None is `folder` itself, for a deck run
+    whole (one group, or a group without a transient). A part that stops raises once every part has ended, with
+    the joined log written; it holds bench_end only when every part reached its end."""
+    head, _, rest = deck.partition("set numdgt=12\n")
+    body, end, tail = rest.rpartition("echo bench_end\n")
+    groups = [group + "destroy all\n" for group in body.split("destroy all\n")[:-1]]
+    lengths = transient_lengths(deck)
+    if not end or lengths is None or len(groups) < 2 or jobs < 2:
+        return run(deck, None, sum(lengths or [0.0]))
+    length = dict(zip(groups, lengths))
+    parts = [[] for _ in range(min(jobs, len(groups)))]
+    for group in sorted(groups, key=length.get, reverse=True):
+        min(parts, key=lambda part: sum(map(length.get, part))).append(group)
+    order = {group: k for k, group in enumerate(groups)}
+    texts = [head + "set numdgt=12\n" + "".join(sorted(part, key=order.get)) + end + tail for part in parts]
+    from concurrent.futures import ThreadPoolExecutor
+    folder = Path(folder)
+
+    def one(k):
+        part = folder / f"{name}_part{k}"
+        try:
+            return run(texts[k], part, sum(map(length.get, parts[k]))), None
+        except spicerun.RunError as error:
+            return (part / f"{name}.log").read_text(), error
+
+    with ThreadPoolExecutor(max_workers=len(parts)) as pool:
+        done = list(pool.map(one, range(len(parts))))
+    logs = [log for log, _ in done]
+    ended = all(re.search(r"^bench_end\s*$", log, re.M) for log in logs)
+    joined = "".join(re.sub(r"^bench_end\s*$", "", log, flags=re.M) for log in logs) + ("bench_end\n" if ended else "")
+    (folder / f"{name}.sp").write_text(deck)
+    (folder / f"{name}.log").write_text(joined)
+    errors = [error for _, error in done if error]
+    if errors:
+        raise errors[0]
+    return joined
 
 
 def equal_steps(low, high, step):
@@ -272,7 +333,9 @@ class Staircase:
     def __init__(self, folder, header_path, netlist_path, vdd, runner=None, bank_v=None, solve=False):
         self.folder, self.header_path, self.netlist_path, self.vdd = Path(folder), header_path, netlist_path, vdd
         self.folder.mkdir(parents=True, exist_ok=True)
-        self.runner = runner or (lambda text, name, simulated: spicerun.run(text, self.folder, name))
+        # runner(text, name, simulated) runs a deck and returns its log; by default in parts side by side
+        self.runner = runner or (lambda text, name, simulated: run_parts(
+            text, name, self.folder, lambda part, folder, _: spicerun.run(part, folder or self.folder, name)))
         self.table, self.runs, self.bank_v, self.power = {}, 0, bank_v, {}
         self.solve, self.nodeset = solve, None  # solve: every run's .nodeset from one solved operating point
         self.every = {}  # that operating point's every node, the balanced ring's too
@@ -445,7 +508,8 @@ class Staircase:
         values = measure_points(self.folder, self.header_path, self.netlist_path, [point[:3] for point in points],
                                 [point[3] for point in points], name=label.split()[0], bank_v=self.bank(),
                                 nodeset=self.solved(), stop_guesses=stop_guesses, settle_s=settle_s,
-                                stop_periods=stop_periods, solved_drop=self.tail_drop())
+                                stop_periods=stop_periods, solved_drop=self.tail_drop(),
+                                runner=lambda text, name: self.runner(text, name, sum(transient_lengths(text))))
         note(f"oscillator, {label}: {time.time() - begun:.0f} s")
         return values
 
@@ -470,15 +534,15 @@ SUPPLY_LOW, SUPPLY_HIGH = 0.665, 0.735  # the supply range (measure library: sup
 
 
 # the supply's path at the ripple's rate: the ring with its bias block, the dividers as the top level wires them
-# (÷2, its converter and the TSPC divider to FB, the detector as FB's load) and the output converter into
-# CLKOUT's 10 fF, every block on the rippled supply
+# (÷2, its converter and the TSPC divider to FB, the detector's FB input stages as FB's load, fb_load) and the
+# output converter into CLKOUT's 10 fF, every block on the rippled supply
 CHAIN = """Xbias vdd 0 vbn vbn_div vbn_c2c iref vmid vdd 0 bias
 Riref vdd iref 30k
 xdiv2 outp outn d2p d2n vbn_div vdd 0 div2
 xc2cdiv d2p d2n vdd ck ckb vbn_c2c vdd 0 c2c
 Cd_ckb ckb 0 {1f*cscale}
 xtspc ck m0 m1 rstb fb vdd 0 tspc_div
-xpfd 0 fb vdd up upb dn dnb perr vdd 0 pfd
+xpfd fb vdd 0 pfd_fb
 xc2c outp outn vdd co cob vbn_c2c vdd 0 c2c
 Cco co 0 {10f*cscale}
 Ccob cob 0 {1f*cscale}
@@ -556,6 +620,42 @@ def held_ring(netlist_text, hold):
 C2C_DYNAMIC = ("m1", "s2")  # the enable flop with EN high: c2mos master and slave series nodes
 PFD_HELD = ("and1", "db1", "npe", "nrst", "ua1", "xup.xa", "xup.ya", "xdn.xa", "xdn.ya")  # HOLD high, REF low
 TSPC_RESET = ("f0n1", "f0c", "xf1.s", "xf1.c", "xf2.s", "xf3.n1", "xf3.c")  # the reset state, CK high at the op
+
+
+def fb_load(netlist_text):
+    """Subcircuit `pfd_fb FB VDD VSS`: the detector's FB input stages as the pfd subcircuit draws them, every
+    device whose gate is FB, every device whose gate one of those drives, and the wires on their nodes. In an open
+    loop deck REF is low and HOLD on, so the rest of the detector switches nothing, while it costs each time step
+    as much as its transistors' share (148 of the supply deck's 444); left out with it is the DN flop's clock input
+    on the second stage's output. Raises ValueError when the pfd subcircuit, its FB input or a stage's supply is
+    not as expected."""
+    match = re.search(r"^\.subckt\s+pfd\s+([^\n]*)\n(.*?)^\.ends\b", netlist_text, re.M | re.S | re.I)
+    if not match:
+        raise ValueError("FB load: no subcircuit pfd in the cell netlist")
+    ports = [port.lower() for port in match[1].split()]
+    if len(ports) != 10 or ports[1] != "fb":
+        raise ValueError(f"FB load: pfd's ports {ports}, FB second of ten expected")
+    supplies = {ports[-2], ports[-1]}
+    devices, wires = [], []
+    for line in match[2].splitlines():
+        words = line.split("$")[0].split()
+        if words and words[0][0] in "Nn":
+            devices.append(words)
+        elif words and words[0][0] in "Cc":
+            wires.append(words)
+    kept, driven, nodes = [], {"fb"}, {"fb"}
+    for stage in (1, 2):
+        found = [words for words in devices if words[2].lower() in driven]
+        if not found:
+            raise ValueError(f"FB load: no device of stage {stage} of pfd's FB input")
+        for words in found:
+            if words[3].lower() not in supplies or words[4].lower() not in supplies:
+                raise ValueError(f"FB load: {words[0]} of pfd's FB input is not an inverter's device")
+        kept += found
+        driven = {words[1].lower() for words in found}
+        nodes |= driven
+    kept += [words for words in wires if {words[1].lower(), words[2].lower()} <= nodes | supplies]
+    return "\n".join([".subckt pfd_fb FB VDD VSS"] + [" ".join(words) for words in kept] + [".ends pfd_fb"]) + "\n"
 
 
 def dynamic_nodes(c2c=(), pfd=None, tspc=None):
@@ -637,14 +737,15 @@ def supply_deck(header_path, netlist_path, vdd, band, vctrl, mode, bank_v, nodes
         chain = "\n".join(re.sub(r"(?<=\s)vdd(?=\s)", "vdd_clean", line) if line.split()[0].lower() in
                           ("xbias", "riref") else line for line in chain.splitlines()) + "\n"
     vbn = "vbnh" if "tails" in hold else "vbn"
-    lines += [f"Xvco vctrl {vbn} b0 b1 b2 b3 b4 outp outn vdd 0 {'vco_h' if inside else 'vco'}", chain,
+    lines += [fb_load(Path(netlist_path).read_text()),
+              f"Xvco vctrl {vbn} b0 b1 b2 b3 b4 outp outn vdd 0 {'vco_h' if inside else 'vco'}", chain,
               ".nodeset " + " ".join(hints)]
     if nodeset:
         lines.append(".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in sorted(nodeset.items())))
     lines.append(".ic " + " ".join(f"v({node})={bank_v[int(node[-1])]:.5f}" for node in BANK_NODES))
     # the ÷2's master at a balanced clock sits at its latches' metastable point (0.2 V apart between 10 and
     # 100 GOhm shunts at ff -40 C): held in the state the loop start holds it, slave out high, master tracking low
-    held = dynamic_nodes(("xc2c", "xc2cdiv"), "xpfd", "xtspc")
+    held = dynamic_nodes(("xc2c", "xc2cdiv"), tspc="xtspc")
     lines.append(".ic v(xdiv2.mq)={vs-0.36} v(xdiv2.mqb)={vs}")
     lines.append(".ic " + " ".join(f"v({node})={{vs/2}}" for node in held))
     if start:

@@ -490,3 +490,27 @@ averages of 14 to 22 on 8 cores; the seeds stage alone took 195 to 415 s. No ret
 over half the time-out (1200 s, design review P8) and over the plan's 800 s; the time is the work of the stages
 shared with the other benches, and what is left to cut is CPU (the staircases, the supply decks, the seeds).
 Pending model_run_time.
+
+## Attempt 10: the supply decks with the detector's FB input stages as FB's load; settled points in parts
+- change (oscillator module, `fb_load` and `run_parts`; loop notes, supply deck; oscillator notes, Bench): in the
+  supply decks FB's load is the pfd subcircuit's FB inverter and the two inverters that it drives, with their
+  wires, taken from the cell netlist; the rest of the detector, which switches nothing with REF low and HOLD on,
+  is left out. ngspice evaluates every device at every Newton iteration, and the detector held 148 of the deck's
+  444 transistors. The pushing points (settled runs) go in parts side by side as the staircases do (attempt 8).
+- check, one deck both ways (tt 25 C, band 11, ratio 14, schematic, cells of commit a4e9621, the two decks side by
+  side, the first for its last two minutes beside the two bench runs below): 342 s of CPU with the whole
+  detector, 234 s with its input stages (-32%); ring -20.6641 / +1.31383 MHz/V against -20.6640 / +1.31369,
+  dividers -0.0648536 / -0.0142645 against -0.0648537 / -0.0142635 ps/mV, converter -0.0993187 / -0.0270374 ps/mV
+  both, fit residuals within 0.02%.
+- runs: `python3 benches/loop.py model --corner tt` (tt 25 C, schematic, outside signoff, beside the oscillator
+  bench at tt -40 C, for the whole run before and for its first 5 minutes after), on commit a4e9621 and with this
+  change. CPU 2910 s before, 1908 s after (the machine less shared in the second run); run_s 946 and 596 s;
+  supply stage 454 and 218 s wall, its CPU 1295 and 623 s (the three decks at once); oscillator stage 485 and
+  372 s. Every figure outside the supply answer equal to the last digit. In the supply answer, band 11 as in the
+  check; bands 5 and 19 (N = 16 and 12) moved in their small parts: ring quadrature +1.526 to +1.406 and +0.882
+  to +0.797 MHz/V (in phase within 0.12%), dividers in phase -0.0648 to -0.0644 and -0.0620 to -0.0629 ps/mV, in
+  quadrature -0.0158 to -0.0154 and -0.0163 to -0.0136 ps/mV, where the dividers' fits over 14 FB crossings have
+  rms residuals of 0.018 to 0.012 and 0.032 to 0.028 ps. The model's figures: sij_pp_ps 2.8973 to 2.8986 ps,
+  sij_div_pp_ps 0.3069 to 0.3048, sij_ring_pp_ps and sij_out_pp_ps within 0.03%; bandwidth, margin, lock time,
+  random jitter and spur unchanged.
+- taken: yes. The CI run of the final tree gives the figures of record (pending row model_run_time).

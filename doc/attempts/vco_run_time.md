@@ -241,6 +241,19 @@ in seven batches).
   (40 s at tt 125 C); then the plan's second route, the slowest node's time constant cut in the circuit, which
   the 1 ns and 2 ns holds and the 1.5 ns settle wait for.
 
+## Attempt 4: the staircases and the settled points in parts side by side
+- change (oscillator module, `run_parts`; oscillator notes, Bench): a deck of several bands or points runs as up
+  to three decks side by side, each with a share of them, the longest first, the logs joined as one deck's; the
+  default runner of `Staircase` and of its settled points (pushing and drift), which the oscillator bench used one
+  deck at a time. Each band's or point's transient follows a `reset`, so no read moves; the model and loop bench
+  split their staircases so already (model attempt record, attempt 8) and now their settled points too.
+- runs: `python3 benches/vco.py --corner tt --temp -40` (schematic, cells of commit a4e9621, outside signoff,
+  beside `python3 benches/loop.py model --corner tt`), once on commit a4e9621 and once with this change:
+  run_s 936.7 s before, 309.9 s after; every figure printed and every table the bench writes (vco_table,
+  vco_push, vco_drift, the band curves) equal to the last digit. The CPU time is the same work: the same decks in
+  parts.
+- taken: yes. The bench's CPU time is not cut; its points free signoff's workers sooner.
+
 ## In CI, and the grid's windows taken back
 The clean-clone CI run of commit 3bbbdb5 (attempts 2 and 3; stopped in its planted faults once this was seen)
 took 436 to 525 s a point in the oscillator bench (tt -40 C 477, tt 125 C 525, ss -40 C 468, ss 125 C 443, ff

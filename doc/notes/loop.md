@@ -69,9 +69,12 @@ the figure `deck_retries` (0 when every deck converged at its first try); `cpu_s
 and ngspice run the bench waited for.
 
 The supply deck is the ring with its bias block, the dividers as the top level wires them (÷2, its converter with
-1 fF on its complementary output, the TSPC divider at the ratio's mode, released 0.5 ns in, the detector as FB's
-load with HOLD on) and the output converter into CLKOUT's 10 fF (1 fF on its complementary output), every block on
-VDD. It starts as the oscillator module's points start (the solved operating point's hints, the off bank nodes at
+1 fF on its complementary output, the TSPC divider at the ratio's mode, released 0.5 ns in, the detector's FB input
+stages as FB's load) and the output converter into CLKOUT's 10 fF (1 fF on its complementary output), every block on
+VDD. FB's load is the pfd subcircuit's own FB inverter and the two inverters that it drives, with their wires
+(`fb_load` in the oscillator module, taken from the cell netlist); the rest of the detector, which switches nothing
+with REF low and HOLD on, is left out, since each time step costs as many device evaluations as it has
+transistors (148 of the whole deck's 444). It starts as the oscillator module's points start (the solved operating point's hints, the off bank nodes at
 their settled level, a differential kick; the TSPC divider held in its reset state for the operating point), from
 the supply deck's own solved operating point (above).
 VCTRL is a source from the VDD node, VDD0 - vlock below it, as the filter holds it above its zero. VDD carries

@@ -160,6 +160,12 @@ bench both use both:
 Both share the time step, a period/80 of the guess and at most 4 ps: at tt 25 C band 12, a period/50 step read
 0.15% lower than a period/80 step. Figures print to 12 digits (`print` under `numdgt`; `echo` gives 6).
 
+A deck of several bands or points runs as up to three decks side by side, each in its own folder (NAME_partK/)
+with a share of them, the longest first, and their logs are joined into NAME.log as one deck's (`run_parts`, the
+default runner of `Staircase` and of its settled points; the model and loop bench watch each part, `run_split`).
+Each band's or point's transient follows a `reset`, which starts it from the deck afresh, so a band or point
+reads the same alone or among others (tt 25 C, band 18: 2.813952703083 GHz both).
+
 What settled slowly at the start, before the switch nodes were tied to their outputs (cells of commit fc41de6
 and earlier), was the bank: an off switch left its node floating behind the bank capacitor, and that node charged
 through the switch on each negative swing. The paragraph keeps that account, which sized the start. An off node
