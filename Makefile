@@ -74,9 +74,14 @@ build:
 unit: build
 	ctest --test-dir build/cmake --output-on-failure --no-tests=error
 
+# bench points at once: half the cores. The model, oscillator and bank benches run up to three to six ngspice
+# runs each, so eight points at once on 8 cores put 20 to 27 runs on them, and the six model points that start
+# together shared the machine for over 2000 s each, against their 40-minute time-out (attempt record for CI's time)
+SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) / 2 > 1 ? $$(nproc) / 2 : 1 )))
+
 signoff:
 	@echo "pending items:"; cat signoff/pending
-	signoff run signoff/pll.toml
+	signoff run -j $(SIGNOFF_JOBS) signoff/pll.toml
 
 benches: $(BLOCK_BENCHES)
 

@@ -161,7 +161,7 @@ the pending list (`signoff/pending`), which the run prints.
 | `make` | the model bench at typical: every block measured, the loop model's figures and its cold-start lock |
 | `make model CORNER=ss TEMP=-40` | the model bench at one point |
 | `make loop` | the loop bench at typical: what the model's N = 14 cold start needs, then the whole transistor loop from that start, compared with the model |
-| `make test` | what CI runs: the C++ tests through ctest, then `signoff run signoff/pll.toml` |
+| `make test` | what CI runs: the C++ tests through ctest, then `signoff run -j N signoff/pll.toml` with N half the cores (`SIGNOFF_JOBS`), so that the benches' own parallel ngspice runs do not crowd the machine |
 | `make build` | builds the measurement tool, the Verilated logic, the model and the logic bench in `build/cmake` |
 | `make vco CORNER=ss TEMP=-40` | the oscillator bench at one point |
 | `make cp_tb CORNER=ff` | one block bench (also `pfd_tb`, `pfd_window_tb`, `cp_start_tb`, `div_tb`, `c2c_tb`, `tspc_tb`, `bias_tb`, `preset_tb`); `python3 benches/pump.py --corner ss --temp -40` runs the pump transfer bench |

@@ -73,3 +73,23 @@ point: the oscillator bench 748 to 882 s, the model bench 821 to 1415 s (1691 to
 the loop bench 2244 to 2312 s, the bank bench 102 to 198 s, the pump bench 60 to 74 s, the bias bench 3 to 4 s. Beside the
 last 9 minutes of the spec phase the machine ran one model bench with doubled wire loads and `make ripple`, and
 beside the faults three more model benches with doubled wire loads. Not met; ci_time stays on the pending list with this run.
+
+## Attempt: the decks in parts, the supply decks' detector cut to FB's input stages, half the cores for signoff
+The clean-clone CI runs of commit a4e9621 on this session's machine took 138 and 107 minutes and failed: the model
+bench passed its 40-minute time-out at five of seven points in the first and at ff -40 C in the second (the
+oscillator bench 1466 to 2158 s a point, the loop bench 3402 to 3586 s, 4457 s at ff in the first run, two
+corners past their 75 minutes). The CI of that commit failed the same way at four of the six model points. Each
+model point needed 2830 to 3820 s of CPU and ran beside five or six others, each of those with three to six
+ngspice runs at once: load averages of 20 to 27 on 8 cores.
+- Commit 222e5dd (model and oscillator attempt records, attempts 10 and 4): the supply decks' detector cut to
+  its FB input stages; every deck of several bands or points in parts side by side, the oscillator bench's too.
+  Its clean-clone CI run, stopped after 34 minutes: the oscillator bench 630 to 821 s a point (against 1466 to
+  1883 s), so the six model points at -40 and 125 C all ran at once beside two loop corners (load 22 to 27);
+  tt 125 C took 1732 s (2395 s of CPU), and the others were on course for 2200 to 2400 s.
+- A bench point's wall time is about the CPU of all points in flight over the cores, so it falls only with fewer
+  points at once. A processor-sharing estimate of the spec phase (tools run here by hand, not committed; points
+  in signoff's order, model points 2000 s of CPU at 3.5 runs, loop corners 1900 s at one, oscillator points 900 s
+  at three, and 15% more CPU a run for each load of 8 above the first) gave, at 4, 5, 6 and 8 points at once:
+  the slowest model point 1113, 1445, 1866 and 2237 s; the slowest loop corner 1940, 2091, 2011 and 3433 s; the
+  phase 4342, 4173, 4679 and 4941 s. With 20% more CPU everywhere: model 1336, 1734, 2239, 2684 s.
+- Change: `make signoff` runs `signoff run -j N` with N half the cores (`SIGNOFF_JOBS`, 4 on 8 cores).
