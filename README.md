@@ -140,7 +140,13 @@ to the tables') the run took 99.5 minutes and the model bench's ff -40 C point 2
 unknown output. All three planted faults are caught: search_count by the logic bench (17 failed checks),
 bank_swap by the bank bench (149.8 to 154.4% against 20), filter_return by the supply-induced jitter at the
 typical point (83.2 ps against 15; own row supply_jitter_typical). CI took 90.0 minutes against the plan's 55
-(pending ci_time). The loop model runs a 3 us cold start in 0.04 to 0.07 s of CPU; the transistor loop takes 1772
+(pending ci_time). Since commit a183ad2 the supply decks load FB with the detector's FB input stages, every deck of several
+bands or points runs in parts side by side, and signoff runs four bench points at once: that commit's clean-clone
+CI run took 83.4 minutes (spec check 4136 s, planted faults 781 s; SIGNOFF OPEN), the oscillator bench 303 to
+451 s a point, the model bench 622 to 1064 s, the loop bench 1841 to 1918 s. Against a clean-clone run of commit
+a4e9621 (107 minutes, SIGNOFF FAIL on the model bench's ff -40 C time-out) the oscillator, bank, pump, bias and
+loop figures are equal to the last digit and the supply-induced jitter lies within 0.14% at the six points that it
+measured. The loop model runs a 3 us cold start in 0.04 to 0.07 s of CPU; the transistor loop takes 1772
 to 2115 s for its 75 to 88 REF cycles (0.30 to 0.35 us).
 
 ![tuning curves at typical](doc/plots/tuning_tt.png)

@@ -93,3 +93,11 @@ ngspice runs at once: load averages of 20 to 27 on 8 cores.
   the slowest model point 1113, 1445, 1866 and 2237 s; the slowest loop corner 1940, 2091, 2011 and 3433 s; the
   phase 4342, 4173, 4679 and 4941 s. With 20% more CPU everywhere: model 1336, 1734, 2239, 2684 s.
 - Change: `make signoff` runs `signoff run -j N` with N half the cores (`SIGNOFF_JOBS`, 4 on 8 cores).
+- result: the clean-clone CI run of commit a183ad2 (empty HOME, this session's machine otherwise idle) took 83.4
+  minutes, exit 0, SIGNOFF OPEN (spec check 4136 s, 40 of 43 items, the three failing ones the pending flow rows;
+  planted faults 781 s, 3 of 3; ctest 343 of 343). A point: the oscillator bench 303 to 451 s, the model bench 622
+  to 1064 s (1982 to 2264 s of CPU, no deck retried), the loop bench 1841 to 1918 s, the bank bench 49 to 69 s,
+  the pump bench 85 to 106 s, the bias bench 6 to 7 s; the filter fault's model run 592 s. The spec phase began
+  at 22:01, the loop bench's tt and ss corners at 22:30 and its ff corner at 22:39, once the model points before
+  them in signoff's order had ended, and the ff corner ended the phase at 23:10. Taken; still over the plan's 55
+  minutes (pending ci_time). Left: the loop corners, which start after the twelve oscillator and model points.

@@ -514,3 +514,10 @@ Pending model_run_time.
   sij_div_pp_ps 0.3069 to 0.3048, sij_ring_pp_ps and sij_out_pp_ps within 0.03%; bandwidth, margin, lock time,
   random jitter and spur unchanged.
 - taken: yes. The CI run of the final tree gives the figures of record (pending row model_run_time).
+
+## In the CI run of commit a183ad2
+With attempt 10 and signoff's bench points at half the cores (attempt record for CI's time), the clean-clone CI
+run took 622 to 1064 s a point in the model bench (ss -40 C 1064, ss 125 C 1048, tt -40 C 1020, tt 125 C 976,
+ff -40 C 913, ff 125 C 867, tt 25 C 622 s), 1982 to 2264 s of CPU a point, `deck_retries` 0 at every point. The
+slowest point is inside design review P8's half time-out (1200 s) and over the plan's 800 s. Pending
+model_run_time.

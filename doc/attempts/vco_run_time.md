@@ -265,3 +265,9 @@ guess's (commit after 3bbbdb5); the three-row table and the drift stops keep the
 (signoff sim, schematic, run beside three loop-bench runs) then read alternation 1.54%, pushing 2.14 MHz/V (2.30
 with the sized grid: the lock voltage comes from the grid), fmin, fmax, overlap and drift margin as in CI, run_s
 474. The grids' share of the saving (7.8 to 9.7% of their time points, about 10 s a point) is given back.
+
+## In the CI run of commit a183ad2
+With attempt 4 and signoff's bench points at half the cores, the clean-clone CI run took 303 to 451 s a point in
+the oscillator bench (tt -40 C 451, ss 125 C 393, ss -40 C 382, tt 125 C 371, ff -40 C 329, ff 125 C 303 s),
+inside the plan's 500 s; every figure as in the runs before (tt -40 C checked to the last digit, attempt 4). The
+pending row vco_run_time is removed.
