@@ -257,7 +257,7 @@ status with the run that made the figure. Figures are from the schematic unless 
      - each band's rows from one monotonic staircase of equal settled steps; Kvco from a local least-squares
        fit; the bench's alternation figure.
      - oscillator bench ``alternation_pct`` (own row); staircase against settled points at tt 25 C
-     - Built in part. The coupled varactor gates' resistors are 20 kOhm (time constant 0.8 ns) and the ring's loads 670 Ohm against their conductance (attempt 2 of the oscillator tables); each band's rows come from one staircase of equal steps, Kvco from a local least-squares parabola over five rows (``measure/tuning``, used by the model), own row vco_alternation: 0.79 to 2.63% at seven points (oscillator bench, schematic, one run a point outside CI, cells of commit ff07772). The staircase against separate points in band 11 at tt 25 C read from 12 ns: -0.0051 to -0.0004% (points read from 1.5 ns lie 0.018 to 0.030% lower: they have not settled; oscillator bench ``--against-points 11``, schematic, one run, tree of commit 9bcb810; attempt record for the oscillator tables). The oscillator bench's run time is inside the plan's 500 s since the CI run of commit a183ad2 (303 to 451 s a point).
+     - Built in part. The coupled varactor gates' resistors are 20 kOhm (time constant 0.8 ns) and the ring's loads 670 Ohm against their conductance (attempt 2 of the oscillator tables); each band's rows come from one staircase of equal steps, Kvco from a local least-squares parabola over five rows (``measure/tuning``, used by the model), own row vco_alternation: 0.79 to 2.63% at seven points (oscillator bench, schematic, one run a point outside CI, cells of commit ff07772). The staircase against separate points in band 11 at tt 25 C read from 12 ns: -0.0051 to -0.0004% (points read from 1.5 ns lie 0.018 to 0.030% lower: they have not settled; oscillator bench ``--against-points 11``, schematic, one run, tree of commit 9bcb810; attempt record for the oscillator tables). The oscillator bench took 303 to 451 s a point in the CI run of commit a183ad2 and 384 to 504 s in that of commit 88eaf33, against the plan's 500 s (pending vco_run_time).
    * - X7 supply jitter from pushing in one band
      - kvdd measured in the N = 14 band and applied to every band; bank switches' resistance follows VDD.
      - medium
@@ -289,7 +289,7 @@ status with the run that made the figure. Figures are from the schematic unless 
      - the budget of the plan's section on budgets; dividers started in a known state; a reduced model stage in
        the loop bench; staircases; one pump transient a trim.
      - ``run_s`` of every bench in the CI run
-     - Built in part: the ÷2 and the TSPC start in one known state (first error 87.4 to 89.3 ps, against -186, 100 or 386 ps), the loop bench runs its own model stage for the N = 14 start and one pre-run at a 3 ps step, 2 ps where that stops (attempt record for the loop's run time), the pump bench runs one transient a trim. The converters' complementary outputs carry 1 fF at the top level, so ff -40 C runs at 3 ps too. The oscillator and model benches start every run from one solved operating point and size their read windows and stop times from known frequencies (three attempts each). CI of commit 6c05f3d: 49.5 minutes, 3.8 CPU-hours of benches; loop bench 1144 to 1245 s, pump 54 to 59 s, inside the plan; oscillator 415 to 507 s and model 443 to 666 s a point, over it. CI of commit a183ad2, the decks in parts and four bench points at once: 83.4 minutes, oscillator 303 to 451 s a point, inside the plan, model 622 to 1064 s and loop 1841 to 1918 s, over it (pending model_run_time, ci_time).
+     - Built in part: the ÷2 and the TSPC start in one known state (first error 87.4 to 89.3 ps, against -186, 100 or 386 ps), the loop bench runs its own model stage for the N = 14 start and one pre-run at a 3 ps step, 2 ps where that stops (attempt record for the loop's run time), the pump bench runs one transient a trim. The converters' complementary outputs carry 1 fF at the top level, so ff -40 C runs at 3 ps too. The oscillator and model benches start every run from one solved operating point and size their read windows and stop times from known frequencies (three attempts each). CI of commit 6c05f3d: 49.5 minutes, 3.8 CPU-hours of benches; loop bench 1144 to 1245 s, pump 54 to 59 s, inside the plan; oscillator 415 to 507 s and model 443 to 666 s a point, over it. CI of commit a183ad2, the decks in parts and four bench points at once: 83.4 minutes, oscillator 303 to 451 s a point, model 622 to 1064 s, loop 1841 to 1918 s; CI of commit 88eaf33: 92.0 minutes, oscillator 384 to 504 s, model 629 to 1194 s, loop 1951 to 2021 s (pending vco_run_time, model_run_time, ci_time).
    * - X12 the transistor loop rings more than the model at ss
      - ss 125 C: undershoot -16.2 ps against the model's -11.9 ps; 76 to 132 fF of varactor capacitance on VCTRL
        left out of the model.
@@ -399,7 +399,7 @@ status with the run that made the figure. Figures are from the schematic unless 
        runs timed in each run (``supply_stage_s``, ``supply_cpu_s``, ``isf_run_s``, ``noise_run_s``); the three
        supply decks run side by side.
      - ``run_s`` of every bench and each phase's time in the CI run
-     - Built in part. signoff starts runs in the order of the specification's rows, so the loop bench can't be started first by the configuration; the three supply decks run side by side. CI run of commit 10bc4d6: 80.6 minutes, model bench 1081 to 1619 s a point against 800, loop bench 1597 to 1802 s against 1350; signoff shares the cores equally among the planted faults, so the filter fault's model runs slow with each fault added (pending ci_time, model_run_time). CI run of commit 185dda8 with three faults: 76.8 minutes (spec 3254 s on a partly shared machine, faults 1283 s); the filter fault is caught at the typical point alone (own row supply_jitter_typical, 94.8 ps under it), since at two cores its six model runs would take about 70 minutes. CI run of commit 8d40f89, the machine unshared: 70.1 minutes (spec 2948 s, faults 1196 s). CI run of commit a183ad2, four bench points at once: 83.4 minutes (spec 4136 s, faults 781 s); the loop corners, last in signoff's order, end the spec phase (pending ci_time).
+     - Built in part. signoff starts runs in the order of the specification's rows, so the loop bench can't be started first by the configuration; the three supply decks run side by side. CI run of commit 10bc4d6: 80.6 minutes, model bench 1081 to 1619 s a point against 800, loop bench 1597 to 1802 s against 1350; signoff shares the cores equally among the planted faults, so the filter fault's model runs slow with each fault added (pending ci_time, model_run_time). CI run of commit 185dda8 with three faults: 76.8 minutes (spec 3254 s on a partly shared machine, faults 1283 s); the filter fault is caught at the typical point alone (own row supply_jitter_typical, 94.8 ps under it), since at two cores its six model runs would take about 70 minutes. CI run of commit 8d40f89, the machine unshared: 70.1 minutes (spec 2948 s, faults 1196 s). CI runs of commits a183ad2 and 88eaf33, four bench points at once: 83.4 and 92.0 minutes (spec 4136 and 4451 s, faults 781 and 978 s); the loop corners, last in signoff's order, end the spec phase (pending ci_time).
    * - L2 random jitter twice the specification's (found on this version's noise estimate)
      - every point: the model's estimate from the ISF and .noise read 6.9 to 10.2 ps against 5 ps; VBN_VCO, the
        tails' common gate, carried 38 to 64 nV/sqrt(Hz) from the bias block's V/R core, reference sink and replica,
@@ -491,4 +491,4 @@ status with the run that made the figure. Figures are from the schematic unless 
        solved levels and at 1 TOhm from its first try, the staircases' bank bits through 2 kOhm; block decks, pump,
        noise and seeds side by side with the long stages (attempt record for the model's run time, attempts 7 to 9).
      - each point's stage times, ``deck_retries`` and RETRY lines in the bench's log; ``run_s``; the CI run
-     - Built. The CI run of commit a183ad2 retried no deck at any point (``deck_retries`` 0) and the model bench took 622 to 1064 s a point, inside the 1200 s, with the supply decks' detector cut to FB's input stages, the settled points in parts and four bench points at once (attempt 10; attempt record for CI's time); the plan's 800 s is still missed (pending model_run_time). Before, the CI run of commit 0e7e810 took 821 to 1415 s.
+     - Built. The CI run of commit a183ad2 retried no deck at any point (``deck_retries`` 0) and the model bench took 622 to 1064 s a point, inside the 1200 s, with the supply decks' detector cut to FB's input stages, the settled points in parts and four bench points at once (attempt 10; attempt record for CI's time); the CI run of commit 88eaf33 took 629 to 1194 s, 6 s inside it; the plan's 800 s is still missed (pending model_run_time). Before, the CI run of commit 0e7e810 took 821 to 1415 s.

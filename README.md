@@ -143,7 +143,9 @@ typical point (83.2 ps against 15; own row supply_jitter_typical). CI took 90.0 
 (pending ci_time). Since commit a183ad2 the supply decks load FB with the detector's FB input stages, every deck of several
 bands or points runs in parts side by side, and signoff runs four bench points at once: that commit's clean-clone
 CI run took 83.4 minutes (spec check 4136 s, planted faults 781 s; SIGNOFF OPEN), the oscillator bench 303 to
-451 s a point, the model bench 622 to 1064 s, the loop bench 1841 to 1918 s. Against a clean-clone run of commit
+451 s a point, the model bench 622 to 1064 s, the loop bench 1841 to 1918 s; that of commit 88eaf33, with the same
+benches, 92.0 minutes, 384 to 504 s, 629 to 1194 s and 1951 to 2021 s, every figure equal (pending vco_run_time,
+model_run_time, ci_time). Against a clean-clone run of commit
 a4e9621 (107 minutes, SIGNOFF FAIL on the model bench's ff -40 C time-out) the oscillator, bank, pump, bias and
 loop figures are equal to the last digit and the supply-induced jitter lies within 0.14% at the six points that it
 measured. The loop model runs a 3 us cold start in 0.04 to 0.07 s of CPU; the transistor loop takes 1772

@@ -101,3 +101,6 @@ ngspice runs at once: load averages of 20 to 27 on 8 cores.
   at 22:01, the loop bench's tt and ss corners at 22:30 and its ff corner at 22:39, once the model points before
   them in signoff's order had ended, and the ff corner ended the phase at 23:10. Taken; still over the plan's 55
   minutes (pending ci_time). Left: the loop corners, which start after the twelve oscillator and model points.
+- The clean-clone CI run of commit 88eaf33 (documents changed only) took 92.0 minutes, exit 0, SIGNOFF OPEN: spec
+  check 4451 s (40 of 43), planted faults 978 s; the oscillator bench 384 to 504 s a point, the model bench 629 to
+  1194 s, the loop bench 1951 to 2021 s; every figure equal to the run of a183ad2. Pending ci_time.

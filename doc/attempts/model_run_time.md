@@ -519,5 +519,6 @@ Pending model_run_time.
 With attempt 10 and signoff's bench points at half the cores (attempt record for CI's time), the clean-clone CI
 run took 622 to 1064 s a point in the model bench (ss -40 C 1064, ss 125 C 1048, tt -40 C 1020, tt 125 C 976,
 ff -40 C 913, ff 125 C 867, tt 25 C 622 s), 1982 to 2264 s of CPU a point, `deck_retries` 0 at every point. The
-slowest point is inside design review P8's half time-out (1200 s) and over the plan's 800 s. Pending
-model_run_time.
+slowest point is inside design review P8's half time-out (1200 s) and over the plan's 800 s. The clean-clone CI
+run of commit 88eaf33 (the same benches) took 629 to 1194 s a point (tt -40 C 1194 s, 6 s inside the 1200 s),
+1992 to 2583 s of CPU, `deck_retries` 0, every figure equal to the run of a183ad2. Pending model_run_time.

@@ -270,4 +270,6 @@ with the sized grid: the lock voltage comes from the grid), fmin, fmax, overlap 
 With attempt 4 and signoff's bench points at half the cores, the clean-clone CI run took 303 to 451 s a point in
 the oscillator bench (tt -40 C 451, ss 125 C 393, ss -40 C 382, tt 125 C 371, ff -40 C 329, ff 125 C 303 s),
 inside the plan's 500 s; every figure as in the runs before (tt -40 C checked to the last digit, attempt 4). The
-pending row vco_run_time is removed.
+clean-clone CI run of commit 88eaf33 (the same benches) took 384 to 504 s a point (tt -40 C 504, ss 125 C 433,
+ss -40 C 406, tt 125 C 406, ff -40 C 405, ff 125 C 384 s), every figure equal to the run of a183ad2: tt -40 C
+over the plan's 500 s. Pending vco_run_time, with both runs.
