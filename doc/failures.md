@@ -747,3 +747,10 @@ design notes keep the longer account and the figures of each run.
   band), the geometric centre over the seven tables, and that pair's lock slope spans more than 2 to 1 over the
   corners (design review P4); why the worst pair moved from tt -40 C to ss -40 C with the new table was not traced
   further. Fix: not done; the row stays pending.
+- The clean-clone CI runs of commit a4e9621 on a slower machine (107 and 138 minutes) and that commit's CI failed:
+  the model bench passed its 40-minute time-out at one, five and four of its points. Cause: each model point needed
+  2830 to 3820 s of CPU and ran beside five or six others, each with three to six ngspice runs of its own (load 20
+  to 27 on 8 cores); a third of each supply deck's transistors were the detector, idle there as FB's load. Fix: the
+  supply decks load FB with the detector's FB input stages, every deck of several bands or points runs in parts,
+  and signoff runs four bench points at once (commits 222e5dd and a183ad2): 629 to 1194 s a point in the CI run of
+  commit 88eaf33 (attempt records for the model bench's and CI's time).
